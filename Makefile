@@ -1,0 +1,36 @@
+# lagoon-txclk
+#   make sim [RATIO=8|10|12]   the whole transistor loop at tt, started locked: lock, spur, power
+#   make test                  what CI runs: the unit tests, then the whole sign-off run
+#   make plots                 the datasheet's plots from the last runs (see tools/)
+SHELL := /bin/bash
+CONFIG := signoff/txclk.toml
+RATIO ?= 12
+PYTHON ?= python3
+
+.PHONY: sim test unit signoff pending plots
+
+sim:
+	@case "$(RATIO)" in 8|10|12) ;; *) echo "make sim: RATIO=$(RATIO) is not a ratio of this PLL (8, 10 or 12)" >&2; exit 2;; esac
+	signoff sim $(CONFIG) loop --corner tt --at ratio=$(RATIO)
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# The sign-off run: only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
+# item stands on signoff/pending, which is printed first. FAIL or ERROR fails the target.
+signoff: pending
+	@mkdir -p build
+	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	@verdict=$$(tail -n 1 build/signoff.log); \
+	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make: sign-off ended: $$verdict" >&2; exit 1;; esac
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@cat signoff/pending
+	@echo "== end of signoff/pending =="
+
+plots:
+	$(PYTHON) tools/plot_tuning.py build/signoff/txclk.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png
+	$(PYTHON) tools/plot_lock.py build/signoff/txclk.sim.loop/spec/loop/tt/loop_wave.txt doc/plots/lock_tt_n12.png

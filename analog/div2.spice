@@ -1,0 +1,37 @@
+* lagoon-txclk div2: input buffer and true-single-phase divide-by-2
+* (architecture, Blocks and ports: div2). Ports: vdd vss ck q.
+*
+* ck : the ring's op (and, in the equal dummy of DR-10, on): rail-to-rail with 50-100 ps
+*      edges. Two inverters square it; the first is small so the ring leg sees est. 2 fF.
+* q  : toggles on every rising edge of ck (fvco / 2, about 50% duty) and drives div456's
+*      clock buffer.
+* The divider is the nine-transistor true-single-phase flip-flop with its inverted output
+* fed back to D. It is dynamic: it holds its state for microseconds, far longer than the
+* slowest band's period, and once the clock is back it needs no reset (any state divides).
+*
+.subckt div2 vdd vss ck q
+* ---- input buffer: the load the ring leg sees is this first gate only (0.4u + 0.8u)
+XMb1n k1 ck vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMb1p k1 ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+* second stage: x3, drives the five clock gates of the flop (est. 5 fF) with sharp edges
+XMb2n ckb k1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMb2p ckb k1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+cw_ck ckb vss 2f
+* ---- true-single-phase flip-flop, D = qi (its own inverted output): toggles on ck rising
+* stage 1 (ck low: s1 = not qi; ck high: s1 holds, or can only fall)
+XM1p a qi vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+XM2p s1 ckb a vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+XM1n s1 qi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* stage 2 (ck low: precharge s2 = 1; ck high: s2 = not s1)
+XM3p s2 ckb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+XM2n s2 s1 b vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XM3n b ckb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+* stage 3 (ck high: qi = not s2; ck low: qi holds)
+XM4p qi s2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+XM4n qi ckb c vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XM5n c s2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+* ---- output inverter: isolates the dynamic node qi from div456's clock input (est. 5 fF)
+XMon q qi vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMop q qi vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
+cw_q q vss 4f
+.ends div2

@@ -1,0 +1,95 @@
+* lagoon-txclk div456: synchronous divide-by-4/5/6 with a retimed output
+* (architecture, Blocks and ports: div456). Ports: vdd vss ck r0 r1 fb.
+*
+* ck     : div2's q (fvco / 2, 160 to 240 MHz in use; designed for >= 300 MHz at every corner).
+* r1 r0  : 00 -> /4, 01 -> /5, 10 -> /6; 11 is taken as /6 (the decode below makes it so).
+* fb     : to the PFD; fb rises a fixed flop delay after a rising edge of ck, whatever the ratio.
+*
+* A three-flop shift counter q1 -> q2 -> q3 on ck, with d1 = not(q2.s2 + q3.s3 + q2.not q1):
+*   /4: s2 = 1, s3 = 0: d1 = not q2              states 100 110 011 001      (q1 high 2 of 4)
+*   /5: s2 = 1, s3 = 1: d1 = not(q2 + q3)        states 100 110 011 001 000  (q1 high 2 of 5)
+*   /6: s2 = 0, s3 = 1: d1 = not(q3 + q2.not q1) states 100 110 111 011 001 000 (q1 high 3 of 6)
+* with s2 = not r1, s3 = r0 + r1. The q2.not q1 term is absorbed by q2.s2 at /4 and /5 and
+* at /6 sends 010 and 101 (the twisted ring's two-state lock-up) into the count: in every
+* mode each of the eight states reaches the count within two clocks, so a ratio change
+* at any moment cannot lock the divider up.
+* A fourth flop on ck retimes q1 into fb: fb's delay from ck is that flop's, and fb's load
+* never sits on the counter.
+* Flops are static master-slave (pass gates with clocked-inverter keepers), so the state
+* holds while the ring is stopped.
+*
+.subckt div456 vdd vss ck r0 r1 fb
+* ---- clock buffer: ckb then ckp, shared by the four flops (8 clock gates each, est. 1.5 fF a gate)
+XMc1n ckb ck vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMc1p ckb ck vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+XMc2n ckp ckb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMc2p ckp ckb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+cw_ckb ckb vss 4f
+cw_ckp ckp vss 4f
+* ---- ratio decode (static levels): s2 = not r1, s3 = r0 + r1 (NOR then inverter)
+XMs2n s2 r1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMs2p s2 r1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMo1p o1 r0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMo2p s3b r1 o1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMo1n s3b r0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMo2n s3b r1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMs3n s3 s3b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMs3p s3 s3b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* ---- next-state gate d1 = not( q2.(s2 + q1b) + q3.s3 )
+* pull-down: q2 in series with (s2 || q1b), in parallel with q3 in series with s3;
+* two-high stacks at 1.0u: the only gate between flops, on the counter's critical path
+XMg1n d1 q2 g1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMg2n g1 s2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMg3n g1 q1b vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMg4n d1 q3 g2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMg5n g2 s3 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+* pull-up (dual): (q2' || (s2' . q1b')) in series with (q3' || s3'); three-high at worst,
+* 2.0u for the weaker PMOS
+XMh1p h1 q3 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+XMh2p h1 s3 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+XMh3p d1 q2 h1 vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+XMh4p h2 s2 h1 vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+XMh5p d1 q1b h2 vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
+* ---- the counter and the retiming flop
+xf1 vdd vss d1 ckp ckb q1 q1b div456_ff
+xf2 vdd vss q1 ckp ckb q2 q2b div456_ff
+xf3 vdd vss q2 ckp ckb q3 q3b div456_ff
+xf4 vdd vss q1 ckp ckb q4 q4b div456_ff
+* ---- output buffer: fb drives the PFD's fb input and the logic's clock tree (10 fF in the div bench)
+XMfb1n fbb q4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMfb1p fbb q4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMfb2n fb fbb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMfb2p fb fbb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1
+cw_fb fb vss 4f
+.ends div456
+*
+* div456_ff: static positive-edge master-slave flip-flop. Master transparent while ck is
+* low, slave while ck is high; each latch holds by a clocked inverter. q and qb are
+* buffered so the next-state gate and the next flop load the outputs, never the latch.
+.subckt div456_ff vdd vss d ckp ckb q qb
+* master pass gate (on for ck low)
+XMt1n m ckb d vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMt1p m ckp d vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMi1n mb m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi1p mb m vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+* master keeper: clocked inverter mb -> m, on for ck high; minimum size, it only holds
+XMk1p k1 mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMk2p m ckb k1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMk2n m ckp k2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMk1n k2 mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* slave pass gate (on for ck high)
+XMt2n s ckp mb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMt2p s ckb mb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMi2n sb s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMi2p sb s vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+* slave keeper: clocked inverter sb -> s, on for ck low
+XMk3p k3 sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMk4p s ckp k3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMk4n s ckb k4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMk3n k4 sb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* outputs: s = not d (captured), so q = not s, qb = not sb
+XMqn q s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMqp q s vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMqbn qb sb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMqbp qb sb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+.ends div456_ff

@@ -1,0 +1,75 @@
+* lf: second-order passive loop filter, preset ladder and the pump's reference vr
+* lagoon-txclk, IHP SG13G2 sg13_lv. Ports as in the architecture, Blocks and ports.
+*
+*   Filter (design review DR-1): R = 20 kohm (rppd, two 10 kohm segments, w = 1 um, the same
+*   segment that makes the pump's Ru = 40 kohm, so Icp R is a resistor ratio, DR-2),
+*   C1 = 31.8 pF in series (zero 1/(2 pi R C1) = 250 kHz), C2 = 1.27 pF shunt on vctrl
+*   (pole ~6.5 MHz). Node vz is the R-C1 node.
+*   Presets lo / mid / hi = 0.333 / 0.48 / 0.625 of vdd from a ~1.6 kohm rppd ladder that is
+*   powered only while one of plo, pmid, phi is high; each tap drives vctrl AND vz through its
+*   own transmission gate, so C1 is charged from the tap (tau ~25 ns at tt: 1% in 0.12 us, cp
+*   bench) and not through R (tau = R C1 = 0.64 us). With no preset selected the ladder is
+*   cut at both ends (no current) and every gate is off.
+*   vr = 0.085 vdd from an always-on ~480 kohm rppd ladder (~2.5 uA), decoupled by 2 pF.
+.subckt lf vdd vss vctrl plo pmid phi vr
+* --- loop filter
+XR1a vctrl nr  vss rppd w=1u l=38.5u b=0      ; 10 kohm segment (the pump's Ru is four of these)
+XR1b nr    vz  vss rppd w=1u l=38.5u b=0      ; 10 kohm segment; R = 20 kohm
+XC1a vz vss cap_cmim w=72.7u l=72.7u          ; C1 in four equal plates, 4 x 7.95 pF = 31.8 pF
+XC1b vz vss cap_cmim w=72.7u l=72.7u
+XC1c vz vss cap_cmim w=72.7u l=72.7u
+XC1d vz vss cap_cmim w=72.7u l=72.7u
+XC2  vctrl vss cap_cmim w=29.1u l=29.1u       ; C2 = C1/25 = 1.27 pF
+
+* --- preset decode: en_l = plo | pmid | phi powers the ladder
+XMa1 na1  plo  vdd  vdd sg13_lv_pmos w=1.5u l=0.13u ng=1   ; NOR3 pull-up, three in series
+XMa2 na2  pmid na1  vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XMa3 enlb phi  na2  vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XMb1 enlb plo  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMb2 enlb pmid vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMb3 enlb phi  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMc1 enl  enlb vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; inverter: en_l for the bottom switch
+XMc2 enl  enlb vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* select inverters (transmission-gate PMOS sides)
+XMd1 plob plo  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMd2 plob plo  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMd3 pmidb pmid vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMd4 pmidb pmid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMd5 phib phi  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMd6 phib phi  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* --- preset ladder, vdd - SWP - Rt - hi - Rm2 - mid - Rm1 - lo - Rb - SWN - vss
+*     segments 0.375 / 0.145 / 0.147 / 0.333 of the span; switch resistance taken off the end segments
+XMSP lt   enlb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12  ; top switch, wide: a small part of the span (taps set with it in place)
+XRt  lt   thi  vss rppd w=6u l=13.06u b=0                 ; top segment
+XRm2 thi  tmid vss rppd w=6u l=5.18u b=0                  ; hi - mid
+XRm1 tmid tlo  vss rppd w=6u l=5.26u b=0                  ; mid - lo
+XRb  tlo  lb   vss rppd w=6u l=11.78u b=0                 ; bottom segment
+XMSN lb   enl  vss vss sg13_lv_nmos w=30u l=0.13u ng=6   ; bottom switch, wide for the same reason
+
+* --- preset gates: each tap to vctrl and to vz (C1), NMOS + PMOS for the 0.38..0.79 V range;
+*     the vz gates twice as wide (they charge C1, 25 x C2)
+XTlo1n tlo  plo   vctrl vss sg13_lv_nmos w=4u l=0.13u ng=2
+XTlo1p tlo  plob  vctrl vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XTlo2n tlo  plo   vz    vss sg13_lv_nmos w=8u l=0.13u ng=4
+XTlo2p tlo  plob  vz    vdd sg13_lv_pmos w=16u l=0.13u ng=8
+XTmi1n tmid pmid  vctrl vss sg13_lv_nmos w=4u l=0.13u ng=2
+XTmi1p tmid pmidb vctrl vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XTmi2n tmid pmid  vz    vss sg13_lv_nmos w=8u l=0.13u ng=4
+XTmi2p tmid pmidb vz    vdd sg13_lv_pmos w=16u l=0.13u ng=8
+XThi1n thi  phi   vctrl vss sg13_lv_nmos w=4u l=0.13u ng=2
+XThi1p thi  phib  vctrl vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XThi2n thi  phi   vz    vss sg13_lv_nmos w=8u l=0.13u ng=4
+XThi2p thi  phib  vz    vdd sg13_lv_pmos w=16u l=0.13u ng=8
+
+* --- vr = 0.085 vdd, always on
+XRv1 vdd nv1 vss rppd w=0.5u l=280u b=0     ; top, 3 x 146 kohm
+XRv2 nv1 nv2 vss rppd w=0.5u l=280u b=0
+XRv3 nv2 vr  vss rppd w=0.5u l=280u b=0
+XRv0 vr  vss vss rppd w=0.5u l=77.84u b=0   ; bottom, 0.085 of the string
+XCv  vr  vss cap_cmim w=36.5u l=36.5u        ; 2 pF: the pump amplifier's kick and the string's noise
+
+* --- wire estimates: vctrl to the pump and the V-to-I (~150 um), vz to the C1 plates (~150 um)
+cw_vctrl vctrl vss 30f
+cw_vz    vz    vss 30f
+.ends lf

@@ -1,0 +1,130 @@
+* omux: glitch-free 2:1 clock mux, loop clock (pll) or reference bypass (ref), lagoon-txclk.
+* Ports (the architecture, Blocks and ports): vdd vss pll ref bypass pll_dead ref_dead rstb o sel_pll
+*
+* bypass = 1 selects ref, 0 selects pll. Each side has its own request, cross-coupled with the
+* other side's enable so one side is off before the other turns on:
+*   d_p = not(bypass or en_r)        d_r = not(not bypass or en_p)
+* Each request passes two falling-edge flops clocked by the side's own (buffered) clock, the
+* second flop's output being the side's enable. An enable therefore changes only just after its
+* clock's falling edge, while that clock is low, and the gate NAND(clock, enable) cannot cut a
+* phase. o = NAND(NAND(pc, en_p), NAND(rc, en_r)), buffered.
+* Dead side (the design review, DR-8): pll_dead clears the pll side's two flops asynchronously,
+* ref_dead the ref side's, so the other side's request rises at once and the mux leaves a
+* stopped clock. The clear comes through an rppd/cap_cmim delay of ~2.5 ns (0.69 x 24 kohm x
+* 150 fF): when the flag comes with the clock's freeze (pll_dead is vco_en low), a clock frozen
+* just after its rising edge still gives a high phase of at least that delay, instead of a
+* runt; 40% of the loop clock's period is at most 1.25 ns (320 MHz). No clock edge is needed.
+* Reset: rstb low clears all four flops (through the same delay): o low, sel_pll 0. After rstb
+* rises the side chosen by bypass turns on after two falling edges of its own clock, so with
+* bypass = 1 the output follows ref from a whole ref phase, with nothing cut.
+* sel_pll = en_p (1 while the pll side's enable is active).
+*
+* ---------------------------------------------------------------------------------------
+* omux_dff: falling-edge master-slave flop, static, asynchronous clear (clr = 1, clrb = 0
+* clears; q = 0). Master transparent while ck is high, slave while ck is low. Each latch is a
+* transmission gate into its storage node, a clear gate, and a clocked-inverter keeper that is
+* on only in the latch's hold phase: the keeper is cut whenever the input gate is open, so
+* neither fights the other, and in hold the node is driven by a full CMOS gate (no floating
+* node, no ratioed keeper). ck and ckb are the side's two phases, made once a side (ckb one
+* inverter after ck). Master stores through NAND(a, clrb), slave drives q through NOR(s, clr),
+* so a clear forces both latches to the 0 state without fighting any gate.
+.subckt omux_dff vdd vss d ck ckb clr clrb q
+* master: TG in (on when ck high), mb = NAND(a, clrb), clocked keeper mb -> a (on when ck low)
+XMNT1 d ck a vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; input TG, minimum
+XMPT1 d ckb a vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMPN1 mb a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1       ; NAND2 pull-ups, parallel, minimum
+XMPN2 mb clrb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMNN1 mb a nm vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; NAND2 stack, minimum (drives 2 gates)
+XMNN2 nm clrb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPK1 ka ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1      ; keeper, clocked inverter: off while TG1 is on
+XMPK2 a mb ka vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMNK2 a mb kb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNK1 kb ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* slave: TG in (on when ck low), q = NOR(s, clr), clocked keeper q -> s (on when ck high)
+XMNT3 mb ckb s vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; input TG, minimum
+XMPT3 mb ck s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMPR1 pr s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; NOR2 series pull-ups, 2x width
+XMPR2 q clr pr vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMNR1 q s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; NOR2 pull-downs, parallel, minimum
+XMNR2 q clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPK3 ks ckb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; keeper, clocked inverter: off while TG3 is on
+XMPK4 s q ks vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMNK4 s q kt vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNK3 kt ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+cw_a a vss 0.5f                                           ; 2.5 um planned wire each storage node
+cw_s s vss 0.5f
+cw_q q vss 1f                                             ; 5 um to the next flop / gate
+.ends omux_dff
+*
+* omux_inv: plain inverter, parameterised NMOS width, PMOS twice it (threshold near vdd/2)
+.subckt omux_inv vdd vss a y wn=0.5u
+XMP y a vdd vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1
+XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+.ends omux_inv
+*
+* omux_nand2: NAND2, series NMOS at 2x so rise and fall match an inverter of width wn
+.subckt omux_nand2 vdd vss a b y wn=0.5u
+XMPA y a vdd vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1
+XMPB y b vdd vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1
+XMNA y a n1 vss sg13_lv_nmos w={2*wn} l=0.13u ng=1
+XMNB n1 b vss vss sg13_lv_nmos w={2*wn} l=0.13u ng=1
+.ends omux_nand2
+*
+* omux_nor2: NOR2, series PMOS at 4x
+.subckt omux_nor2 vdd vss a b y wn=0.5u
+XMPA p1 a vdd vdd sg13_lv_pmos w={4*wn} l=0.13u ng=1
+XMPB y b p1 vdd sg13_lv_pmos w={4*wn} l=0.13u ng=1
+XMNA y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+XMNB y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+.ends omux_nor2
+*
+* omux_cdel: clear delay, kb = 1 is "keep running"; c = 1 clears (~2.5 ns after kb falls)
+.subckt omux_cdel vdd vss kb c cb
+XR1 kb kd vss rppd w=0.5u l=46u b=0                      ; 24 kohm (260 ohm/sq x 92 sq)
+XC1 kd vss cap_cmim w=10u l=10u                          ; 150 fF: RC 3.6 ns, 0.69 RC ~2.5 ns to vdd/2
+Xs1 vdd vss kd c omux_inv wn=0.5u                        ; squares the slow RC ramp; c = 1 while clearing
+Xs2 vdd vss c cb omux_inv wn=1u                          ; cb = 0 while clearing (drives 4 latch gates)
+.ends omux_cdel
+*
+.subckt omux vdd vss pll ref bypass pll_dead ref_dead rstb o sel_pll
+* --- clock input buffers: square the edges before flops and gate see them (the same
+* squared clock clocks the flops and enters the gate, so an enable that moves after the
+* flop's falling edge always meets a low clock)
+Xpb1 vdd vss pll p1 omux_inv wn=0.5u                     ; pll input: ~3 fF load on obuf
+Xpb2 vdd vss p1 pc omux_inv wn=1.5u                      ; fanout 3: drives 2 flop clocks and the gate
+Xrb1 vdd vss ref r1 omux_inv wn=0.5u                     ; ref input: same as the pll side
+Xrb2 vdd vss r1 rc omux_inv wn=1.5u
+Xpbb vdd vss pc pcb omux_inv wn=0.5u                     ; pll side's second phase, shared by both flops
+Xrbb vdd vss rc rcb omux_inv wn=0.5u                     ; ref side's second phase
+cw_p1 p1 vss 1f                                          ; 5 um planned wire between the input inverters
+cw_r1 r1 vss 1f
+cw_pc pc vss 4f                                          ; 20 um planned wire to flops and gate
+cw_rc rc vss 4f
+cw_pcb pcb vss 3f                                        ; 15 um planned wire to the two flops
+cw_rcb rcb vss 3f
+* --- control inputs
+Xbi vdd vss bypass bypb omux_inv wn=0.5u
+Xri vdd vss rstb rstn omux_inv wn=0.5u                   ; rstn = 1 in reset
+Xkp vdd vss pll_dead rstn kpb omux_nor2 wn=0.5u          ; kpb = 0: clear the pll side
+Xkr vdd vss ref_dead rstn krb omux_nor2 wn=0.5u          ; krb = 0: clear the ref side
+Xdp vdd vss kpb clp clpb omux_cdel
+Xdr vdd vss krb clr clrb omux_cdel
+* --- requests, cross-coupled with the other side's enable
+Xqp vdd vss bypass en_r d_p omux_nor2 wn=0.5u            ; d_p = not(bypass or en_r)
+Xqr vdd vss bypb en_p d_r omux_nor2 wn=0.5u              ; d_r = not(bypb or en_p)
+* --- two flops a side on the side's own falling edge (the second is the enable)
+Xf1p vdd vss d_p pc pcb clp clpb q1p omux_dff
+Xf2p vdd vss q1p pc pcb clp clpb en_p omux_dff
+Xf1r vdd vss d_r rc rcb clr clrb q1r omux_dff
+Xf2r vdd vss q1r rc rcb clr clrb en_r omux_dff
+* --- gate and combine: pll to o is six inversions, every stage of fanout ~3
+Xgp vdd vss pc en_p gp omux_nand2 wn=1u
+Xgr vdd vss rc en_r gr omux_nand2 wn=1u
+Xgo vdd vss gp gr og omux_nand2 wn=1u
+Xob1 vdd vss og o1 omux_inv wn=1u
+Xob2 vdd vss o1 o omux_inv wn=2u                         ; drives odrv's input (~12 fF) and wire
+cw_o o vss 6f                                            ; 30 um planned wire to odrv
+* --- status
+Xsb1 vdd vss en_p sb omux_inv wn=0.5u
+Xsb2 vdd vss sb sel_pll omux_inv wn=0.5u
+.ends omux

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Drift bench: the band chosen at one temperature extreme must still hold the target at the other.
+
+Row band_hold (drift.margin_pct), one run per corner; both temperatures (-40 and 125 C) run
+inside it (the decks set their own .temp on the corner's header).
+
+Rule, for each target 320, 400, 480 MHz and each direction (pick at -40 C, hold at 125 C;
+pick at 125 C, hold at -40 C):
+  pick  vctrl held at mid = 0.48 vdd (the band-search preset); successive approximation on
+        band<3:0> from the MSB, keeping a bit when the band still runs at or above the target
+        (the band whose frequency at mid is nearest the target from above, as the binary
+        search on the count picks it)
+  hold  at the other temperature that band spans f(0.35 V) .. f(0.80 V); the target must lie
+        inside: margin = min(f(0.80) - target, target - f(0.35)) / target, in %
+margin_pct is the least margin over the three targets and both directions (negative: the
+target falls outside the band's window at the other temperature).
+Frequencies at mid for all bands go to $SIGNOFF_DIR/drift.csv. Only the figure is printed.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import vco_sweep as vs  # noqa: E402
+
+TEMPS = (-40.0, 125.0)
+TARGETS = (320.0, 400.0, 480.0)
+
+
+def sar_pick(fmid, target):
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if fmid[trial] >= target:
+            code = trial
+    return code
+
+
+def main():
+    e = vs.env()
+    vdd = float(e["SIGNOFF_VDD"])
+    mid = float("%g" % (0.48 * vdd))
+    lo, hi = vs.WINDOW
+    fmid = {}
+    for t in TEMPS:
+        r = vs.run_points([(c, mid) for c in range(vs.BANDS)], t, "drift_mid_%g" % t)
+        fmid[t] = {c: r[(c, mid)] for c in range(vs.BANDS)}
+    picks = {t: {ft: sar_pick(fmid[t], ft) for ft in TARGETS} for t in TEMPS}
+    margins = []
+    rows = []
+    for t in TEMPS:
+        other = TEMPS[1] if t == TEMPS[0] else TEMPS[0]
+        codes = sorted(set(picks[t].values()))
+        r = vs.run_points([(c, v) for c in codes for v in (lo, hi)], other,
+                          "drift_hold_%g_at_%g" % (t, other))
+        for ft in TARGETS:
+            c = picks[t][ft]
+            flo, fhi = r[(c, lo)], r[(c, hi)]
+            m = min(fhi - ft, ft - flo) / ft * 100
+            margins.append(m)
+            rows.append((t, other, ft, c, fmid[t][c], flo, fhi, m))
+    with open(os.path.join(e["SIGNOFF_DIR"], "drift.csv"), "w") as fh:
+        fh.write("temp_c,band,f_mid_mhz\n")
+        for t in TEMPS:
+            for c in range(vs.BANDS):
+                fh.write("%g,%d,%.3f\n" % (t, c, fmid[t][c]))
+        fh.write("\npick_temp_c,hold_temp_c,target_mhz,band,f_mid_pick_mhz,"
+                 "f_lo_hold_mhz,f_hi_hold_mhz,margin_pct\n")
+        for row in rows:
+            fh.write("%g,%g,%g,%d,%.3f,%.3f,%.3f,%.3f\n" % row)
+    print("margin_pct = %.3f" % min(margins))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as exc:  # any failure is a failed bench, never a figure
+        with open(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "drift_error.txt"), "w") as fh:
+            fh.write(str(exc) + "\n")
+        sys.exit(1)

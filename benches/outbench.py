@@ -1,0 +1,68 @@
+"""Shared part of the output path's command benches (duty.py, mux.py).
+
+Reads the sign-off environment (SIGNOFF_DIR, _RATIO, _VDD, _HEADER, _NETLIST), opens the
+bench's log in the run folder, runs ngspice decks and finds threshold crossings. Only figures
+go to stdout; every message goes to the log, and a failure ends the bench non-zero.
+"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+
+class Bench:
+    def __init__(self, name):
+        self.name = name
+        self.run = os.environ.get("SIGNOFF_DIR", "/tmp/out2/" + name)
+        os.makedirs(self.run, exist_ok=True)
+        self.logf = open(os.path.join(self.run, name + "_bench.log"), "w")
+        self.stim = os.path.join(os.getcwd(), "benches", "stimuli.spice")
+        self.n = int(float(os.environ.get("SIGNOFF_RATIO", "12")))
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        self.header = os.environ.get("SIGNOFF_HEADER")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not self.header or not self.netlist:
+            self.fail("SIGNOFF_HEADER or SIGNOFF_NETLIST not set")
+        if not os.path.exists(self.stim):
+            self.fail("benches/stimuli.spice missing")
+
+    def log(self, *a):
+        print(*a, file=self.logf, flush=True)
+
+    def fail(self, msg):
+        self.log("FAIL:", msg)
+        print("%s bench failed: %s" % (self.name, msg), file=sys.stderr)
+        sys.exit(1)
+
+    def includes(self):
+        return ".include %s\n.include %s\n.include %s" % (self.header, self.netlist, self.stim)
+
+    def ngspice(self, stem, text, wave, t_end):
+        """Write and run one deck; return the waveform file's columns (checked complete)."""
+        wp = os.path.join(self.run, wave)
+        if os.path.exists(wp):
+            os.remove(wp)
+        dp = os.path.join(self.run, stem + ".sp")
+        with open(dp, "w") as f:
+            f.write(text)
+        lp = os.path.join(self.run, stem + ".log")
+        with open(lp, "w") as lf:
+            r = subprocess.run(["ngspice", "-b", dp], stdout=lf, stderr=subprocess.STDOUT,
+                               cwd=self.run)
+        if r.returncode != 0:
+            self.fail("ngspice returned %d in %s" % (r.returncode, stem))
+        if not os.path.exists(wp):
+            self.fail("no waveform from " + stem)
+        d = np.loadtxt(wp)
+        if d.ndim != 2 or d[-1, 0] < t_end * 0.999:
+            self.fail("transient of %s ended early" % stem)
+        return d
+
+
+def crossings(t0, v, th):
+    """Times where v crosses th (linear between points) and whether each is a rising one."""
+    s = v > th
+    idx = np.nonzero(s[1:] != s[:-1])[0]
+    tc = t0[idx] + (th - v[idx]) * (t0[idx + 1] - t0[idx]) / (v[idx + 1] - v[idx])
+    return tc, s[idx + 1]

@@ -1,0 +1,115 @@
+vtoi: I2 noise, control gain and bandwidth, cold-start settling with fast settle
+* Figures (the project's own rows for vtoi):
+*  i2_noise_100k, i2_noise_1m, i2_noise_10m  I2's relative noise density (1/sqrt(Hz)) that vtoi
+*      delivers to the ring: the noise voltage on vn2 (.noise, default solver) times gm/Id of a
+*      ring I2 sink (16u/0.5u, drain at 0.8 V, the start of its discharge), vctrl at 0.575 V
+*      (mid-window). The sink's own channel noise belongs to the ring, not to vtoi, so it is
+*      not in these figures.
+*  i2_gain      I2(vctrl 0.80 V) / I2(vctrl 0.35 V) of that sink (DC)
+*  i2_bw_mhz    -3 dB frequency of the small-signal vctrl -> I2 transfer at 0.575 V
+*  settle_pct   cold start: supply ramped 0 -> vdd over 0..1 us with the bias block's en tied
+*      to the supply, fs high from 0 to 2.5 us; the largest |I2(t) - I2(settled)| / I2(settled)
+*      over 2.55 .. 3.5 us, in %. I2(settled) is the operating point with fs low and the supply
+*      steady (the filter node then carries no current).
+* Loads on vn2 and vp1: the ring's six I2 sinks and six I1 sources (drains held).
+.include ../analog/vtoi.spice
+.include ../analog/bias.spice
+
+* ---- A: steady supply, for the DC, AC and noise analyses
+VsA vdda 0 {vdd}
+VfsA fsa 0 0
+Vc vctrla 0 dc 0.575 ac 1
+XbA vdda 0 vdda ibcpa ibva ibouta bias
+XLcpA ibcpa ibcpa vdda vdda sg13_lv_pmos w=4u l=1u ng=1
+XLoutA ibouta ibouta vdda vdda sg13_lv_pmos w=4u l=1u ng=1
+XvA vdda 0 vctrla ibva vn2a vp1a fsa vtoi
+* ring loads: five more I2 sinks and six I1 sources, drains held
+VdrA dra 0 0.8
+XRA dra vn2a 0 0 sg13_lv_nmos w=16u l=0.5u ng=1 m=5
+VdpA dpa 0 0.4
+XPA dpa vp1a vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 m=6
+* the measured sink
+VdmA dma 0 0.8
+XMA dma vn2a 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
+* gm probe: the same sink with its gate on vn2 through an ac source
+VdgA dga 0 0.8
+VggA gga vn2a dc 0 ac 0
+XGA dga gga 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
+
+* ---- B: cold start
+VsB vddb 0 PWL(0 0 1u {vdd})
+VfsB fsb 0 PWL(0 0 1u {vdd} 2.5u {vdd} 2.51u 0)
+VcB vctrlb 0 0.575
+XbB vddb 0 vddb ibcpb ibvb iboutb bias
+XLcpB ibcpb ibcpb vddb vddb sg13_lv_pmos w=4u l=1u ng=1
+XLoutB iboutb iboutb vddb vddb sg13_lv_pmos w=4u l=1u ng=1
+XvB vddb 0 vctrlb ibvb vn2b vp1b fsb vtoi
+VdrB drb 0 0.8
+XRB drb vn2b 0 0 sg13_lv_nmos w=16u l=0.5u ng=1 m=5
+VdpB dpb 0 0.4
+XPB dpb vp1b vddb vddb sg13_lv_pmos w=4u l=0.5u ng=1 m=6
+VdmB dmb 0 0.8
+XMB dmb vn2b 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
+.option method=trap
+
+.control
+* values are carried from plot to plot as strings (set x = "$&v")
+* ---- DC: gain over the window
+alter Vc dc = 0.35
+op
+let i35 = -i(VdmA)
+set s35 = "$&i35"
+alter Vc dc = 0.8
+op
+let i80 = -i(VdmA)
+set s80 = "$&i80"
+alter Vc dc = 0.575
+op
+let i2set = -i(VdmA)
+set sset = "$&i2set"
+* ---- gm of the sink at mid-window (ac on the gate probe only)
+alter Vc ac = 0
+alter VggA ac = 1
+ac lin 1 1k 1k
+let gm = mean(real(-i(VdgA)))
+set sgm = "$&gm"
+* ---- vctrl -> I2 bandwidth
+alter VggA ac = 0
+alter Vc ac = 1
+ac dec 100 100k 2g
+let h = abs(i(VdmA))
+let hh = h / mean(h[0,0])
+* -3 dB point: the highest frequency still above 0.7071 (1% grid), no .meas (it would print)
+let fbw = vecmax(real(frequency) * (hh ge 0.7071))
+set sbw = "$&fbw"
+* ---- noise on vn2, input vctrl, one frequency a run
+noise v(vn2a) Vc lin 1 100k 100k
+let nz = mean(onoise_spectrum)
+set sn1 = "$&nz"
+noise v(vn2a) Vc lin 1 1meg 1meg
+let nz = mean(onoise_spectrum)
+set sn2 = "$&nz"
+noise v(vn2a) Vc lin 1 10meg 10meg
+let nz = mean(onoise_spectrum)
+set sn3 = "$&nz"
+* ---- cold start (circuit B); settled value: circuit A at the same vctrl, which is the
+* same circuit with a steady supply and fs low
+tran 2n 3.5u 0 2n
+let i2t = -i(VdmB)
+let win = time ge 2.55u
+let err = abs(i2t - $sset) / $sset * 100 * win
+let settle_pct = vecmax(err)
+let gmid = $sgm / $sset
+let i2_noise_100k = $sn1 * gmid
+let i2_noise_1m = $sn2 * gmid
+let i2_noise_10m = $sn3 * gmid
+let i2_gain = $s80 / $s35
+let i2_bw_mhz = $sbw / 1e6
+echo "i2_noise_100k = $&i2_noise_100k"
+echo "i2_noise_1m = $&i2_noise_1m"
+echo "i2_noise_10m = $&i2_noise_10m"
+echo "i2_gain = $&i2_gain"
+echo "i2_bw_mhz = $&i2_bw_mhz"
+echo "settle_pct = $&settle_pct"
+.endc
+.end
