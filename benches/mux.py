@@ -42,6 +42,7 @@ import sys
 
 import numpy as np
 
+sys.dont_write_bytecode = True   # no __pycache__ in the repo
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from outbench import Bench, crossings  # noqa: E402
 

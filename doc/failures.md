@@ -3,6 +3,43 @@
 Each failure met while designing, as what failed, its cause and the fix. Figures are schematic
 runs (`signoff sim` at the corner named) unless the entry says otherwise.
 
+## vco_core and vtoi
+
+- **The first ring ran at 200 to 530 MHz.** Cause: the 8 um I2 sink went into triode at high
+  current, and the switches, bank junctions and wire put 50 to 70 fF on each node. Fix: 16u/0.5u
+  sinks, 2.5 um switches, 0.35 um NMOS and 3 um PMOS latch devices, small bank switches,
+  I1 = I2/8: 879 MHz at 320 uA of I2.
+- **The ring did not start.** Cause: with en low, stage 1's latch held the state opposite to
+  its inputs against weak 0.5 um holds. Fix: stronger holds on stage 1, with matching dummies on
+  the other stages so that every node carries the same devices.
+- **A series-capacitor LSB broke the bank.** Two minimum cmim in series left a floating node
+  (singular matrix); with a switch between them, the open bit's plates pumped and loaded the
+  node, and the bands were no longer monotonic (step_min -0.07%). Fix: only the 6 fF minimum
+  cmim, with the bit weights spread over the three stages.
+- **The vco bench failed at ss, -40 C (measure out of interval).** Cause: the ring's edges
+  kicked vn2 down 90 mV and made vp1 drift 0.1 V over 10 ns, so the start was slow and the
+  period moved. Fix: local decoupling on vn2 (1 pF) and vp1 (0.5 pF), twice the vp1 diode
+  current, crossings 3 to 5 measured in a longer run.
+- **range_low 300.2 MHz at ff, 125 C.** Fix: Rv 21 to 35 kohm (a smaller fixed part of I2) and
+  more bank range.
+- **Band steps of 10.8% and 10.6%, and a drift margin of only 4.4% at tt.** Fix: smaller bit
+  weights (b2 9 to 8, b3 19 to 17.5 units): steps 9.5% or less, margin 11.2% at tt.
+- **settle_pct 0.63% at sf.** Cause: the 1u/2u fast-settle switch at mid-rail left 3 mV across
+  it at 2.5 us. Fix: a 4u/8u switch: 0.18%.
+- **OPEN: K' falls across the window.** The local gain (1/f) df/dv falls by a factor of 1.6 to
+  2.3 from 0.35 to 0.80 V (vco bench, kprime_spread: 2.31 at ss, -40 C). Causes: I2 is linear in
+  vctrl, so its log-slope falls by I2(0.80)/I2(0.35) ~ 1.8; vtoi's amplifier A2 loses
+  regulation at 125 C (its 4u/1u mirror load leaves the input pair 21 to 30 mV of drain
+  headroom at 0.80 V); the 2.5 um I2 switch, not the sink, sets the current at high I2. A
+  candidate (a square-law term in vtoi, a 40u/1u A2 load, 3.5 um switches) held the spread to
+  1.44 but cut the window ratio at 125 C to 1.20 and failed band_hold at ss (-1.30%) and sf
+  (-1.57%); it was withdrawn. Next: a larger vctrl-dependent share with a smaller fixed part.
+- **OPEN: I2's relative noise density is 1.28e-7 per root Hz at 1 MHz (tt) against the
+  budget of 2.5e-8 (DR-4).** Cause: at 10 MHz the output branch's thermal noise (about 75 uA at
+  gm/Id ~ 10), below 1 MHz flicker. Tried: longer output copies (2.65e-7 / 1.06e-7 / 7.5e-8 at
+  100 kHz / 1 MHz / 10 MHz) and a wider A2 (its loop broke). Next: more current or overdrive in
+  the output branch within vtoi's 0.5 mW.
+
 ## bias
 
 - **The bias bench read 5 us at ff and sf.** Cause: trap integration left an undamped
@@ -47,6 +84,16 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
 
 - (none beyond the pin order above)
 
+## obuf, omux, odrv
+
+- **obuf's first cut: duty 52.8% on clk_p, 47.8% on clk_n at tt, N = 12.** Cause: the ring's
+  legs cross near 0.25 V and are not mirror images inside one edge; one-third-strength
+  cross-coupled pairs in two stages left the two sides switching 116 ps apart, so o took its
+  rise from one leg and its fall from the other. Fix: half-strength pairs in three stages.
+- **A reference behind 200 ohm onto a ~3 fF gate stopped the mux bench (timestep too
+  small).** Cause: a 0.6 ps time constant. Fix: the mux bench drives omux.ref from the source
+  directly (in the product it is the PFD's buffered refo).
+
 ## Benches
 
 - **The pfd bench let a broken PFD pass at ss.** Cause: it took Icp from the PFD's own +-1 ns
@@ -60,5 +107,23 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   staircase of series pulse sources and a pulse count; 45 to 55 s a corner.
 - **The div bench would have passed a dead divider.** Cause: no fb edge after settling recorded
   no failure. Fix: a missing edge is a failure; checked with the ratio-decode fault (0 MHz).
+- **The vco bench ended in "Timestep too small" on its last step at ss, -40 C.** Cause: a
+  stop time of 24.76 ns. Fix: stop times rounded up to 0.1 ns.
+- **The behavioural loop reported a lock for a loop that never locked.** Cause: "the last
+  crossing of 100 ps" ignored where the error ended. Fix: the largest error over the last 40
+  periods is checked, and the run ends in error when it is 100 ps or more.
+- **The behavioural loop's own `.param vdd` overrode the corner's supply.** Cause: ngspice
+  keeps the last `.param`. Fix: the deck takes vdd from signoff's header; a plain run reads it
+  from a one-line file first.
+- **The loop bench measured the ring before its bias had settled.** Cause: one source drove the
+  bias's en and the ring's en, and the 40 kHz replica filter had not settled in a 50 ns run; the
+  tuning curve seemed flat above 0.7 V (band 4: 520.7 and 522.2 MHz at 0.69 and 0.80 V).
+  Fix: the bias is on from the operating point; the ring starts at 0.5 ns.
+- **The loop bench's ring alone ran 7.6% faster than the same ring in the top, and its first
+  lock run started 13 mV off and measured 37.7 ppm.** Cause: the ring ran without obuf and the
+  div2 inputs. Fix: the ring deck carries obuf and both div2; a free run of the whole deck with
+  the PFD off corrects the control voltage (0.5 mV left at tt, N = 12).
+- **The transistor loop took 30 minutes a run.** Cause: about 660 PSP transistors at 50 steps
+  a cycle for 3.5 us. Fix: started locked in frequency and phase, 2 us a run, reltol 3e-3.
 - **The loop bench's first run stopped at its band search.** Cause: `SIGNOFF_RATIO` arrives as
   `12.0`, which `int()` refused. Fix: the bench reads it as a number and rounds it.
