@@ -212,7 +212,7 @@ def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save):
 
 
 def main():
-    ratio = int(round(float(env("SIGNOFF_RATIO", "12"))))
+    ratio = int(round(float(env("SIGNOFF_RATIO"))))
     if ratio not in RATIO_BITS:
         raise BenchError(f"ratio {ratio} is not one of 8, 10, 12")
     target = ratio * FREF

@@ -17,8 +17,8 @@
 *                   this VCO at vctrl_locked
 * Needs no kit models. As a signoff deck bench the header sets vdd; a plain run gives it in a
 * one-line file read first, from a scratch folder (the deck writes its waveform there):
-*   cd /tmp/loop && printf 'supply\n.param vdd = 1.2\n' > vdd.sp
-*   ngspice -b vdd.sp /work/main/benches/loop_behavioural.sp
+*   cd SCRATCH && printf 'supply\n.param vdd = 1.2\n' > vdd.sp
+*   ngspice -b vdd.sp REPO/benches/loop_behavioural.sp
 * Every level is a fraction of vdd, so the figures do not move with the supply corner.
 * Writes the lock transient to loop_behavioural.txt (about 35 MB) in the working folder
 * (wrdata, one time column, names in the first line) for benches/loopmeas.py and

@@ -14,12 +14,17 @@ import numpy as np
 class Bench:
     def __init__(self, name):
         self.name = name
-        self.run = os.environ.get("SIGNOFF_DIR", "/tmp/out2/" + name)
+        self.run = os.environ.get("SIGNOFF_DIR")
+        if not self.run:
+            sys.stderr.write(f"{name}: SIGNOFF_DIR is not set: run it through signoff\n")
+            sys.exit(1)
         os.makedirs(self.run, exist_ok=True)
         self.logf = open(os.path.join(self.run, name + "_bench.log"), "w")
         self.stim = os.path.join(os.getcwd(), "benches", "stimuli.spice")
-        self.n = int(float(os.environ.get("SIGNOFF_RATIO", "12")))
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        if not os.environ.get("SIGNOFF_RATIO") or not os.environ.get("SIGNOFF_VDD"):
+            self.fail("SIGNOFF_RATIO or SIGNOFF_VDD not set: every row of this bench runs at a ratio")
+        self.n = int(float(os.environ["SIGNOFF_RATIO"]))
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.header = os.environ.get("SIGNOFF_HEADER")
         self.netlist = os.environ.get("SIGNOFF_NETLIST")
         if not self.header or not self.netlist:

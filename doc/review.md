@@ -21,13 +21,13 @@ schematic with its `cw_*` wire estimates, nothing drawn yet.
 | DR-8 | the output mux cannot leave a stopped clock | omux with pll_dead, ref_dead and sel_pll (block omux) | row mux_phase (bench mux) with stopped clocks at seeded phases, both ways; planted fault omux_no_dead_clear | built |
 | DR-9 | BIAS_WAIT shorter than the bias row allows; enable path unbenched | bias bench steps en at steady supply as well as ramping the supply | row bias_start (bench bias, the worse of both cases); model-bench cold start with a planted slow bias needs the model | row built; cold start pending (model) |
 | DR-10 | div2 loads one leg of the ring | div2 behind its own input buffer on op, an identical div2 on on as the dummy (top) | rows duty and duty_mismatch (bench duty), which prints op's and on's half-periods | built |
-| DR-11 | the loop bench cannot finish in its time | rows once a ratio; the transistor deck starts locked and runs 3.5 us | the tt, N = 12 loop run timed first; each bench's time at tt in the README | built |
+| DR-11 | the loop bench cannot finish in its time | rows once a ratio; the transistor deck starts locked | the tt, N = 12 loop run timed first (3 us: 26 min of transient on this machine); the bench then corrects the start on the whole deck and aligns the reference, so it starts locked in frequency and phase and runs 2 us instead of the planned 3 to 4 us; each bench's time at tt in the README | built; run length changed from the plan, with its reason in the loop bench |
 
 ## The second review of the plan (R2)
 
 | id | case, in short | finding from the shortest run | fix, or where the rule now stands | state |
 |---|---|---|---|---|
-| R2-1 | the band search starts before vtoi's 50 kHz replica filter settles | see the vtoi bench's settle_pct | vtoi has a fast-settle port fs that shorts the filter resistor while the sequencer is in BIAS_WAIT; the project's row vtoi_settle holds I2 within 0.5% at 2.5 us | see below |
+| R2-1 | the band search starts before vtoi's 50 kHz replica filter settles | held for the plan: the replica filter (500 kohm, 8 pF, 40 kHz) has tau = 4 us, so without help I2 is far from settled at 2.5 us; the loop bench's first ring runs, whose bias started with the ring, read band 4 up to 11% slow | vtoi has a seventh port fs (fast settle) that shorts the filter resistor through a transmission gate while the sequencer is in BIAS_WAIT; bench vtoi prints settle_pct, I2's distance from its settled value at 2.5 us after a cold start with fs high until then (0.004 to 0.18% over the corners in development runs); the project's row vtoi_settle holds it under 0.5% (I2 within 0.5% keeps the ring within about 0.3%, since f goes as I2^0.4 to 0.6) | fixed in vtoi (row vtoi_settle); the sequencer driving fs waits for the logic |
 | R2-2 | a second reference loss during relock discards the codes | not simulated: the logic is not built | rule for the sequencer: once trim has completed, lor in ACQUIRE goes to HOLDOVER and keeps band, trim and the output selection; the search restarts only for a lor before trim completes | not built yet (pending: logic) |
 | R2-3 | a reference gap too short for lor stops the pump and forces a search | not simulated: the logic is not built | rule: a reference edge that returns before lor re-enables the PFD at the next fb falling edge; a lock window in which the pump was stopped is discarded | not built yet (pending: logic) |
 | R2-4 | with no reference at start-up the sequencer hangs with no flag | not simulated: the logic is not built | rule: CTRL.enable raises bias_en and vco_en with the mid preset without a refo edge, so fb runs and the fb-domain detector raises lor | not built yet (pending: logic) |

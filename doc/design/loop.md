@@ -1,0 +1,190 @@
+# Loop: behavioural loop, loop measurements, lock plot
+
+> Development record of this block, kept as the designer wrote it. The runs named here used
+> working copies of the sign-off configuration (signoff/h_*.toml, not kept) that held the same
+> benches as signoff/txclk.toml, and scratch decks in scratch folders that are not kept. The
+> figures that are signed are those of the whole run, in doc/results.md.
+
+Plain facts; each figure names the run that made it. Plain runs were made in (scratch folder, not kept) with
+ngspice-45 (one thread); `signoff sim` runs used the scratch configuration signoff/h_loop.toml
+(bench `loopb` = benches/loop_behavioural.sp). The machine was shared with five other workers,
+so wall times are indicative.
+
+## Files
+
+- `benches/loop_behavioural.sp`: the whole loop at N = 12 closed on behavioural blocks (the
+  architecture, Build order 1): ideal three-state PFD with a 200 ps reset delay (XSPICE d_dff,
+  d_and, bridges with 1 ps delays), ideal matched pump of 18 uA, the filter with ideal R 20 kohm,
+  C1 31.8 pF, C2 1.27 pF, a linear VCO f = 486.7 MHz x (1 + 0.55 (vctrl - 0.575)) as a phase
+  integrator (a current into 1 F), an ideal divide by 12 taken from the VCO phase. Starts at
+  vctrl = 0.45 V, 0.1 V under its locked value.
+- `benches/loopmeas.py`: numpy module and command line; freq_error_ppm, spur_dbc, power_mw
+  (and vctrl_mean for the module) from an ngspice wrdata file; fails with exit 2 on bad input.
+- `tools/plot_lock.py`: PNG of vctrl and output frequency against time from the same file.
+- `tests/test_loopmeas.py`, `tests/cases/loopmeas_pm.txt`: known-answer checks of loopmeas.
+
+## Behavioural loop
+
+Command (plain): `cd (scratch folder, not kept) && printf 'supply\n.param vdd = 1.2\n' > vdd.sp &&
+ngspice -b vdd.sp benches/loop_behavioural.sp` (the deck takes vdd from signoff's
+header; a plain run gives it in a file read first). As a bench:
+`signoff sim signoff/h_loop.toml loopb --corner tt`.
+
+| figure | tt | ss, ff, sf, fs |
+|---|---|---|
+| lock_us | 2.3547 | 2.3547 |
+| vctrl_locked (V) | 0.54997 | 0.54997 |
+| freq_error_ppm | 0.167 | 0.167 |
+| fc_mhz | 1.2781 | 1.2781 |
+
+The corners give the same figures: the blocks are ideal and every level is a fraction of vdd.
+Run time: 4.8 to 5.5 s plain (310 000 time points, `tran 20p 6u 0 20p uic`), 5.0 to 6.4 s a
+corner through `signoff sim`. The deck writes loop_behavioural.txt (about 35 MB) where it runs.
+
+Checks made on its waveform (plain run at 1.2 V):
+
+- Lock time from edges (loopmeas.phase_errors on v(ref) and v(fb) crossings of vdd/2): the last
+  reference edge with an fb error over 100 ps is at 2.3526 us, the next is under; the deck's
+  continuous error crosses 100 ps for the last time at 2.3547 us.
+- Edges: loopmeas's rising crossings of v(op) agree with the integer points of the VCO phase
+  (rebuilt from v(perr)) within 0.13 ps from 4 to 6 us.
+- Static phase: fb settles 16 ps after ref (edge-based, last 40 periods 15.8 to 16.4 ps). The
+  bridges see each crossing at the first time point past it (20 ps steps); it sits under the
+  100 ps bound and adds no charge (both sides pulse for the whole reset delay).
+- `python3 benches/loopmeas.py loop_behavioural.txt --ratio 12 --vdd 1.2 --out 'v(op)'
+  --outn 'v(on)' --ref 'v(ref)' --isup ''`: freq_error_ppm = 0.115, spur_dbc = -84.0 (the
+  matched ideal pump leaves no ripple). The deck's own 0.167 ppm uses a window 1 ns earlier
+  and meas's 7-digit result (0.1 ps on the 1 us span).
+- Spur on a closed loop with a known answer: the same deck with a 100 nA leak from vctrl to
+  ground (scratch copy). loopmeas gives -53.5 / -64.6 / -71.2 dBc at 1, 2, 3 x fref; the pulse
+  train of the leak's charge (q = 100 nA x 25 ns each period, 139 ps wide) through the filter's
+  |Z| and the VCO gives -53.7 / -65.6 / -72.7 dBc. The leak also holds fb 139 ps off, so the deck
+  stopped with "not locked" (exit 1), as it should.
+- Phase step (scratch copy, started locked, reference as PWL with a +1 ns step at 0.5 us, run
+  3.5 us): fb-ref error -1000 ps at 0.504 us, -418 ps at 0.604, +39 at 0.754, +133 at 1.004
+  (overshoot 13%), +108 at 1.254, +70 at 1.504, +25 at 2.004, +8 at 2.504, +4 ps at 3.454 us;
+  freq_error_ppm over the last 40 periods (2.48 to 3.48 us) 4.2.
+
+Plot: `python3 tools/plot_lock.py loop_behavioural.txt --ratio 12 --vdd 1.2 --out 'v(op)'
+--outn 'v(on)' -o lock.png` takes 1.4 s and writes 38 kB.
+
+## loopmeas: interface
+
+Input: ngspice `wrdata` with `set wr_singlescale` and `set wr_vecnames` (first line the names,
+`time` first). Default columns are the transistor loop deck's `wrdata FILE v(clk_p) v(clk_n)
+v(vctrl) i(vdd) v(refo) v(fb)`:
+
+- edges: rising crossings of 0 by v(clk_p) - v(clk_n) (or of vdd/2 by one leg with outn None),
+  linear interpolation, armed 10% of vdd below the level;
+- window: from the refo rising edge 40 before the last to the last (ref None: the last 40/fref
+  of the data);
+- freq_error_ppm = |(M - 1) / (t_M - t_1) / (N fref) - 1| x 1e6 over the M edges in the window;
+- spur_dbc: least-squares fit of the edge times to a + b k + the three reference harmonics (for
+  a whole number of reference periods, the coherent DFT of the deviation from the line), beta
+  = 2 pi f_out A_h, level 20 log10(beta / 2); the largest of h = 1, 2, 3;
+- power_mw = |time mean of vdd x i(vdd)| over the window; vctrl_mean likewise.
+
+Module: `loopmeas.measure(path, ratio, vdd, out=..., outn=..., ref=..., isup=..., vctrl=...,
+fref=40e6, periods=40)` returns a dict (freq_error_ppm, spur_dbc, power_mw, vctrl_mean,
+fout_mhz, edges, t0, t1) or raises `loopmeas.MeasureError`. Command line prints only
+`name = number` lines, exits 2 with a message on stderr (no '=' in it) and no figure when the
+file is malformed, a named column is missing, the window is longer than the data, or the
+window holds fewer than half of N x 40 edges.
+
+Tests: `python3 -m pytest -q tests/test_loopmeas.py`: 15 passed in 4.6 to 6.5 s. The PM case
+gives -40.03 / -49.85 / -59.90 dBc against -40 / -50 / -60 built in, freq_error_ppm 20.7 against
+20 (the window's end edges carry the modulation and 0.5 ps rms jitter).
+
+## Draft for the transistor loop deck (started locked)
+
+Start:
+- Use `.ic v(vctrl)=v0 v(xt.xlf.vz)=v0` without `uic`. The initial operating point then holds
+  both filter nodes at v0 (no charge moves between C1 and C2 at t = 0) and solves everything
+  else: the bias is at its current (uic would start it from zero and take its start-up time,
+  up to 2 us by its row), the ring sits in its en-low hold state until vco_en rises. With
+  extracted nets, `.ic` reaches the NET__* pieces only without uic (signoff help spec).
+- Keep pfd_en low through the operating point and the ring's start; enable the PFD a few ns
+  before the reference edge that is placed on an fb rising edge (benches/loop.py's align run).
+  The behavioural loop started this way (phase aligned, v0 exact) holds the error under 1 ps.
+- Take v0 from the whole deck, not from the ring alone: obuf and the two div2 inputs load
+  op/on, so the ring in the top runs slower at a given vctrl. The align run already runs the
+  whole deck with the PFD off; measuring fb's period there and moving v0 by
+  (N fref - f) / (K' f) gives the locked value. Mean frequency error over the last 40 periods in
+  the behavioural loop, started phase-aligned at v0 + dv:
+
+| run | dv 3 mV | 10 mV | 30 mV | 100 mV |
+|---|---|---|---|---|
+| 2.5 us | 6.6 ppm | 42 | 138 | 511 |
+| 3.0 us | 2.8 | 3.7 | 42 | 159 |
+| 3.5 us | 0.4 | 0.5 | 17 | 38 |
+
+Transient: `.option method=trap`, `tran 40p 3.5u 0 40p`: 52 steps a 480 MHz cycle, 78 at
+320 MHz. 20p doubles the points for no gain in these figures.
+
+Windows for a 3.5 us run: 0 to ~0.1 us start (ring start, PFD enabled on the aligned edge);
+to 2.5 us settling (if a phase step is applied for step_error_pct, put it at 0.5 us: in the
+behavioural loop a 1 ns step is 8 ps by 2.5 us and leaves 4.2 ppm in the window); 2.5 to 3.5 us,
+the last 40 refo periods: freq_error_ppm, spur_dbc, power_mw.
+
+Run time, measured on the whole top at tt (scratch copies of analog/ in (scratch folder, not kept);
+trim 3, N = 12, four loads a leg, `.option method=trap`, `tran 40p 100n 0 40p`, .ic at v0
+without uic):
+- With vtoi (copy of 00:50 UTC) and the 00:48 vco_core, band 0 (740 MHz), PFD on: 100 ns took
+  61.8 s: 3011 accepted and 760 rejected time points, 17 716 iterations, 84% of the time in
+  device evaluation. Band 4 (480 MHz), PFD off: 53.7 and 58.9 s wall for 100 ns. A 3.5 us run
+  is then about 31 to 36 minutes a (corner, ratio); the three locked rows need 15 of them.
+- Earlier, with a four-device vtoi stand-in and the 00:35 vco_core: 100 ns in 57.2 s (19 225
+  iterations); `reltol=3e-3` cut the iterations by 30% (13 366, 2 rejected points; its effect on
+  the figures is not checked); `.option klu` gave no gain. With that vco_core the initial
+  operating point failed (`Timestep too small; initial timepoint: trouble with node "ref_in"`,
+  NaN branch currents; it ran with `rshunt=1e9`); with the 00:48 vco_core it converges as is.
+
+Starting point, measured at tt, band 4 (the same scratch copies):
+- The ring alone (bias, vtoi, vco_core) with the bias enabled in the operating point runs at
+  538.2 MHz at vctrl 0.568 V; the whole top at 0.568 V runs at 497.3 MHz (obuf, the two div2
+  inputs and their wires on op/on): 7.6% slower. The ring alone with the bias's en rising at
+  0.5 ns, measured between 6th and 16th rising edge of a 40 ns run (the form of
+  benches/loop.py's ring_freqs), gives 480.7 MHz: the bias and vtoi's 40 kHz replica filter
+  have not settled.
+- Time step: the ring alone at 0.568 V gives 480.90 / 480.86 / 480.70 / 479.82 MHz with
+  5 / 10 / 20 / 40 ps steps (en rising at 0.5 ns): 0.2% between 5 and 40 ps.
+- Ring alone, bias on: band 4 501.2 / 533.0 / 560.4 MHz and band 5 463.9 / 493.4 / 519.0 MHz at
+  0.45 / 0.55 / 0.65 V (K' 0.555 /V at 0.55 V in band 4). The whole top in band 4 ran at
+  480.79 MHz at 0.508 V (100 ns, PFD off), so v0 = 0.505 V.
+
+## Trial: the whole transistor loop, tt, N = 12 (scratch, before benches/loop.py ran)
+
+Scratch deck (scratch folder, not kept): copies of analog/ at about 00:50 UTC, band 4, trim 3,
+r1 r0 = 10, four loads a leg, `.ic v(vctrl)=0.505 v(xt.xlf.vz)=0.505` without uic,
+`.option method=trap`, `tran 40p 3.5u 0 40p`, PFD enabled at 63.5 ns, reference placed on the
+fb edge of the align run (which had been made at v0 = 0.508 V).
+
+- Run time 1817 s wall (30.3 min): 99 974 accepted and 18 228 rejected points, 541 522
+  iterations, 90% of the time in device evaluation.
+- `loopmeas.measure(full.txt, ratio=12, vdd=1.2, fref=40e6, periods=40)` (default columns,
+  differential crossing, window on refo edges 2.47 to 3.47 us): freq_error_ppm 15.1,
+  spur_dbc -63.4 (levels -65.3 / -68.0 / -63.4 dBc at 1, 2, 3 x fref), power_mw 1.94,
+  vctrl_mean 0.5048, fout 479.993 MHz. One leg alone: clk_p -62.7 dBc, clk_n -54.5 dBc.
+- The start was not aligned: fb came 8.4 ns (four VCO cycles) later than in the align run,
+  the loop took up to 8 ns of phase error, vctrl went to 0.60 V at 0.13 us and back by 0.6 us
+  (tools/plot_lock.py on full.txt). Cause: the divider's state in the initial operating point
+  follows the .ic; the align run at v0 = 0.505 V (gmin stepping in both) puts fb's first edge
+  at 26.97 ns, as in the locked run, against 18.61 ns at 0.508 V. So the align run must use the
+  locked run's exact .ic (benches/loop.py does), and v0 must be corrected before the align run,
+  not after.
+- refo - fb error, edge-based: -233 ps at 2.0 us, -196 at 2.5, -184 at 3.0, -179 ps at 3.45 us:
+  refo leaves the PFD's reference buffer while fb is taken at the PFD's input, so a constant
+  offset of the buffer's delay is expected there (that delay was not measured apart); the
+  slow drift is the tail of the start.
+
+Second trial, started locked as drafted above ((scratch folder, not kept): the same deck with the
+reference placed on fb's first edge of the align run made at v0 = 0.505 V: td = 26.3456 ns,
+PFD enabled at 22 ns):
+
+- Run time 1831 s wall (30.5 min): 99 857 accepted and 18 543 rejected points.
+- loopmeas (default columns, window 2.477 to 3.477 us): freq_error_ppm 2.06, spur_dbc -60.5
+  (levels -61.6 / -60.5 / -62.8 dBc), power_mw 1.94, vctrl_mean 0.5048, fout 480.001 MHz;
+  one leg alone: clk_p -60.3 dBc, clk_n -50.6 dBc.
+- vctrl stays within 0.4998 to 0.5057 V in the first microsecond; refo - fb is -253 ps at
+  0.10 us, -178 ps at 1.0 us and -179.3 to -180.1 ps from 1.5 to 3.45 us.
+- tools/plot_lock.py on full2.txt: 58 kB PNG in 1.5 s.

@@ -1,0 +1,161 @@
+# Oscillator: vtoi and vco_core (notes for the datasheet)
+
+> Development record of this block, kept as the designer wrote it. The runs named here used
+> working copies of the sign-off configuration (signoff/h_*.toml, not kept) that held the same
+> benches as signoff/txclk.toml, and scratch decks in scratch folders that are not kept. The
+> figures that are signed are those of the whole run, in doc/results.md.
+
+Schematic figures only (wire estimates `cw_*` in place, no layout yet). Each figure names the
+run that made it. `signoff sim signoff/h_osc.toml BENCH --corner C` is the helper's scratch
+configuration (cells vtoi, vco_core, bias; the same benches as the project's configuration).
+
+## vco_core
+
+- Ring of three differential regenerative delay elements after Chen, Liao and Tzou (ISCAS 2000),
+  section 3. Each element: two C2MOS inverters cross-coupled as a latch; the input-gated
+  devices sit at the rails and the latch-gated devices at the output (the Fig. 8(b)
+  arrangement), and each inverter's two input devices take the same input, so a stack can
+  only pull its output one way in each half cycle (no path vdd to vss). Four input-controlled
+  switches: an NMOS switch per node to its own I2 sink (gate vn2) and a PMOS switch per node
+  from an I1 source (gate vp1), I1 = I2/8.
+- Stage 1 takes stage 3's outputs crossed; op/on are stage 3's latch nodes. Both nodes of
+  every stage carry the same devices and the same bank, so the differential crossing is
+  symmetric; one leg at vdd/2 is not (42% high, ss 125 C, first-cut sizing, ideal bias): the
+  I2 phase makes each fall slower than each rise, and obuf takes the legs as a pair.
+- en low: footers cut every I2 sink, headers every I1 source, and every stage is held at
+  outp = vdd, outn = vss; stage 1, whose inputs then ask it to discharge outp, has stronger
+  holds so the held state is the only DC solution. When en rises stage 1 discharges p1 at
+  once, so the ring starts on the first I2 edge (every run of the vco bench starts it this
+  way: 32 starts a temperature at every corner).
+- Band bank: cap_cmim through NMOS switches, the same bank on both nodes of a stage; the bit
+  weights are spread over the three stages (ring-total 2, 4, 8, 18 units of the least 6 fF
+  cmim) so that the least cmim serves an LSB of about 10% of frequency; code +1 always adds cap.
+- Local decoupling on vn2 (1 pF to vss) and vp1 (0.5 pF to vdd): without them the ring's
+  edges kicked vn2 down 90 mV at start and vp1 drifted 0.1 V over 10 ns (ss, -40 C).
+- Frequency against I2 (ideal bias, code 0, tt, a first-cut bank): 662 MHz at 160 uA a sink,
+  879 MHz at 320 uA, i.e. f goes as about I2^0.4 (part of each stage delay is the latch's
+  regeneration).
+
+## vtoi
+
+- Iout = Vrep/Rv + vctrl/Rc into the vn2 diode (2.67:1 to each ring sink); Vrep is the Vsg of
+  a PMOS replica with its bulk at its source (about |Vtp|), held across Rv (rppd, ~35 kohm) by
+  amplifier A1, whose output reaches the output copy through Rf-Cf (500 kohm rppd, 8 pF cmim:
+  40 kHz). fs shorts Rf through a transmission gate. Amplifier A2 holds vctrl across Rc (rppd,
+  ~9.3 kohm). Both amplifiers have NMOS pairs in weak inversion: a PMOS pair has no headroom at
+  vctrl = 0.80 V with a 1.14 V supply.
+- vctrl enters gates only.
+
+## Figures: vco bench (rows range_low, range_high, band_overlap, band_order)
+
+Command: `signoff sim signoff/h_osc.toml vco --corner C` (both temperatures of the rows'
+`at`; 32 transients a temperature, one ngspice process each; wall time 92 to 112 s a corner
+with the two temperatures side by side).
+
+| corner | temp | fmin_mhz (<= 300) | fmax_mhz (>= 510; 587 target) | overlap_pct (>= 1) | step_min_pct (>= 0.5) |
+|---|---|---|---|---|---|
+| tt | -40 | 216.04 | 795.64 | 19.02 | 4.14 |
+| tt | 125 | 222.04 | 807.44 | 17.47 | 4.15 |
+| ss | -40 | 162.41 | 612.96 | 14.18 | 4.28 |
+| ss | 125 | 166.81 | 617.16 | 12.36 | 4.29 |
+| ff | -40 | 284.01 | 1003.7 | 22.09 | 3.98 |
+| ff | 125 | 289.85 | 1010.3 | 20.70 | 4.00 |
+| sf | -40 | 210.51 | 760.75 | 18.04 | 4.12 |
+| sf | 125 | 219.35 | 778.76 | 15.97 | 4.14 |
+| fs | -40 | 221.20 | 827.07 | 19.81 | 4.15 |
+| fs | 125 | 223.83 | 828.96 | 18.71 | 4.16 |
+
+Least margins: range_low at ff 125 C (290 MHz, 3.4% under 300); range_high at ss -40 C
+(613 MHz, 4.4% over the 587 MHz headroom target). Largest step between adjacent band centres
+(from the tuning CSVs of the tt and ff runs): 9.5% (codes 0 to 1, tt), 9.4% (7 to 8, tt).
+Window ratio f(0.80)/f(0.35) at tt: 1.32 to 1.38 over the bands (K' about 0.62 to 0.72 /V,
+above the 0.55 /V target). doc/plots/tuning_tt.png comes from the two tt tuning CSVs
+(`python3 tools/plot_tuning.py tt-40/tuning.csv tt125/tuning.csv`).
+
+Second pass, the same bench with the K' figures added (41 transients a temperature: bands 0, 8,
+15 also at 0.4625, 0.575, 0.6875 V; `signoff sim signoff/h_osc2.toml vco --corner tt`, 2 min
+30 s wall): tt -40 C fmin 216.04, fmax 795.64, overlap 19.02, step_min 4.14, kprime_spread
+1.887, kprime_min_pv 0.475; tt 125 C 222.04, 807.44, 17.47, 4.15, 1.660, 0.495. ss (same command, --corner ss, 2 min 40 s): -40 C 162.41, 612.96,
+14.18, 4.28, kprime_spread 2.305, kprime_min_pv 0.357; 125 C 166.81, 617.16, 12.36, 4.29,
+1.840, 0.395. ff (--corner ff): -40 C 284.01, 1003.7, 22.09, 3.98, 1.754, 0.534;
+125 C 289.85, 1010.3, 20.70, 4.00, 1.624, 0.550. kprime_spread is over 1.6 at tt, ss and ff
+(not run at sf, fs in this pass). Segment K' in
+band 0 at tt -40 C: 0.90, 0.71, 0.57, 0.48 /V (the plot's tt curves now show the five points
+in bands 0, 8, 15).
+
+## Figures: drift bench (row band_hold)
+
+Command: `signoff sim signoff/h_osc.toml drift --corner C`; 44 transients in one run (all bands at
+mid = 0.48 vdd at both temperatures, then the picked bands at the window ends at the other one).
+
+| corner | margin_pct (>= 0) | wall time |
+|---|---|---|
+| tt | 11.18 | 136 s |
+| ss | 8.96 | 129 s |
+| ff | 9.42 | 163 s |
+| sf | 5.33 | 132 s |
+| fs | 13.04 | 141 s |
+
+Least: sf, the 480 MHz target picked at one extreme (run folder drift.csv lists each pick).
+
+## Planted faults (checked on scratch copies with the vco bench, helper's own header)
+
+- band_bits_swapped (b1 and b2 swapped in every bank): tt -40 C step_min_pct = -26.46
+  (band_order fails; clean 4.14).
+- i2_from_cgm (I2's fixed part from the constant-gm current on ib): ff 125 C fmin_mhz = 314.36
+  (range_low fails; clean 289.85).
+
+## Figures: vtoi bench (the project's own vtoi figures)
+
+Command: `signoff sim signoff/h_osc.toml vtoi --corner C` (about 6 s a corner).
+
+| corner | i2_noise_100k | i2_noise_1m | i2_noise_10m | i2_gain | i2_bw_mhz | settle_pct |
+|---|---|---|---|---|---|---|
+| tt | 3.47e-7 | 1.28e-7 | 7.86e-8 | 1.801 | 162 | 0.025 |
+| ss | 3.63e-7 | 1.38e-7 | 8.88e-8 | 1.930 | 118 | 0.011 |
+| ff | 3.24e-7 | 1.17e-7 | 6.96e-8 | 1.814 | 209 | 0.041 |
+| sf | 3.40e-7 | 1.24e-7 | 7.41e-8 | 1.825 | 174 | 0.180 |
+| fs | 3.47e-7 | 1.30e-7 | 8.36e-8 | 1.899 | 142 | 0.004 |
+
+- I2 noise is over the architecture's 2.5e-8 per root Hz budget at every frequency: at 10 MHz
+  the floor is the thermal noise of the output branch (vn2 diode, Ictl mirror pair, Rc) at
+  Iout ~ 75 uA with gm/Id ~ 10; below 1 MHz flicker. The ring's frequency moves as I2^0.4
+  (above), so the frequency noise is 0.4x the I2 figure. Two quick variants were tried at tt
+  (longer output copies: 2.65e-7 / 1.06e-7 / 7.5e-8, and a wider A2: broke the loop) and are
+  not in the design.
+- settle_pct: cold start, fs falling at 2.5 us; largest error over 2.55 to 3.5 us.
+
+## Other runs (scratch decks, tt)
+
+- Power at 478 MHz (band 5, vctrl 0.62 V, 10 fF a leg): ring 0.253 mW; vtoi with the bias
+  block 0.321 mW.
+- en low, DC: ring supply current 1.4 nA.
+
+## Second pass: K' across the control window (finding; the fix is not in the design yet)
+
+- The loop bench's ring run (band 4: 397, 451, 498, 521, 522 MHz at 0.35 .. 0.80 V, tt 27 C)
+  ties the bias block's en to the ring's en with fs low and measures within 50 ns, before
+  vtoi's replica filter and the bias have settled. The same deck with the bias en tied to the
+  supply (scratch run, tt 27 C, no leg load) gave 450, 499, 541, 576, 606 MHz: no flattening,
+  but the segment K' still falls from 0.92 to 0.45 /V across the window.
+- Three causes found (scratch DC and ring runs of this design):
+  1. I2 is linear in vctrl, so d ln I2/d vctrl = b/(a + b vctrl) falls by I2(0.80)/I2(0.35)
+     (~1.8) over the window: 1.60 to 1.09 /V (tt -40 C, DC).
+  2. A2 loses regulation at the top at 125 C: its 4u/1u mirror load puts the pair's drains
+     within 21 to 30 mV of their sources at vctrl 0.80 V, and z leaves vctrl by 33 to 62 mV
+     (every corner at 125 C, DC). The extra I2 this gives makes the top segment steeper by
+     accident (tt 125 C: segment K' 0.82, 0.62, 0.50, 0.54 /V in band 0, spread 1.66).
+  3. In the ring the I2 switch (2.5u/0.13u), not the sink, sets the current at high I2: the
+     sink's drain sits at 0.16 V when outn passes 0.9 V (tt 125 C, band 0, vctrl 0.80 V), so
+     d ln f/d ln I2 falls from ~0.57 to ~0.42 across the window (tt -40 C, band 4).
+- A candidate that fixes all three (vtoi: A2 load 40u/1u, MPC/MPCO 32u/0.5u, Rc 140 squares,
+  Rv 40 squares, a square-law term from an NMOS 1u/2.6u on vctrl plus a 0.75u/0.5u one over a
+  diode, mirrored into vn2 through 8u/0.5u PMOS; vco_core: XS2/XS4 3.5u) gave kprime_spread
+  1.36/1.11 (tt -40/125 C), 1.44/1.11 (ss), 1.30/1.09 (ff), 1.37/1.11 (sf), 1.35/1.11 (fs),
+  and passed range_low, range_high, band_overlap and band_order at every corner and both
+  temperatures (fmin 295.6 MHz at ff 125 C; fmax 567.6 MHz at ss 125 C, short of the 587 MHz
+  target). It failed band_hold: drift margin_pct -1.57 at sf and -1.30 at ss (3.73 at tt, 7.63 at ff;
+  fs not run), because its window
+  ratio fell to 1.20 to 1.25 at 125 C (K' 0.32 to 0.49 /V). It is therefore not in the design;
+  the next step is a larger variable share (Rc and the square-law term ~1.5x) with the fixed part
+  cut to keep fmin under 300 MHz at ff 125 C.

@@ -1,0 +1,218 @@
+# Output path: obuf, omux, odrv; duty and mux benches
+
+> Development record of this block, kept as the designer wrote it. The runs named here used
+> working copies of the sign-off configuration (signoff/h_*.toml, not kept) that held the same
+> benches as signoff/txclk.toml, and scratch decks in scratch folders that are not kept. The
+> figures that are signed are those of the whole run, in doc/results.md.
+
+Plain facts; each figure names the run that made it. Runs used the scratch configuration
+signoff/h_out.toml (not committed; copies h_out_<tag>.toml for parallel runs), of the same
+benches and cells as the entries proposed for the project's configuration. The machine was
+shared with five other workers, so wall times are indicative.
+
+## Blocks
+
+- `analog/obuf.spice` (vdd vss ip in ib o): ring op/on to single-ended CMOS. Three stages,
+  each two equal inverters (one a leg) tied by a cross-coupled pair of half their strength,
+  then an output inverter on each side (o, and an equal dummy). The ring's legs are not mirror
+  images inside one edge (the high node falls first, by I2; the low node rises on
+  regeneration; they cross near 0.25 V, each leg has ~40% duty at its mid-swing), but
+  in(t) = ip(t + T/2), so their crossings are half a period apart. The pairs make each stage's
+  two outputs switch at one instant set by both legs; the block maps onto itself when ip and in
+  are swapped. ib: a diode-connected PMOS terminates bias.ib_out's 10 uA (the block itself
+  needs no bias current).
+- `analog/omux.spice` (vdd vss pll ref bypass pll_dead ref_dead rstb o sel_pll): glitch-free
+  2:1 clock mux. bypass = 1 selects ref, 0 selects pll. Requests cross-coupled with the other
+  side's enable: d_p = not(bypass or en_r), d_r = not(not bypass or en_p). Two falling-edge
+  flops a side (omux_dff: static transmission-gate master-slave with asynchronous clear),
+  clocked by the side's own buffered clock; the second flop's output is the enable, and the
+  buffered clock that clocks the flops is the one that enters the gate NAND(clock, enable), so
+  an enable always moves while its clock is low. o = NAND(NAND(pc, en_p), NAND(rc, en_r)),
+  buffered. sel_pll = en_p.
+  - omux_dff (second pass): each latch is a transmission gate into its storage node, a clear
+    gate (NAND with clrb in the master, NOR with clr in the slave) and a clocked-inverter
+    keeper that is on only in the latch's hold phase, so the keeper is cut whenever the input
+    gate is open (no ratioed fight, no floating node in hold). The two clock phases are made
+    once a side (pc, then pcb one inverter later; rc, rcb), shared by both flops. Planned-wire
+    capacitors cw_* on the storage nodes (0.5 fF), flop outputs (1 fF), the clock phases
+    (3 to 4 fF) and between the input inverters (1 fF). The clear delay ends in two inverters
+    (c, cb) instead of three. 140 transistors flattened (147 in the first pass).
+  - Dead side: pll_dead clears the pll side's two flops, ref_dead the ref side's, without any
+    clock edge, through an rppd/cap_cmim delay (24 kohm, 150 fF: ~2.5 ns to the inverter's
+    threshold at tt). The delay is there because pll_dead is vco_en low, which comes with the
+    ring's freeze: a clock frozen just after its rising edge would otherwise give a runt. With
+    the delay the high phase in progress lasts at least ~1.8 ns at ff (estimated from the rppd
+    and cap_cmim spreads, -20% and -10%; not simulated alone), over
+    40% of the 320 MHz period (1.25 ns).
+  - Reset: rstb low clears all four flops (through the same delay): o low, sel_pll 0. After
+    rstb rises, the side chosen by bypass turns on after two falling edges of its own clock, so
+    with bypass = 1 the output starts on a whole reference phase.
+- `analog/odrv.spice` (vdd vss i op on): op path four inverters (0.5/1, 1.5/3, 4.5/9, 16/32 um
+  n/p, fanout ~3); on path a transmission gate of the first inverter's sizes, then the same
+  three inverters; weak cross-coupled pairs (1/4) tie the paths at the second and third stage
+  outputs. Drives the common load (four branches of 0.5 mm pi wire and a 15 fF pin a leg).
+
+## Benches
+
+- `benches/duty.py` (command bench, figure duty.duty_pct, rows duty and duty_mismatch): bias,
+  vtoi, vco_core (the osc helper's ring), div2 on op and an equal dummy div2 on on, obuf, omux
+  in pll mode, odrv with the common loads; vctrl from an ideal source. The band comes from a
+  successive approximation at vctrl = 0.48 vdd (keep a bit while the ring is at or above the
+  target), then vctrl from secant steps inside 0.35 to 0.80 V (the run fails if the ring is not
+  within 2% of N x 40 MHz). Every search run is the same deck, so a mismatch sample keeps its
+  devices. Duty is the mean over 12 output periods after 30 ns, printed three times: clk_p at
+  vdd/2, clk_n at vdd/2, the differential crossing (clk_p high); beside it op_high_ps,
+  op_low_ps, on_high_ps, on_low_ps (each leg at its own mid-swing). Block power (obuf, omux,
+  odrv with its loads, each on its own supply source) goes to duty_bench.log.
+  omux.ref gets an ideal 40 MHz clock with 1 ns edges (the product has the pfd's refo there).
+- `benches/mux.py` (command bench, figure mux.min_phase_pct, row mux_phase): obuf driven by an
+  ideal differential loop clock (120 ps ramps) at N x 40 MHz, an ideal 40 MHz reference with
+  1 ns edges straight into omux.ref (the reference path through the pfd is not in this bench),
+  omux, odrv with the common loads. One transient of 20 windows from a fixed seed
+  (numpy default_rng(7100 + N), the same at every corner): 8 switches each way, each after a
+  seeded stretch of one loop-clock low phase (a new phase of pll against ref) and at a seeded
+  instant against ref; the loop clock frozen high (in the first tenth of its high phase, the
+  hard case for the clear) and low, with pll_dead and bypass raised at the freeze; the
+  reference frozen high and low with ref_dead raised and bypass dropped at the freeze.
+  Figure: shortest high or low phase of clk_p and of clk_n at vdd/2 after reset, % of the loop
+  clock's period; set to 0 if, in any window, the output does not follow the selected clock
+  (16 ns check after the longest settling time: every source edge answered within 2 ns by an
+  output edge of the same sense, no extra edge). Integration (second pass): trap with
+  xmu = 0.45, time step cap T/10, and extra points on each reference ramp's own straight line
+  at 3/8, 1/2 and 5/8 of the ramp (where omux's input buffer switches), so the step control has
+  breakpoints there; see the design failures for why each is there.
+- `benches/outbench.py`: the part the two command benches share (environment, log, failure
+  exit, the include lines, one ngspice run with its checks, threshold crossings).
+- Planted fault `tests/faults/omux_no_dead_clear.patch`: pll_dead and ref_dead no longer reach
+  the clears (rstb still does).
+
+## Figures
+
+### duty (row duty, 47 to 53 %), first pass (the first omux; second-pass check below)
+
+Command: `signoff sim signoff/h_out_s.toml duty mux -j 2 --samples 0` (all corners, N = 8, 10,
+12; the duty part of that sweep finished, the mux part was stopped and rerun, see below). One
+duty run takes 60 to 90 s (single runs: sf N = 12 91 s, fs N = 12 59 s, ss N = 12 69 s, ff
+N = 12 85 s, with `signoff sim signoff/h_out.toml duty --corner C --at ratio=12 --samples 0`).
+Duty in %, clk_p at vdd/2, clk_n at vdd/2, crossing clk_p - clk_n; ring half-periods in ps at
+each leg's mid-swing; band and vctrl from the bench's search; power in mW (duty_bench.log).
+
+| corner | N | clk_p | clk_n | crossing | op high/low | on high/low | band, vctrl | obuf, omux, odrv+loads |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 49.630 | 50.838 | 49.417 | 1284.4 / 1834.1 | 1284.1 / 1834.5 | 10, 0.557 V | 0.208, 0.057, 0.632 |
+| tt | 10 | 49.757 | 50.779 | 49.510 | 1028.7 / 1467.0 | 1028.1 / 1467.7 | 7, 0.562 V | 0.245, 0.070, 0.789 |
+| tt | 12 | 49.708 | 50.848 | 49.434 | 851.6 / 1226.1 | 851.2 / 1226.5 | 4, 0.523 V | 0.282, 0.085, 0.949 |
+| ss | 8 | 49.645 | 50.948 | 49.360 | 1293.2 / 1824.5 | 1292.5 / 1825.1 | 6, 0.532 V | 0.176, 0.050, 0.566 |
+| ss | 10 | 49.299 | 51.388 | 48.963 | 1001.7 / 1491.6 | 1001.0 / 1492.2 | 3, 0.509 V | 0.213, 0.062, 0.705 |
+| ss | 12 | 49.387 | 51.467 | 48.977 | 817.7 / 1259.2 | 816.8 / 1260.0 | 1, 0.495 V | 0.248, 0.075, 0.840 |
+| ff | 8 | 49.763 | 50.570 | 49.604 | 1312.7 / 1805.4 | 1312.3 / 1805.9 | 15, 0.487 V | 0.251, 0.065, 0.707 |
+| ff | 10 | 49.553 | 50.855 | 49.355 | 1033.5 / 1459.6 | 1033.3 / 1459.7 | 11, 0.555 V | 0.293, 0.080, 0.885 |
+| ff | 12 | 49.548 | 50.911 | 49.324 | 856.4 / 1223.2 | 855.7 / 1223.8 | 8, 0.599 V | 0.335, 0.095, 1.061 |
+| sf | 8 | 49.539 | 51.369 | 49.086 | 1283.4 / 1829.6 | 1282.7 / 1830.3 | 9, 0.533 V | 0.188, 0.051, 0.570 |
+| sf | 10 | 49.381 | 51.715 | 48.804 | 1042.9 / 1446.3 | 1042.0 / 1447.2 | 6, 0.519 V | 0.218, 0.063, 0.713 |
+| sf | 12 | 49.522 | 51.833 | 48.836 | 844.9 / 1228.3 | 844.0 / 1229.1 | 3, 0.469 V | 0.251, 0.076, 0.852 |
+| fs | 8 | 49.416 | 50.620 | 49.425 | 1269.6 / 1849.3 | 1269.2 / 1849.8 | 11, 0.594 V | 0.246, 0.065, 0.705 |
+| fs | 10 | 49.449 | 50.583 | 49.444 | 1020.3 / 1471.5 | 1019.9 / 1471.9 | 7, 0.523 V | 0.285, 0.080, 0.881 |
+| fs | 12 | 49.646 | 50.361 | 49.659 | 839.8 / 1239.6 | 839.7 / 1239.7 | 5, 0.595 V | 0.330, 0.095, 1.054 |
+
+Power budgets (the architecture, Budgets; tt, 480 MHz): obuf 0.282 mW (0.6), omux 0.085 mW
+(0.3), odrv and loads 0.949 mW (2.0). op and on half-periods agree within 1 ps at every point
+(DR-10: div2 on op, its dummy on on).
+clk_p edges at tt, N = 12 (same run): 10-90% rise 122 ps, fall 111 ps.
+
+### duty, second pass (present omux and duty bench)
+
+`signoff sim signoff/h_out2.toml duty --corner C --at ratio=N --samples 0`: tt, N = 12:
+49.391 to 50.920 % (op 851.58 / 1226.1 ps, on 851.1 / 1226.6 ps; 77 s); sf, N = 10: 48.709
+to 51.861 % (op 1042.6 / 1446.2 ps, on 1041.6 / 1447.2 ps; 74 s). The other 13 points and
+the mismatch samples were not rerun in this pass.
+
+### duty_mismatch (row duty_mismatch, 30 samples at tt, N = 12, 47 to 53 %), first pass
+
+Command: `signoff sim signoff/h_out_m.toml duty -j 2 --corner tt --at ratio=12 --samples 30`
+(19 min 23 s with two cores, 31 runs). duty_pct over the 90 values: 48.422 to 51.899 (signoff
+prints sigma 0.808; sample 1 gives the extremes: clk_p 48.729, clk_n 51.899,
+crossing 48.422). op_high_ps 831.6 to 846.3, on_high_ps 829.2 to 845.8.
+
+### mux (row mux_phase, at least 40 %), second pass
+
+Present omux and bench (trap, xmu 0.45, cap T/10, reference ramp points). Command, one point
+a run, two runs at a time: `signoff sim signoff/h_out2.toml mux --corner C --at ratio=N
+--samples 0` (h_out2b.toml: same content, second run folder). Figure: the two printed values
+(clk_p, clk_n), %; wall time of the run in brackets.
+
+| corner | N = 8 | N = 10 | N = 12 |
+|---|---|---|---|
+| tt | 49.237 to 49.590 (186 s, plain trap, see below) | 48.739 to 49.265 (190 s) | 48.605 to 49.129 (222 s) |
+| ss | 48.274 to 48.963 (155 s) | 47.473 to 48.248 (196 s) | 47.273 to 48.191 (197 s) |
+| ff | 49.367 to 49.699 (161 s) | 49.062 to 49.443 (195 s) | 48.921 to 49.416 (236 s) |
+| sf | not run | not run | 47.662 to 49.001 (218 s) |
+| fs | not run | not run | 49.094 to 49.127 (208 s) |
+
+tt, N = 8 was run with the ramp points but plain trap (before xmu 0.45 was put back); the
+other points with the final bench. sf and fs at N = 8 and 10 were not run in this pass (time).
+
+Planted fault `omux_no_dead_clear` (regenerated against the present omux; applies with
+`patch -p1 --dry-run`) on a scratch copy ((scratch folder, not kept), patch applied, same bench):
+`signoff sim signoff/h_out2f.toml mux --corner tt --at ratio=10 --samples 0` (167 s): 0,
+against 48.739 clean at tt, N = 10 (8 "does not follow" lines in mux_bench.log, clk_p and clk_n).
+
+## Design failures met
+
+- obuf, first cut (one-third-strength cross-coupled pairs, two stages, o from one side):
+  duty bench, tt, N = 12: clk_p 52.77%, clk_n 47.83%, crossing 52.48% (limit 53). Cause: the
+  ring's legs cross near 0.25 V and are not mirror images within an edge, and the weak pairs
+  left ya and yb 116 ps apart (replay of the ring's waveform), so o took its rise from one
+  leg's early edge and its fall from the other leg's late one. Fix: half-strength pairs in
+  three stages (replay: o 50.1% tt, 50.0% sf; duty bench tt N = 12: 49.27 to 51.04%).
+- mux bench, first version: 4 min 28 s at tt, N = 12 (time step cap T/50, 2.56 us, 83k points).
+  Cause: one transient of 20 windows on ~180 PSP devices. Fix: cap T/10 (the step control keeps
+  fine steps on edges; the figure moved 0.2%), shorter check spans: 2 to 3 min a run. Still over
+  the 2 min target at N = 12.
+- mux bench, ff, N = 8: "timestep too small" at node ref, and the duty bench's operating point
+  failed at node refo (band 7, tt). Cause: the ideal reference behind 200 ohm straight onto an
+  inverter gate of ~3 fF (a 0.6 ps time constant). Fix: omux.ref is driven by the ideal
+  source directly (in the product refo comes from the pfd's buffer, not through 200 ohm).
+- mux bench, ff, N = 8: the output "did not follow" pll in the first ref-to-pll window. Cause:
+  the bench's check began 58 ns after the switch, but the seeded stretch of one loop-clock low
+  phase adds up to a period to the two loop-clock falling edges: the worst case is two reference
+  periods plus three loop periods plus gate delays, ~61 ns at N = 8. Fix (bench): the check
+  starts at 53 ns + 3.5 T after the switch.
+- mux bench, ff, N = 8 and 12 (final scenario): ngspice stopped with "timestep too small" at
+  1.31 us (node xmux.p1, omux's pll input inverter) and 1.23 us (xbuf.za, obuf's second
+  stage). Cause: plain trapezoidal integration on very fast edges at ff, -40 C, 1.26 V.
+  Fix (bench): trap with xmu = 0.45; both ff runs then completed (49.35 and 49.05 %), and
+  every mux figure below comes from the bench with that option.
+- omux / mux bench, tt, N = 8 (first pass, trap with xmu 0.45): the reference side's first
+  flop (q1r) flipped at the reference's rising edge at 128 ns, so the ref side did not turn
+  off and three later switches to ref followed neither clock. Cause (probe replay of the same
+  deck with the flop's nodes written, second pass): the time step from 127.81 to 128.13 ns was
+  312 ps, the bench's cap T/10, and covered the whole switching of the buffered reference (rc
+  0.3 V -> 1.13 V, ckb 1.2 V -> 0.04 V in that one step); the slave's state at the end of the
+  step (s 1.21 -> 0.35 V, q1r 0 -> 1.04 V) was the other solution of the latch's loop that
+  Newton found, not a response of the circuit. The reference's 1.25 ns linear ramp gave the
+  step control no breakpoint near the buffer's switching. The first pass's flop also had a
+  weak point (read from its netlist, not simulated alone): in the overlap of ck and the
+  lagging ckb, both slave gates pass only through NMOS devices at a 1.2 V node, so s was held
+  by nothing. Fix: (bench) extra points on each reference ramp's own straight line at 3/8,
+  1/2, 5/8 of the ramp; (circuit) latches with clocked-inverter keepers that are off whenever
+  the input gate is on, both phases made once a side in a fixed order, planned-wire capacitors
+  on the internal nodes. With the present omux and the old step control (plain trap, no
+  ramp points), ff, N = 10 also did not switch to ref after the loop clock was stopped (ref
+  on only after ~90 ns); the same deck cut at 480 ns and run with a 25 ps step switched at the
+  second reference falling edge after the clear (en_r up at 415.5 ns).
+- mux bench, ff, N = 10, second pass, plain trap with the ramp breakpoints: "timestep too
+  small" at 602.9 ns, node pllc (obuf's output, 10 fF planned wire), while the loop clock was
+  stopped. Cause: plain trapezoidal integration's undamped point-to-point ringing (not a
+  node without capacitance: pllc carries 10 fF). Fix (bench): xmu = 0.45 kept; ff, N = 10 then
+  gave 49.062 %.
+- omux transistor count: the aim was well under 100 flattened; reached 140 (147 before).
+  Cause: four static flops with asynchronous clear at 20 transistors each (80) plus the
+  clock buffers, clear delays, requests, gate and buffers (60). Not fixed in this pass.
+- mux bench run time: the aim was ~1.2 min a run; runs took 2.6 to 3.2 min (two runs at a
+  time on the shared machine). Cause: ~1.9 us of transient with every loop-clock edge resolved
+  (about 1200 to 1800 edges); the windows are set by the mux's own switching time (two
+  reference periods each way). Not fixed in this pass.
+- duty bench, ss, N = 12: "ring too slow to measure" at band 8 in the band search. Cause: a
+  21 ns search run gave fewer than three rising edges after 10 ns on a slow band at 125 C.
+  Fix (bench): a point that shows fewer than three edges is run once more at 45 ns.
