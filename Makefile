@@ -31,6 +31,10 @@ pending:
 	@cat signoff/pending
 	@echo "== end of signoff/pending =="
 
+# From the last whole sign-off run (make test): plots and the README's generated tables.
+RUN := build/signoff/txclk
 plots:
-	$(PYTHON) tools/plot_tuning.py build/signoff/txclk.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png
-	$(PYTHON) tools/plot_lock.py build/signoff/txclk.sim.loop/spec/loop/tt/loop_wave.txt doc/plots/lock_tt_n12.png
+	$(PYTHON) tools/plot_tuning.py $(RUN)/spec/vco/tt_temp_-40/tuning.csv $(RUN)/spec/vco/tt_temp_125/tuning.csv -o doc/plots/tuning_tt.png
+	$(PYTHON) tools/plot_lock.py $(RUN)/spec/loop/tt_ratio_12/loop_wave.txt --ratio 12 --vdd 1.2 --out 'v(clk_p)' --outn 'v(clk_n)' -o doc/plots/lock_tt_n12.png
+	$(PYTHON) tools/results.py $(RUN)
+	$(PYTHON) tools/bench_times.py $(RUN)/spec

@@ -17,7 +17,6 @@ state: met, or the pending row's reason.
 import argparse
 import csv
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -77,10 +76,10 @@ def main(argv=None):
         mine = [v for v in values if v["row"] == name and v["value"] not in ("", None)]
         worst, where, netlist = "", "", ""
         if mine:
-            text = item.get("text", "")
-            match = re.match(r"\s*(\S+)\s+\S+.*?\bat\s+(.+?)(;|$)", text)
-            if match:
-                worst, where = match[1], match[2]
+            # signoff's text: "<worst> <unit> (<bound>) at <where>; <n> values from ..."
+            first = item.get("text", "").split(";")[0]
+            if " at " in first:
+                worst, where = first.split()[0], first.rsplit(" at ", 1)[1].strip()
             else:
                 worst, where = mine[0]["value"], mine[0]["where"]
             netlist = ", ".join(sorted({v["netlist"] for v in mine}))
