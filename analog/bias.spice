@@ -13,7 +13,7 @@
 .subckt bias vdd vss en ib_cp ib_vtoi ib_out
 * --- enable inverter (minimum logic, carries no static current)
 XMie  enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; enb for the vn clamp
-XMine enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMine enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; inverter pull-down, minimum logic
 * --- core
 XMP1 vn  vp vdd vdd sg13_lv_pmos w=8u l=1u ng=2    ; 10 uA at |Vgs|~0.65 V; L=1u for low CLM
 XMP2 vp  vp vdd vdd sg13_lv_pmos w=8u l=1u ng=2    ; diode, equal to MP1 (1:1 branches)
@@ -24,11 +24,11 @@ XRS2 nr  vss vss rppd w=1u l=18.6u b=0               ; second half of Rs (two eq
 * --- sinks: copies of MN1 under cascodes; the mains sit at Vds ~0.24 V, so a sink holds its
 *     current within ~1.5% from a pin voltage of 0.3 V up to vdd (tt) (a bare 8u/4u copy moved 18%)
 XMO1 c1 vn vss vss sg13_lv_nmos w=8u l=4u ng=2          ; main, = MN1
-XMO2 c2 vn vss vss sg13_lv_nmos w=8u l=4u ng=2
-XMO3 c3 vn vss vss sg13_lv_nmos w=8u l=4u ng=2
+XMO2 c2 vn vss vss sg13_lv_nmos w=8u l=4u ng=2          ; main for ib_vtoi, = MN1
+XMO3 c3 vn vss vss sg13_lv_nmos w=8u l=4u ng=2          ; main for ib_out, = MN1
 XMK1 ib_cp   vcn c1 vss sg13_lv_nmos w=8u l=1u ng=2     ; cascode, Vgs ~0.33 V
-XMK2 ib_vtoi vcn c2 vss sg13_lv_nmos w=8u l=1u ng=2
-XMK3 ib_out  vcn c3 vss sg13_lv_nmos w=8u l=1u ng=2
+XMK2 ib_vtoi vcn c2 vss sg13_lv_nmos w=8u l=1u ng=2     ; cascode, = XMK1
+XMK3 ib_out  vcn c3 vss sg13_lv_nmos w=8u l=1u ng=2     ; cascode, = XMK1
 XMKB vcn vp vdd vdd sg13_lv_pmos w=2u l=1u ng=1        ; ~2.5 uA copy for the cascode gate
 XNKB vcn vcn vss vss sg13_lv_nmos w=0.5u l=4u ng=1     ; weak diode: vcn ~0.57 V = Vgs(cascode) + 0.24 V
 * --- start-up
@@ -41,5 +41,5 @@ XMC2 x   en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; en low: x high, MS3 off
 XMC3 vn  enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; en low: NMOS side and sinks off
 XMC4 vcn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; en low: cascode gates off
 * --- wire estimates: vn runs to the three sinks (~100 um)
-cw_vn vn vss 20f
+cw_vn vn vss 20f                                      ; ~100 um of wire, vn to the three sinks
 .ends bias

@@ -24,9 +24,9 @@ XCDP vp1 vdd cap_cmim w=18u l=18u                       ; 0.5 pF, to vdd (the I1
 * en buffer: enb for the PMOS headers and the hold pull-downs; ena, a second inversion,
 * drives the footers and hold pull-ups, so that both polarities come from driven nodes
 XMEI1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; small: enb drives hold pull-downs and I1 headers, static in use
-XMEI2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMEI2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; 2x XMEI1: threshold near vdd/2
 XMEI3 ena enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; drives 6 footers and 3 hold pull-ups
-XMEI4 ena enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMEI4 ena enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; 2x XMEI3: threshold near vdd/2
 * three stages; stage 1 input crossed
 X1 vdd vss on op p1 n1 vn2 vp1 ena enb vco_core_dly
 X2 vdd vss p1 n1 p2 n2 vn2 vp1 ena enb vco_core_dly
@@ -65,33 +65,33 @@ XPDA outp outn pa vdd sg13_lv_pmos w=3u l=0.13u ng=1   ; latch device; turns on 
 XNDA outp outn na vss sg13_lv_nmos w=0.35u l=0.13u ng=1 ; latch device; only completes a fall that I2 has begun, so kept small (less load)
 XNIA na inn vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1   ; rail-side input device
 * inverter B (outn), mirror image of A
-XPIB pb inp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XPDB outn outp pb vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XNDB outn outp nb vss sg13_lv_nmos w=0.35u l=0.13u ng=1
-XNIB nb inp vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1
+XPIB pb inp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1      ; mirror of XPIA
+XPDB outn outp pb vdd sg13_lv_pmos w=3u l=0.13u ng=1    ; mirror of XPDA
+XNDB outn outp nb vss sg13_lv_nmos w=0.35u l=0.13u ng=1  ; mirror of XNDA
+XNIB nb inp vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1    ; mirror of XNIA
 * I2 switches (S2 on outn gated by inp, S4 on outp gated by inn), each to its own sink
 XS2 outn inp s2d vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; 2.5u: passes I2 while its gate is still rising; 0.8u starved I2 (ss, 125 C)
-XS4 outp inn s4d vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+XS4 outp inn s4d vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; equal to XS2: the same I2 switch on outp
 XI2N s2d vn2 s2f vss sg13_lv_nmos w=16u l=0.5u ng=1    ; I2 sink, 2.67:1 copy of vtoi's 6u/0.5u vn2 diode (up to ~400 uA); 8u was in triode at that current; L=0.5u for matching and lower flicker
-XI2P s4d vn2 s4f vss sg13_lv_nmos w=16u l=0.5u ng=1
+XI2P s4d vn2 s4f vss sg13_lv_nmos w=16u l=0.5u ng=1    ; equal to XI2N
 XF2N s2f en vss vss sg13_lv_nmos w=8u l=0.13u ng=1     ; footer: en low cuts I2; wide (8u with its gate at vdd) so it adds little drop under the sink
-XF2P s4f en vss vss sg13_lv_nmos w=8u l=0.13u ng=1
+XF2P s4f en vss vss sg13_lv_nmos w=8u l=0.13u ng=1     ; equal to XF2N
 * I1 feedthrough sources (S1 on outp gated by inn, S3 on outn gated by inp), PMOS from vdd
 XH1P h1p enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; header: en low cuts I1
 XI1P s1s vp1 h1p vdd sg13_lv_pmos w=4u l=0.5u ng=1     ; I1 source, 2:1 copy of vtoi's 2u/0.5u vp1 diode: I1 ~ I2/8 by sizing, which cancels the feedthrough dip and pre-charges the low node
 XS1 outp inn s1s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; small switch: I1 is at most ~50 uA
-XH1N h1n enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XI1N s3s vp1 h1n vdd sg13_lv_pmos w=4u l=0.5u ng=1
-XS3 outn inp s3s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XH1N h1n enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; equal to XH1P
+XI1N s3s vp1 h1n vdd sg13_lv_pmos w=4u l=0.5u ng=1     ; equal to XI1P
+XS3 outn inp s3s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; equal to XS1
 * hold state for en low: outp pulled to vdd, outn to vss; each node also carries the
 * other polarity's device, off, so both nodes see one NMOS and one PMOS drain
-XHUP outp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XHDN outn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XHUP outp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; small: holds outp at vdd unopposed; light load
+XHDN outn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; small: holds outn at vss, as XHUP; light node load
 XDUP outn vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; dummy (off), matches XHUP on outn
 XDDN outp vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; dummy (off), matches XHDN on outp
 * estimated wire: latch node to its four next-stage gates and the bank, ~20 um each
-cw_outp outp vss 4f
-cw_outn outn vss 4f
+cw_outp outp vss 4f                                    ; ~20 um estimated wire at 0.2 fF/um
+cw_outn outn vss 4f                                    ; equal to cw_outp
 .ends vco_core_dly
 
 * Band banks, one a stage (each on both of its nodes): cap_cmim, each through an NMOS switch
@@ -112,31 +112,31 @@ cw_outn outn vss 4f
 * cycle; it then carries no charge.
 .subckt vco_core_bank1 x vss b0 b1 b2 b3
 XC1 x c1 cap_cmim w=2u l=4u                               ; b1: 12 fF
-XW1 c1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XW1 c1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; 0.25u per 6 fF: 0.5u for 12 fF
 XC2 x c2 cap_cmim w=2u l=6u                               ; b2: 18 fF
-XW2 c2 b2 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+XW2 c2 b2 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1       ; 0.25u per 6 fF: 0.75u for 18 fF
 XC3 x c3 cap_cmim w=4u l=6u                               ; b3: 36 fF
-XW3 c3 b3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XW3 c3 b3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1        ; 0.25u per 6 fF: 1.5u for 36 fF
 .ends vco_core_bank1
 
 .subckt vco_core_bank2 x vss b0 b1 b2 b3
 XC0 x c0 cap_cmim w=2u l=2u                               ; b0: 6 fF
-XW0 c0 b0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+XW0 c0 b0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1       ; 0.25u per 6 fF: 0.25u for 6 fF
 XC1 x c1 cap_cmim w=2u l=2u                               ; b1: 6 fF
-XW1 c1 b1 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+XW1 c1 b1 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1       ; 0.25u per 6 fF: 0.25u for 6 fF
 XC2 x c2 cap_cmim w=2u l=6u                               ; b2: 18 fF
-XW2 c2 b2 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+XW2 c2 b2 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1       ; 0.25u per 6 fF: 0.75u for 18 fF
 XC3 x c3 cap_cmim w=2u l=11u                              ; b3: 33 fF
-XW3 c3 b3 vss vss sg13_lv_nmos w=1.375u l=0.13u ng=1
+XW3 c3 b3 vss vss sg13_lv_nmos w=1.375u l=0.13u ng=1      ; 0.25u per 6 fF: 1.375u for 33 fF
 .ends vco_core_bank2
 
 .subckt vco_core_bank3 x vss b0 b1 b2 b3
 XC0 x c0 cap_cmim w=2u l=2u                               ; b0: 6 fF
-XW0 c0 b0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+XW0 c0 b0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1       ; 0.25u per 6 fF: 0.25u for 6 fF
 XC1 x c1 cap_cmim w=2u l=2u                               ; b1: 6 fF
-XW1 c1 b1 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+XW1 c1 b1 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1       ; 0.25u per 6 fF: 0.25u for 6 fF
 XC2 x c2 cap_cmim w=2u l=4u                               ; b2: 12 fF
-XW2 c2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XW2 c2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; 0.25u per 6 fF: 0.5u for 12 fF
 XC3 x c3 cap_cmim w=4u l=6u                               ; b3: 36 fF
-XW3 c3 b3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XW3 c3 b3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1        ; 0.25u per 6 fF: 1.5u for 36 fF
 .ends vco_core_bank3

@@ -38,9 +38,9 @@ XMRP vss vss x x sg13_lv_pmos w=4u l=0.5u ng=1          ; Vsg at 5 uA in 8 squar
 * ---- amplifier A1: holds y at x (NMOS pair, PMOS mirror load; output o1 drives MP1)
 XMA1T t1 nbd vss vss sg13_lv_nmos w=1u l=1u ng=1        ; 5 uA tail
 XMA1A o1 x t1 vss sg13_lv_nmos w=10u l=1u ng=1          ; pair: weak inversion, so the tail keeps headroom at Vrep = 0.30 V (ff, 125 C)
-XMA1B d1 y t1 vss sg13_lv_nmos w=10u l=1u ng=1
+XMA1B d1 y t1 vss sg13_lv_nmos w=10u l=1u ng=1          ; pair half on y, = XMA1A
 XMA1L d1 d1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1         ; mirror load (diode on the y side, so y up -> o1 up -> less current: negative feedback)
-XMA1M o1 d1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XMA1M o1 d1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1         ; mirror output to o1, = XMA1L
 XCC1 o1 vdd cap_cmim w=26u l=26u                        ; 1 pF: dominant pole of the replica loop, below the pole at y
 XMP1 y o1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1         ; carries Irep ~ 13 uA into Rv
 XRV y vss vss rppd w=1u l=134u b=0                      ; Rv ~ 35 kohm: Irep = Vrep/Rv ~ 13 uA at tt
@@ -49,16 +49,16 @@ XRF o1 o1f vss rppd w=0.5u l=960u b=0                   ; Rf ~ 500 kohm (drawn a
 XCF o1f vdd cap_cmim w=73u l=73u                        ; Cf ~ 8 pF to vdd (the PMOS gate's source rail): 40 kHz with Rf
 XMFN o1 fs o1f vss sg13_lv_nmos w=4u l=0.13u ng=1       ; fast-settle switch (transmission gate); o1 sits mid-rail, so both halves
 *                                                         are wide: Ron ~ 5 kohm, Ron*Cf ~ 40 ns (1u/2u left 3 mV across it at 2.5 us, sf)
-XMFP o1 fsb o1f vdd sg13_lv_pmos w=8u l=0.13u ng=1
+XMFP o1 fsb o1f vdd sg13_lv_pmos w=8u l=0.13u ng=1      ; PMOS half of the fast-settle gate, 2 x XMFN's W
 XMFI1 fsb fs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; fs inverter
-XMFI2 fsb fs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMFI2 fsb fs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; fs inverter pull-up, 2 x XMFI1's W
 XMP1O vn2 o1f vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1    ; output copy of Irep (1:1), filtered gate
 * ---- amplifier A2: holds z at vctrl; Ictl = vctrl / Rc
 XMA2T t2 nbd vss vss sg13_lv_nmos w=4u l=1u ng=1        ; 20 uA tail: gm for low input noise and a fast loop
 XMA2A o2 vctrl t2 vss sg13_lv_nmos w=20u l=1u ng=1      ; pair: weak inversion down to vctrl = 0.35 V; large area for low flicker
-XMA2B d2 z t2 vss sg13_lv_nmos w=20u l=1u ng=1
-XMA2L d2 d2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-XMA2M o2 d2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMA2B d2 z t2 vss sg13_lv_nmos w=20u l=1u ng=1          ; pair half on z, = XMA2A
+XMA2L d2 d2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1         ; mirror load, diode on the z side (as in A1)
+XMA2M o2 d2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1         ; mirror output to o2, = XMA2L
 XCC2 o2 vdd cap_cmim w=26u l=26u                        ; 1 pF: dominant pole of the control loop, ahead of the pole at z
 XMPC z o2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1        ; carries Ictl up to 86 uA
 XRC z vss vss rppd w=1u l=36u b=0                       ; Rc ~ 9.3 kohm: Ictl = vctrl/Rc, 38 to 86 uA over the window
