@@ -56,8 +56,27 @@ def tstop_ns(code):
     return math.ceil((1.0 + 6.0 * t_slow * 1e9) * 10.0) / 10.0
 
 
+# The lines ngspice writes when a point's run is too short for its two periods: the stop time
+# follows the designed band order (tstop_ns), so a bank whose order is wrong can outlast it.
+SHORT_RUN = re.compile(r"measure\s+t[ab]\s+when\(WHEN\) : out of interval"
+                       r"|RHS \"2/\(tb-ta\)/1e6\" invalid|&fmhz: no such variable"
+                       r"|meas tran t[ab] when vdif=0 rise=\d failed")
+
+
 def run_points(points, temp, tag):
-    """points: list of (code, vctrl). Returns dict {(code, vctrl): f_MHz}."""
+    """points: list of (code, vctrl). Returns dict {(code, vctrl): f_MHz}.
+
+    A point whose run was too short to hold its periods is run once more with three times
+    the stop time; any other error, or a point still without a frequency, raises."""
+    res, short = run_once(points, temp, tag, 1.0, allow_short=True)
+    if short:
+        more, _ = run_once(short, temp, tag + "_long", 3.0, allow_short=False)
+        res.update(more)
+    return res
+
+
+def run_once(points, temp, tag, stretch, allow_short):
+    """One ngspice run over the points; returns ({(code, vctrl): f_MHz}, points too short)."""
     e = env()
     vdd = float(e["SIGNOFF_VDD"])
     d = e["SIGNOFF_DIR"]
@@ -87,7 +106,7 @@ def run_points(points, temp, tag):
         for b in range(4):
             lines.append("alter vb%d dc = %g" % (b, vdd if (code >> b) & 1 else 0.0))
         lines.append("alter vc dc = %g" % vc)
-        lines.append("tran 20p %.3fn 0 20p" % tstop_ns(code))
+        lines.append("tran 20p %.3fn 0 20p" % (math.ceil(tstop_ns(code) * stretch * 10) / 10))
         lines.append("let vdif = v(op) - v(on)")
         lines.append("meas tran ta when vdif=0 rise=3")
         lines.append("meas tran tb when vdif=0 rise=5")
@@ -106,17 +125,23 @@ def run_points(points, temp, tag):
     text = open(log).read()
     if r.returncode != 0:
         raise RuntimeError("ngspice failed (%d), see %s" % (r.returncode, log))
-    for bad in ("Error", "error:", "singular", "Timestep too small", "no such vector"):
-        if bad in text:
-            raise RuntimeError("ngspice reported '%s', see %s" % (bad, log))
+    for line in text.splitlines():
+        if allow_short and SHORT_RUN.search(line):
+            continue
+        for bad in ("Error", "error:", "singular", "Timestep too small", "no such vector"):
+            if bad in line:
+                raise RuntimeError("ngspice reported '%s', see %s" % (bad, log))
     res = {}
-    for m in re.finditer(r"^RES (\d+) (\S+) (\S+)\s*$", text, flags=re.M):
+    for m in re.finditer(r"^RES (\d+) (\S+)[ \t]*(\S*)[ \t]*$", text, flags=re.M):
         code, vc, f = int(m.group(1)), float(m.group(2)), m.group(3)
         try:
             res[(code, vc)] = float(f)
         except ValueError:
-            raise RuntimeError("no frequency for band %d at %g V, see %s" % (code, vc, log))
-    for (code, vc) in points:
-        if (code, float("%g" % vc)) not in res:
-            raise RuntimeError("missing result for band %d at %g V, see %s" % (code, vc, log))
-    return {(c, float("%g" % v)): res[(c, float("%g" % v))] for (c, v) in points}
+            if not allow_short:
+                raise RuntimeError("no frequency for band %d at %g V, see %s" % (code, vc, log))
+    short = [(c, v) for (c, v) in points if (c, float("%g" % v)) not in res]
+    if short and not allow_short:
+        code, vc = short[0]
+        raise RuntimeError("missing result for band %d at %g V, see %s" % (code, vc, log))
+    return {(c, float("%g" % v)): res[(c, float("%g" % v))] for (c, v) in points
+            if (c, float("%g" % v)) in res}, short

@@ -123,6 +123,15 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   lock run started 13 mV off and measured 37.7 ppm.** Cause: the ring ran without obuf and the
   div2 inputs. Fix: the ring deck carries obuf and both div2; a free run of the whole deck with
   the PFD off corrects the control voltage (0.5 mV left at tt, N = 12).
+- **The planted fault band_bits_swapped was not caught in the whole run.** Cause: the vco bench
+  sets each point's stop time from the designed band order; with two bits swapped, a slow
+  band got a fast band's window at ss, -40 C, the measure failed and the bench stopped with
+  no figure, so the row was an error, not a failure. Fix: a point whose run is too short is run
+  once more with three times the stop time; any other error still stops the bench.
+- **The whole sign-off run took 92.5 minutes on 8 cores, over the project's 75.** Cause: 15
+  transistor loop runs of 15 to 20 minutes, and the fault check, which reran the mux bench
+  (2.6 to 3.9 minutes a run) one run after another at all 15 points. Open (signoff/pending,
+  ci_time).
 - **The transistor loop took 30 minutes a run.** Cause: about 660 PSP transistors at 50 steps
   a cycle for 3.5 us. Fix: started locked in frequency and phase, 2 us a run, reltol 3e-3.
 - **The loop bench's first run stopped at its band search.** Cause: `SIGNOFF_RATIO` arrives as
