@@ -93,6 +93,19 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
 - **A reference behind 200 ohm onto a ~3 fF gate stopped the mux bench (timestep too
   small).** Cause: a 0.6 ps time constant. Fix: the mux bench drives omux.ref from the source
   directly (in the product it is the PFD's buffered refo).
+- **omux did not follow the selected clock at tt, N = 8: a reference-side flop flipped at
+  128 ns.** Cause: one 312 ps time step (the bench's T/10 cap) spanned a whole reference edge,
+  so the solver, not the circuit, settled the latch's loop; and the old slave node was held by
+  nothing while ck and the lagging ckb were both high. Fix: latches whose clocked keeper is off
+  whenever the input gate is on, both clock phases made once a side in a fixed order, cw_*
+  wire estimates on the storage nodes; the mux bench puts extra points on each reference ramp.
+- **The mux bench stopped on "timestep too small" at ff (N = 8, 10, 12) with plain trap.**
+  Cause: trap's undamped ringing on fast edges at ff, -40 C, 1.26 V (the node pllc carries
+  10 fF of planned wire, so it is not a node without capacitance). Fix: trap with xmu = 0.45,
+  its reason stated in the bench.
+- **OPEN: omux has 140 transistors and a mux run takes 2.6 to 3.9 minutes.** Cause: four
+  20-transistor static flops with clear, and about 1.9 us of transient with every loop-clock
+  edge resolved. Next: simpler flops, shorter windows.
 
 ## Benches
 
@@ -107,6 +120,11 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   staircase of series pulse sources and a pulse count; 45 to 55 s a corner.
 - **The div bench would have passed a dead divider.** Cause: no fb edge after settling recorded
   no failure. Fix: a missing edge is a failure; checked with the ratio-decode fault (0 MHz).
+- **The mux bench marked the first ref-to-pll switch at ff, N = 8 as "not following".** Cause:
+  its check began before the seeded stretch of one pll low phase had passed. Fix: the check
+  starts 53 ns + 3.5 periods after the switch.
+- **The duty bench's band search saw too few edges on a slow band at ss, N = 12.** Cause: a
+  21 ns search run at 125 C. Fix: such a point is run once more at 45 ns.
 - **The vco bench ended in "Timestep too small" on its last step at ss, -40 C.** Cause: a
   stop time of 24.76 ns. Fix: stop times rounded up to 0.1 ns.
 - **The behavioural loop reported a lock for a loop that never locked.** Cause: "the last
