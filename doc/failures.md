@@ -150,6 +150,12 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   transistor loop runs of 15 to 20 minutes, and the fault check, which reran the mux bench
   (2.6 to 3.9 minutes a run) one run after another at all 15 points. Open (signoff/pending,
   ci_time).
+- **Three planted faults did not apply in the CI run after the inline reasons were added
+  (div456_ratio_decode, i2_from_cgm, pfd_no_reset_delay: "1 out of 1 hunk FAILED").** Cause:
+  each patch carries the netlist's lines as context, and the commit that put a reason beside
+  every device changed those lines; the fault check counts a patch that does not apply as an
+  error. Fix: all six patches made anew against the present netlists, each applied with
+  `patch -p1 --dry-run` with no fuzz before the commit.
 - **The transistor loop took 30 minutes a run.** Cause: about 660 PSP transistors at 50 steps
   a cycle for 3.5 us. Fix: started locked in frequency and phase, 2 us a run, reltol 3e-3.
 - **The loop bench's first run stopped at its band search.** Cause: `SIGNOFF_RATIO` arrives as
