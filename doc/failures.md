@@ -39,6 +39,26 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   gm/Id ~ 10), below 1 MHz flicker. Tried: longer output copies (2.65e-7 / 1.06e-7 / 7.5e-8 at
   100 kHz / 1 MHz / 10 MHz) and a wider A2 (its loop broke). Next: more current or overdrive in
   the output branch within vtoi's 0.5 mW.
+- **Third attempt at i2_noise: twice the signal current reached 7.56e-8 at tt, still 3x over.**
+  Shares at 1 MHz, tt, from a per-device `.noise` of the vtoi bench's circuit: the vn2 diode
+  34.5%, the Ictl output copy 27.8%, the Ictl device inside A2's loop 27.5%, the Irep copy
+  6.2%. Tried (scratch copy, vtoi, vco and drift at all five corners): Iout, Irep and Ictl
+  doubled by multiplicity, the Ictl copies 16u/1u, the Irep copies 4u/2u, A2 doubled, A1's tail
+  10 uA; every other row vtoi feeds was met, at 1.82x vtoi's current (0.47 mW at tt); 6.91e-8
+  at ff, 8.19e-8 at ss. Cause: the figure falls only as the inverse root of the signal current;
+  the vn2 diode must keep the ring sink's length and current density for the mirror to stay
+  linear, and the Ictl device, whose drain sits at vctrl (up to 0.80 V on 1.14 V), can take
+  neither more overdrive nor degeneration (278 ohm of source degeneration gave 6.98e-8 but left
+  z 19 mV short at the top of the window). The thermal floor alone reaches 2.5e-8 at about 9x
+  today's signal currents (vtoi about 2 mA, over its 0.5 mW budget). Not taken: the design keeps
+  the present vtoi, and the row stays open with its best figure.
+- **Copies made by one wider finger carried the wrong current (third i2_noise attempt).** A
+  32u/0.5u PMOS with one finger carried 45 uA where a 16u/0.5u carried 85 uA at the same bias
+  (tt), so the doubled copy left z at 0.69 V for vctrl 0.80 V. Fix: copies scaled by
+  multiplicity.
+- **settle_pct 3.96% at sf with the larger Irep devices (third i2_noise attempt).** Cause: A1's
+  5 uA tail slewed the filter and the larger gates too slowly. Fix in that candidate: a 10 uA
+  tail (0.017%).
 
 ## bias
 

@@ -14,7 +14,7 @@ schematic with its `cw_*` wire estimates, nothing drawn yet.
 | DR-1 | bandwidth set on the crossover, judged at -3 dB | filter R = 20 kohm, C1 = 31.8 pF (zero 250 kHz), C2 = C1/25 (pole ~6.5 MHz), crossover 1.25 MHz (block lf) | behavioural loop prints the crossover (`benches/loop_behavioural.sp`); the loop bench picks the trim whose crossover, from the measured Z(f), Icp and K', lies nearest 1.25 MHz and prints fc_mhz; rows bandwidth and peaking need the model | design built; rows bandwidth, peaking pending (model) |
 | DR-2 | the gain trim cannot see Icp or R | pump unit current Iu = vr / Ru, Ru of the filter R's rppd segment (block cp, lf) | bench cp prints Icp at every code; rows bandwidth and peaking at ff and ss with the measured Icp, and the planted fault "Iu from the constant-gm sink", need the model | design built; test pending (model) |
 | DR-3 | band coverage and drift with temperature | I2 = (\|Vtp\|/Rv)(a + b vctrl) from a PMOS replica over rppd (block vtoi) | rows range_low, range_high, band_overlap, band_order at -40 and 125 C (bench vco), band_hold (bench drift); planted fault i2_from_cgm | built |
-| DR-4 | control-current noise missing from the jitter budget | replica filtered below 50 kHz (rppd, cap_cmim), large output devices (block vtoi) | bench vtoi prints I2's relative noise density at 100 kHz, 1 MHz, 10 MHz; row jitter and the planted fault "filter capacitor removed" need the jitter bench | noise print built; row and fault pending (jitter bench) |
+| DR-4 | control-current noise missing from the jitter budget | replica filtered below 50 kHz (rppd, cap_cmim), large output devices (block vtoi) | bench vtoi prints I2's relative noise density at 100 kHz, 1 MHz, 10 MHz; row jitter and the planted fault "filter capacitor removed" need the jitter bench | noise print built; the project's row i2_noise misses the budget (1.28e-7 against 2.5e-8 at 1 MHz, tt; three attempts in the design failures, the best 7.56e-8 at 1.8x vtoi's current, not taken); row jitter and the fault pending (jitter bench), which will judge the budget line itself, since the ring's frequency goes as I2 to a power below one |
 | DR-5 | counting windows for trim and lock | 48-cycle search at mid, 160-cycle trim counts near the window ends | cocotb against the ss and ff models | pending (logic, model) |
 | DR-6 | loss-of-reference rule trips in normal operation | pump stop on dn at fb's falling edge; lor after four fb edges | cocotb cold starts and reference stops | pending (logic) |
 | DR-7 | flags and registers die with the reference | fb-domain flags, pclk register block | cocotb: stop the reference, read STATUS | pending (logic) |
