@@ -15,8 +15,13 @@ pick at 125 C, hold at -40 C):
 margin_pct is the least margin over the three targets and both directions (negative: the
 target falls outside the band's window at the other temperature).
 Frequencies at mid for all bands go to $SIGNOFF_DIR/drift.csv. Only the figure is printed.
+Step and stop time of each point: see vco_sweep (each frequency holds 68 to 76 steps a period).
+The sweeps after the first may take their guesses of the periods from the mid sweeps before them
+(the 125 C mid sweep from the -40 C one; each hold sweep from the mid sweep at its temperature,
+scaled to the window ends by K_BELOW_MID and K_ABOVE_MID); guesses set steps, never figures.
 """
 
+import math
 import os
 import sys
 
@@ -25,6 +30,8 @@ import vco_sweep as vs  # noqa: E402
 
 TEMPS = (-40.0, 125.0)
 TARGETS = (320.0, 400.0, 480.0)
+K_BELOW_MID = 0.77      # ln(period) fall per volt from 0.35 V to mid (0.63 to 0.92 over the vco
+K_ABOVE_MID = 0.53      # bench's bands 0, 8, 15 at every corner); from mid to 0.80 V (0.42 to 0.63)
 
 
 def sar_pick(fmid, target):
@@ -42,17 +49,24 @@ def main():
     mid = float("%g" % (0.48 * vdd))
     lo, hi = vs.WINDOW
     fmid = {}
+    seed = None
     for t in TEMPS:
-        r = vs.run_points([(c, mid) for c in range(vs.BANDS)], t, "drift_mid_%g" % t)
+        r = vs.run_points([(c, mid) for c in range(vs.BANDS)], t, "drift_mid_%g" % t, seed)
         fmid[t] = {c: r[(c, mid)] for c in range(vs.BANDS)}
+        seed = {(c, mid): 1e-6 / fmid[t][c] for c in range(vs.BANDS)}
     picks = {t: {ft: sar_pick(fmid[t], ft) for ft in TARGETS} for t in TEMPS}
     margins = []
     rows = []
     for t in TEMPS:
         other = TEMPS[1] if t == TEMPS[0] else TEMPS[0]
         codes = sorted(set(picks[t].values()))
+        seed = {}
+        for c in codes:
+            tmid = 1e-6 / fmid[other][c]
+            seed[(c, lo)] = tmid * math.exp(K_BELOW_MID * (mid - lo))
+            seed[(c, hi)] = tmid * math.exp(-K_ABOVE_MID * (hi - mid))
         r = vs.run_points([(c, v) for c in codes for v in (lo, hi)], other,
-                          "drift_hold_%g_at_%g" % (t, other))
+                          "drift_hold_%g_at_%g" % (t, other), seed)
         for ft in TARGETS:
             c = picks[t][ft]
             flo, fhi = r[(c, lo)], r[(c, hi)]

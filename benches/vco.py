@@ -11,15 +11,20 @@ band_overlap (vco.overlap_pct), band_order (vco.step_min_pct), each at -40 and 1
                spans f[k](0.35)..f[k](0.80) and centre[k] is the mean of its two ends
   step_min_pct least over k of (centre[k] - centre[k+1]) / centre[k], in % (negative if a
                code step speeds the ring up)
-  kprime_spread  in bands 0, 8 and 15, the local gain K' = (1/f) df/dvctrl of each of the four
-               segments between vctrl = 0.35, 0.4625, 0.575, 0.6875, 0.80 V, taken as
-               ln(f[i+1]/f[i]) / (v[i+1] - v[i]); the figure is the largest over those bands of
-               max(K') / min(K') within a band (1 for a curve whose K' holds across the window;
-               a very large number if a segment does not rise)
-  kprime_min_pv  the least segment K' over those bands, in 1/V
+  kprime_spread  in band 0, the local gain K' = (1/f) df/dvctrl of each of the four segments
+               between vctrl = 0.35, 0.4625, 0.575, 0.6875, 0.80 V, taken as
+               ln(f[i+1]/f[i]) / (v[i+1] - v[i]); the figure is max(K') / min(K') (1 for a curve
+               whose K' holds across the window; a very large number if a segment does not rise).
+               A design record, not a row. Band 0 only: in the last whole run that measured
+               bands 0, 8 and 15, band 0 held both the largest spread and the least K' at every
+               corner and temperature (the spread of bands 8 and 15 at most 3.6% below it);
+               the inner points of bands 8 and 15 would cost about 15% of the bench's time
+  kprime_min_pv  the least segment K' of band 0, in 1/V
 
-Every band's two ends (and the inner points of bands 0, 8, 15) go to $SIGNOFF_DIR/tuning.csv (for tools/plot_tuning.py).
-Only the four figures are printed; logs stay in $SIGNOFF_DIR. Exits non-zero on any failure.
+Every band's two ends (and the inner points of band 0) go to $SIGNOFF_DIR/tuning.csv (for
+tools/plot_tuning.py).
+Step and stop time of each point: see vco_sweep (each frequency holds 68 to 76 steps a period).
+Only the figures are printed; logs stay in $SIGNOFF_DIR. Exits non-zero on any failure.
 """
 
 import math
@@ -29,7 +34,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import vco_sweep as vs  # noqa: E402
 
-KBANDS = (0, 8, 15)     # bands whose local gain is measured at five points
+KBANDS = (0,)           # band whose local gain is measured at five points (the fastest band)
 
 
 def main():

@@ -10,6 +10,32 @@ the differential output (op - on) rising through zero, between the 3rd and 5th c
 (two periods, after two periods of start-up, in which vn2, vp1 and the open bits' plates settle).
 Loads: op and on each carry LEG_LOAD_F, an estimate of the top's obuf input plus the div2
 buffer (or its dummy) and their wire, so the ring runs as it does in the top.
+
+Time step and stop time (Tools on this machine, ngspice: trap, 50 steps a cycle for frequency): each
+point's transient has a fixed maximum step of 1/STEPS_MAX to 1/STEPS_MIN of the period it
+measures, and stops just after its 5th crossing. Both follow a guess of the point's period made
+inside the deck from the periods already measured in the same run (guess_rule, the narrowest of):
+  - the same code at another control voltage and a measured neighbour band at both voltages
+    (the neighbour's ratio carried over, within 2% for the next band);
+  - a measured band at the same control voltage, scaled by the bank's nominal weights
+    (period ~ 1 + BANK_PER_UNIT x units, the ring-total weights BANK_UNITS of vco_core);
+  - the same code at other control voltages, interpolated in log period;
+  - a period the caller measured in an earlier run (the drift bench: the same band at mid at
+    this temperature, or at the other temperature), within SEED_U;
+  - the same code at another control voltage, scaled by the typical window ratio;
+  - for the first point of a run with none of these, a wide guess around a nominal period,
+    stepped for the fastest and stopped for the slowest ring it allows.
+The guess sets only the step and the stop time, never the figure: after the run every point's
+measured period must hold STEPS_MIN to STEPS_MAX steps, or the point is run once more at a step
+set from its measured period (as the first point of a run, stepped for its wide guess, mostly is);
+a point whose run was too short for its five crossings is run once more, inside the deck, with
+three times the stop time (so a bank whose order is wrong, whose bands the guesses miss, is still
+measured). A point still too short, or still outside the steps, raises.
+Trap's error in the period falls as the square of the step (band 0 at 0.80 V, tt, -40 C: -0.19%
+at 63 steps a period, -0.05% at 126, against the limit of ever finer steps): 68 to 76 steps hold
+it at -0.13% to -0.16%, nearly the same for every point, so that it drops out of the ratios the
+figures take (band steps, overlap, K'). At every corner and both temperatures each frequency lies
+within 0.18% of the same point run at a fixed 20 ps step (50 to 230 steps a period).
 """
 
 import math
@@ -20,6 +46,22 @@ import subprocess
 LEG_LOAD_F = 10e-15     # per leg: obuf input (3 um of gate, 4 fF wire) + div2 buffer (1.2 um of gate)
 WINDOW = (0.35, 0.80)   # control window ends, V (architecture, Frequency and control plan)
 BANDS = 16
+
+STEPS_MIN = 68          # least time steps in one measured period (see above)
+STEPS_MAX = 76          # most time steps in one measured period
+CROSS5_PERIODS = 5.75   # the 5th rising crossing came at most 5.64 periods after the start at
+                        # 0.25 ns (every point of the whole run's vco bench: all corners, both
+                        # temperatures)
+STOP_PAD_S = 0.3e-9     # stop time = STOP_PAD_S + CROSS5_PERIODS x the longest period allowed
+BANK_UNITS = (2.0, 4.0, 8.0, 17.5)  # ring-total bank weights of b0..b3 (vco_core), least cmim units
+BANK_PER_UNIT = 0.055   # relative period added per unit (0.048 to 0.062 over the corners and
+                        # both temperatures of the whole run)
+WINDOW_K_PER_V = 0.66   # typical ln(period) fall per volt of vctrl (window ratio 1.27 to 1.42)
+NOMINAL_T0_S = 1.0 / 590e6  # band 0 at 0.35 V, tt: the centre of the first point's wide guess
+WIDE = 1.45             # the first point's guess spans NOMINAL/WIDE .. NOMINAL x WIDE (ff to ss)
+SEED_U = 0.06           # a caller's seed: within 6% (a band's period at mid moves up to 3% from
+                        # -40 to 125 C; the drift bench's scaling from mid to a window end holds
+                        # within 3.3%)
 
 
 def env():
@@ -48,35 +90,83 @@ def header_temp():
     return float(m[-1])
 
 
-def tstop_ns(code):
-    # conservative period guess (slow corner), 6 periods after the 0.25 ns start, rounded up
-    # to 0.1 ns: a stop time of 24.76 ns (code 7) ended in 'Timestep too small' on its very
-    # last step (ss, -40 C) with the period already measured; 24.8 ns ran clean
-    t_slow = (1.0 + 0.14 * code) / 500e6
-    return math.ceil((1.0 + 6.0 * t_slow * 1e9) * 10.0) / 10.0
+def bank(code):
+    """Nominal relative period of a band code (1 at code 0), from the bank's weights."""
+    units = sum(BANK_UNITS[b] for b in range(4) if (code >> b) & 1)
+    return 1.0 + BANK_PER_UNIT * units
 
 
-# The lines ngspice writes when a point's run is too short for its two periods: the stop time
-# follows the designed band order (tstop_ns), so a bank whose order is wrong can outlast it.
+def guess_rule(k, points, seed=None):
+    """The guess of point k's period from points 0..k-1 of the same run, or from seed
+    ({(code, vctrl): period_s} of an earlier run, may be None).
+
+    Returns (expression, klo, khi): expression is a control-language expression over the
+    measured periods $p<i> of earlier points; the period is expected within klo..khi times it.
+    Of the rules that apply, the one with the narrowest range is taken."""
+    c, v = points[k]
+    done = {pt: i for i, pt in enumerate(points[:k])}
+    rules = []
+    same_v = [cc for (cc, vv) in done if vv == v]
+    if same_v:
+        cn = min(same_v, key=lambda cc: (abs(bank(cc) - bank(c)), cc))
+        units = abs(bank(c) - bank(cn)) / BANK_PER_UNIT
+        both = [vv for (cc, vv) in done if cc == c and (cn, vv) in done]
+        if both:
+            vs = min(both, key=lambda vv: abs(vv - v))
+            rules.append(("$p%d * $p%d / $p%d" % (done[(c, vs)], done[(cn, v)], done[(cn, vs)]),
+                          0.02 + 0.001 * units))
+        rules.append(("$p%d * %.6f" % (done[(cn, v)], bank(c) / bank(cn)), 0.03 + 0.004 * units))
+    own = sorted(vv for (cc, vv) in done if cc == c)
+    below = [vv for vv in own if vv < v]
+    above = [vv for vv in own if vv > v]
+    if below and above:
+        a, b = below[-1], above[0]
+        x = (v - a) / (b - a)
+        rules.append(("exp(%.6f * ln($p%d) + %.6f * ln($p%d))"
+                      % (1.0 - x, done[(c, a)], x, done[(c, b)]), 0.045))
+    if seed and (c, v) in seed:
+        rules.append(("%.6e" % seed[(c, v)], SEED_U))
+    if own:
+        vn = min(own, key=lambda vv: abs(vv - v))
+        rules.append(("$p%d * %.6f" % (done[(c, vn)], math.exp(-WINDOW_K_PER_V * (v - vn))),
+                      0.08))
+    if rules:
+        expr, u = min(rules, key=lambda r: r[1])
+        return expr, 1.0 - u, 1.0 + u
+    t = NOMINAL_T0_S * bank(c) * math.exp(-WINDOW_K_PER_V * (v - WINDOW[0]))
+    return ("%.6e" % t, 1.0 / WIDE, WIDE)
+
+
+# The lines ngspice writes when a point's first run is too short for its two periods (the
+# deck then runs it once more at three times the stop time).
 SHORT_RUN = re.compile(r"measure\s+t[ab]\s+when\(WHEN\) : out of interval"
-                       r"|RHS \"2/\(tb-ta\)/1e6\" invalid|&fmhz: no such variable"
                        r"|meas tran t[ab] when vdif=0 rise=\d failed")
 
 
-def run_points(points, temp, tag):
-    """points: list of (code, vctrl). Returns dict {(code, vctrl): f_MHz}.
+def run_points(points, temp, tag, seed=None):
+    """points: list of (code, vctrl). Returns dict {(code, vctrl): f_MHz}. seed: None, or
+    {(code, vctrl): period_s} guesses from an earlier run (they set steps, never figures).
 
-    A point whose run was too short to hold its periods is run once more with three times
-    the stop time; any other error, or a point still without a frequency, raises."""
-    res, short = run_once(points, temp, tag, 1.0, allow_short=True)
-    if short:
-        more, _ = run_once(short, temp, tag + "_long", 3.0, allow_short=False)
-        res.update(more)
-    return res
+    A point whose measured period held fewer than STEPS_MIN or more than STEPS_MAX steps is run
+    once more, at a step and stop time set from that period; a point still outside raises."""
+    points = [(c, float("%g" % v)) for (c, v) in points]
+    seed = {(c, float("%g" % v)): t for (c, v), t in (seed or {}).items()}
+    per, off = run_once(points, None, temp, tag, seed)
+    if off:
+        more, still = run_once(off, {pt: per[pt] for pt in off}, temp, tag + "_again")
+        if still:
+            c, v = still[0]
+            raise RuntimeError("band %d at %g V still outside %d..%d steps a period, see %s.log"
+                               % (c, v, STEPS_MIN, STEPS_MAX, tag + "_again"))
+        per.update(more)
+    return {pt: 1e-6 / per[pt] for pt in points}
 
 
-def run_once(points, temp, tag, stretch, allow_short):
-    """One ngspice run over the points; returns ({(code, vctrl): f_MHz}, points too short)."""
+def run_once(points, known, temp, tag, seed=None):
+    """One ngspice run over the points. known: None (guesses made in the deck, helped by seed)
+    or a dict of measured periods to set each point's step and stop time from.
+    Returns ({(code, vctrl): period_s}, points whose period held outside STEPS_MIN..STEPS_MAX
+    steps)."""
     e = env()
     vdd = float(e["SIGNOFF_VDD"])
     d = e["SIGNOFF_DIR"]
@@ -101,17 +191,48 @@ def run_once(points, temp, tag, stretch, allow_short):
     lines.append("clop op 0 %g" % LEG_LOAD_F)
     lines.append("clon on 0 %g" % LEG_LOAD_F)
     lines.append(".option method=trap")
+    lines.append("* a plain Newton solve of the held ring's operating point never converges in")
+    lines.append("* its iteration limit; gmin stepping, which finds it every time, starts at once")
+    lines.append(".option noopiter")
     lines.append(".control")
-    for (code, vc) in points:
+    for k, (code, vc) in enumerate(points):
+        if known is None:
+            expr, klo, khi = guess_rule(k, points, seed)
+        else:
+            expr, klo, khi = "%.6e" % known[(code, vc)], 0.99, 1.02
+        lines.append("* point %d: band %d at %g V" % (k, code, vc))
         for b in range(4):
             lines.append("alter vb%d dc = %g" % (b, vdd if (code >> b) & 1 else 0.0))
         lines.append("alter vc dc = %g" % vc)
-        lines.append("tran 20p %.3fn 0 20p" % (math.ceil(tstop_ns(code) * stretch * 10) / 10))
-        lines.append("let vdif = v(op) - v(on)")
-        lines.append("meas tran ta when vdif=0 rise=3")
-        lines.append("meas tran tb when vdif=0 rise=5")
-        lines.append("let fmhz = 2/(tb-ta)/1e6")
-        lines.append('echo "RES %d %g $&fmhz"' % (code, vc))
+        lines.append("let tg = %s" % expr)
+        lines.append("let hs = tg * %.4f / %d" % (klo, STEPS_MIN))
+        lines.append("let ts = %g + %g * tg * %.4f" % (STOP_PAD_S, CROSS5_PERIODS, khi))
+        lines.append("set hs = \"$&hs\"")
+        lines.append("set ts = \"$&ts\"")
+        for attempt in (1, 3):
+            if attempt == 3:
+                lines.append("if tb = 0")
+                lines.append("* too short for five crossings: again at three times the stop")
+                lines.append("let ts = 3 * $ts")
+                lines.append("set ts = \"$&ts\"")
+            lines.append("tran $hs $ts 0 $hs")
+            lines.append("let vdif = v(op) - v(on)")
+            lines.append("let ta = 0")
+            lines.append("let tb = 0")
+            lines.append("meas tran ta when vdif=0 rise=3")
+            lines.append("meas tran tb when vdif=0 rise=5")
+            if attempt == 3:
+                lines.append("end")
+        lines.append("if tb > ta")
+        lines.append("let per = (tb - ta) / 2")
+        lines.append("else")
+        lines.append("let per = 0")
+        lines.append("end")
+        lines.append("set p%d = \"$&per\"" % k)
+        lines.append('echo "RES %d %d %g $&per $hs $ts"' % (k, code, vc))
+        lines.append("if per = 0")
+        lines.append("set p%d = \"$&tg\"" % k)
+        lines.append("end")
         lines.append("destroy all")
     lines.append("quit")
     lines.append(".endc")
@@ -126,22 +247,27 @@ def run_once(points, temp, tag, stretch, allow_short):
     if r.returncode != 0:
         raise RuntimeError("ngspice failed (%d), see %s" % (r.returncode, log))
     for line in text.splitlines():
-        if allow_short and SHORT_RUN.search(line):
+        if SHORT_RUN.search(line):
             continue
-        for bad in ("Error", "error:", "singular", "Timestep too small", "no such vector"):
+        for bad in ("Error", "error:", "singular", "Timestep too small", "no such vector",
+                    "no such variable"):
             if bad in line:
                 raise RuntimeError("ngspice reported '%s', see %s" % (bad, log))
     res = {}
-    for m in re.finditer(r"^RES (\d+) (\S+)[ \t]*(\S*)[ \t]*$", text, flags=re.M):
-        code, vc, f = int(m.group(1)), float(m.group(2)), m.group(3)
-        try:
-            res[(code, vc)] = float(f)
-        except ValueError:
-            if not allow_short:
-                raise RuntimeError("no frequency for band %d at %g V, see %s" % (code, vc, log))
-    short = [(c, v) for (c, v) in points if (c, float("%g" % v)) not in res]
-    if short and not allow_short:
-        code, vc = short[0]
+    off = []
+    for m in re.finditer(r"^RES (\d+) (\d+) (\S+) (\S+) (\S+) (\S+)[ \t]*$", text, flags=re.M):
+        k, code, vc = int(m.group(1)), int(m.group(2)), float(m.group(3))
+        per, hs, ts = float(m.group(4)), float(m.group(5)), float(m.group(6))
+        if k >= len(points) or points[k] != (code, vc):
+            raise RuntimeError("result %d does not match its point, see %s" % (k, log))
+        if not per > 0:
+            raise RuntimeError("no frequency for band %d at %g V (run of %.4g s, three times "
+                               "the first), see %s" % (code, vc, ts, log))
+        res[(code, vc)] = per
+        if not STEPS_MIN * (1 - 1e-5) <= per / hs <= STEPS_MAX * (1 + 1e-5):
+            off.append((code, vc))
+    missing = [pt for pt in points if pt not in res]
+    if missing:
+        code, vc = missing[0]
         raise RuntimeError("missing result for band %d at %g V, see %s" % (code, vc, log))
-    return {(c, float("%g" % v)): res[(c, float("%g" % v))] for (c, v) in points
-            if (c, float("%g" % v)) in res}, short
+    return res, off

@@ -5,9 +5,10 @@ Usage: python3 tools/plot_tuning.py TUNING_CSV [TUNING_CSV ...] [-o doc/plots/tu
 
 Each TUNING_CSV is the tuning.csv that the vco bench (benches/vco.py) writes in its run
 folder (columns corner, temp_c, band, vctrl_v, f_mhz: every band at both ends of the control
-window, and bands 0, 8, 15 also at three inner points). Give the -40 C and 125 C runs of the tt corner; each band is drawn as a line through its points from
-vctrl 0.35 V to 0.80 V (solid -40 C, dashed 125 C), with the 300..510 MHz range the bands must
-cover and the three output frequencies marked.
+window, and band 0 also at three inner points; a file with inner points in more bands is drawn
+the same way). Give the -40 C and 125 C runs of the tt corner; each band is drawn
+as a line through its points from vctrl 0.35 V to 0.80 V (solid -40 C, dashed 125 C), with the
+300..510 MHz range the bands must cover and the three output frequencies marked.
 """
 
 import argparse
@@ -48,7 +49,10 @@ def main():
         ax.axhline(f, color="0.5", lw=0.6, ls=":")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (MHz)")
-    ax.set_title("Bands 0 (top) to 15; tt, schematic (bands 0, 8, 15 at five points)", fontsize=9)
+    inner = sorted(b for b in set(b for key in data for b in data[key])
+                   if any(len(data[key].get(b, [])) > 2 for key in data))
+    ax.set_title("Bands 0 (top) to 15; tt, schematic (band%s %s at five points)"
+                 % ("s" if len(inner) > 1 else "", ", ".join(str(b) for b in inner)), fontsize=9)
     ax.set_xlim(0.33, 0.82)
     ax.legend(fontsize=7, loc="upper left")
     ax.grid(alpha=0.3)

@@ -166,6 +166,15 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   band got a fast band's window at ss, -40 C, the measure failed and the bench stopped with
   no figure, so the row was an error, not a failure. Fix: a point whose run is too short is run
   once more with three times the stop time; any other error still stops the bench.
+- **The vco bench's fixed 20 ps step left 48 to 50 steps a period for the fastest points:**
+  fmax 0.31% low at ff, 125 C (1010.3 MHz against 1013.4 MHz from 5 and 10 ps runs). Fix: each
+  point's step is set from its own period (68 to 76 steps a period, checked on the measured
+  period; a point outside is run once more).
+- **The first cut of the faster vco bench put kprime_spread 1.5% low** (2.268 against 2.301
+  from an 8 ps run, ss, -40 C). Cause: the first point of a run was stepped for its wide guess
+  (95 to 123 steps a period) while the rest ran at 69 to 71, and errors that differ from point
+  to point do not cancel in the K' ratios. Fix: every frequency comes from 68 to 76 steps a
+  period.
 - **The whole sign-off run took 92.5 minutes on 8 cores, over the project's 75.** Cause: 15
   transistor loop runs of 15 to 20 minutes, and the fault check, which reran the mux bench
   (2.6 to 3.9 minutes a run) one run after another at all 15 points. Open (signoff/pending,
