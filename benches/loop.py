@@ -3,26 +3,66 @@
 
 The architecture, Benches: the loop bench measures the blocks it needs at the corner, picks the
 band, the trim and the locked starting point from them, and runs the whole transistor deck
-started locked (.ic on vctrl and on the R-C1 node), DR-11. DR-11 planned 3 to 4 us; this
-bench runs 2 us, because its start is locked in frequency as well as in phase (step 6 corrects
-the control voltage on the whole deck, which left under 1 mV to settle in the runs recorded in
-the README) and the whole CI run must fit its 75 minutes. Steps:
+started locked (.ic on vctrl and on the R-C1 node), DR-11. DR-11 planned 3 to 4 us of locked
+transient. This bench runs 1.13 to 1.16 us: the PFD is enabled 5 ns before fb's second edge
+(25 to 53 ns), the loop runs closed for 4 reference periods from the first compared edge, and
+the 40 periods after them are measured. That rests on a start locked in frequency and in
+phase at the PFD's own flops:
+
+  - frequency: step 6 corrects the control voltage on the whole deck; vctrl then settled
+    0.06 to 0.92 mV from it over the 15 points of the last whole run (start_error_mv);
+  - phase: the reference is placed so that the clocks of the PFD's two flops (ckr from the
+    reference, ckf from the feedback) rise together. The last whole run placed the reference
+    pin's midpoint on fb's, but the reference's input chain is slower than the feedback's by
+    131 to 245 ps (the last whole run's align decks at 4 of the 15 points, run again with
+    measures on ckr and ckf), so each point started 90 to 240 ps of phase from where its
+    loop settled and took about 0.3 us to get there. In its 2 us waveforms, 40-period
+    windows starting at 0.2 us gave -78 to -19 ppm; windows starting at 0.4 us and later,
+    at most 44 ppm and -46.3 dBc, against 0.4 to 37.9 ppm and -45.9 dBc worst for the
+    window ending at 2 us.
+
+Evidence for 4 periods, from 2 us runs of working copies of this bench: at ff, N = 8 it
+started 2 ps from where the loop settled (-4 ps, ckf before ckr); the window 4 periods after
+the first compared edge gave 3.6 ppm, -50.5 dBc, against 4.3 ppm, -50.8 dBc for the window
+ending at 2 us, and every window between lay within 3.6 to 4.3 ppm. At ss, N = 12 (a copy
+whose reference came from the free run's edges) it started 46 ps from where the loop settled;
+17.5 ppm, -70.1 dBc against 23.6 ppm, -70.5 dBc, the windows between ranging from +17.5 to
+-23.6 ppm (signed). What moves the ss figure is less the phase start than the ring: at a
+fixed vctrl it speeds up for a microsecond and more after its start (the ring alone at ss,
+band 1, 0.4887 V: 480.61 MHz from 10 to 60 ns, 480.78 from 60 to 110 ns, 480.96 from 660
+to 700 ns), so vctrl settles 0.9 to 1.4 mV below v0 at ss, N = 12 and the loop tracks it
+through the whole 2 us. This bench at ss, N = 12 gave 8.5 ppm; windows starting 0 to 3
+periods after the first compared edge gave 57.7 to 17.7 ppm. At sf, N = 8 it gave 44.1 ppm
+(the last whole run, in band 10 where this bench chose band 9: 4.6 ppm): the phase held at
+-66 ps from 0.19 to 0.64 us and moved to -18 ps by 1.04 us, late in the window, not at its
+start.
+
+The whole CI run must fit its 75 minutes (the architecture, Budgets: CI). Steps:
 
   1. band:  a binary search on band<3:0> with vctrl at the mid preset (0.48 vdd), as the
             sequencer's band search does, on the ring with its loads (bias, vtoi, vco_core,
             obuf, div2 and its dummy); of the two bands around the target, the one whose f(mid)
-            lies nearer;
+            lies nearer. Each run is long enough for 10 edges at 0.65 x the target (a slower
+            band is run again at twice the length);
   2. curve: that band's frequency at five control voltages across the window, giving the
-            locked control voltage v0 and the gain K' = (1/f) df/dv there;
+            locked control voltage v0 and the gain K' = (1/f) df/dv there; all five in one
+            ngspice process, each point's length from f(mid);
   3. pump:  up and down current at v0 for every trim code (cp with lf's vr);
   4. filter: the filter's impedance Z(f) from an AC run of lf alone;
   5. trim:  the code whose open-loop crossover |Icp Z(j w) K' fref / w| = 1 lies nearest
             1.25 MHz (DR-1);
-  6. align: a short run of the whole deck with the PFD held off corrects v0 for what the ring
-            alone did not see; a second one at the corrected v0 gives the feedback edges; the
-            reference is then placed on one of them and the PFD enabled just before it;
-  7. loop:  the whole deck for 2 us; the last 40 reference periods give freq_error_ppm,
-            spur_dbc and power_mw (benches/loopmeas.py).
+  6. align: a 45 ns run of the whole deck with the PFD held off corrects v0 for what the ring
+            alone did not see; a 56 ns one at the corrected v0 gives the second feedback edge
+            and the delays from ref_in to ckr and from fb to ckf; the reference is placed so
+            that ckr rises with ckf at that edge, and the PFD is enabled 5 ns before it;
+  7. loop:  the whole deck until 1 ns after the 44th reference edge from the first compared
+            one; the last 40 reference periods give freq_error_ppm, spur_dbc and power_mw
+            (benches/loopmeas.py), the flops' clocks start_phase_ps and locked_phase_ps.
+
+Ring runs take 50 steps a cycle of 1.3 x the target, the whole deck 50 a cycle of the output
+(tools, ngspice); trap integration; KLU on every transient (tools, ngspice: KLU breaks only
+.noise; the AC run of step 4 keeps the default solver), which gives the same waveform and
+saves little time, since device evaluation is 93% of a run.
 
 Prints figures as `name = number` on stdout only; every log goes to $SIGNOFF_DIR. Exits non-zero
 when a simulation fails or a measure is missing.
@@ -43,7 +83,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FREF = 40e6
 R_WINDOW = (0.35, 0.80)
 FC_TARGET = 1.25e6          # crossover, architecture: Budgets, bandwidth (DR-1)
-T_STOP = 2.0e-6             # started locked and phase-aligned: 1 us to settle, 1 us measured
+N_SETTLE = 4                # reference periods closed before the measured window
 N_WINDOW = 40               # reference periods measured (row `locked`)
 RATIO_BITS = {8: (0, 0), 10: (1, 0), 12: (0, 1)}   # (r0, r1): r1 r0 = 00, 01, 10
 
@@ -107,30 +147,66 @@ def band_bits(code):
     return [(code >> k) & 1 for k in range(4)]
 
 
-def ring_freqs(tag, code, vctrls):
+def ring_step(target):
+    """Time step of the ring runs: 50 steps a cycle for every band up to 1.3 x the target
+    (tools, ngspice); a faster band seen by the search is judged far from the target."""
+    return 1 / (1.3 * target) / 50
+
+
+def ring_stop(f_slow):
+    """Stop time that holds 10 rising edges of a ring at f_slow after its start at 0.5 ns,
+    rounded up to 0.1 ns (a stop time of 24.76 ns once ended a vco bench run in a too-small
+    step)."""
+    return math.ceil((0.5e-9 + 11.5 / f_slow) / 0.1e-9) * 0.1e-9
+
+
+def ring_freqs(tag, code, vctrls, stops, target):
     """Frequency of the ring at band `code` for each control voltage: bias, vtoi and vco_core
     with the loads the ring has in the top (obuf, div2 on op and its dummy on on). The bias is
-    on from the start (settled at the operating point); the ring starts at 0.5 ns."""
+    on from the start (settled at the operating point); the ring starts at 0.5 ns. All points
+    run in one ngspice process; each point's v(op) is written out and its rising edges found
+    by loopmeas; f = 6 / (t10 - t4). A point whose run holds fewer than 10 edges (a band
+    slower than its stop time allowed for) is run once more at twice its stop time (10 edges
+    down to a third of the target, below the bank's slowest band); still too few is an
+    error."""
     b = band_bits(code)
-    runs = []
-    for k, vc in enumerate(vctrls):
-        # 62 ns holds 10 periods of the slowest band the search can visit (~160 MHz)
-        runs.append(f"alter vvc dc={vc}\ntran 20p 62n 0 20p\n"
-                    f"meas tran t1 when v(op)={VDD / 2} rise=4\n"
-                    f"meas tran t2 when v(op)={VDD / 2} rise=10\n"
-                    f"let f{k} = 6 / (t2 - t1)\necho \"f{k} = $&f{k}\"")
-    body = "\n".join([
-        "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})", "vvc vctrl 0 0.5", "vfs fs 0 0",
-        logic("bias_en", 1),
-        *(logic(f"b{k}", b[k]) for k in range(4)),
-        "xbias vdd 0 bias_en ib_cp ib_vtoi ib_out bias",
-        "xvtoi vdd 0 vctrl ib_vtoi vn2 vp1 fs vtoi",
-        "xvco vdd 0 vn2 vp1 en b0 b1 b2 b3 op on vco_core",
-        "xobuf vdd 0 op on ib_out pllck obuf",
-        "xdiv2 vdd 0 op ck2 div2", "xdiv2d vdd 0 on ck2d div2",
-        ".option method=trap", ".control", *runs, "quit", ".endc"])
-    text = ngspice(f"ring_{tag}", body)
-    return values(text, [f"f{k}" for k in range(len(vctrls))])
+    step = ring_step(target)
+    freqs = [None] * len(vctrls)
+    todo = list(range(len(vctrls)))
+    stops = list(stops)
+    for attempt in range(2):
+        runs = []
+        for k in todo:
+            runs.append(f"alter vvc dc={vctrls[k]:.6f}\n"
+                        f"tran {step:.4g} {stops[k]:.4g} 0 {step:.4g}\n"
+                        f"wrdata {RUN}/ring_{tag}_{attempt}_{k}.txt v(op)")
+        body = "\n".join([
+            "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})", "vvc vctrl 0 0.5",
+            "vfs fs 0 0", logic("bias_en", 1),
+            *(logic(f"b{k}", b[k]) for k in range(4)),
+            "xbias vdd 0 bias_en ib_cp ib_vtoi ib_out bias",
+            "xvtoi vdd 0 vctrl ib_vtoi vn2 vp1 fs vtoi",
+            "xvco vdd 0 vn2 vp1 en b0 b1 b2 b3 op on vco_core",
+            "xobuf vdd 0 op on ib_out pllck obuf",
+            "xdiv2 vdd 0 op ck2 div2", "xdiv2d vdd 0 on ck2d div2",
+            ".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=12", *runs, "quit", ".endc"])
+        ngspice(f"ring_{tag}" + ("" if attempt == 0 else "_long"), body)
+        short = []
+        for k in todo:
+            cols = loopmeas.read_wrdata(RUN / f"ring_{tag}_{attempt}_{k}.txt")
+            e = loopmeas.rising_edges(cols["_scale"], loopmeas.column(cols, "v(op)"),
+                                      VDD / 2, 0.1 * VDD)
+            if e.size >= 10:
+                freqs[k] = 6 / (e[9] - e[3])
+            else:
+                short.append(k)
+                stops[k] *= 2
+        todo = short
+        if not todo:
+            return freqs
+    raise BenchError(f"band {code}: fewer than 10 ring edges at vctrl "
+                     f"{', '.join(f'{vctrls[k]:.3f}' for k in todo)} in {stops[todo[0]]:.3g} s")
 
 
 def pump_currents(v0):
@@ -203,8 +279,11 @@ def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save):
         "vvco_en vco_en 0 pwl(0 0 0.5n 0 0.6n {vdd})",
         f"vpfd_en pfd_en 0 pwl(0 0 {t_en:.6g} 0 {t_en + 0.1e-9:.6g} {{vdd}})",
         f".ic v(vctrl)={v0:.6f} v(xt.xlf.vz)={v0:.6f}",
-        # reltol 3e-3: 30% fewer Newton iterations; an edge moves by well under 1 ps
-        ".option method=trap reltol=3e-3",
+        # reltol 3e-3: 30% fewer Newton iterations; an edge moves by well under 1 ps.
+        # KLU: the same waveform as the default solver (vctrl within 1e-10 V over 100 ns at
+        # tt, N = 12). It saves little: 93% of a run is device evaluation, and 100 ns of that
+        # deck took 44.3 s with KLU and 43.0 s without, one after the other on a shared machine
+        ".option method=trap reltol=3e-3 klu",
         ".control",
         f"tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}",
         *save,
@@ -218,22 +297,28 @@ def main():
     target = ratio * FREF
     vmid = 0.48 * VDD
 
-    # 1. band search at mid, successive approximation as the sequencer does
+    # 1. band search at mid, successive approximation as the sequencer does; a run long
+    #    enough for 10 edges at 0.65 x the target decides every band the search can visit
+    #    (a slower one is run again, longer)
+    stop_mid = ring_stop(0.65 * target)
     code, at_mid = 0, {}
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        (at_mid[trial],) = ring_freqs(f"sar{trial}", trial, [vmid])
+        (at_mid[trial],) = ring_freqs(f"sar{trial}", trial, [vmid], [stop_mid], target)
         if at_mid[trial] > target:      # still too fast: keep the cap
             code = trial
     # code now gives f(mid) > target > f(mid, code + 1), unless the bank's end was hit; of
     # the two, the band whose f(mid) lies nearer the target leaves the most room both ways
     for c in (code, code + 1):
         if c <= 15 and c not in at_mid:
-            (at_mid[c],) = ring_freqs(f"mid{c}", c, [vmid])
+            (at_mid[c],) = ring_freqs(f"mid{c}", c, [vmid], [stop_mid], target)
     pair = [c for c in (code, code + 1) if c in at_mid]
     code = min(pair, key=lambda c: abs(math.log(at_mid[c] / target)))
+    # 2. the curve; each point's stop time from f(mid) with a gain of 1 /V (K' was 0.56 to
+    #    0.89 /V over the 15 runs of the last whole run) less 10%
     vgrid = np.linspace(R_WINDOW[0], R_WINDOW[1], 5)
-    fs = np.array(ring_freqs(f"curve{code}", code, list(vgrid)))
+    stops = [ring_stop(0.9 * at_mid[code] * math.exp(1.0 * (v - vmid))) for v in vgrid]
+    fs = np.array(ring_freqs(f"curve{code}", code, list(vgrid), stops, target))
     if not np.all(np.diff(fs) > 0):
         raise BenchError(f"band {code}: tuning curve not monotonic: {fs}")
     if not fs[0] <= target <= fs[-1]:
@@ -250,34 +335,64 @@ def main():
     fcs = [crossover((up[t] + dn[t]) / 2, kprime, zf, freqs) for t in range(8)]
     trim = int(np.argmin([abs(math.log(fc / FC_TARGET)) for fc in fcs]))
 
-    # 6. the whole deck with the PFD held off: correct v0 for what the ring alone did not
-    #    see (supply and substrate of the whole top), then find the feedback's edges at the
-    #    corrected v0; the divider's starting state follows the .ic, so the run that gives
-    #    the edges uses exactly the locked run's starting point.
-    free = top_deck(code, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=40 / target + 30e-9,
-                    save=[f"meas tran ta when v(xt.op)={VDD / 2} rise=10",
-                          f"meas tran tb when v(xt.op)={VDD / 2} rise=40",
-                          "let ffree = 30 / (tb - ta)", "echo \"ffree = $&ffree\""])
+    # 6. the whole deck with the PFD held off (reference from 1 ns). A free run corrects v0
+    #    for what the ring alone did not see (supply and substrate of the whole top), from
+    #    the frequency of op from its 6th edge to its last before about 41 ns. A second
+    #    run at the corrected v0 (the divider's starting state follows the .ic, so this run's
+    #    edges are the locked run's) gives the second feedback edge, one whole divider cycle
+    #    after the first, and the delays of the PFD's two input chains: fb to the fb flop's
+    #    clock ckf, and ref_in's start to the ref flop's clock ckr (second edge).
+    periods = int(40e-9 * target) - 6                      # op edges 6 to 6 + periods
+    free = top_deck(code, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=45e-9,
+                    save=[f"meas tran ta when v(xt.op)={VDD / 2} rise=6",
+                          f"meas tran tb when v(xt.op)={VDD / 2} rise={6 + periods}",
+                          f"let ffree = {periods} / (tb - ta)", "echo \"ffree = $&ffree\""])
     (ffree,) = values(ngspice("free", free), ["ffree"])
     v_free = v0
     v0 = float(np.clip(v0 + (target - ffree) / (ffree * kprime), *R_WINDOW))
-    align = top_deck(code, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=90e-9,
-                     save=[f"meas tran tfb when v(fb)={VDD / 2} rise=3",
-                           "echo \"tfb = $&tfb\""])
-    (tfb,) = values(ngspice("align", align), ["tfb"])
-    # the reference's 50% point sits 0.625 ns after td (1.25 ns 0-100% edge)
-    td = tfb - 0.625e-9
+    # fb's second edge comes at 25 to 53 ns: the divider's starting state varies with the
+    # .ic (its third edge came at 58 to 77 ns in the 15 runs of the whole run)
+    align = top_deck(code, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=56e-9,
+                     save=[f"meas tran tfb when v(fb)={VDD / 2} rise=2",
+                           f"meas tran tckf when v(xt.xpfd.ckf)={VDD / 2} rise=2",
+                           f"meas tran tckr when v(xt.xpfd.ckr)={VDD / 2} rise=2",
+                           "echo \"tfb = $&tfb\"", "echo \"tckf = $&tckf\"",
+                           "echo \"tckr = $&tckr\""])
+    tfb, tckf, tckr = values(ngspice("align", align), ["tfb", "tckf", "tckr"])
+    d_fb = tckf - tfb                   # fb to ckf
+    d_ref = tckr - 26e-9                # reference's start (td) to ckr, second edge
+    if not (0 < d_fb < 1e-9 and 0 < d_ref < 2.5e-9):
+        raise BenchError(f"PFD input delays out of range: fb {d_fb:.3g} s, ref {d_ref:.3g} s")
+    # the reference is placed so that ckr rises with ckf: near where the loop settles (ckf
+    # 4 to 72 ps before ckr in the runs the docstring names), and the PFD is enabled 5 ns
+    # before that edge
+    td = tckf - d_ref
     while td > 26e-9:
         td -= 25e-9
     t_en = tfb - 5e-9
 
-    # 7. the locked run
+    # 7. the locked run: N_SETTLE reference periods closed from the first compared edge,
+    #    then the N_WINDOW measured; it stops 1 ns after the window's last reference edge
+    t_stop = math.ceil((tckf + (N_SETTLE + N_WINDOW) / FREF + 1e-9) / 0.1e-9) * 0.1e-9
     wave = RUN / "loop_wave.txt"
-    loop = top_deck(code, trim, ratio, v0, td=td, t_en=t_en, t_stop=T_STOP,
+    loop = top_deck(code, trim, ratio, v0, td=td, t_en=t_en, t_stop=t_stop,
                     save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                          f"wrdata {wave} v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)"])
+                          f"wrdata {wave} v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)"
+                          " v(xt.xpfd.ckr) v(xt.xpfd.ckf)"])
     ngspice("loop", loop)
     res = loopmeas.measure(wave, ratio=ratio, fref=FREF, vdd=VDD, periods=N_WINDOW)
+    # the PFD's clocks: ckf - ckr at the first compared edge and over the measured window
+    cols = loopmeas.read_wrdata(wave)
+    t = cols["_scale"]
+    ckr, ckf = (loopmeas.rising_edges(t, loopmeas.column(cols, name), VDD / 2, 0.1 * VDD)
+                for name in ("v(xt.xpfd.ckr)", "v(xt.xpfd.ckf)"))
+    t_ref, phase = loopmeas.phase_errors(ckr[ckr > t_en], ckf)
+    in_window = (t_ref >= res["t0"]) & (t_ref <= res["t1"])
+    if len(phase) == 0 or not np.any(in_window):
+        raise BenchError("no ckr and ckf edge pairs after the PFD was enabled")
+    if res["t0"] < t_ref[0] + (N_SETTLE - 0.5) / FREF:
+        raise BenchError(f"the measured window starts at {res['t0']:.4g} s, less than "
+                         f"{N_SETTLE} periods after the first compared edge {t_ref[0]:.4g} s")
 
     print(f"band = {code}")
     print(f"trim = {trim}")
@@ -289,6 +404,9 @@ def main():
     print(f"icp_ua = {(up[trim] + dn[trim]) / 2 * 1e6:.3f}")
     print(f"vctrl_end = {res['vctrl_mean']:.4f}")
     print(f"start_error_mv = {abs(res['vctrl_mean'] - v0) * 1e3:.2f}")
+    print(f"start_phase_ps = {phase[0] * 1e12:.1f}")
+    print(f"locked_phase_ps = {np.mean(phase[in_window]) * 1e12:.1f}")
+    print(f"window_start_us = {res['t0'] * 1e6:.4f}")
     print(f"freq_error_ppm = {res['freq_error_ppm']:.3f}")
     print(f"spur_dbc = {res['spur_dbc']:.2f}")
     print(f"power_mw = {res['power_mw']:.3f}")

@@ -185,6 +185,23 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   every device changed those lines; the fault check counts a patch that does not apply as an
   error. Fix: all six patches made anew against the present netlists, each applied with
   `patch -p1 --dry-run` with no fuzz before the commit.
+- **The loop bench started 90 to 240 ps of phase from where its loop settled, so it needed
+  2 us a run.** Cause: the reference pin was placed on fb, but the reference's input chain
+  (slow input ramp) is 131 to 245 ps slower than the feedback's (the last whole run's align
+  decks, rerun at tt N = 12, ss N = 12, ff N = 8, sf N = 8). Fix: the reference is placed so
+  that the PFD flops' clock inputs (ckr, ckf) rise together; the locked run is then 1.13 to
+  1.16 us: 4 reference periods closed, then the 40 measured.
+- **Merging the loop bench's free and align runs placed the reference about 6 ns wrong (ff,
+  N = 8).** Cause: the divider's starting state follows the `.ic`, so fb's edges from the free
+  run at the uncorrected v0 were not those of the align run. Fix: the align run stays, at the
+  corrected v0, 56 ns long.
+- **OPEN: the ring speeds up for over a microsecond after its start.** Ring alone at ss, band 1,
+  vctrl 0.4887 V: 480.61 MHz from 10 to 60 ns, 480.96 MHz from 660 to 700 ns; vctrl then
+  settles 0.9 to 1.4 mV below the start at ss, N = 12, and the 40-period figure depends on
+  where its window sits (17.7 to 57.7 ppm for windows 0 to 3 periods apart, against 100). Not
+  vtoi's replica filter (its node holds to 0.01 mV). Candidate cause, not yet simulated: the
+  floating plates of the bank's switched-off capacitors (ngspice reports a singular node there
+  at the operating point).
 - **The transistor loop took 30 minutes a run.** Cause: about 660 PSP transistors at 50 steps
   a cycle for 3.5 us. Fix: started locked in frequency and phase, 2 us a run, reltol 3e-3.
 - **The loop bench's first run stopped at its band search.** Cause: `SIGNOFF_RATIO` arrives as
