@@ -8,16 +8,35 @@ crossing", 47 to 53 %.
 Deck (the architecture, Blocks and ports, and the top's wiring): bias (ib_vtoi -> vtoi.ib,
 ib_out -> obuf.ib) -> vtoi -> vco_core, band code and vctrl from a short search below; op ->
 div2 and an identical dummy div2 on on (DR-10); op/on -> obuf -> omux in pll mode (bypass 0;
-an ideal 40 MHz clock with 1 ns edges on omux.ref, where the product has the pfd's refo) -> odrv -> clk_p, clk_n, each with the
-common four-branch load; obuf, omux and odrv each on a supply source of its own, for
-their power (logged). vctrl is held by an ideal source (the filter's role in this bench).
+an ideal 40 MHz clock with 1 ns edges on omux.ref, where the product has the pfd's refo) ->
+odrv -> clk_p, clk_n, each with the common four-branch load; obuf, omux and odrv each on a
+supply source of its own, for their power (logged). vctrl is held by an ideal source (the
+filter's role in this bench).
 Start: DC operating point with vco_en low (bias and vtoi settled, the ring held), vco_en up
 at 1 ns, rstb up at 2 ns; measurement over 12 output periods after 30 ns.
 
-Search (the band search's rule): band by successive approximation with vctrl at mid
-(0.48 vdd): keep a bit while the ring is still at or above the target; then vctrl by secant
-steps inside the control window, 0.35 to 0.80 V. Every search run is the same deck (same
-devices, same order), so a mismatch sample keeps its devices through the search.
+Search (the band search's rule), in the deck's own control section: the whole bench is one
+ngspice process that reads the circuit once, and between runs only the band sources (b0..b3)
+and vctrl are altered, so every search run is the same circuit with the same devices (a
+mismatch sample keeps its devices through the search). Band by successive approximation with
+vctrl at mid (0.48 vdd): keep a bit while the ring is still at or above the target; the band
+kept is not run again (its frequency at mid is the one its trial measured); then vctrl by
+secant steps inside the control window, 0.35 to 0.80 V, until the ring is within 0.3% of the
+target (at most three steps). A search run is 21 ns; the ring's frequency comes from op's
+rising crossings of its mid-swing after 10 ns (at least three, linear between points); a run
+that shows fewer, or a swing under 0.3 vdd, goes on to 45 ns. vctrl is applied rounded to
+1 uV. Each secant run is started as the duty run (to 30 ns plus 13.5 periods of a ring 2%
+slow) and stopped at 21 ns for its measurement; the duty run is the last secant run, resumed.
+Operating points go straight to gmin stepping (noopiter): the direct Newton attempt fails on
+this deck (all 359 runs of the earlier bench in the last whole run fell back to gmin
+stepping).
+Against the earlier bench (one ngspice process a run, the same search): the same bands and
+vctrl to 1 uV at all fifteen corner and ratio points; the figures moved by the integrator's
+own noise (duty 0.083% at most, at ff, N = 8; half-periods 0.37 ps at most, at sf, N = 12).
+A source set by alter differs in its last bits from the same value read from the deck, and
+the time steps follow from there: the earlier bench's own duty run, with only vctrl and b2
+set by alter, gave 49.660 / 50.906 / 49.382% against 49.670 / 50.920 / 49.391% (tt,
+N = 12).
 
 Figures (each printed value is judged): duty_pct of clk_p at vdd/2, of clk_n at vdd/2, and of
 the differential crossing clk_p - clk_n = 0 (clk_p high); beside them op_high_ps, op_low_ps,
@@ -25,6 +44,7 @@ on_high_ps, on_low_ps, the ring's half-periods at each leg's mid-swing (DR-10).
 Only figures go to stdout; logs go to $SIGNOFF_DIR.
 """
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -43,23 +63,268 @@ V_LO, V_HI = 0.35, 0.80
 V_MID = 0.48 * VDD
 T_MEAS0 = 30e-9
 N_MEAS = 12
-runs = [0]
+TSTEP = "%.4e" % (T / 50)       # step and step cap of every run
+T_FIN = "%.5e" % (T_MEAS0 + (N_MEAS + 1.5) / (0.98 * F_TARGET))   # duty run's end: 2% slow ring
+MAX_RUNS = 16                    # transients in the whole search and final run
+PROBES = "v(clk_p) v(clk_n) v(op) v(on) v(sel_pll) i(vddob) i(vddmx) i(vdddr)"
 
 
-def deck(code, vctrl, t_end, tstep, probes):
-    b = [(code >> k) & 1 for k in range(4)]
-    return f"""duty bench N={N} band {code} vctrl {vctrl:.5f}
+def measure(t_to, keep):
+    """Control-section text: the ring's frequency from the present transient (samples after
+    10 ns and before t_to), into fres (left 0 if the ring shows fewer than three rising
+    crossings or a swing under 0.3 vdd)."""
+    return f"""    let tv = time
+    let vv = v(op)
+    let n = length(tv)
+    let i0 = 0
+    let go = 1
+    while go
+      if tv[i0] gt 10e-9
+        let go = 0
+      else
+        let i0 = i0 + 1
+        if i0 ge n - 1
+          let go = 0
+        end
+      end
+    end
+    let i1 = i0
+    let go = 1
+    while go
+      if i1 ge n - 1
+        let go = 0
+      else
+        if tv[i1+1] gt {t_to}
+          let go = 0
+        else
+          let i1 = i1 + 1
+        end
+      end
+    end
+    let vmax = vecmax(vv[i0,i1])
+    let vmin = vecmin(vv[i0,i1])
+    let th = 0.5*(vmax + vmin)
+    let nr = 0
+    let j = i0
+    while j lt n - 1
+      if vv[j] le th
+        if vv[j+1] gt th
+          if tv[j] lt {t_to}
+            let tc = tv[j] + (th - vv[j])*(tv[j+1] - tv[j])/(vv[j+1] - vv[j])
+            if nr eq 0
+              let t1 = tc
+            end
+            let tl = tc
+            let nr = nr + 1
+          end
+        end
+      end
+      let j = j + 1
+    end
+    if vmax - vmin ge 0.3*vdd0
+      if nr ge 3
+        let fres = (nr - 1)/(tl - t1)
+      end
+    end
+""" + ("" if keep else "    setplot const\n    destroy all\n")
+
+
+def ring_freq(tag, keep=False):
+    """Control-section text: run band (rb3..rb0) at vctrl rv and set fres. A run is 21 ns,
+    and 45 ns when 21 ns showed too few crossings. keep: the run is a candidate for the duty
+    run, so it is made as a run to T_FIN that stops at 21 ns (45 ns), and the duty run is its
+    continuation (resume)."""
+    runs = ""
+    if not keep:
+        for t_end in ("2.10000e-08", "4.50000e-08"):
+            runs += f"""  if fres eq 0
+    if nrun lt {MAX_RUNS}
+      tran {TSTEP} {t_end} 0 {TSTEP}
+      let nrun = nrun + 1
+{measure(t_end, False)}    end
+  end
+"""
+    else:
+        runs += f"""  if nrun lt {MAX_RUNS}
+    delete all
+    stop when time > 21n
+    tran {TSTEP} {T_FIN} 0 {TSTEP}
+    let nrun = nrun + 1
+{measure("2.10000e-08", True)}    if fres eq 0
+      delete all
+      stop when time > 45n
+      resume
+{measure("4.50000e-08", True)}    end
+  end
+"""
+    return f"""* ---- ring frequency: {tag}
+if bad eq 0
+  let x = rb0*vdd0
+  alter vb0 dc = $&x
+  let x = rb1*vdd0
+  alter vb1 dc = $&x
+  let x = rb2*vdd0
+  alter vb2 dc = $&x
+  let x = rb3*vdd0
+  alter vb3 dc = $&x
+  let x = floor(rv*1e6 + 0.5)/1e6
+  alter vctl dc = $&x
+  let fres = 0
+{runs}  let code = 8*rb3 + 4*rb2 + 2*rb1 + rb0
+  if fres eq 0
+    let bad = 1
+    echo "search: no oscillation at band $&code, vctrl $&rv V"
+  else
+    echo "search: band $&code vctrl $&rv V f $&fres Hz"
+  end
+end
+"""
+
+
+def indent(text):
+    """Control-section text moved in by four spaces (for a block inside an if)."""
+    return "\n".join("    " + ln if ln else ln for ln in text.splitlines())
+
+
+def control():
+    c = f"""setplot const
+let vdd0 = {VDD!r}
+let ft = {F_TARGET!r}
+let vmid0 = {V_MID!r}
+let vlo = {V_LO!r}
+let vhi = {V_HI!r}
+let bad = 0
+let nrun = 0
+let fres = 0
+let rv = vmid0
+let rb3 = 0
+let rb2 = 0
+let rb1 = 0
+let rb0 = 0
+let k3 = 0
+let k2 = 0
+let k1 = 0
+let k0 = 0
+let fkept = 0
+let code = 0
+let x = 0
+let va = 0
+let fa = 0
+let vb = 0
+let fb = 0
+let vc = 0
+let done = 0
+let rel = 0
+let tv = 0
+let vv = 0
+let n = 0
+let i0 = 0
+let go = 0
+let vmax = 0
+let vmin = 0
+let th = 0
+let nr = 0
+let j = 0
+let tc = 0
+let t1 = 0
+let tl = 0
+let i1 = 0
+* ---- band: successive approximation at vctrl = mid
+"""
+    for bit in (3, 2, 1, 0):
+        sets = "".join("let rb%d = k%d\n" % (b, b) for b in (3, 2, 1, 0))
+        c += sets + "let rb%d = 1\nlet rv = vmid0\n" % bit
+        c += ring_freq("band bit b%d tried" % bit)
+        c += f"""if bad eq 0
+  if fres ge ft
+    let k{bit} = 1
+    let fkept = fres
+  end
+end
+"""
+    c += "".join("let rb%d = k%d\n" % (b, b) for b in (3, 2, 1, 0))
+    c += """* band 0 kept: it has not been measured yet
+if bad eq 0
+  if k3 + k2 + k1 + k0 eq 0
+    let rv = vmid0
+""" + indent(ring_freq("band 0 at mid")) + """
+    if bad eq 0
+      let fkept = fres
+    end
+  end
+end
+if bad eq 0
+  if fkept lt ft
+    let bad = 1
+    let x = fkept/1e6
+    echo "search: band 0 below the target at mid ($&x MHz)"
+  end
+end
+* ---- vctrl: secant from (mid, f at mid) toward the low end
+let va = vmid0
+let fa = fkept
+let vb = vmid0 - (vmid0 - vlo)*0.5
+let rv = vb
+""" + ring_freq("vctrl, first secant point", keep=True) + """let fb = fres
+let vc = vb
+let done = 0
+"""
+    for it in range(3):
+        c += f"""* secant step {it + 1}
+if bad eq 0
+  if done eq 0
+    let rel = abs(fb - ft)/ft
+    if rel lt 0.003
+      let done = 1
+    end
+    if fb eq fa
+      let done = 1
+    end
+  end
+  if done eq 0
+    let vc = vb + (ft - fb)*(vb - va)/(fb - fa)
+    if vc lt vlo
+      let vc = vlo
+    end
+    if vc gt vhi
+      let vc = vhi
+    end
+    let va = vb
+    let fa = fb
+    let vb = vc
+    let rv = vb
+""" + indent(ring_freq("secant step %d" % (it + 1), keep=True)) + """
+    let fb = fres
+  end
+end
+"""
+    c += f"""let vc = vb
+* ---- the duty run: the last secant run (the chosen band and vctrl) continued to T_FIN
+if bad eq 0
+  let code = 8*k3 + 4*k2 + 2*k1 + k0
+  echo "chosen: band $&code vctrl $&vc V f $&fb Hz"
+  delete all
+  resume
+  wrdata {RUN}/duty_wave.txt {PROBES}
+end
+echo "runs: $&nrun"
+rusage time
+"""
+    return c
+
+
+deck = f"""duty bench N={N}
 {B.includes()}
-.option method=trap
+.option method=trap noopiter
 vdd vdd 0 {{vdd}}
 vddob vddob 0 {{vdd}}
 vddmx vddmx 0 {{vdd}}
 vdddr vdddr 0 {{vdd}}
-vctl vctrl 0 {vctrl:.6f}
-vb0 b0 0 {b[0] * VDD}
-vb1 b1 0 {b[1] * VDD}
-vb2 b2 0 {b[2] * VDD}
-vb3 b3 0 {b[3] * VDD}
+vctl vctrl 0 {V_MID:.6f}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
 ven vco_en 0 pwl(0 0 1n 0 1.05n {{vdd}})
 vbias bias_en 0 {{vdd}}
 vfs fs 0 0
@@ -79,80 +344,62 @@ xomux vddmx 0 pllck refo bypass pll_dead ref_dead rstb muxo sel_pll omux
 xodrv vdddr 0 muxo clk_p clk_n odrv
 xlp clk_p 0 txclk_load
 xln clk_n 0 txclk_load
-.tran {tstep:.4e} {t_end:.5e} 0 {tstep:.4e}
 .control
-run
-wrdata {RUN}/duty_wave.txt {probes}
-.endc
+{control()}.endc
 .end
 """
 
-
-def simulate(code, vctrl, t_end, probes):
-    runs[0] += 1
-    if runs[0] > 16:
-        fail("search did not end in 16 runs")
-    name = "duty_run%02d" % runs[0]
-    return B.ngspice(name, deck(code, vctrl, t_end, T / 50, probes), "duty_wave.txt", t_end)
-
-
-def mid(v):
-    return 0.5 * (v.max() + v.min())
-
-
-def ring_freq(code, vctrl):
-    """Ring frequency from op's rising edges after 10 ns; a slow band gets one longer run."""
-    for t_end in (21e-9, 45e-9):
-        d = simulate(code, vctrl, t_end, "v(op)")
-        t0, v = d[:, 0], d[:, 1]
-        m = t0 > 10e-9
-        if v[m].max() - v[m].min() < 0.3 * VDD:
-            continue
-        tc, rs = crossings(t0[m], v[m], mid(v[m]))
-        tr = tc[rs]
-        if len(tr) >= 3:
-            f = (len(tr) - 1) / (tr[-1] - tr[0])
-            log("band %2d vctrl %.4f V: %.2f MHz" % (code, vctrl, f / 1e6))
-            return f
-    fail("ring does not oscillate at band %d, vctrl %.3f" % (code, vctrl))
-
-
-# ---------------------------------------------------------------- band and vctrl
-code = 0
-for bit in (8, 4, 2, 1):
-    trial = code | bit
-    if ring_freq(trial, V_MID) >= F_TARGET:
-        code = trial
-f_mid = ring_freq(code, V_MID)
-if f_mid < F_TARGET:
-    fail("band 0 below the target at mid (%.1f MHz)" % (f_mid / 1e6))
-# secant on vctrl from (mid, f_mid) toward the low end
-v_a, f_a = V_MID, f_mid
-v_b = V_MID - (V_MID - V_LO) * 0.5
-f_b = ring_freq(code, v_b)
-vc = v_b
-for it in range(3):
-    if abs(f_b - F_TARGET) / F_TARGET < 0.003 or f_b == f_a:
-        break
-    vc = v_b + (F_TARGET - f_b) * (v_b - v_a) / (f_b - f_a)
-    vc = min(max(vc, V_LO), V_HI)
-    v_a, f_a = v_b, f_b
-    v_b, f_b = vc, ring_freq(code, vc)
-vc = v_b
+# ---------------------------------------------------------------- search and duty run
+wp = os.path.join(RUN, "duty_wave.txt")
+lp = os.path.join(RUN, "duty_deck.log")
+for p in (wp, lp):
+    if os.path.exists(p):
+        os.remove(p)
+dp = os.path.join(RUN, "duty_deck.sp")
+with open(dp, "w") as f:
+    f.write(deck)
+with open(lp, "w") as lf:
+    r = subprocess.run(["ngspice", "-b", dp], stdout=lf, stderr=subprocess.STDOUT, cwd=RUN)
+if r.returncode != 0:
+    fail("ngspice returned %d in duty_deck" % r.returncode)
+chosen = None
+with open(lp) as lf:
+    for ln in lf:
+        ln = ln.strip()
+        if ln.startswith("search: band ") and " f " in ln:
+            w = ln.split()
+            log("band %2d vctrl %.4f V: %.2f MHz" % (int(float(w[2])), float(w[4]),
+                                                     float(w[7]) / 1e6))
+        elif ln.startswith("search:"):
+            fail(ln)
+        elif ln.startswith("chosen:"):
+            w = ln.split()
+            chosen = (int(float(w[2])), float(w[4]), float(w[7]))
+        elif ln.startswith("runs:"):
+            log("ngspice runs: %s" % ln.split()[1])
+if chosen is None:
+    fail("the search printed no result (see duty_deck.log)")
+code, vc, f_b = chosen
 ferr = (f_b - F_TARGET) / F_TARGET * 100
 log("chosen band %d, vctrl %.4f V, ring %.2f MHz (%.2f %% from %.0f MHz)"
     % (code, vc, f_b / 1e6, ferr, F_TARGET / 1e6))
 if abs(ferr) > 2.0:
     fail("could not tune within 2 %% of the target (%.2f %%)" % ferr)
-
-# ---------------------------------------------------------------- the duty run
 t_end = T_MEAS0 + (N_MEAS + 1.5) / f_b
-d = simulate(code, vc, t_end, "v(clk_p) v(clk_n) v(op) v(on) v(sel_pll) i(vddob) i(vddmx) i(vdddr)")
+if not os.path.exists(wp):
+    fail("no waveform from the duty run")
+d = np.loadtxt(wp)
+if d.ndim != 2 or d[-1, 0] < t_end * 0.999:
+    fail("the duty run ended early")
 t0 = d[:, 0]
 cp, cn, op, on, sel = d[:, 1], d[:, 3], d[:, 5], d[:, 7], d[:, 9]
 m = t0 >= T_MEAS0
 if sel[m].min() < VDD / 2:
     fail("omux not in pll mode during the measurement")
+
+
+def mid(v):
+    return 0.5 * (v.max() + v.min())
 
 
 def duty_of(t0, v, th, name):

@@ -12,29 +12,56 @@ for the mux's input buffer); omux.o -> odrv -> each leg with its four loads (0.5
 as a pi 50 fF, 44 ohm, 50 fF, and a 15 fF clock pin, four branches a leg: the common
 stimuli's txclk_load).
 
-One transient, 20 windows, all times from a fixed seed:
-  - 8 switches ref -> pll and 8 pll -> ref: each at a seeded instant against the reference, and
-    each after a seeded stretch of one loop-clock low phase, which sets a new phase of pll
-    against ref (8 seeded phases each way);
+What the bench runs: one transient of eight switches, all times from a fixed seed
+(numpy default_rng(7100 + N), the same at every corner), after reset (rstb up at 4 ns,
+bypass = 0, so the output starts on the loop clock, two of its falling edges after the clear):
+  - two switches ref -> pll and two pll -> ref, each at a seeded instant against the
+    reference and each after a seeded stretch of one loop-clock low phase, which sets a new
+    phase of pll against ref;
   - the loop clock frozen in a high phase (at a seeded point in its first tenth, the hard
     case for the dead-side clear) and in a low phase (anywhere), pll_dead and bypass raised
-    at the freeze (pll_dead is vco_en low, so the flag comes with the freeze);
+    at the freeze (pll_dead is vco_en low, so the flag comes with the freeze): two switches
+    pll -> ref away from a stopped clock;
   - the reference frozen high (first tenth) and low, ref_dead raised and bypass dropped at
-    the freeze.
+    the freeze: two switches ref -> pll away from a stopped clock. Each stop comes in the
+    first phase of its level after a seeded instant (within a reference period of the
+    window's start for the loop clock, within a loop-clock period for the reference).
+Order: pHigh, toP, toR, rHigh, pLow, rLow, toR, toP.
+This is a smaller test than the bench had before, said plainly: that bench ran eight seeded
+switches each way besides the four freezes (ten switches each way, 20 windows, 1.85 us of
+transient, 2.4 to 3.8 minutes a run in the last whole run); this one runs four each way (two
+seeded switches and two away from a stopped clock), with about a quarter of the time points
+(7100 to 11600 at the fifteen corner and ratio points, against 32000 to 46600).
+Window lengths: each window lasts as long as this switch needs, not a fixed worst case. The
+switch's own edges are known from the stimulus, so the bench finds, for each switch, the
+falling edges of the old and the new clock that must carry it (the omux design: two flops a
+side on the side's own falling edge; the new side starts only after the old side's enable has
+fallen), with margins for the gate delays at the slow corner: a clock edge less than M_REQ
+after the request (or the clear) is taken as missed, the enable is taken as settled M_REF
+after a reference ramp starts and M_PLL after a loop-clock ramp starts, and a clear as done
+M_CLR after its flag. The check of the new clock starts there. The log records, for every
+switch, when the new side's enable actually rose against the start of its check.
 Figure: the shortest high or low phase of clk_p and of clk_n at vdd/2 over the whole run after
 reset, as % of the loop clock's period (the faster clock). After each switch the output must
-follow the selected clock (in a 16 ns check span after the switch's longest settling time,
-every edge of it within 2 ns, and no extra edge); a window where it does not sets the
-figure to 0 (the design review, DR-8).
-Integration: trap, xmu = 0.45 (slightly damped): with plain trap (xmu = 0.5) the run at ff,
-N = 10 stopped on "timestep too small" at node pllc (obuf's output, 10 fF of planned wire) at
-602.9 ns, while the loop clock was stopped. Time step cap T/10 between edges. The reference's
-1.25 ns ramps carry extra points on their own straight line (REF_INNER) where the input
-buffer switches: without them the step control took a 312 ps step over a whole reference
-edge (tt, N = 8, the earlier omux), and the latches' state at the end of that step was set
-by the Newton solution rather than by the circuit (a ref-side flop flipped); at ff, N = 10
-the present omux failed to switch to ref in the same way with a T/10 step and switched
-correctly with a 25 ps step (same deck cut at 480 ns).
+follow the selected clock (every edge of it within 2 ns, and no extra edge, over 8 ns after
+a switch to pll and 16 ns after a switch to ref); a window where it does not sets the figure
+to 0 (the design review, DR-8).
+Integration: trap, xmu = 0.4 (damped): with plain trap (xmu = 0.5) the earlier bench's run at
+ff, N = 10 stopped on "timestep too small" at node pllc (obuf's output, 10 fF of planned wire)
+at 602.9 ns, while the loop clock was stopped; with xmu = 0.45 this bench's run at ff, N = 8
+stopped the same way at node xbuf.ya at 346.45 ns (the reference stopped low at 344.08 ns,
+its side's clear under way), and with 0.4 it ran. On the earlier bench's deck (tt, N = 12,
+its first 400 ns) 0.4 against 0.45 moved the shortest phase by 4.5 ps (0.2% of the period).
+Time step cap T/10 between edges. The reference's 1.25 ns ramps carry extra points on their
+own straight line (REF_INNER) where the input buffer switches: without them the step control
+took a 312 ps step over a whole reference edge (tt, N = 8, the earlier omux), and the
+latches' state at the end of that step was set by the Newton solution rather than by the
+circuit (a ref-side flop flipped); at ff, N = 10 the present omux failed to switch to ref in
+the same way with a T/10 step and switched correctly with a 25 ps step (same deck cut at 480 ns). Tried for this bench's run time on the
+earlier bench's deck (tt, N = 12, its first 400 ns, 41 s) and left out: reltol 3e-3 (35 s)
+and trtol 20 (35 s) moved the output's edges by up to 72 and 85 ps and the shortest phase by
+21 and 15 ps (1.0 and 0.7% of the period); KLU (43 s) and bypass (41 s) gave the same
+waveform and no gain: 92% of the run is the transistors' model evaluation.
 Prints only figures on stdout; logs go to $SIGNOFF_DIR.
 """
 import os
@@ -55,9 +82,18 @@ TR = 25e-9                    # reference period
 RAMP_P = 120e-12              # loop clock 0-100% ramp (ring latch outputs)
 RAMP_R = 1.25e-9              # reference 0-100% ramp: 1 ns 10-90%
 RAMP_C = 100e-12              # control inputs
-REF_INNER = (0.375, 0.5, 0.625)   # breakpoints inside the reference's slow ramp (see Integration)
+REF_INNER = (0.375, 0.5, 0.625)   # breakpoints inside the reference ramp (see Integration)
+T_RST = 4e-9                  # rstb rises
+# margins of the window schedule (see Window lengths)
+M_REQ = 1.0e-9                # a clock edge this soon after a request or a clear may miss it
+M_REF = 2.5e-9                # reference ramp start to the enable settled (ramp mid 0.63 ns)
+M_PLL = 1.0e-9                # loop-clock ramp start to the enable settled
+M_CLR = 5.0e-9                # dead flag to the clear done (rppd/cap_cmim delay ~2.5 ns at tt)
+SPAN_P = 8e-9                 # check span on the loop clock (2.5 to 4 periods)
+SPAN_R = 16e-9                # check span on the reference (at least one edge)
 
 rng = np.random.default_rng(7100 + N)   # fixed seed: same phases at every corner
+
 
 # ---------------------------------------------------------------- scenario
 class Clock:
@@ -70,18 +106,39 @@ class Clock:
         self.next = first        # time of the next edge
         self.stretch = 0.0
 
+    def step(self):
+        self.level = 1 - self.level
+        self.edges.append((self.next, self.level))
+        h = self.half
+        if self.level == 0 and self.stretch > 0:
+            h += self.stretch
+            self.stretch = 0.0
+        self.next += h
+
     def run_to(self, t_to):
+        count = 0
         while self.next < t_to:
-            self.level = 1 - self.level
-            self.edges.append((self.next, self.level))
-            h = self.half
-            if self.level == 0 and self.stretch > 0:
-                h += self.stretch
-                self.stretch = 0.0
-            self.next += h
+            count += 1
+            if count > 100000:
+                fail("clock not built")
+            self.step()
+
+    def fall_after(self, t_from, n=1):
+        """Start time of the n-th falling edge at or after t_from (the clock is built to it)."""
+        count = 0
+        found = [te for te, lv in self.edges if lv == 0 and te >= t_from]
+        while len(found) < n:
+            count += 1
+            if count > 1000:
+                fail("edge not found")
+            self.step()
+            if self.level == 0 and self.edges[-1][0] >= t_from:
+                found.append(self.edges[-1][0])
+        return found[n - 1]
 
     def freeze(self, t_from, level, frac):
         """Run until a phase of 'level' starts at or after t_from; freeze at frac of it."""
+        self.stretch = 0.0
         count = 0
         while True:
             count += 1
@@ -98,58 +155,85 @@ class Clock:
         self.next = t_res        # the next edge (to the other level) comes at t_res
 
 
-plan = ["toP", "toR", "toP", "pHigh", "toP", "pLow", "toP", "toR", "rHigh", "toR", "rLow",
-        "toR", "toP", "toR", "toP", "toR", "toP", "toR", "toP", "toR"]
-assert plan.count("toP") == 8 and plan.count("toR") == 8
-T_START = 75e-9               # reset until 10 ns (bypass = 1): ref side up by ~60 ns
-CHECK_AFTER_FREEZE = {"p": (60e-9, 16e-9),   # to ref: two ref falling edges after the clear
-                      "r": (16e-9, 16e-9)}   # to pll: two loop-clock falling edges
+plan = ["pHigh", "toP", "toR", "rHigh", "pLow", "rLow", "toR", "toP"]
 pll = Clock(T, 0.3e-9)
-ref = Clock(TR, 2e-9)
-bypass_ev = [(0.0, 1)]
+ref = Clock(TR, 1e-9)
+bypass_ev = [(0.0, 0)]
 plldead_ev = [(0.0, 0)]
 refdead_ev = [(0.0, 0)]
-checks = []                   # (t_a, t_b, 'P' or 'R')
+checks = []                   # (t_a, t_b, 'P' or 'R', window)
 freezes = []                  # (kind, freeze time)
+starts = []                   # (window, kind, time the new side's enable must have risen)
 
-
-def freeze_window(kind, t):
-    """Freeze one clock in a high (first tenth, the hard case for the clear) or low phase
-    (anywhere); its dead flag and the select move at the freeze; the other clock takes over.
-    Returns the start of the next window."""
-    frozen, other = (pll, ref) if kind[0] == "p" else (ref, pll)
-    dead_ev = plldead_ev if kind[0] == "p" else refdead_ev
-    settle, span = CHECK_AFTER_FREEZE[kind[0]]
-    other.run_to(t)
-    high = kind.endswith("High")
-    frac = float(rng.uniform(0.0, 0.1) if high else rng.uniform(0.02, 0.98))
-    tf = frozen.freeze(t + float(rng.uniform(0.0, 1.0)) * TR, 1 if high else 0, frac)
-    freezes.append((kind, tf))
-    bypass_ev.append((tf, 1 if kind[0] == "p" else 0))
-    dead_ev.append((tf, 1))
-    checks.append((tf + settle, tf + settle + span, "R" if kind[0] == "p" else "P"))
-    t = tf + settle + span + 3e-9
-    other.run_to(t)
-    dead_ev.append((t - 2e-9, 0))
-    frozen.resume(t)
-    return t
-
-
-t = T_START
-for kind in plan:
-    if kind in ("toP", "toR"):
+# start: the clears end M_CLR after rstb; the pll side turns on at the second loop-clock
+# falling edge after that
+t_on = pll.fall_after(pll.fall_after(T_RST + M_CLR + M_REQ) + 1e-12) + M_PLL
+starts.append(("start", "P", t_on))
+checks.append((t_on, t_on + SPAN_P, "P", "start"))
+t = t_on + SPAN_P
+for w, kind in enumerate(plan):
+    name = "%d:%s" % (w + 1, kind)
+    if kind == "toP":            # from ref to pll
         pll.run_to(t)
-        ref.run_to(t)
         pll.stretch = float(rng.uniform(0.0, 1.0)) * T      # a seeded new phase of pll vs ref
-        ts = t + 4e-9 + float(rng.uniform(0.0, 1.0)) * TR   # a seeded instant against ref
-        bypass_ev.append((ts, 0 if kind == "toP" else 1))
-        # done within two ref periods, three loop periods (one stretched) and the gate delays
-        t_ok = ts + 53e-9 + 3.5 * T
-        checks.append((t_ok, t_ok + 16e-9, "P" if kind == "toP" else "R"))
-        t = t_ok + 17e-9
-    else:
-        t = freeze_window(kind, t)
-T_END = t + 5e-9
+        ts = t + float(rng.uniform(0.0, 1.0)) * TR           # a seeded instant against ref
+        bypass_ev.append((ts, 0))
+        f1 = ref.fall_after(ts + M_REQ)
+        f2 = ref.fall_after(f1 + 1e-12)                       # en_r falls after f2
+        p1 = pll.fall_after(f2 + M_REF + M_REQ)
+        p2 = pll.fall_after(p1 + 1e-12)                       # en_p rises after p2
+        a = p2 + M_PLL
+        starts.append((name, "P", a))
+        checks.append((a, a + SPAN_P, "P", name))
+        t = a + SPAN_P
+    elif kind == "toR":          # from pll to ref
+        pll.run_to(t)
+        pll.stretch = float(rng.uniform(0.0, 1.0)) * T
+        ts = t + float(rng.uniform(0.0, 1.0)) * TR
+        bypass_ev.append((ts, 1))
+        p1 = pll.fall_after(ts + M_REQ)
+        p2 = pll.fall_after(p1 + 1e-12)                       # en_p falls after p2
+        f1 = ref.fall_after(p2 + M_PLL + M_REQ)
+        f2 = ref.fall_after(f1 + 1e-12)                       # en_r rises after f2
+        a = f2 + M_REF
+        starts.append((name, "R", a))
+        checks.append((a, a + SPAN_R, "R", name))
+        # the output stays on ref until two reference falling edges after the next request,
+        # so a following switch to pll may start before this check ends
+        t = a if (w + 1 < len(plan) and plan[w + 1] == "toP") else a + SPAN_R
+    else:                        # a clock frozen high or low, its dead flag and the select move
+        high = kind.endswith("High")
+        frac = float(rng.uniform(0.0, 0.1) if high else rng.uniform(0.02, 0.98))
+        # the stop at a seeded instant against the other clock: against ref within one of its
+        # periods, against pll within one loop-clock period
+        t_from = t + float(rng.uniform(0.0, 1.0)) * (TR if kind[0] == "p" else T)
+        if kind[0] == "p":       # loop clock stops while selected: to ref
+            tf = pll.freeze(t_from, 1 if high else 0, frac)
+            bypass_ev.append((tf, 1))
+            plldead_ev.append((tf, 1))
+            f1 = ref.fall_after(tf + M_CLR + M_REQ)
+            f2 = ref.fall_after(f1 + 1e-12)
+            a = f2 + M_REF
+            starts.append((name, "R", a))
+            checks.append((a, a + SPAN_R, "R", name))
+            plldead_ev.append((a, 0))                     # vco_en back: the ring restarts
+            pll.resume(a + 1e-9)
+            t = a + 1e-9 if (w + 1 < len(plan) and plan[w + 1] == "toP") else a + SPAN_R
+        else:                    # reference stops while selected: to pll
+            ref.run_to(t)
+            tf = ref.freeze(t_from, 1 if high else 0, frac)
+            bypass_ev.append((tf, 0))
+            refdead_ev.append((tf, 1))
+            p1 = pll.fall_after(tf + M_CLR + M_REQ)
+            p2 = pll.fall_after(p1 + 1e-12)
+            a = p2 + M_PLL
+            starts.append((name, "P", a))
+            checks.append((a, a + SPAN_P, "P", name))
+            refdead_ev.append((a, 0))                     # the reference is back
+            ref.resume(a + 1e-9)
+            t = a + SPAN_P
+        freezes.append((kind, tf))
+T_END = t + 2e-9
 pll.run_to(T_END)
 ref.run_to(T_END)
 p_edges, r_edges = pll.edges, ref.edges
@@ -198,7 +282,7 @@ def pwl_ctrl(events, hi):
 tstep = T / 10
 deck = f"""mux bench N={N}
 {B.includes()}
-.option method=trap xmu=0.45
+.option method=trap xmu=0.4
 vdd vdd 0 {{vdd}}
 vip ip 0 {pwl_clock(p_edges, RAMP_P, VDD)}
 vin in 0 {pwl_clock(p_edges, RAMP_P, VDD, invert=True)}
@@ -206,7 +290,7 @@ vref ref 0 {pwl_clock(r_edges, RAMP_R, VDD, inner=REF_INNER)}
 vbyp bypass 0 {pwl_ctrl(bypass_ev, VDD)}
 vpd pll_dead 0 {pwl_ctrl(plldead_ev, VDD)}
 vrd ref_dead 0 {pwl_ctrl(refdead_ev, VDD)}
-vrst rstb 0 pwl(0 0 10n 0 10.1n {VDD})
+vrst rstb 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + 1e-10:.4e} {VDD})
 vib ibn 0 0
 iib ib ibn 10u
 xbuf vdd 0 ip in ib pllc obuf
@@ -217,20 +301,32 @@ xln clk_n 0 txclk_load
 .tran {tstep:.4e} {T_END:.6e} 0 {tstep:.4e}
 .control
 run
-wrdata {RUN}/mux_wave.txt v(clk_p) v(clk_n) v(pllc) v(ref) v(sel_pll)
+wrdata {RUN}/mux_wave.txt v(clk_p) v(clk_n) v(pllc) v(ref) v(sel_pll) v(xmux.en_r)
 .endc
 .end
 """
 d = B.ngspice("mux_deck", deck, "mux_wave.txt", T_END)
 tt = d[:, 0]
-sig = {"clk_p": d[:, 1], "clk_n": d[:, 3], "pll": d[:, 5], "ref": d[:, 7]}
+sig = {"clk_p": d[:, 1], "clk_n": d[:, 3], "pll": d[:, 5], "ref": d[:, 7],
+       "en_p": d[:, 9], "en_r": d[:, 11]}
 
 th = VDD / 2
+# when each switch's new side actually turned on, against the start of its check
+for name, side, a in starts:
+    tc, rs = crossings(tt, sig["en_p" if side == "P" else "en_r"], th)
+    up = tc[rs & (tc < a + 40e-9)]
+    before = up[up < a]
+    if len(before):
+        log("%-8s en_%s up at %.3f ns, %.2f ns before its check" % (name, side.lower(),
+                                                                   before[-1] * 1e9,
+                                                                   (a - before[-1]) * 1e9))
+    else:
+        log("%-8s en_%s not up by its check at %.3f ns" % (name, side.lower(), a * 1e9))
 res = {}
 ok_follow = True
 for leg in ("clk_p", "clk_n"):
     tc, rs = crossings(tt, sig[leg], th)
-    m = tc > T_START - 20e-9
+    m = tc > T_RST
     tcs = tc[m]
     if len(tcs) < 10:
         fail("%s barely switches" % leg)
@@ -247,7 +343,7 @@ for leg, inv in (("clk_p", False), ("clk_n", True)):
     tc, rs = crossings(tt, sig[leg], th)
     if inv:
         rs = ~rs
-    for (a, b, s) in checks:
+    for (a, b, s, name) in checks:
         stc, srs = src["pll" if s == "P" else "ref"]
         ms = (stc >= a) & (stc < b)
         se = stc[ms]
@@ -266,8 +362,8 @@ for leg, inv in (("clk_p", False), ("clk_n", True)):
             good = False
         if not good:
             ok_follow = False
-            log("%s does not follow %s in [%.2f, %.2f] ns: %d source edges, %d output edges"
-                % (leg, s, a * 1e9, b * 1e9, len(se), len(oe)))
+            log("%s does not follow %s after %s in [%.2f, %.2f] ns: %d source edges, "
+                "%d output edges" % (leg, s, name, a * 1e9, b * 1e9, len(se), len(oe)))
 # the phases around each freeze (log): clk_p's next two edges after it, and the phase between
 tcp, rsp = crossings(tt, sig["clk_p"], th)
 for kind, tf in freezes:

@@ -175,6 +175,16 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   (95 to 123 steps a period) while the rest ran at 69 to 71, and errors that differ from point
   to point do not cancel in the K' ratios. Fix: every frequency comes from 68 to 76 steps a
   period.
+- **The shorter mux bench stopped on "timestep too small" at ff, N = 8** (node xbuf.ya,
+  346.45 ns, with trap xmu = 0.45, while the reference side cleared after the reference stopped
+  low). Fix: xmu = 0.4; on the earlier deck this moved the shortest phase by 4.5 ps (0.2% of T).
+- **Faster mux runs by looser tolerances moved the figure.** reltol 3e-3 or trtol 20 (tt,
+  N = 12, first 400 ns) saved about 26% but moved edges by up to 85 ps and the shortest phase
+  by up to 21 ps; KLU and bypass saved nothing (92% of the time is device evaluation). Fix:
+  fewer windows, each as long as its switch needs, with the smaller test said in the bench.
+- **OPEN: the duty bench takes 50 to 60 s a run, over its 35 s aim.** The search was put in one
+  ngspice process, but the time is in the 21 ns search transients (about 4.4 s each), not in
+  loading; shorter search runs would move the search.
 - **The whole sign-off run took 92.5 minutes on 8 cores, over the project's 75.** Cause: 15
   transistor loop runs of 15 to 20 minutes, and the fault check, which reran the mux bench
   (2.6 to 3.9 minutes a run) one run after another at all 15 points. Open (signoff/pending,
