@@ -4,6 +4,9 @@
 > working copies of the sign-off configuration (signoff/h_*.toml, not kept) that held the same
 > benches as signoff/txclk.toml, and scratch decks in scratch folders that are not kept. The
 > figures that are signed are those of the whole run, in doc/results.md.
+>
+> Since written, the benches named here were made faster (fewer or shorter runs); where this
+> record and a bench's own description differ about what the bench runs, the bench's is current.
 
 Schematic figures only (wire estimates `cw_*` in place, no layout yet). Each figure names the
 run that made it. `signoff sim signoff/h_osc.toml BENCH --corner C` is the helper's scratch

@@ -4,6 +4,9 @@
 > working copies of the sign-off configuration (signoff/h_*.toml, not kept) that held the same
 > benches as signoff/txclk.toml, and scratch decks in scratch folders that are not kept. The
 > figures that are signed are those of the whole run, in doc/results.md.
+>
+> Since written, the benches named here were made faster (fewer or shorter runs); where this
+> record and a bench's own description differ about what the bench runs, the bench's is current.
 
 Plain facts; each figure names the run that made it. Runs used the scratch configuration
 signoff/h_out.toml (not committed; copies h_out_<tag>.toml for parallel runs), of the same
