@@ -212,6 +212,10 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   vtoi's replica filter (its node holds to 0.01 mV). Candidate cause, not yet simulated: the
   floating plates of the bank's switched-off capacitors (ngspice reports a singular node there
   at the operating point).
+- **OPEN: the whole run of d1cd744 (34.5 min, within the 75) ended SIGNOFF FAIL.** The loop
+  bench's pump deck at tt, N = 8 ended in "incomplete or empty netlist" (no iup4 measure), and
+  the shorter mux bench stopped on "timestep too small" at node xbuf.ya at 127 ns on the
+  omux_no_dead_clear copy at tt, N = 12, so the fault counted as not caught. Not yet mended.
 - **The transistor loop took 30 minutes a run.** Cause: about 660 PSP transistors at 50 steps
   a cycle for 3.5 us. Fix: started locked in frequency and phase, 2 us a run, reltol 3e-3.
 - **The loop bench's first run stopped at its band search.** Cause: `SIGNOFF_RATIO` arrives as
