@@ -358,10 +358,12 @@ for p in (wp, lp):
 dp = os.path.join(RUN, "duty_deck.sp")
 with open(dp, "w") as f:
     f.write(deck)
-with open(lp, "w") as lf:
-    r = subprocess.run(["ngspice", "-b", dp], stdout=lf, stderr=subprocess.STDOUT, cwd=RUN)
+# stderr in a file of its own: merged into the log, a note from ngspice on stderr can land
+# inside an echoed line (the loop bench lost a measure that way)
+with open(lp, "w") as lf, open(lp[:-4] + ".err", "w") as ef:
+    r = subprocess.run(["ngspice", "-b", dp], stdout=lf, stderr=ef, cwd=RUN)
 if r.returncode != 0:
-    fail("ngspice returned %d in duty_deck" % r.returncode)
+    fail("ngspice returned %d in duty_deck (see duty_deck.log, duty_deck.err)" % r.returncode)
 chosen = None
 with open(lp) as lf:
     for ln in lf:

@@ -109,20 +109,25 @@ def ngspice(name, body):
     """Run one deck (header, cells, top, stimuli, body) in the run folder; return its log."""
     deck = RUN / f"{name}.sp"
     log = RUN / f"{name}.log"
+    err = RUN / f"{name}.err"
     deck.write_text(
         f"* loop bench: {name}\n"
         f".include {HEADER}\n.include {NETLIST}\n"
         f".include {ROOT}/analog/txclk_analog.spice\n.include {ROOT}/benches/stimuli.spice\n"
         f"{body}\n.end\n")
-    with open(log, "w") as out:
+    # stdout and stderr in files of their own: in one file, a note on stderr ("Starting
+    # dynamic gmin stepping") once landed inside an echoed line ("iup4 = ..."), and the
+    # measure was lost (tt, N = 8, the whole run after the loop bench's rewrite)
+    with open(log, "w") as out, open(err, "w") as errs:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=40 * 60)
+                              stderr=errs, timeout=40 * 60)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
+    both = text + "\n" + err.read_text(errors="replace")
+    bad = [line for line in both.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small"
                         r"|no such command|Unable to open", line)]
     if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name}: {bad[:2] or done.returncode}; see {log}")
+        raise BenchError(f"ngspice failed in {name}: {bad[:2] or done.returncode}; see {log}, {err}")
     return text
 
 

@@ -52,6 +52,10 @@ at 602.9 ns, while the loop clock was stopped; with xmu = 0.45 this bench's run 
 stopped the same way at node xbuf.ya at 346.45 ns (the reference stopped low at 344.08 ns,
 its side's clear under way), and with 0.4 it ran. On the earlier bench's deck (tt, N = 12,
 its first 400 ns) 0.4 against 0.45 moved the shortest phase by 4.5 ps (0.2% of the period).
+A run that still stops on "Timestep too small" is run once more with gear integration, and
+the log says so: the planted omux fault (no dead-side clear) stopped at tt, N = 12 at node
+xbuf.ya at 126.9 ns in the whole run, which made the row an error instead of a figure; the
+same deck ran through with gear (38 s), with xmu = 0.3 (33 s) and with a T/100 step (44 s).
 Time step cap T/10 between edges. The reference's 1.25 ns ramps carry extra points on their
 own straight line (REF_INNER) where the input buffer switches: without them the step control
 took a 312 ps step over a whole reference edge (tt, N = 8, the earlier omux), and the
@@ -280,9 +284,11 @@ def pwl_ctrl(events, hi):
 
 # ---------------------------------------------------------------- deck
 tstep = T / 10
+OPTION = ".option method=trap xmu=0.4"
+GEAR = ".option method=gear"      # the one retry (see Integration)
 deck = f"""mux bench N={N}
 {B.includes()}
-.option method=trap xmu=0.4
+{OPTION}
 vdd vdd 0 {{vdd}}
 vip ip 0 {pwl_clock(p_edges, RAMP_P, VDD)}
 vin in 0 {pwl_clock(p_edges, RAMP_P, VDD, invert=True)}
@@ -305,7 +311,7 @@ wrdata {RUN}/mux_wave.txt v(clk_p) v(clk_n) v(pllc) v(ref) v(sel_pll) v(xmux.en_
 .endc
 .end
 """
-d = B.ngspice("mux_deck", deck, "mux_wave.txt", T_END)
+d = B.ngspice("mux_deck", deck, "mux_wave.txt", T_END, retry=(OPTION, GEAR))
 tt = d[:, 0]
 sig = {"clk_p": d[:, 1], "clk_n": d[:, 3], "pll": d[:, 5], "ref": d[:, 7],
        "en_p": d[:, 9], "en_r": d[:, 11]}

@@ -43,20 +43,39 @@ class Bench:
     def includes(self):
         return ".include %s\n.include %s\n.include %s" % (self.header, self.netlist, self.stim)
 
-    def ngspice(self, stem, text, wave, t_end):
-        """Write and run one deck; return the waveform file's columns (checked complete)."""
-        wp = os.path.join(self.run, wave)
-        if os.path.exists(wp):
-            os.remove(wp)
+    def _run(self, stem, text):
+        """Write one deck and run it; return ngspice's exit code and its log and stderr."""
         dp = os.path.join(self.run, stem + ".sp")
         with open(dp, "w") as f:
             f.write(text)
         lp = os.path.join(self.run, stem + ".log")
-        with open(lp, "w") as lf:
-            r = subprocess.run(["ngspice", "-b", dp], stdout=lf, stderr=subprocess.STDOUT,
-                               cwd=self.run)
-        if r.returncode != 0:
-            self.fail("ngspice returned %d in %s" % (r.returncode, stem))
+        ep = os.path.join(self.run, stem + ".err")
+        # stderr in a file of its own, as in the other benches (a note on stderr can land
+        # inside a line written to stdout)
+        with open(lp, "w") as lf, open(ep, "w") as ef:
+            r = subprocess.run(["ngspice", "-b", dp], stdout=lf, stderr=ef, cwd=self.run)
+        with open(lp, errors="replace") as lf, open(ep, errors="replace") as ef:
+            return r.returncode, lf.read() + ef.read()
+
+    def ngspice(self, stem, text, wave, t_end, retry=None):
+        """Write and run one deck; return the waveform file's columns (checked complete).
+        retry: (option line, its replacement); a run that stops on "Timestep too small" is
+        run once more with that replacement, the step said in the log. Any other failure,
+        or a second one, ends the bench."""
+        wp = os.path.join(self.run, wave)
+        if os.path.exists(wp):
+            os.remove(wp)
+        rc, out = self._run(stem, text)
+        if rc != 0 and retry and "Timestep too small" in out and retry[0] in text:
+            stop = [ln.strip() for ln in out.splitlines() if "Timestep too small" in ln][0]
+            self.log("%s stopped: %s; run again with '%s' (%s_retry)"
+                     % (stem, stop, retry[1], stem))
+            if os.path.exists(wp):
+                os.remove(wp)
+            stem = stem + "_retry"
+            rc, out = self._run(stem, text.replace(retry[0], retry[1]))
+        if rc != 0:
+            self.fail("ngspice returned %d in %s" % (rc, stem))
         if not os.path.exists(wp):
             self.fail("no waveform from " + stem)
         d = np.loadtxt(wp)

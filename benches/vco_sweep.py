@@ -241,12 +241,15 @@ def run_once(points, known, temp, tag, seed=None):
     with open(deck, "w") as f:
         f.write("\n".join(lines) + "\n")
     log = os.path.join(d, "%s.log" % tag)
-    with open(log, "w") as lf:
-        r = subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT, cwd=d)
+    err = log[:-4] + ".err"
+    # stderr in a file of its own: merged into the log, a note from ngspice on stderr can land
+    # inside a RES line (the loop bench lost a measure that way); both are scanned for errors
+    with open(log, "w") as lf, open(err, "w") as ef:
+        r = subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=ef, cwd=d)
     text = open(log).read()
     if r.returncode != 0:
-        raise RuntimeError("ngspice failed (%d), see %s" % (r.returncode, log))
-    for line in text.splitlines():
+        raise RuntimeError("ngspice failed (%d), see %s, %s" % (r.returncode, log, err))
+    for line in (text + "\n" + open(err).read()).splitlines():
         if SHORT_RUN.search(line):
             continue
         for bad in ("Error", "error:", "singular", "Timestep too small", "no such vector",

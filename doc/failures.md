@@ -212,10 +212,18 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   vtoi's replica filter (its node holds to 0.01 mV). Candidate cause, not yet simulated: the
   floating plates of the bank's switched-off capacitors (ngspice reports a singular node there
   at the operating point).
-- **OPEN: the whole run of d1cd744 (34.5 min, within the 75) ended SIGNOFF FAIL.** The loop
-  bench's pump deck at tt, N = 8 ended in "incomplete or empty netlist" (no iup4 measure), and
-  the shorter mux bench stopped on "timestep too small" at node xbuf.ya at 127 ns on the
-  omux_no_dead_clear copy at tt, N = 12, so the fault counted as not caught. Not yet mended.
+- **The whole run of d1cd744 (34.5 min, within the 75) ended SIGNOFF FAIL, on two faults of
+  the benches.**
+  - The loop bench at tt, N = 8 had no iup4 measure. Cause: ngspice's stdout and stderr went
+    into one log, and a note on stderr ("Starting dynamic gmin stepping") landed inside the
+    echoed line "iup4 = ...", so the line no longer parsed. Fix: stdout and stderr go to files
+    of their own in the loop, duty, mux and vco benches, and both are scanned for errors;
+    `signoff sim` of loop at tt, N = 8 then gave 19.96 ppm, -58.5 dBc, 1.625 mW.
+  - The planted omux fault (no dead-side clear) counted as not caught. Cause: the patched
+    copy's mux run at tt, N = 12 stopped on "timestep too small" at node xbuf.ya at 126.9 ns,
+    so the row gave an error, not a figure. Fix: a mux run that stops that way is run once
+    more with gear integration, and the log says so; the patched copy then gave 0 at tt,
+    N = 12 (its output did not follow the selected clock after four of the eight switches).
 - **The transistor loop took 30 minutes a run.** Cause: about 660 PSP transistors at 50 steps
   a cycle for 3.5 us. Fix: started locked in frequency and phase, 2 us a run, reltol 3e-3.
 - **The loop bench's first run stopped at its band search.** Cause: `SIGNOFF_RATIO` arrives as
