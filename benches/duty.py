@@ -28,7 +28,7 @@ that shows fewer, or a swing under 0.3 vdd, goes on to 45 ns. vctrl is applied r
 1 uV. Each secant run is started as the duty run (to 30 ns plus 13.5 periods of a ring 2%
 slow) and stopped at 21 ns for its measurement; the duty run is the last secant run, resumed.
 Operating points go straight to gmin stepping (noopiter): the direct Newton attempt fails on
-this deck (all 359 runs of the earlier bench in the last whole run fell back to gmin
+this deck (all 359 runs of the earlier bench in the whole run of 9ca04c9 fell back to gmin
 stepping).
 Against the earlier bench (one ngspice process a run, the same search): the same bands and
 vctrl to 1 uV at all fifteen corner and ratio points; the figures moved by the integrator's

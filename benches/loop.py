@@ -10,11 +10,12 @@ the 40 periods after them are measured. That rests on a start locked in frequenc
 phase at the PFD's own flops:
 
   - frequency: step 6 corrects the control voltage on the whole deck; vctrl then settled
-    0.06 to 0.92 mV from it over the 15 points of the last whole run (start_error_mv);
+    0.06 to 0.92 mV from it over the 15 points of the whole run of 9ca04c9 and 0.01 to
+    1.50 mV in that of 62f8a9a (start_error_mv);
   - phase: the reference is placed so that the clocks of the PFD's two flops (ckr from the
-    reference, ckf from the feedback) rise together. The last whole run placed the reference
-    pin's midpoint on fb's, but the reference's input chain is slower than the feedback's by
-    131 to 245 ps (the last whole run's align decks at 4 of the 15 points, run again with
+    reference, ckf from the feedback) rise together. The whole run of 9ca04c9 placed the
+    reference pin's midpoint on fb's, but the reference's input chain is slower than the
+    feedback's by 131 to 245 ps (that run's align decks at 4 of the 15 points, run again with
     measures on ckr and ckf), so each point started 90 to 240 ps of phase from where its
     loop settled and took about 0.3 us to get there. In its 2 us waveforms, 40-period
     windows starting at 0.2 us gave -78 to -19 ppm; windows starting at 0.4 us and later,
@@ -33,9 +34,9 @@ band 1, 0.4887 V: 480.61 MHz from 10 to 60 ns, 480.78 from 60 to 110 ns, 480.96 
 to 700 ns), so vctrl settles 0.9 to 1.4 mV below v0 at ss, N = 12 and the loop tracks it
 through the whole 2 us. This bench at ss, N = 12 gave 8.5 ppm; windows starting 0 to 3
 periods after the first compared edge gave 57.7 to 17.7 ppm. At sf, N = 8 it gave 44.1 ppm
-(the last whole run, in band 10 where this bench chose band 9: 4.6 ppm): the phase held at
--66 ps from 0.19 to 0.64 us and moved to -18 ps by 1.04 us, late in the window, not at its
-start.
+in band 9, as in the whole run of 62f8a9a (the whole run of 9ca04c9, in band 10: 4.6 ppm):
+the phase held at -66 ps from 0.19 to 0.64 us and moved to -18 ps by 1.04 us, late in the
+window, not at its start.
 
 The whole CI run must fit its 75 minutes (the architecture, Budgets: CI). Steps:
 
@@ -320,7 +321,7 @@ def main():
     pair = [c for c in (code, code + 1) if c in at_mid]
     code = min(pair, key=lambda c: abs(math.log(at_mid[c] / target)))
     # 2. the curve; each point's stop time from f(mid) with a gain of 1 /V (K' was 0.56 to
-    #    0.89 /V over the 15 runs of the last whole run) less 10%
+    #    0.89 /V over the 15 runs of the whole run of 9ca04c9) less 10%
     vgrid = np.linspace(R_WINDOW[0], R_WINDOW[1], 5)
     stops = [ring_stop(0.9 * at_mid[code] * math.exp(1.0 * (v - vmid))) for v in vgrid]
     fs = np.array(ring_freqs(f"curve{code}", code, list(vgrid), stops, target))

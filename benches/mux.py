@@ -29,7 +29,7 @@ bypass = 0, so the output starts on the loop clock, two of its falling edges aft
 Order: pHigh, toP, toR, rHigh, pLow, rLow, toR, toP.
 This is a smaller test than the bench had before, said plainly: that bench ran eight seeded
 switches each way besides the four freezes (ten switches each way, 20 windows, 1.85 us of
-transient, 2.4 to 3.8 minutes a run in the last whole run); this one runs four each way (two
+transient, 2.4 to 3.8 minutes a run in the whole run of 9ca04c9); this one runs four each way (two
 seeded switches and two away from a stopped clock), with about a quarter of the time points
 (7100 to 11600 at the fifteen corner and ratio points, against 32000 to 46600).
 Window lengths: each window lasts as long as this switch needs, not a fixed worst case. The

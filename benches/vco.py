@@ -15,7 +15,7 @@ band_overlap (vco.overlap_pct), band_order (vco.step_min_pct), each at -40 and 1
                between vctrl = 0.35, 0.4625, 0.575, 0.6875, 0.80 V, taken as
                ln(f[i+1]/f[i]) / (v[i+1] - v[i]); the figure is max(K') / min(K') (1 for a curve
                whose K' holds across the window; a very large number if a segment does not rise).
-               A design record, not a row. Band 0 only: in the last whole run that measured
+               A design record, not a row. Band 0 only: in the whole run of 9ca04c9, which measured
                bands 0, 8 and 15, band 0 held both the largest spread and the least K' at every
                corner and temperature (the spread of bands 8 and 15 at most 3.6% below it);
                the inner points of bands 8 and 15 would cost about 15% of the bench's time

@@ -197,7 +197,7 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   `patch -p1 --dry-run` with no fuzz before the commit.
 - **The loop bench started 90 to 240 ps of phase from where its loop settled, so it needed
   2 us a run.** Cause: the reference pin was placed on fb, but the reference's input chain
-  (slow input ramp) is 131 to 245 ps slower than the feedback's (the last whole run's align
+  (slow input ramp) is 131 to 245 ps slower than the feedback's (the align
   decks, rerun at tt N = 12, ss N = 12, ff N = 8, sf N = 8). Fix: the reference is placed so
   that the PFD flops' clock inputs (ckr, ckf) rise together; the locked run is then 1.13 to
   1.16 us: 4 reference periods closed, then the 40 measured.
