@@ -118,7 +118,7 @@ def ngspice(name, body):
         f"{body}\n.end\n")
     # stdout and stderr in files of their own: in one file, a note on stderr ("Starting
     # dynamic gmin stepping") once landed inside an echoed line ("iup4 = ..."), and the
-    # measure was lost (tt, N = 8, the whole run after the loop bench's rewrite)
+    # measure was lost (tt, N = 8, the whole run of d1cd744)
     with open(log, "w") as out, open(err, "w") as errs:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, stdout=out,
                               stderr=errs, timeout=40 * 60)

@@ -54,8 +54,10 @@ its side's clear under way), and with 0.4 it ran. On the earlier bench's deck (t
 its first 400 ns) 0.4 against 0.45 moved the shortest phase by 4.5 ps (0.2% of the period).
 A run that still stops on "Timestep too small" is run once more with gear integration, and
 the log says so: the planted omux fault (no dead-side clear) stopped at tt, N = 12 at node
-xbuf.ya at 126.9 ns in the whole run, which made the row an error instead of a figure; the
-same deck ran through with gear (38 s), with xmu = 0.3 (33 s) and with a T/100 step (44 s).
+xbuf.ya at 127 ns in the whole run of d1cd744 (126.9 ns in a `signoff sim` of a patched copy),
+which made the row an error instead of a figure; that copy's deck, run by ngspice alone in
+scratch folders, ran through with gear (38 s), with xmu = 0.3 (33 s) and with a T/100 step
+(44 s); with the retry, `signoff sim` of the patched copy gave 0 at tt, N = 12.
 Time step cap T/10 between edges. The reference's 1.25 ns ramps carry extra points on their
 own straight line (REF_INNER) where the input buffer switches: without them the step control
 took a 312 ps step over a whole reference edge (tt, N = 8, the earlier omux), and the

@@ -222,8 +222,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   - The planted omux fault (no dead-side clear) counted as not caught. Cause: the patched
     copy's mux run at tt, N = 12 stopped on "timestep too small" at node xbuf.ya at 126.9 ns,
     so the row gave an error, not a figure. Fix: a mux run that stops that way is run once
-    more with gear integration, and the log says so; the patched copy then gave 0 at tt,
-    N = 12 (its output did not follow the selected clock after four of the eight switches).
+    more with gear integration, and the log says so; `signoff sim` of the patched copy then
+    gave 0 at tt, N = 12 (its output did not follow the selected clock after four of the eight
+    switches), and the whole run of 62f8a9a caught the fault at all 15 points.
 - **The transistor loop took 30 minutes a run.** Cause: about 660 PSP transistors at 50 steps
   a cycle for 3.5 us. Fix: started locked in frequency and phase, 2 us a run, reltol 3e-3.
 - **The loop bench's first run stopped at its band search.** Cause: `SIGNOFF_RATIO` arrives as

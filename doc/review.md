@@ -18,10 +18,10 @@ schematic with its `cw_*` wire estimates, nothing drawn yet.
 | DR-5 | counting windows for trim and lock | 48-cycle search at mid, 160-cycle trim counts near the window ends | cocotb against the ss and ff models | pending (logic, model) |
 | DR-6 | loss-of-reference rule trips in normal operation | pump stop on dn at fb's falling edge; lor after four fb edges | cocotb cold starts and reference stops | pending (logic) |
 | DR-7 | flags and registers die with the reference | fb-domain flags, pclk register block | cocotb: stop the reference, read STATUS | pending (logic) |
-| DR-8 | the output mux cannot leave a stopped clock | omux with pll_dead, ref_dead and sel_pll (block omux) | row mux_phase (bench mux) with stopped clocks at seeded phases, both ways: since this session two seeded switches each way and the four stopped-clock switches (eight windows; before, eight seeded switches each way, 2.4 to 3.8 min a run), so that the fault check fits the CI time; planted fault omux_no_dead_clear, caught at all 15 points in the whole run of 62f8a9a (at tt, N = 12 after the bench's one retry with gear integration: the trap run of the patched copy stops on a too-small step); no clean point needed the retry, shortest phase 47.36% | built |
+| DR-8 | the output mux cannot leave a stopped clock | omux with pll_dead, ref_dead and sel_pll (block omux) | row mux_phase (bench mux) with stopped clocks at seeded phases, both ways: since d1cd744 two seeded switches each way and the four stopped-clock switches (eight windows; before, eight seeded switches each way, 2.4 to 3.8 min a run), so that the fault check fits the CI time; planted fault omux_no_dead_clear, caught at all 15 points in the whole run of 62f8a9a (at tt, N = 12 after the bench's one retry with gear integration: the trap run of the patched copy stops on a too-small step); no clean point needed the retry, shortest phase 47.36% | built |
 | DR-9 | BIAS_WAIT shorter than the bias row allows; enable path unbenched | bias bench steps en at steady supply as well as ramping the supply | row bias_start (bench bias, the worse of both cases); model-bench cold start with a planted slow bias needs the model | row built; cold start pending (model) |
 | DR-10 | div2 loads one leg of the ring | div2 behind its own input buffer on op, an identical div2 on on as the dummy (top) | rows duty and duty_mismatch (bench duty), which prints op's and on's half-periods | built |
-| DR-11 | the loop bench cannot finish in its time | rows once a ratio; the transistor deck starts locked | the tt, N = 12 loop run timed first (3 us: 26 min of transient on this machine); the bench then corrects the start on the whole deck and places the reference so that the PFD flops' clock inputs rise together, so it starts locked in frequency and phase; it runs 4 reference periods closed and then the 40 measured (1.13 to 1.16 us) instead of the planned 3 to 4 us (before this session 2 us, started 90 to 240 ps off in phase); each bench's time at tt in the README (the whole run of 62f8a9a: loop 9.4 min at tt, the whole CI run 38.4 min of the 75) | built; run length changed from the plan, with its reason and the window evidence in the loop bench; the ring's slow drift after its start (design failures) keeps the figure window-dependent at ss, N = 12 (17.7 to 57.7 ppm over windows 0 to 3 periods apart) |
+| DR-11 | the loop bench cannot finish in its time | rows once a ratio; the transistor deck starts locked | the tt, N = 12 loop run timed first (3 us: 26 min of transient on this machine); the bench then corrects the start on the whole deck and places the reference so that the PFD flops' clock inputs rise together, so it starts locked in frequency and phase; it runs 4 reference periods closed and then the 40 measured (1.13 to 1.16 us) instead of the planned 3 to 4 us (before 473a7f5, 2 us, started 90 to 240 ps off in phase); each bench's time at tt in the README (the whole run of 62f8a9a: loop 9.4 min at tt, the whole CI run 38.4 min of the 75) | built; run length changed from the plan, with its reason and the window evidence in the loop bench; the ring's slow drift after its start (design failures) keeps the figure window-dependent at ss, N = 12 (17.7 to 57.7 ppm over windows 0 to 3 periods apart) |
 
 ## The second review of the plan (R2)
 
