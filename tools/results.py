@@ -83,6 +83,13 @@ def main(argv=None):
             else:
                 worst, where = mine[0]["value"], mine[0]["where"]
             netlist = ", ".join(sorted({v["netlist"] for v in mine}))
+            bench = row["figure"].split(".")[0]
+            if bench == "model":
+                netlist = f"model fitted to the {netlist}"
+            elif bench == "logic":
+                netlist = "RTL in Icarus against the model"
+            elif bench == "settle":
+                netlist = f"{netlist}, ring and dividers behavioural"
             worst = f"{worst} {row.get('unit', '')}".strip()
         key = f"txclk:spec:{name}"
         if row.get("stretch"):
