@@ -1,29 +1,19 @@
-* lagoon-txclk pfd bench: dead zone of the PFD and pump, reset pulse, PFD power
-* (limits: dead_zone, figure pfd.dead_zone_ps).
+* lagoon-txclk pfd bench: dead zone, detector gain, frequency detection, reset pulse, power
 *
-* The PFD drives the pump (analog/cp.spice, trim 3, vr = 0.085 vdd), whose output is held at
-* mid window (0.575 V) by a voltage source; the source's current is the pump's charge.
-* ref is the project's reference stimulus (40 MHz, 1 ns 10-90% edges behind 200 ohm); fb is
-* the same wave from its own 200 ohm source, shifted by the phase error dt (dt > 0: fb late,
-* ref leads, up wins). The PFD gives ref and fb identical input chains, so dt = 0 is the
-* PFD's own zero. One run a phase error, each from the same operating point: the charge Q(dt)
-* is the integral of the held node's current from 0 to 6 ns, around the rising edges at
-* 2 ns and 2 ns + dt (the pulses ended by 3.6 ns at every corner; the falling edges come at
-* 14.5 ns).
-* The pump's currents Iup and Idn come from a second, identical pump whose switches are held
-* by static levels (up on, then dn on, in two operating points) into its own held node at
-* 0.575 V, so a broken PFD cannot shrink the linear value it is judged against.
-* Linear value of a phase error: Iup dt for dt > 0, Idn |dt| for dt < 0. The charge of the
-* phase error is Q(dt) - Q(0) (Q(0), the charge at zero phase error, is printed as offset_ps,
-* Q(0) / Icp: the static phase offset the loop settles at).
-* dead_zone_ps: the edge of the dead zone, the largest |dt| in the search (0.5 to 50 ps, both
-* signs) whose charge is under half its linear value, 0 if there is none.
-* gain_ratio: the mean of charge / linear value over |dt| <= 5 ps, both signs: the detector
-* and pump's gain at lock against Icp / 2 pi (for the loop model).
-* reset_ps: the wider of the up and dn pulses at dt = 0 (vdd/2 to vdd/2).
-* pfd_power_mw: the PFD's own supply at 40 MHz, refo into 50 fF (the output mux's reference
-* input, the logic's clock pin and their wire), over one whole period (1 to 26 ns) of the
-* a dt = 0 run of its own to 27 ns.
+* The PFD drives the pump (trim 3, vr = 0.085 vdd) into vctrl held at 0.575 V by a source whose
+* current is the pump's charge. ref is the reference stimulus, fb the same wave from its own
+* 200 ohm source, late by dt (dt > 0: up wins). en rises at 0.5 ns, so every run starts with
+* both flops reset. Iup and Idn come from a second pump whose switches are held by static
+* levels, so a broken PFD cannot shrink the linear value it is judged against.
+* Phase errors: one 6 ns run each; the charge of dt is Q(dt) - Q(0) against Iup dt (Idn |dt|).
+*   dead_zone_ps     where charge over linear value crosses 0.5, interpolated (either sign)
+*   gain_ratio       charge per ps over Icp, mean over |dt| <= 5 ps, both signs
+*   gain_wide        the same from 100 to 200 ps (the slope between them)
+*   gain_step_pct    100 |gain_ratio - gain_wide| / gain_wide
+* Frequency: fb 10% and 4% fast and slow, and fb 15 ns late, each averaged over a whole number
+* of beat periods (25 reference periods at 4%, 20 at 10% and late); a three-state detector's duty there is
+* 1 - Tshort / (2 Tlong), and dt / T for the late case.
+*   freq_ratio_min   least of the sign-corrected mean current over Icp x that duty
 .include stimuli.spice
 .include ../analog/pfd.spice
 .include ../analog/cp.spice
@@ -31,7 +21,7 @@
 vsup vdd 0 {vdd}
 vddp vddp 0 {vdd}
 vss vss 0 0
-ven en 0 {vdd}
+ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
 vr vr 0 {0.085*vdd}
 vt0 t0 0 {vdd}
 vt1 t1 0 {vdd}
@@ -60,10 +50,12 @@ xcpi vdd vss su sub sd sdb vr t0 t1 t2 vctrli cp
 * results live in the const plot, which every analysis's plot can see
 setplot const
 * phase errors (magnitudes; each runs with both signs)
-compose dts values 0.5p 1p 2p 3p 5p 10p 20p 50p
+compose dts values 0.5p 1p 2p 3p 4p 5p 6p 8p 10p 20p 50p 100p 150p 200p
 let nd = length(dts)
 let qp = vector(nd)
 let qn = vector(nd)
+let rps = vector(nd)
+let rns = vector(nd)
 let vd = 0
 let vmid = 0
 let iup = 0
@@ -127,36 +119,88 @@ while i < nd
   let qn[i] = qq
   let i = i + 1
 end
+* ---- frequency cases
+* each averaged over whole beat periods: 25 reference periods at 4%, 20 at 10% and late;
+* tolerances eased here, where the figure is a mean of whole pump pulses
+setplot const
+compose fper values 22.7272727n 24.0384615n 27.7777778n 26.0416667n 25n
+compose fdel values 2n 2n 2n 2n 17n
+compose fwin values 500n 625n 500n 625n 500n
+* compose reads '-1 -1' as a difference: the signs come from 0/1
+compose fsgn values 0 0 1 1 1
+let fsgn = 2*fsgn - 1
+let nf = length(fper)
+let fmean = vector(nf)
+let tp = 0
+let tw = 0
+let td = 0
+let te = 0
+let k = 0
+option reltol=1e-3 abstol=1e-12 chgtol=1e-16
+while k < nf
+  let tp = fper[k]
+  let tw = 0.5*tp - 1.25n
+  let td = fdel[k]
+  let te = 26n + fwin[k]
+  alter @vfbs[pulse] = [ 0 $&vd $&td 1.25n 1.25n $&tw $&tp ]
+  tran 100p $&te
+  meas tran qf integ i(vhold) from=26n to=$&te
+  let fmean[k] = qf/fwin[k]
+  let k = k + 1
+end
 setplot const
 let icp = 0.5*(iup + idn)
-let dz = 0
+* ---- charge over linear value
 let gsum = 0
 let gn = 0
 let i = 0
 while i < nd
-  let dqp = qp[i] - q0
-  let dqn = q0 - qn[i]
-  let lp = iup*dts[i]
-  let ln = idn*dts[i]
-  let rp = dqp/lp
-  let rn = dqn/ln
+  let rps[i] = (qp[i] - q0)/(iup*dts[i])
+  let rns[i] = (q0 - qn[i])/(idn*dts[i])
   let dtps = 1e12*dts[i]
+  let rp = rps[i]
+  let rn = rns[i]
   echo "pfd: dt +$&dtps ps charge/linear $&rp, dt -$&dtps ps charge/linear $&rn"
   if dts[i] < 5.5p
-    let gsum = gsum + rp + rn
+    let gsum = gsum + (qp[i] - qn[i])/(icp*dts[i])
     let gn = gn + 2
   end
-  if rp < 0.5
-    if dts[i] > dz
-      let dz = dts[i]
-    end
-  end
-  if rn < 0.5
-    if dts[i] > dz
-      let dz = dts[i]
-    end
-  end
   let i = i + 1
+end
+let gain_ratio = gsum/gn
+* wide gain: slope from 100 to 200 ps, both signs
+let ia = nd - 3
+let ib = nd - 1
+let gain_wide = 0.5*((qp[ib] - qp[ia]) + (qn[ia] - qn[ib]))/(icp*(dts[ib] - dts[ia]))
+let gain_step_pct = 100*abs(gain_ratio - gain_wide)/gain_wide
+* dead zone: the 0.5 crossing above the last phase error under half charge, each sign
+let dz = 0
+let sg = 0
+while sg < 2
+  let rr = rps
+  if sg > 0
+    let rr = rns
+  end
+  let last = -1
+  let i = 0
+  while i < nd
+    if rr[i] < 0.5
+      let last = i
+    end
+    let i = i + 1
+  end
+  let edge = 0
+  if last >= 0
+    let edge = dts[nd - 1]
+    if last < nd - 1
+      let j = last + 1
+      let edge = dts[last] + (0.5 - rr[last])*(dts[j] - dts[last])/(rr[j] - rr[last])
+    end
+  end
+  if edge > dz
+    let dz = edge
+  end
+  let sg = sg + 1
 end
 * a pump that gives (almost) no current has no linear value to be judged against: it fails
 if iup < 1u
@@ -165,20 +209,52 @@ end
 if idn < 1u
   let dz = dts[nd - 1]
 end
+* frequency detection
+let freq_ratio_min = 1e3
+let k = 0
+while k < nf
+  let tr = 25n
+  let tl = fper[k]
+  if tl < tr
+    let tr = fper[k]
+    let tl = 25n
+  end
+  let duty = 1 - tr/(2*tl)
+  if k = nf - 1
+    let duty = (fdel[k] - 2n)/25n
+  end
+  let fr = fsgn[k]*fmean[k]/(icp*duty)
+  if fr < freq_ratio_min
+    let freq_ratio_min = fr
+  end
+  let k = k + 1
+end
 let dead_zone_ps = 1e12*dz
 let icp_ua = 1e6*icp
 let iup_ua = 1e6*iup
 let idn_ua = 1e6*idn
 let offset_ps = 1e12*q0/icp
-let gain_ratio = gsum/gn
+let fast10_ua = 1e6*fmean[0]
+let fast4_ua = 1e6*fmean[1]
+let slow10_ua = 1e6*fmean[2]
+let slow4_ua = 1e6*fmean[3]
+let late15_ua = 1e6*fmean[4]
 echo "dead_zone_ps = $&dead_zone_ps"
 echo "gain_ratio = $&gain_ratio"
+echo "gain_wide = $&gain_wide"
+echo "gain_step_pct = $&gain_step_pct"
 echo "reset_ps = $&reset_ps"
 echo "pfd_power_mw = $&pfd_power_mw"
 echo "icp_up_ua = $&iup_ua"
 echo "icp_dn_ua = $&idn_ua"
 echo "offset_ps = $&offset_ps"
 echo "up_dn_skew_ps = $&skew_ps"
+echo "fb_fast10_mean_ua = $&fast10_ua"
+echo "fb_fast4_mean_ua = $&fast4_ua"
+echo "fb_slow10_mean_ua = $&slow10_ua"
+echo "fb_slow4_mean_ua = $&slow4_ua"
+echo "fb_late15_mean_ua = $&late15_ua"
+echo "freq_ratio_min = $&freq_ratio_min"
 rusage time accept
 .endc
 .end

@@ -97,6 +97,14 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   ratio alone. Fix: the dn stage's size set by simulation (0.8 of up's); up and dn within 6.2 ps.
 - **up and upb crossed 18 ps apart.** Cause: the pass gate as wide as the inverter it matches.
   Fix: the pass gate at 0.75 of the inverter's width.
+- **The detector had no frequency detection.** Cause: each flip-flop precharged its output
+  while its clock was low, so up ended with ref's fall and dn with fb's: fb 10% fast gave
+  +0.32 uA of mean pump current and fb 15 ns late -7.9 uA, both the wrong sign. Fix: the output
+  node has no clocked pull-up; it is cleared only by the reset and held by a weak keeper. The
+  pfd bench now runs fb 10% and 4% fast and slow and 15 ns late (row pfd_frequency).
+- **dead_zone printed the largest tested step under half charge, a bound up to 2x low.** Fix:
+  the bench interpolates the 0.5 crossing of charge over linear value, with steps of 1 ps
+  around the 5 ps limit.
 - **Transistor pins in the wrong order on pass gates (pfd, div456).** Cause: written out of the
   d g s b order. Fix: found by reading the netlist before the first run.
 

@@ -15,12 +15,19 @@ runs are schematic (wire estimates `cw_*` in place), one ngspice thread, seed 1.
   few fF. refo and the detector's clock leave the second inverter on separate branches; fb
   passes an identical chain with a dummy where ref has its refo branch, so ref and fb reach the
   flip-flops with equal delay and dt = 0 in the bench is the detector's own zero.
-- Detector: two resettable true-single-phase flip-flops (D = 1), a NOR of their active-low
-  states, two inverters of reset delay, rst to both. en low pulls each flop's internal node
-  low (up = dn = 0, upb = dnb = 1) whatever the clocks do.
+- Detector: two resettable flip-flops (D = 1), a NOR of their active-low states, two
+  inverters of reset delay, rst to both. Each flop's first node precharges while its clock is
+  low; the clock's rise sets the output node, which has no clocked pull-up: only the reset
+  clears it, and a weak keeper (0.15u/1u against 2 um set and reset devices) holds it through
+  a reference or feedback period. So a flop that is set stays set until the other edge
+  arrives, which is the three-state detector's frequency detection. en low pulls each flop's
+  first node low (up = dn = 0, upb = dnb = 1) whatever the clocks do.
 - Outputs: true output = pass gate + inverter, complement = inverter + inverter, sized for the
   pump's switch gates (up/upb k = 1, dn/dnb k = 0.8; k = 0.8 is where the up and dn pulses
   came out equal into the pump).
+
+The first cut precharged the output node from the clock, so each pulse ended with its own
+clock's fall: a phase detector with no frequency detection (design failures, pfd).
 
 Bench method (`benches/pfd.sp`): the PFD drives the pump (`analog/cp.spice`, trim 3,
 vr = 0.085 vdd) into vctrl held at 0.575 V; ref is the project's reference stimulus, fb the
