@@ -70,11 +70,11 @@ XPDB outn outp pb vdd sg13_lv_pmos w=3u l=0.13u ng=1    ; mirror of XPDA
 XNDB outn outp nb vss sg13_lv_nmos w=0.35u l=0.13u ng=1  ; mirror of XNDA
 XNIB nb inp vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1    ; mirror of XNIA
 * I2 switches (S2 on outn gated by inp, S4 on outp gated by inn), each to its own sink
-XS2 outn inp s2d vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; 2.5u: passes I2 while its gate is still rising; 0.8u starved I2 (ss, 125 C)
+XS2 outn inp s2d vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; 2.5u: wider loads the node more than it frees the sink; its source follows inp, so it sets the sink's drain
 XS4 outp inn s4d vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; equal to XS2: the same I2 switch on outp
-XI2N s2d vn2 s2f vss sg13_lv_nmos w=16u l=0.5u ng=1    ; I2 sink, 2.67:1 copy of vtoi's 6u/0.5u vn2 diode (up to ~400 uA); 8u was in triode at that current; L=0.5u for matching and lower flicker
+XI2N s2d vn2 s2f vss sg13_lv_nmos w=16u l=0.5u ng=1    ; I2 sink, 2.67:1 copy of vtoi's 6u/0.5u vn2 diode; in triode early in each fall at the top of the window (drain under the switch)
 XI2P s4d vn2 s4f vss sg13_lv_nmos w=16u l=0.5u ng=1    ; equal to XI2N
-XF2N s2f en vss vss sg13_lv_nmos w=8u l=0.13u ng=1     ; footer: en low cuts I2; wide (8u with its gate at vdd) so it adds little drop under the sink
+XF2N s2f en vss vss sg13_lv_nmos w=8u l=0.13u ng=1     ; footer: en low cuts I2; 8u at full gate drive, about 16 mV under the sink
 XF2P s4f en vss vss sg13_lv_nmos w=8u l=0.13u ng=1     ; equal to XF2N
 * I1 feedthrough sources (S1 on outp gated by inn, S3 on outn gated by inp), PMOS from vdd
 XH1P h1p enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; header: en low cuts I1

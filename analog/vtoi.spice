@@ -57,12 +57,16 @@ XMP1O vn2 o1f vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1    ; output copy of Irep (1:
 XMA2T t2 nbd vss vss sg13_lv_nmos w=4u l=1u ng=1        ; 20 uA tail: gm for low input noise and a fast loop
 XMA2A o2 vctrl t2 vss sg13_lv_nmos w=20u l=1u ng=1      ; pair: weak inversion down to vctrl = 0.35 V; large area for low flicker
 XMA2B d2 z t2 vss sg13_lv_nmos w=20u l=1u ng=1          ; pair half on z, = XMA2A
-XMA2L d2 d2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1         ; mirror load, diode on the z side (as in A1)
-XMA2M o2 d2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1         ; mirror output to o2, = XMA2L
+XMA2L d2 g2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1         ; mirror load on the z side (as in A1), its gate one follower's Vgs below d2
+XMA2M o2 g2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1         ; mirror output to o2, = XMA2L
+* level shift: d2 sits a follower's Vgs above the mirror's gate instead of at it, which gives
+* the input pair its drain room at vctrl = 0.80 V
+XMA2S vdd d2 g2 vss sg13_lv_nmos w=4u l=0.5u ng=1       ; follower in weak inversion: shift ~0.3 V, less than the load's Vsg
+XMA2Q g2 nbd vss vss sg13_lv_nmos w=1u l=1u ng=1        ; 5 uA for the follower, half the nbd diode
 XCC2 o2 vdd cap_cmim w=26u l=26u                        ; 1 pF: dominant pole of the control loop, ahead of the pole at z
-XMPC z o2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1        ; carries Ictl up to 86 uA
+XMPC z o2 vdd vdd sg13_lv_pmos w=96u l=1u ng=12        ; carries Ictl up to 86 uA; W/L 3x for a low Vsg (A2's pair drain room), 12x area for flicker
 XRC z vss vss rppd w=1u l=36u b=0                       ; Rc ~ 9.3 kohm: Ictl = vctrl/Rc, 38 to 86 uA over the window
-XMPCO vn2 o2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1    ; output copy of Ictl (1:1)
+XMPCO vn2 o2 vdd vdd sg13_lv_pmos w=96u l=1u ng=12    ; output copy of Ictl (1:1), = XMPC
 * ---- outputs
 XMN2 vn2 vn2 vss vss sg13_lv_nmos w=6u l=0.5u ng=1    ; vn2 diode: Iout ~ 50 to 100 uA; ring sinks 16u/0.5u are 2.67x copies
 XMN1 vp1 vn2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1     ; Iout/6 into the vp1 diode (stiff enough that the ring's kicks settle in a period)

@@ -20,6 +20,8 @@ band_overlap (vco.overlap_pct), band_order (vco.step_min_pct), each at -40 and 1
                corner and temperature (the spread of bands 8 and 15 at most 3.6% below it);
                the inner points of bands 8 and 15 would cost about 15% of the bench's time
   kprime_min_pv  the least segment K' of band 0, in 1/V
+  sink_vds_v   band 0 at 0.80 V: the least Vds of stage 2's two I2 sinks while their latch
+               nodes fall from 0.9 vdd to vdd/2 (vco_sweep.sink_lines), in V (row sink_vds)
 
 Every band's two ends (and the inner points of band 0) go to $SIGNOFF_DIR/tuning.csv (for
 tools/plot_tuning.py).
@@ -48,7 +50,7 @@ def main():
     grid = [float("%g" % v) for v in grid]
     pts = [(c, v) for c in range(vs.BANDS) for v in (lo, hi)]
     pts += [(c, v) for c in KBANDS for v in grid[1:4]]
-    f = vs.run_points(pts, temp, "vco_%g" % temp)
+    f, sink = vs.run_points(pts, temp, "vco_%g" % temp, probe=[(0, hi)])
     flo = [f[(c, lo)] for c in range(vs.BANDS)]
     fhi = [f[(c, hi)] for c in range(vs.BANDS)]
     cen = [(a + b) / 2 for a, b in zip(flo, fhi)]
@@ -73,6 +75,7 @@ def main():
     print("step_min_pct = %.3f" % step)
     print("kprime_spread = %.3f" % spread)
     print("kprime_min_pv = %.4f" % kmin)
+    print("sink_vds_v = %.4f" % sink[(0, hi)])
 
 
 if __name__ == "__main__":

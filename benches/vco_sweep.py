@@ -143,30 +143,62 @@ SHORT_RUN = re.compile(r"measure\s+t[ab]\s+when\(WHEN\) : out of interval"
                        r"|meas tran t[ab] when vdif=0 rise=\d failed")
 
 
-def run_points(points, temp, tag, seed=None):
+def run_points(points, temp, tag, seed=None, probe=()):
     """points: list of (code, vctrl). Returns dict {(code, vctrl): f_MHz}. seed: None, or
     {(code, vctrl): period_s} guesses from an earlier run (they set steps, never figures).
+    probe: points at which the I2 sinks' least Vds is measured (see sink_lines); with probe,
+    returns ({(code, vctrl): f_MHz}, {(code, vctrl): least Vds in V}).
 
     A point whose measured period held fewer than STEPS_MIN or more than STEPS_MAX steps is run
     once more, at a step and stop time set from that period; a point still outside raises."""
     points = [(c, float("%g" % v)) for (c, v) in points]
     seed = {(c, float("%g" % v)): t for (c, v), t in (seed or {}).items()}
-    per, off = run_once(points, None, temp, tag, seed)
+    probe = [(c, float("%g" % v)) for (c, v) in probe]
+    per, off, sink = run_once(points, None, temp, tag, seed, probe)
     if off:
-        more, still = run_once(off, {pt: per[pt] for pt in off}, temp, tag + "_again")
+        more, still, sink2 = run_once(off, {pt: per[pt] for pt in off}, temp, tag + "_again",
+                                      None, [pt for pt in probe if pt in off])
         if still:
             c, v = still[0]
             raise RuntimeError("band %d at %g V still outside %d..%d steps a period, see %s.log"
                                % (c, v, STEPS_MIN, STEPS_MAX, tag + "_again"))
         per.update(more)
-    return {pt: 1e-6 / per[pt] for pt in points}
+        sink.update(sink2)
+    f = {pt: 1e-6 / per[pt] for pt in points}
+    if not probe:
+        return f
+    missing = [pt for pt in probe if pt not in sink]
+    if missing:
+        raise RuntimeError("no sink Vds for band %d at %g V" % missing[0])
+    return f, sink
 
 
-def run_once(points, known, temp, tag, seed=None):
+def sink_lines(vdd):
+    """Control lines that measure the I2 sinks' least Vds in stage 2 over one fall of each
+    sink's latch node from 0.9 vdd to vdd/2 (the third fall), the part of the cycle whose
+    length I2 sets: XI2N (drain s2d, source s2f) discharges n2, XI2P (s4d, s4f) discharges p2.
+    Prints SINK with the lesser of the two, or -1 when a crossing is missing."""
+    out = []
+    for node, dr, src, tag in (("n2", "s2d", "s2f", "a"), ("p2", "s4d", "s4f", "b")):
+        out += ["let son%s = -1" % tag, "let sof%s = -1" % tag, "let vm%s = -1" % tag,
+                "meas tran son%s when v(xr.%s)=%g fall=3" % (tag, node, 0.9 * vdd),
+                "meas tran sof%s when v(xr.%s)=%g fall=3" % (tag, node, 0.5 * vdd),
+                "if sof%s > son%s" % (tag, tag),
+                "if son%s > 0" % tag,
+                "let vds%s = v(xr.x2.%s) - v(xr.x2.%s)" % (tag, dr, src),
+                "meas tran vm%s min vds%s from=$&son%s to=$&sof%s" % (tag, tag, tag, tag),
+                "end",
+                "end"]
+    out += ["let vsk = vma", "if vmb < vsk", "let vsk = vmb", "end",
+            "if vma < 0", "let vsk = -1", "end", "if vmb < 0", "let vsk = -1", "end"]
+    return out
+
+
+def run_once(points, known, temp, tag, seed=None, probe=()):
     """One ngspice run over the points. known: None (guesses made in the deck, helped by seed)
     or a dict of measured periods to set each point's step and stop time from.
     Returns ({(code, vctrl): period_s}, points whose period held outside STEPS_MIN..STEPS_MAX
-    steps)."""
+    steps, {(code, vctrl): sink least Vds} for the probe points)."""
     e = env()
     vdd = float(e["SIGNOFF_VDD"])
     d = e["SIGNOFF_DIR"]
@@ -230,6 +262,9 @@ def run_once(points, known, temp, tag, seed=None):
         lines.append("end")
         lines.append("set p%d = \"$&per\"" % k)
         lines.append('echo "RES %d %d %g $&per $hs $ts"' % (k, code, vc))
+        if (code, vc) in probe:
+            lines += sink_lines(vdd)
+            lines.append('echo "SINK %d $&vsk"' % k)
         lines.append("if per = 0")
         lines.append("set p%d = \"$&tg\"" % k)
         lines.append("end")
@@ -273,4 +308,13 @@ def run_once(points, known, temp, tag, seed=None):
     if missing:
         code, vc = missing[0]
         raise RuntimeError("missing result for band %d at %g V, see %s" % (code, vc, log))
-    return res, off
+    sink = {}
+    for m in re.finditer(r"^SINK (\d+) (\S+)[ \t]*$", text, flags=re.M):
+        k, vds = int(m.group(1)), float(m.group(2))
+        if k >= len(points) or points[k] not in probe:
+            raise RuntimeError("sink result %d does not match a probe point, see %s" % (k, log))
+        if not vds >= 0:
+            raise RuntimeError("sink Vds of band %d at %g V not measured, see %s"
+                               % (points[k][0], points[k][1], log))
+        sink[points[k]] = vds
+    return res, off, sink

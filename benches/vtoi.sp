@@ -1,10 +1,11 @@
 vtoi: I2 noise, control gain and bandwidth, cold-start settling with fast settle
 * Figures (the project's own rows for vtoi):
-*  i2_noise_100k, i2_noise_1m, i2_noise_10m  I2's relative noise density (1/sqrt(Hz)) that vtoi
-*      delivers to the ring: the noise voltage on vn2 (.noise, default solver) times gm/Id of a
-*      ring I2 sink (16u/0.5u, drain at 0.8 V, the start of its discharge), vctrl at 0.575 V
-*      (mid-window). The sink's own channel noise belongs to the ring, not to vtoi, so it is
-*      not in these figures.
+*  i2_noise_100k, i2_noise_1m, i2_noise_10m  I2's relative noise density (1/sqrt(Hz)) in a ring
+*      I2 sink (16u/0.5u, two fingers, as in vco_core; drain at 0.8 V, the start of its
+*      discharge), vctrl at 0.575 V (mid-window): the noise of its drain current, read as the
+*      voltage across a noiseless 100 ohm in its drain (.noise, default solver), over 100 ohm
+*      x I2. It holds vtoi's noise through the sink's gm and the sink's own channel noise.
+*  pair_vds     the least Vds of A2's input pair at vctrl 0.35, 0.575 and 0.80 V (DC), in V
 *  i2_gain      I2(vctrl 0.80 V) / I2(vctrl 0.35 V) of that sink (DC)
 *  i2_bw_mhz    -3 dB frequency of the small-signal vctrl -> I2 transfer at 0.575 V
 *  settle_pct   cold start: supply ramped 0 -> vdd over 0..1 us with the bias block's en tied
@@ -25,16 +26,17 @@ XLoutA ibouta ibouta vdda vdda sg13_lv_pmos w=4u l=1u ng=1
 XvA vdda 0 vctrla ibva vn2a vp1a fsa vtoi
 * ring loads: five more I2 sinks and six I1 sources, drains held
 VdrA dra 0 0.8
-XRA dra vn2a 0 0 sg13_lv_nmos w=16u l=0.5u ng=1 m=5
+XRA dra vn2a 0 0 sg13_lv_nmos w=16u l=0.5u ng=2 m=5
 VdpA dpa 0 0.4
 XPA dpa vp1a vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 m=6
 * the measured sink
-VdmA dma 0 0.8
-XMA dma vn2a 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
+VdmA dmsa 0 0.8
+RdmA dmsa dma 100 noisy=0
+XMA dma vn2a 0 0 sg13_lv_nmos w=16u l=0.5u ng=2
 * gm probe: the same sink with its gate on vn2 through an ac source
 VdgA dga 0 0.8
 VggA gga vn2a dc 0 ac 0
-XGA dga gga 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
+XGA dga gga 0 0 sg13_lv_nmos w=16u l=0.5u ng=2
 
 * ---- B: cold start
 VsB vddb 0 PWL(0 0 1u {vdd})
@@ -45,11 +47,13 @@ XLcpB ibcpb ibcpb vddb vddb sg13_lv_pmos w=4u l=1u ng=1
 XLoutB iboutb iboutb vddb vddb sg13_lv_pmos w=4u l=1u ng=1
 XvB vddb 0 vctrlb ibvb vn2b vp1b fsb vtoi
 VdrB drb 0 0.8
-XRB drb vn2b 0 0 sg13_lv_nmos w=16u l=0.5u ng=1 m=5
+XRB drb vn2b 0 0 sg13_lv_nmos w=16u l=0.5u ng=2 m=5
 VdpB dpb 0 0.4
 XPB dpb vp1b vddb vddb sg13_lv_pmos w=4u l=0.5u ng=1 m=6
-VdmB dmb 0 0.8
-XMB dmb vn2b 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
+* the measured sink's drain as in circuit A, so that the settled value compares alike
+VdmB dmsb 0 0.8
+RdmB dmsb dmb 100 noisy=0
+XMB dmb vn2b 0 0 sg13_lv_nmos w=16u l=0.5u ng=2
 .option method=trap
 
 .control
@@ -59,14 +63,32 @@ alter Vc dc = 0.35
 op
 let i35 = -i(VdmA)
 set s35 = "$&i35"
+let pa = v(xva.o2) - v(xva.t2)
+let pb = v(xva.d2) - v(xva.t2)
+if pb < pa
+  let pa = pb
+end
+set spv1 = "$&pa"
 alter Vc dc = 0.8
 op
 let i80 = -i(VdmA)
 set s80 = "$&i80"
+let pa = v(xva.o2) - v(xva.t2)
+let pb = v(xva.d2) - v(xva.t2)
+if pb < pa
+  let pa = pb
+end
+set spv2 = "$&pa"
 alter Vc dc = 0.575
 op
 let i2set = -i(VdmA)
 set sset = "$&i2set"
+let pa = v(xva.o2) - v(xva.t2)
+let pb = v(xva.d2) - v(xva.t2)
+if pb < pa
+  let pa = pb
+end
+set spv3 = "$&pa"
 * ---- gm of the sink at mid-window (ac on the gate probe only)
 alter Vc ac = 0
 alter VggA ac = 1
@@ -83,13 +105,13 @@ let hh = h / mean(h[0,0])
 let fbw = vecmax(real(frequency) * (hh ge 0.7071))
 set sbw = "$&fbw"
 * ---- noise on vn2, input vctrl, one frequency a run
-noise v(vn2a) Vc lin 1 100k 100k
+noise v(dma) Vc lin 1 100k 100k
 let nz = mean(onoise_spectrum)
 set sn1 = "$&nz"
-noise v(vn2a) Vc lin 1 1meg 1meg
+noise v(dma) Vc lin 1 1meg 1meg
 let nz = mean(onoise_spectrum)
 set sn2 = "$&nz"
-noise v(vn2a) Vc lin 1 10meg 10meg
+noise v(dma) Vc lin 1 10meg 10meg
 let nz = mean(onoise_spectrum)
 set sn3 = "$&nz"
 * ---- cold start (circuit B); settled value: circuit A at the same vctrl, which is the
@@ -99,10 +121,17 @@ let i2t = -i(VdmB)
 let win = time ge 2.55u
 let err = abs(i2t - $sset) / $sset * 100 * win
 let settle_pct = vecmax(err)
-let gmid = $sgm / $sset
-let i2_noise_100k = $sn1 * gmid
-let i2_noise_1m = $sn2 * gmid
-let i2_noise_10m = $sn3 * gmid
+let rin = 100 * $sset
+let i2_noise_100k = $sn1 / rin
+let i2_noise_1m = $sn2 / rin
+let i2_noise_10m = $sn3 / rin
+let pair_vds = $spv1
+if $spv2 < pair_vds
+  let pair_vds = $spv2
+end
+if $spv3 < pair_vds
+  let pair_vds = $spv3
+end
 let i2_gain = $s80 / $s35
 let i2_bw_mhz = $sbw / 1e6
 echo "i2_noise_100k = $&i2_noise_100k"
@@ -111,5 +140,6 @@ echo "i2_noise_10m = $&i2_noise_10m"
 echo "i2_gain = $&i2_gain"
 echo "i2_bw_mhz = $&i2_bw_mhz"
 echo "settle_pct = $&settle_pct"
+echo "pair_vds = $&pair_vds"
 .endc
 .end
