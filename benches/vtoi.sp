@@ -1,7 +1,7 @@
 vtoi: I2 noise, control gain and bandwidth, cold-start settling with fast settle
 * Figures (the project's own rows for vtoi):
 *  i2_noise_100k, i2_noise_1m, i2_noise_10m  I2's relative noise density (1/sqrt(Hz)) in a ring
-*      I2 sink (16u/0.5u, two fingers, as in vco_core; drain at 0.8 V, the start of its
+*      I2 sink (16u/0.5u, one finger, as in vco_core; drain at 0.8 V, the start of its
 *      discharge), vctrl at 0.575 V (mid-window): the noise of its drain current, read as the
 *      voltage across a noiseless 100 ohm in its drain (.noise, default solver), over 100 ohm
 *      x I2. It holds vtoi's noise through the sink's gm and the sink's own channel noise.
@@ -26,17 +26,17 @@ XLoutA ibouta ibouta vdda vdda sg13_lv_pmos w=4u l=1u ng=1
 XvA vdda 0 vctrla ibva vn2a vp1a fsa vtoi
 * ring loads: five more I2 sinks and six I1 sources, drains held
 VdrA dra 0 0.8
-XRA dra vn2a 0 0 sg13_lv_nmos w=16u l=0.5u ng=2 m=5
+XRA dra vn2a 0 0 sg13_lv_nmos w=16u l=0.5u ng=1 m=5
 VdpA dpa 0 0.4
 XPA dpa vp1a vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 m=6
 * the measured sink
 VdmA dmsa 0 0.8
 RdmA dmsa dma 100 noisy=0
-XMA dma vn2a 0 0 sg13_lv_nmos w=16u l=0.5u ng=2
+XMA dma vn2a 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
 * gm probe: the same sink with its gate on vn2 through an ac source
 VdgA dga 0 0.8
 VggA gga vn2a dc 0 ac 0
-XGA dga gga 0 0 sg13_lv_nmos w=16u l=0.5u ng=2
+XGA dga gga 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
 
 * ---- B: cold start
 VsB vddb 0 PWL(0 0 1u {vdd})
@@ -47,13 +47,13 @@ XLcpB ibcpb ibcpb vddb vddb sg13_lv_pmos w=4u l=1u ng=1
 XLoutB iboutb iboutb vddb vddb sg13_lv_pmos w=4u l=1u ng=1
 XvB vddb 0 vctrlb ibvb vn2b vp1b fsb vtoi
 VdrB drb 0 0.8
-XRB drb vn2b 0 0 sg13_lv_nmos w=16u l=0.5u ng=2 m=5
+XRB drb vn2b 0 0 sg13_lv_nmos w=16u l=0.5u ng=1 m=5
 VdpB dpb 0 0.4
 XPB dpb vp1b vddb vddb sg13_lv_pmos w=4u l=0.5u ng=1 m=6
 * the measured sink's drain as in circuit A, so that the settled value compares alike
 VdmB dmsb 0 0.8
 RdmB dmsb dmb 100 noisy=0
-XMB dmb vn2b 0 0 sg13_lv_nmos w=16u l=0.5u ng=2
+XMB dmb vn2b 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
 .option method=trap
 
 .control
