@@ -52,6 +52,35 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   z 19 mV short at the top of the window). The thermal floor alone reaches 2.5e-8 at about 9x
   today's signal currents (vtoi about 2 mA, over its 0.5 mW budget). Not taken: the design keeps
   the present vtoi, and the row stays open with its best figure.
+- **A2's input pair had 21 to 71 mV of drain room at vctrl 0.80 V (67 mV at tt), and z sat
+  below vctrl.** Cause: the pair's drains sat one PMOS Vsg under vdd: the mirror diode on one
+  side, the 16u/0.5u Ictl device's gate (o2) on the other. Fix: the mirror's gate one NMOS
+  follower's Vgs below its drain (d2 0.94 V at tt), and the Ictl devices 96u/1u (three times
+  the W/L, twelve times the area); pair_vds 0.20 V at tt and sf, 0.14 V at ss.
+- **With A2 regulating at the top, K' falls further at 125 C (kprime_spread 2.24 at tt,
+  125 C, against 1.61 before).** Cause: the extra I2 that A2's lost regulation gave at the
+  top had steepened the top segment by accident. Not mended: the shaping of I2 for a flatter
+  K' is still open.
+- **OPEN: the I2 sinks run in triode early in each fall at the top of the window (sink_vds
+  0.076 to 0.112 V at tt and ff, band 0, 0.80 V; row minimum 0.25 V).** Cause: the switch
+  above the sink is a source follower: the sink's drain is at most the switch's gate (the
+  previous stage's rising node, about 0.9 V when this node passes 0.9 vdd) less the switch's
+  Vgs at I2 (about 0.8 V). Attempts (scratch ring, tt, -40 C, band 0, vctrl 0.80 V, this
+  window; the design's sinks give 0.068 V there at 791 MHz):
+  1. Sink on the latch node, switch and footer below: the sink is saturated through the fall,
+     but the ring ran at 375 MHz: the saturated sink fights the rail PMOS on every rising
+     edge until the switch, its source now near vss, turns off at inp < Vt.
+  2. Switch 5u, footer 16u, sink 16u in two fingers: 0.11 V at 674 MHz (the wider switch
+     loads the node); with a 32u sink, 0.046 V.
+  3. A PMOS switch from the node, gated by the complementary input: 0.006 V at 187 MHz: its
+     Vsg is the node less the falling input, so it starves I2 while both move.
+  The design keeps the first cut's switch and sink; the row stays open with its best figure.
+- **The vtoi bench left the ring's sinks out of i2_noise.** Fix: it reads the measured
+  sink's drain current noise (a noiseless 100 ohm in its drain), which holds vtoi's noise
+  through the sink's gm and the sink's own noise. With the A2 repair: 1.24e-7 at 1 MHz, tt
+  (the first cut, read the same way: 1.36e-7). Tried and not taken: the vn2 diode and the ring
+  sinks at twice the length (12u/1u, 32u/1u): 1.11e-7, for a ring change not run through
+  the oscillator benches.
 - **Copies made by one wider finger carried the wrong current (third i2_noise attempt).** A
   32u/0.5u PMOS with one finger carried 45 uA where a 16u/0.5u carried 85 uA at the same bias
   (tt), so the doubled copy left z at 0.69 V for vctrl 0.80 V. Fix: copies scaled by
@@ -81,6 +110,26 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   diode at w = 0.3 um; 1.6% or less now.
 - **The Iu loop started 0.7 us after the supply ramp.** Cause: a 0.2 uA leaker charging the
   1 pF compensation capacitor. Fix: a leaker of about 1 uA; the loop now starts in about 1.1 us.
+- **OPEN: the detector and pump's gain is 1.41 Icp per ps of phase error up to 5 ps and 1.02
+  Icp from 100 to 200 ps (pfd bench at tt: gain_step_pct 38.4; row pfd_gain_flat, at most
+  10).** The steering is break-before-make: su rises about 27 mV while both up switches are
+  off at the crossing, then settles through the switch's weak-inversion gm with a time
+  constant of 100 to 200 ps, so the pump's current at the end of a 220 ps pulse is still about
+  1.4 Icp. Attempts (scratch decks of the pfd bench's circuit, tt; small: 0 to 5 ps, wide:
+  150 to 250 ps):
+  1. Make-before-break by local skewed inverters in the pump (2u/0.3u, 2u/0.15u): 1.49 /
+     1.01; the fast gate edge kicks su 65 mV down instead, and the offset went from +20 to
+     -68 ps.
+  2. Steering switches halved (3u PMOS, 1u NMOS), less capacitance and feedthrough on su and
+     sd: 1.41 / 1.01.
+  3. The PFD's up/upb output stages with weaker pull-ups (0.4x and 0.25x), so both up
+     switches conduct at the crossing: 1.31 / 0.98 and 1.36 / 0.98; with the switches' bulk
+     on su as well: 1.32 / 0.96; sharper edges (output stages 2x): 1.54 / 1.05.
+  Diagnostic runs: su's wire capacitor at 1 fF, 1.36; vdm forced to vctrl by an ideal source
+  (scratch only), 1.41. Finding: the PFD alone gives part of it: up's width less dn's moves
+  6.5 ps for the first 5 ps of phase error (dn's start moves 5.6 ps, the reset comes only
+  2.3 ps later, and up and dn end 0.9 ps apart), and 1.02 ps per ps from 150 to 250 ps, on
+  up and dn at vdd/2. The design keeps the first cut's steering; the row stays open.
 
 ## lf
 

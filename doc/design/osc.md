@@ -9,7 +9,7 @@
 > record and a bench's own description differ about what the bench runs, the bench's is current.
 
 Schematic figures only (wire estimates `cw_*` in place, no layout yet). Each figure names the
-run that made it. `signoff sim signoff/h_osc.toml BENCH --corner C` is the helper's scratch
+run that made it. `signoff sim signoff/h_osc.toml BENCH --corner C` is a scratch
 configuration (cells vtoi, vco_core, bias; the same benches as the project's configuration).
 
 ## vco_core
@@ -48,6 +48,46 @@ configuration (cells vtoi, vco_core, bias; the same benches as the project's con
   ~9.3 kohm). Both amplifiers have NMOS pairs in weak inversion: a PMOS pair has no headroom at
   vctrl = 0.80 V with a 1.14 V supply.
 - vctrl enters gates only.
+
+## Ports and structure
+
+| vco_core port | function |
+|---|---|
+| vn2 | gate of the I2 sinks, from vtoi; I2 discharges a high latch node from vdd to about vdd - \|Vtp\|, so a stage's delay is about C \|Vtp\| / I2 |
+| vp1 | gate of the small I1 sources (I1 = I2/8) that cancel clock feedthrough |
+| en | high runs the ring; low cuts every I2 and I1 path and holds each stage at outp = vdd, outn = vss |
+| b3..b0 | band code 8 b3 + 4 b2 + 2 b1 + b0; code + 1 adds cap and slows the ring |
+| op, on | differential output, stage 3's latch nodes |
+
+Each delay element is non-inverting; stage 1 takes stage 3's outputs crossed, so the period is
+six stage delays. In each C2MOS inverter the input-gated devices sit at the rails and the
+latch-gated devices at the output (Fig. 8(b) of the paper), and both input devices of an
+inverter take the same input, so there is never a path from vdd to vss.
+
+Bank weights (ring total, in units of the least 6 fF cmim; each stage's bank on both its nodes):
+
+| bit | stage 1 | stage 2 | stage 3 | total |
+|---|---|---|---|---|
+| b0 | 0 | 6 | 6 | 2 |
+| b1 | 12 | 6 | 6 | 4 |
+| b2 | 18 | 18 | 12 | 8 |
+| b3 | 36 | 33 | 36 | 17.5 |
+
+Bank switches scale with the cap (0.25u per 6 fF, Ron C ~ 40 ps); an open bit's bottom plate
+floats and clamps one junction below vss in the first cycle.
+
+| vtoi port | function |
+|---|---|
+| vctrl | loop filter voltage, 0.35 to 0.80 V; gates only |
+| ib | 10 uA sink from the bias block; vtoi presents a PMOS diode |
+| vn2 | gate of the ring's I2 sinks (vtoi's diode carries I2 / 2.67) |
+| vp1 | gate of the ring's I1 sources (vtoi's diode carries I1 / 2) |
+| fs | fast settle, active high during the bias wait: shorts the replica filter's resistor |
+
+I2 = (\|Vtp\| / Rv)(1 + (Rv / Rc) vctrl / \|Vtp\|): Irep = Vrep / Rv from a PMOS replica (bulk at
+source, 5 uA) held across Rv by A1 and filtered by Rf-Cf (40 kHz); Ictl = vctrl / Rc held by A2,
+unfiltered. The fixed part is about 12% of I2 at the top of the window, so that band 15 stays
+under 300 MHz at ff.
 
 ## Figures: vco bench (rows range_low, range_high, band_overlap, band_order)
 
@@ -101,12 +141,15 @@ mid = 0.48 vdd at both temperatures, then the picked bands at the window ends at
 
 Least: sf, the 480 MHz target picked at one extreme (run folder drift.csv lists each pick).
 
-## Planted faults (checked on scratch copies with the vco bench, helper's own header)
+## Planted faults (checked on scratch copies with the vco bench)
 
 - band_bits_swapped (b1 and b2 swapped in every bank): tt -40 C step_min_pct = -26.46
   (band_order fails; clean 4.14).
 - i2_from_cgm (I2's fixed part from the constant-gm current on ib): ff 125 C fmin_mhz = 314.36
   (range_low fails; clean 289.85).
+
+- After the vtoi repair (third pass), i2_from_cgm on a scratch copy of the committed design:
+  ff 125 C fmin_mhz = 312.14 (range_low fails; clean 287.35).
 
 ## Figures: vtoi bench (the project's own vtoi figures)
 
@@ -162,3 +205,31 @@ Command: `signoff sim signoff/h_osc.toml vtoi --corner C` (about 6 s a corner).
   ratio fell to 1.20 to 1.25 at 125 C (K' 0.32 to 0.49 /V). It is therefore not in the design;
   the next step is a larger variable share (Rc and the square-law term ~1.5x) with the fixed part
   cut to keep fmin under 300 MHz at ff 125 C.
+
+## Third pass: review repairs (vtoi's A2, the ring's sinks, I2 noise)
+
+- A2's input pair now has drain room at the top of the window: its mirror load's gate sits one
+  NMOS follower's Vgs (4u/0.5u at 5 uA, weak inversion) below the pair's drain, and the Ictl
+  devices XMPC/XMPCO are 96u/1u in twelve fingers (three times the W/L for a lower Vsg on o2,
+  twelve times the area for flicker). z now follows vctrl at the top, which takes away the
+  accidental steepening of the top segment: K' spreads more at 125 C (below).
+- The ring's I2 sinks still sit under their switches. Three other arrangements were run and
+  not taken (design failures, vco_core and vtoi); row sink_vds stays open.
+- vtoi bench: i2_noise now reads the drain current noise of a ring sink as loaded in vco_core
+  (vtoi's noise through the sink's gm and the sink's own noise), so it is not comparable with
+  the table above; read the same way, the first cut gives 1.36e-7 at 1 MHz, tt.
+
+Runs: `signoff sim signoff/txclk.toml BENCH --corner C --out build/sim-analog/NAME` (schematic).
+
+| bench | corner | figures |
+|---|---|---|
+| vtoi | tt | i2_noise 3.05e-7 / 1.24e-7 / 8.96e-8 (100 kHz / 1 MHz / 10 MHz), i2_gain 1.789, i2_bw_mhz 170, settle_pct 0.025, pair_vds 0.201 V |
+| vtoi | ss | i2_noise 3.12e-7 / 1.34e-7 / 1.01e-7, i2_gain 1.790, i2_bw_mhz 123, settle_pct 0.011, pair_vds 0.143 V |
+| vtoi | sf | i2_noise 3.05e-7 / 1.22e-7 / 8.51e-8, i2_gain 1.808, i2_bw_mhz 178, settle_pct 0.184, pair_vds 0.193 V |
+| vco | tt -40 / 125 C | fmin 214.25 / 219.90, fmax 788.95 / 785.40, overlap 18.92 / 15.54, step_min 4.135 / 4.159, kprime_spread 1.912 / 2.236, sink_vds 0.076 / 0.088 V |
+| vco | ff -40 / 125 C | fmin 281.62 / 287.35, fmax 995.81 / 992.76, overlap 22.01 / 19.58, step_min 3.989 / 4.000, kprime_spread 1.783 / 2.018, sink_vds 0.085 / 0.112 V |
+| vco | ss -40 / 125 C | fmin 161.11 / 165.18, fmax 610.19 / 603.08, overlap 14.47 / 10.94, step_min 4.283 / 4.296, kprime_spread 2.147 / 2.471, sink_vds 0.058 / 0.074 V |
+| drift | tt / sf / ss | margin_pct 12.01 / 6.39 / 5.44 |
+
+band_hold's margin at ss fell from 8.96 to 5.44: with A2 regulating, I2 at the top of the
+window at 125 C is no longer raised by the lost regulation, so the window is narrower there.

@@ -121,3 +121,30 @@ does not make dead_zone fail: the loop without the delay still gives pulses the 
 | ff | 0 | 1.715 | 111.5 | 7.5 |
 | sf | 0 | 1.941 | 156.7 | 41.6 |
 | fs | 0 | 1.621 | 151.3 | 1.2 |
+
+## pfd: the flip-flops that hold until reset (review repair)
+
+The pfd bench now runs, besides the phase errors (0.5 to 200 ps, both signs), fb 10% and 4%
+fast and slow and fb 15 ns late, each averaged over whole beat periods, and prints the
+interpolated dead-zone edge and the gain at 0 to 5 ps against 100 to 200 ps.
+`signoff sim signoff/txclk.toml pfd --corner tt --out build/sim-analog/pfd3` (schematic,
+one ngspice thread, 968 s with the runs of other work on the machine):
+
+| figure | tt |
+|---|---|
+| fb 10% fast / 4% fast, mean pump current | -9.27 / -9.27 uA |
+| fb 10% slow / 4% slow | +9.31 / +9.31 uA |
+| fb 15 ns late | +11.19 uA |
+| freq_ratio_min (row pfd_frequency, at least 0.7) | 0.910 |
+| dead_zone_ps (row dead_zone) | 0 |
+| gain_ratio / gain_wide / gain_step_pct (row pfd_gain_flat, at most 10) | 1.410 / 1.019 / 38.4 |
+| reset_ps, offset_ps, up_dn_skew_ps | 217.9, 19.8, -8.6 |
+| Iup / Idn | 18.58 / 18.64 uA |
+| pfd_power_mw | 0.0224 |
+
+pfd_en at tt (same build): en low, up 0.063 mV and dn 0.059 mV; first up 3.21 ns, first dn
+202 ps; refo delay 383 ps, rise 108 ps, fall 89 ps.
+
+With the planted fault pfd_no_reset_delay applied (scratch deck, tt), the gain at 0 to 1 ps
+is still 1.52 Icp: the reset loop alone gives pulses that the pump follows, so the
+interpolated dead zone stays 0 and the fault remains a listed miss.

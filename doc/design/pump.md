@@ -57,6 +57,13 @@ current into vctrl or into the dummy node vdm; A2 (NMOS and PMOS input pairs sum
 20 uA tails) holds vdm at vctrl. No bias pin: every amplifier runs from copies of Iu; two
 leakers (~1 uA each) start the Iu loop.
 
+Detector and pump gain (pfd bench, tt): 1.41 Icp per ps of phase error up to 5 ps, 1.02 Icp
+from 100 to 200 ps. su and sd step at every switching (break-before-make at the crossing, and
+vdm about 8 mV from vctrl) and settle through the switches' weak-inversion gm with a time
+constant of 100 to 200 ps, longer than part of the 220 ps reset pulse; part of the slope
+comes from the PFD's own pulse widths. The loop model takes the measured gain. Attempts and
+the finding are in the design failures (cp).
+
 Bench benches/cp.sp: DC, vctrl held by a source, vr from lf's ladder.
 mismatch_pct = max |Iup - Idn| / mean over the 8 codes and vctrl 0.35..0.80 V (25 mV steps).
 icp_ua_tK: mean of Iup and Idn at 0.575 V. idle_na: current into vctrl with up = dn = 0.
