@@ -56,7 +56,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   below vctrl.** Cause: the pair's drains sat one PMOS Vsg under vdd: the mirror diode on one
   side, the 16u/0.5u Ictl device's gate (o2) on the other. Fix: the mirror's gate one NMOS
   follower's Vgs below its drain (d2 0.94 V at tt), and the Ictl devices 96u/1u (three times
-  the W/L, twelve times the area); pair_vds 0.20 V at tt and sf, 0.14 V at ss.
+  the W/L, twelve times the area); pair_vds 0.14 V (ss) to 0.28 V (ff). band_hold's margin
+  fell with it at ss (8.96 to 5.44%) and fs (13.04 to 10.59%): I2 at the top of the window is no
+  longer raised at 125 C by the lost regulation.
 - **With A2 regulating at the top, K' falls further at 125 C (kprime_spread 2.24 at tt,
   125 C, against 1.61 before).** Cause: the extra I2 that A2's lost regulation gave at the
   top had steepened the top segment by accident. Not mended: the shaping of I2 for a flatter

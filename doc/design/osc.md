@@ -226,10 +226,12 @@ Runs: `signoff sim signoff/txclk.toml BENCH --corner C --out build/sim-analog/NA
 | vtoi | tt | i2_noise 3.05e-7 / 1.24e-7 / 8.96e-8 (100 kHz / 1 MHz / 10 MHz), i2_gain 1.789, i2_bw_mhz 170, settle_pct 0.025, pair_vds 0.201 V |
 | vtoi | ss | i2_noise 3.12e-7 / 1.34e-7 / 1.01e-7, i2_gain 1.790, i2_bw_mhz 123, settle_pct 0.011, pair_vds 0.143 V |
 | vtoi | sf | i2_noise 3.05e-7 / 1.22e-7 / 8.51e-8, i2_gain 1.808, i2_bw_mhz 178, settle_pct 0.184, pair_vds 0.193 V |
+| vtoi | ff | i2_noise 2.87e-7 / 1.14e-7 / 7.96e-8, i2_gain 1.798, i2_bw_mhz 214, settle_pct 0.042, pair_vds 0.276 V |
+| vtoi | fs | i2_noise 2.94e-7 / 1.25e-7 / 9.46e-8, i2_gain 1.780, i2_bw_mhz 142, settle_pct 0.0045, pair_vds 0.226 V |
 | vco | tt -40 / 125 C | fmin 214.25 / 219.90, fmax 788.95 / 785.40, overlap 18.92 / 15.54, step_min 4.135 / 4.159, kprime_spread 1.912 / 2.236, sink_vds 0.076 / 0.088 V |
 | vco | ff -40 / 125 C | fmin 281.62 / 287.35, fmax 995.81 / 992.76, overlap 22.01 / 19.58, step_min 3.989 / 4.000, kprime_spread 1.783 / 2.018, sink_vds 0.085 / 0.112 V |
 | vco | ss -40 / 125 C | fmin 161.11 / 165.18, fmax 610.19 / 603.08, overlap 14.47 / 10.94, step_min 4.283 / 4.296, kprime_spread 2.147 / 2.471, sink_vds 0.058 / 0.074 V |
-| drift | tt / sf / ss | margin_pct 12.01 / 6.39 / 5.44 |
+| drift | tt / ss / ff / sf / fs | margin_pct 12.01 / 5.44 / 10.20 / 6.39 / 10.59 |
 
 band_hold's margin at ss fell from 8.96 to 5.44: with A2 regulating, I2 at the top of the
 window at 125 C is no longer raised by the lost regulation, so the window is narrower there.
