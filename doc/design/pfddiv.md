@@ -128,7 +128,7 @@ The pfd bench now runs, besides the phase errors (0.5 to 200 ps, both signs), fb
 fast and slow and fb 15 ns late, each averaged over whole beat periods, and prints the
 interpolated dead-zone edge and the gain at 0 to 5 ps against 100 to 200 ps.
 `signoff sim signoff/txclk.toml pfd --corner tt --out build/sim-analog/pfd3` (schematic,
-one ngspice thread, 968 s with the runs of other work on the machine):
+one ngspice thread, 365 s of analysis with other work running on the machine):
 
 | figure | tt |
 |---|---|
