@@ -231,6 +231,8 @@ Runs: `signoff sim signoff/txclk.toml BENCH --corner C --out build/sim-analog/NA
 | vco | tt -40 / 125 C | fmin 214.25 / 219.90, fmax 788.95 / 785.40, overlap 18.92 / 15.54, step_min 4.135 / 4.159, kprime_spread 1.912 / 2.236, sink_vds 0.076 / 0.088 V |
 | vco | ff -40 / 125 C | fmin 281.62 / 287.35, fmax 995.81 / 992.76, overlap 22.01 / 19.58, step_min 3.989 / 4.000, kprime_spread 1.783 / 2.018, sink_vds 0.085 / 0.112 V |
 | vco | ss -40 / 125 C | fmin 161.11 / 165.18, fmax 610.19 / 603.08, overlap 14.47 / 10.94, step_min 4.283 / 4.296, kprime_spread 2.147 / 2.471, sink_vds 0.058 / 0.074 V |
+| vco | sf -40 / 125 C | fmin 208.17 / 216.75, fmax 754.07 / 757.36, overlap 18.15 / 14.20, step_min 4.128 / 4.148, kprime_spread 2.067 / 2.374, sink_vds 0.071 / 0.087 V |
+| vco | fs -40 / 125 C | fmin 219.62 / 221.96, fmax 820.46 / 807.98, overlap 19.65 / 16.85, step_min 4.146 / 4.165, kprime_spread 1.821 / 2.101, sink_vds 0.113 / 0.109 V |
 | drift | tt / ss / ff / sf / fs | margin_pct 12.01 / 5.44 / 10.20 / 6.39 / 10.59 |
 
 band_hold's margin at ss fell from 8.96 to 5.44: with A2 regulating, I2 at the top of the
