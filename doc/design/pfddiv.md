@@ -32,12 +32,15 @@ clock's fall: a phase detector with no frequency detection (design failures, pfd
 Bench method (`benches/pfd.sp`): the PFD drives the pump (`analog/cp.spice`, trim 3,
 vr = 0.085 vdd) into vctrl held at 0.575 V; ref is the project's reference stimulus, fb the
 same wave from its own 200 ohm source shifted by dt. One transient a phase error (0 to 6 ns,
-each from the same operating point), dt = 0, +-0.5, 1, 2, 3, 5, 10, 20, 50 ps. The linear
+each from the same operating point), dt = 0, +-0.5, 1, 2, 3, 4, 5, 6, 8, 10, 20, 50, 100,
+150, 200 ps (the first cut ran 0.5 to 50 ps). en rises at 0.5 ns, so each run starts with both
+flip-flops reset. The linear
 value is Iup dt (dt > 0) or Idn |dt| (dt < 0), with Iup and Idn from a second, identical pump
 whose switches are held by static levels (operating points), so a broken PFD cannot shrink
 the value it is judged against. The charge of a phase error is Q(dt) - Q(0).
-dead_zone_ps = the largest |dt| in the search whose charge is under half its linear value
-(0 if none): the edge of the dead zone, the stricter reading of the row's words.
+dead_zone_ps is the 0.5 crossing of charge over linear value, interpolated between the last
+phase error under half and the next (0 if none, either sign); the first cut printed the
+largest tested step under half, a bound up to 2x low. The table below is the first cut's.
 
 `signoff sim signoff/h_pfddiv.toml pfd --corner C --out
 build/signoff/h_pfddiv.sim.pfd_C` (C = tt ss ff sf fs), two runs at a time on a shared machine:
