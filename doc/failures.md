@@ -131,7 +131,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   (scratch only), 1.41. Finding: the PFD alone gives part of it: up's width less dn's moves
   6.5 ps for the first 5 ps of phase error (dn's start moves 5.6 ps, the reset comes only
   2.3 ps later, and up and dn end 0.9 ps apart), and 1.02 ps per ps from 150 to 250 ps, on
-  up and dn at vdd/2. The design keeps the first cut's steering; the row stays open.
+  up and dn at vdd/2. Both parts shrink as the pulse grows: two more reset-delay inverters
+  (pulse 275 ps, scratch) give 1.23 / 0.98, over the architecture's 250 ps budget for the
+  reset pulse, so not taken. The design keeps the first cut's steering; the row stays open.
 
 ## lf
 
