@@ -154,7 +154,8 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   while its clock was low, so up ended with ref's fall and dn with fb's: fb 10% fast gave
   +0.32 uA of mean pump current and fb 15 ns late -7.9 uA, both the wrong sign. Fix: the output
   node has no clocked pull-up; it is cleared only by the reset and held by a weak keeper. The
-  pfd bench now runs fb 10% and 4% fast and slow and 15 ns late (row pfd_frequency).
+  pfd bench now runs fb 10% and 4% fast and slow and 15 ns late (row pfd_frequency): at tt
+  -9.27 uA for fb 10% fast and +11.19 uA for 15 ns late, freq_ratio_min 0.91.
 - **dead_zone printed the largest tested step under half charge, a bound up to 2x low.** Fix:
   the bench interpolates the 0.5 crossing of charge over linear value, with steps of 1 ps
   around the 5 ps limit.
