@@ -148,6 +148,7 @@ one ngspice thread, 365 s of analysis with other work running on the machine):
 pfd_en at tt (same build): en low, up 0.063 mV and dn 0.059 mV; first up 3.21 ns, first dn
 202 ps; refo delay 383 ps, rise 108 ps, fall 89 ps.
 
-With the planted fault pfd_no_reset_delay applied (scratch deck, tt), the gain at 0 to 1 ps
-is still 1.52 Icp: the reset loop alone gives pulses that the pump follows, so the
-interpolated dead zone stays 0 and the fault remains a listed miss.
+With the planted fault pfd_no_reset_delay applied to a copy of the design, the pfd bench at
+tt prints dead_zone_ps 0 (reset pulse 172 ps, gain_ratio 1.57): the reset loop alone gives
+pulses that the pump follows, so the interpolated dead zone does not catch it and the fault
+remains a listed miss.
