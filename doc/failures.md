@@ -81,8 +81,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   sink's drain current noise (a noiseless 100 ohm in its drain), which holds vtoi's noise
   through the sink's gm and the sink's own noise. With the A2 repair: 1.24e-7 at 1 MHz, tt
   (the first cut, read the same way: 1.36e-7). Tried and not taken: the vn2 diode and the ring
-  sinks at twice the length (12u/1u, 32u/1u): 1.11e-7, for a ring change not run through
-  the oscillator benches.
+  sinks at twice the length (12u/1u, 32u/1u in two fingers): 1.11e-7 at tt, but I2 rose
+  faster with vctrl (i2_gain 1.86 against 1.79): band_hold -0.36% at ss, range_low 298.4 MHz
+  at ff 125 C, kprime_spread 3.27 and sink_vds 0.042 V at ff.
 - **Copies made by one wider finger carried the wrong current (third i2_noise attempt).** A
   32u/0.5u PMOS with one finger carried 45 uA where a 16u/0.5u carried 85 uA at the same bias
   (tt), so the doubled copy left z at 0.69 V for vctrl 0.80 V. Fix: copies scaled by
