@@ -32,7 +32,7 @@ XMA2L d2 g2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1         ; mirror load on the z s
 XMA2M o2 g2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1         ; mirror output to o2, = XMA2L
 * level shift: d2 sits a follower's Vgs above the mirror's gate instead of at it, which gives
 * the input pair its drain room at vctrl = 0.80 V
-XMA2S vdd d2 g2 vss sg13_lv_nmos w=4u l=0.5u ng=1       ; follower in weak inversion: shift ~0.3 V, less than the load's Vsg
+XMA2S vdd d2 g2 vss sg13_lv_nmos w=4u l=0.5u ng=1       ; follower in weak inversion: shift ~0.35 V at tt, less than the load's Vsg
 XMA2Q g2 nbd vss vss sg13_lv_nmos w=1u l=1u ng=1        ; 5 uA for the follower, half the nbd diode
 XCC2 o2 vdd cap_cmim w=26u l=26u                        ; 1 pF: dominant pole of the control loop, ahead of the pole at z
 XMPC z o2 vdd vdd sg13_lv_pmos w=96u l=1u ng=12        ; carries Ictl up to 86 uA; W/L 3x for a low Vsg (A2's pair drain room), 12x area for flicker
