@@ -15,22 +15,32 @@ runs are schematic (wire estimates `cw_*` in place), one ngspice thread, seed 1.
   few fF. refo and the detector's clock leave the second inverter on separate branches; fb
   passes an identical chain with a dummy where ref has its refo branch, so ref and fb reach the
   flip-flops with equal delay and dt = 0 in the bench is the detector's own zero.
-- Detector: two resettable true-single-phase flip-flops (D = 1), a NOR of their active-low
-  states, two inverters of reset delay, rst to both. en low pulls each flop's internal node
-  low (up = dn = 0, upb = dnb = 1) whatever the clocks do.
+- Detector: two resettable flip-flops (D = 1), a NOR of their active-low states, two
+  inverters of reset delay, rst to both. Each flop's first node precharges while its clock is
+  low; the clock's rise sets the output node, which has no clocked pull-up: only the reset
+  clears it, and a weak keeper (0.15u/1u against 2 um set and reset devices) holds it through
+  a reference or feedback period. So a flop that is set stays set until the other edge
+  arrives, which is the three-state detector's frequency detection. en low pulls each flop's
+  first node low (up = dn = 0, upb = dnb = 1) whatever the clocks do.
 - Outputs: true output = pass gate + inverter, complement = inverter + inverter, sized for the
   pump's switch gates (up/upb k = 1, dn/dnb k = 0.8; k = 0.8 is where the up and dn pulses
   came out equal into the pump).
 
+The first cut precharged the output node from the clock, so each pulse ended with its own
+clock's fall: a phase detector with no frequency detection (design failures, pfd).
+
 Bench method (`benches/pfd.sp`): the PFD drives the pump (`analog/cp.spice`, trim 3,
 vr = 0.085 vdd) into vctrl held at 0.575 V; ref is the project's reference stimulus, fb the
 same wave from its own 200 ohm source shifted by dt. One transient a phase error (0 to 6 ns,
-each from the same operating point), dt = 0, +-0.5, 1, 2, 3, 5, 10, 20, 50 ps. The linear
+each from the same operating point), dt = 0, +-0.5, 1, 2, 3, 4, 5, 6, 8, 10, 20, 50, 100,
+150, 200 ps (the first cut ran 0.5 to 50 ps). en rises at 0.5 ns, so each run starts with both
+flip-flops reset. The linear
 value is Iup dt (dt > 0) or Idn |dt| (dt < 0), with Iup and Idn from a second, identical pump
 whose switches are held by static levels (operating points), so a broken PFD cannot shrink
 the value it is judged against. The charge of a phase error is Q(dt) - Q(0).
-dead_zone_ps = the largest |dt| in the search whose charge is under half its linear value
-(0 if none): the edge of the dead zone, the stricter reading of the row's words.
+dead_zone_ps is the 0.5 crossing of charge over linear value, interpolated between the last
+phase error under half and the next (0 if none, either sign); the first cut printed the
+largest tested step under half, a bound up to 2x low. The table below is the first cut's.
 
 `signoff sim signoff/h_pfddiv.toml pfd --corner C --out
 build/signoff/h_pfddiv.sim.pfd_C` (C = tt ss ff sf fs), two runs at a time on a shared machine:
@@ -114,3 +124,31 @@ does not make dead_zone fail: the loop without the delay still gives pulses the 
 | ff | 0 | 1.715 | 111.5 | 7.5 |
 | sf | 0 | 1.941 | 156.7 | 41.6 |
 | fs | 0 | 1.621 | 151.3 | 1.2 |
+
+## pfd: the flip-flops that hold until reset (review repair)
+
+The pfd bench now runs, besides the phase errors (0.5 to 200 ps, both signs), fb 10% and 4%
+fast and slow and fb 15 ns late, each averaged over whole beat periods, and prints the
+interpolated dead-zone edge and the gain at 0 to 5 ps against 100 to 200 ps.
+`signoff sim signoff/txclk.toml pfd --corner tt --out build/sim-analog/pfd3` (schematic,
+one ngspice thread, 365 s of analysis with other work running on the machine):
+
+| figure | tt |
+|---|---|
+| fb 10% fast / 4% fast, mean pump current | -9.27 / -9.27 uA |
+| fb 10% slow / 4% slow | +9.31 / +9.31 uA |
+| fb 15 ns late | +11.19 uA |
+| freq_ratio_min (row pfd_frequency, at least 0.7) | 0.910 |
+| dead_zone_ps (row dead_zone) | 0 |
+| gain_ratio / gain_wide / gain_step_pct (row pfd_gain_flat, at most 10) | 1.410 / 1.019 / 38.4 |
+| reset_ps, offset_ps, up_dn_skew_ps | 217.9, 19.8, -8.6 |
+| Iup / Idn | 18.58 / 18.64 uA |
+| pfd_power_mw | 0.0224 |
+
+pfd_en at tt (same build): en low, up 0.063 mV and dn 0.059 mV; first up 3.21 ns, first dn
+202 ps; refo delay 383 ps, rise 108 ps, fall 89 ps.
+
+With the planted fault pfd_no_reset_delay applied to a copy of the design, the pfd bench at
+tt prints dead_zone_ps 0 (reset pulse 172 ps, gain_ratio 1.57): the reset loop alone gives
+pulses that the pump follows, so the interpolated dead zone does not catch it and the fault
+remains a listed miss.
