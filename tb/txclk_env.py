@@ -1,0 +1,340 @@
+"""The RTL's surroundings under cocotb: the register bus, the reference, the output mux's
+sel_pll, and the analog loop from the z-domain model."""
+import heapq
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import Fit, Loop  # noqa: E402
+
+FREF = 40e6
+REF_PS = 25_000
+STEP_PS = 12_500
+PCLK_PS = 20_000
+
+CTRL, STATUS, BAND, TRIM, COUNT, ID = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
+RATIO_CODE = {8: 0, 10: 1, 12: 2}
+CODE_RATIO = {0: 8, 1: 10, 2: 12}
+STATES = ("OFF", "BIAS_WAIT", "BAND_SEARCH", "TRIM", "ACQUIRE", "LOCKED", "HOLDOVER", "ERROR")
+
+# the trim constants the RTL is built with (txclk_ctrl's parameters)
+SLOPE_WEIGHT = int(os.environ.get("TXCLK_SLOPE_WEIGHT", "8"))
+GAIN_TARGET = int(os.environ.get("TXCLK_GAIN_TARGET", "180"))
+
+OUTPUTS = ("prdata", "pready", "pslverr", "band", "trim", "r0", "r1", "plo", "pmid", "phi",
+           "pfd_en", "bias_en", "vco_en", "fs", "bypass", "pll_dead", "ref_dead", "rstb",
+           "lock", "lol", "lor", "band_err")
+
+
+def fit_path(corner):
+    base = Path(os.environ.get("TXCLK_FITS", ROOT / "tests" / "cases" / "fits"))
+    return base / f"{corner}.json"
+
+
+def load_fit(corner, scale=1.0):
+    """The corner's fit, its frequencies scaled by `scale` (1 leaves it as measured)."""
+    data = json.loads(fit_path(corner).read_text())
+    if scale != 1.0:
+        for band in data["bands"]:
+            band["f"] = [f * scale for f in band["f"]]
+    return Fit(data)
+
+
+def ps(seconds):
+    return int(round(seconds * 1e12))
+
+
+class Apb:
+    """An APB requester on pclk, one transfer at a time."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.busy = False
+        self.transfers = 0
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+
+    async def _transfer(self, addr, write, data=0):
+        if self.busy:
+            raise RuntimeError("APB transfer started while another is in progress")
+        self.busy = True
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 1
+        dut.penable.value = 0
+        dut.pwrite.value = int(write)
+        dut.paddr.value = addr
+        dut.pwdata.value = data
+        await RisingEdge(dut.pclk)
+        dut.penable.value = 1
+        # pready is tied high: the access ends at the next edge
+        await ReadOnly()
+        if not dut.pready.value.is_resolvable or int(dut.pready.value) != 1:
+            self.busy = False
+            raise RuntimeError("pready not high in the access phase")
+        error = int(dut.pslverr.value)
+        value = int(dut.prdata.value)
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        self.busy = False
+        self.transfers += 1
+        return value, bool(error)
+
+    async def read(self, addr):
+        return await self._transfer(addr, False)
+
+    async def write(self, addr, data):
+        _, error = await self._transfer(addr, True, data)
+        return error
+
+
+class Reference:
+    """The 40 MHz reference as a plan of edges: it can stop (high or low), skip edges and
+    change its period from a time in the future."""
+
+    def __init__(self, period_ps=REF_PS, running=True):
+        self.period = period_ps
+        self.level = 0
+        self.next_rise = period_ps if running else None
+        self.edge_at = self.next_rise
+        self.rising_next = True
+        self.stops = []         # (start_ps, end_ps): no edge in between
+        self.changes = []       # (from_ps, period_ps)
+        self.horizon = 0        # edges up to here are already handed out
+
+    def _stopped(self, t):
+        return any(a <= t < b for a, b in self.stops)
+
+    def stop(self, start_ps, length_ps):
+        if start_ps <= self.horizon:
+            raise RuntimeError("a reference stop must lie in the future")
+        self.stops.append((start_ps, start_ps + length_ps))
+
+    def start(self, at_ps):
+        """Start a reference that was never running."""
+        if at_ps <= self.horizon:
+            raise RuntimeError("the reference must start in the future")
+        self.next_rise = at_ps
+        self.edge_at = at_ps
+        self.rising_next = True
+
+    def set_period(self, from_ps, period_ps):
+        self.changes.append((from_ps, period_ps))
+
+    def edges(self, t0, t1):
+        """Rising and falling edges in (t0, t1], in ps."""
+        rises, falls = [], []
+        while self.next_rise is not None and self.next_edge() <= t1:
+            t, rising = self.next_edge(), self.rising_next
+            for start, period in sorted(self.changes):
+                if start <= t:
+                    self.period = period
+            self.changes = [c for c in self.changes if c[0] > t]
+            if not self._stopped(t) and t > t0 and self.level != int(rising):
+                (rises if rising else falls).append(t)
+                self.level = int(rising)
+            if rising:
+                self.edge_at = t + self.period // 2
+            else:
+                self.edge_at = t + self.period - self.period // 2
+            self.rising_next = not rising
+        self.horizon = t1
+        return rises, falls
+
+    def next_edge(self):
+        return self.edge_at
+
+    def alive(self, t):
+        return self.next_rise is not None and not self._stopped(t)
+
+
+class Plant:
+    """The analog top seen by the logic: the model's loop driven by the RTL's codes, the
+    reference, and omux's sel_pll."""
+
+    def __init__(self, dut, fit, ratio, reference):
+        self.dut = dut
+        self.fit = fit
+        self.loop = Loop(fit, ratio=ratio)
+        self.ref = reference
+        self.t = 0
+        self.sel_pll = 0
+        self.halted = False
+        self.codes_now = None
+        self.trace = []          # (t_ps, state) at each change of the sequencer's state
+        self.lock_wrong = []     # times at which lock was high with the ring off frequency
+        self.dead_out = 0        # longest stretch with no clock on the selected side (ps)
+        self._dead_since = None
+        self.lor_seen = False
+        self.on_step = []
+        dut.refo.value = 0
+        dut.fb.value = 0
+        dut.dn.value = 0
+        dut.sel_pll.value = 0
+
+    def codes(self):
+        dut = self.dut
+        for name in ("band", "trim", "r0", "r1", "plo", "pmid", "phi", "pfd_en", "vco_en",
+                     "bias_en", "fs", "bypass"):
+            if not getattr(dut, name).value.is_resolvable:
+                raise RuntimeError(f"output {name} is unknown at {self.t} ps")
+        ratio_code = int(dut.r1.value) * 2 + int(dut.r0.value)
+        if ratio_code not in CODE_RATIO:
+            raise RuntimeError(f"ratio code {ratio_code} driven at {self.t} ps")
+        presets = [p for p, n in (("lo", "plo"), ("mid", "pmid"), ("hi", "phi"))
+                   if int(getattr(dut, n).value)]
+        if len(presets) > 1:
+            raise RuntimeError(f"presets {presets} on together at {self.t} ps")
+        return {"band": int(dut.band.value), "trim": int(dut.trim.value),
+                "ratio": CODE_RATIO[ratio_code], "preset": presets[0] if presets else None,
+                "pfd_en": bool(int(dut.pfd_en.value)), "vco_en": bool(int(dut.vco_en.value)),
+                "bias_en": bool(int(dut.bias_en.value)), "fs": bool(int(dut.fs.value))}
+
+    def _watch(self, codes):
+        dut = self.dut
+        if int(dut.lor.value):
+            self.lor_seen = True
+        target = codes["ratio"] * FREF * REF_PS / self.ref.period
+        if int(dut.lock.value) and self.loop.running():
+            if abs(self.loop.freq() / target - 1) > 0.005:
+                self.lock_wrong.append(self.t)
+
+        # omux: sel_pll follows bypass after the side's own edges; a dead side clears at once
+        bypass = int(dut.bypass.value)
+        if int(dut.pll_dead.value):
+            self.sel_pll = 0
+        elif not bypass and not self.sel_pll:
+            self.sel_pll = 1
+        elif bypass and self.sel_pll and (self.ref.alive(self.t) or int(dut.ref_dead.value)):
+            self.sel_pll = 0
+        dut.sel_pll.value = self.sel_pll
+
+        # a clock on the selected output side
+        alive = self.loop.running() if self.sel_pll else self.ref.alive(self.t)
+        if alive:
+            self._dead_since = None
+        elif self._dead_since is None:
+            self._dead_since = self.t
+        else:
+            self.dead_out = max(self.dead_out, self.t - self._dead_since)
+
+    def state(self):
+        value = self.dut.u_seq.state.value
+        return STATES[int(value)] if value.is_resolvable else "X"
+
+    async def run(self):
+        dut = self.dut
+        self.t = get_sim_time("ps")
+        last_state = None
+        while not self.halted:
+            t1 = self.t + STEP_PS
+            codes = self.codes()
+            self.codes_now = codes
+            self._watch(codes)
+            rises, falls = self.ref.edges(self.t, t1)
+            events = self.loop.advance(t1 * 1e-12, [r * 1e-12 for r in rises], codes)
+            queue = [(r, 0, "refo", 1) for r in rises] + [(f, 0, "refo", 0) for f in falls]
+            queue += [(ps(te), 1, name, level) for te, name, level in events
+                      if name in ("fb", "dn")]
+            heapq.heapify(queue)
+            while queue:
+                te, _, name, level = heapq.heappop(queue)
+                now = get_sim_time("ps")
+                if te > now:
+                    await Timer(te - now, "ps")
+                getattr(dut, name).value = level
+            now = get_sim_time("ps")
+            if t1 > now:
+                await Timer(t1 - now, "ps")
+            self.t = t1
+            state = self.state()
+            if state != last_state:
+                self.trace.append((self.t, state))
+                last_state = state
+            for hook in self.on_step:
+                hook(self)
+
+
+class Bench:
+    """One test's surroundings: clocks, bus, reference and loop."""
+
+    def __init__(self, dut, corner="tt", ratio=8, fit=None, reference=True):
+        self.dut = dut
+        self.fit = fit if fit is not None else load_fit(corner)
+        self.ratio = ratio
+        self.apb = Apb(dut)
+        self.ref = Reference(running=reference)
+        self.plant = Plant(dut, self.fit, ratio, self.ref)
+
+    async def start(self):
+        dut = self.dut
+        dut.presetn.value = 0
+        cocotb.start_soon(Clock(dut.pclk, PCLK_PS, "ps").start())
+        self.plant_task = cocotb.start_soon(self.plant.run())
+        await Timer(100, "ns")
+        dut.presetn.value = 1
+        for _ in range(4):
+            await RisingEdge(dut.pclk)
+
+    def now(self):
+        return get_sim_time("ps")
+
+    async def enable(self, ratio=None, bypass=True, manual_band=False, manual_trim=False):
+        ratio = self.ratio if ratio is None else ratio
+        ctrl = 1 | (int(bypass) << 2) | (RATIO_CODE[ratio] << 3)
+        ctrl |= int(manual_band) << 5 | int(manual_trim) << 6
+        error = await self.apb.write(CTRL, ctrl)
+        if error:
+            raise AssertionError("CTRL write refused")
+        self.t_enable = self.now()
+
+    async def status(self):
+        value, error = await self.apb.read(STATUS)
+        if error:
+            raise AssertionError("STATUS read refused")
+        return {"lock": value & 1, "lol": value >> 1 & 1, "lor": value >> 2 & 1,
+                "band_err": value >> 3 & 1, "state": STATES[value >> 4 & 7]}
+
+    async def wait_for(self, predicate, limit_us, step_ns=100):
+        """Wait until predicate() holds, at most limit_us; returns the time in ps or None."""
+        for _ in range(int(limit_us * 1000 / step_ns)):
+            if predicate():
+                return self.now()
+            await Timer(step_ns, "ns")
+        return self.now() if predicate() else None
+
+    def locked(self):
+        return self.dut.lock.value.is_resolvable and int(self.dut.lock.value) == 1
+
+    def state(self):
+        return self.plant.state()
+
+    def expected(self, ratio=None):
+        """Band and trim as the trim rule makes them from the fit."""
+        from fractions import Fraction
+        from model import trim_rule
+        ratio = self.ratio if ratio is None else ratio
+        return trim_rule.calibrate(self.fit, ratio, Fraction(SLOPE_WEIGHT, 16), GAIN_TARGET)
+
+    def vctrl(self):
+        return self.plant.loop.vctrl
+
+
+def us(ps_value):
+    return ps_value / 1e6 if ps_value is not None else math.nan
