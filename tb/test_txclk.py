@@ -121,3 +121,271 @@ async def cold_start(dut, corner, ratio):
     assert not bench.plant.lor_seen, "lor rose with the reference present"
     dut._log.info("lock after %.2f us, band %d trim %d vctrl %.3f", lock_us,
                   int(dut.band.value), int(dut.trim.value), bench.vctrl())
+
+
+# ---- calibration that cannot succeed
+
+@cocotb.test()
+@cocotb.parametrize(scale=[0.4, 2.5])
+async def calibration_cannot_succeed(dut, scale):
+    """No band reaches the target: ERROR with band_err, the ring stopped after the output is
+    on the reference, never a hang."""
+    bench = Bench(dut, fit=load_fit("tt", scale), ratio=10)
+    await bench.start()
+    await bench.enable()
+    t = await bench.wait_for(lambda: bench.state() == "ERROR", 40)
+    assert t is not None, f"no ERROR in 40 us; states {bench.plant.trace}"
+    await Timer(2, "us")
+    status = await bench.status()
+    assert status["band_err"] == 1 and status["state"] == "ERROR", f"STATUS {status}"
+    assert int(dut.band_err.value) == 1
+    assert int(dut.vco_en.value) == 0, "ring still running in ERROR"
+    assert int(dut.bypass.value) == 1
+    assert not any(s == "LOCKED" for _, s in bench.plant.trace), "lock reached"
+
+
+# ---- loss of reference
+
+def stop_reference(bench, length_us, high, lead_ns=100):
+    """Stop the reference from about lead_ns ahead, held high or low."""
+    ref = bench.ref
+    t = bench.now() + lead_ns * 1000
+    phase = (t - ref.edge_at) % ref.period
+    # the high phase runs from a rise for half a period
+    start = t - phase + (ref.period // 4 if high else 3 * ref.period // 4)
+    while start <= ref.horizon:
+        start += ref.period
+    ref.stop(start, int(length_us * 1e6))
+    return start, start + int(length_us * 1e6)
+
+
+async def wait_state(bench, state, limit_us):
+    t = await bench.wait_for(lambda: bench.state() == state, limit_us, step_ns=25)
+    assert t is not None, f"state {state} not reached in {limit_us} us; states {bench.plant.trace}"
+    return t
+
+
+@cocotb.test()
+@cocotb.parametrize((("state", "high"), [("BAND_SEARCH", True), ("TRIM", False),
+                                         ("ACQUIRE", True), ("LOCKED", False)]))
+async def reference_lost(dut, state, high):
+    """The reference stops in each state and comes back: lor, pump stopped, codes frozen;
+    then lock again, without a new search once trim has completed."""
+    bench = Bench(dut, corner="tt", ratio=10)
+    await bench.start()
+    await bench.enable()
+    await wait_state(bench, state, 30)
+    await Timer(300, "ns")
+    trim_done = int(dut.u_seq.trim_done.value)
+    codes = (int(dut.band.value), int(dut.trim.value))
+    _, back = stop_reference(bench, 2, high)
+
+    t = await bench.wait_for(lambda: int(dut.lor.value) == 1, 1.5, step_ns=25)
+    assert t is not None, "lor not raised"
+    await Timer(200, "ns")
+    assert int(dut.lock.value) == 0 and int(dut.pfd_en.value) == 0
+    assert (int(dut.band.value), int(dut.trim.value)) == codes, "codes moved without a reference"
+    status = await bench.status()
+    assert status["lor"] == 1 and status["lock"] == 0, f"STATUS {status}"
+
+    await Timer(max(back - bench.now(), 0) + 1000, "ps")
+    mark = len(bench.plant.trace)
+    limit = RELOCK_LIMIT_US if trim_done else LOCK_LIMIT_US
+    t = await bench.wait_for(bench.locked, limit + 1)
+    assert t is not None, f"no lock {limit} us after the reference returned; states {bench.plant.trace}"
+    assert us(t - back) <= limit, f"lock {us(t - back):.2f} us after the reference returned"
+    after = [s for _, s in bench.plant.trace[mark:]]
+    if trim_done:
+        assert "BAND_SEARCH" not in after and "TRIM" not in after, f"search after holdover: {after}"
+    check_locked(bench)
+    assert int(dut.lor.value) == 0
+
+
+@cocotb.test()
+@cocotb.parametrize(edges=[1, 2])
+async def reference_gap(dut, edges):
+    """A gap of one or two reference edges while locked: no lor, no lol, lock held, the pump
+    back at the next fb falling edge."""
+    bench = Bench(dut, corner="tt", ratio=12)
+    await bench.start()
+    await cold_lock(bench)
+    await Timer(1, "us")
+    ref = bench.ref
+    start = ref.edge_at if ref.rising_next else ref.edge_at + ref.period // 2
+    while start <= ref.horizon + ref.period:
+        start += ref.period
+    ref.stop(start - 2000, edges * ref.period)
+    drops = []
+    bench.plant.on_step.append(lambda p: drops.append(p.t) if int(dut.lock.value) == 0 else None)
+    await Timer(6, "us")
+    assert not bench.plant.lor_seen, "lor rose for a short gap"
+    assert int(dut.lol.value) == 0, "lol set by a short gap"
+    assert not drops, f"lock dropped at {drops[:3]} ps"
+    assert all(s == "LOCKED" for _, s in bench.plant.trace[-1:]), bench.plant.trace
+    assert int(dut.pfd_en.value) == 1
+
+
+@cocotb.test()
+async def bounce_during_acquire(dut):
+    """After a loss of lock, the reference is lost during ACQUIRE: HOLDOVER on the loop side,
+    the output clock never stops, and the output returns to bypass after relock."""
+    bench = Bench(dut, corner="tt", ratio=8)
+    await bench.start()
+    await cold_lock(bench)
+
+    # a reference 30% fast for a while: the loop cannot follow and loses lock
+    bench.ref.set_period(bench.ref.horizon + 50_000, int(25_000 / 1.3))
+    t = await bench.wait_for(lambda: int(dut.lol.value) == 1, 10, step_ns=25)
+    assert t is not None, f"no lol with the reference 30% fast; states {bench.plant.trace}"
+    bench.ref.set_period(bench.ref.horizon + 50_000, 25_000)
+    assert int(dut.bypass.value) == 1 or bench.state() != "LOCKED"
+
+    await Timer(200, "ns")
+    assert not await bench.apb.write(CTRL, 0x0001 | 0x0004 | 0x0002)
+    await wait_state(bench, "ACQUIRE", 30)
+    await Timer(200, "ns")
+    bench.plant.dead_out = 0
+    bench.plant._dead_since = None
+    _, back = stop_reference(bench, 2, True)
+    await Timer(max(back - bench.now(), 0) + 500_000, "ps")
+    assert bench.plant.dead_out <= 400_000, f"output clock stopped for {bench.plant.dead_out} ps"
+    assert any(s == "HOLDOVER" for _, s in bench.plant.trace), f"no HOLDOVER: {bench.plant.trace[-6:]}"
+
+    t = await bench.wait_for(bench.locked, RELOCK_LIMIT_US + 1)
+    assert t is not None, f"no relock; states {bench.plant.trace}"
+    await Timer(500, "ns")
+    assert int(dut.bypass.value) == 1, "output not back on CTRL.bypass's choice after relock"
+    status = await bench.status()
+    assert status["lol"] == 1, "lol not sticky"
+
+
+@cocotb.test()
+async def no_reference_at_start(dut):
+    """Enable with no reference: bias, ring, fast settle and the mid preset at once, lor
+    raised and readable; the reference then arrives and the loop locks."""
+    bench = Bench(dut, corner="tt", ratio=10, reference=False)
+    await bench.start()
+    await bench.enable()
+    await Timer(100, "ns")
+    for name in ("bias_en", "vco_en", "fs", "pmid"):
+        assert int(getattr(dut, name).value) == 1, f"{name} not raised without a reference"
+    t = await bench.wait_for(lambda: int(dut.lor.value) == 1, 3, step_ns=25)
+    assert t is not None, "lor not raised with no reference"
+    status = await bench.status()
+    assert status["lor"] == 1 and status["lock"] == 0, f"STATUS {status}"
+
+    start = bench.ref.horizon + 100_000
+    bench.ref.start(start)
+    t = await bench.wait_for(bench.locked, LOCK_LIMIT_US + 2)
+    assert t is not None, f"no lock after the reference started; states {bench.plant.trace}"
+    assert us(t - start) <= LOCK_LIMIT_US + 1, f"lock {us(t - start):.2f} us after the reference"
+    check_locked(bench)
+
+
+# ---- the target between two bands' presets
+
+def gap_fit(corner, ratio):
+    """The fit scaled so that the target lies outside every band's lo..hi presets yet inside
+    one band's window ends with the reserve."""
+    import numpy as np
+    from model import trim_rule
+    base = load_fit(corner)
+    target = ratio * base.fref
+    for scale in np.linspace(0.85, 1.15, 301):
+        fit = load_fit(corner, float(scale))
+        lo, hi = fit.presets["lo"], fit.presets["hi"]
+        if any(fit.f(b, lo) <= target <= fit.f(b, hi) for b in range(16)):
+            continue
+        try:
+            trim_rule.calibrate(fit, ratio)
+        except trim_rule.TrimError:
+            continue
+        return fit
+    return None
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["ss", "ff"])
+async def target_in_reserve_gap(dut, corner):
+    """A target between two bands' preset counts: the reserve judged at the window ends
+    accepts a band and the loop locks inside the window."""
+    fit = gap_fit(corner, 12)
+    assert fit is not None, f"the {corner} fit has no target between the bands' presets at N = 12"
+    bench = Bench(dut, fit=fit, ratio=12)
+    await bench.start()
+    await cold_lock(bench)
+    await Timer(1, "us")
+    check_locked(bench)
+
+
+# ---- fast ring and ratio writes
+
+@cocotb.test()
+async def ring_started_fast(dut):
+    """Manual codes, the ring started 5% fast in ACQUIRE: it is pulled in and locks, and the
+    lock flag is never high off frequency."""
+    bench = Bench(dut, corner="tt", ratio=12)
+    band, trim, _ = bench.expected()
+    await bench.start()
+    assert not await bench.apb.write(BAND, band << 8)
+    assert not await bench.apb.write(TRIM, trim << 8)
+
+    def start_fast(plant):
+        if plant.state() == "ACQUIRE" and not getattr(plant, "kicked", False):
+            plant.kicked = True
+            v = plant.fit.lock_voltage(band, 1.05 * 12 * plant.fit.fref)
+            plant.loop.x[0] = plant.loop.x[1] = v
+    bench.plant.on_step.append(start_fast)
+    await bench.enable(manual_band=True, manual_trim=True)
+    t = await bench.wait_for(bench.locked, LOCK_LIMIT_US + 1)
+    assert getattr(bench.plant, "kicked", False), "ACQUIRE never entered"
+    assert t is not None, f"no lock from 5% fast; states {bench.plant.trace}"
+    await Timer(2, "us")
+    check_locked(bench)
+
+
+@cocotb.test()
+async def ratio_write_while_locked(dut):
+    """N = 12 locked, CTRL.ratio written to 8: lock drops at once, the output goes to bypass,
+    the search restarts and the loop locks at N = 8."""
+    bench = Bench(dut, corner="tt", ratio=12)
+    await bench.start()
+    await cold_lock(bench)
+    assert not await bench.apb.write(CTRL, 0x0001 | (0 << 3))
+    t_write = bench.now()
+    t = await bench.wait_for(lambda: int(dut.lock.value) == 0, 2, step_ns=25)
+    assert t is not None, "lock held after the ratio write"
+    assert int(dut.bypass.value) == 1
+    t = await bench.wait_for(bench.locked, LOCK_LIMIT_US + 1)
+    assert t is not None, f"no lock at N = 8; states {bench.plant.trace}"
+    assert (int(dut.r1.value), int(dut.r0.value)) == (0, 0)
+    check_locked(bench, ratio=8)
+    dut._log.info("relock at N = 8 after %.2f us", us(t - t_write))
+
+
+# ---- STATUS while the reference is lost
+
+@cocotb.test()
+async def status_live_without_reference(dut):
+    """Locked, the reference stops: STATUS reads lor 1 and lock 0 within 2 us, a write made
+    meanwhile is kept and acted on when the reference returns."""
+    bench = Bench(dut, corner="tt", ratio=8)
+    await bench.start()
+    await cold_lock(bench)
+    stop, back = stop_reference(bench, 4, False)
+    await Timer(max(stop - bench.now(), 0), "ps")
+    seen = None
+    for _ in range(100):
+        status = await bench.status()
+        if status["lor"] == 1 and status["lock"] == 0:
+            seen = bench.now()
+            break
+    assert seen is not None and us(seen - stop) <= 2, f"STATUS not live: {status}"
+    assert not await bench.apb.write(CTRL, 0x0001)
+    value, _ = await bench.apb.read(CTRL)
+    assert value == 0x0001, f"CTRL reads {value:#06x} during the loss"
+    await Timer(max(back - bench.now(), 0) + 1000, "ps")
+    t = await bench.wait_for(bench.locked, RELOCK_LIMIT_US + 1)
+    assert t is not None, f"no relock; states {bench.plant.trace}"
+    await Timer(500, "ns")
+    assert int(dut.bypass.value) == 0, "the write made during the loss was lost"

@@ -1,5 +1,6 @@
 """The RTL's surroundings under cocotb: the register bus, the reference, the output mux's
 sel_pll, and the analog loop from the z-domain model."""
+import collections
 import heapq
 import json
 import math
@@ -183,6 +184,9 @@ class Plant:
         self._dead_since = None
         self.lor_seen = False
         self.on_step = []
+        self.fb_rises = collections.deque()
+        self.ref_rises = collections.deque()
+        self._off_since = None
         dut.refo.value = 0
         dut.fb.value = 0
         dut.dn.value = 0
@@ -210,10 +214,19 @@ class Plant:
         dut = self.dut
         if int(dut.lor.value):
             self.lor_seen = True
-        target = codes["ratio"] * FREF * REF_PS / self.ref.period
-        if int(dut.lock.value) and self.loop.running():
-            if abs(self.loop.freq() / target - 1) > 0.005:
+        # lock held while fb gains or loses more than two edges on the reference's over 1.6 us
+        horizon = self.t - 64 * REF_PS
+        for edges in (self.fb_rises, self.ref_rises):
+            while edges and edges[0] <= horizon:
+                edges.popleft()
+        off = self.t >= 64 * REF_PS and abs(len(self.fb_rises) - len(self.ref_rises)) > 2
+        if int(dut.lock.value) and off:
+            if self._off_since is None:
+                self._off_since = self.t
+            elif self.t - self._off_since > 64 * REF_PS:
                 self.lock_wrong.append(self.t)
+        else:
+            self._off_since = None
 
         # omux: sel_pll follows bypass after the side's own edges; a dead side clears at once
         bypass = int(dut.bypass.value)
@@ -248,6 +261,7 @@ class Plant:
             self.codes_now = codes
             self._watch(codes)
             rises, falls = self.ref.edges(self.t, t1)
+            self.ref_rises.extend(rises)
             events = self.loop.advance(t1 * 1e-12, [r * 1e-12 for r in rises], codes)
             queue = [(r, 0, "refo", 1) for r in rises] + [(f, 0, "refo", 0) for f in falls]
             queue += [(ps(te), 1, name, level) for te, name, level in events
@@ -259,6 +273,8 @@ class Plant:
                 if te > now:
                     await Timer(te - now, "ps")
                 getattr(dut, name).value = level
+                if name == "fb" and level:
+                    self.fb_rises.append(te)
             now = get_sim_time("ps")
             if t1 > now:
                 await Timer(t1 - now, "ps")
@@ -286,6 +302,7 @@ class Bench:
         dut = self.dut
         dut.presetn.value = 0
         cocotb.start_soon(Clock(dut.pclk, PCLK_PS, "ps").start())
+        await Timer(1, "ns")
         self.plant_task = cocotb.start_soon(self.plant.run())
         await Timer(100, "ns")
         dut.presetn.value = 1
