@@ -69,6 +69,15 @@ def main():
 
     out = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     out.mkdir(parents=True, exist_ok=True)
+    tests, failed = run(out, args.module.split(","), args.filter)
+    for name, message in failed:
+        print(f"# failed: {name}: {message.splitlines()[0] if message else ''}")
+    print(f"tests = {tests}")
+    print(f"failures = {len(failed)}")
+
+
+def run(out, modules, test_filter):
+    """Builds the library and the RTL in `out`, runs the cocotb modules; (tests, failed)."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         fail("iverilog or vvp is not on PATH")
     try:
@@ -77,7 +86,6 @@ def main():
         fail(f"cocotb is not installed: {exc}")
 
     library = build_library(out)
-
     runner = get_runner("icarus")
     try:
         runner.build(sources=sources(), hdl_toplevel="txclk_ctrl", build_dir=out / "sim",
@@ -96,20 +104,16 @@ def main():
     env.update({"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"})
     env.update(trim_env())
     try:
-        runner.test(test_module=args.module.split(","), hdl_toplevel="txclk_ctrl",
-                    build_dir=out / "sim", test_dir=out, results_xml=str(xml_path),
-                    extra_env=env, test_filter=args.filter, log_file=out / "test.log",
-                    seed=1)
+        runner.test(test_module=modules, hdl_toplevel="txclk_ctrl", build_dir=out / "sim",
+                    test_dir=out, results_xml=str(xml_path), extra_env=env,
+                    test_filter=test_filter, log_file=out / "test.log", seed=1)
     except Exception as exc:
         fail(f"the cocotb run did not finish ({exc}); see {out / 'test.log'}")
 
     tests, failed = results(xml_path)
     if tests == 0:
         fail("the results file holds no test")
-    for name, message in failed:
-        print(f"# failed: {name}: {message.splitlines()[0] if message else ''}")
-    print(f"tests = {tests}")
-    print(f"failures = {len(failed)}")
+    return tests, failed
 
 
 def parameters():

@@ -6,7 +6,7 @@ import cocotb
 from cocotb.task import bridge, resume
 from cocotb.triggers import Timer
 
-from txclk_env import CTRL, Bench, load_fit
+from txclk_env import CTRL, Bench, check_locked, load_fit
 
 OK, ERR_ARGUMENT, ERR_BUS, ERR_ID, ERR_TIMEOUT, ERR_BAND, ERR_NO_REFERENCE = range(7)
 POLLS = 2000
@@ -72,8 +72,7 @@ async def c_bringup_walk(dut):
     result = await driver.call("txclk_power_up", 10, 1, POLLS)
     assert result == OK, f"power-up returned {result}"
     assert bench.state() == "LOCKED" and (int(dut.r1.value), int(dut.r0.value)) == (0, 1)
-    band, trim, _ = bench.expected(10)
-    assert (int(dut.band.value), int(dut.trim.value)) == (band, trim)
+    check_locked(bench, ratio=10, label="N = 10: ")
 
     result = await driver.call("txclk_set_bypass", 0)
     assert result == OK, f"bypass off returned {result}"
@@ -83,8 +82,7 @@ async def c_bringup_walk(dut):
     result = await driver.call("txclk_set_ratio", 12, POLLS)
     assert result == OK, f"ratio change returned {result}"
     assert (int(dut.r1.value), int(dut.r0.value)) == (1, 0)
-    band, trim, _ = bench.expected(12)
-    assert (int(dut.band.value), int(dut.trim.value)) == (band, trim)
+    check_locked(bench, ratio=12, label="N = 12: ")
 
     transfers = bench.apb.transfers
     result = await driver.call("txclk_set_ratio", 9, POLLS)

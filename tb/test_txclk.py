@@ -2,20 +2,11 @@
 import cocotb
 from cocotb.triggers import ClockCycles, Timer
 
-from txclk_env import (BAND, COUNT, CTRL, ID, OUTPUTS, STATUS, TRIM, Bench, load_fit, us)
+from txclk_env import (BAND, COUNT, CTRL, ID, OUTPUTS, STATUS, TRIM, Bench, check_locked,
+                       load_fit, us)
 
 LOCK_LIMIT_US = 30
 RELOCK_LIMIT_US = 10
-WINDOW = (0.35, 0.80)
-
-
-def check_locked(bench, ratio=None, label=""):
-    band, trim, _ = bench.expected(ratio)
-    dut = bench.dut
-    got = (int(dut.band.value), int(dut.trim.value))
-    assert got == (band, trim), f"{label}band, trim {got}, the trim rule gives {(band, trim)}"
-    assert WINDOW[0] <= bench.vctrl() <= WINDOW[1], f"{label}vctrl {bench.vctrl():.3f} V"
-    assert not bench.plant.lock_wrong, f"{label}lock high off frequency at {bench.plant.lock_wrong[:3]} ps"
 
 
 async def cold_lock(bench, limit_us=LOCK_LIMIT_US):
@@ -341,7 +332,7 @@ async def ring_started_fast(dut):
     assert getattr(bench.plant, "kicked", False), "ACQUIRE never entered"
     assert t is not None, f"no lock from 5% fast; states {bench.plant.trace}"
     await Timer(2, "us")
-    check_locked(bench)
+    check_locked(bench, manual=(band, trim))
 
 
 @cocotb.test()
@@ -351,11 +342,15 @@ async def ratio_write_while_locked(dut):
     bench = Bench(dut, corner="tt", ratio=12)
     await bench.start()
     await cold_lock(bench)
-    assert not await bench.apb.write(CTRL, 0x0001 | (0 << 3))
+    assert not await bench.apb.write(CTRL, 0x0001 | 2 << 3)
+    await Timer(1, "us")
+    assert int(dut.bypass.value) == 0, "output not on the loop with CTRL.bypass clear"
+    assert not await bench.apb.write(CTRL, 0x0001 | 0 << 3)
     t_write = bench.now()
     t = await bench.wait_for(lambda: int(dut.lock.value) == 0, 2, step_ns=25)
     assert t is not None, "lock held after the ratio write"
-    assert int(dut.bypass.value) == 1
+    await Timer(100, "ns")
+    assert int(dut.bypass.value) == 1, "output not in bypass during the new search"
     t = await bench.wait_for(bench.locked, LOCK_LIMIT_US + 1)
     assert t is not None, f"no lock at N = 8; states {bench.plant.trace}"
     assert (int(dut.r1.value), int(dut.r0.value)) == (0, 0)

@@ -6,6 +6,7 @@ import json
 import math
 import os
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import cocotb
@@ -27,6 +28,7 @@ PCLK_PS = 20_000
 CTRL, STATUS, BAND, TRIM, COUNT, ID = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
 RATIO_CODE = {8: 0, 10: 1, 12: 2}
 CODE_RATIO = {0: 8, 1: 10, 2: 12}
+WINDOW = (0.35, 0.80)
 STATES = ("OFF", "BIAS_WAIT", "BAND_SEARCH", "TRIM", "ACQUIRE", "LOCKED", "HOLDOVER", "ERROR")
 
 # the trim constants the RTL is built with (txclk_ctrl's parameters)
@@ -351,6 +353,32 @@ class Bench:
 
     def vctrl(self):
         return self.plant.loop.vctrl
+
+
+def check_locked(bench, ratio=None, label="", manual=None):
+    """Band and trim as the trim rule makes them from the RTL's own counts, those counts
+    within one of the fit's, the band within one of the rule's on the fit, vctrl in the
+    window and no lock flag held off frequency."""
+    from model import trim_rule
+    dut = bench.dut
+    ratio = bench.ratio if ratio is None else ratio
+    band, trim = int(dut.band.value), int(dut.trim.value)
+    if manual is not None:
+        assert (band, trim) == manual, f"{label}band, trim {(band, trim)}, written {manual}"
+    else:
+        c_lo, c_hi = int(dut.u_seq.count_lo.value), int(dut.u_seq.count_hi.value)
+        fit = bench.fit
+        exact = [160 * fit.f(band, fit.presets[p]) / (ratio * fit.fref) for p in ("lo", "hi")]
+        assert abs(c_lo - exact[0]) <= 1 and abs(c_hi - exact[1]) <= 1, \
+            f"{label}counts {c_lo}, {c_hi} in band {band}; the fit gives {exact[0]:.2f}, {exact[1]:.2f}"
+        assert trim_rule.reserve_ok(c_lo, c_hi), f"{label}band {band} taken without its reserve"
+        rule = trim_rule.trim_code(c_lo, c_hi, Fraction(SLOPE_WEIGHT, 16), GAIN_TARGET)
+        assert trim == rule, f"{label}trim {trim}, the rule gives {rule} for {c_lo}, {c_hi}"
+        best, _, _ = bench.expected(ratio)
+        assert abs(band - best) <= 1, f"{label}band {band}, the rule on the fit gives {best}"
+    assert WINDOW[0] <= bench.vctrl() <= WINDOW[1], f"{label}vctrl {bench.vctrl():.3f} V"
+    assert not bench.plant.lock_wrong, \
+        f"{label}lock held off frequency at {bench.plant.lock_wrong[:3]} ps"
 
 
 def us(ps_value):
