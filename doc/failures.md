@@ -229,3 +229,37 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   a cycle for 3.5 us. Fix: started locked in frequency and phase, 2 us a run, reltol 3e-3.
 - **The loop bench's first run stopped at its band search.** Cause: `SIGNOFF_RATIO` arrives as
   `12.0`, which `int()` refused. Fix: the bench reads it as a number and rounds it.
+
+## logic
+
+Runs of `tb/logic.py` on development fits (scaled copies of one made-up tuning curve, kept
+out of the repository) until the model's fits are merged; each note names the case.
+
+- **The trim's preset for the second pair of counts.** The first draft picked lo or hi from one
+  expression of the trim step and the near end, which gave lo for the last count when the near
+  end was hi. Found on reading, before a run. Fix: a case on the trim step.
+- **The bench's first case read X at time 0.** The plant read the RTL's codes before the reset
+  had reached the outputs. Fix: the plant starts 1 ns after presetn falls; the reset case itself
+  checks every output with is_resolvable.
+- **A cold start used 62 s of processor time for 17 s of wall time.** scipy's matrix
+  exponential in the model ran on every core. Fix: the bench runs the simulator with one BLAS
+  and OpenMP thread; the whole suite then took 95 s.
+- **bounce_during_acquire found no HOLDOVER.** The case looked 1 ns after the reference
+  returned; the sequencer sees lor through a synchroniser on refo's falling edge, two refo
+  cycles later. Fix: the case looks 500 ns after the return.
+- **reference_lost in LOCKED failed its lock check after a correct relock.** The check compared
+  the ring's instantaneous frequency with 0.5%, which swings more than that while the loop pulls
+  in, although four exact 32-cycle windows had passed. Fix: the monitor counts fb and reference
+  edges over 64 periods and fails a lock flag held 1.6 us while they differ by more than two.
+- **cold_start ff, N = 12 chose band 6 where the rule on the fit gives 7.** Band 7's count at
+  mid is 48.4 over 48 cycles, which the counter reads as 48 and the search takes as not fast;
+  the rule on the fit compares frequencies. Both bands hold the reserve. Fix: the check takes a
+  band within one of the rule's that holds the reserve with the RTL's own counts, counts within
+  one of the fit's, and the trim from the RTL's counts by the rule.
+- **ratio_write_while_locked read bypass 0 after the write.** The case wrote CTRL with bypass
+  clear and read the pin in the refo cycle in which lock fell; bypass is registered one cycle
+  later. Fix: the case first runs locked on the loop side, then checks bypass 100 ns after lock
+  falls.
+- **target_in_reserve_gap finds no gap in the development fits.** Their bands cover 21% between
+  the presets against 7% steps, so no target falls between two bands' presets. It stays a listed
+  miss until the model's ss and ff fits are in.

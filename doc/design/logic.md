@@ -1,0 +1,224 @@
+# Logic: reference manual
+
+The control logic starts the loop, calibrates its band and pump gain, watches lock and the
+reference, and holds the register block. It is synthesisable SystemVerilog in `rtl/`, one module
+a file, with `txclk_ctrl` as its top. Three clocks drive it: refo (the buffered 40 MHz
+reference), fb (the divider output, which keeps running while the reference is lost) and the
+bus's pclk. The C bring-up code in `sw/` drives it through the registers, and the cocotb bench in
+`tb/` closes its loops around the z-domain model.
+
+| module | clock | contents |
+|---|---|---|
+| txclk_ctrl | all | top: resets, crossings, analog control outputs |
+| txclk_regs | pclk | APB slave, CTRL, STATUS, BAND, TRIM, COUNT, ID, sticky flags |
+| txclk_seq | refo | sequencer, band search, trim sequence, lock detector |
+| txclk_window | refo | one fb count window, discarded on a pump stop or a reference gap |
+| txclk_trim | none | reserve rule and gain trim rule (combinational) |
+| txclk_refmon | fb (refo for its edge counter) | fb edge counter, pump stop, gap and loss-of-reference detector |
+| txclk_sync, txclk_reset_sync, txclk_handshake | any | two-flop synchroniser, reset release, four-phase handshake |
+| txclk_pkg | none | state codes, register offsets, masks |
+
+## Normal operation
+
+Writing CTRL.enable raises bias_en, vco_en and fs with the mid preset at once, from the pclk
+register and the reference domain's reset values, so the ring and fb run even when no refo edge
+comes. The sequencer then waits 2.5 us (BIAS_WAIT, 100 refo cycles, fs high), searches the band,
+trims the pump and acquires.
+
+The band search is a successive approximation on band<3:0> from 1000, with vctrl held at the mid
+preset and the pump off. Each trial settles for 8 cycles and counts fb edges over 48 reference
+cycles; a count above 48 means the ring is still fast with the trial bit set, so the bit is kept
+(code +1 adds cap and slows the ring). The last window's sign tells which side of mid the target
+lies on in the chosen band.
+
+The trim counts fb over 160 cycles at the lo and hi presets (c_lo, c_hi), each after 8 cycles of
+preset settling. The end on the target's side is counted first and checked alone, with the span
+estimated as SPAN_WEIGHT/64 of its count; then the far end is counted and the pair is judged by
+the reserve rule below. A band that fails steps once away from the failing end and both ends
+are counted again; a second failure, a step past band 0 or 15, or a slope that does not rise is
+ERROR with band_err. The usual sequence is two counts, and three with the step. The near-end
+check passes and the pair then fails only when the real span is well below the estimate; this
+case takes four counts.
+
+| rule | integer form in txclk_trim |
+|---|---|
+| s = c_hi - c_lo | must be > 0 |
+| reserve at 0.35 V: c_lo - s/7 at least 5% below 160 | 7 c_lo - s <= 1064 |
+| reserve at 0.80 V: c_hi + s/7 at least 5% above 160 | 7 c_hi + s >= 1176 |
+| x = (160 - c_lo)/s, s_eff = s (1 + A (0.5 - x)) | 32 s_eff = 32 s + SLOPE_WEIGHT (s - 320 + 2 c_lo), A = SLOPE_WEIGHT/16 |
+| trim: (4 + trim) s_eff nearest G | the smallest \|(4 + t) 32 s_eff - 32 G\| over t = 0..7, ties to the lower code |
+
+In ACQUIRE the presets are off and the pump runs. Lock detection counts fb over back-to-back
+32-cycle windows: four windows in a row with exactly 32 set lock (LOCKED). In LOCKED a window off
+by more than one count sets lol (sticky), drops lock and restarts the search with the output in
+bypass. A window in which the pump stopped or the reference skipped two edges is discarded,
+neither lock nor loss of lock.
+
+With CTRL.manual_band and CTRL.manual_trim both set, the sequencer goes from BIAS_WAIT straight to
+ACQUIRE with BAND.manual and TRIM.manual. With manual_band alone it trims in the written band
+(no band step); with manual_trim alone it searches and then uses the written trim.
+
+## States
+
+| code | state | outputs | leaves to | bound |
+|---|---|---|---|---|
+| 0 | OFF | mid preset, bypass | BIAS_WAIT on enable | none (idle) |
+| 1 | BIAS_WAIT | mid preset, fs | BAND_SEARCH, TRIM or ACQUIRE (manual codes) | 100 cycles |
+| 2 | BAND_SEARCH | mid preset, bypass | TRIM; HOLDOVER on lor | 4 windows; 8 discarded windows: ERROR |
+| 3 | TRIM | lo or hi preset, bypass | ACQUIRE; ERROR; HOLDOVER on lor | at most 4 counts; 8 discarded windows: ERROR |
+| 4 | ACQUIRE | pump on, bypass (loop side after a holdover) | LOCKED; ERROR; HOLDOVER on lor | 40 windows (32 us): ERROR |
+| 5 | LOCKED | pump on, output as CTRL.bypass | BAND_SEARCH on lol; HOLDOVER on lor | 8 discarded windows in a row: lol |
+| 6 | HOLDOVER | pump off, presets off, codes frozen | ACQUIRE (trim done) or BAND_SEARCH | 255 cycles with refo running and lor still high: ERROR |
+| 7 | ERROR | bypass, then ring off once sel_pll falls | BIAS_WAIT on CTRL.start; OFF on disable | 64 cycles for sel_pll |
+
+A ratio write restarts from BAND_SEARCH with the output in bypass, from any state but OFF,
+BIAS_WAIT and ERROR. CTRL.start restarts the search (from ERROR: BIAS_WAIT with the ring on
+again); in OFF and BIAS_WAIT it has no effect. Clearing CTRL.enable selects bypass, waits for sel_pll to fall (at most 64 cycles) and
+then goes to OFF, which drops vco_en and bias_en.
+
+## Loss of reference
+
+The detector runs on fb, which keeps running on the held vctrl. It observes a 3-bit gray count
+of refo edges and the PFD's dn on fb's falling edge, through two-flop synchronisers, so every
+observation lies half a period from the aligned rising edges and each event is seen one fb
+period after it happens.
+
+| event (fb falling edges) | action |
+|---|---|
+| dn high at two successive edges with no reference edge between | pump stopped (pfd_en low at once) |
+| a reference edge seen again before lor | pump re-enabled at that edge |
+| two successive edges with no reference edge | gap: the running count window is discarded |
+| four successive edges with no reference edge | lor, pump stopped, lock pin low, ref_dead high |
+| 8 refo edges counted in the reference domain while lor is high | lor released (handshake ref_ok) |
+
+The sequencer does not step while refo is dead; it sees lor when the reference returns and goes
+to HOLDOVER with band and trim frozen. If trim had completed it then goes to ACQUIRE (no search,
+no trim), else it restarts the search. Once trim has completed, a lor hands the output to the
+loop side at once (bypass = sequencer's bypass and not (lor and trim done)), since the bypass side
+has no clock; the loop side keeps the output through HOLDOVER and the ACQUIRE that follows, and
+after relock the output returns to CTRL.bypass. A disable written while the reference is dead
+takes effect when the reference returns, so the ring runs until then.
+
+## Crossings
+
+| signal | from | to | crossing |
+|---|---|---|---|
+| fb edge count, 9 bits | fb | refo | gray code, txclk_sync on refo's falling edge |
+| lor, pump stop, stop and gap toggles | fb | refo | txclk_sync on refo's falling edge |
+| refo edge count, 3 bits | refo | fb | gray code, txclk_sync on fb's falling edge |
+| dn | PFD | fb | txclk_sync on fb's falling edge |
+| ref_ok | refo | fb | txclk_sync on fb's falling edge |
+| sel_pll | omux | refo | txclk_sync |
+| settings (enable, bypass, ratio, manual codes, start toggle), 14 bits | pclk | refo | txclk_handshake (four-phase); a write while refo is dead is kept and sent when it returns |
+| state, band, trim, count, 19 bits | refo | pclk | txclk_handshake, refreshed continuously |
+| lock, lor, lol and error toggles | refo, fb | pclk | txclk_sync; lol and band_err become sticky bits in pclk |
+| presetn | pad | each domain | txclk_reset_sync (asynchronous assert, release on the domain's clock); fb's reset also follows vco_en |
+
+The analog control outputs are flops, except for four gates of two flops each: vco_en (pclk
+enable or the sequencer's keep-alive), pfd_en (sequencer and the fb-domain stop), bypass
+(sequencer and the lor hand-over) and lock (sequencer and lor). The fb-domain input of each
+gate is what lets it act while refo is dead.
+
+## Ports
+
+| port | dir | meaning |
+|---|---|---|
+| refo, fb, dn | in | reference, divider output and PFD down output from the analog top |
+| sel_pll | in | omux reports the loop side in use |
+| pclk, presetn, psel, penable, pwrite, paddr<4:0>, pwdata<15:0> | in | APB |
+| prdata<15:0>, pready, pslverr | out | APB (pready tied high) |
+| band<3:0>, trim<2:0> | out | band and pump trim codes |
+| r1 r0 | out | ratio: 00 for N = 8, 01 for 10, 10 for 12 |
+| plo, pmid, phi | out | preset switches (one at a time) |
+| pfd_en, bias_en, vco_en, fs | out | PFD enable, bias enable, ring enable, vtoi fast settle |
+| bypass, pll_dead, ref_dead, rstb | out | omux select, dead-side clears (not vco_en, lor), omux reset |
+| lock, lol, lor, band_err | out | flags (lol and band_err sticky) |
+
+## Registers
+
+Byte offsets on paddr<4:0>; 16-bit registers. A write that sets a reserved or read-only bit, a
+write with ratio 11, a write to COUNT or ID and any access to another offset get pslverr and
+change nothing.
+
+| offset | name | bits | access | meaning |
+|---|---|---|---|---|
+| 0x00 | CTRL | 0 enable | RW | power up and run the sequencer |
+| | | 1 start | W, reads 0 | restart the calibration |
+| | | 2 bypass | RW | output from the reference once locked (reset 1) |
+| | | 4:3 ratio | RW | 00 N = 8, 01 N = 10, 10 N = 12; 11 refused |
+| | | 5 manual_band, 6 manual_trim | RW | use BAND.manual, TRIM.manual |
+| 0x04 | STATUS | 0 lock | R | lock (live, low while lor) |
+| | | 1 lol | R, W1C | loss of lock seen (sticky) |
+| | | 2 lor | R | loss of reference (live, from the fb domain) |
+| | | 3 band_err | R, W1C | calibration failed, ERROR entered (sticky) |
+| | | 6:4 state | R | sequencer state (table above) |
+| 0x08 | BAND | 3:0 in use | R | band code driven |
+| | | 11:8 manual | RW | manual band code (reset 8) |
+| 0x0C | TRIM | 2:0 in use | R | trim code driven |
+| | | 10:8 manual | RW | manual trim code (reset 4) |
+| 0x10 | COUNT | 8:0 | R | last count window's fb edges |
+| 0x14 | ID | 15:0 | R | 0x7C01 |
+
+The same map is `sw/txclk_regs.h`.
+
+## Parameters
+
+| parameter | default | meaning |
+|---|---|---|
+| SLOPE_WEIGHT | 8 | the trim's A in sixteenths |
+| GAIN_TARGET | 180 | the trim's G, in 160-cycle counts |
+| SPAN_WEIGHT | 8 | near-end span estimate, s = count x SPAN_WEIGHT/64 |
+
+The model's fits set SLOPE_WEIGHT and GAIN_TARGET; `tb/logic.py` and `tb/lock_run.py` pass them
+to the build from TXCLK_SLOPE_WEIGHT and TXCLK_GAIN_TARGET, and the bench's own checks use the same
+values.
+
+## C bring-up
+
+`sw/txclk_bringup.c` is compiled with g++ into a shared library (`sw/Makefile`). It reaches the
+registers only through two callbacks, `int read(uint32_t addr, uint16_t *value)` and
+`int write(uint32_t addr, uint16_t value)`, each returning non-zero for a bus error. Every wait is
+a count of STATUS polls given by the caller.
+
+| function | does | returns |
+|---|---|---|
+| txclk_power_up(read, write, divide, bypass, polls) | checks ID, clears sticky flags, writes CTRL, waits for lock | 0 or an error code |
+| txclk_set_ratio(read, write, divide, polls) | writes the ratio, waits for the old lock to drop and the new one | |
+| txclk_set_bypass(read, write, bypass) | writes CTRL.bypass | |
+| txclk_recover(read, write, polls) | waits for lor to clear, restarts from ERROR, clears lol, waits for lock | |
+| txclk_power_down(read, write, polls) | bypass, then enable low, waits for OFF | |
+| txclk_wait_lock(read, write, polls) | polls STATUS for LOCKED or band_err | |
+
+Error codes: 1 argument, 2 bus, 3 ID, 4 time-out, 5 band error, 6 no reference, 7 loss of lock.
+
+## Testbench
+
+`tb/logic.py` (bench `logic`) compiles the C library and the RTL, runs every case of
+`tb/test_txclk.py` and `tb/test_bringup.py` in Icarus under cocotb, and prints `tests` and
+`failures`. cocotb drives refo (40 MHz, stoppable, with gaps and period changes), pclk (50 MHz)
+and the model's fb and dn: every 12.5 ns the plant hands the model the codes the RTL drives and
+the reference edges of the next interval, and schedules the fb and dn edges it returns. A stand-in
+for omux's sel_pll follows bypass and clears a dead side. The fits are those of
+tests/cases/fits.
+
+| case | checks |
+|---|---|
+| reset_outputs_known | every output resolvable (is_resolvable) in reset and after, no refo |
+| registers_refuse_bad_writes | every reserved bit, ratio 11, writes to COUNT and ID, every unmapped offset: pslverr, nothing changed |
+| cold_start (tt, ss, ff x N = 8, 10, 12) | lock within 30 us; counts within one of the fit's; band within one of the rule's on the fit and holding the reserve; trim by the rule from the RTL's counts; vctrl in 0.35-0.80 V; lor never high |
+| calibration_cannot_succeed (all bands x0.4, x2.5) | ERROR, band_err, ring stopped, bypass; no lock |
+| reference_lost (search high, trim low, acquire high, locked low) | lor, pump off, codes frozen, STATUS live; lock again (10 us once trim is done, without a search) |
+| reference_gap (1, 2 edges) | no lor, no lol, lock held throughout |
+| bounce_during_acquire | lol, then the reference lost in ACQUIRE: HOLDOVER, output clock gone at most 400 ns, relock, output back to bypass |
+| no_reference_at_start | bias_en, vco_en, fs, pmid at once; lor readable; lock once the reference starts |
+| target_in_reserve_gap (ss, ff) | a fit scaled so that no band's presets hold the target: lock inside the window |
+| ring_started_fast | manual codes, ring 5% fast at ACQUIRE: lock, never held off frequency |
+| ratio_write_while_locked | lock drops, bypass, relock at N = 8 |
+| status_live_without_reference | STATUS lor 1, lock 0 within 2 us; a CTRL write during the loss is kept and applied |
+| c_bringup_walk | the C library: power-up, bypass off, ratio change, holdover recovery, bypass on, power-down, bad ratio refused without a bus access |
+| c_bringup_band_error | power-up returns the band error when no band reaches the target |
+
+Throughout, a monitor counts fb and reference edges over 1.6 us; the lock flag held for more
+than 1.6 us while they differ by more than two fails the case. `tb/lock_run.py --fit FIT
+--ratio N --out DIR` runs one cold start and one 2 us loss of reference against a fit and prints
+lock_us, band, trim, vctrl and relock_us for the model bench.
