@@ -12,6 +12,7 @@ module txclk_seq
   parameter int ACQUIRE_WINDOWS = 40,
   parameter int REPEAT_LIMIT = 8,
   parameter int HOLD_LIMIT = 255,
+  parameter int HOLDOVER_LIMIT = 8,
   parameter int HANDOVER_LIMIT = 64,
   parameter int REF_BACK_EDGES = 8,
   parameter int SPAN_WEIGHT = 8,
@@ -73,6 +74,7 @@ module txclk_seq
   logic [5:0]  windows;
   logic [3:0]  repeats;
   logic [2:0]  exact;
+  logic [3:0]  holdovers;
   logic        loop_side;
   logic        halting;
   preset_t     preset_next;
@@ -284,6 +286,7 @@ module txclk_seq
       windows      <= '0;
       repeats      <= '0;
       exact        <= '0;
+      holdovers    <= '0;
       loop_side    <= 1'b0;
       halting      <= 1'b0;
       ring_stopped <= 1'b0;
@@ -332,6 +335,7 @@ module txclk_seq
           state        <= S_BIAS_WAIT;
           ring_stopped <= 1'b0;
           timer        <= '0;
+          holdovers    <= '0;
         end else begin
           begin_search();
         end
@@ -339,16 +343,22 @@ module txclk_seq
       end else if (lor && (state == S_BAND_SEARCH || state == S_TRIM
                            || state == S_ACQUIRE || state == S_LOCKED)) begin
         // codes frozen; with trim complete the loop side keeps the output
-        state     <= S_HOLDOVER;
-        lock      <= 1'b0;
-        loop_side <= trim_done;
-        timer     <= '0;
-        fresh     <= 1'b1;
+        if (holdovers == 4'(HOLDOVER_LIMIT - 1)) begin
+          fail();
+        end else begin
+          state     <= S_HOLDOVER;
+          lock      <= 1'b0;
+          loop_side <= trim_done;
+          timer     <= '0;
+          fresh     <= 1'b1;
+          holdovers <= holdovers + 4'd1;
+        end
 
       end else begin
         case (state)
           S_OFF:
             if (cfg_enable) begin
+              holdovers    <= '0;
               state        <= S_BIAS_WAIT;
               ratio        <= cfg_ratio;
               timer        <= '0;
@@ -436,6 +446,7 @@ module txclk_seq
                   lock      <= 1'b1;
                   loop_side <= 1'b0;
                   repeats   <= '0;
+                  holdovers <= '0;
                 end
               end else if (!win_bad) begin
                 exact <= '0;

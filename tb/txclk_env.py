@@ -18,8 +18,6 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import Fit, Loop  # noqa: E402
-
 FREF = 40e6
 REF_PS = 25_000
 STEP_PS = 12_500
@@ -47,6 +45,7 @@ def fit_path(corner):
 
 def load_fit(corner, scale=1.0):
     """The corner's fit, its frequencies scaled by `scale` (1 leaves it as measured)."""
+    from model import Fit
     data = json.loads(fit_path(corner).read_text())
     if scale != 1.0:
         for band in data["bands"]:
@@ -172,6 +171,7 @@ class Plant:
     reference, and omux's sel_pll."""
 
     def __init__(self, dut, fit, ratio, reference):
+        from model import Loop
         self.dut = dut
         self.fit = fit
         self.loop = Loop(fit, ratio=ratio)

@@ -263,3 +263,8 @@ out of the repository) until the model's fits are merged; each note names the ca
 - **target_in_reserve_gap finds no gap in the development fits.** Their bands cover 21% between
   the presets against 7% steps, so no target falls between two bands' presets. It stays a listed
   miss until the model's ss and ff fits are in.
+- **The sequencer cycled between HOLDOVER and BAND_SEARCH without end.** Seen with the planted
+  fault (lor after two fb edges) and a ring 2.5 times fast: every search window raised lor, and
+  HOLDOVER's bound counted only the cycles of one visit. A ring more than four times the target
+  would do the same on the clean design. Fix: an eighth HOLDOVER entry without a lock between
+  is ERROR with band_err.

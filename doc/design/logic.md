@@ -68,7 +68,7 @@ ACQUIRE with BAND.manual and TRIM.manual. With manual_band alone it trims in the
 | 3 | TRIM | lo or hi preset, bypass | ACQUIRE; ERROR; HOLDOVER on lor | at most 4 counts; 8 discarded windows: ERROR |
 | 4 | ACQUIRE | pump on, bypass (loop side after a holdover) | LOCKED; ERROR; HOLDOVER on lor | 40 windows (32 us): ERROR |
 | 5 | LOCKED | pump on, output as CTRL.bypass | BAND_SEARCH on lol; HOLDOVER on lor | 8 discarded windows in a row: lol |
-| 6 | HOLDOVER | pump off, presets off, codes frozen | ACQUIRE (trim done) or BAND_SEARCH | 255 cycles with refo running and lor still high: ERROR |
+| 6 | HOLDOVER | pump off, presets off, codes frozen | ACQUIRE (trim done) or BAND_SEARCH | 255 cycles with refo running and lor still high, or an eighth entry without a lock between: ERROR |
 | 7 | ERROR | bypass, then ring off once sel_pll falls | BIAS_WAIT on CTRL.start; OFF on disable | 64 cycles for sel_pll |
 
 A ratio write restarts from BAND_SEARCH with the output in bypass, from any state but OFF,
