@@ -1,0 +1,257 @@
+"""The loop in time, edge by edge: what the RTL sees of the analog top (fb, up, dn) for the
+codes it drives.
+
+Between two edges the pump's current i is constant and the state x = [vctrl, vz, theta, 1]
+(theta the ring's phase in cycles) follows dx/dt = M x exactly:
+
+    C2 dvctrl/dt = i - (vctrl - vz) / R - Gv (vctrl - vp)
+    C1 dvz/dt    = (vctrl - vz) / R - Gz (vz - vp)
+    dtheta/dt    = m (f(va) + Kv(va) (vctrl - va))
+
+with f(band, vctrl) measured and linearised at the interval's start va, m the bias's settling
+(0 with the bias off, 1 settled), and Gv, Gz the preset switches (on only with a preset).
+The divider's output rises when theta passes a multiple of N and falls half way, after the
+divider's delay. The PFD is three-state: ref sets up, fb sets dn, both reset after the reset
+pulse; pfd_en low holds both reset. A single side's current carries the measured detector gain.
+"""
+import math
+
+import numpy as np
+from scipy.linalg import expm
+
+MAX_STEP = 12.5e-9          # the ring's gain is linearised over at most this
+SETTLE_STEP = 5e-9          # while a preset or the bias is settling
+RATIOS = (8, 10, 12)
+
+
+class LoopError(Exception):
+    pass
+
+
+class Loop:
+    """The loop from the RTL's codes; advance() returns the fb, up and dn edges."""
+
+    def __init__(self, fit, ratio=12, start_locked=None):
+        if ratio not in RATIOS:
+            raise LoopError(f"ratio {ratio} is not one of {RATIOS}")
+        self.fit = fit
+        self.t = 0.0
+        mid = fit.presets["mid"]
+        self.x = np.array([mid, mid, 0.0, 1.0])
+        self.codes = {"band": 8, "trim": 4, "ratio": ratio, "preset": None, "pfd_en": False,
+                      "vco_en": False, "bias_en": False, "fs": False}
+        self.m = 0.0
+        self.up = self.dn = False
+        self.reset_at = None
+        self.fb = 0
+        self.next_th = ratio / 2        # first threshold: fb rises at theta = N / 2 from stop
+        self.pending = []               # (time, level) of fb edges after the divider's delay
+        if start_locked is not None:
+            band, trim = start_locked
+            f0 = ratio * fit.fref
+            v0 = fit.lock_voltage(band, f0)
+            dd = fit.div_delay.get(ratio, 0.0)
+            self.x = np.array([v0, v0, f0 * dd, 1.0])
+            self.fb, self.next_th = 1, ratio / 2
+            self.codes.update(band=band, trim=trim, pfd_en=True, vco_en=True, bias_en=True)
+            self.m = 1.0
+
+    # ---- inspection
+    @property
+    def vctrl(self):
+        return float(self.x[0])
+
+    def running(self):
+        return self.codes["vco_en"] and self.codes["bias_en"] and self.m > 0
+
+    def freq(self):
+        """The ring's frequency now (Hz), 0 when stopped."""
+        return self.m * self.fit.f(self.codes["band"], self.vctrl) if self.running() else 0.0
+
+    def state(self):
+        return {"t": self.t, "vctrl": self.vctrl, "vz": float(self.x[1]),
+                "theta": float(self.x[2]), "m": self.m, "up": self.up, "dn": self.dn,
+                "fb": self.fb, "freq": self.freq(), **self.codes}
+
+    # ---- the codes
+    def _apply(self, codes, events):
+        new = dict(self.codes)
+        new.update(codes)
+        if new["ratio"] not in RATIOS or not 0 <= new["band"] <= 15 or not 0 <= new["trim"] <= 7:
+            raise LoopError(f"bad codes {codes}")
+        if new["preset"] not in (None, "lo", "mid", "hi"):
+            raise LoopError(f"bad preset {new['preset']}")
+        if new["ratio"] != self.codes["ratio"]:
+            # the divider's count restarts its cycle at the new ratio from where it is
+            half = new["ratio"] / 2
+            self.next_th = self.x[2] + half * (1 - (self.next_th - self.x[2]) /
+                                               (self.codes["ratio"] / 2))
+        if not new["bias_en"]:
+            self.m = 0.0
+        if not new["pfd_en"]:
+            self._set("up", False, events)
+            self._set("dn", False, events)
+            self.reset_at = None
+        self.codes = new
+
+    def _set(self, name, level, events):
+        if getattr(self, name) != level:
+            setattr(self, name, level)
+            events.append((self.t, name, int(level)))
+
+    # ---- the state equations
+    def _current(self):
+        up, dn = self.up, self.dn
+        trim = self.codes["trim"]
+        iu, idn = self.fit.icp_up[trim], self.fit.icp_dn[trim]
+        if up and dn:
+            return iu - idn
+        if up:
+            return self.fit.pfd_gain * iu
+        if dn:
+            return -self.fit.pfd_gain * idn
+        return 0.0
+
+    def _matrix(self, m):
+        fit = self.fit
+        r, c1, c2 = fit.r, fit.c1, fit.c2
+        i = self._current()
+        preset = self.codes["preset"]
+        gv = c2 / fit.preset_tau if preset else 0.0
+        gz = c1 / fit.preset_tau if preset else 0.0
+        vp = fit.presets[preset] if preset else 0.0
+        va = self.x[0]
+        band = self.codes["band"]
+        f0, kv = fit.f(band, va), fit.kvco(band, va)
+        run = m if (self.codes["vco_en"] and self.codes["bias_en"]) else 0.0
+        return np.array([
+            [-1 / (r * c2) - gv / c2, 1 / (r * c2), 0.0, (i + gv * vp) / c2],
+            [1 / (r * c1), -1 / (r * c1) - gz / c1, 0.0, gz * vp / c1],
+            [run * kv, 0.0, 0.0, run * (f0 - kv * va)],
+            [0.0, 0.0, 0.0, 0.0]])
+
+    def _tau(self):
+        return self.fit.bias_tau_fs if self.codes["fs"] else self.fit.bias_tau
+
+    def _m_after(self, h):
+        if not self.codes["bias_en"]:
+            return 0.0
+        return 1 - (1 - self.m) * math.exp(-h / self._tau())
+
+    def _settling(self):
+        preset = self.codes["preset"]
+        moving = preset and abs(self.x[0] - self.fit.presets[preset]) > 1e-4
+        return moving or (self.codes["bias_en"] and self.m < 0.9999)
+
+    # ---- time
+    def advance(self, t_end, ref_edges=(), codes=None):
+        """Advance to t_end; ref_edges are the reference's rising edges in (t_now, t_end].
+        Returns [(time, name, level)] sorted by time, name 'fb', 'up' or 'dn'."""
+        events = []
+        if t_end < self.t:
+            raise LoopError(f"time runs back: {t_end} < {self.t}")
+        self._apply(codes or {}, events)
+        refs = sorted(r for r in ref_edges if self.t < r <= t_end)
+        if len(refs) != len(list(ref_edges)):
+            raise LoopError("a reference edge lies outside (t_now, t_end]")
+        k = 0
+        while True:
+            cands = [t_end]
+            if k < len(refs):
+                cands.append(refs[k])
+            if self.pending:
+                cands.append(self.pending[0][0])
+            if self.reset_at is not None:
+                cands.append(self.reset_at)
+            t_next = min(cands)
+            h = min(t_next - self.t, SETTLE_STEP if self._settling() else MAX_STEP)
+            if h > 0:
+                self._propagate(h)
+            if self.t < t_next:
+                continue
+            # events at this time, in order: divider edges, reference, reset
+            while self.pending and self.pending[0][0] <= self.t:
+                _, level = self.pending.pop(0)
+                self.fb = level
+                events.append((self.t, "fb", level))
+                if level and self.codes["pfd_en"] and self.reset_at is None:
+                    self._set("dn", True, events)
+            if k < len(refs) and refs[k] <= self.t:
+                k += 1
+                if self.codes["pfd_en"] and self.reset_at is None:
+                    self._set("up", True, events)
+            if self.up and self.dn and self.reset_at is None:
+                self.reset_at = self.t + self.fit.reset_s
+            if self.reset_at is not None and self.reset_at <= self.t:
+                self.reset_at = None
+                self._set("up", False, events)
+                self._set("dn", False, events)
+            if self.t >= t_end and k == len(refs):
+                break
+        events.sort(key=lambda e: e[0])
+        return events
+
+    def _propagate(self, h):
+        """Move the state on by h, stopping at a divider threshold if the ring passes one."""
+        m_mid = self._m_after(h / 2) if self.codes["bias_en"] else 0.0
+        mat = self._matrix(m_mid)
+        xn = expm(mat * h) @ self.x
+        if xn[2] >= self.next_th and mat[2, 3] + mat[2, 0] * self.x[0] > 0:
+            # Newton on the threshold crossing, from the phase rate at the start
+            tc = (self.next_th - self.x[2]) / (mat[2, 3] + mat[2, 0] * self.x[0])
+            tc = min(max(tc, 0.0), h)
+            for _ in range(20):
+                xc = expm(mat * tc) @ self.x
+                rate = mat[2, 3] + mat[2, 0] * xc[0]
+                dt = (xc[2] - self.next_th) / rate
+                tc = min(max(tc - dt, 0.0), h)
+                if abs(dt) < 1e-16:
+                    break
+            xc = expm(mat * tc) @ self.x
+            self.m = self._m_after(tc)
+            self.x, self.t = xc, self.t + tc
+            self.x[2] = self.next_th
+            level = 0 if self.fb_next_high() else 1
+            n = self.codes["ratio"]
+            self.pending.append((self.t + self.fit.div_delay.get(n, 0.0), level))
+            self.next_th += n / 2
+            return
+        self.m = self._m_after(h)
+        self.x, self.t = xn, self.t + h
+
+    def fb_next_high(self):
+        """True when the threshold just passed makes fb fall (fb is high before it)."""
+        levels = [lv for _, lv in self.pending]
+        current = levels[-1] if levels else self.fb
+        return current == 1
+
+    # ---- a step of the reference's phase, from a locked start
+    def step_response(self, step, held, after, settle=4):
+        """Part of a reference phase step still at the PFD at the 1st .. after-th reference
+        edge after the first stepped one: (phase before - phase) / step, phase = t_fb - t_ref
+        of the first fb rising edge after t_ref - T/2; the phase before is the mean of the
+        last four before the step."""
+        T = 1 / self.fit.fref
+        n_before = settle + held
+        refs = [(k + 1) * T + (step if k >= n_before else 0.0)
+                for k in range(n_before + after + 1)]
+        fb = []
+        t = self.t
+        for r in refs:
+            for e in self.advance(r, [r], {}):
+                if e[1] == "fb" and e[2] == 1:
+                    fb.append(e[0])
+            t = r
+        for e in self.advance(t + T / 2, [], {}):
+            if e[1] == "fb" and e[2] == 1:
+                fb.append(e[0])
+        fb = np.array(fb)
+        phase = []
+        for r in refs:
+            j = np.searchsorted(fb, r - T / 2)
+            if j >= fb.size:
+                raise LoopError("the model lost its fb edges")
+            phase.append(fb[j] - r)
+        phase = np.array(phase)
+        before = np.mean(phase[n_before - 4:n_before])
+        return (before - phase[n_before + 1:]) / step

@@ -1,0 +1,102 @@
+"""Band search and gain trim as the sequencer makes them (the architecture, Logic), on counts
+from the model.
+
+Band search: successive approximation on band<3:0> with vctrl at the mid preset, 48-cycle
+windows: a trial band whose count exceeds 48 is still too fast and is kept.
+Gain trim: fb counts over 160 reference cycles at the lo and hi presets, c_lo and c_hi;
+
+    s = c_hi - c_lo,   x = (160 - c_lo) / s,   s_eff = s (1 + A (0.5 - x))
+    trim = the code in 0..7 with (4 + trim) s_eff nearest G
+
+Reserve (DR-12): the counts extrapolated to the window ends, c_lo - s/7 and c_hi + s/7, put
+the target 5% inside both: 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176. A band that fails it
+steps once toward the target (faster when the target lies near the window's top end) and both
+counts are made again; a second failure is an error.
+"""
+from fractions import Fraction
+
+SEARCH_CYCLES = 48
+TRIM_CYCLES = 160
+# the trim's constants, found from the tt, ss and ff fits by find_constants() and carried by
+# the RTL as parameters
+A = Fraction(3, 4)
+G = 236
+
+
+class TrimError(Exception):
+    pass
+
+
+def count(f, ratio, fref, cycles):
+    """fb edges the counter sees in `cycles` reference cycles (whole counts)."""
+    return int(cycles * f / (ratio * fref))
+
+
+def band_search(f_mid, target):
+    """The search's band from each band's f (Hz) at the mid preset."""
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if f_mid[trial] > target:
+            code = trial
+    return code
+
+
+def reserve_ok(c_lo, c_hi):
+    s = c_hi - c_lo
+    return 7 * c_lo - s <= 1064 and 7 * c_hi + s >= 1176
+
+
+def trim_code(c_lo, c_hi, a=A, g=G):
+    """The gain trim from the two counts (exact rational arithmetic, as the RTL's)."""
+    s = c_hi - c_lo
+    if s <= 0:
+        raise TrimError(f"counts do not rise from lo to hi: {c_lo}, {c_hi}")
+    x = Fraction(TRIM_CYCLES - c_lo, s)
+    s_eff = s * (1 + Fraction(a) * (Fraction(1, 2) - x))
+    return min(range(8), key=lambda t: (abs((4 + t) * s_eff - g), t))
+
+
+def counts(fit, band, ratio):
+    lo, hi = fit.presets["lo"], fit.presets["hi"]
+    return (count(fit.f(band, lo), ratio, fit.fref, TRIM_CYCLES),
+            count(fit.f(band, hi), ratio, fit.fref, TRIM_CYCLES))
+
+
+def calibrate(fit, ratio, a=A, g=G):
+    """(band, trim, (c_lo, c_hi)) as the sequencer would reach them on this fit."""
+    target = ratio * fit.fref
+    mid = fit.presets["mid"]
+    band = band_search([fit.f(b, mid) for b in range(16)], target)
+    for attempt in range(2):
+        c_lo, c_hi = counts(fit, band, ratio)
+        if reserve_ok(c_lo, c_hi):
+            return band, trim_code(c_lo, c_hi, a, g), (c_lo, c_hi)
+        s = c_hi - c_lo
+        step = -1 if 7 * c_lo - s > 1064 else 1
+        if not 0 <= band + step <= 15:
+            break
+        band += step
+    raise TrimError(f"no band holds the target with its reserve at N = {ratio}")
+
+
+def find_constants(fits, ratios=(8, 10, 12), fc=1.25e6):
+    """A (in sixteenths) and G that put the trimmed crossover nearest fc over every fit and
+    ratio: the worst |log(fc_trimmed / fc)|, smallest first."""
+    from .analysis import Linear
+    cases = []
+    for fit in fits:
+        for n in ratios:
+            band, _, (c_lo, c_hi) = calibrate(fit, n)
+            fcs = [Linear(fit, n, band, t).crossover() for t in range(8)]
+            cases.append((c_lo, c_hi, fcs))
+    import math
+    best = None
+    for a16 in range(0, 33):
+        a = Fraction(a16, 16)
+        for g in range(40, 800):
+            worst = max(abs(math.log(fcs[trim_code(c_lo, c_hi, a, g)] / fc))
+                        for c_lo, c_hi, fcs in cases)
+            if best is None or worst < best[0]:
+                best = (worst, a, g)
+    return best

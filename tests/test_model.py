@@ -1,0 +1,197 @@
+"""Known answers for the z-domain model (model/)."""
+import copy
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import Fit, Loop, analysis, trim_rule  # noqa: E402
+from model.fit import FitError  # noqa: E402
+from model.loop import LoopError  # noqa: E402
+
+VOLTS = [0.30, 0.35, 0.3996, 0.576, 0.75, 0.80, 0.85]
+
+
+def curve(b):
+    f0 = 456e6 * 0.93 ** b
+    return [f0 * math.exp(0.8 * (v - 0.3) - 0.3 * (v - 0.3) ** 2) for v in VOLTS]
+
+
+def fit_data(icp=2.5e-6, gain=1.0):
+    return {"corner": "tt", "vdd": 1.2, "fref": 40e6,
+            "bands": [{"band": b, "vctrl": VOLTS, "f": curve(b)} for b in range(16)],
+            "icp_up": [icp * (4 + t) for t in range(8)],
+            "icp_dn": [icp * (4 + t) for t in range(8)],
+            "r": 20e3, "c1": 31.8e-12, "c2": 1.27e-12,
+            "presets": {"lo": 0.3996, "mid": 0.576, "hi": 0.75},
+            "pfd_gain": gain, "reset_s": 200e-12,
+            "div_delay": {"8": 3e-10, "10": 3e-10, "12": 3e-10}}
+
+
+@pytest.fixture
+def fit():
+    return Fit(fit_data())
+
+
+# ---- the fit
+
+def test_fit_curve_and_gain(fit):
+    assert fit.f(3, 0.576) == pytest.approx(curve(3)[3], rel=1e-9)
+    v0 = fit.lock_voltage(3, 400e6)
+    assert fit.f(3, v0) == pytest.approx(400e6, rel=1e-9)
+    # df/dv of the test curve: f (0.8 - 0.6 (v - 0.3))
+    assert fit.kvco(3, 0.576) == pytest.approx(curve(3)[3] * (0.8 - 0.6 * 0.276), rel=0.02)
+
+
+def test_fit_rejects_bad_input(tmp_path):
+    data = fit_data()
+    del data["c2"]
+    with pytest.raises(FitError):
+        Fit(data)
+    data = fit_data()
+    data["bands"][5]["f"] = data["bands"][5]["f"][::-1]
+    with pytest.raises(FitError):
+        Fit(data)
+    (tmp_path / "bad.json").write_text("{ not json")
+    with pytest.raises(FitError):
+        Fit.load(tmp_path / "bad.json")
+    with pytest.raises(FitError):
+        Fit.load(tmp_path / "missing.json")
+
+
+# ---- the filter fit
+
+def test_filter_fit_known_answer():
+    f = np.logspace(4, 8, 41)
+    z = analysis.filter_z(f, 18e3, 30e-12, 1.4e-12)
+    r, c1, c2 = analysis.fit_filter(f, z)
+    assert (r, c1, c2) == pytest.approx((18e3, 30e-12, 1.4e-12), rel=1e-3)
+
+
+def test_filter_fit_rejects_other_networks():
+    f = np.logspace(4, 8, 41)
+    z = 1e3 / (1 + 1j * f / 1e6)            # a lowpass R C: no integrator
+    with pytest.raises(analysis.AnalysisError):
+        analysis.fit_filter(f, z)
+    with pytest.raises(analysis.AnalysisError):
+        analysis.fit_filter(f[:3], analysis.filter_z(f[:3], 2e4, 3e-11, 1e-12))
+
+
+# ---- the sampled loop
+
+def test_crossover_matches_continuous_loop(fit):
+    lin = analysis.Linear(fit, 12, 3, 4)
+    fc = lin.crossover()
+    z = abs(analysis.filter_z(fc, fit.r, fit.c1, fit.c2))
+    kprime = lin.kv / lin.f0
+    # |L| = Icp |Z| K' fref / (2 pi f) away from the reference's own frequency
+    assert fit.icp(4) * z * kprime * fit.fref / (2 * math.pi * fc) == pytest.approx(1, rel=0.05)
+
+
+def test_gain_moves_bandwidth_and_crossover(fit):
+    a = analysis.Linear(fit, 12, 3, 4)
+    b = analysis.Linear(fit, 12, 3, 4, gain=2.0)
+    assert b.crossover() / a.crossover() == pytest.approx(2, rel=0.25)
+    assert b.bandwidth() > 1.4 * a.bandwidth()
+    assert a.bandwidth() > a.crossover()
+    assert 0 < a.peaking_db() < 3
+    assert 45 < a.phase_margin() < 80
+
+
+def test_step_left_falls_from_one(fit):
+    left = analysis.Linear(fit, 12, 3, 4).step_left(30)
+    assert 0.7 < left[0] < 1.0
+    assert abs(left[-1]) < 0.1
+    assert np.all(np.diff(left[:6]) < 0)
+
+
+def test_event_loop_matches_linear_step(fit):
+    for n, band in ((8, 9), (12, 3)):
+        lin = analysis.Linear(fit, n, band, 4).step_left(30)
+        ev = Loop(fit, ratio=n, start_locked=(band, 4)).step_response(250e-12, 10, 30)
+        assert np.max(np.abs(ev - lin)) < 0.03
+
+
+def test_pump_mismatch_sign():
+    # a pump twice as strong halves the part left a few periods on
+    a = Loop(Fit(fit_data()), 12, start_locked=(3, 4)).step_response(250e-12, 10, 30)
+    b = Loop(Fit(fit_data(gain=2.0)), 12, start_locked=(3, 4)).step_response(250e-12, 10, 30)
+    assert b[3] < 0.75 * a[3]
+
+
+# ---- the loop in time
+
+def test_fb_runs_at_f_over_n(fit):
+    loop = Loop(fit, ratio=10)
+    codes = {"band": 3, "bias_en": True, "vco_en": True, "preset": "mid"}
+    loop.advance(3e-6, [], codes)                 # bias settled
+    ev = loop.advance(3.5e-6, [], {})
+    rise = np.array([t for t, name, lv in ev if name == "fb" and lv == 1])
+    assert np.mean(np.diff(rise)) == pytest.approx(10 / fit.f(3, 0.576), rel=1e-3)
+    assert [e[0] for e in ev] == sorted(e[0] for e in ev)
+
+
+def test_ring_stopped_and_pfd_held(fit):
+    loop = Loop(fit, ratio=12)
+    assert loop.freq() == 0
+    assert loop.advance(1e-6, [], {"band": 3}) == []
+    ev = loop.advance(2e-6, [1.5e-6], {"vco_en": True, "bias_en": True, "pfd_en": False})
+    assert all(name == "fb" for _, name, _ in ev)
+
+
+def test_reference_lost_holds_dn(fit):
+    loop = Loop(fit, ratio=12, start_locked=(3, 4))
+    ev = loop.advance(100e-9, [], {})
+    dn = [(t, lv) for t, name, lv in ev if name == "dn"]
+    assert dn and dn[0][1] == 1 and len(dn) == 1
+    assert loop.vctrl < fit.lock_voltage(3, 480e6) - 0.05
+    ev = loop.advance(120e-9, [], {"pfd_en": False})
+    assert ev[0][1:] == ("dn", 0)
+
+
+def test_preset_settles(fit):
+    loop = Loop(fit, ratio=12)
+    loop.advance(0.2e-6, [], {"preset": "hi"})
+    assert loop.vctrl == pytest.approx(0.75, abs=1e-3)
+    assert loop.state()["vz"] == pytest.approx(0.75, abs=2e-3)
+
+
+def test_bad_codes_fail(fit):
+    loop = Loop(fit, ratio=12)
+    with pytest.raises(LoopError):
+        loop.advance(1e-9, [], {"ratio": 9})
+    with pytest.raises(LoopError):
+        loop.advance(1e-9, [2e-9], {})
+
+
+# ---- the trim rule
+
+def test_trim_code_known_answers():
+    # s = 40, x = 0.5: s_eff = 40; (4 + t) 40 nearest G
+    assert trim_rule.trim_code(140, 180, a=0, g=240) == 2
+    assert trim_rule.trim_code(140, 180, a=0, g=440) == 7
+    # the target near lo (x = 0) steepens the slope by A / 2
+    assert trim_rule.trim_code(160, 200, a=1, g=300) == 1
+    assert trim_rule.trim_code(120, 160, a=1, g=180) == 5
+    with pytest.raises(trim_rule.TrimError):
+        trim_rule.trim_code(180, 170)
+
+
+def test_reserve_rule_edges():
+    # 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176
+    assert trim_rule.reserve_ok(158, 200)
+    assert not trim_rule.reserve_ok(159, 201)
+    assert trim_rule.reserve_ok(120, 162)
+    assert not trim_rule.reserve_ok(119, 161)
+
+
+def test_band_search():
+    f_mid = [500e6 * 0.93 ** b for b in range(16)]
+    assert trim_rule.band_search(f_mid, 400e6) == 3
+    assert trim_rule.band_search(f_mid, 600e6) == 0
+    assert trim_rule.band_search(f_mid, 100e6) == 15
