@@ -384,3 +384,33 @@ async def status_live_without_reference(dut):
     assert t is not None, f"no relock; states {bench.plant.trace}"
     await Timer(500, "ns")
     assert int(dut.bypass.value) == 0, "the write made during the loss was lost"
+
+
+# ---- fb against the reference in the synchronisers' aperture
+
+@cocotb.test()
+async def fb_offset_sweep(dut):
+    """Locked at N = 12, fb as the logic sees it offset by +-1 ps for 2000 periods each, then
+    swept from -300 to +300 ps over 1e4 periods with 10 ps rms of seeded jitter: no lor, no
+    lol, lock held."""
+    import random
+    bench = Bench(dut, corner="tt", ratio=12)
+    await bench.start()
+    await cold_lock(bench)
+    await Timer(1, "us")
+    drops = []
+    bench.plant.on_step.append(lambda p: drops.append(p.t) if int(dut.lock.value) == 0 else None)
+
+    for offset in (-1, 1):
+        bench.plant.fb_shift = lambda t, offset=offset: offset
+        await Timer(2000 * 25, "ns")
+    noise = random.Random(6)
+    start = bench.now()
+    span = 10_000 * 25_000
+    bench.plant.fb_shift = lambda t: int(round(-300 + 600 * (t - start) / span
+                                               + noise.gauss(0, 10)))
+    await Timer(span, "ps")
+
+    assert not bench.plant.lor_seen, "lor rose"
+    assert int(dut.lol.value) == 0, "lol set"
+    assert not drops, f"lock dropped at {drops[:3]} ps"

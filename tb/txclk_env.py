@@ -188,6 +188,7 @@ class Plant:
         self.on_step = []
         self.fb_rises = collections.deque()
         self.ref_rises = collections.deque()
+        self.fb_shift = None     # t_ps -> ps added to fb as the logic sees it, not the PFD
         self._off_since = None
         dut.refo.value = 0
         dut.fb.value = 0
@@ -266,8 +267,11 @@ class Plant:
             self.ref_rises.extend(rises)
             events = self.loop.advance(t1 * 1e-12, [r * 1e-12 for r in rises], codes)
             queue = [(r, 0, "refo", 1) for r in rises] + [(f, 0, "refo", 0) for f in falls]
-            queue += [(ps(te), 1, name, level) for te, name, level in events
-                      if name in ("fb", "dn")]
+            for te, name, level in events:
+                if name == "fb" and self.fb_shift is not None:
+                    queue.append((ps(te) + self.fb_shift(ps(te)), 1, name, level))
+                elif name in ("fb", "dn"):
+                    queue.append((ps(te), 1, name, level))
             heapq.heapify(queue)
             while queue:
                 te, _, name, level = heapq.heappop(queue)
@@ -304,7 +308,8 @@ class Bench:
         dut = self.dut
         dut.presetn.value = 0
         cocotb.start_soon(Clock(dut.pclk, PCLK_PS, "ps").start())
-        await Timer(1, "ns")
+        # the plant's steps fall between reference edges, so fb shifted either way stays in its step
+        await Timer(REF_PS // 4, "ps")
         self.plant_task = cocotb.start_soon(self.plant.run())
         await Timer(100, "ns")
         dut.presetn.value = 1

@@ -196,7 +196,7 @@ Error codes: 1 argument, 2 bus, 3 ID, 4 time-out, 5 band error, 6 no reference, 
 `tb/logic.py` (bench `logic`) compiles the C library and the RTL, runs every case of
 `tb/test_txclk.py` and `tb/test_bringup.py` in Icarus under cocotb, and prints `tests` and
 `failures`. cocotb drives refo (40 MHz, stoppable, with gaps and period changes), pclk (50 MHz)
-and the model's fb and dn: every 12.5 ns the plant hands the model the codes the RTL drives and
+and the model's fb and dn: every 12.5 ns, a quarter period from the reference edges, the plant hands the model the codes the RTL drives and
 the reference edges of the next interval, and schedules the fb and dn edges it returns. A stand-in
 for omux's sel_pll follows bypass and clears a dead side. The fits are those of
 tests/cases/fits.
@@ -215,6 +215,7 @@ tests/cases/fits.
 | ring_started_fast | manual codes, ring 5% fast at ACQUIRE: lock, never held off frequency |
 | ratio_write_while_locked | lock drops, bypass, relock at N = 8 |
 | status_live_without_reference | STATUS lor 1, lock 0 within 2 us; a CTRL write during the loss is kept and applied |
+| fb_offset_sweep | locked at N = 12, fb as the logic sees it offset +-1 ps (2000 periods each), then swept -300 to +300 ps over 1e4 periods with 10 ps rms seeded jitter: no lor, no lol, lock held |
 | c_bringup_walk | the C library: power-up, bypass off, ratio change, holdover recovery, bypass on, power-down, bad ratio refused without a bus access |
 | c_bringup_band_error | power-up returns the band error when no band reaches the target |
 
