@@ -414,3 +414,24 @@ async def fb_offset_sweep(dut):
     assert not bench.plant.lor_seen, "lor rose"
     assert int(dut.lol.value) == 0, "lol set"
     assert not drops, f"lock dropped at {drops[:3]} ps"
+
+
+# ---- a target one count from the search's boundary
+
+@cocotb.test()
+@cocotb.parametrize(corner=["ss", "ff"], seed=[1, 2])
+async def target_one_count_from_boundary(dut, corner, seed):
+    """The fit scaled so that the rule's band counts 49 at mid over 48 cycles, the reference
+    started at a seeded phase: lock within 30 us with the right trim and vctrl in the window."""
+    import random
+    base = load_fit(corner)
+    ratio = 10
+    target = ratio * base.fref
+    band, _, _ = Bench.expected_on(base, ratio)
+    scale = target * (1 + 1 / 48) / base.f(band, base.presets["mid"])
+    first = 25_000 + random.Random(seed).randrange(25_000)
+    bench = Bench(dut, fit=load_fit(corner, scale), ratio=ratio, first_ps=first)
+    await bench.start()
+    await cold_lock(bench)
+    await Timer(1, "us")
+    check_locked(bench)

@@ -110,10 +110,10 @@ class Reference:
     """The 40 MHz reference as a plan of edges: it can stop (high or low), skip edges and
     change its period from a time in the future."""
 
-    def __init__(self, period_ps=REF_PS, running=True):
+    def __init__(self, period_ps=REF_PS, running=True, first_ps=None):
         self.period = period_ps
         self.level = 0
-        self.next_rise = period_ps if running else None
+        self.next_rise = (first_ps or period_ps) if running else None
         self.edge_at = self.next_rise
         self.rising_next = True
         self.stops = []         # (start_ps, end_ps): no edge in between
@@ -296,12 +296,12 @@ class Plant:
 class Bench:
     """One test's surroundings: clocks, bus, reference and loop."""
 
-    def __init__(self, dut, corner="tt", ratio=8, fit=None, reference=True):
+    def __init__(self, dut, corner="tt", ratio=8, fit=None, reference=True, first_ps=None):
         self.dut = dut
         self.fit = fit if fit is not None else load_fit(corner)
         self.ratio = ratio
         self.apb = Apb(dut)
-        self.ref = Reference(running=reference)
+        self.ref = Reference(running=reference, first_ps=first_ps)
         self.plant = Plant(dut, self.fit, ratio, self.ref)
 
     async def start(self):
@@ -351,10 +351,12 @@ class Bench:
 
     def expected(self, ratio=None):
         """Band and trim as the trim rule makes them from the fit."""
-        from fractions import Fraction
+        return self.expected_on(self.fit, self.ratio if ratio is None else ratio)
+
+    @staticmethod
+    def expected_on(fit, ratio):
         from model import trim_rule
-        ratio = self.ratio if ratio is None else ratio
-        return trim_rule.calibrate(self.fit, ratio, Fraction(SLOPE_WEIGHT, 16), GAIN_TARGET)
+        return trim_rule.calibrate(fit, ratio, Fraction(SLOPE_WEIGHT, 16), GAIN_TARGET)
 
     def vctrl(self):
         return self.plant.loop.vctrl
