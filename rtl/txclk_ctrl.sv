@@ -112,7 +112,7 @@ module txclk_ctrl
     .src_data({start_toggle_p, manual_trim_p, manual_band_p, trim_code_p, band_code_p,
                ratio_p, bypass_p, enable_p}),
     .src_busy(settings_busy),
-    .dst_clk(refo), .dst_rst_n(ref_rst_n), .dst_data(settings_r), .dst_valid());
+    .dst_clk(refo), .dst_rst_n(ref_rst_n), .dst_data(settings_r));
 
   // feedback detector (fb)
   logic [8:0] fb_gray;
@@ -182,9 +182,9 @@ module txclk_ctrl
   logic [STATUS-1:0] status_p;
 
   txclk_handshake #(.WIDTH(STATUS)) u_status (
-    .src_clk(refo), .src_rst_n(ref_rst_n), .src_load(1'b1),
+    .src_clk(refo), .src_rst_n(ref_rst_n), .src_load(!status_busy),
     .src_data({state_r, band, trim, count_r}), .src_busy(status_busy),
-    .dst_clk(pclk), .dst_rst_n(pclk_rst_n), .dst_data(status_p), .dst_valid());
+    .dst_clk(pclk), .dst_rst_n(pclk_rst_n), .dst_data(status_p));
 
   assign {state_p, band_p, trim_p, count_p} = status_p;
 

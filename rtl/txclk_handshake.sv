@@ -10,8 +10,7 @@ module txclk_handshake #(
   output logic             src_busy,
   input  logic             dst_clk,
   input  logic             dst_rst_n,
-  output logic [WIDTH-1:0] dst_data,
-  output logic             dst_valid
+  output logic [WIDTH-1:0] dst_data
 );
 
   // four-phase request and acknowledge; the data is held while the request is up
@@ -41,15 +40,12 @@ module txclk_handshake #(
   // destination side
   always_ff @(posedge dst_clk or negedge dst_rst_n)
     if (!dst_rst_n) begin
-      ack       <= 1'b0;
-      dst_data  <= '0;
-      dst_valid <= 1'b0;
+      ack      <= 1'b0;
+      dst_data <= '0;
     end else begin
-      dst_valid <= 1'b0;
       if (req_dst && !ack) begin
-        dst_data  <= hold;
-        dst_valid <= 1'b1;
-        ack       <= 1'b1;
+        dst_data <= hold;
+        ack      <= 1'b1;
       end else if (!req_dst) begin
         ack <= 1'b0;
       end

@@ -65,7 +65,6 @@ module txclk_seq
 
   trim_step_t  trim_step;
   logic [1:0]  search_bit;
-  logic        last_fast;
   logic        near_lo;
   logic        stepped;
   logic [8:0]  count_lo;
@@ -277,7 +276,6 @@ module txclk_seq
       ratio        <= 2'b00;
       trim_step    <= T_NEAR;
       search_bit   <= 2'd3;
-      last_fast    <= 1'b0;
       near_lo      <= 1'b0;
       stepped      <= 1'b0;
       count_lo     <= '0;
@@ -390,7 +388,6 @@ module txclk_seq
                 fail();
             end else if (win_done) begin
               // still fast with this bit set: keep it, the code must be at least this slow
-              last_fast <= win_count > 9'(SEARCH_CYCLES);
               if (win_count <= 9'(SEARCH_CYCLES))
                 band[search_bit] <= 1'b0;
               if (search_bit == 2'd0) begin

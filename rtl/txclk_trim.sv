@@ -33,7 +33,7 @@ module txclk_trim #(
   // s_eff = s (1 + A (0.5 - x)), x = (TARGET - c_lo) / s, A = SLOPE_WEIGHT / 16, scaled by 32
   logic signed [19:0] slope_eff;
   assign slope_eff = 20'sd32 * slope
-                   + 20'(SLOPE_WEIGHT) * (slope - 20'(2 * TARGET) + 20'sd2 * lo);
+                   + 20'(SLOPE_WEIGHT) * (20'(slope) - 20'(2 * TARGET) + 20'sd2 * 20'(lo));
 
   // the code whose (4 + trim) x s_eff lies nearest the gain target; ties take the lower code
   logic signed [23:0] error [8];
