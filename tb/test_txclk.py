@@ -435,3 +435,37 @@ async def target_one_count_from_boundary(dut, corner, seed):
     await cold_lock(bench)
     await Timer(1, "us")
     check_locked(bench)
+
+
+# ---- the trim rule in the RTL against the model's
+
+@cocotb.test()
+async def trim_rule_matches_model(dut):
+    """txclk_trim's reserve and trim against the model's trim rule (exact fractions) for
+    c_lo 120..175 and spans 1..60 at the bench's A and G, and a falling slope refused."""
+    from fractions import Fraction
+    from cocotb.handle import Force, Release
+    from model import trim_rule
+    from txclk_env import GAIN_TARGET, SLOPE_WEIGHT
+    seq = dut.u_seq
+    misses = []
+    for c_lo in range(120, 176):
+        for span in list(range(1, 61)) + [-3]:
+            c_hi = c_lo + span
+            seq.count_lo.value = Force(c_lo)
+            seq.count_hi.value = Force(c_hi)
+            await Timer(1, "ns")
+            trim = seq.u_trim
+            reserve = bool(int(trim.lo_reserve.value)) and bool(int(trim.hi_reserve.value))
+            if span <= 0:
+                if int(trim.slope_ok.value):
+                    misses.append(f"{c_lo}, {c_hi}: falling slope taken")
+                continue
+            if reserve != trim_rule.reserve_ok(c_lo, c_hi):
+                misses.append(f"{c_lo}, {c_hi}: reserve {reserve}")
+            want = trim_rule.trim_code(c_lo, c_hi, Fraction(SLOPE_WEIGHT, 16), GAIN_TARGET)
+            if int(trim.trim.value) != want:
+                misses.append(f"{c_lo}, {c_hi}: trim {int(trim.trim.value)}, rule {want}")
+    seq.count_lo.value = Release()
+    seq.count_hi.value = Release()
+    assert not misses, f"{len(misses)} misses: {misses[:5]}"

@@ -217,6 +217,7 @@ tests/cases/fits.
 | ratio_write_while_locked | lock drops, bypass, relock at N = 8 |
 | status_live_without_reference | STATUS lor 1, lock 0 within 2 us; a CTRL write during the loss is kept and applied |
 | fb_offset_sweep | locked at N = 12, fb as the logic sees it offset +-1 ps (2000 periods each), then swept -300 to +300 ps over 1e4 periods with 10 ps rms seeded jitter: no lor, no lol, lock held |
+| trim_rule_matches_model | txclk_trim's reserve and trim against the model's trim rule for c_lo 120-175, spans 1-60, and a falling slope refused (counts forced in the sequencer) |
 | c_bringup_walk | the C library: power-up, bypass off, ratio change, holdover recovery, bypass on, power-down, bad ratio refused without a bus access |
 | c_bringup_band_error | power-up returns the band error when no band reaches the target |
 
