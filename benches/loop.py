@@ -264,14 +264,15 @@ def crossover(icp, kprime, zf, freqs):
     return math.exp(x0 + (0 - y0) * (x1 - x0) / (y1 - y0))
 
 
-def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save):
+def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None):
+    """The whole deck; `ref`, lines that drive ref_in, replaces the reference stimulus."""
     b = band_bits(code)
     t = [(trim >> k) & 1 for k in range(3)]
     r0, r1 = RATIO_BITS[ratio]
     tstep = 1 / (ratio * FREF) / 50     # 50 steps a cycle at most (tools, ngspice)
     return "\n".join([
         "vdd vdd 0 {vdd}",
-        f"xref ref_in 0 txclk_ref td={td:.6g}",
+        *(ref or [f"xref ref_in 0 txclk_ref td={td:.6g}"]),
         "xt vdd 0 ref_in clk_p clk_n refo fb up dn b0 b1 b2 b3 t0 t1 t2 r0 r1 pfd_en plo pmid phi"
         " bypass pll_dead ref_dead sel_pll rstb bias_en vco_en vctrl fs txclk_analog",
         "xlp clk_p 0 txclk_load", "xln clk_n 0 txclk_load",

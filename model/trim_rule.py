@@ -13,14 +13,17 @@ the target 5% inside both: 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176. A band tha
 steps once toward the target (faster when the target lies near the window's top end) and both
 counts are made again; a second failure is an error.
 """
+import math
 from fractions import Fraction
+
+import numpy as np
 
 SEARCH_CYCLES = 48
 TRIM_CYCLES = 160
 # the trim's constants, found from the tt, ss and ff fits by find_constants() and carried by
 # the RTL as parameters
-A = Fraction(3, 4)
-G = 236
+A = Fraction(8, 16)
+G = 181
 
 
 class TrimError(Exception):
@@ -80,23 +83,51 @@ def calibrate(fit, ratio, a=A, g=G):
     raise TrimError(f"no band holds the target with its reserve at N = {ratio}")
 
 
-def find_constants(fits, ratios=(8, 10, 12), fc=1.25e6):
-    """A (in sixteenths) and G that put the trimmed crossover nearest fc over every fit and
-    ratio: the worst |log(fc_trimmed / fc)|, smallest first."""
+def slope_weight(fits):
+    """A in sixteenths from the curves: the local gain K' at the target against the slope
+    between the presets, (df/dv at the target) (hi - lo) / (f_hi - f_lo), fitted as a straight
+    line in the target's place x for every band and x from -0.1 to 1.1; A = -slope / value at
+    x = 0.5."""
+    xs, ys = [], []
+    for fit in fits:
+        lo, hi = fit.presets["lo"], fit.presets["hi"]
+        for b in range(16):
+            if not fit.full(b):
+                continue
+            f_lo, f_hi = fit.f(b, lo), fit.f(b, hi)
+            for x in np.linspace(-0.1, 1.1, 13):
+                v = fit.lock_voltage(b, f_lo + x * (f_hi - f_lo))
+                xs.append(x)
+                ys.append(fit.kvco(b, v) * (hi - lo) / (f_hi - f_lo))
+    p = np.polyfit(xs, ys, 1)
+    return Fraction(round(-16 * p[0] / np.polyval(p, 0.5)), 16)
+
+
+def gain_target(fits, a, ratios=(8, 10, 12), fc=1.25e6):
+    """G that puts the trimmed crossover nearest fc over every fit and ratio (the smallest
+    worst |log(fc_trimmed / fc)|; the middle of a run of equal ones); and that worst error."""
     from .analysis import Linear
     cases = []
     for fit in fits:
         for n in ratios:
-            band, _, (c_lo, c_hi) = calibrate(fit, n)
+            band, _, (c_lo, c_hi) = calibrate(fit, n, a)
             fcs = [Linear(fit, n, band, t).crossover() for t in range(8)]
             cases.append((c_lo, c_hi, fcs))
-    import math
-    best = None
-    for a16 in range(0, 33):
-        a = Fraction(a16, 16)
-        for g in range(40, 800):
-            worst = max(abs(math.log(fcs[trim_code(c_lo, c_hi, a, g)] / fc))
-                        for c_lo, c_hi, fcs in cases)
-            if best is None or worst < best[0]:
-                best = (worst, a, g)
-    return best
+    worst = {g: max(abs(math.log(fcs[trim_code(c_lo, c_hi, a, g)] / fc))
+                    for c_lo, c_hi, fcs in cases) for g in range(40, 800)}
+    best = min(worst.values())
+    ties = [g for g in worst if worst[g] <= best + 1e-12]
+    return ties[len(ties) // 2], best
+
+
+def find_constants(fits):
+    a = slope_weight(fits)
+    g, err = gain_target(fits, a)
+    return a, g, err
+
+
+if __name__ == "__main__":
+    import sys
+    from .fit import Fit
+    a, g, err = find_constants([Fit.load(p) for p in sys.argv[1:]])
+    print(f"A = {a} ({a * 16}/16), G = {g}, worst crossover error {100 * (math.exp(err) - 1):.1f}%")

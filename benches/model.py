@@ -1,0 +1,412 @@
+#!/usr/bin/env python3
+"""Benches `model` and `loop`: the blocks measured at the corner, the fitted z-domain model, and
+(as `loop`) the whole transistor deck started in lock with a step of the reference's phase.
+
+The architecture, Model and Benches. One script, two benches:
+
+  model  measure the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and write fit.json:
+         the ring f(band, vctrl) for all 16 bands at 7 control voltages (0.30 V, the window
+         ends, the three presets, 0.85 V), four bands to an ngspice process; up and down pump
+         current per trim code; R, C1, C2 fitted to an AC run of lf; the preset voltages; the
+         PFD and pump's charge against phase error (gain and reset pulse); the divider's delay.
+         Then, for N = 8, 10, 12: the band and trim the trim rule picks, and bw_mhz,
+         peaking_db, fc_mhz and pm_deg of the fitted loop with that trim; and lock_us and
+         relock_us from the RTL against the model (tb/lock_run.py), whose band and trim are
+         the ones bw_mhz and peaking_db are computed with.
+  loop   (ratio from $SIGNOFF_RATIO) the same measurements, except that the ring is measured
+         only at the mid preset for the other bands (the band search needs no more); band and
+         trim by the trim rule; the whole deck started in lock (align and .ic as
+         benches/loop.py does), 4 periods closed, 10 measured (freq_error_ppm, spur_dbc,
+         power_mw), a 250 ps step of the reference's phase and 30 more periods: step_left_pct,
+         step_error_pct against the model, loop_gain_err_pct.
+
+Prints figures as `name = number` on stdout only; every file goes to $SIGNOFF_DIR. Exits
+non-zero when a simulation fails, a measure is missing or a figure cannot be made.
+"""
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+# the package model/ must win over this script's own name
+sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "benches"))
+# before benches/loop.py, which puts benches/ first on the path
+from model import Fit, Loop, analysis, trim_rule  # noqa: E402
+import loop as lb  # noqa: E402
+import loopmeas  # noqa: E402
+import stepmeas  # noqa: E402
+
+BenchError = lb.BenchError
+RUN, VDD, FREF = lb.RUN, lb.VDD, lb.FREF
+RATIOS = (8, 10, 12)
+PRESETS = {"lo": 0.333, "mid": 0.48, "hi": 0.625}
+V_EXTRA = (0.30, 0.85)
+RING_STEP = 20e-12          # 50 steps a cycle up to 1 GHz, the fastest band at 0.85 V
+PFD_DTS = (-250e-12, -100e-12, -25e-12, 0.0, 25e-12, 100e-12, 250e-12)
+STEP = 250e-12              # the reference's phase step
+N_HELD = 10                 # periods measured before the step (row `locked`)
+N_AFTER = 30                # periods after the step
+LEFT_AT = 10                # step_left_pct: periods after the step
+
+
+def vgrid():
+    v = {0.30, 0.85, *lb.R_WINDOW, *(round(k * VDD, 4) for k in PRESETS.values())}
+    return sorted(v)
+
+
+# ---- blocks
+
+def ring_table(points, guess, tag):
+    """f (Hz) of the ring with its loads at each (band, vctrl) point: bias, vtoi, vco_core, obuf,
+    div2 on op and its dummy on on, the ring started at 0.5 ns, f = 6 / (t10 - t4) of op's
+    rising edges. Sixteen points to an ngspice process. Each point's length holds 10 edges at
+    0.8 of its guessed frequency and its step gives 50 a cycle at 1.3 times it (tools,
+    ngspice); a point with too few edges (guess / 3 then) or faster than 1.3 times its guess
+    is run once more with the guess corrected."""
+    found = {}
+    todo = {p: guess(*p) for p in points}
+    for attempt in range(3):
+        items = sorted(todo)
+        for g in range(0, len(items), 16):
+            runs = []
+            for b, v in items[g:g + 16]:
+                fg = todo[(b, v)]
+                bits = lb.band_bits(b)
+                step = 1 / (1.3 * fg) / 50
+                runs += [f"alter vb{j} dc={VDD * bits[j]}" for j in range(4)]
+                runs += [f"alter vvc dc={v:.6f}",
+                         f"tran {step:.4g} {lb.ring_stop(0.8 * fg):.4g} 0 {step:.4g}",
+                         f"wrdata {RUN}/ring_{tag}_{attempt}_{b}_{v:.4f}.txt v(op)",
+                         "destroy all"]
+            body = "\n".join([
+                "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})", "vvc vctrl 0 0.5",
+                "vfs fs 0 0", lb.logic("bias_en", 1),
+                *(f"vb{j} b{j} 0 0" for j in range(4)),
+                "xbias vdd 0 bias_en ib_cp ib_vtoi ib_out bias",
+                "xvtoi vdd 0 vctrl ib_vtoi vn2 vp1 fs vtoi",
+                "xvco vdd 0 vn2 vp1 en b0 b1 b2 b3 op on vco_core",
+                "xobuf vdd 0 op on ib_out pllck obuf",
+                "xdiv2 vdd 0 op ck2 div2", "xdiv2d vdd 0 on ck2d div2",
+                ".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+                "option numdgt=12", *runs, "quit", ".endc"])
+            lb.ngspice(f"ring_{tag}_{attempt}_{g // 16}", body)
+        again = {}
+        for (b, v), fg in todo.items():
+            cols = loopmeas.read_wrdata(RUN / f"ring_{tag}_{attempt}_{b}_{v:.4f}.txt")
+            e = loopmeas.rising_edges(cols["_scale"], loopmeas.column(cols, "v(op)"),
+                                      VDD / 2, 0.1 * VDD)
+            if e.size < 10:
+                again[(b, v)] = fg / 3
+            elif 6 / (e[9] - e[3]) > 1.3 * fg:
+                again[(b, v)] = 6 / (e[9] - e[3])
+            else:
+                found[(b, v)] = 6 / (e[9] - e[3])
+        if not again:
+            return found
+        todo = again
+    raise BenchError(f"ring: no frequency at {sorted(todo)[:3]}")
+
+
+def ring_curves(pick, tag):
+    """Every band at the mid preset, then the bands pick(f at mid by band) at every point of
+    vgrid(): {band: (vctrl list, f list)}."""
+    volts = vgrid()
+    vmid = round(0.48 * VDD, 4)
+    mids = ring_table([(b, vmid) for b in range(16)], lambda b, v: 700e6 * 0.935 ** b,
+                      tag + "m")
+    bands_full = pick([mids[(b, vmid)] for b in range(16)])
+    pts = [(b, v) for b in bands_full for v in volts if v != vmid]
+    full = ring_table(pts, lambda b, v: mids[(b, vmid)] * math.exp(v - vmid), tag + "f")
+    full.update(mids)
+    return {b: ([v for v in volts if (b, v) in full], [full[(b, v)] for v in volts if (b, v) in full])
+            for b in range(16)}
+
+
+def pump_table(v):
+    up, dn = lb.pump_currents(v)
+    return [float(x) for x in up], [float(x) for x in dn]
+
+
+def filter_fit():
+    """R, C1, C2 of lf at vctrl, fitted to Z(f) of an AC run (presets off), and the three
+    preset voltages and vr from operating points."""
+    freqs = np.logspace(4, 8, 41)
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", "vplo plo 0 0", "vpmid pmid 0 0", "vphi phi 0 0",
+        "xlf vdd 0 vctrl plo pmid phi vr lf", "iac 0 vctrl dc 0 ac 1",
+        "rdc vctrl vmid 1e12", f"vmid vmid 0 {0.48 * VDD:.4f}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        "ac dec 10 10k 100meg", f"wrdata {RUN}/filter_z.txt real(v(vctrl)) imag(v(vctrl))",
+        "destroy all",
+        "alter iac ac=0",
+        *(line for p in PRESETS for line in (
+            f"alter vp{p} dc={VDD}", "op", f"let v_{p} = v(vctrl)", f"echo \"v_{p} = $&v_{p}\"",
+            f"alter vp{p} dc=0")),
+        "op", "let v_r = v(vr)", "echo \"v_r = $&v_r\"",
+        "quit", ".endc"])
+    text = lb.ngspice("filter", body)
+    presets = dict(zip(PRESETS, lb.values(text, [f"v_{p}" for p in PRESETS])))
+    cols = loopmeas.read_wrdata(RUN / "filter_z.txt")
+    f = cols["_scale"]
+    z = loopmeas.column(cols, "real(v(vctrl))") + 1j * loopmeas.column(cols, "imag(v(vctrl))")
+    r, c1, c2 = analysis.fit_filter(f, z)
+    return r, c1, c2, presets
+
+
+def pfd_charge():
+    """Charge into a held vctrl (mid preset) per reference edge against the phase error dt
+    (fb late by dt: up wins), PFD and pump (trim 4) in transistors, ref from the project's
+    reference stimulus, fb the same wave from its own 200 ohm source; and the up and dn
+    pulse widths at dt = 0 (the reset pulse)."""
+    vm = 0.48 * VDD
+    runs = []
+    for k, dt in enumerate(PFD_DTS):
+        tf = 2e-9 + dt
+        runs += [f"alter @vfbs[pulse] = [ 0 {VDD} {tf:.6g} 1.25n 1.25n 11.25n 25n ]",
+                 "tran 5p 6n", f"meas tran q{k} integ i(vhold) from=0 to=6n",
+                 f"echo \"q{k} = $&q{k}\""]
+        if dt == 0:
+            runs += [f"meas tran tur when v(up)={VDD / 2} rise=1",
+                     f"meas tran tuf when v(up)={VDD / 2} fall=1",
+                     f"meas tran tdr when v(dn)={VDD / 2} rise=1",
+                     f"meas tran tdf when v(dn)={VDD / 2} fall=1",
+                     "let wup = tuf - tur", "let wdn = tdf - tdr",
+                     "echo \"wup = $&wup\"", "echo \"wdn = $&wdn\""]
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", lb.logic("en", 1), "vr vr 0 {0.085*vdd}",
+        lb.logic("t0", 0), lb.logic("t1", 0), lb.logic("t2", 1),
+        f"vhold vctrl 0 {vm:.4f}",
+        "xref ref 0 txclk_ref td=2n",
+        "vfbs fbs 0 pulse(0 {vdd} 2n 1.25n 1.25n 11.25n 25n)", "rfbs fbs fb 200",
+        "xpfd vdd 0 ref fb en up upb dn dnb refo pfd", "crefo refo 0 50f",
+        "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
+        ".option method=trap reltol=1e-5 abstol=1e-14 chgtol=1e-18",
+        ".control", *runs, "quit", ".endc"])
+    text = lb.ngspice("pfd", body)
+    # the pump's current into vctrl flows on through vhold: its current is the charge's
+    q = np.array(lb.values(text, [f"q{k}" for k in range(len(PFD_DTS))]))
+    wup, wdn = lb.values(text, ["wup", "wdn"])
+    return q, wup, wdn
+
+
+def divider_delay():
+    """Delay from the rising ck of div2 (vdd/2) to fb's rising edge (vdd/2), for each ratio;
+    ck a 480 MHz wave with ring-like 150 ps edges."""
+    runs = []
+    for n in RATIOS:
+        r0, r1 = lb.RATIO_BITS[n]
+        runs += [f"alter vr0 dc={VDD * r0}", f"alter vr1 dc={VDD * r1}",
+                 "tran 20p 80n 0 20p", f"wrdata {RUN}/div_{n}.txt v(ck) v(fb)", "destroy all"]
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", "vck ck 0 pulse(0 {vdd} 1n 150p 150p 0.89167n 2.08333n)",
+        "vr0 r0 0 0", "vr1 r1 0 0",
+        "xdiv2 vdd 0 ck ck2 div2", "xdiv vdd 0 ck2 r0 r1 fb div456", "cfb fb 0 20f",
+        ".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+        "option numdgt=12", *runs, "quit", ".endc"])
+    lb.ngspice("div", body)
+    out = {}
+    for n in RATIOS:
+        cols = loopmeas.read_wrdata(RUN / f"div_{n}.txt")
+        t = cols["_scale"]
+        ck = loopmeas.rising_edges(t, loopmeas.column(cols, "v(ck)"), VDD / 2, 0.1 * VDD)
+        fb = loopmeas.rising_edges(t, loopmeas.column(cols, "v(fb)"), VDD / 2, 0.1 * VDD)
+        out[n] = stepmeas.edge_delay(ck, fb)
+    return out
+
+
+def measure(tag, pick):
+    """Every block measurement; returns the fit's dictionary (Fit's file format)."""
+    curves = ring_curves(pick, tag)
+    r, c1, c2, presets = filter_fit()
+    up, dn = pump_table(presets["mid"])
+    q, wup, wdn = pfd_charge()
+    delay = divider_delay()
+    bands = [{"band": b, "vctrl": curves[b][0], "f": curves[b][1]} for b in range(16)]
+    icp4 = (up[4] + dn[4]) / 2
+    gain, q0 = stepmeas.pfd_gain(np.array(PFD_DTS), q, icp4)
+    return {
+        "generator": "benches/model.py, written by `signoff sim signoff/txclk.toml model "
+                     f"--corner {lb.env('SIGNOFF_CORNER')}`",
+        "corner": lb.env("SIGNOFF_CORNER"), "vdd": VDD, "fref": FREF,
+        "bands": bands, "icp_up": up, "icp_dn": dn,
+        "r": r, "c1": c1, "c2": c2, "presets": presets,
+        "pfd_gain": gain, "pfd_offset_s": q0 / icp4, "reset_s": max(wup, wdn),
+        "pfd_dt": list(PFD_DTS), "pfd_q": [float(x) for x in q],
+        "div_delay": {str(n): delay[n] for n in RATIOS},
+    }
+
+
+# ---- model bench
+
+def lock_run(fit_path, n):
+    """The RTL against the model (tb/lock_run.py); None where that script is not there."""
+    script = ROOT / "tb" / "lock_run.py"
+    if not script.exists():
+        return None
+    out = RUN / f"lock_{n}"
+    out.mkdir(exist_ok=True)
+    with open(out / "stdout.txt", "w") as so, open(out / "stderr.txt", "w") as se:
+        done = subprocess.run([sys.executable, str(script), "--fit", str(fit_path), "--ratio",
+                               str(n), "--out", str(out)], cwd=ROOT, stdout=so, stderr=se,
+                              stdin=subprocess.DEVNULL)
+    text = (out / "stdout.txt").read_text()
+    if done.returncode != 0:
+        raise BenchError(f"tb/lock_run.py failed at N = {n}: see {out}/stderr.txt")
+    lock_us, relock_us, band, trim = lb.values(text, ["lock_us", "relock_us", "band", "trim"])
+    return lock_us, relock_us, int(band), int(trim)
+
+
+def bench_model():
+    data = measure("m", lambda f_mid: list(range(16)))
+    fit_path = RUN / "fit.json"
+    fit_path.write_text(json.dumps(data, indent=1) + "\n")
+    fit = Fit.load(fit_path)
+    rows = {}
+    for n in RATIOS:
+        band, trim, counts = trim_rule.calibrate(fit, n)
+        rtl = lock_run(fit_path, n)
+        if rtl is not None:
+            lock_us, relock_us, band_rtl, trim_rtl = rtl
+            if band_rtl != band or trim_rtl != trim:
+                sys.stderr.write(f"N = {n}: RTL chose band {band_rtl} trim {trim_rtl}, the rule "
+                                 f"band {band} trim {trim}\n")
+            band, trim = band_rtl, trim_rtl
+        lin = analysis.Linear(fit, n, band, trim)
+        rows[n] = (band, trim, lin.bandwidth(), lin.peaking_db(), lin.crossover(),
+                   lin.phase_margin(), rtl)
+    for name, k, fmt in (("band", 0, "d"), ("trim", 1, "d"), ("bw_mhz", 2, ".4f"),
+                         ("peaking_db", 3, ".3f"), ("fc_mhz", 4, ".4f"), ("pm_deg", 5, ".2f")):
+        for n in RATIOS:
+            x = rows[n][k] / 1e6 if name in ("bw_mhz", "fc_mhz") else rows[n][k]
+            print(f"{name} = {x:{fmt}}")
+    for name, k in (("lock_us", 0), ("relock_us", 1)):
+        for n in RATIOS:
+            if rows[n][6] is not None:
+                print(f"{name} = {rows[n][6][k]:.3f}")
+
+
+# ---- loop bench
+
+def ref_pwl(td, t_step, shift, t_stop):
+    """The project's reference (trapezoid, 1.25 ns 0-100% edges, 11.25 ns flat top, 25 ns,
+    behind 200 ohm) as a PWL whose edges from t_step on come `shift` later: the stimulus with
+    a second td."""
+    pts = [(0.0, 0.0)]
+    t0 = td
+    while t0 < t_stop:
+        d = shift if t0 >= t_step else 0.0
+        a = t0 + d
+        pts += [(a, 0.0), (a + 1.25e-9, VDD), (a + 12.5e-9, VDD), (a + 13.75e-9, 0.0)]
+        t0 += 1 / FREF
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
+    return [f"vrefs refs 0 pwl({text})", "rrefs refs ref_in 200"]
+
+
+def bench_loop():
+    ratio = int(round(float(lb.env("SIGNOFF_RATIO"))))
+    if ratio not in RATIOS:
+        raise BenchError(f"ratio {ratio} is not one of 8, 10, 12")
+    target = ratio * FREF
+    # the band search's band and its neighbours across the window, the others at mid only
+    def pick(f_mid):
+        code = trim_rule.band_search(f_mid, target)
+        return sorted({c for c in (code - 1, code, code + 1) if 0 <= c <= 15})
+
+    data = measure("l", pick)
+    full = [b["band"] for b in data["bands"] if len(b["vctrl"]) > 1]
+    fit_path = RUN / "fit.json"
+    fit_path.write_text(json.dumps(data, indent=1) + "\n")
+    fit = Fit.load(fit_path)
+    band, trim, counts = trim_rule.calibrate(fit, ratio)
+    if band not in full:
+        raise BenchError(f"the trim rule moved to band {band}, outside the bands measured {full}")
+    lin = analysis.Linear(fit, ratio, band, trim)
+    v0 = fit.lock_voltage(band, target)
+
+    # align, as benches/loop.py does: a free run corrects v0, a second gives the PFD's delays
+    periods = int(40e-9 * target) - 6
+    free = lb.top_deck(band, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=45e-9,
+                       save=[f"meas tran ta when v(xt.op)={VDD / 2} rise=6",
+                             f"meas tran tb when v(xt.op)={VDD / 2} rise={6 + periods}",
+                             f"let ffree = {periods} / (tb - ta)", "echo \"ffree = $&ffree\""])
+    (ffree,) = lb.values(lb.ngspice("free", free), ["ffree"])
+    kv = fit.kvco(band, v0)
+    v0 = float(np.clip(v0 + (target - ffree) / kv, *lb.R_WINDOW))
+    align = lb.top_deck(band, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=56e-9,
+                        save=[f"meas tran tfb when v(fb)={VDD / 2} rise=2",
+                              f"meas tran tckf when v(xt.xpfd.ckf)={VDD / 2} rise=2",
+                              f"meas tran tckr when v(xt.xpfd.ckr)={VDD / 2} rise=2",
+                              "echo \"tfb = $&tfb\"", "echo \"tckf = $&tckf\"",
+                              "echo \"tckr = $&tckr\""])
+    tfb, tckf, tckr = lb.values(lb.ngspice("align", align), ["tfb", "tckf", "tckr"])
+    d_fb, d_ref = tckf - tfb, tckr - 26e-9
+    if not (0 < d_fb < 1e-9 and 0 < d_ref < 2.5e-9):
+        raise BenchError(f"PFD input delays out of range: fb {d_fb:.3g} s, ref {d_ref:.3g} s")
+    td = tckf - d_ref
+    while td > 26e-9:
+        td -= 25e-9
+    t_en = tfb - 5e-9
+
+    # the locked run: N_SETTLE closed, N_HELD measured, the step, N_AFTER more
+    t_first = tckf
+    t_step = t_first + (lb.N_SETTLE + N_HELD) / FREF - 5e-9
+    t_stop = math.ceil((t_first + (lb.N_SETTLE + N_HELD + N_AFTER) / FREF + 1e-9) / 0.1e-9) * 0.1e-9
+    wave = RUN / "loop_wave.txt"
+    deck = lb.top_deck(band, trim, ratio, v0, td=td, t_en=t_en, t_stop=t_stop,
+                       ref=ref_pwl(td, t_step, STEP, t_stop),
+                       save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                             f"wrdata {wave} v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)"
+                             " v(xt.xpfd.ckr) v(xt.xpfd.ckf)"])
+    lb.ngspice("loop", deck)
+    cols = loopmeas.read_wrdata(wave)
+    t = cols["_scale"]
+    ckr, ckf = (loopmeas.rising_edges(t, loopmeas.column(cols, name), VDD / 2, 0.1 * VDD)
+                for name in ("v(xt.xpfd.ckr)", "v(xt.xpfd.ckf)"))
+    t_ref, phase = loopmeas.phase_errors(ckr[ckr > t_en], ckf)
+    # the held window: the N_HELD reference periods before the step
+    held = stepmeas.window_before(wave, t_step, N_HELD, FREF)
+    res = loopmeas.measure(held, ratio=ratio, fref=FREF, vdd=VDD, periods=N_HELD)
+    step = stepmeas.step_response(t_ref, phase, t_step, STEP, N_HELD, N_AFTER)
+    # the model from the same start, the same step
+    sim = Loop(fit, ratio=ratio, start_locked=(band, trim))
+    model_step = sim.step_response(STEP, N_HELD, N_AFTER)
+    err = stepmeas.largest_difference(step, model_step)
+    lin_step = lin.step_left(N_AFTER)
+    gain = stepmeas.fit_gain(step, lambda a: analysis.Linear(fit, ratio, band, trim,
+                                                             gain=a).step_left(N_AFTER))
+    np.savetxt(RUN / "step.txt", np.column_stack([np.arange(1, N_AFTER + 1), step, model_step,
+                                                  lin_step]),
+               header="period transistors model linear (part of the step left)")
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    print(f"v0 = {v0:.4f}")
+    print(f"fc_mhz = {lin.crossover() / 1e6:.4f}")
+    print(f"bw_mhz = {lin.bandwidth() / 1e6:.4f}")
+    print(f"start_phase_ps = {phase[0] * 1e12:.1f}")
+    print(f"freq_error_ppm = {res['freq_error_ppm']:.3f}")
+    print(f"spur_dbc = {res['spur_dbc']:.2f}")
+    print(f"power_mw = {res['power_mw']:.3f}")
+    print(f"step_left_pct = {100 * step[LEFT_AT - 1]:.2f}")
+    print(f"step_error_pct = {100 * err:.2f}")
+    print(f"loop_gain = {gain:.4f}")
+    print(f"loop_gain_err_pct = {100 * (gain - 1):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        if sys.argv[1:] == ["model"]:
+            bench_model()
+        elif sys.argv[1:] == ["loop"]:
+            bench_loop()
+        else:
+            raise BenchError("usage: model.py model|loop")
+    except (BenchError, loopmeas.MeasureError, stepmeas.StepError, ValueError) as error:
+        (RUN / "model_error.txt").write_text(str(error) + "\n")
+        sys.stderr.write(f"model bench failed: {error}\n".replace("=", ":"))
+        sys.exit(1)

@@ -229,3 +229,14 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   a cycle for 3.5 us. Fix: started locked in frequency and phase, 2 us a run, reltol 3e-3.
 - **The loop bench's first run stopped at its band search.** Cause: `SIGNOFF_RATIO` arrives as
   `12.0`, which `int()` refused. Fix: the bench reads it as a number and rounds it.
+
+## model
+
+- **The model bench's first ring pass ran 14 s a point (26 minutes for 112 points at tt).**
+  Cause: every point ran 77 ns, long enough for 10 edges of the slowest band, at a 20 ps step.
+  Fix: each point's length and step from a guess of its frequency (10 edges at 0.8 of it, 50
+  steps a cycle at 1.3 times it), the mid points first and the rest guessed from them; a
+  point with too few edges or faster than its guess runs again; about 5 s a point.
+- **The first detector gain read -1.6.** Cause: the charge into vctrl was taken as minus the
+  holding source's current; the pump's current flows on through that source, so its current
+  is the charge's own sign. Fix: the source's current as is (the pfd bench's convention).

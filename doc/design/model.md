@@ -1,0 +1,82 @@
+# Model: the z-domain loop fitted at each corner
+
+The model is the loop of the architecture's Model section in Python (numpy, scipy): the pump's
+charge into the exact response of R, C1 and C2, the ring as a phase integrator with its
+measured f(band, vctrl), the PFD's measured gain and reset pulse, and the divider's delay.
+The model bench measures the blocks at the corner and writes them to `fit.json`; everything
+the model computes comes from that file.
+
+## Files
+
+| file | holds |
+|---|---|
+| `model/fit.py` | `Fit`: the fit file, f(band, vctrl) (PCHIP through the measured points, straight beyond them), Kv, Icp per trim code, the lock voltage |
+| `model/loop.py` | `Loop`: the loop edge by edge for the RTL's bench (fb, up, dn from the codes) |
+| `model/analysis.py` | `Linear`: the loop sampled once a reference period: open and closed loop, crossover, phase margin, -3 dB bandwidth, peaking, the step, noise transfers; the filter fit |
+| `model/trim_rule.py` | the band search and the gain trim rule as the sequencer makes them, and the search for the rule's constants |
+| `benches/model.py` | benches `model` and `loop` |
+| `benches/stepmeas.py` | the benches' measurements: divider delay, detector gain, step left, agreement, fitted loop gain |
+| `tools/plot_step.py` | the step plot from the loop bench's `step.txt` |
+| `tests/cases/fits/{tt,ss,ff}.json` | fits written by the model bench (generator named inside) |
+
+## Equations
+
+Between two edges the pump's current i is constant, and the state x = [vctrl, vz, theta, 1]
+moves exactly as x(t + h) = exp(M h) x(t):
+
+    C2 dvctrl/dt = i - (vctrl - vz)/R - Gv (vctrl - vp)
+    C1 dvz/dt    = (vctrl - vz)/R - Gz (vz - vp)
+    dtheta/dt    = m (f(va) + Kv(va) (vctrl - va))
+
+theta is the ring's phase in cycles; f is linearised at the interval's start va (intervals are
+at most 12.5 ns, 5 ns while a preset or the bias settles); m is the bias's settling (0 off, 1
+settled, time constant from the fit); Gv = C2/tau and Gz = C1/tau only with a preset on
+(tau = 25 ns, the lf preset gates). fb rises when theta passes a multiple of N and falls half
+way, after the divider's delay. The PFD is three-state: ref sets up, fb sets dn, both reset
+one reset pulse after the later; pfd_en low holds both reset. A single side's current is
+g Icp, with g the measured detector gain.
+
+The sampled loop for bandwidth and peaking (`Linear`) keeps vctrl, vz and the ring's excess
+phase; each reference edge puts a charge g Icp (t_fb - t_ref) on vctrl, d after the phase was
+sampled (divider delay plus half the reset pulse):
+
+    x[k+1] = Phi x[k] + Gamma q[k],  Phi = exp(F T),  Gamma = exp(F (T - d)) [1/C2, 0, 0]
+    L(z) = g Icp / f0 . c (zI - Phi)^-1 Gamma,   H(z) = L / (1 + L)
+
+The -3 dB bandwidth is the first fall of |H| through 1/sqrt(2) on the unit circle; peaking
+is the largest |H| in dB; crossover and phase margin are read from L.
+
+## Interface for the RTL's bench
+
+```python
+from model import Fit, Loop
+loop = Loop(Fit.load("tests/cases/fits/tt.json"), ratio=12)   # ring stopped, vctrl at mid
+events = loop.advance(t_end, ref_edges, codes)   # [(time, 'fb' | 'up' | 'dn', level)]
+loop.vctrl, loop.freq(), loop.state()
+```
+
+| code | values | effect |
+|---|---|---|
+| band | 0..15 | the ring's curve |
+| trim | 0..7 | Icp up and down as measured for that code |
+| ratio | 8, 10, 12 | the divider |
+| preset | 'lo', 'mid', 'hi', None | drives vctrl and vz to the preset (tau 25 ns) |
+| pfd_en | bool | low holds the PFD reset: no pump current |
+| vco_en | bool | low stops the ring and fb |
+| bias_en | bool | low: no I2, ring stopped; on rising, I2 settles with the fit's time constant (shorter with fs) |
+| fs | bool | the vtoi fast settle |
+
+Codes take effect at the call's start time; `ref_edges` are the reference's rising edges in
+(t_now, t_end]. With the reference lost, dn rises at an fb edge and stays high until pfd_en
+drops.
+
+`model.trim_rule.calibrate(fit, ratio)` gives (band, trim, (c_lo, c_hi)) as the sequencer
+reaches them; `trim_rule.trim_code(c_lo, c_hi)` is the trim from the two counts.
+
+## The gain trim rule
+
+Counts c_lo and c_hi of fb over 160 reference cycles at the lo and hi presets;
+s = c_hi - c_lo, x = (160 - c_lo)/s, s_eff = s (1 + A (0.5 - x)); trim is the code in 0..7
+that makes (4 + trim) s_eff nearest G. Since Icp R is a resistor ratio times vdd and the
+preset span is a fraction of vdd, (4 + trim) s_eff is proportional to the loop gain at every
+corner, and G sets the crossover.
