@@ -4,7 +4,7 @@ module txclk_ctrl
   import txclk_pkg::*;
 #(
   parameter int SLOPE_WEIGHT = 8,
-  parameter int GAIN_TARGET = 180,
+  parameter int GAIN_TARGET = 181,
   parameter int SPAN_WEIGHT = 8
 ) (
   // loop

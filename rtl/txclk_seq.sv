@@ -17,7 +17,7 @@ module txclk_seq
   parameter int REF_BACK_EDGES = 8,
   parameter int SPAN_WEIGHT = 8,
   parameter int SLOPE_WEIGHT = 8,
-  parameter int GAIN_TARGET = 180
+  parameter int GAIN_TARGET = 181
 ) (
   input  logic       clk,
   input  logic       rst_n,

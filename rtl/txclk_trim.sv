@@ -3,7 +3,7 @@
 module txclk_trim #(
   parameter int TARGET = 160,
   parameter int SLOPE_WEIGHT = 8,
-  parameter int GAIN_TARGET = 180
+  parameter int GAIN_TARGET = 181
 ) (
   input  logic [8:0] count_lo,
   input  logic [8:0] count_hi,

@@ -117,8 +117,17 @@ def run(out, modules, test_filter):
 
 
 def parameters():
-    """The trim constants the RTL is built with, from the environment when given there."""
-    values = {}
+    """The trim constants the RTL is built with: the model's trim rule's A and G, unless the
+    environment gives others."""
+    sys.path.insert(0, str(ROOT))
+    try:
+        from model import trim_rule
+    except ImportError as exc:
+        fail(f"the model cannot be imported: {exc}")
+    slope_weight = trim_rule.A * 16
+    if slope_weight.denominator != 1:
+        fail(f"the trim rule's A = {trim_rule.A} is not a whole number of sixteenths")
+    values = {"SLOPE_WEIGHT": int(slope_weight), "GAIN_TARGET": int(trim_rule.G)}
     for name, key in (("SLOPE_WEIGHT", "TXCLK_SLOPE_WEIGHT"), ("GAIN_TARGET", "TXCLK_GAIN_TARGET")):
         if key in os.environ:
             values[name] = int(os.environ[key])

@@ -443,10 +443,10 @@ async def target_one_count_from_boundary(dut, corner, seed):
 async def trim_rule_matches_model(dut):
     """txclk_trim's reserve and trim against the model's trim rule (exact fractions) for
     c_lo 120..175 and spans 1..60 at the bench's A and G, and a falling slope refused."""
-    from fractions import Fraction
     from cocotb.handle import Force, Release
     from model import trim_rule
-    from txclk_env import GAIN_TARGET, SLOPE_WEIGHT
+    from txclk_env import trim_constants
+    a, g = trim_constants()
     seq = dut.u_seq
     misses = []
     for c_lo in range(120, 176):
@@ -463,7 +463,7 @@ async def trim_rule_matches_model(dut):
                 continue
             if reserve != trim_rule.reserve_ok(c_lo, c_hi):
                 misses.append(f"{c_lo}, {c_hi}: reserve {reserve}")
-            want = trim_rule.trim_code(c_lo, c_hi, Fraction(SLOPE_WEIGHT, 16), GAIN_TARGET)
+            want = trim_rule.trim_code(c_lo, c_hi, a, g)
             if int(trim.trim.value) != want:
                 misses.append(f"{c_lo}, {c_hi}: trim {int(trim.trim.value)}, rule {want}")
     seq.count_lo.value = Release()

@@ -29,9 +29,12 @@ CODE_RATIO = {0: 8, 1: 10, 2: 12}
 WINDOW = (0.35, 0.80)
 STATES = ("OFF", "BIAS_WAIT", "BAND_SEARCH", "TRIM", "ACQUIRE", "LOCKED", "HOLDOVER", "ERROR")
 
-# the trim constants the RTL is built with (txclk_ctrl's parameters)
-SLOPE_WEIGHT = int(os.environ.get("TXCLK_SLOPE_WEIGHT", "8"))
-GAIN_TARGET = int(os.environ.get("TXCLK_GAIN_TARGET", "180"))
+
+
+def trim_constants():
+    """A and G the RTL is built with (txclk_ctrl's parameters, passed on by tb/logic.py)."""
+    return (Fraction(int(os.environ["TXCLK_SLOPE_WEIGHT"]), 16),
+            int(os.environ["TXCLK_GAIN_TARGET"]))
 
 OUTPUTS = ("prdata", "pready", "pslverr", "band", "trim", "r0", "r1", "plo", "pmid", "phi",
            "pfd_en", "bias_en", "vco_en", "fs", "bypass", "pll_dead", "ref_dead", "rstb",
@@ -356,7 +359,7 @@ class Bench:
     @staticmethod
     def expected_on(fit, ratio):
         from model import trim_rule
-        return trim_rule.calibrate(fit, ratio, Fraction(SLOPE_WEIGHT, 16), GAIN_TARGET)
+        return trim_rule.calibrate(fit, ratio, *trim_constants())
 
     def vctrl(self):
         return self.plant.loop.vctrl
@@ -379,7 +382,7 @@ def check_locked(bench, ratio=None, label="", manual=None):
         assert abs(c_lo - exact[0]) <= 1 and abs(c_hi - exact[1]) <= 1, \
             f"{label}counts {c_lo}, {c_hi} in band {band}; the fit gives {exact[0]:.2f}, {exact[1]:.2f}"
         assert trim_rule.reserve_ok(c_lo, c_hi), f"{label}band {band} taken without its reserve"
-        rule = trim_rule.trim_code(c_lo, c_hi, Fraction(SLOPE_WEIGHT, 16), GAIN_TARGET)
+        rule = trim_rule.trim_code(c_lo, c_hi, *trim_constants())
         assert trim == rule, f"{label}trim {trim}, the rule gives {rule} for {c_lo}, {c_hi}"
         best, _, _ = bench.expected(ratio)
         assert abs(band - best) <= 1, f"{label}band {band}, the rule on the fit gives {best}"

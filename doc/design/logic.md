@@ -166,12 +166,12 @@ The same map is `sw/txclk_regs.h`.
 | parameter | default | meaning |
 |---|---|---|
 | SLOPE_WEIGHT | 8 | the trim's A in sixteenths |
-| GAIN_TARGET | 180 | the trim's G, in 160-cycle counts |
+| GAIN_TARGET | 181 | the trim's G, in 160-cycle counts |
 | SPAN_WEIGHT | 8 | near-end span estimate, s = count x SPAN_WEIGHT/64 |
 
-The model's fits set SLOPE_WEIGHT and GAIN_TARGET; `tb/logic.py` and `tb/lock_run.py` pass them
-to the build from TXCLK_SLOPE_WEIGHT and TXCLK_GAIN_TARGET, and the bench's own checks use the same
-values.
+The defaults are the model's trim rule's A and G, found from the fits. `tb/logic.py` and
+`tb/lock_run.py` build the RTL with the values in the model's trim rule (or TXCLK_SLOPE_WEIGHT and
+TXCLK_GAIN_TARGET when set), and the bench's own checks use the same values.
 
 ## C bring-up
 
