@@ -271,9 +271,13 @@ out of the repository) until the model's fits are merged; each note names the ca
   clear and read the pin in the refo cycle in which lock fell; bypass is registered one cycle
   later. Fix: the case first runs locked on the loop side, then checks bypass 100 ns after lock
   falls.
-- **target_in_reserve_gap finds no gap in the development fits.** Their bands cover 21% between
-  the presets against 7% steps, so no target falls between two bands' presets. It stays a listed
-  miss until the model's ss and ff fits are in.
+- **target_in_reserve_gap found no case on the development fits nor on the measured ss fit.**
+  The case looked for a target outside every band's lo..hi preset frequencies; with the rule's
+  5% at the window ends (s/7 beyond each preset) such a target would need a span s of about
+  56 counts, while the measured bands span 19 to 26% (30 to 42 counts), so no such target can
+  pass. The gap of the design review is the one between the bands' 5%-inside preset ranges.
+  Fix: the case scales the fit, least first, until no band holds the target 5% inside its
+  preset frequencies while the rule at the window ends accepts one (ss fit, N = 12: x1.022).
 - **The sequencer cycled between HOLDOVER and BAND_SEARCH without end.** Seen with the planted
   fault (lor after two fb edges) and a ring 2.5 times fast: every search window raised lor, and
   HOLDOVER's bound counted only the cycles of one visit. A ring more than four times the target
