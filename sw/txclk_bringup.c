@@ -92,6 +92,11 @@ int txclk_set_ratio(txclk_read_fn read, txclk_write_fn write, unsigned divide, u
     return result;
   if (!(ctrl & TXCLK_CTRL_ENABLE))
     return TXCLK_ERR_ARGUMENT;
+
+  // the same ratio restarts nothing, so there is no lock to see drop
+  if (((ctrl & TXCLK_CTRL_RATIO_MASK) >> TXCLK_CTRL_RATIO_SHIFT) == code)
+    return txclk_wait_lock(read, write, polls);
+
   ctrl = (uint16_t)((ctrl & ~TXCLK_CTRL_RATIO_MASK) | (code << TXCLK_CTRL_RATIO_SHIFT));
   if (write(TXCLK_CTRL, ctrl) != 0)
     return TXCLK_ERR_BUS;

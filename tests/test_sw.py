@@ -151,3 +151,10 @@ def test_recovery_waits_for_the_reference_within_its_bound(library):
     device = Device([(6 << 4) | 0x4])
     assert call(library, "txclk_recover", device, 25) == ERR_NO_REFERENCE
     assert device.reads(STATUS) == 25
+
+
+def test_same_ratio_writes_nothing(library):
+    device = Device([LOCKED | 1], ctrl=0x0011)
+    assert call(library, "txclk_set_ratio", device, 12, 10) == OK
+    assert device.writes(CTRL) == []
+    assert device.reads(STATUS) == 1
