@@ -37,18 +37,21 @@ module txclk_trim #(
 
   // the code whose (4 + trim) x s_eff lies nearest the gain target; ties take the lower code
   logic signed [23:0] error [8];
-  logic        [23:0] best_error;
+  logic        [23:0] distance [8];
+  logic        [23:0] best_distance;
 
   always_comb begin
-    trim       = 3'd0;
-    best_error = '1;
+    error[0] = 24'sd4 * 24'(slope_eff) - 24'(32 * GAIN_TARGET);
+    for (int code = 1; code < 8; code++)
+      error[code] = error[code - 1] + 24'(slope_eff);
+
+    trim          = 3'd0;
+    best_distance = '1;
     for (int code = 0; code < 8; code++) begin
-      error[code] = 24'(4 + code) * slope_eff - 24'(32 * GAIN_TARGET);
-      if (error[code] < 0)
-        error[code] = -error[code];
-      if (error[code] < best_error) begin
-        best_error = error[code];
-        trim       = 3'(code);
+      distance[code] = error[code] < 0 ? 24'(-error[code]) : 24'(error[code]);
+      if (distance[code] < best_distance) begin
+        best_distance = distance[code];
+        trim          = 3'(code);
       end
     end
   end
