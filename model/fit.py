@@ -39,14 +39,17 @@ class Fit:
         self.preset_tau = float(data.get("preset_tau_s", 25e-9))
         if len(data["bands"]) != 16:
             raise FitError("fit needs 16 bands")
-        self._curves = []
+        self._curves, self._slopes = [], []
+        self._k = None
         for k, b in enumerate(data["bands"]):
             v, f = np.array(b["vctrl"], float), np.array(b["f"], float)
             if int(b["band"]) != k or v.size != f.size or v.size < 1:
                 raise FitError(f"band {k}: malformed curve")
             if v.size > 1 and not (np.all(np.diff(v) > 0) and np.all(np.diff(f) > 0)):
                 raise FitError(f"band {k}: f(vctrl) not increasing")
-            self._curves.append((v, f, PchipInterpolator(v, f) if v.size > 1 else None))
+            p = PchipInterpolator(v, f) if v.size > 1 else None
+            self._curves.append((v, f, p))
+            self._slopes.append(p.derivative() if p is not None else None)
 
     @classmethod
     def load(cls, path):
@@ -68,9 +71,9 @@ class Fit:
         if p is None:
             return float(fs[0] * np.exp(self._k_mean() * (v - vs[0])))
         if v < vs[0]:
-            return float(fs[0] + p.derivative()(vs[0]) * (v - vs[0]))
+            return float(fs[0] + self._slopes[band](vs[0]) * (v - vs[0]))
         if v > vs[-1]:
-            return float(fs[-1] + p.derivative()(vs[-1]) * (v - vs[-1]))
+            return float(fs[-1] + self._slopes[band](vs[-1]) * (v - vs[-1]))
         return float(p(v))
 
     def kvco(self, band, v):
@@ -78,14 +81,17 @@ class Fit:
         vs, fs, p = self._curves[band]
         if p is None:
             return self.f(band, v) * self._k_mean()
-        return float(p.derivative()(np.clip(v, vs[0], vs[-1])))
+        return float(self._slopes[band](min(max(v, vs[0]), vs[-1])))
 
     def _k_mean(self):
+        if self._k is not None:
+            return self._k
         ks = [np.log(fs[-1] / fs[0]) / (vs[-1] - vs[0]) for vs, fs, p in self._curves
               if p is not None]
         if not ks:
             raise FitError("no band measured across the window")
-        return float(np.mean(ks))
+        self._k = float(np.mean(ks))
+        return self._k
 
     def lock_voltage(self, band, target):
         """vctrl at which the band runs at `target` (Hz), by bisection on f."""

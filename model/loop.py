@@ -2,7 +2,7 @@
 codes it drives.
 
 Between two edges the pump's current i is constant and the state x = [vctrl, vz, theta, 1]
-(theta the ring's phase in cycles) follows dx/dt = M x exactly:
+(theta the ring's phase in cycles) follows exactly
 
     C2 dvctrl/dt = i - (vctrl - vz) / R - Gv (vctrl - vp)
     C1 dvz/dt    = (vctrl - vz) / R - Gz (vz - vp)
@@ -17,7 +17,6 @@ pulse; pfd_en low holds both reset. A single side's current carries the measured
 import math
 
 import numpy as np
-from scipy.linalg import expm
 
 MAX_STEP = 12.5e-9          # the ring's gain is linearised over at most this
 SETTLE_STEP = 5e-9          # while a preset or the bias is settling
@@ -46,6 +45,7 @@ class Loop:
         self.fb = 0
         self.next_th = ratio / 2        # first threshold: fb rises at theta = N / 2 from stop
         self.pending = []               # (time, level) of fb edges after the divider's delay
+        self._eig = {}
         if start_locked is not None:
             band, trim = start_locked
             f0 = ratio * fit.fref
@@ -112,23 +112,46 @@ class Loop:
             return -self.fit.pfd_gain * idn
         return 0.0
 
-    def _matrix(self, m):
+    def _parts(self, m):
+        """The filter's matrix A (2 x 2, eigen-decomposed), its input b, and the ring's
+        dtheta/dt = c . [vctrl, vz] + d."""
         fit = self.fit
         r, c1, c2 = fit.r, fit.c1, fit.c2
-        i = self._current()
         preset = self.codes["preset"]
         gv = c2 / fit.preset_tau if preset else 0.0
         gz = c1 / fit.preset_tau if preset else 0.0
         vp = fit.presets[preset] if preset else 0.0
+        key = bool(preset)
+        if key not in self._eig:
+            a = np.array([[-1 / (r * c2) - gv / c2, 1 / (r * c2)],
+                          [1 / (r * c1), -1 / (r * c1) - gz / c1]])
+            lam, vec = np.linalg.eig(a)
+            self._eig[key] = (lam.real, vec.real, np.linalg.inv(vec.real))
+        b = np.array([(self._current() + gv * vp) / c2, gz * vp / c1])
         va = self.x[0]
         band = self.codes["band"]
-        f0, kv = fit.f(band, va), fit.kvco(band, va)
         run = m if (self.codes["vco_en"] and self.codes["bias_en"]) else 0.0
-        return np.array([
-            [-1 / (r * c2) - gv / c2, 1 / (r * c2), 0.0, (i + gv * vp) / c2],
-            [1 / (r * c1), -1 / (r * c1) - gz / c1, 0.0, gz * vp / c1],
-            [run * kv, 0.0, 0.0, run * (f0 - kv * va)],
-            [0.0, 0.0, 0.0, 0.0]])
+        f0, kv = (fit.f(band, va), fit.kvco(band, va)) if run else (0.0, 0.0)
+        c = np.array([run * kv, 0.0])
+        d = run * (f0 - kv * va)
+        return self._eig[key], b, c, d
+
+    @staticmethod
+    def _flow(parts, x, h):
+        """The exact solution of ds/dt = A s + b, dtheta/dt = c . s + d over h, in A's
+        eigenbasis: y = V^-1 s moves as exp(lam h) y + phi1 beta, its integral is
+        phi1 y + phi2 beta (phi1 = (e^{lam h} - 1)/lam, phi2 = (e^{lam h} - 1 - lam h)/lam^2)."""
+        (lam, vec, inv), b, c, d = parts
+        y, beta = inv @ x[:2], inv @ b
+        lh = lam * h
+        small = np.abs(lh) < 1e-5
+        em1 = np.expm1(lh)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            phi1 = np.where(small, h * (1 + lh / 2 + lh * lh / 6), em1 / lam)
+            phi2 = np.where(small, h * h * (0.5 + lh / 6 + lh * lh / 24), (em1 - lh) / lam ** 2)
+        s = vec @ (np.exp(lh) * y + phi1 * beta)
+        theta = x[2] + d * h + c @ (vec @ (phi1 * y + phi2 * beta))
+        return np.array([s[0], s[1], theta, 1.0])
 
     def _tau(self):
         return self.fit.bias_tau_fs if self.codes["fs"] else self.fit.bias_tau
@@ -164,9 +187,12 @@ class Loop:
             if self.reset_at is not None:
                 cands.append(self.reset_at)
             t_next = min(cands)
-            h = min(t_next - self.t, SETTLE_STEP if self._settling() else MAX_STEP)
-            if h > 0:
-                self._propagate(h)
+            limit = SETTLE_STEP if self._settling() else MAX_STEP
+            if t_next - self.t > limit:
+                self._propagate(self.t + limit)
+                continue
+            if t_next > self.t:
+                self._propagate(t_next)
             if self.t < t_next:
                 continue
             # events at this time, in order: divider edges, reference, reset
@@ -191,23 +217,24 @@ class Loop:
         events.sort(key=lambda e: e[0])
         return events
 
-    def _propagate(self, h):
-        """Move the state on by h, stopping at a divider threshold if the ring passes one."""
+    def _propagate(self, t_to):
+        """Move the state on to t_to, stopping at a divider threshold if the ring passes one."""
+        h = t_to - self.t
         m_mid = self._m_after(h / 2) if self.codes["bias_en"] else 0.0
-        mat = self._matrix(m_mid)
-        xn = expm(mat * h) @ self.x
-        if xn[2] >= self.next_th and mat[2, 3] + mat[2, 0] * self.x[0] > 0:
+        parts = self._parts(m_mid)
+        c, d = parts[2], parts[3]
+        xn = self._flow(parts, self.x, h)
+        rate0 = c @ self.x[:2] + d
+        if xn[2] >= self.next_th and rate0 > 0:
             # Newton on the threshold crossing, from the phase rate at the start
-            tc = (self.next_th - self.x[2]) / (mat[2, 3] + mat[2, 0] * self.x[0])
-            tc = min(max(tc, 0.0), h)
+            tc = min(max((self.next_th - self.x[2]) / rate0, 0.0), h)
             for _ in range(20):
-                xc = expm(mat * tc) @ self.x
-                rate = mat[2, 3] + mat[2, 0] * xc[0]
-                dt = (xc[2] - self.next_th) / rate
+                xc = self._flow(parts, self.x, tc)
+                dt = (xc[2] - self.next_th) / (c @ xc[:2] + d)
                 tc = min(max(tc - dt, 0.0), h)
                 if abs(dt) < 1e-16:
                     break
-            xc = expm(mat * tc) @ self.x
+            xc = self._flow(parts, self.x, tc)
             self.m = self._m_after(tc)
             self.x, self.t = xc, self.t + tc
             self.x[2] = self.next_th
@@ -217,7 +244,7 @@ class Loop:
             self.next_th += n / 2
             return
         self.m = self._m_after(h)
-        self.x, self.t = xn, self.t + h
+        self.x, self.t = xn, t_to
 
     def fb_next_high(self):
         """True when the threshold just passed makes fb fall (fb is high before it)."""

@@ -195,3 +195,12 @@ def test_band_search():
     assert trim_rule.band_search(f_mid, 400e6) == 3
     assert trim_rule.band_search(f_mid, 600e6) == 0
     assert trim_rule.band_search(f_mid, 100e6) == 15
+
+
+def test_slope_weight_from_curvature():
+    straight = fit_data()
+    for b in straight["bands"]:
+        b["f"] = [456e6 * 0.93 ** b["band"] * (1 + 0.8 * (v - 0.3)) for v in VOLTS]
+    assert trim_rule.slope_weight([Fit(straight)]) == 0
+    # K' falling across the window: the local slope near lo is steeper than the mean
+    assert trim_rule.slope_weight([Fit(fit_data())]) > 0

@@ -21,8 +21,9 @@ the model computes comes from that file.
 
 ## Equations
 
-Between two edges the pump's current i is constant, and the state x = [vctrl, vz, theta, 1]
-moves exactly as x(t + h) = exp(M h) x(t):
+Between two edges the pump's current i is constant, and the state x = [vctrl, vz, theta]
+moves exactly (solved in the eigenbasis of the filter's 2 x 2 matrix, with the ring's phase
+as its integral):
 
     C2 dvctrl/dt = i - (vctrl - vz)/R - Gv (vctrl - vp)
     C1 dvz/dt    = (vctrl - vz)/R - Gz (vz - vp)
