@@ -240,3 +240,46 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
 - **The first detector gain read -1.6.** Cause: the charge into vctrl was taken as minus the
   holding source's current; the pump's current flows on through that source, so its current
   is the charge's own sign. Fix: the source's current as is (the pfd bench's convention).
+
+## logic
+
+Runs of `tb/logic.py` on development fits (scaled copies of one made-up tuning curve, kept
+out of the repository) until the model's fits are merged; each note names the case.
+
+- **The trim's preset for the second pair of counts.** The first draft picked lo or hi from one
+  expression of the trim step and the near end, which gave lo for the last count when the near
+  end was hi. Found on reading, before a run. Fix: a case on the trim step.
+- **The bench's first case read X at time 0.** The plant read the RTL's codes before the reset
+  had reached the outputs. Fix: the plant starts 1 ns after presetn falls; the reset case itself
+  checks every output with is_resolvable.
+- **A cold start used 62 s of processor time for 17 s of wall time.** scipy's matrix
+  exponential in the model ran on every core. Fix: the bench runs the simulator with one BLAS
+  and OpenMP thread; the whole suite then took 95 s.
+- **bounce_during_acquire found no HOLDOVER.** The case looked 1 ns after the reference
+  returned; the sequencer sees lor through a synchroniser on refo's falling edge, two refo
+  cycles later. Fix: the case looks 500 ns after the return.
+- **reference_lost in LOCKED failed its lock check after a correct relock.** The check compared
+  the ring's instantaneous frequency with 0.5%, which swings more than that while the loop pulls
+  in, although four exact 32-cycle windows had passed. Fix: the monitor counts fb and reference
+  edges over 64 periods and fails a lock flag held 1.6 us while they differ by more than two.
+- **cold_start ff, N = 12 chose band 6 where the rule on the fit gives 7.** Band 7's count at
+  mid is 48.4 over 48 cycles, which the counter reads as 48 and the search takes as not fast;
+  the rule on the fit compares frequencies. Both bands hold the reserve. Fix: the check takes a
+  band within one of the rule's that holds the reserve with the RTL's own counts, counts within
+  one of the fit's, and the trim from the RTL's counts by the rule.
+- **ratio_write_while_locked read bypass 0 after the write.** The case wrote CTRL with bypass
+  clear and read the pin in the refo cycle in which lock fell; bypass is registered one cycle
+  later. Fix: the case first runs locked on the loop side, then checks bypass 100 ns after lock
+  falls.
+- **target_in_reserve_gap found no case on the development fits nor on the measured ss fit.**
+  The case looked for a target outside every band's lo..hi preset frequencies; with the rule's
+  5% at the window ends (s/7 beyond each preset) such a target would need a span s of about
+  56 counts, while the measured bands span 19 to 26% (30 to 42 counts), so no such target can
+  pass. The gap of the design review is the one between the bands' 5%-inside preset ranges.
+  Fix: the case scales the fit, least first, until no band holds the target 5% inside its
+  preset frequencies while the rule at the window ends accepts one (ss fit, N = 12: x1.022).
+- **The sequencer cycled between HOLDOVER and BAND_SEARCH without end.** Seen with the planted
+  fault (lor after two fb edges) and a ring 2.5 times fast: every search window raised lor, and
+  HOLDOVER's bound counted only the cycles of one visit. A ring more than four times the target
+  would do the same on the clean design. Fix: an eighth HOLDOVER entry without a lock between
+  is ERROR with band_err.
