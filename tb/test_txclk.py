@@ -157,8 +157,7 @@ async def wait_state(bench, state, limit_us):
 
 
 @cocotb.test()
-@cocotb.parametrize((("state", "high"), [("BAND_SEARCH", True), ("TRIM", False),
-                                         ("ACQUIRE", True), ("LOCKED", False)]))
+@cocotb.parametrize(state=["BAND_SEARCH", "TRIM", "ACQUIRE", "LOCKED"], high=[True, False])
 async def reference_lost(dut, state, high):
     """The reference stops in each state and comes back: lor, pump stopped, codes frozen;
     then lock again, without a new search once trim has completed."""

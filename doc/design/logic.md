@@ -207,7 +207,7 @@ tests/cases/fits.
 | registers_refuse_bad_writes | every reserved bit, ratio 11, writes to COUNT and ID, every unmapped offset: pslverr, nothing changed |
 | cold_start (tt, ss, ff x N = 8, 10, 12) | lock within 30 us; counts within one of the fit's; band within one of the rule's on the fit and holding the reserve; trim by the rule from the RTL's counts; vctrl in 0.35-0.80 V; lor never high |
 | calibration_cannot_succeed (all bands x0.4, x2.5) | ERROR, band_err, ring stopped, bypass; no lock |
-| reference_lost (search high, trim low, acquire high, locked low) | lor, pump off, codes frozen, STATUS live; lock again (10 us once trim is done, without a search) |
+| reference_lost (search, trim, acquire, locked, each stopped high and low) | lor, pump off, codes frozen, STATUS live; lock again (10 us once trim is done, without a search) |
 | reference_gap (1, 2 edges) | no lor, no lol, lock held throughout |
 | bounce_during_acquire | lol, then the reference lost in ACQUIRE: HOLDOVER, output clock gone at most 400 ns, relock, output back to bypass |
 | no_reference_at_start | bias_en, vco_en, fs, pmid at once; lor readable; lock once the reference starts |
