@@ -221,6 +221,21 @@ tests/cases/fits.
 | c_bringup_walk | the C library: power-up, bypass off, ratio change, holdover recovery, bypass on, power-down, bad ratio refused without a bus access |
 | c_bringup_band_error | power-up returns the band error when no band reaches the target |
 
+Cold starts in the run of the bench by `signoff sim` at commit f0f7ed4 (fits tt and ss; the ff
+fit was not yet in):
+
+| fit | N | lock (us) | band | trim | vctrl (V) |
+|---|---|---|---|---|---|
+| tt | 8 | 20.80 | 10 | 1 | 0.536 |
+| tt | 10 | 20.90 | 6 | 0 | 0.469 |
+| tt | 12 | 20.80 | 4 | 1 | 0.518 |
+| ss | 8 | 20.80 | 6 | 2 | 0.528 |
+| ss | 10 | 21.70 | 3 | 2 | 0.505 |
+| ss | 12 | 21.70 | 1 | 2 | 0.490 |
+
+At tt, N = 10 the search ends in band 6 where the rule on the fit gives band 7: band 7's mid
+count is within one count of 48, and both bands hold the reserve with the counts the RTL made.
+
 Throughout, a monitor counts fb and reference edges over 1.6 us; the lock flag held for more
 than 1.6 us while they differ by more than two fails the case. `tb/lock_run.py --fit FIT
 --ratio N --out DIR` runs one cold start and one 2 us loss of reference against a fit and prints
