@@ -134,28 +134,41 @@ def pump_table(v):
 
 
 def filter_fit():
-    """R, C1, C2 of lf at vctrl, fitted to Z(f) of an AC run (presets off), and the three
-    preset voltages and vr from operating points."""
-    freqs = np.logspace(4, 8, 41)
+    """R, C1, C2 at vctrl as the loop sees it, fitted to Z(f) of an AC run: lf with the presets
+    off, the pump idle (trim 4) and vtoi, whose input pair and the pump's switches and buffer
+    add to C2; vtoi's bias and the stopped ring give them their operating point. A 1 MH coil
+    from the mid preset holds vctrl's DC level and opens above a few hundred Hz. The preset
+    voltages and vr from operating points of lf."""
+    vm = 0.48 * VDD
     body = "\n".join([
         "vdd vdd 0 {vdd}", "vplo plo 0 0", "vpmid pmid 0 0", "vphi phi 0 0",
-        "xlf vdd 0 vctrl plo pmid phi vr lf", "iac 0 vctrl dc 0 ac 1",
-        "rdc vctrl vmid 1e12", f"vmid vmid 0 {0.48 * VDD:.4f}",
+        lb.logic("up", 0), lb.logic("upb", 1), lb.logic("dn", 0), lb.logic("dnb", 1),
+        lb.logic("t0", 0), lb.logic("t1", 0), lb.logic("t2", 1), lb.logic("bias_en", 1),
+        lb.logic("en", 0), "vfs fs 0 0", *(lb.logic(f"b{j}", 0) for j in range(4)),
+        "xlf vdd 0 vctrl plo pmid phi vr lf",
+        "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
+        "xbias vdd 0 bias_en ib_cp ib_vtoi ib_out bias",
+        "xvtoi vdd 0 vctrl ib_vtoi vn2 vp1 fs vtoi",
+        "xvco vdd 0 vn2 vp1 en b0 b1 b2 b3 op on vco_core",
+        "iac 0 vctrl dc 0 ac 1", f"vmid vmid 0 {vm:.4f}", "lhold vmid vctrl 1e6",
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
         "ac dec 10 10k 100meg", f"wrdata {RUN}/filter_z.txt real(v(vctrl)) imag(v(vctrl))",
-        "destroy all",
-        "alter iac ac=0",
-        *(line for p in PRESETS for line in (
-            f"alter vp{p} dc={VDD}", "op", f"let v_{p} = v(vctrl)", f"echo \"v_{p} = $&v_{p}\"",
-            f"alter vp{p} dc=0")),
-        "op", "let v_r = v(vr)", "echo \"v_r = $&v_r\"",
-        "quit", ".endc"])
-    text = lb.ngspice("filter", body)
-    presets = dict(zip(PRESETS, lb.values(text, [f"v_{p}" for p in PRESETS])))
+        "destroy all", "quit", ".endc"])
+    lb.ngspice("filter", body)
     cols = loopmeas.read_wrdata(RUN / "filter_z.txt")
     f = cols["_scale"]
     z = loopmeas.column(cols, "real(v(vctrl))") + 1j * loopmeas.column(cols, "imag(v(vctrl))")
     r, c1, c2 = analysis.fit_filter(f, z)
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", "vplo plo 0 0", "vpmid pmid 0 0", "vphi phi 0 0",
+        "xlf vdd 0 vctrl plo pmid phi vr lf", "rdc vctrl 0 1e12",
+        ".control",
+        *(line for p in PRESETS for line in (
+            f"alter vp{p} dc={VDD}", "op", f"let v_{p} = v(vctrl)", f"echo \"v_{p} = $&v_{p}\"",
+            f"alter vp{p} dc=0")),
+        "quit", ".endc"])
+    text = lb.ngspice("presets", body)
+    presets = dict(zip(PRESETS, lb.values(text, [f"v_{p}" for p in PRESETS])))
     return r, c1, c2, presets
 
 
