@@ -283,3 +283,15 @@ out of the repository) until the model's fits are merged; each note names the ca
   HOLDOVER's bound counted only the cycles of one visit. A ring more than four times the target
   would do the same on the clean design. Fix: an eighth HOLDOVER entry without a lock between
   is ERROR with band_err.
+- **The transistor loop's gain fitted to its phase step is 0.82 of the model's (tt, N = 12,
+  band 4, trim 2; step_error_pct 15.8, loop_gain_err_pct -17.7).** The transistors correct
+  the step about one reference period later than the model and overshoot less (-5.6% against
+  -12.3%). Cause, as far as traced: in the whole deck the ring's cycle frequency follows
+  vctrl's kick after each PFD pulse 10 to 15 ns late (0.19 of the expected change 5 ns after
+  the kick, 0.24 at 14 ns), while the ring alone (bias, vtoi, vco_core and its loads, vctrl
+  from a source) follows a 2.9 mV step to 0.87 of the curve's gain within 8 ns and holds 0.89
+  of it; the curve's own slope comes from separate starts of the ring, each measured 10 to 20
+  ns after its start. Attempt 1: C2 fitted at vctrl with the pump and vtoi attached (1.43 pF
+  against lf's 1.34 pF at tt): the model's first-period correction falls by 7%, far short of
+  the 2.3 times seen. Open: the lag in the whole deck is not traced to a device; row
+  loop_gain stays unmet.

@@ -191,3 +191,78 @@ PFD enabled at 22 ns):
 - vctrl stays within 0.4998 to 0.5057 V in the first microsecond; refo - fb is -253 ps at
   0.10 us, -178 ps at 1.0 us and -179.3 to -180.1 ps from 1.5 to 3.45 us.
 - tools/plot_lock.py on full2.txt: 58 kB PNG in 1.5 s.
+
+## Started-locked run: evidence for its length and start
+
+Moved from the header of benches/loop.py, as written when that script was the loop bench; the loop bench is now benches/model.py loop.
+
+```
+Bench `loop`: the whole transistor loop at one corner and one ratio, started locked.
+
+The architecture, Benches: the loop bench measures the blocks it needs at the corner, picks the
+band, the trim and the locked starting point from them, and runs the whole transistor deck
+started locked (.ic on vctrl and on the R-C1 node), DR-11. DR-11 planned 3 to 4 us of locked
+transient. This bench runs 1.13 to 1.16 us: the PFD is enabled 5 ns before fb's second edge
+(25 to 53 ns), the loop runs closed for 4 reference periods from the first compared edge, and
+the 40 periods after them are measured. That rests on a start locked in frequency and in
+phase at the PFD's own flops:
+
+  - frequency: step 6 corrects the control voltage on the whole deck; vctrl then settled
+    0.06 to 0.92 mV from it over the 15 points of the whole run of 9ca04c9 and 0.01 to
+    1.50 mV in that of 62f8a9a (start_error_mv);
+  - phase: the reference is placed so that the clocks of the PFD's two flops (ckr from the
+    reference, ckf from the feedback) rise together. The whole run of 9ca04c9 placed the
+    reference pin's midpoint on fb's, but the reference's input chain is slower than the
+    feedback's by 131 to 245 ps (that run's align decks at 4 of the 15 points, run again with
+    measures on ckr and ckf), so each point started 90 to 240 ps of phase from where its
+    loop settled and took about 0.3 us to get there. In its 2 us waveforms, 40-period
+    windows starting at 0.2 us gave -78 to -19 ppm; windows starting at 0.4 us and later,
+    at most 44 ppm and -46.3 dBc, against 0.4 to 37.9 ppm and -45.9 dBc worst for the
+    window ending at 2 us.
+
+Evidence for 4 periods, from 2 us runs of working copies of this bench: at ff, N = 8 it
+started 2 ps from where the loop settled (-4 ps, ckf before ckr); the window 4 periods after
+the first compared edge gave 3.6 ppm, -50.5 dBc, against 4.3 ppm, -50.8 dBc for the window
+ending at 2 us, and every window between lay within 3.6 to 4.3 ppm. At ss, N = 12 (a copy
+whose reference came from the free run's edges) it started 46 ps from where the loop settled;
+17.5 ppm, -70.1 dBc against 23.6 ppm, -70.5 dBc, the windows between ranging from +17.5 to
+-23.6 ppm (signed). What moves the ss figure is less the phase start than the ring: at a
+fixed vctrl it speeds up for a microsecond and more after its start (the ring alone at ss,
+band 1, 0.4887 V: 480.61 MHz from 10 to 60 ns, 480.78 from 60 to 110 ns, 480.96 from 660
+to 700 ns), so vctrl settles 0.9 to 1.4 mV below v0 at ss, N = 12 and the loop tracks it
+through the whole 2 us. This bench at ss, N = 12 gave 8.5 ppm; windows starting 0 to 3
+periods after the first compared edge gave 57.7 to 17.7 ppm. At sf, N = 8 it gave 44.1 ppm
+in band 9, as in the whole run of 62f8a9a (the whole run of 9ca04c9, in band 10: 4.6 ppm):
+the phase held at -66 ps from 0.19 to 0.64 us and moved to -18 ps by 1.04 us, late in the
+window, not at its start.
+
+The whole CI run must fit its 75 minutes (the architecture, Budgets: CI). Steps:
+
+  1. band:  a binary search on band<3:0> with vctrl at the mid preset (0.48 vdd), as the
+            sequencer's band search does, on the ring with its loads (bias, vtoi, vco_core,
+            obuf, div2 and its dummy); of the two bands around the target, the one whose f(mid)
+            lies nearer. Each run is long enough for 10 edges at 0.65 x the target (a slower
+            band is run again at twice the length);
+  2. curve: that band's frequency at five control voltages across the window, giving the
+            locked control voltage v0 and the gain K' = (1/f) df/dv there; all five in one
+            ngspice process, each point's length from f(mid);
+  3. pump:  up and down current at v0 for every trim code (cp with lf's vr);
+  4. filter: the filter's impedance Z(f) from an AC run of lf alone;
+  5. trim:  the code whose open-loop crossover |Icp Z(j w) K' fref / w| = 1 lies nearest
+            1.25 MHz (DR-1);
+  6. align: a 45 ns run of the whole deck with the PFD held off corrects v0 for what the ring
+            alone did not see; a 56 ns one at the corrected v0 gives the second feedback edge
+            and the delays from ref_in to ckr and from fb to ckf; the reference is placed so
+            that ckr rises with ckf at that edge, and the PFD is enabled 5 ns before it;
+  7. loop:  the whole deck until 1 ns after the 44th reference edge from the first compared
+            one; the last 40 reference periods give freq_error_ppm, spur_dbc and power_mw
+            (benches/loopmeas.py), the flops' clocks start_phase_ps and locked_phase_ps.
+
+Ring runs take 50 steps a cycle of 1.3 x the target, the whole deck 50 a cycle of the output
+(tools, ngspice); trap integration; KLU on every transient (tools, ngspice: KLU breaks only
+.noise; the AC run of step 4 keeps the default solver), which gives the same waveform and
+saves little time, since device evaluation is 93% of a run.
+
+Prints figures as `name = number` on stdout only; every log goes to $SIGNOFF_DIR. Exits non-zero
+when a simulation fails or a measure is missing.
+```
