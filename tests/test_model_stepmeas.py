@@ -97,3 +97,20 @@ def test_window_before(tmp_path):
     assert rows[0] == "time v(a)" and len(rows) == 51
     with pytest.raises(stepmeas.StepError):
         stepmeas.window_before(p, -1.0, 10, 40e6)
+
+
+def test_reference_with_a_second_td(tmp_path, monkeypatch):
+    import importlib.util
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    line = bench.ref_pwl(3e-9, 60e-9, 250e-12, 110e-9)[0]
+    pts = np.array(line[line.index("(") + 1:-1].split(), float).reshape(-1, 2)
+    rise = pts[1:][(pts[1:, 1] == 0) & (np.roll(pts[1:, 1], -1) > 0)][:, 0]
+    # edges every 25 ns from td; those from t_step on come 250 ps later
+    assert rise == pytest.approx([3e-9, 28e-9, 53e-9, 78.25e-9, 103.25e-9], abs=1e-15)
+    high = pts[pts[:, 1] > 0]
+    assert np.all(high[:, 1] == pytest.approx(1.2))
