@@ -274,25 +274,26 @@ async def no_reference_at_start(dut):
 
 # ---- the target between two bands' presets
 
-def gap_fit(corner, ratio):
-    """The fit scaled, as little as possible, so that no band holds the target 5% inside its
-    lo and hi preset frequencies while one holds it 5% inside the window ends: the targets
-    that a reserve judged at the presets rejects (the design review, DR-12)."""
+def gap_fit(corner):
+    """The fit and ratio, scaled as little as possible, at which no band holds the target 5%
+    inside its lo and hi preset frequencies while one holds it 5% inside the window ends: the
+    targets that a reserve judged at the presets rejects (the design review, DR-12)."""
     import numpy as np
     from model import trim_rule
     for scale in sorted(np.linspace(0.85, 1.15, 601), key=lambda x: abs(x - 1)):
         fit = load_fit(corner, float(scale))
-        target = ratio * fit.fref
         lo, hi = fit.presets["lo"], fit.presets["hi"]
-        if any(fit.f(b, lo) <= 0.95 * target and fit.f(b, hi) >= 1.05 * target
-               for b in range(16)):
-            continue
-        try:
-            trim_rule.calibrate(fit, ratio)
-        except trim_rule.TrimError:
-            continue
-        return fit, float(scale)
-    return None, None
+        for ratio in (12, 10, 8):
+            target = ratio * fit.fref
+            if any(fit.f(b, lo) <= 0.95 * target and fit.f(b, hi) >= 1.05 * target
+                   for b in range(16)):
+                continue
+            try:
+                trim_rule.calibrate(fit, ratio)
+            except trim_rule.TrimError:
+                continue
+            return fit, ratio, float(scale)
+    return None, None, None
 
 
 @cocotb.test()
@@ -300,10 +301,10 @@ def gap_fit(corner, ratio):
 async def target_in_reserve_gap(dut, corner):
     """A target that no band holds 5% inside its preset frequencies: the reserve judged at the
     window ends accepts a band and the loop locks inside the window."""
-    fit, scale = gap_fit(corner, 12)
-    assert fit is not None, f"the {corner} fit has no target in the reserve gap at N = 12"
-    dut._log.info("frequencies x%.4f", scale)
-    bench = Bench(dut, fit=fit, ratio=12)
+    fit, ratio, scale = gap_fit(corner)
+    assert fit is not None, f"the {corner} fit has no target in the reserve gap"
+    dut._log.info("N = %d, frequencies x%.4f", ratio, scale)
+    bench = Bench(dut, fit=fit, ratio=ratio)
     await bench.start()
     await cold_lock(bench)
     await Timer(1, "us")

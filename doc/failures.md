@@ -278,6 +278,10 @@ out of the repository) until the model's fits are merged; each note names the ca
   pass. The gap of the design review is the one between the bands' 5%-inside preset ranges.
   Fix: the case scales the fit, least first, until no band holds the target 5% inside its
   preset frequencies while the rule at the window ends accepts one (ss fit, N = 12: x1.022).
+  At ff no N = 12 target within x0.85 to x1.15 qualifies (the bands span 28 to 31% between
+  the presets against steps of at most 10%), so the case also tries N = 10 and 8; at N = 8 the
+  unscaled ff fit has its target below the slowest band's preset range, the design review's
+  own ff case, and the loop locks there.
 - **The sequencer cycled between HOLDOVER and BAND_SEARCH without end.** Seen with the planted
   fault (lor after two fb edges) and a ring 2.5 times fast: every search window raised lor, and
   HOLDOVER's bound counted only the cycles of one visit. A ring more than four times the target

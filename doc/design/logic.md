@@ -211,7 +211,7 @@ tests/cases/fits.
 | reference_gap (1, 2 edges) | no lor, no lol, lock held throughout |
 | bounce_during_acquire | lol, then the reference lost in ACQUIRE: HOLDOVER, output clock gone at most 400 ns, relock, output back to bypass |
 | no_reference_at_start | bias_en, vco_en, fs, pmid at once; lor readable; lock once the reference starts |
-| target_in_reserve_gap (ss, ff) | the fit scaled, least first, so that no band holds the target 5% inside its preset frequencies: lock, checks as cold_start |
+| target_in_reserve_gap (ss, ff) | the fit and N (12, 10, 8) with the least scaling at which no band holds the target 5% inside its preset frequencies (ss: N = 12 at x1.022; ff: N = 8 unscaled): lock, checks as cold_start |
 | target_one_count_from_boundary (ss, ff x two seeded reference phases) | the fit scaled so that the rule's band counts 49 at mid over 48 cycles: lock within 30 us, right trim, vctrl in the window |
 | ring_started_fast | manual codes, ring 5% fast at ACQUIRE: lock, never held off frequency |
 | ratio_write_while_locked | lock drops, bypass, relock at N = 8 |
