@@ -221,8 +221,8 @@ tests/cases/fits.
 | c_bringup_walk | the C library: power-up, bypass off, ratio change, holdover recovery, bypass on, power-down, bad ratio refused without a bus access |
 | c_bringup_band_error | power-up returns the band error when no band reaches the target |
 
-Cold starts in the run of the bench by `signoff sim` at commit f0f7ed4 (fits tt and ss; the ff
-fit was not yet in):
+Cold starts in the run of the bench by `signoff sim` at commit cba8b11 (38 cases, no failure,
+131 s):
 
 | fit | N | lock (us) | band | trim | vctrl (V) |
 |---|---|---|---|---|---|
@@ -232,6 +232,9 @@ fit was not yet in):
 | ss | 8 | 20.80 | 6 | 2 | 0.528 |
 | ss | 10 | 21.70 | 3 | 2 | 0.505 |
 | ss | 12 | 21.70 | 1 | 2 | 0.490 |
+| ff | 8 | 21.80 | 15 | 0 | 0.475 |
+| ff | 10 | 20.80 | 12 | 0 | 0.597 |
+| ff | 12 | 20.80 | 8 | 0 | 0.581 |
 
 At tt, N = 10 the search ends in band 6 where the rule on the fit gives band 7: band 7's mid
 count is within one count of 48, and both bands hold the reserve with the counts the RTL made.
