@@ -5,7 +5,7 @@ module txclk_ctrl
 #(
   parameter int SLOPE_WEIGHT = 8,
   parameter int GAIN_TARGET = 181,
-  parameter int SPAN_WEIGHT = 8
+  parameter int SPAN_WEIGHT = 20
 ) (
   // loop
   input  logic        refo,

@@ -15,7 +15,7 @@ module txclk_seq
   parameter int HOLDOVER_LIMIT = 8,
   parameter int HANDOVER_LIMIT = 64,
   parameter int REF_BACK_EDGES = 8,
-  parameter int SPAN_WEIGHT = 8,
+  parameter int SPAN_WEIGHT = 20,
   parameter int SLOPE_WEIGHT = 8,
   parameter int GAIN_TARGET = 181
 ) (

@@ -238,6 +238,7 @@ async def bounce_during_acquire(dut):
     bench.plant._dead_since = None
     _, back = stop_reference(bench, 2, True)
     await Timer(max(back - bench.now(), 0) + 500_000, "ps")
+    dut._log.info("output without a clock for %.0f ns at most", bench.plant.dead_out / 1000)
     assert bench.plant.dead_out <= 400_000, f"output clock stopped for {bench.plant.dead_out} ps"
     assert any(s == "HOLDOVER" for _, s in bench.plant.trace), f"no HOLDOVER: {bench.plant.trace[-6:]}"
 

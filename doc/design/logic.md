@@ -167,9 +167,12 @@ The same map is `sw/txclk_regs.h`.
 |---|---|---|
 | SLOPE_WEIGHT | 8 | the trim's A in sixteenths |
 | GAIN_TARGET | 181 | the trim's G, in 160-cycle counts |
-| SPAN_WEIGHT | 8 | near-end span estimate, s = count x SPAN_WEIGHT/64 |
+| SPAN_WEIGHT | 20 | near-end span estimate, s = count x SPAN_WEIGHT/64 (31%) |
 
-The defaults are the model's trim rule's A and G, found from the fits. `tb/logic.py` and
+SPAN_WEIGHT is set at the widest span between the presets in the fits (tt 24 to 27%, ss 19 to
+21%, ff 28 to 31%), so that a near end that fails with the estimate fails the rule too and a
+good band is never stepped away from; a narrower span only costs the fourth count. The defaults
+of SLOPE_WEIGHT and GAIN_TARGET are the model's trim rule's A and G, found from the fits. `tb/logic.py` and
 `tb/lock_run.py` build the RTL with the values in the model's trim rule (or TXCLK_SLOPE_WEIGHT and
 TXCLK_GAIN_TARGET when set), and the bench's own checks use the same values.
 
