@@ -4,8 +4,7 @@ module txclk_ctrl
   import txclk_pkg::*;
 #(
   parameter int SLOPE_WEIGHT = 8,
-  parameter int GAIN_TARGET = 181,
-  parameter int SPAN_WEIGHT = 20
+  parameter int GAIN_TARGET = 181
 ) (
   // loop
   input  logic        refo,
@@ -161,7 +160,7 @@ module txclk_ctrl
   logic       error_toggle_r;
   logic [8:0] count_r;
 
-  txclk_seq #(.SLOPE_WEIGHT(SLOPE_WEIGHT), .GAIN_TARGET(GAIN_TARGET), .SPAN_WEIGHT(SPAN_WEIGHT)) u_seq (
+  txclk_seq #(.SLOPE_WEIGHT(SLOPE_WEIGHT), .GAIN_TARGET(GAIN_TARGET)) u_seq (
     .clk(refo), .rst_n(ref_rst_n),
     .cfg_enable(settings_r[0]), .cfg_bypass(settings_r[1]), .cfg_ratio(settings_r[3:2]),
     .cfg_band(settings_r[7:4]), .cfg_trim(settings_r[10:8]),

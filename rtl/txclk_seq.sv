@@ -15,7 +15,6 @@ module txclk_seq
   parameter int HOLDOVER_LIMIT = 8,
   parameter int HANDOVER_LIMIT = 64,
   parameter int REF_BACK_EDGES = 8,
-  parameter int SPAN_WEIGHT = 20,
   parameter int SLOPE_WEIGHT = 8,
   parameter int GAIN_TARGET = 181
 ) (
@@ -59,6 +58,8 @@ module txclk_seq
 );
 
   localparam int TARGET = TRIM_CYCLES;
+  localparam int LO_LIMIT = 7 * TARGET * 95 / 100;
+  localparam int HI_LIMIT = (7 * TARGET * 105 + 99) / 100;
 
   // trim sub-steps
   typedef enum logic [1:0] {T_NEAR, T_FAR, T_BOTH_LO, T_BOTH_HI} trim_step_t;
@@ -109,13 +110,20 @@ module txclk_seq
     .count_lo(count_lo), .count_hi(count_hi),
     .lo_reserve(lo_reserve), .hi_reserve(hi_reserve), .slope_ok(slope_ok), .trim(trim_rule));
 
-  // reserve at the near end from one count, with the span estimated as SPAN_WEIGHT/64 of it
-  logic [11:0] span_estimate;
-  logic        near_reserve;
+  // The search ends in the slowest band found fast at mid, so the target lies between its lo
+  // preset and mid and lo is counted first; when no trial was fast, band 0 gets a window of
+  // its own and hi is counted first if it is slow too. The near end's reserve is judged from
+  // its count c and the band's own search count m at mid, with the span taken as twice the
+  // distance to mid: 7 c - 2 (10 m / 3 - c) <= 1064 at lo, 7 c + 2 (c - 10 m / 3) >= 1176 at hi.
+  logic [8:0] mid_count;
+  logic       band0_trial;
+  logic       near_reserve;
 
-  assign span_estimate = (12'(win_count) * 12'(SPAN_WEIGHT)) >> 6;
-  assign near_reserve  = near_lo ? (12'd7 * 12'(win_count) <= 12'(7 * TARGET * 95 / 100) + span_estimate)
-                                 : (12'd7 * 12'(win_count) + span_estimate >= 12'((7 * TARGET * 105 + 99) / 100));
+  // a manual band has no search count, so its pair alone is judged
+  assign near_reserve = cfg_manual_band ? 1'b1
+                      : near_lo
+                      ? 16'd27 * 16'(win_count) <= 16'd20 * 16'(mid_count) + 16'(3 * LO_LIMIT)
+                      : 16'd27 * 16'(win_count) >= 16'd20 * 16'(mid_count) + 16'(3 * HI_LIMIT);
 
   // reference back after a loss: REF_BACK_EDGES clean edges before lor is released
   logic [3:0] ref_edges;
@@ -207,8 +215,10 @@ module txclk_seq
 
   task automatic begin_search();
     state      <= S_BAND_SEARCH;
-    band       <= 4'b1000;
-    search_bit <= 2'd3;
+    band        <= 4'b1000;
+    search_bit  <= 2'd3;
+    near_lo     <= 1'b0;
+    band0_trial <= 1'b0;
     trim_done  <= 1'b0;
     loop_side  <= 1'b0;
     lock       <= 1'b0;
@@ -277,6 +287,8 @@ module txclk_seq
       trim_step    <= T_NEAR;
       search_bit   <= 2'd3;
       near_lo      <= 1'b0;
+      mid_count    <= '0;
+      band0_trial  <= 1'b0;
       stepped      <= 1'b0;
       count_lo     <= '0;
       count_hi     <= '0;
@@ -390,9 +402,17 @@ module txclk_seq
               // still fast with this bit set: keep it, the code must be at least this slow
               if (win_count <= 9'(SEARCH_CYCLES))
                 band[search_bit] <= 1'b0;
-              if (search_bit == 2'd0) begin
+              else begin
+                near_lo   <= 1'b1;
+                mid_count <= win_count;
+              end
+              if (band0_trial) begin
+                mid_count <= win_count;
                 begin_trim();
-                near_lo <= win_count > 9'(SEARCH_CYCLES);
+              end else if (search_bit == 2'd0 && !near_lo && win_count <= 9'(SEARCH_CYCLES)) begin
+                band0_trial <= 1'b1;
+              end else if (search_bit == 2'd0) begin
+                begin_trim();
               end else begin
                 band[search_bit - 2'd1] <= 1'b1;
                 search_bit <= search_bit - 2'd1;

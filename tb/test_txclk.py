@@ -312,6 +312,43 @@ async def target_in_reserve_gap(dut, corner):
     check_locked(bench)
 
 
+# ---- a band step after the first count
+
+def step_fit(corner, ratio):
+    """The fit scaled, as little as possible, so that the band the search finds lacks the
+    reserve at its lo end and the next slower band holds it."""
+    import numpy as np
+    from model import trim_rule
+    for scale in sorted(np.linspace(0.85, 1.15, 601), key=lambda x: abs(x - 1)):
+        fit = load_fit(corner, float(scale))
+        mid = fit.presets["mid"]
+        band = trim_rule.band_search([fit.f(b, mid) for b in range(16)], ratio * fit.fref)
+        c_lo, c_hi = trim_rule.counts(fit, band, ratio)
+        if band == 15 or 7 * c_lo - (c_hi - c_lo) <= 1064:
+            continue
+        if trim_rule.reserve_ok(*trim_rule.counts(fit, band + 1, ratio)):
+            return fit, float(scale), band
+    return None, None, None
+
+
+@cocotb.test()
+@cocotb.parametrize(ratio=[12, 10])
+async def band_step_after_first_count(dut, ratio):
+    """The searched band lacks the reserve at lo: one step to the slower band, both ends
+    counted, lock within 30 us."""
+    fit, scale, band = step_fit("ss", ratio)
+    assert fit is not None, f"the ss fit gives no band step at N = {ratio}"
+    dut._log.info("frequencies x%.4f, searched band %d", scale, band)
+    bench = Bench(dut, fit=fit, ratio=ratio)
+    await bench.start()
+    lock_us = await cold_lock(bench)
+    dut._log.info("lock after %.2f us with the step", lock_us)
+    await Timer(1, "us")
+    assert int(dut.band.value) == band + 1, f"band {int(dut.band.value)}, {band + 1} expected"
+    assert int(dut.u_seq.stepped.value) == 1, "no band step recorded"
+    check_locked(bench)
+
+
 # ---- fast ring and ratio writes
 
 @cocotb.test()

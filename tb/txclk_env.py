@@ -358,8 +358,19 @@ class Bench:
 
     @staticmethod
     def expected_on(fit, ratio):
+        """The model's search, counts, reserve and trim rule, with one band step away from the
+        end that lacks the reserve (code +1 slows the ring, the architecture, Logic)."""
         from model import trim_rule
-        return trim_rule.calibrate(fit, ratio, *trim_constants())
+        mid = fit.presets["mid"]
+        band = trim_rule.band_search([fit.f(b, mid) for b in range(16)], ratio * fit.fref)
+        for _ in range(2):
+            c_lo, c_hi = trim_rule.counts(fit, band, ratio)
+            if trim_rule.reserve_ok(c_lo, c_hi):
+                return band, trim_rule.trim_code(c_lo, c_hi, *trim_constants()), (c_lo, c_hi)
+            band += 1 if 7 * c_lo - (c_hi - c_lo) > 1064 else -1
+            if not 0 <= band <= 15:
+                break
+        raise trim_rule.TrimError(f"no band holds the target with its reserve at N = {ratio}")
 
     def vctrl(self):
         return self.plant.loop.vctrl

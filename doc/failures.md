@@ -299,3 +299,15 @@ out of the repository) until the model's fits are merged; each note names the ca
   against lf's 1.34 pF at tt): the model's first-period correction falls by 7%, far short of
   the 2.3 times seen. Open: the lag in the whole deck is not traced to a device; row
   loop_gain stays unmet.
+- **The trim counted the hi end first after most searches, and a band step took four counts.**
+  The first draft took the side of mid from the last search window, but a search that clears
+  its last bit ends one band faster than that window's trial, in the slowest band found fast
+  at mid, where the target always lies below mid. The near end's check then used a span
+  estimated as a fixed fraction of the count (8/64, then 20/64): the measured spans between the
+  presets are 19 to 31%, so a small fraction stepped away from bands that hold the target and a
+  large one let the first check pass and the pair fail. With 20/64, band_step_after_first_count
+  at the ss fit, N = 12, x0.9685 locked after 30.30 us (four counts), and again after the first
+  fix, since there no trial was fast and band 0 had no count at mid. Fix: lo is counted first,
+  its check takes the span as twice lo to mid from the band's own search count, and a search
+  with no fast trial gives band 0 a window of its own; the case then locked after 27.50 us
+  (N = 10, x0.977: 25.10 us).

@@ -28,17 +28,23 @@ trims the pump and acquires.
 The band search is a successive approximation on band<3:0> from 1000, with vctrl held at the mid
 preset and the pump off. Each trial settles for 8 cycles and counts fb edges over 48 reference
 cycles; a count above 48 means the ring is still fast with the trial bit set, so the bit is kept
-(code +1 adds cap and slows the ring). The last window's sign tells which side of mid the target
-lies on in the chosen band.
+(code +1 adds cap and slows the ring). The search therefore ends in the slowest band that was
+found fast at mid, whose own trial was one of the windows, so the target lies between that
+band's lo preset and mid. When no trial was fast the search ends in band 0, which then gets a
+fifth window of its own.
 
 The trim counts fb over 160 cycles at the lo and hi presets (c_lo, c_hi), each after 8 cycles of
-preset settling. The end on the target's side is counted first and checked alone, with the span
-estimated as SPAN_WEIGHT/64 of its count; then the far end is counted and the pair is judged by
-the reserve rule below. A band that fails steps once away from the failing end and both ends
+preset settling. The end on the target's side, lo (hi when band 0 is slow at mid too), is
+counted first. Its reserve is judged at once from its count c and the band's own search count m
+at mid, with the span taken as twice the distance to mid (mid lies half way between the
+presets): 27 c - 20 m <= 3192 at lo, 27 c - 20 m >= 3528 at hi. Then the far end is counted and
+the pair is judged by the reserve rule below; a manual band has no search count, and only its
+pair is judged. A band that fails steps once away from the failing end and both ends
 are counted again; a second failure, a step past band 0 or 15, or a slope that does not rise is
-ERROR with band_err. The usual sequence is two counts, and three with the step. The near-end
-check passes and the pair then fails only when the real span is well below the estimate; this
-case takes four counts.
+ERROR with band_err. The usual sequence is two counts, and three with the step. Because the
+ring's gain falls from lo to hi, twice lo to mid overstates the span by about a tenth, so a
+target within about two counts of the lo end's reserve can pass the first check and fail the
+pair; that case takes four counts.
 
 | rule | integer form in txclk_trim |
 |---|---|
@@ -64,7 +70,7 @@ ACQUIRE with BAND.manual and TRIM.manual. With manual_band alone it trims in the
 |---|---|---|---|---|
 | 0 | OFF | mid preset, bypass | BIAS_WAIT on enable | none (idle) |
 | 1 | BIAS_WAIT | mid preset, fs | BAND_SEARCH, TRIM or ACQUIRE (manual codes) | 100 cycles |
-| 2 | BAND_SEARCH | mid preset, bypass | TRIM; HOLDOVER on lor | 4 windows; 8 discarded windows: ERROR |
+| 2 | BAND_SEARCH | mid preset, bypass | TRIM; HOLDOVER on lor | 4 windows (5 when none is fast); 8 discarded windows: ERROR |
 | 3 | TRIM | lo or hi preset, bypass | ACQUIRE; ERROR; HOLDOVER on lor | at most 4 counts; 8 discarded windows: ERROR |
 | 4 | ACQUIRE | pump on, bypass (loop side after a holdover) | LOCKED; ERROR; HOLDOVER on lor | 40 windows (32 us): ERROR |
 | 5 | LOCKED | pump on, output as CTRL.bypass | BAND_SEARCH on lol; HOLDOVER on lor | 8 discarded windows in a row: lol |
@@ -167,12 +173,9 @@ The same map is `sw/txclk_regs.h`.
 |---|---|---|
 | SLOPE_WEIGHT | 8 | the trim's A in sixteenths |
 | GAIN_TARGET | 181 | the trim's G, in 160-cycle counts |
-| SPAN_WEIGHT | 20 | near-end span estimate, s = count x SPAN_WEIGHT/64 (31%) |
 
-SPAN_WEIGHT is set at the widest span between the presets in the fits (tt 24 to 27%, ss 19 to
-21%, ff 28 to 31%), so that a near end that fails with the estimate fails the rule too and a
-good band is never stepped away from; a narrower span only costs the fourth count. The defaults
-of SLOPE_WEIGHT and GAIN_TARGET are the model's trim rule's A and G, found from the fits. `tb/logic.py` and
+The defaults of SLOPE_WEIGHT and GAIN_TARGET are the model's trim rule's A and G, found from
+the fits. `tb/logic.py` and
 `tb/lock_run.py` build the RTL with the values in the model's trim rule (or TXCLK_SLOPE_WEIGHT and
 TXCLK_GAIN_TARGET when set), and the bench's own checks use the same values.
 
@@ -216,6 +219,7 @@ tests/cases/fits.
 | no_reference_at_start | bias_en, vco_en, fs, pmid at once; lor readable; lock once the reference starts |
 | target_in_reserve_gap (ss, ff) | the fit and N (12, 10, 8) with the least scaling at which no band holds the target 5% inside its preset frequencies (ss: N = 12 at x1.022; ff: N = 8 unscaled): lock, checks as cold_start |
 | target_one_count_from_boundary (ss, ff x two seeded reference phases) | the fit scaled so that the rule's band counts 49 at mid over 48 cycles: lock within 30 us, right trim, vctrl in the window |
+| band_step_after_first_count (ss, N = 12 and 10) | the ss fit scaled, least first, so that the searched band lacks the reserve at lo and the next slower band holds it (N = 12: x0.9685, band 0 after five windows; N = 10: x0.977, band 2): one band step, three counts, lock within 30 us |
 | ring_started_fast | manual codes, ring 5% fast at ACQUIRE: lock, never held off frequency |
 | ratio_write_while_locked | lock drops, bypass, relock at N = 8 |
 | status_live_without_reference | STATUS lor 1, lock 0 within 2 us; a CTRL write during the loss is kept and applied |
