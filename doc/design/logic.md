@@ -228,8 +228,9 @@ tests/cases/fits.
 | c_bringup_walk | the C library: power-up, bypass off, ratio change, holdover recovery, bypass on, power-down, bad ratio refused without a bus access |
 | c_bringup_band_error | power-up returns the band error when no band reaches the target |
 
-Cold starts in the run of the bench by `signoff sim` at commit cba8b11 (38 cases, no failure,
-131 s):
+Cold starts in the run of the bench by `signoff sim` at commit d8cdae3 (40 cases, no failure,
+123 s of simulation); the two band-step cases locked after 27.50 us (N = 12) and 25.10 us
+(N = 10):
 
 | fit | N | lock (us) | band | trim | vctrl (V) |
 |---|---|---|---|---|---|
