@@ -36,11 +36,12 @@ def count(f, ratio, fref, cycles):
 
 
 def band_search(f_mid, target):
-    """The search's band from each band's f (Hz) at the mid preset."""
+    """The search's band from each band's f (Hz) at the mid preset: a trial band is kept when
+    its whole count over 48 cycles exceeds 48 (a band up to 1/48 fast reads 48 and is left)."""
     code = 0
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        if f_mid[trial] > target:
+        if int(SEARCH_CYCLES * f_mid[trial] / target) > SEARCH_CYCLES:
             code = trial
     return code
 

@@ -192,7 +192,9 @@ def test_reserve_rule_edges():
 
 def test_band_search():
     f_mid = [500e6 * 0.93 ** b for b in range(16)]
-    assert trim_rule.band_search(f_mid, 400e6) == 3
+    # band 3 runs at 402 MHz: its count 48.3 reads 48, not over 48, so band 2 is kept
+    assert trim_rule.band_search(f_mid, 400e6) == 2
+    assert trim_rule.band_search(f_mid, 390e6) == 3
     assert trim_rule.band_search(f_mid, 600e6) == 0
     assert trim_rule.band_search(f_mid, 100e6) == 15
 
