@@ -81,3 +81,24 @@ s = c_hi - c_lo, x = (160 - c_lo)/s, s_eff = s (1 + A (0.5 - x)); trim is the co
 that makes (4 + trim) s_eff nearest G. Since Icp R is a resistor ratio times vdd and the
 preset span is a fraction of vdd, (4 + trim) s_eff is proportional to the loop gain at every
 corner, and G sets the crossover.
+
+The constants are A = 1/2 and G = 181. A is the slope of K'(target) / K'(mean between the
+presets) against the target's place, fitted over every band of the tt and ss fits (0.51 at
+tt, 0.43 at ss, 0.31 at ff alone: 8/16 taken). With A = 1/2, every G from 175 to 186 gives
+the same band and trim in all nine cases (tt, ss, ff; N = 8, 10, 12); 181 is their middle
+(`python3 -m model.trim_rule tests/cases/fits/*.json` searches them). The rule puts tt at
+codes 0 and 1, ss at 1 and 2, ff at 0: at ff the trim has no code below the one it uses.
+
+## Results
+
+Model bench, `signoff sim signoff/txclk.toml model --corner C -j 1` (band and trim as the RTL
+chose them under tb/lock_run.py; lock_us and relock_us from the same runs).
+
+| corner | N | band | trim | fc (MHz) | margin (deg) | bw (MHz) | peaking (dB) | lock (us) | relock (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 10 | 1 | 1.284 | 65.6 | 1.930 | 1.23 | 20.8 | 3.90 |
+| tt | 10 | 6 | 0 | 1.174 | 65.7 | 1.744 | 1.32 | 20.8 | 3.88 |
+| tt | 12 | 4 | 1 | 1.302 | 65.5 | 1.961 | 1.22 | 20.8 | 3.88 |
+| ss | 8 | 6 | 2 | 1.205 | 65.3 | 1.838 | 1.11 | 20.8 | 3.88 |
+| ss | 10 | 3 | 2 | 1.223 | 65.2 | 1.869 | 1.09 | 20.8 | 3.88 |
+| ss | 12 | 1 | 2 | 1.241 | 65.2 | 1.901 | 1.08 | 21.7 | 3.88 |
