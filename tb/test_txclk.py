@@ -205,9 +205,21 @@ async def reference_gap(dut, edges):
     while start <= ref.horizon + ref.period:
         start += ref.period
     ref.stop(start - 2000, edges * ref.period)
-    drops = []
-    bench.plant.on_step.append(lambda p: drops.append(p.t) if int(dut.lock.value) == 0 else None)
+    drops, stops, discarded = [], [], []
+
+    def watch(plant):
+        if int(dut.lock.value) == 0:
+            drops.append(plant.t)
+        if int(dut.pfd_en.value) == 0:
+            stops.append(plant.t)
+        if int(dut.u_seq.u_window.done.value) and int(dut.u_seq.u_window.bad.value):
+            discarded.append(plant.t)
+    bench.plant.on_step.append(watch)
     await Timer(6, "us")
+    dut._log.info("pump stopped for %d steps of 12.5 ns; a discarded window ends in %d", len(stops),
+                  len(discarded))
+    if edges == 2:
+        assert stops and discarded, "the pump did not stop or its window was counted"
     assert not bench.plant.lor_seen, "lor rose for a short gap"
     assert int(dut.lol.value) == 0, "lol set by a short gap"
     assert not drops, f"lock dropped at {drops[:3]} ps"
@@ -316,13 +328,19 @@ async def target_in_reserve_gap(dut, corner):
 
 def step_fit(corner, ratio):
     """The fit scaled, as little as possible, so that the band the search finds lacks the
-    reserve at its lo end and the next slower band holds it."""
+    reserve at its lo end and the next slower band holds it, with both bands' mid counts at
+    least half a count from 48, so that the search's result does not rest on a count's phase."""
     import numpy as np
     from model import trim_rule
     for scale in sorted(np.linspace(0.85, 1.15, 601), key=lambda x: abs(x - 1)):
         fit = load_fit(corner, float(scale))
         mid = fit.presets["mid"]
         band = trim_rule.band_search([fit.f(b, mid) for b in range(16)], ratio * fit.fref)
+        if band == 15:
+            continue
+        counts = [48 * fit.f(b, mid) / (ratio * fit.fref) for b in (band, band + 1)]
+        if counts[0] < 49.5 or counts[1] > 47.5:
+            continue
         c_lo, c_hi = trim_rule.counts(fit, band, ratio)
         if band == 15 or 7 * c_lo - (c_hi - c_lo) <= 1064:
             continue

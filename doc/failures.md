@@ -311,3 +311,8 @@ out of the repository) until the model's fits are merged; each note names the ca
   its check takes the span as twice lo to mid from the band's own search count, and a search
   with no fast trial gives band 0 a window of its own; the case then locked after 27.50 us
   (N = 10, x0.977: 25.10 us).
+- **band_step_after_first_count found no step after the model's search began to compare whole
+  counts.** The case's scale put the searched band's mid count within a count of 48, where the
+  RTL's count reads 48 or 49 by the phase of the window, so the RTL searched the slower band at
+  once. Fix: the case takes only scales where both bands' mid counts are at least half a count
+  from 48.

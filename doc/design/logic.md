@@ -214,12 +214,12 @@ tests/cases/fits.
 | cold_start (tt, ss, ff x N = 8, 10, 12) | lock within 30 us; counts within one of the fit's; band within one of the rule's on the fit and holding the reserve; trim by the rule from the RTL's counts; vctrl in 0.35-0.80 V; lor never high |
 | calibration_cannot_succeed (all bands x0.4, x2.5) | ERROR, band_err, ring stopped, bypass; no lock |
 | reference_lost (search, trim, acquire, locked, each stopped high and low) | lor, pump off, codes frozen, STATUS live; lock again (10 us once trim is done, without a search) |
-| reference_gap (1, 2 edges) | no lor, no lol, lock held throughout |
+| reference_gap (1, 2 edges) | no lor, no lol, lock held throughout; with two edges the pump stops and that window is discarded |
 | bounce_during_acquire | lol, then the reference lost in ACQUIRE: HOLDOVER, output clock gone at most 400 ns, relock, output back to bypass |
 | no_reference_at_start | bias_en, vco_en, fs, pmid at once; lor readable; lock once the reference starts |
 | target_in_reserve_gap (ss, ff) | the fit and N (12, 10, 8) with the least scaling at which no band holds the target 5% inside its preset frequencies (ss: N = 12 at x1.022; ff: N = 8 unscaled): lock, checks as cold_start |
 | target_one_count_from_boundary (ss, ff x two seeded reference phases) | the fit scaled so that the rule's band counts 49 at mid over 48 cycles: lock within 30 us, right trim, vctrl in the window |
-| band_step_after_first_count (ss, N = 12 and 10) | the ss fit scaled, least first, so that the searched band lacks the reserve at lo and the next slower band holds it (N = 12: x0.9685, band 0 after five windows; N = 10: x0.977, band 2): one band step, three counts, lock within 30 us |
+| band_step_after_first_count (ss, N = 12 and 10) | the ss fit scaled, least first, so that the searched band lacks the reserve at lo and the next slower band holds it, both bands' mid counts at least half a count from 48 (N = 12: x0.9585, band 0 after five windows; N = 10: x0.881, band 1): one band step, three counts, lock within 30 us |
 | ring_started_fast | manual codes, ring 5% fast at ACQUIRE: lock, never held off frequency |
 | ratio_write_while_locked | lock drops, bypass, relock at N = 8 |
 | status_live_without_reference | STATUS lor 1, lock 0 within 2 us; a CTRL write during the loss is kept and applied |
