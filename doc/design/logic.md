@@ -228,17 +228,17 @@ tests/cases/fits.
 | c_bringup_walk | the C library: power-up, bypass off, ratio change, holdover recovery, bypass on, power-down, bad ratio refused without a bus access |
 | c_bringup_band_error | power-up returns the band error when no band reaches the target |
 
-Cold starts in the run of the bench by `signoff sim` at commit d8cdae3 (40 cases, no failure,
-123 s of simulation); the two band-step cases locked after 27.50 us (N = 12) and 25.10 us
-(N = 10):
+Cold starts in the run of the bench by `signoff sim` at commit d546064 (40 cases, no failure,
+130 s of simulation); the two band-step cases locked after 26.60 us (N = 12) and 25.10 us
+(N = 10), and in the bounce case the output was without a clock for at most 150 ns:
 
 | fit | N | lock (us) | band | trim | vctrl (V) |
 |---|---|---|---|---|---|
-| tt | 8 | 20.80 | 10 | 1 | 0.536 |
-| tt | 10 | 20.90 | 6 | 0 | 0.469 |
+| tt | 8 | 21.70 | 10 | 1 | 0.536 |
+| tt | 10 | 22.60 | 6 | 0 | 0.469 |
 | tt | 12 | 20.80 | 4 | 1 | 0.518 |
 | ss | 8 | 20.80 | 6 | 2 | 0.528 |
-| ss | 10 | 21.70 | 3 | 2 | 0.505 |
+| ss | 10 | 20.90 | 3 | 2 | 0.505 |
 | ss | 12 | 21.70 | 1 | 2 | 0.490 |
 | ff | 8 | 21.80 | 15 | 0 | 0.475 |
 | ff | 10 | 20.80 | 12 | 0 | 0.597 |
