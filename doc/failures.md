@@ -243,8 +243,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
 
 ## logic
 
-Runs of `tb/logic.py` on development fits (scaled copies of one made-up tuning curve, kept
-out of the repository) until the model's fits are merged; each note names the case.
+Runs of `tb/logic.py`, first on development fits (scaled copies of one made-up tuning curve,
+kept out of the repository), then on the model's fits in tests/cases/fits; each note names the
+case.
 
 - **The trim's preset for the second pair of counts.** The first draft picked lo or hi from one
   expression of the trim step and the near end, which gave lo for the last count when the near
