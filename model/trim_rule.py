@@ -1,0 +1,134 @@
+"""Band search and gain trim as the sequencer makes them (the architecture, Logic), on counts
+from the model.
+
+Band search: successive approximation on band<3:0> with vctrl at the mid preset, 48-cycle
+windows: a trial band whose count exceeds 48 is still too fast and is kept.
+Gain trim: fb counts over 160 reference cycles at the lo and hi presets, c_lo and c_hi;
+
+    s = c_hi - c_lo,   x = (160 - c_lo) / s,   s_eff = s (1 + A (0.5 - x))
+    trim = the code in 0..7 with (4 + trim) s_eff nearest G
+
+Reserve (DR-12): the counts extrapolated to the window ends, c_lo - s/7 and c_hi + s/7, put
+the target 5% inside both: 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176. A band that fails it
+steps once toward the target (faster when the target lies near the window's top end) and both
+counts are made again; a second failure is an error.
+"""
+import math
+from fractions import Fraction
+
+import numpy as np
+
+SEARCH_CYCLES = 48
+TRIM_CYCLES = 160
+# the trim's constants, found from the tt, ss and ff fits by find_constants() and carried by
+# the RTL as parameters
+A = Fraction(8, 16)
+G = 181
+
+
+class TrimError(Exception):
+    pass
+
+
+def count(f, ratio, fref, cycles):
+    """fb edges the counter sees in `cycles` reference cycles (whole counts)."""
+    return int(cycles * f / (ratio * fref))
+
+
+def band_search(f_mid, target):
+    """The search's band from each band's f (Hz) at the mid preset: a trial band is kept when
+    its whole count over 48 cycles exceeds 48 (a band up to 1/48 fast reads 48 and is left)."""
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if int(SEARCH_CYCLES * f_mid[trial] / target) > SEARCH_CYCLES:
+            code = trial
+    return code
+
+
+def reserve_ok(c_lo, c_hi):
+    s = c_hi - c_lo
+    return 7 * c_lo - s <= 1064 and 7 * c_hi + s >= 1176
+
+
+def trim_code(c_lo, c_hi, a=A, g=G):
+    """The gain trim from the two counts (exact rational arithmetic, as the RTL's)."""
+    s = c_hi - c_lo
+    if s <= 0:
+        raise TrimError(f"counts do not rise from lo to hi: {c_lo}, {c_hi}")
+    x = Fraction(TRIM_CYCLES - c_lo, s)
+    s_eff = s * (1 + Fraction(a) * (Fraction(1, 2) - x))
+    return min(range(8), key=lambda t: (abs((4 + t) * s_eff - g), t))
+
+
+def counts(fit, band, ratio):
+    lo, hi = fit.presets["lo"], fit.presets["hi"]
+    return (count(fit.f(band, lo), ratio, fit.fref, TRIM_CYCLES),
+            count(fit.f(band, hi), ratio, fit.fref, TRIM_CYCLES))
+
+
+def calibrate(fit, ratio, a=A, g=G):
+    """(band, trim, (c_lo, c_hi)) as the sequencer would reach them on this fit."""
+    target = ratio * fit.fref
+    mid = fit.presets["mid"]
+    band = band_search([fit.f(b, mid) for b in range(16)], target)
+    for attempt in range(2):
+        c_lo, c_hi = counts(fit, band, ratio)
+        if reserve_ok(c_lo, c_hi):
+            return band, trim_code(c_lo, c_hi, a, g), (c_lo, c_hi)
+        s = c_hi - c_lo
+        step = -1 if 7 * c_lo - s > 1064 else 1
+        if not 0 <= band + step <= 15:
+            break
+        band += step
+    raise TrimError(f"no band holds the target with its reserve at N = {ratio}")
+
+
+def slope_weight(fits):
+    """A in sixteenths from the curves: the local gain K' at the target against the slope
+    between the presets, (df/dv at the target) (hi - lo) / (f_hi - f_lo), fitted as a straight
+    line in the target's place x for every band and x from -0.1 to 1.1; A = -slope / value at
+    x = 0.5."""
+    xs, ys = [], []
+    for fit in fits:
+        lo, hi = fit.presets["lo"], fit.presets["hi"]
+        for b in range(16):
+            if not fit.full(b):
+                continue
+            f_lo, f_hi = fit.f(b, lo), fit.f(b, hi)
+            for x in np.linspace(-0.1, 1.1, 13):
+                v = fit.lock_voltage(b, f_lo + x * (f_hi - f_lo))
+                xs.append(x)
+                ys.append(fit.kvco(b, v) * (hi - lo) / (f_hi - f_lo))
+    p = np.polyfit(xs, ys, 1)
+    return Fraction(round(-16 * p[0] / np.polyval(p, 0.5)), 16)
+
+
+def gain_target(fits, a, ratios=(8, 10, 12), fc=1.25e6):
+    """G that puts the trimmed crossover nearest fc over every fit and ratio (the smallest
+    worst |log(fc_trimmed / fc)|; the middle of a run of equal ones); and that worst error."""
+    from .analysis import Linear
+    cases = []
+    for fit in fits:
+        for n in ratios:
+            band, _, (c_lo, c_hi) = calibrate(fit, n, a)
+            fcs = [Linear(fit, n, band, t).crossover() for t in range(8)]
+            cases.append((c_lo, c_hi, fcs))
+    worst = {g: max(abs(math.log(fcs[trim_code(c_lo, c_hi, a, g)] / fc))
+                    for c_lo, c_hi, fcs in cases) for g in range(40, 800)}
+    best = min(worst.values())
+    ties = [g for g in worst if worst[g] <= best + 1e-12]
+    return ties[len(ties) // 2], best
+
+
+def find_constants(fits):
+    a = slope_weight(fits)
+    g, err = gain_target(fits, a)
+    return a, g, err
+
+
+if __name__ == "__main__":
+    import sys
+    from .fit import Fit
+    a, g, err = find_constants([Fit.load(p) for p in sys.argv[1:]])
+    print(f"A = {a} ({a * 16}/16), G = {g}, worst crossover error {100 * (math.exp(err) - 1):.1f}%")

@@ -292,3 +292,91 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   a cycle for 3.5 us. Fix: started locked in frequency and phase, 2 us a run, reltol 3e-3.
 - **The loop bench's first run stopped at its band search.** Cause: `SIGNOFF_RATIO` arrives as
   `12.0`, which `int()` refused. Fix: the bench reads it as a number and rounds it.
+
+## model
+
+- **The model bench's first ring pass ran 14 s a point (26 minutes for 112 points at tt).**
+  Cause: every point ran 77 ns, long enough for 10 edges of the slowest band, at a 20 ps step.
+  Fix: each point's length and step from a guess of its frequency (10 edges at 0.8 of it, 50
+  steps a cycle at 1.3 times it), the mid points first and the rest guessed from them; a
+  point with too few edges or faster than its guess runs again; about 5 s a point.
+- **The first detector gain read -1.6.** Cause: the charge into vctrl was taken as minus the
+  holding source's current; the pump's current flows on through that source, so its current
+  is the charge's own sign. Fix: the source's current as is (the pfd bench's convention).
+
+## logic
+
+Runs of `tb/logic.py`, first on development fits (scaled copies of one made-up tuning curve,
+kept out of the repository), then on the model's fits in tests/cases/fits; each note names the
+case.
+
+- **The trim's preset for the second pair of counts.** The first draft picked lo or hi from one
+  expression of the trim step and the near end, which gave lo for the last count when the near
+  end was hi. Found on reading, before a run. Fix: a case on the trim step.
+- **The bench's first case read X at time 0.** The plant read the RTL's codes before the reset
+  had reached the outputs. Fix: the plant starts 1 ns after presetn falls; the reset case itself
+  checks every output with is_resolvable.
+- **A cold start used 62 s of processor time for 17 s of wall time.** scipy's matrix
+  exponential in the model ran on every core. Fix: the bench runs the simulator with one BLAS
+  and OpenMP thread; the whole suite then took 95 s.
+- **bounce_during_acquire found no HOLDOVER.** The case looked 1 ns after the reference
+  returned; the sequencer sees lor through a synchroniser on refo's falling edge, two refo
+  cycles later. Fix: the case looks 500 ns after the return.
+- **reference_lost in LOCKED failed its lock check after a correct relock.** The check compared
+  the ring's instantaneous frequency with 0.5%, which swings more than that while the loop pulls
+  in, although four exact 32-cycle windows had passed. Fix: the monitor counts fb and reference
+  edges over 64 periods and fails a lock flag held 1.6 us while they differ by more than two.
+- **cold_start ff, N = 12 chose band 6 where the rule on the fit gives 7.** Band 7's count at
+  mid is 48.4 over 48 cycles, which the counter reads as 48 and the search takes as not fast;
+  the rule on the fit compares frequencies. Both bands hold the reserve. Fix: the check takes a
+  band within one of the rule's that holds the reserve with the RTL's own counts, counts within
+  one of the fit's, and the trim from the RTL's counts by the rule.
+- **ratio_write_while_locked read bypass 0 after the write.** The case wrote CTRL with bypass
+  clear and read the pin in the refo cycle in which lock fell; bypass is registered one cycle
+  later. Fix: the case first runs locked on the loop side, then checks bypass 100 ns after lock
+  falls.
+- **target_in_reserve_gap found no case on the development fits nor on the measured ss fit.**
+  The case looked for a target outside every band's lo..hi preset frequencies; with the rule's
+  5% at the window ends (s/7 beyond each preset) such a target would need a span s of about
+  56 counts, while the measured bands span 19 to 26% (30 to 42 counts), so no such target can
+  pass. The gap of the design review is the one between the bands' 5%-inside preset ranges.
+  Fix: the case scales the fit, least first, until no band holds the target 5% inside its
+  preset frequencies while the rule at the window ends accepts one (ss fit, N = 12: x1.022).
+  At ff no N = 12 target within x0.85 to x1.15 qualifies (the bands span 28 to 31% between
+  the presets against steps of at most 10%), so the case also tries N = 10 and 8; at N = 8 the
+  unscaled ff fit has its target below the slowest band's preset range, the design review's
+  own ff case, and the loop locks there.
+- **The sequencer cycled between HOLDOVER and BAND_SEARCH without end.** Seen with the planted
+  fault (lor after two fb edges) and a ring 2.5 times fast: every search window raised lor, and
+  HOLDOVER's bound counted only the cycles of one visit. A ring more than four times the target
+  would do the same on the clean design. Fix: an eighth HOLDOVER entry without a lock between
+  is ERROR with band_err.
+- **The transistor loop's gain fitted to its phase step is 0.82 of the model's (tt, N = 12,
+  band 4, trim 2; step_error_pct 15.8, loop_gain_err_pct -17.7).** The transistors correct
+  the step about one reference period later than the model and overshoot less (-5.6% against
+  -12.3%). Cause, as far as traced: in the whole deck the ring's cycle frequency follows
+  vctrl's kick after each PFD pulse 10 to 15 ns late (0.19 of the expected change 5 ns after
+  the kick, 0.24 at 14 ns), while the ring alone (bias, vtoi, vco_core and its loads, vctrl
+  from a source) follows a 2.9 mV step to 0.87 of the curve's gain within 8 ns and holds 0.89
+  of it; the curve's own slope comes from separate starts of the ring, each measured 10 to 20
+  ns after its start. Attempt 1: C2 fitted at vctrl with the pump and vtoi attached (1.43 pF
+  against lf's 1.34 pF at tt): the model's first-period correction falls by 7%, far short of
+  the 2.3 times seen. Open: the lag in the whole deck is not traced to a device; row
+  loop_gain stays unmet.
+- **The trim counted the hi end first after most searches, and a band step took four counts.**
+  The first draft took the side of mid from the last search window, but a search that clears
+  its last bit ends one band faster than that window's trial, in the slowest band found fast
+  at mid, where the target always lies below mid. The near end's check then used a span
+  estimated as a fixed fraction of the count (8/64, then 20/64): the measured spans between the
+  presets are 19 to 31%, so a small fraction stepped away from bands that hold the target and a
+  large one let the first check pass and the pair fail. With 20/64, band_step_after_first_count
+  at the ss fit, N = 12, x0.9685 locked after 30.30 us (four counts), and again after the first
+  fix, since there no trial was fast and band 0 had no count at mid. Fix: lo is counted first,
+  its check takes the span as twice lo to mid from the band's own search count, and a search
+  with no fast trial gives band 0 a window of its own; the case then locked after 27.50 us
+  (N = 10, x0.977: 25.10 us).
+- **band_step_after_first_count found no step after the model's search began to compare whole
+  counts.** The case's scale put the searched band's mid count within a count of 48, where the
+  RTL's count reads 48 or 49 by the phase of the window, so the RTL searched the slower band at
+  once. Fix: the case takes only scales where both bands' mid counts are at least half a count
+  from 48.
