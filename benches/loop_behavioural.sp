@@ -40,6 +40,8 @@
 .param tpd    = 200e-12     $ PFD reset delay (the architecture's spur budget: <= 250 ps)
 .param tstop  = 6e-6        $ run length: lock in 2 to 3 us, then the 1 us measuring window
 .param periods = 40         $ measuring window, reference periods
+.param pm_a   = 0           $ reference phase modulation: amplitude (s) ...
+.param pm_f   = 1e6         $ ... and frequency (Hz), for the crossover measured from the response
 * the same numbers for the .control section
 .csparam nratio = {nratio}
 .csparam fref = {fref}
@@ -51,7 +53,14 @@
 .csparam periods = {periods}
 
 * ---- reference ------------------------------------------------------------------------
-Vref refsrc 0 pulse(0 {vdd} {tdref} {trref} {trref} {0.5/fref-trref} {1/fref})
+* a trapezoid in the reference's phase x = (time - tdref - theta) fref, theta = pm_a
+* sin(2 pi pm_f time): u = x - floor(x) rises over the first trref fref of each period and
+* falls from half a period on (with pm_a = 0, the pulse source it replaced)
+Bx refx 0 v = (time - {tdref} - {pm_a} * sin(2 * pi * {pm_f} * time)) * {fref}
+Bu refu 0 v = v(refx) - floor(v(refx))
+* (a braced product is pasted into a B expression without brackets: bracket it)
+Bref refsrc 0 v = {vdd} * max(0, min(1, min(v(refu) / ({trref*fref}),
++ ({0.5 + trref*fref} - v(refu)) / ({trref*fref}))))
 Rref refsrc ref 200         $ the reference's source impedance (the contract, Stimuli)
 Cref ref 0 5f               $ PFD input pin
 
@@ -98,8 +107,10 @@ C2 vctrl 0 {c2}
 * integer) is the time by which fb's rising crossing of vdd/2 trails ref's (positive: fb late).
 * ref crosses vdd/2 at tdref + trref/2 + k Tref (its 200 ohm x 5 fF adds 1 ps) and fb at each
 * multiple of 12 output cycles, so at the edges perr is the edge-to-edge error.
-Bperr perr 0 v = ((time - {tdref} - {0.5*trref})*{fref} - v(phi)/{nratio}
-+  - floor((time - {tdref} - {0.5*trref})*{fref} - v(phi)/{nratio} + 0.5)) / {fref}
+Bperr perr 0 v = ((time - {tdref} - {0.5*trref} - {pm_a}*sin(2*pi*{pm_f}*time))*{fref}
++  - v(phi)/{nratio}
++  - floor((time - {tdref} - {0.5*trref} - {pm_a}*sin(2*pi*{pm_f}*time))*{fref}
++  - v(phi)/{nratio} + 0.5)) / {fref}
 Bpabs pabs 0 v = abs(v(perr))
 
 .ic v(vctrl) = {vstart} v(nz) = {vstart} v(phi) = 0

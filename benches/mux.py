@@ -46,18 +46,11 @@ reset, as % of the loop clock's period (the faster clock). After each switch the
 follow the selected clock (every edge of it within 2 ns, and no extra edge, over 8 ns after
 a switch to pll and 16 ns after a switch to ref); a window where it does not sets the figure
 to 0 (the design review, DR-8).
-Integration: trap, xmu = 0.4 (damped): with plain trap (xmu = 0.5) the earlier bench's run at
-ff, N = 10 stopped on "timestep too small" at node pllc (obuf's output, 10 fF of planned wire)
-at 602.9 ns, while the loop clock was stopped; with xmu = 0.45 this bench's run at ff, N = 8
-stopped the same way at node xbuf.ya at 346.45 ns (the reference stopped low at 344.08 ns,
-its side's clear under way), and with 0.4 it ran. On the earlier bench's deck (tt, N = 12,
-its first 400 ns) 0.4 against 0.45 moved the shortest phase by 4.5 ps (0.2% of the period).
-A run that still stops on "Timestep too small" is run once more with gear integration, and
-the log says so: the planted omux fault (no dead-side clear) stopped at tt, N = 12 at node
-xbuf.ya at 127 ns in the whole run of d1cd744 (126.9 ns in a `signoff sim` of a patched copy),
-which made the row an error instead of a figure; that copy's deck, run by ngspice alone in
-scratch folders, ran through with gear (38 s), with xmu = 0.3 (33 s) and with a T/100 step
-(44 s); with the retry, `signoff sim` of the patched copy gave 0 at tt, N = 12.
+Integration: trap with xmu = 0.3 (damped), one method for every run; a run that stops fails
+the bench. Plain trap stopped on "timestep too small" at obuf's output while the loop clock was
+stopped, and so did xmu = 0.4 on the planted omux fault (the design failures, Benches).
+Runts: a pulse that crosses vdd/4 or 3 vdd/4 but not vdd/2 (outbench.runts) sets the leg's
+figure to 0, since the crossings of vdd/2 cannot see it.
 Time step cap T/10 between edges. The reference's 1.25 ns ramps carry extra points on their
 own straight line (REF_INNER) where the input buffer switches: without them the step control
 took a 312 ps step over a whole reference edge (tt, N = 8, the earlier omux), and the
@@ -77,7 +70,7 @@ import numpy as np
 
 sys.dont_write_bytecode = True   # no __pycache__ in the repo
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from outbench import Bench, crossings  # noqa: E402
+from outbench import Bench, crossings, runts  # noqa: E402
 
 B = Bench("mux")
 RUN, log, fail = B.run, B.log, B.fail
@@ -286,8 +279,7 @@ def pwl_ctrl(events, hi):
 
 # ---------------------------------------------------------------- deck
 tstep = T / 10
-OPTION = ".option method=trap xmu=0.4"
-GEAR = ".option method=gear"      # the one retry (see Integration)
+OPTION = ".option method=trap xmu=0.3"
 deck = f"""mux bench N={N}
 {B.includes()}
 {OPTION}
@@ -313,7 +305,7 @@ wrdata {RUN}/mux_wave.txt v(clk_p) v(clk_n) v(pllc) v(ref) v(sel_pll) v(xmux.en_
 .endc
 .end
 """
-d = B.ngspice("mux_deck", deck, "mux_wave.txt", T_END, retry=(OPTION, GEAR))
+d = B.ngspice("mux_deck", deck, "mux_wave.txt", T_END)
 tt = d[:, 0]
 sig = {"clk_p": d[:, 1], "clk_n": d[:, 3], "pll": d[:, 5], "ref": d[:, 7],
        "en_p": d[:, 9], "en_r": d[:, 11]}
@@ -343,6 +335,13 @@ for leg in ("clk_p", "clk_n"):
     k = int(np.argmin(ph))
     log("%s: shortest phase %.1f ps at %.3f ns (%s)" % (leg, ph.min() * 1e12, tcs[k] * 1e9,
                                                         "high" if rs[m][k] else "low"))
+    # a runt never reaches vdd/2, so the phases above miss it: it counts as a phase of 0
+    after = tt > T_RST
+    short = runts(tt[after], sig[leg][after], VDD)
+    if short.size:
+        res[leg] = 0.0
+        log("%s: %d runts (crossing vdd/4 or 3 vdd/4, not vdd/2), the first at %.3f ns"
+            % (leg, short.size, short[0] * 1e9))
 # follow checks on clk_p (clk_n is its complement: checked the same way, inverted)
 src = {}
 for nm in ("pll", "ref"):

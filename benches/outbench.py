@@ -5,10 +5,15 @@ bench's log in the run folder, runs ngspice decks and finds threshold crossings.
 go to stdout; every message goes to the log, and a failure ends the bench non-zero.
 """
 import os
+import re
 import subprocess
 import sys
 
 import numpy as np
+
+# a line of ngspice's log or stderr that voids its run
+NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small"
+                           r"|no such command|Unable to open")
 
 
 class Bench:
@@ -43,8 +48,9 @@ class Bench:
     def includes(self):
         return ".include %s\n.include %s\n.include %s" % (self.header, self.netlist, self.stim)
 
-    def _run(self, stem, text):
-        """Write one deck and run it; return ngspice's exit code and its log and stderr."""
+    def run_deck(self, stem, text):
+        """Write one deck and run it; a non-zero exit or an error line in its log or stderr
+        ends the bench. Returns the log."""
         dp = os.path.join(self.run, stem + ".sp")
         with open(dp, "w") as f:
             f.write(text)
@@ -53,29 +59,23 @@ class Bench:
         # stderr in a file of its own, as in the other benches (a note on stderr can land
         # inside a line written to stdout)
         with open(lp, "w") as lf, open(ep, "w") as ef:
-            r = subprocess.run(["ngspice", "-b", dp], stdout=lf, stderr=ef, cwd=self.run)
+            r = subprocess.run(["ngspice", "-b", dp], stdout=lf, stderr=ef, cwd=self.run,
+                               stdin=subprocess.DEVNULL)
         with open(lp, errors="replace") as lf, open(ep, errors="replace") as ef:
-            return r.returncode, lf.read() + ef.read()
+            out, err = lf.read(), ef.read()
+        bad = [ln.strip() for ln in (out + "\n" + err).splitlines() if NGSPICE_ERROR.search(ln)]
+        if r.returncode != 0 or bad:
+            self.fail("ngspice failed in %s: %s (see %s.log, %s.err)"
+                      % (stem, "; ".join(bad[:2]) or "exit %d" % r.returncode, stem, stem))
+        return out
 
-    def ngspice(self, stem, text, wave, t_end, retry=None):
+    def ngspice(self, stem, text, wave, t_end):
         """Write and run one deck; return the waveform file's columns (checked complete).
-        retry: (option line, its replacement); a run that stops on "Timestep too small" is
-        run once more with that replacement, the step said in the log. Any other failure,
-        or a second one, ends the bench."""
+        Any failure ends the bench: a run is never repeated with other settings."""
         wp = os.path.join(self.run, wave)
         if os.path.exists(wp):
             os.remove(wp)
-        rc, out = self._run(stem, text)
-        if rc != 0 and retry and "Timestep too small" in out and retry[0] in text:
-            stop = [ln.strip() for ln in out.splitlines() if "Timestep too small" in ln][0]
-            self.log("%s stopped: %s; run again with '%s' (%s_retry)"
-                     % (stem, stop, retry[1], stem))
-            if os.path.exists(wp):
-                os.remove(wp)
-            stem = stem + "_retry"
-            rc, out = self._run(stem, text.replace(retry[0], retry[1]))
-        if rc != 0:
-            self.fail("ngspice returned %d in %s" % (rc, stem))
+        self.run_deck(stem, text)
         if not os.path.exists(wp):
             self.fail("no waveform from " + stem)
         d = np.loadtxt(wp)
@@ -90,3 +90,21 @@ def crossings(t0, v, th):
     idx = np.nonzero(s[1:] != s[:-1])[0]
     tc = t0[idx] + (th - v[idx]) * (t0[idx + 1] - t0[idx]) / (v[idx + 1] - v[idx])
     return tc, s[idx + 1]
+
+
+def runts(t0, v, vdd, lo=0.25, hi=0.75):
+    """Pulses that cross vdd x lo or vdd x hi but not vdd/2. Between two crossings of vdd/2
+    (and before the first and after the last) a phase crosses each of the two levels at most
+    twice, away from it and back; each further pair of crossings of one level is a runt.
+    Returns the runts' start times, sorted."""
+    t0 = np.asarray(t0, dtype=float)
+    v = np.asarray(v, dtype=float)
+    mid, _ = crossings(t0, v, 0.5 * vdd)
+    found = []
+    for level in (lo * vdd, hi * vdd):
+        tc, _ = crossings(t0, v, level)
+        phase = np.searchsorted(mid, tc)
+        for k in np.unique(phase):
+            inside = tc[phase == k]
+            found += [float(inside[1 + 2 * j]) for j in range(max(0, inside.size - 2) // 2)]
+    return np.sort(np.array(found))

@@ -57,24 +57,36 @@ def test_pm_case_cli():
 
 
 def write_waveform(path, level_dbc=-45.0, ppm=-30.0, isup=-1.5e-3, vdd=1.2, tstop=2e-6,
-                   step=20e-12):
-    """Differential 480 MHz clock, PM at 40 MHz, written as ngspice wrdata would."""
+                   step=20e-12, outside=True):
+    """Differential 480 MHz clock, PM at 40 MHz, written as ngspice wrdata would. With
+    `outside`, the clock runs 2000 ppm fast, the supply current is 20 times larger and vctrl
+    0.10 V lower until 5 ns before the measured window (the 40 reference periods up to the last
+    reference edge), and the current is 20 times larger again from 2 ns after its end: a
+    window or a power interval that reaches a period too far moves every figure."""
     f = 480e6 * (1 + ppm * 1e-6)
     beta = 2 * 10 ** (level_dbc / 20)
     t = np.arange(0.0, tstop, step)
-    phase = 2 * math.pi * f * t - beta * np.sin(2 * math.pi * 40e6 * t + 0.4)
+    # reference rising edges: 40 MHz, sin(2 pi 40M t - 0.3) rising through 0
+    ref_edges = (0.3 / (2 * math.pi) + np.arange(int(tstop * 40e6) + 1)) / 40e6
+    ref_edges = ref_edges[ref_edges < tstop - step]
+    t0, t1 = ref_edges[max(0, ref_edges.size - 41)], ref_edges[-1]
+    before = (t < t0 - 5e-9) if outside else np.zeros(t.size, bool)
+    after = (t > t1 + 2e-9) if outside else np.zeros(t.size, bool)
+    freq = np.where(before, 480e6 * (1 + 2000e-6), f)
+    cycles = np.concatenate(([0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(t))))
+    phase = 2 * math.pi * cycles - beta * np.sin(2 * math.pi * 40e6 * t + 0.4)
     s = np.tanh(2 * np.sin(phase))
     p = vdd / 2 * (1 + s)
     n = vdd / 2 * (1 - s)
     ref = vdd / 2 * (1 + np.tanh(20 * np.sin(2 * math.pi * 40e6 * t - 0.3)))
     fb = vdd / 2 * (1 + np.tanh(20 * np.sin(2 * math.pi * 40e6 * t - 0.2)))
-    cur = np.full_like(t, isup)
-    vctrl = 0.55 + 0.01 * np.sin(2 * math.pi * 40e6 * t)
+    cur = np.where(before | after, 20 * isup, isup)
+    vctrl = 0.55 + 0.01 * np.sin(2 * math.pi * 40e6 * t) - np.where(before, 0.10, 0.0)
     cols = np.column_stack([t, p, n, vctrl, cur, ref, fb])
     # the columns and names of the transistor loop deck's wrdata
     np.savetxt(path, cols, fmt="%.12e",
                header="time v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)", comments="")
-    return f
+    return t0, t1
 
 
 def test_waveform_figures(tmp_path):
@@ -86,7 +98,7 @@ def test_waveform_figures(tmp_path):
     assert set(fig) == {"freq_error_ppm", "spur_dbc", "power_mw"}
     assert abs(fig["spur_dbc"] - (-45.0)) < 0.5
     assert abs(fig["freq_error_ppm"] - 30.0) < 2.0
-    assert abs(fig["power_mw"] - 1.8) < 0.018
+    assert abs(fig["power_mw"] - 1.8) < 0.002
 
 
 def test_single_ended_matches_differential(tmp_path):
@@ -154,11 +166,23 @@ def test_wrong_ratio_fails_loudly_or_reports_the_error(tmp_path):
 def test_module_call_as_the_loop_bench_makes_it(tmp_path):
     """benches/loop.py: loopmeas.measure(wave, ratio=, fref=, vdd=, periods=)."""
     wav = tmp_path / "loop_wave.txt"
-    write_waveform(wav)
+    t0, t1 = write_waveform(wav)
     res = loopmeas.measure(wav, ratio=12, fref=40e6, vdd=1.2, periods=40)
     assert abs(res["spur_dbc"] - (-45.0)) < 0.5
-    assert abs(res["power_mw"] - 1.8) < 0.018
+    assert abs(res["freq_error_ppm"] - 30.0) < 2.0
+    assert abs(res["power_mw"] - 1.8) < 0.002
     assert abs(res["vctrl_mean"] - 0.55) < 1e-3
-    assert abs(res["t1"] - res["t0"] - 1e-6) < 1e-9       # 40 reference periods
+    assert abs(res["t0"] - t0) < 0.1e-9 and abs(res["t1"] - t1) < 0.1e-9
+
+
+def test_window_reaching_outside_moves_the_figures(tmp_path):
+    """The same file measured over 41 periods reaches into the part before the window: the
+    test waveform's outside is far enough off to show it."""
+    wav = tmp_path / "loop_wave.txt"
+    write_waveform(wav)
+    res = loopmeas.measure(wav, ratio=12, fref=40e6, vdd=1.2, periods=41)
+    assert abs(res["freq_error_ppm"] - 30.0) > 10.0
+    assert abs(res["power_mw"] - 1.8) > 0.1
+    assert abs(res["vctrl_mean"] - 0.55) > 1e-3
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.measure(wav, ratio=12, fref=40e6, vdd=1.2, periods=40, isup="i(vvdd)")

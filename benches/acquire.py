@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+"""Bench `acquire`: the whole transistor loop at one ratio, acquiring from the presets.
+
+The architecture, Benches: the whole transistor deck from the preset band and trim codes and
+the mid preset voltage, the reference a quarter period off in phase, run until it has settled;
+freq_error_ppm over the last 40 reference periods. Steps:
+
+  1. pick:  band, trim and K' as the loop bench picks them (band search at mid, the band's
+            curve, the pump at the locked control voltage, the filter, the trim nearest the
+            crossover target);
+  2. align: a run of the whole deck with the PFD held off and vctrl and the R-C1 node at the
+            mid preset (0.48 vdd) gives fb's second edge and the delays from ref_in to ckr and
+            from fb to ckf; the divider's starting state follows the .ic, so the acquiring run,
+            with the same .ic, has the same edges until its PFD is enabled;
+  3. acquire: the same deck with the reference placed so that ckr rises a quarter reference
+            period before ckf at that edge, and the PFD enabled 3 ns before ckr; it runs
+            P_RUN reference periods from that edge.
+
+Figures: freq_error_ppm over the last 40 reference periods (benches/loopmeas.py); lock_us, the
+time from the first compared edge after which the PFD's phase error ckf - ckr stays within
+PHASE_BOUND of its mean over the last 40 periods; settled_ps, the largest distance from that
+mean inside the last 40 periods. The bench fails (exit 1) when settled_ps exceeds PHASE_BOUND:
+the run did not settle. Files: acquire_wave.txt (the waveform), acquire_trace.csv (one row a
+reference period: time, phase error, vctrl, periods in the bound) for tools/plot_acquire.py.
+
+Prints `name = number` on stdout only; every log goes to $SIGNOFF_DIR.
+"""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopmeas  # noqa: E402
+from loop import (FREF, R_WINDOW, RATIO_BITS, RUN, VDD, BenchError, crossover, env,  # noqa: E402
+                  filter_impedance, ngspice, pump_currents, ring_freqs, ring_stop, top_deck,
+                  values)
+
+FC_TARGET = 1.25e6          # crossover, architecture: Budgets, bandwidth (DR-1)
+MID = 0.48                  # mid preset, fraction of vdd (architecture, Frequency and control plan)
+P_RUN = 120                 # reference periods from the first compared edge (3 us)
+N_WINDOW = 40               # reference periods measured
+PHASE_BOUND = 50e-12        # settled: 100 ppm over the 1 us window moves the phase 100 ps
+
+
+def pick(ratio, tag=""):
+    """Band, trim, the locked control voltage v0, K' and the crossover, as the loop bench picks
+    them; also the band's curve (vgrid, fs) for the behavioural ring of the settle bench."""
+    target = ratio * FREF
+    vmid = MID * VDD
+    stop_mid = ring_stop(0.65 * target)
+    code, at_mid = 0, {}
+    # band search at mid, successive approximation as the sequencer does
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        (at_mid[trial],) = ring_freqs(f"{tag}sar{trial}", trial, [vmid], [stop_mid], target)
+        if at_mid[trial] > target:
+            code = trial
+    for c in (code, code + 1):
+        if c <= 15 and c not in at_mid:
+            (at_mid[c],) = ring_freqs(f"{tag}mid{c}", c, [vmid], [stop_mid], target)
+    pair = [c for c in (code, code + 1) if c in at_mid]
+    code = min(pair, key=lambda c: abs(math.log(at_mid[c] / target)))
+    # the band's curve across the window
+    vgrid = np.linspace(R_WINDOW[0], R_WINDOW[1], 5)
+    stops = [ring_stop(0.9 * at_mid[code] * math.exp(1.0 * (v - vmid))) for v in vgrid]
+    fs = np.array(ring_freqs(f"{tag}curve{code}", code, list(vgrid), stops, target))
+    if not np.all(np.diff(fs) > 0):
+        raise BenchError(f"band {code}: tuning curve not monotonic: {fs}")
+    if not fs[0] <= target <= fs[-1]:
+        raise BenchError(f"band {code} does not reach {target / 1e6:.0f} MHz inside the window")
+    v0 = float(np.interp(target, fs, vgrid))
+    poly = np.polyfit(vgrid, fs, 2)
+    kprime = float(np.polyval(np.polyder(poly), v0) / np.polyval(poly, v0))
+    # pump, filter, trim
+    up, dn = pump_currents(v0)
+    freqs = np.logspace(5, 7.5, 60)
+    zf = filter_impedance(freqs)
+    fcs = [crossover((up[t] + dn[t]) / 2, kprime, zf, freqs) for t in range(8)]
+    trim = int(np.argmin([abs(math.log(fc / FC_TARGET)) for fc in fcs]))
+    return {"band": code, "trim": trim, "v0": v0, "kprime": kprime, "fc": fcs[trim],
+            "icp": (up[trim] + dn[trim]) / 2, "f_mid": at_mid[code], "vgrid": vgrid, "fs": fs}
+
+
+def quarter_off(tckf, d_ref):
+    """Reference delay td that puts a ckr edge a quarter period before ckf's edge at tckf, the
+    earliest such edge after 1 ns; and the time of that ckr edge."""
+    t_ckr = tckf - 0.25 / FREF
+    td = t_ckr - d_ref
+    while td > 1e-9 + 1 / FREF:
+        td -= 1 / FREF
+    if td < 1e-9:
+        raise BenchError(f"no reference edge fits before ckr at {t_ckr:.4g} s")
+    return td, t_ckr
+
+
+def settling(t_ref, phase, t_first, t0):
+    """From the phase errors at each reference edge (t_ref, phase): the mean over the window
+    [t0, end], the largest distance from it there, and the time after t_first from which every
+    error stays within PHASE_BOUND of that mean (None when the last error is outside)."""
+    in_window = t_ref >= t0
+    if np.count_nonzero(in_window) < N_WINDOW - 1:
+        raise BenchError(f"{np.count_nonzero(in_window)} phase errors in the window, "
+                         f"{N_WINDOW} expected")
+    final = float(np.mean(phase[in_window]))
+    spread = float(np.max(np.abs(phase[in_window] - final)))
+    outside = np.nonzero(np.abs(phase - final) > PHASE_BOUND)[0]
+    if outside.size and outside[-1] == phase.size - 1:
+        return final, spread, None
+    k = outside[-1] + 1 if outside.size else 0
+    return final, spread, float(t_ref[k] - t_first)
+
+
+def in_bound_counts(phase, final):
+    """Consecutive reference periods with the phase error within PHASE_BOUND of `final` (the
+    lock windows' stand-in), one count a period."""
+    counts, run = [], 0
+    for p in phase:
+        run = run + 1 if abs(p - final) <= PHASE_BOUND else 0
+        counts.append(run)
+    return np.array(counts)
+
+
+def main():
+    ratio = int(round(float(env("SIGNOFF_RATIO"))))
+    if ratio not in RATIO_BITS:
+        raise BenchError(f"ratio {ratio} is not one of 8, 10, 12")
+    vmid = MID * VDD
+    p = pick(ratio)
+    code, trim = p["band"], p["trim"]
+
+    # align: PFD held off, the same .ic as the acquiring run
+    align = top_deck(code, trim, ratio, vmid, td=1e-9, t_en=400e-9, t_stop=56e-9,
+                     save=[f"meas tran tfb when v(fb)={VDD / 2} rise=2",
+                           f"meas tran tckf when v(xt.xpfd.ckf)={VDD / 2} rise=2",
+                           f"meas tran tckr when v(xt.xpfd.ckr)={VDD / 2} rise=2",
+                           "echo \"tfb = $&tfb\"", "echo \"tckf = $&tckf\"",
+                           "echo \"tckr = $&tckr\""])
+    tfb, tckf, tckr = values(ngspice("acq_align", align), ["tfb", "tckf", "tckr"])
+    d_ref = tckr - (1e-9 + 1 / FREF)    # ref_in's second edge to ckr
+    if not (0 < tckf - tfb < 1e-9 and 0 < d_ref < 2.5e-9):
+        raise BenchError(f"PFD input delays out of range: fb {tckf - tfb:.3g} s, "
+                         f"ref {d_ref:.3g} s")
+    td, t_ckr = quarter_off(tckf, d_ref)
+    t_en = t_ckr - 3e-9
+
+    # acquire: P_RUN reference periods from the first compared edge
+    t_stop = math.ceil((t_ckr + P_RUN / FREF + 1e-9) / 0.1e-9) * 0.1e-9
+    wave = RUN / "acquire_wave.txt"
+    deck = top_deck(code, trim, ratio, vmid, td=td, t_en=t_en, t_stop=t_stop,
+                    save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                          f"wrdata {wave} v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)"
+                          " v(xt.xpfd.ckr) v(xt.xpfd.ckf)"])
+    ngspice("acquire", deck)
+    res = loopmeas.measure(wave, ratio=ratio, fref=FREF, vdd=VDD, periods=N_WINDOW)
+    cols = loopmeas.read_wrdata(wave)
+    t = cols["_scale"]
+    ckr, ckf = (loopmeas.rising_edges(t, loopmeas.column(cols, name), VDD / 2, 0.1 * VDD)
+                for name in ("v(xt.xpfd.ckr)", "v(xt.xpfd.ckf)"))
+    t_ref, phase = loopmeas.phase_errors(ckr[ckr > t_en], ckf)
+    if t_ref.size < P_RUN - 1:
+        raise BenchError(f"{t_ref.size} ckr and ckf edge pairs after the PFD was enabled, "
+                         f"{P_RUN} expected")
+    final, spread, lock = settling(t_ref, phase, t_ref[0], res["t0"])
+    counts = in_bound_counts(phase, final)
+    vc = np.interp(t_ref, t, loopmeas.column(cols, "v(vctrl)"))
+    np.savetxt(RUN / "acquire_trace.csv", np.column_stack([t_ref, phase, vc, counts]),
+               fmt="%.9g", delimiter=",", header="t_ref_s,phase_s,vctrl_v,periods_in_bound",
+               comments="")
+
+    print(f"band = {code}")
+    print(f"trim = {trim}")
+    print(f"v0 = {p['v0']:.4f}")
+    print(f"kprime = {p['kprime']:.4f}")
+    print(f"fc_mhz = {p['fc'] / 1e6:.4f}")
+    print(f"f_mid_mhz = {p['f_mid'] / 1e6:.3f}")
+    print(f"start_phase_ps = {phase[0] * 1e12:.1f}")
+    print(f"locked_phase_ps = {final * 1e12:.1f}")
+    print(f"settled_ps = {spread * 1e12:.1f}")
+    if lock is not None:
+        print(f"lock_us = {lock * 1e6:.4f}")
+    print(f"vctrl_end = {res['vctrl_mean']:.4f}")
+    print(f"window_start_us = {res['t0'] * 1e6:.4f}")
+    print(f"freq_error_ppm = {res['freq_error_ppm']:.3f}")
+    if spread > PHASE_BOUND or lock is None:
+        raise BenchError(f"not settled: the phase error moves {spread * 1e12:.1f} ps from its "
+                         f"mean in the last {N_WINDOW} periods (bound "
+                         f"{PHASE_BOUND * 1e12:.0f} ps)")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, subprocess.TimeoutExpired, loopmeas.MeasureError) as error:
+        (RUN / "acquire_error.txt").write_text(str(error) + "\n")
+        sys.stderr.write(f"acquire bench failed: {error}\n".replace("=", ":"))
+        sys.exit(1)

@@ -1,0 +1,102 @@
+"""Checks of the acquire and settle benches' own measures on inputs with known answers."""
+import importlib
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+TREF = 25e-9
+
+
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory):
+    # the benches read the sign-off environment when they are imported
+    run = tmp_path_factory.mktemp("run")
+    saved = dict(os.environ)
+    os.environ.update(SIGNOFF_HEADER=str(run / "h.spice"), SIGNOFF_NETLIST=str(run / "n.spice"),
+                      SIGNOFF_DIR=str(run), SIGNOFF_VDD="1.2")
+    try:
+        yield importlib.import_module("acquire"), importlib.import_module("settle")
+    finally:
+        os.environ.clear()
+        os.environ.update(saved)
+
+
+def steps(first, later, k_step, n=120):
+    t = np.arange(n) * TREF + 40e-9
+    phase = np.where(np.arange(n) < k_step, first, later)
+    return t, phase
+
+
+@pytest.mark.parametrize("first", [300e-12, -300e-12])
+def test_lock_time_at_the_known_step(benches, first):
+    acquire, _ = benches
+    t, phase = steps(first, 12e-12, 30)
+    final, spread, lock = acquire.settling(t, phase, t[0], t[-41])
+    assert final == pytest.approx(12e-12)
+    assert spread == pytest.approx(0.0, abs=1e-18)
+    assert lock == pytest.approx(30 * TREF)
+
+
+def test_lock_time_takes_the_last_excursion(benches):
+    acquire, _ = benches
+    t, phase = steps(200e-12, 0.0, 20)
+    phase[50] = -80e-12                 # one late excursion outside the 50 ps bound
+    _, _, lock = acquire.settling(t, phase, t[0], t[-41])
+    assert lock == pytest.approx(51 * TREF)
+
+
+def test_not_settled(benches):
+    acquire, _ = benches
+    t = np.arange(120) * TREF
+    phase = np.linspace(-400e-12, 400e-12, 120)       # still moving
+    final, spread, lock = acquire.settling(t, phase, t[0], t[-41])
+    assert spread > acquire.PHASE_BOUND
+    assert lock is None
+
+
+def test_short_window_fails(benches):
+    acquire, _ = benches
+    t = np.arange(30) * TREF
+    with pytest.raises(acquire.BenchError):
+        acquire.settling(t, np.zeros(30), t[0], t[0])
+
+
+def test_counts_in_bound(benches):
+    acquire, _ = benches
+    got = acquire.in_bound_counts(np.array([0, 100e-12, 0, -10e-12, 60e-12, 0]), 0.0)
+    assert list(got) == [1, 0, 1, 2, 0, 1]
+
+
+def test_quarter_off(benches):
+    acquire, _ = benches
+    tckf, d_ref = 45.27e-9, 0.96e-9
+    td, t_ckr = acquire.quarter_off(tckf, d_ref)
+    assert t_ckr == pytest.approx(tckf - TREF / 4)       # reference early, not late
+    k = (t_ckr - d_ref - td) / TREF
+    assert k == pytest.approx(round(k), abs=1e-9)
+    assert 1e-9 <= td <= 1e-9 + TREF
+
+
+def test_integer_crossings(benches):
+    _, settle = benches
+    t = np.linspace(0, 100e-9, 7001)
+    f = 480e6
+    e = settle.integer_crossings(t, f * t + 0.25)
+    assert e.size == 48
+    assert e[0] == pytest.approx(0.75 / f, abs=1e-15)
+    assert np.allclose(np.diff(e), 1 / f, atol=1e-15)
+
+
+def test_fit_source_points_and_ends(benches):
+    _, settle = benches
+    src = settle.fit_source([0.35, 0.80], [400e6, 490e6])
+    nums = [float(x) for x in src[len("pwl(v(vctrl), "):-1].split(",")]
+    xs, ys = nums[0::2], nums[1::2]
+    assert xs == pytest.approx([0.0, 0.35, 0.80, 1.2])
+    # the end segments carry the slope 200 MHz/V on
+    assert ys == pytest.approx([330e6, 400e6, 490e6, 570e6])
