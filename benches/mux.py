@@ -1,66 +1,31 @@
 #!/usr/bin/env python3
-"""mux bench: shortest high or low phase through the bypass mux (figure mux.min_phase_pct).
+"""mux bench: shortest high or low phase through the bypass mux (figure mux.min_phase_pct,
+row mux_phase: at least 40 % of the faster clock's period, once for each N).
 
-Row mux_phase (the specification's table): "Shortest high or low phase through the bypass mux,
-% of the faster clock's period", min 40, once for each N (SIGNOFF_RATIO).
+obuf, driven by an ideal differential loop clock at N x 40 MHz with 120 ps ramps, feeds
+omux.pll; an ideal 40 MHz reference with 1 ns 10-90 % edges goes straight into omux.ref (the
+product has the pfd's refo there, with faster edges); omux.o drives odrv and each leg's four
+loads (the common stimuli's txclk_load).
 
-Deck: obuf (driven by an ideal differential loop clock at N x 40 MHz, 120 ps ramps, the
-ring's rail-to-rail form) -> omux.pll; an ideal 40 MHz reference with 1 ns 10-90% edges
-straight into omux.ref, where the product has the pfd's buffered refo (the reference path
-through the pfd is not in this bench; its 1 ns edges are slower than refo's, the harder case
-for the mux's input buffer); omux.o -> odrv -> each leg with its four loads (0.5 mm wire
-as a pi 50 fF, 44 ohm, 50 fF, and a 15 fF clock pin, four branches a leg: the common
-stimuli's txclk_load).
+One transient of eight switches after reset, every instant from a fixed seed (numpy
+default_rng(7100 + N), the same at every corner): two seeded switches each way, each after a
+seeded stretch of one loop-clock low phase; the loop clock frozen high (in the first tenth of
+the phase, the hard case for the dead-side clear) and low with pll_dead and bypass raised at
+the freeze; the reference frozen high and low with ref_dead raised and bypass dropped. Order:
+pHigh, toP, toR, rHigh, pLow, rLow, toR, toP. Each window lasts as long as its switch needs:
+the falling edges that must carry it are known from the stimulus, with margins for the gate
+delays at the slow corner (M_REQ, M_REF, M_PLL, M_CLR).
 
-What the bench runs: one transient of eight switches, all times from a fixed seed
-(numpy default_rng(7100 + N), the same at every corner), after reset (rstb up at 4 ns,
-bypass = 0, so the output starts on the loop clock, two of its falling edges after the clear):
-  - two switches ref -> pll and two pll -> ref, each at a seeded instant against the
-    reference and each after a seeded stretch of one loop-clock low phase, which sets a new
-    phase of pll against ref;
-  - the loop clock frozen in a high phase (at a seeded point in its first tenth, the hard
-    case for the dead-side clear) and in a low phase (anywhere), pll_dead and bypass raised
-    at the freeze (pll_dead is vco_en low, so the flag comes with the freeze): two switches
-    pll -> ref away from a stopped clock;
-  - the reference frozen high (first tenth) and low, ref_dead raised and bypass dropped at
-    the freeze: two switches ref -> pll away from a stopped clock. Each stop comes in the
-    first phase of its level after a seeded instant (within a reference period of the
-    window's start for the loop clock, within a loop-clock period for the reference).
-Order: pHigh, toP, toR, rHigh, pLow, rLow, toR, toP.
-This is a smaller test than the bench had before, said plainly: that bench ran eight seeded
-switches each way besides the four freezes (ten switches each way, 20 windows, 1.85 us of
-transient, 2.4 to 3.8 minutes a run in the whole run of 9ca04c9); this one runs four each way (two
-seeded switches and two away from a stopped clock), with about a quarter of the time points
-(7100 to 11600 at the fifteen corner and ratio points, against 32000 to 46600).
-Window lengths: each window lasts as long as this switch needs, not a fixed worst case. The
-switch's own edges are known from the stimulus, so the bench finds, for each switch, the
-falling edges of the old and the new clock that must carry it (the omux design: two flops a
-side on the side's own falling edge; the new side starts only after the old side's enable has
-fallen), with margins for the gate delays at the slow corner: a clock edge less than M_REQ
-after the request (or the clear) is taken as missed, the enable is taken as settled M_REF
-after a reference ramp starts and M_PLL after a loop-clock ramp starts, and a clear as done
-M_CLR after its flag. The check of the new clock starts there. The log records, for every
-switch, when the new side's enable actually rose against the start of its check.
-Figure: the shortest high or low phase of clk_p and of clk_n at vdd/2 over the whole run after
-reset, as % of the loop clock's period (the faster clock). After each switch the output must
-follow the selected clock (every edge of it within 2 ns, and no extra edge, over 8 ns after
-a switch to pll and 16 ns after a switch to ref); a window where it does not sets the figure
-to 0 (the design review, DR-8).
-Integration: trap with xmu = 0.3 (damped), one method for every run; a run that stops fails
-the bench. Plain trap stopped on "timestep too small" at obuf's output while the loop clock was
-stopped, and so did xmu = 0.4 on the planted omux fault (the design failures, Benches).
-Runts: a pulse that crosses vdd/4 or 3 vdd/4 but not vdd/2 (outbench.runts) sets the leg's
-figure to 0, since the crossings of vdd/2 cannot see it.
-Time step cap T/10 between edges. The reference's 1.25 ns ramps carry extra points on their
-own straight line (REF_INNER) where the input buffer switches: without them the step control
-took a 312 ps step over a whole reference edge (tt, N = 8, the earlier omux), and the
-latches' state at the end of that step was set by the Newton solution rather than by the
-circuit (a ref-side flop flipped); at ff, N = 10 the present omux failed to switch to ref in
-the same way with a T/10 step and switched correctly with a 25 ps step (same deck cut at 480 ns). Tried for this bench's run time on the
-earlier bench's deck (tt, N = 12, its first 400 ns, 41 s) and left out: reltol 3e-3 (35 s)
-and trtol 20 (35 s) moved the output's edges by up to 72 and 85 ps and the shortest phase by
-21 and 15 ps (1.0 and 0.7% of the period); KLU (43 s) and bypass (41 s) gave the same
-waveform and no gain: 92% of the run is the transistors' model evaluation.
+Figure: the shortest high or low phase of clk_p and of clk_n at vdd/2 after reset, % of the
+loop clock's period. It is 0 when, after a switch, the output does not follow the selected
+clock (every source edge answered within 2 ns by an output edge of the same sense, no extra
+edge, over 8 ns after a switch to pll and 16 ns after one to ref; DR-8), and 0 for a leg with a
+runt: a pulse that crosses vdd/4 or 3 vdd/4 and turns back before vdd/2 (outbench.runts).
+
+Integration: trap with xmu = 0.3 for every run, and a run that stops fails the bench; step cap
+T/10; points on each reference ramp's own straight line where omux's input buffer switches
+(REF_INNER), so the step control cannot step over a reference edge. The design failures
+(Benches, obuf omux odrv) give the runs behind each setting.
 Prints only figures on stdout; logs go to $SIGNOFF_DIR.
 """
 import os

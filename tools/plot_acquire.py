@@ -84,6 +84,7 @@ def main(argv=None):
     ax[0].set_ylabel("vctrl (V)")
     ax[1].plot(tr["t_ref_s"] * 1e6, tr["phase_s"] * 1e12, ".", ms=3, color="tab:red")
     ax[1].axhline(0, color="grey", lw=0.6)
+    ax[1].set_yscale("symlog", linthresh=50)
     ax[1].set_ylabel("ckf - ckr (ps)")
     ax[2].step(tr["t_ref_s"] * 1e6, tr["periods_in_bound"], where="post", color="tab:green")
     ax[2].axhline(LOCK_COUNT, color="grey", ls="--", lw=0.8)

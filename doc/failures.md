@@ -229,3 +229,44 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   a cycle for 3.5 us. Fix: started locked in frequency and phase, 2 us a run, reltol 3e-3.
 - **The loop bench's first run stopped at its band search.** Cause: `SIGNOFF_RATIO` arrives as
   `12.0`, which `int()` refused. Fix: the bench reads it as a number and rounds it.
+- **ratio_change could not see a lock-up.** The planted div456 decode stopped fb after 93.9 ns,
+  and the bench still printed 0 bad periods in 5. Cause: a missing fb edge only ended the
+  bench's loop, and the last step (r1 r0 11 to 10) changed nothing, since both codes are /6.
+  Fix: a long period counts once for each whole period of the longer ratio that it holds, and
+  every whole period after the last fb edge to the end of the run counts as missing. The
+  sequence is now 00, 10, 01, 11, 00 (N = 8, 12, 10, 12, 8), so every step is a real change.
+  With the planted decode the bench gives 3 bad periods at tt (a 40-cycle gap at the change to
+  10), where it gave 0.
+- **OPEN: ratio_change fails on the clean divider at tt: 1 bad period in 12.** A change from /6
+  to /4 (r1 r0 11 to 00 at 180.7 ns, 600 MHz in) gives one fb period of 10 input cycles, which
+  is neither 12 nor 8. Cause: the counter changes its modulus in the middle of a count, so the
+  period around the change holds part of each count. The old sequence never changed down from
+  /6. Not mended here: div456 would have to take a new ratio only at the end of a count, or the
+  row would have to allow a period between the old and the new ratio. The row stays unmet.
+- **The mux bench ran a run again with gear integration when trap stopped, and a run that
+  stopped twice gave no figure.** Fix: trap with xmu = 0.3 for every run, and a run that stops
+  fails the bench (no second method). The planted omux fault, which stopped at xmu = 0.4, runs
+  through at 0.3 and gives 0 at tt, N = 12 (four windows in which the output does not follow).
+  The clean bench gives 48.674 to 49.391 % at tt, N = 12.
+- **The mux bench could not see a runt.** Cause: it measured only crossings of vdd/2. Fix: a
+  pulse that crosses vdd/4 or 3 vdd/4 and turns back before vdd/2 is a runt, and a runt sets
+  that leg's figure to 0.
+- **The output benches ran ngspice without closing its input and read only its exit code.**
+  Fix: stdin from /dev/null, and an error line in the log or stderr fails the bench (mux, duty).
+- **The loopmeas tests could not tell the window or the power interval.** Cause: the test
+  waveform had the same frequency, current and vctrl from start to end. Fix: the test waveform
+  runs 2000 ppm fast with 20 times the supply current and 0.10 V less vctrl until 5 ns before
+  the window, and 20 times the current again from 2 ns after it; a 41-period window moves every
+  figure.
+- **The behavioural loop's crossover was computed from its own parameters.** Fix: its test
+  modulates the reference's phase by 50 ps at 0.8, 1.25 and 2 MHz and takes the open loop
+  L = H / (1 - H) from the fb and reference edges: |L| 1.365, 0.939 and 0.580, so the crossover
+  is 1.17 MHz (the parameters' estimate: 1.278 MHz).
+- **The behavioural reference made from the phase stood high from its first edge.** Cause:
+  ngspice pastes a braced product into a B expression without brackets, so `v(u) /
+  {trref*fref}` divided by trref and multiplied by fref. Fix: the braces are bracketed.
+- **The duty bench's operating points fell back to gmin stepping in all 359 runs of the whole
+  run of 9ca04c9.** Fix: noopiter, straight to gmin stepping. Putting the search in one ngspice
+  process kept the same bands and vctrl to 1 uV at all fifteen corner and ratio points; the
+  figures moved by the integrator's noise (duty 0.083 % at most, ff, N = 8), since a source set
+  by alter differs from the deck's value in its last bits.

@@ -191,3 +191,52 @@ PFD enabled at 22 ns):
 - vctrl stays within 0.4998 to 0.5057 V in the first microsecond; refo - fb is -253 ps at
   0.10 us, -178 ps at 1.0 us and -179.3 to -180.1 ps from 1.5 to 3.45 us.
 - tools/plot_lock.py on full2.txt: 58 kB PNG in 1.5 s.
+
+## Acquisition from the presets (benches acquire and settle)
+
+Both benches start the loop as the sequencer's ACQUIRE does with manual band and trim: the
+band and trim the loop bench would pick (band search at mid, the band's curve, the pump at the
+locked control voltage, the filter's impedance, the trim nearest the 1.25 MHz crossover),
+vctrl and the R-C1 node at the mid preset (.ic at 0.48 vdd), and the reference placed so that
+the PFD's reference clock ckr rises a quarter period (6.25 ns) before its feedback clock ckf.
+A run of the same deck with the PFD held off gives the feedback edge and the PFD's input
+delays; the divider's starting state follows the .ic, so the acquiring run with the same .ic
+has the same edges until the PFD is enabled, 3 ns before the first compared ckr edge. Each run
+lasts 120 reference periods (3 us) from that edge.
+
+| bench | oscillator and dividers | PFD, pump, filter, bias | corners | run at tt, N = 12 |
+|---|---|---|---|---|
+| acquire | transistors (the whole deck) | transistors | tt | about 25 min |
+| settle | phase integrator f(vctrl) fitted to the ring's transistors; fb from the phase / N, delayed by the measured divider delay | transistors | all | about 5 min |
+
+Figures: freq_error_ppm over the last 40 reference periods (loopmeas), lock_us (the time from
+the first compared edge after which ckf - ckr stays within 50 ps of its mean over those 40
+periods) and settled_ps (the largest distance from that mean in the window). A run whose
+settled_ps exceeds 50 ps, or whose last period lies outside the bound, fails the bench. Each
+bench writes a trace, one row a reference period, for tools/plot_acquire.py.
+
+The behavioural oscillator of settle is a current of f(vctrl) x 1 nA into 1 nF: f(vctrl) is the
+straight line through the band's five measured points across the window, carried on with the
+end segments' slopes outside it. fb is tanh(150 sin(2 pi (ph - f t_div) / N)), about 60 ps edges,
+with t_div the delay from op's rising edge through div2 and div456 to fb, measured on the ring
+and dividers in transistors at the corner. The output's edges are the times the phase crosses a
+whole number.
+
+Results at tt, N = 12 (`signoff sim signoff/txclk.toml BENCH --corner tt --at ratio=12`,
+before the PFD repair):
+
+| figure | acquire | settle |
+|---|---|---|
+| band, trim | 5, 3 | 5, 3 |
+| f(mid) of the band (MHz) | 462.87 | 462.87 |
+| locked control voltage v0 from the ring (V) | 0.6394 | 0.6394 |
+| first phase error ckf - ckr (ps) | 6232.9 | 6139.4 |
+| lock_us | 1.850 | 1.875 |
+| settled_ps | 20.8 | 22.0 |
+| vctrl over the window (V) | 0.6373 | 0.6395 |
+| freq_error_ppm | 36.804 | 47.076 |
+
+The two agree in lock time within 25 ns. The phase error still moves about 1 ps a period over
+the window in both (a tail of the filter's zero at 250 kHz), which is most of the frequency
+error; the whole deck's vctrl sits 2 mV under the ring-alone curve's value, as the loop bench
+also found.

@@ -80,12 +80,16 @@ shared with five other workers, so wall times are indicative.
   Figure: shortest high or low phase of clk_p and of clk_n at vdd/2 after reset, % of the loop
   clock's period; set to 0 if, in any window, the output does not follow the selected clock
   (16 ns check after the longest settling time: every source edge answered within 2 ns by an
-  output edge of the same sense, no extra edge). Integration (second pass): trap with
-  xmu = 0.45, time step cap T/10, and extra points on each reference ramp's own straight line
-  at 3/8, 1/2 and 5/8 of the ramp (where omux's input buffer switches), so the step control has
-  breakpoints there; see the design failures for why each is there.
+  output edge of the same sense, no extra edge). A leg with a runt (a pulse that crosses
+  vdd/4 or 3 vdd/4 and turns back before vdd/2) also gets 0. Integration: trap with xmu = 0.3
+  for every run (a run that stops fails the bench), time step cap T/10, and extra points on
+  each reference ramp's own straight line at 3/8, 1/2 and 5/8 of the ramp (where omux's input
+  buffer switches), so the step control has breakpoints there; see the design failures for
+  why each is there.
 - `benches/outbench.py`: the part the two command benches share (environment, log, failure
-  exit, the include lines, one ngspice run with its checks, threshold crossings).
+  exit, the include lines, one ngspice run with stdin closed and its log and stderr scanned
+  for errors, threshold crossings, runts); tests/test_outbench.py checks the crossings and
+  the runt finder on waveforms with known answers.
 - Planted fault `tests/faults/omux_no_dead_clear.patch`: pll_dead and ref_dead no longer reach
   the clears (rstb still does).
 
@@ -219,3 +223,11 @@ against 48.739 clean at tt, N = 10 (8 "does not follow" lines in mux_bench.log, 
 - duty bench, ss, N = 12: "ring too slow to measure" at band 8 in the band search. Cause: a
   21 ns search run gave fewer than three rising edges after 10 ns on a slow band at 125 C.
   Fix (bench): a point that shows fewer than three edges is run once more at 45 ns.
+
+### mux, one integration method and runts
+
+The bench now runs trap with xmu = 0.3 for every run, with no second method, and counts runts.
+`signoff sim signoff/txclk.toml mux --corner tt --at ratio=12`: 48.674 to 49.391 % (clk_p
+shortest phase 1029.0 ps, clk_n 1014.0 ps; no runt). The planted fault omux_no_dead_clear on a
+patched copy, same command: 0 (the output does not follow after four of the eight switches;
+the run goes through at xmu = 0.3, where it stopped at 0.4).
