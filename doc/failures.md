@@ -270,3 +270,33 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   process kept the same bands and vctrl to 1 uV at all fifteen corner and ratio points; the
   figures moved by the integrator's noise (duty 0.083 % at most, ff, N = 8), since a source set
   by alter differs from the deck's value in its last bits.
+
+## acquisition
+
+- **Phase steps of 8 to 24 ps in one period, and output edges that moved 9 to 12 ps near a
+  reference edge, in a transistor run from below lock (tt, N = 12).** Traced with short runs
+  of the whole deck at tt, band 5, vctrl 0.576 V, with the PFD held off, so that no pump acts:
+  - The whole deck for 150 ns with the reference running, against the same deck with ref_in
+    held at 0 (no coupling: the supply is ideal and the PFD is off). At the loop decks' step of
+    T/50 (reltol 3e-3), the differential output edges differ by up to 19.5 ps and move by up to
+    18 ps from one edge to the next, in a pattern that repeats every 15 ns (the beat of the ring's
+    period with the step grid), and op's edges by up to 5.6 ps. At T/200 the same pair differs
+    by 0.27 ps (outputs) and 0.08 ps (op).
+  - The ring alone with a separate, unconnected pulse source against none: at most 3.4 ps.
+  - The whole deck for 300 ns at T/50 against T/200: the PFD's feedback clock ckf falls
+    behind the fine run by 57 ps a period on average, since the ring runs 0.22 % slow at T/50
+    (trap integration at 50 steps a cycle: (w h)^2 / 12 = 0.13 % alone), and about that mean by
+    -8 to +13 ps from one period to the next: the T/50 run's own edge error.
+  Cause: the integration, not the PFD or the pump. At 50 steps a cycle each edge's time carries
+  an error of several ps that depends on where the edge falls on the step grid; the
+  reference's trapezoid corners are breakpoints that cut the step every period, so the grid,
+  and the error, repeat at the same phase between an edge and the reference. Effect on the
+  figures: in the acquisition at tt, N = 12 the output edges of the measured window lie within
+  1.55 ps rms (5.9 ps at most) of a straight line, and a least-squares frequency gives 36.0 ppm
+  against the bench's 36.8; the ring's 0.22 % is taken up by vctrl, as the loop bench's free
+  run corrects. Fix: none in the benches (T/200 costs four times the run); a figure that rests
+  on single edges (the phase error at one edge) is read with this in mind.
+- **The start-in-lock alignment held only for an identical .ic.** Cause: the divider's
+  starting state follows the operating point, so fb's first edges move with the .ic. Fix: the
+  acquire and settle benches take fb's edges from a run with the PFD held off and the same .ic
+  as the acquiring run.
