@@ -28,15 +28,7 @@ that shows fewer, or a swing under 0.3 vdd, goes on to 45 ns. vctrl is applied r
 1 uV. Each secant run is started as the duty run (to 30 ns plus 13.5 periods of a ring 2%
 slow) and stopped at 21 ns for its measurement; the duty run is the last secant run, resumed.
 Operating points go straight to gmin stepping (noopiter): the direct Newton attempt fails on
-this deck (all 359 runs of the earlier bench in the whole run of 9ca04c9 fell back to gmin
-stepping).
-Against the earlier bench (one ngspice process a run, the same search): the same bands and
-vctrl to 1 uV at all fifteen corner and ratio points; the figures moved by the integrator's
-own noise (duty 0.083% at most, at ff, N = 8; half-periods 0.37 ps at most, at sf, N = 12).
-A source set by alter differs in its last bits from the same value read from the deck, and
-the time steps follow from there: the earlier bench's own duty run, with only vctrl and b2
-set by alter, gave 49.660 / 50.906 / 49.382% against 49.670 / 50.920 / 49.391% (tt,
-N = 12).
+this deck.
 
 Figures (each printed value is judged): duty_pct of clk_p at vdd/2, of clk_n at vdd/2, and of
 the differential crossing clk_p - clk_n = 0 (clk_p high); beside them op_high_ps, op_low_ps,
@@ -44,7 +36,6 @@ on_high_ps, on_low_ps, the ring's half-periods at each leg's mid-swing (DR-10).
 Only figures go to stdout; logs go to $SIGNOFF_DIR.
 """
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -355,15 +346,9 @@ lp = os.path.join(RUN, "duty_deck.log")
 for p in (wp, lp):
     if os.path.exists(p):
         os.remove(p)
-dp = os.path.join(RUN, "duty_deck.sp")
-with open(dp, "w") as f:
-    f.write(deck)
-# stderr in a file of its own: merged into the log, a note from ngspice on stderr can land
-# inside an echoed line (the loop bench lost a measure that way)
-with open(lp, "w") as lf, open(lp[:-4] + ".err", "w") as ef:
-    r = subprocess.run(["ngspice", "-b", dp], stdout=lf, stderr=ef, cwd=RUN)
-if r.returncode != 0:
-    fail("ngspice returned %d in duty_deck (see duty_deck.log, duty_deck.err)" % r.returncode)
+# stderr goes to a file of its own (Bench.run_deck): merged into the log, a note from ngspice
+# on stderr can land inside an echoed line (the loop bench lost a measure that way)
+B.run_deck("duty_deck", deck)
 chosen = None
 with open(lp) as lf:
     for ln in lf:
