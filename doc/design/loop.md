@@ -222,21 +222,21 @@ with t_div the delay from op's rising edge through div2 and div456 to fb, measur
 and dividers in transistors at the corner. The output's edges are the times the phase crosses a
 whole number.
 
-Results at tt, N = 12 (`signoff sim signoff/txclk.toml BENCH --corner tt --at ratio=12`,
-before the PFD repair):
+Results at tt with the first cut's PFD, which has no frequency detection (`signoff sim
+signoff/txclk.toml BENCH --corner tt --at ratio=N`; the acquire run takes about 25 minutes):
 
-| figure | acquire | settle |
-|---|---|---|
-| band, trim | 5, 3 | 5, 3 |
-| f(mid) of the band (MHz) | 462.87 | 462.87 |
-| locked control voltage v0 from the ring (V) | 0.6394 | 0.6394 |
-| first phase error ckf - ckr (ps) | 6232.9 | 6139.4 |
-| lock_us | 1.850 | 1.875 |
-| settled_ps | 20.8 | 22.0 |
-| vctrl over the window (V) | 0.6373 | 0.6395 |
-| freq_error_ppm | 36.804 | 47.076 |
+| figure | acquire N = 12 | settle N = 12 | acquire N = 10 | settle N = 10 | settle N = 8 |
+|---|---|---|---|---|---|
+| band, trim | 5, 3 | 5, 3 | 7, 2 | 7, 2 | 11, 2 |
+| f(mid) of the band (MHz) | 462.87 | 462.87 | 404.51 | 404.51 | 312.34 |
+| v0 from the ring alone (V) | 0.6394 | 0.6394 | 0.5598 | 0.5598 | 0.6170 |
+| first ckf - ckr (ps) | 6232.9 | 6139.4 | 6231.8 | 6148.5 | 6140.2 |
+| lock_us | 1.850 | 1.875 | 1.950 | 1.975 | 1.650 |
+| settled_ps | 20.8 | 22.0 | 39.4 | 30.4 | 2.0 |
+| vctrl over the window (V) | 0.6373 | 0.6395 | 0.5587 | 0.5597 | 0.6170 |
+| freq_error_ppm | 36.804 | 47.076 | 81.048 | 49.356 | 4.775 |
 
-The two agree in lock time within 25 ns. The phase error still moves about 1 ps a period over
-the window in both (a tail of the filter's zero at 250 kHz), which is most of the frequency
-error; the whole deck's vctrl sits 2 mV under the ring-alone curve's value, as the loop bench
-also found.
+The two benches agree in lock time within 25 ns. At N = 12 and 10 the phase error still moves
+about 1 to 2 ps a period over the window (the tail of the filter's zero at 250 kHz), which is
+most of the frequency error; the whole deck's vctrl sits 1 to 2 mV under the ring-alone
+curve's value, as the loop bench also found.
