@@ -40,7 +40,7 @@ from loop import (FREF, R_WINDOW, RATIO_BITS, RUN, VDD, BenchError, crossover, e
 
 FC_TARGET = 1.25e6          # crossover, architecture: Budgets, bandwidth (DR-1)
 MID = 0.48                  # mid preset, fraction of vdd (architecture, Frequency and control plan)
-P_RUN = 120                 # reference periods from the first compared edge (3 us)
+P_RUN = 200                 # reference periods from the first compared edge (5 us)
 N_WINDOW = 40               # reference periods measured
 PHASE_BOUND = 50e-12        # settled: 100 ppm over the 1 us window moves the phase 100 ps
 
