@@ -1,0 +1,76 @@
+#!/usr/bin/env bash
+# Corner crossings, outside CI: each block's shortest bench once at ss devices and -40 C, at
+# ff devices and 125 C at 1.14 V, and with the passives crossed against the devices (ff
+# devices with wcs rppd and cmim, ss devices with bcs). The crossed passives need corners the
+# locked limits do not hold, so a configuration made here (build/crossings/crossings.toml)
+# includes the sign-off configuration and adds them; nothing of it is committed.
+#   benches/crossings.sh [CASE ...]   cases: ss_cold ff_hot ff_wcs ss_bcs (default: all);
+#   BENCHES="bias vtoi" and JOBS=1 narrow a run
+# Each run's output is build/crossings/CASE/BENCH.log; the last lines of the script give one
+# table row a run (a run that fails or misses says so). Exits non-zero when any run fails.
+set -u -o pipefail
+cd "$(dirname "$0")/.."
+OUT=build/crossings
+mkdir -p "$OUT"
+
+# crossed passives: the devices' own supply and temperature, the other passives
+cat > "$OUT/crossings.toml" <<'TOML'
+# made by benches/crossings.sh: the sign-off configuration and two crossed corners
+include = "signoff/txclk.toml"
+name = "txclk-crossings"
+
+[[corner]]
+name = "ff_wcs"
+process = "ff"
+vdd = 1.26
+temp = -40
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+
+[[corner]]
+name = "ss_bcs"
+process = "ss"
+vdd = 1.14
+temp = 125
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+TOML
+
+# block: its shortest bench (mux and div at N = 12, the fastest loop clock)
+BENCHES=${BENCHES:-"bias vtoi vco pfden cp divratio mux"}
+CASES=${*:-ss_cold ff_hot ff_wcs ss_bcs}
+
+status=0
+rows=()
+for case in $CASES; do
+  case $case in
+    ss_cold) args=(signoff/txclk.toml --corner ss --at temp=-40) ;;
+    ff_hot)  args=(signoff/txclk.toml --corner ff --at temp=125 --at vdd=1.14) ;;
+    ff_wcs)  args=("$OUT/crossings.toml" --corner ff_wcs) ;;
+    ss_bcs)  args=("$OUT/crossings.toml" --corner ss_bcs) ;;
+    *) echo "crossings: unknown case $case" >&2; exit 2 ;;
+  esac
+  mkdir -p "$OUT/$case"
+  for bench in $BENCHES; do
+    extra=()
+    [ "$bench" = mux ] && extra=(--at ratio=12)
+    log="$OUT/$case/$bench.log"
+    if signoff sim "${args[0]}" "$bench" "${args[@]:1}" "${extra[@]}" -j "${JOBS:-2}" --samples 0 \
+        --out "$OUT/$case/$bench" > "$log" 2>&1 < /dev/null; then
+      rows_all=$(grep -c "^row " "$log")
+      rows_met=$(grep -c "^row [^,]*, met " "$log")
+      if [ "$rows_all" -gt 0 ] && [ "$rows_met" = "$rows_all" ]; then
+        result="met ($rows_all rows)"
+      else
+        result="not met: $((rows_all - rows_met)) of $rows_all rows"; status=1
+      fi
+    else
+      result="run failed"; status=1
+    fi
+    rows+=("| $case | $bench | $result | $log |")
+  done
+done
+printf '%s\n' "${rows[@]}"
+exit $status

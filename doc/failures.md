@@ -304,6 +304,19 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   against the bench's 36.8; the ring's 0.22 % is taken up by vctrl, as the loop bench's free
   run corrects. Fix: none in the benches (T/200 costs four times the run); a figure that rests
   on single edges (the phase error at one edge) is read with this in mind.
+- **After the analog repairs (the PFD with frequency detection, vtoi), 3 us did not settle at
+  tt.** N = 12 picked band 4, whose f(mid) is 495.16 MHz, 3.2 % fast. acquire (120 periods):
+  134.05 ppm and the phase still 88.5 ps from its mean over the window, so the bench failed;
+  settle: 114.3 ppm, 83.9 ps; settle N = 8 (band 10, 326.08 MHz, 1.9 % fast): 107.6 ppm,
+  57.8 ps. Cause: from a start fast in frequency the phase swings to -3.7 ns before it turns,
+  and the filter's slow tail (about 0.5 us) carries it past 3 us. Fix: 200 reference periods
+  (5 us); settle at tt, N = 12 then gives 1.79 ppm with the phase within 1.8 ps of its mean
+  (lock_us 2.50).
+- **OPEN: in settle at tt, N = 8 (3 us run, after the analog repairs) the phase stood at
+  -62 ps for 20 periods with vctrl flat, then moved to -13 ps within 4 periods.** A flat zone
+  in the charge of the PFD and pump against phase would do this; not traced further (the pfd
+  bench's dead-zone figure is the analog repairs' own). The 5 us run ends within 0.6 ps of
+  its mean (0.012 ppm).
 - **The start-in-lock alignment held only for an identical .ic.** Cause: the divider's
   starting state follows the operating point, so fb's first edges move with the .ic. Fix: the
   acquire and settle benches take fb's edges from a run with the PFD held off and the same .ic

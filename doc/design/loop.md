@@ -202,12 +202,14 @@ the PFD's reference clock ckr rises a quarter period (6.25 ns) before its feedba
 A run of the same deck with the PFD held off gives the feedback edge and the PFD's input
 delays; the divider's starting state follows the .ic, so the acquiring run with the same .ic
 has the same edges until the PFD is enabled, 3 ns before the first compared ckr edge. Each run
-lasts 120 reference periods (3 us) from that edge.
+lasts 200 reference periods (5 us) from that edge: 3 us, the architecture's acquisition budget,
+did not settle from a start 3 % fast after the PFD detected frequency (the design failures,
+acquisition).
 
 | bench | oscillator and dividers | PFD, pump, filter, bias | corners | run at tt, N = 12 |
 |---|---|---|---|---|
-| acquire | transistors (the whole deck) | transistors | tt | about 25 min |
-| settle | phase integrator f(vctrl) fitted to the ring's transistors; fb from the phase / N, delayed by the measured divider delay | transistors | all | about 5 min |
+| acquire | transistors (the whole deck) | transistors | tt | about 40 min |
+| settle | phase integrator f(vctrl) fitted to the ring's transistors; fb from the phase / N, delayed by the measured divider delay | transistors | all | about 7 min |
 
 Figures: freq_error_ppm over the last 40 reference periods (loopmeas), lock_us (the time from
 the first compared edge after which ckf - ckr stays within 50 ps of its mean over those 40
@@ -222,8 +224,9 @@ with t_div the delay from op's rising edge through div2 and div456 to fb, measur
 and dividers in transistors at the corner. The output's edges are the times the phase crosses a
 whole number.
 
-Results at tt with the first cut's PFD, which has no frequency detection (`signoff sim
-signoff/txclk.toml BENCH --corner tt --at ratio=N`; the acquire run takes about 25 minutes):
+Results at tt with the first cut's PFD, which has no frequency detection, and 120 periods
+(`signoff sim signoff/txclk.toml BENCH --corner tt --at ratio=N`; an acquire run took about 25
+minutes):
 
 | figure | acquire N = 12 | settle N = 12 | acquire N = 10 | settle N = 10 | settle N = 8 |
 |---|---|---|---|---|---|
@@ -240,3 +243,19 @@ The two benches agree in lock time within 25 ns. At N = 12 and 10 the phase erro
 about 1 to 2 ps a period over the window (the tail of the filter's zero at 250 kHz), which is
 most of the frequency error; the whole deck's vctrl sits 1 to 2 mV under the ring-alone
 curve's value, as the loop bench also found.
+
+Results at tt after the analog repairs (the PFD with frequency detection, vtoi), 200 periods:
+
+| figure | settle N = 8 | settle N = 10 | settle N = 12 |
+|---|---|---|---|
+| band, trim | 10, 2 | 7, 2 | 4, 2 |
+| f(mid) of the band (MHz) | 326.08 | 401.50 | 495.16 |
+| v0 from the ring alone (V) | 0.5491 | 0.5705 | 0.5310 |
+| divider delay, op to fb (ps) | 584.1 | 556.2 | 544.1 |
+| first ckf - ckr (ps) | 6170.9 | 6163.7 | 6149.9 |
+| lock_us | 2.725 | 1.875 | 2.500 |
+| settled_ps | 0.6 | 0.2 | 1.8 |
+| freq_error_ppm | 0.012 | 0.009 | 1.788 |
+
+With 120 periods the same tree gave 107.6 ppm (N = 8), 43.1 ppm (N = 10) and 114.3 ppm
+(N = 12) in settle, and 134.05 ppm in acquire at N = 12 (not settled: 88.5 ps).
