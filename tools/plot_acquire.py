@@ -5,7 +5,8 @@ Generates one small PNG (three panels, shared time axis) from the files the acqu
 the settle bench) writes in its run folder:
   top:    vctrl (V) from the waveform (acquire_wave.txt), its mean over each reference period
           and its min-max band, with the control window's ends 0.35 and 0.80 V when in view;
-  middle: the PFD's phase error ckf - ckr (ps) at each reference edge (acquire_trace.csv);
+  middle: the PFD's phase error ckf - ckr (ps) at each reference edge (acquire_trace.csv),
+          linear within 50 ps and logarithmic outside;
   bottom: the reference periods in a row with the phase error within 50 ps of its final mean,
           the stand-in for the lock windows' count, with 128 (four 32-cycle windows) dashed.
 
@@ -84,7 +85,9 @@ def main(argv=None):
     ax[0].set_ylabel("vctrl (V)")
     ax[1].plot(tr["t_ref_s"] * 1e6, tr["phase_s"] * 1e12, ".", ms=3, color="tab:red")
     ax[1].axhline(0, color="grey", lw=0.6)
-    ax[1].set_yscale("symlog", linthresh=50)
+    ax[1].set_yscale("symlog", linthresh=50, linscale=0.5)
+    ax[1].set_yticks([-1000, -100, 0, 100, 1000])
+    ax[1].set_yticklabels(["-1000", "-100", "0", "100", "1000"])
     ax[1].set_ylabel("ckf - ckr (ps)")
     ax[2].step(tr["t_ref_s"] * 1e6, tr["periods_in_bound"], where="post", color="tab:green")
     ax[2].axhline(LOCK_COUNT, color="grey", ls="--", lw=0.8)

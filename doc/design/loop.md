@@ -246,16 +246,24 @@ curve's value, as the loop bench also found.
 
 Results at tt after the analog repairs (the PFD with frequency detection, vtoi), 200 periods:
 
-| figure | settle N = 8 | settle N = 10 | settle N = 12 |
-|---|---|---|---|
-| band, trim | 10, 2 | 7, 2 | 4, 2 |
-| f(mid) of the band (MHz) | 326.08 | 401.50 | 495.16 |
-| v0 from the ring alone (V) | 0.5491 | 0.5705 | 0.5310 |
-| divider delay, op to fb (ps) | 584.1 | 556.2 | 544.1 |
-| first ckf - ckr (ps) | 6170.9 | 6163.7 | 6149.9 |
-| lock_us | 2.725 | 1.875 | 2.500 |
-| settled_ps | 0.6 | 0.2 | 1.8 |
-| freq_error_ppm | 0.012 | 0.009 | 1.788 |
+| figure | settle N = 8 | settle N = 10 | settle N = 12 | acquire N = 12 |
+|---|---|---|---|---|
+| band, trim | 10, 2 | 7, 2 | 4, 2 | 4, 2 |
+| f(mid) of the band (MHz) | 326.08 | 401.50 | 495.16 | 495.16 |
+| v0 from the ring alone (V) | 0.5491 | 0.5705 | 0.5310 | 0.5310 |
+| divider delay, op to fb (ps) | 584.1 | 556.2 | 544.1 | (transistors) |
+| first ckf - ckr (ps) | 6170.9 | 6163.7 | 6149.9 | 6231.0 |
+| lock_us | 2.725 | 1.875 | 2.500 | 2.325 |
+| settled_ps | 0.6 | 0.2 | 1.8 | 0.6 |
+| vctrl over the window (V) | 0.5491 | 0.5705 | 0.5310 | 0.5281 |
+| freq_error_ppm | 0.012 | 0.009 | 1.788 | 3.979 |
+
+The acquire run at N = 12 took 41 minutes; doc/plots/acquire_tt_n12.png is drawn from it by
+tools/plot_acquire.py. From the start 3.2 % fast the phase error swings to -3.9 ns, comes back
+over 2 us, and moves from -60 ps to -21 ps in about ten periods (steps up to 11 ps a period
+between -50 and -27 ps) while vctrl stays within 0.2 mV, then holds: the PFD and pump's charge
+against phase is steeper there than outside (the pfd bench's gain figures are the analog
+repairs' own). The settle runs at N = 8 show the same approach.
 
 With 120 periods the same tree gave 107.6 ppm (N = 8), 43.1 ppm (N = 10) and 114.3 ppm
 (N = 12) in settle, and 134.05 ppm in acquire at N = 12 (not settled: 88.5 ps).
