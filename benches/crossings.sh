@@ -57,17 +57,18 @@ for case in $CASES; do
     extra=()
     [ "$bench" = mux ] && extra=(--at ratio=12)
     log="$OUT/$case/$bench.log"
-    if signoff sim "${args[0]}" "$bench" "${args[@]:1}" "${extra[@]}" -j "${JOBS:-2}" --samples 0 \
-        --out "$OUT/$case/$bench" > "$log" 2>&1 < /dev/null; then
-      rows_all=$(grep -c "^row " "$log")
-      rows_met=$(grep -c "^row [^,]*, met " "$log")
-      if [ "$rows_all" -gt 0 ] && [ "$rows_met" = "$rows_all" ]; then
-        result="met ($rows_all rows)"
-      else
-        result="not met: $((rows_all - rows_met)) of $rows_all rows"; status=1
-      fi
-    else
+    # signoff sim exits non-zero when a row is missed: the rows in its output decide
+    signoff sim "${args[0]}" "$bench" "${args[@]:1}" "${extra[@]}" -j "${JOBS:-2}" --samples 0 \
+      --out "$OUT/$case/$bench" > "$log" 2>&1 < /dev/null
+    rows_all=$(grep -c "^row " "$log")
+    rows_met=$(grep -c "^row [^,]*, met " "$log")
+    if [ "$rows_all" = 0 ]; then
       result="run failed"; status=1
+    elif [ "$rows_met" = "$rows_all" ]; then
+      result="met ($rows_all rows)"
+    else
+      result="not met: $(grep "^row " "$log" | grep -v "^row [^,]*, met " | sed 's/^row \([^,]*\),.*/\1/' | tr '\n' ' ')"
+      status=1
     fi
     rows+=("| $case | $bench | $result | $log |")
   done
