@@ -26,8 +26,8 @@ prints one row a run.
 
 ## Results
 
-Run once, `JOBS=1 benches/crossings.sh` on the tree with the analog repairs merged (PFD, vtoi;
-vco_core's sinks not yet repaired), 22:11 to 22:23 UTC on one core; each run's log is
+Run once, `JOBS=1 benches/crossings.sh` on the tree with the analog repairs of 24c6104 merged
+(PFD, vtoi), 22:11 to 22:23 UTC on one core; each run's log is
 build/crossings/CASE/BENCH.log. The vco bench runs both temperatures in the crossed-passive
 cases and the one given by --at in the others.
 
@@ -68,7 +68,7 @@ Misses, by block:
 |---|---|---|---|
 | vtoi | vtoi_settle (16.03 %, max 0.5 %) | ss_cold only | not run here |
 | vtoi | i2_noise | all four | yes (pending, DR-4) |
-| vco_core | sink_vds (0.053 to 0.109 V, min 0.25 V) | all four | the sinks' repair is not in this tree |
+| vco_core | sink_vds (0.053 to 0.109 V, min 0.25 V) | all four | not run here (the row came with 24c6104) |
 | div456 | ratio_change (1 period) | all four | yes, at tt (the design failures, Benches) |
 
 vtoi_settle at ss devices and -40 C is the crossings' own find: I2 is 16 % from its settled

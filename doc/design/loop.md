@@ -246,17 +246,19 @@ curve's value, as the loop bench also found.
 
 Results at tt after the analog repairs (the PFD with frequency detection, vtoi), 200 periods:
 
-| figure | settle N = 8 | settle N = 10 | settle N = 12 | acquire N = 12 |
-|---|---|---|---|---|
-| band, trim | 10, 2 | 7, 2 | 4, 2 | 4, 2 |
-| f(mid) of the band (MHz) | 326.08 | 401.50 | 495.16 | 495.16 |
-| v0 from the ring alone (V) | 0.5491 | 0.5705 | 0.5310 | 0.5310 |
-| divider delay, op to fb (ps) | 584.1 | 556.2 | 544.1 | (transistors) |
-| first ckf - ckr (ps) | 6170.9 | 6163.7 | 6149.9 | 6231.0 |
-| lock_us | 2.725 | 1.875 | 2.500 | 2.325 |
-| settled_ps | 0.6 | 0.2 | 1.8 | 0.6 |
-| vctrl over the window (V) | 0.5491 | 0.5705 | 0.5310 | 0.5281 |
-| freq_error_ppm | 0.012 | 0.009 | 1.788 | 3.979 |
+| figure | settle N = 8 | settle N = 10 | settle N = 12 | acquire N = 10 | acquire N = 12 |
+|---|---|---|---|---|---|
+| band, trim | 10, 2 | 7, 2 | 4, 2 | 7, 2 | 4, 2 |
+| f(mid) of the band (MHz) | 326.08 | 401.50 | 495.16 | 401.50 | 495.16 |
+| v0 from the ring alone (V) | 0.5491 | 0.5705 | 0.5310 | 0.5705 | 0.5310 |
+| divider delay, op to fb (ps) | 584.1 | 556.2 | 544.1 | (transistors) | (transistors) |
+| first ckf - ckr (ps) | 6170.9 | 6163.7 | 6149.9 | 6232.0 | 6231.0 |
+| lock_us | 2.725 | 1.875 | 2.500 | 2.050 | 2.325 |
+| settled_ps | 0.6 | 0.2 | 1.8 | 0.2 | 0.6 |
+| vctrl over the window (V) | 0.5491 | 0.5705 | 0.5310 | 0.5702 | 0.5281 |
+| freq_error_ppm | 0.012 | 0.009 | 1.788 | 1.527 | 3.979 |
+
+acquire at N = 8 has not been run on this tree.
 
 The acquire run at N = 12 took 41 minutes; doc/plots/acquire_tt_n12.png is drawn from it by
 tools/plot_acquire.py. From the start 3.2 % fast the phase error swings to -3.9 ns, comes back
