@@ -380,3 +380,88 @@ case.
   RTL's count reads 48 or 49 by the phase of the window, so the RTL searched the slower band at
   once. Fix: the case takes only scales where both bands' mid counts are at least half a count
   from 48.
+
+- **ratio_change could not see a lock-up.** The planted div456 decode stopped fb after 93.9 ns,
+  and the bench still printed 0 bad periods in 5. Cause: a missing fb edge only ended the
+  bench's loop, and the last step (r1 r0 11 to 10) changed nothing, since both codes are /6.
+  Fix: a long period counts once for each whole period of the longer ratio that it holds, and
+  every whole period after the last fb edge to the end of the run counts as missing. The
+  sequence is now 00, 10, 01, 11, 00 (N = 8, 12, 10, 12, 8), so every step is a real change.
+  With the planted decode the bench gives 3 bad periods at tt (a 40-cycle gap at the change to
+  10), where it gave 0.
+- **OPEN: ratio_change fails on the clean divider at tt: 1 bad period in 12.** A change from /6
+  to /4 (r1 r0 11 to 00 at 180.7 ns, 600 MHz in) gives one fb period of 10 input cycles, which
+  is neither 12 nor 8. Cause: the counter changes its modulus in the middle of a count, so the
+  period around the change holds part of each count. The old sequence never changed down from
+  /6. Not mended here: div456 would have to take a new ratio only at the end of a count, or the
+  row would have to allow a period between the old and the new ratio. The row stays unmet.
+- **The mux bench ran a run again with gear integration when trap stopped, and a run that
+  stopped twice gave no figure.** Fix: trap with xmu = 0.3 for every run, and a run that stops
+  fails the bench (no second method). The planted omux fault, which stopped at xmu = 0.4, runs
+  through at 0.3 and gives 0 at tt, N = 12 (four windows in which the output does not follow).
+  The clean bench gives 48.674 to 49.391 % at tt, N = 12.
+- **The mux bench could not see a runt.** Cause: it measured only crossings of vdd/2. Fix: a
+  pulse that crosses vdd/4 or 3 vdd/4 and turns back before vdd/2 is a runt, and a runt sets
+  that leg's figure to 0.
+- **The output benches ran ngspice without closing its input and read only its exit code.**
+  Fix: stdin from /dev/null, and an error line in the log or stderr fails the bench (mux, duty).
+- **The loopmeas tests could not tell the window or the power interval.** Cause: the test
+  waveform had the same frequency, current and vctrl from start to end. Fix: the test waveform
+  runs 2000 ppm fast with 20 times the supply current and 0.10 V less vctrl until 5 ns before
+  the window, and 20 times the current again from 2 ns after it; a 41-period window moves every
+  figure.
+- **The behavioural loop's crossover was computed from its own parameters.** Fix: its test
+  modulates the reference's phase by 50 ps at 0.8, 1.25 and 2 MHz and takes the open loop
+  L = H / (1 - H) from the fb and reference edges: |L| 1.365, 0.939 and 0.580, so the crossover
+  is 1.17 MHz (the parameters' estimate: 1.278 MHz).
+- **The behavioural reference made from the phase stood high from its first edge.** Cause:
+  ngspice pastes a braced product into a B expression without brackets, so `v(u) /
+  {trref*fref}` divided by trref and multiplied by fref. Fix: the braces are bracketed.
+- **The duty bench's operating points fell back to gmin stepping in all 359 runs of the whole
+  run of 9ca04c9.** Fix: noopiter, straight to gmin stepping. Putting the search in one ngspice
+  process kept the same bands and vctrl to 1 uV at all fifteen corner and ratio points; the
+  figures moved by the integrator's noise (duty 0.083 % at most, ff, N = 8), since a source set
+  by alter differs from the deck's value in its last bits.
+
+## acquisition
+
+- **Phase steps of 8 to 24 ps in one period, and output edges that moved 9 to 12 ps near a
+  reference edge, in a transistor run from below lock (tt, N = 12).** Traced with short runs
+  of the whole deck at tt, band 5, vctrl 0.576 V, with the PFD held off, so that no pump acts:
+  - The whole deck for 150 ns with the reference running, against the same deck with ref_in
+    held at 0 (no coupling: the supply is ideal and the PFD is off). At the loop decks' step of
+    T/50 (reltol 3e-3), the differential output edges differ by up to 19.5 ps and move by up to
+    18 ps from one edge to the next, in a pattern that repeats every 15 ns (the beat of the ring's
+    period with the step grid), and op's edges by up to 5.6 ps. At T/200 the same pair differs
+    by 0.27 ps (outputs) and 0.08 ps (op).
+  - The ring alone with a separate, unconnected pulse source against none: at most 3.4 ps.
+  - The whole deck for 300 ns at T/50 against T/200: the PFD's feedback clock ckf falls
+    behind the fine run by 57 ps a period on average, since the ring runs 0.22 % slow at T/50
+    (trap integration at 50 steps a cycle: (w h)^2 / 12 = 0.13 % alone), and about that mean by
+    -8 to +13 ps from one period to the next: the T/50 run's own edge error.
+  Cause: the integration, not the PFD or the pump. At 50 steps a cycle each edge's time carries
+  an error of several ps that depends on where the edge falls on the step grid; the
+  reference's trapezoid corners are breakpoints that cut the step every period, so the grid,
+  and the error, repeat at the same phase between an edge and the reference. Effect on the
+  figures: in the acquisition at tt, N = 12 the output edges of the measured window lie within
+  1.55 ps rms (5.9 ps at most) of a straight line, and a least-squares frequency gives 36.0 ppm
+  against the bench's 36.8; the ring's 0.22 % is taken up by vctrl, as the loop bench's free
+  run corrects. Fix: none in the benches (T/200 costs four times the run); a figure that rests
+  on single edges (the phase error at one edge) is read with this in mind.
+- **After the analog repairs (the PFD with frequency detection, vtoi), 3 us did not settle at
+  tt.** N = 12 picked band 4, whose f(mid) is 495.16 MHz, 3.2 % fast. acquire (120 periods):
+  134.05 ppm and the phase still 88.5 ps from its mean over the window, so the bench failed;
+  settle: 114.3 ppm, 83.9 ps; settle N = 8 (band 10, 326.08 MHz, 1.9 % fast): 107.6 ppm,
+  57.8 ps. Cause: from a start fast in frequency the phase swings to -3.7 ns before it turns,
+  and the filter's slow tail (about 0.5 us) carries it past 3 us. Fix: 200 reference periods
+  (5 us); settle at tt, N = 12 then gives 1.79 ppm with the phase within 1.8 ps of its mean
+  (lock_us 2.50).
+- **OPEN: in settle at tt, N = 8 (3 us run, after the analog repairs) the phase stood at
+  -62 ps for 20 periods with vctrl flat, then moved to -13 ps within 4 periods.** A flat zone
+  in the charge of the PFD and pump against phase would do this; not traced further (the pfd
+  bench's dead-zone figure is the analog repairs' own). The 5 us run ends within 0.6 ps of
+  its mean (0.012 ppm).
+- **The start-in-lock alignment held only for an identical .ic.** Cause: the divider's
+  starting state follows the operating point, so fb's first edges move with the .ic. Fix: the
+  acquire and settle benches take fb's edges from a run with the PFD held off and the same .ic
+  as the acquiring run.

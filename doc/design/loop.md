@@ -266,3 +266,81 @@ saves little time, since device evaluation is 93% of a run.
 Prints figures as `name = number` on stdout only; every log goes to $SIGNOFF_DIR. Exits non-zero
 when a simulation fails or a measure is missing.
 ```
+
+## Acquisition from the presets (benches acquire and settle)
+
+Both benches start the loop as the sequencer's ACQUIRE does with manual band and trim: the
+band and trim the loop bench would pick (band search at mid, the band's curve, the pump at the
+locked control voltage, the filter's impedance, the trim nearest the 1.25 MHz crossover),
+vctrl and the R-C1 node at the mid preset (.ic at 0.48 vdd), and the reference placed so that
+the PFD's reference clock ckr rises a quarter period (6.25 ns) before its feedback clock ckf.
+A run of the same deck with the PFD held off gives the feedback edge and the PFD's input
+delays; the divider's starting state follows the .ic, so the acquiring run with the same .ic
+has the same edges until the PFD is enabled, 3 ns before the first compared ckr edge. Each run
+lasts 200 reference periods (5 us) from that edge: 3 us, the architecture's acquisition budget,
+did not settle from a start 3 % fast after the PFD detected frequency (the design failures,
+acquisition).
+
+| bench | oscillator and dividers | PFD, pump, filter, bias | corners | run at tt, N = 12 |
+|---|---|---|---|---|
+| acquire | transistors (the whole deck) | transistors | tt | about 40 min |
+| settle | phase integrator f(vctrl) fitted to the ring's transistors; fb from the phase / N, delayed by the measured divider delay | transistors | all | about 7 min |
+
+Figures: freq_error_ppm over the last 40 reference periods (loopmeas), lock_us (the time from
+the first compared edge after which ckf - ckr stays within 50 ps of its mean over those 40
+periods) and settled_ps (the largest distance from that mean in the window). A run whose
+settled_ps exceeds 50 ps, or whose last period lies outside the bound, fails the bench. Each
+bench writes a trace, one row a reference period, for tools/plot_acquire.py.
+
+The behavioural oscillator of settle is a current of f(vctrl) x 1 nA into 1 nF: f(vctrl) is the
+straight line through the band's five measured points across the window, carried on with the
+end segments' slopes outside it. fb is tanh(150 sin(2 pi (ph - f t_div) / N)), about 60 ps edges,
+with t_div the delay from op's rising edge through div2 and div456 to fb, measured on the ring
+and dividers in transistors at the corner. The output's edges are the times the phase crosses a
+whole number.
+
+Results at tt with the first cut's PFD, which has no frequency detection, and 120 periods
+(`signoff sim signoff/txclk.toml BENCH --corner tt --at ratio=N`; an acquire run took about 25
+minutes):
+
+| figure | acquire N = 12 | settle N = 12 | acquire N = 10 | settle N = 10 | settle N = 8 |
+|---|---|---|---|---|---|
+| band, trim | 5, 3 | 5, 3 | 7, 2 | 7, 2 | 11, 2 |
+| f(mid) of the band (MHz) | 462.87 | 462.87 | 404.51 | 404.51 | 312.34 |
+| v0 from the ring alone (V) | 0.6394 | 0.6394 | 0.5598 | 0.5598 | 0.6170 |
+| first ckf - ckr (ps) | 6232.9 | 6139.4 | 6231.8 | 6148.5 | 6140.2 |
+| lock_us | 1.850 | 1.875 | 1.950 | 1.975 | 1.650 |
+| settled_ps | 20.8 | 22.0 | 39.4 | 30.4 | 2.0 |
+| vctrl over the window (V) | 0.6373 | 0.6395 | 0.5587 | 0.5597 | 0.6170 |
+| freq_error_ppm | 36.804 | 47.076 | 81.048 | 49.356 | 4.775 |
+
+The two benches agree in lock time within 25 ns. At N = 12 and 10 the phase error still moves
+about 1 to 2 ps a period over the window (the tail of the filter's zero at 250 kHz), which is
+most of the frequency error; the whole deck's vctrl sits 1 to 2 mV under the ring-alone
+curve's value, as the loop bench also found.
+
+Results at tt after the analog repairs (the PFD with frequency detection, vtoi), 200 periods:
+
+| figure | settle N = 8 | settle N = 10 | settle N = 12 | acquire N = 10 | acquire N = 12 |
+|---|---|---|---|---|---|
+| band, trim | 10, 2 | 7, 2 | 4, 2 | 7, 2 | 4, 2 |
+| f(mid) of the band (MHz) | 326.08 | 401.50 | 495.16 | 401.50 | 495.16 |
+| v0 from the ring alone (V) | 0.5491 | 0.5705 | 0.5310 | 0.5705 | 0.5310 |
+| divider delay, op to fb (ps) | 584.1 | 556.2 | 544.1 | (transistors) | (transistors) |
+| first ckf - ckr (ps) | 6170.9 | 6163.7 | 6149.9 | 6232.0 | 6231.0 |
+| lock_us | 2.725 | 1.875 | 2.500 | 2.050 | 2.325 |
+| settled_ps | 0.6 | 0.2 | 1.8 | 0.2 | 0.6 |
+| vctrl over the window (V) | 0.5491 | 0.5705 | 0.5310 | 0.5702 | 0.5281 |
+| freq_error_ppm | 0.012 | 0.009 | 1.788 | 1.527 | 3.979 |
+
+acquire at N = 8 has not been run on this tree.
+
+The acquire run at N = 12 took 41 minutes; doc/plots/acquire_tt_n12.png is drawn from it by
+tools/plot_acquire.py. From the start 3.2 % fast the phase error swings to -3.9 ns, comes back
+over 2 us, and moves from -60 ps to -21 ps in about ten periods (steps up to 11 ps a period
+between -50 and -27 ps) while vctrl stays within 0.2 mV, then holds: the PFD and pump's charge
+against phase is steeper there than outside (the pfd bench's gain figures are the analog
+repairs' own). The settle runs at N = 8 show the same approach.
+
+With 120 periods the same tree gave 107.6 ppm (N = 8), 43.1 ppm (N = 10) and 114.3 ppm
+(N = 12) in settle, and 134.05 ppm in acquire at N = 12 (not settled: 88.5 ps).
