@@ -1,23 +1,4 @@
 * lagoon-txclk div456: synchronous divide-by-4/5/6 with a retimed output
-* (architecture, Blocks and ports: div456). Ports: vdd vss ck r0 r1 fb.
-*
-* ck     : div2's q (fvco / 2, 160 to 240 MHz in use; designed for >= 300 MHz at every corner).
-* r1 r0  : 00 -> /4, 01 -> /5, 10 -> /6; 11 is taken as /6 (the decode below makes it so).
-* fb     : to the PFD; fb rises a fixed flop delay after a rising edge of ck, whatever the ratio.
-*
-* A three-flop shift counter q1 -> q2 -> q3 on ck, with d1 = not(q2.s2 + q3.s3 + q2.not q1):
-*   /4: s2 = 1, s3 = 0: d1 = not q2              states 100 110 011 001      (q1 high 2 of 4)
-*   /5: s2 = 1, s3 = 1: d1 = not(q2 + q3)        states 100 110 011 001 000  (q1 high 2 of 5)
-*   /6: s2 = 0, s3 = 1: d1 = not(q3 + q2.not q1) states 100 110 111 011 001 000 (q1 high 3 of 6)
-* with s2 = not r1, s3 = r0 + r1. The q2.not q1 term is absorbed by q2.s2 at /4 and /5 and
-* at /6 sends 010 and 101 (the twisted ring's two-state lock-up) into the count: in every
-* mode each of the eight states reaches the count within two clocks, so a ratio change
-* at any moment cannot lock the divider up.
-* A fourth flop on ck retimes q1 into fb: fb's delay from ck is that flop's, and fb's load
-* never sits on the counter.
-* Flops are static master-slave (pass gates with clocked-inverter keepers), so the state
-* holds while the ring is stopped.
-*
 .subckt div456 vdd vss ck r0 r1 fb
 * ---- clock buffer: ckb then ckp, shared by the four flops (8 clock gates each, est. 1.5 fF a gate)
 XMc1n ckb ck vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  ; 1 um: drives ckb, 16 flop clock gates and XMc2
@@ -26,13 +7,24 @@ XMc2n ckp ckb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  ; equal to XMc1n: ckp ca
 XMc2p ckp ckb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  ; 2x XMc2n for equal rise and fall
 cw_ckb ckb vss 4f  ; wire estimate, ckb to the four flops
 cw_ckp ckp vss 4f  ; equal to cw_ckb: the complementary clock wire
-* ---- ratio decode (static levels): s2 = not r1, s3 = r0 + r1 (NOR then inverter)
-XMs2n s2 r1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; 0.3u: static decode level, speed not needed
-XMs2p s2 r1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; 2x XMs2n
-XMo1p o1 r0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; 0.6u: series PMOS of the NOR, static level
-XMo2p s3b r1 o1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; equal to XMo1p (series pair)
-XMo1n s3b r0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; 0.3u: static decode level
-XMo2n s3b r1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; equal to XMo1n
+* ---- ratio retiming
+* r1 r0 come from the logic's clock domain at any moment. They are loaded on q1's rise, the
+* first state of a count, so a count is never part old and part new ratio. The raw bits are
+* held, not s2 and s3, because every held pair decodes to a legal count (11 is /6) and the
+* counter keeps running to give the next q1 edge.
+XMl1n ql q1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; 0.5u: local clock, keeps 16 gates off q1
+XMl1p ql q1b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1  ; 2x XMl1n for equal rise and fall
+XMl2n qlb ql vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; equal to XMl1n: the complementary clock
+XMl2p qlb ql vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1  ; 2x XMl2n for equal rise and fall
+xr0 vdd vss r0 ql qlb rq0 rq0b div456_ff
+xr1 vdd vss r1 ql qlb rq1 rq1b div456_ff
+* ---- ratio decode (static levels): s2 = not rq1, s3 = rq0 + rq1 (NOR then inverter)
+XMs2n s2 rq1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; 0.3u: static decode level, speed not needed
+XMs2p s2 rq1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; 2x XMs2n
+XMo1p o1 rq0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; 0.6u: series PMOS of the NOR, static level
+XMo2p s3b rq1 o1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; equal to XMo1p (series pair)
+XMo1n s3b rq0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; 0.3u: static decode level
+XMo2n s3b rq1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; equal to XMo1n
 XMs3n s3 s3b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; 0.3u: static decode level
 XMs3p s3 s3b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; 2x XMs3n
 * ---- next-state gate d1 = not( q2.(s2 + q1b) + q3.s3 )

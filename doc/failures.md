@@ -167,6 +167,14 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
 
 - (none beyond the pin order above)
 
+- **A change from /6 to /4 gave one fb period of 10 input cycles** (bench divratio at tt, once
+  its sequence made every step a real change). Cause: r1 r0 reached the next-state gate at
+  once, so the count in progress was part old and part new ratio. Fix: two flops load r1 r0 on
+  q1's rise, the first state of a count, and the decode reads them; every period is then a whole
+  count of the old or the new ratio (0 bad periods in 11 at tt, `signoff sim ... divratio
+  --corner tt`), and divider_speed gave 4211 MHz at tt. The bench accepts the ratio in force
+  one longest count before a period's start, since the new ratio is taken at the next count.
+
 ## obuf, omux, odrv
 
 - **obuf's first cut: duty 52.8% on clk_p, 47.8% on clk_n at tt, N = 12.** Cause: the ring's
