@@ -397,12 +397,10 @@ case.
   sequence is now 00, 10, 01, 11, 00 (N = 8, 12, 10, 12, 8), so every step is a real change.
   With the planted decode the bench gives 3 bad periods at tt (a 40-cycle gap at the change to
   10), where it gave 0.
-- **OPEN: ratio_change fails on the clean divider at tt: 1 bad period in 12.** A change from /6
-  to /4 (r1 r0 11 to 00 at 180.7 ns, 600 MHz in) gives one fb period of 10 input cycles, which
-  is neither 12 nor 8. Cause: the counter changes its modulus in the middle of a count, so the
-  period around the change holds part of each count. The old sequence never changed down from
-  /6. Not mended here: div456 would have to take a new ratio only at the end of a count, or the
-  row would have to allow a period between the old and the new ratio. The row stays unmet.
+- **ratio_change failed on the clean divider at tt: 1 bad period in 12.** A change from /6
+  to /4 (r1 r0 11 to 00 at 180.7 ns, 600 MHz in) gave one fb period of 10 input cycles. Cause:
+  the counter changed its modulus in the middle of a count; the old sequence never changed
+  down from /6. Fix: div456 loads r1 r0 at the start of a count (div2, div456 above).
 - **The mux bench ran a run again with gear integration when trap stopped, and a run that
   stopped twice gave no figure.** Fix: trap with xmu = 0.3 for every run, and a run that stops
   fails the bench (no second method). The planted omux fault, which stopped at xmu = 0.4, runs
