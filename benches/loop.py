@@ -208,7 +208,7 @@ def crossover(icp, kprime, zf, freqs):
     return math.exp(x0 + (0 - y0) * (x1 - x0) / (y1 - y0))
 
 
-def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None):
+def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None, reltol=3e-3):
     """The whole deck; `ref`, lines that drive ref_in, replaces the reference stimulus."""
     b = band_bits(code)
     t = [(trim >> k) & 1 for k in range(3)]
@@ -230,11 +230,11 @@ def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None):
         "vvco_en vco_en 0 pwl(0 0 0.5n 0 0.6n {vdd})",
         f"vpfd_en pfd_en 0 pwl(0 0 {t_en:.6g} 0 {t_en + 0.1e-9:.6g} {{vdd}})",
         f".ic v(vctrl)={v0:.6f} v(xt.xlf.vz)={v0:.6f}",
-        # reltol 3e-3: 30% fewer Newton iterations; an edge moves by well under 1 ps.
+        # reltol 3e-3 (the default here): 30% fewer Newton iterations, but it bends a phase
+        # step's correction (design failures, model); the loop bench runs 1e-3.
         # KLU: the same waveform as the default solver (vctrl within 1e-10 V over 100 ns at
-        # tt, N = 12). It saves little: 93% of a run is device evaluation, and 100 ns of that
-        # deck took 44.3 s with KLU and 43.0 s without, one after the other on a shared machine
-        ".option method=trap reltol=3e-3 klu",
+        # tt, N = 12). It saves little: 93% of a run is device evaluation
+        f".option method=trap reltol={reltol:g} klu",
         ".control",
         f"tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}",
         *save,

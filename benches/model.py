@@ -53,6 +53,9 @@ STEP = 250e-12              # the reference's phase step
 N_HELD = 10                 # periods measured before the step (row `locked`)
 N_AFTER = 30                # periods after the step
 LEFT_AT = 10                # step_left_pct: periods after the step
+# the whole deck at reltol 1e-3: at 3e-3 the transistors' step at tt, N = 12 fitted a loop
+# gain 0.80 of the model's, at 1e-3 0.89 (design failures, model)
+RELTOL = 1e-3
 
 
 def vgrid():
@@ -345,6 +348,7 @@ def bench_loop():
     # align, as benches/loop.py does: a free run corrects v0, a second gives the PFD's delays
     periods = int(40e-9 * target) - 6
     free = lb.top_deck(band, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=45e-9,
+                       reltol=RELTOL,
                        save=[f"meas tran ta when v(xt.op)={VDD / 2} rise=6",
                              f"meas tran tb when v(xt.op)={VDD / 2} rise={6 + periods}",
                              f"let ffree = {periods} / (tb - ta)", "echo \"ffree = $&ffree\""])
@@ -352,6 +356,7 @@ def bench_loop():
     kv = fit.kvco(band, v0)
     v0 = float(np.clip(v0 + (target - ffree) / kv, *lb.R_WINDOW))
     align = lb.top_deck(band, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=56e-9,
+                        reltol=RELTOL,
                         save=[f"meas tran tfb when v(fb)={VDD / 2} rise=2",
                               f"meas tran tckf when v(xt.xpfd.ckf)={VDD / 2} rise=2",
                               f"meas tran tckr when v(xt.xpfd.ckr)={VDD / 2} rise=2",
@@ -372,7 +377,7 @@ def bench_loop():
     t_stop = math.ceil((t_first + (lb.N_SETTLE + N_HELD + N_AFTER) / FREF + 1e-9) / 0.1e-9) * 0.1e-9
     wave = RUN / "loop_wave.txt"
     deck = lb.top_deck(band, trim, ratio, v0, td=td, t_en=t_en, t_stop=t_stop,
-                       ref=ref_pwl(td, t_step, STEP, t_stop),
+                       ref=ref_pwl(td, t_step, STEP, t_stop), reltol=RELTOL,
                        save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                              f"wrdata {wave} v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)"
                              " v(xt.xpfd.ckr) v(xt.xpfd.ckf)"])

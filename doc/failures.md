@@ -295,3 +295,10 @@ out of the repository) until the model's fits are merged; each note names the ca
   against lf's 1.34 pF at tt): the model's first-period correction falls by 7%, far short of
   the 2.3 times seen. Open: the lag in the whole deck is not traced to a device; row
   loop_gain stays unmet.
+  Attempt 2: the whole deck at reltol 1e-3 instead of 3e-3 (the same run otherwise, tt,
+  N = 12, band 4, trim 1): step_error_pct 16.53 to 9.75, loop_gain_err_pct -19.78 to -10.72,
+  step_left_pct -0.97 to -6.98; the correction's period-to-period irregularity goes too
+  (its steps of 8 to 24 ps at 3e-3), so most of the gap was the integration's. The loop bench
+  now runs its whole deck at 1e-3 (about a third longer). Open: the -10.7% left, 0.7% outside
+  the row; the ring alone holds 0.89 of the curve's gain for a 2.9 mV step down, which is
+  where the next attempt looks (the curve's slope from a running ring, not separate starts).
