@@ -127,8 +127,11 @@ def ring_curves(pick, tag):
     pts = [(b, v) for b in bands_full for v in volts if v != vmid]
     full = ring_table(pts, lambda b, v: mids[(b, vmid)] * math.exp(v - vmid), tag + "f")
     full.update(mids)
-    return {b: ([v for v in volts if (b, v) in full], [full[(b, v)] for v in volts if (b, v) in full])
-            for b in range(16)}
+    curves = {}
+    for b in range(16):
+        vs = [v for v in volts if (b, v) in full]
+        curves[b] = (vs, [full[(b, v)] for v in vs])
+    return curves
 
 
 def pump_table(v):
