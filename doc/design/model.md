@@ -102,3 +102,11 @@ chose them under tb/lock_run.py; lock_us and relock_us from the same runs).
 | ss | 8 | 6 | 2 | 1.205 | 65.3 | 1.838 | 1.11 | 20.8 | 3.88 |
 | ss | 10 | 3 | 2 | 1.223 | 65.2 | 1.869 | 1.09 | 20.8 | 3.88 |
 | ss | 12 | 1 | 2 | 1.241 | 65.2 | 1.901 | 1.08 | 21.7 | 3.88 |
+| ff | 8 | 15 | 0 | 1.337 | 65.3 | 1.987 | 1.42 | 21.7 | 3.90 |
+| ff | 10 | 12 | 0 | 1.107 | 64.6 | 1.618 | 1.63 | 20.8 | 3.88 |
+| ff | 12 | 8 | 0 | 1.124 | 64.7 | 1.645 | 1.61 | 21.7 | 3.90 |
+
+The sf and fs corners were not run. The model's own rule and the RTL's search differ by one
+band where a band's 48-cycle count lies within one count of 48 (tt N = 10, ff N = 10 and 12):
+the RTL counts whole fb edges in a window whose phase is free, so 48.8 reads 48 or 49, while
+the rule takes the floor; the bench takes the RTL's choice for bandwidth and peaking.
