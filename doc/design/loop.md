@@ -192,6 +192,29 @@ PFD enabled at 22 ns):
   0.10 us, -178 ps at 1.0 us and -179.3 to -180.1 ps from 1.5 to 3.45 us.
 - tools/plot_lock.py on full2.txt: 58 kB PNG in 1.5 s.
 
+## Loop bench (benches/model.py loop)
+
+The loop bench measures the blocks as the model bench does (all 16 bands at the mid preset,
+the search's band and its two neighbours across the window), takes band and trim from the
+trim rule, aligns and starts the whole deck in lock as benches/loop.py does, and runs 4
+reference periods closed, 10 measured (freq_error_ppm, spur_dbc, power_mw over those 10),
+then a 250 ps step of the reference's phase (the reference as a PWL of the same trapezoid
+behind 200 ohm, its edges from the step on 250 ps later) and 30 more periods. The phase is
+ckf - ckr per reference edge; the part of the step left is (phase before - phase) / 250 ps,
+the phase before being the mean of the last four before the step. The model runs the same
+step edge by edge from a locked start; step_error_pct is the largest difference over the 30
+periods; the loop gain is the multiplier of the sampled model's gain whose step fits the
+transistors' best (least squares over the 30 periods).
+
+| run | reltol | band | trim | freq_error_ppm | spur_dbc | power_mw | step_left_pct | step_error_pct | loop_gain_err_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, N = 12 (trim by the first constants, A = 3/4, G = 236) | 3e-3 | 4 | 2 | 21.04 | -72.77 | 2.013 | -3.93 | 15.84 | -17.68 |
+| tt, N = 12 | 3e-3 | 4 | 1 | 29.04 | -73.21 | 2.011 | -0.97 | 16.53 | -19.78 |
+| tt, N = 12 | 1e-3 | 4 | 1 | 28.72 | -56.57 | 2.018 | -6.98 | 9.75 | -10.72 |
+
+Each is `signoff sim signoff/txclk.toml loop --corner tt --at ratio=N -j 1`; the 1e-3 run
+was made on a copy of the tree with that one option changed, before the bench took it.
+
 ## Started-locked run: evidence for its length and start
 
 Moved from the header of benches/loop.py, as written when that script was the loop bench; the loop bench is now benches/model.py loop.
