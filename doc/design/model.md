@@ -110,3 +110,10 @@ The sf and fs corners were not run. The model's own rule and the RTL's search di
 band where a band's 48-cycle count lies within one count of 48 (tt N = 10, ff N = 10 and 12):
 the RTL counts whole fb edges in a window whose phase is free, so 48.8 reads 48 or 49, while
 the rule takes the floor; the bench takes the RTL's choice for bandwidth and peaking.
+
+Planted fault iu_from_cgm (DR-2), the patch applied to a copy of the tree,
+`signoff sim signoff/txclk.toml model --corner ff -j 1`: bw_mhz 1.399, 1.164, 1.182 and
+peaking_db 1.80, 2.07, 2.04 for N = 8, 10, 12 (the pump's Icp at trim 4 falls from 24.9 to
+17.2 uA while the trim, which sees only K', keeps code 0): rows bandwidth and peaking both
+fail at ff. At ss the same patch raises Icp by 1.28 (18.2 to 23.2 uA at trim 4, an operating
+point of the pump alone); the model bench was not run there with it.
