@@ -302,3 +302,7 @@ out of the repository) until the model's fits are merged; each note names the ca
   now runs its whole deck at 1e-3 (about a third longer). Open: the -10.7% left, 0.7% outside
   the row; the ring alone holds 0.89 of the curve's gain for a 2.9 mV step down, which is
   where the next attempt looks (the curve's slope from a running ring, not separate starts).
+  A second suspect: from 13 periods after the step the transistors hold about -19% (48 ps)
+  where the model returns slowly toward 0 (-13% to -9%); the phase before the step was still
+  drifting (about 1.5 ps a period at 3e-3), so the 14 periods from the start in lock leave
+  the static phase unsettled, and the fit reads that drift as gain.

@@ -16,7 +16,7 @@ the model computes comes from that file.
 | `model/trim_rule.py` | the band search and the gain trim rule as the sequencer makes them, and the search for the rule's constants |
 | `benches/model.py` | benches `model` and `loop` |
 | `benches/stepmeas.py` | the benches' measurements: divider delay, detector gain, step left, agreement, fitted loop gain |
-| `tools/plot_step.py` | the step plot from the loop bench's `step.txt` |
+| `tools/plot_step.py` | the step plot from the loop bench's `step.txt` (doc/plots/step_tt_n12.png: the run at tt, N = 12, reltol 1e-3 of the loop design notes) |
 | `tests/cases/fits/{tt,ss,ff}.json` | fits written by the model bench (generator named inside) |
 
 ## Equations
