@@ -211,9 +211,13 @@ transistors' best (least squares over the 30 periods).
 | tt, N = 12 (trim by the first constants, A = 3/4, G = 236) | 3e-3 | 4 | 2 | 21.04 | -72.77 | 2.013 | -3.93 | 15.84 | -17.68 |
 | tt, N = 12 | 3e-3 | 4 | 1 | 29.04 | -73.21 | 2.011 | -0.97 | 16.53 | -19.78 |
 | tt, N = 12 | 1e-3 | 4 | 1 | 28.72 | -56.57 | 2.018 | -6.98 | 9.75 | -10.72 |
+| tt, N = 8 | 1e-3 | 10 | 1 | 20.00 | -55.23 | 1.581 | -12.56 | 19.06 | -2.10 |
 
-Each is `signoff sim signoff/txclk.toml loop --corner tt --at ratio=N -j 1`; the 1e-3 run
-was made on a copy of the tree with that one option changed, before the bench took it.
+Each is `signoff sim signoff/txclk.toml loop --corner C --at ratio=N -j 1`; the first 1e-3
+run was made on a copy of the tree with that one option changed, before the bench took it.
+From about 12 periods after the step the transistors hold 20 to 33% below the phase before
+it while the model returns slowly toward it: the start in lock leaves the static phase still
+moving, and that tail sets most of step_error_pct (design failures, model).
 
 ## Started-locked run: evidence for its length and start
 
