@@ -78,6 +78,13 @@ class Linear:
         self.Gamma = expm(self.F * (self.T - d)) @ np.array([1 / c2, 0.0, 0.0])
         self.c = np.array([0.0, 0.0, 1.0])
 
+    def system(self):
+        """The open loop L as a python-control discrete state-space system (sample time T),
+        for the jitter bench's noise shaping."""
+        import control
+        return control.ss(self.Phi, (self.k * self.Gamma).reshape(3, 1), self.c.reshape(1, 3),
+                          0.0, dt=self.T)
+
     # transfer functions on the unit circle
     def open_loop(self, f):
         """L(e^{j 2 pi f T})."""

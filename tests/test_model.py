@@ -206,3 +206,10 @@ def test_slope_weight_from_curvature():
     assert trim_rule.slope_weight([Fit(straight)]) == 0
     # K' falling across the window: the local slope near lo is steeper than the mean
     assert trim_rule.slope_weight([Fit(fit_data())]) > 0
+
+
+def test_control_system_matches_open_loop(fit):
+    lin = analysis.Linear(fit, 12, 3, 4)
+    f = np.array([1e5, 1e6, 5e6])
+    resp = lin.system()(np.exp(2j * math.pi * f * lin.T))
+    assert np.ravel(resp) == pytest.approx(lin.open_loop(f), rel=1e-9)

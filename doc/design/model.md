@@ -12,7 +12,7 @@ the model computes comes from that file.
 |---|---|
 | `model/fit.py` | `Fit`: the fit file, f(band, vctrl) (PCHIP through the measured points, straight beyond them), Kv, Icp per trim code, the lock voltage |
 | `model/loop.py` | `Loop`: the loop edge by edge for the RTL's bench (fb, up, dn from the codes) |
-| `model/analysis.py` | `Linear`: the loop sampled once a reference period: open and closed loop, crossover, phase margin, -3 dB bandwidth, peaking, the step, noise transfers; the filter fit |
+| `model/analysis.py` | `Linear`: the loop sampled once a reference period: open and closed loop (also as a python-control system), crossover, phase margin, -3 dB bandwidth, peaking, the step, noise transfers (ref, vco, pump, R); the filter fit |
 | `model/trim_rule.py` | the band search and the gain trim rule as the sequencer makes them, and the search for the rule's constants |
 | `benches/model.py` | benches `model` and `loop` |
 | `benches/stepmeas.py` | the benches' measurements: divider delay, detector gain, step left, agreement, fitted loop gain |
