@@ -25,7 +25,6 @@ non-zero when a simulation fails, a measure is missing or a figure cannot be mad
 """
 import json
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
