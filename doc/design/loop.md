@@ -212,6 +212,7 @@ transistors' best (least squares over the 30 periods).
 | tt, N = 12 | 3e-3 | 4 | 1 | 29.04 | -73.21 | 2.011 | -0.97 | 16.53 | -19.78 |
 | tt, N = 12 | 1e-3 | 4 | 1 | 28.72 | -56.57 | 2.018 | -6.98 | 9.75 | -10.72 |
 | tt, N = 8 | 1e-3 | 10 | 1 | 20.00 | -55.23 | 1.581 | -12.56 | 19.06 | -2.10 |
+| tt, N = 10 | 1e-3 | 6 | 0 | 32.60 | -53.60 | 1.763 | -1.23 | 8.16 | -10.75 |
 
 Each is `signoff sim signoff/txclk.toml loop --corner C --at ratio=N -j 1`; the first 1e-3
 run was made on a copy of the tree with that one option changed, before the bench took it.
