@@ -299,8 +299,8 @@ out of the repository) until the model's fits are merged; each note names the ca
   N = 12, band 4, trim 1): step_error_pct 16.53 to 9.75, loop_gain_err_pct -19.78 to -10.72,
   step_left_pct -0.97 to -6.98; the correction's period-to-period irregularity goes too
   (its steps of 8 to 24 ps at 3e-3), so most of the gap was the integration's. The loop bench
-  now runs its whole deck at 1e-3 (about a third longer). Open: the -10.7% left, 0.7% outside
-  the row; the ring alone holds 0.89 of the curve's gain for a 2.9 mV step down, which is
+  now runs its whole deck at 1e-3 (about a third longer). With it at tt: N = 8 -2.10%,
+  N = 10 -10.75%, N = 12 -10.72%. Open: N = 10 and 12 lie 0.7% outside the row; the ring alone holds 0.89 of the curve's gain for a 2.9 mV step down, which is
   where the next attempt looks (the curve's slope from a running ring, not separate starts).
   A second suspect: from 13 periods after the step the transistors hold about -19% (48 ps)
   where the model returns slowly toward 0 (-13% to -9%); the phase before the step was still
