@@ -241,6 +241,31 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   holding source's current; the pump's current flows on through that source, so its current
   is the charge's own sign. Fix: the source's current as is (the pfd bench's convention).
 
+- **The transistor loop's gain fitted to its phase step is 0.82 of the model's (tt, N = 12,
+  band 4, trim 2; step_error_pct 15.8, loop_gain_err_pct -17.7).** The transistors correct
+  the step about one reference period later than the model and overshoot less (-5.6% against
+  -12.3%). Cause, as far as traced: in the whole deck the ring's cycle frequency follows
+  vctrl's kick after each PFD pulse 10 to 15 ns late (0.19 of the expected change 5 ns after
+  the kick, 0.24 at 14 ns), while the ring alone (bias, vtoi, vco_core and its loads, vctrl
+  from a source) follows a 2.9 mV step to 0.87 of the curve's gain within 8 ns and holds 0.89
+  of it; the curve's own slope comes from separate starts of the ring, each measured 10 to 20
+  ns after its start. Attempt 1: C2 fitted at vctrl with the pump and vtoi attached (1.43 pF
+  against lf's 1.34 pF at tt): the model's first-period correction falls by 7%, far short of
+  the 2.3 times seen. Open: the lag in the whole deck is not traced to a device; row
+  loop_gain stays unmet.
+  Attempt 2: the whole deck at reltol 1e-3 instead of 3e-3 (the same run otherwise, tt,
+  N = 12, band 4, trim 1): step_error_pct 16.53 to 9.75, loop_gain_err_pct -19.78 to -10.72,
+  step_left_pct -0.97 to -6.98; the correction's period-to-period irregularity goes too
+  (its steps of 8 to 24 ps at 3e-3), so most of the gap was the integration's. The loop bench
+  now runs its whole deck at 1e-3 (about a third longer). With it at tt: N = 8 -2.10%,
+  N = 10 -10.75%, N = 12 -10.72%. Open: N = 10 and 12 lie 0.7% outside the row; the ring
+  alone holds 0.89 of the curve's gain for a 2.9 mV step down, which is where the next
+  attempt looks (the curve's slope from a running ring, not separate starts).
+  A second suspect: from 13 periods after the step the transistors hold about -19% (48 ps)
+  where the model returns slowly toward 0 (-13% to -9%); the phase before the step was still
+  drifting (about 1.5 ps a period at 3e-3), so the 14 periods from the start in lock leave
+  the static phase unsettled, and the fit reads that drift as gain.
+
 ## logic
 
 Runs of `tb/logic.py` on development fits (scaled copies of one made-up tuning curve, kept
@@ -283,26 +308,3 @@ out of the repository) until the model's fits are merged; each note names the ca
   HOLDOVER's bound counted only the cycles of one visit. A ring more than four times the target
   would do the same on the clean design. Fix: an eighth HOLDOVER entry without a lock between
   is ERROR with band_err.
-- **The transistor loop's gain fitted to its phase step is 0.82 of the model's (tt, N = 12,
-  band 4, trim 2; step_error_pct 15.8, loop_gain_err_pct -17.7).** The transistors correct
-  the step about one reference period later than the model and overshoot less (-5.6% against
-  -12.3%). Cause, as far as traced: in the whole deck the ring's cycle frequency follows
-  vctrl's kick after each PFD pulse 10 to 15 ns late (0.19 of the expected change 5 ns after
-  the kick, 0.24 at 14 ns), while the ring alone (bias, vtoi, vco_core and its loads, vctrl
-  from a source) follows a 2.9 mV step to 0.87 of the curve's gain within 8 ns and holds 0.89
-  of it; the curve's own slope comes from separate starts of the ring, each measured 10 to 20
-  ns after its start. Attempt 1: C2 fitted at vctrl with the pump and vtoi attached (1.43 pF
-  against lf's 1.34 pF at tt): the model's first-period correction falls by 7%, far short of
-  the 2.3 times seen. Open: the lag in the whole deck is not traced to a device; row
-  loop_gain stays unmet.
-  Attempt 2: the whole deck at reltol 1e-3 instead of 3e-3 (the same run otherwise, tt,
-  N = 12, band 4, trim 1): step_error_pct 16.53 to 9.75, loop_gain_err_pct -19.78 to -10.72,
-  step_left_pct -0.97 to -6.98; the correction's period-to-period irregularity goes too
-  (its steps of 8 to 24 ps at 3e-3), so most of the gap was the integration's. The loop bench
-  now runs its whole deck at 1e-3 (about a third longer). With it at tt: N = 8 -2.10%,
-  N = 10 -10.75%, N = 12 -10.72%. Open: N = 10 and 12 lie 0.7% outside the row; the ring alone holds 0.89 of the curve's gain for a 2.9 mV step down, which is
-  where the next attempt looks (the curve's slope from a running ring, not separate starts).
-  A second suspect: from 13 periods after the step the transistors hold about -19% (48 ps)
-  where the model returns slowly toward 0 (-13% to -9%); the phase before the step was still
-  drifting (about 1.5 ps a period at 3e-3), so the 14 periods from the start in lock leave
-  the static phase unsettled, and the fit reads that drift as gain.
