@@ -264,7 +264,12 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   A second suspect: from 13 periods after the step the transistors hold about -19% (48 ps)
   where the model returns slowly toward 0 (-13% to -9%); the phase before the step was still
   drifting (about 1.5 ps a period at 3e-3), so the 14 periods from the start in lock leave
-  the static phase unsettled, and the fit reads that drift as gain.
+  the static phase unsettled, and the fit reads that drift as gain. At ss, N = 12 (reltol
+  1e-3): loop_gain_err_pct -19.52, step_error_pct 15.55.
+- **Row locked missed at ss, N = 12: 196.86 ppm over the 10 periods before the step.** Cause:
+  the window starts 4 periods after the first compared edge, and at ss the start in lock still
+  moves the phase by about 5 ps a period there (the former bench's 40-period window averaged
+  it to 8.5 ppm). Open: not mended; a longer settle before the window costs run time.
 
 ## logic
 

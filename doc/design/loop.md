@@ -213,12 +213,15 @@ transistors' best (least squares over the 30 periods).
 | tt, N = 12 | 1e-3 | 4 | 1 | 28.72 | -56.57 | 2.018 | -6.98 | 9.75 | -10.72 |
 | tt, N = 8 | 1e-3 | 10 | 1 | 20.00 | -55.23 | 1.581 | -12.56 | 19.06 | -2.10 |
 | tt, N = 10 | 1e-3 | 6 | 0 | 32.60 | -53.60 | 1.763 | -1.23 | 8.16 | -10.75 |
+| ss, N = 12 | 1e-3 | 1 | 2 | 196.86 | -58.95 | 1.747 | 0.77 | 15.55 | -19.52 |
 
 Each is `signoff sim signoff/txclk.toml loop --corner C --at ratio=N -j 1`; the first 1e-3
 run was made on a copy of the tree with that one option changed, before the bench took it.
 From about 12 periods after the step the transistors hold 20 to 33% below the phase before
 it while the model returns slowly toward it: the start in lock leaves the static phase still
-moving, and that tail sets most of step_error_pct (design failures, model).
+moving, and that tail sets most of step_error_pct (design failures, model). At ss, N = 12 the
+10 periods before the step read 196.86 ppm, over the row locked's 100: its phase still moves
+by about 5 ps a period there, 4 periods after the first compared edge.
 
 ## Started-locked run: evidence for its length and start
 
