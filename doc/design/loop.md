@@ -214,6 +214,7 @@ transistors' best (least squares over the 30 periods).
 | tt, N = 8 | 1e-3 | 10 | 1 | 20.00 | -55.23 | 1.581 | -12.56 | 19.06 | -2.10 |
 | tt, N = 10 | 1e-3 | 6 | 0 | 32.60 | -53.60 | 1.763 | -1.23 | 8.16 | -10.75 |
 | ss, N = 12 | 1e-3 | 1 | 2 | 196.86 | -58.95 | 1.747 | 0.77 | 15.55 | -19.52 |
+| ff, N = 12 | 1e-3 | 7 | 0 | 7.07 | -57.81 | 2.305 | -12.18 | 7.51 | -7.64 |
 
 Each is `signoff sim signoff/txclk.toml loop --corner C --at ratio=N -j 1`; the first 1e-3
 run was made on a copy of the tree with that one option changed, before the bench took it.
