@@ -6,26 +6,25 @@ The architecture, Model and Benches. One script, two benches:
 
   model  measure the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and write fit.json:
          the ring f(band, vctrl) for all 16 bands at 7 control voltages (0.30 V, the window
-         ends, the three presets, 0.85 V), four bands to an ngspice process; up and down pump
-         current per trim code; R, C1, C2 fitted to an AC run of lf; the preset voltages; the
-         PFD and pump's charge against phase error (gain and reset pulse); the divider's delay.
-         Then, for N = 8, 10, 12: the band and trim the trim rule picks, and bw_mhz,
-         peaking_db, fc_mhz and pm_deg of the fitted loop with that trim; and lock_us and
-         relock_us from the RTL against the model (tb/lock_run.py), whose band and trim are
-         the ones bw_mhz and peaking_db are computed with.
-  loop   (ratio from $SIGNOFF_RATIO) the same measurements, except that the ring is measured
-         only at the mid preset for the other bands (the band search needs no more); band and
-         trim by the trim rule; the whole deck started in lock (align and .ic as
-         benches/loop.py does), 4 periods closed, 10 measured (freq_error_ppm, spur_dbc,
-         power_mw), a 250 ps step of the reference's phase and 30 more periods: step_left_pct,
-         step_error_pct against the model, loop_gain_err_pct.
+         ends, the three presets, 0.85 V), 16 points to an ngspice process; up and down pump
+         current per trim code; R, C1, C2 fitted to an AC run at vctrl with the pump and vtoi
+         attached; the preset voltages; the PFD and pump's charge against phase error (gain
+         and reset pulse); the divider's delay. Then, for N = 8, 10, 12: band and trim as the
+         RTL chooses them against the model (tb/lock_run.py, which also gives lock_us and
+         relock_us; the trim rule's own choice where that script is missing), and bw_mhz,
+         peaking_db, fc_mhz and pm_deg of the fitted loop with them.
+  loop   (ratio from $SIGNOFF_RATIO) the same measurements, the ring across the window only
+         for the search's band and its neighbours (the others at mid); band and trim by the
+         trim rule; the whole deck (reltol 1e-3) started in lock with the align and .ic of
+         benches/loop.py, 4 periods closed, 10 measured (freq_error_ppm, spur_dbc,
+         power_mw), a 250 ps step of the reference's phase and 30 more periods:
+         step_left_pct, step_error_pct against the model, loop_gain_err_pct.
 
 Prints figures as `name = number` on stdout only; every file goes to $SIGNOFF_DIR. Exits
 non-zero when a simulation fails, a measure is missing or a figure cannot be made.
 """
 import json
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -53,6 +52,9 @@ STEP = 250e-12              # the reference's phase step
 N_HELD = 10                 # periods measured before the step (row `locked`)
 N_AFTER = 30                # periods after the step
 LEFT_AT = 10                # step_left_pct: periods after the step
+# the whole deck at reltol 1e-3: at 3e-3 the transistors' step at tt, N = 12 fitted a loop
+# gain 0.80 of the model's, at 1e-3 0.89 (design failures, model)
+RELTOL = 1e-3
 
 
 def vgrid():
@@ -124,8 +126,11 @@ def ring_curves(pick, tag):
     pts = [(b, v) for b in bands_full for v in volts if v != vmid]
     full = ring_table(pts, lambda b, v: mids[(b, vmid)] * math.exp(v - vmid), tag + "f")
     full.update(mids)
-    return {b: ([v for v in volts if (b, v) in full], [full[(b, v)] for v in volts if (b, v) in full])
-            for b in range(16)}
+    curves = {}
+    for b in range(16):
+        vs = [v for v in volts if (b, v) in full]
+        curves[b] = (vs, [full[(b, v)] for v in vs])
+    return curves
 
 
 def pump_table(v):
@@ -345,6 +350,7 @@ def bench_loop():
     # align, as benches/loop.py does: a free run corrects v0, a second gives the PFD's delays
     periods = int(40e-9 * target) - 6
     free = lb.top_deck(band, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=45e-9,
+                       reltol=RELTOL,
                        save=[f"meas tran ta when v(xt.op)={VDD / 2} rise=6",
                              f"meas tran tb when v(xt.op)={VDD / 2} rise={6 + periods}",
                              f"let ffree = {periods} / (tb - ta)", "echo \"ffree = $&ffree\""])
@@ -352,6 +358,7 @@ def bench_loop():
     kv = fit.kvco(band, v0)
     v0 = float(np.clip(v0 + (target - ffree) / kv, *lb.R_WINDOW))
     align = lb.top_deck(band, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=56e-9,
+                        reltol=RELTOL,
                         save=[f"meas tran tfb when v(fb)={VDD / 2} rise=2",
                               f"meas tran tckf when v(xt.xpfd.ckf)={VDD / 2} rise=2",
                               f"meas tran tckr when v(xt.xpfd.ckr)={VDD / 2} rise=2",
@@ -372,7 +379,7 @@ def bench_loop():
     t_stop = math.ceil((t_first + (lb.N_SETTLE + N_HELD + N_AFTER) / FREF + 1e-9) / 0.1e-9) * 0.1e-9
     wave = RUN / "loop_wave.txt"
     deck = lb.top_deck(band, trim, ratio, v0, td=td, t_en=t_en, t_stop=t_stop,
-                       ref=ref_pwl(td, t_step, STEP, t_stop),
+                       ref=ref_pwl(td, t_step, STEP, t_stop), reltol=RELTOL,
                        save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                              f"wrdata {wave} v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)"
                              " v(xt.xpfd.ckr) v(xt.xpfd.ckf)"])

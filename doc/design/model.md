@@ -12,11 +12,11 @@ the model computes comes from that file.
 |---|---|
 | `model/fit.py` | `Fit`: the fit file, f(band, vctrl) (PCHIP through the measured points, straight beyond them), Kv, Icp per trim code, the lock voltage |
 | `model/loop.py` | `Loop`: the loop edge by edge for the RTL's bench (fb, up, dn from the codes) |
-| `model/analysis.py` | `Linear`: the loop sampled once a reference period: open and closed loop, crossover, phase margin, -3 dB bandwidth, peaking, the step, noise transfers; the filter fit |
+| `model/analysis.py` | `Linear`: the loop sampled once a reference period: open and closed loop (also as a python-control system), crossover, phase margin, -3 dB bandwidth, peaking, the step, noise transfers (ref, vco, pump, R); the filter fit |
 | `model/trim_rule.py` | the band search and the gain trim rule as the sequencer makes them, and the search for the rule's constants |
 | `benches/model.py` | benches `model` and `loop` |
 | `benches/stepmeas.py` | the benches' measurements: divider delay, detector gain, step left, agreement, fitted loop gain |
-| `tools/plot_step.py` | the step plot from the loop bench's `step.txt` |
+| `tools/plot_step.py` | the step plot from the loop bench's `step.txt` (doc/plots/step_tt_n12.png: the run at tt, N = 12, reltol 1e-3 of the loop design notes) |
 | `tests/cases/fits/{tt,ss,ff}.json` | fits written by the model bench (generator named inside) |
 
 ## Equations
@@ -102,3 +102,18 @@ chose them under tb/lock_run.py; lock_us and relock_us from the same runs).
 | ss | 8 | 6 | 2 | 1.205 | 65.3 | 1.838 | 1.11 | 20.8 | 3.88 |
 | ss | 10 | 3 | 2 | 1.223 | 65.2 | 1.869 | 1.09 | 20.8 | 3.88 |
 | ss | 12 | 1 | 2 | 1.241 | 65.2 | 1.901 | 1.08 | 21.7 | 3.88 |
+| ff | 8 | 15 | 0 | 1.337 | 65.3 | 1.987 | 1.42 | 21.7 | 3.90 |
+| ff | 10 | 12 | 0 | 1.107 | 64.6 | 1.618 | 1.63 | 20.8 | 3.88 |
+| ff | 12 | 8 | 0 | 1.124 | 64.7 | 1.645 | 1.61 | 21.7 | 3.90 |
+
+The sf and fs corners were not run. The model's own rule and the RTL's search differ by one
+band where a band's 48-cycle count lies within one count of 48 (tt N = 10, ff N = 10 and 12):
+the RTL counts whole fb edges in a window whose phase is free, so 48.8 reads 48 or 49, while
+the rule takes the floor; the bench takes the RTL's choice for bandwidth and peaking.
+
+Planted fault iu_from_cgm (DR-2), the patch applied to a copy of the tree,
+`signoff sim signoff/txclk.toml model --corner ff -j 1`: bw_mhz 1.399, 1.164, 1.182 and
+peaking_db 1.80, 2.07, 2.04 for N = 8, 10, 12 (the pump's Icp at trim 4 falls from 24.9 to
+17.2 uA while the trim, which sees only K', keeps code 0): rows bandwidth and peaking both
+fail at ff. At ss the same patch raises Icp by 1.28 (18.2 to 23.2 uA at trim 4, an operating
+point of the pump alone); the model bench was not run there with it.
