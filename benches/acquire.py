@@ -26,7 +26,6 @@ reference period: time, phase error, vctrl, periods in the bound) for tools/plot
 Prints `name = number` on stdout only; every log goes to $SIGNOFF_DIR.
 """
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -193,7 +192,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.TimeoutExpired, loopmeas.MeasureError) as error:
+    except (BenchError, loopmeas.MeasureError) as error:
         (RUN / "acquire_error.txt").write_text(str(error) + "\n")
         sys.stderr.write(f"acquire bench failed: {error}\n".replace("=", ":"))
         sys.exit(1)

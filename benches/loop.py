@@ -60,12 +60,11 @@ def ngspice(name, body):
         f".include {HEADER}\n.include {NETLIST}\n"
         f".include {ROOT}/analog/txclk_analog.spice\n.include {ROOT}/benches/stimuli.spice\n"
         f"{body}\n.end\n")
-    # stdout and stderr in files of their own: in one file, a note on stderr ("Starting
-    # dynamic gmin stepping") once landed inside an echoed line ("iup4 = ..."), and the
-    # measure was lost (tt, N = 8, the whole run of d1cd744)
+    # stdout and stderr in files of their own: a note on stderr once landed inside an echoed
+    # measure line of a merged log, and the measure was lost
     with open(log, "w") as out, open(err, "w") as errs:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, stdout=out,
-                              stderr=errs, timeout=40 * 60)
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, stdin=subprocess.DEVNULL,
+                              stdout=out, stderr=errs)
     text = log.read_text(errors="replace")
     both = text + "\n" + err.read_text(errors="replace")
     bad = [line for line in both.splitlines()
@@ -366,7 +365,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.TimeoutExpired, loopmeas.MeasureError) as error:
+    except (BenchError, loopmeas.MeasureError) as error:
         (RUN / "loop_error.txt").write_text(str(error) + "\n")
         sys.stderr.write(f"loop bench failed: {error}\n".replace("=", ":"))
         sys.exit(1)

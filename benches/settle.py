@@ -28,7 +28,6 @@ failure when the phase has not settled, as in the acquire bench; div_delay_ps, t
 mid and at the window's ends. Prints `name = number` on stdout only; logs go to $SIGNOFF_DIR.
 """
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -203,7 +202,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.TimeoutExpired, loopmeas.MeasureError) as error:
+    except (BenchError, loopmeas.MeasureError) as error:
         (RUN / "settle_error.txt").write_text(str(error) + "\n")
         sys.stderr.write(f"settle bench failed: {error}\n".replace("=", ":"))
         sys.exit(1)
