@@ -1,13 +1,15 @@
 # lagoon-txclk
-#   make sim [RATIO=8|10|12]   the whole transistor loop at tt, started locked: lock, spur, power
+#   make sim [RATIO=8|10|12]   the whole transistor loop at tt, started locked, with its phase step
 #   make test                  what CI runs: the unit tests, then the whole sign-off run
 #   make plots                 the datasheet's plots from the last runs (see tools/)
+#   make logic                 the cocotb bench of the RTL and the C bring-up code alone
+#   make crossings             the corner crossings, outside CI (doc/design/crossings.md)
 SHELL := /bin/bash
 CONFIG := signoff/txclk.toml
 RATIO ?= 12
 PYTHON ?= python3
 
-.PHONY: sim test unit signoff pending plots
+.PHONY: sim test unit signoff pending plots logic crossings
 
 sim:
 	@case "$(RATIO)" in 8|10|12) ;; *) echo "make sim: RATIO=$(RATIO) is not a ratio of this PLL (8, 10 or 12)" >&2; exit 2;; esac
@@ -35,6 +37,13 @@ pending:
 RUN := build/signoff/txclk
 plots:
 	$(PYTHON) tools/plot_tuning.py $(RUN)/spec/vco/tt_temp_-40/tuning.csv $(RUN)/spec/vco/tt_temp_125/tuning.csv -o doc/plots/tuning_tt.png
-	$(PYTHON) tools/plot_lock.py $(RUN)/spec/loop/tt_ratio_12/loop_wave.txt --ratio 12 --vdd 1.2 --out 'v(clk_p)' --outn 'v(clk_n)' -o doc/plots/lock_tt_n12.png
+	$(PYTHON) tools/plot_acquire.py $(RUN)/spec/acquire/tt_ratio_12.0 -o doc/plots/acquire_tt_n12.png
+	$(PYTHON) tools/plot_step.py $(RUN)/spec/loop/tt_ratio_12.0/step.txt --title "tt, N = 12" -o doc/plots/step_tt_n12.png
 	$(PYTHON) tools/results.py $(RUN)
 	$(PYTHON) tools/bench_times.py $(RUN)/spec
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+crossings:
+	benches/crossings.sh
