@@ -77,7 +77,7 @@ def calibrate(fit, ratio, a=A, g=G):
         if reserve_ok(c_lo, c_hi):
             return band, trim_code(c_lo, c_hi, a, g), (c_lo, c_hi)
         s = c_hi - c_lo
-        step = -1 if 7 * c_lo - s > 1064 else 1
+        step = 1 if 7 * c_lo - s > 1064 else -1
         if not 0 <= band + step <= 15:
             break
         band += step

@@ -213,3 +213,27 @@ def test_control_system_matches_open_loop(fit):
     f = np.array([1e5, 1e6, 5e6])
     resp = lin.system()(np.exp(2j * math.pi * f * lin.T))
     assert np.ravel(resp) == pytest.approx(lin.open_loop(f), rel=1e-9)
+
+
+def test_band_steps_slower_when_the_low_end_lacks_reserve():
+    # a band too fast even at the window's low end gives way to the next code (more cap)
+    seen = 0
+    for fref in np.linspace(30e6, 40e6, 201):
+        data = fit_data()
+        data["fref"] = float(fref)
+        # a flat curve, so that a band fast at mid can still be too fast at the low end
+        data["bands"] = [{"band": b, "vctrl": VOLTS,
+                          "f": [456e6 * 0.93 ** b * math.exp(0.25 * (v - 0.3)) for v in VOLTS]}
+                         for b in range(16)]
+        fit = Fit(data)
+        mid = fit.presets["mid"]
+        searched = trim_rule.band_search([fit.f(b, mid) for b in range(16)], 12 * fref)
+        c_lo, c_hi = trim_rule.counts(fit, searched, 12)
+        if 7 * c_lo - (c_hi - c_lo) <= 1064 or searched == 15:
+            continue
+        if not trim_rule.reserve_ok(*trim_rule.counts(fit, searched + 1, 12)):
+            continue
+        seen += 1
+        band, _, _ = trim_rule.calibrate(fit, 12)
+        assert band == searched + 1
+    assert seen > 0

@@ -342,6 +342,13 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   moves the phase by about 5 ps a period there (the former bench's 40-period window averaged
   it to 8.5 ppm). Open: not mended; a longer settle before the window costs run time.
 
+- **The model's trim rule stepped the band the wrong way when the low end lacked its reserve.**
+  Found on reading `calibrate` against the sequencer: a band too fast at 0.35 V needs more
+  cap (code +1), and the rule took code -1, which would end in an error instead of the next
+  band. Fix: +1 for the low end, -1 for the high end, with a test on a flat curve where the
+  case occurs. The whole run of c8e3dc0 ran the old rule; no run there reached that branch,
+  since it would have stopped its bench with an error.
+
 ## logic
 
 Runs of `tb/logic.py`, first on development fits (scaled copies of one made-up tuning curve,
