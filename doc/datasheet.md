@@ -1,12 +1,14 @@
-# lagoon-txclk datasheet (first cut, schematic)
+# lagoon-txclk datasheet
 
 Integer-N charge-pump PLL, IHP SG13G2, 1.2 V sg13_lv devices, rppd and cap_cmim passives.
 40 MHz reference in; 320, 400 or 480 MHz differential out (N = 8, 10, 12) to four serializer
-clock pins on each leg. Every figure on this page is marked by what it was simulated on:
-**schematic** (hand-written transistor netlists with `cw_*` wire estimates, nothing drawn
-yet), **model** (none yet: the z-domain model is not built) or **extracted layout** (none
-yet). The signed figures of every row, with the corner where each stands worst, are in
-doc/results.md, generated from the last whole sign-off run; the rows still open are on
+clock pins on each leg; lock, loss-of-lock and loss-of-reference flags; an APB register block
+and C bring-up code. Every figure on this page is marked by what it was simulated on:
+**schematic** (hand-written transistor netlists with `cw_*` wire estimates, nothing drawn yet),
+**model** (the z-domain loop fitted at the corner to the schematic's block benches) or **RTL**
+(the SystemVerilog in Icarus against the model). Nothing is drawn yet, so no figure comes from
+an extracted layout. The signed figures of every row, with the corner where each stands worst,
+are in doc/results.md, generated from the last whole sign-off run; the rows still open are on
 `signoff/pending`.
 
 ## Operating conditions
@@ -19,14 +21,34 @@ doc/results.md, generated from the last whole sign-off run; the rows still open 
 | reference | 40 MHz trapezoid, 1 ns 10-90% edges, behind 200 ohm |
 | load on each leg | four branches of a 0.5 mm wire as a pi (50 fF, 44 ohm, 50 fF) and a 15 fF pin |
 
+## Operation
+
+CTRL.enable raises the bias, vtoi's fast settle and the ring at once, with vctrl held at the mid
+preset, so the divider runs before any reference edge. After 2.5 us the sequencer searches the
+band by successive approximation on 48-cycle fb counts at the mid preset, counts fb over 160
+cycles at the lo and hi presets, checks that the target lies 5% inside both window ends, sets
+the pump trim from the slope, and releases vctrl to the loop. Four exact 32-cycle counts raise
+lock. A window off by more than one count raises lol and starts a new search with the output
+in bypass. Four fb edges without a reference edge raise lor and hold band, trim and vctrl
+(HOLDOVER); the clock keeps running, and eight reference edges after its return the loop
+reacquires without a search. The logic's reference manual (doc/design/logic.md) gives the
+states, the crossings and the cases of its bench.
+
+| figure | value | source |
+|---|---|---|
+| cold start to lock, tt/ss/ff fits, N = 8, 10, 12 | 20.8 to 22.6 us (26.6 us with a band step) | RTL, logic bench |
+| relock after the reference returns | 3.9 us | RTL, model bench |
+| loop bandwidth and peaking after trim | see doc/results.md (rows bandwidth, peaking) | model |
+
 ## Loop plan
 
 | item | value | where it comes from |
 |---|---|---|
 | filter | R 20 kohm rppd, C1 31.8 pF, C2 1.27 pF cap_cmim: zero 250 kHz, pole ~6.5 MHz | design review DR-1 |
-| pump | Iu = vr / Ru, Ru 40 kohm of the filter R's segment, vr = 0.085 vdd; Icp = Iu (4 + trim), 10.6 to 29 uA at tt | DR-2 |
+| pump | Iu = vr / Ru, Ru 40 kohm of the filter R's segment, vr = 0.085 vdd; Icp = Iu (4 + trim) | DR-2 |
 | oscillator | three regenerative C2MOS latch stages, I2 from a \|Vtp\| replica over rppd plus vctrl over rppd; 16 bands of cap_cmim | DR-3 |
-| crossover | the loop bench picks the trim whose crossover, from the measured Z(f), Icp and K', lies nearest 1.25 MHz | DR-1 |
+| gain trim | counts c_lo, c_hi at the presets; s = c_hi - c_lo, x = (160 - c_lo)/s; trim is the code whose (4 + trim) s (1 + A (0.5 - x)) lies nearest G; A = 1/2, G = 181, found from the tt, ss and ff fits | DR-2, DR-14 |
+| band reserve | 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176 (the target 5% inside the window ends 0.35 and 0.80 V) | DR-12 |
 | presets | lo / mid / hi = 0.333 / 0.48 / 0.625 vdd, driving vctrl and the R-C1 node | architecture |
 
 ## Blocks
@@ -34,26 +56,66 @@ doc/results.md, generated from the last whole sign-off run; the rows still open 
 | block | what it is | development figures (schematic) |
 |---|---|---|
 | bias | beta-multiplier constant-gm core on rppd with start-up and en clamps; three cascoded 10 uA sinks | start within 1% in 0.08 to 0.16 us; sink 7.1 (sf) to 15.0 uA (fs); 0.03 mW |
-| vtoi | I2 = Vrep/Rv + vctrl/Rc: PMOS \|Vtp\| replica across Rv (rppd) filtered at 40 kHz (rppd, cmim), fast-settle switch fs; vctrl across Rc | vctrl to I2 bandwidth 118 to 209 MHz; settle 0.004 to 0.18% at 2.5 us; I2 noise 1.28e-7 /rtHz at 1 MHz (budget 2.5e-8, open) |
+| vtoi | I2 = Vrep/Rv + vctrl/Rc: PMOS \|Vtp\| replica across Rv (rppd) filtered at 40 kHz (rppd, cmim), fast-settle switch fs; vctrl across Rc | vctrl to I2 bandwidth 118 to 209 MHz; settle 0.004 to 0.18% at 2.5 us; I2 noise 1.24e-7 /rtHz at 1 MHz with the ring's sinks (budget 2.5e-8, open); A2's pair keeps 0.14 to 0.28 V |
 | vco_core | three differential regenerative delay elements (two C2MOS inverters cross-coupled, input devices at the rails, I2 sinks and I1 sources switched by the inputs), bank of 6 fF cmim units on every latch node | 16 bands over 162 to 1010 MHz across corners; steps 4 to 9.5%; ring ~0.25 mW at 478 MHz (tt) |
-| pfd | reference buffer; three-state PFD of two TSPC flops, a NOR and a two-inverter reset delay; matched up/upb/dn/dnb | reset pulse 144 to 288 ps; dead zone 0 ps; 0.02 mW |
+| pfd | reference buffer; three-state PFD of two flops that hold their state until reset, a NOR and a two-inverter reset delay; matched up/upb/dn/dnb | detects frequency: fb 10% fast or slow gives -9.27 / +9.31 uA mean pump current, 15 ns late +11.19 uA (tt); reset pulse 218 ps; dead zone 0 ps; 0.022 mW |
 | cp | current steering with cascoded units, trim groups of 1, 2, 4 units switched at their gates; dummy node held at vctrl by a unity-gain amplifier | mismatch 0.5 to 1.6% over codes and window; 0.09 to 0.15 mW |
 | lf | series R and C1, shunt C2; preset ladder powered only while a preset is selected; always-on vr string | presets settle in 0.08 to 0.18 us; leakage on vctrl at 125 C about 6 nA |
 | div2 | input buffer and a TSPC divide-by-2; an identical div2 on on is the equal dummy (DR-10) | with div456: divides right up to 2769 MHz (ss) |
-| div456 | static three-flop synchronous counter, /4 /5 /6 on r1 r0 = 00 01 10 (11 is /6), fb retimed by a fourth flop | no lock-up on a ratio change (row ratio_change) |
+| div456 | static three-flop synchronous counter, /4 /5 /6 on r1 r0 = 00 01 10 (11 is /6), r1 r0 loaded at the start of a count, fb retimed by a fourth flop | every period a whole count of the old or the new ratio on a change (row ratio_change) |
 | obuf | three stages of equal inverter pairs tied by half-strength cross-coupled pairs: the edge follows the op/on crossing | 0.28 mW at 480 MHz (tt) |
 | omux | glitch-free 2:1 clock mux; each side's enable retimed by two own falling-edge flops, cross-coupled requests; pll_dead and ref_dead clear a side at once behind a ~2.5 ns rppd/cmim delay that keeps a frozen high phase whole | 0.085 mW (tt) |
 | odrv | four-inverter op path and a transmission-gate-matched on path tied by weak cross-coupled pairs | 0.95 mW with the loads at 480 MHz (tt) |
 
 The development figures come from the block benches while each block was designed; their runs
-are recorded in doc/design/. The whole loop's figures are in doc/results.md.
+are recorded in doc/design/ and the design failures.
+
+## Registers
+
+Byte offsets on paddr<4:0>; 16-bit registers, APB on pclk. A write that sets a reserved or
+read-only bit, a write with ratio 11, a write to COUNT or ID, and any access to another offset
+get pslverr and change nothing. The same map is the C header `sw/txclk_regs.h`.
+
+| offset | name | bits | access | meaning |
+|---|---|---|---|---|
+| 0x00 | CTRL | 0 enable | RW | power up and run the sequencer |
+| | | 1 start | W, reads 0 | restart the calibration |
+| | | 2 bypass | RW | output from the reference once locked (reset 1) |
+| | | 4:3 ratio | RW | 00 N = 8, 01 N = 10, 10 N = 12; 11 refused |
+| | | 5 manual_band, 6 manual_trim | RW | use BAND.manual, TRIM.manual |
+| 0x04 | STATUS | 0 lock | R | lock (live, low while lor) |
+| | | 1 lol | R, W1C | loss of lock seen (sticky) |
+| | | 2 lor | R | loss of reference (live, from the fb domain) |
+| | | 3 band_err | R, W1C | calibration failed, ERROR entered (sticky) |
+| | | 6:4 state | R | sequencer state |
+| 0x08 | BAND | 3:0 in use | R | band code driven |
+| | | 11:8 manual | RW | manual band code (reset 8) |
+| 0x0C | TRIM | 2:0 in use | R | trim code driven |
+| | | 10:8 manual | RW | manual trim code (reset 4) |
+| 0x10 | COUNT | 8:0 | R | last count window's fb edges |
+| 0x14 | ID | 15:0 | R | 0x7C01 |
+
+## C bring-up
+
+| function | does |
+|---|---|
+| txclk_power_up | checks ID, clears sticky flags, writes CTRL, waits for lock |
+| txclk_set_ratio | writes the ratio, waits for the old lock to drop and the new one |
+| txclk_set_bypass | writes CTRL.bypass |
+| txclk_recover | waits for lor to clear, restarts from ERROR, clears lol, waits for lock |
+| txclk_power_down | bypass, then enable low, waits for OFF |
+| txclk_wait_lock | polls STATUS for LOCKED or band_err |
+
+Registers are reached through two callbacks (read, write); every wait is a count of STATUS
+polls given by the caller; every failure is an error code (1 argument, 2 bus, 3 ID, 4
+time-out, 5 band error, 6 no reference, 7 loss of lock).
 
 ## What the design does not yet do
 
-- The control logic, the z-domain model, the jitter bench, the C bring-up code, the layout of
-  the oscillator and the logic's flow are not built (see `signoff/pending`). Bandwidth, peaking,
-  lock time, relock time, model agreement and jitter are therefore not yet figures.
-- The oscillator's gain K' falls by 1.6 to 2.3 across the control window (doc/failures.md).
-- I2's noise is about five times its budget at 1 MHz (doc/failures.md); the jitter row will
-  show what that costs once its bench exists.
-- No layout: every figure is schematic with estimated wire capacitance.
+- The jitter bench, the layout of the oscillator and the logic's OpenROAD flow are not built
+  (see `signoff/pending`), so random jitter is not yet a figure.
+- The detector gain near lock is 1.41 Icp against 1.02 at 100-200 ps (project row
+  pfd_gain_flat, open); the model takes the measured gain.
+- The ring's I2 sinks keep 0.06 to 0.11 V of Vds at the top of the window (project row
+  sink_vds, open), and K' falls by 1.8 to 2.5 across the window.
+- I2's noise is about five times its budget at 1 MHz (design failures).
