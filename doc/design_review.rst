@@ -50,20 +50,20 @@ The review of the plan
      - ff cold start, target near a band edge: short counts resolve K' to 12-25%
      - high
      - search at mid with 48-cycle windows; trim with 160-cycle counts at the lo and hi presets
-     - cocotb cold starts against the ss and ff fits, target near a band boundary (bench
-       logic); row lock_time
+     - logic bench cases cold_start (tt, ss, ff fits; N = 8, 10, 12) and
+       target_one_count_from_boundary; row lock_time (bench model)
    * - DR-6
      - cold start with the reference present: a two-edge loss rule trips during the search
      - high
      - pump stop on dn high at two fb falling edges; lor after four fb edges with no reference
        edge; observations on the observing clock's falling edge
-     - cocotb cold starts with lor low; the reference stopped in search, trim and lock (bench
-       logic)
+     - logic bench cases cold_start (lor stays low), reference_lost (stopped high and low in
+       each state) and fb_offset_sweep
    * - DR-7
      - locked, reference stuck: flags and registers on refo die with it
      - high
      - lor, lock, lol and the pump stop in the fb domain; registers on pclk with synchronisers
-     - cocotb: the reference stopped, STATUS read over the bus within 2 us (bench logic)
+     - logic bench case status_live_without_reference
    * - DR-8
      - loop clock selected, vco_en drops: the mux waits for an edge that never comes
      - high
@@ -104,23 +104,26 @@ The review of the changed plan
        reserve in both bands
      - high
      - the lo and hi counts are extrapolated to the window ends, where the 5% reserve is judged
-     - cocotb at the ss and ff fits with the target in that gap (bench logic); row band_hold
+     - logic bench case target_in_reserve_gap (ss fit at N = 12 scaled, ff fit at N = 8); row
+       band_hold. The case as worded cannot occur with spans of 19 to 31% between the
+       presets, so the bench judges the gap between the bands' 5%-inside ranges (listed)
    * - DR-13
      - locked at N = 12, ratio written to 8: every window is discarded and lock stays high
      - high
      - the pump stops only for dn high at two successive fb falling edges; a ratio write
        restarts from BAND_SEARCH
-     - cocotb: a ring started 5% fast, and a ratio write while locked (bench logic)
+     - logic bench cases ring_started_fast and ratio_write_while_locked
    * - DR-14
      - every corner: a mid count takes cold lock to 30.7 us
      - high
      - no mid count; a fixed rule corrects the slope for the target's place between the counts
-     - row lock_time at every corner (bench model), with a band step among the cocotb cases
+     - row lock_time at every corner (bench model); logic bench case
+       band_step_after_first_count
    * - DR-15
      - lol, then a lor in ACQUIRE: bypass is kept, ref_dead clears it and the output stops
      - high
      - on lor with trim complete the output is handed to the loop side
-     - cocotb: lol, then the reference lost during ACQUIRE (bench logic)
+     - logic bench case bounce_during_acquire
    * - DR-16
      - a loop with 1.5 times the model's gain differs from its step by only 16%
      - high
@@ -151,24 +154,24 @@ The second review of the plan
      - medium
      - once trim has completed, lor in ACQUIRE goes to HOLDOVER with band, trim and the output
        kept
-     - cocotb: a bounce during ACQUIRE (bench logic)
+     - logic bench case bounce_during_acquire
    * - R2-3
      - a reference gap too short for lor stops the pump and forces a search
      - medium
      - a reference edge back before lor re-enables the pump at the next fb falling edge; a lock
        window with the pump stopped is discarded
-     - cocotb: gaps of one and two edges (bench logic)
+     - logic bench case reference_gap
    * - R2-4
      - no reference at start-up: the sequencer hangs with no flag
      - high
      - CTRL.enable raises bias_en and vco_en with the mid preset without a refo edge, so lor can
        rise
-     - cocotb: no reference at start (bench logic)
+     - logic bench case no_reference_at_start
    * - R2-5
      - the band check accepts a band with less reserve than the drift
      - medium
      - the target at least 5% in frequency inside both window ends
-     - cocotb: a target in the reserve gap (bench logic); row band_hold
+     - logic bench case target_in_reserve_gap; row band_hold
 
 The review of the first cut
 ---------------------------
