@@ -37,8 +37,8 @@ pending:
 RUN := build/signoff/txclk
 plots:
 	$(PYTHON) tools/plot_tuning.py $(RUN)/spec/vco/tt_temp_-40/tuning.csv $(RUN)/spec/vco/tt_temp_125/tuning.csv -o doc/plots/tuning_tt.png
-	$(PYTHON) tools/plot_acquire.py $(RUN)/spec/acquire/tt_ratio_12.0 -o doc/plots/acquire_tt_n12.png
-	$(PYTHON) tools/plot_step.py $(RUN)/spec/loop/tt_ratio_12.0/step.txt --title "tt, N = 12" -o doc/plots/step_tt_n12.png
+	$(PYTHON) tools/plot_acquire.py $(RUN)/spec/acquire/tt_ratio_12 -o doc/plots/acquire_tt_n12.png
+	$(PYTHON) tools/plot_step.py $(RUN)/spec/loop/tt_ratio_12/step.txt --title "tt, N = 12" -o doc/plots/step_tt_n12.png
 	$(PYTHON) tools/results.py $(RUN)
 	$(PYTHON) tools/bench_times.py $(RUN)/spec
 

@@ -197,7 +197,9 @@ def pfd_charge():
                      "let wup = tuf - tur", "let wdn = tdf - tdr",
                      "echo \"wup = $&wup\"", "echo \"wdn = $&wdn\""]
     body = "\n".join([
-        "vdd vdd 0 {vdd}", lb.logic("en", 1), "vr vr 0 {0.085*vdd}",
+        # en low for the first nanosecond: the flops hold their state until reset, and the
+        # operating point may leave one of them set
+        "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 1n 0 1.1n {vdd})", "vr vr 0 {0.085*vdd}",
         lb.logic("t0", 0), lb.logic("t1", 0), lb.logic("t2", 1),
         f"vhold vctrl 0 {vm:.4f}",
         "xref ref 0 txclk_ref td=2n",
@@ -248,6 +250,10 @@ def measure(tag, pick):
     bands = [{"band": b, "vctrl": curves[b][0], "f": curves[b][1]} for b in range(16)]
     icp4 = (up[4] + dn[4]) / 2
     gain, q0 = stepmeas.pfd_gain(np.array(PFD_DTS), q, icp4)
+    # a flop left set at the start gives a whole pulse of charge at every phase error
+    if not 0.5 < gain < 2.5 or abs(q0 / icp4) > max(wup, wdn):
+        raise lb.BenchError(f"PFD charge against phase error is not a detector's: gain {gain:.3g}, "
+                            f"offset {q0 / icp4:.3g} s")
     return {
         "generator": "benches/model.py, written by `signoff sim signoff/txclk.toml model "
                      f"--corner {lb.env('SIGNOFF_CORNER')}`",
