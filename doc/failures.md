@@ -349,6 +349,14 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   case occurs. The whole run of c8e3dc0 ran the old rule; no run there reached that branch,
   since it would have stopped its bench with an error.
 
+- **The model bench read a detector gain of 0.18 and an offset of -1.79 ns at tt** (the first
+  whole run of c8e3dc0, stopped after 27 minutes): every phase error gave about the same
+  charge, and the model's bandwidth fell to 0.41 MHz with 4.1 dB of peaking. Cause: since the
+  PFD's flops hold their state until reset, the operating point of the bench's PFD deck at tt
+  left one flop set, so each run began with a pulse as long as the first edge's delay. Fix:
+  the deck holds en low for its first nanosecond, and a charge curve whose gain lies outside
+  0.5 to 2.5 or whose offset exceeds the reset pulse stops the bench with an error.
+
 ## logic
 
 Runs of `tb/logic.py`, first on development fits (scaled copies of one made-up tuning curve,
