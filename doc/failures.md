@@ -346,8 +346,7 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   Found on reading `calibrate` against the sequencer: a band too fast at 0.35 V needs more
   cap (code +1), and the rule took code -1, which would end in an error instead of the next
   band. Fix: +1 for the low end, -1 for the high end, with a test on a flat curve where the
-  case occurs. The whole run of c8e3dc0 ran the old rule; no run there reached that branch,
-  since it would have stopped its bench with an error.
+  case occurs.
 
 - **The model bench read a detector gain of 0.18 and an offset of -1.79 ns at tt** (the first
   whole run of c8e3dc0, stopped after 27 minutes): every phase error gave about the same
