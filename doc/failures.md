@@ -356,6 +356,17 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   the deck holds en low for its first nanosecond, and a charge curve whose gain lies outside
   0.5 to 2.5 or whose offset exceeds the reset pulse stops the bench with an error.
 
+- **OPEN: row locked misses at ss for every N and at ff, N = 8** (the whole run of da30954:
+  133.2, 177.8 and 224.1 ppm at ss, N = 8, 10, 12; 140.7 ppm at ff, N = 8; the limit is 100).
+  The row now takes the 10 reference periods between the fourth period after the start in lock
+  and the phase step. Cause: the start places the reference so that the PFD's flop clocks rise
+  together, but the loop settles at its static phase offset (the PFD's offset and the pump's
+  mismatch), so the phase still moves about 5 ps a period through those 10 periods, which
+  reads as 200 ppm over 250 ns. Over the 40 periods of the earlier window the same drift
+  averaged out (44 ppm worst in the whole run of 62f8a9a). Not mended in this release: the
+  start would have to place the reference at the static offset that the model's fit gives
+  (pfd_offset_s and the pump's mismatch), and that change was not run.
+
 ## logic
 
 Runs of `tb/logic.py`, first on development fits (scaled copies of one made-up tuning curve,
