@@ -367,6 +367,11 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   start would have to place the reference at the static offset that the model's fit gives
   (pfd_offset_s and the pump's mismatch), and that change was not run.
 
+- **OPEN: row model_agreement misses at sf** (the whole run of da30954: 24.7, 35.4 and 29.7%
+  for N = 10, 12, 8, against 20%; 17.0% worst at the other twelve points). The transistor loop
+  at sf also reads 190 to 267 ppm over the window before the step (row locked), so its phase is
+  still moving when the step comes; that drift is the first suspect, not traced.
+
 ## logic
 
 Runs of `tb/logic.py`, first on development fits (scaled copies of one made-up tuning curve,
