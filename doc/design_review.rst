@@ -8,6 +8,15 @@ and low where it costs only time or clarity. A test named here runs in ``make te
 entry says otherwise; an item whose test is not built yet stands on ``signoff/pending``. Figures
 are schematic (transistor schematics with their ``cw_*`` wire estimates) and name their run.
 
+State after the whole sign-off run of da30954 (``bash .ci/run`` in a fresh clone, 8 cores):
+the rows bandwidth, peaking, lock_time and relock_time are met at every corner for every N
+(model); correction is met at every corner; logic_tests is met (40 cases, none failing); the
+planted faults iu_from_cgm and logic_lor_two_edges fail their rows. Open, each on
+``signoff/pending`` with its figure: locked at ss, sf and ff (N = 8), model_agreement at sf,
+loop_gain at four points, pfd_gain_flat, sink_vds, i2_noise, and the planted fault
+pfd_no_reset_delay, which dead_zone does not catch. DR-4's jitter row and DR-9's slow-bias
+cold start are not built.
+
 The review of the plan
 ----------------------
 
