@@ -58,7 +58,7 @@ shared with five other workers, so wall times are indicative.
 ## Benches
 
 - `benches/duty.py` (command bench, figure duty.duty_pct, rows duty and duty_mismatch): bias,
-  vtoi, vco_core (the osc helper's ring), div2 on op and an equal dummy div2 on on, obuf, omux
+  vtoi, vco_core (the ring), div2 on op and an equal dummy div2 on on, obuf, omux
   in pll mode, odrv with the common loads; vctrl from an ideal source. The band comes from a
   successive approximation at vctrl = 0.48 vdd (keep a bit while the ring is at or above the
   target), then vctrl from secant steps inside 0.35 to 0.80 V (the run fails if the ring is not
