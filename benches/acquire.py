@@ -1,30 +1,7 @@
 #!/usr/bin/env python3
-"""Bench `acquire`: the whole transistor loop at one ratio, acquiring from the presets.
-
-The architecture, Benches: the whole transistor deck from the preset band and trim codes and
-the mid preset voltage, the reference a quarter period off in phase, run until it has settled;
-freq_error_ppm over the last 40 reference periods. Steps:
-
-  1. pick:  band, trim and K' as the loop bench picks them (band search at mid, the band's
-            curve, the pump at the locked control voltage, the filter, the trim nearest the
-            crossover target);
-  2. align: a run of the whole deck with the PFD held off and vctrl and the R-C1 node at the
-            mid preset (0.48 vdd) gives fb's second edge and the delays from ref_in to ckr and
-            from fb to ckf; the divider's starting state follows the .ic, so the acquiring run,
-            with the same .ic, has the same edges until its PFD is enabled;
-  3. acquire: the same deck with the reference placed so that ckr rises a quarter reference
-            period before ckf at that edge, and the PFD enabled 3 ns before ckr; it runs
-            P_RUN reference periods from that edge.
-
-Figures: freq_error_ppm over the last 40 reference periods (benches/loopmeas.py); lock_us, the
-time from the first compared edge after which the PFD's phase error ckf - ckr stays within
-PHASE_BOUND of its mean over the last 40 periods; settled_ps, the largest distance from that
-mean inside the last 40 periods. The bench fails (exit 1) when settled_ps exceeds PHASE_BOUND:
-the run did not settle. Files: acquire_wave.txt (the waveform), acquire_trace.csv (one row a
-reference period: time, phase error, vctrl, periods in the bound) for tools/plot_acquire.py.
-
-Prints `name = number` on stdout only; every log goes to $SIGNOFF_DIR.
-"""
+"""Bench `acquire`: the whole transistor loop at one ratio, acquiring from the preset codes and
+the mid preset with the reference a quarter period off; the loop's design notes give the steps
+and figures."""
 import math
 import sys
 from pathlib import Path

@@ -1,28 +1,7 @@
 #!/usr/bin/env python3
-"""Benches `model` and `loop`: the blocks measured at the corner, the fitted z-domain model, and
-(as `loop`) the whole transistor deck started in lock with a step of the reference's phase.
-
-The architecture, Model and Benches. One script, two benches:
-
-  model  measure the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and write fit.json:
-         the ring f(band, vctrl) for all 16 bands at 7 control voltages (0.30 V, the window
-         ends, the three presets, 0.85 V), 16 points to an ngspice process; up and down pump
-         current per trim code; R, C1, C2 fitted to an AC run at vctrl with the pump and vtoi
-         attached; the preset voltages; the PFD and pump's charge against phase error (gain
-         and reset pulse); the divider's delay. Then, for N = 8, 10, 12: band and trim as the
-         RTL chooses them against the model (tb/lock_run.py, which also gives lock_us and
-         relock_us; the trim rule's own choice where that script is missing), and bw_mhz,
-         peaking_db, fc_mhz and pm_deg of the fitted loop with them.
-  loop   (ratio from $SIGNOFF_RATIO) the same measurements, the ring across the window only
-         for the search's band and its neighbours (the others at mid); band and trim by the
-         trim rule; the whole deck (reltol 1e-3) started in lock with the align and .ic of
-         benches/loop.py, 4 periods closed, 10 measured (freq_error_ppm, spur_dbc,
-         power_mw), a 250 ps step of the reference's phase and 30 more periods:
-         step_left_pct, step_error_pct against the model, loop_gain_err_pct.
-
-Prints figures as `name = number` on stdout only; every file goes to $SIGNOFF_DIR. Exits
-non-zero when a simulation fails, a measure is missing or a figure cannot be made.
-"""
+"""Benches `model` and `loop`: the blocks measured at the corner, the fitted z-domain model and
+the RTL against it, and (as `loop`) the whole transistor deck started in lock with a step of
+the reference's phase; the model's design notes give the steps and figures."""
 import json
 import math
 import subprocess

@@ -1,32 +1,7 @@
 #!/usr/bin/env python3
-"""Bench `settle`: the loop with a behavioural oscillator and dividers, acquiring from the
-presets, at one corner and one ratio.
-
-The architecture, Benches: oscillator and dividers behavioural, fitted to their benches at the
-corner; PFD, pump, filter and bias in transistors; the start of the acquire bench;
-freq_error_ppm over the last 40 reference periods. Steps:
-
-  1. pick:  band, trim and the band's curve f(vctrl) at five control voltages across the
-            window, with the ring's transistors (bias, vtoi, vco_core and the ring's loads), as
-            the acquire bench picks them;
-  2. divider: the ring at the locked control voltage into div2 and div456 at the ratio: the
-            delay from op's rising edge to div2's and from there to fb's (each the latest edge
-            before it);
-  3. align: the behavioural loop with the PFD held off gives fb's second edge and the PFD's
-            input delays, as in the acquire bench;
-  4. settle: the reference a quarter period off in phase, PFD enabled 3 ns before it, vctrl
-            and the R-C1 node at the mid preset (0.48 vdd), P_RUN reference periods.
-
-The behavioural oscillator is a phase integrator: a current of f(vctrl) x 1 nA into 1 nF, so
-v(ph) counts the ring's cycles; f(vctrl) is the straight line through the measured points,
-carried on past the window's ends with the slope of its end segment. fb is a 50% square wave
-of the phase divided by N, rising when ph - f(vctrl) x t_div crosses a multiple of N, with
-about 60 ps edges. The output's rising edges are where ph crosses an integer.
-
-Figures: freq_error_ppm over the last 40 reference periods; lock_us, settled_ps and the bench's
-failure when the phase has not settled, as in the acquire bench; div_delay_ps, the fitted f at
-mid and at the window's ends. Prints `name = number` on stdout only; logs go to $SIGNOFF_DIR.
-"""
+"""Bench `settle`: PFD, pump, filter and bias in transistors with a behavioural oscillator and
+dividers fitted at the corner, acquiring from the same start as `acquire`; the loop's design
+notes give the steps and figures."""
 import math
 import sys
 from pathlib import Path

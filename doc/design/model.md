@@ -47,6 +47,23 @@ sampled (divider delay plus half the reset pulse):
 The -3 dB bandwidth is the first fall of |H| through 1/sqrt(2) on the unit circle; peaking
 is the largest |H| in dB; crossover and phase margin are read from L.
 
+## The model and loop benches
+
+As `model`, the script measures the blocks through the sign-off header and netlist and writes
+fit.json: the ring's f(band, vctrl) for all 16 bands at seven control voltages (0.30 V, the
+window ends, the three presets, 0.85 V); the pump's up and down current per trim code; R, C1
+and C2 fitted to an AC run at vctrl with the pump and vtoi attached; the preset voltages; the
+PFD and pump's charge against phase error (gain, offset and reset pulse, with the PFD held
+reset for its first nanosecond); and the divider's delay. For N = 8, 10 and 12 the RTL then
+runs against the model (tb/lock_run.py), which gives band, trim, lock_us and relock_us, and
+the fitted loop with that band and trim gives bw_mhz, peaking_db, fc_mhz and pm_deg.
+
+As `loop`, it makes the same measurements with the ring across the window only for the
+search's band and its neighbours, takes band and trim from the trim rule, and runs the whole
+deck (reltol 1e-3) started in lock: 4 periods closed, 10 measured (freq_error_ppm, spur_dbc,
+power_mw), a 250 ps step of the reference's phase and 30 more periods (step_left_pct,
+step_error_pct against the model, loop_gain_err_pct).
+
 ## Interface for the RTL's bench
 
 ```python
