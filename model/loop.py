@@ -9,7 +9,8 @@ Between two edges the pump's current i is constant and the state x = [vctrl, vz,
     dtheta/dt    = m (f(va) + Kv(va) (vctrl - va))
 
 with f(band, vctrl) measured and linearised at the interval's start va, m the bias's settling
-(0 with the bias off, 1 settled), and Gv, Gz the preset switches (on only with a preset).
+(0 with the bias off and for the fit's start delay after bias_en rises, then a first-order lag
+to 1), and Gv, Gz the preset switches (on only with a preset).
 The divider's output rises when theta passes a multiple of N and falls half way, after the
 divider's delay. The PFD is three-state: ref sets up, fb sets dn, both reset after the reset
 pulse; pfd_en low holds both reset. A single side's current carries the measured detector gain.
@@ -40,6 +41,10 @@ class Loop:
         self.codes = {"band": 8, "trim": 4, "ratio": ratio, "preset": None, "pfd_en": False,
                       "vco_en": False, "bias_en": False, "fs": False}
         self.m = 0.0
+        self.bias_delay = float(fit.data.get("bias_delay_s", 0.0))
+        if not self.bias_delay >= 0:
+            raise LoopError(f"bias start delay {self.bias_delay} s")
+        self.bias_start = 0.0           # when the bias's current starts to rise
         self.up = self.dn = False
         self.reset_at = None
         self.fb = 0
@@ -88,6 +93,8 @@ class Loop:
                                                (self.codes["ratio"] / 2))
         if not new["bias_en"]:
             self.m = 0.0
+        elif not self.codes["bias_en"]:
+            self.bias_start = self.t + self.bias_delay
         if not new["pfd_en"]:
             self._set("up", False, events)
             self._set("dn", False, events)
@@ -159,6 +166,9 @@ class Loop:
     def _m_after(self, h):
         if not self.codes["bias_en"]:
             return 0.0
+        h = min(h, self.t + h - self.bias_start)
+        if h <= 0:
+            return self.m
         return 1 - (1 - self.m) * math.exp(-h / self._tau())
 
     def _settling(self):

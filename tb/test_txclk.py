@@ -1,8 +1,11 @@
 """Self-checking cases of the logic, closed around the z-domain model."""
+import copy
+import math
+
 import cocotb
 from cocotb.triggers import ClockCycles, Timer
 
-from txclk_env import (BAND, COUNT, CTRL, ID, OUTPUTS, STATUS, TRIM, Bench, check_locked,
+from txclk_env import (BAND, COUNT, CTRL, ID, OUTPUTS, ROOT, STATUS, TRIM, Bench, check_locked,
                        load_fit, us)
 
 LOCK_LIMIT_US = 30
@@ -112,6 +115,106 @@ async def cold_start(dut, corner, ratio):
     assert not bench.plant.lor_seen, "lor rose with the reference present"
     dut._log.info("lock after %.2f us, band %d trim %d vctrl %.3f", lock_us,
                   int(dut.band.value), int(dut.trim.value), bench.vctrl())
+
+
+# ---- a bias as slow as its row allows
+
+def bias_row_s():
+    """The limit of the row bias_start: the bias within 1% of its current this long after en."""
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff" / "txclk.limits.toml").read_text())
+    rows = [r for r in limits.get("spec", []) if r.get("name") == "bias_start"]
+    assert len(rows) == 1 and rows[0].get("unit") == "us", "no row bias_start in the limits"
+    return float(rows[0]["max"]) * 1e-6
+
+
+def slow_bias_fit(fit, shape):
+    """A copy of the fit whose bias reaches 1% of its final current exactly at the row's
+    limit after bias_en rises, with fs high as it is through BIAS_WAIT."""
+    from model import Fit
+    row = bias_row_s()
+    data = copy.deepcopy(fit.data)
+    if shape == "late_start":
+        # No current until the start-up circuit fires, then the measured lag: the design
+        # review's case, which leaves a count started too early on no I2 at all.
+        data["bias_delay_s"] = row - fit.bias_tau_fs * math.log(100)
+    else:
+        # One slow lag from bias_en: its tail at the end of the wait is longer than the late
+        # start's. With fs low the lag cannot be shorter than the bias's own.
+        tau = row / math.log(100)
+        data["bias_tau_fs_s"] = tau
+        data["bias_tau_s"] = max(fit.bias_tau, tau)
+    return Fit(data)
+
+
+def window_counts(bench):
+    """The counts of the search and trim windows as they end, in order."""
+    counts, last = [], [0]
+
+    def watch(plant):
+        window = plant.dut.u_seq.u_window
+        done = int(window.done.value) if window.done.value.is_resolvable else 0
+        if done and not last[0] and plant.state() in ("BAND_SEARCH", "TRIM"):
+            counts.append(int(window.count.value))
+        last[0] = done
+    bench.plant.on_step.append(watch)
+    return counts
+
+
+async def restart_cold(bench, fit, phase_from):
+    """Power down, reset the logic, start the model afresh on `fit` and wait for a time a
+    whole number of 100 ns (pclk and refo in the same phase) after `phase_from`."""
+    from model import Loop
+    dut = bench.dut
+    assert not await bench.apb.write(CTRL, 0)
+    await wait_state(bench, "OFF", 5)
+    await Timer(1, "us")
+    dut.presetn.value = 0
+    await Timer(100, "ns")
+    plant = bench.plant
+    loop = Loop(fit, ratio=bench.ratio)
+    loop.t = plant.loop.t
+    plant.loop, plant.fit, bench.fit = loop, fit, fit
+    dut.fb.value = 0
+    dut.dn.value = 0
+    await Timer(100, "ns")
+    dut.presetn.value = 1
+    for _ in range(4):
+        await ClockCycles(dut.pclk, 1)
+    wait = (phase_from - bench.now()) % 100_000
+    if wait:
+        await Timer(wait, "ps")
+
+
+@cocotb.test()
+@cocotb.parametrize(shape=["late_start", "slow_lag"], ratio=[12, 10, 8])
+async def cold_start_slow_bias(dut, shape, ratio):
+    """A cold start with the measured bias, then one with the bias as slow as the row
+    bias_start allows, at the same phase of the clocks: the first search count within one,
+    the same band and trim, no band_err, lock within 30 us."""
+    bench = Bench(dut, corner="tt", ratio=ratio)
+    await bench.start()
+    counts = window_counts(bench)
+    t0 = bench.now()
+    measured_us = await cold_lock(bench)
+    measured = (int(dut.band.value), int(dut.trim.value))
+    measured_counts = list(counts)
+    counts.clear()
+
+    await restart_cold(bench, slow_bias_fit(bench.fit, shape), t0)
+    slow_us = await cold_lock(bench)
+    await Timer(2, "us")
+    dut._log.info("lock after %.2f us (measured bias) and %.2f us (%s); counts %s and %s",
+                  measured_us, slow_us, shape, measured_counts, counts)
+    assert counts and measured_counts, "no search count seen"
+    assert abs(counts[0] - measured_counts[0]) <= 1, \
+        f"first search count {counts[0]}, {measured_counts[0]} with the measured bias"
+    assert (int(dut.band.value), int(dut.trim.value)) == measured, \
+        f"band, trim {int(dut.band.value), int(dut.trim.value)}, {measured} with the measured bias"
+    assert int(dut.band_err.value) == 0, "band_err"
+    assert bench.locked(), "lock lost after it was set"
+    check_locked(bench)
+    assert not bench.plant.lor_seen, "lor rose with the reference present"
 
 
 # ---- calibration that cannot succeed
