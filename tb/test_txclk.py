@@ -148,17 +148,25 @@ def slow_bias_fit(fit, shape):
 
 
 def window_counts(bench):
-    """The counts of the search and trim windows as they end, in order."""
+    """The search and trim windows as they end, in order: the count, with an x before a
+    discarded window's."""
     counts, last = [], [0]
 
     def watch(plant):
         window = plant.dut.u_seq.u_window
         done = int(window.done.value) if window.done.value.is_resolvable else 0
         if done and not last[0] and plant.state() in ("BAND_SEARCH", "TRIM"):
-            counts.append(int(window.count.value))
+            counts.append(f"{'x' if int(window.bad.value) else ''}{int(window.count.value)}")
         last[0] = done
     bench.plant.on_step.append(watch)
     return counts
+
+
+def same_windows(a, b):
+    """The same windows discarded and every count within one."""
+    return len(a) == len(b) and all(
+        x[0] == y[0] == "x" or (x[0] != "x" and y[0] != "x" and abs(int(x) - int(y)) <= 1)
+        for x, y in zip(a, b))
 
 
 async def restart_cold(bench, fit, phase_from):
@@ -186,18 +194,47 @@ async def restart_cold(bench, fit, phase_from):
         await Timer(wait, "ps")
 
 
-@cocotb.test()
-@cocotb.parametrize(shape=["late_start", "slow_lag"], ratio=[12, 10, 8])
-async def cold_start_slow_bias(dut, shape, ratio):
+def search_trials(fit, ratio):
+    """The search's trial bands and their counts at mid over 48 cycles, from the fit."""
+    mid, code, trials = fit.presets["mid"], 0, []
+    for bit in (3, 2, 1, 0):
+        trial = code | 1 << bit
+        c = 48 * fit.f(trial, mid) / (ratio * fit.fref)
+        trials.append((trial, c))
+        if c >= 49:
+            code = trial
+    return trials
+
+
+def phase_free(fit, ratio):
+    """No trial count between 47.8 and 49.2: a window reads a count c as floor(c) or
+    ceil(c) by its phase, and above 48 keeps the bit, so a count between 48 and 49 gives
+    either band whatever the bias."""
+    return all(not 47.8 < c < 49.2 for _, c in search_trials(fit, ratio))
+
+
+def phase_free_fit(corner, ratio):
+    """The fit, scaled as little as possible, whose search is phase_free at this N."""
+    import numpy as np
+    for scale in sorted(np.linspace(0.95, 1.05, 201), key=lambda x: abs(x - 1)):
+        fit = load_fit(corner, float(scale))
+        if phase_free(fit, ratio):
+            return fit, float(scale)
+    return None, None
+
+
+async def slow_bias_pair(dut, fit, ratio, shape):
     """A cold start with the measured bias, then one with the bias as slow as the row
-    bias_start allows, at the same phase of the clocks: the first search count within one,
-    the same band and trim, no band_err, lock within 30 us."""
-    bench = Bench(dut, corner="tt", ratio=ratio)
+    bias_start allows, at the same phase of the clocks: the same windows discarded (none)
+    and every search and trim count within one, the same band, no band_err, lock within
+    30 us, and the checks of cold_start."""
+    assert phase_free(fit, ratio), f"trial counts {search_trials(fit, ratio)} at N = {ratio}"
+    bench = Bench(dut, fit=fit, ratio=ratio)
     await bench.start()
     counts = window_counts(bench)
     t0 = bench.now()
     measured_us = await cold_lock(bench)
-    measured = (int(dut.band.value), int(dut.trim.value))
+    measured = int(dut.band.value)
     measured_counts = list(counts)
     counts.clear()
 
@@ -205,16 +242,39 @@ async def cold_start_slow_bias(dut, shape, ratio):
     slow_us = await cold_lock(bench)
     await Timer(2, "us")
     dut._log.info("lock after %.2f us (measured bias) and %.2f us (%s); counts %s and %s",
-                  measured_us, slow_us, shape, measured_counts, counts)
+                  measured_us, slow_us, shape, " ".join(measured_counts), " ".join(counts))
     assert counts and measured_counts, "no search count seen"
-    assert abs(counts[0] - measured_counts[0]) <= 1, \
-        f"first search count {counts[0]}, {measured_counts[0]} with the measured bias"
-    assert (int(dut.band.value), int(dut.trim.value)) == measured, \
-        f"band, trim {int(dut.band.value), int(dut.trim.value)}, {measured} with the measured bias"
+    assert same_windows(counts, measured_counts), \
+        f"counts {' '.join(counts)}, {' '.join(measured_counts)} with the measured bias"
+    assert int(dut.band.value) == measured, \
+        f"band {int(dut.band.value)}, {measured} with the measured bias"
     assert int(dut.band_err.value) == 0, "band_err"
     assert bench.locked(), "lock lost after it was set"
     check_locked(bench)
     assert not bench.plant.lor_seen, "lor rose with the reference present"
+
+
+@cocotb.test()
+@cocotb.parametrize(shape=["late_start", "slow_lag"], ratio=[12, 10, 8])
+async def cold_start_slow_bias(dut, shape, ratio):
+    """The tt fit, scaled as little as possible so that no search count lies within reach
+    of a window's phase: a slow bias changes no count and no band (slow_bias_pair)."""
+    fit, scale = phase_free_fit("tt", ratio)
+    assert fit is not None, f"no scale of the tt fit within 5% is phase_free at N = {ratio}"
+    dut._log.info("frequencies x%.4f", scale)
+    await slow_bias_pair(dut, fit, ratio, shape)
+
+
+@cocotb.test()
+@cocotb.parametrize(shape=["late_start", "slow_lag"])
+async def cold_start_slow_bias_msb_edge(dut, shape):
+    """The tt fit scaled so that band 8, the first trial, counts 49.5 at mid over 48 cycles at
+    N = 8: half a count beyond the one a window's phase can take, so a first count more than 3% low
+    reads the MSB wrong (slow_bias_pair)."""
+    base = load_fit("tt")
+    scale = 8 * base.fref * 49.5 / 48 / base.f(8, base.presets["mid"])
+    dut._log.info("frequencies x%.4f", scale)
+    await slow_bias_pair(dut, load_fit("tt", scale), 8, shape)
 
 
 # ---- calibration that cannot succeed
