@@ -86,8 +86,10 @@ The review of the plan
      - sf, 1.14 V, -40 C: a bias that starts in 1.8 us leaves the first count on near-zero I2
      - medium
      - BIAS_WAIT 2.5 us; the bias bench steps en at steady supply as well as ramping the supply
-     - row bias_start (both cases); the model-bench cold start with a planted slow bias is not
-       built (pending)
+     - row bias_start (both cases); logic bench cases cold_start_slow_bias (N = 12, 10, 8) and
+       cold_start_slow_bias_msb_edge, each with a late start and a slow lag that meet the row
+       only at 2 us: the same windows and band as with the fit's bias; planted fault
+       bias_wait_short (BIAS_WAIT 0.5 us) fails six of the eight
    * - DR-10
      - 480 MHz: div2 on one leg of the ring costs 1-2.4% of duty
      - medium

@@ -477,6 +477,27 @@ case.
   figures moved by the integrator's noise (duty 0.083 % at most, ff, N = 8), since a source set
   by alter differs from the deck's value in its last bits.
 
+- **A BIAS_WAIT cut to 40 cycles (1 us) still gave the band of the fit's bias with a slow
+  bias.** In a run of the first slow-bias case with that wait, all six starts locked with the
+  trim counts of the fit's bias's band; the case failed four of them only on its first search
+  count. With the late start that window, counted before the ring started, was discarded and
+  repeated (30 against 37 at N = 12); with the slow lag it read 35 against 37 at N = 12, short
+  of any trial's margin on the tt fit. The discard comes from the fb-domain detector, read in
+  txclk_refmon and not traced in a waveform: its reset is released by the ring's first edges
+  with its reference count at zero, so its second observation reports a gap; nothing in the
+  design relies on it. Fix (of the case): every search and trim window is compared with the
+  run on the fit's bias (the same windows discarded, counts within one), a second case puts the
+  first trial half a count past the MSB's edge, and the planted fault cuts the wait to 20
+  cycles, where the slow lag at that edge reads the MSB wrong.
+- **cold_start_slow_bias compared bands that a window's phase decides.** On the unscaled tt
+  fit a trial counts 48.19 at N = 10 (band 7) and 48.93 at N = 8 (band 10), which a window
+  reads as 48 or 49 by the ring's phase at its start; the late start shifts that phase, so the
+  band could differ from the fit's bias's run with no fault (seen with the wait cut to 10
+  cycles: at N = 10 the fourth count read 49 against 48, long after the bias had settled, and
+  the search ended in another band). Fix: the case scales the fit least first until no trial
+  counts between 47.8 and 49.2 (N = 10: x0.9915, N = 8: x1.006), and fails when no scale within
+  5% does.
+
 ## acquisition
 
 - **Phase steps of 8 to 24 ps in one period, and output edges that moved 9 to 12 ps near a

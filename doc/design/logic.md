@@ -212,6 +212,8 @@ tests/cases/fits.
 | reset_outputs_known | every output resolvable (is_resolvable) in reset and after, no refo |
 | registers_refuse_bad_writes | every reserved bit, ratio 11, writes to COUNT and ID, every unmapped offset: pslverr, nothing changed |
 | cold_start (tt, ss, ff x N = 8, 10, 12) | lock within 30 us; counts within one of the fit's; band within one of the rule's on the fit and holding the reserve; trim by the rule from the RTL's counts; vctrl in 0.35-0.80 V; lor never high |
+| cold_start_slow_bias (late start, slow lag x N = 12, 10, 8) | the tt fit scaled least first so that no search trial counts between 47.8 and 49.2 at mid (N = 10: x0.9915, N = 8: x1.006), where a window's phase could turn the band; a cold start with the fit's bias, then, after a reset, one at the same phase of pclk and refo with a bias that comes within 1% of its current only at 2 us, the row bias_start's limit: no current for 2 us less the fit's 1% time with fs, then the fit's lag (late start), or one lag of 0.43 us (slow lag); the same windows discarded (none) and every count within one, the same band, no band_err, then the checks of cold_start |
+| cold_start_slow_bias_msb_edge (late start, slow lag) | as cold_start_slow_bias at N = 8 with the tt fit x0.9074, so that band 8, the first trial, counts 49.5 at mid: a first count more than 3% low reads the MSB wrong |
 | calibration_cannot_succeed (all bands x0.4, x2.5) | ERROR, band_err, ring stopped, bypass; no lock |
 | reference_lost (search, trim, acquire, locked, each stopped high and low) | lor, pump off, codes frozen, STATUS live; lock again (10 us once trim is done, without a search) |
 | reference_gap (1, 2 edges) | no lor, no lol, lock held throughout; with two edges the pump stops and that window is discarded |
@@ -246,6 +248,25 @@ Cold starts in the run of the bench by `signoff sim` at commit d546064 (40 cases
 
 At tt, N = 10 the search ends in band 6 where the rule on the fit gives band 7: band 7's mid
 count is within one count of 48, and both bands hold the reserve with the counts the RTL made.
+
+The slow-bias cases (the design review, DR-9) give the model's bias the slowest start that the
+row bias_start allows, in a copy of the fit. The late start sets the fit's start delay
+(bias_delay_s: the ring has no current for that long after bias_en rises) to 2 us less 4.6
+times the fit's lag with fs (0.15 us, the fit's default), 1.31 us; this is the review's case of
+a start-up circuit that fires late, and a count started too early runs on no I2 at all. The
+slow lag sets one lag of 2 us / ln 100 = 0.43 us with fs high and low, which leaves the longer
+tail at the end of BIAS_WAIT (0.32% against 0.04%). In the run of the bench by `signoff sim` at
+commit 19d6f90 (48 cases, no failure, 191 s of simulation, 3.2 minutes in all) the eight
+slow-bias starts locked after 20.80 to 21.70 us, as did the starts with the fit's bias before
+them, in the same band, with no window discarded and every count within one.
+
+The planted fault bias_wait_short cuts BIAS_WAIT to 20 cycles (0.5 us). In its run (48 cases)
+six of the eight slow-bias cases fail and every other case passes. With the late start the
+first window, counted before the ring started, is discarded and the search runs one window
+late (N = 12: x14, then 36 50 43 46 against 36 50 43 46); with the slow lag at N = 12 the first
+count reads 35 against 37; at the MSB's edge the first count reads 48 against 50, the MSB is
+cleared, and the search ends in band 7 instead of 8, taken with its reserve at the rule's
+limit (counts 158 and 200). The slow lag at N = 10 and 8 loses at most one count and passes.
 
 Throughout, a monitor counts fb and reference edges over 1.6 us; the lock flag held for more
 than 1.6 us while they differ by more than two fails the case. `tb/lock_run.py --fit FIT
