@@ -135,7 +135,7 @@ def slow_bias_fit(fit, shape):
     row = bias_row_s()
     data = copy.deepcopy(fit.data)
     if shape == "late_start":
-        # No current until the start-up circuit fires, then the measured lag: the design
+        # No current until the start-up circuit fires, then the fit's lag: the design
         # review's case, which leaves a count started too early on no I2 at all.
         data["bias_delay_s"] = row - fit.bias_tau_fs * math.log(100)
     else:
@@ -224,7 +224,7 @@ def phase_free_fit(corner, ratio):
 
 
 async def slow_bias_pair(dut, fit, ratio, shape):
-    """A cold start with the measured bias, then one with the bias as slow as the row
+    """A cold start with the fit's bias, then one with the bias as slow as the row
     bias_start allows, at the same phase of the clocks: the same windows discarded (none)
     and every search and trim count within one, the same band, no band_err, lock within
     30 us, and the checks of cold_start."""
@@ -233,21 +233,21 @@ async def slow_bias_pair(dut, fit, ratio, shape):
     await bench.start()
     counts = window_counts(bench)
     t0 = bench.now()
-    measured_us = await cold_lock(bench)
-    measured = int(dut.band.value)
-    measured_counts = list(counts)
+    fit_us = await cold_lock(bench)
+    fit_band = int(dut.band.value)
+    fit_counts = list(counts)
     counts.clear()
 
     await restart_cold(bench, slow_bias_fit(bench.fit, shape), t0)
     slow_us = await cold_lock(bench)
     await Timer(2, "us")
-    dut._log.info("lock after %.2f us (measured bias) and %.2f us (%s); counts %s and %s",
-                  measured_us, slow_us, shape, " ".join(measured_counts), " ".join(counts))
-    assert counts and measured_counts, "no search count seen"
-    assert same_windows(counts, measured_counts), \
-        f"counts {' '.join(counts)}, {' '.join(measured_counts)} with the measured bias"
-    assert int(dut.band.value) == measured, \
-        f"band {int(dut.band.value)}, {measured} with the measured bias"
+    dut._log.info("lock after %.2f us (the fit's bias) and %.2f us (%s); counts %s and %s",
+                  fit_us, slow_us, shape, " ".join(fit_counts), " ".join(counts))
+    assert counts and fit_counts, "no search count seen"
+    assert same_windows(counts, fit_counts), \
+        f"counts {' '.join(counts)}, {' '.join(fit_counts)} with the fit's bias"
+    assert int(dut.band.value) == fit_band, \
+        f"band {int(dut.band.value)}, {fit_band} with the fit's bias"
     assert int(dut.band_err.value) == 0, "band_err"
     assert bench.locked(), "lock lost after it was set"
     check_locked(bench)
@@ -269,8 +269,8 @@ async def cold_start_slow_bias(dut, shape, ratio):
 @cocotb.parametrize(shape=["late_start", "slow_lag"])
 async def cold_start_slow_bias_msb_edge(dut, shape):
     """The tt fit scaled so that band 8, the first trial, counts 49.5 at mid over 48 cycles at
-    N = 8: half a count beyond the one a window's phase can take, so a first count more than 3% low
-    reads the MSB wrong (slow_bias_pair)."""
+    N = 8: half a count beyond the one a window's phase can take, so a first count more than
+    3% low reads the MSB wrong (slow_bias_pair)."""
     base = load_fit("tt")
     scale = 8 * base.fref * 49.5 / 48 / base.f(8, base.presets["mid"])
     dut._log.info("frequencies x%.4f", scale)
