@@ -256,17 +256,17 @@ times the fit's lag with fs (0.15 us, the fit's default), 1.31 us; this is the r
 a start-up circuit that fires late, and a count started too early runs on no I2 at all. The
 slow lag sets one lag of 2 us / ln 100 = 0.43 us with fs high and low, which leaves the longer
 tail at the end of BIAS_WAIT (0.32% against 0.04%). In the run of the bench by `signoff sim` at
-commit 19d6f90 (48 cases, no failure, 191 s of simulation, 3.2 minutes in all) the eight
+commit e65a441 (48 cases, no failure, 182 s of simulation, 3.1 minutes in all) the eight
 slow-bias starts locked after 20.80 to 21.70 us, as did the starts with the fit's bias before
 them, in the same band, with no window discarded and every count within one.
 
-The planted fault bias_wait_short cuts BIAS_WAIT to 20 cycles (0.5 us). In its run (48 cases)
-six of the eight slow-bias cases fail and every other case passes. With the late start the
-first window, counted before the ring started, is discarded and the search runs one window
-late (N = 12: x14, then 36 50 43 46 against 36 50 43 46); with the slow lag at N = 12 the first
-count reads 35 against 37; at the MSB's edge the first count reads 48 against 50, the MSB is
-cleared, and the search ends in band 7 instead of 8, taken with its reserve at the rule's
-limit (counts 158 and 200). The slow lag at N = 10 and 8 loses at most one count and passes.
+The planted fault bias_wait_short cuts BIAS_WAIT to 20 cycles (0.5 us). In its run at
+e65a441 (48 cases, 2.9 minutes) six of the eight slow-bias cases fail and every other case
+passes. With the late start the first window, counted before the ring started, is discarded
+and the search runs one window late (N = 12: x14, then 36 50 43 46 against 36 50 43 46); with
+the slow lag at N = 12 the first count reads 35 against 37; at the MSB's edge the first count
+reads 48 against 50, the MSB is cleared, and the search ends in band 7 instead of 8, taken
+with its reserve at the rule's limit (counts 158 and 200). The slow lag at N = 10 and 8 loses at most one count and passes.
 
 Throughout, a monitor counts fb and reference edges over 1.6 us; the lock flag held for more
 than 1.6 us while they differ by more than two fails the case. `tb/lock_run.py --fit FIT
