@@ -266,7 +266,8 @@ passes. With the late start the first window, counted before the ring started, i
 and the search runs one window late (N = 12: x14, then 36 50 43 46 against 36 50 43 46); with
 the slow lag at N = 12 the first count reads 35 against 37; at the MSB's edge the first count
 reads 48 against 50, the MSB is cleared, and the search ends in band 7 instead of 8, taken
-with its reserve at the rule's limit (counts 158 and 200). The slow lag at N = 10 and 8 loses at most one count and passes.
+with its reserve at the rule's limit (counts 158 and 200). The slow lag at N = 10 and 8 loses
+at most one count and passes.
 
 Throughout, a monitor counts fb and reference edges over 1.6 us; the lock flag held for more
 than 1.6 us while they differ by more than two fails the case. `tb/lock_run.py --fit FIT
