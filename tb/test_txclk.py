@@ -1,8 +1,11 @@
 """Self-checking cases of the logic, closed around the z-domain model."""
+import copy
+import math
+
 import cocotb
 from cocotb.triggers import ClockCycles, Timer
 
-from txclk_env import (BAND, COUNT, CTRL, ID, OUTPUTS, STATUS, TRIM, Bench, check_locked,
+from txclk_env import (BAND, COUNT, CTRL, ID, OUTPUTS, ROOT, STATUS, TRIM, Bench, check_locked,
                        load_fit, us)
 
 LOCK_LIMIT_US = 30
@@ -112,6 +115,166 @@ async def cold_start(dut, corner, ratio):
     assert not bench.plant.lor_seen, "lor rose with the reference present"
     dut._log.info("lock after %.2f us, band %d trim %d vctrl %.3f", lock_us,
                   int(dut.band.value), int(dut.trim.value), bench.vctrl())
+
+
+# ---- a bias as slow as its row allows
+
+def bias_row_s():
+    """The limit of the row bias_start: the bias within 1% of its current this long after en."""
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff" / "txclk.limits.toml").read_text())
+    rows = [r for r in limits.get("spec", []) if r.get("name") == "bias_start"]
+    assert len(rows) == 1 and rows[0].get("unit") == "us", "no row bias_start in the limits"
+    return float(rows[0]["max"]) * 1e-6
+
+
+def slow_bias_fit(fit, shape):
+    """A copy of the fit whose bias reaches 1% of its final current exactly at the row's
+    limit after bias_en rises, with fs high as it is through BIAS_WAIT."""
+    from model import Fit
+    row = bias_row_s()
+    data = copy.deepcopy(fit.data)
+    if shape == "late_start":
+        # No current until the start-up circuit fires, then the fit's lag: the design
+        # review's case, which leaves a count started too early on no I2 at all.
+        data["bias_delay_s"] = row - fit.bias_tau_fs * math.log(100)
+    else:
+        # One slow lag from bias_en: its tail at the end of the wait is longer than the late
+        # start's. With fs low the lag cannot be shorter than the bias's own.
+        tau = row / math.log(100)
+        data["bias_tau_fs_s"] = tau
+        data["bias_tau_s"] = max(fit.bias_tau, tau)
+    return Fit(data)
+
+
+def window_counts(bench):
+    """The search and trim windows as they end, in order: the count, with an x before a
+    discarded window's."""
+    counts, last = [], [0]
+
+    def watch(plant):
+        window = plant.dut.u_seq.u_window
+        done = int(window.done.value) if window.done.value.is_resolvable else 0
+        if done and not last[0] and plant.state() in ("BAND_SEARCH", "TRIM"):
+            counts.append(f"{'x' if int(window.bad.value) else ''}{int(window.count.value)}")
+        last[0] = done
+    bench.plant.on_step.append(watch)
+    return counts
+
+
+def same_windows(a, b):
+    """The same windows discarded and every count within one."""
+    return len(a) == len(b) and all(
+        x[0] == y[0] == "x" or (x[0] != "x" and y[0] != "x" and abs(int(x) - int(y)) <= 1)
+        for x, y in zip(a, b))
+
+
+async def restart_cold(bench, fit, phase_from):
+    """Power down, reset the logic, start the model afresh on `fit` and wait for a time a
+    whole number of 100 ns (pclk and refo in the same phase) after `phase_from`."""
+    from model import Loop
+    dut = bench.dut
+    assert not await bench.apb.write(CTRL, 0)
+    await wait_state(bench, "OFF", 5)
+    await Timer(1, "us")
+    dut.presetn.value = 0
+    await Timer(100, "ns")
+    plant = bench.plant
+    loop = Loop(fit, ratio=bench.ratio)
+    loop.t = plant.loop.t
+    plant.loop, plant.fit, bench.fit = loop, fit, fit
+    dut.fb.value = 0
+    dut.dn.value = 0
+    await Timer(100, "ns")
+    dut.presetn.value = 1
+    for _ in range(4):
+        await ClockCycles(dut.pclk, 1)
+    wait = (phase_from - bench.now()) % 100_000
+    if wait:
+        await Timer(wait, "ps")
+
+
+def search_trials(fit, ratio):
+    """The search's trial bands and their counts at mid over 48 cycles, from the fit."""
+    mid, code, trials = fit.presets["mid"], 0, []
+    for bit in (3, 2, 1, 0):
+        trial = code | 1 << bit
+        c = 48 * fit.f(trial, mid) / (ratio * fit.fref)
+        trials.append((trial, c))
+        if c >= 49:
+            code = trial
+    return trials
+
+
+def phase_free(fit, ratio):
+    """No trial count between 47.8 and 49.2: a window reads a count c as floor(c) or
+    ceil(c) by its phase, and above 48 keeps the bit, so a count between 48 and 49 gives
+    either band whatever the bias."""
+    return all(not 47.8 < c < 49.2 for _, c in search_trials(fit, ratio))
+
+
+def phase_free_fit(corner, ratio):
+    """The fit, scaled as little as possible, whose search is phase_free at this N."""
+    import numpy as np
+    for scale in sorted(np.linspace(0.95, 1.05, 201), key=lambda x: abs(x - 1)):
+        fit = load_fit(corner, float(scale))
+        if phase_free(fit, ratio):
+            return fit, float(scale)
+    return None, None
+
+
+async def slow_bias_pair(dut, fit, ratio, shape):
+    """A cold start with the fit's bias, then one with the bias as slow as the row
+    bias_start allows, at the same phase of the clocks: the same windows discarded (none)
+    and every search and trim count within one, the same band, no band_err, lock within
+    30 us, and the checks of cold_start."""
+    assert phase_free(fit, ratio), f"trial counts {search_trials(fit, ratio)} at N = {ratio}"
+    bench = Bench(dut, fit=fit, ratio=ratio)
+    await bench.start()
+    counts = window_counts(bench)
+    t0 = bench.now()
+    fit_us = await cold_lock(bench)
+    fit_band = int(dut.band.value)
+    fit_counts = list(counts)
+    counts.clear()
+
+    await restart_cold(bench, slow_bias_fit(bench.fit, shape), t0)
+    slow_us = await cold_lock(bench)
+    await Timer(2, "us")
+    dut._log.info("lock after %.2f us (the fit's bias) and %.2f us (%s); counts %s and %s",
+                  fit_us, slow_us, shape, " ".join(fit_counts), " ".join(counts))
+    assert counts and fit_counts, "no search count seen"
+    assert same_windows(counts, fit_counts), \
+        f"counts {' '.join(counts)}, {' '.join(fit_counts)} with the fit's bias"
+    assert int(dut.band.value) == fit_band, \
+        f"band {int(dut.band.value)}, {fit_band} with the fit's bias"
+    assert int(dut.band_err.value) == 0, "band_err"
+    assert bench.locked(), "lock lost after it was set"
+    check_locked(bench)
+    assert not bench.plant.lor_seen, "lor rose with the reference present"
+
+
+@cocotb.test()
+@cocotb.parametrize(shape=["late_start", "slow_lag"], ratio=[12, 10, 8])
+async def cold_start_slow_bias(dut, shape, ratio):
+    """The tt fit, scaled as little as possible so that no search count lies within reach
+    of a window's phase: a slow bias changes no count and no band (slow_bias_pair)."""
+    fit, scale = phase_free_fit("tt", ratio)
+    assert fit is not None, f"no scale of the tt fit within 5% is phase_free at N = {ratio}"
+    dut._log.info("frequencies x%.4f", scale)
+    await slow_bias_pair(dut, fit, ratio, shape)
+
+
+@cocotb.test()
+@cocotb.parametrize(shape=["late_start", "slow_lag"])
+async def cold_start_slow_bias_msb_edge(dut, shape):
+    """The tt fit scaled so that band 8, the first trial, counts 49.5 at mid over 48 cycles at
+    N = 8: half a count beyond the one a window's phase can take, so a first count more than
+    3% low reads the MSB wrong (slow_bias_pair)."""
+    base = load_fit("tt")
+    scale = 8 * base.fref * 49.5 / 48 / base.f(8, base.presets["mid"])
+    dut._log.info("frequencies x%.4f", scale)
+    await slow_bias_pair(dut, load_fit("tt", scale), 8, shape)
 
 
 # ---- calibration that cannot succeed
