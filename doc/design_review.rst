@@ -16,8 +16,9 @@ bandwidth and peaking at ff in a run by hand, but is not in CI: signoff reruns a
 core, and its five model-bench corners take about 65 minutes (pending). Open, each on
 ``signoff/pending`` with its figure: locked at ss, sf and ff (N = 8), model_agreement at sf,
 loop_gain at four points, pfd_gain_flat, sink_vds, i2_noise, and the planted fault
-pfd_no_reset_delay, which dead_zone does not catch. DR-4's jitter row and DR-9's slow-bias
-cold start are not built.
+pfd_no_reset_delay, which dead_zone does not catch. DR-4's jitter row is not built. DR-9's
+slow-bias cold start came after that run (the logic bench's slow-bias cases and the planted
+fault bias_wait_short).
 
 The review of the plan
 ----------------------
