@@ -24,8 +24,16 @@ BenchError = lb.BenchError
 RUN, VDD, FREF = lb.RUN, lb.VDD, lb.FREF
 RATIOS = (8, 10, 12)
 PRESETS = {"lo": 0.333, "mid": 0.48, "hi": 0.625}
-V_EXTRA = (0.30, 0.85)
-RING_STEP = 20e-12          # 50 steps a cycle up to 1 GHz, the fastest band at 0.85 V
+# ring points: the step gives 50 a cycle at RING_FAST times a point's guess (tools, ngspice),
+# the length 10 edges at RING_SLOW times it; a point outside them runs again
+RING_FAST = 1.05
+RING_SLOW = 0.95
+# a first guess of band b at mid, f(0) / (1 + 0.115 b) (the bank's capacitance adds to the
+# ring's own), and the tt curves' mean shape across the window, f / f(mid)
+MID_SHAPE = 0.115
+V_SHAPE = (0.64, -0.65)
+# a band that comes within 3% of lacking the reserve at a window end gets its step's band
+RESERVE_SLACK = 0.03
 PFD_DTS = (-250e-12, -100e-12, -25e-12, 0.0, 25e-12, 100e-12, 250e-12)
 STEP = 250e-12              # the reference's phase step
 N_HELD = 10                 # periods measured before the step (row `locked`)
@@ -37,19 +45,82 @@ RELTOL = 1e-3
 
 
 def vgrid():
-    v = {0.30, 0.85, *lb.R_WINDOW, *(round(k * VDD, 4) for k in PRESETS.values())}
-    return sorted(v)
+    """The control voltages of a whole curve: the window's ends and the three presets."""
+    return sorted({*lb.R_WINDOW, *(round(k * VDD, 4) for k in PRESETS.values())})
+
+
+# ---- the bands the sequencer can reach
+
+def search_reach(f_mid, target):
+    """The bands the sequencer's search can end in (successive approximation at mid, a trial
+    kept when its 48-cycle count exceeds 48). The counting window's phase is free, so a count
+    between 48 and 49 reads either, and both ways are followed."""
+    cycles = trim_rule.SEARCH_CYCLES
+    ends = set()
+
+    def walk(code, bit):
+        if bit < 0:
+            ends.add(code)
+            return
+        trial = code | (1 << bit)
+        x = cycles * f_mid[trial] / target
+        if x >= cycles:
+            walk(trial, bit - 1)
+        if x < cycles + 1:
+            walk(code, bit - 1)
+
+    walk(0, 3)
+    return sorted(ends)
+
+
+def reserve_reach(curves, band, target):
+    """The band the sequencer steps to from `band` when the target lies less than 5% inside a
+    window end (code +1 slows the ring), taken RESERVE_SLACK early: [] or [band +- 1]."""
+    vs, fs = curves[band]
+    if len(vs) < 2:
+        raise BenchError(f"band {band} has no curve to judge its reserve")
+    steps = []
+    if fs[0] > 0.95 * target * (1 - RESERVE_SLACK) and band < 15:
+        steps.append(band + 1)
+    if fs[-1] < 1.05 * target * (1 + RESERVE_SLACK) and band > 0:
+        steps.append(band - 1)
+    return steps
+
+
+def model_bands(f_mid):
+    return sorted({b for n in RATIOS for b in search_reach(f_mid, n * FREF)})
+
+
+def model_steps(f_mid, curves):
+    return sorted({s for n in RATIOS for b in search_reach(f_mid, n * FREF)
+                   for s in reserve_reach(curves, b, n * FREF)})
 
 
 # ---- blocks
 
-def ring_table(points, guess, tag):
+def ring_frequency(edges, guess, fast=RING_FAST):
+    """f = 6 / (t10 - t4) from a point's rising edges, or None and a corrected guess where
+    there are fewer than 10 edges (from the last period, or guess / 3 with fewer than 3) or the
+    ring ran faster than `fast` times its guess."""
+    edges = np.asarray(edges, float)
+    if edges.size < 10:
+        if edges.size < 3:
+            return None, guess / 3
+        return None, 1 / (edges[-1] - edges[-2])
+    f = 6 / (edges[9] - edges[3])
+    if not f > 0:
+        raise BenchError(f"ring: edges not in order ({edges[3]:.4g}, {edges[9]:.4g} s)")
+    if f > fast * guess:
+        return None, f
+    return f, None
+
+
+def ring_table(points, guess, tag, fast=RING_FAST, slow=RING_SLOW):
     """f (Hz) of the ring with its loads at each (band, vctrl) point: bias, vtoi, vco_core, obuf,
     div2 on op and its dummy on on, the ring started at 0.5 ns, f = 6 / (t10 - t4) of op's
-    rising edges. Sixteen points to an ngspice process. Each point's length holds 10 edges at
-    0.8 of its guessed frequency and its step gives 50 a cycle at 1.3 times it (tools,
-    ngspice); a point with too few edges (guess / 3 then) or faster than 1.3 times its guess
-    is run once more with the guess corrected."""
+    rising edges. Sixteen points to an ngspice process. Each point's step gives 50 a cycle at
+    `fast` times its guess and its length 10 edges at `slow` times it; a point with too few
+    edges or faster than that runs again from a corrected guess (ring_frequency)."""
     found = {}
     todo = {p: guess(*p) for p in points}
     for attempt in range(3):
@@ -59,10 +130,10 @@ def ring_table(points, guess, tag):
             for b, v in items[g:g + 16]:
                 fg = todo[(b, v)]
                 bits = lb.band_bits(b)
-                step = 1 / (1.3 * fg) / 50
+                step = 1 / (fast * fg) / 50
                 runs += [f"alter vb{j} dc={VDD * bits[j]}" for j in range(4)]
                 runs += [f"alter vvc dc={v:.6f}",
-                         f"tran {step:.4g} {lb.ring_stop(0.8 * fg):.4g} 0 {step:.4g}",
+                         f"tran {step:.4g} {lb.ring_stop(slow * fg):.4g} 0 {step:.4g}",
                          f"wrdata {RUN}/ring_{tag}_{attempt}_{b}_{v:.4f}.txt v(op)",
                          "destroy all"]
             body = "\n".join([
@@ -82,34 +153,50 @@ def ring_table(points, guess, tag):
             cols = loopmeas.read_wrdata(RUN / f"ring_{tag}_{attempt}_{b}_{v:.4f}.txt")
             e = loopmeas.rising_edges(cols["_scale"], loopmeas.column(cols, "v(op)"),
                                       VDD / 2, 0.1 * VDD)
-            if e.size < 10:
-                again[(b, v)] = fg / 3
-            elif 6 / (e[9] - e[3]) > 1.3 * fg:
-                again[(b, v)] = 6 / (e[9] - e[3])
+            f, retry = ring_frequency(e, fg, fast)
+            if f is None:
+                again[(b, v)] = retry
             else:
-                found[(b, v)] = 6 / (e[9] - e[3])
+                found[(b, v)] = f
         if not again:
             return found
         todo = again
     raise BenchError(f"ring: no frequency at {sorted(todo)[:3]}")
 
 
-def ring_curves(pick, tag):
-    """Every band at the mid preset, then the bands pick(f at mid by band) at every point of
-    vgrid(): {band: (vctrl list, f list)}."""
+def ring_curves(pick, tag, more=None):
+    """Every band at the mid preset (bands 0 and 15 first, whose frequencies guess the
+    others'), then the bands pick(f at mid by band) at every point of vgrid(), then the bands
+    more(f at mid, curves) adds: {band: (vctrl list, f list)}."""
     volts = vgrid()
-    vmid = round(0.48 * VDD, 4)
-    mids = ring_table([(b, vmid) for b in range(16)], lambda b, v: 700e6 * 0.935 ** b,
+    vmid = round(PRESETS["mid"] * VDD, 4)
+    ends = ring_table([(0, vmid), (15, vmid)], lambda b, v: 700e6 / (1 + MID_SHAPE * b),
+                      tag + "e", fast=1.3, slow=0.8)
+    f0, f15 = ends[(0, vmid)], ends[(15, vmid)]
+    k = (f0 / f15 - 1) / 15
+    mids = ring_table([(b, vmid) for b in range(1, 15)], lambda b, v: f0 / (1 + k * b),
                       tag + "m")
-    bands_full = pick([mids[(b, vmid)] for b in range(16)])
-    pts = [(b, v) for b in bands_full for v in volts if v != vmid]
-    full = ring_table(pts, lambda b, v: mids[(b, vmid)] * math.exp(v - vmid), tag + "f")
-    full.update(mids)
-    curves = {}
-    for b in range(16):
-        vs = [v for v in volts if (b, v) in full]
-        curves[b] = (vs, [full[(b, v)] for v in vs])
-    return curves
+    mids.update(ends)
+    f_mid = [mids[(b, vmid)] for b in range(16)]
+    a, c = V_SHAPE
+
+    def shape(b, v):
+        return f_mid[b] * math.exp(a * (v - vmid) + c * (v - vmid) ** 2)
+
+    full = dict(mids)
+    bands = sorted(set(pick(f_mid)))
+    for rnd in range(2):
+        full.update(ring_table([(b, v) for b in bands for v in volts if v != vmid], shape,
+                               f"{tag}f{rnd}"))
+        curves = {}
+        for b in range(16):
+            vs = [v for v in volts if (b, v) in full]
+            curves[b] = (vs, [full[(b, v)] for v in vs])
+        done = {b for b in range(16) if len(curves[b][0]) > 1}
+        bands = sorted(set(more(f_mid, curves)) - done) if more else []
+        if not bands:
+            return curves
+    raise BenchError(f"ring: bands {bands} still wanted after a second round")
 
 
 def pump_table(v):
@@ -219,9 +306,9 @@ def divider_delay():
     return out
 
 
-def measure(tag, pick):
+def measure(tag, pick, more=None):
     """Every block measurement; returns the fit's dictionary (Fit's file format)."""
-    curves = ring_curves(pick, tag)
+    curves = ring_curves(pick, tag, more)
     r, c1, c2, presets = filter_fit()
     up, dn = pump_table(presets["mid"])
     q, wup, wdn = pfd_charge()
@@ -266,7 +353,8 @@ def lock_run(fit_path, n):
 
 
 def bench_model():
-    data = measure("m", lambda f_mid: list(range(16)))
+    # whole curves only for the bands the search and its reserve step can reach
+    data = measure("m", model_bands, model_steps)
     fit_path = RUN / "fit.json"
     fit_path.write_text(json.dumps(data, indent=1) + "\n")
     fit = Fit.load(fit_path)
@@ -276,6 +364,8 @@ def bench_model():
         rtl = lock_run(fit_path, n)
         if rtl is not None:
             lock_us, relock_us, band_rtl, trim_rtl = rtl
+            if not fit.full(band_rtl):
+                raise BenchError(f"N = {n}: the RTL chose band {band_rtl}, measured at mid only")
             if band_rtl != band or trim_rtl != trim:
                 sys.stderr.write(f"N = {n}: RTL chose band {band_rtl} trim {trim_rtl}, the rule "
                                  f"band {band} trim {trim}\n")

@@ -9,7 +9,11 @@ FIELDS = ("corner", "vdd", "fref", "bands", "icp_up", "icp_dn", "r", "c1", "c2",
           "pfd_gain", "reset_s", "div_delay")
 
 
-class FitError(Exception):
+# a band measured at one point (the mid preset) only: how far from that point it may be read
+ONE_POINT_SPAN = 2e-3
+
+
+class FitError(ValueError):
     pass
 
 
@@ -66,9 +70,11 @@ class Fit:
 
     def f(self, band, v):
         """Ring frequency (Hz); straight lines beyond the measured ends. A band measured at mid
-        only takes the mean relative slope of the measured bands."""
+        only takes the mean relative slope of the measured bands, within ONE_POINT_SPAN of its
+        point; further away it is an error."""
         vs, fs, p = self._curves[band]
         if p is None:
+            self._near_point(band, v)
             return float(fs[0] * np.exp(self._k_mean() * (v - vs[0])))
         if v < vs[0]:
             return float(fs[0] + self._slopes[band](vs[0]) * (v - vs[0]))
@@ -82,6 +88,12 @@ class Fit:
         if p is None:
             return self.f(band, v) * self._k_mean()
         return float(self._slopes[band](min(max(v, vs[0]), vs[-1])))
+
+    def _near_point(self, band, v):
+        v0 = self._curves[band][0][0]
+        if abs(v - v0) > ONE_POINT_SPAN:
+            raise FitError(f"band {band} was measured at {v0:.4f} V only, not across the "
+                           f"window: no frequency at {v:.4f} V")
 
     def _k_mean(self):
         if self._k is not None:

@@ -64,6 +64,22 @@ def test_fit_rejects_bad_input(tmp_path):
         Fit.load(tmp_path / "missing.json")
 
 
+def test_fit_one_point_band_only_near_its_point():
+    data = fit_data()
+    data["bands"][6] = {"band": 6, "vctrl": [0.576], "f": [curve(6)[3]]}
+    fit = Fit(data)
+    assert not fit.full(6) and fit.full(5)
+    assert fit.f(6, 0.576) == pytest.approx(curve(6)[3], rel=1e-12)
+    assert fit.f(6, 0.5770) == pytest.approx(curve(6)[3], rel=2e-3)
+    for v in (0.3996, 0.75, 0.579):
+        with pytest.raises(FitError):
+            fit.f(6, v)
+    with pytest.raises(FitError):
+        fit.lock_voltage(6, 380e6)
+    # the benches stop on a ValueError
+    assert issubclass(FitError, ValueError)
+
+
 # ---- the filter fit
 
 def test_filter_fit_known_answer():

@@ -1,0 +1,146 @@
+"""Known answers for the model bench's ring measurement and its choice of bands."""
+import importlib.util
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import trim_rule  # noqa: E402
+
+TARGET = 400e6
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    # the bench reads the sign-off environment when it is imported; its file name is the
+    # package's, so it is loaded under another
+    run = tmp_path_factory.mktemp("run")
+    saved = dict(os.environ)
+    os.environ.update(SIGNOFF_HEADER=str(run / "h.spice"), SIGNOFF_NETLIST=str(run / "n.spice"),
+                      SIGNOFF_DIR=str(run), SIGNOFF_VDD="1.2")
+    sys.path.insert(1, str(ROOT / "benches"))
+    try:
+        spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        yield module
+    finally:
+        os.environ.clear()
+        os.environ.update(saved)
+
+
+def mids(counts):
+    """f at mid for 16 bands whose 48-cycle counts at TARGET are `counts`."""
+    return [c * TARGET / 48 for c in counts]
+
+
+# ---- the ring's frequency from its edges
+
+def test_ring_frequency_known_period(bench):
+    # three long periods while the ring settles, then 2 ns: only edges 4 to 10 count
+    edges = np.concatenate([[0.0, 2.3e-9, 4.5e-9], 6.6e-9 + 2e-9 * np.arange(9)])
+    f, retry = bench.ring_frequency(edges, 480e6)
+    assert retry is None
+    assert f == pytest.approx(500e6, rel=1e-12)
+
+
+def test_ring_frequency_too_few_edges(bench):
+    edges = 1e-9 + 2.5e-9 * np.arange(6)
+    f, retry = bench.ring_frequency(edges, 480e6)
+    assert f is None and retry == pytest.approx(400e6)
+    f, retry = bench.ring_frequency([1e-9, 3e-9], 480e6)
+    assert f is None and retry == pytest.approx(160e6)
+    f, retry = bench.ring_frequency([], 480e6)
+    assert f is None and retry == pytest.approx(160e6)
+
+
+def test_ring_frequency_faster_than_its_step(bench):
+    edges = 1e-9 + 2e-9 * np.arange(12)
+    f, retry = bench.ring_frequency(edges, 470e6)
+    assert f is None and retry == pytest.approx(500e6)
+    f, retry = bench.ring_frequency(edges, 480e6)
+    assert retry is None and f == pytest.approx(500e6)
+
+
+def test_ring_frequency_garbled_edges(bench):
+    edges = (1e-9 + 2e-9 * np.arange(12))[::-1]
+    with pytest.raises(bench.BenchError):
+        bench.ring_frequency(edges, 480e6)
+
+
+# ---- the bands the search can end in
+
+def test_search_reach_clear_counts(bench):
+    counts = [80 - 3.1 * b for b in range(16)]     # band 9: 52.1, band 10: 49.0, band 11: 45.9
+    f = mids(counts)
+    assert bench.search_reach(f, TARGET) == [10]
+    assert trim_rule.band_search(f, TARGET) == 10
+
+
+def test_search_reach_count_between_48_and_49(bench):
+    counts = [80 - 3.1 * b for b in range(16)]
+    counts[11] = 48.0
+    f = mids(counts)
+    assert bench.search_reach(f, TARGET) == [10, 11]
+    counts[11] = 48.99
+    assert bench.search_reach(mids(counts), TARGET) == [10, 11]
+    counts[11] = 47.99
+    assert bench.search_reach(mids(counts), TARGET) == [10]
+
+
+def test_search_reach_every_trial_followed(bench):
+    # band 8 is the first trial: read either way, it leads to 8 or to the search below it
+    counts = [60 - 1.5 * b for b in range(16)]     # band 7: 49.5, band 8: 48.0
+    assert bench.search_reach(mids(counts), TARGET) == [7, 8]
+    # no band fast: the search ends in band 0
+    assert bench.search_reach(mids([40 - b for b in range(16)]), TARGET) == [0]
+
+
+def test_search_reach_holds_the_rule(bench):
+    rng = np.random.default_rng(7)
+    for _ in range(200):
+        f = np.sort(rng.uniform(200e6, 800e6, 16))[::-1]
+        reach = bench.search_reach(list(f), TARGET)
+        rule = trim_rule.band_search(list(f), TARGET)
+        assert rule in reach
+        # the others read 48 or 49
+        assert all(48 <= 48 * f[b] / TARGET < 49 for b in reach if b != rule)
+
+
+# ---- the reserve step
+
+def curve(f_low, f_high):
+    return ([0.35, 0.3996, 0.576, 0.75, 0.80], [f_low, 0.9 * TARGET, TARGET, 1.1 * TARGET, f_high])
+
+
+def test_reserve_reach(bench):
+    curves = {5: curve(0.80 * TARGET, 1.20 * TARGET)}
+    assert bench.reserve_reach(curves, 5, TARGET) == []
+    # too fast at the low end: the slower band (+1); too slow at the high end: -1
+    curves = {5: curve(0.94 * TARGET, 1.20 * TARGET)}
+    assert bench.reserve_reach(curves, 5, TARGET) == [6]
+    curves = {5: curve(0.80 * TARGET, 1.06 * TARGET)}
+    assert bench.reserve_reach(curves, 5, TARGET) == [4]
+    # within the slack of lacking it
+    curves = {5: curve(0.93 * TARGET, 1.20 * TARGET)}
+    assert bench.reserve_reach(curves, 5, TARGET) == [6]
+    curves = {5: curve(0.91 * TARGET, 1.20 * TARGET)}
+    assert bench.reserve_reach(curves, 5, TARGET) == []
+    # no band beyond the bank's ends
+    curves = {15: curve(0.94 * TARGET, 1.20 * TARGET), 0: curve(0.80 * TARGET, 1.06 * TARGET)}
+    assert bench.reserve_reach(curves, 15, TARGET) == []
+    assert bench.reserve_reach(curves, 0, TARGET) == []
+
+
+def test_reserve_reach_needs_a_curve(bench):
+    with pytest.raises(bench.BenchError):
+        bench.reserve_reach({5: ([0.576], [TARGET])}, 5, TARGET)
+
+
+def test_vgrid_holds_the_presets_and_window(bench):
+    assert bench.vgrid() == [0.35, 0.3996, 0.576, 0.75, 0.80]
