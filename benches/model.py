@@ -165,13 +165,14 @@ def ring_table(points, guess, tag, fast=RING_FAST, slow=RING_SLOW):
 
 
 def ring_curves(pick, tag, more=None):
-    """Every band at the mid preset (bands 0 and 15 first, whose frequencies guess the
-    others'), then the bands pick(f at mid by band) at every point of vgrid(), then the bands
-    more(f at mid, curves) adds: {band: (vctrl list, f list)}."""
+    """Every band at the mid preset (bands 0 and 15 first, with room for 0.65 to 1.5 times
+    their guess, the corners' spread; their frequencies guess the others'), then the bands
+    pick(f at mid by band) at every point of vgrid(), then the bands more(f at mid, curves)
+    adds: {band: (vctrl list, f list)}."""
     volts = vgrid()
     vmid = round(PRESETS["mid"] * VDD, 4)
     ends = ring_table([(0, vmid), (15, vmid)], lambda b, v: 700e6 / (1 + MID_SHAPE * b),
-                      tag + "e", fast=1.3, slow=0.8)
+                      tag + "e", fast=1.5, slow=0.65)
     f0, f15 = ends[(0, vmid)], ends[(15, vmid)]
     k = (f0 / f15 - 1) / 15
     mids = ring_table([(b, vmid) for b in range(1, 15)], lambda b, v: f0 / (1 + k * b),

@@ -9,8 +9,9 @@ FIELDS = ("corner", "vdd", "fref", "bands", "icp_up", "icp_dn", "r", "c1", "c2",
           "pfd_gain", "reset_s", "div_delay")
 
 
-# a band measured at one point (the mid preset) only: how far from that point it may be read
-ONE_POINT_SPAN = 2e-3
+# how far from its point a band measured at mid only may be read: the mid preset as the filter
+# sets it lies 2.5 mV from the bench's point of 0.48 vdd at ff
+ONE_POINT_SPAN = 5e-3
 
 
 class FitError(ValueError):

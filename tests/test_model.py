@@ -70,8 +70,8 @@ def test_fit_one_point_band_only_near_its_point():
     fit = Fit(data)
     assert not fit.full(6) and fit.full(5)
     assert fit.f(6, 0.576) == pytest.approx(curve(6)[3], rel=1e-12)
-    assert fit.f(6, 0.5770) == pytest.approx(curve(6)[3], rel=2e-3)
-    for v in (0.3996, 0.75, 0.579):
+    assert fit.f(6, 0.5785) == pytest.approx(curve(6)[3], rel=4e-3)
+    for v in (0.3996, 0.75, 0.582):
         with pytest.raises(FitError):
             fit.f(6, v)
     with pytest.raises(FitError):
