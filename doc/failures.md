@@ -372,6 +372,29 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   at sf also reads 190 to 267 ppm over the window before the step (row locked), so its phase is
   still moving when the step comes; that drift is the first suspect, not traced.
 
+- **The model bench took 10.4 minutes a corner at tt (the whole run of da30954), so the planted
+  fault iu_from_cgm, whose row signoff reruns on one core at all five corners (about 55 to 65
+  minutes), was left out of CI.** Cause: whole curves at seven control voltages for all 16
+  bands, 112 ring points of about 5 s, where the sequencer reaches one or two bands for each N;
+  and each point's step at 1.3 times a coarse guess (700 MHz x 0.935^b). Fix: whole curves
+  only for the bands the search can end in (a count between 48 and 49 read either way) and the
+  band one reserve step away where a reached band comes within 3% of lacking the reserve; the
+  curve at the window's ends and the presets only (without 0.30 and 0.85 V the PCHIP curve
+  between the lo and hi presets is the same: every corner's band, trim, bandwidth and peaking
+  from the fits of da30954 unchanged); the mid guesses from bands 0 and 15 as f(0) / (1 + k b),
+  the curves' from the tt shape, and the step at 1.05 times the guess: 36 points, 3 minutes
+  43 seconds at tt and 3 minutes 53 seconds at ff (the latter with the fault applied). The
+  50-steps-a-cycle step sits closer to its limit, and the ring reads 0.05 to 0.12% slower than
+  in da30954 (the model's design notes).
+- **The first ff run of the shorter model bench stopped with "band 0 was measured at 0.6048 V
+  only, not across the window: no frequency at 0.6073 V"** (the fault iu_from_cgm applied).
+  Cause: a band measured at mid only could be read within 2 mV of its point, and at ff the
+  filter sets the mid preset 2.45 mV above the bench's point of 0.48 vdd, where the search
+  reads every band. Fix: 5 mV; a band read further from its point is still an error.
+  The same run measured band 15 at 1.37 times its first guess, beyond the 1.3 times its step
+  allowed, so that point ran twice. Fix: bands 0 and 15, the first two points, have room for
+  0.65 to 1.5 times their guess (0.74 to 1.37 over the corners of da30954).
+
 ## logic
 
 Runs of `tb/logic.py`, first on development fits (scaled copies of one made-up tuning curve,

@@ -50,16 +50,28 @@ is the largest |H| in dB; crossover and phase margin are read from L.
 ## The model and loop benches
 
 As `model`, the script measures the blocks through the sign-off header and netlist and writes
-fit.json: the ring's f(band, vctrl) for all 16 bands at seven control voltages (0.30 V, the
-window ends, the three presets, 0.85 V); the pump's up and down current per trim code; R, C1
-and C2 fitted to an AC run at vctrl with the pump and vtoi attached; the preset voltages; the
-PFD and pump's charge against phase error (gain, offset and reset pulse, with the PFD held
-reset for its first nanosecond); and the divider's delay. For N = 8, 10 and 12 the RTL then
-runs against the model (tb/lock_run.py), which gives band, trim, lock_us and relock_us, and
-the fitted loop with that band and trim gives bw_mhz, peaking_db, fc_mhz and pm_deg.
+fit.json. The ring (bias, vtoi, vco_core, obuf, div2 and its dummy) is measured at the mid preset
+in all 16 bands, bands 0 and 15 first, whose frequencies give the others' first guesses
+(f(0) / (1 + k b)). Whole curves, at the window's ends (0.35 and 0.80 V) and the three presets,
+are measured only for the bands the sequencer can reach at N = 8, 10 and 12 from those mid
+frequencies: the band the search ends in, a band whose 48-cycle count lies between 48 and 49
+(the RTL's counting window has a free phase, so it reads 48 or 49), and the band one reserve
+step away where a reached band comes within 3% of lacking the reserve at a window end. A band
+measured at mid only can be read within 2 mV of that point; anywhere else the fit raises an
+error, and a band chosen by the RTL that lacks its whole curve stops the bench. Each ring point
+starts at 0.5 ns and takes f = 6 / (t10 - t4) of op's rising edges, with a time step of 50 a
+cycle at 1.05 times its guess and a length of 10 edges at 0.95 times it; a point outside those
+runs again from a corrected guess.
 
-As `loop`, it makes the same measurements with the ring across the window only for the
-search's band and its neighbours, takes band and trim from the trim rule, and runs the whole
+The script then measures the pump's up and down current per trim code; R, C1 and C2 fitted to an
+AC run at vctrl with the pump and vtoi attached; the preset voltages; the PFD and pump's charge
+against phase error (gain, offset and reset pulse, with the PFD held reset for its first
+nanosecond); and the divider's delay. For N = 8, 10 and 12 the RTL then runs against the model
+(tb/lock_run.py), which gives band, trim, lock_us and relock_us, and the fitted loop with that
+band and trim gives bw_mhz, peaking_db, fc_mhz and pm_deg.
+
+As `loop`, it makes the same measurements with whole curves only for the search's band and
+its neighbours, takes band and trim from the trim rule, and runs the whole
 deck (reltol 1e-3) started in lock: 4 periods closed, 10 measured (freq_error_ppm, spur_dbc,
 power_mw), a 250 ps step of the reference's phase and 30 more periods (step_left_pct,
 step_error_pct against the model, loop_gain_err_pct).
@@ -129,8 +141,48 @@ the RTL counts whole fb edges in a window whose phase is free, so 48.8 reads 48 
 the rule takes the floor; the bench takes the RTL's choice for bandwidth and peaking.
 
 Planted fault iu_from_cgm (DR-2), the patch applied to a copy of the tree,
-`signoff sim signoff/txclk.toml model --corner ff -j 1`: bw_mhz 1.399, 1.164, 1.182 and
-peaking_db 1.80, 2.07, 2.04 for N = 8, 10, 12 (the pump's Icp at trim 4 falls from 24.9 to
-17.2 uA while the trim, which sees only K', keeps code 0): rows bandwidth and peaking both
-fail at ff. At ss the same patch raises Icp by 1.28 (18.2 to 23.2 uA at trim 4, an operating
-point of the pump alone); the model bench was not run there with it.
+`signoff sim signoff/txclk.toml model --corner ff -j 1`: with the earlier bench (every band
+in full) bw_mhz 1.399, 1.164, 1.182 and peaking_db 1.80, 2.07, 2.04 for N = 8, 10, 12; with
+the shorter bench of d0cf075 (bands 15, 11 and 8, trim 0) bw_mhz 1.3610, 1.2244, 1.1402 and
+peaking_db 1.839, 1.989, 2.100, in 3 minutes 53 seconds. The pump's Icp at trim 4 falls from
+24.9 to 17.2 uA while the trim, which sees only K', keeps code 0: row bandwidth fails at ff for
+every N, and row peaking for N = 12. At ss the same patch raises Icp by 1.28 (18.2 to 23.2 uA
+at trim 4, an operating point of the pump alone), and in the whole run of da30954 the rows
+stayed inside their limits there (bw_mhz 2.50, 2.30, 2.38). Signoff runs the fault on row
+bandwidth at all five corners, one after another on one core: the shorter bench took 3 minutes
+54 seconds at tt and 3 minutes 53 seconds at ff; ss, sf and fs were not run with it, and at
+about 4 minutes a corner the five take about 20 minutes.
+
+## Bench time and the fit's accuracy
+
+The model bench measures 36 ring points at tt (16 at mid, four more for each of bands 4, 6, 7,
+9 and 10) where the whole run of da30954 measured 112. Runs compared: the model bench of the
+whole run of da30954 at tt (8 cores shared), and `signoff sim signoff/txclk.toml model
+--corner tt -j 1` on d0cf075 (8 cores shared with other runs, load about 6).
+
+| figure | da30954 | d0cf075 |
+|---|---|---|
+| model bench at tt | 10.4 min | 3 min 54 s |
+| ring points | 112 | 36 |
+| f at the 36 shared points (band, vctrl) | | -0.121 to +0.049% of da30954's, mean -0.083% |
+| R, C1, C2, presets, PFD gain and reset, divider delay | | equal (the same decks) |
+
+The ring reads about 0.1% slower because its step is now 50 a cycle at 1.05 times the guess
+instead of 1.3 times (bands 0 and 15, run at 1.5 times, read 0.04 and 0.05% faster). The
+grid's missing 0.30 and 0.85 V change nothing between the presets: the fits of da30954 at all
+five corners without those points give the same band, trim, bandwidth and peaking for every N.
+
+| figure (N = 8, 10, 12) | da30954 | d0cf075 |
+|---|---|---|
+| band (RTL) | 10, 6, 4 | 10, 7, 4 |
+| trim (RTL) | 1, 0, 1 | 1, 1, 1 |
+| bw_mhz | 1.8413, 1.6845, 1.8779 | 1.8286, 1.7079, 1.8618 |
+| peaking_db | 1.272, 1.348, 1.256 | 1.278, 1.336, 1.263 |
+| lock_us | 20.825, 20.825, 20.825 | 20.825, 21.700, 20.825 |
+| relock_us | 3.901, 3.901, 3.901 | 3.901, 3.876, 3.901 |
+
+At N = 10 band 7 counts 48.19 in the search's window, which reads 48 or 49 with the window's
+phase: the RTL kept band 6 in da30954 and band 7 here, and both runs measured the band chosen in
+full. With the same band and trim (N = 8 and 12) the bandwidth falls by 0.7 and 0.9%: the
+slower ring moves the lock voltage up by 1.5 mV, where K' is 0.7 to 0.8% lower. lock_us moves
+in steps of 0.875 us (35 reference cycles).
