@@ -17,7 +17,7 @@ the model computes comes from that file.
 | `benches/model.py` | benches `model` and `loop` |
 | `benches/stepmeas.py` | the benches' measurements: divider delay, detector gain, step left, agreement, fitted loop gain |
 | `tools/plot_step.py` | the step plot from the loop bench's `step.txt` (doc/plots/step_tt_n12.png: the run at tt, N = 12, reltol 1e-3 of the loop design notes) |
-| `tests/cases/fits/{tt,ss,ff}.json` | fits written by the model bench (generator named inside) |
+| `tests/cases/fits/{tt,ss,ff}.json` | fits written by the model bench of da30954, which measured every band across the window (generator named inside); the logic bench reads every band at the presets, which the shorter bench's fits do not hold |
 
 ## Equations
 
