@@ -394,13 +394,14 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   The same run measured band 15 at 1.37 times its first guess, beyond the 1.3 times its step
   allowed, so that point ran twice. Fix: bands 0 and 15, the first two points, have room for
   0.65 to 1.5 times their guess (0.74 to 1.37 over the corners of da30954).
-- **Row loop_gain at tt, N = 12 read -9.98% after the model bench was shortened** (the loop
-  bench on 6f23409, `signoff sim signoff/txclk.toml loop --corner tt --at ratio=12 -j 1`),
-  against -11.26% in the whole run of da30954, with the same band 4 and trim 1. This is no
-  mend: the model's ring now reads about 0.1% slower (its step at 1.05 times the guess), which
-  lowers K' at the lock voltage by about 0.8% and with it the model's gain that the
-  transistors' is fitted against; the rest is the run's own spread (start_phase_ps 4.1 against
-  0.7). The row stays open at ss and sf, and at tt it lies 0.02% inside its limit.
+- **Row loop_gain at tt, N = 12 read -9.98% and -8.81% after the model bench was shortened**
+  (the loop bench on 6f23409 and on 605fb5e, `signoff sim signoff/txclk.toml loop --corner tt
+  --at ratio=12 -j 1`), against -11.26% in the whole run of da30954, all three with band 4 and
+  trim 1. This is no mend. The model's ring now reads about 0.1% slower (its step at 1.05 times
+  the guess), which lowers K' at the lock voltage by about 0.8% and with it the model's gain
+  that the transistors' is fitted against. The two later runs' fits differ by at most 0.002%
+  in the bands used, yet their figures differ by 1.2% (v0 0.5289 and 0.5290 V, start_phase_ps
+  4.1 and -0.5); that spread is not traced. The row stays open at ss and sf.
 
 ## logic
 
