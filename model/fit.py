@@ -41,6 +41,7 @@ class Fit:
         # bias and vtoi start: defaults from the bias and vtoi benches' settling
         self.bias_tau = float(data.get("bias_tau_s", 0.3e-6))
         self.bias_tau_fs = float(data.get("bias_tau_fs_s", 0.15e-6))
+        self.bias_delay = float(data.get("bias_delay_s", 0.0))
         self.preset_tau = float(data.get("preset_tau_s", 25e-9))
         if len(data["bands"]) != 16:
             raise FitError("fit needs 16 bands")

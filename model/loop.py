@@ -41,7 +41,7 @@ class Loop:
         self.codes = {"band": 8, "trim": 4, "ratio": ratio, "preset": None, "pfd_en": False,
                       "vco_en": False, "bias_en": False, "fs": False}
         self.m = 0.0
-        self.bias_delay = float(fit.data.get("bias_delay_s", 0.0))
+        self.bias_delay = fit.bias_delay
         if not self.bias_delay >= 0:
             raise LoopError(f"bias start delay {self.bias_delay} s")
         self.bias_start = 0.0           # when the bias's current starts to rise
