@@ -10,9 +10,9 @@
 *   gain_ratio       charge per ps over Icp, mean over |dt| <= 5 ps, both signs
 *   gain_wide        the same from 100 to 200 ps (the slope between them)
 *   gain_step_pct    100 |gain_ratio - gain_wide| / gain_wide
-* Frequency: fb 10% and 4% fast and slow, and fb 15 ns late, each averaged over a whole number
-* of beat periods (25 reference periods at 4%, 20 at 10% and late); a three-state detector's duty there is
-* 1 - Tshort / (2 Tlong), and dt / T for the late case.
+* Frequency: fb 10% and 4% fast and slow, each averaged over one beat period (10 reference
+* periods at 10%, 25 at 4%), and fb 15 ns late over one reference period; a three-state
+* detector's duty there is 1 - Tshort / (2 Tlong), and dt / T for the late case.
 *   freq_ratio_min   least of the sign-corrected mean current over Icp x that duty
 .include stimuli.spice
 .include ../analog/pfd.spice
@@ -38,12 +38,15 @@ xpfd vddp vss ref fb en up upb dn dnb refo pfd
 crefo refo 0 50f
 xcp vdd vss up upb dn dnb vr t0 t1 t2 vctrl cp
 * the reference pump: static switch levels (changed by alter), its own held node
+.param refpump=1
+.if (refpump == 1)
 vsu su 0 0
 vsub sub 0 {vdd}
 vsd sd 0 0
 vsdb sdb 0 {vdd}
 vholdi vctrli 0 0.575
 xcpi vdd vss su sub sd sdb vr t0 t1 t2 vctrli cp
+.endif
 
 .option method=trap reltol=1e-5 abstol=1e-14 chgtol=1e-18
 .control
@@ -83,8 +86,10 @@ alter vsd dc = $&vd
 alter vsdb dc = 0
 op
 let idn = iidle - i(vholdi)
-alter vsd dc = 0
-alter vsdb dc = $&vd
+* The reference pump leaves the circuit before the transients: it is static there, and its
+* devices took a third of every time step. reset rebuilds the circuit without it.
+alterparam refpump=0
+reset
 * ---- dt = 0: power over one whole period
 tran 50p 27n
 meas tran ipfd integ i(vddp) from=1n to=26n
@@ -120,12 +125,14 @@ while i < nd
   let i = i + 1
 end
 * ---- frequency cases
-* each averaged over whole beat periods: 25 reference periods at 4%, 20 at 10% and late;
-* tolerances eased here, where the figure is a mean of whole pump pulses
+* each averaged over one beat period from 26 ns (10 reference periods at 10%, 25 at 4%); the
+* late case repeats every reference period once its first pulse is past, so it takes one.
+* Tolerances eased here, where the figure is a mean of whole pump pulses; the 100 ps step
+* stays, as a 250 ps step moved the 10% means by 0.2%.
 setplot const
 compose fper values 22.7272727n 24.0384615n 27.7777778n 26.0416667n 25n
 compose fdel values 2n 2n 2n 2n 17n
-compose fwin values 500n 625n 500n 625n 500n
+compose fwin values 250n 625n 250n 625n 25n
 * compose reads '-1 -1' as a difference: the signs come from 0/1
 compose fsgn values 0 0 1 1 1
 let fsgn = 2*fsgn - 1
