@@ -21,7 +21,9 @@
 vsup vdd 0 {vdd}
 vddp vddp 0 {vdd}
 vss vss 0 0
-ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
+* en's corner at 6 ns is a time-step breakpoint: the power run then keeps the phase runs' time
+* grid up to 6 ns, and gives the reference charge Q(0) without a run of its own
+ven en 0 pwl(0 0 0.5n 0 0.6n {vdd} 6n {vdd})
 vr vr 0 {0.085*vdd}
 vt0 t0 0 {vdd}
 vt1 t1 0 {vdd}
@@ -48,7 +50,10 @@ vholdi vctrli 0 0.575
 xcpi vdd vss su sub sd sdb vr t0 t1 t2 vctrli cp
 .endif
 
-.option method=trap reltol=1e-5 abstol=1e-14 chgtol=1e-18
+* The phase errors need these tolerances: a 0.5 ps error carries about 1e-17 C, and the power
+* run's own time grid, before en had its corner at 6 ns, moved Q(0) by 1.4e-19 C. noopiter:
+* every operating point here ends in gmin stepping (all five corners), so it starts there.
+.option method=trap reltol=1e-5 abstol=1e-14 chgtol=1e-18 noopiter
 .control
 * results live in the const plot, which every analysis's plot can see
 setplot const
@@ -90,12 +95,10 @@ let idn = iidle - i(vholdi)
 * devices took a third of every time step. reset rebuilds the circuit without it.
 alterparam refpump=0
 reset
-* ---- dt = 0: power over one whole period
+* ---- dt = 0: power over one whole period; reference charge and reset pulse up to 6 ns
 tran 50p 27n
 meas tran ipfd integ i(vddp) from=1n to=26n
 let pfd_power_mw = -1e3*ipfd*vd/25n
-* ---- dt = 0: reference charge and reset pulse, on the same time grid as the other runs
-tran 50p 6n
 meas tran qz integ i(vhold) from=0 to=6n
 let q0 = qz
 meas tran tur when v(up)=$&vmid rise=1
@@ -127,8 +130,9 @@ end
 * ---- frequency cases
 * each averaged over one beat period from 26 ns (10 reference periods at 10%, 25 at 4%); the
 * late case repeats every reference period once its first pulse is past, so it takes one.
-* Tolerances eased here, where the figure is a mean of whole pump pulses; the 100 ps step
-* stays, as a 250 ps step moved the 10% means by 0.2%.
+* Tolerances eased here, where the figure is a mean of whole pump pulses, and no further: these
+* hold the fast and slow means within 0.06% of reltol 1e-4 with a 50 ps step, while reltol 2e-3,
+* abstol 1e-10 or a 250 ps step moved them by 0.1 to 0.2%.
 setplot const
 compose fper values 22.7272727n 24.0384615n 27.7777778n 26.0416667n 25n
 compose fdel values 2n 2n 2n 2n 17n
