@@ -11,8 +11,9 @@
 *   gain_wide        the same from 100 to 200 ps (the slope between them)
 *   gain_step_pct    100 |gain_ratio - gain_wide| / gain_wide
 * Frequency: fb 10% and 4% fast and slow, each averaged over one beat period (10 reference
-* periods at 10%, 25 at 4%), and fb 15 ns late over one reference period; a three-state
-* detector's duty there is 1 - Tshort / (2 Tlong), and dt / T for the late case.
+* periods at 10%, 25 at 4%), and fb 15 ns late over one reference period once its start has
+* settled; a three-state detector's duty there is 1 - Tshort / (2 Tlong), and dt / T for the
+* late case.
 *   freq_ratio_min   least of the sign-corrected mean current over Icp x that duty
 .include stimuli.spice
 .include ../analog/pfd.spice
@@ -128,8 +129,9 @@ while i < nd
   let i = i + 1
 end
 * ---- frequency cases
-* each averaged over one beat period from 26 ns (10 reference periods at 10%, 25 at 4%); the
-* late case repeats every reference period once its first pulse is past, so it takes one.
+* each averaged over one beat period from 26 ns (10 reference periods at 10%, 25 at 4%). The
+* late case takes one reference period from 326 ns: its pump current rings for about 300 ns
+* (period means 0.9% apart at ss), then repeats every reference period.
 * Tolerances eased here, where the figure is a mean of whole pump pulses, and no further: these
 * hold the fast and slow means within 0.06% of reltol 1e-4 with a 50 ps step, while reltol 2e-3,
 * abstol 1e-10 or a 250 ps step moved them by 0.1 to 0.2%.
@@ -137,6 +139,7 @@ setplot const
 compose fper values 22.7272727n 24.0384615n 27.7777778n 26.0416667n 25n
 compose fdel values 2n 2n 2n 2n 17n
 compose fwin values 250n 625n 250n 625n 25n
+compose fsta values 26n 26n 26n 26n 326n
 * compose reads '-1 -1' as a difference: the signs come from 0/1
 compose fsgn values 0 0 1 1 1
 let fsgn = 2*fsgn - 1
@@ -145,6 +148,7 @@ let fmean = vector(nf)
 let tp = 0
 let tw = 0
 let td = 0
+let ts = 0
 let te = 0
 let k = 0
 option reltol=1e-3 abstol=1e-12 chgtol=1e-16
@@ -152,10 +156,11 @@ while k < nf
   let tp = fper[k]
   let tw = 0.5*tp - 1.25n
   let td = fdel[k]
-  let te = 26n + fwin[k]
+  let ts = fsta[k]
+  let te = ts + fwin[k]
   alter @vfbs[pulse] = [ 0 $&vd $&td 1.25n 1.25n $&tw $&tp ]
   tran 100p $&te
-  meas tran qf integ i(vhold) from=26n to=$&te
+  meas tran qf integ i(vhold) from=$&ts to=$&te
   let fmean[k] = qf/fwin[k]
   let k = k + 1
 end
