@@ -131,7 +131,7 @@ end
 * ---- frequency cases
 * each averaged over one beat period from 26 ns (10 reference periods at 10%, 25 at 4%). The
 * late case takes one reference period from 326 ns: its pump current rings for about 300 ns
-* (period means 0.9% apart at ss), then repeats every reference period.
+* (period means up to 1% apart at ss), then repeats every reference period.
 * Tolerances eased here, where the figure is a mean of whole pump pulses, and no further: these
 * hold the fast and slow means within 0.06% of reltol 1e-4 with a 50 ps step, while reltol 2e-3,
 * abstol 1e-10 or a 250 ps step moved them by 0.1 to 0.2%.

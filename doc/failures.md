@@ -162,6 +162,20 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   around the 5 ps limit.
 - **Transistor pins in the wrong order on pass gates (pfd, div456).** Cause: written out of the
   d g s b order. Fix: found by reading the netlist before the first run.
+- **The pfd bench took 6.1 minutes at tt, and its planted fault 25.4 minutes over the corners.**
+  Cause: the reference pump, a third of the transistors and static in every transient, was
+  simulated in all 35 of them; the 10% cases averaged two beat periods and the late case 20
+  reference periods. Fix: the reference pump leaves the circuit after its operating points
+  (alterparam and reset), each case averages one beat period, Q(0) comes from the power run:
+  2.7 to 3.1 minutes at tt on a shared machine, with every phase-error figure unchanged.
+  Attempts to reach 2.5 minutes, each dropped because it took the fast and slow means further
+  from a tight reference than the bench's settings (0.06%; 0.054% in the earlier deck): reltol
+  2e-3 (0.09%), abstol 1e-10 with chgtol 1e-15 (0.12%), both (0.18%), a 250 ps step (0.24%). An en edge from 0.2 to
+  1.2 ns or from 0.1 to 0.3 ns left the 6 ns phase runs at about 1000 time points each.
+- **The late case's first reference period was not its steady period.** Cause: the pump's
+  current rings for about 300 ns after the start (period means 0.64% apart at tt, 0.98% at
+  ss), so one period from 26 ns read 0.19% and 0.59% over the 20-period mean. Fix: the late
+  case takes its period from 326 ns, within 0.04% of that mean.
 
 ## div2, div456
 
