@@ -247,7 +247,8 @@ build/sim-pfd2-ss`:
 - At tt every mean moved by less than the bench's own 0.06% against the reference.
 - At ss the 10% means moved by 0.053% and 0.091%, and freq_ratio_min, which is the slow 10%
   case at both corners, by 0.076%. This is the start-up ring again: it makes the first 10% beat
-  differ from the second by about 0.1% and 0.18% at ss. The earlier deck's two beats carried
+  differ from the second by about 0.1% and 0.18% at ss (twice the move, as the earlier figure is
+  the mean of the two beats and this one the first beat's). The earlier deck's two beats carried
   half of that offset, and this deck's one beat carries all of it. Two beats at 10% again would
   cost about 20 s at each corner. No reference run was made at ss.
 
@@ -255,8 +256,9 @@ Run time of the whole bench (`signoff sim ... -j 1`, wall clock, with three to f
 simulations on the 8 cores): 184 s at tt (181 s of analysis) and 160 s at ss (158 s), against
 365 s of analysis at tt in the whole run of da30954. The first cut (reference pump out, one
 beat, one late period from 26 ns) took 180 s and 166 s at tt in two runs. The bench is about
-2.7 to 3.1 minutes, over the 2.5 aimed at: the 28 phase runs take about 95 s at the
-tolerances they need, and the frequency cases about 75 s.
+2.7 to 3.1 minutes, over the 2.5 minutes wanted for the CI time (the pending list, ci_time): the
+28 phase runs take about 95 s at the tolerances they need, and the frequency cases about 75 s
+(from the scratch runs' transient times, scaled by the reference pump's share).
 
 Planted fault, with this deck: `tests/faults/pfd_no_reset_delay.patch` applied (`patch -p1`)
 to a copy of commit 6419c22 in build/fault-pfd, `signoff sim signoff/txclk.toml pfd --corner
