@@ -51,9 +51,9 @@ vholdi vctrli 0 0.575
 xcpi vdd vss su sub sd sdb vr t0 t1 t2 vctrli cp
 .endif
 
-* The phase errors need these tolerances: a 0.5 ps error carries about 1e-17 C, and the power
-* run's own time grid, before en had its corner at 6 ns, moved Q(0) by 1.4e-19 C. noopiter:
-* every operating point here ends in gmin stepping (all five corners), so it starts there.
+* The phase errors need these tolerances: a 0.5 ps error carries about 1e-17 C, and a 27 ns run
+* without en's corner at 6 ns gave a Q(0) 1.4e-19 C off the 6 ns run's. noopiter: every
+* operating point here ends in gmin stepping (all five corners), so it starts there.
 .option method=trap reltol=1e-5 abstol=1e-14 chgtol=1e-18 noopiter
 .control
 * results live in the const plot, which every analysis's plot can see
