@@ -253,7 +253,8 @@ build/sim-pfd2-ss`:
   cost about 20 s at each corner. No reference run was made at ss.
 
 Run time of the whole bench (`signoff sim ... -j 1`, wall clock, with three to four other
-simulations on the 8 cores): 184 s at tt (181 s of analysis) and 160 s at ss (158 s), against
+simulations on the 8 cores): 184 s at tt (181 s of analysis) and 160 s at ss (158 s), and 171 s
+at tt (169 s) for the final deck (`--out build/sim-pfd2-final`, the same figures), against
 365 s of analysis at tt in the whole run of da30954. The first cut (reference pump out, one
 beat, one late period from 26 ns) took 180 s and 166 s at tt in two runs. The bench is about
 2.7 to 3.1 minutes, over the 2.5 minutes wanted for the CI time (the pending list, ci_time): the
