@@ -10,9 +10,10 @@
 *   gain_ratio       charge per ps over Icp, mean over |dt| <= 5 ps, both signs
 *   gain_wide        the same from 100 to 200 ps (the slope between them)
 *   gain_step_pct    100 |gain_ratio - gain_wide| / gain_wide
-* Frequency: fb 10% and 4% fast and slow, and fb 15 ns late, each averaged over a whole number
-* of beat periods (25 reference periods at 4%, 20 at 10% and late); a three-state detector's duty there is
-* 1 - Tshort / (2 Tlong), and dt / T for the late case.
+* Frequency: fb 10% and 4% fast and slow, each averaged over one beat period (10 reference
+* periods at 10%, 25 at 4%), and fb 15 ns late over one reference period once its start has
+* settled; a three-state detector's duty there is 1 - Tshort / (2 Tlong), and dt / T for the
+* late case.
 *   freq_ratio_min   least of the sign-corrected mean current over Icp x that duty
 .include stimuli.spice
 .include ../analog/pfd.spice
@@ -21,7 +22,9 @@
 vsup vdd 0 {vdd}
 vddp vddp 0 {vdd}
 vss vss 0 0
-ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
+* en's corner at 6 ns is a time-step breakpoint: the power run then keeps the phase runs' time
+* grid up to 6 ns, and gives the reference charge Q(0) without a run of its own
+ven en 0 pwl(0 0 0.5n 0 0.6n {vdd} 6n {vdd})
 vr vr 0 {0.085*vdd}
 vt0 t0 0 {vdd}
 vt1 t1 0 {vdd}
@@ -38,14 +41,20 @@ xpfd vddp vss ref fb en up upb dn dnb refo pfd
 crefo refo 0 50f
 xcp vdd vss up upb dn dnb vr t0 t1 t2 vctrl cp
 * the reference pump: static switch levels (changed by alter), its own held node
+.param refpump=1
+.if (refpump == 1)
 vsu su 0 0
 vsub sub 0 {vdd}
 vsd sd 0 0
 vsdb sdb 0 {vdd}
 vholdi vctrli 0 0.575
 xcpi vdd vss su sub sd sdb vr t0 t1 t2 vctrli cp
+.endif
 
-.option method=trap reltol=1e-5 abstol=1e-14 chgtol=1e-18
+* The phase errors need these tolerances: a 0.5 ps error carries about 1e-17 C, and a 27 ns run
+* without en's corner at 6 ns gave a Q(0) 1.4e-19 C off the 6 ns run's. noopiter: every
+* operating point here ends in gmin stepping (all five corners), so it starts there.
+.option method=trap reltol=1e-5 abstol=1e-14 chgtol=1e-18 noopiter
 .control
 * results live in the const plot, which every analysis's plot can see
 setplot const
@@ -83,14 +92,14 @@ alter vsd dc = $&vd
 alter vsdb dc = 0
 op
 let idn = iidle - i(vholdi)
-alter vsd dc = 0
-alter vsdb dc = $&vd
-* ---- dt = 0: power over one whole period
+* The reference pump leaves the circuit before the transients: it is static there, and its
+* devices took a third of every time step. reset rebuilds the circuit without it.
+alterparam refpump=0
+reset
+* ---- dt = 0: power over one whole period; reference charge and reset pulse up to 6 ns
 tran 50p 27n
 meas tran ipfd integ i(vddp) from=1n to=26n
 let pfd_power_mw = -1e3*ipfd*vd/25n
-* ---- dt = 0: reference charge and reset pulse, on the same time grid as the other runs
-tran 50p 6n
 meas tran qz integ i(vhold) from=0 to=6n
 let q0 = qz
 meas tran tur when v(up)=$&vmid rise=1
@@ -120,12 +129,17 @@ while i < nd
   let i = i + 1
 end
 * ---- frequency cases
-* each averaged over whole beat periods: 25 reference periods at 4%, 20 at 10% and late;
-* tolerances eased here, where the figure is a mean of whole pump pulses
+* each averaged over one beat period from 26 ns (10 reference periods at 10%, 25 at 4%). The
+* late case takes one reference period from 326 ns: its pump current rings for about 300 ns
+* (period means up to 1% apart at ss), then repeats every reference period.
+* Tolerances eased here, where the figure is a mean of whole pump pulses, and no further: these
+* hold the fast and slow means within 0.06% of reltol 1e-4 with a 50 ps step, while reltol 2e-3,
+* abstol 1e-10 or a 250 ps step moved them by 0.1 to 0.2%.
 setplot const
 compose fper values 22.7272727n 24.0384615n 27.7777778n 26.0416667n 25n
 compose fdel values 2n 2n 2n 2n 17n
-compose fwin values 500n 625n 500n 625n 500n
+compose fwin values 250n 625n 250n 625n 25n
+compose fsta values 26n 26n 26n 26n 326n
 * compose reads '-1 -1' as a difference: the signs come from 0/1
 compose fsgn values 0 0 1 1 1
 let fsgn = 2*fsgn - 1
@@ -134,6 +148,7 @@ let fmean = vector(nf)
 let tp = 0
 let tw = 0
 let td = 0
+let ts = 0
 let te = 0
 let k = 0
 option reltol=1e-3 abstol=1e-12 chgtol=1e-16
@@ -141,10 +156,11 @@ while k < nf
   let tp = fper[k]
   let tw = 0.5*tp - 1.25n
   let td = fdel[k]
-  let te = 26n + fwin[k]
+  let ts = fsta[k]
+  let te = ts + fwin[k]
   alter @vfbs[pulse] = [ 0 $&vd $&td 1.25n 1.25n $&tw $&tp ]
   tran 100p $&te
-  meas tran qf integ i(vhold) from=26n to=$&te
+  meas tran qf integ i(vhold) from=$&ts to=$&te
   let fmean[k] = qf/fwin[k]
   let k = k + 1
 end
