@@ -10,11 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
-from loop import (FREF, R_WINDOW, RATIO_BITS, RUN, VDD, BenchError, crossover, env,  # noqa: E402
-                  filter_impedance, ngspice, pump_currents, ring_freqs, ring_stop, top_deck,
-                  values)
+from loop import (FC_TARGET, FREF, R_WINDOW, RATIO_BITS, RUN, VDD, BenchError,  # noqa: E402
+                  align, crossover, env, filter_impedance, ngspice, pump_currents, ring_freqs,
+                  ring_stop, top_deck)
 
-FC_TARGET = 1.25e6          # crossover, architecture: Budgets, bandwidth (DR-1)
 MID = 0.48                  # mid preset, fraction of vdd (architecture, Frequency and control plan)
 P_RUN = 200                 # reference periods from the first compared edge (5 us)
 N_WINDOW = 40               # reference periods measured
@@ -99,6 +98,27 @@ def in_bound_counts(phase, final):
     return np.array(counts)
 
 
+def trace(cols, ckr_name, ckf_name, t_en, t0, path):
+    """The phase error ckf - ckr at each reference edge after t_en, from the flops' clocks in
+    a wrdata file's columns; settling() over the window from t0; and the trace, one row a
+    reference period (time, phase, vctrl, periods in bound), written to path. Fewer than
+    P_RUN - 1 edge pairs is an error."""
+    t = cols["_scale"]
+    ckr, ckf = (loopmeas.rising_edges(t, loopmeas.column(cols, name), VDD / 2, 0.1 * VDD)
+                for name in (ckr_name, ckf_name))
+    t_ref, phase = loopmeas.phase_errors(ckr[ckr > t_en], ckf)
+    if t_ref.size < P_RUN - 1:
+        raise BenchError(f"{t_ref.size} ckr and ckf edge pairs after the PFD was enabled, "
+                         f"{P_RUN} expected")
+    final, spread, lock = settling(t_ref, phase, t_ref[0], t0)
+    counts = in_bound_counts(phase, final)
+    vc = np.interp(t_ref, t, loopmeas.column(cols, "v(vctrl)"))
+    np.savetxt(path, np.column_stack([t_ref, phase, vc, counts]),
+               fmt="%.9g", delimiter=",", header="t_ref_s,phase_s,vctrl_v,periods_in_bound",
+               comments="")
+    return t_ref, phase, final, spread, lock
+
+
 def main():
     ratio = int(round(float(env("SIGNOFF_RATIO"))))
     if ratio not in RATIO_BITS:
@@ -108,17 +128,7 @@ def main():
     code, trim = p["band"], p["trim"]
 
     # align: PFD held off, the same .ic as the acquiring run
-    align = top_deck(code, trim, ratio, vmid, td=1e-9, t_en=400e-9, t_stop=56e-9,
-                     save=[f"meas tran tfb when v(fb)={VDD / 2} rise=2",
-                           f"meas tran tckf when v(xt.xpfd.ckf)={VDD / 2} rise=2",
-                           f"meas tran tckr when v(xt.xpfd.ckr)={VDD / 2} rise=2",
-                           "echo \"tfb = $&tfb\"", "echo \"tckf = $&tckf\"",
-                           "echo \"tckr = $&tckr\""])
-    tfb, tckf, tckr = values(ngspice("acq_align", align), ["tfb", "tckf", "tckr"])
-    d_ref = tckr - (1e-9 + 1 / FREF)    # ref_in's second edge to ckr
-    if not (0 < tckf - tfb < 1e-9 and 0 < d_ref < 2.5e-9):
-        raise BenchError(f"PFD input delays out of range: fb {tckf - tfb:.3g} s, "
-                         f"ref {d_ref:.3g} s")
+    _, tckf, d_ref = align(code, trim, ratio, vmid, "acq_align")
     td, t_ckr = quarter_off(tckf, d_ref)
     t_en = t_ckr - 3e-9
 
@@ -132,19 +142,8 @@ def main():
     ngspice("acquire", deck)
     res = loopmeas.measure(wave, ratio=ratio, fref=FREF, vdd=VDD, periods=N_WINDOW)
     cols = loopmeas.read_wrdata(wave)
-    t = cols["_scale"]
-    ckr, ckf = (loopmeas.rising_edges(t, loopmeas.column(cols, name), VDD / 2, 0.1 * VDD)
-                for name in ("v(xt.xpfd.ckr)", "v(xt.xpfd.ckf)"))
-    t_ref, phase = loopmeas.phase_errors(ckr[ckr > t_en], ckf)
-    if t_ref.size < P_RUN - 1:
-        raise BenchError(f"{t_ref.size} ckr and ckf edge pairs after the PFD was enabled, "
-                         f"{P_RUN} expected")
-    final, spread, lock = settling(t_ref, phase, t_ref[0], res["t0"])
-    counts = in_bound_counts(phase, final)
-    vc = np.interp(t_ref, t, loopmeas.column(cols, "v(vctrl)"))
-    np.savetxt(RUN / "acquire_trace.csv", np.column_stack([t_ref, phase, vc, counts]),
-               fmt="%.9g", delimiter=",", header="t_ref_s,phase_s,vctrl_v,periods_in_bound",
-               comments="")
+    t_ref, phase, final, spread, lock = trace(cols, "v(xt.xpfd.ckr)", "v(xt.xpfd.ckf)", t_en,
+                                              res["t0"], RUN / "acquire_trace.csv")
 
     print(f"band = {code}")
     print(f"trim = {trim}")

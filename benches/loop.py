@@ -1,17 +1,7 @@
 #!/usr/bin/env python3
-"""The whole transistor loop started in lock, and the block measurements the loop, model,
-acquire and settle benches share (ngspice, values, ring_freqs, pump_currents,
-filter_impedance, crossover, top_deck).
-
-Run as a script, it is the started-locked run without the phase step: band by the
-sequencer's search at mid, the band's curve, pump, filter, trim by the crossover, the align
-runs, then 4 periods closed and 40 measured (freq_error_ppm, spur_dbc, power_mw). The loop
-bench (benches/model.py loop) uses the same align and .ic with the trim rule's codes and
-steps the reference's phase. Ring runs take 50 steps a cycle of 1.3 x the target, the whole
-deck 50 a cycle of the output; trap integration; KLU on every transient (the AC run keeps the
-default solver). Prints `name = number` on stdout; every log goes to $SIGNOFF_DIR; exits
-non-zero when a simulation fails or a measure is missing.
-"""
+"""The block measurements and the whole transistor deck that the loop, model, acquire and settle
+benches share (ngspice, values, ring_freqs, pump_currents, filter_impedance, crossover,
+top_deck, align)."""
 import math
 import os
 import re
@@ -28,8 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 FREF = 40e6
 R_WINDOW = (0.35, 0.80)
 FC_TARGET = 1.25e6          # crossover, architecture: Budgets, bandwidth (DR-1)
-N_SETTLE = 4                # reference periods closed before the measured window
-N_WINDOW = 40               # reference periods measured (row `locked`)
 RATIO_BITS = {8: (0, 0), 10: (1, 0), 12: (0, 1)}   # (r0, r1): r1 r0 = 00, 01, 10
 
 
@@ -207,8 +195,24 @@ def crossover(icp, kprime, zf, freqs):
     return math.exp(x0 + (0 - y0) * (x1 - x0) / (y1 - y0))
 
 
-def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None, reltol=3e-3):
-    """The whole deck; `ref`, lines that drive ref_in, replaces the reference stimulus."""
+def bank_ic(code):
+    """.ic of the band bank's open plates at their running level. In the operating point the
+    ring is held with p1, p2 and op high, so the open plates under them sit at 0 V with vdd
+    across their caps; once the ring runs, each such plate is pulled 0.37 V below ground on
+    every fall and creeps back through its off switch for microseconds, which slows the ring
+    by 700 ppm at first (design failures, model). Running, a plate follows its node from 0 V
+    up, as those under n1, n2 and on do from the start; so the plates under the high nodes
+    start at vdd."""
+    b = band_bits(code)
+    plates = [f"v(xt.xvco.xb{stage}p.c{k})={VDD}" for stage in (1, 2, 3) for k in range(4)
+              if not b[k] and not (stage == 1 and k == 0)]
+    return [".ic " + " ".join(plates)] if plates else []
+
+
+def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None, reltol=3e-3,
+             running_bank=False):
+    """The whole deck; `ref`, lines that drive ref_in, replaces the reference stimulus;
+    running_bank starts the band bank's open plates at their running level (bank_ic)."""
     b = band_bits(code)
     t = [(trim >> k) & 1 for k in range(3)]
     r0, r1 = RATIO_BITS[ratio]
@@ -229,6 +233,7 @@ def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None, reltol=3e-
         "vvco_en vco_en 0 pwl(0 0 0.5n 0 0.6n {vdd})",
         f"vpfd_en pfd_en 0 pwl(0 0 {t_en:.6g} 0 {t_en + 0.1e-9:.6g} {{vdd}})",
         f".ic v(vctrl)={v0:.6f} v(xt.xlf.vz)={v0:.6f}",
+        *(bank_ic(code) if running_bank else []),
         # reltol 3e-3 (the default here): 30% fewer Newton iterations, but it bends a phase
         # step's correction (design failures, model); the loop bench runs 1e-3.
         # KLU: the same waveform as the default solver (vctrl within 1e-10 V over 100 ns at
@@ -240,132 +245,31 @@ def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None, reltol=3e-
         "quit", ".endc"])
 
 
-def main():
-    ratio = int(round(float(env("SIGNOFF_RATIO"))))
-    if ratio not in RATIO_BITS:
-        raise BenchError(f"ratio {ratio} is not one of 8, 10, 12")
-    target = ratio * FREF
-    vmid = 0.48 * VDD
 
-    # 1. band search at mid, successive approximation as the sequencer does; a run long
-    #    enough for 10 edges at 0.65 x the target decides every band the search can visit
-    #    (a slower one is run again, longer)
-    stop_mid = ring_stop(0.65 * target)
-    code, at_mid = 0, {}
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        (at_mid[trial],) = ring_freqs(f"sar{trial}", trial, [vmid], [stop_mid], target)
-        if at_mid[trial] > target:      # still too fast: keep the cap
-            code = trial
-    # code now gives f(mid) > target > f(mid, code + 1), unless the bank's end was hit; of
-    # the two, the band whose f(mid) lies nearer the target leaves the most room both ways
-    for c in (code, code + 1):
-        if c <= 15 and c not in at_mid:
-            (at_mid[c],) = ring_freqs(f"mid{c}", c, [vmid], [stop_mid], target)
-    pair = [c for c in (code, code + 1) if c in at_mid]
-    code = min(pair, key=lambda c: abs(math.log(at_mid[c] / target)))
-    # 2. the curve; each point's stop time from f(mid) with a gain of 1 /V (K' was 0.56 to
-    #    0.89 /V over the 15 runs of the whole run of 9ca04c9) less 10%
-    vgrid = np.linspace(R_WINDOW[0], R_WINDOW[1], 5)
-    stops = [ring_stop(0.9 * at_mid[code] * math.exp(1.0 * (v - vmid))) for v in vgrid]
-    fs = np.array(ring_freqs(f"curve{code}", code, list(vgrid), stops, target))
-    if not np.all(np.diff(fs) > 0):
-        raise BenchError(f"band {code}: tuning curve not monotonic: {fs}")
-    if not fs[0] <= target <= fs[-1]:
-        raise BenchError(f"band {code} does not reach {target / 1e6:.0f} MHz inside the window")
-    v0 = float(np.interp(target, fs, vgrid))
-    # K' at v0 from a quadratic through the curve
-    poly = np.polyfit(vgrid, fs, 2)
-    kprime = float(np.polyval(np.polyder(poly), v0) / np.polyval(poly, v0))
-
-    # 3-5. pump, filter, trim
-    up, dn = pump_currents(v0)
-    freqs = np.logspace(5, 7.5, 60)
-    zf = filter_impedance(freqs)
-    fcs = [crossover((up[t] + dn[t]) / 2, kprime, zf, freqs) for t in range(8)]
-    trim = int(np.argmin([abs(math.log(fc / FC_TARGET)) for fc in fcs]))
-
-    # 6. the whole deck with the PFD held off (reference from 1 ns). A free run corrects v0
-    #    for what the ring alone did not see (supply and substrate of the whole top), from
-    #    the frequency of op from its 6th edge to its last before about 41 ns. A second
-    #    run at the corrected v0 (the divider's starting state follows the .ic, so this run's
-    #    edges are the locked run's) gives the second feedback edge, one whole divider cycle
-    #    after the first, and the delays of the PFD's two input chains: fb to the fb flop's
-    #    clock ckf, and ref_in's start to the ref flop's clock ckr (second edge).
-    periods = int(40e-9 * target) - 6                      # op edges 6 to 6 + periods
-    free = top_deck(code, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=45e-9,
-                    save=[f"meas tran ta when v(xt.op)={VDD / 2} rise=6",
-                          f"meas tran tb when v(xt.op)={VDD / 2} rise={6 + periods}",
-                          f"let ffree = {periods} / (tb - ta)", "echo \"ffree = $&ffree\""])
-    (ffree,) = values(ngspice("free", free), ["ffree"])
-    v_free = v0
-    v0 = float(np.clip(v0 + (target - ffree) / (ffree * kprime), *R_WINDOW))
-    # fb's second edge comes at 25 to 53 ns: the divider's starting state varies with the
-    # .ic (its third edge came at 58 to 77 ns in the 15 runs of the whole run)
-    align = top_deck(code, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=56e-9,
-                     save=[f"meas tran tfb when v(fb)={VDD / 2} rise=2",
-                           f"meas tran tckf when v(xt.xpfd.ckf)={VDD / 2} rise=2",
-                           f"meas tran tckr when v(xt.xpfd.ckr)={VDD / 2} rise=2",
-                           "echo \"tfb = $&tfb\"", "echo \"tckf = $&tckf\"",
-                           "echo \"tckr = $&tckr\""])
-    tfb, tckf, tckr = values(ngspice("align", align), ["tfb", "tckf", "tckr"])
-    d_fb = tckf - tfb                   # fb to ckf
-    d_ref = tckr - 26e-9                # reference's start (td) to ckr, second edge
-    if not (0 < d_fb < 1e-9 and 0 < d_ref < 2.5e-9):
-        raise BenchError(f"PFD input delays out of range: fb {d_fb:.3g} s, ref {d_ref:.3g} s")
-    # the reference is placed so that ckr rises with ckf: near where the loop settles (ckf
-    # 4 to 72 ps before ckr in the runs the docstring names), and the PFD is enabled 5 ns
-    # before that edge
-    td = tckf - d_ref
-    while td > 26e-9:
-        td -= 25e-9
-    t_en = tfb - 5e-9
-
-    # 7. the locked run: N_SETTLE reference periods closed from the first compared edge,
-    #    then the N_WINDOW measured; it stops 1 ns after the window's last reference edge
-    t_stop = math.ceil((tckf + (N_SETTLE + N_WINDOW) / FREF + 1e-9) / 0.1e-9) * 0.1e-9
-    wave = RUN / "loop_wave.txt"
-    loop = top_deck(code, trim, ratio, v0, td=td, t_en=t_en, t_stop=t_stop,
-                    save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                          f"wrdata {wave} v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)"
-                          " v(xt.xpfd.ckr) v(xt.xpfd.ckf)"])
-    ngspice("loop", loop)
-    res = loopmeas.measure(wave, ratio=ratio, fref=FREF, vdd=VDD, periods=N_WINDOW)
-    # the PFD's clocks: ckf - ckr at the first compared edge and over the measured window
-    cols = loopmeas.read_wrdata(wave)
-    t = cols["_scale"]
-    ckr, ckf = (loopmeas.rising_edges(t, loopmeas.column(cols, name), VDD / 2, 0.1 * VDD)
-                for name in ("v(xt.xpfd.ckr)", "v(xt.xpfd.ckf)"))
-    t_ref, phase = loopmeas.phase_errors(ckr[ckr > t_en], ckf)
-    in_window = (t_ref >= res["t0"]) & (t_ref <= res["t1"])
-    if len(phase) == 0 or not np.any(in_window):
-        raise BenchError("no ckr and ckf edge pairs after the PFD was enabled")
-    if res["t0"] < t_ref[0] + (N_SETTLE - 0.5) / FREF:
-        raise BenchError(f"the measured window starts at {res['t0']:.4g} s, less than "
-                         f"{N_SETTLE} periods after the first compared edge {t_ref[0]:.4g} s")
-
-    print(f"band = {code}")
-    print(f"trim = {trim}")
-    print(f"v0 = {v0:.4f}")
-    print(f"f_free_mhz = {ffree / 1e6:.3f}")
-    print(f"v0_ring = {v_free:.4f}")
-    print(f"kprime = {kprime:.4f}")
-    print(f"fc_mhz = {fcs[trim] / 1e6:.4f}")
-    print(f"icp_ua = {(up[trim] + dn[trim]) / 2 * 1e6:.3f}")
-    print(f"vctrl_end = {res['vctrl_mean']:.4f}")
-    print(f"start_error_mv = {abs(res['vctrl_mean'] - v0) * 1e3:.2f}")
-    print(f"start_phase_ps = {phase[0] * 1e12:.1f}")
-    print(f"locked_phase_ps = {np.mean(phase[in_window]) * 1e12:.1f}")
-    print(f"window_start_us = {res['t0'] * 1e6:.4f}")
-    print(f"freq_error_ppm = {res['freq_error_ppm']:.3f}")
-    print(f"spur_dbc = {res['spur_dbc']:.2f}")
-    print(f"power_mw = {res['power_mw']:.3f}")
+def align_save(pfd):
+    """Measures of an align run: fb's second rising edge and the second rising edges of the
+    clocks ckf and ckr of the PFD instance `pfd`."""
+    return [f"meas tran tfb when v(fb)={VDD / 2} rise=2",
+            f"meas tran tckf when v({pfd}.ckf)={VDD / 2} rise=2",
+            f"meas tran tckr when v({pfd}.ckr)={VDD / 2} rise=2",
+            "echo \"tfb = $&tfb\"", "echo \"tckf = $&tckf\"", "echo \"tckr = $&tckr\""]
 
 
-if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, loopmeas.MeasureError) as error:
-        (RUN / "loop_error.txt").write_text(str(error) + "\n")
-        sys.stderr.write(f"loop bench failed: {error}\n".replace("=", ":"))
-        sys.exit(1)
+def pfd_delays(text):
+    """From an align run's log: tfb, tckf and the delay from the reference's start (td = 1 ns)
+    to ckr's second edge; delays out of range are an error."""
+    tfb, tckf, tckr = values(text, ["tfb", "tckf", "tckr"])
+    d_ref = tckr - (1e-9 + 1 / FREF)
+    if not (0 < tckf - tfb < 1e-9 and 0 < d_ref < 2.5e-9):
+        raise BenchError(f"PFD input delays out of range: fb {tckf - tfb:.3g} s, "
+                         f"ref {d_ref:.3g} s")
+    return tfb, tckf, d_ref
+
+
+def align(code, trim, ratio, v_ic, name, reltol=3e-3, running_bank=False):
+    """The whole deck with the PFD held off and the .ic at v_ic, as the run it aligns will have
+    it (the divider's starting state follows the .ic): tfb, tckf and the reference's delay to
+    ckr (pfd_delays). fb's second edge comes at 25 to 53 ns."""
+    deck = top_deck(code, trim, ratio, v_ic, td=1e-9, t_en=400e-9, t_stop=56e-9, reltol=reltol,
+                    save=align_save("xt.xpfd"), running_bank=running_bank)
+    return pfd_delays(ngspice(name, deck))

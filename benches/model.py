@@ -28,12 +28,14 @@ V_EXTRA = (0.30, 0.85)
 RING_STEP = 20e-12          # 50 steps a cycle up to 1 GHz, the fastest band at 0.85 V
 PFD_DTS = (-250e-12, -100e-12, -25e-12, 0.0, 25e-12, 100e-12, 250e-12)
 STEP = 250e-12              # the reference's phase step
+N_CLOSED = 4                # periods closed from the first compared edge
 N_HELD = 10                 # periods measured before the step (row `locked`)
 N_AFTER = 30                # periods after the step
 LEFT_AT = 10                # step_left_pct: periods after the step
 # the whole deck at reltol 1e-3: at 3e-3 the transistors' step at tt, N = 12 fitted a loop
 # gain 0.80 of the model's, at 1e-3 0.89 (design failures, model)
 RELTOL = 1e-3
+N_FREE = 2                  # free runs that correct v0
 
 
 def vgrid():
@@ -311,6 +313,28 @@ def ref_pwl(td, t_step, shift, t_stop):
     return [f"vrefs refs 0 pwl({text})", "rrefs refs ref_in 200"]
 
 
+def start_voltage(band, trim, ratio, v0, fit):
+    """v0 corrected on the whole deck with the PFD held off and the band bank at its running
+    level: N_FREE free runs, each moving v0 by (target - f) / kvco. f is op's mean frequency
+    over two feedback periods (2 N cycles, which averages the dividers' load pattern) from
+    its first rising edge after 25 ns: the ring starts at 0.5 ns and runs 400 ppm slow over
+    its first 20 cycles (the design's loop notes)."""
+    target = ratio * FREF
+    first = math.ceil(25e-9 * target)
+    last = first + 2 * ratio
+    t_stop = math.ceil((0.5e-9 + (last + 1) / (0.95 * target)) / 1e-9) * 1e-9
+    for k in range(N_FREE):
+        free = lb.top_deck(band, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=t_stop,
+                           reltol=RELTOL, running_bank=True,
+                           save=[f"meas tran ta when v(xt.op)={VDD / 2} rise={first}",
+                                 f"meas tran tb when v(xt.op)={VDD / 2} rise={last}",
+                                 f"let ffree = {2 * ratio} / (tb - ta)",
+                                 "echo \"ffree = $&ffree\""])
+        (ffree,) = lb.values(lb.ngspice(f"free{k}", free), ["ffree"])
+        v0 = float(np.clip(v0 + (target - ffree) / fit.kvco(band, v0), *lb.R_WINDOW))
+    return v0
+
+
 def bench_loop():
     ratio = int(round(float(lb.env("SIGNOFF_RATIO"))))
     if ratio not in RATIOS:
@@ -332,39 +356,24 @@ def bench_loop():
     lin = analysis.Linear(fit, ratio, band, trim)
     v0 = fit.lock_voltage(band, target)
 
-    # align, as benches/loop.py does: a free run corrects v0, a second gives the PFD's delays
-    periods = int(40e-9 * target) - 6
-    free = lb.top_deck(band, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=45e-9,
-                       reltol=RELTOL,
-                       save=[f"meas tran ta when v(xt.op)={VDD / 2} rise=6",
-                             f"meas tran tb when v(xt.op)={VDD / 2} rise={6 + periods}",
-                             f"let ffree = {periods} / (tb - ta)", "echo \"ffree = $&ffree\""])
-    (ffree,) = lb.values(lb.ngspice("free", free), ["ffree"])
-    kv = fit.kvco(band, v0)
-    v0 = float(np.clip(v0 + (target - ffree) / kv, *lb.R_WINDOW))
-    align = lb.top_deck(band, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=56e-9,
-                        reltol=RELTOL,
-                        save=[f"meas tran tfb when v(fb)={VDD / 2} rise=2",
-                              f"meas tran tckf when v(xt.xpfd.ckf)={VDD / 2} rise=2",
-                              f"meas tran tckr when v(xt.xpfd.ckr)={VDD / 2} rise=2",
-                              "echo \"tfb = $&tfb\"", "echo \"tckf = $&tckf\"",
-                              "echo \"tckr = $&tckr\""])
-    tfb, tckf, tckr = lb.values(lb.ngspice("align", align), ["tfb", "tckf", "tckr"])
-    d_fb, d_ref = tckf - tfb, tckr - 26e-9
-    if not (0 < d_fb < 1e-9 and 0 < d_ref < 2.5e-9):
-        raise BenchError(f"PFD input delays out of range: fb {d_fb:.3g} s, ref {d_ref:.3g} s")
+    # start in lock: the band bank's open plates at their running level, v0 corrected by
+    # free runs of the whole deck (PFD held off), the reference placed by the align run
+    v0 = start_voltage(band, trim, ratio, v0, fit)
+    tfb, tckf, d_ref = lb.align(band, trim, ratio, v0, "align", reltol=RELTOL,
+                                running_bank=True)
+    # ckr placed to rise with ckf; the PFD enabled 5 ns before that edge
     td = tckf - d_ref
     while td > 26e-9:
         td -= 25e-9
     t_en = tfb - 5e-9
 
-    # the locked run: N_SETTLE closed, N_HELD measured, the step, N_AFTER more
+    # the locked run: N_CLOSED closed, N_HELD measured, the step, N_AFTER more
     t_first = tckf
-    t_step = t_first + (lb.N_SETTLE + N_HELD) / FREF - 5e-9
-    t_stop = math.ceil((t_first + (lb.N_SETTLE + N_HELD + N_AFTER) / FREF + 1e-9) / 0.1e-9) * 0.1e-9
+    t_step = t_first + (N_CLOSED + N_HELD) / FREF - 5e-9
+    t_stop = math.ceil((t_first + (N_CLOSED + N_HELD + N_AFTER) / FREF + 1e-9) / 0.1e-9) * 0.1e-9
     wave = RUN / "loop_wave.txt"
     deck = lb.top_deck(band, trim, ratio, v0, td=td, t_en=t_en, t_stop=t_stop,
-                       ref=ref_pwl(td, t_step, STEP, t_stop), reltol=RELTOL,
+                       ref=ref_pwl(td, t_step, STEP, t_stop), reltol=RELTOL, running_bank=True,
                        save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                              f"wrdata {wave} v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)"
                              " v(xt.xpfd.ckr) v(xt.xpfd.ckf)"])

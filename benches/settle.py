@@ -10,10 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
-from acquire import (MID, N_WINDOW, P_RUN, PHASE_BOUND, in_bound_counts, pick,  # noqa: E402
-                     quarter_off, settling)
-from loop import (FREF, RATIO_BITS, RUN, VDD, BenchError, band_bits, env, logic,  # noqa: E402
-                  ngspice, values)
+from acquire import MID, N_WINDOW, PHASE_BOUND, P_RUN, pick, quarter_off, trace  # noqa: E402
+from loop import (FREF, RATIO_BITS, RUN, VDD, BenchError, align_save, band_bits, env,  # noqa: E402
+                  logic, ngspice, pfd_delays)
 
 EDGE_GAIN = 150             # fb = tanh(EDGE_GAIN sin(.)): about 60 ps 10-90% at 40 MHz
 
@@ -115,17 +114,8 @@ def main():
 
     # align: PFD held off
     align = settle_deck(code, trim, ratio, freq, delay_cycles, td=1e-9, t_en=400e-9,
-                        t_stop=56e-9,
-                        save=[f"meas tran tfb when v(fb)={VDD / 2} rise=2",
-                              f"meas tran tckf when v(xpfd.ckf)={VDD / 2} rise=2",
-                              f"meas tran tckr when v(xpfd.ckr)={VDD / 2} rise=2",
-                              "echo \"tfb = $&tfb\"", "echo \"tckf = $&tckf\"",
-                              "echo \"tckr = $&tckr\""])
-    tfb, tckf, tckr = values(ngspice("settle_align", align), ["tfb", "tckf", "tckr"])
-    d_ref = tckr - (1e-9 + 1 / FREF)
-    if not (0 < tckf - tfb < 1e-9 and 0 < d_ref < 2.5e-9):
-        raise BenchError(f"PFD input delays out of range: fb {tckf - tfb:.3g} s, "
-                         f"ref {d_ref:.3g} s")
+                        t_stop=56e-9, save=align_save("xpfd"))
+    _, tckf, d_ref = pfd_delays(ngspice("settle_align", align))
     td, t_ckr = quarter_off(tckf, d_ref)
     t_en = t_ckr - 3e-9
 
@@ -144,18 +134,8 @@ def main():
     t0, t1 = loopmeas.window(t[-1], FREF, N_WINDOW, ref)
     e = loopmeas.edges_in(edges, t0, t1, ratio, N_WINDOW)
     ppm = loopmeas.freq_error_ppm(e, ratio, FREF)
-    ckr, ckf = (loopmeas.rising_edges(t, loopmeas.column(cols, name), VDD / 2, 0.1 * VDD)
-                for name in ("v(xpfd.ckr)", "v(xpfd.ckf)"))
-    t_ref, phase = loopmeas.phase_errors(ckr[ckr > t_en], ckf)
-    if t_ref.size < P_RUN - 1:
-        raise BenchError(f"{t_ref.size} ckr and ckf edge pairs after the PFD was enabled, "
-                         f"{P_RUN} expected")
-    final, spread, lock = settling(t_ref, phase, t_ref[0], t0)
-    counts = in_bound_counts(phase, final)
-    vc = np.interp(t_ref, t, loopmeas.column(cols, "v(vctrl)"))
-    np.savetxt(RUN / "settle_trace.csv", np.column_stack([t_ref, phase, vc, counts]),
-               fmt="%.9g", delimiter=",", header="t_ref_s,phase_s,vctrl_v,periods_in_bound",
-               comments="")
+    t_ref, phase, final, spread, lock = trace(cols, "v(xpfd.ckr)", "v(xpfd.ckf)", t_en, t0,
+                                              RUN / "settle_trace.csv")
 
     print(f"band = {code}")
     print(f"trim = {trim}")

@@ -100,3 +100,62 @@ def test_fit_source_points_and_ends(benches):
     assert xs == pytest.approx([0.0, 0.35, 0.80, 1.2])
     # the end segments carry the slope 200 MHz/V on
     assert ys == pytest.approx([330e6, 400e6, 490e6, 570e6])
+
+
+def clocks(path, lag, n=210):
+    """wrdata file of the flops' clocks: ckr every TREF, ckf `lag` later, 1 ns edges; vctrl a
+    ramp."""
+    t = np.arange(0, n * TREF, 0.05e-9)
+    def square(delay):
+        x = (t - delay) % TREF
+        return np.where(x < TREF / 2, 1.2 * np.clip(x / 1e-9, 0, 1), 0.0)
+    cols = [t, square(2e-9), square(2e-9 + lag), 0.5 + t * 1e3]
+    np.savetxt(path, np.column_stack(cols), header="time v(ckr) v(ckf) v(vctrl)", comments="")
+
+
+@pytest.mark.parametrize("lag", [40e-12, -40e-12])
+def test_trace_phase_sign_and_file(benches, tmp_path, lag):
+    acquire, _ = benches
+    import loopmeas
+    clocks(tmp_path / "w.txt", lag)
+    cols = loopmeas.read_wrdata(tmp_path / "w.txt")
+    t_ref, phase, final, spread, lock = acquire.trace(cols, "v(ckr)", "v(ckf)", 10e-9,
+                                                       150 * TREF, tmp_path / "trace.csv")
+    # ckf late is a positive error
+    assert final == pytest.approx(lag, abs=1e-13)
+    assert np.all(np.sign(phase) == np.sign(lag))
+    rows = np.loadtxt(tmp_path / "trace.csv", delimiter=",", skiprows=1)
+    assert rows.shape == (t_ref.size, 4)
+    assert rows[5, 2] == pytest.approx(0.5 + t_ref[5] * 1e3, rel=1e-6)
+    assert lock == pytest.approx(0.0)
+
+
+def test_trace_too_few_edges(benches, tmp_path):
+    acquire, _ = benches
+    import loopmeas
+    clocks(tmp_path / "w.txt", 0.0, n=100)
+    cols = loopmeas.read_wrdata(tmp_path / "w.txt")
+    with pytest.raises(acquire.BenchError):
+        acquire.trace(cols, "v(ckr)", "v(ckf)", 0.0, 60 * TREF, tmp_path / "trace.csv")
+
+
+def test_pfd_delays(benches):
+    import loop
+    tfb, tckf, d_ref = loop.pfd_delays("tfb = 3.0e-8\ntckf = 3.02e-8\ntckr = 2.7e-8\n")
+    assert (tfb, tckf) == (3.0e-8, 3.02e-8)
+    assert d_ref == pytest.approx(1e-9)          # from the reference's second edge at 26 ns
+    with pytest.raises(loop.BenchError):
+        loop.pfd_delays("tfb = 3.02e-8\ntckf = 3.0e-8\ntckr = 2.7e-8\n")    # ckf before fb
+    with pytest.raises(loop.BenchError):
+        loop.pfd_delays("tfb = 3.0e-8\ntckf = 3.02e-8\n")                   # no ckr
+
+
+def test_bank_ic_open_plates_under_high_nodes(benches):
+    import loop
+    (line,) = loop.bank_ic(0b0101)                      # b0 and b2 on
+    plates = {p.split("=")[0] for p in line.split()[1:]}
+    assert plates == {"v(xt.xvco.xb1p.c1)", "v(xt.xvco.xb1p.c3)",
+                      "v(xt.xvco.xb2p.c1)", "v(xt.xvco.xb2p.c3)",
+                      "v(xt.xvco.xb3p.c1)", "v(xt.xvco.xb3p.c3)"}
+    assert all(p.endswith("=1.2") for p in line.split()[1:])
+    assert loop.bank_ic(15) == []
