@@ -195,16 +195,14 @@ def crossover(icp, kprime, zf, freqs):
     return math.exp(x0 + (0 - y0) * (x1 - x0) / (y1 - y0))
 
 
-def bank_ic(code):
-    """.ic of the band bank's open plates at their running level. In the operating point the
-    ring is held with p1, p2 and op high, so the open plates under them sit at 0 V with vdd
-    across their caps; once the ring runs, each such plate is pulled 0.37 V below ground on
-    every fall and creeps back through its off switch for microseconds, which slows the ring
-    by 700 ppm at first (design failures, model). Running, a plate follows its node from 0 V
-    up, as those under n1, n2 and on do from the start; so the plates under the high nodes
-    start at vdd."""
+def bank_ic(code, vco="xt.xvco"):
+    """.ic of the band bank's open plates under p1, p2 and op at vdd, their running level, for
+    the vco_core instance `vco`. The operating point holds the ring with those nodes high and
+    leaves the plates at 0 V; the first fall then pulls them 0.37 V below ground, and they
+    creep back through their off switches for microseconds with the ring about 0.1% slow (the
+    loop's design notes, Start in lock). The plates under n1, n2 and on start right."""
     b = band_bits(code)
-    plates = [f"v(xt.xvco.xb{stage}p.c{k})={VDD}" for stage in (1, 2, 3) for k in range(4)
+    plates = [f"v({vco}.xb{stage}p.c{k})={VDD}" for stage in (1, 2, 3) for k in range(4)
               if not b[k] and not (stage == 1 and k == 0)]
     return [".ic " + " ".join(plates)] if plates else []
 

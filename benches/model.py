@@ -313,16 +313,33 @@ def ref_pwl(td, t_step, shift, t_stop):
     return [f"vrefs refs 0 pwl({text})", "rrefs refs ref_in 200"]
 
 
+def voltage_step(points, target, k_fit):
+    """The next v0 from the free runs' (v, f) points so far: the secant through the last two
+    where they lie 200 ppm or more apart and its slope is within 0.5 to 2 of the fit's
+    df/dvctrl k_fit, else the fit's slope at the last point (the whole deck's slope was 0.73 of
+    the fit's at sf, N = 8: the loop's design notes, Start in lock)."""
+    v, f = points[-1]
+    k = k_fit
+    if len(points) > 1:
+        (va, fa) = points[-2]
+        if abs(f - fa) >= 200e-6 * target and va != v:
+            secant = (f - fa) / (v - va)
+            if 0.5 < secant / k_fit < 2:
+                k = secant
+    return float(np.clip(v + (target - f) / k, *lb.R_WINDOW))
+
+
 def start_voltage(band, trim, ratio, v0, fit):
     """v0 corrected on the whole deck with the PFD held off and the band bank at its running
-    level: N_FREE free runs, each moving v0 by (target - f) / kvco. f is op's mean frequency
-    over two feedback periods (2 N cycles, which averages the dividers' load pattern) from
-    its first rising edge after 25 ns: the ring starts at 0.5 ns and runs 400 ppm slow over
-    its first 20 cycles (the design's loop notes)."""
+    level: N_FREE free runs, each followed by voltage_step. f is op's mean frequency over two
+    feedback periods (2 N cycles, which averages the dividers' load pattern) from its first
+    rising edge after 25 ns: the ring starts at 0.5 ns and runs about 400 ppm slow over its
+    first 20 cycles (the loop's design notes, Start in lock)."""
     target = ratio * FREF
     first = math.ceil(25e-9 * target)
     last = first + 2 * ratio
     t_stop = math.ceil((0.5e-9 + (last + 1) / (0.95 * target)) / 1e-9) * 1e-9
+    points = []
     for k in range(N_FREE):
         free = lb.top_deck(band, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=t_stop,
                            reltol=RELTOL, running_bank=True,
@@ -331,8 +348,9 @@ def start_voltage(band, trim, ratio, v0, fit):
                                  f"let ffree = {2 * ratio} / (tb - ta)",
                                  "echo \"ffree = $&ffree\""])
         (ffree,) = lb.values(lb.ngspice(f"free{k}", free), ["ffree"])
-        v0 = float(np.clip(v0 + (target - ffree) / fit.kvco(band, v0), *lb.R_WINDOW))
-    return v0
+        points.append((v0, ffree))
+        v0 = voltage_step(points, target, fit.kvco(band, v0))
+    return v0, points
 
 
 def bench_loop():
@@ -358,7 +376,7 @@ def bench_loop():
 
     # start in lock: the band bank's open plates at their running level, v0 corrected by
     # free runs of the whole deck (PFD held off), the reference placed by the align run
-    v0 = start_voltage(band, trim, ratio, v0, fit)
+    v0, free_points = start_voltage(band, trim, ratio, v0, fit)
     tfb, tckf, d_ref = lb.align(band, trim, ratio, v0, "align", reltol=RELTOL,
                                 running_bank=True)
     # ckr placed to rise with ckf; the PFD enabled 5 ns before that edge
@@ -400,6 +418,8 @@ def bench_loop():
     print(f"band = {band}")
     print(f"trim = {trim}")
     print(f"v0 = {v0:.4f}")
+    for k, (_, f) in enumerate(free_points):
+        print(f"free{k}_ppm = {(f / target - 1) * 1e6:.1f}")
     print(f"fc_mhz = {lin.crossover() / 1e6:.4f}")
     print(f"bw_mhz = {lin.bandwidth() / 1e6:.4f}")
     print(f"start_phase_ps = {phase[0] * 1e12:.1f}")

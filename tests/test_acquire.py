@@ -159,3 +159,5 @@ def test_bank_ic_open_plates_under_high_nodes(benches):
                       "v(xt.xvco.xb3p.c1)", "v(xt.xvco.xb3p.c3)"}
     assert all(p.endswith("=1.2") for p in line.split()[1:])
     assert loop.bank_ic(15) == []
+    (ring,) = loop.bank_ic(0b1110, vco="xvco")
+    assert ring.split()[1:] == ["v(xvco.xb2p.c0)=1.2", "v(xvco.xb3p.c0)=1.2"]

@@ -114,3 +114,41 @@ def test_reference_with_a_second_td(tmp_path, monkeypatch):
     assert rise == pytest.approx([3e-9, 28e-9, 53e-9, 78.25e-9, 103.25e-9], abs=1e-15)
     high = pts[pts[:, 1] > 0]
     assert np.all(high[:, 1] == pytest.approx(1.2))
+
+
+def model_bench(tmp_path, monkeypatch):
+    import importlib.util
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_voltage_step_secant_and_fit(tmp_path, monkeypatch, sign):
+    bench = model_bench(tmp_path, monkeypatch)
+    target, k_true, v_lock = 320e6, 150e6, 0.45
+    f = lambda v: target + k_true * (v - v_lock)
+    v0 = v_lock + sign * 3e-3
+    # one point: the fit's slope (here 1.4 x the true one) moves v0 short of the lock
+    v1 = bench.voltage_step([(v0, f(v0))], target, 1.4 * k_true)
+    assert v1 == pytest.approx(v0 - sign * 3e-3 / 1.4)
+    # two points far enough apart: the secant lands on the lock
+    v2 = bench.voltage_step([(v0, f(v0)), (v1, f(v1))], target, 1.4 * k_true)
+    assert v2 == pytest.approx(v_lock, abs=1e-9)
+
+
+def test_voltage_step_keeps_the_fit_slope(tmp_path, monkeypatch):
+    bench = model_bench(tmp_path, monkeypatch)
+    target, k = 480e6, 280e6
+    # 100 ppm apart: too close for a secant
+    pts = [(0.50, target * (1 + 150e-6)), (0.50 - 1e-4, target * (1 + 50e-6))]
+    assert bench.voltage_step(pts, target, k) == pytest.approx(0.4999 - target * 50e-6 / k)
+    # a secant of the wrong sign is not taken
+    pts = [(0.50, target * (1 + 1e-3)), (0.49, target * (1 + 2e-3))]
+    assert bench.voltage_step(pts, target, k) == pytest.approx(0.49 - target * 2e-3 / k)
+    # the window's ends bound the step
+    assert bench.voltage_step([(0.79, target * 0.9)], target, k) == 0.80

@@ -372,6 +372,35 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   at sf also reads 190 to 267 ppm over the window before the step (row locked), so its phase is
   still moving when the step comes; that drift is the first suspect, not traced.
 
+- **Rows locked, model_agreement and loop_gain: the start in lock was not where the loop
+  settles.** Traced on the waveforms of the whole run of da30954 and on scratch decks at tt,
+  N = 12: over the 14 periods before the step the phase moved -80 to -125 ps at ss and sf
+  while the output ran 300 to 500 ppm fast and vctrl fell 1 to 1.5 mV, so it was a frequency
+  error of the start, left through C1, not a phase offset. Cause: the band bank's open plates.
+  The operating point holds the ring with p1, p2 and op high, so the plates under their
+  switched-off capacitors sit at 0 V with vdd across the capacitor; once the ring runs, each
+  fall pulls them 0.37 V below ground, where their switches conduct backwards, and they creep
+  back for microseconds (ring alone at tt, band 4, 0.529 V: 479.94 MHz over its first 100 ns,
+  480.27 MHz at 1.3 us and still rising). The fitted curve and the 45 ns free run saw that
+  slow ring, so v0 came out high, and the locked run then sped up. This traces the open entry
+  "the ring speeds up for over a microsecond after its start" (Benches). vtoi's nodes, vn2 and
+  vp1 hold within 0.1 mV meanwhile.
+  - locked, attempt 1 (also model_agreement attempt 1, loop_gain attempt 3): the open plates
+    under p1, p2 and op start at vdd by `.ic` in the free, align and locked runs (then 480.58 to
+    480.60 MHz from 105 ns to 1.4 us, ring alone); two free runs correct v0, each over two
+    feedback periods from op's first edge after 25 ns (the ring's own start runs 400 ppm slow
+    over its first 20 cycles, which the 6th-edge window of the old free run took in). At ss:
+    locked 71.41, 53.60, 66.01 ppm for N = 8, 10, 12 (133.2, 177.8, 224.1 before);
+    step_error_pct 10.66, 14.22, 8.46; loop_gain_err_pct -1.17, -15.85, -6.92 (-21.28 and
+    -19.43 before at N = 10 and 12). At sf: locked 164.73, 4.40, 70.41 ppm (190.3, 267.2, 244.9
+    before); step_error_pct 11.18, 6.42, 6.98 (29.7, 24.7, 35.4 before); loop_gain_err_pct
+    -9.89, -3.03, -9.45. TT_FIGURES
+    The first free run at the fit's v0 reads 1490 to 1790 ppm fast at ss and 1240 to 4600 ppm
+    at sf. At sf, N = 8 the second still read 341 ppm fast: the whole deck's df/dvctrl there is
+    0.73 of the fit's (0.92 to 0.99 at the other five points), so the fit's slope corrected
+    only part of the error, and the phase before the step moved from +7 to -17 ps, in two
+    single-period steps of 11 ps.
+
 ## logic
 
 Runs of `tb/logic.py`, first on development fits (scaled copies of one made-up tuning curve,

@@ -196,7 +196,7 @@ PFD enabled at 22 ns):
 
 The loop bench measures the blocks as the model bench does (all 16 bands at the mid preset,
 the search's band and its two neighbours across the window), takes band and trim from the
-trim rule, aligns and starts the whole deck in lock as benches/loop.py does, and runs 4
+trim rule, starts the whole deck in lock (next section), and runs 4
 reference periods closed, 10 measured (freq_error_ppm, spur_dbc, power_mw over those 10),
 then a 250 ps step of the reference's phase (the reference as a PWL of the same trapezoid
 behind 200 ohm, its edges from the step on 250 ps later) and 30 more periods. The phase is
@@ -223,6 +223,67 @@ it while the model returns slowly toward it: the start in lock leaves the static
 moving, and that tail sets most of step_error_pct (design failures, model). At ss, N = 12 the
 10 periods before the step read 196.86 ppm, over the row locked's 100: its phase still moves
 by about 5 ps a period there, 4 periods after the first compared edge.
+
+## Start in lock (loop bench)
+
+The loop bench starts the whole deck where the loop settles, in four steps.
+
+1. The band bank's open plates start at their running level. In the operating point the ring
+   is held with p1, p2 and op high and n1, n2 and on low. The plate under a switched-off
+   capacitor floats behind its off switch: under a low node it sits at 0 V and, once the ring
+   runs, follows its node from 0 V up, which is its running state. Under a high node it also
+   sits at 0 V, with vdd across the capacitor, so the first fall pulls it 0.37 V below ground,
+   where its switch conducts backwards on every fall; it creeps back through the off switch for
+   microseconds, and the ring runs slow by that much. An `.ic` puts each open plate under p1,
+   p2 and op at vdd (`bank_ic` in the shared bench code), in every run of the start and in the
+   locked run.
+2. v0 comes from the fitted curve of the ring alone, then from two free runs of the whole deck
+   with the PFD held off (`start_voltage`). Each moves v0 by (N fref - f) / K, where f is op's
+   mean frequency over two feedback periods (2N cycles, which averages the dividers' load
+   pattern) from its first rising edge after 25 ns, and K is the fit's df/dvctrl. The ring
+   starts at 0.5 ns and runs about 400 ppm slow over its first 20 cycles; the former single
+   free run measured from the 6th edge and took part of that start.
+3. The align run at the corrected v0 and the same `.ic` gives fb's second edge, the fb flop's
+   clock ckf after it and the delay from the reference's start to the ref flop's clock ckr
+   (`align` in the shared bench code; the acquire bench calls it too, with vctrl at the mid
+   preset).
+4. The reference is placed so that ckr rises with ckf at that edge; the PFD is enabled 5 ns
+   before it.
+
+Evidence for step 1, at tt, band 4, vctrl 0.5290 V (scratch decks copied from the whole run
+of da30954, tt, N = 12, not kept):
+
+| run | f over the first 100 ns after start (MHz) | f later (MHz) | open plate under p1 (V) |
+|---|---|---|---|
+| ring alone, plates from the operating point | 479.94 (5 to 105 ns) | 480.16 at 105 to 205 ns, 480.27 at 1.2 to 1.4 us, still rising | -0.374 to +0.906 at first, -0.189 to +0.988 at 1.3 us |
+| ring alone, plates at vdd | 480.32 (5 to 105 ns, the ring's own start) | 480.58 to 480.60 from 105 ns to 1.4 us | +0.036 to +1.213 throughout |
+| whole deck, PFD off, plates from the operating point | op edges 6 to 19: 480.02 | 480.24 (60 to 300 ns), 480.26 at 560 ns | not written |
+| whole deck, PFD off, plates at vdd | op edges 6 to 19: 480.44 | 480.64 (60 to 300 ns) | +0.036 to +1.213 |
+
+In the whole deck with the plates from the operating point, vtoi's nodes (o1, o1f, o2), vn2 and
+vp1 hold to within 0.1 mV from 35 ns on while the frequency still rises, so the drift is the
+bank's, not the bias's. The plates under the low nodes (n1, on) swing -0.006 to +1.170 V from
+the start in both runs.
+
+Figures of the loop bench with this start, `signoff sim signoff/txclk.toml loop --corner C -j 3
+--out build/sim-loop2-C` (run folders build/sim-loop2-C/spec/loop/C_ratio_N, not kept); the
+whole run of da30954 in brackets:
+
+| corner, N | band, trim | v0 (V) | first free run (MHz) | freq_error_ppm | step_error_pct | loop_gain_err_pct |
+|---|---|---|---|---|---|---|
+| ss, 8 | 5, 1 | 0.4204 | 320.561 | 71.41 (133.2) | 10.66 (14.62) | -1.17 (-5.72) |
+| ss, 10 | 3, 2 | 0.5123 | 400.595 | 53.60 (177.8) | 14.22 (16.09) | -15.85 (-21.28) |
+| ss, 12 | 1, 2 | 0.4961 | 480.857 | 66.01 (224.1) | 8.46 (15.13) | -6.92 (-19.43) |
+| sf, 8 | 8, 0 | 0.4488 | 320.397 | 164.73 (190.3) | 11.18 (29.71) | -9.89 (-6.48) |
+| sf, 10 | 5, 0 | 0.4347 | 401.205 | 4.40 (267.2) | 6.42 (24.74) | -3.03 (-8.40) |
+| sf, 12 | 3, 1 | 0.4700 | 482.206 | 70.41 (244.9) | 6.98 (35.39) | -9.45 (-10.26) |
+
+The first free run, at the fit's v0, reads 1490 to 1790 ppm fast at ss: the ring alone that
+the fit measures runs with its plates clamped. The second reads 21 to 125 ppm off, and the
+locked run starts from the v0 it corrects. Over the 14 periods before the step the phase now
+moves from within 0 to -2 ps of zero (the first periods after the PFD is enabled) to its
+static offset, -17 to -34 ps at ss, against -80 to -125 ps in the whole run of da30954; that
+move is what the row locked still reads.
 
 ## Started-locked run: evidence for its length and start
 
