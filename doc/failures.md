@@ -394,12 +394,41 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
     step_error_pct 10.66, 14.22, 8.46; loop_gain_err_pct -1.17, -15.85, -6.92 (-21.28 and
     -19.43 before at N = 10 and 12). At sf: locked 164.73, 4.40, 70.41 ppm (190.3, 267.2, 244.9
     before); step_error_pct 11.18, 6.42, 6.98 (29.7, 24.7, 35.4 before); loop_gain_err_pct
-    -9.89, -3.03, -9.45. TT_FIGURES
+    -9.89, -3.03, -9.45. At tt: locked 88.41, 46.70, 19.15 ppm (49.80, 33.03, 49.40 before);
+    step_error_pct 7.63, 6.45, 5.25; loop_gain_err_pct 3.28, -0.50, -2.99 (-11.26 before at
+    N = 12).
     The first free run at the fit's v0 reads 1490 to 1790 ppm fast at ss and 1240 to 4600 ppm
     at sf. At sf, N = 8 the second still read 341 ppm fast: the whole deck's df/dvctrl there is
-    0.73 of the fit's (0.92 to 0.99 at the other five points), so the fit's slope corrected
+    0.73 of the fit's (0.92 to 1.05 at the other eight points run), so the fit's slope corrected
     only part of the error, and the phase before the step moved from +7 to -17 ps, in two
-    single-period steps of 11 ps.
+    single-period steps of 11 ps. At tt, N = 8 the figure rose (49.80 to 88.41 ppm): the
+    phase now sits near its static offset (-5 to -19 ps) from the start and steps 5 to 15 ps
+    from one period to the next (vctrl by 0.1 mV), where the old start's smooth drift at -50 ps
+    had none. Those steps are the loop's own behaviour near zero phase error in this deck;
+    whether the PFD and pump's charge near zero (row pfd_gain_flat) or the integration at
+    reltol 1e-3 makes them was not traced.
+  - locked, attempt 2: v0's second correction by the secant through the two free runs (the
+    whole deck's own slope) where they lie 200 ppm or more apart, else the fit's slope. Run
+    point by point (`signoff sim signoff/txclk.toml loop --corner C --at ratio=N -j 1`): sf,
+    N = 8: locked 42.04 ppm (164.73 in attempt 1), step_error_pct 11.89, loop_gain_err_pct
+    -16.30 (-9.89); ff, N = 8: locked 77.42 ppm (140.7 in the whole run of da30954),
+    step_error_pct 15.27 (9.73), loop_gain_err_pct -12.48 (-2.90); ss, N = 10: locked 48.37 ppm
+    (53.60), step_error_pct 13.12 (14.22), loop_gain_err_pct -17.10 (-15.85). Row locked is met
+    at the 10 points run with this start in either form (ss, sf and tt at every N, ff at
+    N = 8), each at its latest figure; ff at N = 10 and 12 and fs were not run with it.
+  - loop_gain, after attempt 3 and the runs of locked attempt 2: with the start nearer lock it
+    reads worse at two points (sf, N = 8 from -9.89 to -16.30; ff, N = 8 from -2.90 to
+    -12.48), so the loop's state before the step moves the fitted gain by up to 10%. Near its
+    static offset the phase sits where the PFD and pump's charge is steeper than the straight
+    line the model fits from -250 to 250 ps (row pfd_gain_flat), which is the next suspect; not
+    traced. After attempt 3 it was met at 8 of the 9 points run; ss, N = 10 read -15.85%. There
+    the whole deck's df/dvctrl is 0.92 of the fit's, which the model takes from the ring
+    alone with its plates clamped; that accounts for about half of the gap. Open: the model's
+    ring curves measured with the open plates at their running level (the `.ic` of the loop
+    bench's start, given the ring deck's instance name) is the next step, and it lies in the
+    block measurements, not in the start. Three attempts are recorded; the row stays unmet.
+    Its best figures: ss, N = 10 -15.85% (attempt 3); sf, N = 8 -9.89% and ff, N = 8 -2.90%
+    were met before the secant start, which reads -16.30% and -12.48% there.
 
 ## logic
 

@@ -238,11 +238,13 @@ The loop bench starts the whole deck where the loop settles, in four steps.
    p2 and op at vdd (`bank_ic` in the shared bench code), in every run of the start and in the
    locked run.
 2. v0 comes from the fitted curve of the ring alone, then from two free runs of the whole deck
-   with the PFD held off (`start_voltage`). Each moves v0 by (N fref - f) / K, where f is op's
-   mean frequency over two feedback periods (2N cycles, which averages the dividers' load
-   pattern) from its first rising edge after 25 ns, and K is the fit's df/dvctrl. The ring
-   starts at 0.5 ns and runs about 400 ppm slow over its first 20 cycles; the former single
-   free run measured from the 6th edge and took part of that start.
+   with the PFD held off (`start_voltage`). f is op's mean frequency over two feedback periods
+   (2N cycles, which averages the dividers' load pattern) from its first rising edge after
+   25 ns: the ring starts at 0.5 ns and runs about 400 ppm slow over its first 20 cycles, which
+   the former single free run, measured from the 6th edge, took in. The first run moves v0 by
+   (N fref - f) / K with K the fit's df/dvctrl; the second by the secant through both runs'
+   (v0, f), where they lie 200 ppm or more apart and its slope is within 0.5 to 2 of the fit's
+   (`voltage_step`).
 3. The align run at the corrected v0 and the same `.ic` gives fb's second edge, the fb flop's
    clock ckf after it and the delay from the reference's start to the ref flop's clock ckr
    (`align` in the shared bench code; the acquire bench calls it too, with vctrl at the mid
@@ -265,9 +267,10 @@ vp1 hold to within 0.1 mV from 35 ns on while the frequency still rises, so the 
 bank's, not the bias's. The plates under the low nodes (n1, on) swing -0.006 to +1.170 V from
 the start in both runs.
 
-Figures of the loop bench with this start, `signoff sim signoff/txclk.toml loop --corner C -j 3
---out build/sim-loop2-C` (run folders build/sim-loop2-C/spec/loop/C_ratio_N, not kept); the
-whole run of da30954 in brackets:
+Figures of the loop bench with the first form of this start (both free runs corrected with the
+fit's slope), `signoff sim signoff/txclk.toml loop --corner C -j 3 --out build/sim-loop2-C`
+(run folders build/sim-loop2-C/spec/loop/C_ratio_N, not kept); the whole run of da30954 in
+brackets:
 
 | corner, N | band, trim | v0 (V) | first free run (MHz) | freq_error_ppm | step_error_pct | loop_gain_err_pct |
 |---|---|---|---|---|---|---|
@@ -277,13 +280,40 @@ whole run of da30954 in brackets:
 | sf, 8 | 8, 0 | 0.4488 | 320.397 | 164.73 (190.3) | 11.18 (29.71) | -9.89 (-6.48) |
 | sf, 10 | 5, 0 | 0.4347 | 401.205 | 4.40 (267.2) | 6.42 (24.74) | -3.03 (-8.40) |
 | sf, 12 | 3, 1 | 0.4700 | 482.206 | 70.41 (244.9) | 6.98 (35.39) | -9.45 (-10.26) |
+| tt, 8 | 9, 0 | 0.4756 | 320.280 | 88.41 (49.80) | 7.63 (16.98) | 3.28 (4.43) |
+| tt, 10 | 6, 0 | 0.4764 | 400.499 | 46.70 (33.03) | 6.45 (7.46) | -0.50 (-6.12) |
+| tt, 12 | 4, 1 | 0.5272 | 480.520 | 19.15 (49.40) | 5.25 (9.92) | -2.99 (-11.26) |
 
-The first free run, at the fit's v0, reads 1490 to 1790 ppm fast at ss: the ring alone that
-the fit measures runs with its plates clamped. The second reads 21 to 125 ppm off, and the
-locked run starts from the v0 it corrects. Over the 14 periods before the step the phase now
-moves from within 0 to -2 ps of zero (the first periods after the PFD is enabled) to its
-static offset, -17 to -34 ps at ss, against -80 to -125 ps in the whole run of da30954; that
-move is what the row locked still reads.
+The first free run, at the fit's v0, reads 1490 to 1790 ppm fast at ss, 1240 to 4600 ppm at
+sf and 875 to 1250 ppm at tt: the ring alone that the fit measures runs with its plates
+clamped. The second read 21 to 125 ppm off at ss, -47 to 62 ppm at tt, and 341 ppm at sf,
+N = 8, where the whole deck's df/dvctrl (the secant through the two runs) is 0.73 of the
+fit's; at the other eight points it is 0.92 to 1.05 of it. That point is why the second
+correction now takes the secant.
+
+Over the 14 periods before the step the phase now moves from within a few ps of zero (the
+first periods after the PFD is enabled) to its static offset, -17 to -34 ps at ss, against -80
+to -125 ps in the whole run of da30954. Near that offset it steps 5 to 15 ps from one period
+to the next (tt, N = 8 and 12; sf, N = 8), and these steps, with the move to the offset, are
+what the row locked reads now over its 10 periods. Their cause (the PFD and pump's charge
+near zero phase, or the integration at reltol 1e-3) was not traced.
+
+With the secant (the start as the bench runs it now), point by point, `signoff sim
+signoff/txclk.toml loop --corner C --at ratio=N -j 1 --out build/sim-loop2b-C-N`; the first
+form's figures, or at ff those of the whole run of da30954, in brackets:
+
+| corner, N | v0 (V) | free runs (ppm) | freq_error_ppm | step_error_pct | loop_gain_err_pct |
+|---|---|---|---|---|---|
+| sf, 8 | 0.4487 | 1240.6, 340.6 | 42.04 (164.73) | 11.89 (11.18) | -16.30 (-9.89) |
+| ff, 8 | 0.4827 | 953.1, -62.5 | 77.42 (140.71) | 15.27 (9.73) | -12.48 (-2.90) |
+| ss, 10 | 0.5123 | 1487.5, 125.0 | 48.37 (53.60) | 13.12 (14.22) | -17.10 (-15.85) |
+
+Row locked is met at every point run. The fitted loop gain moves with the state before the
+step: nearer lock it reads 6 to 10% lower at sf and ff, N = 8 (the design failures, model).
+The other points were not run with the secant. At the seven points of the first form not
+run again (ss, N = 8 and 12; sf, N = 10 and 12; tt), the two free runs' slope is 0.94 to 1.05
+of the fit's and the second run read 4 to 109 ppm off, so the secant moves their start by
+under 0.02 mV. ff at N = 10 and 12 and fs were run with neither form.
 
 ## Started-locked run: evidence for its length and start
 
