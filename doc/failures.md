@@ -416,6 +416,63 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   that the transistors' is fitted against. The two later runs' fits differ by at most 0.002%
   in the bands used, yet their figures differ by 1.2% (v0 0.5289 and 0.5290 V, start_phase_ps
   4.1 and -0.5); that spread is not traced. The row stays open at ss and sf.
+- **Rows locked, model_agreement and loop_gain: the start in lock was not where the loop
+  settles.** Traced on the waveforms of the whole run of da30954 and on scratch decks at tt,
+  N = 12: over the 14 periods before the step the phase moved -80 to -125 ps at ss and sf
+  while the output ran 300 to 500 ppm fast and vctrl fell 1 to 1.5 mV, so it was a frequency
+  error of the start, left through C1, not a phase offset. Cause: the band bank's open plates.
+  The operating point holds the ring with p1, p2 and op high, so the plates under their
+  switched-off capacitors sit at 0 V with vdd across the capacitor; once the ring runs, each
+  fall pulls them 0.37 V below ground, where their switches conduct backwards, and they creep
+  back for microseconds (ring alone at tt, band 4, 0.529 V: 479.94 MHz over its first 100 ns,
+  480.27 MHz at 1.3 us and still rising). The fitted curve and the 45 ns free run saw that
+  slow ring, so v0 came out high, and the locked run then sped up. This traces the open entry
+  "the ring speeds up for over a microsecond after its start" (Benches). vtoi's nodes, vn2 and
+  vp1 hold within 0.1 mV meanwhile.
+  - locked, attempt 1 (also model_agreement attempt 1, loop_gain attempt 3): the open plates
+    under p1, p2 and op start at vdd by `.ic` in the free, align and locked runs (then 480.58 to
+    480.60 MHz from 105 ns to 1.4 us, ring alone); two free runs correct v0, each over two
+    feedback periods from op's first edge after 25 ns (the ring's own start runs 400 ppm slow
+    over its first 20 cycles, which the 6th-edge window of the old free run took in). At ss:
+    locked 71.41, 53.60, 66.01 ppm for N = 8, 10, 12 (133.2, 177.8, 224.1 before);
+    step_error_pct 10.66, 14.22, 8.46; loop_gain_err_pct -1.17, -15.85, -6.92 (-21.28 and
+    -19.43 before at N = 10 and 12). At sf: locked 164.73, 4.40, 70.41 ppm (190.3, 267.2, 244.9
+    before); step_error_pct 11.18, 6.42, 6.98 (29.7, 24.7, 35.4 before); loop_gain_err_pct
+    -9.89, -3.03, -9.45. At tt: locked 88.41, 46.70, 19.15 ppm (49.80, 33.03, 49.40 before);
+    step_error_pct 7.63, 6.45, 5.25; loop_gain_err_pct 3.28, -0.50, -2.99 (-11.26 before at
+    N = 12).
+    The first free run at the fit's v0 reads 1490 to 1790 ppm fast at ss and 1240 to 4600 ppm
+    at sf. At sf, N = 8 the second still read 341 ppm fast: the whole deck's df/dvctrl there is
+    0.73 of the fit's (0.92 to 1.05 at the other eight points run), so the fit's slope corrected
+    only part of the error, and the phase before the step moved from +7 to -17 ps, in two
+    single-period steps of 11 ps. At tt, N = 8 the figure rose (49.80 to 88.41 ppm): the
+    phase now sits near its static offset (-5 to -19 ps) from the start and steps 5 to 15 ps
+    from one period to the next (vctrl by 0.1 mV), where the old start's smooth drift at -50 ps
+    had none. Those steps are the loop's own behaviour near zero phase error in this deck;
+    whether the PFD and pump's charge near zero (row pfd_gain_flat) or the integration at
+    reltol 1e-3 makes them was not traced.
+  - locked, attempt 2: v0's second correction by the secant through the two free runs (the
+    whole deck's own slope) where they lie 200 ppm or more apart, else the fit's slope. Run
+    point by point (`signoff sim signoff/txclk.toml loop --corner C --at ratio=N -j 1`): sf,
+    N = 8: locked 42.04 ppm (164.73 in attempt 1), step_error_pct 11.89, loop_gain_err_pct
+    -16.30 (-9.89); ff, N = 8: locked 77.42 ppm (140.7 in the whole run of da30954),
+    step_error_pct 15.27 (9.73), loop_gain_err_pct -12.48 (-2.90); ss, N = 10: locked 48.37 ppm
+    (53.60), step_error_pct 13.12 (14.22), loop_gain_err_pct -17.10 (-15.85). Row locked is met
+    at the 10 points run with this start in either form (ss, sf and tt at every N, ff at
+    N = 8), each at its latest figure; ff at N = 10 and 12 and fs were not run with it.
+  - loop_gain, after attempt 3 and the runs of locked attempt 2: with the start nearer lock it
+    reads worse at two points (sf, N = 8 from -9.89 to -16.30; ff, N = 8 from -2.90 to
+    -12.48), so the loop's state before the step moves the fitted gain by up to 10%. Near its
+    static offset the phase sits where the PFD and pump's charge is steeper than the straight
+    line the model fits from -250 to 250 ps (row pfd_gain_flat), which is the next suspect; not
+    traced. After attempt 3 it was met at 8 of the 9 points run; ss, N = 10 read -15.85%. There
+    the whole deck's df/dvctrl is 0.92 of the fit's, which the model takes from the ring
+    alone with its plates clamped; that accounts for about half of the gap. Open: the model's
+    ring curves measured with the open plates at their running level (the `.ic` of the loop
+    bench's start, given the ring deck's instance name) is the next step, and it lies in the
+    block measurements, not in the start. Three attempts are recorded; the row stays unmet.
+    Its best figures: ss, N = 10 -15.85% (attempt 3); sf, N = 8 -9.89% and ff, N = 8 -2.90%
+    were met before the secant start, which reads -16.30% and -12.48% there.
 
 ## logic
 
