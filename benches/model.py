@@ -120,16 +120,17 @@ def ring_frequency(edges, guess, fast=RING_FAST):
 def ring_table(points, guess, tag, fast=RING_FAST, slow=RING_SLOW):
     """f (Hz) of the ring with its loads at each (band, vctrl) point: bias, vtoi, vco_core, obuf,
     div2 on op and its dummy on on, the ring started at 0.5 ns, f = 6 / (t10 - t4) of op's
-    rising edges. Sixteen points to an ngspice process. Each point's step gives 50 a cycle at
-    `fast` times its guess and its length 10 edges at `slow` times it; a point with too few
-    edges or faster than that runs again from a corrected guess (ring_frequency)."""
+    rising edges. One ngspice process a band, with the bank's open plates started at their
+    running level (bank_ic): from the operating point's level they creep for microseconds and
+    the first edges run slow. Each point's step gives 50 a cycle at `fast` times its guess and
+    its length 10 edges at `slow` times it; a point with too few edges or faster than that runs
+    again from a corrected guess (ring_frequency)."""
     found = {}
     todo = {p: guess(*p) for p in points}
     for attempt in range(3):
-        items = sorted(todo)
-        for g in range(0, len(items), 16):
+        for band in sorted({b for b, _ in todo}):
             runs = []
-            for b, v in items[g:g + 16]:
+            for b, v in sorted(p for p in todo if p[0] == band):
                 fg = todo[(b, v)]
                 bits = lb.band_bits(b)
                 step = 1 / (fast * fg) / 50
@@ -147,9 +148,10 @@ def ring_table(points, guess, tag, fast=RING_FAST, slow=RING_SLOW):
                 "xvco vdd 0 vn2 vp1 en b0 b1 b2 b3 op on vco_core",
                 "xobuf vdd 0 op on ib_out pllck obuf",
                 "xdiv2 vdd 0 op ck2 div2", "xdiv2d vdd 0 on ck2d div2",
+                *lb.bank_ic(band, vco="xvco"),
                 ".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
                 "option numdgt=12", *runs, "quit", ".endc"])
-            lb.ngspice(f"ring_{tag}_{attempt}_{g // 16}", body)
+            lb.ngspice(f"ring_{tag}_{attempt}_b{band}", body)
         again = {}
         for (b, v), fg in todo.items():
             cols = loopmeas.read_wrdata(RUN / f"ring_{tag}_{attempt}_{b}_{v:.4f}.txt")

@@ -92,6 +92,16 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   5 uA tail slewed the filter and the larger gates too slowly. Fix in that candidate: a 10 uA
   tail (0.017%).
 
+- **OPEN: the bank's open plates float.** A switched-off capacitor's bottom plate has no DC
+  path but its off switch: the operating point leaves it at 0 V with the ring held, the first
+  falls pull it 0.37 V below ground, where the switch conducts backwards, and it creeps back
+  for microseconds, so the ring runs up to about 0.1% slow after every start (480.27 against
+  480.60 MHz at tt, band 4, 1.3 us after the start) and its level in silicon rests on junction
+  leakage. Cause: the bank was drawn as a plain switch and capacitor. Fix, not built: a DC
+  path from each open plate to vdd that stays open at the ring's frequency (a high-value
+  resistor, or a long weak PMOS gated by the band bit), sized with the bank when vco_core is
+  drawn; until then the loop and model benches start the open plates at their running level.
+
 ## bias
 
 - **The bias bench read 5 us at ff and sf.** Cause: trap integration left an undamped
@@ -290,13 +300,16 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   N = 8).** Cause: the divider's starting state follows the `.ic`, so fb's edges from the free
   run at the uncorrected v0 were not those of the align run. Fix: the align run stays, at the
   corrected v0, 56 ns long.
-- **OPEN: the ring speeds up for over a microsecond after its start.** Ring alone at ss, band 1,
+- **The ring speeds up for over a microsecond after its start** (traced later to the band
+  bank's open plates: "Rows locked, model_agreement and loop_gain", model). Ring alone at ss, band 1,
   vctrl 0.4887 V: 480.61 MHz from 10 to 60 ns, 480.96 MHz from 660 to 700 ns; vctrl then
   settles 0.9 to 1.4 mV below the start at ss, N = 12, and the 40-period figure depends on
   where its window sits (17.7 to 57.7 ppm for windows 0 to 3 periods apart, against 100). Not
   vtoi's replica filter (its node holds to 0.01 mV). Candidate cause, not yet simulated: the
   floating plates of the bank's switched-off capacitors (ngspice reports a singular node there
-  at the operating point).
+  at the operating point). The benches now start those plates at their running level; the
+  circuit itself still leaves them floating (vco_core and vtoi, "OPEN: the bank's open plates
+  float").
 - **The whole run of d1cd744 (34.5 min, within the 75) ended SIGNOFF FAIL, on two faults of
   the benches.**
   - The loop bench at tt, N = 8 had no iup4 measure. Cause: ngspice's stdout and stderr went

@@ -57,9 +57,12 @@ are measured only for the bands the sequencer can reach at N = 8, 10 and 12 from
 frequencies: the band the search ends in, a band whose 48-cycle count lies between 48 and 49
 (the RTL's counting window has a free phase, so it reads 48 or 49), and the band one reserve
 step away where a reached band comes within 3% of lacking the reserve at a window end. A band
-measured at mid only can be read within 2 mV of that point; anywhere else the fit raises an
-error, and a band chosen by the RTL that lacks its whole curve stops the bench. Each ring point
-starts at 0.5 ns and takes f = 6 / (t10 - t4) of op's rising edges, with a time step of 50 a
+measured at mid only can be read within 5 mV of that point (the mid preset lies 2.5 mV
+from it at ff); anywhere else the fit raises an
+error, and a band chosen by the RTL that lacks its whole curve stops the bench. Each band runs
+in an ngspice process of its own, with the bank's open plates started at their running level
+(from the operating point's level they creep for microseconds; design failures, vco_core and
+vtoi). Each ring point starts at 0.5 ns and takes f = 6 / (t10 - t4) of op's rising edges, with a time step of 50 a
 cycle at 1.05 times its guess and a length of 10 edges at 0.95 times it; a point outside those
 runs again from a corrected guess.
 
