@@ -100,13 +100,7 @@ def test_window_before(tmp_path):
 
 
 def test_reference_with_a_second_td(tmp_path, monkeypatch):
-    import importlib.util
-    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
-                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2")):
-        monkeypatch.setenv(name, value)
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
+    bench = model_bench(tmp_path, monkeypatch)
     line = bench.ref_pwl(3e-9, 60e-9, 250e-12, 110e-9)[0]
     pts = np.array(line[line.index("(") + 1:-1].split(), float).reshape(-1, 2)
     rise = pts[1:][(pts[1:, 1] == 0) & (np.roll(pts[1:, 1], -1) > 0)][:, 0]
