@@ -486,6 +486,19 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
     block measurements, not in the start. Three attempts are recorded; the row stays unmet.
     Its best figures: ss, N = 10 -15.85% (attempt 3); sf, N = 8 -9.89% and ff, N = 8 -2.90%
     were met before the secant start, which reads -16.30% and -12.48% there.
+  - loop_gain, attempt 4: the model bench measures each band in an ngspice process of its own
+    with the bank's open plates at their running level (the loop bench's `.ic`). At tt the
+    ring then reads 0.00 to 0.10% faster (band 15, every capacitor on, to band 1), with the
+    same slope across the window to 0.01%, so K' barely moves. Loop bench at all 15 points,
+    point by point, on 00e489f: loop_gain_err_pct -14.25% at ss, N = 10 (-17.10 before), -7.36
+    at sf, N = 8 (-16.30), -7.99 at ff, N = 8 (-12.48); met at the 14 other points (-9.29 to
+    +5.52%). The row stays unmet at ss, N = 10, with four attempts recorded. The same runs read
+    row locked 107.0, 118.0 and 121.5 ppm at tt, ss and sf for N = 8 (88.4, 71.4 and 42.0 in the
+    runs above), met at the 12 other points, and model_agreement met at all 15 (13.64% worst).
+    The N = 8 figures move by tens of ppm with changes of 0.1% in v0 or the fit: over the 10
+    periods the phase steps 5 to 15 ps from one period to the next, which 100 ppm over 250 ns
+    (25 ps) barely holds; the integration's edge error is largest at N = 8, where the loop
+    deck's step (50 a cycle of the output) is longest. Not traced further.
 
 ## logic
 

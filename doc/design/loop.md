@@ -308,12 +308,40 @@ form's figures, or at ff those of the whole run of da30954, in brackets:
 | ff, 8 | 0.4827 | 953.1, -62.5 | 77.42 (140.71) | 15.27 (9.73) | -12.48 (-2.90) |
 | ss, 10 | 0.5123 | 1487.5, 125.0 | 48.37 (53.60) | 13.12 (14.22) | -17.10 (-15.85) |
 
-Row locked is met at every point run. The fitted loop gain moves with the state before the
+Row locked was met at the three points run. The fitted loop gain moves with the state before the
 step: nearer lock it reads 6 to 10% lower at sf and ff, N = 8 (the design failures, model).
 The other points were not run with the secant. At the seven points of the first form not
 run again (ss, N = 8 and 12; sf, N = 10 and 12; tt), the two free runs' slope is 0.94 to 1.05
 of the fit's and the second run read 4 to 109 ppm off, so the secant moves their start by
 under 0.02 mV. ff at N = 10 and 12 and fs were run with neither form.
+
+## Start in lock with the model's curves at the running bank
+
+The model bench now measures the ring's curves with the bank's open plates at their running
+level too (the model's design notes), so the fitted v0 and K' describe the running ring. At
+every corner and N, point by point on 00e489f, `signoff sim signoff/txclk.toml loop --corner
+C --at ratio=N -j 1 --out build/sim-plates-C-N` (run folders not kept):
+
+| corner, N | freq_error_ppm (locked) | step_left_pct | step_error_pct | loop_gain_err_pct |
+|---|---|---|---|---|
+| ss, 8 | 118.03 | -10.38 | 10.11 | -3.02 |
+| ss, 10 | 66.69 | -4.54 | 13.45 | -14.25 |
+| ss, 12 | 70.32 | -4.23 | 7.54 | -5.20 |
+| sf, 8 | 121.48 | -3.60 | 8.48 | -7.36 |
+| sf, 10 | 4.40 | -5.90 | 6.28 | -2.51 |
+| sf, 12 | 78.48 | -7.30 | 6.20 | -9.29 |
+| tt, 8 | 107.02 | -7.73 | 8.78 | 3.66 |
+| tt, 10 | 21.16 | -2.55 | 8.27 | -2.93 |
+| tt, 12 | 3.06 | -6.20 | 5.25 | -2.14 |
+| ff, 8 | 3.16 | -8.46 | 13.64 | -7.99 |
+| ff, 10 | 27.36 | -6.25 | 4.63 | 4.16 |
+| ff, 12 | 67.24 | -4.64 | 11.51 | -7.78 |
+| fs, 8 | 9.04 | -1.23 | 8.65 | 3.63 |
+| fs, 10 | 44.13 | -11.29 | 8.86 | -2.89 |
+| fs, 12 | 18.07 | -10.71 | 10.45 | 5.52 |
+
+Rows correction and model_agreement are met at all 15 points; loop_gain misses at ss, N = 10
+and locked at N = 8 at tt, ss and sf (the design failures, model).
 
 ## Started-locked run: evidence for its length and start
 

@@ -184,6 +184,14 @@ five corners without those points give the same band, trim, bandwidth and peakin
 | lock_us | 20.825, 20.825, 20.825 | 20.825, 21.700, 20.825 |
 | relock_us | 3.901, 3.901, 3.901 | 3.901, 3.876, 3.901 |
 
+With the bank's open plates started at their running level (00e489f, `signoff sim
+signoff/txclk.toml model --corner tt -j 1`, against d0cf075 above) the ring reads 0.00 to
+0.10% faster at tt (band 15, every capacitor on, to band 1) with its slope across the window
+unchanged to 0.01%; band, trim and bw_mhz at N = 8, 10, 12: 10, 6, 4; 1, 0, 1; 1.8297, 1.6738,
+1.8669 (the RTL's search took band 6 at N = 10 this time). The same bench at all five corners
+on 00e489f met bandwidth (1.5844 MHz worst, ff), peaking (1.649 dB, ff), lock_time and
+relock_time.
+
 At N = 10 band 7 counts 48.19 in the search's window, which reads 48 or 49 with the window's
 phase: the RTL kept band 6 in da30954 and band 7 here, and both runs measured the band chosen in
 full. With the same band and trim (N = 8 and 12) the bandwidth falls by 0.7 and 0.9%: the
