@@ -8,17 +8,14 @@ and low where it costs only time or clarity. A test named here runs in ``make te
 entry says otherwise; an item whose test is not built yet stands on ``signoff/pending``. Figures
 are schematic (transistor schematics with their ``cw_*`` wire estimates) and name their run.
 
-State after the whole sign-off run of da30954 (``bash .ci/run`` in a fresh clone, 8 cores):
-the rows bandwidth, peaking, lock_time and relock_time are met at every corner for every N
-(model); correction is met at every corner; logic_tests is met (40 cases, none failing); the
-planted fault logic_lor_two_edges fails its row. The planted fault iu_from_cgm fails
-bandwidth and peaking at ff in a run by hand, but is not in CI: signoff reruns a fault on one
-core, and its five model-bench corners take about 65 minutes (pending). Open, each on
-``signoff/pending`` with its figure: locked at ss, sf and ff (N = 8), model_agreement at sf,
-loop_gain at four points, pfd_gain_flat, sink_vds, i2_noise, and the planted fault
-pfd_no_reset_delay, which dead_zone does not catch. DR-4's jitter row is not built. DR-9's
-slow-bias cold start came after that run (the logic bench's slow-bias cases and the planted
-fault bias_wait_short).
+State after the whole sign-off run of 5b52f44 (``bash .ci/run`` in a fresh clone, 8 cores,
+SIGNOFF OPEN): the rows bandwidth, peaking, lock_time and relock_time are met at every corner
+for every N (model); correction and model_agreement are met at all 15 points; acquire and
+settle are met; logic_tests is met (48 cases, none failing). Eight planted faults fail their
+rows, among them iu_from_cgm (bandwidth) and bias_wait_short (logic_tests). Open, each on
+``signoff/pending`` with its figure: locked at N = 8 at tt, ss and sf, loop_gain at ss,
+N = 10, pfd_gain_flat, sink_vds, i2_noise, and the planted fault pfd_no_reset_delay, which
+dead_zone does not catch. DR-4's jitter row is not built.
 
 The review of the plan
 ----------------------
@@ -44,8 +41,8 @@ The review of the plan
      - high
      - pump unit current vr/Ru with Ru of the filter R's rppd, so Icp R is a resistor ratio
      - rows bandwidth and peaking at ff and ss with the measured Icp; planted fault
-       iu_from_cgm (the unit current from the constant-gm sink) on the model bench, run by hand
-       at ff, not in CI (pending: its time)
+       iu_from_cgm (the unit current from the constant-gm sink) on row bandwidth, the model
+       bench at every corner
    * - DR-3
      - range and drift over temperature: 25-35% more range needed at 125 C than a band has
      - high
