@@ -328,6 +328,11 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
 - **The loop bench's first run stopped at its band search.** Cause: `SIGNOFF_RATIO` arrives as
   `12.0`, which `int()` refused. Fix: the bench reads it as a number and rounds it.
 
+- **OPEN: tools/results.py, read from report.json, gave spur_stretch's worst as -51.78 dBc at
+  tt, N = 8, where signoff's own table gives -47.24 dBc at ff, N = 8** (the whole run of
+  5b52f44). Cause not traced. The README and doc/results.md are generated with `--table`, from
+  signoff's table, which the earlier release used too.
+
 ## model
 
 - **The model bench's first ring pass ran 14 s a point (26 minutes for 112 points at tt).**
