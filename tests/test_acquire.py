@@ -1,6 +1,5 @@
 """Checks of the acquire and settle benches' own measures on inputs with known answers."""
 import importlib
-import os
 import sys
 from pathlib import Path
 
@@ -13,17 +12,8 @@ TREF = 25e-9
 
 
 @pytest.fixture(scope="module")
-def benches(tmp_path_factory):
-    # the benches read the sign-off environment when they are imported
-    run = tmp_path_factory.mktemp("run")
-    saved = dict(os.environ)
-    os.environ.update(SIGNOFF_HEADER=str(run / "h.spice"), SIGNOFF_NETLIST=str(run / "n.spice"),
-                      SIGNOFF_DIR=str(run), SIGNOFF_VDD="1.2")
-    try:
-        yield importlib.import_module("acquire"), importlib.import_module("settle")
-    finally:
-        os.environ.clear()
-        os.environ.update(saved)
+def benches(signoff_run):
+    return importlib.import_module("acquire"), importlib.import_module("settle")
 
 
 def steps(first, later, k_step, n=120):

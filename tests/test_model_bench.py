@@ -1,6 +1,5 @@
 """Known answers for the model bench's ring measurement and its choice of bands."""
 import importlib.util
-import os
 import sys
 from pathlib import Path
 
@@ -16,22 +15,13 @@ TARGET = 400e6
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    # the bench reads the sign-off environment when it is imported; its file name is the
-    # package's, so it is loaded under another
-    run = tmp_path_factory.mktemp("run")
-    saved = dict(os.environ)
-    os.environ.update(SIGNOFF_HEADER=str(run / "h.spice"), SIGNOFF_NETLIST=str(run / "n.spice"),
-                      SIGNOFF_DIR=str(run), SIGNOFF_VDD="1.2")
+def bench(signoff_run):
+    # the bench's file name is the package's, so it is loaded under another
     sys.path.insert(1, str(ROOT / "benches"))
-    try:
-        spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-        yield module
-    finally:
-        os.environ.clear()
-        os.environ.update(saved)
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def mids(counts):
