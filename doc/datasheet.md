@@ -60,7 +60,7 @@ states, the crossings and the cases of its bench.
 | block | what it is | development figures (schematic) |
 |---|---|---|
 | bias | beta-multiplier constant-gm core on rppd with start-up and en clamps; three cascoded 10 uA sinks | start within 1% in 0.08 to 0.16 us; sink 7.1 (sf) to 15.0 uA (fs); 0.03 mW |
-| vtoi | I2 = Vrep/Rv + vctrl/Rc: PMOS \|Vtp\| replica across Rv (rppd) filtered at 40 kHz (rppd, cmim), fast-settle switch fs; vctrl across Rc | vctrl to I2 bandwidth 118 to 209 MHz; settle 0.004 to 0.18% at 2.5 us; I2 noise 1.14e-7 to 1.34e-7 /rtHz at 1 MHz with the ring's sinks (budget 2.5e-8, open); A2's pair keeps 0.14 to 0.28 V (whole run of 5b52f44) |
+| vtoi | I2 = Vrep/Rv + vctrl/Rc: PMOS \|Vtp\| replica across Rv (rppd) filtered at 40 kHz (rppd, cmim), fast-settle switch fs; vctrl across Rc | vctrl to I2 bandwidth 123 to 214 MHz; settle 0.005 to 0.18% at 2.5 us; I2 noise 1.14e-7 to 1.34e-7 /rtHz at 1 MHz with the ring's sinks (budget 2.5e-8, open); A2's pair keeps 0.14 to 0.28 V (whole run of 5b52f44) |
 | vco_core | three differential regenerative delay elements (two C2MOS inverters cross-coupled, input devices at the rails, I2 sinks and I1 sources switched by the inputs), bank of 6 fF cmim units on every latch node | 16 bands over 162 to 1010 MHz across corners; steps 4 to 9.5%; ring ~0.25 mW at 478 MHz (tt) |
 | pfd | reference buffer; three-state PFD of two flops that hold their state until reset, a NOR and a two-inverter reset delay; matched up/upb/dn/dnb | detects frequency: fb 10% fast or slow gives -9.27 / +9.31 uA mean pump current, 15 ns late +11.19 uA, reset pulse 218 ps, 0.022 mW (pfd bench at tt, run of 4ca8d47); dead zone 0 ps at every corner (whole run of 5b52f44) |
 | cp | current steering with cascoded units, trim groups of 1, 2, 4 units switched at their gates; dummy node held at vctrl by a unity-gain amplifier | mismatch 0.5 to 1.6% over codes and window; 0.09 to 0.15 mW |

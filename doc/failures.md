@@ -372,7 +372,7 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
 - **Row locked missed at ss, N = 12: 196.86 ppm over the 10 periods before the step.** Cause:
   the window starts 4 periods after the first compared edge, and at ss the start in lock still
   moves the phase by about 5 ps a period there (the former bench's 40-period window averaged
-  it to 8.5 ppm). Open: not mended; a longer settle before the window costs run time.
+  it to 8.5 ppm). Open then; traced below ("Rows locked, model_agreement and loop_gain").
 
 - **The model's trim rule stepped the band the wrong way when the low end lacked its reserve.**
   Found on reading `calibrate` against the sequencer: a band too fast at 0.35 V needs more
@@ -388,7 +388,8 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   the deck holds en low for its first nanosecond, and a charge curve whose gain lies outside
   0.5 to 2.5 or whose offset exceeds the reset pulse stops the bench with an error.
 
-- **OPEN: row locked misses at ss for every N and at ff, N = 8** (the whole run of da30954:
+- **Row locked missed at ss for every N and at ff, N = 8** (traced below, "Rows locked,
+  model_agreement and loop_gain"; it now misses only at N = 8 at tt, ss and sf) (the whole run of da30954:
   133.2, 177.8 and 224.1 ppm at ss, N = 8, 10, 12; 140.7 ppm at ff, N = 8; the limit is 100).
   The row now takes the 10 reference periods between the fourth period after the start in lock
   and the phase step. Cause: the start places the reference so that the PFD's flop clocks rise
@@ -399,7 +400,8 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   start would have to place the reference at the static offset that the model's fit gives
   (pfd_offset_s and the pump's mismatch), and that change was not run.
 
-- **OPEN: row model_agreement misses at sf** (the whole run of da30954: 24.7, 35.4 and 29.7%
+- **Row model_agreement missed at sf** (traced below with row locked; now met at all 15
+  points, 13.64% worst in the whole run of 5b52f44) (the whole run of da30954: 24.7, 35.4 and 29.7%
   for N = 10, 12, 8, against 20%; 17.0% worst at the other twelve points). The transistor loop
   at sf also reads 190 to 267 ppm over the window before the step (row locked), so its phase is
   still moving when the step comes; that drift is the first suspect, not traced.

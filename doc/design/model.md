@@ -154,7 +154,8 @@ at trim 4, an operating point of the pump alone), and in the whole run of da3095
 stayed inside their limits there (bw_mhz 2.50, 2.30, 2.38). Signoff runs the fault on row
 bandwidth at all five corners, one after another on one core: the shorter bench took 3 minutes
 54 seconds at tt and 3 minutes 53 seconds at ff; ss, sf and fs were not run with it, and at
-about 4 minutes a corner the five take about 20 minutes.
+about 4 minutes a corner the five take about 20 minutes. In the whole run of 5b52f44 the fault ran 20.5 minutes (06:16 to
+06:37) and failed bandwidth at 7 of its 15 values (1.1405 MHz worst, at sf; 2.5239 highest).
 
 ## Bench time and the fit's accuracy
 
