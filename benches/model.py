@@ -168,35 +168,52 @@ def ring_table(points, guess, tag, fast=RING_FAST, slow=RING_SLOW):
     raise BenchError(f"ring: no frequency at {sorted(todo)[:3]}")
 
 
+class MidTable:
+    """f at the mid preset by band, each band measured when it is first read (ring_table, one
+    process a band, from the guess f0 / (1 + k b) between the end bands)."""
+
+    def __init__(self, ends, tag):
+        self.vmid = round(PRESETS["mid"] * VDD, 4)
+        self.found = dict(ends)
+        f0, f15 = ends[(0, self.vmid)], ends[(15, self.vmid)]
+        self.f0, self.k = f0, (f0 / f15 - 1) / 15
+        self.tag = tag
+
+    def __getitem__(self, band):
+        if not 0 <= band <= 15:
+            raise IndexError(band)
+        if (band, self.vmid) not in self.found:
+            self.found.update(ring_table([(band, self.vmid)],
+                                         lambda b, v: self.f0 / (1 + self.k * b), self.tag))
+        return self.found[(band, self.vmid)]
+
+
 def ring_curves(pick, tag, more=None):
-    """Every band at the mid preset (bands 0 and 15 first, with room for 0.65 to 1.5 times
-    their guess, the corners' spread; their frequencies guess the others'), then the bands
-    pick(f at mid by band) at every point of vgrid(), then the bands more(f at mid, curves)
-    adds: {band: (vctrl list, f list)}."""
+    """Bands 0 and 15 at the mid preset, with room for 0.65 to 1.5 times their guess (the
+    corners' spread; their frequencies guess the others'); the other bands at mid as
+    pick(f_mid) and more(f_mid, curves) read them (MidTable); the bands pick returns at every
+    point of vgrid(), then the bands more adds: {band: (vctrl list, f list)}, a band not read
+    with no points."""
     volts = vgrid()
     vmid = round(PRESETS["mid"] * VDD, 4)
     ends = ring_table([(0, vmid), (15, vmid)], lambda b, v: 700e6 / (1 + MID_SHAPE * b),
                       tag + "e", fast=1.5, slow=0.65)
-    f0, f15 = ends[(0, vmid)], ends[(15, vmid)]
-    k = (f0 / f15 - 1) / 15
-    mids = ring_table([(b, vmid) for b in range(1, 15)], lambda b, v: f0 / (1 + k * b),
-                      tag + "m")
-    mids.update(ends)
-    f_mid = [mids[(b, vmid)] for b in range(16)]
+    f_mid = MidTable(ends, tag + "m")
     a, c = V_SHAPE
 
     def shape(b, v):
         return f_mid[b] * math.exp(a * (v - vmid) + c * (v - vmid) ** 2)
 
-    full = dict(mids)
+    full = {}
     bands = sorted(set(pick(f_mid)))
     for rnd in range(2):
         full.update(ring_table([(b, v) for b in bands for v in volts if v != vmid], shape,
                                f"{tag}f{rnd}"))
         curves = {}
         for b in range(16):
-            vs = [v for v in volts if (b, v) in full]
-            curves[b] = (vs, [full[(b, v)] for v in vs])
+            points = {**f_mid.found, **full}
+            vs = [v for v in volts if (b, v) in points]
+            curves[b] = (vs, [points[(b, v)] for v in vs])
         done = {b for b in range(16) if len(curves[b][0]) > 1}
         bands = sorted(set(more(f_mid, curves)) - done) if more else []
         if not bands:
@@ -451,12 +468,15 @@ def bench_loop():
     if ratio not in RATIOS:
         raise BenchError(f"ratio {ratio} is not one of 8, 10, 12")
     target = ratio * FREF
-    # the band search's band and its neighbours across the window, the others at mid only
+    # whole curves for the bands the search and its reserve step can reach at this N
     def pick(f_mid):
-        code = trim_rule.band_search(f_mid, target)
-        return sorted({c for c in (code - 1, code, code + 1) if 0 <= c <= 15})
+        return search_reach(f_mid, target)
 
-    data = measure("l", pick)
+    def more(f_mid, curves):
+        return sorted({s for b in search_reach(f_mid, target)
+                       for s in reserve_reach(curves, b, target)})
+
+    data = measure("l", pick, more)
     full = [b["band"] for b in data["bands"] if len(b["vctrl"]) > 1]
     fit_path = RUN / "fit.json"
     fit_path.write_text(json.dumps(data, indent=1) + "\n")

@@ -18,8 +18,20 @@ class FitError(ValueError):
     pass
 
 
+class AtVoltage:
+    """Each band's f at one control voltage, read band by band: a search reads only its trial
+    bands, and a fit may lack the bands that no search reaches."""
+
+    def __init__(self, fit, v):
+        self.fit, self.v = fit, v
+
+    def __getitem__(self, band):
+        return self.fit.f(band, self.v)
+
+
 class Fit:
-    """f(band, vctrl), pump currents per trim code, filter, PFD and divider of one corner."""
+    """f(band, vctrl), pump currents per trim code, filter, PFD and divider of one corner. A band
+    with no points was not measured (no search at this corner reaches it)."""
 
     def __init__(self, data):
         missing = [k for k in FIELDS if k not in data]
@@ -49,7 +61,7 @@ class Fit:
         self._k = None
         for k, b in enumerate(data["bands"]):
             v, f = np.array(b["vctrl"], float), np.array(b["f"], float)
-            if int(b["band"]) != k or v.size != f.size or v.size < 1:
+            if int(b["band"]) != k or v.size != f.size:
                 raise FitError(f"band {k}: malformed curve")
             if v.size > 1 and not (np.all(np.diff(v) > 0) and np.all(np.diff(f) > 0)):
                 raise FitError(f"band {k}: f(vctrl) not increasing")
@@ -70,11 +82,16 @@ class Fit:
         """True where the band was measured across the window, not only at mid."""
         return self._curves[band][2] is not None
 
+    def at(self, v):
+        return AtVoltage(self, v)
+
     def f(self, band, v):
         """Ring frequency (Hz); straight lines beyond the measured ends. A band measured at mid
         only takes the mean relative slope of the measured bands, within ONE_POINT_SPAN of its
-        point; further away it is an error."""
+        point; further away, or in a band not measured, it is an error."""
         vs, fs, p = self._curves[band]
+        if vs.size == 0:
+            raise FitError(f"band {band} was not measured at this corner")
         if p is None:
             self._near_point(band, v)
             return float(fs[0] * np.exp(self._k_mean() * (v - vs[0])))

@@ -36,8 +36,9 @@ def count(f, ratio, fref, cycles):
 
 
 def band_search(f_mid, target):
-    """The search's band from each band's f (Hz) at the mid preset: a trial band is kept when
-    its whole count over 48 cycles exceeds 48 (a band up to 1/48 fast reads 48 and is left)."""
+    """The search's band from f_mid[b], band b's f (Hz) at the mid preset, read for the trial
+    bands only: a trial band is kept when its whole count over 48 cycles exceeds 48 (a band up
+    to 1/48 fast reads 48 and is left)."""
     code = 0
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
@@ -71,7 +72,7 @@ def calibrate(fit, ratio, a=A, g=G):
     """(band, trim, (c_lo, c_hi)) as the sequencer would reach them on this fit."""
     target = ratio * fit.fref
     mid = fit.presets["mid"]
-    band = band_search([fit.f(b, mid) for b in range(16)], target)
+    band = band_search(fit.at(mid), target)
     for attempt in range(2):
         c_lo, c_hi = counts(fit, band, ratio)
         if reserve_ok(c_lo, c_hi):

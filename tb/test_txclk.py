@@ -498,7 +498,7 @@ def step_fit(corner, ratio):
     for scale in sorted(np.linspace(0.85, 1.15, 601), key=lambda x: abs(x - 1)):
         fit = load_fit(corner, float(scale))
         mid = fit.presets["mid"]
-        band = trim_rule.band_search([fit.f(b, mid) for b in range(16)], ratio * fit.fref)
+        band = trim_rule.band_search(fit.at(mid), ratio * fit.fref)
         if band == 15:
             continue
         counts = [48 * fit.f(b, mid) / (ratio * fit.fref) for b in (band, band + 1)]

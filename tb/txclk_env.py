@@ -362,7 +362,7 @@ class Bench:
         end that lacks the reserve (code +1 slows the ring, the architecture, Logic)."""
         from model import trim_rule
         mid = fit.presets["mid"]
-        band = trim_rule.band_search([fit.f(b, mid) for b in range(16)], ratio * fit.fref)
+        band = trim_rule.band_search(fit.at(mid), ratio * fit.fref)
         for _ in range(2):
             c_lo, c_hi = trim_rule.counts(fit, band, ratio)
             if trim_rule.reserve_ok(c_lo, c_hi):

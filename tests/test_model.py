@@ -80,6 +80,26 @@ def test_fit_one_point_band_only_near_its_point():
     assert issubclass(FitError, ValueError)
 
 
+def test_fit_band_not_measured_fails_where_read():
+    # the search's trial bands at N = 10 keep their curves, every other band has none
+    trials, code = [], 0
+    for bit in (3, 2, 1, 0):
+        trials.append(code | (1 << bit))
+        if int(48 * curve(trials[-1])[3] / 400e6) > 48:
+            code = trials[-1]
+    data = fit_data()
+    unmeasured = [b for b in range(16) if b not in trials and b != code]
+    for b in unmeasured:
+        data["bands"][b] = {"band": b, "vctrl": [], "f": []}
+    fit = Fit(data)
+    assert not fit.full(unmeasured[0]) and fit.full(code)
+    with pytest.raises(FitError):
+        fit.f(unmeasured[0], 0.576)
+    with pytest.raises(FitError):
+        fit.kvco(unmeasured[0], 0.576)
+    assert trim_rule.calibrate(fit, 10)[:2] == trim_rule.calibrate(Fit(fit_data()), 10)[:2]
+
+
 # ---- the filter fit
 
 def test_filter_fit_known_answer():

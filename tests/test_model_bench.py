@@ -102,6 +102,27 @@ def test_search_reach_holds_the_rule(bench):
         assert all(48 <= 48 * f[b] / TARGET < 49 for b in reach if b != rule)
 
 
+def test_mid_table_measures_the_bands_read_once(bench, monkeypatch):
+    counts = [80 - 3.1 * b for b in range(16)]
+    calls = []
+
+    def ring_table(points, guess, tag, **kw):
+        calls.append([b for b, _ in points])
+        return {(b, v): counts[b] * TARGET / 48 for b, v in points}
+
+    monkeypatch.setattr(bench, "ring_table", ring_table)
+    vmid = round(bench.PRESETS["mid"] * bench.VDD, 4)
+    table = bench.MidTable({(0, vmid): counts[0] * TARGET / 48,
+                            (15, vmid): counts[15] * TARGET / 48}, "m")
+    assert bench.search_reach(table, TARGET) == [10]
+    # the trials 8, 12, 10, 11 and nothing else, each once
+    assert sorted(b for c in calls for b in c) == [8, 10, 11, 12]
+    assert bench.search_reach(table, TARGET) == [10] and len(calls) == 4
+    assert table[0] == pytest.approx(counts[0] * TARGET / 48) and len(calls) == 4
+    with pytest.raises(IndexError):
+        table[16]
+
+
 # ---- the reserve step
 
 def curve(f_low, f_high):

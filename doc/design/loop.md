@@ -194,8 +194,9 @@ PFD enabled at 22 ns):
 
 ## Loop bench (benches/model.py loop)
 
-The loop bench measures the blocks as the model bench does (all 16 bands at the mid preset,
-the search's band and its two neighbours across the window), takes band and trim from the
+The loop bench measures the blocks as the model bench does, for its own N (the search's trial
+bands at the mid preset, whole curves for the bands the search can end in and their reserve
+steps), takes band and trim from the
 trim rule, starts the whole deck in lock (next section), and runs 4
 reference periods closed, 10 measured (freq_error_ppm, spur_dbc, power_mw over those 10),
 then a 250 ps step of the reference's phase (the reference as a PWL of the same trapezoid

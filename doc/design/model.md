@@ -51,8 +51,10 @@ is the largest |H| in dB; crossover and phase margin are read from L.
 
 As `model`, the script measures the blocks through the sign-off header and netlist and writes
 fit.json. The ring (bias, vtoi, vco_core, obuf, div2 and its dummy) is measured at the mid preset
-in all 16 bands, bands 0 and 15 first, whose frequencies give the others' first guesses
-(f(0) / (1 + k b)). Whole curves, at the window's ends (0.35 and 0.80 V) and the three presets,
+in bands 0 and 15 first, whose frequencies give the others' first guesses (f(0) / (1 + k b)),
+then in each band the search reads as a trial at N = 8, 10 or 12, when it first reads it; a
+band no search reads is not measured, and the fit holds it with no points (reading it is an
+error). Whole curves, at the window's ends (0.35 and 0.80 V) and the three presets,
 are measured only for the bands the sequencer can reach at N = 8, 10 and 12 from those mid
 frequencies: the band the search ends in, a band whose 48-cycle count lies between 48 and 49
 (the RTL's counting window has a free phase, so it reads 48 or 49), and the band one reserve
@@ -73,11 +75,19 @@ nanosecond); and the divider's delay. For N = 8, 10 and 12 the RTL then runs aga
 (tb/lock_run.py), which gives band, trim, lock_us and relock_us, and the fitted loop with that
 band and trim gives bw_mhz, peaking_db, fc_mhz and pm_deg.
 
-As `loop`, it makes the same measurements with whole curves only for the search's band and
-its neighbours, takes band and trim from the trim rule, and runs the whole
+As `loop`, it makes the same measurements for its own N alone (the bands the search at that N
+reads at mid, whole curves for the bands it can end in and their reserve steps), takes band and
+trim from the trim rule, and runs the whole
 deck (reltol 1e-3) started in lock: 4 periods closed, 10 measured (freq_error_ppm, spur_dbc,
 power_mw), a 250 ps step of the reference's phase and 30 more periods (step_left_pct,
 step_error_pct against the model, loop_gain_err_pct).
+
+Reading the mid frequencies band by band changes no figure: on this tree `signoff sim
+signoff/txclk.toml model --corner tt -j 1` printed every figure of the whole run of 5b52f44
+(nine bands at mid instead of fourteen, 3.6 minutes beside six other runs), and `signoff sim
+signoff/txclk.toml loop --corner tt --at ratio=8 -j 1` printed its band, trim, v0 and every
+row's figure (107.015 ppm, -7.73%, 8.78%, loop gain 1.0366), with whole curves for bands 9 and
+10 instead of 8 to 10 and its setup 2.3 minutes instead of 3.2.
 
 ## Interface for the RTL's bench
 
