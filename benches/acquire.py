@@ -15,7 +15,7 @@ from loop import (FC_TARGET, FREF, R_WINDOW, RATIO_BITS, RUN, VDD, BenchError,  
                   ring_stop, top_deck)
 
 MID = 0.48                  # mid preset, fraction of vdd (architecture, Frequency and control plan)
-P_RUN = 200                 # reference periods from the first compared edge (5 us)
+P_RUN = 160                 # reference periods from the first compared edge (4 us)
 N_WINDOW = 40               # reference periods measured
 PHASE_BOUND = 50e-12        # settled: 100 ppm over the 1 us window moves the phase 100 ps
 

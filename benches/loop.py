@@ -208,13 +208,14 @@ def bank_ic(code, vco="xt.xvco"):
 
 
 def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None, reltol=3e-3,
-             running_bank=False):
+             running_bank=False, steps=50):
     """The whole deck; `ref`, lines that drive ref_in, replaces the reference stimulus;
-    running_bank starts the band bank's open plates at their running level (bank_ic)."""
+    running_bank starts the band bank's open plates at their running level (bank_ic); the
+    maximum step is 1 / `steps` of the ring's cycle at the target."""
     b = band_bits(code)
     t = [(trim >> k) & 1 for k in range(3)]
     r0, r1 = RATIO_BITS[ratio]
-    tstep = 1 / (ratio * FREF) / 50     # 50 steps a cycle at most (tools, ngspice)
+    tstep = 1 / (ratio * FREF) / steps
     return "\n".join([
         "vdd vdd 0 {vdd}",
         *(ref or [f"xref ref_in 0 txclk_ref td={td:.6g}"]),
@@ -264,10 +265,10 @@ def pfd_delays(text):
     return tfb, tckf, d_ref
 
 
-def align(code, trim, ratio, v_ic, name, reltol=3e-3, running_bank=False):
+def align(code, trim, ratio, v_ic, name, reltol=3e-3, running_bank=False, steps=50):
     """The whole deck with the PFD held off and the .ic at v_ic, as the run it aligns will have
     it (the divider's starting state follows the .ic): tfb, tckf and the reference's delay to
     ckr (pfd_delays). fb's second edge comes at 25 to 53 ns."""
     deck = top_deck(code, trim, ratio, v_ic, td=1e-9, t_en=400e-9, t_stop=56e-9, reltol=reltol,
-                    save=align_save("xt.xpfd"), running_bank=running_bank)
+                    save=align_save("xt.xpfd"), running_bank=running_bank, steps=steps)
     return pfd_delays(ngspice(name, deck))

@@ -43,6 +43,10 @@ LEFT_AT = 10                # step_left_pct: periods after the step
 # the whole deck at reltol 1e-3: at 3e-3 the transistors' step at tt, N = 12 fitted a loop
 # gain 0.80 of the model's, at 1e-3 0.89 (design failures, model)
 RELTOL = 1e-3
+# the whole deck at 100 steps a ring cycle: at 50 the ring's edges carry a numerical phase
+# error that beats with the reference (tt, N = 8: locked 107 ppm at 50, 42 at 100; ss,
+# N = 10: loop gain -14.3% at 50, -4.3% at 100; design failures, loop)
+STEPS = 100
 N_FREE = 2                  # free runs that correct v0
 
 
@@ -452,7 +456,7 @@ def start_voltage(band, trim, ratio, v0, fit):
     points = []
     for k in range(N_FREE):
         free = lb.top_deck(band, trim, ratio, v0, td=1e-9, t_en=400e-9, t_stop=t_stop,
-                           reltol=RELTOL, running_bank=True,
+                           reltol=RELTOL, running_bank=True, steps=STEPS,
                            save=[f"meas tran ta when v(xt.op)={VDD / 2} rise={first}",
                                  f"meas tran tb when v(xt.op)={VDD / 2} rise={last}",
                                  f"let ffree = {2 * ratio} / (tb - ta)",
@@ -491,7 +495,7 @@ def bench_loop():
     # free runs of the whole deck (PFD held off), the reference placed by the align run
     v0, free_points = start_voltage(band, trim, ratio, v0, fit)
     tfb, tckf, d_ref = lb.align(band, trim, ratio, v0, "align", reltol=RELTOL,
-                                running_bank=True)
+                                running_bank=True, steps=STEPS)
     # ckr placed to rise with ckf; the PFD enabled 5 ns before that edge
     td = tckf - d_ref
     while td > 26e-9:
@@ -505,6 +509,7 @@ def bench_loop():
     wave = RUN / "loop_wave.txt"
     deck = lb.top_deck(band, trim, ratio, v0, td=td, t_en=t_en, t_stop=t_stop,
                        ref=ref_pwl(td, t_step, STEP, t_stop), reltol=RELTOL, running_bank=True,
+                       steps=STEPS,
                        save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                              f"wrdata {wave} v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)"
                              " v(xt.xpfd.ckr) v(xt.xpfd.ckf)"])

@@ -506,6 +506,28 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
     periods the phase steps 5 to 15 ps from one period to the next, which 100 ppm over 250 ns
     (25 ps) barely holds; the integration's edge error is largest at N = 8, where the loop
     deck's step (50 a cycle of the output) is longest. Not traced further.
+  - locked, attempt 3, and loop_gain, attempt 5: the whole deck's maximum step. The loop bench
+    run point by point (`signoff sim signoff/txclk.toml loop --corner C --at ratio=N -j 1`) on
+    c973b67 with the free, align and locked runs at 100 steps a ring cycle instead of 50 (the
+    acquisition notes below show that at 50 each edge carries a few ps of error that repeats
+    with the reference): tt, N = 8: locked 41.90 ppm (107.02 at 50 steps), step_error_pct 4.26
+    (8.78), loop_gain_err_pct +2.50 (+3.66), spur -61.66 dBc (-51.78); ss, N = 10: locked 70.30
+    (66.69), step_error_pct 6.06 (13.45), loop_gain_err_pct -4.33 (-14.25), spur -72.99
+    (-58.91); tt, N = 12: locked 10.32 (3.06), step_error_pct 4.30 (5.25), loop_gain_err_pct
+    -0.75 (-2.14), spur -65.08 (-43.07). The first free run reads the whole deck 0.2% faster at
+    100 steps than at 50 (3362 against 1317 ppm above the target at tt, N = 12), the ring's own
+    integration error. Cause of both misses: the integration at 50 steps a cycle, which puts a
+    few ps of error on every ring edge in a pattern that beats with the reference, so the
+    phase steps from period to period and the fitted step response bends. Fix: the loop bench
+    runs the whole deck at 100 steps a ring cycle (benches/model.py, STEPS); the locked run
+    takes about 1.9 times as long (15.1 against 8.0 minutes at tt, N = 12, beside six other
+    runs). The acquire and settle benches stay at 50: their figure is a frequency over 40
+    periods, which the edge errors barely move (a least-squares frequency of the edges read
+    36.0 ppm against the bench's 36.8 in the trace under acquisition, below).
+  - A looser truncation error bound was tried first, to save time: trtol 12 (7 by default) at
+    50 steps moved loop_gain_err_pct from -2.14 to +4.19 at tt, N = 12 and from -14.25 to
+    -11.95 at ss, N = 10, and locked from 3.06 to 17.57 and 66.69 to 34.59 ppm, for 20% fewer
+    iterations. Not taken: the figures move by more than the rows' margins.
 
 ## logic
 
@@ -666,6 +688,20 @@ case.
   and the filter's slow tail (about 0.5 us) carries it past 3 us. Fix: 200 reference periods
   (5 us); settle at tt, N = 12 then gives 1.79 ppm with the phase within 1.8 ps of its mean
   (lock_us 2.50).
+- **A coarser step for settle moved its locked phase by 31 ps.** Tried to shorten the settle
+  bench, whose oscillator and dividers are behavioural: at tt, N = 12 a 125 ps maximum step
+  (41.7 ps, 50 a cycle of the ring it models, in the run of 5b52f44) gave locked_phase_ps
+  -42.8 (-11.2), lock_us 2.100 (2.500) and start_phase_ps 6188.2 (6149.6), 2.0 minutes for the
+  run's transient; 500 ps gave -10.3 ps, 3.050 us and 5869.1 ps, since fb's 60 ps edges and the
+  PFD's pulses fall between steps and the align run's edges move. Not taken: the bench keeps 50
+  steps a cycle of the modelled ring.
+- **200 periods (5 us) of acquisition made the three acquire runs the last rows of CI** (29 to
+  39 minutes each, started 23 to 33 minutes into the run of 5b52f44). The settled waveforms of
+  that run, cut at each shorter length and measured by the benches' own code, give at 160
+  periods (4 us) 47.9 ppm and 32.3 ps settled at worst (acquire, tt, N = 8) and 38.7 ppm (settle,
+  ss, N = 12); at 150, 53.5 and 67.2 ppm with 31 to 36 ps settled; at 140, up to 93.8 ppm and
+  59 ps, which fails. Fix: 160 periods for both benches, the lock near 2.9 us at worst leaving
+  four periods before the window.
 - **OPEN: in settle at tt, N = 8 (3 us run, after the analog repairs) the phase stood at
   -62 ps for 20 periods with vctrl flat, then moved to -13 ps within 4 periods.** A flat zone
   in the charge of the PFD and pump against phase would do this; not traced further (the pfd

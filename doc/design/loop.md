@@ -411,7 +411,8 @@ The whole CI run must fit its 75 minutes (the architecture, Budgets: CI). Steps:
             (benches/loopmeas.py), the flops' clocks start_phase_ps and locked_phase_ps.
 
 Ring runs take 50 steps a cycle of 1.3 x the target, the whole deck 50 a cycle of the output
-(tools, ngspice); trap integration; KLU on every transient (tools, ngspice: KLU breaks only
+in the acquire bench and 100 in the loop bench, whose phase figures the edge errors of 50 bent
+(the design failures, model); trap integration; KLU on every transient (tools, ngspice: KLU breaks only
 .noise; the AC run of step 4 keeps the default solver), which gives the same waveform and
 saves little time, since device evaluation is 93% of a run.
 
@@ -429,8 +430,9 @@ the PFD's reference clock ckr rises a quarter period (6.25 ns) before its feedba
 A run of the same deck with the PFD held off gives the feedback edge and the PFD's input
 delays; the divider's starting state follows the .ic, so the acquiring run with the same .ic
 has the same edges until the PFD is enabled, 3 ns before the first compared ckr edge. Each run
-lasts 200 reference periods (5 us) from that edge: 3 us, the architecture's acquisition budget,
-did not settle from a start 3 % fast after the PFD detected frequency (the design failures,
+lasts 160 reference periods (4 us) from that edge: 3 us, the architecture's acquisition budget,
+did not settle from a start 3 % fast after the PFD detected frequency, and 160 leaves the
+latest lock (about 2.9 us) four periods ahead of the measured window (the design failures,
 acquisition).
 
 | bench | oscillator and dividers | PFD, pump, filter, bias | corners | run at tt, N = 12 |
