@@ -52,8 +52,13 @@ F_TARGET = 40e6 * N
 T = 1.0 / F_TARGET
 V_LO, V_HI = 0.35, 0.80
 V_MID = 0.48 * VDD
-T_MEAS0 = 30e-9
+T_MEAS0 = 21e-9                  # the duty window opens where the vctrl runs stop
 N_MEAS = 12
+F_TOL = 0.003                    # vctrl's tolerance on the ring's frequency
+MAX_TRIALS = 8
+# the ring's shape at tt, for first guesses only: band 0 at mid, period per unit of bank cap,
+# relative gain in vctrl, b3's cap in units of b0's (b1, b2 are 2 and 4)
+F0, R_UNIT, K_REL, W3 = 716e6, 0.105, 0.67, 8.75
 TSTEP = "%.4e" % (T / 50)       # step and step cap of every run
 T_FIN = "%.5e" % (T_MEAS0 + (N_MEAS + 1.5) / (0.98 * F_TARGET))   # duty run's end: 2% slow ring
 MAX_RUNS = 16                    # transients in the whole search and final run
@@ -177,6 +182,31 @@ def indent(text):
     return "\n".join("    " + ln if ln else ln for ln in text.splitlines())
 
 
+def code_bits(var):
+    """Control-section text: rb3..rb0 from the band code in var."""
+    return f"""let x = {var}
+let rb3 = floor(x/8)
+let x = x - 8*rb3
+let rb2 = floor(x/4)
+let x = x - 4*rb2
+let rb1 = floor(x/2)
+let rb0 = x - 2*rb1
+"""
+
+
+def weight(var, out):
+    """Control-section text: the bank's cap of band code var into out (units of b0's cap)."""
+    return f"""let x = {var}
+let y = floor(x/8)
+let {out} = {W3}*y
+let x = x - 8*y
+let y = floor(x/4)
+let {out} = {out} + 4*y
+let x = x - 4*y
+let {out} = {out} + x
+"""
+
+
 def control():
     c = f"""setplot const
 let vdd0 = {VDD!r}
@@ -192,10 +222,18 @@ let rb3 = 0
 let rb2 = 0
 let rb1 = 0
 let rb0 = 0
-let k3 = 0
-let k2 = 0
-let k1 = 0
-let k0 = 0
+let lo = -1
+let hi = 16
+let flo = 0
+let fhi = 0
+let wl = 0
+let wh = 0
+let ws = 0
+let wk = 0
+let k = 0
+let y = 0
+let cb = 0
+let ntr = 0
 let fkept = 0
 let code = 0
 let x = 0
@@ -211,6 +249,7 @@ let vv = 0
 let n = 0
 let i0 = 0
 let go = 0
+let gw = 0
 let vmax = 0
 let vmin = 0
 let th = 0
@@ -220,43 +259,99 @@ let tc = 0
 let t1 = 0
 let tl = 0
 let i1 = 0
-* ---- band: successive approximation at vctrl = mid
-"""
-    for bit in (3, 2, 1, 0):
-        sets = "".join("let rb%d = k%d\n" % (b, b) for b in (3, 2, 1, 0))
-        c += sets + "let rb%d = 1\nlet rv = vmid0\n" % bit
-        c += ring_freq("band bit b%d tried" % bit)
-        c += f"""if bad eq 0
-  if fres ge ft
-    let k{bit} = 1
-    let fkept = fres
+* ---- band: the highest code at or above the target at mid, from its two neighbours measured
+let gw = 1
+while gw
+  if bad eq 0
+    let done = 0
+    if hi eq lo + 1
+      let done = 1
+    end
+    if lo eq 15
+      let done = 1
+    end
+    if hi eq 0
+      let done = 1
+      let bad = 1
+      let x = fhi/1e6
+      echo "search: band 0 below the target at mid ($&x MHz)"
+    end
+    if ntr ge {MAX_TRIALS}
+      if done eq 0
+        let done = 1
+        let bad = 1
+        echo "search: no band bracketed in {MAX_TRIALS} trials"
+      end
+    end
+  else
+    let done = 1
   end
-end
-"""
-    c += "".join("let rb%d = k%d\n" % (b, b) for b in (3, 2, 1, 0))
-    c += """* band 0 kept: it has not been measured yet
-if bad eq 0
-  if k3 + k2 + k1 + k0 eq 0
+  if done eq 1
+    let gw = 0
+  else
+*   cap where the ring meets the target: nominal shape, else from the measured neighbours
+    let ws = ({F0!r}/ft - 1)/{R_UNIT!r}
+    if lo ge 0
+{indent(indent(weight("lo", "wl")))}
+      let ws = (flo/ft*(1 + {R_UNIT!r}*wl) - 1)/{R_UNIT!r}
+    end
+    if hi le 15
+{indent(indent(weight("hi", "wh")))}
+      let ws = (fhi/ft*(1 + {R_UNIT!r}*wh) - 1)/{R_UNIT!r}
+      if lo ge 0
+        let ws = wl + (1/ft - 1/flo)*(wh - wl)/(1/fhi - 1/flo)
+      end
+    end
+*   highest code at or under that cap, inside the open bracket
+    let cb = 0
+    let k = 0
+    while k le 15
+{indent(indent(indent(weight("k", "wk"))))}
+      if wk le ws
+        let cb = k
+      end
+      let k = k + 1
+    end
+    if cb le lo
+      let cb = lo + 1
+    end
+    if cb ge hi
+      let cb = hi - 1
+    end
+{indent(indent(code_bits("cb")))}
     let rv = vmid0
-""" + indent(ring_freq("band 0 at mid")) + """
+{indent(indent(ring_freq("band trial")))}
+    let ntr = ntr + 1
     if bad eq 0
-      let fkept = fres
+      if fres ge ft
+        let lo = cb
+        let flo = fres
+      else
+        let hi = cb
+        let fhi = fres
+      end
     end
   end
 end
 if bad eq 0
-  if fkept lt ft
-    let bad = 1
-    let x = fkept/1e6
-    echo "search: band 0 below the target at mid ($&x MHz)"
-  end
+{indent(code_bits("lo"))}
+  let fkept = flo
 end
-* ---- vctrl: secant from (mid, f at mid) toward the low end
+* ---- vctrl: first point from the ring's relative gain, then secant steps
 let va = vmid0
 let fa = fkept
-let vb = vmid0 - (vmid0 - vlo)*0.5
+let vb = vmid0
+if bad eq 0
+  let vb = vmid0 + ln(ft/fkept)/{K_REL!r}
+  if vb lt vlo
+    let vb = vlo
+  end
+  if vb gt vhi
+    let vb = vhi
+  end
+end
 let rv = vb
-""" + ring_freq("vctrl, first secant point", keep=True) + """let fb = fres
+""" + ring_freq("vctrl, first point", keep=True) + """let fb = fres
 let vc = vb
 let done = 0
 """
@@ -265,7 +360,7 @@ let done = 0
 if bad eq 0
   if done eq 0
     let rel = abs(fb - ft)/ft
-    if rel lt 0.003
+    if rel lt {F_TOL!r}
       let done = 1
     end
     if fb eq fa
@@ -290,9 +385,9 @@ if bad eq 0
 end
 """
     c += f"""let vc = vb
-* ---- the duty run: the last secant run (the chosen band and vctrl) continued to T_FIN
+* ---- the duty run: the last vctrl run (the chosen band and vctrl) continued to T_FIN
 if bad eq 0
-  let code = 8*k3 + 4*k2 + 2*k1 + k0
+  let code = 8*rb3 + 4*rb2 + 2*rb1 + rb0
   echo "chosen: band $&code vctrl $&vc V f $&fb Hz"
   delete all
   resume
@@ -306,7 +401,7 @@ rusage time
 
 deck = f"""duty bench N={N}
 {B.includes()}
-.option method=trap noopiter
+.option method=trap noopiter gminsteps=0
 vdd vdd 0 {{vdd}}
 vddob vddob 0 {{vdd}}
 vddmx vddmx 0 {{vdd}}
