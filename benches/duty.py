@@ -72,53 +72,23 @@ def measure(t_to, keep):
     return f"""    let tv = time
     let vv = v(op)
     let n = length(tv)
-    let i0 = 0
-    let go = 1
-    while go
-      if tv[i0] gt 10e-9
-        let go = 0
-      else
-        let i0 = i0 + 1
-        if i0 ge n - 1
-          let go = 0
-        end
-      end
-    end
-    let i1 = i0
-    let go = 1
-    while go
-      if i1 ge n - 1
-        let go = 0
-      else
-        if tv[i1+1] gt {t_to}
-          let go = 0
-        else
-          let i1 = i1 + 1
-        end
-      end
-    end
-    let vmax = vecmax(vv[i0,i1])
-    let vmin = vecmin(vv[i0,i1])
+    let nm1 = n - 1
+    let nm2 = n - 2
+    let wm = (tv gt 10e-9)*(tv le {t_to})
+    let vmax = vecmax(vv*wm - (1 - wm)*1e3)
+    let vmin = vecmin(vv*wm + (1 - wm)*1e3)
     let th = 0.5*(vmax + vmin)
-    let nr = 0
-    let j = i0
-    while j lt n - 1
-      if vv[j] le th
-        if vv[j+1] gt th
-          if tv[j] lt {t_to}
-            let tc = tv[j] + (th - vv[j])*(tv[j+1] - tv[j])/(vv[j+1] - vv[j])
-            if nr eq 0
-              let t1 = tc
-            end
-            let tl = tc
-            let nr = nr + 1
-          end
-        end
-      end
-      let j = j + 1
-    end
+    let sv = vv gt th
+    let ta = tv[0,nm2]
+    let up = (1 - sv[0,nm2])*sv[1,nm1]*(ta gt 10e-9)*(ta lt {t_to})
+    let nr = floor(mean(up)*length(up) + 0.5)
     if vmax - vmin ge 0.3*vdd0
       if nr ge 3
+        let ix = vector(nm1)
+        let j = vecmin(ix*up + (1 - up)*n)
+        let t1 = tv[j] + (th - vv[j])*(tv[j+1] - tv[j])/(vv[j+1] - vv[j])
+        let j = vecmax(ix*up)
+        let tl = tv[j] + (th - vv[j])*(tv[j+1] - tv[j])/(vv[j+1] - vv[j])
         let fres = (nr - 1)/(tl - t1)
       end
     end
