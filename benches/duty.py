@@ -42,7 +42,7 @@ import numpy as np
 
 sys.dont_write_bytecode = True   # no __pycache__ in the repo
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from outbench import Bench, crossings  # noqa: E402
+from outbench import Bench, crossings, freq_text  # noqa: E402
 
 B = Bench("duty")
 RUN, log, fail = B.run, B.log, B.fail
@@ -66,33 +66,10 @@ PROBES = "v(clk_p) v(clk_n) v(op) v(on) v(sel_pll) i(vddob) i(vddmx) i(vdddr)"
 
 
 def measure(t_to, keep):
-    """Control-section text: the ring's frequency from the present transient (samples after
-    10 ns and before t_to), into fres (left 0 if the ring shows fewer than three rising
-    crossings or a swing under 0.3 vdd)."""
-    return f"""    let tv = time
-    let vv = v(op)
-    let n = length(tv)
-    let nm1 = n - 1
-    let nm2 = n - 2
-    let wm = (tv gt 10e-9)*(tv le {t_to})
-    let vmax = vecmax(vv*wm - (1 - wm)*1e3)
-    let vmin = vecmin(vv*wm + (1 - wm)*1e3)
-    let th = 0.5*(vmax + vmin)
-    let sv = vv gt th
-    let ta = tv[0,nm2]
-    let up = (1 - sv[0,nm2])*sv[1,nm1]*(ta gt 10e-9)*(ta lt {t_to})
-    let nr = floor(mean(up)*length(up) + 0.5)
-    if vmax - vmin ge 0.3*vdd0
-      if nr ge 3
-        let ix = vector(nm1)
-        let j = vecmin(ix*up + (1 - up)*n)
-        let t1 = tv[j] + (th - vv[j])*(tv[j+1] - tv[j])/(vv[j+1] - vv[j])
-        let j = vecmax(ix*up)
-        let tl = tv[j] + (th - vv[j])*(tv[j+1] - tv[j])/(vv[j+1] - vv[j])
-        let fres = (nr - 1)/(tl - t1)
-      end
-    end
-""" + ("" if keep else "    setplot const\n    destroy all\n")
+    """Control-section text: the ring's frequency from the present transient into fres; keep
+    leaves the transient's plot for a resume."""
+    keep_text = "" if keep else "    setplot const\n    destroy all\n"
+    return freq_text("v(op)", "10e-9", t_to) + keep_text
 
 
 def ring_freq(tag, keep=False):

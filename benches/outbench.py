@@ -84,6 +84,38 @@ class Bench:
         return d
 
 
+def freq_text(vec, t_from, t_to):
+    """Control-section text (four spaces in) that sets fres to the frequency of vec's rising
+    crossings of its mid-swing between t_from and t_to in the present transient (linear between
+    points, first to last). fres is left as it was when vec shows fewer than three such
+    crossings or a swing under 0.3 vdd0 there. Vector operations only: a loop over the samples
+    in ngspice's control language takes about a second a run on a plot of this deck's size."""
+    return f"""    let tv = time
+    let vv = {vec}
+    let n = length(tv)
+    let nm1 = n - 1
+    let nm2 = n - 2
+    let wm = (tv gt {t_from})*(tv le {t_to})
+    let vmax = vecmax(vv*wm - (1 - wm)*1e3)
+    let vmin = vecmin(vv*wm + (1 - wm)*1e3)
+    let th = 0.5*(vmax + vmin)
+    let sv = vv gt th
+    let ta = tv[0,nm2]
+    let up = (1 - sv[0,nm2])*sv[1,nm1]*(ta gt {t_from})*(ta lt {t_to})
+    let nr = floor(mean(up)*length(up) + 0.5)
+    if vmax - vmin ge 0.3*vdd0
+      if nr ge 3
+        let ix = vector(nm1)
+        let j = vecmin(ix*up + (1 - up)*n)
+        let t1 = tv[j] + (th - vv[j])*(tv[j+1] - tv[j])/(vv[j+1] - vv[j])
+        let j = vecmax(ix*up)
+        let tl = tv[j] + (th - vv[j])*(tv[j+1] - tv[j])/(vv[j+1] - vv[j])
+        let fres = (nr - 1)/(tl - t1)
+      end
+    end
+"""
+
+
 def crossings(t0, v, th):
     """Times where v crosses th (linear between points) and whether each is a rising one."""
     s = v > th

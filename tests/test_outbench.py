@@ -1,4 +1,7 @@
-"""Checks of the output benches' edge and runt finders (benches/outbench.py)."""
+"""Checks of the output benches' edge and runt finders and of the duty bench's ring-frequency
+text for ngspice (benches/outbench.py)."""
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -6,7 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from outbench import crossings, runts  # noqa: E402
+from outbench import crossings, freq_text, runts  # noqa: E402
 
 VDD = 1.2
 
@@ -59,3 +62,59 @@ def test_full_pulse_is_no_runt():
     v = clock(t)
     v[(t > 3.3e-9) & (t < 3.4e-9)] = 0.7
     assert runts(t, v, VDD).size == 0
+
+
+def ngspice_fres(tmp_path, edges, t_end=21e-9, t_to="2.10000e-08", swing=VDD):
+    """fres from freq_text on a node op that rises and falls at the given (rise, fall) times
+    (100 ps ramps centred on each time), measured after 10 ns."""
+    pts = [(0.0, 0.0)]
+    for tr, tf in edges:
+        pts += [(tr - 50e-12, 0.0), (tr + 50e-12, swing), (tf - 50e-12, swing),
+                (tf + 50e-12, 0.0)]
+    pts.append((t_end + 1e-9, 0.0))
+    deck = tmp_path / "freq.sp"
+    deck.write_text("freq_text check\nvop op 0 pwl(%s)\nrop op 0 1k\n.control\n"
+                    "let vdd0 = %r\nlet fres = 0\ntran 10p %g\n%secho \"FRES $&fres\"\n"
+                    ".endc\n.end\n"
+                    % (" ".join("%.6g %.6g" % p for p in pts), VDD, t_end,
+                       freq_text("v(op)", "10e-9", t_to)))
+    r = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL, cwd=tmp_path)
+    m = re.search(r"^FRES (\S+)", r.stdout, flags=re.M)
+    assert m and "rror" not in r.stdout + r.stderr, r.stdout + r.stderr
+    return float(m.group(1))
+
+
+def test_freq_from_rises_after_10ns(tmp_path):
+    """500 MHz after 10 ns; the slower edges before it are left out."""
+    edges = [(1e-9, 2e-9), (4e-9, 5e-9), (7e-9, 8e-9)]
+    edges += [(t, t + 1e-9) for t in (11e-9, 13e-9, 15e-9, 17e-9, 19e-9)]
+    assert ngspice_fres(tmp_path, edges) == pytest.approx(500e6, rel=1e-4)
+
+
+def test_freq_takes_rising_edges(tmp_path):
+    """Rises every 2.5 ns, falls at uneven places: 400 MHz, from the rises alone."""
+    rises = [10.5e-9, 13e-9, 15.5e-9, 18e-9, 20.5e-9]
+    widths = [0.4e-9, 1.9e-9, 0.8e-9, 1.6e-9, 0.3e-9]
+    edges = [(t, t + w) for t, w in zip(rises, widths)]
+    assert ngspice_fres(tmp_path, edges) == pytest.approx(400e6, rel=1e-4)
+
+
+def test_freq_stops_at_t_to(tmp_path):
+    """500 MHz up to 21 ns, 1 GHz after it in a 30 ns run: 500 MHz."""
+    edges = [(t, t + 1e-9) for t in (11e-9, 13e-9, 15e-9, 17e-9, 19e-9)]
+    edges += [(t, t + 0.5e-9) for t in (21.5e-9, 22.5e-9, 23.5e-9, 24.5e-9, 25.5e-9)]
+    assert ngspice_fres(tmp_path, edges, t_end=30e-9) == pytest.approx(500e6, rel=1e-4)
+
+
+def test_two_rises_give_no_freq(tmp_path):
+    edges = [(12e-9, 14e-9), (18e-9, 20e-9)]
+    assert ngspice_fres(tmp_path, edges) == 0
+
+
+@pytest.mark.parametrize("swing, found", [(0.3, False), (0.45, True)])
+def test_small_swing_gives_no_freq(tmp_path, swing, found):
+    """Under 0.3 vdd (0.36 V) of swing no frequency is taken."""
+    edges = [(t, t + 1e-9) for t in (11e-9, 13e-9, 15e-9, 17e-9, 19e-9)]
+    f = ngspice_fres(tmp_path, edges, swing=swing)
+    assert f == (pytest.approx(500e6, rel=1e-4) if found else 0)
