@@ -1,40 +1,6 @@
 #!/usr/bin/env python3
-"""duty bench: output duty cycle through the whole output path (figure duty.duty_pct).
-
-Rows duty (at = {ratio = [8, 10, 12]}) and duty_mismatch (samples = 30 at ratio 12), the
-specification's "Output duty cycle, untrimmed, each leg at vdd/2 and the differential
-crossing", 47 to 53 %.
-
-Deck (the architecture, Blocks and ports, and the top's wiring): bias (ib_vtoi -> vtoi.ib,
-ib_out -> obuf.ib) -> vtoi -> vco_core, band code and vctrl from a short search below; op ->
-div2 and an identical dummy div2 on on (DR-10); op/on -> obuf -> omux in pll mode (bypass 0;
-an ideal 40 MHz clock with 1 ns edges on omux.ref, where the product has the pfd's refo) ->
-odrv -> clk_p, clk_n, each with the common four-branch load; obuf, omux and odrv each on a
-supply source of its own, for their power (logged). vctrl is held by an ideal source (the
-filter's role in this bench).
-Start: DC operating point with vco_en low (bias and vtoi settled, the ring held), vco_en up
-at 1 ns, rstb up at 2 ns; measurement over 12 output periods after 30 ns.
-
-Search (the band search's rule), in the deck's own control section: the whole bench is one
-ngspice process that reads the circuit once, and between runs only the band sources (b0..b3)
-and vctrl are altered, so every search run is the same circuit with the same devices (a
-mismatch sample keeps its devices through the search). Band by successive approximation with
-vctrl at mid (0.48 vdd): keep a bit while the ring is still at or above the target; the band
-kept is not run again (its frequency at mid is the one its trial measured); then vctrl by
-secant steps inside the control window, 0.35 to 0.80 V, until the ring is within 0.3% of the
-target (at most three steps). A search run is 21 ns; the ring's frequency comes from op's
-rising crossings of its mid-swing after 10 ns (at least three, linear between points); a run
-that shows fewer, or a swing under 0.3 vdd, goes on to 45 ns. vctrl is applied rounded to
-1 uV. Each secant run is started as the duty run (to 30 ns plus 13.5 periods of a ring 2%
-slow) and stopped at 21 ns for its measurement; the duty run is the last secant run, resumed.
-Operating points go straight to gmin stepping (noopiter): the direct Newton attempt fails on
-this deck.
-
-Figures (each printed value is judged): duty_pct of clk_p at vdd/2, of clk_n at vdd/2, and of
-the differential crossing clk_p - clk_n = 0 (clk_p high); beside them op_high_ps, op_low_ps,
-on_high_ps, on_low_ps, the ring's half-periods at each leg's mid-swing (DR-10).
-Only figures go to stdout; logs go to $SIGNOFF_DIR.
-"""
+"""duty bench: output duty cycle through the output path at the band and vctrl where the ring
+runs at N x 40 MHz (figure duty.duty_pct); described in the output path's notes, Benches."""
 import os
 import sys
 
@@ -346,6 +312,8 @@ rusage time
     return c
 
 
+# operating points by source stepping alone (noopiter, gminsteps=0): the direct Newton attempt
+# fails on this deck, and dynamic gmin stepping reaches the same point about four times slower
 deck = f"""duty bench N={N}
 {B.includes()}
 .option method=trap noopiter gminsteps=0

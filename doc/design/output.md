@@ -57,17 +57,50 @@ shared with five other workers, so wall times are indicative.
 
 ## Benches
 
-- `benches/duty.py` (command bench, figure duty.duty_pct, rows duty and duty_mismatch): bias,
-  vtoi, vco_core (the ring), div2 on op and an equal dummy div2 on on, obuf, omux
-  in pll mode, odrv with the common loads; vctrl from an ideal source. The band comes from a
-  successive approximation at vctrl = 0.48 vdd (keep a bit while the ring is at or above the
-  target), then vctrl from secant steps inside 0.35 to 0.80 V (the run fails if the ring is not
-  within 2% of N x 40 MHz). Every search run is the same deck, so a mismatch sample keeps its
-  devices. Duty is the mean over 12 output periods after 30 ns, printed three times: clk_p at
-  vdd/2, clk_n at vdd/2, the differential crossing (clk_p high); beside it op_high_ps,
-  op_low_ps, on_high_ps, on_low_ps (each leg at its own mid-swing). Block power (obuf, omux,
-  odrv with its loads, each on its own supply source) goes to duty_bench.log.
-  omux.ref gets an ideal 40 MHz clock with 1 ns edges (the product has the pfd's refo there).
+- `benches/duty.py` (command bench, figure duty.duty_pct, rows duty and duty_mismatch, the
+  specification's output duty cycle, 47 to 53 %). This entry is the bench's description; the
+  bench's own header points here.
+  - Deck (the architecture, Blocks and ports): bias (ib_vtoi to vtoi.ib, ib_out to obuf.ib),
+    vtoi, vco_core; div2 on op and an equal dummy div2 on on (DR-10); obuf, omux in pll mode
+    (bypass 0; an ideal 40 MHz clock with 1 ns edges on omux.ref, where the product has the
+    PFD's refo), odrv, and the common four-branch load on clk_p and on clk_n. obuf, omux and
+    odrv each have a supply source of their own, for their power (logged). vctrl is held by an
+    ideal source (the filter's role in this bench).
+  - Start: DC operating point with vco_en low (bias and vtoi settled, the ring held), vco_en up
+    at 1 ns, rstb up at 2 ns. Operating points go straight to source stepping (noopiter,
+    gminsteps = 0): the direct Newton attempt fails on this deck, and dynamic gmin stepping
+    reached the same point (node voltages within 1 uV, tt, band 4) in 1.6 s against 0.35 s.
+  - One ngspice process reads the circuit once; between runs only the band sources b0..b3 and
+    vctrl are altered, so every run has the same devices (a mismatch sample keeps its own).
+  - Band: the highest code at which the ring runs at or above the target with vctrl at mid
+    (0.48 vdd), the band search's rule. It is settled by its two neighbours measured at mid:
+    code c at or above the target and c + 1 below it (or c = 15 at or above). The first code
+    tried comes from the ring's shape at tt (band 0 at 716 MHz at mid; the period grows by 10.5%
+    of band 0's for each unit of bank cap; bit weights 1, 2, 4 and 8.75 units, from the bank
+    table of the oscillator's notes). Each later code comes from the measured codes that
+    bracket the target (period linear in bank cap between the two, or the tt shape scaled to
+    the one measured) and lies strictly inside the bracket, so the trials end in at most 16
+    (the bench stops at 8). The guesses set only the order of the trials, not the band.
+  - vctrl: the first point is mid + ln(ft / f(mid)) / 0.67 V^-1 (the ring's relative gain at
+    tt; the oscillator's notes give 0.62 to 0.72 /V across the bands), then secant steps from
+    it and (mid, f(mid)) inside the control window, 0.35 to 0.80 V, until the ring is within
+    0.3% of the target, at most three. vctrl is applied rounded to 1 uV.
+  - Runs: a band trial is 21 ns. The ring's frequency comes from op's rising crossings of its
+    mid-swing between 10 ns and the run's end (at least three, linear between points, first to
+    last); a run that shows fewer, or a swing under 0.3 vdd, goes on to 45 ns. Each vctrl run
+    is started as the duty run (to 21 ns plus 13.5 periods of a ring 2% slow) and stopped at
+    21 ns for its measurement; the duty run is the last vctrl run, resumed. The frequency is
+    taken with vector operations in the control section (outbench's freq_text): a loop over
+    the samples took about a second a run on this deck's plot.
+  - Figures: the mean over 12 output periods from 21 ns, printed three times: duty_pct of clk_p
+    at vdd/2, of clk_n at vdd/2, and of the differential crossing clk_p - clk_n = 0 (clk_p
+    high); beside them op_high_ps, op_low_ps, on_high_ps, on_low_ps, the ring's half-periods at
+    each leg's mid-swing. Block power (obuf, omux, odrv with its loads) goes to duty_bench.log.
+    The output starts at 10 to 12.3 ns at every corner (sel_pll up at 8.5 to 10.7 ns, the run
+    of 5b52f44), and the bench fails if sel_pll is low in the window.
+  - Time: three transients at tt, N = 12 (two band trials, one vctrl run), 24 to 25 s with
+    `signoff sim signoff/txclk.toml duty --corner tt --at ratio=12 -j 1 --samples 0`; the bench
+    of 5b52f44 made six (four trials, two vctrl runs), 47 s of ngspice analysis on this machine.
 - `benches/mux.py` (command bench, figure mux.min_phase_pct, row mux_phase): obuf driven by an
   ideal differential loop clock (120 ps ramps) at N x 40 MHz, an ideal 40 MHz reference with
   1 ns edges straight into omux.ref (the reference path through the pfd is not in this bench),
