@@ -221,6 +221,21 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
 - **OPEN: omux has 140 transistors and a mux run takes 2.6 to 3.9 minutes.** Cause: four
   20-transistor static flops with clear, and about 1.9 us of transient with every loop-clock
   edge resolved. Next: simpler flops, shorter windows.
+- **The duty bench took 36 to 60 s of ngspice analysis a run in the whole run of 5b52f44, 45
+  runs.** Cause (ngspice's rusage on the bench's own deck, tt, N = 12): six transients a run,
+  as the band came from four successive-approximation trials and vctrl's first point lay
+  halfway to the window's low end, so a second vctrl run always followed; dynamic gmin
+  stepping at each operating point (the deck's ngspice time fell from 36.7 to 26.5 s with
+  source stepping alone, the same point within 1 uV); a loop in the control language over the
+  samples of each run for the ring's frequency (about 1 s a run); and a duty window from 30 ns.
+  Fix: the band from its two neighbours, the first code guessed from the ring's shape at tt and
+  later ones from the measured bracket; vctrl's first point from the ring's relative gain;
+  source stepping; the frequency by vector operations; the duty window from 21 ns. Three
+  transients at tt (24 to 25 s a run with `signoff sim`), five at ss, N = 12 (28 s).
+- **The first cut of that band search stopped after one trial (tt, N = 12: band 4 only).**
+  Cause: the frequency measure's loop variable (go) was also the search's, so the measure's
+  end also ended the search. Fix: the search has a variable of its own, and the measure has no
+  loop.
 
 ## Benches
 

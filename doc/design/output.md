@@ -7,6 +7,7 @@
 >
 > Since written, the benches named here were made faster (fewer or shorter runs); where this
 > record and a bench's own description differ about what the bench runs, the bench's is current.
+> The duty bench's description is its entry under Benches, which is kept current.
 
 Plain facts; each figure names the run that made it. Runs used the scratch configuration
 signoff/h_out.toml (not committed; copies h_out_<tag>.toml for parallel runs), of the same
@@ -160,12 +161,96 @@ Power budgets (the architecture, Budgets; tt, 480 MHz): obuf 0.282 mW (0.6), omu
 (DR-10: div2 on op, its dummy on on).
 clk_p edges at tt, N = 12 (same run): 10-90% rise 122 ps, fall 111 ps.
 
-### duty, second pass (present omux and duty bench)
+### duty, second pass (present omux, the duty bench of that time)
 
 `signoff sim signoff/h_out2.toml duty --corner C --at ratio=N --samples 0`: tt, N = 12:
 49.391 to 50.920 % (op 851.58 / 1226.1 ps, on 851.1 / 1226.6 ps; 77 s); sf, N = 10: 48.709
 to 51.861 % (op 1042.6 / 1446.2 ps, on 1041.6 / 1447.2 ps; 74 s). The other 13 points and
 the mismatch samples were not rerun in this pass.
+
+### duty, present bench against the run of 5b52f44
+
+The present bench (band from its two neighbours, vctrl's first point from the ring's gain,
+source stepping, duty window from 21 ns) against the whole sign-off run of 5b52f44 (its run
+folders, read). Present runs, one core each, one after another:
+`signoff sim signoff/txclk.toml duty --corner C --at ratio=N -j 1 --samples S`, A: tt, N = 8,
+S = 0 (21.9 s); B: tt, N = 10, S = 0 (22.2 s); C: ss, N = 12, S = 0 (28.1 s); D: tt, N = 12,
+S = 2 (the duty point and mismatch samples 1 and 2, seeds 1 and 2 as in the run of 5b52f44;
+74.1 s for the three). Figures as printed; change is present minus 5b52f44.
+
+| figure | corner or sample | run of 5b52f44 | present bench | change | present run |
+|---|---|---|---|---|---|
+| duty_pct clk_p | tt, N = 8 | 49.657 | 49.487 | -0.170 | A |
+| duty_pct clk_n | tt, N = 8 | 50.827 | 50.969 | +0.142 | A |
+| duty_pct crossing | tt, N = 8 | 49.433 | 49.273 | -0.160 | A |
+| op_high_ps | tt, N = 8 | 1280.64 | 1281.72 | +1.080 | A |
+| op_low_ps | tt, N = 8 | 1836.64 | 1838.43 | +1.790 | A |
+| on_high_ps | tt, N = 8 | 1280.26 | 1281.47 | +1.210 | A |
+| on_low_ps | tt, N = 8 | 1837.06 | 1838.65 | +1.590 | A |
+| duty_pct clk_p | tt, N = 10 | 49.582 | 49.552 | -0.030 | B |
+| duty_pct clk_n | tt, N = 10 | 50.907 | 50.925 | +0.018 | B |
+| duty_pct crossing | tt, N = 10 | 49.335 | 49.321 | -0.014 | B |
+| op_high_ps | tt, N = 10 | 1028.84 | 1028.94 | +0.100 | B |
+| op_low_ps | tt, N = 10 | 1467.71 | 1467.96 | +0.250 | B |
+| on_high_ps | tt, N = 10 | 1028.35 | 1028.47 | +0.120 | B |
+| on_low_ps | tt, N = 10 | 1468.17 | 1468.35 | +0.180 | B |
+| duty_pct clk_p | tt, N = 12 | 49.669 | 49.678 | +0.009 | D |
+| duty_pct clk_n | tt, N = 12 | 50.933 | 50.889 | -0.044 | D |
+| duty_pct crossing | tt, N = 12 | 49.387 | 49.406 | +0.019 | D |
+| op_high_ps | tt, N = 12 | 851.56 | 852.64 | +1.080 | D |
+| op_low_ps | tt, N = 12 | 1226.09 | 1227.51 | +1.420 | D |
+| on_high_ps | tt, N = 12 | 851.00 | 852.17 | +1.170 | D |
+| on_low_ps | tt, N = 12 | 1226.61 | 1227.99 | +1.380 | D |
+| duty_pct clk_p | ss, N = 12 | 49.373 | 49.402 | +0.029 | C |
+| duty_pct clk_n | ss, N = 12 | 51.520 | 51.477 | -0.043 | C |
+| duty_pct crossing | ss, N = 12 | 48.948 | 48.986 | +0.038 | C |
+| op_high_ps | ss, N = 12 | 817.23 | 819.17 | +1.940 | C |
+| op_low_ps | ss, N = 12 | 1259.58 | 1261.94 | +2.360 | C |
+| on_high_ps | ss, N = 12 | 816.59 | 818.20 | +1.610 | C |
+| on_low_ps | ss, N = 12 | 1260.19 | 1262.84 | +2.650 | C |
+| duty_pct clk_p | tt, N = 12, sample 1 | 49.879 | 49.888 | +0.009 | D |
+| duty_pct clk_n | tt, N = 12, sample 1 | 50.831 | 50.834 | +0.003 | D |
+| duty_pct crossing | tt, N = 12, sample 1 | 49.531 | 49.545 | +0.014 | D |
+| op_high_ps | tt, N = 12, sample 1 | 845.72 | 846.71 | +0.990 | D |
+| op_low_ps | tt, N = 12, sample 1 | 1232.40 | 1233.76 | +1.360 | D |
+| on_high_ps | tt, N = 12, sample 1 | 847.87 | 848.84 | +0.970 | D |
+| on_low_ps | tt, N = 12, sample 1 | 1230.22 | 1231.59 | +1.370 | D |
+| duty_pct clk_p | tt, N = 12, sample 2 | 49.523 | 49.579 | +0.056 | D |
+| duty_pct clk_n | tt, N = 12, sample 2 | 50.979 | 50.962 | -0.017 | D |
+| duty_pct crossing | tt, N = 12, sample 2 | 49.283 | 49.333 | +0.050 | D |
+| op_high_ps | tt, N = 12, sample 2 | 851.50 | 851.79 | +0.290 | D |
+| op_low_ps | tt, N = 12, sample 2 | 1225.87 | 1225.75 | -0.120 | D |
+| on_high_ps | tt, N = 12, sample 2 | 849.46 | 849.41 | -0.050 | D |
+| on_low_ps | tt, N = 12, sample 2 | 1227.93 | 1228.12 | +0.190 | D |
+
+Search and time (band, vctrl and ring frequency from the search's last run; the output
+frequency is measured in the duty window, which opened at 30 ns in the run of 5b52f44 and opens
+at 21 ns now; ngspice's total analysis time, from the deck's log, the run of 5b52f44 on 8
+loaded cores):
+
+| corner or sample | band, vctrl, ring in the search (5b52f44) | the same (present) | transients, output in the duty window (5b52f44) | the same (present) | ngspice analysis s (5b52f44 / present) |
+|---|---|---|---|---|---|
+| tt, N = 8 | 10, 0.5510 V, 320.31 MHz | 10, 0.5498 V, 320.10 MHz | 6, 320.71 MHz | 3, 320.43 MHz | 43.081 / 20.2726 |
+| tt, N = 10 | 7, 0.5721 V, 400.11 MHz | 7, 0.5719 V, 400.03 MHz | 6, 400.60 MHz | 3, 400.33 MHz | 52.4673 / 20.5109 |
+| tt, N = 12 | 4, 0.5325 V, 480.66 MHz | 4, 0.5308 V, 480.10 MHz | 6, 481.51 MHz | 3, 480.60 MHz | 51.7857 / 22.7986 |
+| ss, N = 12 | 1, 0.5047 V, 480.81 MHz | 1, 0.5011 V, 479.85 MHz | 6, 481.51 MHz | 5, 480.39 MHz | 38.2699 / 26.412 |
+| tt, N = 12, sample 1 | 4, 0.5402 V, 480.52 MHz | 4, 0.5388 V, 480.05 MHz | 6, 481.21 MHz | 3, 480.56 MHz | 53.6514 / 21.4069 |
+| tt, N = 12, sample 2 | 4, 0.5085 V, 480.74 MHz | 4, 0.5085 V, 480.70 MHz | 6, 481.29 MHz | 3, 481.29 MHz | 49.3191 / 25.7755 |
+
+Every point kept its band. duty_pct moved by 0.06 points or less, except at tt, N = 8 (up to
+0.17). The half-periods grew by about 1 to 2.6 ps (0.1%), as the ring is measured earlier in
+its slow speed-up after the start (480.60 against 481.51 MHz in the window at tt, N = 12).
+tt, N = 8 was run once more with dynamic gmin stepping at the operating points (otherwise the
+present bench; vctrl 0.5497 V, 320.05 MHz): 49.382, 51.064, 49.171. Three runs that differ only
+in the operating point's algorithm and 1 mV of vctrl thus spread by 0.3 points; single periods
+in the window scatter by 0.17 to 0.27 points (standard deviation), with 43 ps time steps on
+edges of about 120 ps. This spread, not the search, sets how well two runs agree; it is small
+against the 1.5-point margin to the limits.
+
+Operating points by source stepping alone were also tried, each alone (not the bench), at
+bands 0, 5, 8 and 15 with the headers of the run of 5b52f44 for ff, sf, fs (N = 12), ss and ff
+(N = 8) and mismatch samples 7 and 20: all converged (1.4 to 3.3 s a deck of four). The duty
+bench itself was not run at ff, sf or fs.
 
 ### duty_mismatch (row duty_mismatch, 30 samples at tt, N = 12, 47 to 53 %), first pass
 
