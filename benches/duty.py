@@ -8,7 +8,7 @@ import numpy as np
 
 sys.dont_write_bytecode = True   # no __pycache__ in the repo
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from outbench import Bench, crossings, freq_text  # noqa: E402
+from outbench import Bench, duty_cycle, freq_text, half_periods  # noqa: E402
 
 B = Bench("duty")
 RUN, log, fail = B.run, B.log, B.fail
@@ -21,13 +21,13 @@ V_MID = 0.48 * VDD
 T_MEAS0 = 21e-9                  # the duty window opens where the vctrl runs stop
 N_MEAS = 12
 F_TOL = 0.003                    # vctrl's tolerance on the ring's frequency
-MAX_TRIALS = 8
+MAX_TRIALS = 16                  # the bracket's own bound: one code fewer each trial
 # the ring's shape at tt, for first guesses only: band 0 at mid, period per unit of bank cap,
 # relative gain in vctrl, b3's cap in units of b0's (b1, b2 are 2 and 4)
 F0, R_UNIT, K_REL, W3 = 716e6, 0.105, 0.67, 8.75
 TSTEP = "%.4e" % (T / 50)       # step and step cap of every run
 T_FIN = "%.5e" % (T_MEAS0 + (N_MEAS + 1.5) / (0.98 * F_TARGET))   # duty run's end: 2% slow ring
-MAX_RUNS = 16                    # transients in the whole search and final run
+MAX_RUNS = 24                    # transients in the whole search and final run
 PROBES = "v(clk_p) v(clk_n) v(op) v(on) v(sel_pll) i(vddob) i(vddmx) i(vdddr)"
 
 
@@ -395,47 +395,23 @@ if sel[m].min() < VDD / 2:
     fail("omux not in pll mode during the measurement")
 
 
-def mid(v):
-    return 0.5 * (v.max() + v.min())
-
-
 def duty_of(t0, v, th, name):
-    tc, rs = crossings(t0, v, th)
-    tr = tc[rs]
-    tf = tc[~rs]
-    if len(tr) < N_MEAS:
-        fail("%s: only %d rising edges in the window" % (name, len(tr)))
-    tr = tr[:N_MEAS + 1]
-    highs = []
-    for a, b in zip(tr[:-1], tr[1:]):
-        f_in = tf[(tf > a) & (tf < b)]
-        if len(f_in) != 1:
-            fail("%s: %d falling edges in one period" % (name, len(f_in)))
-        highs.append(f_in[0] - a)
-    per = (tr[-1] - tr[0]) / (len(tr) - 1)
-    dpct = float(np.mean(highs)) / per * 100
+    try:
+        dpct, per, high = duty_cycle(t0, v, th, N_MEAS)
+    except ValueError as e:
+        fail("%s: %s" % (name, e))
     log("%s: duty %.3f %%, period %.2f ps, high %.2f ps (%d cycles)"
-        % (name, dpct, per * 1e12, np.mean(highs) * 1e12, len(highs)))
+        % (name, dpct, per * 1e12, high * 1e12, N_MEAS))
     return dpct, per
 
 
 def halves(t0, v, name):
-    th = mid(v)
-    tc, rs = crossings(t0, v, th)
-    tr = tc[rs]
-    tf = tc[~rs]
-    hi, lo = [], []
-    for a, b in zip(tr[:-1], tr[1:]):
-        f_in = tf[(tf > a) & (tf < b)]
-        if len(f_in) != 1:
-            fail("%s: %d falling edges in one period" % (name, len(f_in)))
-        hi.append(f_in[0] - a)
-        lo.append(b - f_in[0])
-    if len(hi) < 4:
-        fail("%s: too few periods" % name)
-    log("%s: mid-swing %.3f V, high %.2f ps, low %.2f ps" % (name, th, np.mean(hi) * 1e12,
-                                                               np.mean(lo) * 1e12))
-    return float(np.mean(hi)) * 1e12, float(np.mean(lo)) * 1e12
+    try:
+        th, hi, lo = half_periods(t0, v)
+    except ValueError as e:
+        fail("%s: %s" % (name, e))
+    log("%s: mid-swing %.3f V, high %.2f ps, low %.2f ps" % (name, th, hi * 1e12, lo * 1e12))
+    return hi * 1e12, lo * 1e12
 
 
 tm = t0[m]

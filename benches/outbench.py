@@ -1,8 +1,9 @@
 """Shared part of the output path's command benches (duty.py, mux.py).
 
 Reads the sign-off environment (SIGNOFF_DIR, _RATIO, _VDD, _HEADER, _NETLIST), opens the
-bench's log in the run folder, runs ngspice decks and finds threshold crossings. Only figures
-go to stdout; every message goes to the log, and a failure ends the bench non-zero.
+bench's log in the run folder, runs ngspice decks, finds threshold crossings, duty cycles,
+half-periods and runts, and writes the ring-frequency text for ngspice's control section. Only
+figures go to stdout; every message goes to the log, and a failure ends the bench non-zero.
 """
 import os
 import re
@@ -122,6 +123,47 @@ def crossings(t0, v, th):
     idx = np.nonzero(s[1:] != s[:-1])[0]
     tc = t0[idx] + (th - v[idx]) * (t0[idx + 1] - t0[idx]) / (v[idx + 1] - v[idx])
     return tc, s[idx + 1]
+
+
+def duty_cycle(t0, v, th, n):
+    """Duty of v against th over its first n periods, rising edge to rising edge: (duty in %,
+    mean period, mean high time). ValueError if v shows fewer than n + 1 rising edges, or a
+    period without exactly one falling edge."""
+    tc, rs = crossings(np.asarray(t0, dtype=float), np.asarray(v, dtype=float), th)
+    tr, tf = tc[rs], tc[~rs]
+    if len(tr) < n + 1:
+        raise ValueError("only %d rising edges in the window, %d needed" % (len(tr), n + 1))
+    tr = tr[:n + 1]
+    highs = []
+    for a, b in zip(tr[:-1], tr[1:]):
+        f_in = tf[(tf > a) & (tf < b)]
+        if len(f_in) != 1:
+            raise ValueError("%d falling edges in one period" % len(f_in))
+        highs.append(f_in[0] - a)
+    per = (tr[-1] - tr[0]) / n
+    high = float(np.mean(highs))
+    return high / per * 100, per, high
+
+
+def half_periods(t0, v):
+    """Mean high and low times of v at its mid-swing, (max + min) / 2, over every whole period
+    in t0, v: (mid-swing, high, low). ValueError if fewer than four periods, or a period
+    without exactly one falling edge."""
+    t0 = np.asarray(t0, dtype=float)
+    v = np.asarray(v, dtype=float)
+    th = 0.5 * (v.max() + v.min())
+    tc, rs = crossings(t0, v, th)
+    tr, tf = tc[rs], tc[~rs]
+    hi, lo = [], []
+    for a, b in zip(tr[:-1], tr[1:]):
+        f_in = tf[(tf > a) & (tf < b)]
+        if len(f_in) != 1:
+            raise ValueError("%d falling edges in one period" % len(f_in))
+        hi.append(f_in[0] - a)
+        lo.append(b - f_in[0])
+    if len(hi) < 4:
+        raise ValueError("too few periods (%d)" % len(hi))
+    return th, float(np.mean(hi)), float(np.mean(lo))
 
 
 def runts(t0, v, vdd, lo=0.25, hi=0.75):

@@ -1,5 +1,5 @@
-"""Checks of the output benches' edge and runt finders and of the duty bench's ring-frequency
-text for ngspice (benches/outbench.py)."""
+"""Checks of the output benches' edge, duty, half-period and runt finders and of the duty
+bench's ring-frequency text for ngspice (benches/outbench.py)."""
 import re
 import subprocess
 import sys
@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from outbench import crossings, freq_text, runts  # noqa: E402
+from outbench import crossings, duty_cycle, freq_text, half_periods, runts  # noqa: E402
 
 VDD = 1.2
 
@@ -118,3 +118,58 @@ def test_small_swing_gives_no_freq(tmp_path, swing, found):
     edges = [(t, t + 1e-9) for t in (11e-9, 13e-9, 15e-9, 17e-9, 19e-9)]
     f = ngspice_fres(tmp_path, edges, swing=swing)
     assert f == (pytest.approx(500e6, rel=1e-4) if found else 0)
+
+
+def pulses(period, high, t_end=40e-9, t_first=1e-9, ramp=100e-12, lo=0.0, hi=VDD):
+    """Samples of a clock whose rises cross mid-swing at t_first + k period and whose falls
+    cross it high later, with linear ramps."""
+    pts = [(0.0, lo)]
+    t = t_first
+    while t + period < t_end:
+        pts += [(t - ramp / 2, lo), (t + ramp / 2, hi), (t + high - ramp / 2, hi),
+                (t + high + ramp / 2, lo)]
+        t += period
+    pts.append((t_end, lo))
+    tp, vp = np.array(pts).T
+    tt = np.linspace(0, t_end, 40001)
+    return tt, np.interp(tt, tp, vp)
+
+
+@pytest.mark.parametrize("high, want", [(0.6e-9, 30.0), (1.4e-9, 70.0)])
+def test_duty_cycle_high_fraction(high, want):
+    """30% and 70% of a 2 ns period: the high time, not the low one, and the period itself."""
+    t, v = pulses(2e-9, high)
+    d, per, h = duty_cycle(t, v, VDD / 2, 12)
+    assert d == pytest.approx(want, abs=0.01)
+    assert per == pytest.approx(2e-9, rel=1e-4)
+    assert h == pytest.approx(high, rel=1e-3)
+
+
+def test_duty_cycle_of_a_difference_at_zero():
+    """The crossing of two legs 180 degrees apart, at 0 V: the leg p's own duty."""
+    t, p = pulses(2e-9, 0.9e-9)
+    _, n = pulses(2e-9, 1.1e-9, t_first=1.9e-9)
+    w = t > 4e-9   # after the first edge, where p alone rises from 0
+    d, _, _ = duty_cycle(t[w], (p - n)[w], 0.0, 12)
+    assert d == pytest.approx(45.0, abs=0.05)
+
+
+def test_duty_cycle_too_few_edges():
+    t, v = pulses(2e-9, 1e-9, t_end=27e-9)   # 12 rising edges, 13 needed
+    with pytest.raises(ValueError, match="rising edges"):
+        duty_cycle(t, v, VDD / 2, 12)
+
+
+def test_half_periods():
+    """op-like: 0.85 ns high, 1.23 ns low, between 0.1 and 1.1 V (mid-swing 0.6 V)."""
+    t, v = pulses(2.08e-9, 0.85e-9, lo=0.1, hi=1.1)
+    th, hi, lo = half_periods(t, v)
+    assert th == pytest.approx(0.6, abs=1e-6)
+    assert hi == pytest.approx(0.85e-9, rel=1e-3)
+    assert lo == pytest.approx(1.23e-9, rel=1e-3)
+
+
+def test_half_periods_too_few():
+    t, v = pulses(2e-9, 1e-9, t_end=8.5e-9)   # four rises, three whole periods
+    with pytest.raises(ValueError, match="too few"):
+        half_periods(t, v)
