@@ -81,7 +81,7 @@ shared with five other workers, so wall times are indicative.
     table of the oscillator's notes). Each later code comes from the measured codes that
     bracket the target (period linear in bank cap between the two, or the tt shape scaled to
     the one measured) and lies strictly inside the bracket, so the trials end in at most 16
-    (the bench stops at 8). The guesses set only the order of the trials, not the band.
+    (the bench's bound). The guesses set only the order of the trials, not the band.
   - vctrl: the first point is mid + ln(ft / f(mid)) / 0.67 V^-1 (the ring's relative gain at
     tt; the oscillator's notes give 0.62 to 0.72 /V across the bands), then secant steps from
     it and (mid, f(mid)) inside the control window, 0.35 to 0.80 V, until the ring is within
@@ -122,8 +122,10 @@ shared with five other workers, so wall times are indicative.
   why each is there.
 - `benches/outbench.py`: the part the two command benches share (environment, log, failure
   exit, the include lines, one ngspice run with stdin closed and its log and stderr scanned
-  for errors, threshold crossings, runts); tests/test_outbench.py checks the crossings and
-  the runt finder on waveforms with known answers.
+  for errors, threshold crossings, runts) and the duty bench's measures (duty cycle over n
+  periods, half-periods at mid-swing, the ring-frequency text for the control section);
+  tests/test_outbench.py checks each on waveforms with known answers (the frequency text
+  through ngspice).
 - Planted fault `tests/faults/omux_no_dead_clear.patch`: pll_dead and ref_dead no longer reach
   the clears (rstb still does).
 
