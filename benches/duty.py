@@ -121,7 +121,8 @@ let {out} = {out} + x
 
 
 def control():
-    c = f"""setplot const
+    c = f"""set num_threads=1
+setplot const
 let vdd0 = {VDD!r}
 let ft = {F_TARGET!r}
 let vmid0 = {V_MID!r}
