@@ -99,9 +99,11 @@ shared with five other workers, so wall times are indicative.
     each leg's mid-swing. Block power (obuf, omux, odrv with its loads) goes to duty_bench.log.
     The output starts at 10 to 12.3 ns at every corner (sel_pll up at 8.5 to 10.7 ns, the run
     of 5b52f44), and the bench fails if sel_pll is low in the window.
-  - Time: three transients at tt, N = 12 (two band trials, one vctrl run), 24 to 25 s with
-    `signoff sim signoff/txclk.toml duty --corner tt --at ratio=12 -j 1 --samples 0`; the bench
-    of 5b52f44 made six (four trials, two vctrl runs), 47 s of ngspice analysis on this machine.
+  - Time: three transients at tt, N = 12 (two band trials, one vctrl run). With
+    `signoff sim signoff/txclk.toml duty --corner tt --at ratio=12 -j 1 --samples 0` on the
+    shared machine: 23.7 to 26.8 s in five runs, and 37.7 s in one under a load of about 6.6.
+    Back to back with the bench before this change (six transients: four band trials, two vctrl
+    runs), at a load of 6.5 to 7.5: 59.2 and 56.9 s against 23.8 and 23.7 s.
 - `benches/mux.py` (command bench, figure mux.min_phase_pct, row mux_phase): obuf driven by an
   ideal differential loop clock (120 ps ramps) at N x 40 MHz, an ideal 40 MHz reference with
   1 ns edges straight into omux.ref (the reference path through the pfd is not in this bench),
@@ -248,6 +250,10 @@ in the operating point's algorithm and 1 mV of vctrl thus spread by 0.3 points; 
 in the window scatter by 0.17 to 0.27 points (standard deviation), with 43 ps time steps on
 edges of about 120 ps. This spread, not the search, sets how well two runs agree; it is small
 against the 1.5-point margin to the limits.
+
+The mux bench, which shares outbench, gave its earlier figures after the change (`signoff sim
+signoff/txclk.toml mux --corner tt --at ratio=12 -j 1 --samples 0`, 50.8 s): 49.391 and
+48.674, as in the run of 5b52f44.
 
 Operating points by source stepping alone were also tried, each alone (not the bench), at
 bands 0, 5, 8 and 15 with the headers of the run of 5b52f44 for ff, sf, fs (N = 12), ss and ff
