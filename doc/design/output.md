@@ -97,8 +97,9 @@ shared with five other workers, so wall times are indicative.
     at vdd/2, of clk_n at vdd/2, and of the differential crossing clk_p - clk_n = 0 (clk_p
     high); beside them op_high_ps, op_low_ps, on_high_ps, on_low_ps, the ring's half-periods at
     each leg's mid-swing. Block power (obuf, omux, odrv with its loads) goes to duty_bench.log.
-    The output starts at 10 to 12.3 ns at every corner (sel_pll up at 8.5 to 10.7 ns, the run
-    of 5b52f44), and the bench fails if sel_pll is low in the window.
+    In the run of 5b52f44 clk_p first rose at 9.7 to 12.3 ns (sel_pll up at 8.5 to 10.7 ns;
+    waveforms read at eight of the fifteen points, all five corners, and seven samples); the
+    bench fails if sel_pll is low in the window.
   - Time: three transients at tt, N = 12 (two band trials, one vctrl run). With
     `signoff sim signoff/txclk.toml duty --corner tt --at ratio=12 -j 1 --samples 0` on the
     shared machine: 23.7 to 26.8 s in five runs, and 37.7 s in one under a load of about 6.6.
