@@ -235,22 +235,25 @@ loaded cores):
 
 | corner or sample | band, vctrl, ring in the search (5b52f44) | the same (present) | transients, output in the duty window (5b52f44) | the same (present) | ngspice analysis s (5b52f44 / present) |
 |---|---|---|---|---|---|
-| tt, N = 8 | 10, 0.5510 V, 320.31 MHz | 10, 0.5498 V, 320.10 MHz | 6, 320.71 MHz | 3, 320.43 MHz | 43.081 / 20.2726 |
-| tt, N = 10 | 7, 0.5721 V, 400.11 MHz | 7, 0.5719 V, 400.03 MHz | 6, 400.60 MHz | 3, 400.33 MHz | 52.4673 / 20.5109 |
-| tt, N = 12 | 4, 0.5325 V, 480.66 MHz | 4, 0.5308 V, 480.10 MHz | 6, 481.51 MHz | 3, 480.60 MHz | 51.7857 / 22.7986 |
-| ss, N = 12 | 1, 0.5047 V, 480.81 MHz | 1, 0.5011 V, 479.85 MHz | 6, 481.51 MHz | 5, 480.39 MHz | 38.2699 / 26.412 |
-| tt, N = 12, sample 1 | 4, 0.5402 V, 480.52 MHz | 4, 0.5388 V, 480.05 MHz | 6, 481.21 MHz | 3, 480.56 MHz | 53.6514 / 21.4069 |
-| tt, N = 12, sample 2 | 4, 0.5085 V, 480.74 MHz | 4, 0.5085 V, 480.70 MHz | 6, 481.29 MHz | 3, 481.29 MHz | 49.3191 / 25.7755 |
+| tt, N = 8 | 10, 0.5510 V, 320.31 MHz | 10, 0.5498 V, 320.10 MHz | 6, 320.71 MHz | 3, 320.43 MHz | 43.1 / 20.3 |
+| tt, N = 10 | 7, 0.5721 V, 400.11 MHz | 7, 0.5719 V, 400.03 MHz | 6, 400.60 MHz | 3, 400.33 MHz | 52.5 / 20.5 |
+| tt, N = 12 | 4, 0.5325 V, 480.66 MHz | 4, 0.5308 V, 480.10 MHz | 6, 481.51 MHz | 3, 480.60 MHz | 51.8 / 22.8 |
+| ss, N = 12 | 1, 0.5047 V, 480.81 MHz | 1, 0.5011 V, 479.85 MHz | 6, 481.51 MHz | 5, 480.39 MHz | 38.3 / 26.4 |
+| tt, N = 12, sample 1 | 4, 0.5402 V, 480.52 MHz | 4, 0.5388 V, 480.05 MHz | 6, 481.21 MHz | 3, 480.56 MHz | 53.7 / 21.4 |
+| tt, N = 12, sample 2 | 4, 0.5085 V, 480.74 MHz | 4, 0.5085 V, 480.70 MHz | 6, 481.29 MHz | 3, 481.29 MHz | 49.3 / 25.8 |
 
 Every point kept its band. duty_pct moved by 0.06 points or less, except at tt, N = 8 (up to
 0.17). The half-periods grew by about 1 to 2.6 ps (0.1%), as the ring is measured earlier in
 its slow speed-up after the start (480.60 against 481.51 MHz in the window at tt, N = 12).
 tt, N = 8 was run once more with dynamic gmin stepping at the operating points (otherwise the
-present bench; vctrl 0.5497 V, 320.05 MHz): 49.382, 51.064, 49.171. Three runs that differ only
-in the operating point's algorithm and 1 mV of vctrl thus spread by 0.3 points; single periods
-in the window scatter by 0.17 to 0.27 points (standard deviation), with 43 ps time steps on
-edges of about 120 ps. This spread, not the search, sets how well two runs agree; it is small
-against the 1.5-point margin to the limits.
+present bench; vctrl 0.5497 V, 320.05 MHz): 49.382, 51.064, 49.171. The circuit and the
+stimuli are those of 5b52f44 (no change to analog/ or the stimuli since), and in the waveform
+of 5b52f44 the window from 21 ns gives clk_p's duty within 0.006 points of the window from
+30 ns; so three runs that differ in the operating point's algorithm and up to 1.3 mV of vctrl
+spread by 0.3 points at tt, N = 8. Single periods in the window scatter by 0.17 to 0.27 points
+(standard deviation), with 43 ps time steps on edges of about 120 ps. This spread, not the
+search, sets how well two runs agree; it is about a third of the least margin in the run of
+5b52f44 (duty_mismatch 52.088 at sample 11, against 53).
 
 The mux bench, which shares outbench, gave its earlier figures after the change (`signoff sim
 signoff/txclk.toml mux --corner tt --at ratio=12 -j 1 --samples 0`, 50.8 s): 49.391 and
