@@ -1,40 +1,6 @@
 #!/usr/bin/env python3
-"""duty bench: output duty cycle through the whole output path (figure duty.duty_pct).
-
-Rows duty (at = {ratio = [8, 10, 12]}) and duty_mismatch (samples = 30 at ratio 12), the
-specification's "Output duty cycle, untrimmed, each leg at vdd/2 and the differential
-crossing", 47 to 53 %.
-
-Deck (the architecture, Blocks and ports, and the top's wiring): bias (ib_vtoi -> vtoi.ib,
-ib_out -> obuf.ib) -> vtoi -> vco_core, band code and vctrl from a short search below; op ->
-div2 and an identical dummy div2 on on (DR-10); op/on -> obuf -> omux in pll mode (bypass 0;
-an ideal 40 MHz clock with 1 ns edges on omux.ref, where the product has the pfd's refo) ->
-odrv -> clk_p, clk_n, each with the common four-branch load; obuf, omux and odrv each on a
-supply source of its own, for their power (logged). vctrl is held by an ideal source (the
-filter's role in this bench).
-Start: DC operating point with vco_en low (bias and vtoi settled, the ring held), vco_en up
-at 1 ns, rstb up at 2 ns; measurement over 12 output periods after 30 ns.
-
-Search (the band search's rule), in the deck's own control section: the whole bench is one
-ngspice process that reads the circuit once, and between runs only the band sources (b0..b3)
-and vctrl are altered, so every search run is the same circuit with the same devices (a
-mismatch sample keeps its devices through the search). Band by successive approximation with
-vctrl at mid (0.48 vdd): keep a bit while the ring is still at or above the target; the band
-kept is not run again (its frequency at mid is the one its trial measured); then vctrl by
-secant steps inside the control window, 0.35 to 0.80 V, until the ring is within 0.3% of the
-target (at most three steps). A search run is 21 ns; the ring's frequency comes from op's
-rising crossings of its mid-swing after 10 ns (at least three, linear between points); a run
-that shows fewer, or a swing under 0.3 vdd, goes on to 45 ns. vctrl is applied rounded to
-1 uV. Each secant run is started as the duty run (to 30 ns plus 13.5 periods of a ring 2%
-slow) and stopped at 21 ns for its measurement; the duty run is the last secant run, resumed.
-Operating points go straight to gmin stepping (noopiter): the direct Newton attempt fails on
-this deck.
-
-Figures (each printed value is judged): duty_pct of clk_p at vdd/2, of clk_n at vdd/2, and of
-the differential crossing clk_p - clk_n = 0 (clk_p high); beside them op_high_ps, op_low_ps,
-on_high_ps, on_low_ps, the ring's half-periods at each leg's mid-swing (DR-10).
-Only figures go to stdout; logs go to $SIGNOFF_DIR.
-"""
+"""duty bench: output duty cycle through the output path at the band and vctrl where the ring
+runs at N x 40 MHz (figure duty.duty_pct); described in the output path's notes, Benches."""
 import os
 import sys
 
@@ -42,7 +8,7 @@ import numpy as np
 
 sys.dont_write_bytecode = True   # no __pycache__ in the repo
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from outbench import Bench, crossings  # noqa: E402
+from outbench import Bench, duty_cycle, freq_text, half_periods  # noqa: E402
 
 B = Bench("duty")
 RUN, log, fail = B.run, B.log, B.fail
@@ -52,72 +18,24 @@ F_TARGET = 40e6 * N
 T = 1.0 / F_TARGET
 V_LO, V_HI = 0.35, 0.80
 V_MID = 0.48 * VDD
-T_MEAS0 = 30e-9
+T_MEAS0 = 21e-9                  # the duty window opens where the vctrl runs stop
 N_MEAS = 12
+F_TOL = 0.003                    # vctrl's tolerance on the ring's frequency
+MAX_TRIALS = 16                  # the bracket's own bound: one code fewer each trial
+# the ring's shape at tt, for first guesses only: band 0 at mid, period per unit of bank cap,
+# relative gain in vctrl, b3's cap in units of b0's (b1, b2 are 2 and 4)
+F0, R_UNIT, K_REL, W3 = 716e6, 0.105, 0.67, 8.75
 TSTEP = "%.4e" % (T / 50)       # step and step cap of every run
 T_FIN = "%.5e" % (T_MEAS0 + (N_MEAS + 1.5) / (0.98 * F_TARGET))   # duty run's end: 2% slow ring
-MAX_RUNS = 16                    # transients in the whole search and final run
+MAX_RUNS = 24                    # transients in the whole search and final run
 PROBES = "v(clk_p) v(clk_n) v(op) v(on) v(sel_pll) i(vddob) i(vddmx) i(vdddr)"
 
 
 def measure(t_to, keep):
-    """Control-section text: the ring's frequency from the present transient (samples after
-    10 ns and before t_to), into fres (left 0 if the ring shows fewer than three rising
-    crossings or a swing under 0.3 vdd)."""
-    return f"""    let tv = time
-    let vv = v(op)
-    let n = length(tv)
-    let i0 = 0
-    let go = 1
-    while go
-      if tv[i0] gt 10e-9
-        let go = 0
-      else
-        let i0 = i0 + 1
-        if i0 ge n - 1
-          let go = 0
-        end
-      end
-    end
-    let i1 = i0
-    let go = 1
-    while go
-      if i1 ge n - 1
-        let go = 0
-      else
-        if tv[i1+1] gt {t_to}
-          let go = 0
-        else
-          let i1 = i1 + 1
-        end
-      end
-    end
-    let vmax = vecmax(vv[i0,i1])
-    let vmin = vecmin(vv[i0,i1])
-    let th = 0.5*(vmax + vmin)
-    let nr = 0
-    let j = i0
-    while j lt n - 1
-      if vv[j] le th
-        if vv[j+1] gt th
-          if tv[j] lt {t_to}
-            let tc = tv[j] + (th - vv[j])*(tv[j+1] - tv[j])/(vv[j+1] - vv[j])
-            if nr eq 0
-              let t1 = tc
-            end
-            let tl = tc
-            let nr = nr + 1
-          end
-        end
-      end
-      let j = j + 1
-    end
-    if vmax - vmin ge 0.3*vdd0
-      if nr ge 3
-        let fres = (nr - 1)/(tl - t1)
-      end
-    end
-""" + ("" if keep else "    setplot const\n    destroy all\n")
+    """Control-section text: the ring's frequency from the present transient into fres; keep
+    leaves the transient's plot for a resume."""
+    keep_text = "" if keep else "    setplot const\n    destroy all\n"
+    return freq_text("v(op)", "10e-9", t_to) + keep_text
 
 
 def ring_freq(tag, keep=False):
@@ -177,8 +95,34 @@ def indent(text):
     return "\n".join("    " + ln if ln else ln for ln in text.splitlines())
 
 
+def code_bits(var):
+    """Control-section text: rb3..rb0 from the band code in var."""
+    return f"""let x = {var}
+let rb3 = floor(x/8)
+let x = x - 8*rb3
+let rb2 = floor(x/4)
+let x = x - 4*rb2
+let rb1 = floor(x/2)
+let rb0 = x - 2*rb1
+"""
+
+
+def weight(var, out):
+    """Control-section text: the bank's cap of band code var into out (units of b0's cap)."""
+    return f"""let x = {var}
+let y = floor(x/8)
+let {out} = {W3}*y
+let x = x - 8*y
+let y = floor(x/4)
+let {out} = {out} + 4*y
+let x = x - 4*y
+let {out} = {out} + x
+"""
+
+
 def control():
-    c = f"""setplot const
+    c = f"""set num_threads=1
+setplot const
 let vdd0 = {VDD!r}
 let ft = {F_TARGET!r}
 let vmid0 = {V_MID!r}
@@ -192,10 +136,18 @@ let rb3 = 0
 let rb2 = 0
 let rb1 = 0
 let rb0 = 0
-let k3 = 0
-let k2 = 0
-let k1 = 0
-let k0 = 0
+let lo = -1
+let hi = 16
+let flo = 0
+let fhi = 0
+let wl = 0
+let wh = 0
+let ws = 0
+let wk = 0
+let k = 0
+let y = 0
+let cb = 0
+let ntr = 0
 let fkept = 0
 let code = 0
 let x = 0
@@ -211,6 +163,7 @@ let vv = 0
 let n = 0
 let i0 = 0
 let go = 0
+let gw = 0
 let vmax = 0
 let vmin = 0
 let th = 0
@@ -220,43 +173,99 @@ let tc = 0
 let t1 = 0
 let tl = 0
 let i1 = 0
-* ---- band: successive approximation at vctrl = mid
-"""
-    for bit in (3, 2, 1, 0):
-        sets = "".join("let rb%d = k%d\n" % (b, b) for b in (3, 2, 1, 0))
-        c += sets + "let rb%d = 1\nlet rv = vmid0\n" % bit
-        c += ring_freq("band bit b%d tried" % bit)
-        c += f"""if bad eq 0
-  if fres ge ft
-    let k{bit} = 1
-    let fkept = fres
+* ---- band: the highest code at or above the target at mid, from its two neighbours measured
+let gw = 1
+while gw
+  if bad eq 0
+    let done = 0
+    if hi eq lo + 1
+      let done = 1
+    end
+    if lo eq 15
+      let done = 1
+    end
+    if hi eq 0
+      let done = 1
+      let bad = 1
+      let x = fhi/1e6
+      echo "search: band 0 below the target at mid ($&x MHz)"
+    end
+    if ntr ge {MAX_TRIALS}
+      if done eq 0
+        let done = 1
+        let bad = 1
+        echo "search: no band bracketed in {MAX_TRIALS} trials"
+      end
+    end
+  else
+    let done = 1
   end
-end
-"""
-    c += "".join("let rb%d = k%d\n" % (b, b) for b in (3, 2, 1, 0))
-    c += """* band 0 kept: it has not been measured yet
-if bad eq 0
-  if k3 + k2 + k1 + k0 eq 0
+  if done eq 1
+    let gw = 0
+  else
+*   cap where the ring meets the target: nominal shape, else from the measured neighbours
+    let ws = ({F0!r}/ft - 1)/{R_UNIT!r}
+    if lo ge 0
+{indent(indent(weight("lo", "wl")))}
+      let ws = (flo/ft*(1 + {R_UNIT!r}*wl) - 1)/{R_UNIT!r}
+    end
+    if hi le 15
+{indent(indent(weight("hi", "wh")))}
+      let ws = (fhi/ft*(1 + {R_UNIT!r}*wh) - 1)/{R_UNIT!r}
+      if lo ge 0
+        let ws = wl + (1/ft - 1/flo)*(wh - wl)/(1/fhi - 1/flo)
+      end
+    end
+*   highest code at or under that cap, inside the open bracket
+    let cb = 0
+    let k = 0
+    while k le 15
+{indent(indent(indent(weight("k", "wk"))))}
+      if wk le ws
+        let cb = k
+      end
+      let k = k + 1
+    end
+    if cb le lo
+      let cb = lo + 1
+    end
+    if cb ge hi
+      let cb = hi - 1
+    end
+{indent(indent(code_bits("cb")))}
     let rv = vmid0
-""" + indent(ring_freq("band 0 at mid")) + """
+{indent(indent(ring_freq("band trial")))}
+    let ntr = ntr + 1
     if bad eq 0
-      let fkept = fres
+      if fres ge ft
+        let lo = cb
+        let flo = fres
+      else
+        let hi = cb
+        let fhi = fres
+      end
     end
   end
 end
 if bad eq 0
-  if fkept lt ft
-    let bad = 1
-    let x = fkept/1e6
-    echo "search: band 0 below the target at mid ($&x MHz)"
-  end
+{indent(code_bits("lo"))}
+  let fkept = flo
 end
-* ---- vctrl: secant from (mid, f at mid) toward the low end
+* ---- vctrl: first point from the ring's relative gain, then secant steps
 let va = vmid0
 let fa = fkept
-let vb = vmid0 - (vmid0 - vlo)*0.5
+let vb = vmid0
+if bad eq 0
+  let vb = vmid0 + ln(ft/fkept)/{K_REL!r}
+  if vb lt vlo
+    let vb = vlo
+  end
+  if vb gt vhi
+    let vb = vhi
+  end
+end
 let rv = vb
-""" + ring_freq("vctrl, first secant point", keep=True) + """let fb = fres
+""" + ring_freq("vctrl, first point", keep=True) + """let fb = fres
 let vc = vb
 let done = 0
 """
@@ -265,7 +274,7 @@ let done = 0
 if bad eq 0
   if done eq 0
     let rel = abs(fb - ft)/ft
-    if rel lt 0.003
+    if rel lt {F_TOL!r}
       let done = 1
     end
     if fb eq fa
@@ -290,9 +299,9 @@ if bad eq 0
 end
 """
     c += f"""let vc = vb
-* ---- the duty run: the last secant run (the chosen band and vctrl) continued to T_FIN
+* ---- the duty run: the last vctrl run (the chosen band and vctrl) continued to T_FIN
 if bad eq 0
-  let code = 8*k3 + 4*k2 + 2*k1 + k0
+  let code = 8*rb3 + 4*rb2 + 2*rb1 + rb0
   echo "chosen: band $&code vctrl $&vc V f $&fb Hz"
   delete all
   resume
@@ -304,9 +313,11 @@ rusage time
     return c
 
 
+# operating points by source stepping alone (noopiter, gminsteps=0): the direct Newton attempt
+# fails on this deck, and dynamic gmin stepping reaches the same point about four times slower
 deck = f"""duty bench N={N}
 {B.includes()}
-.option method=trap noopiter
+.option method=trap noopiter gminsteps=0
 vdd vdd 0 {{vdd}}
 vddob vddob 0 {{vdd}}
 vddmx vddmx 0 {{vdd}}
@@ -385,47 +396,23 @@ if sel[m].min() < VDD / 2:
     fail("omux not in pll mode during the measurement")
 
 
-def mid(v):
-    return 0.5 * (v.max() + v.min())
-
-
 def duty_of(t0, v, th, name):
-    tc, rs = crossings(t0, v, th)
-    tr = tc[rs]
-    tf = tc[~rs]
-    if len(tr) < N_MEAS:
-        fail("%s: only %d rising edges in the window" % (name, len(tr)))
-    tr = tr[:N_MEAS + 1]
-    highs = []
-    for a, b in zip(tr[:-1], tr[1:]):
-        f_in = tf[(tf > a) & (tf < b)]
-        if len(f_in) != 1:
-            fail("%s: %d falling edges in one period" % (name, len(f_in)))
-        highs.append(f_in[0] - a)
-    per = (tr[-1] - tr[0]) / (len(tr) - 1)
-    dpct = float(np.mean(highs)) / per * 100
+    try:
+        dpct, per, high = duty_cycle(t0, v, th, N_MEAS)
+    except ValueError as e:
+        fail("%s: %s" % (name, e))
     log("%s: duty %.3f %%, period %.2f ps, high %.2f ps (%d cycles)"
-        % (name, dpct, per * 1e12, np.mean(highs) * 1e12, len(highs)))
+        % (name, dpct, per * 1e12, high * 1e12, N_MEAS))
     return dpct, per
 
 
 def halves(t0, v, name):
-    th = mid(v)
-    tc, rs = crossings(t0, v, th)
-    tr = tc[rs]
-    tf = tc[~rs]
-    hi, lo = [], []
-    for a, b in zip(tr[:-1], tr[1:]):
-        f_in = tf[(tf > a) & (tf < b)]
-        if len(f_in) != 1:
-            fail("%s: %d falling edges in one period" % (name, len(f_in)))
-        hi.append(f_in[0] - a)
-        lo.append(b - f_in[0])
-    if len(hi) < 4:
-        fail("%s: too few periods" % name)
-    log("%s: mid-swing %.3f V, high %.2f ps, low %.2f ps" % (name, th, np.mean(hi) * 1e12,
-                                                               np.mean(lo) * 1e12))
-    return float(np.mean(hi)) * 1e12, float(np.mean(lo)) * 1e12
+    try:
+        th, hi, lo = half_periods(t0, v)
+    except ValueError as e:
+        fail("%s: %s" % (name, e))
+    log("%s: mid-swing %.3f V, high %.2f ps, low %.2f ps" % (name, th, hi * 1e12, lo * 1e12))
+    return hi * 1e12, lo * 1e12
 
 
 tm = t0[m]

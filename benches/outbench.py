@@ -1,8 +1,9 @@
 """Shared part of the output path's command benches (duty.py, mux.py).
 
 Reads the sign-off environment (SIGNOFF_DIR, _RATIO, _VDD, _HEADER, _NETLIST), opens the
-bench's log in the run folder, runs ngspice decks and finds threshold crossings. Only figures
-go to stdout; every message goes to the log, and a failure ends the bench non-zero.
+bench's log in the run folder, runs ngspice decks, finds threshold crossings, duty cycles,
+half-periods and runts, and writes the ring-frequency text for ngspice's control section. Only
+figures go to stdout; every message goes to the log, and a failure ends the bench non-zero.
 """
 import os
 import re
@@ -84,12 +85,85 @@ class Bench:
         return d
 
 
+def freq_text(vec, t_from, t_to):
+    """Control-section text (four spaces in) that sets fres to the frequency of vec's rising
+    crossings of its mid-swing between t_from and t_to in the present transient (linear between
+    points, first to last). fres is left as it was when vec shows fewer than three such
+    crossings or a swing under 0.3 vdd0 there. Vector operations only: a loop over the samples
+    in ngspice's control language takes about a second a run on a plot of this deck's size."""
+    return f"""    let tv = time
+    let vv = {vec}
+    let n = length(tv)
+    let nm1 = n - 1
+    let nm2 = n - 2
+    let wm = (tv gt {t_from})*(tv le {t_to})
+    let vmax = vecmax(vv*wm - (1 - wm)*1e3)
+    let vmin = vecmin(vv*wm + (1 - wm)*1e3)
+    let th = 0.5*(vmax + vmin)
+    let sv = vv gt th
+    let ta = tv[0,nm2]
+    let up = (1 - sv[0,nm2])*sv[1,nm1]*(ta gt {t_from})*(ta lt {t_to})
+    let nr = floor(mean(up)*length(up) + 0.5)
+    if vmax - vmin ge 0.3*vdd0
+      if nr ge 3
+        let ix = vector(nm1)
+        let j = vecmin(ix*up + (1 - up)*n)
+        let t1 = tv[j] + (th - vv[j])*(tv[j+1] - tv[j])/(vv[j+1] - vv[j])
+        let j = vecmax(ix*up)
+        let tl = tv[j] + (th - vv[j])*(tv[j+1] - tv[j])/(vv[j+1] - vv[j])
+        let fres = (nr - 1)/(tl - t1)
+      end
+    end
+"""
+
+
 def crossings(t0, v, th):
     """Times where v crosses th (linear between points) and whether each is a rising one."""
     s = v > th
     idx = np.nonzero(s[1:] != s[:-1])[0]
     tc = t0[idx] + (th - v[idx]) * (t0[idx + 1] - t0[idx]) / (v[idx + 1] - v[idx])
     return tc, s[idx + 1]
+
+
+def duty_cycle(t0, v, th, n):
+    """Duty of v against th over its first n periods, rising edge to rising edge: (duty in %,
+    mean period, mean high time). ValueError if v shows fewer than n + 1 rising edges, or a
+    period without exactly one falling edge."""
+    tc, rs = crossings(np.asarray(t0, dtype=float), np.asarray(v, dtype=float), th)
+    tr, tf = tc[rs], tc[~rs]
+    if len(tr) < n + 1:
+        raise ValueError("only %d rising edges in the window, %d needed" % (len(tr), n + 1))
+    tr = tr[:n + 1]
+    highs = []
+    for a, b in zip(tr[:-1], tr[1:]):
+        f_in = tf[(tf > a) & (tf < b)]
+        if len(f_in) != 1:
+            raise ValueError("%d falling edges in one period" % len(f_in))
+        highs.append(f_in[0] - a)
+    per = (tr[-1] - tr[0]) / n
+    high = float(np.mean(highs))
+    return high / per * 100, per, high
+
+
+def half_periods(t0, v):
+    """Mean high and low times of v at its mid-swing, (max + min) / 2, over every whole period
+    in t0, v: (mid-swing, high, low). ValueError if fewer than four periods, or a period
+    without exactly one falling edge."""
+    t0 = np.asarray(t0, dtype=float)
+    v = np.asarray(v, dtype=float)
+    th = 0.5 * (v.max() + v.min())
+    tc, rs = crossings(t0, v, th)
+    tr, tf = tc[rs], tc[~rs]
+    hi, lo = [], []
+    for a, b in zip(tr[:-1], tr[1:]):
+        f_in = tf[(tf > a) & (tf < b)]
+        if len(f_in) != 1:
+            raise ValueError("%d falling edges in one period" % len(f_in))
+        hi.append(f_in[0] - a)
+        lo.append(b - f_in[0])
+    if len(hi) < 4:
+        raise ValueError("too few periods (%d)" % len(hi))
+    return th, float(np.mean(hi)), float(np.mean(lo))
 
 
 def runts(t0, v, vdd, lo=0.25, hi=0.75):

@@ -7,6 +7,7 @@
 >
 > Since written, the benches named here were made faster (fewer or shorter runs); where this
 > record and a bench's own description differ about what the bench runs, the bench's is current.
+> The duty bench's description is its entry under Benches, which is kept current.
 
 Plain facts; each figure names the run that made it. Runs used the scratch configuration
 signoff/h_out.toml (not committed; copies h_out_<tag>.toml for parallel runs), of the same
@@ -57,17 +58,53 @@ shared with five other workers, so wall times are indicative.
 
 ## Benches
 
-- `benches/duty.py` (command bench, figure duty.duty_pct, rows duty and duty_mismatch): bias,
-  vtoi, vco_core (the ring), div2 on op and an equal dummy div2 on on, obuf, omux
-  in pll mode, odrv with the common loads; vctrl from an ideal source. The band comes from a
-  successive approximation at vctrl = 0.48 vdd (keep a bit while the ring is at or above the
-  target), then vctrl from secant steps inside 0.35 to 0.80 V (the run fails if the ring is not
-  within 2% of N x 40 MHz). Every search run is the same deck, so a mismatch sample keeps its
-  devices. Duty is the mean over 12 output periods after 30 ns, printed three times: clk_p at
-  vdd/2, clk_n at vdd/2, the differential crossing (clk_p high); beside it op_high_ps,
-  op_low_ps, on_high_ps, on_low_ps (each leg at its own mid-swing). Block power (obuf, omux,
-  odrv with its loads, each on its own supply source) goes to duty_bench.log.
-  omux.ref gets an ideal 40 MHz clock with 1 ns edges (the product has the pfd's refo there).
+- `benches/duty.py` (command bench, figure duty.duty_pct, rows duty and duty_mismatch, the
+  specification's output duty cycle, 47 to 53 %). This entry is the bench's description; the
+  bench's own header points here.
+  - Deck (the architecture, Blocks and ports): bias (ib_vtoi to vtoi.ib, ib_out to obuf.ib),
+    vtoi, vco_core; div2 on op and an equal dummy div2 on on (DR-10); obuf, omux in pll mode
+    (bypass 0; an ideal 40 MHz clock with 1 ns edges on omux.ref, where the product has the
+    PFD's refo), odrv, and the common four-branch load on clk_p and on clk_n. obuf, omux and
+    odrv each have a supply source of their own, for their power (logged). vctrl is held by an
+    ideal source (the filter's role in this bench).
+  - Start: DC operating point with vco_en low (bias and vtoi settled, the ring held), vco_en up
+    at 1 ns, rstb up at 2 ns. Operating points go straight to source stepping (noopiter,
+    gminsteps = 0): the direct Newton attempt fails on this deck, and dynamic gmin stepping
+    reached the same point (node voltages within 1 uV, tt, band 4) in 1.6 s against 0.35 s.
+  - One ngspice process reads the circuit once; between runs only the band sources b0..b3 and
+    vctrl are altered, so every run has the same devices (a mismatch sample keeps its own).
+  - Band: the highest code at which the ring runs at or above the target with vctrl at mid
+    (0.48 vdd), the band search's rule. It is settled by its two neighbours measured at mid:
+    code c at or above the target and c + 1 below it (or c = 15 at or above). The first code
+    tried comes from the ring's shape at tt (band 0 at 716 MHz at mid; the period grows by 10.5%
+    of band 0's for each unit of bank cap; bit weights 1, 2, 4 and 8.75 units, from the bank
+    table of the oscillator's notes). Each later code comes from the measured codes that
+    bracket the target (period linear in bank cap between the two, or the tt shape scaled to
+    the one measured) and lies strictly inside the bracket, so the trials end in at most 16
+    (the bench's bound). The guesses set only the order of the trials, not the band.
+  - vctrl: the first point is mid + ln(ft / f(mid)) / 0.67 V^-1 (the ring's relative gain at
+    tt; the oscillator's notes give 0.62 to 0.72 /V across the bands), then secant steps from
+    it and (mid, f(mid)) inside the control window, 0.35 to 0.80 V, until the ring is within
+    0.3% of the target, at most three. vctrl is applied rounded to 1 uV.
+  - Runs: a band trial is 21 ns. The ring's frequency comes from op's rising crossings of its
+    mid-swing between 10 ns and the run's end (at least three, linear between points, first to
+    last); a run that shows fewer, or a swing under 0.3 vdd, goes on to 45 ns. Each vctrl run
+    is started as the duty run (to 21 ns plus 13.5 periods of a ring 2% slow) and stopped at
+    21 ns for its measurement; the duty run is the last vctrl run, resumed. The frequency is
+    taken with vector operations in the control section (outbench's freq_text): a loop over
+    the samples took about a second a run on this deck's plot.
+  - Figures: the mean over 12 output periods from 21 ns, printed three times: duty_pct of clk_p
+    at vdd/2, of clk_n at vdd/2, and of the differential crossing clk_p - clk_n = 0 (clk_p
+    high); beside them op_high_ps, op_low_ps, on_high_ps, on_low_ps, the ring's half-periods at
+    each leg's mid-swing. Block power (obuf, omux, odrv with its loads) goes to duty_bench.log.
+    In the run of 5b52f44 clk_p first rose at 9.7 to 12.3 ns (sel_pll up at 8.5 to 10.7 ns;
+    waveforms read at eight of the fifteen points, all five corners, and seven samples); the
+    bench fails if sel_pll is low in the window.
+  - Time: three transients at tt, N = 12 (two band trials, one vctrl run). With
+    `signoff sim signoff/txclk.toml duty --corner tt --at ratio=12 -j 1 --samples 0` on the
+    shared machine: 23.7 to 26.8 s in five runs, and 37.7 s in one under a load of about 6.6.
+    Back to back with the bench before this change (six transients: four band trials, two vctrl
+    runs), at a load of 6.5 to 7.5: 59.2 and 56.9 s against 23.8 and 23.7 s.
 - `benches/mux.py` (command bench, figure mux.min_phase_pct, row mux_phase): obuf driven by an
   ideal differential loop clock (120 ps ramps) at N x 40 MHz, an ideal 40 MHz reference with
   1 ns edges straight into omux.ref (the reference path through the pfd is not in this bench),
@@ -88,8 +125,10 @@ shared with five other workers, so wall times are indicative.
   why each is there.
 - `benches/outbench.py`: the part the two command benches share (environment, log, failure
   exit, the include lines, one ngspice run with stdin closed and its log and stderr scanned
-  for errors, threshold crossings, runts); tests/test_outbench.py checks the crossings and
-  the runt finder on waveforms with known answers.
+  for errors, threshold crossings, runts) and the duty bench's measures (duty cycle over n
+  periods, half-periods at mid-swing, the ring-frequency text for the control section);
+  tests/test_outbench.py checks each on waveforms with known answers (the frequency text
+  through ngspice).
 - Planted fault `tests/faults/omux_no_dead_clear.patch`: pll_dead and ref_dead no longer reach
   the clears (rstb still does).
 
@@ -127,12 +166,103 @@ Power budgets (the architecture, Budgets; tt, 480 MHz): obuf 0.282 mW (0.6), omu
 (DR-10: div2 on op, its dummy on on).
 clk_p edges at tt, N = 12 (same run): 10-90% rise 122 ps, fall 111 ps.
 
-### duty, second pass (present omux and duty bench)
+### duty, second pass (present omux, the duty bench of that time)
 
 `signoff sim signoff/h_out2.toml duty --corner C --at ratio=N --samples 0`: tt, N = 12:
 49.391 to 50.920 % (op 851.58 / 1226.1 ps, on 851.1 / 1226.6 ps; 77 s); sf, N = 10: 48.709
 to 51.861 % (op 1042.6 / 1446.2 ps, on 1041.6 / 1447.2 ps; 74 s). The other 13 points and
 the mismatch samples were not rerun in this pass.
+
+### duty, present bench against the run of 5b52f44
+
+The present bench (band from its two neighbours, vctrl's first point from the ring's gain,
+source stepping, duty window from 21 ns) against the whole sign-off run of 5b52f44 (its run
+folders, read). Present runs, one core each, one after another:
+`signoff sim signoff/txclk.toml duty --corner C --at ratio=N -j 1 --samples S`, A: tt, N = 8,
+S = 0 (21.9 s); B: tt, N = 10, S = 0 (22.2 s); C: ss, N = 12, S = 0 (28.1 s); D: tt, N = 12,
+S = 2 (the duty point and mismatch samples 1 and 2, seeds 1 and 2 as in the run of 5b52f44;
+74.1 s for the three). Figures as printed; change is present minus 5b52f44.
+
+| figure | corner or sample | run of 5b52f44 | present bench | change | present run |
+|---|---|---|---|---|---|
+| duty_pct clk_p | tt, N = 8 | 49.657 | 49.487 | -0.170 | A |
+| duty_pct clk_n | tt, N = 8 | 50.827 | 50.969 | +0.142 | A |
+| duty_pct crossing | tt, N = 8 | 49.433 | 49.273 | -0.160 | A |
+| op_high_ps | tt, N = 8 | 1280.64 | 1281.72 | +1.080 | A |
+| op_low_ps | tt, N = 8 | 1836.64 | 1838.43 | +1.790 | A |
+| on_high_ps | tt, N = 8 | 1280.26 | 1281.47 | +1.210 | A |
+| on_low_ps | tt, N = 8 | 1837.06 | 1838.65 | +1.590 | A |
+| duty_pct clk_p | tt, N = 10 | 49.582 | 49.552 | -0.030 | B |
+| duty_pct clk_n | tt, N = 10 | 50.907 | 50.925 | +0.018 | B |
+| duty_pct crossing | tt, N = 10 | 49.335 | 49.321 | -0.014 | B |
+| op_high_ps | tt, N = 10 | 1028.84 | 1028.94 | +0.100 | B |
+| op_low_ps | tt, N = 10 | 1467.71 | 1467.96 | +0.250 | B |
+| on_high_ps | tt, N = 10 | 1028.35 | 1028.47 | +0.120 | B |
+| on_low_ps | tt, N = 10 | 1468.17 | 1468.35 | +0.180 | B |
+| duty_pct clk_p | tt, N = 12 | 49.669 | 49.678 | +0.009 | D |
+| duty_pct clk_n | tt, N = 12 | 50.933 | 50.889 | -0.044 | D |
+| duty_pct crossing | tt, N = 12 | 49.387 | 49.406 | +0.019 | D |
+| op_high_ps | tt, N = 12 | 851.56 | 852.64 | +1.080 | D |
+| op_low_ps | tt, N = 12 | 1226.09 | 1227.51 | +1.420 | D |
+| on_high_ps | tt, N = 12 | 851.00 | 852.17 | +1.170 | D |
+| on_low_ps | tt, N = 12 | 1226.61 | 1227.99 | +1.380 | D |
+| duty_pct clk_p | ss, N = 12 | 49.373 | 49.402 | +0.029 | C |
+| duty_pct clk_n | ss, N = 12 | 51.520 | 51.477 | -0.043 | C |
+| duty_pct crossing | ss, N = 12 | 48.948 | 48.986 | +0.038 | C |
+| op_high_ps | ss, N = 12 | 817.23 | 819.17 | +1.940 | C |
+| op_low_ps | ss, N = 12 | 1259.58 | 1261.94 | +2.360 | C |
+| on_high_ps | ss, N = 12 | 816.59 | 818.20 | +1.610 | C |
+| on_low_ps | ss, N = 12 | 1260.19 | 1262.84 | +2.650 | C |
+| duty_pct clk_p | tt, N = 12, sample 1 | 49.879 | 49.888 | +0.009 | D |
+| duty_pct clk_n | tt, N = 12, sample 1 | 50.831 | 50.834 | +0.003 | D |
+| duty_pct crossing | tt, N = 12, sample 1 | 49.531 | 49.545 | +0.014 | D |
+| op_high_ps | tt, N = 12, sample 1 | 845.72 | 846.71 | +0.990 | D |
+| op_low_ps | tt, N = 12, sample 1 | 1232.40 | 1233.76 | +1.360 | D |
+| on_high_ps | tt, N = 12, sample 1 | 847.87 | 848.84 | +0.970 | D |
+| on_low_ps | tt, N = 12, sample 1 | 1230.22 | 1231.59 | +1.370 | D |
+| duty_pct clk_p | tt, N = 12, sample 2 | 49.523 | 49.579 | +0.056 | D |
+| duty_pct clk_n | tt, N = 12, sample 2 | 50.979 | 50.962 | -0.017 | D |
+| duty_pct crossing | tt, N = 12, sample 2 | 49.283 | 49.333 | +0.050 | D |
+| op_high_ps | tt, N = 12, sample 2 | 851.50 | 851.79 | +0.290 | D |
+| op_low_ps | tt, N = 12, sample 2 | 1225.87 | 1225.75 | -0.120 | D |
+| on_high_ps | tt, N = 12, sample 2 | 849.46 | 849.41 | -0.050 | D |
+| on_low_ps | tt, N = 12, sample 2 | 1227.93 | 1228.12 | +0.190 | D |
+
+Search and time (band, vctrl and ring frequency from the search's last run; the output
+frequency is measured in the duty window, which opened at 30 ns in the run of 5b52f44 and opens
+at 21 ns now; ngspice's total analysis time, from the deck's log, the run of 5b52f44 on 8
+loaded cores):
+
+| corner or sample | band, vctrl, ring in the search (5b52f44) | the same (present) | transients, output in the duty window (5b52f44) | the same (present) | ngspice analysis s (5b52f44 / present) |
+|---|---|---|---|---|---|
+| tt, N = 8 | 10, 0.5510 V, 320.31 MHz | 10, 0.5498 V, 320.10 MHz | 6, 320.71 MHz | 3, 320.43 MHz | 43.1 / 20.3 |
+| tt, N = 10 | 7, 0.5721 V, 400.11 MHz | 7, 0.5719 V, 400.03 MHz | 6, 400.60 MHz | 3, 400.33 MHz | 52.5 / 20.5 |
+| tt, N = 12 | 4, 0.5325 V, 480.66 MHz | 4, 0.5308 V, 480.10 MHz | 6, 481.51 MHz | 3, 480.60 MHz | 51.8 / 22.8 |
+| ss, N = 12 | 1, 0.5047 V, 480.81 MHz | 1, 0.5011 V, 479.85 MHz | 6, 481.51 MHz | 5, 480.39 MHz | 38.3 / 26.4 |
+| tt, N = 12, sample 1 | 4, 0.5402 V, 480.52 MHz | 4, 0.5388 V, 480.05 MHz | 6, 481.21 MHz | 3, 480.56 MHz | 53.7 / 21.4 |
+| tt, N = 12, sample 2 | 4, 0.5085 V, 480.74 MHz | 4, 0.5085 V, 480.70 MHz | 6, 481.29 MHz | 3, 481.29 MHz | 49.3 / 25.8 |
+
+Every point kept its band. duty_pct moved by 0.06 points or less, except at tt, N = 8 (up to
+0.17). The half-periods grew by about 1 to 2.6 ps (0.1%), as the ring is measured earlier in
+its slow speed-up after the start (480.60 against 481.51 MHz in the window at tt, N = 12).
+tt, N = 8 was run once more with dynamic gmin stepping at the operating points (otherwise the
+present bench; vctrl 0.5497 V, 320.05 MHz): 49.382, 51.064, 49.171. The circuit and the
+stimuli are those of 5b52f44 (no change to analog/ or the stimuli since), and in the waveform
+of 5b52f44 the window from 21 ns gives clk_p's duty within 0.006 points of the window from
+30 ns; so three runs that differ in the operating point's algorithm and up to 1.3 mV of vctrl
+spread by 0.3 points at tt, N = 8. Single periods in the window scatter by 0.17 to 0.27 points
+(standard deviation), with 43 ps time steps on edges of about 120 ps. This spread, not the
+search, sets how well two runs agree; it is about a third of the least margin in the run of
+5b52f44 (duty_mismatch 52.088 at sample 11, against 53).
+
+The mux bench, which shares outbench, gave its earlier figures after the change (`signoff sim
+signoff/txclk.toml mux --corner tt --at ratio=12 -j 1 --samples 0`, 50.8 s): 49.391 and
+48.674, as in the run of 5b52f44.
+
+Operating points by source stepping alone were also tried, each alone (not the bench), at
+bands 0, 5, 8 and 15 with the headers of the run of 5b52f44 for ff, sf, fs (N = 12), ss and ff
+(N = 8) and mismatch samples 7 and 20: all converged (1.4 to 3.3 s a deck of four). The duty
+bench itself was not run at ff, sf or fs.
 
 ### duty_mismatch (row duty_mismatch, 30 samples at tt, N = 12, 47 to 53 %), first pass
 
