@@ -5,7 +5,8 @@
 * 200 ohm source, late by dt (dt > 0: up wins). en rises at 0.5 ns, so every run starts with
 * both flops reset. Iup and Idn come from a second pump whose switches are held by static
 * levels, so a broken PFD cannot shrink the linear value it is judged against.
-* Phase errors: one 6 ns run each; the charge of dt is Q(dt) - Q(0) against Iup dt (Idn |dt|).
+* Phase errors: one run each, 1.95 to 6 ns after en's edge (held start, below); the charge of dt
+* is Q(dt) - Q(0) against Iup dt (Idn |dt|).
 *   dead_zone_ps     where charge over linear value crosses 0.5, interpolated (either sign)
 *   gain_ratio       charge per ps over Icp, mean over |dt| <= 5 ps, both signs
 *   gain_wide        the same from 100 to 200 ps (the slope between them)
@@ -22,9 +23,23 @@
 vsup vdd 0 {vdd}
 vddp vddp 0 {vdd}
 vss vss 0 0
-* en's corner at 6 ns is a time-step breakpoint: the power run then keeps the phase runs' time
-* grid up to 6 ns, and gives the reference charge Q(0) without a run of its own
-ven en 0 pwl(0 0 0.5n 0 0.6n {vdd} 6n {vdd})
+* Held start. en's edge leaves each flip-flop's stack node y at 0.82 V at 1.95 ns (tt), still
+* charging, where a DC start with en high gives 1.03 V and a 3% higher gain_ratio. The phase runs
+* therefore start at the 1.95 ns state of the power run: hold=1 holds the nodes that the edge
+* left off their DC values during the operating point, with en already high, and the edges
+* come 1.95 ns early (tref). The 0 to 1.95 ns common to all 29 runs is then simulated once.
+.param hold=0 tref=2n
+.param hyu=0 hyd=0 hnu=0 hnd=0 htu=0 htd=0 ha1=0 hau=0 had=0 hxu=0 hxd=0 hx0u=0 hx0d=0
+.param hku=0 hkd=0
+.if (hold == 0)
+ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
+.else
+ven en 0 {vdd}
+.ic v(xpfd.xffu.y)={hyu} v(xpfd.xffd.y)={hyd} v(xpfd.nu)={hnu} v(xpfd.nd)={hnd}
+.ic v(xpfd.xoutu.t)={htu} v(xpfd.xoutd.t)={htd} v(xpfd.a1)={ha1}
+.ic v(xpfd.xffu.a)={hau} v(xpfd.xffd.a)={had} v(xpfd.xffu.x)={hxu} v(xpfd.xffd.x)={hxd}
+.ic v(xpfd.xffu.x0)={hx0u} v(xpfd.xffd.x0)={hx0d} v(xpfd.xffu.nk)={hku} v(xpfd.xffd.nk)={hkd}
+.endif
 vr vr 0 {0.085*vdd}
 vt0 t0 0 {vdd}
 vt1 t1 0 {vdd}
@@ -32,9 +47,9 @@ vt2 t2 0 0
 * held control node, mid window
 vhold vctrl 0 0.575
 
-xref ref vss txclk_ref td=2n
+xref ref vss txclk_ref td={tref}
 * fb: the same wave as txclk_ref, its delay set by the .control loop
-vfbs fbs 0 pulse(0 {vdd} 2n 1.25n 1.25n 11.25n 25n)
+vfbs fbs 0 pulse(0 {vdd} {tref} 1.25n 1.25n 11.25n 25n)
 rfbs fbs fb 200
 
 xpfd vddp vss ref fb en up upb dn dnb refo pfd
@@ -51,10 +66,10 @@ vholdi vctrli 0 0.575
 xcpi vdd vss su sub sd sdb vr t0 t1 t2 vctrli cp
 .endif
 
-* The phase errors need these tolerances: a 0.5 ps error carries about 1e-17 C, and a 27 ns run
-* without en's corner at 6 ns gave a Q(0) 1.4e-19 C off the 6 ns run's. noopiter: every
-* operating point here ends in gmin stepping (all five corners), so it starts there.
-.option method=trap reltol=1e-5 abstol=1e-14 chgtol=1e-18 noopiter
+* The phase errors need these tolerances: a 0.5 ps error carries about 1e-17 C. noopiter: every
+* operating point here ends in gmin stepping (all five corners), so it starts there; gminfactor
+* 100 takes it there in about 120 Newton iterations instead of 310, to the same solution.
+.option method=trap reltol=1e-5 abstol=1e-14 chgtol=1e-18 noopiter gminfactor=100
 .control
 * results live in the const plot, which every analysis's plot can see
 setplot const
@@ -76,6 +91,8 @@ let pfd_power_mw = 0
 let skew_ps = 0
 let i = 0
 let tf = 0
+let tedge = 0
+let tq = 0
 op
 let vd = v(vdd)
 let vmid = 0.5*vd
@@ -96,12 +113,25 @@ let idn = iidle - i(vholdi)
 * devices took a third of every time step. reset rebuilds the circuit without it.
 alterparam refpump=0
 reset
-* ---- dt = 0: power over one whole period; reference charge and reset pulse up to 6 ns
+* ---- dt = 0 from en's edge: power over one whole period, reset pulse, the state at 1.95 ns
 tran 50p 27n
 meas tran ipfd integ i(vddp) from=1n to=26n
 let pfd_power_mw = -1e3*ipfd*vd/25n
-meas tran qz integ i(vhold) from=0 to=6n
-let q0 = qz
+meas tran hyu find v(xpfd.xffu.y) at=1.95n
+meas tran hyd find v(xpfd.xffd.y) at=1.95n
+meas tran hnu find v(xpfd.nu) at=1.95n
+meas tran hnd find v(xpfd.nd) at=1.95n
+meas tran htu find v(xpfd.xoutu.t) at=1.95n
+meas tran htd find v(xpfd.xoutd.t) at=1.95n
+meas tran ha1 find v(xpfd.a1) at=1.95n
+meas tran hau find v(xpfd.xffu.a) at=1.95n
+meas tran had find v(xpfd.xffd.a) at=1.95n
+meas tran hxu find v(xpfd.xffu.x) at=1.95n
+meas tran hxd find v(xpfd.xffd.x) at=1.95n
+meas tran hx0u find v(xpfd.xffu.x0) at=1.95n
+meas tran hx0d find v(xpfd.xffd.x0) at=1.95n
+meas tran hku find v(xpfd.xffu.nk) at=1.95n
+meas tran hkd find v(xpfd.xffd.nk) at=1.95n
 meas tran tur when v(up)=$&vmid rise=1
 meas tran tuf when v(up)=$&vmid fall=1
 meas tran tdr when v(dn)=$&vmid rise=1
@@ -113,28 +143,57 @@ if wdn > wup
   let reset_ps = 1e12*wdn
 end
 let skew_ps = 1e12*(tdr - tur)
+* ---- held start: 1.95 to 6 ns of the power run, from 0 to 4.05 ns
+alterparam hold=1
+alterparam tref=0.05n
+alterparam hyu=$&hyu
+alterparam hyd=$&hyd
+alterparam hnu=$&hnu
+alterparam hnd=$&hnd
+alterparam htu=$&htu
+alterparam htd=$&htd
+alterparam ha1=$&ha1
+alterparam hau=$&hau
+alterparam had=$&had
+alterparam hxu=$&hxu
+alterparam hxd=$&hxd
+alterparam hx0u=$&hx0u
+alterparam hx0d=$&hx0d
+alterparam hku=$&hku
+alterparam hkd=$&hkd
+reset
+let tedge = 0.05n
+let tq = 4.05n
+* dt = 0: the reference charge, on the phase runs' time grid up to the edges
+tran 50p $&tq
+meas tran qz integ i(vhold) from=0 to=$&tq
+let q0 = qz
 * ---- the phase errors, both signs
 let i = 0
 while i < nd
-  let tf = 2n + dts[i]
+  let tf = tedge + dts[i]
   alter @vfbs[pulse] = [ 0 $&vd $&tf 1.25n 1.25n 11.25n 25n ]
-  tran 50p 6n
-  meas tran qq integ i(vhold) from=0 to=6n
+  tran 50p $&tq
+  meas tran qq integ i(vhold) from=0 to=$&tq
   let qp[i] = qq
-  let tf = 2n - dts[i]
+  let tf = tedge - dts[i]
   alter @vfbs[pulse] = [ 0 $&vd $&tf 1.25n 1.25n 11.25n 25n ]
-  tran 50p 6n
-  meas tran qq integ i(vhold) from=0 to=6n
+  tran 50p $&tq
+  meas tran qq integ i(vhold) from=0 to=$&tq
   let qn[i] = qq
   let i = i + 1
 end
+* back to the start from en's edge
+alterparam hold=0
+alterparam tref=2n
+reset
 * ---- frequency cases
 * each averaged over one beat period from 26 ns (10 reference periods at 10%, 25 at 4%). The
 * late case takes one reference period from 326 ns: its pump current rings for about 300 ns
 * (period means up to 1% apart at ss), then repeats every reference period.
-* Tolerances eased here, where the figure is a mean of whole pump pulses, and no further: these
-* hold the fast and slow means within 0.06% of reltol 1e-4 with a 50 ps step, while reltol 2e-3,
-* abstol 1e-10 or a 250 ps step moved them by 0.1 to 0.2%.
+* Tolerances eased here, where the figure is a mean of whole pump pulses. Keep the 100 ps step:
+* the edges need it, as a larger step lets trap's error control miss the start of a pump pulse
+* (a 200 ps step moved the 4% fast mean by 1.6%, a 500 ps step by 0.7%, and both took longer).
 setplot const
 compose fper values 22.7272727n 24.0384615n 27.7777778n 26.0416667n 25n
 compose fdel values 2n 2n 2n 2n 17n
@@ -151,7 +210,7 @@ let td = 0
 let ts = 0
 let te = 0
 let k = 0
-option reltol=1e-3 abstol=1e-12 chgtol=1e-16
+option reltol=2e-3 abstol=1e-10 chgtol=1e-15
 while k < nf
   let tp = fper[k]
   let tw = 0.5*tp - 1.25n
