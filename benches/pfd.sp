@@ -24,21 +24,19 @@ vsup vdd 0 {vdd}
 vddp vddp 0 {vdd}
 vss vss 0 0
 * Held start. en's edge leaves each flip-flop's stack node y at 0.82 V at 1.95 ns (tt), still
-* charging, where a DC start with en high gives 1.03 V and a 3% higher gain_ratio. The phase runs
-* therefore start at the 1.95 ns state of the power run: hold=1 holds the nodes that the edge
-* left off their DC values during the operating point, with en already high, and the edges
-* come 1.95 ns early (tref). The 0 to 1.95 ns common to all 29 runs is then simulated once.
+* charging, where a DC start with en high gives 1.03 V and a 3% higher gain_ratio. So the phase
+* runs start from the power run's state at 1.95 ns: with hold=1, en is high and the operating
+* point holds the nodes that only weak or no devices drive (y, the keeper-held states and their
+* pass-gate outputs, the NOR's series node) at their values there; the edges come 1.95 ns early
+* (tref). The 0 to 1.95 ns common to the 29 phase runs is then simulated once, not 29 times.
 .param hold=0 tref=2n
-.param hyu=0 hyd=0 hnu=0 hnd=0 htu=0 htd=0 ha1=0 hau=0 had=0 hxu=0 hxd=0 hx0u=0 hx0d=0
-.param hku=0 hkd=0
+.param hyu=0 hyd=0 hnu=0 hnd=0 htu=0 htd=0 ha1=0
 .if (hold == 0)
 ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
 .else
 ven en 0 {vdd}
 .ic v(xpfd.xffu.y)={hyu} v(xpfd.xffd.y)={hyd} v(xpfd.nu)={hnu} v(xpfd.nd)={hnd}
 .ic v(xpfd.xoutu.t)={htu} v(xpfd.xoutd.t)={htd} v(xpfd.a1)={ha1}
-.ic v(xpfd.xffu.a)={hau} v(xpfd.xffd.a)={had} v(xpfd.xffu.x)={hxu} v(xpfd.xffd.x)={hxd}
-.ic v(xpfd.xffu.x0)={hx0u} v(xpfd.xffd.x0)={hx0d} v(xpfd.xffu.nk)={hku} v(xpfd.xffd.nk)={hkd}
 .endif
 vr vr 0 {0.085*vdd}
 vt0 t0 0 {vdd}
@@ -124,14 +122,6 @@ meas tran hnd find v(xpfd.nd) at=1.95n
 meas tran htu find v(xpfd.xoutu.t) at=1.95n
 meas tran htd find v(xpfd.xoutd.t) at=1.95n
 meas tran ha1 find v(xpfd.a1) at=1.95n
-meas tran hau find v(xpfd.xffu.a) at=1.95n
-meas tran had find v(xpfd.xffd.a) at=1.95n
-meas tran hxu find v(xpfd.xffu.x) at=1.95n
-meas tran hxd find v(xpfd.xffd.x) at=1.95n
-meas tran hx0u find v(xpfd.xffu.x0) at=1.95n
-meas tran hx0d find v(xpfd.xffd.x0) at=1.95n
-meas tran hku find v(xpfd.xffu.nk) at=1.95n
-meas tran hkd find v(xpfd.xffd.nk) at=1.95n
 meas tran tur when v(up)=$&vmid rise=1
 meas tran tuf when v(up)=$&vmid fall=1
 meas tran tdr when v(dn)=$&vmid rise=1
@@ -153,14 +143,6 @@ alterparam hnd=$&hnd
 alterparam htu=$&htu
 alterparam htd=$&htd
 alterparam ha1=$&ha1
-alterparam hau=$&hau
-alterparam had=$&had
-alterparam hxu=$&hxu
-alterparam hxd=$&hxd
-alterparam hx0u=$&hx0u
-alterparam hx0d=$&hx0d
-alterparam hku=$&hku
-alterparam hkd=$&hkd
 reset
 let tedge = 0.05n
 let tq = 4.05n
