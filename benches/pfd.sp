@@ -173,9 +173,10 @@ reset
 * each averaged over one beat period from 26 ns (10 reference periods at 10%, 25 at 4%). The
 * late case takes one reference period from 326 ns: its pump current rings for about 300 ns
 * (period means up to 1% apart at ss), then repeats every reference period.
-* Tolerances eased here, where the figure is a mean of whole pump pulses. Keep the 100 ps step:
-* the edges need it, as a larger step lets trap's error control miss the start of a pump pulse
-* (a 200 ps step moved the 4% fast mean by 1.6%, a 500 ps step by 0.7%, and both took longer).
+* Tolerances eased here, where the figure is a mean of whole pump pulses: these hold the fast and
+* slow means within 0.2% of reltol 1e-4 with a 50 ps step (tt). Keep the 100 ps step: with a
+* larger one trap's error control lets the start of a pump pulse slip (125 ps put the slow means
+* 1.4% high, 200 ps the 4% fast mean 1.6% off).
 setplot const
 compose fper values 22.7272727n 24.0384615n 27.7777778n 26.0416667n 25n
 compose fdel values 2n 2n 2n 2n 17n

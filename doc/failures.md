@@ -186,6 +186,37 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   current rings for about 300 ns after the start (period means 0.64% apart at tt, 0.98% at
   ss), so one period from 26 ns read 0.19% and 0.59% over the 20-period mean. Fix: the late
   case takes its period from 326 ns, within 0.04% of that mean.
+- **The pfd bench still took 3.3 minutes a corner, and its planted fault 15.6 minutes over the
+  corners (the whole run of 5b52f44).** Cause: all 29 runs at dt = 0 and the 28 phase errors
+  simulated en's edge and the quiet 1.95 ns after it at reltol 1e-5 (about 290 of each run's
+  1020 time points), every operating point took about 310 Newton iterations of gmin stepping,
+  and the frequency cases kept tolerances tighter than their row needs. Fix: the phase runs
+  start from the power run's state at 1.95 ns (held start), gmin stepping with a factor of 100
+  (about 120 iterations, the same solution), and reltol 2e-3, abstol 1e-10, chgtol 1e-15 in the
+  frequency cases: 123.8 s at tt and 121.2 s at ss against 170.2 and 167.1 s for the earlier
+  deck, side by side on the same machine (0.73; about 2.3 minutes a corner at the whole run's
+  speed; PFD design notes, pfd bench: run time).
+- **A phase run started from DC with en high gave gain_ratio 1.454 against 1.410 at tt.** Cause:
+  each flip-flop's stack node y (between the set device and the clocked foot) floats while the
+  clock is low; en's edge leaves it at 0.82 V at 1.95 ns, still charging, where DC gives 1.03 V,
+  and the first set's charge depends on it. Fix: the held start holds y, the keeper-held states,
+  their pass-gate outputs and the NOR's series node at the power run's values at 1.95 ns during
+  the operating point (gain_ratio 1.40997 against 1.41012). In lock, y is pulled to 0 V while
+  the clock is high and charges for about 12 ns after it falls, so its level at the next edge
+  need not be the level after en's edge; the bench measures the gain after en's edge, and the
+  gain in lock is not simulated here.
+- **Attempts to cut the pfd bench further, not taken.** A loose prefix (reltol 1e-3 to 1.9 ns
+  by `stop when`, then `option reltol=1e-5` and `resume`): the resumed run kept the loose
+  tolerance (gain_ratio 1.044). reltol 1e-4 in the phase runs: gain_wide moved by 0.27% and the
+  0.5 ps ratios by 2%. A 250 ps maximum step in the held runs: 4% fewer points, no faster. In the
+  frequency cases, maximum steps of 125 to 500 ps: fewer points, but trap's error control let a
+  pump pulse's start slip (the slow means 1.4% high at 125 ps, the 4% fast mean 1.6% off at
+  200 ps), and at 500 ps each point took 1.6 times as long.
+- **At ss the gain figures carry solver noise of about 0.4%.** A 49 ps instead of a 50 ps
+  maximum step in the earlier deck's phase runs moved gain_ratio from 1.38001 to 1.37490
+  (-0.37%); this deck gives 1.37668 (1.37482 at 49 ps). The 0.5 and 1 ps charges (8e-18 and
+  1.6e-17 C at ss) scatter by about 1.5e-19 C between time grids. Not mended: a figure's move at
+  ss below 0.4% is not a change of the circuit's gain.
 
 ## div2, div456
 

@@ -179,9 +179,10 @@ What the bench does now:
   Iup, Idn and the idle current, `alterparam refpump=0` and `reset` rebuild the circuit without
   it, so every transient runs on the PFD and the driven pump alone, on the time grid it had
   before: every phase-error charge matches the earlier deck's to the printed digits.
-- Q(0) and the reset pulse come from the power run. en's PWL corner at 6 ns is a time-step
-  breakpoint, so that run keeps the phase runs' time grid up to 6 ns. Without the corner the
-  power run's Q(0) differed from the 6 ns run's by 1.4e-19 C, 1.5% of a 0.5 ps error's charge.
+- The reset pulse comes from the power run. Q(0) came from it too in the first pass (en's PWL
+  corner at 6 ns kept that run on the phase runs' time grid; without the corner its Q(0)
+  differed from the 6 ns run's by 1.4e-19 C, 1.5% of a 0.5 ps error's charge); it now comes
+  from a held dt = 0 run (held start, below).
 - `noopiter`: all 38 operating points of the whole run of da30954 ended in gmin stepping at all
   five corners; the bench now starts there. The phase charges did not change.
 - Each fast and slow case averages one beat period from 26 ns: 250 ns (10 reference periods)
@@ -215,53 +216,125 @@ beat each, driven pump only, against a reference at reltol 1e-4, chgtol 1e-17 an
 | the bench's, 250 ps step | -9.2948 | -9.2902 | 9.3143 | 9.3244 | 45 s | 0.24% |
 | the bench's, 500 ps step | -9.3708 | -9.3244 | 9.3287 | 9.3418 | 47 s | 1.1% |
 
-The earlier deck's fast and slow means stood within 0.054% of the reference, so every easing
-tried would move them by more than their accuracy; none is taken. The times come from runs on a
-shared machine and are good to about 10%.
+The first pass kept the bench's settings, as its fast and slow means stood within 0.054% of the
+reference and every easing moved them further. The second pass takes the row "both" (below):
+the times come from runs on a shared machine and are good to about 10%.
 
-Figures of this deck against the earlier one. Earlier deck: the whole run of da30954 (tt and ss).
-This deck (commit 6419c22, differing from the final one in comments only): `signoff sim
-signoff/txclk.toml pfd --corner tt -j 1 --out build/sim-pfd2` and `--corner ss --out
-build/sim-pfd2-ss`:
+The first pass (commit 6419c22) gave every phase-error figure, pump current and power of the
+whole run of da30954 to the printed digits, and moved the means by up to 0.091% (ss); it took
+2.7 to 3.1 minutes at tt, and 3.2 minutes (193 s of analysis) at tt in the whole run of 5b52f44,
+where the planted fault pfd_no_reset_delay took 15.6 minutes over the five corners.
 
-| figure | tt, earlier deck | tt, this deck | moved | ss, earlier deck | ss, this deck | moved |
+### Second pass: held start, operating points, frequency tolerances
+
+Where the first pass's time went (a scratch copy of the 5b52f44 deck at tt with `rusage` after
+each analysis, one ngspice thread, 169 s of analysis on the shared machine):
+
+| part | runs | time |
+|---|---|---|
+| operating points of the reference pump | 3 | 1.2 s |
+| power, dt = 0, 27 ns | 1 | 3.6 s |
+| phase errors, 6 ns each | 28 | 89.5 s (3.2 s each) |
+| frequency cases: fast 10%, fast 4%, slow 10%, slow 4%, late | 5 | 74.6 s (9.4, 22.7, 9.2, 21.8, 11.5 s) |
+
+Each phase run spent about 0.3 s in its operating point (310 Newton iterations, all in gmin
+stepping) and about 290 of its 1020 time points between 0 and 1.95 ns: en's edge at 0.5 ns took
+180 of them at reltol 1e-5, and that part is the same in every run.
+
+What the second pass changed:
+
+- Held start. The phase runs and the dt = 0 reference run start from the power run's state at
+  1.95 ns. After the power run the bench reads seven nodes there (each flip-flop's stack node y,
+  the keeper-held states nu and nd, their pass-gate outputs in the output stages, the NOR's
+  series node a1), sets `hold=1` and resets: en is then high from the start, `.ic` holds those
+  nodes during the operating point, and ref and fb come 1.95 ns early, so each run covers 1.95 to
+  6 ns of the first pass's run in 4.05 ns and about 745 time points. The nodes held are the ones
+  that only weak or no devices drive. The strongly driven nodes that en's edge left up to 0.1 mV
+  off (the flops' first nodes and keeper inverters) are not held: holding them too gave the same
+  time points and gain_ratio 1.40990 against 1.40997.
+- Why not simply start from DC with en high: y floats while the clock is low, and en's edge
+  leaves it at 0.817 V at 1.95 ns (tt) and charging, where DC gives 1.034 V. Runs from that DC
+  state gave gain_ratio 1.4543 and gain_wide 1.0331 at tt against 1.4101 and 1.0190, with the
+  edges at 0.5, 1 or 2 ns alike.
+- `gminfactor=100`: the operating points end in gmin stepping as before, in about 120 Newton
+  iterations instead of 310, to the same solution (i(vhold) equal to six digits). Factors 30,
+  300 and 1000 took 280, 398 and 294 iterations, and source stepping 201.
+- The frequency cases take reltol 2e-3, abstol 1e-10, chgtol 1e-15 at the 100 ps step (the row
+  "both" in the table above). The step stays: at 125 ps the slow means came out 1.4% high, at
+  200 ps the fast 4% mean 1.6% off, and at 500 ps 0.7% off with each point taking 1.6 times
+  as long, so the case took 17.5 s against 22.2 s for twice the points. Scratch runs of the fast 4%
+  case at tt (one beat, one thread, a shared machine):
+
+| settings | fast 4% (uA) | time points | time |
+|---|---|---|---|
+| reference (reltol 1e-4, chgtol 1e-17, 50 ps) | -9.2713 | | |
+| the first pass's (reltol 1e-3, abstol 1e-12, chgtol 1e-16, 100 ps) | -9.27465 | 9402 | 22.2 s |
+| this deck's (reltol 2e-3, abstol 1e-10, chgtol 1e-15, 100 ps) | -9.27517 | 7590 | 15.7 s |
+| reltol 1e-3, abstol 1e-10, chgtol 1e-15, trtol 14 | -9.27082 | 7602 | 16.0 s |
+| reltol 4e-3, abstol 1e-10, chgtol 1e-15, trtol 1.75 | -9.2659 | 8200 | 18.1 s |
+| reltol 1e-3, abstol 1e-9, chgtol 1e-14 | -9.26534 | 7450 | 27.7 s |
+| abstol 1e-10, chgtol 1e-15, 150 ps | -9.27794 | 5937 | 17.0 s |
+| abstol 1e-10, chgtol 1e-15, 200 ps | -9.42285 | 4708 | 15.8 s |
+| the first pass's, 500 ps | -9.34222 | 4573 | 17.5 s |
+| abstol 1e-10, chgtol 1e-15, trtol 2.5, 500 ps | -9.26228 | 6037 | 22.1 s |
+| abstol 1e-10, chgtol 1e-15, trtol 1, 500 ps | -9.27453 | 8404 | 28.7 s |
+
+Tried and not taken: a loose start (reltol 1e-3 up to 1.9 ns by `stop when`, then `option
+reltol=1e-5` and `resume`): the resumed run kept the loose tolerance, and gain_ratio came out
+1.044. reltol 1e-4 in the phase runs (1.8 s a run): gain_ratio 1.40963, but gain_wide 1.01632
+(-0.27%) and the 0.5 ps ratios 1.383 and 1.412 against 1.412 and 1.407. A 250 ps maximum step
+in the held runs: 721 time points against 749 and no faster (123 s against 121 s for the whole
+bench, side by side).
+
+Figures of this deck against the first pass's. First pass: the whole run of 5b52f44 (tt and ss;
+the same deck run again here, `signoff sim signoff/txclk.toml pfd --corner C -j 1` in a copy of
+commit c973b67, gave every figure to the printed digits). This deck: `signoff sim
+signoff/txclk.toml pfd --corner tt -j 1 --out build/sim-pfd3` and `--corner ss --out
+build/sim-pfd3-ss`:
+
+| figure | tt, first pass | tt, this deck | moved | ss, first pass | ss, this deck | moved |
 |---|---|---|---|---|---|---|
 | dead_zone_ps | 0 | 0 | same | 0 | 0 | same |
-| gain_ratio | 1.41012 | 1.41012 | same | 1.38001 | 1.38001 | same |
-| gain_wide | 1.01904 | 1.01904 | same | 1.04526 | 1.04526 | same |
-| gain_step_pct | 38.3776 | 38.3777 | last digit | 32.0254 | 32.0254 | same |
+| gain_ratio | 1.41012 | 1.40997 | -0.011% | 1.38001 | 1.37668 | -0.24% |
+| gain_wide | 1.01904 | 1.019 | -0.004% | 1.04526 | 1.04531 | +0.005% |
+| gain_step_pct | 38.3777 | 38.3689 | -0.009 points | 32.0254 | 31.7008 | -0.32 points |
 | reset_ps | 217.933 | 217.933 | same | 303.047 | 303.047 | same |
 | pfd_power_mw | 0.0223665 | 0.0223665 | same | 0.0197688 | 0.0197688 | same |
 | icp_up_ua | 18.5788 | 18.5788 | same | 15.9164 | 15.9164 | same |
 | icp_dn_ua | 18.641 | 18.641 | same | 15.9763 | 15.9763 | same |
-| offset_ps | 19.7574 | 19.7574 | same | 29.6545 | 29.6545 | same |
+| offset_ps | 19.7574 | 19.7565 | -0.005% | 29.6545 | 29.5908 | -0.21% |
 | up_dn_skew_ps | -8.605 | -8.605 | same | -12.003 | -12.003 | same |
-| fb_fast10_mean_ua | -9.27334 | -9.27475 | -0.015% | -7.9186 | -7.92279 | -0.053% |
-| fb_fast4_mean_ua | -9.27448 | -9.27465 | -0.002% | -7.92832 | -7.92923 | -0.011% |
-| fb_slow10_mean_ua | 9.31233 | 9.30989 | -0.026% | 7.98575 | 7.97848 | -0.091% |
-| fb_slow4_mean_ua | 9.31109 | 9.31229 | +0.013% | 7.97197 | 7.9713 | -0.008% |
-| fb_late15_mean_ua | 11.1893 | 11.1933 | +0.036% | 9.57225 | 9.57212 | -0.001% |
-| freq_ratio_min | 0.909813 | 0.909574 | -0.026% | 0.910392 | 0.909697 | -0.076% |
+| fb_fast10_mean_ua | -9.27475 | -9.27012 | -0.050% | -7.92279 | -7.93467 | +0.15% |
+| fb_fast4_mean_ua | -9.27465 | -9.27459 | -0.001% | -7.92923 | -7.93036 | +0.014% |
+| fb_slow10_mean_ua | 9.30989 | 9.29728 | -0.14% | 7.97848 | 7.96443 | -0.18% |
+| fb_slow4_mean_ua | 9.31229 | 9.28981 | -0.24% | 7.9713 | 7.96468 | -0.083% |
+| fb_late15_mean_ua | 11.1933 | 11.1515 | -0.37% | 9.57212 | 9.57278 | +0.007% |
+| freq_ratio_min | 0.909574 | 0.908342 | -0.14% | 0.909697 | 0.908094 | -0.18% |
 
-- The phase-error figures, pump currents and power are equal to the printed digits.
-- At tt every mean moved by less than the bench's own 0.06% against the reference.
-- At ss the 10% means moved by 0.053% and 0.091%, and freq_ratio_min, which is the slow 10%
-  case at both corners, by 0.076%. This is the start-up ring again: it makes the first 10% beat
-  differ from the second by about 0.1% and 0.18% at ss (twice the move, as the earlier figure is
-  the mean of the two beats and this one the first beat's). The earlier deck's two beats carried
-  half of that offset, and this deck's one beat carries all of it. Two beats at 10% again would
-  cost about 20 s at each corner. No reference run was made at ss.
+- The reset pulse, skew, pump currents and power are unchanged: they come from the power run,
+  whose start is the first pass's.
+- At tt the gain figures moved by 0.011% and less. At ss gain_ratio moved by 0.24%, within the
+  solver's own scatter there: the first pass's deck with a 49 ps instead of a 50 ps maximum step
+  in its phase runs gave 1.37490 (-0.37%), and this deck 1.37482; gain_wide stayed within
+  0.014% in all four. The scatter comes from the 0.5 and 1 ps charges (8e-18 and 1.6e-17 C at
+  ss), which differ by about 1.5e-19 C between time grids; at tt it is below 0.02%.
+- freq_ratio_min (the slow 10% case at both corners) moved by 0.14% and 0.18%, 0.6% and 0.8% of
+  its row's margin (0.21 over 0.7). The late case moved by 0.37% at tt; its ratio to Icp x duty
+  is 1.00, far from the least.
 
-Run time of the whole bench (`signoff sim ... -j 1`, wall clock, with three to four other
-simulations on the 8 cores): 184 s at tt (181 s of analysis) and 160 s at ss (158 s), and 171 s
-at tt (169 s) for the final deck (`--out build/sim-pfd2-final`, the same figures), against
-365 s of analysis at tt in the whole run of da30954. The first cut (reference pump out, one
-beat, one late period from 26 ns) took 180 s and 166 s at tt in two runs. The bench is about
-2.7 to 3.1 minutes, over the 2.5 minutes wanted for the CI time (the pending list, ci_time): the
-28 phase runs take about 95 s at the tolerances they need, and the frequency cases about 75 s
-(from the scratch runs' transient times, scaled by the reference pump's share).
+Run time (`signoff sim ... -j 1`, wall clock, both decks side by side on the shared 8-core
+machine, load average 3 to 7): 123.8 s at tt against 170.2 s for the first pass (0.73), and
+121.2 s at ss against 167.1 s (0.73). Scaled to the whole run of 5b52f44 (193 s at tt), the
+bench takes about 2.3 minutes a corner, and the planted fault about 11.3 minutes over the five.
+The parts now (a scratch copy at tt of an intermediate deck that held 15 nodes, with the same
+time points, on a loaded machine): the 29 held runs about 68 s (2.35 s each),
+the frequency cases about 56 s (9.0, 16.6, 6.5, 15.2 and 8.4 s), the power run and operating
+points the rest.
 
 Planted fault, with this deck: `tests/faults/pfd_no_reset_delay.patch` applied (`patch -p1`)
-to a copy of commit 6419c22 in build/fault-pfd, `signoff sim signoff/txclk.toml pfd --corner
-tt -j 1 --out build/sim-fault` there (173 s): dead_zone_ps 0, reset_ps 172.37, gain_ratio
-1.568, gain_step_pct 41.58, freq_ratio_min 0.914. It stays a listed miss, as recorded.
+to a copy of commit de77da5 in build/fault-pfd, `signoff sim signoff/txclk.toml pfd --corner
+tt -j 1 --out build/sim-fault` there (120 s): dead_zone_ps 0, reset_ps 172.37, gain_ratio
+1.591, gain_wide 1.107, gain_step_pct 43.66, freq_ratio_min 0.920, against 0, 172.37, 1.568,
+41.58 and 0.914 with the first pass's deck. Without the delay the small phase errors' ratios
+scatter by up to 10% (1.727 at +0.5 ps, 1.435 at -1 ps), so its gain_ratio moves with any time
+grid. It stays a listed miss, as recorded.
