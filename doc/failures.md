@@ -212,11 +212,13 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   frequency cases, maximum steps of 125 to 500 ps: fewer points, but trap's error control let a
   pump pulse's start slip (the slow means 1.4% high at 125 ps, the 4% fast mean 1.6% off at
   200 ps), and at 500 ps each point took 1.6 times as long.
-- **At ss the gain figures carry solver noise of about 0.4%.** A 49 ps instead of a 50 ps
-  maximum step in the earlier deck's phase runs moved gain_ratio from 1.38001 to 1.37490
-  (-0.37%); this deck gives 1.37668 (1.37482 at 49 ps). The 0.5 and 1 ps charges (8e-18 and
-  1.6e-17 C at ss) scatter by about 1.5e-19 C between time grids. Not mended: a figure's move at
-  ss below 0.4% is not a change of the circuit's gain.
+- **gain_ratio carries solver scatter of up to 0.8%.** A 49 ps instead of a 50 ps maximum step
+  in the earlier deck's phase runs moved it from 1.41012 to 1.42070 at tt (+0.75%) and from
+  1.38001 to 1.37490 at ss (-0.37%); this deck gives 1.40997 and 1.37668 (1.41258 and 1.37482
+  at 49 ps). Cause: the 0.5 and 1 ps errors' charges (linear values about 1e-17 and 2e-17 C)
+  differ by up to 5e-19 C between time grids at reltol 1e-5; gain_wide stays within 0.02%. Not
+  mended: a move of gain_ratio under about 0.8% is not a change of the circuit's gain, and
+  pfd_gain_flat (38% at tt against 10%) is far outside it.
 
 ## div2, div456
 

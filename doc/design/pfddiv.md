@@ -190,7 +190,7 @@ What the bench does now:
 - The late case averages one reference period from 326 ns, against 20 periods from 26 ns
   before. Its pump current rings for about 300 ns after the start, so the periods are not yet
   equal. The table gives the mean of each period from 26 ns (scratch copies of the da30954
-  decks, driven pump only, the bench's frequency tolerances):
+  decks, driven pump only, the first pass's frequency tolerances):
 
 | period from | 26 ns | 51 | 76 | 101 | 126 | 151 | 176 | 201 | 226 | 251 | 276 | 301 | 326 | 351 | 501 | mean of 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -202,23 +202,25 @@ What the bench does now:
   from 326 ns is within 0.04% of the 20-period mean at both corners in the table.
 
 Tolerances. The phase errors keep reltol 1e-5, abstol 1e-14 and chgtol 1e-18: a 0.5 ps error
-carries about 1e-17 C, and the grid change above alone moved Q(0) by 1.4e-19 C. The frequency
-cases keep reltol 1e-3, abstol 1e-12, chgtol 1e-16 and the 100 ps step. Scratch runs at tt, one
-beat each, driven pump only, against a reference at reltol 1e-4, chgtol 1e-17 and a 50 ps step:
+carries about 1e-17 C, and the grid change above alone moved Q(0) by 1.4e-19 C. The first pass
+kept reltol 1e-3, abstol 1e-12, chgtol 1e-16 and the 100 ps step in the frequency cases. Scratch
+runs at tt, one beat each, driven pump only, against a reference at reltol 1e-4, chgtol 1e-17
+and a 50 ps step:
 
 | settings | fast 10% | fast 4% | slow 10% | slow 4% | the four's time | most moved against the reference |
 |---|---|---|---|---|---|---|
 | reference | -9.2723 | -9.2713 | 9.3083 | 9.3061 | 204 s | |
-| the bench's | -9.2737 | -9.2745 | 9.3099 | 9.3117 | 61 s | 0.06% |
+| the first pass's | -9.2737 | -9.2745 | 9.3099 | 9.3117 | 61 s | 0.06% |
 | reltol 2e-3 | -9.2724 | -9.2724 | 9.3023 | 9.2980 | 51 s | 0.09% |
 | abstol 1e-10, chgtol 1e-15 | -9.2704 | -9.2658 | 9.2984 | 9.2952 | 48 s | 0.12% |
 | both | -9.2718 | -9.2752 | 9.2997 | 9.2898 | 43 s | 0.18% |
-| the bench's, 250 ps step | -9.2948 | -9.2902 | 9.3143 | 9.3244 | 45 s | 0.24% |
-| the bench's, 500 ps step | -9.3708 | -9.3244 | 9.3287 | 9.3418 | 47 s | 1.1% |
+| the first pass's, 250 ps step | -9.2948 | -9.2902 | 9.3143 | 9.3244 | 45 s | 0.24% |
+| the first pass's, 500 ps step | -9.3708 | -9.3244 | 9.3287 | 9.3418 | 47 s | 1.1% |
 
-The first pass kept the bench's settings, as its fast and slow means stood within 0.054% of the
-reference and every easing moved them further. The second pass takes the row "both" (below):
-the times come from runs on a shared machine and are good to about 10%.
+The first pass kept its settings, as its fast and slow means stood within 0.054% of the
+reference and every easing moved them further. The second pass takes the row "both" (second
+pass, below). The times in the table come from runs on a shared machine and are good to about
+10%.
 
 The first pass (commit 6419c22) gave every phase-error figure, pump current and power of the
 whole run of da30954 to the printed digits, and moved the means by up to 0.091% (ss); it took
@@ -313,11 +315,13 @@ build/sim-pfd3-ss`:
 
 - The reset pulse, skew, pump currents and power are unchanged: they come from the power run,
   whose start is the first pass's.
-- At tt the gain figures moved by 0.011% and less. At ss gain_ratio moved by 0.24%, within the
-  solver's own scatter there: the first pass's deck with a 49 ps instead of a 50 ps maximum step
-  in its phase runs gave 1.37490 (-0.37%), and this deck 1.37482; gain_wide stayed within
-  0.014% in all four. The scatter comes from the 0.5 and 1 ps charges (8e-18 and 1.6e-17 C at
-  ss), which differ by about 1.5e-19 C between time grids; at tt it is below 0.02%.
+- At tt the gain figures moved by 0.011% and less, at ss gain_ratio by 0.24%. Both are within
+  the solver's own scatter of gain_ratio: a 49 ps instead of a 50 ps maximum step in the phase
+  runs gave 1.42070 (+0.75%) at tt and 1.37490 (-0.37%) at ss with the first pass's deck, and
+  1.41258 and 1.37482 with this deck (scratch copies of the runs above, phase part only).
+  gain_wide stayed within 0.02% in all eight runs. The scatter comes from the 0.5 and 1 ps
+  errors (linear values 9e-18 and 1.9e-17 C at tt), whose charges differ by up to 5e-19 C
+  between time grids.
 - freq_ratio_min (the slow 10% case at both corners) moved by 0.14% and 0.18%, 0.6% and 0.8% of
   its row's margin (0.21 over 0.7). The late case moved by 0.37% at tt; its ratio to Icp x duty
   is 1.00, far from the least.
