@@ -335,6 +335,12 @@ time points, on a loaded machine): the 29 held runs about 68 s (2.35 s each),
 the frequency cases about 56 s (9.0, 16.6, 6.5, 15.2 and 8.4 s), the power run and operating
 points the rest.
 
+The other corners were not run in full. Scratch copies with the headers of the whole run of
+5b52f44 at ff, sf and fs, clean and with the planted fault, ran the operating points, the power
+run, the held dt = 0 run and one phase error: every operating point ended its gmin stepping, the
+held runs took 661 to 786 time points, and Q(0) / Icp came out 11.58 ps (ff) and 33.85 ps (sf)
+as that run's offset_ps, and 8.01 ps at fs against 8.06.
+
 Planted fault, with this deck: `tests/faults/pfd_no_reset_delay.patch` applied (`patch -p1`)
 to a copy of commit de77da5 in build/fault-pfd, `signoff sim signoff/txclk.toml pfd --corner
 tt -j 1 --out build/sim-fault` there (120 s): dead_zone_ps 0, reset_ps 172.37, gain_ratio
