@@ -66,7 +66,8 @@ xcpi vdd vss su sub sd sdb vr t0 t1 t2 vctrli cp
 
 * The phase errors need these tolerances: a 0.5 ps error carries about 1e-17 C. noopiter: every
 * operating point here ends in gmin stepping (all five corners), so it starts there; with
-* gminfactor=100 the stepping takes about 120 Newton iterations instead of 310, to the same solution.
+* gminfactor=100 the stepping takes about 120 Newton iterations instead of 310, to the same
+* solution.
 .option method=trap reltol=1e-5 abstol=1e-14 chgtol=1e-18 noopiter gminfactor=100
 .control
 * results live in the const plot, which every analysis's plot can see
