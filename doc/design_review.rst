@@ -8,14 +8,15 @@ and low where it costs only time or clarity. A test named here runs in ``make te
 entry says otherwise; an item whose test is not built yet stands on ``signoff/pending``. Figures
 are schematic (transistor schematics with their ``cw_*`` wire estimates) and name their run.
 
-State after the whole sign-off run of 5b52f44 (``bash .ci/run`` in a fresh clone, 8 cores,
-SIGNOFF OPEN): the rows bandwidth, peaking, lock_time and relock_time are met at every corner
-for every N (model); correction and model_agreement are met at all 15 points; acquire and
-settle are met; logic_tests is met (48 cases, none failing). Eight planted faults fail their
-rows, among them iu_from_cgm (bandwidth) and bias_wait_short (logic_tests). Open, each on
-``signoff/pending`` with its figure: locked at N = 8 at tt, ss and sf, loop_gain at ss,
-N = 10, pfd_gain_flat, sink_vds, i2_noise, and the planted fault pfd_no_reset_delay, which
-dead_zone does not catch. DR-4's jitter row is not built.
+State after the whole sign-off run of 64625f2 (``bash .ci/run`` in a fresh clone, 8 cores,
+73.5 minutes, SIGNOFF OPEN): the rows bandwidth, peaking, lock_time and relock_time are met at
+every corner for every N (model); locked, correction, model_agreement and loop_gain are met at
+all 15 points, with the loop bench's whole deck at 100 steps a ring cycle (95.0 ppm worst
+locked, at ss, N = 8; loop gain -6.5 to +7.8% of the model's); acquire and settle are met;
+logic_tests is met (48 cases, none failing). Eight planted faults fail their rows, among them
+iu_from_cgm (bandwidth) and bias_wait_short (logic_tests). Open, each on ``signoff/pending``
+with its figure: pfd_gain_flat, sink_vds, i2_noise, and the planted fault pfd_no_reset_delay,
+which dead_zone does not catch. DR-4's jitter row is not built.
 
 The review of the plan
 ----------------------

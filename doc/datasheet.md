@@ -36,13 +36,13 @@ states, the crossings and the cases of its bench.
 
 | figure | value | source |
 |---|---|---|
-| cold start to lock, every corner, N = 8, 10, 12 | 20.8 to 22.6 us | RTL against the model, model bench (whole run of 5b52f44) |
+| cold start to lock, every corner, N = 8, 10, 12 | 20.8 to 22.6 us | RTL against the model, model bench (whole runs of 5b52f44 and 64625f2) |
 | cold start with a band step after the first count | 25.1 and 26.6 us | RTL against the model, logic bench (run of d546064) |
 | cold start with the bias as slow as row bias_start allows | the same band and counts within one, lock in 20.8 to 21.7 us | RTL against the model, logic bench (run of e65a441) |
-| relock after the reference returns | 3.9 to 4.8 us | RTL against the model, model bench (whole run of 5b52f44) |
-| loop bandwidth and peaking after trim | 1.58 to 1.94 MHz, 1.07 to 1.65 dB | model (whole run of 5b52f44) |
-| transistor loop started in lock, 250 ps reference phase step | -11.3 to -1.2% of the step left after 10 periods (a slight overshoot); within 13.6% of the model; loop gain -14.3 to +5.5% of the model's | schematic, loop bench (whole run of 5b52f44) |
-| acquisition from the preset codes at tt, N = 8, 10, 12 | 0.31 to 8.4 ppm over the last 40 of 200 periods | schematic, acquire bench (whole run of 5b52f44) |
+| relock after the reference returns | 3.9 to 4.8 us | RTL against the model, model bench (whole runs of 5b52f44 and 64625f2) |
+| loop bandwidth and peaking after trim | 1.58 to 1.94 MHz, 1.07 to 1.65 dB | model (whole runs of 5b52f44 and 64625f2) |
+| transistor loop started in lock, 250 ps reference phase step | -11.2 to +0.6% of the step left after 10 periods (a slight overshoot); within 7.0% of the model; loop gain -6.5 to +7.8% of the model's; 2.0 to 95.0 ppm over the 10 periods before the step | schematic, loop bench at 100 steps a ring cycle (whole run of 64625f2) |
+| acquisition from the preset codes at tt, N = 8, 10, 12 | 4.3 to 47.9 ppm over the last 40 of 160 periods | schematic, acquire bench (whole run of 64625f2) |
 
 ## Loop plan
 
@@ -62,7 +62,7 @@ states, the crossings and the cases of its bench.
 | bias | beta-multiplier constant-gm core on rppd with start-up and en clamps; three cascoded 10 uA sinks | start within 1% in 0.08 to 0.16 us; sink 7.1 (sf) to 15.0 uA (fs); 0.03 mW |
 | vtoi | I2 = Vrep/Rv + vctrl/Rc: PMOS \|Vtp\| replica across Rv (rppd) filtered at 40 kHz (rppd, cmim), fast-settle switch fs; vctrl across Rc | vctrl to I2 bandwidth 123 to 214 MHz; settle 0.005 to 0.18% at 2.5 us; I2 noise 1.14e-7 to 1.34e-7 /rtHz at 1 MHz with the ring's sinks (budget 2.5e-8, open); A2's pair keeps 0.14 to 0.28 V (whole run of 5b52f44) |
 | vco_core | three differential regenerative delay elements (two C2MOS inverters cross-coupled, input devices at the rails, I2 sinks and I1 sources switched by the inputs), bank of 6 fF cmim units on every latch node | 16 bands over 162 to 1010 MHz across corners; steps 4 to 9.5%; ring ~0.25 mW at 478 MHz (tt) |
-| pfd | reference buffer; three-state PFD of two flops that hold their state until reset, a NOR and a two-inverter reset delay; matched up/upb/dn/dnb | detects frequency: fb 10% fast or slow gives -9.27 / +9.31 uA mean pump current, 15 ns late +11.19 uA, reset pulse 218 ps, 0.022 mW (pfd bench at tt, run of 4ca8d47); dead zone 0 ps at every corner (whole run of 5b52f44) |
+| pfd | reference buffer; three-state PFD of two flops that hold their state until reset, a NOR and a two-inverter reset delay; matched up/upb/dn/dnb | detects frequency: fb 10% fast or slow gives -9.27 / +9.30 uA mean pump current, 15 ns late +11.15 uA, reset pulse 218 ps, 0.022 mW (pfd bench at tt, whole run of 64625f2); dead zone 0 ps at every corner (whole run of 5b52f44) |
 | cp | current steering with cascoded units, trim groups of 1, 2, 4 units switched at their gates; dummy node held at vctrl by a unity-gain amplifier | mismatch 0.5 to 1.6% over codes and window; 0.09 to 0.15 mW |
 | lf | series R and C1, shunt C2; preset ladder powered only while a preset is selected; always-on vr string | presets settle in 0.08 to 0.18 us; leakage on vctrl at 125 C about 6 nA |
 | div2 | input buffer and a TSPC divide-by-2; an identical div2 on on is the equal dummy (DR-10) | with div456: divides right up to 2769 MHz (ss) |

@@ -331,8 +331,16 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   duty bench took 36 to 60 s").
 - **The whole sign-off run took 92.5 minutes on 8 cores, over the project's 75.** Cause: 15
   transistor loop runs of 15 to 20 minutes, and the fault check, which reran the mux bench
-  (2.6 to 3.9 minutes a run) one run after another at all 15 points. Open (signoff/pending,
-  ci_time).
+  (2.6 to 3.9 minutes a run) one run after another at all 15 points. Mended later (the entry
+  below).
+- **The whole sign-off run took 95 minutes on 8 cores in the run of 5b52f44, over the project's
+  75** (rows 71.6 minutes, ended by the three acquire runs, then 22.4 minutes of planted
+  faults). Fix: the model and loop benches measure only the bands their search reads (the same
+  figures, the model's notes), acquire and settle 160 periods (acquisition), the duty bench 3
+  transients a run (obuf, omux, odrv) and the pfd bench from a held start (pfd). The loop bench
+  at 100 steps a ring cycle (model) took back part of it. The whole run of 64625f2 took 73.5
+  minutes: rows 56.7, faults 16.0 (the model bench at five corners for iu_from_cgm), 427
+  run-minutes, of which the 15 loop runs are 227.
 - **Three planted faults did not apply in the CI run after the inline reasons were added
   (div456_ratio_decode, i2_from_cgm, pfd_no_reset_delay: "1 out of 1 hunk FAILED").** Cause:
   each patch carries the netlist's lines as context, and the commit that put a reason beside

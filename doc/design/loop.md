@@ -344,6 +344,40 @@ C --at ratio=N -j 1 --out build/sim-plates-C-N` (run folders not kept):
 Rows correction and model_agreement are met at all 15 points; loop_gain misses at ss, N = 10
 and locked at N = 8 at tt, ss and sf (the design failures, model).
 
+## The loop bench at 100 steps a ring cycle
+
+At 50 steps a cycle every ring edge carries a few ps of integration error in a pattern that
+beats with the reference, which bent the locked window and the fitted step (the design
+failures, model). The bench now runs its free, align and locked decks at 100 steps a cycle;
+the ring curves and the acquire bench stay at 50. At tt, N = 8 the figures against 200 steps
+a cycle: locked 41.90 against 17.00 ppm, loop_gain_err_pct +2.50 against +0.31, step_error_pct
+4.26 against 3.39, so locked still carries about 25 ppm of integration error at 100 steps.
+Point by point (tt, N = 8 and 12 and ss, N = 10 on a copy of c973b67 with the step changed,
+the other twelve on 08597cb; `signoff sim signoff/txclk.toml loop --corner C --at ratio=N -j 1`,
+run folders not kept):
+
+| corner, N | freq_error_ppm (locked) | step_left_pct | step_error_pct | loop_gain_err_pct | spur_dbc |
+|---|---|---|---|---|---|
+| ss, 8 | 95.01 | -4.69 | 6.31 | -6.50 | -70.00 |
+| ss, 10 | 70.30 | -8.87 | 6.06 | -4.33 | -72.99 |
+| ss, 12 | 76.52 | -3.17 | 5.83 | -4.90 | -82.48 |
+| sf, 8 | 9.30 | -1.94 | 4.99 | -5.76 | -52.16 |
+| sf, 10 | 42.06 | -4.94 | 6.41 | -4.80 | -57.09 |
+| sf, 12 | 57.21 | -9.40 | 5.27 | -3.24 | -60.83 |
+| tt, 8 | 41.90 | -4.20 | 4.26 | 2.50 | -61.66 |
+| tt, 10 | 8.52 | 0.64 | 5.94 | -4.24 | -58.49 |
+| tt, 12 | 10.32 | -5.13 | 4.30 | -0.75 | -65.08 |
+| ff, 8 | 2.03 | -11.23 | 6.99 | 5.87 | -67.17 |
+| ff, 10 | 3.45 | -5.21 | 5.36 | 4.49 | -65.44 |
+| ff, 12 | 2.12 | -9.44 | 3.36 | 2.24 | -74.65 |
+| fs, 8 | 2.65 | -1.80 | 3.33 | 1.30 | -66.45 |
+| fs, 10 | 0.91 | -8.02 | 3.67 | 1.03 | -62.59 |
+| fs, 12 | 27.44 | -7.07 | 6.81 | 7.82 | -76.48 |
+
+Rows locked, correction, model_agreement and loop_gain are met at all 15 points. The ss
+corner holds the highest locked figures (70 to 95 ppm), within the step's remaining error of
+the limit at N = 8; a 200-step run there was not made.
+
 ## Started-locked run: evidence for its length and start
 
 Moved from the header of benches/loop.py, as written when that script was the loop bench; the loop bench is now benches/model.py loop.
@@ -437,8 +471,8 @@ acquisition).
 
 | bench | oscillator and dividers | PFD, pump, filter, bias | corners | run at tt, N = 12 |
 |---|---|---|---|---|
-| acquire | transistors (the whole deck) | transistors | tt | about 40 min |
-| settle | phase integrator f(vctrl) fitted to the ring's transistors; fb from the phase / N, delayed by the measured divider delay | transistors | all | about 7 min |
+| acquire | transistors (the whole deck) | transistors | tt | 24.6 min (whole run of 64625f2) |
+| settle | phase integrator f(vctrl) fitted to the ring's transistors; fb from the phase / N, delayed by the measured divider delay | transistors | all | 4.3 min (whole run of 64625f2) |
 
 Figures: freq_error_ppm over the last 40 reference periods (loopmeas), lock_us (the time from
 the first compared edge after which ckf - ckr stays within 50 ps of its mean over those 40
