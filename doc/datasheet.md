@@ -126,6 +126,10 @@ time-out, 5 band error, 6 no reference, 7 loss of lock).
 - The band bank's switched-off capacitors leave their bottom plates floating, so the ring runs
   up to 0.1% slow for microseconds after a start; the plate bias is not built (design
   failures, vco_core and vtoi).
-- Started in lock, the transistor loop at N = 8 reads 107 to 121 ppm over the 10 periods
-  before the phase step at tt, ss and sf (row locked, open), and its fitted loop gain lies
-  14.3% under the model's at ss, N = 10 (row loop_gain, open).
+- Started in lock, the transistor loop reads up to 95.0 ppm over the 10 periods before the
+  phase step (ss, N = 8, against 100; whole run of 64625f2). At 100 steps a ring cycle about
+  25 ppm of that figure may still be integration error (200 steps read 17.0 against 41.9 ppm
+  at tt, N = 8; design failures, model); ss was not run at 200 steps.
+- The model's divider delay is the mean over every fb edge of its run, including the first,
+  which comes from the divider's start state: at N = 10 and 12 it reads 490.2 ps where the
+  steady edges give 494.3 ps (tt, model bench; design failures, model).

@@ -594,6 +594,14 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
     50 steps moved loop_gain_err_pct from -2.14 to +4.19 at tt, N = 12 and from -14.25 to
     -11.95 at ss, N = 10, and locked from 3.06 to 17.57 and 66.69 to 34.59 ppm, for 20% fewer
     iterations. Not taken: the figures move by more than the rows' margins.
+- **OPEN: the model's divider delay counts the divider's start edge.** Found reading the div
+  waveforms of the whole run of 5b52f44 (model bench, tt): at N = 10 and 12 the first fb edge,
+  1.55 ns into the run, lies 478 ps after its ck edge, the steady ones 494.3 ps, and the bench
+  takes the mean of all, 490.2 ps (N = 8: 494.3 ps, its first edge is a steady one). Cause:
+  that edge comes from the divider's start state, not from a division. Fix, not made in this
+  release (it moves every model and loop figure and needs a whole CI run): the mean over the
+  edges after the first, in a run of 56 ns instead of 80. The 4 ps is 0.02% of a reference
+  period.
 
 ## logic
 

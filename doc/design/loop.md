@@ -341,8 +341,9 @@ C --at ratio=N -j 1 --out build/sim-plates-C-N` (run folders not kept):
 | fs, 10 | 44.13 | -11.29 | 8.86 | -2.89 |
 | fs, 12 | 18.07 | -10.71 | 10.45 | 5.52 |
 
-Rows correction and model_agreement are met at all 15 points; loop_gain misses at ss, N = 10
-and locked at N = 8 at tt, ss and sf (the design failures, model).
+In these runs (50 steps a ring cycle) rows correction and model_agreement are met at all 15
+points; loop_gain misses at ss, N = 10 and locked at N = 8 at tt, ss and sf (the design
+failures, model). The next section gives the present bench's figures.
 
 ## The loop bench at 100 steps a ring cycle
 
