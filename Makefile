@@ -7,22 +7,39 @@
 SHELL := /bin/bash
 CONFIG := signoff/txclk.toml
 RATIO ?= 12
-PYTHON ?= python3
+
+# an empty or missing HOME gets one of its own under build/ (pip, matplotlib and cocotb write there)
+ifeq ($(shell test -n "$$HOME" -a -w "$$HOME" && echo ok),)
+export HOME := $(abspath build/home)
+$(shell mkdir -p build/home)
+endif
+
+# python packages in a venv of the clone, made from requirements.txt when missing; every
+# target runs with it first on PATH, so the benches that signoff starts find it too
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: sim test unit signoff pending plots logic crossings
 
-sim:
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+sim: $(VENV)/ready
 	@case "$(RATIO)" in 8|10|12) ;; *) echo "make sim: RATIO=$(RATIO) is not a ratio of this PLL (8, 10 or 12)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) loop --corner tt --at ratio=$(RATIO)
 
 test: unit signoff
 
-unit:
+unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # The sign-off run: only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
 # item stands on signoff/pending, which is printed first. FAIL or ERROR fails the target.
-signoff: pending
+signoff: pending $(VENV)/ready
 	@mkdir -p build
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@verdict=$$(tail -n 1 build/signoff.log); \
@@ -35,15 +52,15 @@ pending:
 
 # From the last whole sign-off run (make test): plots and the README's generated tables.
 RUN := build/signoff/txclk
-plots:
+plots: $(VENV)/ready
 	$(PYTHON) tools/plot_tuning.py $(RUN)/spec/vco/tt_temp_-40/tuning.csv $(RUN)/spec/vco/tt_temp_125/tuning.csv -o doc/plots/tuning_tt.png
 	$(PYTHON) tools/plot_acquire.py $(RUN)/spec/acquire/tt_ratio_12 -o doc/plots/acquire_tt_n12.png
 	$(PYTHON) tools/plot_step.py $(RUN)/spec/loop/tt_ratio_12/step.txt --title "tt, N = 12" -o doc/plots/step_tt_n12.png
 	$(PYTHON) tools/results.py $(RUN)
 	$(PYTHON) tools/bench_times.py $(RUN)/spec
 
-logic:
+logic: $(VENV)/ready
 	signoff sim $(CONFIG) logic --corner tt
 
-crossings:
+crossings: $(VENV)/ready
 	benches/crossings.sh
