@@ -77,6 +77,17 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   3. A PMOS switch from the node, gated by the complementary input: 0.006 V at 187 MHz: its
      Vsg is the node less the falling input, so it starves I2 while both move.
   The design keeps the first cut's switch and sink; the row stays open with its best figure.
+- **OPEN, next attempt recorded: the I2 sink starts every fall in triode.** The review of the
+  logic, model and corners landing (design review, case R3-7) ran the bare ring at tt, band 0,
+  at the top of the control window: the sink's drain sits at 0.000 V for 60% of the period and
+  rises only to 0.003 to 0.10 V while the latch node falls from 1.21 to 0.99 V, the part of the
+  fall that sets the delay. Cause: the sink sits under its input switch, so its drain collapses
+  to vss while the switch is off, and the previous stage's edge shares the control of the delay
+  with I2. Next attempt, once the whole specification stands (the architecture, Frequency and
+  control plan): the sink's drain held near 0.25 V while the switch is off by a follower shared
+  by a stage's two sinks, and I2 cut at vn2 instead of by a footer. The I2 noise budget is to be
+  derived again from the jitter bench before more current is spent on it (i2_noise). Not
+  attempted in this release; sink_vds stays on the pending list with its three attempts.
 - **The vtoi bench left the ring's sinks out of i2_noise.** Fix: it reads the measured
   sink's drain current noise (a noiseless 100 ohm in its drain), which holds vtoi's noise
   through the sink's gm and the sink's own noise. With the A2 repair: 1.24e-7 at 1 MHz, tt
@@ -145,6 +156,16 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   up and dn at vdd/2. Both parts shrink as the pulse grows: two more reset-delay inverters
   (pulse 275 ps, scratch) give 1.23 / 0.98, over the architecture's 250 ps budget for the
   reset pulse, so not taken. The design keeps the first cut's steering; the row stays open.
+- **OPEN, next attempt recorded: the detector's near-lock gain comes from the PFD, not the
+  pump.** The review of the logic, model and corners landing (design review, case R3-6) found
+  that the PFD alone gives 1.29 of the 1.41 gain ratio at tt, while each of the three attempts
+  above changed the pump. Causes it names: the reset NOR's series pair kicks nd as the reset
+  starts, dn's output stage is 0.8 of up's (set so that the pulse widths match at zero phase,
+  not so that they move alike), and the middle node of each flop's set stack floats while the
+  clock is low. Next attempt, once the whole specification stands: a symmetric reset gate, the
+  clocked device above the data device in the set stack, and equal output stages on up and dn.
+  Not attempted in this release; pfd_gain_flat stays on the pending list with its three
+  attempts.
 
 ## lf
 
