@@ -112,6 +112,9 @@ and best figure.
                         # with its phase step against the fitted model (RATIO=8 or 10 for the others)
     make test           # the tests, as CI runs them: the unit tests, then `signoff run signoff/txclk.toml`
 
+Both commands set themselves up in a fresh clone: the first run makes a Python venv under
+`build/venv` from `requirements.txt` (a minute), and an empty HOME is replaced by `build/home`.
+
 `make plots` remakes the plots and generated tables after `make test`; `make logic` runs the
 cocotb bench alone; `make crossings` runs the corner crossings, outside CI.
 
@@ -120,9 +123,10 @@ cocotb bench alone; `make crossings` runs the corner crossings, outside CI.
 - `signoff`, this machine's tested sign-off command (`signoff run signoff/txclk.toml`); its last
   line is its verdict, and only SIGNOFF PASS is signed off.
 - ngspice 45 with the kit's OSDI models and the IHP SG13G2 kit under `$PDK_ROOT`; Icarus Verilog
-  13 (`iverilog`, `vvp`); g++; GNU make and patch; Python 3 with the packages in
-  `requirements.txt` (numpy, scipy, control, cocotb, pytest, matplotlib), which `.ci/run`
-  installs in a venv.
+  13 (`iverilog`, `vvp`); g++; GNU make and patch; Python 3 with venv and the packages in
+  `requirements.txt` (numpy, scipy, control, cocotb, pytest, matplotlib), which make installs
+  in `build/venv`. `.ci/run` installs the Debian packages that are missing, checks the tools and
+  calls `make test`.
 
 ## Bench times
 
