@@ -2,6 +2,7 @@ txclk_pkg.sv
 txclk_sync.sv
 txclk_reset_sync.sv
 txclk_handshake.sv
+txclk_delay.sv
 txclk_window.sv
 txclk_trim.sv
 txclk_refmon.sv

@@ -119,10 +119,11 @@ module txclk_ctrl
   logic       stop_toggle;
   logic       gap_toggle;
   logic       ref_ok;
+  logic       one_fall_r;
 
   txclk_refmon u_refmon (
     .fb(fb), .fb_rst_n(fb_rst_n), .refo(refo), .ref_rst_n(ref_rst_n), .dn(dn),
-    .ref_ok(ref_ok), .fb_gray(fb_gray), .lor(lor), .pump_stop(pump_stop),
+    .ref_ok(ref_ok), .one_fall(one_fall_r), .fb_gray(fb_gray), .lor(lor), .pump_stop(pump_stop),
     .stop_toggle(stop_toggle), .gap_toggle(gap_toggle));
 
   // fb observations in the reference domain, on refo's falling edge
@@ -173,6 +174,13 @@ module txclk_ctrl
     .ring_stopped(ring_stopped_r), .fast_settle(fast_settle_r), .trim_done(trim_done_r),
     .lock(lock_r), .lol_toggle(lol_toggle_r), .error_toggle(error_toggle_r),
     .ref_ok(ref_ok), .count(count_r));
+
+  // the pump stops at one starved fb fall in LOCKED and HOLDOVER (txclk_refmon)
+  always_ff @(posedge refo or negedge ref_rst_n)
+    if (!ref_rst_n)
+      one_fall_r <= 1'b0;
+    else
+      one_fall_r <= state_r == S_LOCKED || state_r == S_HOLDOVER;
 
   // status: reference to pclk
   localparam int STATUS = 19;

@@ -690,3 +690,108 @@ async def trim_rule_matches_model(dut):
     seq.count_lo.value = Release()
     seq.count_hi.value = Release()
     assert not misses, f"{len(misses)} misses: {misses[:5]}"
+
+
+# ---- the held output after a loss of reference (the row holdover)
+
+def record_holdover(record):
+    """One holdover case's figures, for tb/logic.py (TXCLK_HOLDOVER, one JSON line a case)."""
+    import json
+    import os
+    path = os.environ.get("TXCLK_HOLDOVER")
+    if path:
+        with open(path, "a") as out:
+            out.write(json.dumps(record) + "\n")
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss", "ff"], ratio=[8, 12], high=[False, True])
+async def holdover(dut, corner, ratio, high):
+    """Locked, the reference stopped (held low or high) for 3 us: the pump stops before lor,
+    and the held ring's mean frequency over the loss against N x 40 MHz, the time from the
+    last reference rise to the stop and the model's dn pulse are recorded for the row
+    holdover."""
+    from cocotb.triggers import FallingEdge, RisingEdge
+    from cocotb.utils import get_sim_time
+    from txclk_env import held_error_pct
+    bench = Bench(dut, corner=corner, ratio=ratio)
+    await bench.start()
+    await cold_lock(bench)
+    await Timer(2, "us")
+    assert bench.locked(), "lock lost before the reference stopped"
+    start, end = stop_reference(bench, 3, high)
+    samples, marks = [], {}
+
+    def watch(plant):
+        if start <= plant.t <= end:
+            samples.append((plant.loop.t, float(plant.loop.x[2])))
+    bench.plant.on_step.append(watch)
+
+    async def first(trigger, key):
+        await trigger
+        marks[key] = get_sim_time("ps")
+
+    await Timer(start - bench.now(), "ps")
+    last_rise = max(r for r in bench.plant.ref_rises if r < start)
+    cocotb.start_soon(first(RisingEdge(dut.u_refmon.pump_stop), "stop"))
+    cocotb.start_soon(first(RisingEdge(dut.lor), "lor"))
+    # dn rises at the first fb rise with no reference edge and falls when the pump stops
+    cocotb.start_soon(first(RisingEdge(dut.dn), "dn_rise"))
+    cocotb.start_soon(first(FallingEdge(dut.dn), "dn_fall"))
+    await Timer(end - bench.now() + 12_500, "ps")
+
+    assert "stop" in marks and "lor" in marks, f"pump stop or lor missing: {marks}"
+    assert marks["stop"] < marks["lor"], "the pump stopped only with lor"
+    assert "dn_rise" in marks and marks.get("dn_fall", end) > marks["dn_rise"], f"dn {marks}"
+    pct = held_error_pct(samples, ratio)
+    record = {"case": f"{corner} N={ratio} {'high' if high else 'low'}", "corner": corner,
+              "ratio": ratio, "high": high, "pct": pct,
+              "stop_ns": (marks["stop"] - last_rise) / 1000,
+              "dn_ns": (marks["dn_fall"] - marks["dn_rise"]) / 1000}
+    record_holdover(record)
+    dut._log.info("held %+.3f%%, stop %.2f ns after the last reference rise, dn %.2f ns in the "
+                  "model, vctrl %.3f V", pct, record["stop_ns"], record["dn_ns"], bench.vctrl())
+    assert int(dut.lor.value) == 1 and int(dut.pfd_en.value) == 0
+
+
+# ---- a reference edge at fb's falling edge with the ring fast (the design review, R3-9)
+
+@cocotb.test()
+@cocotb.parametrize(fast=[2, 5, 10])
+async def ref_edge_at_fb_fall(dut, fast):
+    """ACQUIRE with manual codes, fb at a fixed period 2, 5 or 10% fast and a three-state PFD
+    with the tt fit's reset: a reference rise placed from 300 ps before to 300 ps after an fb
+    fall in 10 ps steps, each a few fb periods into its own run: the pump never stops and lor
+    never rises."""
+    from cocotb.clock import Clock
+    from cocotb.triggers import RisingEdge
+    from txclk_env import Apb, FastRing
+    ring = FastRing(dut, fast, load_fit("tt").reset_s)
+    apb = Apb(dut)
+    dut.presetn.value = 0
+    cocotb.start_soon(Clock(dut.pclk, 20_000, "ps").start())
+    offsets = list(range(-300, 301, 10))
+    task = cocotb.start_soon(ring.run(get_sim_time_ps() + 5_000_000, offsets))
+    await Timer(100, "ns")
+    dut.presetn.value = 1
+    await ClockCycles(dut.pclk, 4)
+    assert not await apb.write(CTRL, 0x0001 | 0x0004 | 0x0020 | 0x0040 | 2 << 3)
+    stops = []
+
+    async def watch(signal):
+        while True:
+            await RisingEdge(signal)
+            stops.append((signal._name, get_sim_time_ps()))
+    cocotb.start_soon(watch(dut.u_refmon.pump_stop))
+    cocotb.start_soon(watch(dut.lor))
+    await task
+    states = {s for _, s, _ in ring.seen}
+    assert len(ring.seen) == len(offsets), f"{len(ring.seen)} targets of {len(offsets)} driven"
+    assert states == {"ACQUIRE"} and all(en for _, _, en in ring.seen), \
+        f"not in ACQUIRE with the PFD on at every target: {sorted(states)}"
+    assert not stops, f"stopped at {stops[:4]}"
+
+
+def get_sim_time_ps():
+    from cocotb.utils import get_sim_time
+    return int(get_sim_time("ps"))

@@ -404,3 +404,99 @@ def check_locked(bench, ratio=None, label="", manual=None):
 
 def us(ps_value):
     return ps_value / 1e6 if ps_value is not None else math.nan
+
+
+def held_error_pct(samples, ratio, fref=FREF):
+    """The held output's mean frequency over samples [(t_s, theta)] (theta the ring's phase in
+    cycles) against N fref, in % (negative when slow)."""
+    if len(samples) < 2:
+        raise ValueError(f"{len(samples)} phase samples over the loss")
+    (t0, theta0), (t1, theta1) = samples[0], samples[-1]
+    if not t1 > t0:
+        raise ValueError(f"phase samples span {t1 - t0} s")
+    if not theta1 > theta0:
+        raise ValueError("the ring's phase did not advance over the loss")
+    return 100 * ((theta1 - theta0) / (t1 - t0) / (ratio * fref) - 1)
+
+
+class FastRing:
+    """A stand-in for the analog top with fb at a fixed period and a three-state PFD of the
+    fit's reset time: the reference runs at 40 MHz, and each target places one reference rise
+    a given offset after an fb fall (negative: before it), a few fb periods into its own run;
+    between runs one fb low phase is stretched to take the next run's phase."""
+
+    def __init__(self, dut, fast_pct, reset_s, lead=5, tail=3):
+        self.dut = dut
+        self.t_fb = int(round(REF_PS / (1 + fast_pct / 100)))
+        self.reset_ps = ps(reset_s)
+        self.lead, self.tail = lead, tail
+        self.up = self.dn = 0
+        self.reset_at = None
+        self.targets = []        # (fb fall, reference rise) of each run
+        self.seen = []           # (fb fall, sequencer state, pfd_en) at each run's target
+        dut.refo.value = 0
+        dut.fb.value = 0
+        dut.dn.value = 0
+        dut.sel_pll.value = 0
+
+    def _schedule(self, t0, t1, offsets):
+        """Edges from t0: free running to t1, then one run for each offset."""
+        refs = []
+        first = (t0 // REF_PS + 1) * REF_PS
+        fb, half = [], self.t_fb // 2
+        t = t0 + REF_PS // 4
+        while t + self.t_fb < t1:
+            fb.append(t)
+            t += self.t_fb
+        for offset in offsets:
+            r = ((t + (self.lead + 2) * self.t_fb) // REF_PS + 1) * REF_PS
+            rise = r - offset - half - self.lead * self.t_fb
+            start = fb[-1] + self.t_fb if fb else t
+            if rise < start:
+                rise += REF_PS * -(-(start - rise) // REF_PS)
+                r = rise + offset + half + self.lead * self.t_fb
+            for k in range(self.lead + 1 + self.tail):
+                fb.append(rise + k * self.t_fb)
+            self.targets.append((rise + self.lead * self.t_fb + half, r))
+            t = fb[-1] + self.t_fb
+        end = t + REF_PS
+        refs = list(range(first, end, REF_PS))
+        events = [(r, 2, "refo", 1) for r in refs] + [(r + REF_PS // 2, 2, "refo", 0) for r in refs]
+        events += [(f, 1, "fb", 1) for f in fb] + [(f + half, 1, "fb", 0) for f in fb]
+        return sorted(events), end
+
+    async def run(self, t1, offsets):
+        """Drive the edges; the PFD follows pfd_en as the DUT drives it."""
+        dut = self.dut
+        events, end = self._schedule(int(get_sim_time("ps")), int(t1), offsets)
+        falls = {f for f, _ in self.targets}
+        heapq.heapify(events)
+        while events:
+            te, _, name, level = heapq.heappop(events)
+            now = get_sim_time("ps")
+            if te > now:
+                await Timer(te - now, "ps")
+            enabled = int(dut.pfd_en.value) == 1 if dut.pfd_en.value.is_resolvable else False
+            if name == "reset":
+                if self.reset_at == te:
+                    self.reset_at = None
+                    self.up = self.dn = 0
+            else:
+                getattr(dut, name).value = level
+                if name == "fb" and not level and te in falls:
+                    state = dut.u_seq.state.value
+                    self.seen.append((te, STATES[int(state)] if state.is_resolvable else "X",
+                                      enabled))
+                if level and enabled and self.reset_at is None:
+                    if name == "refo":
+                        self.up = 1
+                    else:
+                        self.dn = 1
+                if not enabled:
+                    self.up = self.dn = 0
+                    self.reset_at = None
+                if self.up and self.dn and self.reset_at is None:
+                    self.reset_at = te + self.reset_ps
+                    heapq.heappush(events, (self.reset_at, 0, "reset", 0))
+            dut.dn.value = self.dn
+        return end

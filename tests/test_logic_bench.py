@@ -90,3 +90,115 @@ def test_reference_started_late():
     ref.start(110_000)
     rises, falls = ref.edges(100_000, 160_000)
     assert rises == [110_000, 135_000, 160_000] and falls == [122_500, 147_500]
+
+
+# ---- the holdover figure
+
+from txclk_env import FREF, REF_PS, FastRing, held_error_pct  # noqa: E402
+
+
+def ring_samples(f_hz, t0=1e-6, span=3e-6, n=241):
+    return [(t0 + span * k / (n - 1), 5.0 + f_hz * span * k / (n - 1)) for k in range(n)]
+
+
+@pytest.mark.parametrize("ratio", [8, 12])
+def test_held_error_known_answer(ratio):
+    assert held_error_pct(ring_samples(ratio * FREF * 0.9876), ratio) == pytest.approx(-1.24)
+    assert held_error_pct(ring_samples(ratio * FREF * 1.02), ratio) == pytest.approx(2.0)
+    assert held_error_pct(ring_samples(ratio * FREF), ratio) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_held_error_takes_the_ring_not_fb():
+    # the ring at 8 x 40 MHz read as N = 12 is a third slow, not on frequency
+    assert held_error_pct(ring_samples(8 * FREF), 12) == pytest.approx(-100 / 3)
+
+
+@pytest.mark.parametrize("samples", [[], [(1e-6, 0.0)], [(2e-6, 0.0), (1e-6, 5.0)],
+                                     [(1e-6, 5.0), (2e-6, 5.0)]])
+def test_held_error_refuses_bad_samples(samples):
+    with pytest.raises(ValueError):
+        held_error_pct(samples, 8)
+
+
+def record(case, pct):
+    return {"case": case, "pct": pct, "stop_ns": 52.0, "dn_ns": 37.5}
+
+
+NAMES = [f"holdover/corner={c}/ratio={n}/high={h}" for c in ("tt", "ss", "ff")
+         for n in (8, 12) for h in (False, True)]
+
+
+def figures(lines):
+    return [float(line.split("=")[1]) for line in lines if line.startswith("holdover_pct =")]
+
+
+def test_holdover_lines_print_magnitudes_in_order():
+    records = [record(f"case {k}", pct) for k, pct in enumerate([-2.5, 1.0] + [0.5] * 10)]
+    assert figures(logic.holdover_lines(records, NAMES, True)) == [2.5, 1.0] + [0.5] * 10
+    records[0]["pct"], records[1]["pct"] = 1.0, -2.5
+    assert figures(logic.holdover_lines(records, NAMES, True)) == [1.0, 2.5] + [0.5] * 10
+
+
+def test_holdover_lines_missing_case_fails():
+    records = [record(f"case {k}", -1.0) for k in range(11)]
+    with pytest.raises(SystemExit):
+        logic.holdover_lines(records, NAMES, True)
+    with pytest.raises(SystemExit):
+        logic.holdover_lines(records, NAMES[:11] + ["cold_start/corner=tt/ratio=8"], True)
+
+
+def test_holdover_lines_filtered_run():
+    assert logic.holdover_lines([], ["cold_start/corner=tt/ratio=8"], False) == []
+    assert figures(logic.holdover_lines([record("a", -1.5)], NAMES[:1], False)) == [1.5]
+    with pytest.raises(SystemExit):
+        logic.holdover_lines([], NAMES[:1], False)
+
+
+def test_holdover_lines_nan_or_twice_fails():
+    with pytest.raises(SystemExit):
+        logic.holdover_lines([record("a", float("nan"))], NAMES[:1], False)
+    with pytest.raises(SystemExit):
+        logic.holdover_lines([record("a", 1.0), record("a", 1.0)], NAMES[:2], False)
+
+
+def test_holdover_records_garbled_fails(tmp_path):
+    path = tmp_path / "holdover.jsonl"
+    path.write_text('{"case": "a", "pct": -1.2, "stop_ns": 52, "dn_ns": 37.5}\n{"case": "b", "pct"\n')
+    with pytest.raises(SystemExit):
+        logic.holdover_records(path)
+    path.write_text('{"case": "a", "pct": "low", "stop_ns": 52, "dn_ns": 37.5}\n')
+    with pytest.raises(SystemExit):
+        logic.holdover_records(path)
+    assert logic.holdover_records(tmp_path / "none.jsonl") == []
+
+
+# ---- the fast ring stand-in's runs
+
+class Pin:
+    value = 0
+
+
+class Dut:
+    refo = fb = dn = sel_pll = Pin()
+
+
+@pytest.mark.parametrize("fast", [2, 5, 10])
+def test_fast_ring_places_each_reference_rise(fast):
+    ring = FastRing(Dut(), fast, 2e-10)
+    offsets = [-300, -10, 0, 10, 300]
+    events, end = ring._schedule(1_000_000, 3_000_000, offsets)
+    rises = [t for t, _, n, lv in events if n == "refo" and lv == 1]
+    fb_rises = [t for t, _, n, lv in events if n == "fb" and lv == 1]
+    fb_falls = [t for t, _, n, lv in events if n == "fb" and lv == 0]
+    assert ring.t_fb == round(REF_PS / (1 + fast / 100))
+    assert len(ring.targets) == len(offsets)
+    for (fall, rise), offset in zip(ring.targets, offsets):
+        assert rise - fall == offset
+        assert fall in fb_falls and rise in rises
+        # fast before the target: the lead fb periods are the fixed period
+        k = fb_rises.index(fall - ring.t_fb // 2)
+        assert fb_rises[k] - fb_rises[k - ring.lead] == ring.lead * ring.t_fb
+    # never a fb period shorter than the fast one, the reference at 40 MHz throughout
+    assert min(b - a for a, b in zip(fb_rises, fb_rises[1:])) == ring.t_fb
+    assert set(b - a for a, b in zip(rises, rises[1:])) == {REF_PS}
+    assert end > fb_rises[-1]
