@@ -729,6 +729,25 @@ case.
   counts between 47.8 and 49.2 (N = 10: x0.9915, N = 8: x1.006), and fails when no scale within
   5% does.
 
+- **The held clock ran 3.8% low after a lost reference (the design review, R3-5).** Locked at
+  N = 8, dn and the reference edge count each passed a two-flop synchroniser on fb's falling
+  edge before a rule of dn high at two successive falls, so the pump stopped 112 to 125 ns after
+  the last edge and vctrl fell from 0.547 to 0.230 V, against DR-6's 3%. Cause: each
+  synchroniser added an fb period, and the two-fall rule a third, where in lock neither input
+  moves near fb's fall. Fix: one flop on fb's fall samples dn beside a gray marker of refo
+  delayed past dn's reset, the rule acts at the next rise, and one starved fall stops the pump
+  in LOCKED and HOLDOVER; the pump now stops about 52 ns after the last reference rise and the
+  held clock is 1.10 to 1.73% low over the twelve holdover cases (the logic's reference manual,
+  Loss of reference). A two-flop synchroniser on dn alone with the one-fall rule gave 2.03 to
+  2.91%, so the planted fault puts R3-5's whole detector back.
+- **A one-bit toggle as the reference marker raised lor in the band search.** The first draft
+  of the new detector marked reference edges with a toggle; in the holdover cases at ss, N = 12
+  the cold start went from BAND_SEARCH to HOLDOVER seven times and then to ERROR, with the
+  reference running. Cause (read from the states, not traced in a waveform): a slow trial band
+  gives fb periods that hold two reference edges, and the toggle comes back to its value and
+  reads as none. Fix: the marker is a 3-bit gray count, as the synchronised count before it
+  was; the case then locked.
+
 ## acquisition
 
 - **Phase steps of 8 to 24 ps in one period, and output edges that moved 9 to 12 ps near a

@@ -14,7 +14,8 @@ bus's pclk. The C bring-up code in `sw/` drives it through the registers, and th
 | txclk_seq | refo | sequencer, band search, trim sequence, lock detector |
 | txclk_window | refo | one fb count window, discarded on a pump stop or a reference gap |
 | txclk_trim | none | reserve rule and gain trim rule (combinational) |
-| txclk_refmon | fb (refo for its edge counter) | fb edge counter, pump stop, gap and loss-of-reference detector |
+| txclk_refmon | fb (delayed refo for its reference marker) | fb edge counter, pump stop, gap and loss-of-reference detector |
+| txclk_delay | none | refo delayed past the PFD's reset of dn (kit delay cells in synthesis) |
 | txclk_sync, txclk_reset_sync, txclk_handshake | any | two-flop synchroniser, reset release, four-phase handshake |
 | txclk_pkg | none | state codes, register offsets, masks |
 
@@ -84,18 +85,62 @@ then goes to OFF, which drops vco_en and bias_en.
 
 ## Loss of reference
 
-The detector runs on fb, which keeps running on the held vctrl. It observes a 3-bit gray count
-of refo edges and the PFD's dn on fb's falling edge, through two-flop synchronisers, so every
-observation lies half a period from the aligned rising edges and each event is seen one fb
-period after it happens.
+The detector runs on fb, which keeps running on the held vctrl. At each fb falling edge one flop
+samples dn, and one flop a bit samples a 3-bit gray count of reference edges, the marker. The
+marker counts refo delayed past the PFD's reset of dn (txclk_delay: 1 ns in simulation, the fast
+corner's delay of four kit delay cells, against a reset of 0.15 to 0.30 ns in the fits), so that a
+fall between a reference edge and dn's reset reads dn high with no edge yet, never an edge beside
+a dn that the same edge is about to clear (the design review, R3-9). The rule acts at fb's next
+rising edge, half a period after the samples, so a sample taken while its input moves has that
+half period to resolve; in lock neither input moves near the fall, which lies half a period from
+the aligned rising edges.
 
-| event (fb falling edges) | action |
+A fall is starved when dn was high and the marker had not moved since the previous fall.
+
+| event (fb edges) | action |
 |---|---|
-| dn high at two successive edges with no reference edge between | pump stopped (pfd_en low at once) |
-| a reference edge seen again before lor | pump re-enabled at that edge |
-| two successive edges with no reference edge | gap: the running count window is discarded |
-| four successive edges with no reference edge | lor, pump stopped, lock pin low, ref_dead high |
-| 8 refo edges counted in the reference domain while lor is high | lor released (handshake ref_ok) |
+| one starved fall in LOCKED and HOLDOVER, two successive starved falls elsewhere | pump stopped at the next rising edge (pfd_en low at once) |
+| a reference edge seen again before lor | pump re-enabled at the fall after the rise that sees it |
+| two successive fb periods with no reference edge | gap: the running count window is discarded |
+| four successive fb periods with no reference edge | lor, pump stopped, lock pin low, ref_dead high |
+| 8 refo edges counted in the reference domain while lor is high | lor released (ref_ok, through txclk_sync) |
+
+The one-fall level is a flop of the sequencer's state (LOCKED or HOLDOVER) in the reference
+domain, brought to fb through txclk_sync; it changes only with the state. Elsewhere a ring up to
+twice the reference leaves at most one fb period without a reference edge at each slip, so two
+starved falls in a row mean a lost reference, and a fast ring is still pulled in and still seen
+by the lock windows. The stop is a flop set at fb's rise and copied at the next fall; their or
+is pfd_en's stop term, so it rises at the rise and falls at the fall, and never glitches.
+
+With the reference lost while locked, the last reference rise at 0, fb rises at about 25 ns and
+dn with it, the fall at 37.5 ns is starved, and the pump stops at the rise at 50 ns. In the run
+of the bench by `signoff sim signoff/txclk.toml logic --corner tt` on commit d643fcc (63 cases,
+no failure, 301 s of simulation, 5.1 minutes in all) the RTL stopped the pump 51.69 to 52.48 ns
+after the last reference rise at N = 8 and at N = 12 alike, dn high for about 27 ns of it. The
+plant applies pfd_en at its 12.5 ns steps, so the model's dn ran 29.5 to 37.5 ns, and the figures
+below include up to 12.5 ns of pump current that the RTL does not give.
+
+| case (reference stopped for 3 us) | tt | ss | ff |
+|---|---|---|---|
+| N = 8, held low | -1.097 % | -1.296 % | -1.730 % |
+| N = 8, held high | -1.398 % | -1.296 % | -1.730 % |
+| N = 12, held low | -1.428 % | -1.405 % | -1.426 % |
+| N = 12, held high | -1.428 % | -1.193 % | -1.729 % |
+
+Each figure is the ring's mean frequency over the loss (its phase in the model from the stop's
+start to its end) against N x 40 MHz, from the same run; the row holdover takes its magnitude,
+at most 3% (DR-6). The planted fault refmon_two_flop_sync puts R3-5's detector back (a two-flop
+synchroniser on dn in front of the rule, and two starved falls in every state): in a run of the
+twelve holdover cases (`python3 tb/logic.py --filter holdover`) in a patched copy of d643fcc it
+gave 3.31 to 4.67%, every case over the row. A two-flop synchroniser on dn alone, with the
+one-fall rule kept, stops the pump one fb period later and gave 2.03 to 2.91% in the same kind
+of run, within the row, so the fault is not that alone.
+
+The sweep case ref_edge_at_fb_fall has been seen to catch R3-9's hazard: in scratch copies of
+d643fcc (`python3 tb/logic.py --filter ref_edge_at_fb_fall`), R3-5's rule (dn high at two
+successive falls and no edge at the second) with the marker counting refo undelayed stopped the
+pump in the 10% run, while the 2 and 5% runs passed; either change alone, the delayed marker or
+the starved-falls rule, passed all three.
 
 The sequencer does not step while refo is dead; it sees lor when the reference returns and goes
 to HOLDOVER with band and trim frozen. If trim had completed it then goes to ACQUIRE (no search,
@@ -111,8 +156,9 @@ takes effect when the reference returns, so the ring runs until then.
 |---|---|---|---|
 | fb edge count, 9 bits | fb | refo | gray code, txclk_sync on refo's falling edge |
 | lor, pump stop, stop and gap toggles | fb | refo | txclk_sync on refo's falling edge |
-| refo edge count, 3 bits | refo | fb | gray code, txclk_sync on fb's falling edge |
-| dn | PFD | fb | txclk_sync on fb's falling edge |
+| reference marker, 3 bits | refo (delayed) | fb | gray code, one flop a bit on fb's falling edge, used at the next rise |
+| dn | PFD | fb | one flop on fb's falling edge, used at the next rise |
+| one-fall level (LOCKED or HOLDOVER) | refo | fb | txclk_sync on fb's falling edge |
 | ref_ok | refo | fb | txclk_sync on fb's falling edge |
 | sel_pll | omux | refo | txclk_sync |
 | settings (enable, bypass, ratio, manual codes, start toggle), 14 bits | pclk | refo | txclk_handshake (four-phase); a write while refo is dead is kept and sent when it returns |
@@ -120,8 +166,8 @@ takes effect when the reference returns, so the ring runs until then.
 | lock, lor, lol and error toggles | refo, fb | pclk | txclk_sync; lol and band_err become sticky bits in pclk |
 | presetn | pad | each domain | txclk_reset_sync (asynchronous assert, release on the domain's clock); fb's reset also follows vco_en |
 
-The analog control outputs are flops, except for four gates of two flops each: vco_en (pclk
-enable or the sequencer's keep-alive), pfd_en (sequencer and the fb-domain stop), bypass
+The analog control outputs are flops, except for four gates of flops: vco_en (pclk
+enable or the sequencer's keep-alive), pfd_en (sequencer and the fb-domain stop, itself the or of two fb flops on opposite edges), bypass
 (sequencer and the lor hand-over) and lock (sequencer and lor). The fb-domain input of each
 gate is what lets it act while refo is dead.
 
@@ -216,7 +262,7 @@ tests/cases/fits.
 | cold_start_slow_bias_msb_edge (late start, slow lag) | as cold_start_slow_bias at N = 8 with the tt fit x0.9074, so that band 8, the first trial, counts 49.5 at mid: a first count more than 3% low reads the MSB wrong |
 | calibration_cannot_succeed (all bands x0.4, x2.5) | ERROR, band_err, ring stopped, bypass; no lock |
 | reference_lost (search, trim, acquire, locked, each stopped high and low) | lor, pump off, codes frozen, STATUS live; lock again (10 us once trim is done, without a search) |
-| reference_gap (1, 2 edges) | no lor, no lol, lock held throughout; with two edges the pump stops and that window is discarded |
+| reference_gap (1, 2 edges) | no lor, no lol, lock held throughout; with two edges the pump stops and that window is discarded (in LOCKED one missing edge stops it too: 3 and 6 steps of 12.5 ns in the run of d643fcc) |
 | bounce_during_acquire | lol, then the reference lost in ACQUIRE: HOLDOVER, output clock gone at most 400 ns, relock, output back to bypass |
 | no_reference_at_start | bias_en, vco_en, fs, pmid at once; lor readable; lock once the reference starts |
 | target_in_reserve_gap (ss, ff) | the fit and N (12, 10, 8) with the least scaling at which no band holds the target 5% inside its preset frequencies (ss: N = 12 at x1.022; ff: N = 8 unscaled): lock, checks as cold_start |
@@ -225,6 +271,8 @@ tests/cases/fits.
 | ring_started_fast | manual codes, ring 5% fast at ACQUIRE: lock, never held off frequency |
 | ratio_write_while_locked | lock drops, bypass, relock at N = 8 |
 | status_live_without_reference | STATUS lor 1, lock 0 within 2 us; a CTRL write during the loss is kept and applied |
+| holdover (tt, ss, ff x N = 8, 12 x reference held low, high) | cold lock, then the reference stopped for 3 us: the pump stops before lor; the ring's mean frequency over the loss against N x 40 MHz, the stop's time after the last reference rise and the model's dn pulse recorded, printed by tb/logic.py as holdover_pct (the error's magnitude) for the row holdover |
+| ref_edge_at_fb_fall (2, 5, 10% fast) | manual codes in ACQUIRE, no model: fb at a fixed period 2, 5 or 10% fast and a three-state PFD with the tt fit's reset; a reference rise placed from 300 ps before to 300 ps after an fb fall in 10 ps steps, each five fb periods into its own run: the pump never stops, lor never rises |
 | fb_offset_sweep | locked at N = 12, fb as the logic sees it offset +-1 ps (2000 periods each), then swept -300 to +300 ps over 1e4 periods with 10 ps rms seeded jitter: no lor, no lol, lock held |
 | trim_rule_matches_model | txclk_trim's reserve and trim against the model's trim rule for c_lo 120-175, spans 1-60, and a falling slope refused (counts forced in the sequencer) |
 | c_bringup_walk | the C library: power-up, bypass off, ratio change, holdover recovery, bypass on, power-down, bad ratio refused without a bus access |
