@@ -707,17 +707,23 @@ def record_holdover(record):
 @cocotb.test()
 @cocotb.parametrize(corner=["tt", "ss", "ff"], ratio=[8, 12], high=[False, True])
 async def holdover(dut, corner, ratio, high):
-    """Locked, the reference stopped (held low or high) for 3 us: the pump stops before lor,
-    and the held ring's mean frequency over the loss against N x 40 MHz, the time from the
-    last reference rise to the stop and the model's dn pulse are recorded for the row
-    holdover."""
+    """Locked with the trim rule's band and trim on the fit written as manual codes (the cold
+    start's search is judged by cold_start), then the reference stopped (held low or high) for
+    3 us: the pump stops before lor, and the held ring's mean frequency over the loss against
+    N x 40 MHz, the time from the last reference rise to the stop and the model's dn pulse are
+    recorded for the row holdover."""
     from cocotb.triggers import FallingEdge, RisingEdge
     from cocotb.utils import get_sim_time
     from txclk_env import held_error_pct
     bench = Bench(dut, corner=corner, ratio=ratio)
+    band, trim, _ = bench.expected()
     await bench.start()
-    await cold_lock(bench)
-    await Timer(2, "us")
+    assert not await bench.apb.write(BAND, band << 8)
+    assert not await bench.apb.write(TRIM, trim << 8)
+    await bench.enable(manual_band=True, manual_trim=True)
+    t = await bench.wait_for(bench.locked, LOCK_LIMIT_US + 1)
+    assert t is not None, f"no lock; states {bench.plant.trace}"
+    await Timer(1, "us")
     assert bench.locked(), "lock lost before the reference stopped"
     start, end = stop_reference(bench, 3, high)
     samples, marks = [], {}
@@ -749,8 +755,9 @@ async def holdover(dut, corner, ratio, high):
               "stop_ns": (marks["stop"] - last_rise) / 1000,
               "dn_ns": (marks["dn_fall"] - marks["dn_rise"]) / 1000}
     record_holdover(record)
-    dut._log.info("held %+.3f%%, stop %.2f ns after the last reference rise, dn %.2f ns in the "
-                  "model, vctrl %.3f V", pct, record["stop_ns"], record["dn_ns"], bench.vctrl())
+    dut._log.info("band %d trim %d: held %+.3f%%, stop %.2f ns after the last reference rise, "
+                  "dn %.2f ns in the model, vctrl %.3f V", band, trim, pct, record["stop_ns"],
+                  record["dn_ns"], bench.vctrl())
     assert int(dut.lor.value) == 1 and int(dut.pfd_en.value) == 0
 
 

@@ -312,7 +312,11 @@ class Bench:
         dut.presetn.value = 0
         cocotb.start_soon(Clock(dut.pclk, PCLK_PS, "ps").start())
         # the plant's steps fall between reference edges, so fb shifted either way stays in its step
-        await Timer(REF_PS // 4, "ps")
+        # A case starts where the one before it ended, so the step's phase is taken from the
+        # reference's own edges, not from the case's start.
+        now = int(get_sim_time("ps"))
+        phase = self.ref.edge_at if self.ref.edge_at is not None else 0
+        await Timer((phase + REF_PS // 4 - now - 1) % (REF_PS // 2) + 1, "ps")
         self.plant_task = cocotb.start_soon(self.plant.run())
         await Timer(100, "ns")
         dut.presetn.value = 1
