@@ -737,9 +737,15 @@ case.
   moves near fb's fall. Fix: one flop on fb's fall samples dn beside a gray marker of refo
   delayed past dn's reset, the rule acts at the next rise, and one starved fall stops the pump
   in LOCKED and HOLDOVER; the pump now stops about 52 ns after the last reference rise and the
-  held clock is 1.10 to 1.73% low over the twelve holdover cases (the logic's reference manual,
+  held clock is 0.98 to 1.44% low over the twelve holdover cases (the logic's reference manual,
   Loss of reference). A two-flop synchroniser on dn alone with the one-fall rule gave 2.03 to
   2.91%, so the planted fault puts R3-5's whole detector back.
+- **The plant's steps sat a quarter period from the reference edges only in the bench's first
+  case.** Each case started its plant a quarter period after its own start, which is where the
+  case before it ended, so in later cases a step could fall 1.25 ns from a reference edge, and
+  the model's dn after a lost reference ran 29.5 to 37.5 ns by the case's place in the run. Found
+  in the holdover figures of d643fcc. Fix: the plant's first step is placed a quarter period
+  from the reference's own edges.
 - **A one-bit toggle as the reference marker raised lor in the band search.** The first draft
   of the new detector marked reference edges with a toggle; in the holdover cases at ss, N = 12
   the cold start went from BAND_SEARCH to HOLDOVER seven times and then to ERROR, with the

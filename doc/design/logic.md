@@ -114,30 +114,36 @@ is pfd_en's stop term, so it rises at the rise and falls at the fall, and never 
 
 With the reference lost while locked, the last reference rise at 0, fb rises at about 25 ns and
 dn with it, the fall at 37.5 ns is starved, and the pump stops at the rise at 50 ns. In the run
-of the bench by `signoff sim signoff/txclk.toml logic --corner tt` on commit d643fcc (63 cases,
-no failure, 301 s of simulation, 5.1 minutes in all) the RTL stopped the pump 51.69 to 52.48 ns
+of the bench by `signoff sim signoff/txclk.toml logic --corner tt` on commit 668a556 (63 cases,
+no failure, 271 s of simulation, 4.6 minutes in all) the RTL stopped the pump 51.74 to 52.50 ns
 after the last reference rise at N = 8 and at N = 12 alike, dn high for about 27 ns of it. The
-plant applies pfd_en at its 12.5 ns steps, so the model's dn ran 29.5 to 37.5 ns, and the figures
-below include up to 12.5 ns of pump current that the RTL does not give.
+plant applies pfd_en at its 12.5 ns steps, a quarter period from the reference edges, so the
+model's dn ran 31.25 ns in every case, and the figures below include about 4 ns of pump current
+that the RTL does not give. The cases lock from the trim rule's band and trim on the fit,
+written as manual codes (tt N = 8: band 9, trim 0; tt N = 12: 4, 1; ss N = 8: 5, 1; ss N = 12:
+1, 2; ff N = 8: 15, 0; ff N = 12: 7, 0); at three of the six points that band is one from the
+cold start's (tt N = 8, ss N = 8, ff N = 12), as the cold start's check allows.
 
 | case (reference stopped for 3 us) | tt | ss | ff |
 |---|---|---|---|
-| N = 8, held low | -1.097 % | -1.296 % | -1.730 % |
-| N = 8, held high | -1.398 % | -1.296 % | -1.730 % |
-| N = 12, held low | -1.428 % | -1.405 % | -1.426 % |
-| N = 12, held high | -1.428 % | -1.193 % | -1.729 % |
+| N = 8, held low | -1.067 % | -1.023 % | -1.436 % |
+| N = 8, held high | -1.070 % | -1.027 % | -1.442 % |
+| N = 12, held low | -1.184 % | -0.986 % | -1.435 % |
+| N = 12, held high | -1.180 % | -0.983 % | -1.430 % |
 
 Each figure is the ring's mean frequency over the loss (its phase in the model from the stop's
 start to its end) against N x 40 MHz, from the same run; the row holdover takes its magnitude,
 at most 3% (DR-6). The planted fault refmon_two_flop_sync puts R3-5's detector back (a two-flop
 synchroniser on dn in front of the rule, and two starved falls in every state): in a run of the
-twelve holdover cases (`python3 tb/logic.py --filter holdover`) in a patched copy of d643fcc it
-gave 3.31 to 4.67%, every case over the row. A two-flop synchroniser on dn alone, with the
-one-fall rule kept, stops the pump one fb period later and gave 2.03 to 2.91% in the same kind
-of run, within the row, so the fault is not that alone.
+twelve holdover cases (`python3 tb/logic.py --filter holdover`) in a patched copy of 668a556 the
+pump stopped 113.2 to 116.9 ns after the last reference rise and the held clock ran 3.09 to
+4.36% low, every case over the row. A two-flop synchroniser on dn alone, with the one-fall rule
+kept, stops the pump one fb period later; it gave 2.03 to 2.91% in a run of the same cases on an
+earlier draft of the bench (cold locks, the plant's step phase left to the case's start time),
+within the row, so the fault is not that alone.
 
 The sweep case ref_edge_at_fb_fall has been seen to catch R3-9's hazard: in scratch copies of
-d643fcc (`python3 tb/logic.py --filter ref_edge_at_fb_fall`), R3-5's rule (dn high at two
+d643fcc (the same detector and sweep) (`python3 tb/logic.py --filter ref_edge_at_fb_fall`), R3-5's rule (dn high at two
 successive falls and no edge at the second) with the marker counting refo undelayed stopped the
 pump in the 10% run, while the 2 and 5% runs passed; either change alone, the delayed marker or
 the starved-falls rule, passed all three.
@@ -246,8 +252,9 @@ Error codes: 1 argument, 2 bus, 3 ID, 4 time-out, 5 band error, 6 no reference, 
 ## Testbench
 
 `tb/logic.py` (bench `logic`) compiles the C library and the RTL, runs every case of
-`tb/test_txclk.py` and `tb/test_bringup.py` in Icarus under cocotb, and prints `tests` and
-`failures`. cocotb drives refo (40 MHz, stoppable, with gaps and period changes), pclk (50 MHz)
+`tb/test_txclk.py` and `tb/test_bringup.py` in Icarus under cocotb, and prints `tests`,
+`failures` and one `holdover_pct` for each holdover case; a holdover case that ran without its
+record, or a whole run without all twelve, fails the bench. cocotb drives refo (40 MHz, stoppable, with gaps and period changes), pclk (50 MHz)
 and the model's fb and dn: every 12.5 ns, a quarter period from the reference edges, the plant hands the model the codes the RTL drives and
 the reference edges of the next interval, and schedules the fb and dn edges it returns. A stand-in
 for omux's sel_pll follows bypass and clears a dead side. The fits are those of
@@ -262,7 +269,7 @@ tests/cases/fits.
 | cold_start_slow_bias_msb_edge (late start, slow lag) | as cold_start_slow_bias at N = 8 with the tt fit x0.9074, so that band 8, the first trial, counts 49.5 at mid: a first count more than 3% low reads the MSB wrong |
 | calibration_cannot_succeed (all bands x0.4, x2.5) | ERROR, band_err, ring stopped, bypass; no lock |
 | reference_lost (search, trim, acquire, locked, each stopped high and low) | lor, pump off, codes frozen, STATUS live; lock again (10 us once trim is done, without a search) |
-| reference_gap (1, 2 edges) | no lor, no lol, lock held throughout; with two edges the pump stops and that window is discarded (in LOCKED one missing edge stops it too: 3 and 6 steps of 12.5 ns in the run of d643fcc) |
+| reference_gap (1, 2 edges) | no lor, no lol, lock held throughout; with two edges the pump stops and that window is discarded (in LOCKED one missing edge stops it too; the pump was stopped for 3 and 6 steps of 12.5 ns in the run of 668a556) |
 | bounce_during_acquire | lol, then the reference lost in ACQUIRE: HOLDOVER, output clock gone at most 400 ns, relock, output back to bypass |
 | no_reference_at_start | bias_en, vco_en, fs, pmid at once; lor readable; lock once the reference starts |
 | target_in_reserve_gap (ss, ff) | the fit and N (12, 10, 8) with the least scaling at which no band holds the target 5% inside its preset frequencies (ss: N = 12 at x1.022; ff: N = 8 unscaled): lock, checks as cold_start |
@@ -271,7 +278,7 @@ tests/cases/fits.
 | ring_started_fast | manual codes, ring 5% fast at ACQUIRE: lock, never held off frequency |
 | ratio_write_while_locked | lock drops, bypass, relock at N = 8 |
 | status_live_without_reference | STATUS lor 1, lock 0 within 2 us; a CTRL write during the loss is kept and applied |
-| holdover (tt, ss, ff x N = 8, 12 x reference held low, high) | cold lock, then the reference stopped for 3 us: the pump stops before lor; the ring's mean frequency over the loss against N x 40 MHz, the stop's time after the last reference rise and the model's dn pulse recorded, printed by tb/logic.py as holdover_pct (the error's magnitude) for the row holdover |
+| holdover (tt, ss, ff x N = 8, 12 x reference held low, high) | lock from the rule's codes written as manual codes, then the reference stopped for 3 us: the pump stops before lor; the ring's mean frequency over the loss against N x 40 MHz, the stop's time after the last reference rise and the model's dn pulse recorded, printed by tb/logic.py as holdover_pct (the error's magnitude) for the row holdover |
 | ref_edge_at_fb_fall (2, 5, 10% fast) | manual codes in ACQUIRE, no model: fb at a fixed period 2, 5 or 10% fast and a three-state PFD with the tt fit's reset; a reference rise placed from 300 ps before to 300 ps after an fb fall in 10 ps steps, each five fb periods into its own run: the pump never stops, lor never rises |
 | fb_offset_sweep | locked at N = 12, fb as the logic sees it offset +-1 ps (2000 periods each), then swept -300 to +300 ps over 1e4 periods with 10 ps rms seeded jitter: no lor, no lol, lock held |
 | trim_rule_matches_model | txclk_trim's reserve and trim against the model's trim rule for c_lo 120-175, spans 1-60, and a falling slope refused (counts forced in the sequencer) |
