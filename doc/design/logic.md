@@ -116,9 +116,9 @@ With the reference lost while locked, the last reference rise at 0, fb rises at 
 dn with it, the fall at 37.5 ns is starved, and the pump stops at the rise at 50 ns. In the run
 of the bench by `signoff sim signoff/txclk.toml logic --corner tt` on commit 668a556 (63 cases,
 no failure, 271 s of simulation, 4.6 minutes in all) the RTL stopped the pump 51.74 to 52.50 ns
-after the last reference rise at N = 8 and at N = 12 alike, dn high for about 27 ns of it. The
+after the last reference rise at N = 8 and at N = 12 alike, dn high for 25 ns of it. The
 plant applies pfd_en at its 12.5 ns steps, a quarter period from the reference edges, so the
-model's dn ran 31.25 ns in every case, and the figures below include about 4 ns of pump current
+model's dn ran 31.25 ns in every case, and the figures below include 6.25 ns of pump current
 that the RTL does not give. The cases lock from the trim rule's band and trim on the fit,
 written as manual codes (tt N = 8: band 9, trim 0; tt N = 12: 4, 1; ss N = 8: 5, 1; ss N = 12:
 1, 2; ff N = 8: 15, 0; ff N = 12: 7, 0); at three of the six points that band is one from the
@@ -143,7 +143,8 @@ earlier draft of the bench (cold locks, the plant's step phase left to the case'
 within the row, so the fault is not that alone.
 
 The sweep case ref_edge_at_fb_fall has been seen to catch R3-9's hazard: in scratch copies of
-d643fcc (the same detector and sweep) (`python3 tb/logic.py --filter ref_edge_at_fb_fall`), R3-5's rule (dn high at two
+d643fcc, whose detector and sweep are this release's (`python3 tb/logic.py --filter
+ref_edge_at_fb_fall`), R3-5's rule (dn high at two
 successive falls and no edge at the second) with the marker counting refo undelayed stopped the
 pump in the 10% run, while the 2 and 5% runs passed; either change alone, the delayed marker or
 the starved-falls rule, passed all three.
