@@ -1,18 +1,18 @@
 #!/usr/bin/env python3
-"""Bench `acquire`: the whole transistor loop at one ratio, acquiring from the preset codes and
-the mid preset with the reference a quarter period off; the loop's design notes give the steps
-and figures."""
+"""Bench `acquire`: the whole transistor loop at one ratio, acquiring at the band and trim the RTL
+makes against the fit measured in the same run, from the mid preset with the reference a
+quarter period off; the loop's design notes give the steps and figures."""
+import importlib.util
 import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
 import loopmeas  # noqa: E402
-from loop import (FC_TARGET, FREF, R_WINDOW, RATIO_BITS, RUN, VDD, BenchError,  # noqa: E402
-                  align, crossover, env, filter_impedance, ngspice, pump_currents, ring_freqs,
-                  ring_stop, top_deck)
+from loop import FREF, RATIO_BITS, RUN, VDD, BenchError, align, env, ngspice, top_deck  # noqa: E402
 
 MID = 0.48                  # mid preset, fraction of vdd (architecture, Frequency and control plan)
 P_RUN = 160                 # reference periods from the first compared edge (4 us)
@@ -20,43 +20,29 @@ N_WINDOW = 40               # reference periods measured
 PHASE_BOUND = 50e-12        # settled: 100 ppm over the 1 us window moves the phase 100 ps
 
 
-def pick(ratio, tag=""):
-    """Band, trim, the locked control voltage v0, K' and the crossover, as the loop bench picks
-    them; also the band's curve (vgrid, fs) for the behavioural ring of the settle bench."""
+def model_bench():
+    """benches/model.py as a module of its own name: its blocks' measure and the RTL's codes."""
+    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules["model_bench"] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+def rtl_start(ratio, tag):
+    """Band and trim as the RTL makes them against the fit measured in this run (the model
+    bench's measure for this N, written to fit.json), with v0, K' and the crossover from that
+    fit at them; also the band's measured curve for the behavioural ring of the settle bench."""
+    mb = model_bench()
+    fit, band, trim, close, lines = mb.codes_for(ratio, tag)
     target = ratio * FREF
-    vmid = MID * VDD
-    stop_mid = ring_stop(0.65 * target)
-    code, at_mid = 0, {}
-    # band search at mid, successive approximation as the sequencer does
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        (at_mid[trial],) = ring_freqs(f"{tag}sar{trial}", trial, [vmid], [stop_mid], target)
-        if at_mid[trial] > target:
-            code = trial
-    for c in (code, code + 1):
-        if c <= 15 and c not in at_mid:
-            (at_mid[c],) = ring_freqs(f"{tag}mid{c}", c, [vmid], [stop_mid], target)
-    pair = [c for c in (code, code + 1) if c in at_mid]
-    code = min(pair, key=lambda c: abs(math.log(at_mid[c] / target)))
-    # the band's curve across the window
-    vgrid = np.linspace(R_WINDOW[0], R_WINDOW[1], 5)
-    stops = [ring_stop(0.9 * at_mid[code] * math.exp(1.0 * (v - vmid))) for v in vgrid]
-    fs = np.array(ring_freqs(f"{tag}curve{code}", code, list(vgrid), stops, target))
-    if not np.all(np.diff(fs) > 0):
-        raise BenchError(f"band {code}: tuning curve not monotonic: {fs}")
-    if not fs[0] <= target <= fs[-1]:
-        raise BenchError(f"band {code} does not reach {target / 1e6:.0f} MHz inside the window")
-    v0 = float(np.interp(target, fs, vgrid))
-    poly = np.polyfit(vgrid, fs, 2)
-    kprime = float(np.polyval(np.polyder(poly), v0) / np.polyval(poly, v0))
-    # pump, filter, trim
-    up, dn = pump_currents(v0)
-    freqs = np.logspace(5, 7.5, 60)
-    zf = filter_impedance(freqs)
-    fcs = [crossover((up[t] + dn[t]) / 2, kprime, zf, freqs) for t in range(8)]
-    trim = int(np.argmin([abs(math.log(fc / FC_TARGET)) for fc in fcs]))
-    return {"band": code, "trim": trim, "v0": v0, "kprime": kprime, "fc": fcs[trim],
-            "icp": (up[trim] + dn[trim]) / 2, "f_mid": at_mid[code], "vgrid": vgrid, "fs": fs}
+    v0 = fit.lock_voltage(band, target)
+    curve = fit.data["bands"][band]
+    return {"band": band, "trim": trim, "v0": v0, "kprime": fit.kvco(band, v0) / target,
+            "fc": mb.analysis.Linear(fit, ratio, band, trim).crossover(),
+            "f_mid": fit.f(band, fit.presets["mid"]), "vgrid": np.array(curve["vctrl"], float),
+            "fs": np.array(curve["f"], float), "close": close, "lines": lines,
+            "print_codes": mb.print_codes}
 
 
 def quarter_off(tckf, d_ref):
@@ -124,7 +110,7 @@ def main():
     if ratio not in RATIO_BITS:
         raise BenchError(f"ratio {ratio} is not one of 8, 10, 12")
     vmid = MID * VDD
-    p = pick(ratio)
+    p = rtl_start(ratio, "a")
     code, trim = p["band"], p["trim"]
 
     # align: PFD held off, the same .ic as the acquiring run
@@ -147,6 +133,7 @@ def main():
 
     print(f"band = {code}")
     print(f"trim = {trim}")
+    p["print_codes"](p["lines"], p["close"])
     print(f"v0 = {p['v0']:.4f}")
     print(f"kprime = {p['kprime']:.4f}")
     print(f"fc_mhz = {p['fc'] / 1e6:.4f}")
@@ -168,7 +155,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, loopmeas.MeasureError) as error:
+    except (BenchError, loopmeas.MeasureError, ValueError) as error:
         (RUN / "acquire_error.txt").write_text(str(error) + "\n")
         sys.stderr.write(f"acquire bench failed: {error}\n".replace("=", ":"))
         sys.exit(1)

@@ -4,6 +4,7 @@ the RTL against it, and (as `loop`) the whole transistor deck started in lock wi
 the reference's phase; the model's design notes give the steps and figures."""
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -358,25 +359,106 @@ def measure(tag, pick, more=None):
     }
 
 
-# ---- model bench
+# ---- the RTL's codes
 
-def lock_run(fit_path, n):
-    """The RTL against the model (tb/lock_run.py); None where that script is not there."""
+LOCK_RUN_TIMEOUT = 1800     # s; a lock run takes about 10 s
+
+
+def read_lock_run(text):
+    """The `name = number` lines of tb/lock_run.py as a dictionary, and its `# within one
+    count:` lines; any other line is an error."""
+    found, close = {}, []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if line.startswith("# within one count:"):
+            close.append(line)
+            continue
+        match = re.match(r"(\w+) = ([-+0-9.eE]+|nan)$", line.strip())
+        if not match:
+            raise BenchError(f"tb/lock_run.py printed an unreadable line: {line!r}")
+        found[match[1]] = float(match[2])
+    return found, close
+
+
+def check_rule(found):
+    """The Python trim rule on the RTL's own counts must make the RTL's decisions: the near
+    reserve, both reserves and the trim of every judged pair, and the final trim."""
+    for name in ("band", "trim", "c_lo", "c_hi", "search_trials", "trim_counts"):
+        if name not in found:
+            raise BenchError(f"tb/lock_run.py gave no {name}")
+    k = 1
+    while f"near{k}_band" in found:
+        got = trim_rule.near_reserve(int(found[f"near{k}_count"]), int(found[f"near{k}_mid_count"]),
+                                     bool(found[f"near{k}_lo"]))
+        if got != bool(found[f"near{k}_held"]):
+            raise BenchError(f"near reserve {k}: the RTL {int(found[f'near{k}_held'])}, the rule "
+                             f"{int(got)} on counts {int(found[f'near{k}_count'])}, "
+                             f"{int(found[f'near{k}_mid_count'])}")
+        k += 1
+    k = 1
+    while f"pair{k}_band" in found:
+        c_lo, c_hi = int(found[f"pair{k}_c_lo"]), int(found[f"pair{k}_c_hi"])
+        rtl = bool(found[f"pair{k}_lo_reserve"] and found[f"pair{k}_hi_reserve"])
+        if trim_rule.reserve_ok(c_lo, c_hi) != rtl:
+            raise BenchError(f"pair {k} ({c_lo}, {c_hi}): the RTL's reserve {int(rtl)}, the "
+                             f"rule's {int(not rtl)}")
+        rule = trim_rule.trim_code(c_lo, c_hi)
+        if rule != int(found[f"pair{k}_trim_rule"]):
+            raise BenchError(f"pair {k} ({c_lo}, {c_hi}): the RTL's trim "
+                             f"{int(found[f'pair{k}_trim_rule'])}, the rule's {rule}")
+        k += 1
+    if k == 1:
+        raise BenchError("tb/lock_run.py gave no judged count pair")
+    rule = trim_rule.trim_code(int(found["c_lo"]), int(found["c_hi"]))
+    if rule != int(found["trim"]):
+        raise BenchError(f"the RTL's trim {int(found['trim'])}, the rule's {rule} on its counts "
+                         f"{int(found['c_lo'])}, {int(found['c_hi'])}")
+
+
+def rtl_codes(fit_path, n, mode, tag):
+    """Band and trim as the RTL makes them against the fit (tb/lock_run.py, the reference's
+    first edge at a fixed time), checked against the trim rule on the RTL's own counts: the
+    script's figures, its `# within one count:` lines and its `name = number` lines."""
     script = ROOT / "tb" / "lock_run.py"
-    if not script.exists():
-        return None
-    out = RUN / f"lock_{n}"
+    if not script.is_file():
+        raise BenchError(f"no {script}: the RTL's codes cannot be made")
+    out = RUN / f"{tag}_{n}"
     out.mkdir(exist_ok=True)
-    with open(out / "stdout.txt", "w") as so, open(out / "stderr.txt", "w") as se:
-        done = subprocess.run([sys.executable, str(script), "--fit", str(fit_path), "--ratio",
-                               str(n), "--out", str(out)], cwd=ROOT, stdout=so, stderr=se,
-                              stdin=subprocess.DEVNULL)
+    try:
+        with open(out / "stdout.txt", "w") as so, open(out / "stderr.txt", "w") as se:
+            done = subprocess.run([sys.executable, str(script), "--fit", str(fit_path),
+                                   "--ratio", str(n), "--out", str(out), "--mode", mode],
+                                  cwd=ROOT, stdout=so, stderr=se, stdin=subprocess.DEVNULL,
+                                  timeout=LOCK_RUN_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"tb/lock_run.py ran over {LOCK_RUN_TIMEOUT} s at N = {n}")
     text = (out / "stdout.txt").read_text()
     if done.returncode != 0:
-        raise BenchError(f"tb/lock_run.py failed at N = {n}: see {out}/stderr.txt")
-    lock_us, relock_us, band, trim = lb.values(text, ["lock_us", "relock_us", "band", "trim"])
-    return lock_us, relock_us, int(band), int(trim)
+        last = (out / "stderr.txt").read_text().strip().splitlines()[-1:]
+        raise BenchError(f"tb/lock_run.py failed at N = {n} ({last[0] if last else 'no message'})"
+                         f": see {out}/stderr.txt")
+    found, close = read_lock_run(text)
+    wanted = ["lock_us", "relock_us"] if mode == "lock" else []
+    missing = [name for name in wanted if not math.isfinite(found.get(name, math.nan))]
+    if missing:
+        raise BenchError(f"tb/lock_run.py gave no {', '.join(missing)} at N = {n}")
+    check_rule(found)
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    return found, close, lines
 
+
+def print_codes(lines, close, prefix="", skip=("band", "trim", "lock_us", "relock_us", "vctrl")):
+    """The RTL run's lines on the bench's stdout; the names the bench prints itself skipped."""
+    for line in lines:
+        name = line.split("=")[0].strip()
+        if name not in skip:
+            print(f"{prefix}{line}")
+    for line in close:
+        print(line if not prefix else f"# {prefix.rstrip('_')}: {line[2:]}")
+
+
+# ---- model bench
 
 def bench_model():
     # whole curves only for the bands the search and its reserve step can reach
@@ -384,30 +466,25 @@ def bench_model():
     fit_path = RUN / "fit.json"
     fit_path.write_text(json.dumps(data, indent=1) + "\n")
     fit = Fit.load(fit_path)
-    rows = {}
+    rows, runs = {}, {}
     for n in RATIOS:
-        band, trim, counts = trim_rule.calibrate(fit, n)
-        rtl = lock_run(fit_path, n)
-        if rtl is not None:
-            lock_us, relock_us, band_rtl, trim_rtl = rtl
-            if not fit.full(band_rtl):
-                raise BenchError(f"N = {n}: the RTL chose band {band_rtl}, measured at mid only")
-            if band_rtl != band or trim_rtl != trim:
-                sys.stderr.write(f"N = {n}: RTL chose band {band_rtl} trim {trim_rtl}, the rule "
-                                 f"band {band} trim {trim}\n")
-            band, trim = band_rtl, trim_rtl
+        found, close, lines = rtl_codes(fit_path, n, "lock", "lock")
+        runs[n] = (close, lines)
+        band, trim = int(found["band"]), int(found["trim"])
+        if not fit.full(band):
+            raise BenchError(f"N = {n}: the RTL chose band {band}, measured at mid only")
         lin = analysis.Linear(fit, n, band, trim)
         rows[n] = (band, trim, lin.bandwidth(), lin.peaking_db(), lin.crossover(),
-                   lin.phase_margin(), rtl)
+                   lin.phase_margin(), found["lock_us"], found["relock_us"])
     for name, k, fmt in (("band", 0, "d"), ("trim", 1, "d"), ("bw_mhz", 2, ".4f"),
-                         ("peaking_db", 3, ".3f"), ("fc_mhz", 4, ".4f"), ("pm_deg", 5, ".2f")):
+                         ("peaking_db", 3, ".3f"), ("fc_mhz", 4, ".4f"), ("pm_deg", 5, ".2f"),
+                         ("lock_us", 6, ".3f"), ("relock_us", 7, ".3f")):
         for n in RATIOS:
             x = rows[n][k] / 1e6 if name in ("bw_mhz", "fc_mhz") else rows[n][k]
             print(f"{name} = {x:{fmt}}")
-    for name, k in (("lock_us", 0), ("relock_us", 1)):
-        for n in RATIOS:
-            if rows[n][6] is not None:
-                print(f"{name} = {rows[n][6][k]:.3f}")
+    for n in RATIOS:
+        close, lines = runs[n]
+        print_codes(lines, close, prefix=f"n{n}_")
 
 
 # ---- loop bench
@@ -467,12 +544,11 @@ def start_voltage(band, trim, ratio, v0, fit):
     return v0, points
 
 
-def bench_loop():
-    ratio = int(round(float(lb.env("SIGNOFF_RATIO"))))
-    if ratio not in RATIOS:
-        raise BenchError(f"ratio {ratio} is not one of 8, 10, 12")
+def fit_for(ratio, tag):
+    """The blocks measured for one N (whole curves for the bands its search and reserve step
+    can reach), written to fit.json: (path, Fit, the bands measured across the window)."""
     target = ratio * FREF
-    # whole curves for the bands the search and its reserve step can reach at this N
+
     def pick(f_mid):
         return search_reach(f_mid, target)
 
@@ -480,14 +556,30 @@ def bench_loop():
         return sorted({s for b in search_reach(f_mid, target)
                        for s in reserve_reach(curves, b, target)})
 
-    data = measure("l", pick, more)
+    data = measure(tag, pick, more)
     full = [b["band"] for b in data["bands"] if len(b["vctrl"]) > 1]
     fit_path = RUN / "fit.json"
     fit_path.write_text(json.dumps(data, indent=1) + "\n")
-    fit = Fit.load(fit_path)
-    band, trim, counts = trim_rule.calibrate(fit, ratio)
+    return fit_path, Fit.load(fit_path), full
+
+
+def codes_for(ratio, tag):
+    """Band and trim from the RTL against the fit measured in this run: (fit, band, trim,
+    the RTL run's close lines and lines)."""
+    fit_path, fit, full = fit_for(ratio, tag)
+    found, close, lines = rtl_codes(fit_path, ratio, "codes", "codes")
+    band, trim = int(found["band"]), int(found["trim"])
     if band not in full:
-        raise BenchError(f"the trim rule moved to band {band}, outside the bands measured {full}")
+        raise BenchError(f"the RTL chose band {band}, outside the bands measured {full}")
+    return fit, band, trim, close, lines
+
+
+def bench_loop():
+    ratio = int(round(float(lb.env("SIGNOFF_RATIO"))))
+    if ratio not in RATIOS:
+        raise BenchError(f"ratio {ratio} is not one of 8, 10, 12")
+    target = ratio * FREF
+    fit, band, trim, close, lines = codes_for(ratio, "l")
     lin = analysis.Linear(fit, ratio, band, trim)
     v0 = fit.lock_voltage(band, target)
 
@@ -535,6 +627,7 @@ def bench_loop():
                header="period transistors model linear (part of the step left)")
     print(f"band = {band}")
     print(f"trim = {trim}")
+    print_codes(lines, close)
     print(f"v0 = {v0:.4f}")
     for k, (_, f) in enumerate(free_points):
         print(f"free{k}_ppm = {(f / target - 1) * 1e6:.1f}")

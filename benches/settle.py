@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Bench `settle`: PFD, pump, filter and bias in transistors with a behavioural oscillator and
-dividers fitted at the corner, acquiring from the same start as `acquire`; the loop's design
-notes give the steps and figures."""
+"""Bench `settle`: PFD, pump, filter and bias in transistors with a behavioural oscillator (the
+measured curve of the RTL's band) and dividers fitted at the corner, acquiring from the same
+start as `acquire`; the loop's design notes give the steps and figures."""
 import math
 import sys
 from pathlib import Path
@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
-from acquire import MID, N_WINDOW, PHASE_BOUND, P_RUN, pick, quarter_off, trace  # noqa: E402
+from acquire import MID, N_WINDOW, PHASE_BOUND, P_RUN, quarter_off, rtl_start, trace  # noqa: E402
 from loop import (FREF, RATIO_BITS, RUN, VDD, BenchError, align_save, band_bits, env,  # noqa: E402
                   logic, ngspice, pfd_delays)
 
@@ -106,7 +106,7 @@ def main():
     ratio = int(round(float(env("SIGNOFF_RATIO"))))
     if ratio not in RATIO_BITS:
         raise BenchError(f"ratio {ratio} is not one of 8, 10, 12")
-    p = pick(ratio)
+    p = rtl_start(ratio, "s")
     code, trim = p["band"], p["trim"]
     t_div = divider_delay(code, ratio, p["v0"])
     freq = fit_source(p["vgrid"], p["fs"])
@@ -139,6 +139,7 @@ def main():
 
     print(f"band = {code}")
     print(f"trim = {trim}")
+    p["print_codes"](p["lines"], p["close"])
     print(f"v0 = {p['v0']:.4f}")
     print(f"f_mid_mhz = {p['f_mid'] / 1e6:.3f}")
     print(f"div_delay_ps = {t_div * 1e12:.1f}")
@@ -157,7 +158,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, loopmeas.MeasureError) as error:
+    except (BenchError, loopmeas.MeasureError, ValueError) as error:
         (RUN / "settle_error.txt").write_text(str(error) + "\n")
         sys.stderr.write(f"settle bench failed: {error}\n".replace("=", ":"))
         sys.exit(1)

@@ -52,6 +52,15 @@ def reserve_ok(c_lo, c_hi):
     return 7 * c_lo - s <= 1064 and 7 * c_hi + s >= 1176
 
 
+def near_reserve(c, m, near_lo):
+    """The sequencer's first judgement, from the near end's count c alone and the search's
+    count m at mid, the span taken as twice the distance to mid (10 m / 3 on 160 cycles):
+    7 c - 2 (10 m / 3 - c) <= 1064 at lo, 7 c + 2 (c - 10 m / 3) >= 1176 at hi."""
+    if near_lo:
+        return 27 * c <= 20 * m + 3 * 1064
+    return 27 * c >= 20 * m + 3 * 1176
+
+
 def trim_code(c_lo, c_hi, a=A, g=G):
     """The gain trim from the two counts (exact rational arithmetic, as the RTL's)."""
     s = c_hi - c_lo
