@@ -603,6 +603,19 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   edges after the first, in a run of 56 ns instead of 80. The 4 ps is 0.02% of a reference
   period.
 
+- **The transistor loop rows ran at codes the logic does not pick (R3-1, R3-2 of the design
+  review).** The loop bench took band and trim from the Python trim rule on its fit, the model
+  bench from the RTL; acquire and settle ran a search of their own on exact frequencies, with no
+  48-cycle count, kept the nearer of two bands and trimmed to an AC crossover. In the whole run
+  of 64625f2 rule and RTL differed at 6 of the 15 loop points (tt N = 8: RTL 10/1, loop 9/0),
+  and acquire drove 10/2 where the RTL picks 10/1. Cause: three code pickers for one sequencer,
+  and a search trial whose expected count lies between 48 and 49 reads either way with the
+  counting window's phase. Fix: tb/lock_run.py runs the RTL against the fit that each bench
+  measures in its own run, with the reference's first edge at a fixed 25 ns, and every bench
+  takes band and trim from it and prints the counts and each decision's margin; the Python rule
+  is checked against the RTL on the RTL's own counts (the bench and a unit test), never against
+  the fit.
+
 ## logic
 
 Runs of `tb/logic.py`, first on development fits (scaled copies of one made-up tuning curve,

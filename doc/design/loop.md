@@ -196,8 +196,8 @@ PFD enabled at 22 ns):
 
 The loop bench measures the blocks as the model bench does, for its own N (the search's trial
 bands at the mid preset, whole curves for the bands the search can end in and their reserve
-steps), takes band and trim from the
-trim rule, starts the whole deck in lock (next section), and runs 4
+steps), takes band and trim from the RTL run against that fit (Codes from the RTL, below),
+starts the whole deck in lock (next section), and runs 4
 reference periods closed, 10 measured (freq_error_ppm, spur_dbc, power_mw over those 10),
 then a 250 ps step of the reference's phase (the reference as a PWL of the same trapezoid
 behind 200 ohm, its edges from the step on 250 ps later) and 30 more periods. The phase is
@@ -458,9 +458,9 @@ when a simulation fails or a measure is missing.
 ## Acquisition from the presets (benches acquire and settle)
 
 Both benches start the loop as the sequencer's ACQUIRE does with manual band and trim: the
-band and trim the loop bench would pick (band search at mid, the band's curve, the pump at the
-locked control voltage, the filter's impedance, the trim nearest the 1.25 MHz crossover),
-vctrl and the R-C1 node at the mid preset (.ic at 0.48 vdd), and the reference placed so that
+band and trim the RTL makes against the fit that the bench measures in its own run (Codes from
+the RTL, below), vctrl and the R-C1 node at the mid preset (.ic at 0.48 vdd), and the
+reference placed so that
 the PFD's reference clock ckr rises a quarter period (6.25 ns) before its feedback clock ckf.
 A run of the same deck with the PFD held off gives the feedback edge and the PFD's input
 delays; the divider's starting state follows the .ic, so the acquiring run with the same .ic
@@ -482,11 +482,15 @@ settled_ps exceeds 50 ps, or whose last period lies outside the bound, fails the
 bench writes a trace, one row a reference period, for tools/plot_acquire.py.
 
 The behavioural oscillator of settle is a current of f(vctrl) x 1 nA into 1 nF: f(vctrl) is the
-straight line through the band's five measured points across the window, carried on with the
+straight line through the five points of the RTL's band in the bench's fit (the window's ends
+and the three presets), carried on with the
 end segments' slopes outside it. fb is tanh(150 sin(2 pi (ph - f t_div) / N)), about 60 ps edges,
 with t_div the delay from op's rising edge through div2 and div456 to fb, measured on the ring
 and dividers in transistors at the corner. The output's edges are the times the phase crosses a
 whole number.
+
+The two tables below were made while acquire and settle still picked their own codes (a search
+on exact frequencies and the trim nearest the crossover); the benches now take the RTL's.
 
 Results at tt with the first cut's PFD, which has no frequency detection, and 120 periods
 (`signoff sim signoff/txclk.toml BENCH --corner tt --at ratio=N`; an acquire run took about 25
@@ -533,3 +537,60 @@ repairs' own). The settle runs at N = 8 show the same approach.
 
 With 120 periods the same tree gave 107.6 ppm (N = 8), 43.1 ppm (N = 10) and 114.3 ppm
 (N = 12) in settle, and 134.05 ppm in acquire at N = 12 (not settled: 88.5 ps).
+
+## Codes from the RTL (benches model, loop, acquire and settle)
+
+No bench picks band or trim of its own. tb/lock_run.py runs the RTL in Icarus against a fit
+from a cold start, the reference's first rising edge fixed at 25 ns, and reads every decision
+from the sequencer's own signals: each search trial (band, 48-cycle count, kept or not), each
+trim count (band, preset, count), the near end's reserve, any band step, each judged pair
+(c_lo, c_hi, both reserves, the rule's code) and the final band and trim. For each decision it
+prints the margin in counts taken from the fit: the expected, fractional count against the
+boundary, positive where the fit gives the RTL's decision. A search trial's boundary is an
+expected 49 (kept for certain from there up); for the reserves and the trim, whose rules are
+linear in the counts, the margin is the largest change of every count that keeps the
+decision. A margin under one count is printed as a `# within one count:` line, since a window's
+count reads within one of its expected value and its phase then decides.
+
+| bench | fit | RTL run |
+|---|---|---|
+| model | the model bench's blocks for N = 8, 10, 12 | cold start, lock, a loss of reference and relock, per N |
+| loop | the same measurements for its own N | stopped once the codes are final (17.3 us) |
+| acquire | the same measurements for its own N (fit.json in its run folder) | as loop; v0, K' and the crossover from that fit at the RTL's codes |
+| settle | as acquire | as loop; the behavioural ring's f(vctrl) is the fit's curve of the RTL's band |
+
+Each bench checks the Python trim rule against the RTL on the RTL's own counts (near reserve,
+reserves, trim of every pair) and fails on a difference; no bench compares the rule with its
+fit. A missing script, a failed or timed-out RTL run or a missing lock_us or relock_us fails the
+bench.
+
+Runs at tt (`signoff sim signoff/txclk.toml BENCH --corner tt`, with `--at ratio=N` where given):
+model, loop and settle on commit d08fd37, acquire on commit b2f50cc (the same benches and
+script). The three runs at N = 12 measured the same ring, so their counts agree.
+
+| figure | model N = 8 | model N = 10 | model N = 12 | loop N = 8 | acquire N = 12 | settle N = 12 |
+|---|---|---|---|---|---|---|
+| trial bands (kept) | 8 (y), 12, 10 (y), 11 | 8, 4 (y), 6 (y), 7 | 8, 4 (y), 6, 5 | as model N = 8 | as model N = 12 | as model N = 12 |
+| trial counts | 55, 45, 49, 47 | 44, 60, 51, 48 | 36, 49, 43, 46 | 55, 45, 49, 47 | 36, 49, 43, 46 | 36, 49, 43, 46 |
+| closest trial margin (counts) | -0.113 (band 10) | 0.844 (band 7) | 0.507 (band 4) | -0.113 (band 10) | 0.507 (band 4) | 0.507 (band 4) |
+| c_lo, c_hi | 142, 179 | 150, 188 | 144, 181 | 142, 179 | 144, 181 | 144, 181 |
+| near reserve margin | 7.140 | 3.826 | 6.105 | 7.140 | 6.105 | 6.105 |
+| lo, hi reserve margins | 11.899, 12.790 | 6.100, 19.989 | 10.087, 14.112 | 11.899, 12.790 | 10.087, 14.112 | 10.087, 14.112 |
+| trim margin | 1.401 | 1.388 | 1.143 | 1.401 | 1.143 | 1.143 |
+| band, trim | 10, 1 | 6, 0 | 4, 1 | 10, 1 | 4, 1 | 4, 1 |
+| band steps | none | none | none | none | none | none |
+
+Every run names one decision within one count, a search trial; no reserve or trim decision came
+within one count. The model bench gave the same band, trim, bw_mhz, peaking_db, lock_us (20.825)
+and relock_us (3.901) as before the change (on commit 4319ea2), in 217 s against 226 s.
+
+| bench at tt | band, trim before (4319ea2) | band, trim now | figure before | figure now | wall time before | wall time now |
+|---|---|---|---|---|---|---|
+| loop N = 8 | 9, 0 (the trim rule on the fit) | 10, 1 | freq_error_ppm 41.904, loop_gain_err_pct 2.50, step_error_pct 4.26 | freq_error_ppm 31.064, loop_gain_err_pct 0.03, step_error_pct 4.66 | 1104 s | 1051 s |
+| acquire N = 12 | 4, 2 (the design notes' last table) | 4, 1 | not run | freq_error_ppm 4.841, lock_us 2.325, settled_ps 0.8 | 24.6 min (whole run of 64625f2) | 2070 s (130 s measuring the fit, 4 s the RTL, 1910 s the transient) |
+| settle N = 12 | 4, 2 | 4, 1 | freq_error_ppm 22.682 | freq_error_ppm 22.016, lock_us 2.450, settled_ps 13.0 | 318 s | 420 s |
+
+At tt, N = 8 the fit's band 10 trial expects 48.887 counts: the rule's whole count reads 48 and drops the bit, the RTL's window read 49 and kept it.
+
+The machine ran two or three other benches beside each of these, so the wall times are
+indicative; acquire was run once, at N = 12 only.

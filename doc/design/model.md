@@ -77,7 +77,8 @@ band and trim gives bw_mhz, peaking_db, fc_mhz and pm_deg.
 
 As `loop`, it makes the same measurements for its own N alone (the bands the search at that N
 reads at mid, whole curves for the bands it can end in and their reserve steps), takes band and
-trim from the trim rule, and runs the whole
+trim from the RTL run against that fit (tb/lock_run.py, stopped once the codes are final), and
+runs the whole
 deck (reltol 1e-3, 100 steps a ring cycle: at 50 the ring's edge errors bent rows locked and
 loop_gain, design failures, model) started in lock: 4 periods closed, 10 measured (freq_error_ppm, spur_dbc,
 power_mw), a 250 ps step of the reference's phase and 30 more periods (step_left_pct,
