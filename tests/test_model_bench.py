@@ -155,3 +155,89 @@ def test_reserve_reach_needs_a_curve(bench):
 
 def test_vgrid_holds_the_presets_and_window(bench):
     assert bench.vgrid() == [0.35, 0.3996, 0.576, 0.75, 0.80]
+
+
+# ---- the RTL's codes as the benches read them
+
+LOCK_RUN_TEXT = """first_ps = 25000
+search_trials = 4
+trim_counts = 2
+near1_band = 6
+near1_lo = 1
+near1_count = 149
+near1_mid_count = 52
+near1_held = 1
+pair1_band = 6
+pair1_c_lo = 149
+pair1_c_hi = 189
+pair1_lo_reserve = 1
+pair1_hi_reserve = 1
+pair1_trim_rule = 0
+band = 6
+trim = 0
+c_lo = 149
+c_hi = 189
+# within one count: search trial 4, band 7, count 48, expected 48.193 against 49, margin 0.807
+"""
+
+
+def fake_run(bench, monkeypatch, text, code=0):
+    """subprocess.run standing in for tb/lock_run.py: writes `text` as its stdout."""
+    import subprocess
+
+    def run(args, stdout, stderr, **_):
+        stdout.write(text)
+        stderr.write("logic: failed\n" if code else "")
+        return subprocess.CompletedProcess(args, code)
+    monkeypatch.setattr(bench.subprocess, "run", run)
+
+
+def test_rtl_codes_reads_the_run(bench, monkeypatch, tmp_path):
+    fake_run(bench, monkeypatch, LOCK_RUN_TEXT + "lock_us = 20.825\nrelock_us = 3.901\n")
+    found, close, lines = bench.rtl_codes(tmp_path / "fit.json", 10, "lock", "t")
+    assert (found["band"], found["trim"], found["lock_us"]) == (6, 0, 20.825)
+    assert len(close) == 1 and "search trial 4" in close[0]
+    assert "c_lo = 149" in lines
+
+
+def test_rtl_codes_without_relock_fails(bench, monkeypatch, tmp_path):
+    fake_run(bench, monkeypatch, LOCK_RUN_TEXT + "lock_us = 20.825\n")
+    with pytest.raises(bench.BenchError):
+        bench.rtl_codes(tmp_path / "fit.json", 10, "lock", "t")
+
+
+def test_rtl_codes_failed_run_fails(bench, monkeypatch, tmp_path):
+    fake_run(bench, monkeypatch, LOCK_RUN_TEXT, code=1)
+    with pytest.raises(bench.BenchError):
+        bench.rtl_codes(tmp_path / "fit.json", 10, "codes", "t")
+
+
+def test_rtl_codes_garbled_line_fails(bench, monkeypatch, tmp_path):
+    fake_run(bench, monkeypatch, LOCK_RUN_TEXT + "band is six\n")
+    with pytest.raises(bench.BenchError):
+        bench.rtl_codes(tmp_path / "fit.json", 10, "codes", "t")
+
+
+def test_rtl_codes_missing_script_fails(bench, monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(bench.BenchError):
+        bench.rtl_codes(tmp_path / "fit.json", 10, "codes", "t")
+
+
+@pytest.mark.parametrize("line,wrong", [("pair1_trim_rule = 0", "pair1_trim_rule = 1"),
+                                        ("trim = 0", "trim = 2"),
+                                        ("near1_held = 1", "near1_held = 0"),
+                                        ("pair1_hi_reserve = 1", "pair1_hi_reserve = 0")])
+def test_rule_against_the_rtl_counts(bench, line, wrong):
+    found, _ = bench.read_lock_run(LOCK_RUN_TEXT)
+    bench.check_rule(found)
+    found, _ = bench.read_lock_run(LOCK_RUN_TEXT.replace(line, wrong))
+    with pytest.raises(bench.BenchError):
+        bench.check_rule(found)
+
+
+def test_rule_check_needs_a_pair(bench):
+    text = "\n".join(line for line in LOCK_RUN_TEXT.splitlines() if not line.startswith("pair1"))
+    found, _ = bench.read_lock_run(text)
+    with pytest.raises(bench.BenchError):
+        bench.check_rule(found)
