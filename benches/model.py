@@ -58,26 +58,7 @@ def vgrid():
 
 # ---- the bands the sequencer can reach
 
-def search_reach(f_mid, target):
-    """The bands the sequencer's search can end in (successive approximation at mid, a trial
-    kept when its 48-cycle count exceeds 48). The counting window's phase is free, so a count
-    between 48 and 49 reads either, and both ways are followed."""
-    cycles = trim_rule.SEARCH_CYCLES
-    ends = set()
-
-    def walk(code, bit):
-        if bit < 0:
-            ends.add(code)
-            return
-        trial = code | (1 << bit)
-        x = cycles * f_mid[trial] / target
-        if x >= cycles:
-            walk(trial, bit - 1)
-        if x < cycles + 1:
-            walk(code, bit - 1)
-
-    walk(0, 3)
-    return sorted(ends)
+search_reach = trim_rule.search_ends
 
 
 def reserve_reach(curves, band, target):

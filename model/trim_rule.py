@@ -47,6 +47,27 @@ def band_search(f_mid, target):
     return code
 
 
+def search_ends(f_mid, target):
+    """The bands the search can end in on f_mid[b] (Hz at the mid preset). The counting
+    window's phase is free, so a trial whose count lies between 48 and 49 reads either way,
+    and both ways are followed."""
+    ends = set()
+
+    def walk(code, bit):
+        if bit < 0:
+            ends.add(code)
+            return
+        trial = code | (1 << bit)
+        x = SEARCH_CYCLES * f_mid[trial] / target
+        if x >= SEARCH_CYCLES:
+            walk(trial, bit - 1)
+        if x < SEARCH_CYCLES + 1:
+            walk(code, bit - 1)
+
+    walk(0, 3)
+    return sorted(ends)
+
+
 def reserve_ok(c_lo, c_hi):
     s = c_hi - c_lo
     return 7 * c_lo - s <= 1064 and 7 * c_hi + s >= 1176

@@ -382,8 +382,9 @@ class Bench:
 
 def check_locked(bench, ratio=None, label="", manual=None):
     """Band and trim as the trim rule makes them from the RTL's own counts, those counts
-    within one of the fit's, the band within one of the rule's on the fit, vctrl in the
-    window and no lock flag held off frequency."""
+    within one of the fit's, the band one that the search can end in on the fit (either way
+    at a count between 48 and 49), or one step from it where the sequencer stepped, vctrl in
+    the window and no lock flag held off frequency."""
     from model import trim_rule
     dut = bench.dut
     ratio = bench.ratio if ratio is None else ratio
@@ -399,8 +400,10 @@ def check_locked(bench, ratio=None, label="", manual=None):
         assert trim_rule.reserve_ok(c_lo, c_hi), f"{label}band {band} taken without its reserve"
         rule = trim_rule.trim_code(c_lo, c_hi, *trim_constants())
         assert trim == rule, f"{label}trim {trim}, the rule gives {rule} for {c_lo}, {c_hi}"
-        best, _, _ = bench.expected(ratio)
-        assert abs(band - best) <= 1, f"{label}band {band}, the rule on the fit gives {best}"
+        ends = trim_rule.search_ends(fit.at(fit.presets["mid"]), ratio * fit.fref)
+        if int(dut.u_seq.stepped.value):
+            ends = sorted({e + d for e in ends for d in (-1, 1)})
+        assert band in ends, f"{label}band {band}, the search on the fit ends in {ends}"
     assert WINDOW[0] <= bench.vctrl() <= WINDOW[1], f"{label}vctrl {bench.vctrl():.3f} V"
     assert not bench.plant.lock_wrong, \
         f"{label}lock held off frequency at {bench.plant.lock_wrong[:3]} ps"
