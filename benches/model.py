@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 # before benches/loop.py, which puts benches/ first on the path
 from model import Fit, Loop, analysis, trim_rule  # noqa: E402
+from model.fit import PFD_OFFSETS, Detector, FitError  # noqa: E402
 import loop as lb  # noqa: E402
 import loopmeas  # noqa: E402
 import stepmeas  # noqa: E402
@@ -34,7 +35,14 @@ MID_SHAPE = 0.115
 V_SHAPE = (0.64, -0.65)
 # a band that comes within 3% of lacking the reserve at a window end gets its step's band
 RESERVE_SLACK = 0.03
-PFD_DTS = (-250e-12, -100e-12, -25e-12, 0.0, 25e-12, 100e-12, 250e-12)
+PFD_TRIM = 4                # the detector's curve is measured at this trim code
+PFD_SECANT = 2              # secant runs after the first two points (0 and -25 ps)
+PFD_SEARCH = 100e-12        # the secant's steps held within +-100 ps
+BIAS_EN_AT = 20e-9          # bias_en's rise in the bias settling runs
+BIAS_STOP_FS = 2e-6         # fs high: within 0.01% by 0.5 us at tt
+BIAS_STOP = 30e-6           # fs low: the replica filter's Rf Cf (about 4 us) sets the tail
+PRESET_AT = 10e-9           # the hi preset's gate on in the preset run
+PRESET_STOP = 0.4e-6
 STEP = 250e-12              # the reference's phase step
 N_CLOSED = 4                # periods closed from the first compared edge
 N_HELD = 10                 # periods measured before the step (row `locked`)
@@ -269,30 +277,56 @@ def filter_fit():
     return r, c1, c2, presets
 
 
+def pfd_point(dt, name):
+    """Control lines of one phase error run: fb late by the control variable `dt` (s), the
+    net charge per reference edge into `name`."""
+    return ["let tf = 2n + " + dt,
+            "alter @vfbs[pulse] = [ 0 $&vd $&tf 1.25n 1.25n 11.25n 25n ]",
+            "tran 5p 6n", "meas tran qq integ i(vhold) from=0 to=6n", f"let {name} = qq"]
+
+
+def secant(a, b):
+    """Control lines: the secant's next phase error from points (dta, qa) and (dtb, qb) into
+    dtc, held within +-PFD_SEARCH."""
+    return [f"let dtc = {b[0]} - {b[1]}*({b[0]} - {a[0]})/({b[1]} - {a[1]})",
+            f"if dtc > {PFD_SEARCH:.4g}", f"let dtc = {PFD_SEARCH:.4g}", "end",
+            f"if dtc < {-PFD_SEARCH:.4g}", f"let dtc = {-PFD_SEARCH:.4g}", "end"]
+
+
 def pfd_charge():
-    """Charge into a held vctrl (mid preset) per reference edge against the phase error dt
-    (fb late by dt: up wins), PFD and pump (trim 4) in transistors, ref from the project's
-    reference stimulus, fb the same wave from its own 200 ohm source; and the up and dn
-    pulse widths at dt = 0 (the reset pulse)."""
+    """Net charge into a held vctrl (mid preset) per reference edge against the phase error dt
+    (fb late by dt: up wins), PFD and pump (trim PFD_TRIM) in transistors, ref from the
+    project's reference stimulus, fb the same wave from its own 200 ohm source, each point a
+    6 ns transient. The zero-charge point dt0 by the secant from 0 and -25 ps, PFD_SECANT runs
+    and the secant's next estimate; then the charge at dt0 and dt0 +- PFD_OFFSETS, and the up
+    and dn pulse widths at dt0 (the reset pulse). Returns dt0, the phase errors, the charges,
+    wup and wdn."""
     vm = 0.48 * VDD
-    runs = []
-    for k, dt in enumerate(PFD_DTS):
-        tf = 2e-9 + dt
-        runs += [f"alter @vfbs[pulse] = [ 0 {VDD} {tf:.6g} 1.25n 1.25n 11.25n 25n ]",
-                 "tran 5p 6n", f"meas tran q{k} integ i(vhold) from=0 to=6n",
-                 f"echo \"q{k} = $&q{k}\""]
-        if dt == 0:
+    runs = ["setplot const", f"let vd = {VDD}", "let tf = 0", "let qq = 0", "let dtc = 0",
+            "let dta = 0", "let dtb = -25p", "let qa = 0", "let qb = 0", "let dt0 = 0",
+            "let dtk = 0",
+            *pfd_point("dta", "qa"), *pfd_point("dtb", "qb")]
+    # a fixed count of secant steps: the pairs (a, b) roll on
+    for _ in range(PFD_SECANT):
+        runs += [*secant(("dta", "qa"), ("dtb", "qb")), "let dta = dtb", "let qa = qb",
+                 "let dtb = dtc", *pfd_point("dtb", "qb")]
+    runs += [*secant(("dta", "qa"), ("dtb", "qb")), "let dt0 = dtc", "echo \"dt0 = $&dt0\""]
+    for k, off in enumerate(PFD_OFFSETS):
+        runs += [f"let dtk = dt0 + {off:.4g}", *pfd_point("dtk", "qq"),
+                 f"echo \"pdt{k} = $&dtk\"", f"echo \"pq{k} = $&qq\""]
+        if off == 0:
             runs += [f"meas tran tur when v(up)={VDD / 2} rise=1",
                      f"meas tran tuf when v(up)={VDD / 2} fall=1",
                      f"meas tran tdr when v(dn)={VDD / 2} rise=1",
                      f"meas tran tdf when v(dn)={VDD / 2} fall=1",
                      "let wup = tuf - tur", "let wdn = tdf - tdr",
                      "echo \"wup = $&wup\"", "echo \"wdn = $&wdn\""]
+    t = [(PFD_TRIM >> j) & 1 for j in range(3)]
     body = "\n".join([
         # en low for the first nanosecond: the flops hold their state until reset, and the
         # operating point may leave one of them set
         "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 1n 0 1.1n {vdd})", "vr vr 0 {0.085*vdd}",
-        lb.logic("t0", 0), lb.logic("t1", 0), lb.logic("t2", 1),
+        *(lb.logic(f"t{j}", t[j]) for j in range(3)),
         f"vhold vctrl 0 {vm:.4f}",
         "xref ref 0 txclk_ref td=2n",
         "vfbs fbs 0 pulse(0 {vdd} 2n 1.25n 1.25n 11.25n 25n)", "rfbs fbs fb 200",
@@ -302,9 +336,79 @@ def pfd_charge():
         ".control", *runs, "quit", ".endc"])
     text = lb.ngspice("pfd", body)
     # the pump's current into vctrl flows on through vhold: its current is the charge's
-    q = np.array(lb.values(text, [f"q{k}" for k in range(len(PFD_DTS))]))
+    n = len(PFD_OFFSETS)
+    (dt0,) = lb.values(text, ["dt0"])
+    dt = np.array(lb.values(text, [f"pdt{k}" for k in range(n)]))
+    q = np.array(lb.values(text, [f"pq{k}" for k in range(n)]))
     wup, wdn = lb.values(text, ["wup", "wdn"])
-    return q, wup, wdn
+    return dt0, dt, q, wup, wdn
+
+
+def lag_deck(name, lines, save, t_stop, step):
+    """One transient of `lines` with `save` written out (wrdata) to name.txt; its columns."""
+    body = "\n".join([*lines, ".option method=trap", ".control", "set wr_singlescale",
+                      "set wr_vecnames", "option numdgt=12",
+                      f"tran {step:.4g} {t_stop:.4g} 0 {step:.4g}",
+                      f"wrdata {RUN}/{name}.txt {save}", "quit", ".endc"])
+    lb.ngspice(name, body)
+    return loopmeas.read_wrdata(RUN / f"{name}.txt")
+
+
+def bias_settling():
+    """I2's start from bias_en with fs high and with fs low: bias, vtoi (vctrl at the mid
+    preset) and the ring's six I2 sinks and six I1 sources with their drains held, as the vtoi
+    bench loads them; I2 the current of one sink. bias_en rises at BIAS_EN_AT. The swing is
+    taken from zero, where the model holds the ring with the bias off: the operating point
+    with bias_en low leaves I2 at about 0.9 of its final value (tt), since vtoi's gates then
+    float. The delay and the fs-high time constant from its 50% and 99% times
+    (stepmeas.lag_fit); the fs-low time constant from its 99% time and that delay."""
+    times = {}
+    for fs, stop, step in ((1, BIAS_STOP_FS, 1e-9), (0, BIAS_STOP, 5e-9)):
+        cols = lag_deck(f"bias_fs{fs}", [
+            "vdd vdd 0 {vdd}", f"ven bias_en 0 pwl(0 0 {BIAS_EN_AT:.4g} 0 "
+            f"{BIAS_EN_AT + 0.1e-9:.4g} {{vdd}})", lb.logic("fs", fs),
+            f"vvc vctrl 0 {0.48 * VDD:.4f}",
+            "xbias vdd 0 bias_en ib_cp ib_vtoi ib_out bias",
+            # the pump's and the output buffer's bias mirrors
+            "xlcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=4u l=1u ng=1",
+            "xlout ib_out ib_out vdd vdd sg13_lv_pmos w=4u l=1u ng=1",
+            "xvtoi vdd 0 vctrl ib_vtoi vn2 vp1 fs vtoi",
+            "vdr dr 0 0.8", "xr dr vn2 0 0 sg13_lv_nmos w=16u l=0.5u ng=1 m=5",
+            "vdp dp 0 0.4", "xp dp vp1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=6",
+            "vdm dm 0 0.8", "xm dm vn2 0 0 sg13_lv_nmos w=16u l=0.5u ng=1"],
+            "i(vdm)", stop, step)
+        i2 = -loopmeas.column(cols, "i(vdm)")
+        times[fs] = (cols["_scale"], i2)
+    delay, tau_fs = stepmeas.lag_fit(*times[1], BIAS_EN_AT, 0.0)
+    t99 = stepmeas.settle_time(*times[0], BIAS_EN_AT, 0.01, 0.0)
+    tau = (t99 - BIAS_EN_AT - delay) / math.log(100)
+    if not tau > 0:
+        raise BenchError(f"I2 with fs low settles within the start delay ({t99:.3g} s)")
+    return delay, tau_fs, tau
+
+
+def preset_settling(presets):
+    """vctrl and the C1 node from the lo preset's level to the hi preset through lf's preset
+    gates (hi on at PRESET_AT), with the idle pump and vtoi on vctrl as in filter_fit. The
+    model moves both nodes as exp(-t / tau): tau from the later node's 99% time."""
+    lo = presets["lo"]
+    cols = lag_deck("preset", [
+        "vdd vdd 0 {vdd}", "vplo plo 0 0", "vpmid pmid 0 0",
+        f"vphi phi 0 pwl(0 0 {PRESET_AT:.4g} 0 {PRESET_AT + 0.1e-9:.4g} {{vdd}})",
+        lb.logic("up", 0), lb.logic("upb", 1), lb.logic("dn", 0), lb.logic("dnb", 1),
+        lb.logic("t0", 0), lb.logic("t1", 0), lb.logic("t2", 1), lb.logic("bias_en", 1),
+        lb.logic("en", 0), "vfs fs 0 0", *(lb.logic(f"b{j}", 0) for j in range(4)),
+        "xlf vdd 0 vctrl plo pmid phi vr lf",
+        "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
+        "xbias vdd 0 bias_en ib_cp ib_vtoi ib_out bias",
+        "xvtoi vdd 0 vctrl ib_vtoi vn2 vp1 fs vtoi",
+        "xvco vdd 0 vn2 vp1 en b0 b1 b2 b3 op on vco_core",
+        f".ic v(vctrl)={lo:.6f} v(xlf.vz)={lo:.6f}"],
+        "v(vctrl) v(xlf.vz)", PRESET_STOP, 0.5e-9)
+    t = cols["_scale"]
+    t99 = max(stepmeas.settle_time(t, loopmeas.column(cols, name), PRESET_AT, 0.01)
+              for name in ("v(vctrl)", "v(xlf.vz)"))
+    return (t99 - PRESET_AT) / math.log(100)
 
 
 def divider_delay():
@@ -337,23 +441,32 @@ def measure(tag, pick, more=None):
     curves = ring_curves(pick, tag, more)
     r, c1, c2, presets = filter_fit()
     up, dn = pump_table(presets["mid"])
-    q, wup, wdn = pfd_charge()
+    dt0, dts, q, wup, wdn = pfd_charge()
+    bias_delay, bias_tau_fs, bias_tau = bias_settling()
+    preset_tau = preset_settling(presets)
     delay = divider_delay()
     bands = [{"band": b, "vctrl": curves[b][0], "f": curves[b][1]} for b in range(16)]
-    icp4 = (up[4] + dn[4]) / 2
-    gain, q0 = stepmeas.pfd_gain(np.array(PFD_DTS), q, icp4)
+    icp = (up[PFD_TRIM] + dn[PFD_TRIM]) / 2
+    try:
+        det = Detector(dts, q, dt0, up[PFD_TRIM], dn[PFD_TRIM])
+    except FitError as error:
+        raise BenchError(f"PFD charge against phase error: {error}") from error
     # a flop left set at the start gives a whole pulse of charge at every phase error
-    if not 0.5 < gain < 2.5 or abs(q0 / icp4) > max(wup, wdn):
-        raise lb.BenchError(f"PFD charge against phase error is not a detector's: gain {gain:.3g}, "
-                            f"offset {q0 / icp4:.3g} s")
+    if not (0.5 < det.slope / icp < 2.5 and 0.5 < det.chord / icp < 2.5
+            and abs(det.zero) < max(wup, wdn)):
+        raise BenchError(f"PFD charge against phase error is not a detector's: slope "
+                         f"{det.slope / icp:.3g} and chord {det.chord / icp:.3g} Icp, zero "
+                         f"at {det.zero:.3g} s")
     return {
         "generator": "benches/model.py, written by `signoff sim signoff/txclk.toml model "
                      f"--corner {lb.env('SIGNOFF_CORNER')}`",
         "corner": lb.env("SIGNOFF_CORNER"), "vdd": VDD, "fref": FREF,
         "bands": bands, "icp_up": up, "icp_dn": dn,
         "r": r, "c1": c1, "c2": c2, "presets": presets,
-        "pfd_gain": gain, "pfd_offset_s": q0 / icp4, "reset_s": max(wup, wdn),
-        "pfd_dt": list(PFD_DTS), "pfd_q": [float(x) for x in q],
+        "pfd_trim": PFD_TRIM, "pfd_zero_s": dt0, "pfd_dt": [float(x) for x in dts],
+        "pfd_q": [float(x) for x in q], "reset_s": max(wup, wdn),
+        "bias_delay_s": bias_delay, "bias_tau_fs_s": bias_tau_fs, "bias_tau_s": bias_tau,
+        "preset_tau_s": preset_tau,
         "div_delay": {str(n): delay[n] for n in RATIOS},
     }
 

@@ -1,5 +1,7 @@
-"""Measurements of the model and loop benches: divider delay, detector gain, the part of a
+"""Measurements of the model and loop benches: divider delay, settling times, the part of a
 reference phase step left at the PFD, the model's agreement and the fitted loop gain."""
+import math
+
 import numpy as np
 from scipy.optimize import minimize_scalar
 
@@ -18,14 +20,59 @@ def edge_delay(ck, out):
     return float(np.mean(out - ck[j]))
 
 
-def pfd_gain(dt, q, icp):
-    """Detector gain (charge per second of phase error over icp) and the charge at zero error,
-    a straight line through q(dt)."""
-    dt, q = np.asarray(dt, float), np.asarray(q, float)
-    if dt.size < 3 or dt.size != q.size or icp <= 0 or not np.all(np.isfinite(q)):
-        raise StepError("pfd gain needs 3 or more finite charges and a positive current")
-    slope, q0 = np.polyfit(dt, q, 1)
-    return float(slope / icp), float(q0)
+def _series(t, y, t0):
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if t.size < 10 or t.size != y.size or not np.all(np.isfinite(y)):
+        raise StepError("a settling trace needs 10 or more finite points")
+    if not np.all(np.diff(t) > 0) or not t[0] <= t0 < t[-1]:
+        raise StepError("a settling trace's time must rise through its start")
+    return t, y
+
+
+def settle_time(t, y, t0, band, y0=None, settled=2e-3):
+    """The time after which y stays within `band` of the swing (from y0, else y(t0), to the
+    last value) about the last value, interpolated; the trace's last tenth after t0 must lie
+    within `settled` of the swing, or it has not settled."""
+    t, y = _series(t, y, t0)
+    y0 = float(np.interp(t0, t, y)) if y0 is None else float(y0)
+    yf = float(y[-1])
+    span = yf - y0
+    if not abs(span) > 1e-12 * max(1.0, abs(yf)):
+        raise StepError("the trace does not move from its start")
+    tail = t >= t[-1] - 0.1 * (t[-1] - t0)
+    if np.max(np.abs(y[tail] - yf)) > settled * abs(span):
+        raise StepError(f"the trace has not settled by {t[-1]:.4g} s")
+    err = np.abs(y - yf) / abs(span)
+    out = np.nonzero((err > band) & (t >= t0))[0]
+    if out.size == 0:
+        return float(t0)
+    k = out[-1]
+    # the last point outside the band and the first inside it
+    return float(t[k] + (err[k] - band) / (err[k] - err[k + 1]) * (t[k + 1] - t[k]))
+
+
+def lag_fit(t, y, t0, y0=None):
+    """Delay and time constant of the lag y0 + swing (1 - exp(-(t - t0 - delay) / tau)) (y0
+    y(t0) where not given) that meets y's first 50% crossing after t0 and its 99% settling
+    time (settle_time); where those give a negative delay, or y lies past half its swing at
+    t0, no delay and the tau that meets the 99% time."""
+    t, y = _series(t, y, t0)
+    t99 = settle_time(t, y, t0, 0.01, y0)
+    y0 = float(np.interp(t0, t, y)) if y0 is None else float(y0)
+    yf = float(y[-1])
+    r = (y - y0) / (yf - y0)
+    if np.interp(t0, t, r) >= 0.5:
+        return 0.0, (t99 - t0) / math.log(100)
+    half = r >= 0.5
+    k = int(np.argmax(half & (t > t0)))
+    if not half[k] or t[k] <= t0:
+        raise StepError("the trace never reaches half its swing")
+    t50 = float(t[k - 1] + (0.5 - r[k - 1]) / (r[k] - r[k - 1]) * (t[k] - t[k - 1]))
+    tau = (t99 - t50) / math.log(50)
+    delay = t50 - t0 - tau * math.log(2)
+    if not tau > 0 or delay < 0:
+        return 0.0, (t99 - t0) / math.log(100)
+    return float(delay), float(tau)
 
 
 def window_before(path, t_end, periods, fref):

@@ -7,13 +7,15 @@ excess phase in cycles), dx/dt = F x with
     C1 dvz/dt    =  (vctrl - vz) / R
     dtheta/dt    =  Kv vctrl                       (Kv = df/dvctrl at the locked point)
 
-Each reference edge the PFD and pump put a charge q = g Icp (t_fb - t_ref) on vctrl, d after
-the ring's phase was sampled (the divider's delay and half the reset pulse); t_fb = -theta / f0.
+Each reference edge the PFD and pump put a charge q = Kd (t_fb - t_ref) on vctrl, d after the
+ring's phase was sampled (the divider's delay and half the reset pulse); t_fb = -theta / f0. Kd
+is the measured detector curve's slope dq/dt at its zero-charge point, where the locked loop
+sits, scaled to the trim code's Icp.
 Over one period T = 1 / fref the exact discrete response is
 
     x[k+1] = Phi x[k] + Gamma q[k],   Phi = exp(F T),  Gamma = exp(F (T - d)) [1/C2, 0, 0]
 
-and the open loop from t_ref to -t_fb is L(z) = g Icp / f0 . c (zI - Phi)^-1 Gamma, c = [0 0 1].
+and the open loop from t_ref to -t_fb is L(z) = Kd / f0 . c (zI - Phi)^-1 Gamma, c = [0 0 1].
 """
 import math
 
@@ -68,7 +70,7 @@ class Linear:
         self.f0 = ratio * fit.fref
         self.v0 = fit.lock_voltage(band, self.f0) if v0 is None else v0
         self.kv = fit.kvco(band, self.v0)
-        self.k = gain * fit.pfd_gain * fit.icp(trim) / self.f0
+        self.k = gain * fit.pfd_slope(trim) / self.f0
         r, c1, c2 = fit.r, fit.c1, fit.c2
         self.F = np.array([[-1 / (r * c2), 1 / (r * c2), 0.0],
                            [1 / (r * c1), -1 / (r * c1), 0.0],

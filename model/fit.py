@@ -4,9 +4,16 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 FIELDS = ("corner", "vdd", "fref", "bands", "icp_up", "icp_dn", "r", "c1", "c2", "presets",
-          "pfd_gain", "reset_s", "div_delay")
+          "pfd_dt", "pfd_q", "pfd_zero_s", "pfd_trim", "reset_s", "div_delay",
+          "bias_tau_s", "bias_tau_fs_s", "bias_delay_s", "preset_tau_s")
+
+# the detector's points about its zero-charge point (architecture, Model)
+PFD_OFFSETS = tuple(k * 1e-12 for k in (-250, -100, -25, -10, -5, 0, 5, 10, 25, 100, 250))
+# the echoed phase errors carry six digits
+PFD_DT_TOL = 0.05e-12
 
 
 # how far from its point a band measured at mid only may be read: the mid preset as the filter
@@ -16,6 +23,48 @@ ONE_POINT_SPAN = 5e-3
 
 class FitError(ValueError):
     pass
+
+
+class Detector:
+    """The PFD and pump's net charge per reference edge against the phase error dt (fb late by
+    dt: up wins), at the trim code it was measured at: PCHIP through the measured points, and
+    beyond the outermost ones the end point's charge plus the plain pump current times the
+    further phase error."""
+
+    def __init__(self, dt, q, zero, i_up, i_dn):
+        dt, q = np.asarray(dt, float), np.asarray(q, float)
+        if dt.size != len(PFD_OFFSETS) or q.size != dt.size:
+            raise FitError(f"detector curve needs {len(PFD_OFFSETS)} points, has {dt.size} "
+                           f"phase errors and {q.size} charges")
+        if not (np.all(np.isfinite(dt)) and np.all(np.isfinite(q)) and np.isfinite(zero)):
+            raise FitError("detector curve has a point that is not a number")
+        if np.max(np.abs(dt - zero - np.array(PFD_OFFSETS))) > PFD_DT_TOL:
+            raise FitError("detector curve's phase errors are not the zero-charge point "
+                           "+-5, 10, 25, 100, 250 ps")
+        if not np.all(np.diff(q) > 0):
+            raise FitError("detector charge does not rise with the phase error")
+        if not (i_up > 0 and i_dn > 0):
+            raise FitError("detector needs positive pump currents")
+        inner = len(PFD_OFFSETS) // 2
+        if not q[inner - 1] < 0 < q[inner + 1]:
+            raise FitError("detector charge does not cross zero within 5 ps of its zero point")
+        self.dt, self.q = dt, q
+        self.i_up, self.i_dn = float(i_up), float(i_dn)
+        self._p = PchipInterpolator(dt, q)
+        self.zero = float(brentq(self._p, dt[inner - 1], dt[inner + 1], xtol=1e-18))
+        self.slope = float(self._p.derivative()(self.zero))
+        self.chord = float((q[-1] - q[0]) / (dt[-1] - dt[0]))
+
+    def charge(self, dt, i_up=None, i_dn=None, scale=1.0):
+        """Charge (C) at phase error dt, the curve scaled by `scale` and the pump currents
+        beyond its ends (the measured code's where not given)."""
+        i_up = self.i_up if i_up is None else i_up
+        i_dn = self.i_dn if i_dn is None else i_dn
+        if dt > self.dt[-1]:
+            return scale * float(self.q[-1]) + i_up * (dt - self.dt[-1])
+        if dt < self.dt[0]:
+            return scale * float(self.q[0]) + i_dn * (dt - self.dt[0])
+        return scale * float(self._p(dt))
 
 
 class AtVoltage:
@@ -47,14 +96,21 @@ class Fit:
         if self.icp_up.size != 8 or self.icp_dn.size != 8:
             raise FitError("fit needs up and down current for trim codes 0..7")
         self.presets = {k: float(v) for k, v in data["presets"].items()}
-        self.pfd_gain = float(data["pfd_gain"])
         self.reset_s = float(data["reset_s"])
         self.div_delay = {int(k): float(v) for k, v in data["div_delay"].items()}
-        # bias and vtoi start: defaults from the bias and vtoi benches' settling
-        self.bias_tau = float(data.get("bias_tau_s", 0.3e-6))
-        self.bias_tau_fs = float(data.get("bias_tau_fs_s", 0.15e-6))
-        self.bias_delay = float(data.get("bias_delay_s", 0.0))
-        self.preset_tau = float(data.get("preset_tau_s", 25e-9))
+        # bias, vtoi and preset settling, measured in the same run
+        self.bias_tau = float(data["bias_tau_s"])
+        self.bias_tau_fs = float(data["bias_tau_fs_s"])
+        self.bias_delay = float(data["bias_delay_s"])
+        self.preset_tau = float(data["preset_tau_s"])
+        if not (self.bias_tau > 0 and self.bias_tau_fs > 0 and self.preset_tau > 0
+                and self.bias_delay >= 0):
+            raise FitError("fit's settling times must be positive (the delay not negative)")
+        self.pfd_trim = int(data["pfd_trim"])
+        if not 0 <= self.pfd_trim <= 7:
+            raise FitError(f"detector measured at trim code {self.pfd_trim}")
+        self.detector = Detector(data["pfd_dt"], data["pfd_q"], float(data["pfd_zero_s"]),
+                                 self.icp_up[self.pfd_trim], self.icp_dn[self.pfd_trim])
         if len(data["bands"]) != 16:
             raise FitError("fit needs 16 bands")
         self._curves, self._slopes = [], []
@@ -139,3 +195,21 @@ class Fit:
 
     def icp(self, trim):
         return 0.5 * (self.icp_up[trim] + self.icp_dn[trim])
+
+    # ---- the detector at a trim code: the measured curve scaled by the code's Icp
+    def _pfd_scale(self, trim):
+        return self.icp(trim) / self.icp(self.pfd_trim)
+
+    def pfd_charge(self, dt, trim):
+        """Net charge per reference edge (C) at phase error dt (s, fb late): the curve, and
+        beyond it the code's own pump current."""
+        return self.detector.charge(dt, self.icp_up[trim], self.icp_dn[trim],
+                                    self._pfd_scale(trim))
+
+    def pfd_slope(self, trim):
+        """dq/dt at the zero-charge point (A): the near-lock detector gain times Icp."""
+        return self.detector.slope * self._pfd_scale(trim)
+
+    def pfd_chord(self, trim):
+        """The chord through the outermost points, +-250 ps about the zero point (A)."""
+        return self.detector.chord * self._pfd_scale(trim)

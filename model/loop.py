@@ -13,7 +13,10 @@ with f(band, vctrl) measured and linearised at the interval's start va, m the bi
 to 1), and Gv, Gz the preset switches (on only with a preset).
 The divider's output rises when theta passes a multiple of N and falls half way, after the
 divider's delay. The PFD is three-state: ref sets up, fb sets dn, both reset after the reset
-pulse; pfd_en low holds both reset. A single side's current carries the measured detector gain.
+pulse; pfd_en low holds both reset. During the pulses the pump gives its plain currents; at
+the reset the charge of the pair is made up to the measured detector curve at the pair's phase
+error (fb's edge less the reference's), as a step of vctrl: the curve's own large-signal charge
+near lock, and the plain pump current plus the curve's end offset beyond its outermost points.
 """
 import math
 
@@ -46,6 +49,7 @@ class Loop:
             raise LoopError(f"bias start delay {self.bias_delay} s")
         self.bias_start = 0.0           # when the bias's current starts to rise
         self.up = self.dn = False
+        self.up_at = self.dn_at = None       # when up and dn rose in the pulse pair
         self.reset_at = None
         self.fb = 0
         self.next_th = ratio / 2        # first threshold: fb rises at theta = N / 2 from stop
@@ -104,6 +108,7 @@ class Loop:
     def _set(self, name, level, events):
         if getattr(self, name) != level:
             setattr(self, name, level)
+            setattr(self, f"{name}_at", self.t if level else None)
             events.append((self.t, name, int(level)))
 
     # ---- the state equations
@@ -114,10 +119,19 @@ class Loop:
         if up and dn:
             return iu - idn
         if up:
-            return self.fit.pfd_gain * iu
+            return iu
         if dn:
-            return -self.fit.pfd_gain * idn
+            return -idn
         return 0.0
+
+    def _make_up_charge(self):
+        """At the reset: the step of vctrl that brings the pair's charge, plain currents so
+        far, to the detector curve's at its phase error."""
+        trim = self.codes["trim"]
+        iu, idn = self.fit.icp_up[trim], self.fit.icp_dn[trim]
+        dt = self.dn_at - self.up_at
+        plain = (iu if dt > 0 else idn) * dt + (iu - idn) * self.fit.reset_s
+        self.x[0] += (self.fit.pfd_charge(dt, trim) - plain) / self.fit.c2
 
     def _parts(self, m):
         """The filter's matrix A (2 x 2, eigen-decomposed), its input b, and the ring's
@@ -220,6 +234,7 @@ class Loop:
                 self.reset_at = self.t + self.fit.reset_s
             if self.reset_at is not None and self.reset_at <= self.t:
                 self.reset_at = None
+                self._make_up_charge()
                 self._set("up", False, events)
                 self._set("dn", False, events)
             if self.t >= t_end and k == len(refs):
