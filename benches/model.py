@@ -344,6 +344,23 @@ def pfd_charge():
     return dt0, dt, q, wup, wdn
 
 
+def detector_check(dt0, dts, q, i_up, i_dn, reset):
+    """The measured curve as the fit will read it (Detector), and a detector's: slope at zero
+    and chord within 0.5 to 2.5 Icp, the zero-charge point within a reset pulse of zero."""
+    icp = (i_up + i_dn) / 2
+    try:
+        det = Detector(dts, q, dt0, i_up, i_dn)
+    except FitError as error:
+        raise BenchError(f"PFD charge against phase error: {error}") from error
+    # a flop left set at the start gives a whole pulse of charge at every phase error
+    if not (0.5 < det.slope / icp < 2.5 and 0.5 < det.chord / icp < 2.5
+            and abs(det.zero) < reset):
+        raise BenchError(f"PFD charge against phase error is not a detector's: slope "
+                         f"{det.slope / icp:.3g} and chord {det.chord / icp:.3g} Icp, zero "
+                         f"at {det.zero:.3g} s")
+    return det
+
+
 def lag_deck(name, lines, save, t_stop, step):
     """One transient of `lines` with `save` written out (wrdata) to name.txt; its columns."""
     body = "\n".join([*lines, ".option method=trap", ".control", "set wr_singlescale",
@@ -446,17 +463,7 @@ def measure(tag, pick, more=None):
     preset_tau = preset_settling(presets)
     delay = divider_delay()
     bands = [{"band": b, "vctrl": curves[b][0], "f": curves[b][1]} for b in range(16)]
-    icp = (up[PFD_TRIM] + dn[PFD_TRIM]) / 2
-    try:
-        det = Detector(dts, q, dt0, up[PFD_TRIM], dn[PFD_TRIM])
-    except FitError as error:
-        raise BenchError(f"PFD charge against phase error: {error}") from error
-    # a flop left set at the start gives a whole pulse of charge at every phase error
-    if not (0.5 < det.slope / icp < 2.5 and 0.5 < det.chord / icp < 2.5
-            and abs(det.zero) < max(wup, wdn)):
-        raise BenchError(f"PFD charge against phase error is not a detector's: slope "
-                         f"{det.slope / icp:.3g} and chord {det.chord / icp:.3g} Icp, zero "
-                         f"at {det.zero:.3g} s")
+    detector_check(dt0, dts, q, up[PFD_TRIM], dn[PFD_TRIM], max(wup, wdn))
     return {
         "generator": "benches/model.py, written by `signoff sim signoff/txclk.toml model "
                      f"--corner {lb.env('SIGNOFF_CORNER')}`",
