@@ -22,15 +22,31 @@ def curve(b):
     return [f0 * math.exp(0.8 * (v - 0.3) - 0.3 * (v - 0.3) ** 2) for v in VOLTS]
 
 
-def fit_data(icp=2.5e-6, gain=1.0):
+OFFSETS = np.array([-250, -100, -25, -10, -5, 0, 5, 10, 25, 100, 250]) * 1e-12
+
+
+def fit_data(icp=2.5e-6, gain=1.0, zero=0.0, cubic=0.0):
+    """A fit whose detector (measured at trim 4) has the charge gain Icp x + cubic Icp x^3 /
+    (250 ps)^2 at x = dt - zero."""
+    x = OFFSETS
+    i4 = icp * 8
     return {"corner": "tt", "vdd": 1.2, "fref": 40e6,
             "bands": [{"band": b, "vctrl": VOLTS, "f": curve(b)} for b in range(16)],
             "icp_up": [icp * (4 + t) for t in range(8)],
             "icp_dn": [icp * (4 + t) for t in range(8)],
             "r": 20e3, "c1": 31.8e-12, "c2": 1.27e-12,
             "presets": {"lo": 0.3996, "mid": 0.576, "hi": 0.75},
-            "pfd_gain": gain, "reset_s": 200e-12,
+            "pfd_trim": 4, "pfd_zero_s": zero, "pfd_dt": list(zero + x),
+            "pfd_q": list(i4 * (gain * x + cubic * x ** 3 / 250e-12 ** 2)),
+            "reset_s": 200e-12,
+            "bias_delay_s": 0.0, "bias_tau_fs_s": 0.15e-6, "bias_tau_s": 0.3e-6,
+            "preset_tau_s": 25e-9,
             "div_delay": {"8": 3e-10, "10": 3e-10, "12": 3e-10}}
+
+
+# slope at zero 1.3 times the chord through +-250 ps: 1.3 (1 + c) = 1 with gain 1
+CUBIC = 1 / 1.3 - 1
+ZERO = -12e-12
 
 
 @pytest.fixture
@@ -98,6 +114,137 @@ def test_fit_band_not_measured_fails_where_read():
     with pytest.raises(FitError):
         fit.kvco(unmeasured[0], 0.576)
     assert trim_rule.calibrate(fit, 10)[:2] == trim_rule.calibrate(Fit(fit_data()), 10)[:2]
+
+
+def test_fit_needs_every_field():
+    for key in ("pfd_dt", "pfd_q", "pfd_zero_s", "pfd_trim", "bias_tau_s", "bias_tau_fs_s",
+                "bias_delay_s", "preset_tau_s"):
+        data = fit_data()
+        del data[key]
+        with pytest.raises(FitError, match=key):
+            Fit(data)
+    data = fit_data()
+    data["bias_tau_fs_s"] = 0.0
+    with pytest.raises(FitError):
+        Fit(data)
+
+
+# ---- the detector's curve
+
+def test_detector_slope_at_zero_and_chord():
+    fit = Fit(fit_data(zero=ZERO, cubic=CUBIC))
+    det, i4 = fit.detector, fit.icp(4)
+    assert det.zero == pytest.approx(ZERO, abs=1e-16)
+    # PCHIP's slope at a point: the secants over +-5 ps, which the cubic bends by 0.03%
+    assert det.slope == pytest.approx(i4, rel=1e-3)
+    assert det.chord == pytest.approx(i4 / 1.3, rel=1e-9)
+    # at another code both scale with its Icp
+    assert fit.pfd_slope(0) == pytest.approx(det.slope * 4 / 8, rel=1e-12)
+    assert fit.pfd_chord(7) == pytest.approx(det.chord * 11 / 8, rel=1e-12)
+
+
+def test_detector_charge_on_and_beyond_the_curve():
+    data = fit_data(zero=ZERO, cubic=CUBIC)
+    fit = Fit(data)
+    q, dt = data["pfd_q"], data["pfd_dt"]
+    for k in (0, 3, 5, 8, 10):
+        assert fit.pfd_charge(dt[k], 4) == pytest.approx(q[k], rel=1e-12, abs=1e-30)
+        assert fit.pfd_charge(dt[k], 1) == pytest.approx(q[k] * 5 / 8, rel=1e-12, abs=1e-30)
+    # long pulses: the end point plus the code's plain pump current
+    iu, idn = fit.icp_up[2], fit.icp_dn[2]
+    assert fit.pfd_charge(2e-9, 2) == pytest.approx(q[-1] * 6 / 8 + iu * (2e-9 - dt[-1]))
+    assert fit.pfd_charge(-3e-9, 2) == pytest.approx(q[0] * 6 / 8 + idn * (-3e-9 - dt[0]))
+    # the two sides unequal: each takes its own current
+    data["icp_up"][4], data["icp_dn"][4] = 30e-6, 10e-6
+    lop = Fit(data)
+    assert lop.pfd_charge(1e-9, 4) - lop.pfd_charge(dt[-1], 4) == pytest.approx(
+        30e-6 * (1e-9 - dt[-1]))
+    assert lop.pfd_charge(-1e-9, 4) - lop.pfd_charge(dt[0], 4) == pytest.approx(
+        10e-6 * (-1e-9 - dt[0]))
+
+
+def test_detector_curve_must_be_whole_and_monotone():
+    good = fit_data(zero=ZERO, cubic=CUBIC)
+    Fit(good)
+    cases = []
+    d = copy.deepcopy(good)
+    del d["pfd_dt"][7], d["pfd_q"][7]                      # a missing point
+    cases.append(d)
+    d = copy.deepcopy(good)
+    d["pfd_q"][8], d["pfd_q"][9] = d["pfd_q"][9], d["pfd_q"][8]   # not monotone
+    cases.append(d)
+    d = copy.deepcopy(good)
+    d["pfd_q"][2] = d["pfd_q"][3]                          # flat
+    cases.append(d)
+    d = copy.deepcopy(good)
+    d["pfd_q"][4] = float("nan")
+    cases.append(d)
+    d = copy.deepcopy(good)
+    d["pfd_dt"][9] += 3e-12                                # a point off its place
+    cases.append(d)
+    d = copy.deepcopy(good)
+    d["pfd_q"] = [x + 2e-16 for x in d["pfd_q"]]           # no zero within +-5 ps
+    cases.append(d)
+    d = copy.deepcopy(good)
+    d["pfd_zero_s"] = ZERO + 5e-12                         # the points not about the zero
+    cases.append(d)
+    d = copy.deepcopy(good)
+    d["pfd_q"] = d["pfd_q"][:-1]                           # one charge short
+    cases.append(d)
+    for d in cases:
+        with pytest.raises(FitError):
+            Fit(d)
+
+
+def test_bandwidth_follows_the_slope_at_zero():
+    curved = Fit(fit_data(zero=ZERO, cubic=CUBIC))
+    at_slope = Fit(fit_data(gain=1.0))
+    at_chord = Fit(fit_data(gain=1 / 1.3))
+    bw = {name: analysis.Linear(f, 12, 3, 4).bandwidth()
+          for name, f in (("curved", curved), ("slope", at_slope), ("chord", at_chord))}
+    assert bw["curved"] == pytest.approx(bw["slope"], rel=2e-3)
+    assert bw["curved"] > 1.15 * bw["chord"]
+    pk = [analysis.Linear(f, 12, 3, 4).peaking_db() for f in (curved, at_slope)]
+    assert pk[0] == pytest.approx(pk[1], abs=0.01)
+
+
+def pair_charge(fit, dt, trim):
+    """A locked loop's one pulse pair with the reference dt ahead of fb (dt < 0: behind): the
+    phase error the pair had and the charge it put on C1 and C2."""
+    loop = Loop(fit, 12, start_locked=(3, trim))
+    probe = copy.deepcopy(loop)
+    t_fb = next(t for t, name, lv in probe.advance(60e-9, [], {}) if name == "fb" and lv)
+    before = fit.c2 * loop.vctrl + fit.c1 * loop.state()["vz"]
+    t_end = t_fb + abs(dt) + 2e-9
+    ev = loop.advance(t_end, [t_fb - dt], {})
+    up = [t for t, name, lv in ev if name == "up" and lv]
+    dn = [t for t, name, lv in ev if name == "dn" and lv]
+    assert len(up) == len(dn) == 1 and not loop.up and not loop.dn
+    after = fit.c2 * loop.vctrl + fit.c1 * loop.state()["vz"]
+    return dn[0] - up[0], after - before
+
+
+@pytest.mark.parametrize("dt", [2e-9, 240e-12, 30e-12, -8e-12, -60e-12, -1.5e-9])
+def test_loop_pulse_pair_carries_the_curve(dt):
+    data = fit_data(zero=ZERO, cubic=CUBIC)
+    data["icp_up"][1] *= 1.05                             # a pump mismatch at the code used
+    fit = Fit(data)
+    got_dt, q = pair_charge(fit, dt, 1)
+    # a long up pulse speeds the ring, so fb comes a little early
+    assert got_dt == pytest.approx(dt, rel=0.01, abs=0.5e-12)
+    assert q == pytest.approx(fit.pfd_charge(got_dt, 1), rel=1e-6)
+
+
+def test_locked_loop_sits_at_the_zero_point():
+    fit = Fit(fit_data(zero=ZERO, cubic=CUBIC))
+    loop = Loop(fit, 12, start_locked=(3, 4))
+    T = 1 / fit.fref
+    ev = []
+    for k in range(1, 200):
+        ev += loop.advance(k * T, [k * T], {})
+    up = np.array([t for t, name, lv in ev if name == "up" and lv])
+    dn = np.array([t for t, name, lv in ev if name == "dn" and lv])
+    assert np.mean((dn - up)[-20:]) == pytest.approx(ZERO, abs=0.2e-12)
 
 
 # ---- the filter fit

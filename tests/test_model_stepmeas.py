@@ -1,4 +1,5 @@
 """Known answers for the model and loop benches' measurements (benches/stepmeas.py)."""
+import math
 import sys
 from pathlib import Path
 
@@ -24,17 +25,53 @@ def test_edge_delay():
         stepmeas.edge_delay(ck[:1], out)
 
 
-def test_pfd_gain_slope_and_offset():
-    dt = np.array([-250, -100, -25, 0, 25, 100, 250]) * 1e-12
-    q = 0.9 * 20e-6 * dt + 3e-16
-    g, q0 = stepmeas.pfd_gain(dt, q, 20e-6)
-    assert g == pytest.approx(0.9) and q0 == pytest.approx(3e-16)
-    # the sign follows the charge: a pump that pulls the wrong way reads negative
-    assert stepmeas.pfd_gain(dt, -q, 20e-6)[0] == pytest.approx(-0.9)
-    with pytest.raises(stepmeas.StepError):
-        stepmeas.pfd_gain(dt[:2], q[:2], 20e-6)
-    with pytest.raises(stepmeas.StepError):
-        stepmeas.pfd_gain(dt, q * np.nan, 20e-6)
+def lag(t, t0, delay, tau, y0=0.0, yf=1.0):
+    x = np.clip(t - t0 - delay, 0, None)
+    return y0 + (yf - y0) * (1 - np.exp(-x / tau))
+
+
+def test_lag_fit_known_delay_and_tau():
+    t = np.linspace(0, 3e-6, 30001)
+    for delay, tau in ((40e-9, 100e-9), (0.0, 250e-9)):
+        y = lag(t, 20e-9, delay, tau, 2e-6, 40e-6)
+        d, k = stepmeas.lag_fit(t, y, 20e-9)
+        assert d == pytest.approx(delay, abs=0.3e-9)
+        assert k == pytest.approx(tau, rel=2e-3)
+        # a falling trace reads the same
+        d, k = stepmeas.lag_fit(t, -y, 20e-9)
+        assert d == pytest.approx(delay, abs=0.3e-9) and k == pytest.approx(tau, rel=2e-3)
+    # the swing from a level given: past half of it at the start, no delay and the 99% time
+    y = lag(t, 20e-9, 0.0, 100e-9, 0.9, 1.0)
+    d, k = stepmeas.lag_fit(t, y, 20e-9, 0.0)
+    assert d == 0.0
+    assert k == pytest.approx(100e-9 * math.log(10) / math.log(100), rel=2e-3)
+
+
+def test_settle_time_last_exit_from_the_band():
+    t = np.linspace(0, 1e-6, 10001)
+    # an overshoot of 5% that rings down: the last exit, not the first entry
+    y = 1 - np.exp(-t / 20e-9) * np.cos(2 * math.pi * t / 100e-9)
+    got = stepmeas.settle_time(t, y, 0.0, 0.01)
+    err = np.abs(y - y[-1])
+    assert got == pytest.approx(t[np.nonzero(err > 0.01)[0][-1]], abs=2e-10)
+    assert stepmeas.settle_time(t, 1 - np.exp(-t / 50e-9), 0.0, 0.01) == pytest.approx(
+        50e-9 * math.log(100), rel=1e-3)
+
+
+def test_settling_traces_that_cannot_give_a_time():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(stepmeas.StepError):          # still moving at the end
+        stepmeas.lag_fit(t, lag(t, 0.0, 0.0, 0.5e-6), 0.0)
+    with pytest.raises(stepmeas.StepError):          # no swing
+        stepmeas.settle_time(t, np.ones_like(t), 0.0, 0.01)
+    with pytest.raises(stepmeas.StepError):          # a garbled value
+        y = lag(t, 0.0, 0.0, 50e-9)
+        y[300] = np.nan
+        stepmeas.lag_fit(t, y, 0.0)
+    with pytest.raises(stepmeas.StepError):          # time not rising
+        stepmeas.settle_time(t[::-1], lag(t, 0.0, 0.0, 50e-9), 0.0, 0.01)
+    with pytest.raises(stepmeas.StepError):          # too short
+        stepmeas.settle_time(t[:5], t[:5], 0.0, 0.01)
 
 
 def edges_with_step(left, before=12, offset=30e-12, step=250e-12):
@@ -146,3 +183,92 @@ def test_voltage_step_keeps_the_fit_slope(tmp_path, monkeypatch):
     assert bench.voltage_step(pts, target, k) == pytest.approx(0.49 - target * 2e-3 / k)
     # the window's ends bound the step
     assert bench.voltage_step([(0.79, target * 0.9)], target, k) == 0.80
+
+
+# ---- an open loop fails rows correction and model_agreement (design review R3-3)
+
+def limit(name):
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff" / "txclk.limits.toml").read_text()).get("spec", [])
+    (row,) = [r for r in rows if r.get("name") == name]
+    return float(row["max"])
+
+
+def phases_at_refs(fb, refs, T):
+    """t_fb - t_ref of the first fb rising edge after t_ref - T/2, as the loop bench reads."""
+    fb = np.asarray(fb)
+    return np.array([fb[np.searchsorted(fb, r - T / 2)] - r for r in refs])
+
+
+def model_free_run(fit, ratio, band, ppm, refs, pfd_en):
+    """fb of the model started locked, its ring `ppm` off (vctrl and vz moved alike), the PFD
+    on or held off, against the reference edges refs."""
+    from model import Loop
+    loop = Loop(fit, ratio=ratio, start_locked=(band, 4))
+    dv = ppm * 1e-6 * ratio * fit.fref / fit.kvco(band, loop.vctrl)
+    loop.x[0] += dv
+    loop.x[1] += dv
+    fb, t = [], 0.0
+    codes = {"pfd_en": pfd_en}
+    for r in list(refs) + [refs[-1] + T]:
+        fb += [e[0] for e in loop.advance(r, [r] if pfd_en else [], codes)
+               if e[1] == "fb" and e[2] == 1]
+        codes = {}
+    return np.array(fb)
+
+
+@pytest.mark.parametrize("ppm", [-40.6, 0.0, 65.0])
+def test_open_loop_trace_fails_correction_and_agreement(tmp_path, monkeypatch, ppm):
+    # R3-3: the PFD held off, the ring free at -40.6 to +65 ppm (the second free runs'
+    # spread), reads row `locked` as met; correction and model_agreement must fail it
+    bench = model_bench(tmp_path, monkeypatch)
+    from model import Loop
+    fit = Fit(fit_data())
+    ratio, band = 12, 3
+    n_before = bench.N_HELD + 4
+    refs = [(k + 1) * T + (bench.STEP if k >= n_before else 0.0)
+            for k in range(n_before + bench.N_AFTER + 1)]
+    t_step = refs[n_before] - 5e-9
+    model_step = Loop(fit, ratio=ratio, start_locked=(band, 4)).step_response(
+        bench.STEP, bench.N_HELD, bench.N_AFTER)
+    left_max, error_max = limit("correction"), limit("model_agreement")
+    # the model's own free run, and the pure drift of a free ring
+    fb = model_free_run(fit, ratio, band, ppm, refs, pfd_en=False)
+    drift = refs[0] + 30e-12 + np.arange(len(refs) + 1) * T * (1 - ppm * 1e-6)
+    for edges in (fb, drift):
+        phase = phases_at_refs(edges, refs, T)
+        step = stepmeas.step_response(refs, phase, t_step, bench.STEP, bench.N_HELD,
+                                      bench.N_AFTER)
+        left_pct = 100 * step[bench.LEFT_AT - 1]
+        error_pct = 100 * stepmeas.largest_difference(step, model_step)
+        assert left_pct > left_max
+        assert error_pct > error_max
+    # the same loop with its PFD on corrects and agrees
+    fb = model_free_run(fit, ratio, band, 0.0, refs, pfd_en=True)
+    step = stepmeas.step_response(refs, phases_at_refs(fb, refs, T), t_step, bench.STEP,
+                                  bench.N_HELD, bench.N_AFTER)
+    assert 100 * step[bench.LEFT_AT - 1] < left_max
+    assert 100 * stepmeas.largest_difference(step, model_step) < 1
+
+
+# ---- the model bench's check of the measured detector curve
+
+def test_detector_check(tmp_path, monkeypatch):
+    bench = model_bench(tmp_path, monkeypatch)
+    x = np.array(bench.PFD_OFFSETS)
+    i = 20e-6
+    zero = -15e-12
+    q = i * (1.3 * x - 0.3 * x ** 3 / 250e-12 ** 2)
+    det = bench.detector_check(zero, zero + x, q, i, i, 230e-12)
+    assert det.zero == pytest.approx(zero, abs=1e-16)
+    assert det.slope == pytest.approx(1.3 * i, rel=1e-3)
+    bad = [
+        (zero, zero + x, q + i * 2e-9),                   # a flop left set: a whole pulse more
+        (zero, zero + x, -q),                             # a pump pulling the wrong way
+        (zero, zero + x, 3 * q),                          # three times a pump's charge
+        (zero, zero + x[:-1], q[:-1]),                    # a point missing
+        (400e-12, 400e-12 + x, q),                        # zero beyond the reset pulse
+    ]
+    for args in bad:
+        with pytest.raises(bench.BenchError):
+            bench.detector_check(*args, i, i, 230e-12)
