@@ -602,6 +602,28 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   release (it moves every model and loop figure and needs a whole CI run): the mean over the
   edges after the first, in a run of 56 ns instead of 80. The 4 ps is 0.02% of a reference
   period.
+- **Bandwidth and peaking came from the detector's large-signal chord (design review R3-4,
+  R3-11).** The model took one detector gain, a straight line through the charge at 0, +-25,
+  +-100 and +-250 ps (1.10 Icp at tt), for every pulse. Cause: the net charge crosses zero at
+  -15 ps (tt) and -25 ps (ss), not at 0, and its slope there is 1.20 to 1.27 times the chord
+  through +-250 ps about that point (the PFD's own pulse widths, R3-6); the locked loop sits
+  at the zero-charge point, so the line understated the near-lock gain, and it overstated the
+  long pulses of acquisition and holdover. Fix: the model bench finds the zero-charge point by
+  a secant (two runs and two secant steps) and measures the charge at it and +-5, 10, 25, 100
+  and 250 ps about it; the fit carries that curve, `Linear` takes its slope at the zero point,
+  and `Loop` makes every pulse pair's charge up to the curve (beyond it the plain pump
+  current). `signoff sim signoff/txclk.toml model --corner tt` on 8954e86: bw_mhz 2.3117,
+  2.1072, 2.3604 for N = 8, 10, 12 where the chord gives 1.7960, 1.6436, 1.8324 (model design
+  notes, The detector's curve).
+- **The bias's settling time constant with fs low is the replica filter's, about 2.4 us at tt,
+  not the 0.3 us the model assumed.** Found when the model bench began to measure it (I2 of one
+  ring sink from bias_en, `signoff sim signoff/txclk.toml model --corner tt` on 8954e86): with
+  fs high I2 is within 1% 0.28 us after bias_en (tau 61 ns, no delay), with fs low only after
+  11 us, since vtoi's Rf Cf (about 4 us) then filters it. The sequencer holds fs high through
+  BIAS_WAIT, so the fs-low figure only reaches a start with fs low. Also seen: the operating
+  point with bias_en low leaves I2 at 0.87 (fs high) to 0.91 (fs low) of its final value, as
+  vtoi's gates float with no bias current; the bench takes the swing from zero, as the model
+  holds the ring with the bias off. Not traced further.
 
 ## logic
 

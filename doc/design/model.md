@@ -2,7 +2,8 @@
 
 The model is the loop of the architecture's Model section in Python (numpy, scipy): the pump's
 charge into the exact response of R, C1 and C2, the ring as a phase integrator with its
-measured f(band, vctrl), the PFD's measured gain and reset pulse, and the divider's delay.
+measured f(band, vctrl), the PFD and pump's measured charge curve and reset pulse, the bias's
+and the presets' measured settling, and the divider's delay.
 The model bench measures the blocks at the corner and writes them to `fit.json`; everything
 the model computes comes from that file.
 
@@ -10,14 +11,14 @@ the model computes comes from that file.
 
 | file | holds |
 |---|---|
-| `model/fit.py` | `Fit`: the fit file, f(band, vctrl) (PCHIP through the measured points, straight beyond them), Kv, Icp per trim code, the lock voltage |
+| `model/fit.py` | `Fit`: the fit file, f(band, vctrl) (PCHIP through the measured points, straight beyond them), Kv, Icp per trim code, the lock voltage; `Detector`: the charge curve q(dt), its zero-charge point, slope there and chord |
 | `model/loop.py` | `Loop`: the loop edge by edge for the RTL's bench (fb, up, dn from the codes) |
 | `model/analysis.py` | `Linear`: the loop sampled once a reference period: open and closed loop (also as a python-control system), crossover, phase margin, -3 dB bandwidth, peaking, the step, noise transfers (ref, vco, pump, R); the filter fit |
 | `model/trim_rule.py` | the band search and the gain trim rule as the sequencer makes them, and the search for the rule's constants |
 | `benches/model.py` | benches `model` and `loop` |
-| `benches/stepmeas.py` | the benches' measurements: divider delay, detector gain, step left, agreement, fitted loop gain |
+| `benches/stepmeas.py` | the benches' measurements: divider delay, settling delay and time constants, step left, agreement, fitted loop gain |
 | `tools/plot_step.py` | the step plot from the loop bench's `step.txt` (doc/plots/step_tt_n12.png: the run at tt, N = 12, reltol 1e-3 of the loop design notes) |
-| `tests/cases/fits/{tt,ss,ff}.json` | fits written by the model bench of da30954, which measured every band across the window (generator named inside); the logic bench reads every band at the presets, which the shorter bench's fits do not hold |
+| `tests/cases/fits/{tt,ss,ff}.json` | the logic bench's and the unit tests' input: fits written by the model bench on 8954e86 with their bands replaced by those of the model bench of da30954, which measured every band across the window (generator named inside); the logic bench reads every band at the presets, which the shorter bench's fits do not hold (13 of its 48 tests failed on them, `signoff sim signoff/txclk.toml logic --corner tt`) |
 
 ## Equations
 
@@ -31,18 +32,72 @@ as its integral):
 
 theta is the ring's phase in cycles; f is linearised at the interval's start va (intervals are
 at most 12.5 ns, 5 ns while a preset or the bias settles); m is the bias's settling (0 off, 1
-settled, time constant from the fit); Gv = C2/tau and Gz = C1/tau only with a preset on
-(tau = 25 ns, the lf preset gates). fb rises when theta passes a multiple of N and falls half
-way, after the divider's delay. The PFD is three-state: ref sets up, fb sets dn, both reset
-one reset pulse after the later; pfd_en low holds both reset. A single side's current is
-g Icp, with g the measured detector gain.
+settled: no current for the fit's delay after bias_en rises, then a first-order lag with the
+fit's time constant, fs high or low); Gv = C2/tau and Gz = C1/tau only with a preset on
+(tau from the fit, the lf preset gates). fb rises when theta passes a multiple of N and falls
+half way, after the divider's delay. The PFD is three-state: ref sets up, fb sets dn, both
+reset one reset pulse after the later; pfd_en low holds both reset. During the pulses the pump
+gives its plain up and down currents; at the reset vctrl steps by (q(dt) - own) / C2, where
+own is the charge the plain currents gave the pair and q(dt) the detector's curve at the
+pair's phase error dt = t_dn - t_up, so every pair carries the measured charge (a lost
+reference, with no reset, gets the plain current).
 
 The sampled loop for bandwidth and peaking (`Linear`) keeps vctrl, vz and the ring's excess
-phase; each reference edge puts a charge g Icp (t_fb - t_ref) on vctrl, d after the phase was
-sampled (divider delay plus half the reset pulse):
+phase; each reference edge puts a charge Kd (t_fb - t_ref) on vctrl, d after the phase was
+sampled (divider delay plus half the reset pulse), with Kd the curve's slope dq/dt at its
+zero-charge point, where the locked loop sits:
 
     x[k+1] = Phi x[k] + Gamma q[k],  Phi = exp(F T),  Gamma = exp(F (T - d)) [1/C2, 0, 0]
-    L(z) = g Icp / f0 . c (zI - Phi)^-1 Gamma,   H(z) = L / (1 + L)
+    L(z) = Kd / f0 . c (zI - Phi)^-1 Gamma,   H(z) = L / (1 + L)
+
+The same slope sets the noise transfers. The time-domain `Loop` (the phase step, the RTL's
+bench) takes the whole curve, so the 250 ps step keeps its own large-signal charge.
+
+## The detector's curve
+
+The model bench measures the net charge per reference edge of the PFD and pump (trim 4, into
+vctrl held at the mid preset's level) against the phase error dt, fb late by dt (up wins),
+each point a 6 ns transient. It first finds the zero-charge point dt0 by the secant from 0 and
+-25 ps (two secant runs and the secant's next estimate, held within +-100 ps), then measures
+the charge at dt0 and dt0 +- 5, 10, 25, 100 and 250 ps, and the reset pulse at dt0: 15
+transients, 69 s at tt. The fit carries the 11 points (`pfd_dt`, `pfd_q`), `pfd_zero_s` and
+`pfd_trim`. `Detector` interpolates them monotonically (PCHIP) and takes the zero of that
+curve; beyond the outermost points the charge is the end point's plus the plain pump current
+(up or down, of the code in use) times the further phase error. At another trim code the
+curve scales by that code's Icp against the measured code's. A fit whose curve lacks a point,
+has a point off its place, does not rise monotonically or does not cross zero within 5 ps of
+its zero point does not load.
+
+`signoff sim signoff/txclk.toml model --corner C` on 8954e86 (Icp the mean of up and down at
+trim 4; the chord is through dt0 +- 250 ps):
+
+| corner | zero-charge point (ps) | slope at it (Icp) | chord (Icp) | slope / chord | reset pulse (ps) |
+|---|---|---|---|---|---|
+| tt | -15.2 | 1.369 | 1.081 | 1.266 | 232 |
+| ss | -24.6 | 1.326 | 1.105 | 1.200 | 326 |
+| ff | -9.0 | 1.443 | 1.064 | 1.357 | 161 |
+
+## Settling times
+
+The Loop's bias settling and preset time constant come from short decks in the same run:
+
+| field | deck | reading |
+|---|---|---|
+| bias_delay_s, bias_tau_fs_s | bias, vtoi (vctrl at mid) and the ring's six I2 sinks and six I1 sources with drains held (the vtoi bench's loads), fs high, bias_en rising at 20 ns, 2 us | I2 of one sink from zero (the model's level with the bias off): the lag through its 50% time and its 99% settling time (`stepmeas.lag_fit`); no delay where those give a negative one |
+| bias_tau_s | the same with fs low, 30 us | the 99% time less that delay, over ln 100 |
+| preset_tau_s | lf with the idle pump, vtoi and the stopped ring on vctrl, vctrl and vz from the lo preset's level, the hi gates on at 10 ns, 0.4 us | the later node's 99% time over ln 100 (the model moves both nodes as exp(-t / tau)) |
+
+On 8954e86 (`signoff sim signoff/txclk.toml model --corner C`):
+
+| corner | bias_delay_s | bias_tau_fs_s (ns) | bias_tau_s (us) | preset_tau_s (ns) |
+|---|---|---|---|---|
+| tt | 0 | 60.8 | 2.43 | 26.5 |
+| ss | 0 | 84.4 | 3.12 | 38.3 |
+| ff | 0 | 32.2 | 1.88 | 17.8 |
+
+With fs low the replica filter's Rf Cf sets I2's tail, so that lag fits the 99% time, not the
+start (design failures, model). The operating point with bias_en low leaves I2 at about 0.9
+of its final value, which the bench does not take as the start.
 
 The -3 dB bandwidth is the first fall of |H| through 1/sqrt(2) on the unit circle; peaking
 is the largest |H| in dB; crossover and phase margin are read from L.
@@ -70,8 +125,9 @@ runs again from a corrected guess.
 
 The script then measures the pump's up and down current per trim code; R, C1 and C2 fitted to an
 AC run at vctrl with the pump and vtoi attached; the preset voltages; the PFD and pump's charge
-against phase error (gain, offset and reset pulse, with the PFD held reset for its first
-nanosecond); and the divider's delay. For N = 8, 10 and 12 the RTL then runs against the model
+curve about its zero-charge point and the reset pulse (The detector's curve, with the PFD held
+reset for its first nanosecond); the bias's and the presets' settling (Settling times); and
+the divider's delay. For N = 8, 10 and 12 the RTL then runs against the model
 (tb/lock_run.py), which gives band, trim, lock_us and relock_us, and the fitted loop with that
 band and trim gives bw_mhz, peaking_db, fc_mhz and pm_deg.
 
@@ -104,10 +160,10 @@ loop.vctrl, loop.freq(), loop.state()
 | band | 0..15 | the ring's curve |
 | trim | 0..7 | Icp up and down as measured for that code |
 | ratio | 8, 10, 12 | the divider |
-| preset | 'lo', 'mid', 'hi', None | drives vctrl and vz to the preset (tau 25 ns) |
+| preset | 'lo', 'mid', 'hi', None | drives vctrl and vz to the preset (the fit's preset_tau_s) |
 | pfd_en | bool | low holds the PFD reset: no pump current |
 | vco_en | bool | low stops the ring and fb |
-| bias_en | bool | low: no I2, ring stopped; on rising, I2 settles with the fit's time constant (shorter with fs) |
+| bias_en | bool | low: no I2, ring stopped; on rising, I2 starts after the fit's delay and settles with its time constant (shorter with fs) |
 | fs | bool | the vtoi fast settle |
 
 Codes take effect at the call's start time; `ref_edges` are the reference's rising edges in
@@ -134,23 +190,33 @@ codes 0 and 1, ss at 1 and 2, ff at 0: at ff the trim has no code below the one 
 
 ## Results
 
-Model bench, `signoff sim signoff/txclk.toml model --corner C -j 1` (band and trim as the RTL
-chose them under tb/lock_run.py; lock_us and relock_us from the same runs).
+Model bench, `signoff sim signoff/txclk.toml model --corner C` on 8954e86 (band and trim as the
+RTL chose them under tb/lock_run.py; lock_us and relock_us from the same runs). The last two
+columns are the same loop with the detector's chord through +-250 ps about its zero point in
+place of its slope there (`Linear` with gain chord / slope), as the model read it before
+(design failures, model).
 
-| corner | N | band | trim | fc (MHz) | margin (deg) | bw (MHz) | peaking (dB) | lock (us) | relock (us) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 10 | 1 | 1.284 | 65.6 | 1.930 | 1.23 | 20.8 | 3.90 |
-| tt | 10 | 6 | 0 | 1.174 | 65.7 | 1.744 | 1.32 | 20.8 | 3.88 |
-| tt | 12 | 4 | 1 | 1.302 | 65.5 | 1.961 | 1.22 | 20.8 | 3.88 |
-| ss | 8 | 6 | 2 | 1.205 | 65.3 | 1.838 | 1.11 | 20.8 | 3.88 |
-| ss | 10 | 3 | 2 | 1.223 | 65.2 | 1.869 | 1.09 | 20.8 | 3.88 |
-| ss | 12 | 1 | 2 | 1.241 | 65.2 | 1.901 | 1.08 | 21.7 | 3.88 |
-| ff | 8 | 15 | 0 | 1.337 | 65.3 | 1.987 | 1.42 | 21.7 | 3.90 |
-| ff | 10 | 12 | 0 | 1.107 | 64.6 | 1.618 | 1.63 | 20.8 | 3.88 |
-| ff | 12 | 8 | 0 | 1.124 | 64.7 | 1.645 | 1.61 | 21.7 | 3.90 |
+| corner | N | band | trim | fc (MHz) | margin (deg) | bw (MHz) | peaking (dB) | lock (us) | relock (us) | bw, chord (MHz) | peaking, chord (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 10 | 1 | 1.4995 | 64.94 | 2.3117 | 1.103 | 20.825 | 3.901 | 1.7960 | 1.293 |
+| tt | 10 | 6 | 0 | 1.3853 | 65.32 | 2.1072 | 1.168 | 22.575 | 4.776 | 1.6436 | 1.370 |
+| tt | 12 | 4 | 1 | 1.5263 | 64.83 | 2.3604 | 1.090 | 21.700 | 3.876 | 1.8324 | 1.276 |
+| ss | 8 | 5 | 1 | 1.4597 | 63.91 | 2.3012 | 0.964 | 20.825 | 3.901 | 1.8913 | 1.085 |
+| ss | 10 | 3 | 2 | 1.3561 | 64.54 | 2.1101 | 1.015 | 21.700 | 3.876 | 1.7349 | 1.145 |
+| ss | 12 | 1 | 2 | 1.3812 | 64.39 | 2.1561 | 1.002 | 21.700 | 3.876 | 1.7724 | 1.130 |
+| ff | 8 | 15 | 0 | 1.6970 | 64.89 | 2.6108 | 1.191 | 21.700 | 4.776 | 1.8902 | 1.462 |
+| ff | 10 | 11 | 0 | 1.5234 | 65.21 | 2.3029 | 1.287 | 20.825 | 3.876 | 1.6832 | 1.581 |
+| ff | 12 | 7 | 0 | 1.6953 | 64.90 | 2.6076 | 1.192 | 22.575 | 4.776 | 1.8881 | 1.463 |
 
-The sf and fs corners were not run. The model's own rule and the RTL's search differ by one
-band where a band's 48-cycle count lies within one count of 48 (tt N = 10, ff N = 10 and 12):
+The slope at the zero-charge point raises the bandwidth by 22 to 38% over the chord's and
+lowers the peaking by 0.12 to 0.29 dB; every value lies inside the specification's bandwidth
+and peaking rows, the highest bandwidth 2.61 MHz at ff against 3. The trim rule's constant G
+was chosen when the model read the chord, so the loop now runs above the architecture's
+2.05 MHz aim; G is not changed here.
+
+The sf and fs corners were not run. The model's own rule and the RTL's search differ where a
+band's 48-cycle count lies within one count of 48 (in these runs tt N = 8, RTL 10/1 against
+the rule's 9/0, and ss N = 10, trim 2 against 3; in earlier runs tt N = 10, ff N = 10 and 12):
 the RTL counts whole fb edges in a window whose phase is free, so 48.8 reads 48 or 49, while
 the rule takes the floor; the bench takes the RTL's choice for bandwidth and peaking.
 
