@@ -648,8 +648,11 @@ def bench_loop():
     model_step = sim.step_response(STEP, N_HELD, N_AFTER)
     err = stepmeas.largest_difference(step, model_step)
     lin_step = lin.step_left(N_AFTER)
-    gain = stepmeas.fit_gain(step, lambda a: analysis.Linear(fit, ratio, band, trim,
-                                                             gain=a).step_left(N_AFTER))
+    # the gain against the time-domain model's, which gives the 250 ps step the detector
+    # curve's own large-signal charge; Linear's slope at zero charge would read the
+    # transistors' step about 0.8 of it (the model's design notes)
+    gain = stepmeas.fit_gain(step, lambda a: Loop(fit, ratio=ratio, start_locked=(band, trim),
+                                                  gain=a).step_response(STEP, N_HELD, N_AFTER))
     np.savetxt(RUN / "step.txt", np.column_stack([np.arange(1, N_AFTER + 1), step, model_step,
                                                   lin_step]),
                header="period transistors model linear (part of the step left)")

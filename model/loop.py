@@ -32,12 +32,14 @@ class LoopError(Exception):
 
 
 class Loop:
-    """The loop from the RTL's codes; advance() returns the fb, up and dn edges."""
+    """The loop from the RTL's codes; advance() returns the fb, up and dn edges. gain scales
+    every charge of the pump (the loop gain), for the fit of a measured step."""
 
-    def __init__(self, fit, ratio=12, start_locked=None):
+    def __init__(self, fit, ratio=12, start_locked=None, gain=1.0):
         if ratio not in RATIOS:
             raise LoopError(f"ratio {ratio} is not one of {RATIOS}")
         self.fit = fit
+        self.gain = gain
         self.t = 0.0
         mid = fit.presets["mid"]
         self.x = np.array([mid, mid, 0.0, 1.0])
@@ -117,11 +119,11 @@ class Loop:
         trim = self.codes["trim"]
         iu, idn = self.fit.icp_up[trim], self.fit.icp_dn[trim]
         if up and dn:
-            return iu - idn
+            return self.gain * (iu - idn)
         if up:
-            return iu
+            return self.gain * iu
         if dn:
-            return -idn
+            return -self.gain * idn
         return 0.0
 
     def _make_up_charge(self):
@@ -131,7 +133,7 @@ class Loop:
         iu, idn = self.fit.icp_up[trim], self.fit.icp_dn[trim]
         dt = self.dn_at - self.up_at
         plain = (iu if dt > 0 else idn) * dt + (iu - idn) * self.fit.reset_s
-        self.x[0] += (self.fit.pfd_charge(dt, trim) - plain) / self.fit.c2
+        self.x[0] += self.gain * (self.fit.pfd_charge(dt, trim) - plain) / self.fit.c2
 
     def _parts(self, m):
         """The filter's matrix A (2 x 2, eigen-decomposed), its input b, and the ring's

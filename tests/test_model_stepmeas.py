@@ -272,3 +272,21 @@ def test_detector_check(tmp_path, monkeypatch):
     for args in bad:
         with pytest.raises(bench.BenchError):
             bench.detector_check(*args, i, i, 230e-12)
+
+
+def test_fit_gain_against_the_time_domain_model():
+    # a curved detector (slope at zero 1.3 times its chord): the loop bench's gain fit runs
+    # the time-domain model, whose 250 ps step has the curve's large-signal charge
+    from model import Loop
+    from test_model import CUBIC, ZERO
+    fit = Fit(fit_data(zero=ZERO, cubic=CUBIC))
+
+    def resp(a):
+        return Loop(fit, ratio=12, start_locked=(3, 4), gain=a).step_response(250e-12, 10, 30)
+
+    for true in (1.4, 0.7):
+        assert stepmeas.fit_gain(resp(true), resp) == pytest.approx(true, rel=0.01)
+    # the sampled loop at the slope at zero reads the model's own step as a lower gain
+    lin = stepmeas.fit_gain(resp(1.0), lambda a: analysis.Linear(fit, 12, 3, 4,
+                                                                 gain=a).step_left(30))
+    assert lin < 0.9

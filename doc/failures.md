@@ -615,6 +615,10 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   current). `signoff sim signoff/txclk.toml model --corner tt` on 8954e86: bw_mhz 2.3117,
   2.1072, 2.3604 for N = 8, 10, 12 where the chord gives 1.7960, 1.6436, 1.8324 (model design
   notes, The detector's curve).
+  With that slope in `Linear`, the loop bench's gain fit (the sampled loop's step against the
+  transistors') would read the model's own 250 ps step at 0.81 of its gain (tt, N = 12, band
+  4, trim 1), so row loop_gain would fail on a correct loop; the fit now runs the time-domain
+  model with every pump charge scaled, which recovers 1.15 as 1.150.
 - **The bias's settling time constant with fs low is the replica filter's, about 2.4 us at tt,
   not the 0.3 us the model assumed.** Found when the model bench began to measure it (I2 of one
   ring sink from bias_en, `signoff sim signoff/txclk.toml model --corner tt` on 8954e86): with

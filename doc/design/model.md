@@ -137,7 +137,9 @@ trim from the trim rule, and runs the whole
 deck (reltol 1e-3, 100 steps a ring cycle: at 50 the ring's edge errors bent rows locked and
 loop_gain, design failures, model) started in lock: 4 periods closed, 10 measured (freq_error_ppm, spur_dbc,
 power_mw), a 250 ps step of the reference's phase and 30 more periods (step_left_pct,
-step_error_pct against the model, loop_gain_err_pct).
+step_error_pct against the model, and loop_gain_err_pct: the gain that fits the time-domain
+model's step to the transistors', since the sampled loop at the slope at zero charge reads a
+250 ps step at about 0.8 of its large-signal gain).
 
 Reading the mid frequencies band by band changes no figure: on this tree `signoff sim
 signoff/txclk.toml model --corner tt -j 1` printed every figure of the whole run of 5b52f44
