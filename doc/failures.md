@@ -618,7 +618,11 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   With that slope in `Linear`, the loop bench's gain fit (the sampled loop's step against the
   transistors') would read the model's own 250 ps step at 0.81 of its gain (tt, N = 12, band
   4, trim 1), so row loop_gain would fail on a correct loop; the fit now runs the time-domain
-  model with every pump charge scaled, which recovers 1.15 as 1.150.
+  model with every pump charge scaled, which recovers 1.15 as 1.150. `signoff sim
+  signoff/txclk.toml loop --corner tt --at ratio=12` on 8954e86 (the sampled loop's fit)
+  printed loop_gain 0.7979 (-20.21%, row missed), step_error_pct 2.20 and step_left_pct -5.13;
+  the time-domain fit of 31cf0f4 applied to that run's step.txt and fit.json gives 0.9878
+  (-1.22%).
 - **The bias's settling time constant with fs low is the replica filter's, about 2.4 us at tt,
   not the 0.3 us the model assumed.** Found when the model bench began to measure it (I2 of one
   ring sink from bias_en, `signoff sim signoff/txclk.toml model --corner tt` on 8954e86): with
