@@ -622,7 +622,8 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   signoff/txclk.toml loop --corner tt --at ratio=12` on 8954e86 (the sampled loop's fit)
   printed loop_gain 0.7979 (-20.21%, row missed), step_error_pct 2.20 and step_left_pct -5.13;
   the time-domain fit of 31cf0f4 applied to that run's step.txt and fit.json gives 0.9878
-  (-1.22%).
+  (-1.22%), and the same loop run on 31cf0f4 printed loop_gain 0.9878 (-1.22%, met), every
+  other figure as on 8954e86.
 - **The bias's settling time constant with fs low is the replica filter's, about 2.4 us at tt,
   not the 0.3 us the model assumed.** Found when the model bench began to measure it (I2 of one
   ring sink from bias_en, `signoff sim signoff/txclk.toml model --corner tt` on 8954e86): with
