@@ -623,6 +623,37 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   release (it moves every model and loop figure and needs a whole CI run): the mean over the
   edges after the first, in a run of 56 ns instead of 80. The 4 ps is 0.02% of a reference
   period.
+- **Bandwidth and peaking came from the detector's large-signal chord (design review R3-4,
+  R3-11).** The model took one detector gain, a straight line through the charge at 0, +-25,
+  +-100 and +-250 ps (1.10 Icp at tt), for every pulse. Cause: the net charge crosses zero at
+  -15 ps (tt) and -25 ps (ss), not at 0, and its slope there is 1.20 to 1.27 times the chord
+  through +-250 ps about that point (the PFD's own pulse widths, R3-6); the locked loop sits
+  at the zero-charge point, so the line understated the near-lock gain, and it overstated the
+  long pulses of acquisition and holdover. Fix: the model bench finds the zero-charge point by
+  a secant (two runs and two secant steps) and measures the charge at it and +-5, 10, 25, 100
+  and 250 ps about it; the fit carries that curve, `Linear` takes its slope at the zero point,
+  and `Loop` makes every pulse pair's charge up to the curve (beyond it the plain pump
+  current). `signoff sim signoff/txclk.toml model --corner tt` on 8954e86: bw_mhz 2.3117,
+  2.1072, 2.3604 for N = 8, 10, 12 where the chord gives 1.7960, 1.6436, 1.8324 (model design
+  notes, The detector's curve).
+  With that slope in `Linear`, the loop bench's gain fit (the sampled loop's step against the
+  transistors') would read the model's own 250 ps step at 0.81 of its gain (tt, N = 12, band
+  4, trim 1), so row loop_gain would fail on a correct loop; the fit now runs the time-domain
+  model with every pump charge scaled, which recovers 1.15 as 1.150. `signoff sim
+  signoff/txclk.toml loop --corner tt --at ratio=12` on 8954e86 (the sampled loop's fit)
+  printed loop_gain 0.7979 (-20.21%, row missed), step_error_pct 2.20 and step_left_pct -5.13;
+  the time-domain fit of 31cf0f4 applied to that run's step.txt and fit.json gives 0.9878
+  (-1.22%), and the same loop run on 31cf0f4 printed loop_gain 0.9878 (-1.22%, met), every
+  other figure as on 8954e86.
+- **The bias's settling time constant with fs low is the replica filter's, about 2.4 us at tt,
+  not the 0.3 us the model assumed.** Found when the model bench began to measure it (I2 of one
+  ring sink from bias_en, `signoff sim signoff/txclk.toml model --corner tt` on 8954e86): with
+  fs high I2 is within 1% 0.28 us after bias_en (tau 61 ns, no delay), with fs low only after
+  11 us, since vtoi's Rf Cf (about 4 us) then filters it. The sequencer holds fs high through
+  BIAS_WAIT, so the fs-low figure only reaches a start with fs low. Also seen: the operating
+  point with bias_en low leaves I2 at 0.87 (fs high) to 0.91 (fs low) of its final value, as
+  vtoi's gates float with no bias current; the bench takes the swing from zero, as the model
+  holds the ring with the bias off. Not traced further.
 
 - **The transistor loop rows ran at codes the logic does not pick (R3-1, R3-2 of the design
   review).** The loop bench took band and trim from the Python trim rule on its fit, the model
