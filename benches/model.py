@@ -220,6 +220,19 @@ def pump_table(v):
     return [float(x) for x in up], [float(x) for x in dn]
 
 
+def idle_filter():
+    """lf with the idle pump (trim 4) and vtoi on vctrl, the ring stopped: the filter as the
+    loop sees it."""
+    return [lb.logic("up", 0), lb.logic("upb", 1), lb.logic("dn", 0), lb.logic("dnb", 1),
+            lb.logic("t0", 0), lb.logic("t1", 0), lb.logic("t2", 1), lb.logic("bias_en", 1),
+            lb.logic("en", 0), "vfs fs 0 0", *(lb.logic(f"b{j}", 0) for j in range(4)),
+            "xlf vdd 0 vctrl plo pmid phi vr lf",
+            "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
+            "xbias vdd 0 bias_en ib_cp ib_vtoi ib_out bias",
+            "xvtoi vdd 0 vctrl ib_vtoi vn2 vp1 fs vtoi",
+            "xvco vdd 0 vn2 vp1 en b0 b1 b2 b3 op on vco_core"]
+
+
 def filter_fit():
     """R, C1, C2 at vctrl as the loop sees it, fitted to Z(f) of an AC run: lf with the presets
     off, the pump idle (trim 4) and vtoi, whose input pair and the pump's switches and buffer
@@ -229,14 +242,7 @@ def filter_fit():
     vm = 0.48 * VDD
     body = "\n".join([
         "vdd vdd 0 {vdd}", "vplo plo 0 0", "vpmid pmid 0 0", "vphi phi 0 0",
-        lb.logic("up", 0), lb.logic("upb", 1), lb.logic("dn", 0), lb.logic("dnb", 1),
-        lb.logic("t0", 0), lb.logic("t1", 0), lb.logic("t2", 1), lb.logic("bias_en", 1),
-        lb.logic("en", 0), "vfs fs 0 0", *(lb.logic(f"b{j}", 0) for j in range(4)),
-        "xlf vdd 0 vctrl plo pmid phi vr lf",
-        "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
-        "xbias vdd 0 bias_en ib_cp ib_vtoi ib_out bias",
-        "xvtoi vdd 0 vctrl ib_vtoi vn2 vp1 fs vtoi",
-        "xvco vdd 0 vn2 vp1 en b0 b1 b2 b3 op on vco_core",
+        *idle_filter(),
         "iac 0 vctrl dc 0 ac 1", f"vmid vmid 0 {vm:.4f}", "lhold vmid vctrl 1e6",
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
         "ac dec 10 10k 100meg", f"wrdata {RUN}/filter_z.txt real(v(vctrl)) imag(v(vctrl))",
@@ -269,8 +275,10 @@ def pfd_point(dt, name):
 
 def secant(a, b):
     """Control lines: the secant's next phase error from points (dta, qa) and (dtb, qb) into
-    dtc, held within +-PFD_SEARCH."""
-    return [f"let dtc = {b[0]} - {b[1]}*({b[0]} - {a[0]})/({b[1]} - {a[1]})",
+    dtc, held within +-PFD_SEARCH. Two equal charges keep dtb: at sf the secant's second step
+    landed on the first's phase error, and the next step divided by zero."""
+    return [f"let dtc = {b[0]}", f"if {b[1]} ne {a[1]}",
+            f"let dtc = {b[0]} - {b[1]}*({b[0]} - {a[0]})/({b[1]} - {a[1]})", "end",
             f"if dtc > {PFD_SEARCH:.4g}", f"let dtc = {PFD_SEARCH:.4g}", "end",
             f"if dtc < {-PFD_SEARCH:.4g}", f"let dtc = {-PFD_SEARCH:.4g}", "end"]
 
@@ -394,14 +402,7 @@ def preset_settling(presets):
     cols = lag_deck("preset", [
         "vdd vdd 0 {vdd}", "vplo plo 0 0", "vpmid pmid 0 0",
         f"vphi phi 0 pwl(0 0 {PRESET_AT:.4g} 0 {PRESET_AT + 0.1e-9:.4g} {{vdd}})",
-        lb.logic("up", 0), lb.logic("upb", 1), lb.logic("dn", 0), lb.logic("dnb", 1),
-        lb.logic("t0", 0), lb.logic("t1", 0), lb.logic("t2", 1), lb.logic("bias_en", 1),
-        lb.logic("en", 0), "vfs fs 0 0", *(lb.logic(f"b{j}", 0) for j in range(4)),
-        "xlf vdd 0 vctrl plo pmid phi vr lf",
-        "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
-        "xbias vdd 0 bias_en ib_cp ib_vtoi ib_out bias",
-        "xvtoi vdd 0 vctrl ib_vtoi vn2 vp1 fs vtoi",
-        "xvco vdd 0 vn2 vp1 en b0 b1 b2 b3 op on vco_core",
+        *idle_filter(),
         f".ic v(vctrl)={lo:.6f} v(xlf.vz)={lo:.6f}"],
         "v(vctrl) v(xlf.vz)", PRESET_STOP, 0.5e-9)
     t = cols["_scale"]

@@ -66,10 +66,12 @@ The review of the plan
    * - DR-6
      - cold start with the reference present: a two-edge loss rule trips during the search
      - high
-     - pump stop on dn high at two fb falling edges; lor after four fb edges with no reference
+     - pump stop on dn high at fb falling edges with no reference edge between (one in LOCKED
+       and HOLDOVER, two elsewhere, after R3-8); lor after four fb edges with no reference
        edge; observations on the observing clock's falling edge
      - logic bench cases cold_start (lor stays low), reference_lost (stopped high and low in
-       each state) and fb_offset_sweep
+       each state), fb_offset_sweep and ref_edge_at_fb_fall; the held clock within 3% in the
+       project's row holdover (bench logic)
    * - DR-7
      - locked, reference stuck: flags and registers on refo die with it
      - high
@@ -259,3 +261,119 @@ The review of the first cut
      - medium
      - traced with short runs; the cause is recorded in the design failures
      - the short runs named there
+
+The review of the logic, model and corners landing
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R3-1
+     - the loop bench took band and trim from the Python rule on its fit: at tt, N = 8 it ran
+       band 9, trim 0 where the RTL picks 10/1 (the fit reads 48.887 counts for band 10, which
+       the RTL's window counts as 49), so locked, correction, agreement, loop gain, spur and
+       power were judged at a neighbouring point
+     - high
+     - the loop bench runs the RTL (tb/lock_run.py) against the fit measured in its own run and
+       uses its codes; the rule's trim on the RTL's own counts must equal the RTL's, else a
+       bench error
+     - bench loop at every corner and N (codes, counts and margins printed); unit tests
+       tests/test_model_bench.py (a changed decision is caught) and tests/test_lock_run.py
+   * - R3-2
+     - acquire and settle searched and trimmed by their own rules (exact frequencies, an AC
+       crossover): at tt, N = 12 both drove band 4, trim 2 where the RTL picks 4/1
+     - high
+     - both measure their own fit with the model bench's block measurements, run the RTL
+       against it and use its codes; settle's behavioural ring takes that fit's curve of the
+       RTL's band
+     - benches acquire (tt) and settle (every corner), each printing the RTL's codes, counts
+       and margins
+   * - R3-3
+     - an open loop started in lock meets row locked (the second free run reads -40.6 to
+       +65.0 ppm)
+     - medium
+     - none to the row: locked shows the loop holding; rows correction, model_agreement and
+       loop_gain show it correcting, as the datasheet says
+     - unit test test_open_loop_trace_fails_correction_and_agreement (an open-loop trace at
+       -40.6, 0 and +65 ppm leaves over 60% of the step and differs from the model by over 20%)
+   * - R3-4
+     - bandwidth and peaking from the detector's chord through +-250 ps: at tt, N = 12 the chord
+       gives 1.83 MHz and the slope at the zero-charge point 2.36 MHz
+     - high
+     - the linear model takes the measured curve's slope at its zero-charge point; the step, the
+       loop-gain fit and the cocotb plant use the whole curve
+     - rows bandwidth and peaking (bench model, every corner); unit tests
+       test_bandwidth_follows_the_slope_at_zero and test_fit_gain_against_the_time_domain_model
+   * - R3-5
+     - locked at N = 8, reference stopped: dn and the edge count passed two-flop synchronisers
+       before a two-fall rule, the pump stopped 112 to 125 ns after the last edge and the held
+       clock ran 3.8% low against DR-6's 3%
+     - high
+     - one flop on fb's fall samples dn beside a reference-edge count taken from refo delayed
+       past dn's reset; the stop registered at fb's next rise; the pump now stops about 52 ns
+       after the last edge
+     - the project's row holdover (bench logic: N = 8 and 12, reference stopped low and high,
+       fits tt, ss and ff) with the planted fault refmon_two_flop_sync
+   * - R3-6
+     - the PFD alone gives 1.29 of the 1.41 near-lock gain ratio, while every attempt changed
+       the pump
+     - medium
+     - none in this release: pfd_gain_flat has its three attempts; the causes found (the reset
+       NOR's series pair, dn's weaker output stage, the floating set-stack node) are recorded as
+       the next attempt in the design failures
+     - the project's row pfd_gain_flat (bench pfd), on the pending list
+   * - R3-7
+     - the I2 sink's drain is at 0.000 V for 60% of the period and at most 0.10 V while the
+       latch node falls through the part that sets the delay
+     - medium
+     - none in this release: sink_vds has its three attempts; the clamped-drain sink with I2
+       cut at vn2 is recorded as the next attempt in the design failures
+     - the project's row sink_vds (bench vco), on the pending list
+   * - R3-8
+     - two fb falls after the missing edge is 62.5 ns of dn: 2.0 to 2.5% low at tt and 3.3% at ff
+     - high
+     - in LOCKED and HOLDOVER the first fall with dn high and no reference edge since the
+       previous fall stops the pump; two falls elsewhere
+     - the project's row holdover at the tt, ss and ff fits (1.44% worst, ff, in the logic
+       bench run of the change); logic bench case reference_gap
+   * - R3-9
+     - ring 5% fast in ACQUIRE: a reference edge between fb's fall and dn's reset reads as
+       "edge counted, dn high" and stops the pump in a slip
+     - medium
+     - the edge marker counts refo delayed past dn's reset (four kit delay cells); two starved
+       falls in a row outside LOCKED and HOLDOVER
+     - logic bench case ref_edge_at_fb_fall (the edge swept over +-300 ps about fb's fall in
+       10 ps steps, the ring 2, 5 and 10% fast; the previous rule with an undelayed marker
+       stops the pump at 10%)
+   * - R3-10
+     - a gate of the Python rule against the RTL fails a good part: a trial whose expected
+       count lies between 48 and 49 reads either way with the window's phase
+     - medium
+     - one script with a fixed first reference edge runs the RTL for every bench and prints the
+       counts, the signed margins and each decision within one count; the rule is checked only
+       on the RTL's own counts; the logic bench judges the RTL's band against every band the
+       search can end in on the fit
+     - unit tests tests/test_lock_run.py (txclk_trim on about 1,800 count pairs, the codes run
+       on five fits, the margins); the model bench's check of the rule on the RTL's counts
+   * - R3-11
+     - the detector's net charge crosses zero at -15 ps (tt), -25 ps (ss) and -9 ps (ff), but
+       its gain was a line about 0 ps
+     - high
+     - the model bench finds the zero-charge point by a secant and measures the charge at +-5,
+       10, 25, 100 and 250 ps about it; beyond them the plain pump current plus the offset
+     - bench model (every corner); unit tests test_detector_* and
+       test_locked_loop_sits_at_the_zero_point
+   * - R3-12
+     - the faults run after the rows, each on one core, and the one that must move a model row
+       reruns the model bench at five corners, so CI's 75 minutes hide a serial tail
+     - medium
+     - the budget is counted as run-minutes over 8 cores plus the longest fault; the fault
+       div456_ratio_decode moves to the divider ratio bench; each bench's run-minutes and the
+       fault tail are recorded from the whole run
+     - the whole CI run (README, bench times)

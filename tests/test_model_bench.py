@@ -241,3 +241,38 @@ def test_rule_check_needs_a_pair(bench):
     found, _ = bench.read_lock_run(text)
     with pytest.raises(bench.BenchError):
         bench.check_rule(found)
+
+
+# ---- the zero-charge point's secant, run in ngspice's control language
+
+def run_secant(bench, tmp_path, qa, qb, dta=-30e-12, dtb=-20e-12):
+    deck = tmp_path / "secant.sp"
+    lines = [f"let dta = {dta}", f"let dtb = {dtb}", f"let qa = {qa}", f"let qb = {qb}",
+             "let dtc = 0", *bench.secant(("dta", "qa"), ("dtb", "qb")), 'echo "dtc = $&dtc"']
+    deck.write_text("* secant\nr1 a 0 1\nv1 a 0 1\n.control\n" + "\n".join(lines)
+                    + "\nquit\n.endc\n.end\n")
+    import subprocess
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "Error" not in done.stdout + done.stderr
+    (dtc,) = [float(line.split("=")[1]) for line in done.stdout.splitlines()
+              if line.startswith("dtc =")]
+    return dtc
+
+
+def test_secant_known_line(bench, tmp_path):
+    # q = 1e-5 (dt + 24 ps): zero at -24 ps, from either side
+    assert run_secant(bench, tmp_path, -6e-17, 4e-17) == pytest.approx(-24e-12, abs=1e-16)
+    assert run_secant(bench, tmp_path, 4e-17, -6e-17, dta=-20e-12, dtb=-30e-12) == \
+        pytest.approx(-24e-12, abs=1e-16)
+
+
+def test_secant_equal_charges_keep_the_last_point(bench, tmp_path):
+    assert run_secant(bench, tmp_path, -1.16471e-19, -1.16471e-19) == pytest.approx(-20e-12)
+
+
+def test_secant_held_within_the_search(bench, tmp_path):
+    # a nearly flat pair points far away: held at the search's bound
+    dtc = run_secant(bench, tmp_path, 1e-17, 1.0001e-17)
+    assert abs(dtc) == pytest.approx(bench.PFD_SEARCH)
