@@ -654,6 +654,12 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   point with bias_en low leaves I2 at 0.87 (fs high) to 0.91 (fs low) of its final value, as
   vtoi's gates float with no bias current; the bench takes the swing from zero, as the model
   holds the ring with the bias off. Not traced further.
+- **The zero-charge secant divided by zero at sf.** `signoff sim signoff/txclk.toml model
+  --corner sf` on 77c16ce stopped in the pfd deck (argument out of range for divide): the
+  second secant step landed on the first's phase error (-24.866 ps), both runs gave
+  -1.16471e-19 C, and the last step divided by their difference. Fix: two equal charges keep
+  the last point, with ngspice tests of the secant's lines (a known line from both sides, equal
+  charges, a flat pair held at the search's bound).
 
 - **The transistor loop rows ran at codes the logic does not pick (R3-1, R3-2 of the design
   review).** The loop bench took band and trim from the Python trim rule on its fit, the model
