@@ -31,8 +31,18 @@ the pump trim from the slope, and releases vctrl to the loop. Four exact 32-cycl
 lock. A window off by more than one count raises lol and starts a new search with the output
 in bypass. Four fb edges without a reference edge raise lor and hold band, trim and vctrl
 (HOLDOVER); the clock keeps running, and eight reference edges after its return the loop
-reacquires without a search. The logic's reference manual (doc/design/logic.md) gives the
+reacquires without a search. While the reference is missing, the first fb falling edge in
+LOCKED or HOLDOVER that finds dn high with no reference edge since the previous fall stops the
+pump, half a period later (two such falls in the other states), so the held clock stays within
+DR-6's 3% of its frequency. The logic's reference manual (doc/design/logic.md) gives the
 states, the crossings and the cases of its bench.
+
+Every transistor bench that needs band and trim (model, loop, acquire, settle) takes them from
+the RTL, run in Icarus against the fit that the bench measured at its corner in the same run,
+from a fixed reference phase; the bench prints the RTL's counts and the margin of each decision
+in counts. Row `locked` shows the loop holding its frequency once in lock; an open loop started
+in lock also meets it. Rows `correction`, `model_agreement` and `loop_gain` show the loop
+correcting a 250 ps step of the reference's phase.
 
 | figure | value | source |
 |---|---|---|
@@ -54,6 +64,7 @@ states, the crossings and the cases of its bench.
 | gain trim | counts c_lo, c_hi at the presets; s = c_hi - c_lo, x = (160 - c_lo)/s; trim is the code whose (4 + trim) s (1 + A (0.5 - x)) lies nearest G; A = 1/2, G = 181, found from the tt, ss and ff fits | DR-2, DR-14 |
 | band reserve | 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176 (the target 5% inside the window ends 0.35 and 0.80 V) | DR-12 |
 | presets | lo / mid / hi = 0.333 / 0.48 / 0.625 vdd, driving vctrl and the R-C1 node | architecture |
+| detector | the net charge per reference edge measured at its zero-charge point and +-5, 10, 25, 100 and 250 ps about it (PFD and pump in transistors); bandwidth, peaking and the noise transfer use the slope at the zero-charge point, the step and the plant the whole curve, and long pulses the plain pump current | design review R3-4, R3-11 |
 
 ## Blocks
 
@@ -119,7 +130,8 @@ time-out, 5 band error, 6 no reference, 7 loss of lock).
 - The jitter bench, the layout of the oscillator and the logic's OpenROAD flow are not built
   (see `signoff/pending`), so random jitter is not yet a figure.
 - The detector gain near lock is 1.41 Icp against 1.02 at 100-200 ps (project row
-  pfd_gain_flat, open); the model takes the measured gain.
+  pfd_gain_flat, open); the model takes the measured curve, so the bandwidth after trim lies
+  above the 2.05 MHz that the trim's gain target was set for on the earlier straight-line gain.
 - The ring's I2 sinks keep 0.06 to 0.11 V of Vds at the top of the window (project row
   sink_vds, open), and K' falls by 1.8 to 2.5 across the window.
 - I2's noise is about five times its budget at 1 MHz (design failures).
