@@ -12,8 +12,12 @@ This release holds the whole loop as transistor schematics with their block benc
 SystemVerilog control logic with its cocotb bench, the C bring-up code, and the z-domain model
 fitted at every corner from the block benches. The transistor loop is shown acquiring lock from
 the preset codes at tt, settling with a fitted behavioural oscillator at every corner, and
-correcting a reference phase step against the model. The jitter bench, the layout of the
-oscillator and the logic's OpenROAD flow are not built yet (see `signoff/pending`).
+correcting a reference phase step against the model. Every transistor bench that needs band
+and trim takes them from the RTL, run against the fit that the bench measured in the same run;
+the model takes the detector's measured charge curve about its zero-charge point; and on a lost
+reference the pump stops at the first starved fb edge in lock, so the held clock stays within
+3% of its frequency. The jitter bench, the layout of the oscillator and the logic's OpenROAD
+flow are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
