@@ -14,6 +14,9 @@ from acquire import MID, N_WINDOW, PHASE_BOUND, P_RUN, quarter_off, rtl_start, t
 from loop import (FREF, RATIO_BITS, RUN, VDD, BenchError, align_save, band_bits, env,  # noqa: E402
                   logic, ngspice, pfd_delays)
 
+# at ss, N = 8 the RTL's codes (band 5, trim 1) left a tail of time constant about 0.6 us,
+# 71 ps of movement over the last 40 of 160 periods (design failures, acquisition)
+P_LONG = 240
 EDGE_GAIN = 150             # fb = tanh(EDGE_GAIN sin(.)): about 60 ps 10-90% at 40 MHz
 
 
@@ -119,23 +122,27 @@ def main():
     td, t_ckr = quarter_off(tckf, d_ref)
     t_en = t_ckr - 3e-9
 
-    # settle
-    t_stop = math.ceil((t_ckr + P_RUN / FREF + 1e-9) / 0.1e-9) * 0.1e-9
-    wave = RUN / "settle_wave.txt"
-    deck = settle_deck(code, trim, ratio, freq, delay_cycles, td=td, t_en=t_en, t_stop=t_stop,
-                       save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                             f"wrdata {wave} v(ph) v(vctrl) v(refo) v(fb) v(xpfd.ckr)"
-                             " v(xpfd.ckf)"])
-    ngspice("settle", deck)
-    cols = loopmeas.read_wrdata(wave)
-    t = cols["_scale"]
-    edges = integer_crossings(t, loopmeas.column(cols, "v(ph)"))
-    ref = loopmeas.rising_edges(t, loopmeas.column(cols, "v(refo)"), VDD / 2, 0.1 * VDD)
-    t0, t1 = loopmeas.window(t[-1], FREF, N_WINDOW, ref)
-    e = loopmeas.edges_in(edges, t0, t1, ratio, N_WINDOW)
-    ppm = loopmeas.freq_error_ppm(e, ratio, FREF)
-    t_ref, phase, final, spread, lock = trace(cols, "v(xpfd.ckr)", "v(xpfd.ckf)", t_en, t0,
-                                              RUN / "settle_trace.csv")
+    # settle: a run that has not settled in P_RUN periods runs once more, P_LONG long
+    for periods in (P_RUN, P_LONG):
+        t_stop = math.ceil((t_ckr + periods / FREF + 1e-9) / 0.1e-9) * 0.1e-9
+        wave = RUN / "settle_wave.txt"
+        deck = settle_deck(code, trim, ratio, freq, delay_cycles, td=td, t_en=t_en,
+                           t_stop=t_stop,
+                           save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                                 f"wrdata {wave} v(ph) v(vctrl) v(refo) v(fb) v(xpfd.ckr)"
+                                 " v(xpfd.ckf)"])
+        ngspice(f"settle_{periods}", deck)
+        cols = loopmeas.read_wrdata(wave)
+        t = cols["_scale"]
+        edges = integer_crossings(t, loopmeas.column(cols, "v(ph)"))
+        ref = loopmeas.rising_edges(t, loopmeas.column(cols, "v(refo)"), VDD / 2, 0.1 * VDD)
+        t0, t1 = loopmeas.window(t[-1], FREF, N_WINDOW, ref)
+        e = loopmeas.edges_in(edges, t0, t1, ratio, N_WINDOW)
+        ppm = loopmeas.freq_error_ppm(e, ratio, FREF)
+        t_ref, phase, final, spread, lock = trace(cols, "v(xpfd.ckr)", "v(xpfd.ckf)", t_en, t0,
+                                                  RUN / "settle_trace.csv")
+        if spread <= PHASE_BOUND and lock is not None:
+            break
 
     print(f"band = {code}")
     print(f"trim = {trim}")
@@ -145,6 +152,7 @@ def main():
     print(f"div_delay_ps = {t_div * 1e12:.1f}")
     print(f"start_phase_ps = {phase[0] * 1e12:.1f}")
     print(f"locked_phase_ps = {final * 1e12:.1f}")
+    print(f"run_periods = {periods}")
     print(f"settled_ps = {spread * 1e12:.1f}")
     if lock is not None:
         print(f"lock_us = {lock * 1e6:.4f}")

@@ -877,6 +877,14 @@ case.
   in the charge of the PFD and pump against phase would do this; not traced further (the pfd
   bench's dead-zone figure is the analog repairs' own). The 5 us run ends within 0.6 ps of
   its mean (0.012 ppm).
+- **settle at ss, N = 8 had not settled after 160 periods at the RTL's codes.** In the whole
+  run of 8acdb10 the bench, now at the RTL's band 5 and trim 1 (it had picked its own codes
+  before), ended with the phase error 71.1 ps from its mean over the last 40 periods against
+  the bench's 50 ps, and failed. Cause: the acquisition slipped to -10.3 ns and returned on a
+  tail of time constant about 0.6 us (-571 ps at 2.27 us, -161 ps at 3.02 us, -53 ps at
+  3.92 us, vctrl flat at 0.428 V from 2.7 us), so 160 periods was not long enough to settle at
+  that point. Fix: a settle run that has not settled in 160 periods runs once more, 240 periods
+  long (6 us); the bench prints run_periods.
 - **The start-in-lock alignment held only for an identical .ic.** Cause: the divider's
   starting state follows the operating point, so fb's first edges move with the .ic. Fix: the
   acquire and settle benches take fb's edges from a run with the PFD held off and the same .ic
