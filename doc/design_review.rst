@@ -8,15 +8,19 @@ and low where it costs only time or clarity. A test named here runs in ``make te
 entry says otherwise; an item whose test is not built yet stands on ``signoff/pending``. Figures
 are schematic (transistor schematics with their ``cw_*`` wire estimates) and name their run.
 
-State after the whole sign-off run of 64625f2 (``bash .ci/run`` in a fresh clone, 8 cores,
-73.5 minutes, SIGNOFF OPEN): the rows bandwidth, peaking, lock_time and relock_time are met at
-every corner for every N (model); locked, correction, model_agreement and loop_gain are met at
-all 15 points, with the loop bench's whole deck at 100 steps a ring cycle (95.0 ppm worst
-locked, at ss, N = 8; loop gain -6.5 to +7.8% of the model's); acquire and settle are met;
-logic_tests is met (48 cases, none failing). Eight planted faults fail their rows, among them
-iu_from_cgm (bandwidth) and bias_wait_short (logic_tests). Open, each on ``signoff/pending``
-with its figure: pfd_gain_flat, sink_vds, i2_noise, and the planted fault pfd_no_reset_delay,
-which dead_zone does not catch. DR-4's jitter row is not built.
+State after the whole sign-off run of 8acdb10 (``bash .ci/run`` in a fresh clone with an empty
+HOME, 8 cores, 107.9 minutes, SIGNOFF FAIL on one item): every transistor bench took band and
+trim from the RTL; bandwidth (2.11 to 2.62 MHz), peaking, lock_time and relock_time are met at
+every corner for every N, from the detector's slope at its zero-charge point (model); locked,
+correction, model_agreement and loop_gain are met at all 15 points; acquire is met at tt for
+N = 8, 10 and 12; holdover is met (1.33% worst) and logic_tests (63 cases, none failing). The
+one failing item was settle at ss, N = 8, not settled in 160 periods at the RTL's codes; the
+bench now reruns such a point 240 periods long (0.634 ppm, ``signoff sim`` on 798f796), and no
+whole run with that repair was made. Nine planted faults fail their rows, among them
+iu_from_cgm (bandwidth, at fs), div456_ratio_decode (now on ratio_change) and
+refmon_two_flop_sync (holdover). Open, each on ``signoff/pending`` with its figure:
+pfd_gain_flat, sink_vds, i2_noise, the planted fault pfd_no_reset_delay, and CI's time. DR-4's
+jitter row is not built.
 
 The review of the plan
 ----------------------
