@@ -29,17 +29,18 @@ def model_bench():
     return module
 
 
-def rtl_start(ratio, tag):
+def rtl_start(ratio, tag, detector=True):
     """Band and trim as the RTL makes them against the fit measured in this run (the model
-    bench's measure for this N, written to fit.json), with v0, K' and the crossover from that
-    fit at them; also the band's measured curve for the behavioural ring of the settle bench."""
+    bench's measure for this N, written to fit.json), with v0, K' and (with the `detector`
+    measured) the crossover from that fit at them; also the band's measured curve for the
+    behavioural ring of the settle bench."""
     mb = model_bench()
-    fit, band, trim, close, lines = mb.codes_for(ratio, tag)
+    fit, band, trim, close, lines = mb.codes_for(ratio, tag, detector)
     target = ratio * FREF
     v0 = fit.lock_voltage(band, target)
     curve = fit.data["bands"][band]
     return {"band": band, "trim": trim, "v0": v0, "kprime": fit.kvco(band, v0) / target,
-            "fc": mb.analysis.Linear(fit, ratio, band, trim).crossover(),
+            "fc": mb.analysis.Linear(fit, ratio, band, trim).crossover() if detector else None,
             "f_mid": fit.f(band, fit.presets["mid"]), "vgrid": np.array(curve["vctrl"], float),
             "fs": np.array(curve["f"], float), "close": close, "lines": lines,
             "print_codes": mb.print_codes}

@@ -15,6 +15,9 @@ charge pump: up against down current over the control window, every trim code
 *  lf_power_mw: the lf's supply power with no preset selected (vr string only).
 *  preset_lo_frac, preset_mid_frac, preset_hi_frac: vctrl at the end of each select, over vdd;
 *    vr_frac: vr over vdd (the second lf, mean over the run).
+* Figure cp.pump_gain_pct (row pump_gain, DR-2): Icp R against its design value (4 + trim) vr / 2
+*   (Iu = vr / Ru with Ru four of the filter's 10 kohm segments, R two), in %, the code farthest
+*   from it; R from a fourth lf whose C1 node is held 10 mV under vctrl (r_kohm).
 .include ../analog/cp.spice
 .include ../analog/lf.spice
 
@@ -38,6 +41,9 @@ Vd2 vdd vdd2 0
 XL2 vdd2 0 pv pl pm ph vr2 lf
 XL3 vdd 0 lk p0 p0 p0 vr3 lf
 Vlk lk 0 0.575
+XL4 vdd 0 rt p0 p0 p0 vr4 lf
+Vrt rt 0 0.585
+Vrz xl4.vz 0 0.575
 * the pump's own supply current is measured in Vdc (the ladder's is not)
 Vdc vdd vddc 0
 X1 vddc 0 up upb dn dnb vr t0 t1 t2 vctrl cp
@@ -48,6 +54,14 @@ op
 let vd0 = v(vdd)
 set vd = $&vd0
 set worst = 0
+let rop = 0.01 / abs(i(vrt))
+let vrop = v(vr)
+set rl = $&rop
+set vrv = $&vrop
+let rk = rop / 1000
+echo "r_kohm = $&rk"
+set gworst = 0
+set gsigned = 0
 foreach code 0 1 2 3 4 5 6 7
   let b0 = $code % 2
   let b1 = floor($code / 2) % 2
@@ -81,7 +95,15 @@ foreach code 0 1 2 3 4 5 6 7
   if mm gt $worst
     set worst = $&mm
   end
+  let pg = (icp * 1e-6 * $rl / ($vrv * (4 + $code) / 2) - 1) * 100
+  let pga = abs(pg)
+  echo "pump_gain_pct_t$code = $&pg"
+  if pga gt $gworst
+    set gworst = $&pga
+    set gsigned = $&pg
+  end
 end
+echo "pump_gain_pct = $gsigned"
 * idle: up = dn = 0 at code 7, the current into vctrl and the dummy's error
 alter vdn dc = 0
 alter vdnb dc = $vd

@@ -25,6 +25,8 @@ import stepmeas  # noqa: E402
 BenchError = lb.BenchError
 RUN, VDD, FREF = lb.RUN, lb.VDD, lb.FREF
 RATIOS = (8, 10, 12)
+# the RTL's ratio from reset (ctrl.ratio 00): its plant runs at it until the bench writes N
+RESET_RATIO = 8
 PRESETS = {"lo": 0.333, "mid": 0.48, "hi": 0.625}
 # ring points: the step gives 50 a cycle at RING_FAST times a point's guess (tools, ngspice),
 # the length 10 edges at RING_SLOW times it; a point outside them runs again
@@ -411,11 +413,11 @@ def preset_settling(presets):
     return (t99 - PRESET_AT) / math.log(100)
 
 
-def divider_delay():
-    """Delay from the rising ck of div2 (vdd/2) to fb's rising edge (vdd/2), for each ratio;
-    ck a 480 MHz wave with ring-like 150 ps edges."""
+def divider_delay(ratios=RATIOS):
+    """Delay from the rising ck of div2 (vdd/2) to fb's rising edge (vdd/2), for each of
+    `ratios`; ck a 480 MHz wave with ring-like 150 ps edges."""
     runs = []
-    for n in RATIOS:
+    for n in ratios:
         r0, r1 = lb.RATIO_BITS[n]
         runs += [f"alter vr0 dc={VDD * r0}", f"alter vr1 dc={VDD * r1}",
                  "tran 20p 80n 0 20p", f"wrdata {RUN}/div_{n}.txt v(ck) v(fb)", "destroy all"]
@@ -427,7 +429,7 @@ def divider_delay():
         "option numdgt=12", *runs, "quit", ".endc"])
     lb.ngspice("div", body)
     out = {}
-    for n in RATIOS:
+    for n in ratios:
         cols = loopmeas.read_wrdata(RUN / f"div_{n}.txt")
         t = cols["_scale"]
         ck = loopmeas.rising_edges(t, loopmeas.column(cols, "v(ck)"), VDD / 2, 0.1 * VDD)
@@ -436,29 +438,35 @@ def divider_delay():
     return out
 
 
-def measure(tag, pick, more=None):
-    """Every block measurement; returns the fit's dictionary (Fit's file format)."""
+def measure(tag, pick, more=None, ratios=RATIOS, detector=True):
+    """Every block measurement, the divider's delay for `ratios` only, and without `detector`
+    no PFD curve (a fit of scope codes, for the RTL's codes alone); returns the fit's
+    dictionary (Fit's file format)."""
     curves = ring_curves(pick, tag, more)
     r, c1, c2, presets = filter_fit()
     up, dn = pump_table(presets["mid"])
-    dt0, dts, q, wup, wdn = pfd_charge()
+    if detector:
+        dt0, dts, q, wup, wdn = pfd_charge()
     bias_delay, bias_tau_fs, bias_tau = bias_settling()
     preset_tau = preset_settling(presets)
-    delay = divider_delay()
+    delay = divider_delay(ratios)
     bands = [{"band": b, "vctrl": curves[b][0], "f": curves[b][1]} for b in range(16)]
-    detector_check(dt0, dts, q, up[PFD_TRIM], dn[PFD_TRIM], max(wup, wdn))
-    return {
+    data = {
         "generator": "benches/model.py, written by `signoff sim signoff/txclk.toml model "
                      f"--corner {lb.env('SIGNOFF_CORNER')}`",
         "corner": lb.env("SIGNOFF_CORNER"), "vdd": VDD, "fref": FREF,
+        "scope": "loop" if detector else "codes",
         "bands": bands, "icp_up": up, "icp_dn": dn,
         "r": r, "c1": c1, "c2": c2, "presets": presets,
-        "pfd_trim": PFD_TRIM, "pfd_zero_s": dt0, "pfd_dt": [float(x) for x in dts],
-        "pfd_q": [float(x) for x in q], "reset_s": max(wup, wdn),
         "bias_delay_s": bias_delay, "bias_tau_fs_s": bias_tau_fs, "bias_tau_s": bias_tau,
         "preset_tau_s": preset_tau,
-        "div_delay": {str(n): delay[n] for n in RATIOS},
+        "div_delay": {str(n): delay[n] for n in ratios},
     }
+    if detector:
+        detector_check(dt0, dts, q, up[PFD_TRIM], dn[PFD_TRIM], max(wup, wdn))
+        data.update({"pfd_trim": PFD_TRIM, "pfd_zero_s": dt0, "pfd_dt": [float(x) for x in dts],
+                     "pfd_q": [float(x) for x in q], "reset_s": max(wup, wdn)})
+    return data
 
 
 # ---- the RTL's codes
@@ -646,9 +654,10 @@ def start_voltage(band, trim, ratio, v0, fit):
     return v0, points
 
 
-def fit_for(ratio, tag):
+def fit_for(ratio, tag, detector=True):
     """The blocks measured for one N (whole curves for the bands its search and reserve step
-    can reach), written to fit.json: (path, Fit, the bands measured across the window)."""
+    can reach, the divider's delay at this N and the reset ratio; the PFD curve only with
+    `detector`), written to fit.json: (path, Fit, the bands measured across the window)."""
     target = ratio * FREF
 
     def pick(f_mid):
@@ -658,17 +667,17 @@ def fit_for(ratio, tag):
         return sorted({s for b in search_reach(f_mid, target)
                        for s in reserve_reach(curves, b, target)})
 
-    data = measure(tag, pick, more)
+    data = measure(tag, pick, more, ratios=sorted({RESET_RATIO, ratio}), detector=detector)
     full = [b["band"] for b in data["bands"] if len(b["vctrl"]) > 1]
     fit_path = RUN / "fit.json"
     fit_path.write_text(json.dumps(data, indent=1) + "\n")
     return fit_path, Fit.load(fit_path), full
 
 
-def codes_for(ratio, tag):
+def codes_for(ratio, tag, detector=True):
     """Band and trim from the RTL against the fit measured in this run: (fit, band, trim,
     the RTL run's close lines and lines)."""
-    fit_path, fit, full = fit_for(ratio, tag)
+    fit_path, fit, full = fit_for(ratio, tag, detector)
     found, close, lines = rtl_codes(fit_path, ratio, "codes", "codes")
     band, trim = int(found["band"]), int(found["trim"])
     if band not in full:

@@ -109,7 +109,8 @@ def main():
     ratio = int(round(float(env("SIGNOFF_RATIO"))))
     if ratio not in RATIO_BITS:
         raise BenchError(f"ratio {ratio} is not one of 8, 10, 12")
-    p = rtl_start(ratio, "s")
+    # the transistor PFD closes this loop: the fit serves the RTL's codes and the ring alone
+    p = rtl_start(ratio, "s", detector=False)
     code, trim = p["band"], p["trim"]
     t_div = divider_delay(code, ratio, p["v0"])
     freq = fit_source(p["vgrid"], p["fs"])

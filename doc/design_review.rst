@@ -45,9 +45,10 @@ The review of the plan
        trim cannot see
      - high
      - pump unit current vr/Ru with Ru of the filter R's rppd, so Icp R is a resistor ratio
-     - rows bandwidth and peaking at ff and ss with the measured Icp; planted fault
-       iu_from_cgm (the unit current from the constant-gm sink) on row bandwidth, the model
-       bench at every corner
+     - rows bandwidth and peaking at ff and ss with the measured Icp; the project's row
+       pump_gain (cp bench: Icp R against (4 + trim) vr / 2 at every trim code and corner);
+       planted fault iu_from_cgm (the unit current from the constant-gm sink) on row
+       pump_gain
    * - DR-3
      - range and drift over temperature: 25-35% more range needed at 125 C than a band has
      - high
@@ -148,8 +149,8 @@ The review of the changed plan
      - high
      - the loop bench fits the loop gain to the transistors' step and compares it with the
        model's
-     - the project's row loop_gain (bench loop) at every corner and ratio; planted fault
-       iu_from_cgm moves a model row
+     - the project's row loop_gain (bench loop) at every corner and ratio; no planted fault
+       aims at it (iu_from_cgm, which moves the loop gain, fails the shorter row pump_gain)
 
 The second review of the plan
 -----------------------------

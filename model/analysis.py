@@ -75,7 +75,7 @@ class Linear:
         self.F = np.array([[-1 / (r * c2), 1 / (r * c2), 0.0],
                            [1 / (r * c1), -1 / (r * c1), 0.0],
                            [self.kv, 0.0, 0.0]])
-        d = fit.div_delay.get(ratio, 0.0) + 0.5 * fit.reset_s
+        d = fit.delay(ratio) + 0.5 * fit.reset_s
         self.Phi = expm(self.F * self.T)
         self.Gamma = expm(self.F * (self.T - d)) @ np.array([1 / c2, 0.0, 0.0])
         self.c = np.array([0.0, 0.0, 1.0])

@@ -10,6 +10,10 @@ FIELDS = ("corner", "vdd", "fref", "bands", "icp_up", "icp_dn", "r", "c1", "c2",
           "pfd_dt", "pfd_q", "pfd_zero_s", "pfd_trim", "reset_s", "div_delay",
           "bias_tau_s", "bias_tau_fs_s", "bias_delay_s", "preset_tau_s")
 
+# a fit of scope "codes" (the settle bench's) lacks these: it serves the RTL's band search and
+# gain trim, with the plant's PFD held, and no closed loop
+DETECTOR_FIELDS = ("pfd_dt", "pfd_q", "pfd_zero_s", "pfd_trim", "reset_s")
+
 # the detector's points about its zero-charge point (architecture, Model)
 PFD_OFFSETS = tuple(k * 1e-12 for k in (-250, -100, -25, -10, -5, 0, 5, 10, 25, 100, 250))
 # the echoed phase errors carry six digits
@@ -83,9 +87,17 @@ class Fit:
     with no points was not measured (no search at this corner reaches it)."""
 
     def __init__(self, data):
-        missing = [k for k in FIELDS if k not in data]
+        scope = data.get("scope", "loop")
+        if scope not in ("loop", "codes"):
+            raise FitError(f"fit of unknown scope {scope}")
+        need = FIELDS if scope == "loop" else [k for k in FIELDS if k not in DETECTOR_FIELDS]
+        missing = [k for k in need if k not in data]
         if missing:
             raise FitError(f"fit lacks {', '.join(missing)}")
+        extra = [k for k in DETECTOR_FIELDS if scope == "codes" and k in data]
+        if extra:
+            raise FitError(f"fit of scope codes holds {', '.join(extra)}")
+        self.scope = scope
         self.data = data
         self.corner = data["corner"]
         self.vdd = float(data["vdd"])
@@ -96,8 +108,9 @@ class Fit:
         if self.icp_up.size != 8 or self.icp_dn.size != 8:
             raise FitError("fit needs up and down current for trim codes 0..7")
         self.presets = {k: float(v) for k, v in data["presets"].items()}
-        self.reset_s = float(data["reset_s"])
         self.div_delay = {int(k): float(v) for k, v in data["div_delay"].items()}
+        if not self.div_delay:
+            raise FitError("fit has no divider delay")
         # bias, vtoi and preset settling, measured in the same run
         self.bias_tau = float(data["bias_tau_s"])
         self.bias_tau_fs = float(data["bias_tau_fs_s"])
@@ -106,11 +119,14 @@ class Fit:
         if not (self.bias_tau > 0 and self.bias_tau_fs > 0 and self.preset_tau > 0
                 and self.bias_delay >= 0):
             raise FitError("fit's settling times must be positive (the delay not negative)")
-        self.pfd_trim = int(data["pfd_trim"])
-        if not 0 <= self.pfd_trim <= 7:
-            raise FitError(f"detector measured at trim code {self.pfd_trim}")
-        self.detector = Detector(data["pfd_dt"], data["pfd_q"], float(data["pfd_zero_s"]),
-                                 self.icp_up[self.pfd_trim], self.icp_dn[self.pfd_trim])
+        self.detector = self.reset_s = None
+        if scope == "loop":
+            self.reset_s = float(data["reset_s"])
+            self.pfd_trim = int(data["pfd_trim"])
+            if not 0 <= self.pfd_trim <= 7:
+                raise FitError(f"detector measured at trim code {self.pfd_trim}")
+            self.detector = Detector(data["pfd_dt"], data["pfd_q"], float(data["pfd_zero_s"]),
+                                     self.icp_up[self.pfd_trim], self.icp_dn[self.pfd_trim])
         if len(data["bands"]) != 16:
             raise FitError("fit needs 16 bands")
         self._curves, self._slopes = [], []
@@ -193,23 +209,38 @@ class Fit:
                 hi = mid
         return 0.5 * (lo + hi)
 
+    def delay(self, ratio):
+        """The divider's delay at N = ratio (s); a bench of one N measures that N only."""
+        if ratio not in self.div_delay:
+            raise FitError(f"fit has no divider delay at N = {ratio} (measured at "
+                           f"{sorted(self.div_delay)})")
+        return self.div_delay[ratio]
+
     def icp(self, trim):
         return 0.5 * (self.icp_up[trim] + self.icp_dn[trim])
 
     # ---- the detector at a trim code: the measured curve scaled by the code's Icp
     def _pfd_scale(self, trim):
+        self.need_detector()
         return self.icp(trim) / self.icp(self.pfd_trim)
+
+    def need_detector(self):
+        if self.detector is None:
+            raise FitError("fit of scope codes: measured without the detector, so no loop "
+                           "closes on it")
 
     def pfd_charge(self, dt, trim):
         """Net charge per reference edge (C) at phase error dt (s, fb late): the curve, and
         beyond it the code's own pump current."""
-        return self.detector.charge(dt, self.icp_up[trim], self.icp_dn[trim],
-                                    self._pfd_scale(trim))
+        scale = self._pfd_scale(trim)
+        return self.detector.charge(dt, self.icp_up[trim], self.icp_dn[trim], scale)
 
     def pfd_slope(self, trim):
         """dq/dt at the zero-charge point (A): the near-lock detector gain times Icp."""
-        return self.detector.slope * self._pfd_scale(trim)
+        scale = self._pfd_scale(trim)
+        return self.detector.slope * scale
 
     def pfd_chord(self, trim):
         """The chord through the outermost points, +-250 ps about the zero point (A)."""
-        return self.detector.chord * self._pfd_scale(trim)
+        scale = self._pfd_scale(trim)
+        return self.detector.chord * scale

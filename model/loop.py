@@ -35,9 +35,15 @@ class Loop:
     """The loop from the RTL's codes; advance() returns the fb, up and dn edges. gain scales
     every charge of the pump (the loop gain), for the fit of a measured step."""
 
-    def __init__(self, fit, ratio=12, start_locked=None, gain=1.0):
+    def __init__(self, fit, ratio=12, start_locked=None, gain=1.0, pfd_held=False):
         if ratio not in RATIOS:
             raise LoopError(f"ratio {ratio} is not one of {RATIOS}")
+        if fit.detector is None and not pfd_held:
+            raise LoopError("a fit of scope codes serves only a loop with its PFD held")
+        if pfd_held and start_locked is not None:
+            raise LoopError("a loop started locked needs its PFD")
+        # held: pfd_en from the codes is ignored, so the loop never closes (the RTL's codes alone)
+        self.pfd_held = pfd_held
         self.fit = fit
         self.gain = gain
         self.t = 0.0
@@ -61,7 +67,7 @@ class Loop:
             band, trim = start_locked
             f0 = ratio * fit.fref
             v0 = fit.lock_voltage(band, f0)
-            dd = fit.div_delay.get(ratio, 0.0)
+            dd = fit.delay(ratio)
             self.x = np.array([v0, v0, f0 * dd, 1.0])
             self.fb, self.next_th = 1, ratio / 2
             self.codes.update(band=band, trim=trim, pfd_en=True, vco_en=True, bias_en=True)
@@ -88,6 +94,8 @@ class Loop:
     def _apply(self, codes, events):
         new = dict(self.codes)
         new.update(codes)
+        if self.pfd_held:
+            new["pfd_en"] = False
         if new["ratio"] not in RATIOS or not 0 <= new["band"] <= 15 or not 0 <= new["trim"] <= 7:
             raise LoopError(f"bad codes {codes}")
         if new["preset"] not in (None, "lo", "mid", "hi"):
@@ -267,7 +275,7 @@ class Loop:
             self.x[2] = self.next_th
             level = 0 if self.fb_next_high() else 1
             n = self.codes["ratio"]
-            self.pending.append((self.t + self.fit.div_delay.get(n, 0.0), level))
+            self.pending.append((self.t + self.fit.delay(n), level))
             self.next_th += n / 2
             return
         self.m = self._m_after(h)

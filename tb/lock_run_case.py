@@ -106,7 +106,8 @@ async def lock_run(dut):
     result = {"mode": mode, "first_ps": FIRST_PS, "lock_us": None, "relock_us": None,
               "band": None, "trim": None, "vctrl": None}
 
-    bench = Bench(dut, fit=fit, ratio=ratio, first_ps=FIRST_PS)
+    # codes: the plant's PFD stays held, as the run ends when ACQUIRE starts
+    bench = Bench(dut, fit=fit, ratio=ratio, first_ps=FIRST_PS, pfd_held=mode == "codes")
     decisions = Decisions(dut)
     cocotb.start_soon(decisions.run())
     await bench.start()

@@ -173,11 +173,11 @@ class Plant:
     """The analog top seen by the logic: the model's loop driven by the RTL's codes, the
     reference, and omux's sel_pll."""
 
-    def __init__(self, dut, fit, ratio, reference):
+    def __init__(self, dut, fit, ratio, reference, pfd_held=False):
         from model import Loop
         self.dut = dut
         self.fit = fit
-        self.loop = Loop(fit, ratio=ratio)
+        self.loop = Loop(fit, ratio=ratio, pfd_held=pfd_held)
         self.ref = reference
         self.t = 0
         self.sel_pll = 0
@@ -299,13 +299,14 @@ class Plant:
 class Bench:
     """One test's surroundings: clocks, bus, reference and loop."""
 
-    def __init__(self, dut, corner="tt", ratio=8, fit=None, reference=True, first_ps=None):
+    def __init__(self, dut, corner="tt", ratio=8, fit=None, reference=True, first_ps=None,
+                 pfd_held=False):
         self.dut = dut
         self.fit = fit if fit is not None else load_fit(corner)
         self.ratio = ratio
         self.apb = Apb(dut)
         self.ref = Reference(running=reference, first_ps=first_ps)
-        self.plant = Plant(dut, self.fit, ratio, self.ref)
+        self.plant = Plant(dut, self.fit, ratio, self.ref, pfd_held=pfd_held)
 
     async def start(self):
         dut = self.dut

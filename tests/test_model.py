@@ -129,6 +129,23 @@ def test_fit_needs_every_field():
         Fit(data)
 
 
+
+def test_divider_delay_only_where_measured():
+    data = fit_data()
+    data["div_delay"] = {"10": 4e-10}
+    fit = Fit(data)
+    assert fit.delay(10) == pytest.approx(4e-10)
+    with pytest.raises(FitError, match="N = 8"):
+        fit.delay(8)
+    with pytest.raises(FitError):
+        Loop(fit, ratio=8, start_locked=(3, 4))
+    with pytest.raises(FitError):
+        analysis.Linear(fit, 12, 3, 4)
+    Loop(fit, ratio=10, start_locked=(3, 4))
+    data["div_delay"] = {}
+    with pytest.raises(FitError, match="divider"):
+        Fit(data)
+
 # ---- the detector's curve
 
 def test_detector_slope_at_zero_and_chord():
@@ -317,6 +334,46 @@ def test_fb_runs_at_f_over_n(fit):
     rise = np.array([t for t, name, lv in ev if name == "fb" and lv == 1])
     assert np.mean(np.diff(rise)) == pytest.approx(10 / fit.f(3, 0.576), rel=1e-3)
     assert [e[0] for e in ev] == sorted(e[0] for e in ev)
+
+
+def codes_fit_data():
+    data = fit_data()
+    data["scope"] = "codes"
+    for key in ("pfd_dt", "pfd_q", "pfd_zero_s", "pfd_trim", "reset_s"):
+        del data[key]
+    return data
+
+
+def test_codes_fit_serves_only_a_held_pfd():
+    fit = Fit(codes_fit_data())
+    assert fit.f(3, 0.576) == pytest.approx(curve(3)[3], rel=1e-9)
+    with pytest.raises(FitError, match="scope codes"):
+        fit.pfd_slope(4)
+    with pytest.raises(FitError, match="scope codes"):
+        fit.pfd_charge(10e-12, 4)
+    with pytest.raises(LoopError):
+        Loop(fit, ratio=10)
+    with pytest.raises(FitError):
+        analysis.Linear(fit, 10, 3, 4)
+    # the RTL enables the PFD: the held loop gives fb alone, as the full fit's held loop does
+    codes = {"band": 3, "bias_en": True, "vco_en": True, "pfd_en": True}
+    ev = Loop(fit, ratio=10, pfd_held=True).advance(3e-6, [1e-6, 1.025e-6], codes)
+    ref = Loop(Fit(fit_data()), ratio=10, pfd_held=True).advance(3e-6, [1e-6, 1.025e-6], codes)
+    assert ev and all(name == "fb" for _, name, _ in ev)
+    assert ev == ref
+    with pytest.raises(LoopError):
+        Loop(Fit(fit_data()), ratio=10, start_locked=(3, 4), pfd_held=True)
+
+
+def test_codes_fit_holds_no_detector_and_a_loop_fit_needs_one():
+    data = codes_fit_data()
+    data["reset_s"] = 2e-10
+    with pytest.raises(FitError, match="reset_s"):
+        Fit(data)
+    data = fit_data()
+    data["scope"] = "other"
+    with pytest.raises(FitError, match="scope"):
+        Fit(data)
 
 
 def test_ring_stopped_and_pfd_held(fit):

@@ -555,9 +555,9 @@ count reads within one of its expected value and its phase then decides.
 | bench | fit | RTL run |
 |---|---|---|
 | model | the model bench's blocks for N = 8, 10, 12 | cold start, lock, a loss of reference and relock, per N |
-| loop | the same measurements for its own N | stopped once the codes are final (17.3 us) |
-| acquire | the same measurements for its own N (fit.json in its run folder) | as loop; v0, K' and the crossover from that fit at the RTL's codes |
-| settle | as acquire | as loop; the behavioural ring's f(vctrl) is the fit's curve of the RTL's band |
+| loop | the same measurements for its own N, the divider's delay at that N and at 8 (the RTL's ratio from reset, at which its plant runs until the bench writes N) | stopped once the codes are final (17.3 us), the plant's PFD held |
+| acquire | as loop (fit.json in its run folder) | as loop; v0, K' and the crossover from that fit at the RTL's codes |
+| settle | as loop without the PFD's curve (a fit of scope codes: the transistor PFD closes this loop) | as loop; the behavioural ring's f(vctrl) is the fit's curve of the RTL's band |
 
 Each bench checks the Python trim rule against the RTL on the RTL's own counts (near reserve,
 reserves, trim of every pair) and fails on a difference; no bench compares the rule with its

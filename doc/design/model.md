@@ -132,8 +132,11 @@ the divider's delay. For N = 8, 10 and 12 the RTL then runs against the model
 band and trim gives bw_mhz, peaking_db, fc_mhz and pm_deg.
 
 As `loop`, it makes the same measurements for its own N alone (the bands the search at that N
-reads at mid, whole curves for the bands it can end in and their reserve steps), takes band and
-trim from the RTL run against that fit (tb/lock_run.py, stopped once the codes are final), and
+reads at mid, whole curves for the bands it can end in and their reserve steps, the divider's
+delay at that N and at 8, the RTL's ratio from reset, at which its plant runs until the bench
+writes N), takes band and trim from the RTL run against that fit (tb/lock_run.py,
+stopped once the codes are final; the plant's PFD stays held in that run, since the codes are
+final when ACQUIRE starts), and
 runs the whole
 deck (reltol 1e-3, 100 steps a ring cycle: at 50 the ring's edge errors bent rows locked and
 loop_gain, design failures, model) started in lock: 4 periods closed, 10 measured (freq_error_ppm, spur_dbc,
@@ -222,6 +225,17 @@ band's 48-cycle count lies within one count of 48 (in these runs tt N = 8, RTL 1
 the rule's 9/0, and ss N = 10, trim 2 against 3; in earlier runs tt N = 10, ff N = 10 and 12):
 the RTL counts whole fb edges in a window whose phase is free, so 48.8 reads 48 or 49, while
 the rule takes the floor; the bench takes the RTL's choice for bandwidth and peaking.
+
+A fit of scope codes (the settle bench's) lacks the PFD's curve and reset pulse: it serves the
+RTL's band search and gain trim with the plant's PFD held, and the fit refuses the detector's
+gain, charge and any loop that could close on it. A fit holds the divider's delay only for the
+ratios its bench measured, and reading another is an error (it was read as zero before).
+
+Planted fault iu_from_cgm (DR-2) now fails the project's row pump_gain of the cp bench (Icp R
+against (4 + trim) vr / 2; `signoff sim signoff/txclk.toml cp --corner C` with the patch
+applied to a copy: 34.6% at ss, -28.6% at ff, -30.9% at sf, 35.8% at fs, -7.5% at tt; the
+clean tree 3.5 to 6.1% over the corners), 13 s a corner where the model bench took about
+4.7 minutes. The earlier runs on row bandwidth follow.
 
 Planted fault iu_from_cgm (DR-2), the patch applied to a copy of the tree,
 `signoff sim signoff/txclk.toml model --corner ff -j 1`: with the earlier bench (every band
