@@ -8,19 +8,17 @@ and low where it costs only time or clarity. A test named here runs in ``make te
 entry says otherwise; an item whose test is not built yet stands on ``signoff/pending``. Figures
 are schematic (transistor schematics with their ``cw_*`` wire estimates) and name their run.
 
-State after the whole sign-off run of 8acdb10 (``bash .ci/run`` in a fresh clone with an empty
-HOME, 8 cores, 107.9 minutes, SIGNOFF FAIL on one item): every transistor bench took band and
-trim from the RTL; bandwidth (2.11 to 2.62 MHz), peaking, lock_time and relock_time are met at
-every corner for every N, from the detector's slope at its zero-charge point (model); locked,
-correction, model_agreement and loop_gain are met at all 15 points; acquire is met at tt for
-N = 8, 10 and 12; holdover is met (1.33% worst) and logic_tests (63 cases, none failing). The
-one failing item was settle at ss, N = 8, not settled in 160 periods at the RTL's codes; the
-bench now reruns such a point 240 periods long (0.634 ppm, ``signoff sim`` on 798f796), and no
-whole run with that repair was made. Nine planted faults fail their rows, among them
-iu_from_cgm (bandwidth, at fs), div456_ratio_decode (now on ratio_change) and
-refmon_two_flop_sync (holdover). Open, each on ``signoff/pending`` with its figure:
-pfd_gain_flat, sink_vds, i2_noise, the planted fault pfd_no_reset_delay, and CI's time. DR-4's
-jitter row is not built.
+State after the whole sign-off run of 72c8288 (``bash .ci/run`` in a fresh clone with an empty
+HOME, 8 cores, 91.5 minutes, SIGNOFF OPEN): every transistor bench took band and trim from the
+RTL; bandwidth (2.11 to 2.62 MHz), peaking, lock_time and relock_time are met at every corner
+for every N, from the detector's slope at its zero-charge point (model); locked, correction,
+model_agreement, loop_gain and settle are met at all 15 points (settle at ss, N = 8 after its
+240-period rerun, 0.634 ppm); acquire is met at tt for N = 8, 10 and 12; holdover is met
+(1.33% worst), logic_tests (63 cases, none failing) and the project's row pump_gain (3.5 to
+6.1%). Nine planted faults fail their rows, among them iu_from_cgm (now on pump_gain, at ss, ff,
+sf and fs), div456_ratio_decode (ratio_change) and refmon_two_flop_sync (holdover). Open, each
+on ``signoff/pending`` with its figure: pfd_gain_flat, sink_vds, i2_noise, the planted fault
+pfd_no_reset_delay, and CI's time. DR-4's jitter row is not built.
 
 The review of the plan
 ----------------------
@@ -379,6 +377,9 @@ The review of the logic, model and corners landing
        reruns the model bench at five corners, so CI's 75 minutes hide a serial tail
      - medium
      - the budget is counted as run-minutes over 8 cores plus the longest fault; the fault
-       div456_ratio_decode moves to the divider ratio bench; each bench's run-minutes and the
-       fault tail are recorded from the whole run
+       div456_ratio_decode moves to the divider ratio bench and iu_from_cgm to the cp bench's
+       row pump_gain (1.9 minutes over the corners, against 23.5 for the model bench); each
+       fit holds only what its bench reads; each bench's run-minutes and the fault tail are
+       recorded from the whole run. The run of 72c8288 still took 91.5 minutes, over the 75
+       (``signoff/pending``, ci_time; three attempts in the design failures)
      - the whole CI run (README, bench times)

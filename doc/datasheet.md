@@ -46,22 +46,22 @@ correcting a 250 ps step of the reference's phase.
 
 | figure | value | source |
 |---|---|---|
-| cold start to lock, every corner, N = 8, 10, 12 | 20.8 to 22.6 us | RTL against the model, model bench (whole run of 8acdb10) |
+| cold start to lock, every corner, N = 8, 10, 12 | 20.8 to 22.6 us | RTL against the model, model bench (whole run of 72c8288) |
 | cold start with a band step after the first count | 25.1 and 26.6 us | RTL against the model, logic bench (run of d546064) |
 | cold start with the bias as slow as row bias_start allows | the same band and counts within one, lock in 20.8 to 21.7 us | RTL against the model, logic bench (run of e65a441) |
-| relock after the reference returns | 3.9 to 4.8 us | RTL against the model, model bench (whole run of 8acdb10) |
-| loop bandwidth and peaking after trim | 2.11 to 2.62 MHz, 0.96 to 1.29 dB, from the detector's slope at its zero-charge point | model (whole run of 8acdb10) |
-| transistor loop started in lock, 250 ps reference phase step | -11.2 to +0.6% of the step left after 10 periods (a slight overshoot); within 6.8% of the model; loop gain -4.5 to +5.4% of the model's; 0.9 to 95.0 ppm over the 10 periods before the step | schematic, loop bench at the RTL's codes, 100 steps a ring cycle (whole run of 8acdb10) |
-| acquisition from the RTL's codes at tt, N = 8, 10, 12 | 4.8 to 50.8 ppm over the last 40 of 160 periods | schematic, acquire bench (whole run of 8acdb10) |
-| settling with a behavioural ring and dividers, RTL's codes, every corner | 0.15 to 42.8 ppm at 14 of 15 points (whole run of 8acdb10); ss, N = 8: 0.634 ppm after 240 periods | schematic with the ring and dividers behavioural, settle bench (ss, N = 8: `signoff sim` on 798f796) |
-| held clock over a 3 us loss of reference, N = 8 and 12, tt, ss and ff fits | 0.87 to 1.33% of its frequency | RTL against the model, logic bench (whole run of 8acdb10) |
+| relock after the reference returns | 3.9 to 4.8 us | RTL against the model, model bench (whole run of 72c8288) |
+| loop bandwidth and peaking after trim | 2.11 to 2.62 MHz, 0.96 to 1.29 dB, from the detector's slope at its zero-charge point | model (whole run of 72c8288) |
+| transistor loop started in lock, 250 ps reference phase step | -11.2 to +0.6% of the step left after 10 periods (a slight overshoot); within 6.8% of the model; loop gain -4.5 to +5.4% of the model's; 0.9 to 95.0 ppm over the 10 periods before the step | schematic, loop bench at the RTL's codes, 100 steps a ring cycle (whole run of 72c8288) |
+| acquisition from the RTL's codes at tt, N = 8, 10, 12 | 4.8 to 50.8 ppm over the last 40 of 160 periods | schematic, acquire bench (whole run of 72c8288) |
+| settling with a behavioural ring and dividers, RTL's codes, every corner | 0.15 to 42.8 ppm at all 15 points; ss, N = 8 not settled in 160 periods, 0.634 ppm after 240 | schematic with the ring and dividers behavioural, settle bench (whole run of 72c8288) |
+| held clock over a 3 us loss of reference, N = 8 and 12, tt, ss and ff fits | 0.87 to 1.33% of its frequency | RTL against the model, logic bench (whole run of 72c8288) |
 
 ## Loop plan
 
 | item | value | where it comes from |
 |---|---|---|
 | filter | R 20 kohm rppd, C1 31.8 pF, C2 1.27 pF cap_cmim: zero 250 kHz, pole ~6.5 MHz | design review DR-1 |
-| pump | Iu = vr / Ru, Ru 40 kohm of the filter R's segment, vr = 0.085 vdd; Icp = Iu (4 + trim) | DR-2 |
+| pump | Iu = vr / Ru, Ru 40 kohm of the filter R's segment, vr = 0.085 vdd; Icp = Iu (4 + trim); Icp R within 3.5 to 6.1% of (4 + trim) vr / 2 at every trim code and corner (project row pump_gain, cp bench, schematic, whole run of 72c8288) | DR-2 |
 | oscillator | three regenerative C2MOS latch stages, I2 from a \|Vtp\| replica over rppd plus vctrl over rppd; 16 bands of cap_cmim | DR-3 |
 | gain trim | counts c_lo, c_hi at the presets; s = c_hi - c_lo, x = (160 - c_lo)/s; trim is the code whose (4 + trim) s (1 + A (0.5 - x)) lies nearest G; A = 1/2, G = 181, found from the tt, ss and ff fits | DR-2, DR-14 |
 | band reserve | 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176 (the target 5% inside the window ends 0.35 and 0.80 V) | DR-12 |
@@ -141,7 +141,7 @@ time-out, 5 band error, 6 no reference, 7 loss of lock).
   up to 0.1% slow for microseconds after a start; the plate bias is not built (design
   failures, vco_core and vtoi).
 - Started in lock, the transistor loop reads up to 95.0 ppm over the 10 periods before the
-  phase step (ss, N = 8, against 100; whole runs of 64625f2 and 8acdb10). At 100 steps a ring cycle about
+  phase step (ss, N = 8, against 100; whole runs of 64625f2, 8acdb10 and 72c8288). At 100 steps a ring cycle about
   25 ppm of that figure may still be integration error (200 steps read 17.0 against 41.9 ppm
   at tt, N = 8; design failures, model); ss was not run at 200 steps.
 - The model's divider delay is the mean over every fb edge of its run, including the first,

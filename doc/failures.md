@@ -362,6 +362,35 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   at 100 steps a ring cycle (model) took back part of it. The whole run of 64625f2 took 73.5
   minutes: rows 56.7, faults 16.0 (the model bench at five corners for iu_from_cgm), 427
   run-minutes, of which the 15 loop runs are 227.
+- **OPEN: the whole CI run took 107.9 minutes on 8 cores in the run of 8acdb10, over the
+  project's 75** (rows 80.7 minutes, 618.7 run-minutes; faults 25.5). Cause: since design
+  review R3-1 every loop, acquire and settle run measures its own fit and runs the RTL against
+  it (loop runs 15 to 21 minutes, settle 4 to 7), and the fault iu_from_cgm reran the model
+  bench at five corners in series (23.5 minutes). Three attempts:
+  1. Faults aimed at shorter rows and the longest runs first (run of 8acdb10): acquire first in
+     the lock's row order, div456_ratio_decode on ratio_change. 107.9 minutes.
+  2. Looser solver settings and longer steps, measured on copies of the decks of that run and
+     dropped. The loop deck spends 92% of its time evaluating devices, at 4.2 Newton iterations
+     a point, with its step at its 25 ps limit nearly everywhere: abstol 1e-10, chgtol 1e-13,
+     vntol 1e-5, gear, bypass, xmu 0.4 and trtol 1 saved at most 6% or cost time (trtol 1 took
+     1.6 times as long), and vntol 1e-5 moved fb's edges by 5 ns from the start. A 100 ps
+     maximum step in the settle deck (tt, N = 10) saved 35% but moved the locked phase from
+     -18.4 to -25.9 ps and the last 40 periods' spread from 0.9 to 3.6 ps; at 200 ps the phase
+     did not settle. A 10 to 50 ps maximum step in the PFD's charge runs kept every charge
+     within 0.2% and saved 15 to 20%, too little for its risk to the zero-charge point.
+  3. Fits cut to what each bench reads (run of 72c8288): iu_from_cgm on the cp bench's new row
+     pump_gain (Icp R against (4 + trim) vr / 2; 1.9 minutes over five corners); the divider's
+     delay only at the bench's N and at 8, the RTL's ratio from reset; the settle bench's fit
+     without the PFD's curve (a fit of scope codes: the RTL's codes run holds the plant's PFD).
+     Every loop, settle and acquire figure of that run equals the run of 8acdb10's at the same
+     codes. 91.5 minutes: rows 76.5 (585.8 run-minutes), faults 13.7 (band_bits_swapped's ten
+     vco runs in series the longest).
+  In the run of 72c8288 the transistor decks alone (loop 213, acquire 84, settle 63
+  run-minutes) and the block benches (83) took 443 run-minutes, 55 minutes over 8 cores, and
+  the faults' tail about 13; the rest is each run's own fit (2 to 3 minutes a run) and the
+  loop's free and align runs (43 run-minutes). Open on `signoff/pending` (ci_time). Next
+  attempt, once the specification stands: one fit a corner shared by the runs of that corner,
+  which the sign-off configuration does not allow now (benches share no results).
 - **Three planted faults did not apply in the CI run after the inline reasons were added
   (div456_ratio_decode, i2_from_cgm, pfd_no_reset_delay: "1 out of 1 hunk FAILED").** Cause:
   each patch carries the netlist's lines as context, and the commit that put a reason beside
