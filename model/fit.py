@@ -210,7 +210,7 @@ class Fit:
         return 0.5 * (lo + hi)
 
     def delay(self, ratio):
-        """The divider's delay at N = ratio (s); a bench of one N measures that N only."""
+        """The divider's delay at N = ratio (s); a bench of one N measures that N and 8 only."""
         if ratio not in self.div_delay:
             raise FitError(f"fit has no divider delay at N = {ratio} (measured at "
                            f"{sorted(self.div_delay)})")
