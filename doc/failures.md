@@ -382,8 +382,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
      pump_gain (Icp R against (4 + trim) vr / 2; 1.9 minutes over five corners); the divider's
      delay only at the bench's N and at 8, the RTL's ratio from reset; the settle bench's fit
      without the PFD's curve (a fit of scope codes: the RTL's codes run holds the plant's PFD).
-     Every loop, settle and acquire figure of that run equals the run of 8acdb10's at the same
-     codes. 91.5 minutes: rows 76.5 (585.8 run-minutes), faults 13.7 (band_bits_swapped's ten
+     The loop, acquire and model rows' worst figures and ranges equal the run of 8acdb10's, and
+     the points compared one by one (loop at tt and ss, N = 8 and 10; settle at tt, N = 10)
+     read the same values. 91.5 minutes: rows 76.5 (585.8 run-minutes), faults 13.7 (band_bits_swapped's ten
      vco runs in series the longest).
   In the run of 72c8288 the transistor decks alone (loop 213, acquire 84, settle 63
   run-minutes) and the block benches (83) took 443 run-minutes, 55 minutes over 8 cores, and
