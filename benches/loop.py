@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
+import vco_sweep  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 40e6
@@ -202,7 +203,9 @@ def bank_ic(code, vco="xt.xvco"):
     creep back through their off switches for microseconds with the ring about 0.1% slow (the
     loop's design notes, Start in lock). The plates under n1, n2 and on start right."""
     b = band_bits(code)
-    plates = [f"v({vco}.xb{stage}p.c{k})={VDD}" for stage in (1, 2, 3) for k in range(4)
+    flat = vco_sweep.ring_flat(Path(NETLIST).read_text())
+    plates = [f"v({vco}.{vco_sweep.ring_net(f'xb{stage}p.c{k}', flat)})={VDD}"
+              for stage in (1, 2, 3) for k in range(4)
               if not b[k] and not (stage == 1 and k == 0)]
     return [".ic " + " ".join(plates)] if plates else []
 

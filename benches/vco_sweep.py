@@ -143,9 +143,10 @@ SHORT_RUN = re.compile(r"measure\s+t[ab]\s+when\(WHEN\) : out of interval"
                        r"|meas tran t[ab] when vdif=0 rise=\d failed")
 
 
-def run_points(points, temp, tag, seed=None, probe=()):
+def run_points(points, temp, tag, seed=None, probe=(), includes=()):
     """points: list of (code, vctrl). Returns dict {(code, vctrl): f_MHz}. seed: None, or
     {(code, vctrl): period_s} guesses from an earlier run (they set steps, never figures).
+    includes: more files for the deck (vtoi and bias where the netlist holds vco_core alone).
     probe: points at which the I2 sinks' least Vds is measured (see sink_lines); with probe,
     returns ({(code, vctrl): f_MHz}, {(code, vctrl): least Vds in V}).
 
@@ -154,10 +155,10 @@ def run_points(points, temp, tag, seed=None, probe=()):
     points = [(c, float("%g" % v)) for (c, v) in points]
     seed = {(c, float("%g" % v)): t for (c, v), t in (seed or {}).items()}
     probe = [(c, float("%g" % v)) for (c, v) in probe]
-    per, off, sink = run_once(points, None, temp, tag, seed, probe)
+    per, off, sink = run_once(points, None, temp, tag, seed, probe, includes)
     if off:
         more, still, sink2 = run_once(off, {pt: per[pt] for pt in off}, temp, tag + "_again",
-                                      None, [pt for pt in probe if pt in off])
+                                      None, [pt for pt in probe if pt in off], includes)
         if still:
             c, v = still[0]
             raise RuntimeError("band %d at %g V still outside %d..%d steps a period, see %s.log"
@@ -173,7 +174,21 @@ def run_points(points, temp, tag, seed=None, probe=()):
     return f, sink
 
 
-def sink_lines(vdd):
+def ring_flat(netlist_text):
+    """True when the netlist holds vco_core as extracted from its layout (flat: its stage and
+    bank subcircuits are not defined), False for the schematic. Fails without vco_core."""
+    if not re.search(r"^\.subckt\s+vco_core\s", netlist_text, flags=re.M | re.I):
+        raise RuntimeError("the netlist has no vco_core")
+    return not re.search(r"^\.subckt\s+vco_core_dly\s", netlist_text, flags=re.M | re.I)
+
+
+def ring_net(path, flat):
+    """A net inside vco_core, named as in the schematic ("x2.s2d"), as the simulated netlist
+    holds it: the extracted netlist is flat and joins the levels with "_" ("x2_s2d")."""
+    return path.replace(".", "_") if flat else path
+
+
+def sink_lines(vdd, flat=False):
     """Control lines that measure the I2 sinks' least Vds in stage 2 over one fall of each
     sink's latch node from 0.9 vdd to vdd/2 (the third fall), the part of the cycle whose
     length I2 sets: XI2N (drain s2d, source s2f) discharges n2, XI2P (s4d, s4f) discharges p2.
@@ -185,7 +200,8 @@ def sink_lines(vdd):
                 "meas tran sof%s when v(xr.%s)=%g fall=3" % (tag, node, 0.5 * vdd),
                 "if sof%s > son%s" % (tag, tag),
                 "if son%s > 0" % tag,
-                "let vds%s = v(xr.x2.%s) - v(xr.x2.%s)" % (tag, dr, src),
+                "let vds%s = v(xr.%s) - v(xr.%s)" % (tag, ring_net("x2." + dr, flat),
+                                                     ring_net("x2." + src, flat)),
                 "meas tran vm%s min vds%s from=$&son%s to=$&sof%s" % (tag, tag, tag, tag),
                 "end",
                 "end"]
@@ -194,7 +210,7 @@ def sink_lines(vdd):
     return out
 
 
-def run_once(points, known, temp, tag, seed=None, probe=()):
+def run_once(points, known, temp, tag, seed=None, probe=(), includes=()):
     """One ngspice run over the points. known: None (guesses made in the deck, helped by seed)
     or a dict of measured periods to set each point's step and stop time from.
     Returns ({(code, vctrl): period_s}, points whose period held outside STEPS_MIN..STEPS_MAX
@@ -202,6 +218,7 @@ def run_once(points, known, temp, tag, seed=None, probe=()):
     e = env()
     vdd = float(e["SIGNOFF_VDD"])
     d = e["SIGNOFF_DIR"]
+    flat = ring_flat(open(e["SIGNOFF_NETLIST"]).read())
     hdr = os.path.join(d, "%s.header.spice" % tag)
     with open(hdr, "w") as f:
         f.write(header_with_temp(temp))
@@ -209,6 +226,7 @@ def run_once(points, known, temp, tag, seed=None, probe=()):
     lines.append("* lagoon-txclk oscillator band sweep (%s, %g C)" % (tag, temp))
     lines.append(".include %s" % hdr)
     lines.append(".include %s" % e["SIGNOFF_NETLIST"])
+    lines += [".include %s" % path for path in includes]
     lines.append("vd vdd 0 {vdd}")
     lines.append("* bias block: en high; its cp and out sinks load diode PMOS like their consumers")
     lines.append("xb vdd 0 vdd ibcp ibvtoi ibout bias")
@@ -263,7 +281,7 @@ def run_once(points, known, temp, tag, seed=None, probe=()):
         lines.append("set p%d = \"$&per\"" % k)
         lines.append('echo "RES %d %d %g $&per $hs $ts"' % (k, code, vc))
         if (code, vc) in probe:
-            lines += sink_lines(vdd)
+            lines += sink_lines(vdd, flat)
             lines.append('echo "SINK %d $&vsk"' % k)
         lines.append("if per = 0")
         lines.append("set p%d = \"$&tg\"" % k)

@@ -140,8 +140,14 @@ def test_pfd_delays(benches):
         loop.pfd_delays("tfb = 3.0e-8\ntckf = 3.02e-8\n")                   # no ckr
 
 
-def test_bank_ic_open_plates_under_high_nodes(benches):
+RING_SCHEMATIC = (".subckt vco_core vdd vss vn2 vp1 en b0 b1 b2 b3 op on\n.ends\n"
+                  ".subckt vco_core_dly vdd vss inp inn outp outn vn2 vp1 en enb\n.ends\n")
+RING_EXTRACTED = ".subckt vco_core vdd vss vn2 vp1 en b0 b1 b2 b3 op on\n.ends\n"
+
+
+def test_bank_ic_open_plates_under_high_nodes(benches, signoff_run):
     import loop
+    (signoff_run / "n.spice").write_text(RING_SCHEMATIC)
     (line,) = loop.bank_ic(0b0101)                      # b0 and b2 on
     plates = {p.split("=")[0] for p in line.split()[1:]}
     assert plates == {"v(xt.xvco.xb1p.c1)", "v(xt.xvco.xb1p.c3)",
@@ -151,3 +157,13 @@ def test_bank_ic_open_plates_under_high_nodes(benches):
     assert loop.bank_ic(15) == []
     (ring,) = loop.bank_ic(0b1110, vco="xvco")
     assert ring.split()[1:] == ["v(xvco.xb2p.c0)=1.2", "v(xvco.xb3p.c0)=1.2"]
+
+
+def test_bank_ic_extracted_ring_names(benches, signoff_run):
+    import loop
+    (signoff_run / "n.spice").write_text(RING_EXTRACTED)
+    try:
+        (ring,) = loop.bank_ic(0b1110, vco="xvco")
+    finally:
+        (signoff_run / "n.spice").write_text(RING_SCHEMATIC)
+    assert ring.split()[1:] == ["v(xvco.xb2p_c0)=1.2", "v(xvco.xb3p_c0)=1.2"]

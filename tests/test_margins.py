@@ -1,0 +1,32 @@
+"""The datasheet's margin table generator (tools/margins.py) on known rows."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import margins  # noqa: E402
+
+
+def test_margin_each_bound():
+    assert margins.margin({"name": "a", "max": 100}, 95.0) == pytest.approx(5.0)
+    assert margins.margin({"name": "a", "min": 510}, 603.0) == pytest.approx(93.0)
+    assert margins.margin({"name": "a", "min": 1.5, "max": 3}, 2.6) == pytest.approx(0.4)
+    assert margins.margin({"name": "a", "min": 1.5, "max": 3}, 1.6) == pytest.approx(0.1)
+    assert margins.margin({"name": "a", "max": 14}, 20.0) == pytest.approx(-6.0)
+    assert margins.margin({"name": "a", "max": 14}, None) is None
+    with pytest.raises(ValueError):
+        margins.margin({"name": "a"}, 1.0)
+
+
+def test_unparsed_table_line_fails(tmp_path):
+    bad = tmp_path / "table.md"
+    bad.write_text("| h |\n|---|\n| only | three | cells |\n")
+    with pytest.raises(ValueError):
+        margins.read_table(bad)
+
+
+def test_unknown_row_fails():
+    with pytest.raises(ValueError):
+        margins.table({"not a row of the limits": (1.0, "tt")}, {}, "a", "b")
