@@ -57,9 +57,6 @@ XHUP outp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; small: holds outp at vd
 XHDN outn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; small: holds outn at vss, as XHUP; light node load
 XDUP outn vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; dummy (off), matches XHUP on outn
 XDDN outp vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; dummy (off), matches XHDN on outp
-* wire estimates
-cw_outp outp vss 4f                                    ; ~20 um estimated wire at 0.2 fF/um
-cw_outn outn vss 4f                                    ; equal to cw_outp
 .ends vco_core_dly
 
 .subckt vco_core_bank1 x vss b0 b1 b2 b3
