@@ -4,6 +4,7 @@
 #   make plots                 the datasheet's plots from the last runs (see tools/)
 #   make logic                 the cocotb bench of the RTL and the C bring-up code alone
 #   make crossings             the corner crossings, outside CI (doc/design/crossings.md)
+#   make layout                the GDS of vco_core (build/gds/vco_core.gds) from its KLayout script
 SHELL := /bin/bash
 CONFIG := signoff/txclk.toml
 RATIO ?= 12
@@ -20,7 +21,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test unit signoff pending plots logic crossings
+.PHONY: sim test unit signoff pending plots logic crossings layout
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -64,3 +65,8 @@ logic: $(VENV)/ready
 
 crossings: $(VENV)/ready
 	benches/crossings.sh
+
+# The kit's Python carries the klayout module (the venv does not); the script loads SG13_dev itself.
+layout:
+	@test -n "$$PYTHON_EXE" || { echo "make layout: PYTHON_EXE (the kit's Python with the klayout module) is not set" >&2; exit 1; }
+	$$PYTHON_EXE layout/vco_core.py

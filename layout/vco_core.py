@@ -41,6 +41,8 @@ class Dev:
         key = (kind, tuple(sorted(p.items())))
         if key not in _cells:
             _cells[key] = ly.create_cell(kind, "SG13_dev", p)
+            if _cells[key] is None:
+                sys.exit(f"vco_core.py: SG13_dev gave no {kind} cell for {p}")
         cell = _cells[key]
         t = db.DCplxTrans(1, 180, True, x, y) if mirror else db.DCplxTrans(1, 0, False, x, y)
         top.insert(db.DCellInstArray(cell.cell_index(), t))
@@ -142,7 +144,8 @@ GAP = 0.60                 # between the halves of a stage, and between stages
 HALF = GAP / 2 + 4 * COL + 0.81
 PITCH = 2 * HALF + GAP     # stage pitch; half pitch PITCH / 2
 NT1 = 0.0                  # top of the N1 (latch NMOS) actives
-PB1 = NT1 + 0.5 + 5 * P + 0.5  # bottom of the P1 (latch PMOS) actives
+BP = 0.7                   # band track pitch: lateral coupling between latch nodes dominates their load
+PB1 = NT1 + 0.5 + 5 * BP + 0.5  # bottom of the P1 (latch PMOS) actives
 NT2 = NT1 - 3.0            # top of N2 (I2 and footers)
 NB2 = NT2 - 4.0
 YG2 = NB2 - 0.5            # N2 gate pads, vn2 track
@@ -158,7 +161,7 @@ YENB2 = YGP2 + P
 
 SLOT_N = [NT1 - 0.15 - i * P for i in range(5)]  # N1: latch, na, vss, s4d, enb
 SLOT_P = [PB1 + 0.15 + i * P for i in range(5)]  # P1: latch, pa, vdd, s1s, ena
-BAND = [NT1 + 0.5 + i * P for i in range(6)]    # latch-node tracks between N1 and P1
+BAND = [NT1 + 0.5 + i * BP for i in range(6)]    # latch-node tracks between N1 and P1
 SLOT_N2 = [NT2 - 0.4 - i * P for i in range(3)]  # s4d, s4f, vss
 SLOT_P2 = [PB2 + 0.4 + i * P for i in range(3)]  # s1s, h1p, vdd
 
@@ -270,7 +273,7 @@ def half(k, side, sgn):
     for nn, pp, net in ((nd, pd, other), (ni, pi, inp), (ns, ps, inp)):
         xg, y0 = gate(nn, +1)
         _, y1 = gate(pp, -1)
-        box("m1", xg - 0.16, y0, xg + 0.16, y1)
+        box("m1", xg - 0.10, y0, xg + 0.10, y1)
         via1(xg, BAND_Y[net])
         tracks.setdefault(net, []).append(xg)
 
@@ -374,7 +377,7 @@ def half(k, side, sgn):
 
 latch_x = {}
 band_taps = []
-BAND_Y = {net: BAND[i] for i, net in enumerate(["p1", "n1", "p2", "n2", "op", "on"])}
+BAND_Y = {net: BAND[i] for i, net in enumerate(["p1", "p2", "op", "n1", "n2", "on"])}
 for k, side, sgn in HALVES:
     half(k, side, sgn)
 
@@ -402,7 +405,7 @@ e2p = mos("pmos", 1.0, 0.13, 1, xe2, PB1, False)        # ena, vdd
 for nn, pp in ((e1n, e1p), (e2n, e2p)):
     xg, y0 = gate(nn, +1)
     _, y1 = gate(pp, -1)
-    box("m1", xg - 0.16, y0, xg + 0.16, y1)
+    box("m1", xg - 0.10, y0, xg + 0.10, y1)
 x_en = e1n.fingers[0].center().x
 x_enb_gate = e2n.fingers[0].center().x
 run(("n", 2), strip_to(e1n, 0, SLOT_N[2]))
@@ -519,3 +522,5 @@ label("on", "m2", latch_x["on"], BAND_Y["on"])
 out_dir = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
 os.makedirs(out_dir, exist_ok=True)
 ly.write(os.path.join(out_dir, "vco_core.gds"))
+bb = top.dbbox()
+print(f"wrote build/gds/vco_core.gds: {bb.width():.2f} x {bb.height():.2f} um")
