@@ -179,7 +179,7 @@ BANKS = [[(1, 2, 4, 0.5), (2, 2, 6, 0.75), (3, 4, 6, 1.5)],
          [(0, 2, 2, 0.25), (1, 2, 2, 0.25), (2, 2, 6, 0.75), (3, 2, 11, 1.375)],
          [(0, 2, 2, 0.25), (1, 2, 2, 0.25), (2, 2, 4, 0.5), (3, 4, 6, 1.5)]]
 ABOVE = [[1], [1, 2], [0, 3]]   # caps placed above the band; the rest below
-PLATE_DX = {0: -1.35, 1: -0.7, 2: 0.7, 3: 1.35}  # each bottom plate's Metal4 drop, off the node
+PLATE_DX = {0: -1.45, 1: -0.84, 2: 0.84, 3: 1.45}  # each bottom plate's Metal4 drop, off the node
 Y_ISL = (NT1 + PB1) / 2    # the top plates' via stack onto the latch node
 CAP_Y = []
 for bank, above in zip(BANKS, ABOVE):
@@ -239,7 +239,7 @@ def half(k, side, sgn):
         nx = at(0, "nmos", 0.5, 0.13, 1, NT1, True)   # out, vss
         px = at(0, "pmos", 1.0, 0.13, 1, PB1, False)  # out, vdd
 
-    # latch node: N1 and P1 slot 0, joined by Metal3 at column c2
+    # latch node: N1 and P1 slot 0, joined by Metal4 at column c2
     xl = (ni.fingers[0].center().x)
     xs_n = [strip_to(nd, 0, SLOT_N[0]), strip_to(nh, 1, SLOT_N[0]), strip_to(ns, 0, SLOT_N[0])]
     xs_p = [strip_to(pd, 0, SLOT_P[0]), strip_to(ph, 1, SLOT_P[0]), strip_to(ps, 0, SLOT_P[0])]
@@ -248,10 +248,10 @@ def half(k, side, sgn):
         xs_p.append(strip_to(px, 0, SLOT_P[0]))
     hwire("m2", SLOT_N[0], min(xs_n + [xl]), max(xs_n + [xl]))
     hwire("m2", SLOT_P[0], min(xs_p + [xl]), max(xs_p + [xl]))
-    vwire("m3", xl, SLOT_N[0], SLOT_P[0])
-    via2(xl, SLOT_N[0])
-    via2(xl, SLOT_P[0])
-    via2(xl, BAND_Y[out])
+    vwire("m4", xl, SLOT_N[0], SLOT_P[0])
+    stack(xl, SLOT_N[0], 2, 4)
+    stack(xl, SLOT_P[0], 2, 4)
+    stack(xl, BAND_Y[out], BAND_M[out], 4)
     tracks.setdefault(out, []).append(xl)
     latch_x[out] = xl
 
@@ -275,6 +275,9 @@ def half(k, side, sgn):
         _, y1 = gate(pp, -1)
         box("m1", xg - 0.10, y0, xg + 0.10, y1)
         via1(xg, BAND_Y[net])
+        if BAND_M[net] == 3:
+            pad("m2", xg, BAND_Y[net])
+            via2(xg, BAND_Y[net])
         tracks.setdefault(net, []).append(xg)
 
     # holds and dummies: gate pads on the far side, offset off the supply strip
@@ -364,8 +367,7 @@ def half(k, side, sgn):
         stack(xp, yv, 4, 5)
         vwire("m4", xp, SLOT_N3[j], yv)
     box("tm1", xl - 0.9, min(c.tm1.bottom for c in caps), xl + 0.9, max(c.tm1.top for c in caps))
-    # top plate down to the latch node's Metal3
-    box("v3", xl - 0.095, Y_ISL - 0.095, xl + 0.095, Y_ISL + 0.095)
+    # top plate down to the latch node's Metal4
     box("v4", xl - 0.095, Y_ISL - 0.095, xl + 0.095, Y_ISL + 0.095)
     pad("m4", xl, Y_ISL)
     box("m5", xl - 0.31, Y_ISL - 0.31, xl + 0.31, Y_ISL + 0.31)
@@ -378,6 +380,8 @@ def half(k, side, sgn):
 latch_x = {}
 band_taps = []
 BAND_Y = {net: BAND[i] for i, net in enumerate(["p1", "p2", "op", "n1", "n2", "on"])}
+# band tracks alternate Metal2 and Metal3, so tracks on one layer lie two pitches apart
+BAND_M = {net: 2 + i % 2 for i, net in enumerate(["p1", "p2", "op", "n1", "n2", "on"])}
 for k, side, sgn in HALVES:
     half(k, side, sgn)
 
@@ -392,7 +396,7 @@ for pnet, nnet in zip(OUTP, OUTN):
             x1 += more
         else:
             x0 -= more
-        hwire("m2", BAND_Y[net], x0, x1)
+        hwire(f"m{BAND_M[net]}", BAND_Y[net], x0, x1)
 
 # ---- en buffer, left of stage 1: e1 (en -> enb), e2 (enb -> ena)
 XS1 = STAGE_AXES[0] - HALF          # left edge of stage 1
@@ -516,8 +520,8 @@ label("vp1", "m2", XL - 0.4, YGP2)
 label("en", "m1", x_en, BAND[3])
 for bit in range(4):
     label(f"b{bit}", "m2", XPORT_L, YB[bit])
-label("op", "m2", latch_x["op"], BAND_Y["op"])
-label("on", "m2", latch_x["on"], BAND_Y["on"])
+for net in ("op", "on"):
+    label(net, f"m{BAND_M[net]}", latch_x[net], BAND_Y[net])
 
 out_dir = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
 os.makedirs(out_dir, exist_ok=True)
