@@ -146,7 +146,7 @@ PITCH = 2 * HALF + GAP     # stage pitch; half pitch PITCH / 2
 NT1 = 0.0                  # top of the N1 (latch NMOS) actives
 BP = 0.7                   # band track pitch: lateral coupling between latch nodes dominates their load
 PB1 = NT1 + 0.5 + 5 * BP + 0.5  # bottom of the P1 (latch PMOS) actives
-NT2 = NT1 - 3.0            # top of N2 (I2 and footers)
+NT2 = NT1 - 3.2            # top of N2 (I2 and footers)
 NB2 = NT2 - 4.0
 YG2 = NB2 - 0.5            # N2 gate pads, vn2 track
 YENA = YG2 - P
@@ -224,50 +224,55 @@ def half(k, side, sgn):
         x = cx(c)
         return mos(kind, w, l, ng, x, y, m)
 
-    # N1, top-aligned at NT1; strips listed nearest the axis first
-    nd = at(1, "nmos", 0.35, 0.13, 1, NT1, True)      # strips: out, na
-    ni = at(2, "nmos", 0.35, 0.13, 1, NT1, True)      # na, vss
-    nh = at(3, "nmos", 0.3, 0.13, 1, NT1, True)       # vss, out  (hold or dummy)
-    ns = at(4, "nmos", 2.5, 0.13, 1, NT1, True)       # out, s4d
+    # N1, top-aligned at NT1; strips listed nearest the axis first. The latch node's drains
+    # (c0 to c3) face the node's column c2, so its rows' Metal3 runs are short.
+    nd = at(1, "nmos", 0.35, 0.13, 1, NT1, True)      # strips: na, out
+    ns = at(2, "nmos", 2.5, 0.13, 1, NT1, True)       # out, s4d
+    nh = at(3, "nmos", 0.3, 0.13, 1, NT1, True)       # out, vss  (hold or dummy)
+    ni = at(4, "nmos", 0.35, 0.13, 1, NT1, True)      # na, vss
     # P1, bottom-aligned at PB1
-    pd = at(1, "pmos", 3.0, 0.13, 1, PB1, False)      # out, pa
-    pi = at(2, "pmos", 3.0, 0.13, 1, PB1, False)      # pa, vdd
-    ph = at(3, "pmos", 0.3, 0.13, 1, PB1, False)      # vdd, out (hold or dummy)
-    ps = at(4, "pmos", 0.3, 0.13, 1, PB1, False)      # out, s1s
+    pd = at(1, "pmos", 3.0, 0.13, 1, PB1, False)      # pa, out
+    ps = at(2, "pmos", 0.3, 0.13, 1, PB1, False)      # out, s1s
+    ph = at(3, "pmos", 0.3, 0.13, 1, PB1, False)      # out, vdd (hold or dummy)
+    pi = at(4, "pmos", 3.0, 0.13, 1, PB1, False)      # pa, vdd
     extra = k == 0
     if extra:  # stage 1's stronger holds and their dummies
-        nx = at(0, "nmos", 0.5, 0.13, 1, NT1, True)   # out, vss
-        px = at(0, "pmos", 1.0, 0.13, 1, PB1, False)  # out, vdd
+        nx = at(0, "nmos", 0.5, 0.13, 1, NT1, True)   # vss, out
+        px = at(0, "pmos", 1.0, 0.13, 1, PB1, False)  # vdd, out
 
-    # latch node: N1 and P1 slot 0, joined by Metal4 at column c2
-    xl = (ni.fingers[0].center().x)
-    xs_n = [strip_to(nd, 0, SLOT_N[0]), strip_to(nh, 1, SLOT_N[0]), strip_to(ns, 0, SLOT_N[0])]
-    xs_p = [strip_to(pd, 0, SLOT_P[0]), strip_to(ph, 1, SLOT_P[0]), strip_to(ps, 0, SLOT_P[0])]
+    # latch node: N1 and P1 slot 0 in Metal3, joined by Metal4 at column c2
+    xl = ns.fingers[0].center().x
+    drains = [(nd, 1, SLOT_N[0]), (ns, 0, SLOT_N[0]), (nh, 0, SLOT_N[0]),
+              (pd, 1, SLOT_P[0]), (ps, 0, SLOT_P[0]), (ph, 0, SLOT_P[0])]
     if extra:
-        xs_n.append(strip_to(nx, 0, SLOT_N[0]))
-        xs_p.append(strip_to(px, 0, SLOT_P[0]))
-    hwire("m2", SLOT_N[0], min(xs_n + [xl]), max(xs_n + [xl]))
-    hwire("m2", SLOT_P[0], min(xs_p + [xl]), max(xs_p + [xl]))
+        drains += [(nx, 1, SLOT_N[0]), (px, 1, SLOT_P[0])]
+    for y in (SLOT_N[0], SLOT_P[0]):
+        xs = []
+        for d, i, yd in drains:
+            if yd == y:
+                xs.append(strip_to(d, i, y))
+                pad("m2", xs[-1], y)
+                via2(xs[-1], y)
+        hwire("m3", y, min(xs + [xl]), max(xs + [xl]))
+        stack(xl, y, 3, 4)
     vwire("m4", xl, SLOT_N[0], SLOT_P[0])
-    stack(xl, SLOT_N[0], 2, 4)
-    stack(xl, SLOT_P[0], 2, 4)
     stack(xl, BAND_Y[out], BAND_M[out], 4)
     tracks.setdefault(out, []).append(xl)
     latch_x[out] = xl
 
     # inner nodes na, pa
-    a = strip_to(nd, 1, SLOT_N[1]); b = strip_to(ni, 0, SLOT_N[1])
+    a = strip_to(nd, 0, SLOT_N[1]); b = strip_to(ni, 0, SLOT_N[1])
     hwire("m2", SLOT_N[1], a, b)
-    a = strip_to(pd, 1, SLOT_P[1]); b = strip_to(pi, 0, SLOT_P[1])
+    a = strip_to(pd, 0, SLOT_P[1]); b = strip_to(pi, 0, SLOT_P[1])
     hwire("m2", SLOT_P[1], a, b)
     # supplies on slot 2 (one run along each row)
     run(("n", 2), strip_to(ni, 1, SLOT_N[2]))
-    run(("n", 2), strip_to(nh, 0, SLOT_N[2]))
+    run(("n", 2), strip_to(nh, 1, SLOT_N[2]))
     run(("p", 2), strip_to(pi, 1, SLOT_P[2]))
-    run(("p", 2), strip_to(ph, 0, SLOT_P[2]))
+    run(("p", 2), strip_to(ph, 1, SLOT_P[2]))
     if extra:
-        run(("n", 2), strip_to(nx, 1, SLOT_N[2]))
-        run(("p", 2), strip_to(px, 1, SLOT_P[2]))
+        run(("n", 2), strip_to(nx, 0, SLOT_N[2]))
+        run(("p", 2), strip_to(px, 0, SLOT_P[2]))
 
     # gates in the band: c1 (cross-coupled) and c2, c4 (input), NMOS pad to PMOS pad in Metal1
     for nn, pp, net in ((nd, pd, other), (ni, pi, inp), (ns, ps, inp)):
@@ -280,30 +285,19 @@ def half(k, side, sgn):
             via2(xg, BAND_Y[net])
         tracks.setdefault(net, []).append(xg)
 
-    # holds and dummies: gate pads on the far side, offset off the supply strip
+    # holds and dummies: gate pads on the far side, offset away from the supply strip (strip
+    # 1 is the outer one); a dummy's pad joins that strip, a hold's goes to its en track
     off = 0.30 * (1 if not m else -1)
     band_taps.extend([cx(3) + sgn * 0.405] + ([cx(0) + sgn * 0.405] if not extra else []))
-    for dev, s, hold_net, sup_i, row in ((nh, -1, "enb", 0, "n"), (ph, +1, "ena", 0, "p")):
-        xg, yg = gate(dev, s, dx=off)
-        tie = (ab == "A") if row == "n" else (ab == "B")
-        if tie:  # dummy: gate to its own supply strip
+    holds = [(nh, -1, 1, "n"), (ph, +1, 1, "p")] + ([(nx, -1, 0, "n"), (px, +1, 0, "p")] if extra else [])
+    for dev, s, sup_i, row in holds:
+        xg, yg = gate(dev, s, dx=off if sup_i == 0 else -off)
+        if (ab == "A") == (row == "n"):  # A: NMOS dummy, PMOS hold; B: the other way round
             sx = dev.strips[sup_i].center().x
             box("m1", min(sx, xg), yg - 0.20, max(sx, xg), yg + 0.20)
         else:
-            y = SLOT_N[4] if row == "n" else SLOT_P[4]
-            stub(xg, yg, y)
+            stub(xg, yg, SLOT_N[4] if row == "n" else SLOT_P[4])
             run((row, 4), xg)
-    if extra:
-        for dev, s, row in ((nx, -1, "n"), (px, +1, "p")):
-            xg, yg = gate(dev, s, dx=-off)  # supply on the outer strip here
-            tie = (ab == "A") if row == "n" else (ab == "B")
-            if tie:
-                sx = dev.strips[1].center().x
-                box("m1", min(sx, xg), yg - 0.20, max(sx, xg), yg + 0.20)
-            else:
-                y = SLOT_N[4] if row == "n" else SLOT_P[4]
-                stub(xg, yg, y)
-                run((row, 4), xg)
 
     # N2: I2 sink (4 fingers) then the footer (2 fingers); P2: I1 source (2 fingers) then header
     i2 = mos("nmos", 16, 0.5, 4, cx(0) if not m else cx(0), NB2, m)
@@ -455,7 +449,7 @@ Dev("ntap1", XL, YNT, w=f"{XR - XL:.3f}u", l="1u")
 for x in (XL, XR - 1.0):
     Dev("ntap1", x, YNW + 0.3, w="1u", l=f"{YNT - YNW - 0.3:.3f}u")
 box("activ", XL, YNW + 0.3, XR, YNW + 0.6)
-for x0, x1 in ((XL + 0.16, XL + 0.62), (XR - 0.62, XR - 0.16)):  # close the Metal1 at the corners
+for x0, x1 in ((XL + 0.14, XL + 0.64), (XR - 0.64, XR - 0.14)):  # close the Metal1 at the corners
     box("m1", x0, YPB + 0.4, x1, YPB + 1.2)
 for x0, x1 in ((XL + 0.08, XL + 0.92), (XR - 0.92, XR - 0.08)):
     box("m1", x0, YNT - 0.4, x1, YNT + 0.4)
