@@ -1,4 +1,11 @@
-"""vco_core layout: three latch stages in two NMOS and two PMOS rows, band banks over each half.
+"""vco_core layout, from the kit's SG13_dev PCells and wires drawn here.
+
+The six half stages (the devices on one latch node) stand side by side: the latch NMOS row
+(N1) and PMOS row (P1) face each other across a band of the six latch-node tracks, the I2
+sinks and footers (N2) lie below N1, the I1 sources and headers (P2) above P1, the bank
+switches (N3) at the bottom; each half's band bank sits over it, its top plates on the node's
+Metal4. A ptap1 ring closes round the NMOS rows, an ntap1 ring round the PMOS rows; the en
+buffer is at the left, the vp1 and vn2 decoupling caps outside the rings.
 
 Run as `$PYTHON_EXE layout/vco_core.py`; writes build/gds/vco_core.gds.
 """
@@ -35,7 +42,7 @@ _cells = {}
 
 
 class Dev:
-    """A placed PCell: its strips (x, y0, y1) and gate fingers (x0, x1), in cell coordinates."""
+    """A placed PCell, with its Metal1 strips and gate fingers as boxes in the top cell."""
 
     def __init__(self, kind, x, y, mirror=False, **p):
         key = (kind, tuple(sorted(p.items())))
@@ -195,8 +202,15 @@ for bank, above in zip(BANKS, ABOVE):
             down -= cl + 1.41
     CAP_Y.append(ys)
 
-tracks = {}   # net -> list of x on its Metal2 band track
-slot_runs = {}  # (row, slot, key) -> list of x
+# band tracks in phase order (60 degrees apart), alternating Metal2 and Metal3, so that tracks
+# on one layer lie two pitches apart and no complementary pair runs side by side
+BAND_Y = {net: BAND[i] for i, net in enumerate(["p1", "p2", "op", "n1", "n2", "on"])}
+BAND_M = {net: 2 + i % 2 for i, net in enumerate(["p1", "p2", "op", "n1", "n2", "on"])}
+
+tracks = {}     # net -> x of each pin on its band track
+slot_runs = {}  # (row, slot) or ("g"/"b", net) -> x of each pin on that run
+latch_x = {}    # net -> x of its Metal4 column
+band_taps = []  # x of the band strips' contacts
 
 
 def run(key, x):
@@ -207,11 +221,10 @@ def run(key, x):
 
 def half(k, side, sgn):
     ax = STAGE_AXES[k]
-    ab = "A" if side == "A" else "B"
+    ab = side
     out = OUTP[k] if ab == "A" else OUTN[k]
     other = OUTN[k] if ab == "A" else OUTP[k]
     inp = INN[k] if ab == "A" else INP[k]
-    hk = (k, ab)
 
     def cx(c):  # left edge (right edge when mirrored) of column c
         return ax + sgn * (GAP / 2 + c * COL)
@@ -300,7 +313,7 @@ def half(k, side, sgn):
             run((row, 4), xg)
 
     # N2: I2 sink (4 fingers) then the footer (2 fingers); P2: I1 source (2 fingers) then header
-    i2 = mos("nmos", 16, 0.5, 4, cx(0) if not m else cx(0), NB2, m)
+    i2 = mos("nmos", 16, 0.5, 4, cx(0), NB2, m)
     f2x = cx(0) + sgn * (3.82 + 0.45)
     f2 = mos("nmos", 8, 0.13, 2, f2x, NB2, m)
     s4d = [strip_to(i2, j, SLOT_N2[0]) for j in (0, 2, 4)]
@@ -309,7 +322,7 @@ def half(k, side, sgn):
     hwire("m2", SLOT_N2[1], min(s4f), max(s4f))
     for j in (0, 2):
         run(("n2", 2), strip_to(f2, j, SLOT_N2[2]))
-    # s4d up to the switch in N1 (column c4) in Metal3
+    # s4d up to the switch in N1 (column c2) in Metal3
     xsd = strip_to(ns, 1, SLOT_N[3])
     xv = s4d[-1]
     hwire("m2", SLOT_N[3], xsd, xv)
@@ -360,7 +373,7 @@ def half(k, side, sgn):
         yv = mim_y0 - 0.3
         stack(xp, yv, 4, 5)
         vwire("m4", xp, SLOT_N3[j], yv)
-    box("tm1", xl - 0.9, min(c.tm1.bottom for c in caps), xl + 0.9, max(c.tm1.top for c in caps))
+    box("tm1", xl - 0.82, min(c.tm1.bottom for c in caps), xl + 0.82, max(c.tm1.top for c in caps))
     # top plate down to the latch node's Metal4
     box("v4", xl - 0.095, Y_ISL - 0.095, xl + 0.095, Y_ISL + 0.095)
     pad("m4", xl, Y_ISL)
@@ -369,13 +382,6 @@ def half(k, side, sgn):
     return xl
 
 
-
-
-latch_x = {}
-band_taps = []
-BAND_Y = {net: BAND[i] for i, net in enumerate(["p1", "p2", "op", "n1", "n2", "on"])}
-# band tracks alternate Metal2 and Metal3, so tracks on one layer lie two pitches apart
-BAND_M = {net: 2 + i % 2 for i, net in enumerate(["p1", "p2", "op", "n1", "n2", "on"])}
 for k, side, sgn in HALVES:
     half(k, side, sgn)
 
@@ -437,7 +443,7 @@ run(("p", 4), x_ena)
 XL = xe1 - 1.2 - 0.78           # ring's outer left edge
 XR = STAGE_AXES[-1] + HALF + 1.2 + 0.78
 YPB = SLOT_N3[3] - 0.45 - 0.78  # ptap bottom edge
-YPT = NT1 + 0.9                 # band strips: p+ then n+ (no contacts: gate wires cross them)
+YPT = NT1 + 0.9                 # band strips, p+ then n+: gate wires cross them in Metal1
 YNW = NT1 + 1.5                 # NWell bottom
 YNT = YENB2 + 0.6               # ntap top edge
 Dev("ptap1", XL, YPB, w=f"{XR - XL:.3f}u", l="0.78u")
@@ -463,20 +469,13 @@ box("psd", XL + 1.31, PB1 - 0.3, XR - 1.31, PT2 + 0.3)
 box("nwell", XL - 0.3, YNW, XR + 0.3, YNT + 1.3)
 
 # ---- runs along the rows: supplies to the ring's side edges, gate and bias tracks
-for y, key in ((SLOT_N[2], ("n", 2)), (SLOT_N2[2], ("n2", 2)), (SLOT_P[2], ("p", 2)),
-               (SLOT_P2[2], ("p2", 2))):
-    xa, xb = XL + 0.39, XR - (0.39 if key[0][0] == "n" else 0.5)
-    if key[0][0] == "p":
-        xa = XL + 0.5
-    hwire("m2", y, xa, xb)
-    via1(xa, y)
-    via1(xb, y)
-    for x in slot_runs.get(key, []):
-        pass  # each strip already has its Via1 on this run
+for y, edge in ((SLOT_N[2], 0.39), (SLOT_N2[2], 0.39), (SLOT_P[2], 0.5), (SLOT_P2[2], 0.5)):
+    hwire("m2", y, XL + edge, XR - edge)  # the strips' Via1s are on it already
+    via1(XL + edge, y)
+    via1(XR - edge, y)
 for (row, slot), y in ((("n", 4), SLOT_N[4]), (("p", 4), SLOT_P[4])):
     hwire("m2", y, min(slot_runs[(row, slot)]), max(slot_runs[(row, slot)]))
-XPORT_R = XR + 0.5              # bias ports and decap feeds right of the ring
-XPORT_L = XL - 0.5
+XPORT_L = XL - 0.5              # band-bit ports left of the ring
 hwire("m2", YG2, min(slot_runs[("g", "vn2")]), XR + 0.9)
 hwire("m2", YENA, min(slot_runs[("g", "ena")]), max(slot_runs[("g", "ena")]))
 hwire("m2", YGP2, XL - 0.9, max(slot_runs[("g", "vp1")]))

@@ -87,7 +87,7 @@ def plot(geo, out, dpi):
 
     x0, y0, x1, y1 = geo["bbox"]
     w, h = x1 - x0, y1 - y0
-    scale = 9.0 / max(w, h)
+    scale = 11.0 / max(w, h)
     fig, ax = plt.subplots(figsize=(w * scale + 2.6, h * scale + 0.6))
     handles = []
     for lnum, dt, name, colour, alpha in LAYERS:
@@ -100,10 +100,17 @@ def plot(geo, out, dpi):
         handles.append(plt.Rectangle((0, 0), 1, 1, color=colour, alpha=min(1, alpha + 0.2),
                                      label=name))
     ax.add_patch(plt.Rectangle((x0, y0), w, h, fill=False, edgecolor="black", linewidth=0.8))
-    for text, x, y in geo["texts"]:
-        ax.annotate(text, (x, y), fontsize=7, fontweight="bold", ha="center", va="center",
-                    bbox=dict(boxstyle="round,pad=0.15", fc="white", ec="black", lw=0.4))
-    ax.set_xlim(x0 - 1, x1 + 1)
+    placed = []  # labels that would overlap move aside, with a leader line
+    step = 0.045 * max(w, h)
+    for text, x, y in sorted(geo["texts"], key=lambda t: (t[2], t[1])):
+        tx, ty = x, y
+        while any(abs(tx - px) < step and abs(ty - py) < 0.4 * step for px, py in placed):
+            tx -= step
+        placed.append((tx, ty))
+        ax.annotate(text, (x, y), xytext=(tx, ty), fontsize=7, fontweight="bold", ha="center",
+                    va="center", bbox=dict(boxstyle="round,pad=0.15", fc="white", ec="black", lw=0.4),
+                    arrowprops=None if (tx, ty) == (x, y) else dict(arrowstyle="-", lw=0.4))
+    ax.set_xlim(min([x0] + [p[0] for p in placed]) - 3, x1 + 1)
     ax.set_ylim(y0 - 1, y1 + 1)
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
