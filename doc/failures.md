@@ -919,3 +919,48 @@ case.
   starting state follows the operating point, so fb's first edges move with the .ic. Fix: the
   acquire and settle benches take fb's edges from a run with the PFD held off and the same .ic
   as the acquiring run.
+
+## Layout
+
+vco_core as drawn by layout/vco_core.py. DRC, LVS and extraction are `signoff run
+signoff/vco_core.toml --only drc,lvs,pex` and `signoff extract signoff/vco_core.toml` on the
+commit named; a node's wire load is the sum of the Cw capacitors on it in
+build/extracted/vco_core.spice.
+
+- **LVS refused the schematic's wire estimates.** signoff: "the schematic holds ideal elements,
+  which can't be drawn: X1/cw_outp, X1/cw_outn, X2/cw_outp, X2/cw_outn, X3/cw_outp and 1 more".
+  Fix: cw_outp and cw_outn left out of vco_core_dly; the drawn wires replace them.
+- **ena was shorted to vdd and enb to vss.** Cause: stage 1's extra holds carry their supply on
+  the outer strip, and their gate pads were offset outwards like the in-stage holds', onto that
+  strip's extension. Fix: every hold's pad is offset away from the strip that carries its
+  supply.
+- **The decoupling caps' bottom plates were open** (LVS: a net of one cap_cmim bottom plate on
+  Metal5). Cause: the via stack to the ring stood beside the plate. Fix: a Metal5 strap from
+  the plate to the stack.
+- **CntB.a to CntB.h1 and M1.c1 at the guard-ring corners.** Cause: overlapping ptap1 and ntap1
+  pieces merged their contacts into bars. Fix: the pieces abut, and a Metal1 patch closes each
+  corner.
+- **pSD.b between PMOS devices 0.45 um apart.** Fix: one pSD over the PMOS rows.
+- **LU.d and LU.d1 on the rings' inner edges.** These strips carry no Metal1, so that gate wires
+  can cross them, and ran more than 6 um from a contact. Fix: a contact at every hold column.
+- **M1.b notches** where a 0.2 um stub joined a gate pad and a Via1 pad less than 0.18 um
+  apart. Fix: stubs as wide as the via pad; band tracks at least 0.58 um apart.
+- **TM1.a at the bank's TopMetal1 strap**, which ended 0.09 um short of a 4 um cap's own
+  TopMetal1. Fix: the strap spans exactly the caps' TopMetal1.
+- **Gat.b under the 2.5 um I2 switch** once it sat above I2's fingers: 0.14 um between the poly
+  ends. Fix: the I2 row 0.2 um lower.
+- **OPEN: 13.1 to 14.1 fF of wire on each latch node, against the schematic's 4 fF estimate.**
+  On 445d557: p1 13.24, n1 13.27, p2 13.05, n2 13.35, op 13.88, on 14.10 fF; of p1's, 4.2 fF to
+  the supplies, 3.9 fF to other latch nodes, 2.5 fF to its own bank's switched plates and 2.6
+  fF to inner nodes and bias lines. Cause: a node reaches three half stages (its own, the other
+  half of its stage, one half of the next stage), so with the stages in one row its band track
+  runs 2 to 5 half pitches (13 to 32 um), and Magic's side-wall coupling between parallel
+  Metal2 tracks is about 0.09 fF/um at 0.5 um. In a copy extracted with signoff's Magic script
+  (on df35636), deleting the band tracks took p1 from 13.3 to 7.8 fF, the gate columns 1.8 fF
+  and the bank's TopMetal1 strap 2.7 fF. Tried, none below 13 fF: complementary
+  nodes on adjacent tracks at 0.52 um pitch (d0c2a42: 14.6 to 18.1 fF), tracks in phase order
+  at 0.52, 0.7 and 1.0 um pitch, tracks alternating Metal2 and Metal3 with the nodes joined in
+  Metal4, each node's drains facing its column, 0.3 um column gaps, the strap at its 1.64 um
+  minimum. Next: a folded floorplan in which the three half stages a node reaches sit
+  together, and the bank's top plates joined in Metal4 rather than by a TopMetal1 strap. The
+  ring's coverage on the extracted netlist is not measured yet (the ring bench).
