@@ -3,8 +3,8 @@
 The six half stages (the devices on one latch node) stand side by side: the latch NMOS row
 (N1) and PMOS row (P1) face each other across a band of the six latch-node tracks, the I2
 sinks and footers (N2) lie below N1, the I1 sources and headers (P2) above P1, the bank
-switches (N3) at the bottom; each half's band bank sits over it, its top plates on the node's
-Metal4. A ptap1 ring closes round the NMOS rows, an ntap1 ring round the PMOS rows; the en
+switches (N3) at the bottom; each half's band bank stacks down from the band over its NMOS
+rows, its top plates on the node's Metal4. A ptap1 ring closes round the NMOS rows, an ntap1 ring round the PMOS rows; the en
 buffer is at the left, the vp1 and vn2 decoupling caps outside the rings.
 
 Run as `$PYTHON_EXE layout/vco_core.py`; writes build/gds/vco_core.gds.
@@ -185,21 +185,16 @@ INN = ["op", "n1", "n2"]
 BANKS = [[(1, 2, 4, 0.5), (2, 2, 6, 0.75), (3, 4, 6, 1.5)],
          [(0, 2, 2, 0.25), (1, 2, 2, 0.25), (2, 2, 6, 0.75), (3, 2, 11, 1.375)],
          [(0, 2, 2, 0.25), (1, 2, 2, 0.25), (2, 2, 4, 0.5), (3, 4, 6, 1.5)]]
-ABOVE = [[1], [1, 2], [0, 3]]   # caps placed above the band; the rest below
 PLATE_DX = {0: -1.45, 1: -0.84, 2: 0.84, 3: 1.45}  # each bottom plate's Metal4 drop, off the node
 Y_ISL = (NT1 + PB1) / 2    # the top plates' via stack onto the latch node
+# each bank's caps stack down from the band, over the NMOS rows and the switches, so that
+# their bottom plates drop only a short way to the switches (not across the band)
 CAP_Y = []
-for bank, above in zip(BANKS, ABOVE):
-    ys = {}
-    up = Y_ISL + 0.31 + 0.21 + 0.6
-    down = Y_ISL - 0.31 - 0.21 - 0.6
+for bank in BANKS:
+    ys, down = {}, Y_ISL - 0.31 - 0.21 - 0.6
     for j, (_, _, cl, _) in enumerate(bank):
-        if j in above:
-            ys[j] = up
-            up += cl + 1.41
-        else:
-            ys[j] = down - cl
-            down -= cl + 1.41
+        ys[j] = down - cl
+        down -= cl + 1.41
     CAP_Y.append(ys)
 
 # band tracks in phase order (60 degrees apart), alternating Metal2 and Metal3, so that tracks
@@ -373,7 +368,8 @@ def half(k, side, sgn):
         yv = mim_y0 - 0.3
         stack(xp, yv, 4, 5)
         vwire("m4", xp, SLOT_N3[j], yv)
-    box("tm1", xl - 0.82, min(c.tm1.bottom for c in caps), xl + 0.82, max(c.tm1.top for c in caps))
+    box("tm1", xl - 0.82, min([c.tm1.bottom for c in caps] + [Y_ISL - 0.82]),
+        xl + 0.82, max([c.tm1.top for c in caps] + [Y_ISL + 0.82]))
     # top plate down to the latch node's Metal4
     box("v4", xl - 0.095, Y_ISL - 0.095, xl + 0.095, Y_ISL + 0.095)
     pad("m4", xl, Y_ISL)
