@@ -949,18 +949,29 @@ build/extracted/vco_core.spice.
   TopMetal1. Fix: the strap spans exactly the caps' TopMetal1.
 - **Gat.b under the 2.5 um I2 switch** once it sat above I2's fingers: 0.14 um between the poly
   ends. Fix: the I2 row 0.2 um lower.
-- **OPEN: 13.1 to 14.1 fF of wire on each latch node, against the schematic's 4 fF estimate.**
-  On 445d557: p1 13.24, n1 13.27, p2 13.05, n2 13.35, op 13.88, on 14.10 fF; of p1's, 4.2 fF to
-  the supplies, 3.9 fF to other latch nodes, 2.5 fF to its own bank's switched plates and 2.6
+- **OPEN: 12.1 to 13.3 fF of wire on each latch node, against the schematic's 4 fF estimate.**
+  On 9379f3e: p1 12.77, n1 12.61, p2 12.11, n2 12.46, op 13.31, on 13.18 fF; of p1's, 4.4 fF to
+  the supplies, 4.0 fF to other latch nodes, 1.8 fF to its own bank's switched plates and 2.6
   fF to inner nodes and bias lines. Cause: a node reaches three half stages (its own, the other
   half of its stage, one half of the next stage), so with the stages in one row its band track
   runs 2 to 5 half pitches (13 to 32 um), and Magic's side-wall coupling between parallel
   Metal2 tracks is about 0.09 fF/um at 0.5 um. In a copy extracted with signoff's Magic script
   (on df35636), deleting the band tracks took p1 from 13.3 to 7.8 fF, the gate columns 1.8 fF
-  and the bank's TopMetal1 strap 2.7 fF. Tried, none below 13 fF: complementary
-  nodes on adjacent tracks at 0.52 um pitch (d0c2a42: 14.6 to 18.1 fF), tracks in phase order
-  at 0.52, 0.7 and 1.0 um pitch, tracks alternating Metal2 and Metal3 with the nodes joined in
-  Metal4, each node's drains facing its column, 0.3 um column gaps, the strap at its 1.64 um
-  minimum. Next: a folded floorplan in which the three half stages a node reaches sit
-  together, and the bank's top plates joined in Metal4 rather than by a TopMetal1 strap. The
-  ring's coverage on the extracted netlist is not measured yet (the ring bench).
+  and the bank's TopMetal1 strap 2.7 fF. Tried, none below 12 fF: complementary nodes on
+  adjacent tracks at 0.52 um pitch (d0c2a42: 14.6 to 18.1 fF), tracks in phase order at 0.52,
+  0.7 and 1.0 um pitch, tracks alternating Metal2 and Metal3 with the nodes joined in Metal4,
+  each node's drains facing its column, 0.3 um column gaps, the strap at its 1.64 um minimum,
+  all caps below the band (9379f3e, 0.5 to 1 fF less). Next: a folded floorplan in which the
+  three half stages a node reaches sit together.
+- **OPEN: the extracted ring runs at 0.75 to 0.8 of the schematic's speed.** The vco bench at
+  tt on a configuration that gives vco_core its layout key (txclk.toml plus the key, not
+  committed; 9379f3e): band 0 at 0.80 V 595.6 MHz at -40 C and 630.9 MHz at 125 C, band 15 at
+  0.35 V 165.5 and 186.5 MHz, against 788.95, 785.4, 214.25 and 219.9 MHz on the schematic
+  (`signoff sim signoff/txclk.toml vco --corner tt` on c9afb2a). The bench exits 1 there (its
+  sink_vds probes v(xr.x2.s2d) are not in the flat extracted netlist, where the net is
+  x2_s2d), so the figures are read from its logs' RES lines. With every Cw line taken out of
+  that deck by hand band 0 ran at 1030.8 MHz at -40 C (445d557), without the bank plates' Cw
+  at 704.2 MHz (445d557), without only the plates' Cw to the supplies at 648.7 MHz
+  (9379f3e): the switched bottom plates, about 1 to 2 fF each to ground, load the node in
+  series with their caps even when the bits are off. The ring's coverage (the ring bench) is
+  not measured yet.
