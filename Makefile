@@ -40,11 +40,16 @@ unit: $(VENV)/ready
 
 # The sign-off run: only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
 # item stands on signoff/pending, which is printed first. FAIL or ERROR fails the target.
-signoff: pending $(VENV)/ready
+# vco_core's own configuration (DRC, LVS, extraction, coverage) runs first: it is short, and
+# the whole run simulates the same extracted ring.
+signoff: pending layout $(VENV)/ready
 	@mkdir -p build
+	set -o pipefail; signoff run signoff/vco_core.toml 2>&1 | tee build/signoff_vco_core.log
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
-	@verdict=$$(tail -n 1 build/signoff.log); \
-	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make: sign-off ended: $$verdict" >&2; exit 1;; esac
+	@for log in build/signoff_vco_core.log build/signoff.log; do \
+	  verdict=$$(tail -n 1 $$log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make: sign-off ($$log) ended: $$verdict" >&2; exit 1;; esac; \
+	done
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
@@ -66,7 +71,10 @@ logic: $(VENV)/ready
 crossings: $(VENV)/ready
 	benches/crossings.sh
 
-# The kit's Python carries the klayout module (the venv does not); the script loads SG13_dev itself.
+# The kit's Python carries the klayout module (the venv does not); the script loads SG13_dev
+# itself. Without PYTHON_EXE, KLayout's own batch mode runs it with the kit's klayout folder.
 layout:
-	@test -n "$$PYTHON_EXE" || { echo "make layout: PYTHON_EXE (the kit's Python with the klayout module) is not set" >&2; exit 1; }
-	$$PYTHON_EXE layout/vco_core.py
+	@mkdir -p build/gds
+	if [ -n "$$PYTHON_EXE" ]; then $$PYTHON_EXE layout/vco_core.py; \
+	else KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py; fi
+	@test -s build/gds/vco_core.gds || { echo "make layout: build/gds/vco_core.gds was not written" >&2; exit 1; }
