@@ -365,7 +365,9 @@ def half(k, side, sgn):
         stack(xp, SLOT_N3[j], 2, 4)
         mim_y0 = CAP_Y[k][j]
         caps.append(Dev("cmim", xl - cw / 2, mim_y0, model="cap_cmim", w=f"{cw}u", l=f"{cl}u"))
-        yv = mim_y0 - 0.3
+        yv = mim_y0 - 0.3  # plate contact on the edge nearer the switches
+        if mim_y0 + cl / 2 < SLOT_N3[j]:
+            yv = mim_y0 + cl + 0.3
         stack(xp, yv, 4, 5)
         vwire("m4", xp, SLOT_N3[j], yv)
     box("tm1", xl - 0.82, min([c.tm1.bottom for c in caps] + [Y_ISL - 0.82]),
