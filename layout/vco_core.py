@@ -161,6 +161,7 @@ YB = [YENA - 0.8 - (3 - i) * P for i in range(4)]  # b0..b3 tracks (b3 on top)
 NT3 = YB[0] - 0.6 - 0.5    # top of N3 (bank switches, gate pads 0.5 above)
 NB3 = NT3 - 1.5
 SLOT_N3 = [NB3 - 0.3 - j * P for j in range(4)]  # bank plates c0..c3 land here
+YPB = SLOT_N3[3] - 0.45 - 0.78  # ptap bottom edge
 PB2 = PB1 + 3.0 + 0.6      # bottom of P2 (I1 and headers)
 PT2 = PB2 + 2.0
 YGP2 = PT2 + 0.5           # P2 gate pads, vp1 track
@@ -358,11 +359,17 @@ def half(k, side, sgn):
         xg, yg = gate(d, +1)
         stub(xg, yg, YB[bit])
         run(("b", bit), xg)
-        box("m1", d.strips[1].left, SLOT_N3[3] - 0.6, d.strips[1].right, d.strips[1].top)
+        # source down to the ptap ring in Metal2, so no vss strip runs beside the drain's
+        ys = round((d.strips[1].bottom + d.strips[1].top) / 2, 2)
+        xs = strip_to(d, 1, ys)
+        vwire("m2", xs, ys, YPB + 0.39)
+        via1(xs, YPB + 0.39)
         xd = strip_to(d, 0, SLOT_N3[j])
         xp = xl + sgn * PLATE_DX[bit]
-        hwire("m2", SLOT_N3[j], xd, xp)
-        stack(xp, SLOT_N3[j], 2, 4)
+        pad("m2", xd, SLOT_N3[j])
+        via2(xd, SLOT_N3[j])
+        hwire("m3", SLOT_N3[j], xd, xp)
+        stack(xp, SLOT_N3[j], 3, 4)
         mim_y0 = CAP_Y[k][j]
         caps.append(Dev("cmim", xl - cw / 2, mim_y0, model="cap_cmim", w=f"{cw}u", l=f"{cl}u"))
         yv = mim_y0 - 0.3  # plate contact on the edge nearer the switches
@@ -440,7 +447,6 @@ run(("p", 4), x_ena)
 # ---- guard rings: ptap1 around the NMOS rows, ntap1 in the NWell around the PMOS rows
 XL = xe1 - 1.2 - 0.78           # ring's outer left edge
 XR = STAGE_AXES[-1] + HALF + 1.2 + 0.78
-YPB = SLOT_N3[3] - 0.45 - 0.78  # ptap bottom edge
 YPT = NT1 + 0.9                 # band strips, p+ then n+: gate wires cross them in Metal1
 YNW = NT1 + 1.5                 # NWell bottom
 YNT = YENB2 + 0.6               # ntap top edge
