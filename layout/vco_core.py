@@ -186,7 +186,7 @@ INN = ["op", "n1", "n2"]
 BANKS = [[(1, 2, 4, 0.5), (2, 2, 6, 0.75), (3, 4, 6, 1.5)],
          [(0, 2, 2, 0.25), (1, 2, 2, 0.25), (2, 2, 6, 0.75), (3, 2, 11, 1.375)],
          [(0, 2, 2, 0.25), (1, 2, 2, 0.25), (2, 2, 4, 0.5), (3, 4, 6, 1.5)]]
-PLATE_DX = {0: -1.45, 1: -0.84, 2: 0.84, 3: 1.45}  # each bottom plate's Metal4 drop, off the node
+PLATE_DX = {0: -1.45, 1: 0.84, 2: -0.84, 3: 1.45}  # each bottom plate's Metal4 drop, off the node
 Y_ISL = (NT1 + PB1) / 2    # the top plates' via stack onto the latch node
 # each bank's caps stack down from the band, over the NMOS rows and the switches, so that
 # their bottom plates drop only a short way to the switches (not across the band)
@@ -360,11 +360,12 @@ def half(k, side, sgn):
         stub(xg, yg, YB[bit])
         run(("b", bit), xg)
         # source down to the ptap ring in Metal2, so no vss strip runs beside the drain's
-        ys = round((d.strips[1].bottom + d.strips[1].top) / 2, 2)
-        xs = strip_to(d, 1, ys)
+        sd, ss = (1, 0) if j == 0 else (0, 1)  # the first switches' sources face across the axis
+        ys = round((d.strips[ss].bottom + d.strips[ss].top) / 2, 2)
+        xs = strip_to(d, ss, ys)
         vwire("m2", xs, ys, YPB + 0.39)
         via1(xs, YPB + 0.39)
-        xd = strip_to(d, 0, SLOT_N3[j])
+        xd = strip_to(d, sd, SLOT_N3[j])
         xp = xl + sgn * PLATE_DX[bit]
         pad("m2", xd, SLOT_N3[j])
         via2(xd, SLOT_N3[j])
