@@ -961,8 +961,35 @@ build/extracted/vco_core.spice.
   adjacent tracks at 0.52 um pitch (d0c2a42: 14.6 to 18.1 fF), tracks in phase order at 0.52,
   0.7 and 1.0 um pitch, tracks alternating Metal2 and Metal3 with the nodes joined in Metal4,
   each node's drains facing its column, 0.3 um column gaps, the strap at its 1.64 um minimum,
-  all caps below the band (9379f3e, 0.5 to 1 fF less). Next: a folded floorplan in which the
-  three half stages a node reaches sit together.
+  all caps below the band (9379f3e, 0.5 to 1 fF less).
+- **OPEN: a folded floorplan does not shorten the band tracks of a three-stage ring.** Not
+  drawn. Every order of the six halves in one row, each half either way round (all 46080, by
+  a short script over the drawn tap positions), leaves one pair of nodes at least 31 um of
+  band apart: 139 um of band track in all at best against 149 um in this order. A second row
+  of halves puts the two bands about 15 um apart, more than it saves. In the band a track
+  costs about 0.19 fF/um: deleting op's 33.5 um track (a copy of 08d9594 extracted with
+  signoff's Magic script) took op from 13.3 to 7.0 fF, of which 2.6 fF was to the substrate
+  and wells and 3.3 fF to the other latch nodes. Magic gives any minimum-width wire from Metal2
+  to TopMetal1 about 0.06 to 0.09 fF/um to the substrate, so moving op and on to a Metal4
+  channel above the PMOS rows would save at most about 1 fF each after the risers (an estimate from
+  the kit's extraction coefficients, not drawn). Band pitches of 0.6 to 1.2 um (on 9e813ae)
+  change no node by more than 0.7 fF, because the gate columns grow as the tracks part.
+- **Second pass: less wire on the bank plates, the nodes' wire unchanged (12.1 to 13.3 fF).**
+  The plates' wire to vss, which loads the node through the MIM even with the bit off, fell
+  from 24.5 to 21.3 fF in all (102.3 to 100.7 fF on the 22 plates); band 0 at 0.80 V on the
+  ring bench at ss, -40 C rose from 457.95 to 463.93 MHz (`signoff sim signoff/vco_core.toml
+  ring --corner ss`, and the ring items of `signoff run signoff/vco_core.toml -v`).
+
+  | commit | change | plates' Cw, sum / to vss (fF) | ss -40 C band 0 (MHz) |
+  |---|---|---|---|
+  | 9379f3e | first pass | 102.3 / 24.5 | 457.95 |
+  | 08d9594 | each plate contacted on the edge nearer its switch | 103.4 / 23.2 | 460.21 |
+  | 9e813ae | switch sources down to the ptap ring in Metal2, plate runs in Metal3 | 103.7 / 21.6 | 462.16 |
+  | 4b290c7 | a bank's two long drops on opposite sides; first switch's source to the axis | 100.7 / 21.3 | 463.93 |
+
+  The rest of a plate's wire is the switch's own drain strip and its run to the drop (0.4 to
+  0.7 fF to vss in a copy of 4b290c7 without the drops), the drop beside the other plates of
+  its bank, and the plates of the stage's other half.
 - **OPEN: the extracted ring runs at 0.75 to 0.8 of the schematic's speed.** The vco bench at
   tt on a configuration that gives vco_core its layout key (txclk.toml plus the key, not
   committed; 9379f3e): band 0 at 0.80 V 595.6 MHz at -40 C and 630.9 MHz at 125 C, band 15 at
