@@ -193,7 +193,7 @@ Y_ISL = (NT1 + PB1) / 2    # the top plates' via stack onto the latch node
 CAP_Y = []
 for bank in BANKS:
     ys, down = {}, Y_ISL - 0.31 - 0.21 - 0.6
-    for j, (_, _, cl, _) in enumerate(bank):
+    for j, (_, _, cl, _) in sorted(enumerate(bank), key=lambda e: -e[1][2]):
         ys[j] = down - cl
         down -= cl + 1.41
     CAP_Y.append(ys)
@@ -377,7 +377,7 @@ def half(k, side, sgn):
         if mim_y0 + cl / 2 < SLOT_N3[j]:
             yv = mim_y0 + cl + 0.3
         stack(xp, yv, 4, 5)
-        vwire("m4", xp, SLOT_N3[j], yv)
+        vwire("m4", xp, SLOT_N3[j], yv, w=0.4 if abs(yv - SLOT_N3[j]) < 0.8 else W2)  # no notch
     box("tm1", xl - 0.82, min([c.tm1.bottom for c in caps] + [Y_ISL - 0.82]),
         xl + 0.82, max([c.tm1.top for c in caps] + [Y_ISL + 0.82]))
     # top plate down to the latch node's Metal4
