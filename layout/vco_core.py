@@ -188,8 +188,8 @@ BANKS = [[(1, 2, 4, 0.5), (2, 2, 6, 0.75), (3, 4, 6, 1.5)],
          [(0, 2, 2, 0.25), (1, 2, 2, 0.25), (2, 2, 4, 0.5), (3, 4, 6, 1.5)]]
 PLATE_DX = {0: -1.45, 1: 0.84, 2: -0.84, 3: 1.45}  # each bottom plate's Metal4 drop, off the node
 Y_ISL = (NT1 + PB1) / 2    # the top plates' via stack onto the latch node
-# each bank's caps stack down from the band, over the NMOS rows and the switches, so that
-# their bottom plates drop only a short way to the switches (not across the band)
+# each bank's caps stack down from the band, longest first, over the NMOS rows and the switches,
+# so that their bottom plates drop only a short way to the switches (not across the band)
 CAP_Y = []
 for bank in BANKS:
     ys, down = {}, Y_ISL - 0.31 - 0.21 - 0.6

@@ -974,10 +974,10 @@ build/extracted/vco_core.spice.
   channel above the PMOS rows would save at most about 1 fF each after the risers (an estimate from
   the kit's extraction coefficients, not drawn). Band pitches of 0.6 to 1.2 um (on 9e813ae)
   change no node by more than 0.7 fF, because the gate columns grow as the tracks part.
-- **Second pass: less wire on the bank plates, the nodes' wire unchanged (12.1 to 13.3 fF).**
+- **Second pass: less wire on the bank plates, the nodes' wire unchanged (12.2 to 13.4 fF).**
   The plates' wire to vss, which loads the node through the MIM even with the bit off, fell
-  from 24.5 to 21.3 fF in all (102.3 to 100.7 fF on the 22 plates); band 0 at 0.80 V on the
-  ring bench at ss, -40 C rose from 457.95 to 463.93 MHz (`signoff sim signoff/vco_core.toml
+  from 24.5 to 20.9 fF in all (102.3 to 91.6 fF on the 22 plates); band 0 at 0.80 V on the
+  ring bench at ss, -40 C rose from 457.95 to 465.44 MHz (`signoff sim signoff/vco_core.toml
   ring --corner ss`, and the ring items of `signoff run signoff/vco_core.toml -v`).
 
   | commit | change | plates' Cw, sum / to vss (fF) | ss -40 C band 0 (MHz) |
@@ -986,6 +986,7 @@ build/extracted/vco_core.spice.
   | 08d9594 | each plate contacted on the edge nearer its switch | 103.4 / 23.2 | 460.21 |
   | 9e813ae | switch sources down to the ptap ring in Metal2, plate runs in Metal3 | 103.7 / 21.6 | 462.16 |
   | 4b290c7 | a bank's two long drops on opposite sides; first switch's source to the axis | 100.7 / 21.3 | 463.93 |
+  | 9509407 | each bank's caps stacked longest first, so the short ones sit by the switches | 91.6 / 20.9 | 465.44 |
 
   The rest of a plate's wire is the switch's own drain strip and its run to the drop (0.4 to
   0.7 fF to vss in a copy of 4b290c7 without the drops), the drop beside the other plates of
