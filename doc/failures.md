@@ -970,9 +970,12 @@ build/extracted/vco_core.spice.
   costs about 0.19 fF/um: deleting op's 33.5 um track (a copy of 08d9594 extracted with
   signoff's Magic script) took op from 13.3 to 7.0 fF, of which 2.6 fF was to the substrate
   and wells and 3.3 fF to the other latch nodes. Magic gives any minimum-width wire from Metal2
-  to TopMetal1 about 0.06 to 0.09 fF/um to the substrate, so moving op and on to a Metal4
-  channel above the PMOS rows would save at most about 1 fF each after the risers (an estimate from
-  the kit's extraction coefficients, not drawn). Band pitches of 0.6 to 1.2 um (on 9e813ae)
+  to TopMetal1 about 0.06 to 0.09 fF/um to the substrate alone, and more over the rows'
+  wiring. Tried on 9509407, not kept (DRC and LVS clean): op and on left the band for Metal4
+  channels over the PMOS rows, on's 0.8 um above the band and op's 4 um above with its
+  risers outside on's. on fell from 13.26 to 12.07 fF and the other four nodes by 0.2 to
+  0.7 fF, but op rose from 13.41 to 13.97 fF: its risers climb from the middle of the band
+  through the PMOS row, and Metal4 over the rows' wiring cost about 0.13 fF/um. Band pitches of 0.6 to 1.2 um (on 9e813ae)
   change no node by more than 0.7 fF, because the gate columns grow as the tracks part.
 - **Second pass: less wire on the bank plates, the nodes' wire unchanged (12.2 to 13.4 fF).**
   The plates' wire to vss, which loads the node through the MIM even with the bit off, fell
