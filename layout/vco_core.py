@@ -186,7 +186,7 @@ INN = ["op", "n1", "n2"]
 BANKS = [[(1, 2, 4, 0.5), (2, 2, 6, 0.75), (3, 4, 6, 1.5)],
          [(0, 2, 2, 0.25), (1, 2, 2, 0.25), (2, 2, 6, 0.75), (3, 2, 11, 1.375)],
          [(0, 2, 2, 0.25), (1, 2, 2, 0.25), (2, 2, 4, 0.5), (3, 4, 6, 1.5)]]
-PLATE_DX = {0: -1.45, 1: 0.84, 2: -0.84, 3: 1.45}  # each bottom plate's Metal4 drop, off the node
+PLATE_DX = {0: -1.45, 1: 0.84, 2: -0.84, 3: 1.45}  # plate drops; the long ones (2, 3) apart
 Y_ISL = (NT1 + PB1) / 2    # the top plates' via stack onto the latch node
 # each bank's caps stack down from the band, longest first, over the NMOS rows and the switches,
 # so that their bottom plates drop only a short way to the switches (not across the band)
@@ -359,7 +359,7 @@ def half(k, side, sgn):
         xg, yg = gate(d, +1)
         stub(xg, yg, YB[bit])
         run(("b", bit), xg)
-        # source down to the ptap ring in Metal2, so no vss strip runs beside the drain's
+        # source down to the ptap ring in Metal2: no vss strip beside the drain's Metal1
         sd, ss = (1, 0) if j == 0 else (0, 1)  # the first switches' sources face across the axis
         ys = round((d.strips[ss].bottom + d.strips[ss].top) / 2, 2)
         xs = strip_to(d, ss, ys)
@@ -377,7 +377,8 @@ def half(k, side, sgn):
         if mim_y0 + cl / 2 < SLOT_N3[j]:
             yv = mim_y0 + cl + 0.3
         stack(xp, yv, 4, 5)
-        vwire("m4", xp, SLOT_N3[j], yv, w=0.4 if abs(yv - SLOT_N3[j]) < 0.8 else W2)  # no notch
+        # a short drop is as wide as its pads: no M4.b notch
+        vwire("m4", xp, SLOT_N3[j], yv, w=0.4 if abs(yv - SLOT_N3[j]) < 0.8 else W2)
     box("tm1", xl - 0.82, min([c.tm1.bottom for c in caps] + [Y_ISL - 0.82]),
         xl + 0.82, max([c.tm1.top for c in caps] + [Y_ISL + 0.82]))
     # top plate down to the latch node's Metal4
