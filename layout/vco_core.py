@@ -161,6 +161,7 @@ YB = [YENA - 0.8 - (3 - i) * P for i in range(4)]  # b0..b3 tracks (b3 on top)
 NT3 = YB[0] - 0.6 - 0.5    # top of N3 (bank switches, gate pads 0.5 above)
 NB3 = NT3 - 1.5
 SLOT_N3 = [NB3 - 0.3 - j * P for j in range(4)]  # bank plates c0..c3 land here
+YPB = SLOT_N3[3] - 0.45 - 0.78  # ptap bottom edge
 PB2 = PB1 + 3.0 + 0.6      # bottom of P2 (I1 and headers)
 PT2 = PB2 + 2.0
 YGP2 = PT2 + 0.5           # P2 gate pads, vp1 track
@@ -185,14 +186,14 @@ INN = ["op", "n1", "n2"]
 BANKS = [[(1, 2, 4, 0.5), (2, 2, 6, 0.75), (3, 4, 6, 1.5)],
          [(0, 2, 2, 0.25), (1, 2, 2, 0.25), (2, 2, 6, 0.75), (3, 2, 11, 1.375)],
          [(0, 2, 2, 0.25), (1, 2, 2, 0.25), (2, 2, 4, 0.5), (3, 4, 6, 1.5)]]
-PLATE_DX = {0: -1.45, 1: -0.84, 2: 0.84, 3: 1.45}  # each bottom plate's Metal4 drop, off the node
+PLATE_DX = {0: -1.45, 1: 0.84, 2: -0.84, 3: 1.45}  # plate drops; the long ones (2, 3) apart
 Y_ISL = (NT1 + PB1) / 2    # the top plates' via stack onto the latch node
-# each bank's caps stack down from the band, over the NMOS rows and the switches, so that
-# their bottom plates drop only a short way to the switches (not across the band)
+# each bank's caps stack down from the band, longest first, over the NMOS rows and the switches,
+# so that their bottom plates drop only a short way to the switches (not across the band)
 CAP_Y = []
 for bank in BANKS:
     ys, down = {}, Y_ISL - 0.31 - 0.21 - 0.6
-    for j, (_, _, cl, _) in enumerate(bank):
+    for j, (_, _, cl, _) in sorted(enumerate(bank), key=lambda e: -e[1][2]):
         ys[j] = down - cl
         down -= cl + 1.41
     CAP_Y.append(ys)
@@ -358,16 +359,26 @@ def half(k, side, sgn):
         xg, yg = gate(d, +1)
         stub(xg, yg, YB[bit])
         run(("b", bit), xg)
-        box("m1", d.strips[1].left, SLOT_N3[3] - 0.6, d.strips[1].right, d.strips[1].top)
-        xd = strip_to(d, 0, SLOT_N3[j])
+        # source down to the ptap ring in Metal2: no vss strip beside the drain's Metal1
+        sd, ss = (1, 0) if j == 0 else (0, 1)  # the first switches' sources face across the axis
+        ys = round((d.strips[ss].bottom + d.strips[ss].top) / 2, 2)
+        xs = strip_to(d, ss, ys)
+        vwire("m2", xs, ys, YPB + 0.39)
+        via1(xs, YPB + 0.39)
+        xd = strip_to(d, sd, SLOT_N3[j])
         xp = xl + sgn * PLATE_DX[bit]
-        hwire("m2", SLOT_N3[j], xd, xp)
-        stack(xp, SLOT_N3[j], 2, 4)
+        pad("m2", xd, SLOT_N3[j])
+        via2(xd, SLOT_N3[j])
+        hwire("m3", SLOT_N3[j], xd, xp)
+        stack(xp, SLOT_N3[j], 3, 4)
         mim_y0 = CAP_Y[k][j]
         caps.append(Dev("cmim", xl - cw / 2, mim_y0, model="cap_cmim", w=f"{cw}u", l=f"{cl}u"))
-        yv = mim_y0 - 0.3
+        yv = mim_y0 - 0.3  # plate contact on the edge nearer the switches
+        if mim_y0 + cl / 2 < SLOT_N3[j]:
+            yv = mim_y0 + cl + 0.3
         stack(xp, yv, 4, 5)
-        vwire("m4", xp, SLOT_N3[j], yv)
+        # a short drop is as wide as its pads: no M4.b notch
+        vwire("m4", xp, SLOT_N3[j], yv, w=0.4 if abs(yv - SLOT_N3[j]) < 0.8 else W2)
     box("tm1", xl - 0.82, min([c.tm1.bottom for c in caps] + [Y_ISL - 0.82]),
         xl + 0.82, max([c.tm1.top for c in caps] + [Y_ISL + 0.82]))
     # top plate down to the latch node's Metal4
@@ -438,7 +449,6 @@ run(("p", 4), x_ena)
 # ---- guard rings: ptap1 around the NMOS rows, ntap1 in the NWell around the PMOS rows
 XL = xe1 - 1.2 - 0.78           # ring's outer left edge
 XR = STAGE_AXES[-1] + HALF + 1.2 + 0.78
-YPB = SLOT_N3[3] - 0.45 - 0.78  # ptap bottom edge
 YPT = NT1 + 0.9                 # band strips, p+ then n+: gate wires cross them in Metal1
 YNW = NT1 + 1.5                 # NWell bottom
 YNT = YENB2 + 0.6               # ntap top edge
