@@ -41,7 +41,7 @@ XNIB nb inp vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1    ; mirror of XNIA
 * I2 switches and sinks
 XS2 outn inp s2d vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; 2.5u: wider loads the node more than it frees the sink; its source follows inp, so it sets the sink's drain
 XS4 outp inn s4d vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; equal to XS2: the same I2 switch on outp
-XI2N s2d vn2 s2f vss sg13_lv_nmos w=16u l=0.5u ng=1    ; I2 sink, 2.67:1 copy of vtoi's 6u/0.5u vn2 diode; in triode early in each fall at the top of the window (drain under the switch)
+XI2N s2d vn2 s2f vss sg13_lv_nmos w=16u l=0.5u ng=1    ; I2 sink, 3.76:1 copy of vtoi's 4.25u/0.5u vn2 diode; in triode early in each fall at the top of the window (drain under the switch)
 XI2P s4d vn2 s4f vss sg13_lv_nmos w=16u l=0.5u ng=1    ; equal to XI2N
 XF2N s2f en vss vss sg13_lv_nmos w=8u l=0.13u ng=1     ; footer: en low cuts I2; 8u at full gate drive, about 16 mV under the sink
 XF2P s4f en vss vss sg13_lv_nmos w=8u l=0.13u ng=1     ; equal to XF2N
@@ -60,32 +60,32 @@ XDDN outp vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; dummy (off), matches XH
 .ends vco_core_dly
 
 .subckt vco_core_bank1 x vss b0 b1 b2 b3
-XC1 x c1 cap_cmim w=2u l=4u                               ; b1: 12 fF
-XW1 c1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; 0.25u per 6 fF: 0.5u for 12 fF
-XC2 x c2 cap_cmim w=2u l=6u                               ; b2: 18 fF
-XW2 c2 b2 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1       ; 0.25u per 6 fF: 0.75u for 18 fF
-XC3 x c3 cap_cmim w=4u l=6u                               ; b3: 36 fF
-XW3 c3 b3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1        ; 0.25u per 6 fF: 1.5u for 36 fF
+XC1 x c1 cap_cmim w=2u l=4.5u                               ; b1: 13.5 fF
+XW1 c1 b1 vss vss sg13_lv_nmos w=0.56u l=0.13u ng=1        ; 0.28u per 6.75 fF: 0.56u for 13.5 fF
+XC2 x c2 cap_cmim w=2u l=6.75u                               ; b2: 20.2 fF
+XW2 c2 b2 vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1       ; 0.28u per 6.75 fF: 0.84u for 20.2 fF
+XC3 x c3 cap_cmim w=4u l=6.75u                               ; b3: 40.5 fF
+XW3 c3 b3 vss vss sg13_lv_nmos w=1.69u l=0.13u ng=1        ; 0.28u per 6.75 fF: 1.69u for 40.5 fF
 .ends vco_core_bank1
 
 .subckt vco_core_bank2 x vss b0 b1 b2 b3
-XC0 x c0 cap_cmim w=2u l=2u                               ; b0: 6 fF
-XW0 c0 b0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1       ; 0.25u per 6 fF: 0.25u for 6 fF
-XC1 x c1 cap_cmim w=2u l=2u                               ; b1: 6 fF
-XW1 c1 b1 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1       ; 0.25u per 6 fF: 0.25u for 6 fF
-XC2 x c2 cap_cmim w=2u l=6u                               ; b2: 18 fF
-XW2 c2 b2 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1       ; 0.25u per 6 fF: 0.75u for 18 fF
-XC3 x c3 cap_cmim w=2u l=11u                              ; b3: 33 fF
-XW3 c3 b3 vss vss sg13_lv_nmos w=1.375u l=0.13u ng=1      ; 0.25u per 6 fF: 1.375u for 33 fF
+XC0 x c0 cap_cmim w=2u l=2.25u                               ; b0: 6.75 fF
+XW0 c0 b0 vss vss sg13_lv_nmos w=0.28u l=0.13u ng=1       ; 0.28u per 6.75 fF: 0.28u for 6.75 fF
+XC1 x c1 cap_cmim w=2u l=2.25u                               ; b1: 6.75 fF
+XW1 c1 b1 vss vss sg13_lv_nmos w=0.28u l=0.13u ng=1       ; 0.28u per 6.75 fF: 0.28u for 6.75 fF
+XC2 x c2 cap_cmim w=2u l=6.75u                               ; b2: 20.2 fF
+XW2 c2 b2 vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1       ; 0.28u per 6.75 fF: 0.84u for 20.2 fF
+XC3 x c3 cap_cmim w=2u l=12.38u                              ; b3: 37.1 fF
+XW3 c3 b3 vss vss sg13_lv_nmos w=1.55u l=0.13u ng=1      ; 0.28u per 6.75 fF: 1.55u for 37.1 fF
 .ends vco_core_bank2
 
 .subckt vco_core_bank3 x vss b0 b1 b2 b3
-XC0 x c0 cap_cmim w=2u l=2u                               ; b0: 6 fF
-XW0 c0 b0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1       ; 0.25u per 6 fF: 0.25u for 6 fF
-XC1 x c1 cap_cmim w=2u l=2u                               ; b1: 6 fF
-XW1 c1 b1 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1       ; 0.25u per 6 fF: 0.25u for 6 fF
-XC2 x c2 cap_cmim w=2u l=4u                               ; b2: 12 fF
-XW2 c2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; 0.25u per 6 fF: 0.5u for 12 fF
-XC3 x c3 cap_cmim w=4u l=6u                               ; b3: 36 fF
-XW3 c3 b3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1        ; 0.25u per 6 fF: 1.5u for 36 fF
+XC0 x c0 cap_cmim w=2u l=2.25u                               ; b0: 6.75 fF
+XW0 c0 b0 vss vss sg13_lv_nmos w=0.28u l=0.13u ng=1       ; 0.28u per 6.75 fF: 0.28u for 6.75 fF
+XC1 x c1 cap_cmim w=2u l=2.25u                               ; b1: 6.75 fF
+XW1 c1 b1 vss vss sg13_lv_nmos w=0.28u l=0.13u ng=1       ; 0.28u per 6.75 fF: 0.28u for 6.75 fF
+XC2 x c2 cap_cmim w=2u l=4.5u                               ; b2: 13.5 fF
+XW2 c2 b2 vss vss sg13_lv_nmos w=0.56u l=0.13u ng=1        ; 0.28u per 6.75 fF: 0.56u for 13.5 fF
+XC3 x c3 cap_cmim w=4u l=6.75u                               ; b3: 40.5 fF
+XW3 c3 b3 vss vss sg13_lv_nmos w=1.69u l=0.13u ng=1        ; 0.28u per 6.75 fF: 1.69u for 40.5 fF
 .ends vco_core_bank3

@@ -39,7 +39,7 @@ XMPC z o2 vdd vdd sg13_lv_pmos w=96u l=1u ng=12        ; carries Ictl up to 86 u
 XRC z vss vss rppd w=1u l=36u b=0                       ; Rc ~ 9.3 kohm: Ictl = vctrl/Rc, 38 to 86 uA over the window
 XMPCO vn2 o2 vdd vdd sg13_lv_pmos w=96u l=1u ng=12    ; output copy of Ictl (1:1), = XMPC
 * outputs
-XMN2 vn2 vn2 vss vss sg13_lv_nmos w=6u l=0.5u ng=1    ; vn2 diode: Iout ~ 50 to 100 uA; ring sinks 16u/0.5u are 2.67x copies
-XMN1 vp1 vn2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1     ; Iout/6 into the vp1 diode (stiff enough that the ring's kicks settle in a period)
-XMP1D vp1 vp1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1     ; vp1 diode: the ring's 4u/0.5u I1 sources carry 2x = Iout/3 = I2/8
+XMN2 vn2 vn2 vss vss sg13_lv_nmos w=4.25u l=0.5u ng=1 ; vn2 diode: Iout ~ 50 to 100 uA; ring sinks 16u/0.5u are 3.76x copies, for the drawn ring's wire load
+XMN1 vp1 vn2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1     ; Iout/4.25 into the vp1 diode (stiff enough that the ring's kicks settle in a period)
+XMP1D vp1 vp1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1     ; vp1 diode: the ring's 4u/0.5u I1 sources carry 2x = 2 Iout/4.25 = I2/8
 .ends vtoi

@@ -183,9 +183,9 @@ INP = ["on", "p1", "p2"]
 INN = ["op", "n1", "n2"]
 
 # banks: (bit, cap w, cap l, switch w), as in the schematic's vco_core_bank1..3
-BANKS = [[(1, 2, 4, 0.5), (2, 2, 6, 0.75), (3, 4, 6, 1.5)],
-         [(0, 2, 2, 0.25), (1, 2, 2, 0.25), (2, 2, 6, 0.75), (3, 2, 11, 1.375)],
-         [(0, 2, 2, 0.25), (1, 2, 2, 0.25), (2, 2, 4, 0.5), (3, 4, 6, 1.5)]]
+BANKS = [[(1, 2, 4.5, 0.56), (2, 2, 6.75, 0.84), (3, 4, 6.75, 1.69)],
+         [(0, 2, 2.25, 0.28), (1, 2, 2.25, 0.28), (2, 2, 6.75, 0.84), (3, 2, 12.38, 1.55)],
+         [(0, 2, 2.25, 0.28), (1, 2, 2.25, 0.28), (2, 2, 4.5, 0.56), (3, 4, 6.75, 1.69)]]
 PLATE_DX = {0: -1.45, 1: 0.84, 2: -0.84, 3: 1.45}  # plate drops; the long ones (2, 3) apart
 Y_ISL = (NT1 + PB1) / 2    # the top plates' via stack onto the latch node
 # each bank's caps stack down from the band, longest first, over the NMOS rows and the switches,
