@@ -949,7 +949,8 @@ build/extracted/vco_core.spice.
   TopMetal1. Fix: the strap spans exactly the caps' TopMetal1.
 - **Gat.b under the 2.5 um I2 switch** once it sat above I2's fingers: 0.14 um between the poly
   ends. Fix: the I2 row 0.2 um lower.
-- **OPEN: 12.1 to 13.3 fF of wire on each latch node, against the schematic's 4 fF estimate.**
+- **12.1 to 13.3 fF of wire on each latch node, against the schematic's 4 fF estimate.** Kept;
+  the ring was retuned for it (below).
   On 9379f3e: p1 12.77, n1 12.61, p2 12.11, n2 12.46, op 13.31, on 13.18 fF; of p1's, 4.4 fF to
   the supplies, 4.0 fF to other latch nodes, 1.8 fF to its own bank's switched plates and 2.6
   fF to inner nodes and bias lines. Cause: a node reaches three half stages (its own, the other
@@ -962,7 +963,7 @@ build/extracted/vco_core.spice.
   0.7 and 1.0 um pitch, tracks alternating Metal2 and Metal3 with the nodes joined in Metal4,
   each node's drains facing its column, 0.3 um column gaps, the strap at its 1.64 um minimum,
   all caps below the band (9379f3e, 0.5 to 1 fF less).
-- **OPEN: a folded floorplan does not shorten the band tracks of a three-stage ring.** Not
+- **A folded floorplan does not shorten the band tracks of a three-stage ring.** Not
   drawn. Every order of the six halves in one row, each half either way round (all 46080, by
   a short script over the drawn tap positions), leaves one pair of nodes at least 31 um of
   band apart: 139 um of band track in all at best against 149 um in this order. A second row
@@ -994,7 +995,7 @@ build/extracted/vco_core.spice.
   The rest of a plate's wire is the switch's own drain strip and its run to the drop (0.4 to
   0.7 fF to vss in a copy of 4b290c7 without the drops), the drop beside the other plates of
   its bank, and the plates of the stage's other half.
-- **OPEN: the extracted ring runs at 0.75 to 0.8 of the schematic's speed.** The vco bench at
+- **The extracted ring runs at 0.75 to 0.8 of the schematic's speed.** The vco bench at
   tt on a configuration that gives vco_core its layout key (txclk.toml plus the key, not
   committed; 9379f3e): band 0 at 0.80 V 595.6 MHz at -40 C and 630.9 MHz at 125 C, band 15 at
   0.35 V 165.5 and 186.5 MHz, against 788.95, 785.4, 214.25 and 219.9 MHz on the schematic
@@ -1004,5 +1005,16 @@ build/extracted/vco_core.spice.
   that deck by hand band 0 ran at 1030.8 MHz at -40 C (445d557), without the bank plates' Cw
   at 704.2 MHz (445d557), without only the plates' Cw to the supplies at 648.7 MHz
   (9379f3e): the switched bottom plates, about 1 to 2 fF each to ground, load the node in
-  series with their caps even when the bits are off. The ring's coverage (the ring bench) is
-  not measured yet.
+  series with their caps even when the bits are off. The oscillator benches now name the
+  ring's inner nets as the extracted netlist holds them (3dc5beb).
+- **The extracted ring missed the specification's range at ss.** The ring bench (coverage,
+  `signoff sim signoff/vco_core.toml ring --corner C` on the layout of 9379f3e): band 0 at
+  0.80 V 458.0 MHz at ss, -40 C against the 510 needed (coverage -10.2%), while band 15 at
+  0.35 V kept 17.6% below 300 MHz at ff, 125 C. Cause: the drawn wire above. More I2 alone
+  does not serve: it speeds the ff ring more than the ss ring (vtoi's vn2 diode at 5u, I2
+  1.2x: ss 501.3, ff 279.3 MHz; at 4.5u on the second pass: ss 530.9, ff 298.2 MHz), so the
+  band range at ss and ff had to widen too. Fix (4ffdd0e): the bank's caps and switches 1.125x
+  larger (layout and schematic alike) and I2 1.41x (vn2 diode 4.25u, the ring's sinks 3.76:1
+  copies, I1 still I2/8): coverage 3.7% worst (ss, 125 C), 4.9% at ff, 125 C
+  (`signoff run signoff/vco_core.toml` on 4ffdd0e). Tried on the way: bank 1.125x with the
+  diode at 4.5u (ss, -40 C 2.3%, ff 8.2%).

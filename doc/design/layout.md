@@ -1,0 +1,60 @@
+# vco_core layout
+
+vco_core is the one drawn block. `layout/vco_core.py` places the kit's SG13_dev PCells (nmos,
+pmos, cmim, ptap1, ntap1) and draws its own wires; `make layout` writes build/gds/vco_core.gds,
+which is never committed. The six half stages (the devices on one latch node) stand side by
+side in one row: the latch NMOS and PMOS rows face each other across a band of the six
+latch-node tracks, the I2 sinks and footers lie below, the I1 sources and headers above, and the
+bank switches at the bottom. Each half's band bank stacks down from the band over its NMOS rows,
+with its top plates on the node's Metal4 and each bottom plate contacted on the edge nearer its
+switch. A ptap1 ring closes round the NMOS rows and an ntap1 ring round the PMOS rows; the en
+buffer is at the left, the vn2 and vp1 decoupling caps outside the rings.
+
+![vco_core layout](../plots/layout_vco_core.png)
+
+The plot is made by `python3 tools/plot_layout.py build/gds/vco_core.gds -o
+doc/plots/layout_vco_core.png` from the layout of 4ffdd0e.
+
+## Ports
+
+| port | layer | use |
+|---|---|---|
+| vdd, vss | Metal1 rings | supply; vss also ties the ptap ring |
+| vn2, vp1 | Metal2 | I2 sink and I1 source gate biases from vtoi |
+| en | Metal1 | ring enable (low holds the latch state) |
+| b0 to b3 | Metal2 | band bits |
+| op, on | Metal2, Metal3 | differential output (stage 3's latch nodes) |
+
+## Checks
+
+`signoff run signoff/vco_core.toml` on 4ffdd0e (SIGNOFF PASS): the kit's KLayout DRC deck with
+no violation (density rules not run: they run only on cells marked as finished tiles), LVS with
+126 devices and 11 ports matched, C-only extraction (266.8 fF of wiring), the planted fault
+layout_bank_swapped caught by LVS, and the coverage row on the extracted ring. Antenna rules are
+not run by signoff.
+
+| figure | value | run |
+|---|---|---|
+| cell | 94.33 x 40.35 um (3806 um^2) | `signoff run signoff/vco_core.toml`, 4ffdd0e |
+| wire on the latch nodes p1, n1, p2, n2, op, on | 13.10, 12.96, 12.54, 12.79, 13.66, 13.50 fF | `signoff extract signoff/vco_core.toml`, 4ffdd0e (sum of Cw on each net) |
+| wire on the 22 bank plates | 91.6 fF in all | `signoff extract`, 1497683 |
+| coverage, tt / ss / ff, worst of -40 and 125 C | 28.7 / 3.7 / 4.9% | ring bench, `signoff run signoff/vco_core.toml`, 4ffdd0e |
+
+## From schematic to drawn ring
+
+The schematic carried 4 fF of estimated wire on each latch node; the drawn nodes carry 12.5 to
+13.7 fF, because each node reaches three half stages in the row and its band track runs 13 to
+33 um at about 0.19 fF/um (design failures, Layout). The extracted ring first ran at 0.75 of the
+schematic (band 0 at 0.80 V, ss, -40 C: 458 MHz against the 510 the range needs). A second pass
+shortened the bank plates (465 MHz); no order of the six halves in one row gave less node wire.
+The ring was then retuned on the extracted netlist: the bank's caps and switches 1.125 times
+larger and I2 1.41 times larger (vtoi's vn2 diode 6u to 4.25u, so the ring's sinks are 3.76:1
+copies; I1 follows as I2/8).
+
+| ring, extracted, band 0 at 0.80 V / band 15 at 0.35 V (MHz), -40 C and 125 C | tt | ss | ff |
+|---|---|---|---|
+| layout 9379f3e, ring as designed on the schematic | 595.6, 630.8 / 165.5, 186.5 | 458.0, 479.8 / 122.1, 138.7 | 764.2, 806.4 / 223.2, 247.3 |
+| 4ffdd0e, retuned | 707.2, 708.9 / 198.3, 214.0 | 531.7, 528.9 / 146.5, 157.7 | 917.8, 923.6 / 266.2, 285.2 |
+
+The first row is from `signoff sim signoff/vco_core.toml ring --corner C` on the layout of
+9379f3e with the ring bench of 3dc5beb; the second from the whole vco_core run of 4ffdd0e.
