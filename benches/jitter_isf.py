@@ -1,0 +1,214 @@
+"""The ring's phase noise from its impulse sensitivity and the noise at its bias points.
+
+Measurement functions of the jitter bench (numpy only). Every figure they give is an estimate
+from the simulated sensitivity (charge kicks in a noiseless transient) and device noise at bias
+points (.noise), not from a noise simulation in time. All PSDs are one-sided.
+
+Sensitivity (ISF). A charge q put on a latch node at time tau shifts every later crossing of the
+ring's output by dt; the ISF in time units is h(tau) = dt / q (s/C), periodic in the ring's
+period T. dt > 0 is a later crossing. In Hajimiri and Lee's phase units (A General Theory of
+Phase Noise in Electrical Oscillators, 1998) Gamma = 2 pi f0 q_max h.
+
+From crossings to shifts. The noiseless ring is strictly periodic, so the crossing times t_n
+of the output's rising differential zero sit on a line until a kick. A kick in the interval
+(t_a, t_a+1) moves the crossings from t_a+2 on by dt (the kicked stage has recovered within
+one period: at tt the period after that held within 0.01 ps of the settled one); with P the
+settled period, fitted to the crossings after the last kick,
+
+    dt = t_a+2 - t_a - 2 P,      phase of the kick = (tau - t_a) / P.
+
+White noise. A latch node's short-circuit noise current i(t) at the bias point of phase t has
+the PSD S_w(t) (A^2/Hz). The time error x(t) = int h(tau) i(tau) dtau is a random walk with
+the one-sided PSD
+
+    S_x(f) = mean_T( h^2 S_w ) / (2 pi f)^2                         (s^2/Hz)
+
+Flicker noise. Its part K(t) / f (K in A^2) is slow against T, so within a period the current
+is sqrt(K(t)/f) times one common process: the cycle's mean of h sqrt(K) converts it,
+
+    S_x(f) = ( mean_T( h sqrt(K) ) )^2 / f / (2 pi f)^2
+
+(a symmetric ISF cancels it: the 1/f^3 corner is f_1/f (Gamma_dc / Gamma_rms)^2).
+
+Fractional frequency noise. A relative current noise S_rel(f) (1/Hz) of I2 gives
+y = df/f = s dI2/I2 with the ring's sensitivity s, and the time error
+
+    S_y(f) = s^2 S_rel(f),     S_x(f) = S_y(f) / (2 pi f)^2.
+
+Phase noise of the output at f0: S_phi = (2 pi f0)^2 S_x, L(f) = 10 log10(S_phi / 2) dBc/Hz.
+Jitter: sigma_x^2 = int S_x(f) |H(f)|^2 df over the band, on a log grid by the trapezoid rule.
+"""
+import math
+import re
+
+import numpy as np
+
+
+class JitterError(Exception):
+    """An input that cannot give the figure."""
+
+
+def finite(name, x):
+    """x as a float array; a NaN, an infinity or an empty input fails."""
+    a = np.asarray(x, float)
+    if a.size == 0 or not np.all(np.isfinite(a)):
+        raise JitterError(f"{name}: not a finite number")
+    return a
+
+
+# ---- ngspice text
+
+def echoed(text, names):
+    """`name = number` lines of an ngspice log for each of names; a missing, repeated or
+    unreadable one fails."""
+    found = {}
+    for line in text.splitlines():
+        m = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if m and m[1] in names:
+            if m[1] in found:
+                raise JitterError(f"{m[1]} printed twice")
+            try:
+                found[m[1]] = float(m[2])
+            except ValueError:
+                raise JitterError(f"{m[1]} = {m[2]!r} is not a number")
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise JitterError(f"no value of {', '.join(missing[:3])} in the log")
+    for n in names:
+        finite(n, found[n])
+    return found
+
+
+def spectra(text, tag):
+    """Lines `tag <freq> <psd>` of a log: {name: (freqs, psd)} keyed by the line's second
+    word, e.g. `NZ p1_3 1e4 2.1e-24`. A non-positive or garbled PSD fails."""
+    out = {}
+    for line in text.splitlines():
+        if not line.startswith(tag + " "):
+            continue
+        parts = line.split()
+        if len(parts) != 4:
+            raise JitterError(f"garbled noise line {line!r}")
+        try:
+            f, s = float(parts[2]), float(parts[3])
+        except ValueError:
+            raise JitterError(f"garbled noise line {line!r}")
+        if not (math.isfinite(f) and math.isfinite(s) and f > 0 and s > 0):
+            raise JitterError(f"noise line {line!r}: not a positive density")
+        out.setdefault(parts[1], ([], []))
+        out[parts[1]][0].append(f)
+        out[parts[1]][1].append(s)
+    return {k: (np.array(a), np.array(b)) for k, (a, b) in out.items()}
+
+
+# ---- crossings and kicks
+
+def settled_period(tc, t_from, least=4):
+    """The ring's period from its crossings after t_from, a straight-line fit over at least
+    `least` periods."""
+    tc = finite("crossings", tc)
+    tail = tc[tc > t_from]
+    if tail.size < least + 1:
+        raise JitterError(f"{max(tail.size - 1, 0)} clear periods after the kicks, "
+                          f"{least} needed")
+    return float(np.polyfit(np.arange(tail.size), tail, 1)[0])
+
+
+def kick_shifts(tc, kicks, period):
+    """(phase, dt) of each kick time in `kicks` against the crossing times tc and the settled
+    period (see the module's text): phase in [0, 1), dt in s. A kick with no crossing before
+    it or two after it, or two kicks fewer than two periods apart, fails."""
+    tc = finite("crossings", tc)
+    kicks = finite("kicks", kicks)
+    period = float(finite("period", period))
+    if np.any(np.diff(tc) <= 0) or not period > 0:
+        raise JitterError("crossings not in order")
+    idx = np.searchsorted(tc, kicks, side="right") - 1
+    if np.any(np.diff(idx) < 2):
+        raise JitterError("kicks fewer than two periods apart")
+    if idx[0] < 0 or idx[-1] + 2 >= tc.size:
+        raise JitterError("a kick without a crossing before it or two after it")
+    return (kicks - tc[idx]) / period, tc[idx + 2] - tc[idx] - 2 * period
+
+
+def periodic(phases, values, grid):
+    """values at phases (in [0, 1)) interpolated on the periodic grid (linear, wrapped)."""
+    ph, val = finite("phases", phases), finite("values", values)
+    if ph.size < 4:
+        raise JitterError("fewer than four points of a periodic function")
+    order = np.argsort(ph)
+    ph, val = ph[order], val[order]
+    if np.any(np.diff(ph) <= 0) or ph[0] < 0 or ph[-1] >= 1:
+        raise JitterError("phases repeat or lie outside one period")
+    return np.interp(np.asarray(grid, float), ph, val, period=1.0)
+
+
+# ---- noise at the bias points
+
+def flicker_white(freqs, psd):
+    """(S_w, K) of S(f) = S_w + K / f fitted to the densities at freqs, in relative error
+    (weights 1/S): the flicker and white parts of a node's noise. A negative part is
+    clipped to zero (it lies within the fit's error)."""
+    f, s = finite("freqs", freqs), finite("psd", psd)
+    if f.size < 2 or f.size != s.size or np.any(s <= 0):
+        raise JitterError("a noise fit needs two or more positive densities")
+    a = np.stack([np.ones_like(f), 1 / f], axis=1) / s[:, None]
+    sw, k = np.linalg.lstsq(a, np.ones_like(s), rcond=None)[0]
+    return max(float(sw), 0.0), max(float(k), 0.0)
+
+
+def node_parts(h, sw, k):
+    """White (A^2 s^2 / C^2: s^2 Hz) and flicker (s^2 Hz^2) coefficients of one node from its
+    ISF h (s/C) and its S_w (A^2/Hz), K (A^2) on the same phase grid:
+    S_x(f) = (white + flicker / f) / (2 pi f)^2."""
+    h, sw, k = finite("isf", h), finite("white", sw), finite("flicker", k)
+    if not h.size == sw.size == k.size:
+        raise JitterError("isf and noise on different grids")
+    if np.any(sw < 0) or np.any(k < 0):
+        raise JitterError("negative noise density")
+    return float(np.mean(h * h * sw)), float(np.mean(h * np.sqrt(k)) ** 2)
+
+
+def ring_psd(f, white, flicker):
+    """Time-error PSD (s^2/Hz) of the free ring from summed node coefficients."""
+    f = finite("f", f)
+    return (white + flicker / f) / (2 * math.pi * f) ** 2
+
+
+def frequency_noise_psd(f, s_rel, sens):
+    """Time-error PSD (s^2/Hz) from a relative current noise s_rel (1/Hz, on f) and the
+    ring's sensitivity sens = (df/f) / (dI/I)."""
+    f, s_rel = finite("f", f), finite("relative noise", s_rel)
+    sens = float(finite("sensitivity", sens))
+    if f.size != s_rel.size:
+        raise JitterError("relative noise not on the frequency grid")
+    return sens ** 2 * s_rel / (2 * math.pi * f) ** 2
+
+
+def loglog(f_new, f, y):
+    """y(f) (positive) interpolated in log-log on f_new, which must lie within f."""
+    f, y, f_new = finite("f", f), finite("y", y), finite("f_new", f_new)
+    if np.any(y <= 0) or f_new[0] < f[0] * (1 - 1e-9) or f_new[-1] > f[-1] * (1 + 1e-9):
+        raise JitterError("spectrum does not cover the band, or is not positive")
+    return np.exp(np.interp(np.log(f_new), np.log(f), np.log(y)))
+
+
+# ---- phase noise and jitter
+
+def grid(f1=10e3, f2=20e6, points=241):
+    return np.logspace(math.log10(f1), math.log10(f2), points)
+
+
+def dbc(f0, sx):
+    """L(f) in dBc/Hz of a carrier at f0 from a time-error PSD sx (s^2/Hz)."""
+    sx = finite("time-error psd", sx)
+    return 10 * np.log10((2 * math.pi * f0) ** 2 * sx / 2)
+
+
+def rms(f, sx):
+    """sqrt of the integral of sx over f (trapezoid in log f), in the unit of sqrt(sx Hz)."""
+    f, sx = finite("f", f), finite("psd", sx)
+    if f.size < 200 or f.size != sx.size or np.any(np.diff(f) <= 0) or np.any(sx < 0):
+        raise JitterError("integration needs 200 or more increasing points and a density >= 0")
+    y = sx * f
+    return math.sqrt(float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(np.log(f)))))
