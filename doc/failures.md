@@ -919,3 +919,51 @@ case.
   starting state follows the operating point, so fb's first edges move with the .ic. Fix: the
   acquire and settle benches take fb's edges from a run with the PFD held off and the same .ic
   as the acquiring run.
+
+## Jitter
+
+Figures from `signoff sim signoff/txclk.toml jitter --corner tt` on d0b6631 (with no loop-side
+sources: benches/jitter_sources.py lands separately) unless an entry says otherwise; "the dev
+point" is tt, N = 12, band 4 at the lock voltage of the logic bench's tt fit, run through the
+bench's own ISF deck.
+
+- **The jitter row is missed at tt before the loop-side sources are counted.** rj_ps is 12.21,
+  14.08 and 12.23 ps for N = 8, 10 and 12 from the ring and vtoi alone: the ring's white noise
+  3.8, 4.2, 3.8 ps, its flicker noise 3.0, 3.6, 3.3 ps, and vtoi's I2 path 11.2, 12.9,
+  11.2 ps against the architecture's 5 ps. Cause: I2's relative noise at 1 MHz is 1.18e-7 to
+  1.24e-7 per root Hz from vtoi alone (the vtoi bench's 1.24e-7 with the sink's own noise
+  added), about 5 times its budget, as the project's row i2_noise shows; the ring's frequency
+  moves 0.53 to 0.55 of I2's relative change. Not mended here (vtoi is outside the bench).
+- **The first ISF transient took 5.7 minutes for the three ratios.** Cause: 60 kicks three
+  and a third periods apart, 217 periods a ratio at 200 steps a period (44,000 time points at
+  about 2.5 ms each, 3 Newton iterations a point; the kicks' breakpoints cost nothing). Fix:
+  the settled period fitted to the crossings after the last kick replaces the clear periods on
+  both sides of each kick, so kicks come 2 1/3 periods apart (169 periods a ratio). At the dev
+  point the period two crossings after a kick held within 0.01 ps of the settled one.
+- **The bench takes 9.4 minutes at tt before the loop-side sources, over the 10 planned with
+  them.** The fit 4.5 minutes, the RTL's codes 0.2, the ISF 3.9 (73, 76 and 82 s for N = 8, 10
+  and 12), the .noise deck 0.8 (a second bench ran beside it). The loop-side sources are planned
+  at 3 minutes more. Not mended: 100 steps a period would halve the ISF but moved its rms 3 to
+  6% at the dev point, and fewer than 20 kicks a node is below the tools' notes.
+- **The ISF's mean, which sets the flicker part, is resolved coarsely by 20 kicks a node.** The
+  ISF has narrow lobes of either sign (about +-4 ps per 2 fC, a tenth of a period wide): at the
+  dev point the plain mean of the 20 samples and the mean of their periodic interpolation
+  differ by up to 400 s/C against an rms of 2,400 s/C, so the flicker share is uncertain by
+  tens of percent; 50 kicks a node would cost 2.5 times the ISF's time. Kick linearity at the
+  dev point: 1 and 2 fC kicks gave ISFs whose rms agree within 1.2% and whose points agree
+  within 3 to 4% rms.
+- **The first .noise deck printed no spectrum.** Causes: the noise input source had no AC
+  value (ngspice aborts the analysis), then `noise` leaves its integrated plot (noise2)
+  current, so `onoise_spectrum` was not found, and each `op` opens a plot of its own, so a
+  vector made after one `op` is gone after the next. Fix: `ac 1` on the input source,
+  `setplot previous` after each `noise`, values carried as strings.
+- **The ring at the fit's lock voltage runs about 1% fast in the ISF deck** (485.0 MHz at the
+  dev point): the fit's ring carries obuf and the dividers, the ISF deck each leg's LEG_LOAD_F
+  as the oscillator benches do. The ISF and noise are taken there; a 1% error in the period
+  moves rj_ps by about 1%.
+- **Planted fault vtoi_filter_cap_removed (DR-4).** With the replica filter capacitor left out,
+  the jitter bench at tt (a copy of d0b6631 with the patch) gives rj_ps 16.83, 19.88 and
+  16.94 ps and I2's relative noise at 1 MHz 1.78e-7 to 1.93e-7 (1.18e-7 to 1.24e-7 clean).
+  The jitter row fails on the clean design already, so it cannot catch the fault; the vtoi
+  bench's row vtoi_settle does, in seconds: settle_pct 1.28% at tt against 0.03% clean and the
+  limit 0.5% (`signoff sim signoff/txclk.toml vtoi --corner tt` with the patch applied).
