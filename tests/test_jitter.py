@@ -244,9 +244,9 @@ def write_vn2(run, n, density):
     (run / f"nz_{n}_vn2.txt").write_text("frequency onoise_spectrum\n" + rows + "\n")
 
 
-def test_i2_path_known_numbers(bench, signoff_run):
+def test_i2_path_known_numbers(bench):
     # I2 50 uA, gm 0.5 mS (gm/I2 = 10/V), d ln I2 / dvctrl = 2/V, K' = 200 MHz/V at 480 MHz
-    write_vn2(signoff_run, 12, 1e-8)
+    write_vn2(bench.RUN, 12, 1e-8)
     text = ("i2_12 = 5e-05\nig_12 = 5.05e-05\n"
             f"ip_12 = {5e-5 * (1 + 2 * bench.DV):.9e}\nim_12 = {5e-5 * (1 - 2 * bench.DV):.9e}\n")
     f = ji.grid()
@@ -255,15 +255,16 @@ def test_i2_path_known_numbers(bench, signoff_run):
     assert sens == pytest.approx(200e6 / 480e6 / 2, rel=1e-6)
 
 
-def test_i2_path_missing_value_fails(bench, signoff_run):
-    write_vn2(signoff_run, 12, 1e-8)
+def test_i2_path_missing_value_fails(bench):
+    write_vn2(bench.RUN, 12, 1e-8)
     with pytest.raises(ji.JitterError):
         bench.i2_path(12, "i2_12 = 5e-05\nig_12 = 5.05e-05\nip_12 = 1\n", FlatFit(), 4, 0.5,
                       ji.grid())
 
 
-def test_i2_path_garbled_noise_file_fails(bench, signoff_run):
-    (signoff_run / "nz_12_vn2.txt").write_text("frequency onoise_spectrum\n1e4 nan\n1e5 1\n1e6 1\n")
+def test_i2_path_garbled_noise_file_fails(bench):
+    # the run folder is the one the benches' shared module read first in this session
+    (bench.RUN / "nz_12_vn2.txt").write_text("frequency onoise_spectrum\n1e4 nan\n1e5 1\n1e6 1\n")
     text = "i2_12 = 5e-05\nig_12 = 5.05e-05\nip_12 = 5.05e-05\nim_12 = 4.95e-05\n"
     with pytest.raises(Exception) as err:
         bench.i2_path(12, text, FlatFit(), 4, 0.5, ji.grid())
