@@ -933,7 +933,10 @@ bench's own ISF deck.
   11.2 ps against the architecture's 5 ps. Cause: I2's relative noise at 1 MHz is 1.18e-7 to
   1.24e-7 per root Hz from vtoi alone (the vtoi bench's 1.24e-7 with the sink's own noise
   added), about 5 times its budget, as the project's row i2_noise shows; the ring's frequency
-  moves 0.53 to 0.55 of I2's relative change. Not mended here (vtoi is outside the bench).
+  moves 0.53 to 0.55 of I2's relative change. At ss (a copy of d0b6631, the same command at
+  ss) rj_ps is 14.20, 13.07 and 12.87 ps (I2 path 12.4, 10.6, 10.6 ps; ring white 5.1 to 5.4,
+  flicker 4.5 to 5.7 ps), at ff 11.79, 11.64 and 11.73 ps (I2 path 11.1 to 11.2 ps); sf and
+  fs were not run. Not mended here (vtoi is outside the bench).
 - **The first ISF transient took 5.7 minutes for the three ratios.** Cause: 60 kicks three
   and a third periods apart, 217 periods a ratio at 200 steps a period (44,000 time points at
   about 2.5 ms each, 3 Newton iterations a point; the kicks' breakpoints cost nothing). Fix:
@@ -965,5 +968,9 @@ bench's own ISF deck.
   the jitter bench at tt (a copy of d0b6631 with the patch) gives rj_ps 16.83, 19.88 and
   16.94 ps and I2's relative noise at 1 MHz 1.78e-7 to 1.93e-7 (1.18e-7 to 1.24e-7 clean).
   The jitter row fails on the clean design already, so it cannot catch the fault; the vtoi
-  bench's row vtoi_settle does, in seconds: settle_pct 1.28% at tt against 0.03% clean and the
-  limit 0.5% (`signoff sim signoff/txclk.toml vtoi --corner tt` with the patch applied).
+  bench's row vtoi_settle does, in seconds: settle_pct 1.04 to 1.62% over the five corners
+  (1.28% at tt against 0.03% clean; the limit 0.5%), 4 to 5 s a corner (`signoff sim
+  signoff/txclk.toml vtoi --corner C` on a copy of d0b6631 with the patch applied). Cause, as
+  read from the circuit and not traced by a run: without Cf the output copy's gate o1f follows
+  o1 at once, and o1 is disturbed when the fast-settle gate opens at fs's fall; with Cf
+  behind Rf, o1f rode through it.
