@@ -327,7 +327,7 @@ def main():
         band, trim, v0 = points[n]
         f0 = n * FREF
         lin = analysis.Linear(fit, n, band, trim)
-        white, flicker, parts = ring_parts(n, isf[n], phases[n])
+        white, flicker, _ = ring_parts(n, isf[n], phases[n])
         s_rel, sens = i2_path(n, text, fit, band, v0, f)
         sources = [("ring_white", "vco", ji.ring_psd(f, white, 0.0)),
                    ("ring_flicker", "vco", ji.ring_psd(f, 0.0, flicker)),
