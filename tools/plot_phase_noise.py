@@ -54,8 +54,8 @@ def main():
         ax.semilogx(f, dbc(f0, sx), lw=1.0, label=f"{name} ({kinds[name]})")
     ax.semilogx(f, dbc(f0, sum(sources.values())), "k", lw=1.8, label="total")
     ax.set_ylabel("L(f) at the output (dBc/Hz)")
-    ax.set_title(f"Phase noise by source{', ' + a.title if a.title else ''} "
-                 "(estimate: ISF and .noise)", fontsize=9)
+    ax.set_title(f"Phase noise by source{', ' + a.title if a.title else ''}\n"
+                 "(an estimate from the ISF and .noise)", fontsize=8.5)
     ax.legend(fontsize=6.5, frameon=False, ncol=2)
     ax.grid(alpha=0.3, which="both")
     for kind, h in transfer.items():

@@ -943,11 +943,16 @@ bench's own ISF deck.
   the settled period fitted to the crossings after the last kick replaces the clear periods on
   both sides of each kick, so kicks come 2 1/3 periods apart (169 periods a ratio). At the dev
   point the period two crossings after a kick held within 0.01 ps of the settled one.
-- **The bench takes 9.4 minutes at tt before the loop-side sources, over the 10 planned with
-  them.** The fit 4.5 minutes, the RTL's codes 0.2, the ISF 3.9 (73, 76 and 82 s for N = 8, 10
-  and 12), the .noise deck 0.8 (a second bench ran beside it). The loop-side sources are planned
-  at 3 minutes more. Not mended: 100 steps a period would halve the ISF but moved its rms 3 to
-  6% at the dev point, and fewer than 20 kicks a node is below the tools' notes.
+- **The bench takes 13.4 minutes at tt with the loop-side sources, over the 10 planned.** On
+  d0b6631 without them: the fit 4.5 minutes, the RTL's codes 0.2, the ISF 3.9 (73, 76 and 82 s
+  for N = 8, 10 and 12), the .noise deck 0.8, 9.4 in all (a second bench ran beside it); on
+  f965ed2 with benches/jitter_sources.py of 223b859 the whole run took 13.4 minutes. Not
+  mended: 100 steps a period would halve the ISF but moved its rms 3 to 6% at the dev point,
+  and fewer than 20 kicks a node is below the tools' notes.
+- **With the loop-side sources the jitter row is still missed at tt.** On f965ed2 with
+  benches/jitter_sources.py of 223b859: rj_ps 12.40, 14.30 and 12.43 ps for N = 8, 10, 12; at
+  N = 12 the pump 0.57, filter R 2.02, reference buffer 0.41, PFD 0.25, divider 0.32 and output
+  path 0.24 ps beside the ring's 3.8 and 3.3 and the I2 path's 11.2 ps.
 - **The ISF's mean, which sets the flicker part, is resolved coarsely by 20 kicks a node.** The
   ISF has narrow lobes of either sign (about +-4 ps per 2 fC, a tenth of a period wide): at the
   dev point the plain mean of the 20 samples and the mean of their periodic interpolation
