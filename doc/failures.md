@@ -936,7 +936,7 @@ bench's own ISF deck.
   moves 0.53 to 0.55 of I2's relative change. At ss (a copy of d0b6631, the same command at
   ss) rj_ps is 14.20, 13.07 and 12.87 ps (I2 path 12.4, 10.6, 10.6 ps; ring white 5.1 to 5.4,
   flicker 4.5 to 5.7 ps), at ff 11.79, 11.64 and 11.73 ps (I2 path 11.1 to 11.2 ps); sf and
-  fs were not run. Not mended here (vtoi is outside the bench).
+  fs see the next entries. Not mended here (vtoi is outside the bench).
 - **The first ISF transient took 5.7 minutes for the three ratios.** Cause: 60 kicks three
   and a third periods apart, 217 periods a ratio at 200 steps a period (44,000 time points at
   about 2.5 ms each, 3 Newton iterations a point; the kicks' breakpoints cost nothing). Fix:
@@ -952,7 +952,10 @@ bench's own ISF deck.
 - **With the loop-side sources the jitter row is still missed at tt.** On f965ed2 with
   benches/jitter_sources.py of 223b859: rj_ps 12.40, 14.30 and 12.43 ps for N = 8, 10, 12; at
   N = 12 the pump 0.57, filter R 2.02, reference buffer 0.41, PFD 0.25, divider 0.32 and output
-  path 0.24 ps beside the ring's 3.8 and 3.3 and the I2 path's 11.2 ps.
+  path 0.24 ps beside the ring's 3.8 and 3.3 and the I2 path's 11.2 ps. At fs (the same
+  code): 12.65, 12.65 and 14.37 ps (I2 path 10.9 to 12.6 ps) in 12.8 minutes. At sf the run
+  stopped after the ring's decks, in the loop-side sources' divider deck (jsrc_div3: the
+  transient's operating point failed), and gave no figure.
 - **The ISF's mean, which sets the flicker part, is resolved coarsely by 20 kicks a node.** The
   ISF has narrow lobes of either sign (about +-4 ps per 2 fC, a tenth of a period wide): at the
   dev point the plain mean of the 20 samples and the mean of their periodic interpolation
