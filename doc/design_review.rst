@@ -58,8 +58,11 @@ The review of the plan
      - every corner: I2's relative noise near 1.3e-7 per root Hz gives 20-35 ps rms
      - high
      - replica filtered below 50 kHz, large output devices, budget 2.5e-8 per root Hz
-     - the project's row i2_noise (bench vtoi, the ring's sinks counted); row jitter and the
-       planted fault "filter capacitor removed" wait for the jitter bench
+     - row jitter (bench jitter: the ISF from charge kicks, .noise at the cycle's bias points,
+       vtoi's I2 path, shaped by the fitted loop; it prints I2's relative noise and each
+       source's phase noise and share), missed: 12.4 to 14.3 ps at tt, 11.2 to 12.9 ps of it
+       from the I2 path; the project's row i2_noise (bench vtoi); planted fault
+       vtoi_filter_cap_removed, on row vtoi_settle (finding J-1)
    * - DR-5
      - ff cold start, target near a band edge: short counts resolve K' to 12-25%
      - high
@@ -383,3 +386,54 @@ The review of the logic, model and corners landing
        recorded from the whole run. The run of 72c8288 still took 91.5 minutes, over the 75
        (``signoff/pending``, ci_time; three attempts in the design failures)
      - the whole CI run (README, bench times)
+
+The layout and the jitter bench
+-------------------------------
+
+Found while vco_core was drawn and the jitter bench built (the architecture's build order,
+item 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - L-1
+     - the drawn latch nodes carry 12.1 to 13.7 fF of wire against the schematic's 4 fF
+       estimate, and the extracted ring runs at 0.75 of the schematic: band 0 at 0.80 V 458.0
+       MHz at ss, -40 C, coverage -10.2% (ring bench on the layout of 9379f3e)
+     - high
+     - a second layout pass shortened the bank plates (465.4 MHz); no order of the six half
+       stages in one row shortens the node tracks; the ring retuned on its extracted netlist:
+       the bank 1.125x, I2 1.41x (4ffdd0e: coverage 3.7% worst, ss, 125 C)
+     - row coverage (``signoff/vco_core.toml``, ring bench at tt, ss, ff, both temperatures);
+       rows range_low, range_high, band_overlap, band_order (vco bench, every corner, the
+       extracted ring)
+   * - L-2
+     - a band bank wired to the other latch node of its stage would still oscillate, with
+       unequal loads
+     - medium
+     - LVS of the layout against the schematic in the sign-off of vco_core
+     - planted fault layout_bank_swapped (``signoff/vco_core.toml``, caught by LVS)
+   * - L-3
+     - once vco_core is drawn every bench simulates its extracted netlist, so a planted fault
+       in its schematic alone is not seen: band_bits_swapped on the schematic left band_order
+       met (2.99% at tt) on the layout of 4ffdd0e
+     - medium
+     - the patch swaps the two band bits in the layout (the tracks' port labels) and in the
+       schematic alike, so LVS matches and the extracted ring carries the fault; its build
+       redraws the GDS
+     - planted fault band_bits_swapped on row band_order (``make layout`` as its build)
+   * - J-1
+     - row jitter already fails on the clean design (12.4 to 14.3 ps at tt), so it cannot turn
+       from passing to failing under DR-4's fault; with the replica filter capacitor removed
+       the bench gives 16.8 to 19.9 ps at tt
+     - medium
+     - the fault is aimed at vtoi's settling, which the missing capacitor also breaks, in
+       seconds a corner against about 13 minutes for the jitter bench
+     - planted fault vtoi_filter_cap_removed on row vtoi_settle (1.04 to 1.62% with the patch
+       over the corners, 0.03% clean at tt, limit 0.5%)
