@@ -336,10 +336,10 @@ def device_vector(path, kind):
 # ---- the decks
 
 def circuit(vdd, ratio, v0, parts=("pfd", "cp", "div", "out")):
-    """The blocks of `parts`, wired as in the top (txclk_analog): pfd and refo's 50 fF; the pump
-    and filter (vctrl held at v0) on up, upb, dn, dnb; div2 (and its dummy on on), div456, fb's 10 fF (the div
-    bench's load) where the pfd is not there; obuf, omux, odrv and both legs' loads. The ring's
-    op/on and the reference are the caller's."""
+    """The blocks of `parts`, wired as in the top (txclk_analog): pfd and refo's 50 fF; the
+    pump and filter (vctrl held at v0) on up, upb, dn, dnb; div2 (and its dummy on on), div456
+    and fb's 10 fF (the div bench's load) where the pfd is not there; obuf, omux, odrv and both
+    legs' loads. The ring's op/on and the reference are the caller's."""
     r0, r1 = {8: (0, 0), 10: (1, 0), 12: (0, 1)}[ratio]
     lines = ["vdd vdd 0 {vdd}"]
     if "pfd" in parts:
@@ -496,8 +496,10 @@ PUMP_STATES = (("up", 1, 0), ("dn", 0, 1), ("on", 1, 1), ("off", 0, 0))
 # ---- the runs
 
 def _bench():
-    sys.path.insert(0, str(ROOT / "benches"))
-    import loop as lb  # reads the sign-off environment
+    """benches/loop.py (it reads the sign-off environment when imported)."""
+    if str(ROOT / "benches") not in sys.path:
+        sys.path.append(str(ROOT / "benches"))
+    import loop as lb
     return lb
 
 
@@ -532,7 +534,7 @@ def measure_pump(lb, trim, v0, tag):
 
 def measure_stage(lb, stage, ratio, v0, tag):
     """(f, S_v) of a stage's own devices at its crossing."""
-    parts = ("pfd", "cp") if stage.pump else PARTS[tag.rstrip("0123456789")]
+    parts = tuple(p for p in PARTS[tag.rstrip("0123456789")] if stage.pump or p != "cp")
     deck, vecs = stage_deck(stage, parts, lb.VDD, ratio, v0, tag)
     text = lb.ngspice(f"jsrc_{tag}", deck)
     (vnode,) = lb.values(text, ["vnode"])

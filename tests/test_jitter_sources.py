@@ -1,16 +1,19 @@
 """Known answers for the jitter bench's loop-side sources: the slew conversion, the folding at
 the edge rate, the pump's duty weighting, 4 k T R, and the reading of ngspice's tables."""
+import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import jitter_sources as js  # noqa: E402
+# loaded from its file: benches/ first on the path would hide the package model/ behind
+# benches/model.py for the tests collected after this one
+_spec = importlib.util.spec_from_file_location("jitter_sources",
+                                               ROOT / "benches" / "jitter_sources.py")
+js = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(js)
 
 FREF = 40e6
 GRID = np.logspace(3, 11, 41)           # the stages' sweep, dec 5 from 1 kHz to 100 GHz
@@ -215,3 +218,51 @@ def test_stage_deck_holds_the_input_and_reads_its_own_devices():
 def test_bad_offsets_fail_before_any_run():
     with pytest.raises(js.SourceError):
         js.loop_sources(None, {}, np.array([1e4, 1e3]))
+
+
+# ---- a run's echoed values
+
+class FakeRun:
+    """loop.py's ngspice and values, the deck's log replaced by `text`."""
+
+    def __init__(self, lb, text):
+        self.VDD, self.RUN, self.values, self.text = 1.2, lb.RUN, lb.values, text
+
+    def ngspice(self, name, deck):
+        return self.text
+
+
+@pytest.fixture(scope="module")
+def lb(signoff_run):
+    return js._bench()
+
+
+def test_stage_bias_off_half_the_supply_fails(lb):
+    st = js.ref_stages()[0][0]
+    with pytest.raises(js.SourceError, match="bias point"):
+        js.measure_stage(FakeRun(lb, "vnode = 0.9\n"), st, 12, 0.53, "ref0")
+
+
+def test_stage_without_its_bias_value_fails(lb):
+    st = js.ref_stages()[0][0]
+    with pytest.raises(lb.BenchError, match="missing"):
+        js.measure_stage(FakeRun(lb, "vnode = \n"), st, 12, 0.53, "ref0")
+
+
+def test_stage_without_its_noise_table_fails(lb):
+    st = js.ref_stages()[0][0]
+    with pytest.raises(js.SourceError, match="cannot read"):
+        js.measure_stage(FakeRun(lb, "vnode = 0.6\n"), st, 12, 0.53, "ref0")
+
+
+def test_slews_read_and_a_reversed_edge_fails(lb):
+    stages = js.ref_stages()[0]
+    text = "".join(f"sl_ref_{k} = {1e10 * (k + 1):g}\n" for k in range(len(stages)))
+    slews = js.measure_slews(FakeRun(lb, text), "ref", stages, 12, 0.53, FREF)
+    assert slews == [1e10 * (k + 1) for k in range(len(stages))]
+    with pytest.raises(js.SourceError, match="60%"):
+        js.measure_slews(FakeRun(lb, text.replace("sl_ref_2 = 3e+10", "sl_ref_2 = -3e+10")),
+                         "ref", stages, 12, 0.53, FREF)
+    with pytest.raises(lb.BenchError, match="missing"):
+        js.measure_slews(FakeRun(lb, text.replace("sl_ref_3", "sl_ref_x")), "ref", stages,
+                         12, 0.53, FREF)
