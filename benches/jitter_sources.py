@@ -398,10 +398,11 @@ def stage_deck(stage, parts, vdd, ratio, v0, tag):
     if "out" in parts:
         rest.append(f"vrstb rstb 0 {vdd}")
     vecs = [device_vector(p, k) for p, k in stage.devices]
-    # coarse to fine: 0.1 V over the rail, then 5 mV, 0.25 mV and 12.5 uV steps over +-12 steps
+    # coarse to fine: 0.1 V over the rail, then 10, 1 and 0.1 mV steps, each over +-12 steps
+    # (wider than the step before)
     top = vdd if stage.top is None else stage.top
-    step = [(0.0, top, 0.1 * top / vdd), (None, None, 5e-3), (None, None, 2.5e-4),
-            (None, None, 1.25e-5)]
+    step = [(0.0, top, 0.1 * top / vdd), (None, None, 1e-2), (None, None, 1e-3),
+            (None, None, 1e-4)]
     # rshunt: a dynamic node (div2's qi) floats in DC; 1 Tohm to ground lets the op converge,
     # and its noise is not among the stage's devices
     lines = [*circuit(vdd, ratio, v0, parts), *rest, *held, *stimuli, ".option rshunt=1e12",
@@ -595,8 +596,12 @@ def loop_sources(fit, points, f, report=None):
                           pump_psd(f, f_sweep, spectra["on"], spectra["off"], duty, fref)))
         out.append(Source("filter_r", "r", ratio, resistor_psd(f, fit.r, temp)))
         for group, stages in groups.items():
-            # the pfd's and the output's edges do not change with N: their slews once
-            if group not in slews or group == "div":
+            # the pfd's and the output's edges do not change with N: their slews once, the
+            # reference buffer's in the pfd's transient
+            if group == "ref" and group not in slews:
+                both = measure_slews(lb, "pfd", stages + groups["pfd"], ratio, v0, fref)
+                slews["ref"], slews["pfd"] = both[:len(stages)], both[len(stages):]
+            elif group not in slews or group == "div":
                 slews[group] = measure_slews(lb, group, stages, ratio, v0, fref)
             name, kind = GROUP_NAMES[group]
             fs = fref if kind == "ref" else ratio * fref

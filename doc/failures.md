@@ -919,3 +919,26 @@ case.
   starting state follows the operating point, so fb's first edges move with the .ic. Fix: the
   acquire and settle benches take fb's edges from a run with the PFD held off and the same .ic
   as the acquiring run.
+
+## Jitter sources
+
+The loop-side sources of the jitter bench (benches/jitter_sources.py); no block was changed.
+
+- **The stage decks of the whole edge circuit did not converge.** Cause: with every block in
+  one deck, a fresh operating point at a sweep's start failed in nodes of other blocks (the
+  reference buffer's r1, div2's ckb, div456's ql). Fix: each stage's deck holds only its own
+  group's blocks (the pump only where the stage drives its switches), and 1 Tohm to ground on
+  every node (`rshunt`) lets div2's floating TSPC node settle.
+- **The retiming flop's slave had no bias point past 0.6 V.** Cause: with div456's shared
+  clock held mid-rail the ratio flops' local clock ql loses convergence. Fix: that stage's
+  sweep stops at 0.48 vdd, past its crossing (0.54 V at tt).
+- **Every slew measure failed.** `meas tran ... deriv v(n) when v(n)=0.6 td=20n rise=1` failed
+  for every node of the first whole-circuit transient; the cause was not found. Fix: the slew
+  is the 40-60% slope from two `when` measures, which read.
+- **The output path's omux gate never switched in its window at N = 8.** Cause: the pll side
+  is enabled two pll falls after rstb's clear delay, past 8 ns at 320 MHz. Fix: slews read from
+  6 ns plus three output periods.
+- **obuf and odrv have no DC crossing.** Cause: their cross-coupled pairs latch (obuf's output
+  never left its rail over a 0.2 V sweep; odrv's a2 switched at 0.627 V rising and 0.616 V
+  falling). Fix: each half is biased with its partner node held at vdd / 2, its value at the
+  symmetric crossing.
