@@ -49,8 +49,8 @@ integrated over the whole sweep (to 100 GHz):
 The edges are samples at fs (fref at the PFD, N fref at the output), so the white part folds
 into 0 .. fs / 2 and the flicker part is kept. The stages' terms add. At its own crossing a
 stage rests at its DC gain, where a real edge passes it in tens of ps: an estimate, not a bound.
-The bias points and the PFD's and output's slews do not depend on N and are taken once (at the
-first N's v0 on the held vctrl); the divider's slews are taken at each N.
+The bias points and the slews do not depend on N (the held nodes fix the one, the other is a
+stage's own edge) and are taken once, at the first N (its v0 on the held vctrl).
 Left out: div2's dynamic TSPC evaluate node qi (no DC bias point holds a floating node
 mid-fall) and the output's clk_n path (clk_p's single-ended edge is counted).
 """
@@ -85,6 +85,10 @@ class Source:
     kind: str
     ratio: int
     psd: np.ndarray
+
+    def __post_init__(self):
+        if self.kind not in KINDS:
+            raise SourceError(f"source {self.name}: no kind {self.kind}")
 
 
 @dataclass
@@ -425,9 +429,10 @@ def stage_deck(stage, parts, vdd, ratio, v0, tag):
 
 def slew_deck(group, stages, vdd, ratio, v0, fref):
     """The group's blocks in a short transient, each stage's 40-60% slew at its first timing
-    edge after SLEW_FROM: the reference as every bench drives it (txclk_ref) and fb a 60 ps
-    edge 0.2 ns behind it with both flops starting reset (pfd); the ring-like clock at N fref on
-    op and on (div, out; omux's pll side is on after rstb and two falls)."""
+    edge after its group's start in SLEW_TIMES: the reference as every bench drives it
+    (txclk_ref) and fb a 60 ps edge 0.2 ns behind it with both flops starting reset (pfd); the
+    ring-like clock at N fref on op and on (div, out; omux's pll side is on after rstb and two
+    falls)."""
     period = 1 / (ratio * fref)
     width = period / 2 - EDGE
     ring = [f"vop op 0 pulse(0 {vdd} 0.5n {EDGE:g} {EDGE:g} {width:.6g} {period:.6g})",
@@ -596,12 +601,12 @@ def loop_sources(fit, points, f, report=None):
                           pump_psd(f, f_sweep, spectra["on"], spectra["off"], duty, fref)))
         out.append(Source("filter_r", "r", ratio, resistor_psd(f, fit.r, temp)))
         for group, stages in groups.items():
-            # the pfd's and the output's edges do not change with N: their slews once, the
-            # reference buffer's in the pfd's transient
+            # slews once, at the first N (the reference buffer's in the pfd's transient): taken
+            # at each N on 5a731a2 the divider's moved its figure by 0.1% and cost 30 s a corner
             if group == "ref" and group not in slews:
                 both = measure_slews(lb, "pfd", stages + groups["pfd"], ratio, v0, fref)
                 slews["ref"], slews["pfd"] = both[:len(stages)], both[len(stages):]
-            elif group not in slews or group == "div":
+            elif group not in slews:
                 slews[group] = measure_slews(lb, group, stages, ratio, v0, fref)
             name, kind = GROUP_NAMES[group]
             fs = fref if kind == "ref" else ratio * fref

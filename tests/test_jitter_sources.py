@@ -266,3 +266,9 @@ def test_slews_read_and_a_reversed_edge_fails(lb):
     with pytest.raises(lb.BenchError, match="missing"):
         js.measure_slews(FakeRun(lb, text.replace("sl_ref_3", "sl_ref_x")), "ref", stages,
                          12, 0.53, FREF)
+
+
+def test_source_of_an_unknown_kind_fails():
+    assert js.Source("pump", "pump", 8, np.ones(3)).kind == "pump"
+    with pytest.raises(js.SourceError):
+        js.Source("pump", "vco", 8, np.ones(3))
