@@ -402,11 +402,10 @@ def stage_deck(stage, parts, vdd, ratio, v0, tag):
     if "out" in parts:
         rest.append(f"vrstb rstb 0 {vdd}")
     vecs = [device_vector(p, k) for p, k in stage.devices]
-    # coarse to fine: 0.1 V over the rail, then 10, 1 and 0.1 mV steps, each over +-12 steps
-    # (wider than the step before)
+    # coarse to fine: 0.1 V over the rail, then 10 and 1 mV steps, each over +-12 steps (wider
+    # than the step before); interpolated in the last, the node lands within NODE_TOL
     top = vdd if stage.top is None else stage.top
-    step = [(0.0, top, 0.1 * top / vdd), (None, None, 1e-2), (None, None, 1e-3),
-            (None, None, 1e-4)]
+    step = [(0.0, top, 0.1 * top / vdd), (None, None, 1e-2), (None, None, 1e-3)]
     # rshunt: a dynamic node (div2's qi) floats in DC; 1 Tohm to ground lets the op converge,
     # and its noise is not among the stage's devices
     lines = [*circuit(vdd, ratio, v0, parts), *rest, *held, *stimuli, ".option rshunt=1e12",
