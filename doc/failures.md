@@ -938,7 +938,7 @@ The loop-side sources of the jitter bench (benches/jitter_sources.py); no block 
 - **The output path's omux gate never switched in its window at N = 8.** Cause: the pll side
   is enabled two pll falls after rstb's clear delay, past 8 ns at 320 MHz. Fix: slews read from
   6 ns plus three output periods.
-- **obuf and odrv have no DC crossing.** Cause: their cross-coupled pairs latch (obuf's output
-  never left its rail over a 0.2 V sweep; odrv's a2 switched at 0.627 V rising and 0.616 V
-  falling). Fix: each half is biased with its partner node held at vdd / 2, its value at the
-  symmetric crossing.
+- **obuf and odrv have no single DC crossing.** Cause: their cross-coupled pairs latch: odrv's
+  a2 switched at an input of 0.627 V sweeping up and 0.616 V sweeping down, and obuf's pairs
+  are twice as strong. Fix: each half is biased with its partner node held at vdd / 2, its
+  value at the symmetric crossing.
