@@ -281,15 +281,22 @@ def div_stages(vdd):
     0.48 vdd: with the shared clock held mid-rail the other flops of div456 (ql, the ratio
     flops' clock) lose convergence near 0.6 V, past this stage's crossing (about 0.54 V at tt)."""
     f4 = "xdiv.xf4"
+    # with div456's clock held mid-rail its flops' latches have no single DC state (at ss the
+    # op failed at ckb's crossing): their storage nodes are held, which leaves their clock
+    # gates as the clock buffer's load
+    latches = {f"xdiv.xf{k}.{n}": v for k in range(1, 5) for n, v in (("m", 0.0), ("s", vdd))}
     return [
         Stage("div2 k1", "xdiv2.k1", devs("xdiv2", "xmb1n", "xmb1p"), {"op": "sw"}, "fall"),
         Stage("div2 ckb", "xdiv2.ckb", devs("xdiv2", "xmb2n", "xmb2p"), {"xdiv2.k1": "sw"}, "rise"),
         Stage("div2 q", "ck2", devs("xdiv2", "xmon:n", "xmop:p"), {"xdiv2.qi": "sw"}, "rise"),
-        Stage("div456 ckb", "xdiv.ckb", devs("xdiv", "xmc1n", "xmc1p"), {"ck2": "sw"}, "fall"),
-        Stage("div456 ckp", "xdiv.ckp", devs("xdiv", "xmc2n", "xmc2p"), {"xdiv.ckb": "sw"}, "rise"),
+        Stage("div456 ckb", "xdiv.ckb", devs("xdiv", "xmc1n", "xmc1p"),
+              {"ck2": "sw", **latches}, "fall"),
+        Stage("div456 ckp", "xdiv.ckp", devs("xdiv", "xmc2n", "xmc2p"),
+              {"xdiv.ckb": "sw", **latches}, "rise"),
         Stage("retime s", f"{f4}.s",
               devs(f4, "xmt2n:n", "xmt2p:p", "xmk3p:p", "xmk4p:p", "xmk4n:n", "xmk3n:n"),
-              {"xdiv.ckp": "sw", "xdiv.ckb": "-sw", f"{f4}.mb": 0.0, f"{f4}.sb": 0.0},
+              {"xdiv.ckp": "sw", "xdiv.ckb": "-sw", f"{f4}.mb": 0.0, f"{f4}.sb": 0.0,
+               **{k: v for k, v in latches.items() if not k.startswith(f4)}},
               "fall", top=0.48 * vdd),
         Stage("retime q4", "xdiv.q4", devs(f4, "xmqn:n", "xmqp:p"), {f"{f4}.s": "sw"}, "rise"),
         Stage("div fbb", "xdiv.fbb", devs("xdiv", "xmfb1n", "xmfb1p"), {"xdiv.q4": "sw"}, "fall"),
@@ -429,7 +436,7 @@ def stage_deck(stage, parts, vdd, ratio, v0, tag):
 def slew_deck(group, stages, vdd, ratio, v0, fref):
     """The group's blocks in a short transient, each stage's 40-60% slew at its first timing
     edge after its group's start in SLEW_TIMES: the reference as every bench drives it
-    (txclk_ref) and fb a 60 ps edge 0.2 ns behind it with both flops starting reset (pfd); the
+    (txclk_ref) and fb a 60 ps edge 0.2 ns behind it, both flops reset until 1 ns (pfd); the
     ring-like clock at N fref on op and on (div, out; omux's pll side is on after rstb and two
     falls)."""
     period = 1 / (ratio * fref)
@@ -440,9 +447,10 @@ def slew_deck(group, stages, vdd, ratio, v0, fref):
     parts = PARTS[group]
     lines = circuit(vdd, ratio, v0, parts)
     if "pfd" in parts:
-        lines += ["xref ref_in 0 txclk_ref td=2n",
-                  f"vfb fb 0 pulse(0 {vdd} 2.2n {EDGE:g} {EDGE:g} 10n 25n)",
-                  f".nodeset v(xpfd.nu)={vdd} v(xpfd.nd)={vdd}"]
+        # en low holds both flops reset until 1 ns (at ff the operating point left nd set)
+        lines = [line for line in lines if not line.startswith("ven ")]
+        lines += [f"ven en 0 pwl(0 0 1n 0 1.1n {vdd})", "xref ref_in 0 txclk_ref td=2n",
+                  f"vfb fb 0 pulse(0 {vdd} 2.2n {EDGE:g} {EDGE:g} 10n 25n)"]
     else:
         lines += ring
     if "out" in parts:
@@ -465,8 +473,8 @@ def slew_deck(group, stages, vdd, ratio, v0, fref):
 
 # each group's transient: (slews read after, stop)
 SLEW_TIMES = {
-    "ref": lambda n, fref: (1e-9, 8e-9),
-    "pfd": lambda n, fref: (1e-9, 8e-9),
+    "ref": lambda n, fref: (1.2e-9, 8e-9),
+    "pfd": lambda n, fref: (1.2e-9, 8e-9),
     # fb's first rise comes within one reference period of the start
     "div": lambda n, fref: (2e-9, 2e-9 + 1 / fref + 2e-9),
     # omux's pll side: rstb at 2.1 ns, its clear's 2.5 ns delay, two falls of the pll clock
