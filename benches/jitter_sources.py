@@ -101,7 +101,6 @@ class Stage:
     devices: tuple
     held: dict
     edge: str
-    top: float = None       # the sweep's upper end, where not vdd
     pump: bool = False      # its node drives the pump's switches: the pump is its load
 
 
@@ -277,9 +276,7 @@ def fb_stages():
 
 def div_stages(vdd):
     """op's rise -> div2's buffer -> its output q (the TSPC's qi held) -> div456's clock buffer
-    -> the retiming flop's slave (keeper and pass gate) -> q4 -> fb. The slave's sweep stops at
-    0.48 vdd: with the shared clock held mid-rail the other flops of div456 (ql, the ratio
-    flops' clock) lose convergence near 0.6 V, past this stage's crossing (about 0.54 V at tt)."""
+    -> the retiming flop's slave (keeper and pass gate) -> q4 -> fb."""
     f4 = "xdiv.xf4"
     # with div456's clock held mid-rail its flops' latches have no single DC state (at ss the
     # op failed at ckb's crossing): their storage nodes are held, which leaves their clock
@@ -296,8 +293,7 @@ def div_stages(vdd):
         Stage("retime s", f"{f4}.s",
               devs(f4, "xmt2n:n", "xmt2p:p", "xmk3p:p", "xmk4p:p", "xmk4n:n", "xmk3n:n"),
               {"xdiv.ckp": "sw", "xdiv.ckb": "-sw", f"{f4}.mb": 0.0, f"{f4}.sb": 0.0,
-               **{k: v for k, v in latches.items() if not k.startswith(f4)}},
-              "fall", top=0.48 * vdd),
+               **{k: v for k, v in latches.items() if not k.startswith(f4)}}, "fall"),
         Stage("retime q4", "xdiv.q4", devs(f4, "xmqn:n", "xmqp:p"), {f"{f4}.s": "sw"}, "rise"),
         Stage("div fbb", "xdiv.fbb", devs("xdiv", "xmfb1n", "xmfb1p"), {"xdiv.q4": "sw"}, "fall"),
         Stage("div fb", "fb", devs("xdiv", "xmfb2n", "xmfb2p"), {"xdiv.fbb": "sw"}, "rise"),
@@ -411,8 +407,7 @@ def stage_deck(stage, parts, vdd, ratio, v0, tag):
     vecs = [device_vector(p, k) for p, k in stage.devices]
     # coarse to fine: 0.1 V over the rail, then 10 and 1 mV steps, each over +-12 steps (wider
     # than the step before); interpolated in the last, the node lands within NODE_TOL
-    top = vdd if stage.top is None else stage.top
-    step = [(0.0, top, 0.1 * top / vdd), (None, None, 1e-2), (None, None, 1e-3)]
+    step = [(0.0, vdd, 0.1), (None, None, 1e-2), (None, None, 1e-3)]
     # rshunt: a dynamic node (div2's qi) floats in DC; 1 Tohm to ground lets the op converge,
     # and its noise is not among the stage's devices
     lines = [*circuit(vdd, ratio, v0, parts), *rest, *held, *stimuli, ".option rshunt=1e12",
@@ -421,7 +416,6 @@ def stage_deck(stage, parts, vdd, ratio, v0, tag):
     for k, (lo, hi, dv) in enumerate(step):
         if lo is None:
             lines += [f"let lo = vt{k - 1} - {12 * dv:g}", f"let hi = vt{k - 1} + {12 * dv:g}",
-                      f"if hi > {top:g}", f"let hi = {top:g}", "end",
                       f"dc {swept} $&lo $&hi {dv:g}"]
         else:
             lines += [f"dc {swept} {lo:g} {hi:g} {dv:g}"]

@@ -929,9 +929,10 @@ The loop-side sources of the jitter bench (benches/jitter_sources.py); no block 
   reference buffer's r1, div2's ckb, div456's ql). Fix: each stage's deck holds only its own
   group's blocks (the pump only where the stage drives its switches), and 1 Tohm to ground on
   every node (`rshunt`) lets div2's floating TSPC node settle.
-- **The retiming flop's slave had no bias point past 0.6 V.** Cause: with div456's shared
-  clock held mid-rail the ratio flops' local clock ql loses convergence. Fix: that stage's
-  sweep stops at 0.48 vdd, past its crossing (0.54 V at tt).
+- **div456's clock buffer and retiming slave lost their operating point near mid-rail.** Cause:
+  with the shared clock held mid-rail the flops' latches have no single DC state (the op failed
+  in ql near 0.6 V at tt, in ckb at ss). A sweep stopped at 0.48 vdd missed the slave's crossing
+  at sf. Fix: the flops' storage nodes m and s are held while those stages are biased.
 - **Every slew measure failed.** `meas tran ... deriv v(n) when v(n)=0.6 td=20n rise=1` failed
   for every node of the first whole-circuit transient; the cause was not found. Fix: the slew
   is the 40-60% slope from two `when` measures, which read.
