@@ -278,25 +278,37 @@ def div_stages(vdd):
     """op's rise -> div2's buffer -> its output q (the TSPC's qi held) -> div456's clock buffer
     -> the retiming flop's slave (keeper and pass gate) -> q4 -> fb."""
     f4 = "xdiv.xf4"
-    # with div456's clock held mid-rail its flops' latches have no single DC state (at ss the
-    # op failed at ckb's crossing): their storage nodes are held, which leaves their clock
-    # gates as the clock buffer's load
-    latches = {f"xdiv.xf{k}.{n}": v for k in range(1, 5) for n, v in (("m", 0.0), ("s", vdd))}
+    # with a clock held mid-rail div456's latches have no single DC state (the op failed at ss
+    # in ckb) and div2's dynamic nodes float (at sf, -40 C, a stage took a minute): their
+    # storage nodes are held at their state before the edge, which leaves them as loads
+    holds = {f"xdiv.xf{k}.{n}": v for k in range(1, 5) for n, v in (("m", 0.0), ("s", vdd))}
+    holds.update({"xdiv2.s1": 0.0, "xdiv2.s2": vdd, "xdiv2.qi": vdd})
+
+    def held(node, own):
+        rest = {k: v for k, v in holds.items() if k != node and k not in own}
+        return {**own, **rest}
+
     return [
-        Stage("div2 k1", "xdiv2.k1", devs("xdiv2", "xmb1n", "xmb1p"), {"op": "sw"}, "fall"),
-        Stage("div2 ckb", "xdiv2.ckb", devs("xdiv2", "xmb2n", "xmb2p"), {"xdiv2.k1": "sw"}, "rise"),
-        Stage("div2 q", "ck2", devs("xdiv2", "xmon:n", "xmop:p"), {"xdiv2.qi": "sw"}, "rise"),
+        Stage("div2 k1", "xdiv2.k1", devs("xdiv2", "xmb1n", "xmb1p"),
+              held("xdiv2.k1", {"op": "sw"}), "fall"),
+        Stage("div2 ckb", "xdiv2.ckb", devs("xdiv2", "xmb2n", "xmb2p"),
+              held("xdiv2.ckb", {"xdiv2.k1": "sw"}), "rise"),
+        Stage("div2 q", "ck2", devs("xdiv2", "xmon:n", "xmop:p"),
+              held("ck2", {"xdiv2.qi": "sw"}), "rise"),
         Stage("div456 ckb", "xdiv.ckb", devs("xdiv", "xmc1n", "xmc1p"),
-              {"ck2": "sw", **latches}, "fall"),
+              held("xdiv.ckb", {"ck2": "sw"}), "fall"),
         Stage("div456 ckp", "xdiv.ckp", devs("xdiv", "xmc2n", "xmc2p"),
-              {"xdiv.ckb": "sw", **latches}, "rise"),
+              held("xdiv.ckp", {"xdiv.ckb": "sw"}), "rise"),
         Stage("retime s", f"{f4}.s",
               devs(f4, "xmt2n:n", "xmt2p:p", "xmk3p:p", "xmk4p:p", "xmk4n:n", "xmk3n:n"),
-              {"xdiv.ckp": "sw", "xdiv.ckb": "-sw", f"{f4}.mb": 0.0, f"{f4}.sb": 0.0,
-               **{k: v for k, v in latches.items() if not k.startswith(f4)}}, "fall"),
-        Stage("retime q4", "xdiv.q4", devs(f4, "xmqn:n", "xmqp:p"), {f"{f4}.s": "sw"}, "rise"),
-        Stage("div fbb", "xdiv.fbb", devs("xdiv", "xmfb1n", "xmfb1p"), {"xdiv.q4": "sw"}, "fall"),
-        Stage("div fb", "fb", devs("xdiv", "xmfb2n", "xmfb2p"), {"xdiv.fbb": "sw"}, "rise"),
+              held(f"{f4}.s", {"xdiv.ckp": "sw", "xdiv.ckb": "-sw", f"{f4}.mb": 0.0,
+                               f"{f4}.sb": 0.0, f"{f4}.m": vdd}), "fall"),
+        Stage("retime q4", "xdiv.q4", devs(f4, "xmqn:n", "xmqp:p"),
+              held("xdiv.q4", {f"{f4}.s": "sw"}), "rise"),
+        Stage("div fbb", "xdiv.fbb", devs("xdiv", "xmfb1n", "xmfb1p"),
+              held("xdiv.fbb", {"xdiv.q4": "sw"}), "fall"),
+        Stage("div fb", "fb", devs("xdiv", "xmfb2n", "xmfb2p"),
+              held("fb", {"xdiv.fbb": "sw"}), "rise"),
     ]
 
 
@@ -344,7 +356,8 @@ def device_vector(path, kind):
 
 def circuit(vdd, ratio, v0, parts=("pfd", "cp", "div", "out")):
     """The blocks of `parts`, wired as in the top (txclk_analog): pfd and refo's 50 fF; the
-    pump and filter (vctrl held at v0) on up, upb, dn, dnb; div2 (and its dummy on on), div456
+    pump and filter (vctrl held at v0) on up, upb, dn, dnb; div2 (its dummy on on is left out:
+    on is a source here), div456
     and fb's 10 fF (the div bench's load) where the pfd is not there; obuf, omux, odrv and both
     legs' loads. The ring's op/on and the reference are the caller's."""
     r0, r1 = {8: (0, 0), 10: (1, 0), 12: (0, 1)}[ratio]
@@ -359,7 +372,7 @@ def circuit(vdd, ratio, v0, parts=("pfd", "cp", "div", "out")):
                   "xlf vdd 0 lfv pl pl pl vr lf"]
     if "div" in parts:
         lines += [f"vr0 r0 0 {vdd * r0}", f"vr1 r1 0 {vdd * r1}",
-                  "xdiv2 vdd 0 op ck2 div2", "xdiv2d vdd 0 on ck2d div2",
+                  "xdiv2 vdd 0 op ck2 div2",
                   "xdiv vdd 0 ck2 r0 r1 fb div456"]
         if "pfd" not in parts:
             lines.append("cfb fb 0 10f")
