@@ -932,7 +932,9 @@ The loop-side sources of the jitter bench (benches/jitter_sources.py); no block 
 - **div456's clock buffer and retiming slave lost their operating point near mid-rail.** Cause:
   with the shared clock held mid-rail the flops' latches have no single DC state (the op failed
   in ql near 0.6 V at tt, in ckb at ss). A sweep stopped at 0.48 vdd missed the slave's crossing
-  at sf. Fix: the flops' storage nodes m and s are held while those stages are biased.
+  at sf, and at sf (-40 C) a divider stage took up to a minute to converge. Fix: in every
+  divider stage the flops' storage nodes m and s and div2's dynamic nodes s1, s2 and qi are
+  held at their state before the edge (the divider's stages at sf then took 15 s in all).
 - **Every slew measure failed.** `meas tran ... deriv v(n) when v(n)=0.6 td=20n rise=1` failed
   for every node of the first whole-circuit transient; the cause was not found. Fix: the slew
   is the 40-60% slope from two `when` measures, which read.
