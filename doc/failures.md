@@ -1081,3 +1081,29 @@ bench's own ISF deck.
   read from the circuit and not traced by a run: without Cf the output copy's gate o1f follows
   o1 at once, and o1 is disturbed when the fast-settle gate opens at fs's fall; with Cf
   behind Rf, o1f rode through it.
+
+## Jitter sources
+
+The loop-side sources of the jitter bench (benches/jitter_sources.py); no block was changed.
+
+- **The stage decks of the whole edge circuit did not converge.** Cause: with every block in
+  one deck, a fresh operating point at a sweep's start failed in nodes of other blocks (the
+  reference buffer's r1, div2's ckb, div456's ql). Fix: each stage's deck holds only its own
+  group's blocks (the pump only where the stage drives its switches), and 1 Tohm to ground on
+  every node (`rshunt`) lets div2's floating TSPC node settle.
+- **div456's clock buffer and retiming slave lost their operating point near mid-rail.** Cause:
+  with the shared clock held mid-rail the flops' latches have no single DC state (the op failed
+  in ql near 0.6 V at tt, in ckb at ss). A sweep stopped at 0.48 vdd missed the slave's crossing
+  at sf, and at sf (-40 C) a divider stage took up to a minute to converge. Fix: in every
+  divider stage the flops' storage nodes m and s and div2's dynamic nodes s1, s2 and qi are
+  held at their state before the edge (the divider's stages at sf then took 15 s in all).
+- **Every slew measure failed.** `meas tran ... deriv v(n) when v(n)=0.6 td=20n rise=1` failed
+  for every node of the first whole-circuit transient; the cause was not found. Fix: the slew
+  is the 40-60% slope from two `when` measures, which read.
+- **The output path's omux gate never switched in its window at N = 8.** Cause: the pll side
+  is enabled two pll falls after rstb's clear delay, past 8 ns at 320 MHz. Fix: slews read from
+  6 ns plus three output periods.
+- **obuf and odrv have no single DC crossing.** Cause: their cross-coupled pairs latch: odrv's
+  a2 switched at an input of 0.627 V sweeping up and 0.616 V sweeping down, and obuf's pairs
+  are twice as strong. Fix: each half is biased with its partner node held at vdd / 2, its
+  value at the symmetric crossing.
