@@ -30,3 +30,15 @@ def test_unparsed_table_line_fails(tmp_path):
 def test_unknown_row_fails():
     with pytest.raises(ValueError):
         margins.table({"not a row of the limits": (1.0, "tt")}, {}, "a", "b")
+
+
+def test_simulated_on_names_the_extracted_block():
+    import results
+    drawn = {"vco": ["vco_core"], "cp": [], "settle": ["vco_core"], "model": ["vco_core"]}
+    assert results.simulated_on({"figure": "vco.fmin_mhz"}, drawn) == \
+        "schematic; vco_core extracted from its layout"
+    assert results.simulated_on({"figure": "cp.pump_gain_pct"}, drawn) == "schematic"
+    assert results.simulated_on({"figure": "settle.freq_error_ppm"}, drawn).endswith(
+        "fitted to the extracted ring")
+    assert results.simulated_on({"figure": "model.bw_mhz"}, drawn).startswith("model")
+    assert results.simulated_on({"figure": "logic.failures"}, drawn).startswith("RTL")

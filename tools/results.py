@@ -53,11 +53,28 @@ def bound(row):
     return " and ".join(parts)
 
 
-def simulated_on(row):
+def drawn_cells(config=ROOT / "signoff" / "txclk.toml"):
+    """{bench name: the drawn cells it holds}: cells with a layout key in the configuration."""
+    import tomllib
+    data = tomllib.loads(Path(config).read_text())
+    drawn = {c["name"] for c in data.get("cell", []) if c.get("layout")}
+    return {b["name"]: sorted(drawn & set(b.get("cell", []))) for b in data.get("bench", [])}
+
+
+def simulated_on(row, drawn=None):
+    """What a row's figure was simulated on: the schematic, with the cells of its bench that
+    are drawn simulated from their extracted layout; the model or the RTL where so."""
     bench = row["figure"].split(".")[0]
-    return {"model": "model fitted to the schematic's blocks",
-            "logic": "RTL in Icarus against the model",
-            "settle": "schematic, ring and dividers behavioural"}.get(bench, "schematic")
+    held = (drawn if drawn is not None else drawn_cells()).get(bench, [])
+    extracted = f"; {', '.join(held)} extracted from its layout" if held else ""
+    if bench == "model":
+        return f"model fitted to the blocks{extracted}"
+    if bench == "logic":
+        return "RTL in Icarus against the model"
+    if bench == "settle":
+        fitted = ", fitted to the extracted ring" if held else ""
+        return f"schematic, ring and dividers behavioural{fitted}"
+    return f"schematic{extracted}"
 
 
 def from_table(run, label):
