@@ -4,12 +4,12 @@ Integer-N charge-pump PLL, IHP SG13G2, 1.2 V sg13_lv devices, rppd and cap_cmim 
 40 MHz reference in; 320, 400 or 480 MHz differential out (N = 8, 10, 12) to four serializer
 clock pins on each leg; lock, loss-of-lock and loss-of-reference flags; an APB register block
 and C bring-up code. Every figure on this page is marked by what it was simulated on:
-**schematic** (hand-written transistor netlists with `cw_*` wire estimates, nothing drawn yet),
-**model** (the z-domain loop fitted at the corner to the schematic's block benches) or **RTL**
-(the SystemVerilog in Icarus against the model). Nothing is drawn yet, so no figure comes from
-an extracted layout. The signed figures of every row, with the corner where each stands worst,
-are in doc/results.md, generated from the last whole sign-off run; the rows still open are on
-`signoff/pending`.
+**schematic** (hand-written transistor netlists; vco_core from its extracted layout wherever a
+bench holds the ring, as marked), **model** (the z-domain loop fitted at the corner to the
+block benches) or **RTL** (the SystemVerilog in Icarus against the model). vco_core is the one
+drawn block (doc/design/layout.md). The signed figures of every row, with the corner where each
+stands worst, are in doc/results.md, generated from the last whole sign-off run; the rows still
+open are on `signoff/pending`.
 
 ## Operating conditions
 
@@ -87,6 +87,27 @@ correcting a 250 ps step of the reference's phase.
 The development figures come from the block benches while each block was designed; their runs
 are recorded in doc/design/ and the design failures.
 
+## Layout and extraction
+
+vco_core is drawn by layout/vco_core.py with the kit's device cells, passes the kit's DRC deck
+and LVS, and is extracted (capacitance only) into every bench that holds the ring. Its drawn
+latch nodes carry 12.5 to 13.7 fF of wire against the 4 fF that the schematic estimated, so the
+ring was retuned on the extracted netlist (bank 1.125x, I2 1.41x; doc/design/layout.md). The
+table gives each row's worst figure and margin with the schematic ring (before the layout) and
+with the extracted, retuned ring.
+
+<!-- margins: begin -->
+<!-- margins: end -->
+
+## Random jitter
+
+Random jitter is an estimate: the ring's impulse sensitivity from charge kicks in one noiseless
+transient, the devices' noise from `.noise` at bias points over the cycle, vtoi's I2 noise, and
+the loop-side sources (pump, filter R, reference buffer, PFD, divider, output path), each shaped
+by the loop fitted at the corner and integrated from 10 kHz to 20 MHz (bench jitter).
+
+![phase noise by source](plots/phase_noise_tt_n12.png)
+
 ## Registers
 
 Byte offsets on paddr<4:0>; 16-bit registers, APB on pclk. A write that sets a reserved or
@@ -129,14 +150,15 @@ time-out, 5 band error, 6 no reference, 7 loss of lock).
 
 ## What the design does not yet do
 
-- The jitter bench, the layout of the oscillator and the logic's OpenROAD flow are not built
-  (see `signoff/pending`), so random jitter is not yet a figure.
+- The logic's OpenROAD flow is not built (see `signoff/pending`); only vco_core is drawn.
+- Random jitter misses the specification's 14 ps at some points: vtoi's I2 path gives most of
+  it (row jitter, open).
 - The detector gain near lock is 1.41 Icp against 1.02 at 100-200 ps (project row
   pfd_gain_flat, open); the model takes the measured curve, so the bandwidth after trim lies
   above the 2.05 MHz that the trim's gain target was set for on the earlier straight-line gain.
 - The ring's I2 sinks keep 0.06 to 0.11 V of Vds at the top of the window (project row
   sink_vds, open), and K' falls by 1.8 to 2.5 across the window.
-- I2's noise is about five times its budget at 1 MHz (design failures).
+- I2's noise is about five times its budget at 1 MHz (design failures), and sets the jitter.
 - The band bank's switched-off capacitors leave their bottom plates floating, so the ring runs
   up to 0.1% slow for microseconds after a start; the plate bias is not built (design
   failures, vco_core and vtoi).
