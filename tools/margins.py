@@ -91,13 +91,7 @@ def main(argv=None):
     text = table(read_table(Path(args.schematic_run) / "spec" / "table.md"),
                  read_table(Path(args.extracted_run) / "spec" / "table.md"),
                  args.schematic_label, args.extracted_label)
-    sheet = ROOT / "doc" / "datasheet.md"
-    doc = sheet.read_text()
-    if BEGIN not in doc or END not in doc:
-        sys.exit("margins.py: doc/datasheet.md has no margin markers")
-    head, rest = doc.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    sheet.write_text(f"{head}{BEGIN}\n{text}{END}{tail}")
+    results.write_block(ROOT / "doc" / "datasheet.md", BEGIN, END, text)
 
 
 if __name__ == "__main__":

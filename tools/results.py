@@ -155,16 +155,20 @@ def main(argv=None):
     write("\n".join(lines) + "\n")
 
 
+def write_block(path, begin, end, block):
+    """Replace what stands between the markers begin and end in the file at path."""
+    text = Path(path).read_text()
+    if begin not in text or end not in text:
+        sys.exit(f"{Path(sys.argv[0]).name}: {Path(path).name} has no markers {begin} {end}")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    Path(path).write_text(f"{head}{begin}\n{block}{end}{tail}")
+
+
 def write(table):
     (ROOT / "doc" / "results.md").write_text(
         "# lagoon-txclk: results of the last whole sign-off run\n\n" + table)
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit("results.py: README.md has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(f"{head}{BEGIN}\n{table}{END}{tail}")
+    write_block(ROOT / "README.md", BEGIN, END, table)
 
 
 if __name__ == "__main__":
