@@ -8,7 +8,8 @@
 > Since written, the benches named here were made faster (fewer or shorter runs); where this
 > record and a bench's own description differ about what the bench runs, the bench's is current.
 
-Schematic figures only (wire estimates `cw_*` in place, no layout yet). Each figure names the
+Schematic figures of the ring as first designed (wire estimates `cw_*` in place, before the
+layout; the drawn ring and its retune are in the layout's design note). Each figure names the
 run that made it. `signoff sim signoff/h_osc.toml BENCH --corner C` is a scratch
 configuration (cells vtoi, vco_core, bias; the same benches as the project's configuration).
 
@@ -41,7 +42,8 @@ configuration (cells vtoi, vco_core, bias; the same benches as the project's con
 
 ## vtoi
 
-- Iout = Vrep/Rv + vctrl/Rc into the vn2 diode (2.67:1 to each ring sink); Vrep is the Vsg of
+- Iout = Vrep/Rv + vctrl/Rc into the vn2 diode (2.67:1 to each ring sink as first designed,
+  3.76:1 since the layout); Vrep is the Vsg of
   a PMOS replica with its bulk at its source (about |Vtp|), held across Rv (rppd, ~35 kohm) by
   amplifier A1, whose output reaches the output copy through Rf-Cf (500 kohm rppd, 8 pF cmim:
   40 kHz). fs shorts Rf through a transmission gate. Amplifier A2 holds vctrl across Rc (rppd,
@@ -80,7 +82,7 @@ floats and clamps one junction below vss in the first cycle.
 |---|---|
 | vctrl | loop filter voltage, 0.35 to 0.80 V; gates only |
 | ib | 10 uA sink from the bias block; vtoi presents a PMOS diode |
-| vn2 | gate of the ring's I2 sinks (vtoi's diode carries I2 / 2.67) |
+| vn2 | gate of the ring's I2 sinks (vtoi's diode carries I2 / 3.76; I2 / 2.67 before the layout) |
 | vp1 | gate of the ring's I1 sources (vtoi's diode carries I1 / 2) |
 | fs | fast settle, active high during the bias wait: shorts the replica filter's resistor |
 
