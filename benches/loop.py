@@ -271,7 +271,8 @@ def pfd_delays(text):
 def align(code, trim, ratio, v_ic, name, reltol=3e-3, running_bank=False, steps=50):
     """The whole deck with the PFD held off and the .ic at v_ic, as the run it aligns will have
     it (the divider's starting state follows the .ic): tfb, tckf and the reference's delay to
-    ckr (pfd_delays). fb's second edge comes at 25 to 53 ns."""
-    deck = top_deck(code, trim, ratio, v_ic, td=1e-9, t_en=400e-9, t_stop=56e-9, reltol=reltol,
+    ckr (pfd_delays). fb's second edge came at 25 to 53 ns with the schematic ring, and at 64.8
+    ns at sf, N = 8 with the extracted ring (the whole run of 31c59bb), hence the 90 ns."""
+    deck = top_deck(code, trim, ratio, v_ic, td=1e-9, t_en=400e-9, t_stop=90e-9, reltol=reltol,
                     save=align_save("xt.xpfd"), running_bank=running_bank, steps=steps)
     return pfd_delays(ngspice(name, deck))
