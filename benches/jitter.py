@@ -55,6 +55,7 @@ import loop as lb  # noqa: E402
 import loopmeas  # noqa: E402
 import jitter_isf as ji  # noqa: E402
 from vco_sweep import LEG_LOAD_F  # noqa: E402
+import vco_sweep  # noqa: E402
 
 
 def _model_bench():
@@ -129,8 +130,10 @@ def isf_deck(points, name="isf"):
                  "destroy all"]
     # the open plates under p1, p2 and op start at their running level (loop bench's
     # bank_ic); a closed bit's plate, set so too, is pulled down by its switch at once
-    plates = [f"v(xr.xb{s}p.c{k})={VDD}" for s in (1, 2, 3) for k in range(4)
-              if not (s == 1 and k == 0)]
+    # ngspice ignores an .ic on a net it does not have: name the plates as the netlist does
+    flat = vco_sweep.ring_flat(Path(lb.NETLIST).read_text())
+    plates = [f"v(xr.{vco_sweep.ring_net(f'xb{s}p.c{k}', flat)})={VDD}"
+              for s in (1, 2, 3) for k in range(4) if not (s == 1 and k == 0)]
     body = "\n".join([
         "vdd vdd 0 {vdd}",
         "xb vdd 0 vdd ibcp ibvtoi ibout bias",
