@@ -391,7 +391,11 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   the faults' tail about 13; the rest is each run's own fit (2 to 3 minutes a run) and the
   loop's free and align runs (43 run-minutes). Open on `signoff/pending` (ci_time). Next
   attempt, once the specification stands: one fit a corner shared by the runs of that corner,
-  which the sign-off configuration does not allow now (benches share no results).
+  which the sign-off configuration does not allow now (benches share no results). With the
+  extracted ring and the jitter bench (the whole run of 31c59bb) CI took 97 minutes, within the
+  120 allowed: rows 81 minutes (620.3 run-minutes; jitter 65.4, loop 269.7 with one point
+  voided, acquire 89.5), faults 14.5; the extracted ring cost no time (loop at tt, N = 12,
+  21.4 minutes against 21.5 on the schematic).
 - **Three planted faults did not apply in the CI run after the inline reasons were added
   (div456_ratio_decode, i2_from_cgm, pfd_no_reset_delay: "1 out of 1 hunk FAILED").** Cause:
   each patch carries the netlist's lines as context, and the commit that put a reason beside
@@ -1081,6 +1085,18 @@ bench's own ISF deck.
   read from the circuit and not traced by a run: without Cf the output copy's gate o1f follows
   o1 at once, and o1 is disturbed when the fast-settle gate opens at fs's fall; with Cf
   behind Rf, o1f rode through it.
+
+- **The loop bench's align run at sf, N = 8 ended before fb's second edge** (the whole run of
+  31c59bb: `meas tfb ... out of interval`, the five loop rows voided at that point). Cause: the
+  run lasted 56 ns, set for the schematic ring's 25 to 53 ns; the extracted ring starts
+  slower, and fb's second edge came at 64.8 ns (the align deck of that run rerun 100 ns long).
+  Fix (3500535): the align run lasts 90 ns.
+- **The jitter bench at ss refused its own ISF run** (the whole run of 31c59bb: the period
+  before the kicks 2069.787 ps against the settled 2069.304 ps, over its 0.02%). Cause: the
+  ISF deck's `.ic` of the band bank's open plates named the schematic's nets (xr.xb1p.c1);
+  the extracted netlist has xr.xb1p_c1, and ngspice ignores an `.ic` on a net it lacks, so the
+  plates started at 0 V and the ring crept for microseconds. Fix (da52de7): the plates named
+  as the netlist holds them (vco_sweep.ring_net), as the loop bench already did.
 
 ## Jitter sources
 
