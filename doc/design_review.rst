@@ -8,17 +8,16 @@ and low where it costs only time or clarity. A test named here runs in ``make te
 entry says otherwise; an item whose test is not built yet stands on ``signoff/pending``. Figures
 are schematic (transistor schematics with their ``cw_*`` wire estimates) and name their run.
 
-State after the whole sign-off run of 72c8288 (``bash .ci/run`` in a fresh clone with an empty
-HOME, 8 cores, 91.5 minutes, SIGNOFF OPEN): every transistor bench took band and trim from the
-RTL; bandwidth (2.11 to 2.62 MHz), peaking, lock_time and relock_time are met at every corner
-for every N, from the detector's slope at its zero-charge point (model); locked, correction,
-model_agreement, loop_gain and settle are met at all 15 points (settle at ss, N = 8 after its
-240-period rerun, 0.634 ppm); acquire is met at tt for N = 8, 10 and 12; holdover is met
-(1.33% worst), logic_tests (63 cases, none failing) and the project's row pump_gain (3.5 to
-6.1%). Nine planted faults fail their rows, among them iu_from_cgm (now on pump_gain, at ss, ff,
-sf and fs), div456_ratio_decode (ratio_change) and refmon_two_flop_sync (holdover). Open, each
-on ``signoff/pending`` with its figure: pfd_gain_flat, sink_vds, i2_noise, the planted fault
-pfd_no_reset_delay, and CI's time. DR-4's jitter row is not built.
+State after the whole sign-off run of 31c59bb (``bash .ci/run`` in a fresh clone with an empty
+HOME, 8 cores, 97 minutes): vco_core is drawn and passes its own sign-off (DRC, LVS, extraction,
+coverage 3.7% worst, SIGNOFF PASS), and every bench that holds the ring simulates its extracted
+netlist. The run ended SIGNOFF FAIL on two bench errors, both mended after it (L-4, L-5): the
+loop bench at sf, N = 8 and the jitter bench at ss gave no value. Every other point meets its
+row as before the layout (the margin table in the datasheet), but jitter, which is missed at
+tt and sf (14.42 and 14.34 ps at N = 8, against 14), through vtoi's I2 noise (DR-4). Ten of
+eleven planted faults fail their checks; pfd_no_reset_delay stays a listed miss. Open, each on
+``signoff/pending`` with its figure: jitter, pfd_gain_flat, sink_vds, i2_noise, the planted
+fault pfd_no_reset_delay, and CI's time.
 
 The review of the plan
 ----------------------
@@ -60,8 +59,8 @@ The review of the plan
      - replica filtered below 50 kHz, large output devices, budget 2.5e-8 per root Hz
      - row jitter (bench jitter: the ISF from charge kicks, .noise at the cycle's bias points,
        vtoi's I2 path, shaped by the fitted loop; it prints I2's relative noise and each
-       source's phase noise and share), missed: 12.4 to 14.3 ps at tt, 11.2 to 12.9 ps of it
-       from the I2 path; the project's row i2_noise (bench vtoi); planted fault
+       source's phase noise and share), missed: 12.1 to 14.4 ps over tt, ff, sf and fs (run of
+       31c59bb), 11.2 to 12.9 ps of it from the I2 path at tt; the project's row i2_noise (bench vtoi); planted fault
        vtoi_filter_cap_removed, on row vtoi_settle (finding J-1)
    * - DR-5
      - ff cold start, target near a band edge: short counts resolve K' to 12-25%
@@ -428,6 +427,19 @@ item 3).
        schematic alike, so LVS matches and the extracted ring carries the fault; its build
        redraws the GDS
      - planted fault band_bits_swapped on row band_order (``make layout`` as its build)
+   * - L-4
+     - the extracted ring starts slower: at sf, N = 8 fb's second edge came at 64.8 ns, after the
+       loop bench's 56 ns align run, and the point gave no value (whole run of 31c59bb)
+     - high
+     - the align run lasts 90 ns (3500535)
+     - bench loop at sf, N = 8 (rerun after the mend: see the README)
+   * - L-5
+     - an ``.ic`` on a net the extracted netlist lacks is ignored by ngspice: the jitter bench
+       named the bank plates as the schematic does, so the ring crept during the kicks and the
+       bench refused its run at ss (whole run of 31c59bb)
+     - medium
+     - the plates named through vco_sweep.ring_net, as the loop bench's bank_ic (da52de7)
+     - bench jitter at ss (rerun after the mend); unit test test_bank_ic_extracted_ring_names
    * - J-1
      - row jitter already fails on the clean design (12.4 to 14.3 ps at tt), so it cannot turn
        from passing to failing under DR-4's fault; with the replica filter capacitor removed
