@@ -14,7 +14,8 @@ coverage 3.7% worst, SIGNOFF PASS), and every bench that holds the ring simulate
 netlist. The run ended SIGNOFF FAIL on two bench errors, both mended after it (L-4, L-5): the
 loop bench at sf, N = 8 and the jitter bench at ss gave no value. Every other point meets its
 row as before the layout (the margin table in the datasheet), but jitter, which is missed at
-tt and sf (14.42 and 14.34 ps at N = 8, against 14), through vtoi's I2 noise (DR-4). Ten of
+tt, sf and ss (14.42 and 14.34 ps at N = 8, 14.46 at ss, N = 10, against 14), through vtoi's
+I2 noise (DR-4). Ten of
 eleven planted faults fail their checks; pfd_no_reset_delay stays a listed miss. Open, each on
 ``signoff/pending`` with its figure: jitter, pfd_gain_flat, sink_vds, i2_noise, the planted
 fault pfd_no_reset_delay, and CI's time.
@@ -432,14 +433,15 @@ item 3).
        loop bench's 56 ns align run, and the point gave no value (whole run of 31c59bb)
      - high
      - the align run lasts 90 ns (3500535)
-     - bench loop at sf, N = 8 (rerun after the mend: see the README)
+     - bench loop at sf, N = 8 (rerun alone on 3500535: every row met, locked 38.7 ppm)
    * - L-5
      - an ``.ic`` on a net the extracted netlist lacks is ignored by ngspice: the jitter bench
        named the bank plates as the schematic does, so the ring crept during the kicks and the
        bench refused its run at ss (whole run of 31c59bb)
      - medium
      - the plates named through vco_sweep.ring_net, as the loop bench's bank_ic (da52de7)
-     - bench jitter at ss (rerun after the mend); unit test test_bank_ic_extracted_ring_names
+     - bench jitter at ss (rerun alone on da52de7: 13.24, 14.46, 11.34 ps); unit test
+       test_bank_ic_extracted_ring_names
    * - J-1
      - row jitter already fails on the clean design (12.4 to 14.3 ps at tt), so it cannot turn
        from passing to failing under DR-4's fault; with the replica filter capacitor removed

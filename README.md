@@ -110,8 +110,11 @@ bank plates' `.ic` named schematic nets that the extracted netlist lacks, so ngs
 da52de7). The loop rows therefore show no worst figure above: over the other 14 points locked
 is 4.0 to 82.5 ppm, correction -10.6 to -0.1%, model_agreement 1.8 to 5.0%, spur -58.1 dBc at
 worst and loop_gain -6.0 to +2.8%; jitter at the other four corners is 12.1 to 14.4 ps (missed
-at tt and sf, N = 8). The two points rerun after the mends are given in the datasheet (Random
-jitter) and doc/design/layout.md.
+at tt and sf, N = 8). Each point rerun alone after its mend: the loop at sf, N = 8 (`signoff
+sim signoff/txclk.toml loop --corner sf --at ratio=8` on 3500535) meets every row, locked 38.7
+ppm, correction -5.74%, model_agreement 4.44%, spur -67.6 dBc, loop_gain -4.78%; jitter at ss
+(`signoff sim signoff/txclk.toml jitter --corner ss` on da52de7) is 13.24, 14.46 and 11.34 ps
+for N = 8, 10, 12, missed at N = 10.
 
 Plots (from the same run of 31c59bb; `make plots` remakes them and the two generated tables): the 16
 tuning curves at tt, both temperature extremes (schematic, tools/plot_tuning.py from the vco

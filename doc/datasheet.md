@@ -161,7 +161,7 @@ f965ed2 with the sources of 223b859, schematic ring).
 | ff | 12.29, 12.12, 12.17 | whole run of 31c59bb, vco_core extracted |
 | sf | 14.34, 13.99, 12.23 | whole run of 31c59bb, vco_core extracted |
 | fs | 12.58, 12.59, 12.66 | whole run of 31c59bb, vco_core extracted |
-| ss | SS_FIGURES | SS_RUN |
+| ss | 13.24, 14.46, 11.34 | `signoff sim signoff/txclk.toml jitter --corner ss` on da52de7, vco_core extracted |
 
 In the run of 31c59bb the ISF runs started the band bank's open plates at 0 V (their `.ic`
 named schematic nets), so the ring crept slightly during the kicks; the bench checks that the
