@@ -29,7 +29,7 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-sim: $(VENV)/ready
+sim: $(VENV)/ready layout
 	@case "$(RATIO)" in 8|10|12) ;; *) echo "make sim: RATIO=$(RATIO) is not a ratio of this PLL (8, 10 or 12)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) loop --corner tt --at ratio=$(RATIO)
 

@@ -1,0 +1,53 @@
+"""The README's main job, `make sim`, from a fresh clone with an empty HOME: it draws vco_core's
+layout itself and gets as far as the loop bench's ring decks, which simulate the extracted ring.
+The run is stopped there; the whole loop run is the sign-off's."""
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+VENV = ROOT / "build" / "venv"
+POLLS = 600
+POLL_S = 0.5
+
+
+def ring_decks(clone):
+    run = clone / "build" / "signoff" / "txclk.sim.loop" / "spec" / "loop"
+    return sorted(run.glob("tt_ratio_12*/ring_*.sp"))
+
+
+def test_make_sim_from_fresh_clone(tmp_path):
+    assert (VENV / "ready").exists(), f"make's venv {VENV} is missing: run `make unit` first"
+    clone = tmp_path / "clone"
+    subprocess.run(["git", "clone", "-q", str(ROOT), str(clone)], check=True)
+    (clone / "build").mkdir()
+    # the venv is shared with this checkout: -o keeps make from remaking it in the clone
+    (clone / "build" / "venv").symlink_to(VENV)
+    env = dict(os.environ, HOME="")
+    env["PATH"] = os.pathsep.join(p for p in env["PATH"].split(os.pathsep)
+                                  if not p.startswith(str(VENV)))
+    log = (tmp_path / "make_sim.log").open("w")
+    proc = subprocess.Popen(["make", "-o", "build/venv/ready", "sim"], cwd=clone, env=env,
+                            stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                            start_new_session=True)
+    try:
+        for _ in range(POLLS):
+            if ring_decks(clone) or proc.poll() is not None:
+                break
+            time.sleep(POLL_S)
+        decks = ring_decks(clone)
+        ended = proc.poll()
+    finally:
+        if proc.poll() is None:
+            os.killpg(proc.pid, signal.SIGKILL)
+        proc.wait()
+        log.close()
+    text = (tmp_path / "make_sim.log").read_text()
+    assert decks, f"make sim wrote no ring deck (exit {ended}):\n{text[-3000:]}"
+    assert (clone / "build" / "gds" / "vco_core.gds").stat().st_size > 0
+    assert (clone / "build" / "home").is_dir(), "an empty HOME was not replaced by build/home"
+    assert "there is no file" not in text, text[-3000:]
+    sys.stdout.write(f"make sim wrote {len(decks)} ring decks, first {decks[0].name}\n")
