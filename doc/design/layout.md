@@ -58,3 +58,19 @@ copies; I1 follows as I2/8).
 
 The first row is from `signoff sim signoff/vco_core.toml ring --corner C` on the layout of
 9379f3e with the ring bench of 3dc5beb; the second from the whole vco_core run of 4ffdd0e.
+
+## Next layout pass
+
+The drawn band bank loads each of its 22 bottom plates with 2.9 to 5.6 fF of drop wire, 40 to
+60% of the 6.75 fF unit, and neighbouring plates couple by 1.2 to 1.5 fF (`signoff extract
+signoff/vco_core.toml` on 1497683). The largest band step is therefore 10.6% (tt, -40 C) to
+11.0% (ss, 125 C) against the plan's 10%, and range_high at ss, 125 C fell from 603 to 528.9 MHz
+between the schematic and the extracted ring. The retune bought that range back with a smaller
+vn2 diode, which is the noisier way to raise I2.
+
+The next pass is made once the specification stands, together with the ring's own current. Each
+switch is placed under its plate with a short drop of its own, the extracted plate load is put
+into the bank's schematic, and the ring is retuned through the vn2 diode's current instead of
+its size. Raising the ring's own current (its sinks, the latch devices and the bank scaled
+together) is also the lever for the I2 noise row and the jitter stretch row, because the sinks
+themselves set a noise floor near 2e-8 per root Hz at today's current.
