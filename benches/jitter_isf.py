@@ -23,12 +23,21 @@ the one-sided PSD
 
     S_x(f) = mean_T( h^2 S_w ) / (2 pi f)^2                         (s^2/Hz)
 
-Flicker noise. Its part K(t) / f (K in A^2) is slow against T, so within a period the current
-is sqrt(K(t)/f) times one common process: the cycle's mean of h sqrt(K) converts it,
+Flicker noise. A device's part K_d(t) / f (K_d in A^2) is slow against T, so within a period
+its current is sqrt(K_d(t)/f) times one process of its own; the devices' processes are
+independent, so their powers add after each is converted by the cycle's mean of h sqrt(K_d),
 
-    S_x(f) = ( mean_T( h sqrt(K) ) )^2 / f / (2 pi f)^2
+    S_x(f) = sum_d ( mean_T( h sqrt(K_d) ) )^2 / f / (2 pi f)^2
 
-(a symmetric ISF cancels it: the 1/f^3 corner is f_1/f (Gamma_dc / Gamma_rms)^2).
+(a symmetric ISF cancels a device's term: the 1/f^3 corner is f_1/f (Gamma_dc / Gamma_rms)^2).
+Two devices on lobes of opposite sign add; taken as one process they would cancel. sqrt(K_d)
+is the amplitude of the device's noise in the held node's current; a device's channel reaches
+its node through a current divider, one sign over the whole cycle.
+
+Means over the cycle. The bias points sit on the kicks' measured phases, so h and the noise
+share one grid; the mean is the periodic trapezoid rule on it (weights half the gaps on either
+side of each point). The grid is good only when no gap is much wider than the planned step:
+spread_check fails when one exceeds 1.5 steps.
 
 Fractional frequency noise. A relative current noise S_rel(f) (1/Hz) of I2 gives
 y = df/f = s dI2/I2 with the ring's sensitivity s, and the time error
@@ -157,16 +166,87 @@ def flicker_white(freqs, psd):
     return max(float(sw), 0.0), max(float(k), 0.0)
 
 
-def node_parts(h, sw, k):
+def device_fits(freqs, psd):
+    """(S_w, K) of each device, arrays of D, from psd (F x D: each device's share of a node's
+    noise at freqs); a device with no share (all zero) gives zeros, one with a zero among
+    positive values or a negative value fails."""
+    f, s = finite("freqs", freqs), finite("psd", psd)
+    if s.ndim != 2 or s.shape[0] != f.size or f.size < 2:
+        raise JitterError("device noise is not a frequency by device table")
+    sw, k = np.zeros(s.shape[1]), np.zeros(s.shape[1])
+    for d in range(s.shape[1]):
+        col = s[:, d]
+        if np.all(col == 0):
+            continue
+        sw[d], k[d] = flicker_white(f, col)
+    return sw, k
+
+
+def cycle_weights(phases):
+    """Weights of the periodic trapezoid rule on phases in [0, 1) (any order, sum 1)."""
+    ph = finite("phases", phases)
+    order = np.argsort(ph)
+    s = ph[order]
+    if s.size < 4 or np.any(np.diff(s) <= 0) or s[0] < 0 or s[-1] >= 1:
+        raise JitterError("phases repeat, lie outside one period or are fewer than four")
+    before = np.diff(np.concatenate([[s[-1] - 1], s]))
+    after = np.diff(np.concatenate([s, [s[0] + 1]]))
+    w = np.empty_like(s)
+    w[order] = 0.5 * (before + after)
+    return w
+
+
+def largest_gap(phases):
+    """The widest gap between neighbouring phases around the cycle, in cycles."""
+    s = np.sort(finite("phases", phases))
+    if s.size < 2 or s[0] < 0 or s[-1] >= 1:
+        raise JitterError("phases outside one period, or fewer than two")
+    return float(np.max(np.diff(np.concatenate([s, [s[0] + 1]]))))
+
+
+def spread_check(name, phases, kicks, bound=1.5):
+    """The widest gap of a node's kick phases in planned steps (1/kicks of a cycle); fails when
+    it exceeds bound."""
+    gap = largest_gap(phases) * kicks
+    if gap > bound:
+        raise JitterError(f"{name}: the kicks leave a phase gap of {gap:.2f} steps (1/{kicks} "
+                          f"of a cycle each), over {bound}: the ring's period moved between "
+                          "the period run and the kicks")
+    return gap
+
+
+def kick_schedule(t_ref, period, kicks, nodes=3, offset=None):
+    """Kick times and node index: kick k on node k % nodes at t_ref + k g period, with
+    g = 2 + 1/nodes + 1/(nodes kicks) periods, so that each node's kicks step through the cycle
+    by 1/kicks and each kick's shift is whole at the second crossing after it. t_ref is a
+    rising crossing and period the ring's measured period; offset (cycles, default half the
+    finest interleave, 1 / (2 nodes kicks)) keeps the kicks off the crossings."""
+    if not (period > 0 and kicks >= 4 and nodes >= 1):
+        raise JitterError("kick schedule needs a positive period and four or more kicks")
+    gap = 2 + 1 / nodes + 1 / (nodes * kicks)
+    off = 1 / (2 * nodes * kicks) if offset is None else offset
+    k = np.arange(nodes * kicks)
+    return t_ref + (k * gap + off) * period, k % nodes
+
+
+def node_parts(h, sw, k, weights=None):
     """White (A^2 s^2 / C^2: s^2 Hz) and flicker (s^2 Hz^2) coefficients of one node from its
-    ISF h (s/C) and its S_w (A^2/Hz), K (A^2) on the same phase grid:
-    S_x(f) = (white + flicker / f) / (2 pi f)^2."""
+    ISF h (s/C, M points), the node's white density S_w (A^2/Hz, M) and each device's flicker
+    coefficient K (A^2; M, or M x D for D devices) on the same phase grid, weighted by weights
+    (cycle_weights; default equal): S_x(f) = (white + flicker / f) / (2 pi f)^2. The devices'
+    flicker terms add as powers."""
     h, sw, k = finite("isf", h), finite("white", sw), finite("flicker", k)
-    if not h.size == sw.size == k.size:
+    if k.ndim == 1:
+        k = k[:, None]
+    if not h.size == sw.size == k.shape[0] or k.ndim != 2:
         raise JitterError("isf and noise on different grids")
     if np.any(sw < 0) or np.any(k < 0):
         raise JitterError("negative noise density")
-    return float(np.mean(h * h * sw)), float(np.mean(h * np.sqrt(k)) ** 2)
+    w = np.full(h.size, 1 / h.size) if weights is None else finite("weights", weights)
+    if w.size != h.size or abs(w.sum() - 1) > 1e-9 or np.any(w <= 0):
+        raise JitterError("cycle weights do not match the grid or do not sum to one")
+    per_device = (w * h) @ np.sqrt(k)
+    return float(np.sum(w * h * h * sw)), float(np.sum(per_device ** 2))
 
 
 def ring_psd(f, white, flicker):

@@ -269,3 +269,238 @@ def test_i2_path_garbled_noise_file_fails(bench):
     with pytest.raises(Exception) as err:
         bench.i2_path(12, text, FlatFit(), 4, 0.5, ji.grid())
     assert "finite" in str(err.value)
+
+
+# ---- kicks placed from the measured period, and their spread
+
+def kick_phases(true_period, placed_period, kicks=30):
+    """Each node's kick phases on a noiseless ring of true_period, the kicks placed from
+    placed_period after a crossing at 10 ns."""
+    tc = 10e-9 + true_period * np.arange(-2, 400)
+    times, which = ji.kick_schedule(10e-9, placed_period, kicks, 3)
+    ph, _ = ji.kick_shifts(tc, times, true_period)
+    return [ph[which == j] for j in range(3)]
+
+
+@pytest.mark.parametrize("off", [1.01, 0.99])
+def test_kicks_from_measured_period_spread_evenly_on_a_ring_1pct_off(off):
+    for phases in kick_phases(T * off, T * off):
+        assert ji.spread_check("node", phases, 30) == pytest.approx(1.0, abs=1e-6)
+        assert np.allclose(np.sort(np.diff(np.sort(phases))), 1 / 30, atol=1e-9)
+
+
+@pytest.mark.parametrize("off", [1.0025, 1.005, 1.0075])
+def test_kicks_from_nominal_period_on_a_slow_ring_fail(off):
+    # R4-2: placed from N fref on a ring 0.25 to 0.75% slow a node's kicks bunch in part of
+    # the cycle (gaps of 13 to 29 kicks)
+    with pytest.raises(ji.JitterError, match="phase gap"):
+        for phases in kick_phases(T * off, T):
+            ji.spread_check("node", phases, 30)
+
+
+def test_nodes_interleave_and_kicks_stay_off_the_crossings():
+    phases = np.concatenate(kick_phases(T, T))
+    assert np.allclose(np.sort(phases), (np.arange(90) + 0.5) / 90, atol=1e-9)
+
+
+def test_largest_gap_wraps_around_the_cycle():
+    assert ji.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert ji.largest_gap([0.3, 0.35, 0.4]) == pytest.approx(0.9)
+    with pytest.raises(ji.JitterError):
+        ji.largest_gap([0.1, 1.2])
+
+
+def test_spread_check_bound_is_one_and_a_half_kicks():
+    even = np.arange(30) / 30
+    assert ji.spread_check("node", even, 30) == pytest.approx(1.0)
+    wider = np.delete(even, 7)                     # one kick missing: a gap of two
+    with pytest.raises(ji.JitterError, match="2.00 steps"):
+        ji.spread_check("node", wider, 30)
+
+
+def test_cycle_weights_known_values():
+    w = ji.cycle_weights([0.5, 0.0, 0.25, 0.6])
+    assert np.allclose(w, [0.175, 0.325, 0.25, 0.25])
+    assert ji.cycle_weights(np.arange(30) / 30) == pytest.approx(np.full(30, 1 / 30))
+    for bad in ([0.1, 0.1, 0.2, 0.3], [0.1, 0.2, 0.3, 1.0], [0.1, 0.2, np.nan, 0.4]):
+        with pytest.raises(ji.JitterError):
+            ji.cycle_weights(bad)
+
+
+# ---- flicker device by device
+
+def test_devices_on_lobes_of_opposite_sign_add():
+    # device a is noisy only where h > 0, device b only where h < 0: each converts its own
+    # noise, (h0 sqrt(K) / pi)^2, and the two add; as one process they would cancel
+    h0, kd = 3e3, 4e-16
+    h = sine_isf(m=40, h0=h0)
+    k = np.stack([np.where(h > 1e-9, kd, 0.0), np.where(h < -1e-9, kd, 0.0)], axis=1)
+    _, flicker = ji.node_parts(h, np.zeros(h.size), k)
+    each = (np.mean(np.where(h > 0, h, 0)) * math.sqrt(kd)) ** 2
+    assert flicker == pytest.approx(2 * each, rel=1e-12)
+    assert each == pytest.approx((h0 / math.pi * 2e-8) ** 2, rel=0.01)
+    _, one = ji.node_parts(h, np.zeros(h.size), k.sum(axis=1))
+    assert one < 1e-20 * flicker
+
+
+def test_devices_on_one_lobe_are_not_counted_twice():
+    # two equal devices in parallel: twice one device's power, not four times
+    h = sine_isf(m=40, dc=1e3)
+    k1 = np.full(h.size, 1e-16)
+    _, alone = ji.node_parts(h, np.zeros(h.size), k1)
+    _, both = ji.node_parts(h, np.zeros(h.size), np.stack([k1, k1], axis=1))
+    assert both == pytest.approx(2 * alone, rel=1e-12)
+
+
+def test_node_parts_uses_the_cycle_weights():
+    # a point where h = 1 s/C, weighted 0.5, and three where h = 0
+    h = np.array([1.0, 0.0, 0.0, 0.0])
+    white, flicker = ji.node_parts(h, np.ones(4), np.ones(4), [0.5, 0.2, 0.2, 0.1])
+    assert white == pytest.approx(0.5)
+    assert flicker == pytest.approx(0.25)
+    with pytest.raises(ji.JitterError):
+        ji.node_parts(h, np.ones(4), np.ones(4), [0.5, 0.2, 0.2, 0.2])
+
+
+def test_device_fits_known_parts_and_silent_devices():
+    f = np.array([1e4, 1e5, 1e6, 1e7, 1e8])
+    s = np.stack([3e-24 + 2e-18 / f, np.zeros(5), 1e-25 + 0 * f], axis=1)
+    sw, k = ji.device_fits(f, s)
+    assert sw == pytest.approx([3e-24, 0.0, 1e-25], rel=1e-6)
+    assert k == pytest.approx([2e-18, 0.0, 0.0], abs=1e-30)
+
+
+@pytest.mark.parametrize("bad", [np.array([[1e-24, np.nan]] * 5),
+                                 np.array([[1e-24, -1e-24]] * 5),
+                                 np.ones((4, 2))])
+def test_device_fits_bad_table_fails(bad):
+    with pytest.raises(ji.JitterError):
+        ji.device_fits(np.array([1e4, 1e5, 1e6, 1e7, 1e8]), bad)
+
+
+# ---- the bench's netlist reading, device tables, I1 path and period run
+
+NETLIST = """* two levels, as the schematic; a flat one as extracted
+.subckt vco_core vdd vss vn2 vp1 en b0 b1 b2 b3 op on
+X1 vdd vss on op p1 n1 vn2 vp1 en en dly
+XC1 op c1 cap_cmim w=2u l=2u
+XW1 c1 b1 vss vss sg13_lv_nmos w=0.56u l=0.13u ng=1   ; a switch
+.ends vco_core
+.subckt dly vdd vss inp inn outp outn vn2 vp1 en enb
+XPA pa inn vdd vdd sg13_lv_pmos w=3u
++ l=0.13u ng=1
+XNA outp outn na vss sg13_lv_nmos w=0.35u l=0.13u ng=1
+.ends dly
+.subckt vtoi vdd vss vctrl ib vn2 vp1 fs
+XMN2 vn2 vn2 vss vss sg13_lv_nmos w=4.25u l=0.5u ng=1
+XMN1 vp1 vn2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+XMP1D vp1 vp1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XCD vp1 vdd cap_cmim w=2u l=2u
+.ends vtoi
+"""
+
+
+def test_ring_devices_through_the_levels(bench):
+    Path(bench.lb.NETLIST).write_text(NETLIST)
+    assert bench.ring_vectors() == ["onoise_n.xr.x1.xpa.nsg13_lv_pmos",
+                                    "onoise_n.xr.x1.xna.nsg13_lv_nmos",
+                                    "onoise_n.xr.xw1.nsg13_lv_nmos"]
+    assert bench.vp1_pair_vectors() == ["onoise_n.xvb.xmn1.nsg13_lv_nmos",
+                                        "onoise_n.xvb.xmp1d.nsg13_lv_pmos"]
+
+
+def test_netlist_without_ring_or_pair_fails(bench):
+    Path(bench.lb.NETLIST).write_text(NETLIST.replace("vco_core", "other"))
+    with pytest.raises(bench.BenchError):
+        bench.ring_vectors()
+    Path(bench.lb.NETLIST).write_text(NETLIST.replace("vp1 vn2 vss", "q vn2 vss")
+                                      .replace("XMP1D vp1 vp1", "XMP1D q q"))
+    with pytest.raises(bench.BenchError, match="vp1"):
+        bench.vp1_pair_vectors()
+
+
+def write_table(path, names, rows):
+    lines = ["frequency " + " ".join(names)]
+    lines += [" ".join(f"{x:.6e}" for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+DEVS = ["onoise_n.xr.a.nsg13_lv_nmos", "onoise_n.xr.b.nsg13_lv_pmos"]
+
+
+def test_device_table_read(bench):
+    f = [1e4, 1e5, 1e6, 1e7, 1e8]
+    rows = [[x, math.sqrt(5e-24), math.sqrt(4e-24), math.sqrt(1e-24)] for x in f]
+    write_table(bench.RUN / "dev.txt", ["onoise_spectrum", *DEVS], rows)
+    _, total, shares = bench.read_devices(bench.RUN / "dev.txt", DEVS)
+    assert np.allclose(total, 5e-24) and np.allclose(shares, [[4e-24, 1e-24]] * 5)
+
+
+@pytest.mark.parametrize("second", [0.5e-24, "nan", "x"])
+def test_device_table_short_or_garbled_fails(bench, second):
+    # devices that hold 90% of the node's noise, a NaN, a word
+    f = [1e4, 1e5, 1e6, 1e7, 1e8]
+    cell = second if isinstance(second, str) else f"{math.sqrt(second):.6e}"
+    text = "frequency onoise_spectrum " + " ".join(DEVS) + "\n" + "".join(
+        f"{x:.6e} {math.sqrt(5e-24):.6e} {math.sqrt(4e-24):.6e} {cell}\n" for x in f)
+    (bench.RUN / "dev.txt").write_text(text)
+    with pytest.raises(Exception):
+        bench.read_devices(bench.RUN / "dev.txt", DEVS)
+
+
+def test_device_table_missing_device_fails(bench):
+    f = [1e4, 1e5, 1e6, 1e7, 1e8]
+    write_table(bench.RUN / "dev.txt", ["onoise_spectrum", DEVS[0]], [[x, 1e-12, 1e-12] for x in f])
+    with pytest.raises(Exception, match="no column"):
+        bench.read_devices(bench.RUN / "dev.txt", DEVS)
+
+
+def write_vp1(run, n, a, b):
+    fr = np.logspace(math.log10(5e3), math.log10(3e7), 40)
+    write_table(run / f"nz_{n}_vp1.txt", ["onoise_spectrum", *DEVS],
+                [[x, 3 * a, a, b] for x in fr])
+
+
+def test_i1_path_known_numbers(bench):
+    # I1 10 uA with gm / I1 = 6/V; the pair's 3e-8 and 4e-8 V/rtHz (the rest of vp1's noise
+    # left out): (6 x 5e-8)^2 relative; d ln f / d vp1 = -0.36/V: sensitivity +0.06
+    write_vp1(bench.RUN, 12, 3e-8, 4e-8)
+    text = f"i1_12 = 1e-05\ni1g_12 = {1e-5 * (1 - 6 * bench.DG):.9e}\n"
+    s_rel, sens = bench.i1_path(12, text, -0.36, DEVS, ji.grid())
+    assert np.allclose(s_rel, (6 * 5e-8) ** 2, rtol=1e-5)
+    assert sens == pytest.approx(0.06, rel=1e-6)
+
+
+def test_i1_path_missing_or_wrong_way_fails(bench):
+    write_vp1(bench.RUN, 12, 3e-8, 4e-8)
+    with pytest.raises(ji.JitterError):
+        bench.i1_path(12, "i1_12 = 1e-05\n", -0.36, DEVS, ji.grid())
+    # a gate step that raises a PMOS source's current is no working source
+    with pytest.raises(bench.BenchError):
+        bench.i1_path(12, "i1_12 = 1e-05\ni1g_12 = 1.01e-05\n", -0.36, DEVS, ji.grid())
+
+
+def write_ring(path, period, cycles):
+    t = np.arange(int(cycles * 200)) * period / 200
+    s = np.sin(2 * math.pi * t / period + 0.3)
+    write_table(path, ["v(op)", "v(on)"], [[x, 0.6 + 0.6 * y, 0.6 - 0.6 * y]
+                                           for x, y in zip(t, s)])
+    path.write_text(path.read_text().replace("frequency", "time", 1))
+
+
+def test_period_run_read(bench):
+    # the ring 1% slow of 480 MHz; vp1 +-5 mV gives it 0.1% slower and faster: -0.2/V
+    n, p = 12, 1.01 / 480e6
+    write_ring(bench.RUN / f"period_{n}.txt", p, 33)
+    write_ring(bench.RUN / f"vp1p_{n}.txt", p * math.exp(0.2 * bench.DV1), 33)
+    write_ring(bench.RUN / f"vp1m_{n}.txt", p * math.exp(-0.2 * bench.DV1), 33)
+    period, t_ref, _, tc, dlnf = bench.read_period(n)
+    assert period == pytest.approx(p, rel=1e-6)
+    assert t_ref in tc and (bench.SETTLE - 0.5) / 480e6 < t_ref < (bench.SETTLE + 1.5) * p
+    assert dlnf == pytest.approx(-0.2, rel=1e-3)
+
+
+def test_period_run_too_short_fails(bench):
+    write_ring(bench.RUN / "period_12.txt", 1 / 480e6, 25)
+    with pytest.raises(bench.BenchError, match="clear cycles"):
+        bench.read_period(12)
