@@ -47,6 +47,11 @@ sensitivities, and for each source its shaped phase noise at 100 kHz, 1 MHz and 
 and its share of the jitter (ps); then rj_ps once for each of N = 8, 10, 12, and the seconds
 each step took. The spectra go to $SIGNOFF_DIR/jitter_pn.json (tools/plot_phase_noise.py).
 
+Time at tt (`signoff sim signoff/txclk.toml jitter --corner tt` on 6ea2ce8, a second bench
+beside it): 12.9 minutes, of which the fit and the RTL's codes 3.5, the period and vp1 runs
+1.2, the kicks 5.5 (270 kicks), the .noise deck 1.2 (270 runs of five frequencies with the
+per-device summary) and the loop-side sources 1.5.
+
 Kick linearity, checked once (tt, N = 12, band 4 at the lock voltage of the logic bench's tt
 fit): kicks of 1 and 2 fC gave ISFs whose rms agree within 1.2% on each node and whose points
 agree within 3 to 4% rms (design failures, Jitter).

@@ -1097,6 +1097,26 @@ bench's own ISF deck.
   the extracted netlist has xr.xb1p_c1, and ngspice ignores an `.ic` on a net it lacks, so the
   plates started at 0 V and the ring crept for microseconds. Fix (da52de7): the plates named
   as the netlist holds them (vco_sweep.ring_net), as the loop bench already did.
+- **The kicks assumed a ring at N fref; flicker was weighted as one process a node; I1's path
+  was left out (R4-2, R4-3, R4-4).** Cause: kick times came from the nominal period, while the
+  ring at the fit's lock voltage runs 0.84, 0.92 and 0.98% fast at tt for N = 8, 10 and 12
+  (3098.7, 2477.1 and 2062.9 ps), so a node's kicks stepped unevenly through the cycle and the
+  20 bias points were interpolated from phases that did not match them; a node's flicker was
+  (mean of h sqrt(K_total))^2, so devices on lobes of opposite sign cancelled; vp1's own pair
+  (XMN1, XMP1D) was not counted. Fix (6ea2ce8): a period run before the kicks measures the
+  period and gives the bias points; 30 kicks a node are placed from it and the .noise points sit
+  on the kicks' measured phases; the bench fails when a node's phases leave a gap over 1.5 kicks
+  (widest 1.14, 1.21 and 1.25 kicks at tt); flicker is summed device by device from ngspice's
+  per-device summary of the same .noise runs; I1's path is a source of its own (relative noise
+  2.76e-7 to 2.84e-7 per root Hz at 1 MHz, sensitivity 0.060 to 0.065 from vp1 stepped +-5 mV).
+  Effect at tt, the same netlist (`signoff sim signoff/txclk.toml jitter --corner tt` on 877b110
+  and on 6ea2ce8, run side by side): rj_ps 14.65, 12.75, 12.52 before and 15.39, 13.39, 13.27
+  after for N = 8, 10, 12. The ring's flicker share rose from 4.07, 3.15, 3.67 to 5.13, 4.25,
+  4.85 ps; taken as one process a node on the new grid it is 3.63, 3.01, 3.62 ps, so the
+  per-device sum raises it 34 to 41% on the same grid. I1's path adds 3.43, 2.91, 2.97 ps; the
+  I2 path (13.29, 11.59, 11.21 ps) and the ring's white share (3.98, 3.63, 3.69 ps) barely
+  moved. The row stays missed at N = 8. The bench took 12.9 minutes at tt (9.5 before), with the
+  kicks 5.5 and the .noise deck 1.2 of it.
 
 ## Jitter sources
 
