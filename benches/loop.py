@@ -22,6 +22,11 @@ FC_TARGET = 1.25e6          # crossover, architecture: Budgets, bandwidth (DR-1)
 RATIO_BITS = {8: (0, 0), 10: (1, 0), 12: (0, 1)}   # (r0, r1): r1 r0 = 00, 01, 10
 
 
+# the whole deck's vectors that the locked and acquiring runs write out
+WAVE = ["v(clk_p)", "v(clk_n)", "v(vctrl)", "i(vdd)", "v(refo)", "v(fb)", "v(xt.xpfd.ckr)",
+        "v(xt.xpfd.ckf)"]
+
+
 class BenchError(Exception):
     pass
 
@@ -211,10 +216,11 @@ def bank_ic(code, vco="xt.xvco"):
 
 
 def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None, reltol=3e-3,
-             running_bank=False, steps=50):
+             running_bank=False, steps=50, keep=None):
     """The whole deck; `ref`, lines that drive ref_in, replaces the reference stimulus;
     running_bank starts the band bank's open plates at their running level (bank_ic); the
-    maximum step is 1 / `steps` of the ring's cycle at the target."""
+    maximum step is 1 / `steps` of the ring's cycle at the target; `keep`, the vectors that
+    the run keeps (all by default)."""
     b = band_bits(code)
     t = [(trim >> k) & 1 for k in range(3)]
     r0, r1 = RATIO_BITS[ratio]
@@ -242,6 +248,9 @@ def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None, reltol=3e-
         # tt, N = 12). It saves little: 93% of a run is device evaluation
         f".option method=trap reltol={reltol:g} klu",
         ".control",
+        # keep only the vectors read: the solution is the same, the run stores a few columns
+        # instead of every node and device current
+        *([f"save {' '.join(keep)}"] if keep else []),
         f"tran {tstep:.4g} {t_stop:.6g} 0 {tstep:.4g}",
         *save,
         "quit", ".endc"])

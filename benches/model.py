@@ -712,10 +712,9 @@ def bench_loop():
     wave = RUN / "loop_wave.txt"
     deck = lb.top_deck(band, trim, ratio, v0, td=td, t_en=t_en, t_stop=t_stop,
                        ref=ref_pwl(td, t_step, STEP, t_stop), reltol=RELTOL, running_bank=True,
-                       steps=STEPS,
+                       steps=STEPS, keep=lb.WAVE,
                        save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                             f"wrdata {wave} v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)"
-                             " v(xt.xpfd.ckr) v(xt.xpfd.ckf)"])
+                             f"wrdata {wave} {' '.join(lb.WAVE)}"])
     lb.ngspice("loop", deck)
     cols = loopmeas.read_wrdata(wave)
     t = cols["_scale"]

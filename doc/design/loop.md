@@ -379,6 +379,25 @@ Rows locked, correction, model_agreement and loop_gain are met at all 15 points.
 corner holds the highest locked figures (70 to 95 ppm), within the step's remaining error of
 the limit at N = 8; a 200-step run there was not made.
 
+## Vectors kept by the long runs
+
+The loop bench's locked run and the acquire bench's acquiring run keep only the eight vectors
+they write out (`save` before `tran`), where ngspice kept every node and device current in
+memory. The solution is unchanged: at tt, N = 12 (`signoff sim signoff/txclk.toml loop
+--corner tt --at ratio=12`, one run on a clean copy of 877b110 and one on the change, side by
+side on the shared machine) loop_wave.txt was byte for byte the same and every printed figure
+equal: band 3, trim 1, v0 0.5505, free0_ppm 2162.5, free1_ppm -12.5, fc_mhz 1.4667, bw_mhz
+2.2523, start_phase_ps 0.1, freq_error_ppm 29.842, spur_dbc -74.12, power_mw 2.051,
+step_left_pct -5.26, step_error_pct 2.36, loop_gain 1.0017, loop_gain_err_pct 0.17.
+
+| run | locked run | whole bench | ngspice's memory, locked run |
+|---|---|---|---|
+| 877b110 | 12 min 20 s | 17 min 17 s | 1.3 GB near its end |
+| vectors kept | 12 min 3 s | 17 min 3 s | 79 MB |
+
+The time saved is about 2% on a lightly loaded machine. The memory is the larger gain: the
+whole run starts three acquire and five loop runs together, each holding over 1 GB before.
+
 ## Started-locked run: evidence for its length and start
 
 Moved from the header of benches/loop.py, as written when that script was the loop bench; the loop bench is now benches/model.py loop.
