@@ -396,6 +396,35 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   120 allowed: rows 81 minutes (620.3 run-minutes; jitter 65.4, loop 269.7 with one point
   voided, acquire 89.5), faults 14.5; the extracted ring cost no time (loop at tt, N = 12,
   21.4 minutes against 21.5 on the schematic).
+  Fourth attempt (on 877b110, for the issue's 450 run-minutes and 75 minutes; the jitter
+  bench's repairs will take about 15 minutes a corner):
+  1. Fewer steps a ring cycle or a shorter locked run in the loop bench: not tried again. The
+     run at 50 steps is recorded above (model, "Rows locked, model_agreement and loop_gain"):
+     at tt, N = 12 locked read 3.06 against 10.32 ppm and spur -43.07 against -65.08 dBc, and
+     200 steps moved locked from 41.90 to 17.00 ppm at tt, N = 8, so no other step keeps the
+     printed figures; the locked row's text fixes the 10 held and 30 corrected periods.
+  2. The locked and acquiring runs keep only the eight vectors they write out. At tt, N = 12
+     (`signoff sim signoff/txclk.toml loop --corner tt --at ratio=12`, a clean copy of 877b110
+     and the change side by side) the waveform file was byte for byte the same and every figure
+     equal (freq_error_ppm 29.842, step_left_pct -5.26, step_error_pct 2.36, spur_dbc -74.12,
+     power_mw 2.051, loop_gain_err_pct 0.17); the locked run took 12 min 3 s against 12 min
+     20 s (the bench 17.1 against 17.3 minutes) and 79 MB against 1.3 GB. About 2%: the time is
+     in device evaluation, as attempt 2 found.
+  3. The four longest planted faults (pfd_no_reset_delay on the pfd bench, 13.0 minutes over
+     the corners in the run of 31c59bb; omux_no_dead_clear on mux, 11.7; band_bits_swapped and
+     i2_from_cgm on vco, 10.3 each) run their row at one point through tests/faults/one_point.py:
+     band_order at tt, -40 C (clean 2.986%, patched -25.554%), range_low at ff, 125 C (285.2
+     against 310.68 MHz), mux_phase at tt, N = 10 (49.105 against 0%), dead_zone at tt (0 ps
+     both, still a listed miss). Each run took 0.5 to 1.7 minutes by hand; the longest faults
+     left are the three on the logic bench (4.9 minutes each), so the faults' tail falls from
+     about 14.5 to about 5 to 6 minutes.
+  Estimate for the next whole run: rows about 625 run-minutes (loop about 265, jitter about 75
+  with its repairs), 80 to 82 minutes over 8 cores, and about 88 to 90 minutes in all, over
+  the 75 and within the 120. The 450 run-minutes is not reached: the 15 loop runs (about 17
+  minutes each, 12 of them the locked run), the 3 acquire runs and the 15 settle runs hold 445
+  run-minutes, and every one of their steps and lengths sets a printed figure. Still open:
+  one fit a corner shared by that corner's runs, which the sign-off configuration does not
+  allow.
 - **Three planted faults did not apply in the CI run after the inline reasons were added
   (div456_ratio_decode, i2_from_cgm, pfd_no_reset_delay: "1 out of 1 hunk FAILED").** Cause:
   each patch carries the netlist's lines as context, and the commit that put a reason beside
