@@ -12,7 +12,8 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import loopmeas  # noqa: E402
-from loop import FREF, RATIO_BITS, RUN, VDD, BenchError, align, env, ngspice, top_deck  # noqa: E402
+from loop import (FREF, RATIO_BITS, RUN, VDD, WAVE, BenchError, align, env, ngspice,  # noqa: E402
+                  top_deck)
 
 MID = 0.48                  # mid preset, fraction of vdd (architecture, Frequency and control plan)
 P_RUN = 160                 # reference periods from the first compared edge (4 us)
@@ -122,10 +123,9 @@ def main():
     # acquire: P_RUN reference periods from the first compared edge
     t_stop = math.ceil((t_ckr + P_RUN / FREF + 1e-9) / 0.1e-9) * 0.1e-9
     wave = RUN / "acquire_wave.txt"
-    deck = top_deck(code, trim, ratio, vmid, td=td, t_en=t_en, t_stop=t_stop,
+    deck = top_deck(code, trim, ratio, vmid, td=td, t_en=t_en, t_stop=t_stop, keep=WAVE,
                     save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                          f"wrdata {wave} v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)"
-                          " v(xt.xpfd.ckr) v(xt.xpfd.ckf)"])
+                          f"wrdata {wave} {' '.join(WAVE)}"])
     ngspice("acquire", deck)
     res = loopmeas.measure(wave, ratio=ratio, fref=FREF, vdd=VDD, periods=N_WINDOW)
     cols = loopmeas.read_wrdata(wave)

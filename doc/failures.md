@@ -408,8 +408,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
      and the change side by side) the waveform file was byte for byte the same and every figure
      equal (freq_error_ppm 29.842, step_left_pct -5.26, step_error_pct 2.36, spur_dbc -74.12,
      power_mw 2.051, loop_gain_err_pct 0.17); the locked run took 12 min 3 s against 12 min
-     20 s (the bench 17.1 against 17.3 minutes) and 79 MB against 1.3 GB. About 2%: the time is
-     in device evaluation, as attempt 2 found.
+     20 s (the bench 17.1 against 17.3 minutes) and 79 MB against 1.3 GB; acquire at tt, N = 8
+     the same (waveform equal, freq_error_ppm 48.460, 21 min 7 s against 21 min 18 s). 1 to
+     2%: the time is in device evaluation, as attempt 2 found.
   3. The four longest planted faults (pfd_no_reset_delay on the pfd bench, 13.0 minutes over
      the corners in the run of 31c59bb; omux_no_dead_clear on mux, 11.7; band_bits_swapped and
      i2_from_cgm on vco, 10.3 each) run their row at one point through tests/faults/one_point.py:

@@ -395,7 +395,14 @@ step_left_pct -5.26, step_error_pct 2.36, loop_gain 1.0017, loop_gain_err_pct 0.
 | 877b110 | 12 min 20 s | 17 min 17 s | 1.3 GB near its end |
 | vectors kept | 12 min 3 s | 17 min 3 s | 79 MB |
 
-The time saved is about 2% on a lightly loaded machine. The memory is the larger gain: the
+The acquire bench at tt, N = 8 (the same command with `acquire --at ratio=8`, both side by
+side on 877b110 and the change) gave the same acquire_wave.txt byte for byte and equal
+figures: band 8, trim 0, v0 0.5081, start_phase_ps 6238.2, locked_phase_ps -27.5, settled_ps
+24.9, lock_us 2.6000, vctrl_end 0.5080, freq_error_ppm 48.460. Its acquiring run took 21 min
+7 s against 21 min 18 s (the bench 23 min 39 s against 23 min 49 s), with 79 MB against
+1.16 GB at 15 minutes.
+
+The time saved is 1 to 2% on a lightly loaded machine. The memory is the larger gain: the
 whole run starts three acquire and five loop runs together, each holding over 1 GB before.
 
 ## Started-locked run: evidence for its length and start
