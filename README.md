@@ -209,8 +209,7 @@ minutes against 21.5 on the schematic, and the three acquire runs 89.5 run-minut
   z-domain loop model.
 - `signoff/` the sign-off configurations (the loop's, and vco_core's as drawn), the locked
   limits and the pending list.
-- `tests/` unit tests; `tests/faults/` the planted faults (patches) and the short test that
-  four of them run (one_point.py); `tests/cases/` test inputs, among them the model fits that
-  the logic bench uses.
+- `tests/` unit tests; `tests/faults/` the planted faults (patches); `tests/cases/` test inputs,
+  among them the model fits that the logic bench uses.
 - `tools/` plot and table generators; `doc/` the datasheet, the review table
   (`doc/design_review.rst`), the design failures, the design notes and plots.

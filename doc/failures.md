@@ -411,17 +411,13 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
      20 s (the bench 17.1 against 17.3 minutes) and 79 MB against 1.3 GB; acquire at tt, N = 8
      the same (waveform equal, freq_error_ppm 48.460, 21 min 7 s against 21 min 18 s). 1 to
      2%: the time is in device evaluation, as attempt 2 found.
-  3. The four longest planted faults (pfd_no_reset_delay on the pfd bench, 13.0 minutes over
-     the corners in the run of 31c59bb; omux_no_dead_clear on mux, 11.7; band_bits_swapped and
-     i2_from_cgm on vco, 10.3 each) run their row at one point through tests/faults/one_point.py:
-     band_order at tt, -40 C (clean 2.986%, patched -25.554%), range_low at ff, 125 C (285.2
-     against 310.68 MHz), mux_phase at tt, N = 10 (49.105 against 0%), dead_zone at tt (0 ps
-     both, still a listed miss). Each run took 0.5 to 1.7 minutes by hand; the longest faults
-     left are the three on the logic bench (4.9 minutes each), so the faults' tail falls from
-     about 14.5 to about 5 to 6 minutes.
+  3. The four longest planted faults were put on a script that ran `signoff sim` at one point
+     and read signoff's printed verdict of one row (about 14.5 to about 5 to 6 minutes of
+     tail). Dropped before it landed: the script wrapped signoff's own check, which the project
+     does not do; the faults rerun their rows at every corner as before.
   Estimate for the next whole run: rows about 625 run-minutes (loop about 265, jitter about 75
-  with its repairs), 80 to 82 minutes over 8 cores, and about 88 to 90 minutes in all, over
-  the 75 and within the 120. The 450 run-minutes is not reached: the 15 loop runs (about 17
+  with its repairs), 80 to 82 minutes over 8 cores, and with the faults' tail of about 14.5
+  minutes about 97 minutes in all, over the 75 and within the 120. The 450 run-minutes is not reached: the 15 loop runs (about 17
   minutes each, 12 of them the locked run), the 3 acquire runs and the 15 settle runs hold 445
   run-minutes, and every one of their steps and lengths sets a printed figure. Still open:
   one fit a corner shared by that corner's runs, which the sign-off configuration does not
