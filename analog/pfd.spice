@@ -1,5 +1,5 @@
-* lagoon-txclk pfd: reference buffer and three-state phase-frequency detector
-.subckt pfd vdd vss ref fb en up upb dn dnb refo
+* lagoon-txclk pfd: reference buffer, three-state phase-frequency detector and the pump's dn cut
+.subckt pfd vdd vss ref fb en dlim up upb dnp dnpb dn refo
 * input squaring, ref side
 XMr1n r1 ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; small: light load on the source, low crowbar
 XMr1p r1 ref vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1  ; 2x XMr1n for equal rise and fall
@@ -30,10 +30,10 @@ XMf4p ckf f3 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  ; matched to XMr4p
 xffu vdd vss ckr rst enb nu pfd_ff
 xffd vdd vss ckf rst enb nd pfd_ff
 * outputs
-xoutu vdd vss nu up upb pfd_out k=1  ; k = 1: up/upb drive the pump's 8 um PMOS pair (est. 20 fF)
-xoutd vdd vss nd dn dnb pfd_out k=0.8  ; k = 0.8: where the up and dn pulses came out equal into the pump
-XMdmn vss nd vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1  ; XMin's 0.2u that k = 0.8 takes off nd
-XMdmp vdd nd vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1  ; XMip's 0.4u that k = 0.8 takes off nd
+xoutu vdd vss nu up upb vss vdd pfd_out k=1  ; k = 1: up/upb drive the pump's 8 um PMOS pair (est. 20 fF); never cut
+xoutd vdd vss nd dnp dnpb cut cutb pfd_out k=0.8  ; k = 0.8: where the up and dn pulses came out equal into the pump
+XMdmn dn nd vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1  ; XMin's 0.2u that k = 0.8 takes off nd: the logic's ungated dn
+XMdmp dn nd vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1  ; XMip's 0.4u that k = 0.8 takes off nd
 * reset NOR
 XMa1p a1 nu vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1  ; 3u series PMOS: the NOR's rise is in the reset loop
 XMa2p andr nd a1 vdd sg13_lv_pmos w=3.0u l=0.13u ng=1  ; equal to XMa1p (series pair)
@@ -46,6 +46,23 @@ XMd2p rst d1 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  ; 2x XMd2n for equal rise
 * enable
 XMe1n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; small: en is a static level; enb drives four gates
 XMe1p enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; 2x XMe1n
+* dn cut: dk charges from dn's set through XRk, and the pump's dn ends when it crosses
+XMkd vss nu vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1  ; dummy of XMkn: equal flop loads
+XMkn dk nd vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1  ; empties XCk at once when dn resets
+XRk dn dk vss rppd w=1u l=38.5u b=0  ; 10 kohm, the filter's segment: with XCk sets the cut length
+XCk dk vss cap_cmim w=10u l=10u  ; 150 fF: cut 2.6 ns at tt (limit 4 at ss)
+XMxn dkb dk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; senses dk; crowbar only while dk ramps
+XMxp dkb dk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; 2x XMxn
+XMln dlimb dlim vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; dlim is a static level
+XMlp dlimb dlim vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; 2x XMln
+XMg1p g1 dkb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1  ; series pair: cut only with dlim high and dk past its threshold
+XMg2p cutx dlimb g1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1  ; equal to XMg1p
+XMg1n cutx dkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; releases the cut when dk empties
+XMg2n cutx dlimb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; equal to XMg1n
+XMbn1 cutb cutx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; drives XMtn and XMtc in xoutd
+XMbp1 cutb cutx vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1  ; 2x XMbn1
+XMbn2 cut cutb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  ; drives XMtp, XMis and XMic in xoutd (5 um of gate)
+XMbp2 cut cutb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  ; 2x XMbn2
 * wire estimates
 cw_rst rst vss 5f  ; est. 25 um of reset wire to both flops
 cw_ckr ckr vss 2f  ; wire estimate, ckr to the ref flop's clock gates
@@ -73,11 +90,15 @@ XM6n n nk vss vss sg13_lv_nmos w=0.15u l=1u ng=1  ; weak: set and reset overdriv
 XM6p n nk vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1  ; weak, as XM6n
 .ends pfd_ff
 
-.subckt pfd_out vdd vss n o ob k=1
-XMtn t vdd n vss sg13_lv_nmos w={0.75u*k} l=0.13u ng=1  ; 0.75 of XMin: at equal width o ran 18 ps ahead of ob
-XMtp t vss n vdd sg13_lv_pmos w={1.5u*k} l=0.13u ng=1  ; 0.75 of XMip, as XMtn
+.subckt pfd_out vdd vss n o ob cut cutb k=1
+* cut high turns the pass gate off and holds o low and ob high; the flop's n is left alone
+XMtn t cutb n vss sg13_lv_nmos w={0.75u*k} l=0.13u ng=1  ; 0.75 of XMin: at equal width o ran 18 ps ahead of ob
+XMtp t cut n vdd sg13_lv_pmos w={1.5u*k} l=0.13u ng=1  ; 0.75 of XMip, as XMtn
+XMtc t cutb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; holds t high while cut: minimum, one drain on t
 XMin i n vss vss sg13_lv_nmos w={1.0u*k} l=0.13u ng=1  ; first inverter of ob's path (1.0u at k = 1)
-XMip i n vdd vdd sg13_lv_pmos w={2.0u*k} l=0.13u ng=1  ; 2x XMin for equal rise and fall
+XMip i n is vdd sg13_lv_pmos w={2.0u*k} l=0.13u ng=1  ; 2x XMin for equal rise and fall
+XMis is cut vdd vdd sg13_lv_pmos w={12.0u*k} l=0.13u ng=1  ; series switch, off while cut: 6x XMip (at 2x the gain near lock rose 1.5 points more)
+XMic i cut vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; holds i low while cut: minimum, one drain on i
 XMon o t vss vss sg13_lv_nmos w={2.0u*k} l=0.13u ng=1  ; drives the pump's switch gate (est. 20 fF at k = 1)
 XMop o t vdd vdd sg13_lv_pmos w={4.0u*k} l=0.13u ng=1  ; 2x XMon for equal rise and fall
 XMbn ob i vss vss sg13_lv_nmos w={2.0u*k} l=0.13u ng=1  ; matched to XMon so o and ob cross together

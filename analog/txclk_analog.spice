@@ -2,8 +2,10 @@
 * it holds no devices of its own and is never listed as a cell: benches .include it after
 * the cells.
 *
-* Ports as the architecture gives them, with one more at the end: fs, vtoi's fast-settle
-* input, driven by the sequencer during BIAS_WAIT (second design review, case 1).
+* Ports as the architecture gives them, with two more at the end: fs, vtoi's fast-settle
+* input, driven by the sequencer during BIAS_WAIT (second design review, case 1), and dlim, the
+* pfd's dn cut, high in LOCKED and HOLDOVER (design review R4-7). dn is the pfd's ungated dn,
+* which the logic reads; the pump gets the cut one (dnp, dnpb).
 *
 * Wiring (architecture, Block diagram):
 *   ref_in -> pfd (ref buffer, refo) ; fb from div456 ; up/dn -> cp -> vctrl <- lf
@@ -11,7 +13,7 @@
 *   op -> div2 -> div456 -> fb ; on -> an identical div2 as the equal dummy (DR-10)
 *   bias: ib_vtoi -> vtoi, ib_out -> obuf ; ib_cp is a spare sink (cp makes Iu from vr)
 .subckt txclk_analog vdd vss ref_in clk_p clk_n refo fb up dn b0 b1 b2 b3 t0 t1 t2 r0 r1
-+ pfd_en plo pmid phi bypass pll_dead ref_dead sel_pll rstb bias_en vco_en vctrl fs
++ pfd_en plo pmid phi bypass pll_dead ref_dead sel_pll rstb bias_en vco_en vctrl fs dlim
 xbias  vdd vss bias_en ib_cp ib_vtoi ib_out bias
 xvtoi  vdd vss vctrl ib_vtoi vn2 vp1 fs vtoi
 xvco   vdd vss vn2 vp1 vco_en b0 b1 b2 b3 op on vco_core
@@ -19,8 +21,8 @@ xdiv2  vdd vss op ck2 div2
 * the equal dummy on on: same input load as xdiv2 on op, its output goes nowhere
 xdiv2d vdd vss on ck2d div2
 xdiv   vdd vss ck2 r0 r1 fb div456
-xpfd   vdd vss ref_in fb pfd_en up upb dn dnb refo pfd
-xcp    vdd vss up upb dn dnb vr t0 t1 t2 vctrl cp
+xpfd   vdd vss ref_in fb pfd_en dlim up upb dnp dnpb dn refo pfd
+xcp    vdd vss up upb dnp dnpb vr t0 t1 t2 vctrl cp
 xlf    vdd vss vctrl plo pmid phi vr lf
 xobuf  vdd vss op on ib_out pllck obuf
 xomux  vdd vss pllck refo bypass pll_dead ref_dead rstb muxo sel_pll omux

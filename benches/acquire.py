@@ -122,7 +122,7 @@ def main():
     # acquire: P_RUN reference periods from the first compared edge
     t_stop = math.ceil((t_ckr + P_RUN / FREF + 1e-9) / 0.1e-9) * 0.1e-9
     wave = RUN / "acquire_wave.txt"
-    deck = top_deck(code, trim, ratio, vmid, td=td, t_en=t_en, t_stop=t_stop,
+    deck = top_deck(code, trim, ratio, vmid, td=td, t_en=t_en, t_stop=t_stop, dlim=0,
                     save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                           f"wrdata {wave} v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)"
                           " v(xt.xpfd.ckr) v(xt.xpfd.ckf)"])

@@ -248,7 +248,7 @@ def ref_stages():
         Stage("up set", "xpfd.nu",
               devs("xpfd.xffu", "xm2n:n", "xm3n:n", "xm4p:p", "xm6n:n", "xm6p:p"),
               {"xpfd.ckr": "sw", **nk}, "fall", pump=True),
-        Stage("up i", "xpfd.xoutu.i", devs("xpfd.xoutu", "xmin:n", "xmip:p"),
+        Stage("up i", "xpfd.xoutu.i", devs("xpfd.xoutu", "xmin:n", "xmip:p", "xmis:p"),
               {"xpfd.nu": "sw", **nk}, "rise", pump=True),
         Stage("upb", "upb", devs("xpfd.xoutu", "xmbn:n", "xmbp:p"),
               {"xpfd.xoutu.i": "sw", **nk}, "fall", pump=True),
@@ -269,7 +269,7 @@ def fb_stages():
               {"xpfd.ckf": "sw", **nk}, "fall", pump=True),
         Stage("dn t", "xpfd.xoutd.t", devs("xpfd.xoutd", "xmtn:n", "xmtp:p"),
               {"xpfd.nd": "sw", **nk}, "fall", pump=True),
-        Stage("dn", "dn", devs("xpfd.xoutd", "xmon:n", "xmop:p"),
+        Stage("dn", "dnp", devs("xpfd.xoutd", "xmon:n", "xmop:p"),
               {"xpfd.xoutd.t": "sw", **nk}, "rise", pump=True),
     ]
 
@@ -363,12 +363,13 @@ def circuit(vdd, ratio, v0, parts=("pfd", "cp", "div", "out")):
     r0, r1 = {8: (0, 0), 10: (1, 0), 12: (0, 1)}[ratio]
     lines = ["vdd vdd 0 {vdd}"]
     if "pfd" in parts:
-        lines += [f"ven en 0 {vdd}", "xpfd vdd 0 ref_in fb en up upb dn dnb refo pfd",
+        lines += [f"ven en 0 {vdd}", f"vdlim dlim 0 {vdd}",
+                  "xpfd vdd 0 ref_in fb en dlim up upb dnp dnpb dn refo pfd",
                   "crefo refo 0 50f"]
     if "cp" in parts:
         lines += ["vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vpl pl 0 0",
                   f"vvc vctrl 0 {v0:.6f}", f"vlf lfv 0 {v0:.6f}",
-                  "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
+                  "xcp vdd 0 up upb dnp dnpb vr t0 t1 t2 vctrl cp",
                   "xlf vdd 0 lfv pl pl pl vr lf"]
     if "div" in parts:
         lines += [f"vr0 r0 0 {vdd * r0}", f"vr1 r1 0 {vdd * r1}",

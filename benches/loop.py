@@ -211,8 +211,9 @@ def bank_ic(code, vco="xt.xvco"):
 
 
 def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None, reltol=3e-3,
-             running_bank=False, steps=50):
-    """The whole deck; `ref`, lines that drive ref_in, replaces the reference stimulus;
+             running_bank=False, steps=50, dlim=1):
+    """The whole deck; `ref`, lines that drive ref_in, replaces the reference stimulus; dlim
+    arms the pfd's dn cut (high in LOCKED and HOLDOVER, low while acquiring);
     running_bank starts the band bank's open plates at their running level (bank_ic); the
     maximum step is 1 / `steps` of the ring's cycle at the target."""
     b = band_bits(code)
@@ -223,14 +224,14 @@ def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None, reltol=3e-
         "vdd vdd 0 {vdd}",
         *(ref or [f"xref ref_in 0 txclk_ref td={td:.6g}"]),
         "xt vdd 0 ref_in clk_p clk_n refo fb up dn b0 b1 b2 b3 t0 t1 t2 r0 r1 pfd_en plo pmid phi"
-        " bypass pll_dead ref_dead sel_pll rstb bias_en vco_en vctrl fs txclk_analog",
+        " bypass pll_dead ref_dead sel_pll rstb bias_en vco_en vctrl fs dlim txclk_analog",
         "xlp clk_p 0 txclk_load", "xln clk_n 0 txclk_load",
         *(logic(f"b{k}", b[k]) for k in range(4)),
         *(logic(f"t{k}", t[k]) for k in range(3)),
         logic("r0", r0), logic("r1", r1),
         logic("plo", 0), logic("pmid", 0), logic("phi", 0),
         logic("bypass", 0), logic("pll_dead", 0), logic("ref_dead", 0), logic("fs", 0),
-        logic("bias_en", 1),
+        logic("bias_en", 1), logic("dlim", dlim),
         "vrstb rstb 0 pwl(0 0 2n 0 2.1n {vdd})",
         "vvco_en vco_en 0 pwl(0 0 0.5n 0 0.6n {vdd})",
         f"vpfd_en pfd_en 0 pwl(0 0 {t_en:.6g} 0 {t_en + 0.1e-9:.6g} {{vdd}})",

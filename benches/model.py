@@ -309,8 +309,8 @@ def pfd_charge():
         if off == 0:
             runs += [f"meas tran tur when v(up)={VDD / 2} rise=1",
                      f"meas tran tuf when v(up)={VDD / 2} fall=1",
-                     f"meas tran tdr when v(dn)={VDD / 2} rise=1",
-                     f"meas tran tdf when v(dn)={VDD / 2} fall=1",
+                     f"meas tran tdr when v(dnp)={VDD / 2} rise=1",
+                     f"meas tran tdf when v(dnp)={VDD / 2} fall=1",
                      "let wup = tuf - tur", "let wdn = tdf - tdr",
                      "echo \"wup = $&wup\"", "echo \"wdn = $&wdn\""]
     t = [(PFD_TRIM >> j) & 1 for j in range(3)]
@@ -322,8 +322,8 @@ def pfd_charge():
         f"vhold vctrl 0 {vm:.4f}",
         "xref ref 0 txclk_ref td=2n",
         "vfbs fbs 0 pulse(0 {vdd} 2n 1.25n 1.25n 11.25n 25n)", "rfbs fbs fb 200",
-        "xpfd vdd 0 ref fb en up upb dn dnb refo pfd", "crefo refo 0 50f",
-        "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
+        "vdlim dlim 0 0", "xpfd vdd 0 ref fb en dlim up upb dnp dnpb dn refo pfd",
+        "crefo refo 0 50f", "xcp vdd 0 up upb dnp dnpb vr t0 t1 t2 vctrl cp",
         ".option method=trap reltol=1e-5 abstol=1e-14 chgtol=1e-18",
         ".control", *runs, "quit", ".endc"])
     text = lb.ngspice("pfd", body)
@@ -334,6 +334,42 @@ def pfd_charge():
     q = np.array(lb.values(text, [f"pq{k}" for k in range(n)]))
     wup, wdn = lb.values(text, ["wup", "wdn"])
     return dt0, dt, q, wup, wdn
+
+
+CUT_LEAD = 15e-9            # the cut run: fb's edges this far ahead of the reference's
+
+
+def pfd_cut(i_dn):
+    """The pump's dn length with dlim high, as charge: PFD and pump (trim PFD_TRIM) into the
+    held mid preset, fb's edges CUT_LEAD ahead of the reference's; the charge of the second dn
+    pulse alone (from 1 ns before its fb edge to 1 ns before the reference edge that resets it)
+    over the pump's dn current. None where the pump's dn is still high 1 ns before that edge
+    (no cut)."""
+    vm = 0.48 * VDD
+    t = [(PFD_TRIM >> j) & 1 for j in range(3)]
+    t_fb = 27e-9                # second fb edge; the first is at 2 ns
+    a, b = t_fb - 1e-9, t_fb + CUT_LEAD - 1e-9
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})", "vr vr 0 {0.085*vdd}",
+        *(lb.logic(f"t{j}", t[j]) for j in range(3)), lb.logic("dlim", 1),
+        f"vhold vctrl 0 {vm:.4f}",
+        f"xref ref 0 txclk_ref td={2e-9 + CUT_LEAD:.4g}",
+        "vfbs fbs 0 pulse(0 {vdd} 2n 1.25n 1.25n 11.25n 25n)", "rfbs fbs fb 200",
+        "xpfd vdd 0 ref fb en dlim up upb dnp dnpb dn refo pfd", "crefo refo 0 50f",
+        "xcp vdd 0 up upb dnp dnpb vr t0 t1 t2 vctrl cp",
+        ".option method=trap reltol=1e-4",
+        ".control", f"tran 10p {b + 3e-9:.4g}",
+        f"meas tran qcut integ i(vhold) from={a:.4g} to={b:.4g}",
+        f"meas tran dnp_end find v(dnp) at={b:.4g}",
+        "echo \"qcut = $&qcut\"", "echo \"dnp_end = $&dnp_end\"", "quit", ".endc"])
+    qcut, dnp_end = lb.values(lb.ngspice("pfd_cut", body), ["qcut", "dnp_end"])
+    if dnp_end > VDD / 2:
+        return None
+    # dn draws the pump's current out of vctrl, which vhold gives
+    cut = -qcut / i_dn
+    if not 0 < cut < CUT_LEAD:
+        raise BenchError(f"PFD dn cut: charge {qcut:.4g} C gives {cut:.4g} s")
+    return cut
 
 
 def detector_check(dt0, dts, q, i_up, i_dn, reset):
@@ -465,7 +501,8 @@ def measure(tag, pick, more=None, ratios=RATIOS, detector=True):
     if detector:
         detector_check(dt0, dts, q, up[PFD_TRIM], dn[PFD_TRIM], max(wup, wdn))
         data.update({"pfd_trim": PFD_TRIM, "pfd_zero_s": dt0, "pfd_dt": [float(x) for x in dts],
-                     "pfd_q": [float(x) for x in q], "reset_s": max(wup, wdn)})
+                     "pfd_q": [float(x) for x in q], "reset_s": max(wup, wdn),
+                     "dn_cut_s": pfd_cut(dn[PFD_TRIM])})
     return data
 
 
@@ -549,7 +586,7 @@ def rtl_codes(fit_path, n, mode, tag):
         raise BenchError(f"tb/lock_run.py failed at N = {n} ({last[0] if last else 'no message'})"
                          f": see {out}/stderr.txt")
     found, close = read_lock_run(text)
-    wanted = ["lock_us", "relock_us"] if mode == "lock" else []
+    wanted = ["lock_us", "relock_us", "missing_pulse_pct", "holdover_pct"] if mode == "lock" else []
     missing = [name for name in wanted if not math.isfinite(found.get(name, math.nan))]
     if missing:
         raise BenchError(f"tb/lock_run.py gave no {', '.join(missing)} at N = {n}")
@@ -558,7 +595,8 @@ def rtl_codes(fit_path, n, mode, tag):
     return found, close, lines
 
 
-def print_codes(lines, close, prefix="", skip=("band", "trim", "lock_us", "relock_us", "vctrl")):
+def print_codes(lines, close, prefix="", skip=("band", "trim", "lock_us", "relock_us", "vctrl",
+                                               "missing_pulse_pct", "holdover_pct")):
     """The RTL run's lines on the bench's stdout; the names the bench prints itself skipped."""
     for line in lines:
         name = line.split("=")[0].strip()
@@ -585,10 +623,14 @@ def bench_model():
             raise BenchError(f"N = {n}: the RTL chose band {band}, measured at mid only")
         lin = analysis.Linear(fit, n, band, trim)
         rows[n] = (band, trim, lin.bandwidth(), lin.peaking_db(), lin.crossover(),
-                   lin.phase_margin(), found["lock_us"], found["relock_us"])
+                   lin.phase_margin(), found["lock_us"], found["relock_us"],
+                   found["missing_pulse_pct"], found["holdover_pct"])
+    cut = fit.dn_cut_s
+    print("# dn cut: the pfd gave none" if cut is None else f"dn_cut_ns = {cut * 1e9:.4f}")
     for name, k, fmt in (("band", 0, "d"), ("trim", 1, "d"), ("bw_mhz", 2, ".4f"),
                          ("peaking_db", 3, ".3f"), ("fc_mhz", 4, ".4f"), ("pm_deg", 5, ".2f"),
-                         ("lock_us", 6, ".3f"), ("relock_us", 7, ".3f")):
+                         ("lock_us", 6, ".3f"), ("relock_us", 7, ".3f"),
+                         ("missing_pulse_pct", 8, ".4f"), ("holdover_pct", 9, ".4f")):
         for n in RATIOS:
             x = rows[n][k] / 1e6 if name in ("bw_mhz", "fc_mhz") else rows[n][k]
             print(f"{name} = {x:{fmt}}")

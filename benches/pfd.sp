@@ -1,4 +1,4 @@
-* lagoon-txclk pfd bench: dead zone, detector gain, frequency detection, reset pulse, power
+* lagoon-txclk pfd bench: dead zone, detector gain, frequency detection, reset pulse, power, dn cut
 *
 * The PFD drives the pump (trim 3, vr = 0.085 vdd) into vctrl held at 0.575 V by a source whose
 * current is the pump's charge. ref is the reference stimulus, fb the same wave from its own
@@ -16,6 +16,10 @@
 * settled; a three-state detector's duty there is 1 - Tshort / (2 Tlong), and dt / T for the
 * late case.
 *   freq_ratio_min   least of the sign-corrected mean current over Icp x that duty
+* dlim is high (LOCKED) in the phase runs and low (ACQUIRE) in the frequency cases, where the
+* cut would end every long dn. dn cut: dlim high, fb 15 ns ahead of the reference.
+*   dn_cut_ns        the pump's dn high time (vdd/2), the cut's length
+*   dn_held_ns       the logic's ungated dn high time: the flop stays set until the reference
 .include stimuli.spice
 .include ../analog/pfd.spice
 .include ../analog/cp.spice
@@ -50,9 +54,12 @@ xref ref vss txclk_ref td={tref}
 vfbs fbs 0 pulse(0 {vdd} {tref} 1.25n 1.25n 11.25n 25n)
 rfbs fbs fb 200
 
-xpfd vddp vss ref fb en up upb dn dnb refo pfd
+.param dlim=1
+vdlim dlim 0 {dlim*vdd}
+xpfd vddp vss ref fb en dlim up upb dnp dnpb dn refo pfd
 crefo refo 0 50f
-xcp vdd vss up upb dn dnb vr t0 t1 t2 vctrl cp
+cdn dn 0 5f
+xcp vdd vss up upb dnp dnpb vr t0 t1 t2 vctrl cp
 * the reference pump: static switch levels (changed by alter), its own held node
 .param refpump=1
 .if (refpump == 1)
@@ -125,8 +132,8 @@ meas tran htd find v(xpfd.xoutd.t) at=1.95n
 meas tran ha1 find v(xpfd.a1) at=1.95n
 meas tran tur when v(up)=$&vmid rise=1
 meas tran tuf when v(up)=$&vmid fall=1
-meas tran tdr when v(dn)=$&vmid rise=1
-meas tran tdf when v(dn)=$&vmid fall=1
+meas tran tdr when v(dnp)=$&vmid rise=1
+meas tran tdf when v(dnp)=$&vmid fall=1
 let wup = tuf - tur
 let wdn = tdf - tdr
 let reset_ps = 1e12*wup
@@ -169,6 +176,7 @@ end
 * back to the start from en's edge
 alterparam hold=0
 alterparam tref=2n
+alterparam dlim=0
 reset
 * ---- frequency cases
 * each averaged over one beat period from 26 ns (10 reference periods at 10%, 25 at 4%). The
@@ -207,6 +215,20 @@ while k < nf
   let fmean[k] = qf/fwin[k]
   let k = k + 1
 end
+* ---- dn cut: fb's edges 15 ns ahead of the reference's, the second pulse
+alterparam dlim=1
+alterparam tref=17n
+reset
+alter @vfbs[pulse] = [ 0 $&vd 2n 1.25n 1.25n 11.25n 25n ]
+tran 50p 45n
+meas tran tcr when v(dnp)=$&vmid rise=2
+meas tran tcf when v(dnp)=$&vmid fall=2
+meas tran thr when v(dn)=$&vmid rise=2
+meas tran thf when v(dn)=$&vmid fall=2
+let dn_cut_ns = 1e9*(tcf - tcr)
+let dn_held_ns = 1e9*(thf - thr)
+echo "dn_cut_ns = $&dn_cut_ns"
+echo "dn_held_ns = $&dn_held_ns"
 setplot const
 let icp = 0.5*(iup + idn)
 * ---- charge over linear value

@@ -1,8 +1,10 @@
 * lagoon-txclk pfd enable and refo check (no row of its own; figures for the datasheet).
-* en low for 60 ns with ref and fb running (fb 3 ns late), then en high. Loads: the pump's
-* switch gates as capacitors (up/upb 15 fF, dn/dnb 6 fF), refo 50 fF.
-* Figures: en_low_up_mv / en_low_dn_mv, the highest up and dn while en is low (mV);
-* first_up_ns, the first up pulse after en rises (a 3 ns lead gives ~3 ns); first_dn_ps;
+* en low for 60 ns with ref and fb running (fb 3 ns late), then en high; dlim low for the first
+* 30 ns and high after. Loads: the pump's switch gates as capacitors (up/upb 15 fF, dnp/dnpb
+* 6 fF), the logic's dn 5 fF, refo 50 fF.
+* Figures: en_low_up_mv / en_low_dn_mv, the highest up and dn (the pump's and the logic's) while
+* en is low (mV);
+* first_up_ns, the first up pulse after en rises (a 3 ns lead gives ~3 ns); first_dn_ps (dnp);
 * refo_delay_ps (ref 50% to refo 50%), refo_rise_ps / refo_fall_ps (10-90%).
 .include stimuli.spice
 .include ../analog/pfd.spice
@@ -12,12 +14,14 @@ vss vss 0 0
 ven en 0 pwl(0 0 60n 0 60.1n {vdd})
 xref ref vss txclk_ref td=2n
 xfb fb vss txclk_ref td=5n
-xpfd vdd vss ref fb en up upb dn dnb refo pfd
+vdlim dlim 0 pwl(0 0 30n 0 30.1n {vdd})
+xpfd vdd vss ref fb en dlim up upb dnp dnpb dn refo pfd
 crefo refo 0 50f
 cu up 0 15f
 cub upb 0 15f
-cd dn 0 6f
-cdb dnb 0 6f
+cd dnp 0 6f
+cdb dnpb 0 6f
+cdl dn 0 5f
 .option method=trap
 .control
 tran 50p 110n
@@ -26,13 +30,17 @@ let v1 = 0.1*v(vdd)[0]
 let v9 = 0.9*v(vdd)[0]
 meas tran upmax max v(up) from=0 to=60n
 meas tran dnmax max v(dn) from=0 to=60n
+meas tran dnpmax max v(dnp) from=0 to=60n
 meas tran wu trig v(up) val=$&vh rise=1 targ v(up) val=$&vh fall=1 from=60n
-meas tran wd trig v(dn) val=$&vh rise=1 targ v(dn) val=$&vh fall=1 from=60n
+meas tran wd trig v(dnp) val=$&vh rise=1 targ v(dnp) val=$&vh fall=1 from=60n
 meas tran rr trig v(ref) val=$&vh rise=3 targ v(refo) val=$&vh rise=3
 meas tran rtr trig v(refo) val=$&v1 rise=3 targ v(refo) val=$&v9 rise=3
 meas tran rtf trig v(refo) val=$&v9 fall=3 targ v(refo) val=$&v1 fall=3
 let en_low_up_mv = 1e3*upmax
 let en_low_dn_mv = 1e3*dnmax
+if dnpmax > dnmax
+  let en_low_dn_mv = 1e3*dnpmax
+end
 let first_up_ns = 1e9*wu
 let first_dn_ps = 1e12*wd
 let refo_delay_ps = 1e12*rr

@@ -77,8 +77,8 @@ def settle_deck(code, trim, ratio, freq, delay_cycles, td, t_en, t_stop, save):
         f"xref ref_in 0 txclk_ref td={td:.6g}",
         "xbias vdd 0 bias_en ib_cp ib_vtoi ib_out bias",
         "vib_cp ib_cp vdd 0", "vib_vtoi ib_vtoi vdd 0", "vib_out ib_out vdd 0",
-        "xpfd vdd 0 ref_in fb pfd_en up upb dn dnb refo pfd",
-        "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
+        "vdlim dlim 0 0", "xpfd vdd 0 ref_in fb pfd_en dlim up upb dnp dnpb dn refo pfd",
+        "xcp vdd 0 up upb dnp dnpb vr t0 t1 t2 vctrl cp",
         "xlf vdd 0 vctrl plo pmid phi vr lf",
         # oscillator and dividers: phase integrator and fb from the phase
         f"bph 0 ph i = 1e-9 * {freq}",

@@ -7,12 +7,12 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 FIELDS = ("corner", "vdd", "fref", "bands", "icp_up", "icp_dn", "r", "c1", "c2", "presets",
-          "pfd_dt", "pfd_q", "pfd_zero_s", "pfd_trim", "reset_s", "div_delay",
+          "pfd_dt", "pfd_q", "pfd_zero_s", "pfd_trim", "reset_s", "dn_cut_s", "div_delay",
           "bias_tau_s", "bias_tau_fs_s", "bias_delay_s", "preset_tau_s")
 
 # a fit of scope "codes" (the settle bench's) lacks these: it serves the RTL's band search and
 # gain trim, with the plant's PFD held, and no closed loop
-DETECTOR_FIELDS = ("pfd_dt", "pfd_q", "pfd_zero_s", "pfd_trim", "reset_s")
+DETECTOR_FIELDS = ("pfd_dt", "pfd_q", "pfd_zero_s", "pfd_trim", "reset_s", "dn_cut_s")
 
 # the detector's points about its zero-charge point (architecture, Model)
 PFD_OFFSETS = tuple(k * 1e-12 for k in (-250, -100, -25, -10, -5, 0, 5, 10, 25, 100, 250))
@@ -119,9 +119,15 @@ class Fit:
         if not (self.bias_tau > 0 and self.bias_tau_fs > 0 and self.preset_tau > 0
                 and self.bias_delay >= 0):
             raise FitError("fit's settling times must be positive (the delay not negative)")
-        self.detector = self.reset_s = None
+        self.detector = self.reset_s = self.dn_cut_s = None
         if scope == "loop":
             self.reset_s = float(data["reset_s"])
+            # the pump's dn length with dlim high (its charge over the pump's dn current);
+            # null where the pfd gave no cut
+            cut = data["dn_cut_s"]
+            self.dn_cut_s = None if cut is None else float(cut)
+            if cut is not None and not self.dn_cut_s > 0:
+                raise FitError(f"dn cut of {cut} s")
             self.pfd_trim = int(data["pfd_trim"])
             if not 0 <= self.pfd_trim <= 7:
                 raise FitError(f"detector measured at trim code {self.pfd_trim}")

@@ -13,7 +13,9 @@ with f(band, vctrl) measured and linearised at the interval's start va, m the bi
 to 1), and Gv, Gz the preset switches (on only with a preset).
 The divider's output rises when theta passes a multiple of N and falls half way, after the
 divider's delay. The PFD is three-state: ref sets up, fb sets dn, both reset after the reset
-pulse; pfd_en low holds both reset. During the pulses the pump gives its plain currents; at
+pulse; pfd_en low holds both reset. With dlim high (LOCKED and HOLDOVER) the pump's dn ends
+after the fit's cut length while dn itself stays set until the reset (the pfd's dn cut); a
+pair whose dn was cut keeps its plain charge. During the pulses the pump gives its plain currents; at
 the reset the charge of the pair is made up to the measured detector curve at the pair's phase
 error (fb's edge less the reference's), as a step of vctrl: the curve's own large-signal charge
 near lock, and the plain pump current plus the curve's end offset beyond its outermost points.
@@ -50,7 +52,11 @@ class Loop:
         mid = fit.presets["mid"]
         self.x = np.array([mid, mid, 0.0, 1.0])
         self.codes = {"band": 8, "trim": 4, "ratio": ratio, "preset": None, "pfd_en": False,
-                      "vco_en": False, "bias_en": False, "fs": False}
+                      "vco_en": False, "bias_en": False, "fs": False, "dlim": False}
+        # the pump's dn ends this long after dn's set while dlim is high
+        self.cut_s = fit.dn_cut_s if fit.detector is not None else None
+        self.cut_at = None
+        self.cut = False
         self.m = 0.0
         self.bias_delay = fit.bias_delay
         if not self.bias_delay >= 0:
@@ -70,7 +76,8 @@ class Loop:
             dd = fit.delay(ratio)
             self.x = np.array([v0, v0, f0 * dd, 1.0])
             self.fb, self.next_th = 1, ratio / 2
-            self.codes.update(band=band, trim=trim, pfd_en=True, vco_en=True, bias_en=True)
+            self.codes.update(band=band, trim=trim, pfd_en=True, vco_en=True, bias_en=True,
+                              dlim=True)
             self.m = 1.0
 
     # ---- inspection
@@ -114,18 +121,29 @@ class Loop:
             self._set("dn", False, events)
             self.reset_at = None
         self.codes = new
+        self._arm_cut()
 
     def _set(self, name, level, events):
         if getattr(self, name) != level:
             setattr(self, name, level)
             setattr(self, f"{name}_at", self.t if level else None)
             events.append((self.t, name, int(level)))
+            if name == "dn":
+                self._arm_cut()
+
+    def _arm_cut(self):
+        """The cut's time from dn's set while dlim is high; none without dn or dlim."""
+        if not (self.dn and self.codes["dlim"]):
+            self.cut, self.cut_at = False, None
+        elif not self.cut and self.cut_at is None and self.cut_s is not None:
+            self.cut_at = max(self.t, self.dn_at + self.cut_s)
 
     # ---- the state equations
     def _current(self):
         up, dn = self.up, self.dn
         trim = self.codes["trim"]
         iu, idn = self.fit.icp_up[trim], self.fit.icp_dn[trim]
+        dn = dn and not self.cut
         if up and dn:
             return self.gain * (iu - idn)
         if up:
@@ -136,7 +154,10 @@ class Loop:
 
     def _make_up_charge(self):
         """At the reset: the step of vctrl that brings the pair's charge, plain currents so
-        far, to the detector curve's at its phase error."""
+        far, to the detector curve's at its phase error. A pair whose dn was cut keeps its
+        plain charge."""
+        if self.cut:
+            return
         trim = self.codes["trim"]
         iu, idn = self.fit.icp_up[trim], self.fit.icp_dn[trim]
         dt = self.dn_at - self.up_at
@@ -220,6 +241,8 @@ class Loop:
                 cands.append(self.pending[0][0])
             if self.reset_at is not None:
                 cands.append(self.reset_at)
+            if self.cut_at is not None:
+                cands.append(self.cut_at)
             t_next = min(cands)
             limit = SETTLE_STEP if self._settling() else MAX_STEP
             if t_next - self.t > limit:
@@ -229,7 +252,9 @@ class Loop:
                 self._propagate(t_next)
             if self.t < t_next:
                 continue
-            # events at this time, in order: divider edges, reference, reset
+            # events at this time, in order: the cut, divider edges, reference, reset
+            if self.cut_at is not None and self.cut_at <= self.t:
+                self.cut, self.cut_at = True, None
             while self.pending and self.pending[0][0] <= self.t:
                 _, level = self.pending.pop(0)
                 self.fb = level

@@ -33,6 +33,7 @@ module txclk_ctrl
   output logic        pmid,
   output logic        phi,
   output logic        pfd_en,
+  output logic        dlim,
   output logic        bias_en,
   output logic        vco_en,
   output logic        fs,
@@ -119,11 +120,11 @@ module txclk_ctrl
   logic       stop_toggle;
   logic       gap_toggle;
   logic       ref_ok;
-  logic       one_fall_r;
+  logic       dlim_r;
 
   txclk_refmon u_refmon (
     .fb(fb), .fb_rst_n(fb_rst_n), .refo(refo), .ref_rst_n(ref_rst_n), .dn(dn),
-    .ref_ok(ref_ok), .one_fall(one_fall_r), .fb_gray(fb_gray), .lor(lor), .pump_stop(pump_stop),
+    .ref_ok(ref_ok), .one_fall(dlim_r), .fb_gray(fb_gray), .lor(lor), .pump_stop(pump_stop),
     .stop_toggle(stop_toggle), .gap_toggle(gap_toggle));
 
   // fb observations in the reference domain, on refo's falling edge
@@ -170,17 +171,10 @@ module txclk_ctrl
     .fb_count(fb_count_r), .lor(lor_r), .pump_stop(pump_stop_r),
     .stop_toggle(stop_toggle_r), .gap_toggle(gap_toggle_r), .sel_pll(sel_pll_r),
     .state(state_r), .band(band), .trim(trim), .ratio(ratio_r), .preset(preset_r),
-    .pfd_en(pfd_en_r), .bypass(bypass_r), .vco_keep(vco_keep_r),
+    .pfd_en(pfd_en_r), .dlim(dlim_r), .bypass(bypass_r), .vco_keep(vco_keep_r),
     .ring_stopped(ring_stopped_r), .fast_settle(fast_settle_r), .trim_done(trim_done_r),
     .lock(lock_r), .lol_toggle(lol_toggle_r), .error_toggle(error_toggle_r),
     .ref_ok(ref_ok), .count(count_r));
-
-  // the pump stops at one starved fb fall in LOCKED and HOLDOVER (txclk_refmon)
-  always_ff @(posedge refo or negedge ref_rst_n)
-    if (!ref_rst_n)
-      one_fall_r <= 1'b0;
-    else
-      one_fall_r <= state_r == S_LOCKED || state_r == S_HOLDOVER;
 
   // status: reference to pclk
   localparam int STATUS = 19;
@@ -232,6 +226,11 @@ module txclk_ctrl
 
   // the pump stops at once on a missing reference
   assign pfd_en = pfd_en_r & ~pump_stop;
+
+  // LOCKED and HOLDOVER: the pfd cuts the pump's dn (a flop of the sequencer, refo to the
+  // pfd, a level that moves only with the state); the refmon stops the pump at one starved
+  // fb fall on the same level
+  assign dlim = dlim_r;
 
   // with trim complete a lost reference hands the output to the loop side at once
   assign bypass   = bypass_r & ~(lor & trim_done_r);

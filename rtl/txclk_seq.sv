@@ -45,6 +45,7 @@ module txclk_seq
   output logic [1:0] ratio,
   output preset_t    preset,
   output logic       pfd_en,
+  output logic       dlim,
   output logic       bypass,
   output logic       vco_keep,
   output logic       ring_stopped,
@@ -173,12 +174,14 @@ module txclk_seq
     if (!rst_n) begin
       preset      <= P_MID;
       pfd_en      <= 1'b0;
+      dlim        <= 1'b0;
       bypass      <= 1'b1;
       vco_keep    <= 1'b0;
       fast_settle <= 1'b1;
     end else begin
       preset      <= preset_next;
       pfd_en      <= pfd_en_next && !halting;
+      dlim        <= state == S_LOCKED || state == S_HOLDOVER;
       bypass      <= bypass_next;
       vco_keep    <= state != S_OFF && !ring_stopped;
       fast_settle <= state == S_OFF || state == S_BIAS_WAIT;

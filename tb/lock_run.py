@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
 """The RTL against the model from one fit, from a cold start with the reference's first edge
 at a fixed time: every search trial, trim count, band step and the final band and trim as the
-sequencer made them, each decision's margin in counts from the fit, and (mode lock) lock_us
-and relock_us after a reference loss long enough for lor. Prints `name = number` lines and one
-`# within one count:` line for each decision less than one count from its boundary.
+sequencer made them, each decision's margin in counts from the fit, and (mode lock) lock_us,
+the worst fb period after one missing reference pulse (missing_pulse_pct, the worse of the
+fit's dn cut and the limit's 4 ns), the held output's error over two 3 us losses of reference
+(holdover_pct, the worse of held low and held high) and relock_us after the first. Mode hold
+locks from the trim rule's codes, written as manual codes, and prints holdover_pct of one loss
+held low. Prints `name = number` lines and one `# within one count:` line for each decision
+less than one count from its boundary.
 
 A margin is the distance of the fit's expected, fractional counts from the decision's boundary,
 as the largest change of each count that keeps the decision: positive where the expected
@@ -193,8 +197,9 @@ def main():
     parser.add_argument("--fit", required=True)
     parser.add_argument("--ratio", type=int, required=True, choices=(8, 10, 12))
     parser.add_argument("--out", required=True)
-    parser.add_argument("--mode", choices=("lock", "codes"), default="lock",
-                        help="lock: on to lock and relock; codes: stop once band and trim are final")
+    parser.add_argument("--mode", choices=("lock", "codes", "hold"), default="lock",
+                        help="lock: on to lock, a missing pulse, holdover and relock; codes: stop "
+                             "once band and trim are final; hold: manual codes, one holdover")
     parser.add_argument("--slope-weight", type=int, help="the trim's A in sixteenths")
     parser.add_argument("--gain-target", type=int, help="the trim's G")
     args = parser.parse_args()
@@ -220,10 +225,22 @@ def main():
         result_path.unlink()
     os.environ.update({"TXCLK_LOCK_FIT": str(fit_path), "TXCLK_LOCK_RATIO": str(args.ratio),
                        "TXCLK_LOCK_RESULT": str(result_path), "TXCLK_LOCK_MODE": args.mode})
-    tests, failed = logic.run(out, ["lock_run_case"], None)
+    case = "hold_run" if args.mode == "hold" else "lock_run"
+    tests, failed = logic.run(out, ["lock_run_case"], rf"(^|\.){case}$")
+    if failed and args.mode == "hold":
+        # on stdout too: the planted fault refmon_two_flop_sync reads its words there
+        print(f"logic: the run failed: {failed[0][1]}")
     if not result_path.is_file():
-        logic.fail("the run wrote no result")
+        logic.fail(f"the run wrote no result{': ' + failed[0][1] if failed else ''}")
     result = json.loads(result_path.read_text())
+    if args.mode == "hold":
+        if failed:
+            logic.fail(f"the run failed: {failed[0][1]}")
+        print(f"band = {result['band']}")
+        print(f"trim = {result['trim']}")
+        print(f"hold_low_stop_ns = {result['hold_low_stop_ns']:.3f}")
+        print(f"holdover_pct = {abs(result['hold_low_pct']):.4f}")
+        return
     if failed:
         logic.fail(f"the run failed: {failed[0][1]}; states {result['states'][-4:]}")
     try:
@@ -236,6 +253,28 @@ def main():
         print(f"lock_us = {result['lock_us']:.3f}")
         print(f"relock_us = {result['relock_us']:.3f}")
         print(f"vctrl = {result['vctrl']:.4f}")
+        try:
+            for line in event_lines(result):
+                print(line)
+        except (KeyError, TypeError, ValueError) as exc:
+            logic.fail(f"the run's missing pulse or holdover record does not read: {exc}")
+
+
+def event_lines(result):
+    """The missing pulse's and the holdover's lines: each case's signed figure, then the worse
+    magnitude under the row's name."""
+    lines = []
+    for key in ("fit", "limit"):
+        cut = result[f"miss_{key}_cut_ns"]
+        lines.append(f"miss_{key}_pct = {float(result[f'miss_{key}_pct']):.4f}")
+        if cut is not None:
+            lines.append(f"miss_{key}_cut_ns = {float(cut):.4f}")
+    for key in ("low", "high"):
+        lines += [f"hold_{key}_pct = {float(result[f'hold_{key}_pct']):.4f}",
+                  f"hold_{key}_stop_ns = {float(result[f'hold_{key}_stop_ns']):.3f}"]
+    miss = max(abs(float(result[f"miss_{k}_pct"])) for k in ("fit", "limit"))
+    hold = max(abs(float(result[f"hold_{k}_pct"])) for k in ("low", "high"))
+    return lines + [f"missing_pulse_pct = {miss:.4f}", f"holdover_pct = {hold:.4f}"]
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """The RTL's band search and gain trim against a given fit from a cold start, with the
-reference's first edge at a fixed time; in mode `lock` it goes on to lock and, after a loss of
-reference long enough for lor, to relock. Every decision is read from the sequencer's own
-signals."""
+reference's first edge at a fixed time; in mode `lock` it goes on to lock, to one missing
+reference pulse at the fit's dn cut and at the limit's 4 ns, and to two losses of reference
+(held low, then high) long enough for lor, relocking after the first. Every decision is read
+from the sequencer's own signals. hold_run locks from the trim rule's codes written as manual
+codes and loses the reference once (mode `hold`)."""
 import json
 import os
 
@@ -9,13 +11,23 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from model import Fit
-from txclk_env import STATES, Bench, us
+from txclk_env import STATES, Bench, held_error_pct, us
 
 LOCK_BOUND_US = 100
 CODES_BOUND_US = 60
 # the reference's first rising edge: the count windows' phase against fb follows from it alone
 FIRST_PS = 25_000
 TRIM_STEPS = ("near", "far", "both_lo", "both_hi")
+# one missing pulse: the limit's cut at the slow corner (design review R4-11), the fb periods
+# judged around it, and the settling before the next event
+LIMIT_CUT_S = 4e-9
+MISS_BEFORE = 3
+MISS_AFTER = 40
+SETTLE_US = 3
+# a loss of reference held 3 us (the row holdover); the pump must stop at the fb rise after the
+# first starved fall, about 50 ns after the last reference rise (the next one is 75 ns)
+HOLD_US = 3
+STOP_BOUND_PS = 70_000
 
 
 def resolved(handle, name):
@@ -95,6 +107,105 @@ class Decisions:
                 "error_us": self.error}
 
 
+def next_rise(ref, t):
+    """The first reference rise at or after t (ps), from the plan's next edge."""
+    rise = ref.edge_at if ref.rising_next else ref.edge_at - ref.period // 2
+    return rise + -(-(t - rise) // ref.period) * ref.period
+
+
+class FbRises:
+    """Every fb rise the plant drives, in order."""
+
+    def __init__(self, plant):
+        self.times = []
+        plant.on_step.append(self.step)
+
+    def step(self, plant):
+        last = self.times[-1] if self.times else -1
+        self.times += [t for t in plant.fb_rises if t > last]
+
+
+def worst_period_pct(rises, miss_ps, period_ps, before=MISS_BEFORE, after=MISS_AFTER):
+    """The fb period furthest from the reference's, in % of it (signed), over the periods
+    from `before` reference periods ahead of the missing rise to `after` past it."""
+    t = [x for x in rises if miss_ps - before * period_ps <= x <= miss_ps + after * period_ps]
+    if len(t) < before + after - 2:
+        raise RuntimeError(f"{len(t)} fb rises around the missing pulse")
+    pct = [100 * ((b - a) / period_ps - 1) for a, b in zip(t, t[1:])]
+    return max(pct, key=abs)
+
+
+async def missing_pulse(bench, rises, cut_s):
+    """One reference pulse left out in lock, the pump's dn cut at cut_s: (worst fb period in
+    % of the reference's, the state after)."""
+    ref, loop = bench.ref, bench.plant.loop
+    keep = loop.cut_s
+    loop.cut_s = cut_s
+    miss = next_rise(ref, bench.now() + 100_000)
+    ref.stop(miss - ref.period // 4, ref.period // 2)
+    await Timer(miss + (MISS_AFTER + 1) * ref.period - bench.now(), "ps")
+    loop.cut_s = keep
+    return worst_period_pct(rises.times, miss, ref.period), bench.state()
+
+
+async def holdover(bench, high):
+    """The reference stopped for HOLD_US, held high or low, from lock: the held ring's mean
+    frequency error over the loss (%), the pump's stop after the last reference rise (ns) and
+    the loss's end (ps). The pump must stop before lor, at the first starved fall."""
+    dut, ref, plant = bench.dut, bench.ref, bench.plant
+    rise = next_rise(ref, bench.now() + 100_000)
+    start = rise + (ref.period // 4 if high else 3 * ref.period // 4)
+    end = start + HOLD_US * 1_000_000
+    ref.stop(start, end - start)
+    samples, marks = [], {}
+
+    def watch(p):
+        if start <= p.t <= end:
+            samples.append((p.loop.t, float(p.loop.x[2])))
+    plant.on_step.append(watch)
+
+    async def first(signal, key):
+        await RisingEdge(signal)
+        marks.setdefault(key, bench.now())
+    tasks = [cocotb.start_soon(first(dut.u_refmon.pump_stop, "stop")),
+             cocotb.start_soon(first(dut.lor, "lor"))]
+    await Timer(end - bench.now() + 12_500, "ps")
+    plant.on_step.remove(watch)
+    for task in tasks:
+        task.cancel()
+    if "stop" not in marks or "lor" not in marks:
+        raise AssertionError(f"pump stop or lor missing in the loss: {marks}")
+    stop_ps = marks["stop"] - rise
+    if not marks["stop"] < marks["lor"] or stop_ps > STOP_BOUND_PS:
+        raise AssertionError(f"the pump stopped {stop_ps / 1000:.2f} ns after the last reference "
+                             f"rise (lor {(marks['lor'] - rise) / 1000:.2f} ns): not at the first "
+                             f"starved fall")
+    return held_error_pct(samples, bench.ratio), stop_ps / 1000, end
+
+
+@cocotb.test()
+async def hold_run(dut):
+    """Locked from the trim rule's band and trim on the fit, written as manual codes, then one
+    loss of reference held low."""
+    from txclk_env import BAND, TRIM
+    fit = Fit.load(os.environ["TXCLK_LOCK_FIT"])
+    ratio = int(os.environ["TXCLK_LOCK_RATIO"])
+    out = os.environ["TXCLK_LOCK_RESULT"]
+    bench = Bench(dut, fit=fit, ratio=ratio, first_ps=FIRST_PS)
+    band, trim, _ = bench.expected()
+    await bench.start()
+    assert not await bench.apb.write(BAND, band << 8)
+    assert not await bench.apb.write(TRIM, trim << 8)
+    await bench.enable(manual_band=True, manual_trim=True)
+    t = await bench.wait_for(bench.locked, LOCK_BOUND_US, step_ns=25)
+    assert t is not None, f"no lock in {LOCK_BOUND_US} us; states {bench.plant.trace}"
+    await Timer(1, "us")
+    pct, stop_ns, _ = await holdover(bench, False)
+    with open(out, "w") as handle:
+        json.dump({"mode": "hold", "band": band, "trim": trim, "hold_low_pct": pct,
+                   "hold_low_stop_ns": stop_ns}, handle)
+
+
 @cocotb.test()
 async def lock_run(dut):
     fit = Fit.load(os.environ["TXCLK_LOCK_FIT"])
@@ -127,15 +238,23 @@ async def lock_run(dut):
                 result.update(band=int(dut.band.value), trim=int(dut.trim.value),
                               vctrl=bench.vctrl())
 
-                # a loss long enough for lor, then the reference back
-                ref = bench.ref
-                start = ref.horizon + 100_000
-                ref.stop(start, 2_000_000)
-                back = start + 2_000_000
-                await Timer(back - bench.now() + 1000, "ps")
+                # one missing pulse at the fit's cut and at the limit's
+                rises = FbRises(bench.plant)
+                for key, cut in (("fit", bench.plant.loop.cut_s), ("limit", LIMIT_CUT_S)):
+                    pct, state = await missing_pulse(bench, rises, cut)
+                    result.update({f"miss_{key}_pct": pct, f"miss_{key}_state": state,
+                                   f"miss_{key}_cut_ns": None if cut is None else cut * 1e9})
+                    await Timer(SETTLE_US, "us")
+
+                # a loss held low, the reference back (relock), then a loss held high
+                result["hold_low_pct"], result["hold_low_stop_ns"], back = \
+                    await holdover(bench, False)
                 t = await bench.wait_for(bench.locked, LOCK_BOUND_US, step_ns=25)
                 if t is not None:
                     result["relock_us"] = us(t - back)
+                    await Timer(1, "us")
+                    result["hold_high_pct"], result["hold_high_stop_ns"], _ = \
+                        await holdover(bench, True)
     finally:
         result.update(decisions.result())
         result["t_enable_us"] = us(bench.t_enable) if hasattr(bench, "t_enable") else None

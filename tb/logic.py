@@ -60,56 +60,6 @@ def results(xml_path):
     return cases, failed
 
 
-HOLDOVER_CASES = 12
-
-
-def ran(xml_path):
-    """The names of the cases in cocotb's results file."""
-    try:
-        return [case.get("name") for case in ET.parse(xml_path).iter("testcase")]
-    except (OSError, ET.ParseError) as exc:
-        fail(f"results file unreadable: {exc}")
-
-
-def holdover_records(path):
-    """The holdover cases' records (one JSON object a line), none when the file is absent."""
-    import json
-    if not path.is_file():
-        return []
-    records = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        try:
-            record = json.loads(line)
-            float(record["pct"]), float(record["stop_ns"]), float(record["dn_ns"])
-            str(record["case"])
-        except (ValueError, KeyError, TypeError) as exc:
-            fail(f"holdover record {number} unreadable ({exc}): {line[:80]}")
-        records.append(record)
-    return records
-
-
-def holdover_lines(records, names, whole):
-    """A holdover_pct line (the error's magnitude) for each holdover case that ran, with its
-    signed error, stop time and dn pulse in a comment before it. Every case that ran needs
-    its record, and a whole run needs all of them."""
-    cases = [n for n in names if n == "holdover" or n.startswith("holdover/")]
-    if whole and len(cases) != HOLDOVER_CASES:
-        fail(f"{len(cases)} holdover cases ran, {HOLDOVER_CASES} expected")
-    if len(records) != len(cases):
-        fail(f"{len(records)} holdover records for {len(cases)} holdover cases")
-    if len({r["case"] for r in records}) != len(records):
-        fail("a holdover case recorded twice")
-    lines = []
-    for r in records:
-        pct = float(r["pct"])
-        if pct != pct:
-            fail(f"holdover {r['case']}: no figure")
-        lines.append(f"# holdover {r['case']}: {pct:+.3f} %, pump stopped {float(r['stop_ns']):.2f} ns "
-                     f"after the last reference rise, dn {float(r['dn_ns']):.2f} ns in the model")
-        lines.append(f"holdover_pct = {abs(pct):.4f}")
-    return lines
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=None, help="run folder (default $SIGNOFF_DIR or build/logic)")
@@ -122,12 +72,8 @@ def main():
     tests, failed = run(out, args.module.split(","), args.filter)
     for name, message in failed:
         print(f"# failed: {name}: {message.splitlines()[0] if message else ''}")
-    lines = holdover_lines(holdover_records(out / "holdover.jsonl"), ran(out / "results.xml"),
-                           whole=args.filter is None and "test_txclk" in args.module.split(","))
     print(f"tests = {tests}")
     print(f"failures = {len(failed)}")
-    for line in lines:
-        print(line)
 
 
 def run(out, modules, test_filter):
@@ -151,10 +97,7 @@ def run(out, modules, test_filter):
     xml_path = out / "results.xml"
     if xml_path.exists():
         xml_path.unlink()
-    holdover_path = out / "holdover.jsonl"
-    if holdover_path.exists():
-        holdover_path.unlink()
-    env = {"TXCLK_LIBRARY": str(library), "TXCLK_HOLDOVER": str(holdover_path), "PYTHONPATH": os.pathsep.join(
+    env = {"TXCLK_LIBRARY": str(library), "PYTHONPATH": os.pathsep.join(
         p for p in (str(TB), str(ROOT), os.environ.get("PYTHONPATH", "")) if p)}
     env.update({k: v for k, v in os.environ.items() if k.startswith("TXCLK_")})
     # one thread: the model's matrix exponentials would otherwise take every core

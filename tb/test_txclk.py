@@ -692,30 +692,20 @@ async def trim_rule_matches_model(dut):
     assert not misses, f"{len(misses)} misses: {misses[:5]}"
 
 
-# ---- the held output after a loss of reference (the row holdover)
+# ---- the reference stepped late in LOCKED: the pump's dn cut (the design review, R4-12)
 
-def record_holdover(record):
-    """One holdover case's figures, for tb/logic.py (TXCLK_HOLDOVER, one JSON line a case)."""
-    import json
-    import os
-    path = os.environ.get("TXCLK_HOLDOVER")
-    if path:
-        with open(path, "a") as out:
-            out.write(json.dumps(record) + "\n")
+STEP_SETTLE_US = 6
 
 
 @cocotb.test()
-@cocotb.parametrize(corner=["tt", "ss", "ff"], ratio=[8, 12], high=[False, True])
-async def holdover(dut, corner, ratio, high):
-    """Locked with the trim rule's band and trim on the fit written as manual codes (the cold
-    start's search is judged by cold_start), then the reference stopped (held low or high) for
-    3 us: the pump stops before lor, and the held ring's mean frequency over the loss against
-    N x 40 MHz, the time from the last reference rise to the stop and the model's dn pulse are
-    recorded for the row holdover."""
-    from cocotb.triggers import FallingEdge, RisingEdge
-    from cocotb.utils import get_sim_time
-    from txclk_env import held_error_pct
-    bench = Bench(dut, corner=corner, ratio=ratio)
+@cocotb.parametrize(step_ns=[3, 8, 12], ratio=[8, 10, 12])
+async def ref_step_late(dut, step_ns, ratio):
+    """Locked at the ss fit (the longest cut) from the trim rule's codes written as manual
+    codes, then every reference edge moved step_ns later at once (a phase error of -step_ns,
+    fb ahead): with dlim high the pump's dn ends after the fit's cut while dn stays set. Until
+    fb first comes back to the reference, no up pulse outlasts the reset (none of the wrong
+    sign); fb gives one rise for each reference rise (no slip) and the state stays LOCKED."""
+    bench = Bench(dut, corner="ss", ratio=ratio)
     band, trim, _ = bench.expected()
     await bench.start()
     assert not await bench.apb.write(BAND, band << 8)
@@ -724,41 +714,71 @@ async def holdover(dut, corner, ratio, high):
     t = await bench.wait_for(bench.locked, LOCK_LIMIT_US + 1)
     assert t is not None, f"no lock; states {bench.plant.trace}"
     await Timer(1, "us")
-    assert bench.locked(), "lock lost before the reference stopped"
-    start, end = stop_reference(bench, 3, high)
-    samples, marks = [], {}
+    assert bench.locked() and int(dut.dlim.value) == 1, "not locked with dlim high"
 
-    def watch(plant):
-        if start <= plant.t <= end:
-            samples.append((plant.loop.t, float(plant.loop.x[2])))
-    bench.plant.on_step.append(watch)
+    # the loop's own pulses and fb rises, from here on
+    loop, ref = bench.plant.loop, bench.ref
+    events, refs = [], []
+    advance = loop.advance
 
-    async def first(trigger, key):
-        await trigger
-        marks[key] = get_sim_time("ps")
+    def watched(t_end, ref_edges=(), codes=None):
+        found = advance(t_end, ref_edges, codes)
+        events.extend(found)
+        refs.extend(ref_edges)
+        return found
+    loop.advance = watched
 
-    await Timer(start - bench.now(), "ps")
-    last_rise = max(r for r in bench.plant.ref_rises if r < start)
-    cocotb.start_soon(first(RisingEdge(dut.u_refmon.pump_stop), "stop"))
-    cocotb.start_soon(first(RisingEdge(dut.lor), "lor"))
-    # dn rises at the first fb rise with no reference edge and falls when the pump stops
-    cocotb.start_soon(first(RisingEdge(dut.dn), "dn_rise"))
-    cocotb.start_soon(first(FallingEdge(dut.dn), "dn_fall"))
-    await Timer(end - bench.now() + 12_500, "ps")
+    # the step: one reference period longer by step_ns from a rise well ahead
+    period, step = ref.period, step_ns * 1000
+    r0 = ref.edge_at if ref.rising_next else ref.edge_at + period // 2
+    while r0 <= bench.now() + 100_000:
+        r0 += period
+    ref.set_period(r0, period + step)
+    ref.set_period(r0 + period + step, period)
+    trace_before = len(bench.plant.trace)
+    await Timer(r0 - bench.now() + STEP_SETTLE_US * 1_000_000, "ps")
+    loop.advance = advance
 
-    assert "stop" in marks and "lor" in marks, f"pump stop or lor missing: {marks}"
-    assert marks["stop"] < marks["lor"], "the pump stopped only with lor"
-    assert "dn_rise" in marks and marks.get("dn_fall", end) > marks["dn_rise"], f"dn {marks}"
-    pct = held_error_pct(samples, ratio)
-    record = {"case": f"{corner} N={ratio} {'high' if high else 'low'}", "corner": corner,
-              "ratio": ratio, "high": high, "pct": pct,
-              "stop_ns": (marks["stop"] - last_rise) / 1000,
-              "dn_ns": (marks["dn_fall"] - marks["dn_rise"]) / 1000}
-    record_holdover(record)
-    dut._log.info("band %d trim %d: held %+.3f%%, stop %.2f ns after the last reference rise, "
-                  "dn %.2f ns in the model, vctrl %.3f V", band, trim, pct, record["stop_ns"],
-                  record["dn_ns"], bench.vctrl())
-    assert int(dut.lor.value) == 1 and int(dut.pfd_en.value) == 0
+    ps_of = [round(x * 1e12) for x in refs]
+    fb = [round(t * 1e12) for t, name, level in events if name == "fb" and level]
+    assert len(ps_of) > 100 and len(fb) > 100, f"{len(ps_of)} reference and {len(fb)} fb rises"
+
+    # the phase error at each reference rise after the step: its nearest fb rise less it
+    errors = []
+    for r in (x for x in ps_of if x > r0):
+        near = min(fb, key=lambda f: abs(f - r))
+        errors.append((r, near - r))
+    back = next((r for r, e in errors if e >= 0), None)
+    assert back is not None, f"fb never came back to the reference: last {errors[-1][1]} ps"
+
+    # up pulses before fb came back: none longer than the reset pulse
+    reset_ps = loop.fit.reset_s * 1e12
+    up_at, wrong = None, []
+    for te, name, level in events:
+        if name != "up":
+            continue
+        t_ps = te * 1e12
+        if level:
+            up_at = t_ps
+        elif up_at is not None:
+            if r0 < up_at < back and t_ps - up_at > 1.5 * reset_ps:
+                wrong.append((round(up_at), round(t_ps - up_at)))
+            up_at = None
+    worst = min(e for _, e in errors)
+    dut._log.info("step %d ns at N = %d: phase error least %.3f ns, fb back after %.3f us, "
+                  "last %.1f ps", step_ns, ratio, worst / 1000, (back - r0) / 1e6, errors[-1][1])
+    assert not wrong, f"{len(wrong)} up pulses of the wrong sign (start, length ps): {wrong[:4]}"
+
+    # no slip: as many fb rises as reference rises from half a period before the step to half a
+    # period after the last reference rise
+    a, b = r0 - period // 2, ps_of[-1] + period // 2
+    n_ref = sum(a <= x < b for x in ps_of)
+    n_fb = sum(a <= x < b for x in fb)
+    assert n_fb == n_ref, f"{n_fb} fb rises for {n_ref} reference rises: a slip"
+    assert abs(worst) < step + 1000, f"the lag grew to {-worst} ps after a {step} ps step"
+    assert abs(errors[-1][1]) < 1000, f"not settled: {errors[-1][1]} ps"
+    after = bench.plant.trace[trace_before:]
+    assert not after and bench.locked(), f"left LOCKED: {after}"
 
 
 # ---- a reference edge at fb's falling edge with the ring fast (the design review, R3-9)

@@ -37,7 +37,7 @@ def trim_constants():
             int(os.environ["TXCLK_GAIN_TARGET"]))
 
 OUTPUTS = ("prdata", "pready", "pslverr", "band", "trim", "r0", "r1", "plo", "pmid", "phi",
-           "pfd_en", "bias_en", "vco_en", "fs", "bypass", "pll_dead", "ref_dead", "rstb",
+           "pfd_en", "dlim", "bias_en", "vco_en", "fs", "bypass", "pll_dead", "ref_dead", "rstb",
            "lock", "lol", "lor", "band_err")
 
 
@@ -201,7 +201,7 @@ class Plant:
     def codes(self):
         dut = self.dut
         for name in ("band", "trim", "r0", "r1", "plo", "pmid", "phi", "pfd_en", "vco_en",
-                     "bias_en", "fs", "bypass"):
+                     "bias_en", "fs", "bypass", "dlim"):
             if not getattr(dut, name).value.is_resolvable:
                 raise RuntimeError(f"output {name} is unknown at {self.t} ps")
         ratio_code = int(dut.r1.value) * 2 + int(dut.r0.value)
@@ -214,7 +214,8 @@ class Plant:
         return {"band": int(dut.band.value), "trim": int(dut.trim.value),
                 "ratio": CODE_RATIO[ratio_code], "preset": presets[0] if presets else None,
                 "pfd_en": bool(int(dut.pfd_en.value)), "vco_en": bool(int(dut.vco_en.value)),
-                "bias_en": bool(int(dut.bias_en.value)), "fs": bool(int(dut.fs.value))}
+                "bias_en": bool(int(dut.bias_en.value)), "fs": bool(int(dut.fs.value)),
+                "dlim": bool(int(dut.dlim.value))}
 
     def _watch(self, codes):
         dut = self.dut

@@ -120,58 +120,6 @@ def test_held_error_refuses_bad_samples(samples):
         held_error_pct(samples, 8)
 
 
-def record(case, pct):
-    return {"case": case, "pct": pct, "stop_ns": 52.0, "dn_ns": 37.5}
-
-
-NAMES = [f"holdover/corner={c}/ratio={n}/high={h}" for c in ("tt", "ss", "ff")
-         for n in (8, 12) for h in (False, True)]
-
-
-def figures(lines):
-    return [float(line.split("=")[1]) for line in lines if line.startswith("holdover_pct =")]
-
-
-def test_holdover_lines_print_magnitudes_in_order():
-    records = [record(f"case {k}", pct) for k, pct in enumerate([-2.5, 1.0] + [0.5] * 10)]
-    assert figures(logic.holdover_lines(records, NAMES, True)) == [2.5, 1.0] + [0.5] * 10
-    records[0]["pct"], records[1]["pct"] = 1.0, -2.5
-    assert figures(logic.holdover_lines(records, NAMES, True)) == [1.0, 2.5] + [0.5] * 10
-
-
-def test_holdover_lines_missing_case_fails():
-    records = [record(f"case {k}", -1.0) for k in range(11)]
-    with pytest.raises(SystemExit):
-        logic.holdover_lines(records, NAMES, True)
-    with pytest.raises(SystemExit):
-        logic.holdover_lines(records, NAMES[:11] + ["cold_start/corner=tt/ratio=8"], True)
-
-
-def test_holdover_lines_filtered_run():
-    assert logic.holdover_lines([], ["cold_start/corner=tt/ratio=8"], False) == []
-    assert figures(logic.holdover_lines([record("a", -1.5)], NAMES[:1], False)) == [1.5]
-    with pytest.raises(SystemExit):
-        logic.holdover_lines([], NAMES[:1], False)
-
-
-def test_holdover_lines_nan_or_twice_fails():
-    with pytest.raises(SystemExit):
-        logic.holdover_lines([record("a", float("nan"))], NAMES[:1], False)
-    with pytest.raises(SystemExit):
-        logic.holdover_lines([record("a", 1.0), record("a", 1.0)], NAMES[:2], False)
-
-
-def test_holdover_records_garbled_fails(tmp_path):
-    path = tmp_path / "holdover.jsonl"
-    path.write_text('{"case": "a", "pct": -1.2, "stop_ns": 52, "dn_ns": 37.5}\n{"case": "b", "pct"\n')
-    with pytest.raises(SystemExit):
-        logic.holdover_records(path)
-    path.write_text('{"case": "a", "pct": "low", "stop_ns": 52, "dn_ns": 37.5}\n')
-    with pytest.raises(SystemExit):
-        logic.holdover_records(path)
-    assert logic.holdover_records(tmp_path / "none.jsonl") == []
-
-
 # ---- the fast ring stand-in's runs
 
 class Pin:

@@ -38,7 +38,7 @@ def fit_data(icp=2.5e-6, gain=1.0, zero=0.0, cubic=0.0):
             "presets": {"lo": 0.3996, "mid": 0.576, "hi": 0.75},
             "pfd_trim": 4, "pfd_zero_s": zero, "pfd_dt": list(zero + x),
             "pfd_q": list(i4 * (gain * x + cubic * x ** 3 / 250e-12 ** 2)),
-            "reset_s": 200e-12,
+            "reset_s": 200e-12, "dn_cut_s": 3e-9,
             "bias_delay_s": 0.0, "bias_tau_fs_s": 0.15e-6, "bias_tau_s": 0.3e-6,
             "preset_tau_s": 25e-9,
             "div_delay": {"8": 3e-10, "10": 3e-10, "12": 3e-10}}
@@ -339,7 +339,7 @@ def test_fb_runs_at_f_over_n(fit):
 def codes_fit_data():
     data = fit_data()
     data["scope"] = "codes"
-    for key in ("pfd_dt", "pfd_q", "pfd_zero_s", "pfd_trim", "reset_s"):
+    for key in ("pfd_dt", "pfd_q", "pfd_zero_s", "pfd_trim", "reset_s", "dn_cut_s"):
         del data[key]
     return data
 
@@ -386,12 +386,25 @@ def test_ring_stopped_and_pfd_held(fit):
 
 def test_reference_lost_holds_dn(fit):
     loop = Loop(fit, ratio=12, start_locked=(3, 4))
-    ev = loop.advance(100e-9, [], {})
+    ev = loop.advance(100e-9, [], {"dlim": False})
     dn = [(t, lv) for t, name, lv in ev if name == "dn"]
     assert dn and dn[0][1] == 1 and len(dn) == 1
     assert loop.vctrl < fit.lock_voltage(3, 480e6) - 0.05
     ev = loop.advance(120e-9, [], {"pfd_en": False})
     assert ev[0][1:] == ("dn", 0)
+
+
+def test_dn_cut_ends_the_pump_not_dn(fit):
+    # with dlim high (start_locked) dn stays set, but the pump's dn stops after dn_cut_s
+    cut = Loop(fit, ratio=12, start_locked=(3, 4))
+    held = Loop(fit, ratio=12, start_locked=(3, 4))
+    v0 = cut.vctrl
+    ev = cut.advance(100e-9, [], {})
+    held.advance(100e-9, [], {"dlim": False})
+    dn = [(t, lv) for t, name, lv in ev if name == "dn"]
+    assert dn and dn[0][1] == 1 and len(dn) == 1 and cut.dn
+    drop_cut, drop_held = v0 - cut.vctrl, v0 - held.vctrl
+    assert drop_cut > 0 and drop_cut < 0.3 * drop_held
 
 
 def test_preset_settles(fit):

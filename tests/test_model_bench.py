@@ -180,6 +180,8 @@ c_hi = 189
 # within one count: search trial 4, band 7, count 48, expected 48.193 against 49, margin 0.807
 """
 
+EVENT_TEXT = "missing_pulse_pct = 2.6880\nholdover_pct = 0.0919\n"
+
 
 def fake_run(bench, monkeypatch, text, code=0):
     """subprocess.run standing in for tb/lock_run.py: writes `text` as its stdout."""
@@ -193,15 +195,25 @@ def fake_run(bench, monkeypatch, text, code=0):
 
 
 def test_rtl_codes_reads_the_run(bench, monkeypatch, tmp_path):
-    fake_run(bench, monkeypatch, LOCK_RUN_TEXT + "lock_us = 20.825\nrelock_us = 3.901\n")
+    fake_run(bench, monkeypatch, LOCK_RUN_TEXT + "lock_us = 20.825\nrelock_us = 3.901\n"
+             + EVENT_TEXT)
     found, close, lines = bench.rtl_codes(tmp_path / "fit.json", 10, "lock", "t")
     assert (found["band"], found["trim"], found["lock_us"]) == (6, 0, 20.825)
+    assert (found["missing_pulse_pct"], found["holdover_pct"]) == (2.688, 0.0919)
     assert len(close) == 1 and "search trial 4" in close[0]
     assert "c_lo = 149" in lines
 
 
 def test_rtl_codes_without_relock_fails(bench, monkeypatch, tmp_path):
-    fake_run(bench, monkeypatch, LOCK_RUN_TEXT + "lock_us = 20.825\n")
+    fake_run(bench, monkeypatch, LOCK_RUN_TEXT + "lock_us = 20.825\n" + EVENT_TEXT)
+    with pytest.raises(bench.BenchError):
+        bench.rtl_codes(tmp_path / "fit.json", 10, "lock", "t")
+
+
+@pytest.mark.parametrize("name", ["missing_pulse_pct", "holdover_pct"])
+def test_rtl_codes_without_event_figure_fails(bench, monkeypatch, tmp_path, name):
+    text = "".join(line + "\n" for line in EVENT_TEXT.splitlines() if not line.startswith(name))
+    fake_run(bench, monkeypatch, LOCK_RUN_TEXT + "lock_us = 20.825\nrelock_us = 3.901\n" + text)
     with pytest.raises(bench.BenchError):
         bench.rtl_codes(tmp_path / "fit.json", 10, "lock", "t")
 

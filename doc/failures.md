@@ -240,6 +240,25 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   differ by up to 5e-19 C between time grids at reltol 1e-5; gain_wide stays within 0.02%. Not
   mended: a move of gain_ratio under about 0.8% is not a change of the circuit's gain, and
   pfd_gain_flat (38% at tt against 10%) is far outside it.
+- **One missing reference pulse in lock moved one fb period by 9.2% (design review R4-7; the
+  review's cocotb run at tt, N = 10).** Cause: dn, set by fb, ran until the returning reference
+  edge reset it (25.25 ns). A stop at the starved fall (R4-11) still leaves about 6%, and a
+  limit through pfd_en (R4-12) clears both flops, so a late reference then sets up until fb's
+  next rise and drives a lagging loop the wrong way. Fix: a dn cut inside the pfd, enabled by
+  the logic's new dlim (LOCKED and HOLDOVER): an RC from dn's set ends the pump's dn (dnp,
+  dnpb) after 2.59 ns at tt and 3.70 ns at ss (pfd bench), while the flop and the logic's dn
+  stay set until the reference edge. With the cut the worst fb period after a missing pulse
+  is 2.18 to 2.69% at tt with 4 ns, 0.95 to 1.62% with the fit's 2.50 ns (model bench at tt;
+  row missing_pulse, 3%).
+- **The cut's first sizing raised pfd_gain_flat from 38.37% to 41.88% at tt.** Cause: the series
+  switch that opens the dnb stage's inverter (XMis at 2x XMip) slowed upb's and dnpb's fall
+  against up's and dn's; its other devices' drains added 0.8 points. Attempts at tt: XMis
+  removed (not a cut, a measure) 39.14%; XMis at 6x XMip 39.91%; the logic's dn behind two more
+  inverters 40.05%; XMis at 6x with the hold devices at 0.15u 39.67% (taken). Not mended
+  further: the row was already missed (pending) and stays so, 1.3 points higher at tt.
+- **The pfd bench's reset pulse measure failed with the cut (tdr, tdf out of interval).** Cause:
+  it read the logic's dn, now a small inverter into the cut's resistor, which does not reach
+  vdd/2 in a 215 ps pulse. Fix: reset_ps and the skew read the pump's dnp.
 
 ## div2, div456
 

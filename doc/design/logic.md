@@ -105,8 +105,10 @@ A fall is starved when dn was high and the marker had not moved since the previo
 | four successive fb periods with no reference edge | lor, pump stopped, lock pin low, ref_dead high |
 | 8 refo edges counted in the reference domain while lor is high | lor released (ref_ok, through txclk_sync) |
 
-The one-fall level is a flop of the sequencer's state (LOCKED or HOLDOVER) in the reference
-domain, brought to fb through txclk_sync; it changes only with the state. Elsewhere a ring up to
+The one-fall level is the sequencer's dlim flop (LOCKED or HOLDOVER) in the reference domain,
+brought to fb through txclk_sync; it changes only with the state. The same level goes out as
+dlim and arms the pfd's dn cut (design review R4-7, R4-12): the pump's dn ends after the cut
+while the dn flop, and the dn the rule samples, stay set until the reference edge. Elsewhere a ring up to
 twice the reference leaves at most one fb period without a reference edge at each slip, so two
 starved falls in a row mean a lost reference, and a fast ring is still pulled in and still seen
 by the lock windows. The stop is a flop set at fb's rise and copied at the next fall; their or
@@ -141,6 +143,17 @@ pump stopped 113.2 to 116.9 ns after the last reference rise and the held clock 
 kept, stops the pump one fb period later; it gave 2.03 to 2.91% in a run of the same cases on an
 earlier draft of the bench (cold locks, the plant's step phase left to the case's start time),
 within the row, so the fault is not that alone.
+
+The figures above are of the run before the pfd's dn cut. With the cut (dlim high in LOCKED and
+HOLDOVER) the pump's dn runs only the cut's length after the last fb rise, and the model bench
+prints the row holdover from the RTL against the corner's own fit at N = 8, 10 and 12, the
+reference held low and then high (`signoff sim signoff/txclk.toml model --corner C` on the
+branch misspulse, before its first commit): 0.075 to 0.092% at tt and 0.099 to 0.111% at ss,
+the pump stopped 50.22 to 50.34 ns after the last reference rise; ff, sf and fs were not run.
+The planted fault refmon_two_flop_sync now runs its own check, `python3 tb/lock_run.py --fit
+tests/cases/fits/tt.json --ratio 8 --mode hold` (one loss held low, about 5 s): clean, the pump
+stopped 50.23 ns after the last reference rise; with the patch 100.41 ns, and the run fails
+("not at the first starved fall").
 
 The sweep case ref_edge_at_fb_fall has been seen to catch R3-9's hazard: in scratch copies of
 d643fcc, whose detector and sweep are this release's (`python3 tb/logic.py --filter
@@ -190,6 +203,7 @@ gate is what lets it act while refo is dead.
 | r1 r0 | out | ratio: 00 for N = 8, 01 for 10, 10 for 12 |
 | plo, pmid, phi | out | preset switches (one at a time) |
 | pfd_en, bias_en, vco_en, fs | out | PFD enable, bias enable, ring enable, vtoi fast settle |
+| dlim | out | the pfd's dn cut, high in LOCKED and HOLDOVER |
 | bypass, pll_dead, ref_dead, rstb | out | omux select, dead-side clears (not vco_en, lor), omux reset |
 | lock, lol, lor, band_err | out | flags (lol and band_err sticky) |
 
@@ -253,9 +267,10 @@ Error codes: 1 argument, 2 bus, 3 ID, 4 time-out, 5 band error, 6 no reference, 
 ## Testbench
 
 `tb/logic.py` (bench `logic`) compiles the C library and the RTL, runs every case of
-`tb/test_txclk.py` and `tb/test_bringup.py` in Icarus under cocotb, and prints `tests`,
-`failures` and one `holdover_pct` for each holdover case; a holdover case that ran without its
-record, or a whole run without all twelve, fails the bench. cocotb drives refo (40 MHz, stoppable, with gaps and period changes), pclk (50 MHz)
+`tb/test_txclk.py` and `tb/test_bringup.py` in Icarus under cocotb, and prints `tests` and
+`failures`. The row holdover and the missing reference pulse are printed by the model bench,
+where the RTL runs against the corner's own fit (tb/lock_run.py, design review R4-6); the twelve
+holdover cases on the committed fits were dropped here. cocotb drives refo (40 MHz, stoppable, with gaps and period changes), pclk (50 MHz)
 and the model's fb and dn: every 12.5 ns, a quarter period from the reference edges, the plant hands the model the codes the RTL drives and
 the reference edges of the next interval, and schedules the fb and dn edges it returns. A stand-in
 for omux's sel_pll follows bypass and clears a dead side. The fits are those of
@@ -279,7 +294,7 @@ tests/cases/fits.
 | ring_started_fast | manual codes, ring 5% fast at ACQUIRE: lock, never held off frequency |
 | ratio_write_while_locked | lock drops, bypass, relock at N = 8 |
 | status_live_without_reference | STATUS lor 1, lock 0 within 2 us; a CTRL write during the loss is kept and applied |
-| holdover (tt, ss, ff x N = 8, 12 x reference held low, high) | lock from the rule's codes written as manual codes, then the reference stopped for 3 us: the pump stops before lor; the ring's mean frequency over the loss against N x 40 MHz, the stop's time after the last reference rise and the model's dn pulse recorded, printed by tb/logic.py as holdover_pct (the error's magnitude) for the row holdover |
+| ref_step_late (3, 8, 12 ns x N = 8, 10, 12) | locked at the ss fit from the rule's codes written as manual codes, every reference edge then moved 3, 8 or 12 ns later at once (phase error -3, -8, -12 ns, fb ahead; design review R4-12): until fb first comes back to the reference no up pulse outlasts 1.5 reset pulses (no wrong-sign pulse), as many fb rises as reference rises over the step and 6 us after it (no slip), the lag never past the step by 1 ns, settled within 1 ns, LOCKED held |
 | ref_edge_at_fb_fall (2, 5, 10% fast) | manual codes in ACQUIRE, no model: fb at a fixed period 2, 5 or 10% fast and a three-state PFD with the tt fit's reset; a reference rise placed from 300 ps before to 300 ps after an fb fall in 10 ps steps, each five fb periods into its own run: the pump never stops, lor never rises |
 | fb_offset_sweep | locked at N = 12, fb as the logic sees it offset +-1 ps (2000 periods each), then swept -300 to +300 ps over 1e4 periods with 10 ps rms seeded jitter: no lor, no lol, lock held |
 | trim_rule_matches_model | txclk_trim's reserve and trim against the model's trim rule for c_lo 120-175, spans 1-60, and a falling slope refused (counts forced in the sequencer) |

@@ -168,6 +168,7 @@ loop.vctrl, loop.freq(), loop.state()
 | ratio | 8, 10, 12 | the divider |
 | preset | 'lo', 'mid', 'hi', None | drives vctrl and vz to the preset (the fit's preset_tau_s) |
 | pfd_en | bool | low holds the PFD reset: no pump current |
+| dlim | bool | high (LOCKED and HOLDOVER): the pump's dn ends the fit's dn_cut_s after dn's set; dn stays set until the reset |
 | vco_en | bool | low stops the ring and fb |
 | bias_en | bool | low: no I2, ring stopped; on rising, I2 starts after the fit's delay and settles with its time constant (shorter with fs) |
 | fs | bool | the vtoi fast settle |

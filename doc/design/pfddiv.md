@@ -23,8 +23,36 @@ runs are schematic (wire estimates `cw_*` in place), one ngspice thread, seed 1.
   arrives, which is the three-state detector's frequency detection. en low pulls each flop's
   first node low (up = dn = 0, upb = dnb = 1) whatever the clocks do.
 - Outputs: true output = pass gate + inverter, complement = inverter + inverter, sized for the
-  pump's switch gates (up/upb k = 1, dn/dnb k = 0.8; k = 0.8 is where the up and dn pulses
+  pump's switch gates (up/upb k = 1, dnp/dnpb k = 0.8; k = 0.8 is where the up and dn pulses
   came out equal into the pump).
+- dn cut (design review R4-7, R4-11, R4-12): with dlim high (the logic drives it in LOCKED and
+  HOLDOVER) the pump's dn (dnp, dnpb) ends a fixed time after the dn flop sets, while the flop
+  itself stays set until the reference edge resets it. The logic's dn is an inverter on the
+  flop's node (the 0.2u/0.4u that k = 0.8 takes off it), ungated, so the loss-of-reference rule
+  samples the flop's state. From dn's rise an RC (10 kohm rppd, 150 fF cap_cmim) charges dk;
+  past an inverter's threshold, and with dlim high, the gate turns the dn output stage's pass
+  gate off and pulls its inverter input low: dnp low, dnpb high. The flop's reset empties the
+  capacitor at once (an NMOS on the flop's node). The up stage carries the same devices, held
+  open, so up and dn stay matched. pfd_en is not the limit: it clears both flops, and a late
+  reference edge then sets up until fb's next rise, which drives a lagging loop the wrong way.
+
+| port | dir | function |
+|---|---|---|
+| ref, fb | in | reference and feedback |
+| en | in | low holds both flops reset |
+| dlim | in | high: the pump's dn is cut after dn_cut_ns (LOCKED and HOLDOVER) |
+| up, upb | out | pump up switch gates |
+| dnp, dnpb | out | pump dn switch gates, cut with dlim high |
+| dn | out | the dn flop's state for the logic, never cut |
+| refo | out | buffered reference to the logic and omux |
+
+The cut's length, pfd bench (`signoff sim signoff/txclk.toml pfd --corner C`, this branch's
+pfd at the commit that adds it): 2.59 ns at tt and 3.70 ns at ss against 4 ns (row
+pfd_dn_cut); the logic's dn stayed set for 15.13 and 15.12 ns, until the reference edge. The
+model bench's fit takes the cut as the charge of the cut dn pulse over the pump's dn current
+(2.50 ns at tt). The cut's devices cost the gain near lock: pfd_gain_flat 39.67% at tt
+against 38.37% without them (same machine, same day), and 32.13% at ss; ff, sf and fs were
+not run.
 
 The first cut precharged the output node from the clock, so each pulse ended with its own
 clock's fall: a phase detector with no frequency detection (design failures, pfd).
