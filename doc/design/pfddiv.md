@@ -48,7 +48,10 @@ runs are schematic (wire estimates `cw_*` in place), one ngspice thread, seed 1.
 
 The cut's length, pfd bench (`signoff sim signoff/txclk.toml pfd --corner C`, this branch's
 pfd at the commit that adds it): 2.59 ns at tt and 3.70 ns at ss against 4 ns (row
-pfd_dn_cut); the logic's dn stayed set for 15.13 and 15.12 ns, until the reference edge. The
+pfd_dn_cut); the logic's dn stayed set for 15.13 and 15.12 ns, until the reference edge. The fault check
+`python3 benches/pfd_cut.py --corner C` (the cut run alone, the pump's gates as capacitors, about
+1 s) gives 2.58 ns at tt, 3.71 at ss, 1.85 at ff, 2.77 at sf and 2.51 at fs; with the planted
+fault pfd_no_dn_cut, 15.34 ns at ss. The
 model bench's fit takes the cut as the charge of the cut dn pulse over the pump's dn current
 (2.50 ns at tt). The cut's devices cost the gain near lock: pfd_gain_flat 39.67% at tt
 against 38.37% without them (same machine, same day), and 32.13% at ss; ff, sf and fs were
