@@ -75,7 +75,7 @@ correcting a 250 ps step of the reference's phase.
 | bias | beta-multiplier constant-gm core on rppd with start-up and en clamps; three cascoded 10 uA sinks | start within 1% in 0.08 to 0.16 us; sink 7.1 (sf) to 15.0 uA (fs); 0.03 mW |
 | vtoi | I2 = Vrep/Rv + vctrl/Rc: PMOS \|Vtp\| replica across Rv (rppd) filtered at 40 kHz (rppd, cmim), fast-settle switch fs; vctrl across Rc | vctrl to I2 bandwidth 123 to 214 MHz; settle 0.005 to 0.18% at 2.5 us; I2 noise 1.14e-7 to 1.34e-7 /rtHz at 1 MHz with the ring's sinks (budget 2.5e-8, open); A2's pair keeps 0.14 to 0.28 V (whole run of 5b52f44) |
 | vco_core | three differential regenerative delay elements (two C2MOS inverters cross-coupled, input devices at the rails, I2 sinks and I1 sources switched by the inputs), bank of 6.75 fF cmim units on every latch node; drawn (doc/design/layout.md) | extracted: 16 bands over 146 to 924 MHz across corners and temperatures, steps at least 2.8%, overlap at least 9.1% (vco bench, whole run of 31c59bb) |
-| pfd | reference buffer; three-state PFD of two flops that hold their state until reset, a NOR and a two-inverter reset delay; matched up/upb/dnp/dnpb; in LOCKED and HOLDOVER (input dlim) the pump's dn is cut 2.59 ns (tt) to 3.70 ns (ss) after it sets while the logic's dn stays set (pfd bench on the branch misspulse) | detects frequency: fb 10% fast or slow gives -9.27 / +9.30 uA mean pump current, 15 ns late +11.15 uA, reset pulse 218 ps, 0.022 mW (pfd bench at tt, whole run of 64625f2); dead zone 0 ps at every corner (whole run of 5b52f44) |
+| pfd | reference buffer; three-state PFD of two flops that hold their state until reset, a NOR and a two-inverter reset delay; matched up/upb/dnp/dnpb; in LOCKED and HOLDOVER (input dlim) the pump's dn is cut 2.59 ns (tt) to 3.70 ns (ss) after it sets while the logic's dn stays set (pfd bench, 37ea1b6) | detects frequency: fb 10% fast or slow gives -9.27 / +9.30 uA mean pump current, 15 ns late +11.15 uA, reset pulse 218 ps, 0.022 mW (pfd bench at tt, whole run of 64625f2); dead zone 0 ps at every corner (whole run of 5b52f44) |
 | cp | current steering with cascoded units, trim groups of 1, 2, 4 units switched at their gates; dummy node held at vctrl by a unity-gain amplifier | mismatch 0.5 to 1.6% over codes and window; 0.09 to 0.15 mW |
 | lf | series R and C1, shunt C2; preset ladder powered only while a preset is selected; always-on vr string | presets settle in 0.08 to 0.18 us; leakage on vctrl at 125 C about 6 nA |
 | div2 | input buffer and a TSPC divide-by-2; an identical div2 on on is the equal dummy (DR-10) | with div456: divides right up to 2769 MHz (ss) |

@@ -148,7 +148,7 @@ The figures above are of the run before the pfd's dn cut. With the cut (dlim hig
 HOLDOVER) the pump's dn runs only the cut's length after the last fb rise, and the model bench
 prints the row holdover from the RTL against the corner's own fit at N = 8, 10 and 12, the
 reference held low and then high (`signoff sim signoff/txclk.toml model --corner C` on the
-branch misspulse, before its first commit): 0.075 to 0.092% at tt and 0.099 to 0.111% at ss,
+tree committed as 37ea1b6): 0.075 to 0.092% at tt and 0.099 to 0.111% at ss,
 the pump stopped 50.22 to 50.34 ns after the last reference rise; ff, sf and fs were not run.
 The planted fault refmon_two_flop_sync now runs its own check, `python3 tb/lock_run.py --fit
 tests/cases/fits/tt.json --ratio 8 --mode hold` (one loss held low, about 5 s): clean, the pump
