@@ -46,8 +46,8 @@ runs are schematic (wire estimates `cw_*` in place), one ngspice thread, seed 1.
 | dn | out | the dn flop's state for the logic, never cut |
 | refo | out | buffered reference to the logic and omux |
 
-The cut's length, pfd bench (`signoff sim signoff/txclk.toml pfd --corner C`, this branch's
-pfd at the commit that adds it): 2.59 ns at tt and 3.70 ns at ss against 4 ns (row
+The cut's length, pfd bench (`signoff sim signoff/txclk.toml pfd --corner C`, the pfd of
+37ea1b6; tt from an identical netlist in a scratch copy): 2.59 ns at tt and 3.70 ns at ss against 4 ns (row
 pfd_dn_cut); the logic's dn stayed set for 15.13 and 15.12 ns, until the reference edge. The fault check
 `python3 benches/pfd_cut.py --corner C` (the cut run alone, the pump's gates as capacitors, about
 1 s) gives 2.58 ns at tt, 3.71 at ss, 1.85 at ff, 2.77 at sf and 2.51 at fs; with the planted
