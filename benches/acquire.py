@@ -123,7 +123,7 @@ def main():
     # acquire: P_RUN reference periods from the first compared edge
     t_stop = math.ceil((t_ckr + P_RUN / FREF + 1e-9) / 0.1e-9) * 0.1e-9
     wave = RUN / "acquire_wave.txt"
-    deck = top_deck(code, trim, ratio, vmid, td=td, t_en=t_en, t_stop=t_stop, keep=WAVE,
+    deck = top_deck(code, trim, ratio, vmid, td=td, t_en=t_en, t_stop=t_stop, keep=WAVE, dlim=0,
                     save=["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                           f"wrdata {wave} {' '.join(WAVE)}"])
     ngspice("acquire", deck)
