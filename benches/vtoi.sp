@@ -12,6 +12,8 @@ vtoi: I2 noise, control gain and bandwidth, cold-start settling with fast settle
 *      to the supply, fs high from 0 to 2.5 us; the largest |I2(t) - I2(settled)| / I2(settled)
 *      over 2.55 .. 3.5 us, in %. I2(settled) is the operating point with fs low and the supply
 *      steady (the filter node then carries no current).
+*  power_mw     vtoi's supply power at vctrl 0.80 V (DC), the top of the window, where Ictl is
+*      largest; vtoi's own supply, its ib diode included (architecture, Budgets: vtoi 2 mW)
 * Loads on vn2 and vp1: the ring's six I2 sinks and six I1 sources (drains held).
 .include ../analog/vtoi.spice
 .include ../analog/bias.spice
@@ -23,7 +25,9 @@ Vc vctrla 0 dc 0.575 ac 1
 XbA vdda 0 vdda ibcpa ibva ibouta bias
 XLcpA ibcpa ibcpa vdda vdda sg13_lv_pmos w=4u l=1u ng=1
 XLoutA ibouta ibouta vdda vdda sg13_lv_pmos w=4u l=1u ng=1
-XvA vdda 0 vctrla ibva vn2a vp1a fsa vtoi
+* vtoi on its own supply, for its power
+VsvA vddva 0 {vdd}
+XvA vddva 0 vctrla ibva vn2a vp1a fsa vtoi
 * ring loads: five more I2 sinks and six I1 sources, drains held
 VdrA dra 0 0.8
 XRA dra vn2a 0 0 sg13_lv_nmos w=16u l=0.5u ng=1 m=5
@@ -73,6 +77,8 @@ alter Vc dc = 0.8
 op
 let i80 = -i(VdmA)
 set s80 = "$&i80"
+let pw = -i(VsvA) * v(vddva) * 1e3
+set spw = "$&pw"
 let pa = v(xva.o2) - v(xva.t2)
 let pb = v(xva.d2) - v(xva.t2)
 if pb < pa
@@ -134,6 +140,7 @@ if $spv3 < pair_vds
 end
 let i2_gain = $s80 / $s35
 let i2_bw_mhz = $sbw / 1e6
+let power_mw = $spw
 echo "i2_noise_100k = $&i2_noise_100k"
 echo "i2_noise_1m = $&i2_noise_1m"
 echo "i2_noise_10m = $&i2_noise_10m"
@@ -141,5 +148,6 @@ echo "i2_gain = $&i2_gain"
 echo "i2_bw_mhz = $&i2_bw_mhz"
 echo "settle_pct = $&settle_pct"
 echo "pair_vds = $&pair_vds"
+echo "power_mw = $&power_mw"
 .endc
 .end
