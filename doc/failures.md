@@ -102,6 +102,33 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
 - **settle_pct 3.96% at sf with the larger Irep devices (third i2_noise attempt).** Cause: A1's
   5 uA tail slewed the filter and the larger gates too slowly. Fix in that candidate: a 10 uA
   tail (0.017%).
+- **OPEN, fourth attempt at i2_noise (design review R4-1, R4-4, R4-14): the I2 path five
+  times in current and gate area reached 6.64e-8 at tt against 2.5e-8; the ring's own sinks
+  alone give 4.1e-8.** vtoi's budget is now 2 mW. The vn2 diode (21.25u/0.5u, so the ring's
+  sinks are 0.75:1 copies), the Irep and Ictl devices and copies, Rv and Rc, A2 with its
+  compensation and follower bias, and the vp1 pair were scaled five times at the same current
+  density; the ring's I2 is unchanged. i2_noise_1m 6.10e-8 (ff) to 7.06e-8 (ss), 6.64e-8 at tt,
+  from 1.22e-7; vtoi 1.51 mW at tt at the top of the window, 1.74 mW at ff (project row
+  vtoi_power); every row the path feeds met (oscillator notes, fourth pass). Floor, from a
+  per-device `.noise` of the vtoi bench's circuit at tt, 1 MHz (relative to I2): the measured
+  sink itself 4.12e-8 (flicker 3.82e-8, channel white 1.40e-8), the vn2 diode 3.43e-8, XMPC and
+  XMPCO 2.4e-8 each, XMP1O 1.4e-8, A2 and the resistors under 7e-9. The review's floor of about
+  2e-8 counts the sink's white noise only; at 1 MHz its flicker rules, so no vtoi at today's
+  ring current meets 2.5e-8. vtoi's own part falls as the inverse root of its current (1.15e-7
+  at 1x, 5.2e-8 at 5x); the jitter budget's 5.5e-8 would need it at 3.6e-8, about ten times
+  main's current (about 3 mW), over the 2 mW budget; 6x would cross 2 mW at ff for 6.3e-8. The
+  jitter bench at tt now gives 8.62, 7.52 and 7.62 ps for N = 8, 10 and 12 (I2 path 6.04, 5.26
+  and 5.09 ps; d6998fb). Next lever, after the specification stands: the ring's own current
+  (sinks and bank scaled, the layout redrawn). The row stays open with this best figure.
+- **A2's pair at five times the area (100u/1u) broke the model's filter fit (fourth i2_noise
+  attempt).** The jitter bench at tt stopped: "filter fit leaves 0.099 relative error: not an
+  R, C1, C2 network" (0.030 before). Cause: vtoi's input on vctrl grew from 38 to 171 fF with a
+  negative conductance near 100 MHz (A2's loop), and Z(vctrl)'s phase passed -90 degrees at 63
+  to 100 MHz. Fix: the pair at 50u/0.5u, the same W/L at a quarter of the area: fit error
+  0.0275 (C2 as fitted 1.448 pF against 1.429), pair_vds 0.248 V at tt (0.201 before), its
+  noise 0.6% of I2's noise power each.
+- **settle_pct 0.264% at sf with the five-times Irep devices and A1's 5 uA tail.** Fix: a 10 uA
+  tail (0.028%), as in the third attempt.
 
 - **OPEN: the bank's open plates float.** A switched-off capacitor's bottom plate has no DC
   path but its off switch: the operating point leaves it at 0 V with the ring held, the first

@@ -43,11 +43,13 @@ configuration (cells vtoi, vco_core, bias; the same benches as the project's con
 ## vtoi
 
 - Iout = Vrep/Rv + vctrl/Rc into the vn2 diode (2.67:1 to each ring sink as first designed,
-  3.76:1 since the layout); Vrep is the Vsg of
-  a PMOS replica with its bulk at its source (about |Vtp|), held across Rv (rppd, ~35 kohm) by
+  3.76:1 after the layout, 0.75:1 since the I2 path was scaled five times, fourth pass below);
+  Vrep is the Vsg of
+  a PMOS replica with its bulk at its source (about |Vtp|), held across Rv (rppd, ~6.9 kohm; ~35
+  kohm before the fourth pass) by
   amplifier A1, whose output reaches the output copy through Rf-Cf (500 kohm rppd, 8 pF cmim:
   40 kHz). fs shorts Rf through a transmission gate. Amplifier A2 holds vctrl across Rc (rppd,
-  ~9.3 kohm). Both amplifiers have NMOS pairs in weak inversion: a PMOS pair has no headroom at
+  ~1.86 kohm; ~9.3 kohm before). Both amplifiers have NMOS pairs in weak inversion: a PMOS pair has no headroom at
   vctrl = 0.80 V with a 1.14 V supply.
 - vctrl enters gates only.
 
@@ -82,8 +84,8 @@ floats and clamps one junction below vss in the first cycle.
 |---|---|
 | vctrl | loop filter voltage, 0.35 to 0.80 V; gates only |
 | ib | 10 uA sink from the bias block; vtoi presents a PMOS diode |
-| vn2 | gate of the ring's I2 sinks (vtoi's diode carries I2 / 3.76; I2 / 2.67 before the layout) |
-| vp1 | gate of the ring's I1 sources (vtoi's diode carries I1 / 2) |
+| vn2 | gate of the ring's I2 sinks (vtoi's diode carries I2 / 0.75 since the fourth pass; I2 / 3.76 after the layout, I2 / 2.67 before it) |
+| vp1 | gate of the ring's I1 sources (vtoi's diode carries 2.5 I1; I1 / 2 before the fourth pass) |
 | fs | fast settle, active high during the bias wait: shorts the replica filter's resistor |
 
 I2 = (\|Vtp\| / Rv)(1 + (Rv / Rc) vctrl / \|Vtp\|): Irep = Vrep / Rv from a PMOS replica (bulk at
@@ -239,3 +241,50 @@ Runs: `signoff sim signoff/txclk.toml BENCH --corner C --out build/sim-analog/NA
 
 band_hold's margin at ss fell from 8.96 to 5.44: with A2 regulating, I2 at the top of the
 window at 125 C is no longer raised by the lost regulation, so the window is narrower there.
+
+## Fourth pass: the I2 path five times (design review R4-1, R4-4, R4-14)
+
+vtoi's budget is 2 mW (architecture, Budgets). The I2 path is scaled five times in current and
+gate area at the same current density: the vn2 diode 21.25u/0.5u in five fingers (the ring's
+16u/0.5u sinks are now 0.75:1 copies of it), XMP1 and XMP1O, XMPC and XMPCO (480u/1u), Rv and
+Rc five times as wide (6.9 and 1.86 kohm), A2 (100 uA tail, 25 uA follower, XCC2 5 pF) and the
+vp1 pair (XMN1 5u, XMP1D 10u). A1's tail is 10 uA: at 5 uA the five-times Irep gates left
+settle_pct 0.264% at sf (0.028% at 10 uA). A2's pair is 50u/0.5u, the five-times W/L at a
+quarter of the five-times area: at 100u/1u its gate loaded vctrl enough that the model's
+filter fit failed (design failures, vco_core and vtoi). The ring's current is unchanged (I2
+394 uA a sink at vctrl 0.575 V, tt, against 391).
+
+Runs: `signoff sim signoff/txclk.toml BENCH --corner C` on d6998fb (schematic vtoi and bias,
+vco_core extracted).
+
+| bench | corner | figures |
+|---|---|---|
+| vtoi | tt | i2_noise 1.80e-7 / 6.64e-8 / 4.30e-8 (100 kHz / 1 MHz / 10 MHz), i2_gain 1.784, i2_bw_mhz 240, settle_pct 0.025, pair_vds 0.248 V, power_mw 1.514 |
+| vtoi | ss | i2_noise 1.83e-7 / 7.06e-8 / 4.81e-8, i2_gain 1.789, i2_bw_mhz 155, settle_pct 0.011, pair_vds 0.195 V, power_mw 1.347 |
+| vtoi | ff | i2_noise 1.70e-7 / 6.10e-8 / 3.83e-8, i2_gain 1.793, i2_bw_mhz 310, settle_pct 0.041, pair_vds 0.320 V, power_mw 1.739 |
+| vtoi | sf | i2_noise 1.79e-7 / 6.50e-8 / 4.07e-8, i2_gain 1.806, i2_bw_mhz 235, settle_pct 0.028, pair_vds 0.242 V, power_mw 1.375 |
+| vtoi | fs | i2_noise 1.73e-7 / 6.63e-8 / 4.53e-8, i2_gain 1.780, i2_bw_mhz 191, settle_pct 0.0045, pair_vds 0.271 V, power_mw 1.693 |
+| vco | tt -40 / 125 C | fmin 198.11 / 213.99, fmax 713.90 / 710.83, overlap 20.01 / 13.47, step_min 3.001 / 3.002, kprime_spread 2.160 / 2.662, sink_vds 0.061 / 0.073 V |
+| vco | ss -40 / 125 C | fmin 146.24 / 157.54, fmax 534.92 / 529.82, overlap 15.56 / 8.95, step_min 3.145 / 3.152, kprime_spread 2.555 / 2.825, sink_vds 0.056 / 0.065 V |
+| vco | ff -40 / 125 C | fmin 266.11 / 285.45, fmax 928.20 / 927.70, overlap 23.15 / 17.79, step_min 2.833 / 2.841, kprime_spread 1.935 / 2.396, sink_vds 0.079 / 0.090 V |
+| vco | sf -40 / 125 C | fmin 190.70 / 209.41, fmax 678.29 / 682.02, overlap 19.56 / 12.31, step_min 2.987 / 3.001, kprime_spread 2.433 / 2.811, sink_vds 0.062 / 0.080 V |
+| vco | fs -40 / 125 C | fmin 204.45 / 217.38, fmax 746.92 / 735.76, overlap 20.68 / 14.78, step_min 3.001 / 3.010, kprime_spread 2.016 / 2.503, sink_vds 0.069 / 0.073 V |
+| drift | tt / ss / ff / sf / fs | margin_pct 9.341 / 3.97 / 10.789 / 1.37 / 9.336 |
+| duty | tt, N = 12 | duty_pct 49.42 to 50.89; mismatch run (30 samples) 48.07 to 52.21 |
+| jitter | tt | rj_ps 8.62 / 7.52 / 7.62 for N = 8 / 10 / 12; I2 path 6.04 / 5.26 / 5.09 ps; the bench's i2_noise_1m 5.51e-8 / 5.49e-8 / 5.33e-8 |
+
+- Every oscillator and band row holds with margin near the previous figures: range_low's worst is
+  285.45 MHz at ff, 125 C (285.2 in the whole run of 31c59bb), range_high's 529.82 MHz at ss,
+  125 C, band_hold's 1.37% at sf (1.377 before). sink_vds stays open as before.
+- I2's noise at 1 MHz, tt, by device (per-device `.noise` of the vtoi bench's circuit, relative
+  to I2): the measured ring sink 4.12e-8 (38.5% of the power), the vn2 diode 3.43e-8 (26.6%),
+  XMPC and XMPCO 2.4e-8 each (13% each), XMP1O 1.44e-8 (4.7%), Rc 6.7e-9, A2's pair 5.1e-9
+  each. The sink's own share is the floor the row cannot go below at today's ring current.
+- Planted faults on scratch copies of d6998fb: vtoi_filter_cap_removed, settle_pct 1.28 / 1.19
+  / 1.20 / 1.47 / 1.16% at tt / ss / ff / sf / fs (vtoi_settle fails at every corner);
+  i2_from_cgm (XMP1O a 26u/1u copy of ib, 6.5 times its 10 uA), fmin_mhz 310.59 at ff, 125 C
+  (range_low fails; clean 285.45).
+- Not run in this pass: duty at N = 8 and 10 and at the other corners, the loop bench's power
+  row (vtoi adds about 1.2 mW at the top of the window to the 2.05 mW measured before, against
+  16), the jitter bench at the other corners.
+
