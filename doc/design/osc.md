@@ -271,6 +271,8 @@ vco_core extracted).
 | vco | fs -40 / 125 C | fmin 204.45 / 217.38, fmax 746.92 / 735.76, overlap 20.68 / 14.78, step_min 3.001 / 3.010, kprime_spread 2.016 / 2.503, sink_vds 0.069 / 0.073 V |
 | drift | tt / ss / ff / sf / fs | margin_pct 9.341 / 3.97 / 10.789 / 1.37 / 9.336 |
 | duty | tt, N = 12 | duty_pct 49.42 to 50.89; mismatch run (30 samples) 48.07 to 52.21 |
+| duty | ss, N = 12 | duty_pct 48.92 to 51.54; mismatch run: 29 of 30 samples measured, sample 29 stopped in the bench's band search (band 0 at mid vctrl 477.5 MHz, under 480); main's 877b110 stops in 4 of 30 there (sample 7: 479.8 MHz) |
+| duty | ff, N = 8 | duty_pct 49.57 to 50.64; mismatch run 48.76 to 51.36 |
 | jitter | tt | rj_ps 8.62 / 7.52 / 7.62 for N = 8 / 10 / 12; I2 path 6.04 / 5.26 / 5.09 ps; the bench's i2_noise_1m 5.51e-8 / 5.49e-8 / 5.33e-8 |
 
 - Every oscillator and band row holds with margin near the previous figures: range_low's worst is
@@ -284,7 +286,7 @@ vco_core extracted).
   / 1.20 / 1.47 / 1.16% at tt / ss / ff / sf / fs (vtoi_settle fails at every corner);
   i2_from_cgm (XMP1O a 26u/1u copy of ib, 6.5 times its 10 uA), fmin_mhz 310.59 at ff, 125 C
   (range_low fails; clean 285.45).
-- Not run in this pass: duty at N = 8 and 10 and at the other corners, the loop bench's power
+- Not run in this pass: duty at the other corners and N, the loop bench's power
   row (vtoi adds about 1.2 mW at the top of the window to the 2.05 mW measured before, against
   16), the jitter bench at the other corners.
 
