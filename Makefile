@@ -5,6 +5,7 @@
 #   make logic                 the cocotb bench of the RTL and the C bring-up code alone
 #   make crossings             the corner crossings, outside CI (doc/design/crossings.md)
 #   make layout                the GDS of vco_core (build/gds/vco_core.gds) from its KLayout script
+#   make fits                  the logic bench's fits (tests/cases/fits) remade by the model bench
 SHELL := /bin/bash
 CONFIG := signoff/txclk.toml
 RATIO ?= 12
@@ -21,7 +22,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test unit signoff pending plots logic crossings layout
+.PHONY: sim test unit signoff pending plots logic crossings layout fits
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -67,6 +68,16 @@ plots: $(VENV)/ready
 
 logic: $(VENV)/ready
 	signoff sim $(CONFIG) logic --corner tt
+
+# The logic bench's fits from the present blocks: the model bench at tt, ss and ff, each fit
+# copied with the hashes of the analog sources it was made from (tests/test_fits.py checks them).
+# A corner whose bench fails writes no fit, and the target fails.
+FIT_CORNERS := tt ss ff
+fits: layout $(VENV)/ready
+	@set -e; for c in $(FIT_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$c; \
+	  $(PYTHON) tools/fits.py $$c build/signoff/txclk.sim.model/spec/model/$$c/fit.json; \
+	done
 
 crossings: $(VENV)/ready
 	benches/crossings.sh

@@ -1,9 +1,11 @@
-* cp: current-steering charge pump with 3-bit current trim
+* cp: current-steering charge pump with 4-bit current trim
 * lagoon-txclk, IHP SG13G2 sg13_lv. Ports as in the architecture, Blocks and ports.
 *
 *   Unit current Iu = vr / Ru (design review DR-2): amplifier A1 forces vr across
-*   Ru = 40 kohm, four rppd segments equal to the loop filter's 10 kohm segments (same type and
-*   width), so Icp R is a resistor ratio: Icp = Iu (4 + 4 t2 + 2 t1 + t0), nominally 10 .. 28 uA.
+*   Ru = 80 kohm, eight rppd segments equal to the loop filter's 10 kohm segments (same type and
+*   width), so Icp R is a resistor ratio: Icp = Iu (4 + 8 t3 + 4 t2 + 2 t1 + t0), nominally
+*   5.1 .. 24 uA. The unit is half the earlier 40 kohm one so that the gain trim's codes keep at
+*   least two codes from either end at every corner and N (design review R4-5, R4-10).
 *   Up: cascoded PMOS units (vpu / vpc); down: cascoded NMOS units (vbn / vnc) mirrored from a
 *   low-voltage cascode diode fed by four PMOS units. The cascodes hold each unit's Vds, so up
 *   matches down over vctrl 0.35 .. 0.80 V at every code (row pump_match, cp bench).
@@ -15,7 +17,7 @@
 *   that flips meets no charge sharing.
 *   No bias pin: every amplifier runs from copies of Iu; a ~1 uA leaker (A1 tail) and a
 *   ~1 uA leaker (vpc diode) start the Iu loop from zero.
-.subckt cp vdd vss up upb dn dnb vr t0 t1 t2 vctrl
+.subckt cp vdd vss up upb dn dnb vr t0 t1 t2 t3 vctrl
 
 * ---------------- Iu loop: A1 forces vr on na = Ru x Iu
 * A1: PMOS input pair (vr ~0.1 V is near vss), NMOS mirror load; out o1 rises when vr > na
@@ -29,12 +31,16 @@ XCc1  o1 vss cap_cmim w=26u l=26u                      ; 1 pF: dominant pole of 
 XMX   vpu o1 vss vss sg13_lv_nmos w=2u l=1u ng=1       ; drives the PMOS reference diode
 XMPU  vpu vpu vdd vdd sg13_lv_pmos w=2u l=2u ng=1      ; diode; its own accuracy is inside the loop
 * reference unit: cascoded like every pump unit, so the units copy Iu at the same Vds
-XMUs  pu  vpu vdd vdd sg13_lv_pmos w=2u l=2u ng=1      ; unit: 2u/2u, Iu ~2.55 uA, near weak inversion
+XMUs  pu  vpu vdd vdd sg13_lv_pmos w=2u l=2u ng=1      ; unit: 2u/2u, Iu ~1.28 uA, weak inversion
 XMUc  na  vpc pu  vdd sg13_lv_pmos w=4u l=0.5u ng=2    ; unit cascode, wide: low Vsg leaves room at vctrl = 0.8 V
-XRu1  na  nu1 vss rppd w=1u l=38.5u b=0                ; Ru = 4 x 10 kohm (the filter's segment)
-XRu2  nu1 nu2 vss rppd w=1u l=38.5u b=0                ; Ru segment 2 of 4, = XRu1
-XRu3  nu2 nu3 vss rppd w=1u l=38.5u b=0                ; Ru segment 3 of 4, = XRu1
-XRu4  nu3 vss vss rppd w=1u l=38.5u b=0                ; Ru segment 4 of 4, = XRu1
+XRu1  na  nu1 vss rppd w=1u l=38.5u b=0                ; Ru = 8 x 10 kohm (the filter's segment)
+XRu2  nu1 nu2 vss rppd w=1u l=38.5u b=0                ; Ru segment 2 of 8, = XRu1
+XRu3  nu2 nu3 vss rppd w=1u l=38.5u b=0                ; Ru segment 3 of 8, = XRu1
+XRu4  nu3 nu4 vss rppd w=1u l=38.5u b=0                ; Ru segment 4 of 8, = XRu1
+XRu5  nu4 nu5 vss rppd w=1u l=38.5u b=0                ; Ru segment 5 of 8, = XRu1
+XRu6  nu5 nu6 vss rppd w=1u l=38.5u b=0                ; Ru segment 6 of 8, = XRu1
+XRu7  nu6 nu7 vss rppd w=1u l=38.5u b=0                ; Ru segment 7 of 8, = XRu1
+XRu8  nu7 vss vss rppd w=1u l=38.5u b=0                ; Ru segment 8 of 8, = XRu1
 
 * ---------------- NMOS reference: four PMOS units into a low-voltage cascode diode
 XMRs  pr  vpu vdd vdd sg13_lv_pmos w=8u l=2u ng=4      ; 4 units
@@ -57,6 +63,8 @@ XTi1p t1b t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; t1b inverter pull-up, m
 XTi1n t1b t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; t1b inverter pull-down, minimum logic
 XTi2p t2b t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; t2b inverter pull-up, minimum logic (PMOS wider)
 XTi2n t2b t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; t2b inverter pull-down, minimum logic
+XTi3p t3b t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; t3b inverter pull-up, minimum logic (PMOS wider)
+XTi3n t3b t3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; t3b inverter pull-down, minimum logic
 * group gates: bit high passes vpc / vnc (cascodes) and vpu / vbn (sources); bit low parks them
 * at vdd / vss, so an off group is two off devices in series (its leakage at 125 C stays far
 * below the 0.3 uA that one off cascode leaked at fs)
@@ -78,6 +86,12 @@ XG2c vpc2 t2  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; bit low: parks vpc2 at
 XG2d vnc2 t2  vnc vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; bit high: passes vnc to vnc2 (NMOS half), minimum L
 XG2e vnc2 t2b vnc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; bit high: passes vnc (PMOS half), same W as XG2d
 XG2f vnc2 t2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; bit low: parks vnc2 at vss; narrow, it holds a gate
+XG3a vpc3 t3  vpc vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; bit high: passes vpc to vpc3 (NMOS half), minimum L
+XG3b vpc3 t3b vpc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; bit high: passes vpc (PMOS half), same W as XG3a
+XG3c vpc3 t3  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; bit low: parks vpc3 at vdd; narrow, it holds a gate
+XG3d vnc3 t3  vnc vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; bit high: passes vnc to vnc3 (NMOS half), minimum L
+XG3e vnc3 t3b vnc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; bit high: passes vnc (PMOS half), same W as XG3d
+XG3f vnc3 t3b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; bit low: parks vnc3 at vss; narrow, it holds a gate
 
 XG0g vpu0 t0  vpu vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; bit high: passes vpu to vpu0 (NMOS half), minimum L
 XG0h vpu0 t0b vpu vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; bit high: passes vpu (PMOS half), same W as XG0g
@@ -97,8 +111,14 @@ XG2i vpu2 t2  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; bit low: parks vpu2 at
 XG2j vbn2 t2  vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; bit high: passes vbn to vbn2 (NMOS half), minimum L
 XG2k vbn2 t2b vbn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; bit high: passes vbn (PMOS half), same W as XG2j
 XG2l vbn2 t2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; bit low: parks vbn2 at vss; narrow, it holds a gate
+XG3g vpu3 t3  vpu vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; bit high: passes vpu to vpu3 (NMOS half), minimum L
+XG3h vpu3 t3b vpu vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; bit high: passes vpu (PMOS half), same W as XG3g
+XG3i vpu3 t3  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; bit low: parks vpu3 at vdd; narrow, it holds a gate
+XG3j vbn3 t3  vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; bit high: passes vbn to vbn3 (NMOS half), minimum L
+XG3k vbn3 t3b vbn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; bit high: passes vbn (PMOS half), same W as XG3j
+XG3l vbn3 t3b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; bit low: parks vbn3 at vss; narrow, it holds a gate
 
-* ---------------- up units (into su): base 4, t0 1, t1 2, t2 4
+* ---------------- up units (into su): base 4, t0 1, t1 2, t2 4, t3 8
 XUbs ub  vpu  vdd vdd sg13_lv_pmos w=8u l=2u ng=4      ; base: 4 units, 4 x XMUs (2u/2u)
 XUbc su  vpc  ub  vdd sg13_lv_pmos w=16u l=0.5u ng=8   ; base cascode, 4 x XMUc (4u/0.5u)
 XU0s u0  vpu0 vdd vdd sg13_lv_pmos w=2u l=2u ng=1      ; t0: 1 unit, = XMUs
@@ -107,7 +127,9 @@ XU1s u1  vpu1 vdd vdd sg13_lv_pmos w=4u l=2u ng=2      ; t1: 2 units, 2 x XMUs
 XU1c su  vpc1 u1  vdd sg13_lv_pmos w=8u l=0.5u ng=4    ; t1 cascode, 2 x XMUc
 XU2s u2  vpu2 vdd vdd sg13_lv_pmos w=8u l=2u ng=4      ; t2: 4 units, 4 x XMUs
 XU2c su  vpc2 u2  vdd sg13_lv_pmos w=16u l=0.5u ng=8   ; t2 cascode, 4 x XMUc
-* ---------------- down units (from sd): base 4, t0 1, t1 2, t2 4
+XU3s u3  vpu3 vdd vdd sg13_lv_pmos w=16u l=2u ng=8     ; t3: 8 units, 8 x XMUs
+XU3c su  vpc3 u3  vdd sg13_lv_pmos w=32u l=0.5u ng=16  ; t3 cascode, 8 x XMUc
+* ---------------- down units (from sd): base 4, t0 1, t1 2, t2 4, t3 8
 XDbs db  vbn  vss vss sg13_lv_nmos w=4u l=2u ng=4      ; base: 4 NMOS units (1u/2u each), = XMNd
 XDbc sd  vnc  db  vss sg13_lv_nmos w=8u l=1u ng=4      ; base cascode, 4 x 2u/1u, = XMNdc
 XD0s d0  vbn0 vss vss sg13_lv_nmos w=1u l=2u ng=1      ; t0: 1 NMOS unit (1u/2u)
@@ -116,6 +138,8 @@ XD1s d1x vbn1 vss vss sg13_lv_nmos w=2u l=2u ng=2      ; t1: 2 NMOS units
 XD1c sd  vnc1 d1x vss sg13_lv_nmos w=4u l=1u ng=2      ; t1 cascode, 2 x 2u/1u
 XD2s d2  vbn2 vss vss sg13_lv_nmos w=4u l=2u ng=4      ; t2: 4 NMOS units
 XD2c sd  vnc2 d2  vss sg13_lv_nmos w=8u l=1u ng=4      ; t2 cascode, 4 x 2u/1u
+XD3s d3  vbn3 vss vss sg13_lv_nmos w=8u l=2u ng=8      ; t3: 8 NMOS units
+XD3c sd  vnc3 d3  vss sg13_lv_nmos w=16u l=1u ng=8     ; t3 cascode, 8 x 2u/1u
 
 * ---------------- steering: the current always flows, into vctrl or into vdm
 XSU1 vctrl upb su vdd sg13_lv_pmos w=8u l=0.13u ng=4    ; up=1: su -> vctrl

@@ -2,7 +2,7 @@
 * lagoon-txclk, IHP SG13G2 sg13_lv. Ports as in the architecture, Blocks and ports.
 *
 *   Filter (design review DR-1): R = 20 kohm (rppd, two 10 kohm segments, w = 1 um, the same
-*   segment that makes the pump's Ru = 40 kohm, so Icp R is a resistor ratio, DR-2),
+*   segment that makes the pump's Ru = 80 kohm, so Icp R is a resistor ratio, DR-2),
 *   C1 = 31.8 pF in series (zero 1/(2 pi R C1) = 250 kHz), C2 = 1.27 pF shunt on vctrl
 *   (pole ~6.5 MHz). Node vz is the R-C1 node.
 *   Presets lo / mid / hi = 0.333 / 0.48 / 0.625 of vdd from a ~1.6 kohm rppd ladder that is
@@ -13,7 +13,7 @@
 *   vr = 0.085 vdd from an always-on ~480 kohm rppd ladder (~2.5 uA), decoupled by 2 pF.
 .subckt lf vdd vss vctrl plo pmid phi vr
 * --- loop filter
-XR1a vctrl nr  vss rppd w=1u l=38.5u b=0      ; 10 kohm segment (the pump's Ru is four of these)
+XR1a vctrl nr  vss rppd w=1u l=38.5u b=0      ; 10 kohm segment (the pump's Ru is eight of these)
 XR1b nr    vz  vss rppd w=1u l=38.5u b=0      ; 10 kohm segment; R = 20 kohm
 XC1a vz vss cap_cmim w=72.7u l=72.7u          ; C1 in four equal plates, 4 x 7.95 pF = 31.8 pF
 XC1b vz vss cap_cmim w=72.7u l=72.7u          ; C1 plate 2 of 4, = XC1a

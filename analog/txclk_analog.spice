@@ -10,7 +10,7 @@
 *   vctrl -> vtoi -> vn2/vp1 -> vco_core -> op/on -> obuf -> omux -> odrv -> clk_p/clk_n
 *   op -> div2 -> div456 -> fb ; on -> an identical div2 as the equal dummy (DR-10)
 *   bias: ib_vtoi -> vtoi, ib_out -> obuf ; ib_cp is a spare sink (cp makes Iu from vr)
-.subckt txclk_analog vdd vss ref_in clk_p clk_n refo fb up dn b0 b1 b2 b3 t0 t1 t2 r0 r1
+.subckt txclk_analog vdd vss ref_in clk_p clk_n refo fb up dn b0 b1 b2 b3 t0 t1 t2 t3 r0 r1
 + pfd_en plo pmid phi bypass pll_dead ref_dead sel_pll rstb bias_en vco_en vctrl fs
 xbias  vdd vss bias_en ib_cp ib_vtoi ib_out bias
 xvtoi  vdd vss vctrl ib_vtoi vn2 vp1 fs vtoi
@@ -20,7 +20,7 @@ xdiv2  vdd vss op ck2 div2
 xdiv2d vdd vss on ck2d div2
 xdiv   vdd vss ck2 r0 r1 fb div456
 xpfd   vdd vss ref_in fb pfd_en up upb dn dnb refo pfd
-xcp    vdd vss up upb dn dnb vr t0 t1 t2 vctrl cp
+xcp    vdd vss up upb dn dnb vr t0 t1 t2 t3 vctrl cp
 xlf    vdd vss vctrl plo pmid phi vr lf
 xobuf  vdd vss op on ib_out pllck obuf
 xomux  vdd vss pllck refo bypass pll_dead ref_dead rstb muxo sel_pll omux

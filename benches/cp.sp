@@ -1,11 +1,11 @@
 charge pump: up against down current over the control window, every trim code
 * Figure cp.mismatch_pct (row pump_match): the largest |Iup - Idn| / ((Iup + Idn) / 2) over the
-* eight trim codes and vctrl = 0.35 .. 0.80 V in 25 mV steps (DC). Iup: up = 1, dn = 0, the
+* sixteen trim codes and vctrl = 0.35 .. 0.80 V in 25 mV steps (DC). Iup: up = 1, dn = 0, the
 * current the pump sources into vctrl; Idn: up = 0, dn = 1, the current it sinks from vctrl.
 * vctrl is held by a source; vr comes from the loop filter block's ladder (presets off).
-* Also printed: icp_ua_t0 .. icp_ua_t7, the mean of Iup and Idn at vctrl = 0.575 V for each
+* Also printed: icp_ua_t0 .. icp_ua_t15, the mean of Iup and Idn at vctrl = 0.575 V for each
 * code (uA, for the loop model), idle_na (largest current into vctrl with up = dn = 0, nA),
-* vdm_err_mv (largest |vdm - vctrl| with up = dn = 0), power_mw (cp alone, idle, code 7).
+* vdm_err_mv (largest |vdm - vctrl| with up = dn = 0), power_mw (cp alone, idle, code 15).
 * The loop filter block's presets and leakage, on instances of their own:
 *  preset_us: a second lf steps from preset lo to hi (at 0.5 us) and from hi to lo (at 1.0 us);
 *    the time after the select edge until vctrl and the R-C1 node both stay within 1% of the
@@ -15,8 +15,8 @@ charge pump: up against down current over the control window, every trim code
 *  lf_power_mw: the lf's supply power with no preset selected (vr string only).
 *  preset_lo_frac, preset_mid_frac, preset_hi_frac: vctrl at the end of each select, over vdd;
 *    vr_frac: vr over vdd (the second lf, mean over the run).
-* Figure cp.pump_gain_pct (row pump_gain, DR-2): Icp R against its design value (4 + trim) vr / 2
-*   (Iu = vr / Ru with Ru four of the filter's 10 kohm segments, R two), in %, the code farthest
+* Figure cp.pump_gain_pct (row pump_gain, DR-2): Icp R against its design value (4 + trim) vr / 4
+*   (Iu = vr / Ru with Ru eight of the filter's 10 kohm segments, R two), in %, the code farthest
 *   from it; R from a fourth lf whose C1 node is held 10 mV under vctrl (r_kohm).
 .include ../analog/cp.spice
 .include ../analog/lf.spice
@@ -31,6 +31,7 @@ Vdnb dnb 0 {vdd}
 Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
+Vt3 t3 0 0
 Vc vctrl 0 0.575
 * preset steps: plo 0.1 .. 0.5 us, phi 0.5 .. 1.0 us, plo 1.0 .. 1.5 us, pmid 1.5 .. 2.0 us
 * (break-before-make 1 ns)
@@ -46,7 +47,7 @@ Vrt rt 0 0.585
 Vrz xl4.vz 0 0.575
 * the pump's own supply current is measured in Vdc (the ladder's is not)
 Vdc vdd vddc 0
-X1 vddc 0 up upb dn dnb vr t0 t1 t2 vctrl cp
+X1 vddc 0 up upb dn dnb vr t0 t1 t2 t3 vctrl cp
 
 .control
 * vectors live in the plot of the analysis that made them: carry numbers in variables
@@ -62,16 +63,19 @@ let rk = rop / 1000
 echo "r_kohm = $&rk"
 set gworst = 0
 set gsigned = 0
-foreach code 0 1 2 3 4 5 6 7
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b0 = $code % 2
   let b1 = floor($code / 2) % 2
-  let b2 = floor($code / 4)
+  let b2 = floor($code / 4) % 2
+  let b3 = floor($code / 8)
   let x0 = b0 * $vd
   let x1 = b1 * $vd
   let x2 = b2 * $vd
+  let x3 = b3 * $vd
   alter vt0 dc = $&x0
   alter vt1 dc = $&x1
   alter vt2 dc = $&x2
+  alter vt3 dc = $&x3
   * up
   alter vup dc = $vd
   alter vupb dc = 0
@@ -95,7 +99,7 @@ foreach code 0 1 2 3 4 5 6 7
   if mm gt $worst
     set worst = $&mm
   end
-  let pg = (icp * 1e-6 * $rl / ($vrv * (4 + $code) / 2) - 1) * 100
+  let pg = (icp * 1e-6 * $rl / ($vrv * (4 + $code) / 4) - 1) * 100
   let pga = abs(pg)
   echo "pump_gain_pct_t$code = $&pg"
   if pga gt $gworst
@@ -104,7 +108,7 @@ foreach code 0 1 2 3 4 5 6 7
   end
 end
 echo "pump_gain_pct = $gsigned"
-* idle: up = dn = 0 at code 7, the current into vctrl and the dummy's error
+* idle: up = dn = 0 at code 15, the current into vctrl and the dummy's error
 alter vdn dc = 0
 alter vdnb dc = $vd
 dc vc 0.35 0.80 0.025

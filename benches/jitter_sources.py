@@ -366,9 +366,9 @@ def circuit(vdd, ratio, v0, parts=("pfd", "cp", "div", "out")):
         lines += [f"ven en 0 {vdd}", "xpfd vdd 0 ref_in fb en up upb dn dnb refo pfd",
                   "crefo refo 0 50f"]
     if "cp" in parts:
-        lines += ["vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vpl pl 0 0",
+        lines += ["vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vt3 t3 0 0", "vpl pl 0 0",
                   f"vvc vctrl 0 {v0:.6f}", f"vlf lfv 0 {v0:.6f}",
-                  "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
+                  "xcp vdd 0 up upb dn dnb vr t0 t1 t2 t3 vctrl cp",
                   "xlf vdd 0 lfv pl pl pl vr lf"]
     if "div" in parts:
         lines += [f"vr0 r0 0 {vdd * r0}", f"vr1 r1 0 {vdd * r1}",
@@ -492,11 +492,11 @@ SLEW_TIMES = {
 def pump_deck(vdd, trim, v0):
     """cp at the lock trim with vctrl held at v0 behind a noiseless 1 ohm, lf giving vr with its
     own vctrl pin held apart; .noise in the states up, dn, both and off."""
-    bits = [(trim >> k) & 1 for k in range(3)]
+    bits = [(trim >> k) & 1 for k in range(4)]
     lines = ["vdd vdd 0 {vdd}", "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0",
-             f"vdnb dnb 0 {vdd}", *(f"vt{k} t{k} 0 {vdd * bits[k]}" for k in range(3)),
+             f"vdnb dnb 0 {vdd}", *(f"vt{k} t{k} 0 {vdd * bits[k]}" for k in range(4)),
              "vpl pl 0 0", "xlf vdd 0 lfv pl pl pl vr lf", f"vlf lfv 0 {v0:.6f}",
-             "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
+             "xcp vdd 0 up upb dn dnb vr t0 t1 t2 t3 vctrl cp",
              "rsense vctrl hold 1 noisy=0", f"vhold hold 0 dc {v0:.6f} ac 0",
              ".control", "set wr_singlescale", "set wr_vecnames", "set sqrnoise",
              "option numdgt=10"]

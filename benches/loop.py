@@ -148,24 +148,24 @@ def ring_freqs(tag, code, vctrls, stops, target):
 
 
 def pump_currents(v0):
-    """Up and down current of cp into a held vctrl at v0, for trim codes 0..7 (A)."""
+    """Up and down current of cp into a held vctrl at v0, for trim codes 0..15 (A)."""
     lines = ["vdd vdd 0 {vdd}", f"vvc vctrl 0 {v0}",
              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
-             "vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0",
+             "vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vt3 t3 0 0",
              "vplo plo 0 0", "vpmid pmid 0 0", "vphi phi 0 0",
              "xlf vdd 0 lfout plo pmid phi vr lf", "vlf lfout vctrl 0",
-             "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp", ".control"]
-    for t in range(8):
-        bits = [(t >> k) & 1 for k in range(3)]
-        lines += [f"alter vt{k} dc={VDD * bits[k]}" for k in range(3)]
+             "xcp vdd 0 up upb dn dnb vr t0 t1 t2 t3 vctrl cp", ".control"]
+    for t in range(16):
+        bits = [(t >> k) & 1 for k in range(4)]
+        lines += [f"alter vt{k} dc={VDD * bits[k]}" for k in range(4)]
         lines += [f"alter vup dc={VDD}", "alter vupb dc=0", "alter vdn dc=0", f"alter vdnb dc={VDD}",
                   "op", f"let iup{t} = -i(vvc)", f"echo \"iup{t} = $&iup{t}\"",
                   "alter vup dc=0", f"alter vupb dc={VDD}", f"alter vdn dc={VDD}", "alter vdnb dc=0",
                   "op", f"let idn{t} = i(vvc)", f"echo \"idn{t} = $&idn{t}\""]
     lines += ["quit", ".endc"]
     text = ngspice("pump", "\n".join(lines))
-    up = values(text, [f"iup{t}" for t in range(8)])
-    dn = values(text, [f"idn{t}" for t in range(8)])
+    up = values(text, [f"iup{t}" for t in range(16)])
+    dn = values(text, [f"idn{t}" for t in range(16)])
     # magnitudes: the source's current sign depends on the direction the pump drives
     return np.abs(np.array(up)), np.abs(np.array(dn))
 
@@ -216,17 +216,17 @@ def top_deck(code, trim, ratio, v0, td, t_en, t_stop, save, ref=None, reltol=3e-
     running_bank starts the band bank's open plates at their running level (bank_ic); the
     maximum step is 1 / `steps` of the ring's cycle at the target."""
     b = band_bits(code)
-    t = [(trim >> k) & 1 for k in range(3)]
+    t = [(trim >> k) & 1 for k in range(4)]
     r0, r1 = RATIO_BITS[ratio]
     tstep = 1 / (ratio * FREF) / steps
     return "\n".join([
         "vdd vdd 0 {vdd}",
         *(ref or [f"xref ref_in 0 txclk_ref td={td:.6g}"]),
-        "xt vdd 0 ref_in clk_p clk_n refo fb up dn b0 b1 b2 b3 t0 t1 t2 r0 r1 pfd_en plo pmid phi"
+        "xt vdd 0 ref_in clk_p clk_n refo fb up dn b0 b1 b2 b3 t0 t1 t2 t3 r0 r1 pfd_en plo pmid phi"
         " bypass pll_dead ref_dead sel_pll rstb bias_en vco_en vctrl fs txclk_analog",
         "xlp clk_p 0 txclk_load", "xln clk_n 0 txclk_load",
         *(logic(f"b{k}", b[k]) for k in range(4)),
-        *(logic(f"t{k}", t[k]) for k in range(3)),
+        *(logic(f"t{k}", t[k]) for k in range(4)),
         logic("r0", r0), logic("r1", r1),
         logic("plo", 0), logic("pmid", 0), logic("phi", 0),
         logic("bypass", 0), logic("pll_dead", 0), logic("ref_dead", 0), logic("fs", 0),

@@ -226,10 +226,10 @@ def idle_filter():
     """lf with the idle pump (trim 4) and vtoi on vctrl, the ring stopped: the filter as the
     loop sees it."""
     return [lb.logic("up", 0), lb.logic("upb", 1), lb.logic("dn", 0), lb.logic("dnb", 1),
-            lb.logic("t0", 0), lb.logic("t1", 0), lb.logic("t2", 1), lb.logic("bias_en", 1),
+            *(lb.logic(f"t{j}", (PFD_TRIM >> j) & 1) for j in range(4)), lb.logic("bias_en", 1),
             lb.logic("en", 0), "vfs fs 0 0", *(lb.logic(f"b{j}", 0) for j in range(4)),
             "xlf vdd 0 vctrl plo pmid phi vr lf",
-            "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
+            "xcp vdd 0 up upb dn dnb vr t0 t1 t2 t3 vctrl cp",
             "xbias vdd 0 bias_en ib_cp ib_vtoi ib_out bias",
             "xvtoi vdd 0 vctrl ib_vtoi vn2 vp1 fs vtoi",
             "xvco vdd 0 vn2 vp1 en b0 b1 b2 b3 op on vco_core"]
@@ -313,17 +313,17 @@ def pfd_charge():
                      f"meas tran tdf when v(dn)={VDD / 2} fall=1",
                      "let wup = tuf - tur", "let wdn = tdf - tdr",
                      "echo \"wup = $&wup\"", "echo \"wdn = $&wdn\""]
-    t = [(PFD_TRIM >> j) & 1 for j in range(3)]
+    t = [(PFD_TRIM >> j) & 1 for j in range(4)]
     body = "\n".join([
         # en low for the first nanosecond: the flops hold their state until reset, and the
         # operating point may leave one of them set
         "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 1n 0 1.1n {vdd})", "vr vr 0 {0.085*vdd}",
-        *(lb.logic(f"t{j}", t[j]) for j in range(3)),
+        *(lb.logic(f"t{j}", t[j]) for j in range(4)),
         f"vhold vctrl 0 {vm:.4f}",
         "xref ref 0 txclk_ref td=2n",
         "vfbs fbs 0 pulse(0 {vdd} 2n 1.25n 1.25n 11.25n 25n)", "rfbs fbs fb 200",
         "xpfd vdd 0 ref fb en up upb dn dnb refo pfd", "crefo refo 0 50f",
-        "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
+        "xcp vdd 0 up upb dn dnb vr t0 t1 t2 t3 vctrl cp",
         ".option method=trap reltol=1e-5 abstol=1e-14 chgtol=1e-18",
         ".control", *runs, "quit", ".endc"])
     text = lb.ngspice("pfd", body)

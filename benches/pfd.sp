@@ -42,6 +42,7 @@ vr vr 0 {0.085*vdd}
 vt0 t0 0 {vdd}
 vt1 t1 0 {vdd}
 vt2 t2 0 0
+vt3 t3 0 0
 * held control node, mid window
 vhold vctrl 0 0.575
 
@@ -52,7 +53,7 @@ rfbs fbs fb 200
 
 xpfd vddp vss ref fb en up upb dn dnb refo pfd
 crefo refo 0 50f
-xcp vdd vss up upb dn dnb vr t0 t1 t2 vctrl cp
+xcp vdd vss up upb dn dnb vr t0 t1 t2 t3 vctrl cp
 * the reference pump: static switch levels (changed by alter), its own held node
 .param refpump=1
 .if (refpump == 1)
@@ -61,7 +62,7 @@ vsub sub 0 {vdd}
 vsd sd 0 0
 vsdb sdb 0 {vdd}
 vholdi vctrli 0 0.575
-xcpi vdd vss su sub sd sdb vr t0 t1 t2 vctrli cp
+xcpi vdd vss su sub sd sdb vr t0 t1 t2 t3 vctrli cp
 .endif
 
 * The phase errors need these tolerances: a 0.5 ps error carries about 1e-17 C. noopiter: every

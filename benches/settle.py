@@ -69,7 +69,7 @@ def fit_source(vgrid, fs):
 
 
 def settle_deck(code, trim, ratio, freq, delay_cycles, td, t_en, t_stop, save):
-    t = [(trim >> k) & 1 for k in range(3)]
+    t = [(trim >> k) & 1 for k in range(4)]
     vmid = MID * VDD
     tstep = 1 / (ratio * FREF) / 50
     return "\n".join([
@@ -78,7 +78,7 @@ def settle_deck(code, trim, ratio, freq, delay_cycles, td, t_en, t_stop, save):
         "xbias vdd 0 bias_en ib_cp ib_vtoi ib_out bias",
         "vib_cp ib_cp vdd 0", "vib_vtoi ib_vtoi vdd 0", "vib_out ib_out vdd 0",
         "xpfd vdd 0 ref_in fb pfd_en up upb dn dnb refo pfd",
-        "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
+        "xcp vdd 0 up upb dn dnb vr t0 t1 t2 t3 vctrl cp",
         "xlf vdd 0 vctrl plo pmid phi vr lf",
         # oscillator and dividers: phase integrator and fb from the phase
         f"bph 0 ph i = 1e-9 * {freq}",
@@ -86,7 +86,7 @@ def settle_deck(code, trim, ratio, freq, delay_cycles, td, t_en, t_stop, save):
         f"bfb fb 0 v = {VDD / 2:.6f} * (1 + tanh({EDGE_GAIN} * "
         f"sin(2 * pi * (v(ph) - {delay_cycles:.6f}) / {ratio})))",
         "cfb fb 0 10f",
-        *(logic(f"t{k}", t[k]) for k in range(3)),
+        *(logic(f"t{k}", t[k]) for k in range(4)),
         logic("plo", 0), logic("pmid", 0), logic("phi", 0), logic("bias_en", 1),
         f"vpfd_en pfd_en 0 pwl(0 0 {t_en:.6g} 0 {t_en + 0.1e-9:.6g} {{vdd}})",
         f".ic v(vctrl)={vmid:.6f} v(xlf.vz)={vmid:.6f} v(ph)=0",

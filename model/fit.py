@@ -14,6 +14,9 @@ FIELDS = ("corner", "vdd", "fref", "bands", "icp_up", "icp_dn", "r", "c1", "c2",
 # gain trim, with the plant's PFD held, and no closed loop
 DETECTOR_FIELDS = ("pfd_dt", "pfd_q", "pfd_zero_s", "pfd_trim", "reset_s")
 
+# trim<3:0>: the pump's codes
+TRIM_CODES = 16
+
 # the detector's points about its zero-charge point (architecture, Model)
 PFD_OFFSETS = tuple(k * 1e-12 for k in (-250, -100, -25, -10, -5, 0, 5, 10, 25, 100, 250))
 # the echoed phase errors carry six digits
@@ -105,8 +108,8 @@ class Fit:
         self.r, self.c1, self.c2 = float(data["r"]), float(data["c1"]), float(data["c2"])
         self.icp_up = np.array(data["icp_up"], float)
         self.icp_dn = np.array(data["icp_dn"], float)
-        if self.icp_up.size != 8 or self.icp_dn.size != 8:
-            raise FitError("fit needs up and down current for trim codes 0..7")
+        if self.icp_up.size != TRIM_CODES or self.icp_dn.size != TRIM_CODES:
+            raise FitError(f"fit needs up and down current for trim codes 0..{TRIM_CODES - 1}")
         self.presets = {k: float(v) for k, v in data["presets"].items()}
         self.div_delay = {int(k): float(v) for k, v in data["div_delay"].items()}
         if not self.div_delay:
@@ -123,7 +126,7 @@ class Fit:
         if scope == "loop":
             self.reset_s = float(data["reset_s"])
             self.pfd_trim = int(data["pfd_trim"])
-            if not 0 <= self.pfd_trim <= 7:
+            if not 0 <= self.pfd_trim < TRIM_CODES:
                 raise FitError(f"detector measured at trim code {self.pfd_trim}")
             self.detector = Detector(data["pfd_dt"], data["pfd_q"], float(data["pfd_zero_s"]),
                                      self.icp_up[self.pfd_trim], self.icp_dn[self.pfd_trim])

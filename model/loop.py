@@ -22,6 +22,8 @@ import math
 
 import numpy as np
 
+from .fit import TRIM_CODES
+
 MAX_STEP = 12.5e-9          # the ring's gain is linearised over at most this
 SETTLE_STEP = 5e-9          # while a preset or the bias is settling
 RATIOS = (8, 10, 12)
@@ -96,7 +98,8 @@ class Loop:
         new.update(codes)
         if self.pfd_held:
             new["pfd_en"] = False
-        if new["ratio"] not in RATIOS or not 0 <= new["band"] <= 15 or not 0 <= new["trim"] <= 7:
+        if (new["ratio"] not in RATIOS or not 0 <= new["band"] <= 15
+                or not 0 <= new["trim"] < TRIM_CODES):
             raise LoopError(f"bad codes {codes}")
         if new["preset"] not in (None, "lo", "mid", "hi"):
             raise LoopError(f"bad preset {new['preset']}")

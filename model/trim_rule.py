@@ -6,7 +6,7 @@ windows: a trial band whose count exceeds 48 is still too fast and is kept.
 Gain trim: fb counts over 160 reference cycles at the lo and hi presets, c_lo and c_hi;
 
     s = c_hi - c_lo,   x = (160 - c_lo) / s,   s_eff = s (1 + A (0.5 - x))
-    trim = the code in 0..7 with (4 + trim) s_eff nearest G
+    trim = the code in 0..15 with (BASE + trim) s_eff nearest G
 
 Reserve (DR-12): the counts extrapolated to the window ends, c_lo - s/7 and c_hi + s/7, put
 the target 5% inside both: 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176. A band that fails it
@@ -18,10 +18,15 @@ from fractions import Fraction
 
 import numpy as np
 
+from .fit import TRIM_CODES
+
 SEARCH_CYCLES = 48
 TRIM_CYCLES = 160
-# the trim's constants, found from the tt, ss and ff fits by find_constants() and carried by
-# the RTL as parameters
+# the pump: Icp = Iu (BASE + trim), trim<3:0>
+BASE = 4
+CODES = TRIM_CODES
+# the trim's constants, found from the fits by find_constants() and carried by the RTL as
+# parameters
 A = Fraction(8, 16)
 G = 181
 
@@ -89,7 +94,12 @@ def trim_code(c_lo, c_hi, a=A, g=G):
         raise TrimError(f"counts do not rise from lo to hi: {c_lo}, {c_hi}")
     x = Fraction(TRIM_CYCLES - c_lo, s)
     s_eff = s * (1 + Fraction(a) * (Fraction(1, 2) - x))
-    return min(range(8), key=lambda t: (abs((4 + t) * s_eff - g), t))
+    return min(range(CODES), key=lambda t: (abs((BASE + t) * s_eff - g), t))
+
+
+def headroom(trim):
+    """The code's distance to the nearer end of the trim's range, in codes."""
+    return min(trim, CODES - 1 - trim)
 
 
 def counts(fit, band, ratio):
@@ -143,10 +153,10 @@ def gain_target(fits, a, ratios=(8, 10, 12), fc=1.25e6):
     for fit in fits:
         for n in ratios:
             band, _, (c_lo, c_hi) = calibrate(fit, n, a)
-            fcs = [Linear(fit, n, band, t).crossover() for t in range(8)]
+            fcs = [Linear(fit, n, band, t).crossover() for t in range(CODES)]
             cases.append((c_lo, c_hi, fcs))
     worst = {g: max(abs(math.log(fcs[trim_code(c_lo, c_hi, a, g)] / fc))
-                    for c_lo, c_hi, fcs in cases) for g in range(40, 800)}
+                    for c_lo, c_hi, fcs in cases) for g in range(40, 4000)}
     best = min(worst.values())
     ties = [g for g in worst if worst[g] <= best + 1e-12]
     return ties[len(ties) // 2], best
@@ -156,6 +166,41 @@ def find_constants(fits):
     a = slope_weight(fits)
     g, err = gain_target(fits, a)
     return a, g, err
+
+
+def rescaled(data, ratio, base=4):
+    """A fit's data (Fit's file format, any count of codes on Icp = unit (base + trim)) as a Fit
+    whose pump unit is `ratio` times the data's, for every code of this trim (Icp = unit
+    (BASE + trim), the unit fitted to the data's own codes), the detector curve scaled with the
+    current: the search of the unit, before a pump of that unit is drawn."""
+    from .fit import Fit
+    data = dict(data)
+    steps = base + np.arange(len(data["icp_up"]))
+    if "pfd_q" in data:
+        t = int(data["pfd_trim"])
+        was = 0.5 * (data["icp_up"][t] + data["icp_dn"][t])
+    for key in ("icp_up", "icp_dn"):
+        unit = float(np.sum(np.array(data[key]) * steps) / np.sum(steps ** 2))
+        data[key] = [unit * ratio * (BASE + t) for t in range(CODES)]
+    if "pfd_q" in data:
+        pfd = CODES // 2
+        now = 0.5 * (data["icp_up"][pfd] + data["icp_dn"][pfd])
+        data["pfd_q"] = [q * now / was for q in data["pfd_q"]]
+        data["pfd_trim"] = pfd
+    return Fit(data)
+
+
+def unit_search(datas, ratios, base=4, ns=(8, 10, 12)):
+    """For each unit `ratio` (of the fits' own unit, on Icp = unit (base + trim)): the gain
+    target found on the rescaled fits, the rule's codes at every fit and N, and the least
+    headroom."""
+    out = []
+    for ratio in ratios:
+        scaled = [rescaled(d, ratio, base) for d in datas]
+        a, g, err = find_constants(scaled)
+        codes = {(f.corner, n): calibrate(f, n, a, g)[1] for f in scaled for n in ns}
+        out.append((ratio, a, g, err, codes, min(headroom(c) for c in codes.values())))
+    return out
 
 
 if __name__ == "__main__":
