@@ -71,12 +71,15 @@ logic: $(VENV)/ready
 
 # The logic bench's fits from the present blocks: the model bench at tt, ss and ff, each fit
 # copied with the hashes of the analog sources it was made from (tests/test_fits.py checks them).
-# A corner whose bench fails writes no fit, and the target fails.
+# signoff sim exits 1 when a row is missed, which leaves the fit good; tools/fits.py refuses a
+# fit older than the run or a bench that failed (model_error.txt), and the target fails.
 FIT_CORNERS := tt ss ff
+FIT_RUN := build/signoff/txclk.sim.model/spec/model
 fits: layout $(VENV)/ready
 	@set -e; for c in $(FIT_CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$c; \
-	  $(PYTHON) tools/fits.py $$c build/signoff/txclk.sim.model/spec/model/$$c/fit.json; \
+	  touch build/fits.stamp; \
+	  signoff sim $(CONFIG) model --corner $$c || true; \
+	  $(PYTHON) tools/fits.py $$c $(FIT_RUN)/$$c build/fits.stamp; \
 	done
 
 crossings: $(VENV)/ready

@@ -2,7 +2,7 @@
 *
 * The architecture, Build order 1: the filter and the control window are shown to work
 * before any transistor does. Ideal three-state PFD (200 ps reset delay), ideal matched
-* current-steering pump (Icp = 18 uA, trim 3), the real filter topology with ideal parts
+* current-steering pump (Icp = 18 uA, trim 10), the real filter topology with ideal parts
 * (R 20 kohm, C1 31.8 pF, C2 1.27 pF; the architecture, DR-1), a linear VCO with the planned
 * gain K' = 0.55 /V as a phase integrator, and an ideal divide by 12 taken from the VCO phase.
 * The loop starts 0.1 V below its locked control voltage and acquires.
@@ -27,7 +27,7 @@
 * ---- loop plan (the contract's numbers) -------------------------------------------------
 .param nratio = 12          $ feedback ratio, 480 MHz out
 .param fref   = 40e6        $ reference frequency
-.param icp    = 18e-6       $ pump current at trim 3: Iu (4 + 3), Iu = 2.55 uA
+.param icp    = 18e-6       $ pump current at trim 10: Iu (4 + 10), Iu = 1.28 uA
 .param rz     = 20e3        $ filter R (DR-1)
 .param c1     = 31.8e-12    $ zero at 1/(2 pi R C1) = 250 kHz
 .param c2     = 1.27e-12    $ C1/25: pole near 6.5 MHz

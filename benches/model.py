@@ -223,7 +223,7 @@ def pump_table(v):
 
 
 def idle_filter():
-    """lf with the idle pump (trim 4) and vtoi on vctrl, the ring stopped: the filter as the
+    """lf with the idle pump (trim PFD_TRIM) and vtoi on vctrl, the ring stopped: the filter as the
     loop sees it."""
     return [lb.logic("up", 0), lb.logic("upb", 1), lb.logic("dn", 0), lb.logic("dnb", 1),
             *(lb.logic(f"t{j}", (PFD_TRIM >> j) & 1) for j in range(4)), lb.logic("bias_en", 1),
@@ -237,7 +237,7 @@ def idle_filter():
 
 def filter_fit():
     """R, C1, C2 at vctrl as the loop sees it, fitted to Z(f) of an AC run: lf with the presets
-    off, the pump idle (trim 4) and vtoi, whose input pair and the pump's switches and buffer
+    off, the pump idle (trim PFD_TRIM) and vtoi, whose input pair and the pump's switches and buffer
     add to C2; vtoi's bias and the stopped ring give them their operating point. A 1 MH coil
     from the mid preset holds vctrl's DC level and opens above a few hundred Hz. The preset
     voltages and vr from operating points of lf."""
@@ -586,6 +586,9 @@ def bench_model():
         lin = analysis.Linear(fit, n, band, trim)
         rows[n] = (band, trim, lin.bandwidth(), lin.peaking_db(), lin.crossover(),
                    lin.phase_margin(), found["lock_us"], found["relock_us"])
+    # the trim's distance to the nearer end of its codes (row trim_headroom, R4-5)
+    for n in RATIOS:
+        print(f"trim_headroom = {trim_rule.headroom(rows[n][1])}")
     for name, k, fmt in (("band", 0, "d"), ("trim", 1, "d"), ("bw_mhz", 2, ".4f"),
                          ("peaking_db", 3, ".3f"), ("fc_mhz", 4, ".4f"), ("pm_deg", 5, ".2f"),
                          ("lock_us", 6, ".3f"), ("relock_us", 7, ".3f")):

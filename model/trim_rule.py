@@ -27,8 +27,8 @@ BASE = 4
 CODES = TRIM_CODES
 # the trim's constants, found from the fits by find_constants() and carried by the RTL as
 # parameters
-A = Fraction(8, 16)
-G = 181
+A = Fraction(10, 16)
+G = 283
 
 
 class TrimError(Exception):

@@ -3,8 +3,9 @@
 module txclk_ctrl
   import txclk_pkg::*;
 #(
-  parameter int SLOPE_WEIGHT = 8,
-  parameter int GAIN_TARGET = 181
+  parameter int SLOPE_WEIGHT = 10,
+  parameter int GAIN_TARGET = 283,
+  parameter int TRIM_BASE = 4
 ) (
   // loop
   input  logic        refo,
@@ -26,7 +27,7 @@ module txclk_ctrl
 
   // analog controls
   output logic [3:0]  band,
-  output logic [2:0]  trim,
+  output logic [3:0]  trim,
   output logic        r0,
   output logic        r1,
   output logic        plo,
@@ -66,7 +67,7 @@ module txclk_ctrl
   logic       manual_band_p;
   logic       manual_trim_p;
   logic [3:0] band_code_p;
-  logic [2:0] trim_code_p;
+  logic [3:0] trim_code_p;
   logic       start_toggle_p;
   logic       settings_changed;
   logic       lock_p;
@@ -74,8 +75,9 @@ module txclk_ctrl
   logic       lol_event_p;
   logic       error_event_p;
   logic [2:0] state_p;
+  logic [1:0] cause_p;
   logic [3:0] band_p;
-  logic [2:0] trim_p;
+  logic [3:0] trim_p;
   logic [8:0] count_p;
 
   txclk_regs u_regs (
@@ -87,11 +89,11 @@ module txclk_ctrl
     .band_code(band_code_p), .trim_code(trim_code_p),
     .start_toggle(start_toggle_p), .settings_changed(settings_changed),
     .lock(lock_p), .lor(lor_p), .lol_event(lol_event_p), .error_event(error_event_p),
-    .state(state_p), .band(band_p), .trim(trim_p), .count(count_p),
+    .state(state_p), .cause(cause_p), .band(band_p), .trim(trim_p), .count(count_p),
     .lol(lol), .band_err(band_err));
 
   // settings: pclk to reference
-  localparam int SETTINGS = 14;
+  localparam int SETTINGS = 15;
 
   logic                settings_pending;
   logic                settings_busy;
@@ -159,20 +161,22 @@ module txclk_ctrl
   logic       lock_r;
   logic       lol_toggle_r;
   logic       error_toggle_r;
+  error_cause_t cause_r;
   logic [8:0] count_r;
 
-  txclk_seq #(.SLOPE_WEIGHT(SLOPE_WEIGHT), .GAIN_TARGET(GAIN_TARGET)) u_seq (
+  txclk_seq #(.SLOPE_WEIGHT(SLOPE_WEIGHT), .GAIN_TARGET(GAIN_TARGET), .TRIM_BASE(TRIM_BASE))
+  u_seq (
     .clk(refo), .rst_n(ref_rst_n),
     .cfg_enable(settings_r[0]), .cfg_bypass(settings_r[1]), .cfg_ratio(settings_r[3:2]),
-    .cfg_band(settings_r[7:4]), .cfg_trim(settings_r[10:8]),
-    .cfg_manual_band(settings_r[11]), .cfg_manual_trim(settings_r[12]),
-    .cfg_start_toggle(settings_r[13]),
+    .cfg_band(settings_r[7:4]), .cfg_trim(settings_r[11:8]),
+    .cfg_manual_band(settings_r[12]), .cfg_manual_trim(settings_r[13]),
+    .cfg_start_toggle(settings_r[14]),
     .fb_count(fb_count_r), .lor(lor_r), .pump_stop(pump_stop_r),
     .stop_toggle(stop_toggle_r), .gap_toggle(gap_toggle_r), .sel_pll(sel_pll_r),
     .state(state_r), .band(band), .trim(trim), .ratio(ratio_r), .preset(preset_r),
     .pfd_en(pfd_en_r), .bypass(bypass_r), .vco_keep(vco_keep_r),
     .ring_stopped(ring_stopped_r), .fast_settle(fast_settle_r), .trim_done(trim_done_r),
-    .lock(lock_r), .lol_toggle(lol_toggle_r), .error_toggle(error_toggle_r),
+    .lock(lock_r), .lol_toggle(lol_toggle_r), .error_toggle(error_toggle_r), .error_cause(cause_r),
     .ref_ok(ref_ok), .count(count_r));
 
   // the pump stops at one starved fb fall in LOCKED and HOLDOVER (txclk_refmon)
@@ -183,17 +187,17 @@ module txclk_ctrl
       one_fall_r <= state_r == S_LOCKED || state_r == S_HOLDOVER;
 
   // status: reference to pclk
-  localparam int STATUS = 19;
+  localparam int STATUS = 22;
 
   logic              status_busy;
   logic [STATUS-1:0] status_p;
 
   txclk_handshake #(.WIDTH(STATUS)) u_status (
     .src_clk(refo), .src_rst_n(ref_rst_n), .src_load(!status_busy),
-    .src_data({state_r, band, trim, count_r}), .src_busy(status_busy),
+    .src_data({state_r, cause_r, band, trim, count_r}), .src_busy(status_busy),
     .dst_clk(pclk), .dst_rst_n(pclk_rst_n), .dst_data(status_p));
 
-  assign {state_p, band_p, trim_p, count_p} = status_p;
+  assign {state_p, cause_p, band_p, trim_p, count_p} = status_p;
 
   // flags into pclk; lock and lor stay live while the reference is lost
   logic lock_ps;

@@ -14,6 +14,14 @@ package txclk_pkg;
     S_ERROR       = 3'd7
   } state_t;
 
+  // why the sequencer entered ERROR, as read in STATUS.cause
+  typedef enum logic [1:0] {
+    E_BAND      = 2'd0,   // no band holds the target with its reserve, or the slope fell
+    E_COUNT     = 2'd1,   // 8 count windows discarded in a row in the search or the trim
+    E_ACQUIRE   = 2'd2,   // no lock within ACQUIRE's 40 windows
+    E_REFERENCE = 2'd3    // the reference stayed lost through HOLDOVER, or 8 holdovers
+  } error_cause_t;
+
   // register offsets (byte addresses on paddr<4:0>)
   localparam logic [4:0] A_CTRL   = 5'h00;
   localparam logic [4:0] A_STATUS = 5'h04;
@@ -28,7 +36,10 @@ package txclk_pkg;
   localparam logic [15:0] CTRL_MASK   = 16'h007F;
   localparam logic [15:0] STATUS_W1C  = 16'h000A;
   localparam logic [15:0] BAND_MASK   = 16'h0F00;
-  localparam logic [15:0] TRIM_MASK   = 16'h0700;
+  localparam logic [15:0] TRIM_MASK   = 16'h0F00;
+
+  // the trim code from reset, and the manual trim's reset value
+  localparam logic [3:0] TRIM_RESET = 4'd8;
 
   // preset selection
   typedef enum logic [1:0] {

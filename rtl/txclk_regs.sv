@@ -21,7 +21,7 @@ module txclk_regs
   output logic        manual_band,
   output logic        manual_trim,
   output logic [3:0]  band_code,
-  output logic [2:0]  trim_code,
+  output logic [3:0]  trim_code,
   output logic        start_toggle,
   output logic        settings_changed,
 
@@ -31,8 +31,9 @@ module txclk_regs
   input  logic        lol_event,
   input  logic        error_event,
   input  logic [2:0]  state,
+  input  logic [1:0]  cause,
   input  logic [3:0]  band,
-  input  logic [2:0]  trim,
+  input  logic [3:0]  trim,
   input  logic [8:0]  count,
   output logic        lol,
   output logic        band_err
@@ -74,7 +75,7 @@ module txclk_regs
       manual_band      <= 1'b0;
       manual_trim      <= 1'b0;
       band_code        <= 4'd8;
-      trim_code        <= 3'd4;
+      trim_code        <= TRIM_RESET;
       start_toggle     <= 1'b0;
       settings_changed <= 1'b1;
       lol              <= 1'b0;
@@ -98,7 +99,7 @@ module txclk_regs
             settings_changed <= 1'b1;
           end
           A_TRIM: begin
-            trim_code        <= pwdata[10:8];
+            trim_code        <= pwdata[11:8];
             settings_changed <= 1'b1;
           end
           default: ;
@@ -122,9 +123,9 @@ module txclk_regs
     if (access && !pwrite && !error)
       case (paddr)
         A_CTRL:   prdata = {9'd0, manual_trim, manual_band, ratio, bypass, 1'b0, enable};
-        A_STATUS: prdata = {9'd0, state, band_err, lor, lol, lock};
+        A_STATUS: prdata = {7'd0, cause, state, band_err, lor, lol, lock};
         A_BAND:   prdata = {4'd0, band_code, 4'd0, band};
-        A_TRIM:   prdata = {5'd0, trim_code, 5'd0, trim};
+        A_TRIM:   prdata = {4'd0, trim_code, 4'd0, trim};
         A_COUNT:  prdata = {7'd0, count};
         A_ID:     prdata = ID_VALUE;
         default:  prdata = '0;

@@ -15,8 +15,9 @@ module txclk_seq
   parameter int HOLDOVER_LIMIT = 8,
   parameter int HANDOVER_LIMIT = 64,
   parameter int REF_BACK_EDGES = 8,
-  parameter int SLOPE_WEIGHT = 8,
-  parameter int GAIN_TARGET = 181
+  parameter int SLOPE_WEIGHT = 10,
+  parameter int GAIN_TARGET = 283,
+  parameter int TRIM_BASE = 4
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -28,7 +29,7 @@ module txclk_seq
   input  logic       cfg_manual_band,
   input  logic       cfg_manual_trim,
   input  logic [3:0] cfg_band,
-  input  logic [2:0] cfg_trim,
+  input  logic [3:0] cfg_trim,
   input  logic       cfg_start_toggle,
 
   // observations, already synchronised to this domain
@@ -41,7 +42,7 @@ module txclk_seq
 
   output state_t     state,
   output logic [3:0] band,
-  output logic [2:0] trim,
+  output logic [3:0] trim,
   output logic [1:0] ratio,
   output preset_t    preset,
   output logic       pfd_en,
@@ -53,6 +54,7 @@ module txclk_seq
   output logic       lock,
   output logic       lol_toggle,
   output logic       error_toggle,
+  output error_cause_t error_cause,
   output logic       ref_ok,
   output logic [8:0] count
 );
@@ -104,9 +106,10 @@ module txclk_seq
   logic        lo_reserve;
   logic        hi_reserve;
   logic        slope_ok;
-  logic [2:0]  trim_rule;
+  logic [3:0]  trim_rule;
 
-  txclk_trim #(.TARGET(TARGET), .SLOPE_WEIGHT(SLOPE_WEIGHT), .GAIN_TARGET(GAIN_TARGET)) u_trim (
+  txclk_trim #(.TARGET(TARGET), .SLOPE_WEIGHT(SLOPE_WEIGHT), .GAIN_TARGET(GAIN_TARGET),
+               .TRIM_BASE(TRIM_BASE)) u_trim (
     .count_lo(count_lo), .count_hi(count_hi),
     .lo_reserve(lo_reserve), .hi_reserve(hi_reserve), .slope_ok(slope_ok), .trim(trim_rule));
 
@@ -235,8 +238,9 @@ module txclk_seq
     fresh     <= 1'b1;
   endtask
 
-  task automatic fail();
+  task automatic fail(input error_cause_t cause);
     state        <= S_ERROR;
+    error_cause  <= cause;
     lock         <= 1'b0;
     trim_done    <= 1'b0;
     loop_side    <= 1'b0;
@@ -256,7 +260,7 @@ module txclk_seq
   // one band step away from the end that lacks the reserve; code +1 slows the ring
   task automatic step_band(input logic slower);
     if (stepped || cfg_manual_band || (slower && band == 4'hF) || (!slower && band == 4'h0)) begin
-      fail();
+      fail(E_BAND);
     end else begin
       band      <= slower ? band + 4'd1 : band - 4'd1;
       stepped   <= 1'b1;
@@ -267,7 +271,7 @@ module txclk_seq
 
   task automatic finish_trim();
     if (!slope_ok || (!lo_reserve && !hi_reserve))
-      fail();
+      fail(E_BAND);
     else if (!lo_reserve)
       step_band(1'b1);
     else if (!hi_reserve)
@@ -282,7 +286,7 @@ module txclk_seq
     if (!rst_n) begin
       state        <= S_OFF;
       band         <= 4'b1000;
-      trim         <= 3'd4;
+      trim         <= TRIM_RESET;
       ratio        <= 2'b00;
       trim_step    <= T_NEAR;
       search_bit   <= 2'd3;
@@ -307,6 +311,7 @@ module txclk_seq
       lock         <= 1'b0;
       lol_toggle   <= 1'b0;
       error_toggle <= 1'b0;
+      error_cause  <= E_BAND;
       count        <= '0;
     end else begin
       start_seen <= cfg_start_toggle;
@@ -354,7 +359,7 @@ module txclk_seq
                            || state == S_ACQUIRE || state == S_LOCKED)) begin
         // codes frozen; with trim complete the loop side keeps the output
         if (holdovers == 4'(HOLDOVER_LIMIT - 1)) begin
-          fail();
+          fail(E_REFERENCE);
         end else begin
           state     <= S_HOLDOVER;
           lock      <= 1'b0;
@@ -397,7 +402,7 @@ module txclk_seq
             if (win_done && win_bad) begin
               repeats <= repeats + 4'd1;
               if (repeats == 4'(REPEAT_LIMIT - 1))
-                fail();
+                fail(E_COUNT);
             end else if (win_done) begin
               // still fast with this bit set: keep it, the code must be at least this slow
               if (win_count <= 9'(SEARCH_CYCLES))
@@ -423,7 +428,7 @@ module txclk_seq
             if (win_done && win_bad) begin
               repeats <= repeats + 4'd1;
               if (repeats == 4'(REPEAT_LIMIT - 1))
-                fail();
+                fail(E_COUNT);
             end else if (win_done) begin
               case (trim_step)
                 T_NEAR: begin
@@ -470,7 +475,7 @@ module txclk_seq
               end
               if (windows == 6'(ACQUIRE_WINDOWS - 1)
                   && !(!win_bad && win_count == 9'(LOCK_CYCLES) && exact == 3'(LOCK_WINDOWS - 1)))
-                fail();
+                fail(E_ACQUIRE);
             end
 
           S_LOCKED:
@@ -496,7 +501,7 @@ module txclk_seq
               else
                 begin_search();
             end else if (timer == 8'(HOLD_LIMIT)) begin
-              fail();
+              fail(E_REFERENCE);
             end else begin
               timer <= timer + 8'd1;
             end

@@ -2,15 +2,16 @@
 
 module txclk_trim #(
   parameter int TARGET = 160,
-  parameter int SLOPE_WEIGHT = 8,
-  parameter int GAIN_TARGET = 181
+  parameter int SLOPE_WEIGHT = 10,
+  parameter int GAIN_TARGET = 283,
+  parameter int TRIM_BASE = 4
 ) (
   input  logic [8:0] count_lo,
   input  logic [8:0] count_hi,
   output logic       lo_reserve,
   output logic       hi_reserve,
   output logic       slope_ok,
-  output logic [2:0] trim
+  output logic [3:0] trim
 );
 
   // counts extrapolated to the window ends: c(0.35 V) = c_lo - s/7, c(0.80 V) = c_hi + s/7
@@ -35,23 +36,24 @@ module txclk_trim #(
   assign slope_eff = 20'sd32 * slope
                    + 20'(SLOPE_WEIGHT) * (20'(slope) - 20'(2 * TARGET) + 20'sd2 * 20'(lo));
 
-  // the code whose (4 + trim) x s_eff lies nearest the gain target; ties take the lower code
-  logic signed [23:0] error [8];
-  logic        [23:0] distance [8];
+  // the code whose (TRIM_BASE + trim) x s_eff lies nearest the gain target; ties take the
+  // lower code
+  logic signed [23:0] error [16];
+  logic        [23:0] distance [16];
   logic        [23:0] best_distance;
 
   always_comb begin
-    error[0] = 24'sd4 * 24'(slope_eff) - 24'(32 * GAIN_TARGET);
-    for (int code = 1; code < 8; code++)
+    error[0] = 24'(TRIM_BASE) * 24'(slope_eff) - 24'(32 * GAIN_TARGET);
+    for (int code = 1; code < 16; code++)
       error[code] = error[code - 1] + 24'(slope_eff);
 
-    trim          = 3'd0;
+    trim          = 4'd0;
     best_distance = '1;
-    for (int code = 0; code < 8; code++) begin
+    for (int code = 0; code < 16; code++) begin
       distance[code] = error[code] < 0 ? 24'(-error[code]) : 24'(error[code]);
       if (distance[code] < best_distance) begin
         best_distance = distance[code];
-        trim          = 3'(code);
+        trim          = 4'(code);
       end
     end
   end

@@ -25,6 +25,17 @@ static int read_ctrl(txclk_read_fn read, uint16_t *ctrl)
   return TXCLK_OK;
 }
 
+/* an ERROR (band_err marks every one) by the cause the sequencer recorded */
+static int error_of(uint16_t status)
+{
+  switch ((status & TXCLK_STATUS_CAUSE_MASK) >> TXCLK_STATUS_CAUSE_SHIFT) {
+  case TXCLK_CAUSE_COUNT:     return TXCLK_ERR_COUNT;
+  case TXCLK_CAUSE_ACQUIRE:   return TXCLK_ERR_ACQUIRE_TIMEOUT;
+  case TXCLK_CAUSE_REFERENCE: return TXCLK_ERR_HOLDOVER_TIMEOUT;
+  default:                    return TXCLK_ERR_BAND;
+  }
+}
+
 int txclk_wait_lock(txclk_read_fn read, txclk_write_fn write, unsigned polls)
 {
   uint16_t status = 0;
@@ -36,8 +47,12 @@ int txclk_wait_lock(txclk_read_fn read, txclk_write_fn write, unsigned polls)
   for (poll = 0; poll < polls; poll++) {
     if (read(TXCLK_STATUS, &status) != 0)
       return TXCLK_ERR_BUS;
-    if (status & TXCLK_STATUS_BAND_ERR)
-      return TXCLK_ERR_BAND;
+    // band_err comes by its own synchroniser: the cause is read with the state ERROR
+    if ((status & TXCLK_STATUS_BAND_ERR) && state_of(status) == TXCLK_STATE_ERROR)
+      return error_of(status);
+    // lol is sticky: a lock lost since the flags were last cleared, even if regained
+    if (status & TXCLK_STATUS_LOL)
+      return TXCLK_ERR_LOSS_OF_LOCK;
     if ((status & TXCLK_STATUS_LOCK) && state_of(status) == TXCLK_STATE_LOCKED)
       return TXCLK_OK;
   }
@@ -111,7 +126,7 @@ int txclk_set_ratio(txclk_read_fn read, txclk_write_fn write, unsigned divide, u
       break;
   }
   if (poll == polls)
-    return TXCLK_ERR_TIMEOUT;
+    return TXCLK_ERR_RESTART_TIMEOUT;
 
   return txclk_wait_lock(read, write, polls - poll);
 }
@@ -196,5 +211,5 @@ int txclk_power_down(txclk_read_fn read, txclk_write_fn write, unsigned polls)
     if (state_of(status) == TXCLK_STATE_OFF)
       return TXCLK_OK;
   }
-  return TXCLK_ERR_TIMEOUT;
+  return TXCLK_ERR_OFF_TIMEOUT;
 }

@@ -33,6 +33,8 @@
 #define TXCLK_STATUS_BAND_ERR    (1u << 3)
 #define TXCLK_STATUS_STATE_SHIFT 4
 #define TXCLK_STATUS_STATE_MASK  (7u << TXCLK_STATUS_STATE_SHIFT)
+#define TXCLK_STATUS_CAUSE_SHIFT 7
+#define TXCLK_STATUS_CAUSE_MASK  (3u << TXCLK_STATUS_CAUSE_SHIFT)
 
 #define TXCLK_STATE_OFF         0u
 #define TXCLK_STATE_BIAS_WAIT   1u
@@ -43,13 +45,19 @@
 #define TXCLK_STATE_HOLDOVER    6u
 #define TXCLK_STATE_ERROR       7u
 
+/* STATUS.cause: why the sequencer last entered ERROR (band_err marks every ERROR) */
+#define TXCLK_CAUSE_BAND      0u  /* no band holds the target with its reserve, or no slope */
+#define TXCLK_CAUSE_COUNT     1u  /* 8 count windows discarded in a row (search or trim) */
+#define TXCLK_CAUSE_ACQUIRE   2u  /* no lock within ACQUIRE's 40 windows */
+#define TXCLK_CAUSE_REFERENCE 3u  /* reference lost through HOLDOVER, or 8 holdovers */
+
 /* BAND and TRIM: the code in use below, the manual code in the upper byte */
 #define TXCLK_BAND_IN_USE_MASK  0x000Fu
 #define TXCLK_BAND_MANUAL_SHIFT 8
 #define TXCLK_BAND_MANUAL_MASK  (0xFu << TXCLK_BAND_MANUAL_SHIFT)
-#define TXCLK_TRIM_IN_USE_MASK  0x0007u
+#define TXCLK_TRIM_IN_USE_MASK  0x000Fu
 #define TXCLK_TRIM_MANUAL_SHIFT 8
-#define TXCLK_TRIM_MANUAL_MASK  (0x7u << TXCLK_TRIM_MANUAL_SHIFT)
+#define TXCLK_TRIM_MANUAL_MASK  (0xFu << TXCLK_TRIM_MANUAL_SHIFT)
 
 /* COUNT: the last count window's fb edges */
 #define TXCLK_COUNT_MASK 0x01FFu

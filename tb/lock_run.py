@@ -80,19 +80,22 @@ def s_eff(x_lo, x_hi, a):
 
 
 def trim_margin(x_lo, x_hi, code, a, g):
-    """Distance of s_eff from the ends of the range in which the rule gives `code`: code t
-    from 2G / (9 + 2t) (the tie with t + 1 goes to t) up to 2G / (7 + 2t), code 7 down to 0;
-    at s_eff of 0 or less every code is short of G and code 0 is nearest."""
-    if not 0 <= code <= 7:
+    """Distance of s_eff from the ends of the range in which the rule gives `code`: with
+    B = trim_rule.BASE, code t from 2G / (2B + 1 + 2t) (the tie with t + 1 goes to t) up to
+    2G / (2B - 1 + 2t), the last code down to 0; at s_eff of 0 or less every code is short of G
+    and code 0 is nearest."""
+    last = trim_rule.CODES - 1
+    if not 0 <= code <= last:
         raise MarginError(f"trim code {code}")
     a = float(a)
     s = s_eff(x_lo, x_hi, a)
+    base = trim_rule.BASE
     if code == 0 and s <= 0:
         sides = [-s]
     else:
-        sides = [s - (2 * g / (9 + 2 * code) if code < 7 else 0.0)]
+        sides = [s - (2 * g / (2 * base + 1 + 2 * code) if code < last else 0.0)]
         if code > 0:
-            sides.append(2 * g / (7 + 2 * code) - s)
+            sides.append(2 * g / (2 * base - 1 + 2 * code) - s)
     return min(sides) / ((1 + a / 2) + abs(1 - a / 2))
 
 

@@ -6,9 +6,10 @@ import cocotb
 from cocotb.task import bridge, resume
 from cocotb.triggers import Timer
 
-from txclk_env import CTRL, Bench, check_locked, load_fit
+from txclk_env import CTRL, REF_PS, Bench, check_locked, load_fit
 
-OK, ERR_ARGUMENT, ERR_BUS, ERR_ID, ERR_TIMEOUT, ERR_BAND, ERR_NO_REFERENCE = range(7)
+(OK, ERR_ARGUMENT, ERR_BUS, ERR_ID, ERR_TIMEOUT, ERR_BAND, ERR_NO_REFERENCE, ERR_LOSS_OF_LOCK,
+ ERR_COUNT, ERR_ACQUIRE_TIMEOUT, ERR_HOLDOVER_TIMEOUT, ERR_RESTART_TIMEOUT, ERR_OFF_TIMEOUT) = range(13)
 POLLS = 2000
 
 READ = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_uint32, ctypes.POINTER(ctypes.c_uint16))
@@ -120,3 +121,116 @@ async def c_bringup_band_error(dut):
     result = await driver.call("txclk_power_up", 8, 1, POLLS)
     assert result == ERR_BAND, f"power-up returned {result}"
     assert bench.state() == "ERROR"
+
+
+# ---- each failure its own code (design review R4-9)
+
+def hold_ring(bench, state, v, until=None):
+    """From the first step in `state`, the ring's control held at v (the plant's vctrl and
+    its R-C1 node), until `until` ps after that step when given."""
+    held = {}
+
+    def hook(plant):
+        if "from" not in held and bench.state() == state:
+            held["from"] = plant.t
+        if "from" in held and (until is None or plant.t < held["from"] + until):
+            plant.loop.x[0] = plant.loop.x[1] = v
+    bench.plant.on_step.append(hook)
+    return held
+
+
+def gaps_from(bench, state, every_ps, length_ps, count):
+    """From the first step in `state`, `count` reference stops of length_ps every every_ps."""
+    done = {}
+
+    def hook(plant):
+        if not done and bench.state() == state:
+            done["at"] = plant.t
+            ref = bench.ref
+            first = max(plant.t, ref.horizon) + 200_000
+            for k in range(count):
+                ref.stop(first + k * every_ps, length_ps)
+    bench.plant.on_step.append(hook)
+    return done
+
+
+async def power_up_to_error(dut, bench, polls=POLLS):
+    await bench.start()
+    driver = Driver(bench)
+    result = await driver.call("txclk_power_up", 8, 1, polls)
+    return result
+
+
+@cocotb.test()
+async def c_bringup_lock_timeout(dut):
+    """Power-up given too few polls for the calibration returns the lock time-out."""
+    bench = Bench(dut, corner="tt", ratio=8)
+    await bench.start()
+    driver = Driver(bench)
+    result = await driver.call("txclk_power_up", 8, 1, 5)
+    assert result == ERR_TIMEOUT, f"power-up returned {result}"
+    assert bench.state() != "LOCKED"
+
+
+@cocotb.test()
+async def c_bringup_loss_of_lock(dut):
+    """Locked, the ring held 2 us at the window's top: lol, and the wait returns the loss of
+    lock."""
+    bench = Bench(dut, corner="tt", ratio=8)
+    await bench.start()
+    driver = Driver(bench)
+    result = await driver.call("txclk_power_up", 8, 1, POLLS)
+    assert result == OK, f"power-up returned {result}"
+    hold_ring(bench, "LOCKED", 0.80, until=2_000_000)
+    t = await bench.wait_for(lambda: int(dut.lol.value) == 1, 10)
+    assert t is not None, f"no lol; states {bench.plant.trace[-4:]}"
+    result = await driver.call("txclk_wait_lock", POLLS)
+    assert result == ERR_LOSS_OF_LOCK, f"wait returned {result}"
+
+
+@cocotb.test()
+async def c_bringup_count_error(dut):
+    """Two-edge reference gaps in every search window: the windows are discarded until the
+    sequencer gives up, and power-up returns the count error."""
+    bench = Bench(dut, corner="tt", ratio=8)
+    gaps_from(bench, "BAND_SEARCH", 500_000, 2 * REF_PS, 60)
+    result = await power_up_to_error(dut, bench)
+    assert result == ERR_COUNT, f"power-up returned {result}; states {bench.plant.trace[-4:]}"
+    assert bench.state() == "ERROR"
+
+
+@cocotb.test()
+async def c_bringup_acquire_timeout(dut):
+    """The ring held at the window's top through ACQUIRE never locks: power-up returns the
+    acquisition time-out."""
+    bench = Bench(dut, corner="tt", ratio=8)
+    hold_ring(bench, "ACQUIRE", 0.80)
+    result = await power_up_to_error(dut, bench, polls=4 * POLLS)
+    assert result == ERR_ACQUIRE_TIMEOUT, f"power-up returned {result}; states {bench.plant.trace[-4:]}"
+    assert bench.state() == "ERROR"
+
+
+@cocotb.test()
+async def c_bringup_holdover_timeout(dut):
+    """The reference lost ten times during the search (8 holdovers are the limit): power-up
+    returns the holdover time-out."""
+    bench = Bench(dut, corner="tt", ratio=8)
+    gaps_from(bench, "BAND_SEARCH", 4_000_000, 1_500_000, 10)
+    result = await power_up_to_error(dut, bench, polls=4 * POLLS)
+    assert result == ERR_HOLDOVER_TIMEOUT, f"power-up returned {result}; states {bench.plant.trace[-4:]}"
+    assert bench.state() == "ERROR"
+
+
+@cocotb.test()
+async def c_bringup_restart_and_off_timeouts(dut):
+    """A ratio change polled once sees the old lock still up: the restart time-out; a
+    power-down polled once is not yet OFF: the off time-out."""
+    bench = Bench(dut, corner="tt", ratio=8)
+    await bench.start()
+    driver = Driver(bench)
+    result = await driver.call("txclk_power_up", 8, 1, POLLS)
+    assert result == OK, f"power-up returned {result}"
+    result = await driver.call("txclk_set_ratio", 12, 1)
+    assert result == ERR_RESTART_TIMEOUT, f"ratio change returned {result}"
+    result = await driver.call("txclk_power_down", 1)
+    assert result == ERR_OFF_TIMEOUT, f"power-down returned {result}"

@@ -76,13 +76,13 @@ def test_trim_margin_holds_the_rule_on_whole_counts():
             code = trim_rule.trim_code(c_lo, c_hi, A, G)
             assert lr.trim_margin(c_lo, c_hi, code, A, G) >= -1e-9
             for other in (code - 1, code + 1):
-                if 0 <= other <= 7 and lr.s_eff(c_lo, c_hi, A) > 0:
+                if 0 <= other < trim_rule.CODES and lr.s_eff(c_lo, c_hi, A) > 0:
                     assert lr.trim_margin(c_lo, c_hi, other, A, G) <= 1e-9
 
 
 def test_bad_trim_code_fails():
     with pytest.raises(lr.MarginError):
-        lr.trim_margin(150, 190, 8, A, G)
+        lr.trim_margin(150, 190, trim_rule.CODES, A, G)
 
 
 # ---- the record read back

@@ -32,8 +32,8 @@ def fit_data(icp=2.5e-6, gain=1.0, zero=0.0, cubic=0.0):
     i4 = icp * 8
     return {"corner": "tt", "vdd": 1.2, "fref": 40e6,
             "bands": [{"band": b, "vctrl": VOLTS, "f": curve(b)} for b in range(16)],
-            "icp_up": [icp * (4 + t) for t in range(8)],
-            "icp_dn": [icp * (4 + t) for t in range(8)],
+            "icp_up": [icp * (4 + t) for t in range(trim_rule.CODES)],
+            "icp_dn": [icp * (4 + t) for t in range(trim_rule.CODES)],
             "r": 20e3, "c1": 31.8e-12, "c2": 1.27e-12,
             "presets": {"lo": 0.3996, "mid": 0.576, "hi": 0.75},
             "pfd_trim": 4, "pfd_zero_s": zero, "pfd_dt": list(zero + x),
@@ -415,11 +415,17 @@ def test_trim_code_known_answers():
     # s = 40, x = 0.5: s_eff = 40; (4 + t) 40 nearest G
     assert trim_rule.trim_code(140, 180, a=0, g=240) == 2
     assert trim_rule.trim_code(140, 180, a=0, g=440) == 7
+    assert trim_rule.trim_code(140, 180, a=0, g=760) == 15
+    assert trim_rule.trim_code(140, 180, a=0, g=2000) == 15
     # the target near lo (x = 0) steepens the slope by A / 2
     assert trim_rule.trim_code(160, 200, a=1, g=300) == 1
     assert trim_rule.trim_code(120, 160, a=1, g=180) == 5
     with pytest.raises(trim_rule.TrimError):
         trim_rule.trim_code(180, 170)
+
+
+def test_headroom_counts_to_the_nearer_end():
+    assert [trim_rule.headroom(t) for t in (0, 1, 7, 8, 14, 15)] == [0, 1, 7, 7, 1, 0]
 
 
 def test_reserve_rule_edges():

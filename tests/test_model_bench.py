@@ -172,9 +172,9 @@ pair1_c_lo = 149
 pair1_c_hi = 189
 pair1_lo_reserve = 1
 pair1_hi_reserve = 1
-pair1_trim_rule = 0
+pair1_trim_rule = 2
 band = 6
-trim = 0
+trim = 2
 c_lo = 149
 c_hi = 189
 # within one count: search trial 4, band 7, count 48, expected 48.193 against 49, margin 0.807
@@ -195,7 +195,7 @@ def fake_run(bench, monkeypatch, text, code=0):
 def test_rtl_codes_reads_the_run(bench, monkeypatch, tmp_path):
     fake_run(bench, monkeypatch, LOCK_RUN_TEXT + "lock_us = 20.825\nrelock_us = 3.901\n")
     found, close, lines = bench.rtl_codes(tmp_path / "fit.json", 10, "lock", "t")
-    assert (found["band"], found["trim"], found["lock_us"]) == (6, 0, 20.825)
+    assert (found["band"], found["trim"], found["lock_us"]) == (6, 2, 20.825)
     assert len(close) == 1 and "search trial 4" in close[0]
     assert "c_lo = 149" in lines
 
@@ -224,8 +224,8 @@ def test_rtl_codes_missing_script_fails(bench, monkeypatch, tmp_path):
         bench.rtl_codes(tmp_path / "fit.json", 10, "codes", "t")
 
 
-@pytest.mark.parametrize("line,wrong", [("pair1_trim_rule = 0", "pair1_trim_rule = 1"),
-                                        ("trim = 0", "trim = 2"),
+@pytest.mark.parametrize("line,wrong", [("pair1_trim_rule = 2", "pair1_trim_rule = 3"),
+                                        ("trim = 2", "trim = 4"),
                                         ("near1_held = 1", "near1_held = 0"),
                                         ("pair1_hi_reserve = 1", "pair1_hi_reserve = 0")])
 def test_rule_against_the_rtl_counts(bench, line, wrong):

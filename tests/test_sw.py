@@ -6,9 +6,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-OK, ERR_ARGUMENT, ERR_BUS, ERR_ID, ERR_TIMEOUT, ERR_BAND, ERR_NO_REFERENCE = range(7)
+(OK, ERR_ARGUMENT, ERR_BUS, ERR_ID, ERR_TIMEOUT, ERR_BAND, ERR_NO_REFERENCE, ERR_LOSS_OF_LOCK,
+ ERR_COUNT, ERR_ACQUIRE_TIMEOUT, ERR_HOLDOVER_TIMEOUT, ERR_RESTART_TIMEOUT, ERR_OFF_TIMEOUT) = range(13)
 CTRL, STATUS, ID = 0x00, 0x04, 0x14
 LOCKED, SEARCH, OFF = 5 << 4, 2 << 4, 0
+ERROR, BAND_ERR, LOL = 7 << 4, 0x8, 0x2
 
 READ = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_uint32, ctypes.POINTER(ctypes.c_uint16))
 WRITE = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_uint32, ctypes.c_uint16)
@@ -158,3 +160,38 @@ def test_same_ratio_writes_nothing(library):
     assert call(library, "txclk_set_ratio", device, 12, 10) == OK
     assert device.writes(CTRL) == []
     assert device.reads(STATUS) == 1
+
+
+@pytest.mark.parametrize("cause, result", [(0, ERR_BAND), (1, ERR_COUNT), (2, ERR_ACQUIRE_TIMEOUT),
+                                           (3, ERR_HOLDOVER_TIMEOUT)])
+def test_each_error_cause_has_its_code(library, cause, result):
+    device = Device([SEARCH, ERROR | BAND_ERR | cause << 7])
+    assert call(library, "txclk_power_up", device, 8, 1, 1000) == result
+    assert device.reads(STATUS) == 2
+
+
+def test_error_waits_for_the_state_that_carries_its_cause(library):
+    # band_err seen before STATUS.state reads ERROR: the cause is read with the state
+    device = Device([SEARCH | BAND_ERR, ERROR | BAND_ERR | 2 << 7])
+    assert call(library, "txclk_power_up", device, 8, 1, 1000) == ERR_ACQUIRE_TIMEOUT
+    assert device.reads(STATUS) == 2
+
+
+def test_loss_of_lock_ends_the_wait(library):
+    device = Device([LOCKED | 1, SEARCH | LOL, LOCKED | 1 | LOL])
+    assert call(library, "txclk_wait_lock", device, 100) == OK
+    device = Device([SEARCH | LOL, LOCKED | 1 | LOL])
+    assert call(library, "txclk_wait_lock", device, 100) == ERR_LOSS_OF_LOCK
+    assert device.reads(STATUS) == 1
+
+
+def test_ratio_change_times_out_on_its_own_code(library):
+    device = Device([LOCKED | 1], ctrl=0x0011)
+    assert call(library, "txclk_set_ratio", device, 8, 30) == ERR_RESTART_TIMEOUT
+    assert device.reads(STATUS) == 30
+
+
+def test_power_down_times_out_on_its_own_code(library):
+    device = Device([LOCKED | 1], ctrl=0x0011)
+    assert call(library, "txclk_power_down", device, 12) == ERR_OFF_TIMEOUT
+    assert device.reads(STATUS) == 12

@@ -6,7 +6,10 @@ model --corner CORNER`). The fit is the bench's own fit.json as measured; this s
 generator line, the commit it was made on and `sources`, the sha256 of every analog source the
 measurement simulated (sources()); tests/test_fits.py fails when one of them has changed since.
 
-    python3 tools/fits.py CORNER RUN_FIT_JSON
+    python3 tools/fits.py CORNER RUN_FOLDER STAMP
+
+RUN_FOLDER is the bench's run folder at the corner; its fit.json must be newer than STAMP
+(touched before the run) and the bench must have left no model_error.txt.
 """
 import hashlib
 import json
@@ -39,11 +42,15 @@ def commit():
 
 
 def main(argv):
-    if len(argv) != 2 or argv[0] not in CORNERS:
-        sys.exit(f"usage: fits.py {{{','.join(CORNERS)}}} RUN_FIT_JSON")
-    corner, run_fit = argv[0], Path(argv[1])
-    if not run_fit.is_file():
-        sys.exit(f"fits.py: no {run_fit}: the model bench wrote no fit at {corner}")
+    if len(argv) != 3 or argv[0] not in CORNERS:
+        sys.exit(f"usage: fits.py {{{','.join(CORNERS)}}} RUN_FOLDER STAMP")
+    corner, run, stamp = argv[0], Path(argv[1]), Path(argv[2])
+    run_fit = run / "fit.json"
+    if (run / "model_error.txt").is_file():
+        sys.exit(f"fits.py: the model bench failed at {corner}: "
+                 f"{(run / 'model_error.txt').read_text().strip()}")
+    if not run_fit.is_file() or run_fit.stat().st_mtime < stamp.stat().st_mtime:
+        sys.exit(f"fits.py: the model bench wrote no fit at {corner} in this run ({run_fit})")
     data = json.loads(run_fit.read_text())
     if data.get("corner") != corner:
         sys.exit(f"fits.py: {run_fit} holds corner {data.get('corner')}, not {corner}")
