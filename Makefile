@@ -69,7 +69,8 @@ plots: $(VENV)/ready
 logic: $(VENV)/ready
 	signoff sim $(CONFIG) logic --corner tt
 
-# The logic bench's fits from the present blocks: the model bench at tt, ss and ff, each fit
+# The logic bench's fits from the present blocks: the model bench at tt, ss and ff with every
+# band measured across the window (TXCLK_FIT_BANDS=all), each fit
 # copied with the hashes of the analog sources it was made from (tests/test_fits.py checks them).
 # signoff sim exits 1 when a row is missed, which leaves the fit good; tools/fits.py refuses a
 # fit older than the run or a bench that failed (model_error.txt), and the target fails.
@@ -78,7 +79,7 @@ FIT_RUN := build/signoff/txclk.sim.model/spec/model
 fits: layout $(VENV)/ready
 	@set -e; for c in $(FIT_CORNERS); do \
 	  touch build/fits.stamp; \
-	  signoff sim $(CONFIG) model --corner $$c || true; \
+	  TXCLK_FIT_BANDS=all signoff sim $(CONFIG) model --corner $$c || true; \
 	  $(PYTHON) tools/fits.py $$c $(FIT_RUN)/$$c build/fits.stamp; \
 	done
 

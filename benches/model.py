@@ -4,6 +4,7 @@ the RTL against it, and (as `loop`) the whole transistor deck started in lock wi
 the reference's phase; the model's design notes give the steps and figures."""
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -570,9 +571,16 @@ def print_codes(lines, close, prefix="", skip=("band", "trim", "lock_us", "reloc
 
 # ---- model bench
 
+def all_bands(f_mid):
+    return list(range(16))
+
+
 def bench_model():
-    # whole curves only for the bands the search and its reserve step can reach
-    data = measure("m", model_bands, model_steps)
+    # whole curves only for the bands the search and its reserve step can reach; `make fits`
+    # asks for every band, which the logic bench's cases (calibration failures, reserve gaps)
+    # reach
+    every = os.environ.get("TXCLK_FIT_BANDS", "") == "all"
+    data = measure("m", all_bands if every else model_bands, None if every else model_steps)
     fit_path = RUN / "fit.json"
     fit_path.write_text(json.dumps(data, indent=1) + "\n")
     fit = Fit.load(fit_path)

@@ -42,7 +42,7 @@ async def reset_outputs_known(dut):
 
 # ---- registers
 
-RESERVED = {CTRL: 0xFF80, STATUS: 0xFFF5, BAND: 0xF0FF, TRIM: 0xF8FF}
+RESERVED = {CTRL: 0xFF80, STATUS: 0xFFF5, BAND: 0xF0FF, TRIM: 0xF0FF}
 MAPPED = (CTRL, STATUS, BAND, TRIM, COUNT, ID)
 
 

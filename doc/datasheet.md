@@ -61,9 +61,9 @@ correcting a 250 ps step of the reference's phase.
 | item | value | where it comes from |
 |---|---|---|
 | filter | R 20 kohm rppd, C1 31.8 pF, C2 1.27 pF cap_cmim: zero 250 kHz, pole ~6.5 MHz | design review DR-1 |
-| pump | Iu = vr / Ru, Ru 40 kohm of the filter R's segment, vr = 0.085 vdd; Icp = Iu (4 + trim); Icp R within 3.5 to 6.1% of (4 + trim) vr / 2 at every trim code and corner (project row pump_gain, cp bench, schematic, whole run of 72c8288) | DR-2 |
+| pump | Iu = vr / Ru, Ru 80 kohm (eight of the filter R's segments), vr = 0.085 vdd; Icp = Iu (4 + trim), trim<3:0>; Icp R within 3.7 to 5.8% of (4 + trim) vr / 4 at every trim code at tt, ss and ff (project row pump_gain, cp bench, schematic, branch trim at 5f96594; sf and fs not yet run) | DR-2, R4-5, R4-10 |
 | oscillator | three regenerative C2MOS latch stages, I2 from a \|Vtp\| replica over rppd plus vctrl over rppd; 16 bands of cap_cmim | DR-3 |
-| gain trim | counts c_lo, c_hi at the presets; s = c_hi - c_lo, x = (160 - c_lo)/s; trim is the code whose (4 + trim) s (1 + A (0.5 - x)) lies nearest G; A = 1/2, G = 181, found from the tt, ss and ff fits | DR-2, DR-14 |
+| gain trim | counts c_lo, c_hi at the presets; s = c_hi - c_lo, x = (160 - c_lo)/s; trim is the code whose (4 + trim) s (1 + A (0.5 - x)) lies nearest G; A = 5/8, G = 283, found from the tt, ss and ff fits on the detector's slope at its zero-charge point | DR-2, DR-14, R4-5 |
 | band reserve | 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176 (the target 5% inside the window ends 0.35 and 0.80 V) | DR-12 |
 | presets | lo / mid / hi = 0.333 / 0.48 / 0.625 vdd, driving vctrl and the R-C1 node | architecture |
 | detector | the net charge per reference edge measured at its zero-charge point and +-5, 10, 25, 100 and 250 ps about it (PFD and pump in transistors); bandwidth, peaking and the noise transfer use the slope at the zero-charge point, the step and the plant the whole curve, and long pulses the plain pump current | design review R3-4, R3-11 |
@@ -76,7 +76,7 @@ correcting a 250 ps step of the reference's phase.
 | vtoi | I2 = Vrep/Rv + vctrl/Rc: PMOS \|Vtp\| replica across Rv (rppd) filtered at 40 kHz (rppd, cmim), fast-settle switch fs; vctrl across Rc | vctrl to I2 bandwidth 123 to 214 MHz; settle 0.005 to 0.18% at 2.5 us; I2 noise 1.14e-7 to 1.34e-7 /rtHz at 1 MHz with the ring's sinks (budget 2.5e-8, open); A2's pair keeps 0.14 to 0.28 V (whole run of 5b52f44) |
 | vco_core | three differential regenerative delay elements (two C2MOS inverters cross-coupled, input devices at the rails, I2 sinks and I1 sources switched by the inputs), bank of 6.75 fF cmim units on every latch node; drawn (doc/design/layout.md) | extracted: 16 bands over 146 to 924 MHz across corners and temperatures, steps at least 2.8%, overlap at least 9.1% (vco bench, whole run of 31c59bb) |
 | pfd | reference buffer; three-state PFD of two flops that hold their state until reset, a NOR and a two-inverter reset delay; matched up/upb/dn/dnb | detects frequency: fb 10% fast or slow gives -9.27 / +9.30 uA mean pump current, 15 ns late +11.15 uA, reset pulse 218 ps, 0.022 mW (pfd bench at tt, whole run of 64625f2); dead zone 0 ps at every corner (whole run of 5b52f44) |
-| cp | current steering with cascoded units, trim groups of 1, 2, 4 units switched at their gates; dummy node held at vctrl by a unity-gain amplifier | mismatch 0.5 to 1.6% over codes and window; 0.09 to 0.15 mW |
+| cp | current steering with cascoded units, trim groups of 1, 2, 4, 8 units switched at their gates; dummy node held at vctrl by a unity-gain amplifier | mismatch 0.5 to 1.6% over codes and window; 0.09 to 0.15 mW |
 | lf | series R and C1, shunt C2; preset ladder powered only while a preset is selected; always-on vr string | presets settle in 0.08 to 0.18 us; leakage on vctrl at 125 C about 6 nA |
 | div2 | input buffer and a TSPC divide-by-2; an identical div2 on on is the equal dummy (DR-10) | with div456: divides right up to 2769 MHz (ss) |
 | div456 | static three-flop synchronous counter, /4 /5 /6 on r1 r0 = 00 01 10 (11 is /6), r1 r0 loaded at the start of a count, fb retimed by a fourth flop | every period a whole count of the old or the new ratio on a change (row ratio_change) |
@@ -188,10 +188,11 @@ get pslverr and change nothing. The same map is the C header `sw/txclk_regs.h`.
 | | | 2 lor | R | loss of reference (live, from the fb domain) |
 | | | 3 band_err | R, W1C | calibration failed, ERROR entered (sticky) |
 | | | 6:4 state | R | sequencer state |
+| | | 8:7 cause | R | why ERROR was last entered: 0 band, 1 count windows, 2 acquisition, 3 reference |
 | 0x08 | BAND | 3:0 in use | R | band code driven |
 | | | 11:8 manual | RW | manual band code (reset 8) |
-| 0x0C | TRIM | 2:0 in use | R | trim code driven |
-| | | 10:8 manual | RW | manual trim code (reset 4) |
+| 0x0C | TRIM | 3:0 in use | R | trim code driven |
+| | | 11:8 manual | RW | manual trim code (reset 8) |
 | 0x10 | COUNT | 8:0 | R | last count window's fb edges |
 | 0x14 | ID | 15:0 | R | 0x7C01 |
 

@@ -708,6 +708,21 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   is checked against the RTL on the RTL's own counts (the bench and a unit test), never against
   the fit.
 
+- **The gain trim sat at its bottom code (design review R4-5, R4-10).** With the loop gain
+  taken from the detector's slope at its zero-charge point (1.33 to 1.44 Icp), the RTL's trim was
+  code 0 at ff for every N and at tt for N = 8 and 10, and the constant finder rerun on the slope
+  (G = 117) put every corner at code 0; on the model bench's tt fit with the 40 kohm Ru and a
+  fourth trim bit, the old constants (A = 1/2, G = 181) gave codes 0 and 1 and bw_mhz 1.12 to
+  1.35 at tt (branch trim, 5f96594, before the constants). Cause: the unit was set for the
+  detector's chord, and codes 1 to 6 spanned 2.0 against the corners' need of about 2.1. Fix:
+  Ru of eight filter segments (80 kohm, the unit halved; `trim_rule.unit_search` gave codes 1
+  to 6 at 4/7 of the unit and 2 to 9 at 1/2), a fourth trim bit (t3, 8 units; Icp = Iu
+  (4 + trim), codes 0 to 15), and A = 5/8, G = 283 from `trim_rule.find_constants` on the fits
+  remade by `make fits`. Model bench after the fix (branch trim, 0c4db5c's constants): tt trim 3
+  to 4, headroom 3 to 4, bw_mhz 1.904 to 1.955; ss trim 4 to 8, headroom 4 to 7, bw_mhz 1.890 to
+  2.064; ff trim 1 to 2, headroom 1 to 2, bw_mhz 1.724 to 1.934; peaking at most 1.555 dB. ff at
+  N = 8 keeps one code of headroom, the least the row allows; sf and fs not run.
+
 ## logic
 
 Runs of `tb/logic.py`, first on development fits (scaled copies of one made-up tuning curve,
@@ -858,6 +873,13 @@ case.
   gives fb periods that hold two reference edges, and the toggle comes back to its value and
   reads as none. Fix: the marker is a 3-bit gray count, as the synchronised count before it
   was; the case then locked.
+
+- **The bring-up code reported every error as a band error (design review R4-9).** Cause: the
+  C read only STATUS.band_err, which every ERROR sets, and never returned the loss of lock.
+  Fix: the sequencer records why it entered ERROR in STATUS.cause (band, count windows,
+  acquisition, reference), read with the state ERROR; the C returns a code for each of them,
+  for lol while waiting, and for each of its own poll time-outs (lock, ratio restart, OFF),
+  each with a cocotb case and a unit case.
 
 ## acquisition
 

@@ -186,7 +186,7 @@ gate is what lets it act while refo is dead.
 | sel_pll | in | omux reports the loop side in use |
 | pclk, presetn, psel, penable, pwrite, paddr<4:0>, pwdata<15:0> | in | APB |
 | prdata<15:0>, pready, pslverr | out | APB (pready tied high) |
-| band<3:0>, trim<2:0> | out | band and pump trim codes |
+| band<3:0>, trim<3:0> | out | band and pump trim codes |
 | r1 r0 | out | ratio: 00 for N = 8, 01 for 10, 10 for 12 |
 | plo, pmid, phi | out | preset switches (one at a time) |
 | pfd_en, bias_en, vco_en, fs | out | PFD enable, bias enable, ring enable, vtoi fast settle |
@@ -211,10 +211,11 @@ change nothing.
 | | | 2 lor | R | loss of reference (live, from the fb domain) |
 | | | 3 band_err | R, W1C | calibration failed, ERROR entered (sticky) |
 | | | 6:4 state | R | sequencer state (table above) |
+| | | 8:7 cause | R | why ERROR was last entered: 0 band, 1 count windows discarded, 2 no lock in ACQUIRE, 3 reference lost through HOLDOVER or 8 holdovers |
 | 0x08 | BAND | 3:0 in use | R | band code driven |
 | | | 11:8 manual | RW | manual band code (reset 8) |
-| 0x0C | TRIM | 2:0 in use | R | trim code driven |
-| | | 10:8 manual | RW | manual trim code (reset 4) |
+| 0x0C | TRIM | 3:0 in use | R | trim code driven |
+| | | 11:8 manual | RW | manual trim code (reset 8) |
 | 0x10 | COUNT | 8:0 | R | last count window's fb edges |
 | 0x14 | ID | 15:0 | R | 0x7C01 |
 
@@ -224,8 +225,9 @@ The same map is `sw/txclk_regs.h`.
 
 | parameter | default | meaning |
 |---|---|---|
-| SLOPE_WEIGHT | 8 | the trim's A in sixteenths |
-| GAIN_TARGET | 181 | the trim's G, in 160-cycle counts |
+| SLOPE_WEIGHT | 10 | the trim's A in sixteenths |
+| GAIN_TARGET | 283 | the trim's G, in 160-cycle counts |
+| TRIM_BASE | 4 | the pump's base units: Icp = Iu (TRIM_BASE + trim) |
 
 The defaults of SLOPE_WEIGHT and GAIN_TARGET are the model's trim rule's A and G, found from
 the fits. `tb/logic.py` and
@@ -246,9 +248,13 @@ a count of STATUS polls given by the caller.
 | txclk_set_bypass(read, write, bypass) | writes CTRL.bypass | |
 | txclk_recover(read, write, polls) | waits for lor to clear, restarts from ERROR, clears lol, waits for lock | |
 | txclk_power_down(read, write, polls) | bypass, then enable low, waits for OFF | |
-| txclk_wait_lock(read, write, polls) | polls STATUS for LOCKED or band_err | |
+| txclk_wait_lock(read, write, polls) | polls STATUS for LOCKED, ERROR (with band_err) or lol | |
 
-Error codes: 1 argument, 2 bus, 3 ID, 4 time-out, 5 band error, 6 no reference, 7 loss of lock.
+Error codes, one for each failure: 1 argument, 2 bus, 3 ID, 4 no lock within the polls, 5 band
+error, 6 no reference when the polls ran out, 7 loss of lock (STATUS.lol while waiting), 8 count
+windows discarded, 9 acquisition time-out, 10 holdover time-out (the last three and 5 from
+STATUS.cause, read with the state ERROR), 11 the old lock did not drop after a ratio write, 12 OFF
+not reached at power-down.
 
 ## Testbench
 
@@ -285,6 +291,12 @@ tests/cases/fits.
 | trim_rule_matches_model | txclk_trim's reserve and trim against the model's trim rule for c_lo 120-175, spans 1-60, and a falling slope refused (counts forced in the sequencer) |
 | c_bringup_walk | the C library: power-up, bypass off, ratio change, holdover recovery, bypass on, power-down, bad ratio refused without a bus access |
 | c_bringup_band_error | power-up returns the band error when no band reaches the target |
+| c_bringup_lock_timeout | power-up given 5 polls returns the lock time-out (4) |
+| c_bringup_loss_of_lock | locked, the ring held 2 us at 0.80 V: lol, and the wait returns the loss of lock (7) |
+| c_bringup_count_error | two-edge reference gaps every 0.5 us from BAND_SEARCH: power-up returns the count error (8) |
+| c_bringup_acquire_timeout | the ring held at 0.80 V through ACQUIRE: power-up returns the acquisition time-out (9) |
+| c_bringup_holdover_timeout | ten 1.5 us reference stops from BAND_SEARCH: power-up returns the holdover time-out (10) |
+| c_bringup_restart_and_off_timeouts | a ratio change and a power-down polled once return their own time-outs (11, 12) |
 
 Cold starts in the run of the bench by `signoff sim` at commit d546064 (40 cases, no failure,
 130 s of simulation); the two band-step cases locked after 26.60 us (N = 12) and 25.10 us

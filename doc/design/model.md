@@ -182,17 +182,21 @@ reaches them; `trim_rule.trim_code(c_lo, c_hi)` is the trim from the two counts.
 ## The gain trim rule
 
 Counts c_lo and c_hi of fb over 160 reference cycles at the lo and hi presets;
-s = c_hi - c_lo, x = (160 - c_lo)/s, s_eff = s (1 + A (0.5 - x)); trim is the code in 0..7
+s = c_hi - c_lo, x = (160 - c_lo)/s, s_eff = s (1 + A (0.5 - x)); trim is the code in 0..15
 that makes (4 + trim) s_eff nearest G. Since Icp R is a resistor ratio times vdd and the
 preset span is a fraction of vdd, (4 + trim) s_eff is proportional to the loop gain at every
 corner, and G sets the crossover.
 
-The constants are A = 1/2 and G = 181. A is the slope of K'(target) / K'(mean between the
-presets) against the target's place, fitted over every band of the tt and ss fits (0.51 at
-tt, 0.43 at ss, 0.31 at ff alone: 8/16 taken). With A = 1/2, every G from 175 to 186 gives
-the same band and trim in all nine cases (tt, ss, ff; N = 8, 10, 12); 181 is their middle
-(`python3 -m model.trim_rule tests/cases/fits/*.json` searches them). The rule puts tt at
-codes 0 and 1, ss at 1 and 2, ff at 0: at ff the trim has no code below the one it uses.
+The constants are A = 5/8 and G = 283, found by `trim_rule.find_constants` on the fits remade
+by `make fits` (branch trim at 5f96594: Ru of eight filter segments, trim<3:0>), with the
+loop's gain taken from the detector's slope at its zero-charge point. G = 283 gives the least
+worst crossover error (6.3%) over tt, ss and ff at N = 8, 10 and 12; the rule's codes on
+those fits are 2 to 3 at tt, 6 to 9 at ss and 1 to 2 at ff. The unit was chosen with
+`trim_rule.unit_search` on the model bench's tt fit with the earlier 40 kohm Ru: 4/7 of that
+unit put ff at code 1 and tt at 2, 1/2 of it ff at 2 and tt at 2 to 3, so Ru became eight
+segments. A G of 290 to 298 would keep ff N = 8 at code 2 at a worst error of 10.6%; the
+finder's choice was kept. Row trim_headroom (model bench) holds the RTL's code at least one
+code from either end at every corner and N.
 
 ## Results
 
