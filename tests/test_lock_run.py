@@ -4,6 +4,7 @@ import importlib.util
 import json
 import subprocess
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -55,6 +56,8 @@ def test_reserve_margins_known_and_signed():
 
 
 def test_trim_margin_known():
+    # known answers at A = 1/2, G = 181, whatever the rule's present constants
+    A, G = Fraction(1, 2), 181
     # s = 40 with c_lo at 160: s_eff = 40 (1 + A / 2) = 50, code 0 down to 2G / 9
     assert lr.s_eff(160, 200, A) == pytest.approx(50.0)
     assert lr.trim_margin(160, 200, 0, A, G) == pytest.approx((50 - 2 * G / 9) / 2)
