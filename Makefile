@@ -5,6 +5,7 @@
 #   make logic                 the cocotb bench of the RTL and the C bring-up code alone
 #   make crossings             the corner crossings, outside CI (doc/design/crossings.md)
 #   make layout                the GDS of vco_core (build/gds/vco_core.gds) from its KLayout script
+#   make fits                  the logic bench's fits (tests/cases/fits) remade by the model bench
 SHELL := /bin/bash
 CONFIG := signoff/txclk.toml
 RATIO ?= 12
@@ -21,7 +22,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test unit signoff pending plots logic crossings layout
+.PHONY: sim test unit signoff pending plots logic crossings layout fits
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -67,6 +68,20 @@ plots: $(VENV)/ready
 
 logic: $(VENV)/ready
 	signoff sim $(CONFIG) logic --corner tt
+
+# The logic bench's fits from the present blocks: the model bench at tt, ss and ff with every
+# band measured across the window (TXCLK_FIT_BANDS=all), each fit
+# copied with the hashes of the analog sources it was made from (tests/test_fits.py checks them).
+# signoff sim exits 1 when a row is missed, which leaves the fit good; tools/fits.py refuses a
+# fit older than the run or a bench that failed (model_error.txt), and the target fails.
+FIT_CORNERS := tt ss ff
+FIT_RUN := build/signoff/txclk.sim.model/spec/model
+fits: layout $(VENV)/ready
+	@set -e; for c in $(FIT_CORNERS); do \
+	  touch build/fits.stamp; \
+	  TXCLK_FIT_BANDS=all signoff sim $(CONFIG) model --corner $$c || true; \
+	  $(PYTHON) tools/fits.py $$c $(FIT_RUN)/$$c build/fits.stamp; \
+	done
 
 crossings: $(VENV)/ready
 	benches/crossings.sh

@@ -4,6 +4,7 @@ the RTL against it, and (as `loop`) the whole transistor deck started in lock wi
 the reference's phase; the model's design notes give the steps and figures."""
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -223,13 +224,13 @@ def pump_table(v):
 
 
 def idle_filter():
-    """lf with the idle pump (trim 4) and vtoi on vctrl, the ring stopped: the filter as the
+    """lf with the idle pump (trim PFD_TRIM) and vtoi on vctrl, the ring stopped: the filter as the
     loop sees it."""
     return [lb.logic("up", 0), lb.logic("upb", 1), lb.logic("dn", 0), lb.logic("dnb", 1),
-            lb.logic("t0", 0), lb.logic("t1", 0), lb.logic("t2", 1), lb.logic("bias_en", 1),
+            *(lb.logic(f"t{j}", (PFD_TRIM >> j) & 1) for j in range(4)), lb.logic("bias_en", 1),
             lb.logic("en", 0), "vfs fs 0 0", *(lb.logic(f"b{j}", 0) for j in range(4)),
             "xlf vdd 0 vctrl plo pmid phi vr lf",
-            "xcp vdd 0 up upb dn dnb vr t0 t1 t2 vctrl cp",
+            "xcp vdd 0 up upb dn dnb vr t0 t1 t2 t3 vctrl cp",
             "xbias vdd 0 bias_en ib_cp ib_vtoi ib_out bias",
             "xvtoi vdd 0 vctrl ib_vtoi vn2 vp1 fs vtoi",
             "xvco vdd 0 vn2 vp1 en b0 b1 b2 b3 op on vco_core"]
@@ -237,7 +238,7 @@ def idle_filter():
 
 def filter_fit():
     """R, C1, C2 at vctrl as the loop sees it, fitted to Z(f) of an AC run: lf with the presets
-    off, the pump idle (trim 4) and vtoi, whose input pair and the pump's switches and buffer
+    off, the pump idle (trim PFD_TRIM) and vtoi, whose input pair and the pump's switches and buffer
     add to C2; vtoi's bias and the stopped ring give them their operating point. A 1 MH coil
     from the mid preset holds vctrl's DC level and opens above a few hundred Hz. The preset
     voltages and vr from operating points of lf."""
@@ -313,17 +314,17 @@ def pfd_charge():
                      f"meas tran tdf when v(dnp)={VDD / 2} fall=1",
                      "let wup = tuf - tur", "let wdn = tdf - tdr",
                      "echo \"wup = $&wup\"", "echo \"wdn = $&wdn\""]
-    t = [(PFD_TRIM >> j) & 1 for j in range(3)]
+    t = [(PFD_TRIM >> j) & 1 for j in range(4)]
     body = "\n".join([
         # en low for the first nanosecond: the flops hold their state until reset, and the
         # operating point may leave one of them set
         "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 1n 0 1.1n {vdd})", "vr vr 0 {0.085*vdd}",
-        *(lb.logic(f"t{j}", t[j]) for j in range(3)),
+        *(lb.logic(f"t{j}", t[j]) for j in range(4)),
         f"vhold vctrl 0 {vm:.4f}",
         "xref ref 0 txclk_ref td=2n",
         "vfbs fbs 0 pulse(0 {vdd} 2n 1.25n 1.25n 11.25n 25n)", "rfbs fbs fb 200",
         "vdlim dlim 0 0", "xpfd vdd 0 ref fb en dlim up upb dnp dnpb dn refo pfd",
-        "crefo refo 0 50f", "xcp vdd 0 up upb dnp dnpb vr t0 t1 t2 vctrl cp",
+        "crefo refo 0 50f", "xcp vdd 0 up upb dnp dnpb vr t0 t1 t2 t3 vctrl cp",
         ".option method=trap reltol=1e-5 abstol=1e-14 chgtol=1e-18",
         ".control", *runs, "quit", ".endc"])
     text = lb.ngspice("pfd", body)
@@ -346,17 +347,17 @@ def pfd_cut(i_dn):
     over the pump's dn current. None where the pump's dn is still high 1 ns before that edge
     (no cut)."""
     vm = 0.48 * VDD
-    t = [(PFD_TRIM >> j) & 1 for j in range(3)]
+    t = [(PFD_TRIM >> j) & 1 for j in range(4)]
     t_fb = 27e-9                # second fb edge; the first is at 2 ns
     a, b = t_fb - 1e-9, t_fb + CUT_LEAD - 1e-9
     body = "\n".join([
         "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})", "vr vr 0 {0.085*vdd}",
-        *(lb.logic(f"t{j}", t[j]) for j in range(3)), lb.logic("dlim", 1),
+        *(lb.logic(f"t{j}", t[j]) for j in range(4)), lb.logic("dlim", 1),
         f"vhold vctrl 0 {vm:.4f}",
         f"xref ref 0 txclk_ref td={2e-9 + CUT_LEAD:.4g}",
         "vfbs fbs 0 pulse(0 {vdd} 2n 1.25n 1.25n 11.25n 25n)", "rfbs fbs fb 200",
         "xpfd vdd 0 ref fb en dlim up upb dnp dnpb dn refo pfd", "crefo refo 0 50f",
-        "xcp vdd 0 up upb dnp dnpb vr t0 t1 t2 vctrl cp",
+        "xcp vdd 0 up upb dnp dnpb vr t0 t1 t2 t3 vctrl cp",
         ".option method=trap reltol=1e-4",
         ".control", f"tran 10p {b + 3e-9:.4g}",
         f"meas tran qcut integ i(vhold) from={a:.4g} to={b:.4g}",
@@ -608,9 +609,16 @@ def print_codes(lines, close, prefix="", skip=("band", "trim", "lock_us", "reloc
 
 # ---- model bench
 
+def all_bands(f_mid):
+    return list(range(16))
+
+
 def bench_model():
-    # whole curves only for the bands the search and its reserve step can reach
-    data = measure("m", model_bands, model_steps)
+    # whole curves only for the bands the search and its reserve step can reach; `make fits`
+    # asks for every band, which the logic bench's cases (calibration failures, reserve gaps)
+    # reach
+    every = os.environ.get("TXCLK_FIT_BANDS", "") == "all"
+    data = measure("m", all_bands if every else model_bands, None if every else model_steps)
     fit_path = RUN / "fit.json"
     fit_path.write_text(json.dumps(data, indent=1) + "\n")
     fit = Fit.load(fit_path)
@@ -627,6 +635,9 @@ def bench_model():
                    found["missing_pulse_pct"], found["holdover_pct"])
     cut = fit.dn_cut_s
     print("# dn cut: the pfd gave none" if cut is None else f"dn_cut_ns = {cut * 1e9:.4f}")
+    # the trim's distance to the nearer end of its codes (row trim_headroom, R4-5)
+    for n in RATIOS:
+        print(f"trim_headroom = {trim_rule.headroom(rows[n][1])}")
     for name, k, fmt in (("band", 0, "d"), ("trim", 1, "d"), ("bw_mhz", 2, ".4f"),
                          ("peaking_db", 3, ".3f"), ("fc_mhz", 4, ".4f"), ("pm_deg", 5, ".2f"),
                          ("lock_us", 6, ".3f"), ("relock_us", 7, ".3f"),

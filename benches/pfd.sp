@@ -46,6 +46,7 @@ vr vr 0 {0.085*vdd}
 vt0 t0 0 {vdd}
 vt1 t1 0 {vdd}
 vt2 t2 0 0
+vt3 t3 0 0
 * held control node, mid window
 vhold vctrl 0 0.575
 
@@ -59,7 +60,7 @@ vdlim dlim 0 {dlim*vdd}
 xpfd vddp vss ref fb en dlim up upb dnp dnpb dn refo pfd
 crefo refo 0 50f
 cdn dn 0 5f
-xcp vdd vss up upb dnp dnpb vr t0 t1 t2 vctrl cp
+xcp vdd vss up upb dnp dnpb vr t0 t1 t2 t3 vctrl cp
 * the reference pump: static switch levels (changed by alter), its own held node
 .param refpump=1
 .if (refpump == 1)
@@ -68,7 +69,7 @@ vsub sub 0 {vdd}
 vsd sd 0 0
 vsdb sdb 0 {vdd}
 vholdi vctrli 0 0.575
-xcpi vdd vss su sub sd sdb vr t0 t1 t2 vctrli cp
+xcpi vdd vss su sub sd sdb vr t0 t1 t2 t3 vctrli cp
 .endif
 
 * The phase errors need these tolerances: a 0.5 ps error carries about 1e-17 C. noopiter: every
