@@ -451,3 +451,129 @@ item 3).
        seconds a corner against about 13 minutes for the jitter bench
      - planted fault vtoi_filter_cap_removed on row vtoi_settle (1.04 to 1.62% with the patch
        over the corners, 0.03% clean at tt, limit 0.5%)
+
+The review of the layout and jitter landing
+-------------------------------------------
+
+R4-1 to R4-14. Figures name their run: ``signoff sim signoff/txclk.toml BENCH --corner C`` on the
+commit given, one bench at one point, unless the entry names the whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R4-1
+     - the I2 path's power budget kept jitter unmet: 14.42 ps at tt, N = 8, 14.34 at sf, 14.46
+       at ss, N = 10 against 14; I2 had the noise of a 75 uA branch (1.22e-7 per root Hz at
+       1 MHz)
+     - high
+     - vtoi's budget 2 mW; the I2 path (vn2 diode, Ictl copies, A2 with its compensation and
+       level shift, Rc, Rv, the vp1 pair) five times in current and gate area at the same
+       current density (d6998fb): i2_noise 6.10e-8 to 7.06e-8 over the corners, vtoi 1.35 to
+       1.74 mW, every range, band, band_hold, settle, bandwidth and pair_vds row met at every
+       corner; jitter at tt 8.62, 7.52, 7.62 ps (N = 8, 10, 12; jitter bench of 877b110)
+     - row jitter and the stretch row, jitter bench at every corner and N; project row
+       vtoi_power (vtoi bench, every corner); planted fault vtoi_filter_cap_removed on
+       vtoi_settle (rebased)
+   * - R4-2
+     - the ISF's kicks assumed the ring at N fref; a ring 0.25 to 1.25% off put a node's kicks
+       in part of the cycle
+     - high
+     - the period measured first and the kicks placed from it, 30 a node, the .noise bias
+       points on the kicks' measured phases; the bench fails when a node's phase gap exceeds
+       1.5 kicks (1.14 to 1.25 at tt; 6ea2ce8)
+     - jitter bench at every corner (gap printed); unit tests
+       test_kicks_from_measured_period_spread_evenly_on_a_ring_1pct_off,
+       test_kicks_from_nominal_period_on_a_slow_ring_fail, test_spread_check_bound_is_one_and_a_half_kicks
+   * - R4-3
+     - flicker weighted as if a node's devices were one process
+     - medium
+     - each device's share from ngspice's per-device summary of the same .noise runs, summed in
+       power over devices; the ring's flicker rose 34 to 41% at tt (6ea2ce8)
+     - unit tests test_devices_on_lobes_of_opposite_sign_add and
+       test_devices_on_one_lobe_are_not_counted_twice; jitter bench
+   * - R4-4
+     - I1's noise was left out (3.4e-7 per root Hz at 1 MHz, d ln f / d ln I1 = +0.062)
+     - medium
+     - I1's path its own source with its own sensitivity from a vp1 step in the period run
+       (0.060 to 0.065 at tt; 2.9 to 3.4 ps before the vp1 pair was scaled); the vp1 pair
+       scaled with the I2 path
+     - jitter bench (figures nN_rj_i1_ps, nN_i1_sens) at every corner and N
+   * - R4-5
+     - the gain trim sat at code 0 at ff for every N and at tt for N = 8 and 10
+     - high
+     - Ru eight filter segments (80 kohm, half the unit), a fourth trim bit (Icp = Iu (4 +
+       trim), codes 0 to 15), A = 5/8 and G = 283 found on the detector's slope at zero charge:
+       codes 3 to 4 at tt, 4 to 8 at ss, 1 to 2 at ff (model bench on 0c4db5c)
+     - project row trim_headroom (model bench, at least 1 code at every corner and N)
+   * - R4-6
+     - the logic bench ran on fits of the ring before its retune
+     - medium
+     - ``make fits`` remakes tests/cases/fits from the present blocks (the model bench with
+       every band across the window) and records the sha256 of each analog source; holdover
+       and the missing pulse printed by the model bench at every corner; the logic bench's
+       holdover cases dropped
+     - unit test tests/test_fits.py (fails when an analog source changed); rows holdover and
+       missing_pulse on the model bench at every corner
+   * - R4-7
+     - one missing reference pulse in lock moved one fb period by 9.2%
+     - high
+     - in LOCKED and HOLDOVER (input dlim from the logic) a gate in the pfd cuts the pump's dn
+       after an RC delay, while the dn flop and the logic's dn stay set until the reference
+       edge: cut 2.59 ns at tt, 3.70 ns at ss (pfd bench on 37ea1b6); missing_pulse 2.18 to
+       2.69% at tt, 1.40 to 2.52% at ss at a 4 ns cut (model bench on 37ea1b6)
+     - project rows missing_pulse (model bench, every corner, at most 3%, at the worse of the
+       corner's cut and 4 ns) and pfd_dn_cut (pfd bench, every corner, at most 4 ns); planted
+       fault pfd_no_dn_cut (its own short command, benches/pfd_cut.py at ss)
+   * - R4-8
+     - the band bank's drawn plates carry 40 to 60% of a unit; the largest band step is 10.6
+       to 11%
+     - low
+     - recorded in the layout notes (Next layout pass) with the ring's own current (R4-14);
+       not redrawn, since the I2 path did not need it
+     - rows band_overlap and band_order (vco bench, every corner) still met
+   * - R4-9
+     - the bring-up code returned every error as a band error
+     - medium
+     - each failure its own return code, the cause read from STATUS.cause with the ERROR state
+     - unit tests tests/test_sw.py (test_each_error_cause_has_its_code and the time-out
+       cases); cocotb cases c_bringup_* in the logic bench
+   * - R4-10
+     - scaling the pump's unit by 1/1.37 alone gives back today's codes
+     - high
+     - the unit and the target found together over the corners and N (model/trim_rule.py,
+       unit_search and find_constants) with the fourth bit; tt sits at codes 3 to 4 of 0 to 15,
+       not at the middle: centring it needs about 0.32 of the old unit, below the plan's 0.5 to
+       0.57
+     - row trim_headroom
+   * - R4-11
+     - a stop at the starved fall still moves the period about 6%
+     - high
+     - the cut is a delay of its own in transistors, at most 4 ns at ss (3.70 ns)
+     - row pfd_dn_cut at every corner; row missing_pulse judged with the 4 ns length
+   * - R4-12
+     - a dn limit through pfd_en resets the detector and drives a lagging loop the wrong way
+     - high
+     - the cut gates only the pump's dn inside the pfd; pfd_en is not used for it; the
+       loss-of-reference rule samples the ungated dn
+     - cocotb cases ref_step_late (reference 3, 8 and 12 ns late in LOCKED at N = 8, 10, 12,
+       RTL against the model): no wrong-sign pulse, no slip
+   * - R4-13
+     - the jitter bench's repairs cost 70 to 100 run-minutes
+     - low
+     - 30 kicks a node on the three kicked nodes, the per-device noise from the same .noise
+       runs, the logic bench's holdover cases dropped: 12.9 minutes at tt against 9.5 (6ea2ce8)
+     - the whole run's bench times (README); CI's time stays on signoff/pending
+   * - R4-14
+     - the i2_noise limit cannot be met by vtoi alone
+     - medium
+     - the I2 path sized for the jitter budget; the row keeps 2.5e-8 and stays open: at tt the
+       ring's own sink gives 4.12e-8 alone at 1 MHz (its flicker 3.82e-8), the vn2 diode
+       3.43e-8 (vtoi bench on d6998fb); the ring's own current is the next lever, after the
+       specification stands
+     - row i2_noise (vtoi bench, every corner), on signoff/pending with its attempts

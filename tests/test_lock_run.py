@@ -206,7 +206,7 @@ def test_rule_gives_the_rtl_trim_and_reserve(rtl_trim):
 
 
 def test_sweep_reaches_every_code_and_both_reserves(rtl_trim):
-    assert {r[5] for r in rtl_trim if r[4]} == set(range(8))
+    assert {r[5] for r in rtl_trim if r[4]} == set(range(trim_rule.CODES))
     assert {(r[2], r[3]) for r in rtl_trim} == {(0, 0), (0, 1), (1, 0), (1, 1)}
 
 
@@ -230,8 +230,10 @@ def run_codes(fit, ratio, out):
     return done
 
 
+# the warps are set on the fits of `make fits`: remade fits move the curves, and a warp that
+# no longer makes the sequencer step a band (or err) is set again, its check unchanged
 CASES = [("tt", 8, 1.0, 1.0), ("ss", 12, 1.0, 1.0), ("ff", 10, 1.0, 1.0),
-         ("tt", 10, 1.0, 0.6), ("tt", 12, 0.97, 0.6)]
+         ("tt", 10, 1.02, 0.6), ("tt", 12, 0.97, 0.6)]
 
 
 @pytest.mark.parametrize("corner,ratio,scale,power", CASES)
@@ -272,7 +274,7 @@ def test_run_fails_on_a_garbled_fit(tmp_path):
 
 def test_run_fails_when_the_sequencer_errs(tmp_path):
     # curves flattened so far that no band holds the target with its reserve
-    fit = warped(FITS / "tt.json", tmp_path / "fit.json", 0.97, 0.5)
+    fit = warped(FITS / "tt.json", tmp_path / "fit.json", 0.97, 0.3)
     done = run_codes(fit, 8, tmp_path / "run")
     assert done.returncode != 0
     assert "ERROR" in done.stderr
