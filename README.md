@@ -17,16 +17,18 @@ acquiring lock from the preset codes at tt, settling with a fitted behavioural o
 every corner, and correcting a reference phase step against the model. Every transistor bench
 that needs band and trim takes them from the RTL, run against the fit that the bench measured
 in the same run; the model takes the detector's measured charge curve about its zero-charge
-point; and on a lost reference the pump stops at the first starved fb edge in lock, so the held
-clock stays within 3% of its frequency. Random jitter is estimated from the ring's impulse
-sensitivity and the devices' noise at their bias points, shaped by the fitted loop; it misses
-the specification's 14 ps at some points, through vtoi's I2 noise. The logic's OpenROAD flow is
-not built yet (see `signoff/pending`).
+point, and the gain trim (four bits) is aimed on that slope. On a lost reference the pump stops
+at the first starved fb edge in lock, so the held clock stays within 3% of its frequency; in
+lock a gate in the detector cuts the pump's dn after at most 4 ns, so one missing reference
+pulse moves one fb period by less than 3%. Random jitter is estimated from the ring's impulse
+sensitivity (kicks placed from the ring's measured period) and each device's noise at the kicks'
+phases, shaped by the fitted loop; vtoi's I2 path is sized for the jitter budget (2 mW). The
+logic's OpenROAD flow is not built yet (see `signoff/pending`).
 
 ## Block diagram
 
 ```
- ref_in ─[pfd: ref buffer, 3-state PFD, reset delay]─up/dn─[cp: steering, trim<2:0>]─┐
+ ref_in ─[pfd: ref buffer, 3-state PFD, reset delay, dn cut]─up/dn─[cp: trim<3:0>]─┐
    │ refo                       ▲ fb                                           vctrl │
    │                            │                  [lf: R, C1, C2; presets lo/mid/hi; vr]
    │                  [div456]◄─[div2 TSPC]◄─┐                                       │
@@ -40,7 +42,7 @@ not built yet (see `signoff/pending`).
    │ [bias: constant-gm, start-up] ─► ib_vtoi, ib_out
    │
    └─► [txclk_ctrl (rtl/): sequencer, band search, gain trim, lock, loss of reference, APB]
-         refo, fb, dn, sel_pll in; band, trim, r1 r0, presets, pfd_en, bias_en, vco_en, fs,
+         refo, fb, dn, sel_pll in; band, trim, r1 r0, presets, pfd_en, dlim, bias_en, vco_en, fs,
          bypass, pll_dead, ref_dead, rstb out; lock, lol, lor, band_err flags
 ```
 

@@ -61,7 +61,7 @@ correcting a 250 ps step of the reference's phase.
 | item | value | where it comes from |
 |---|---|---|
 | filter | R 20 kohm rppd, C1 31.8 pF, C2 1.27 pF cap_cmim: zero 250 kHz, pole ~6.5 MHz | design review DR-1 |
-| pump | Iu = vr / Ru, Ru 80 kohm (eight of the filter R's segments), vr = 0.085 vdd; Icp = Iu (4 + trim), trim<3:0>; Icp R within 3.7 to 5.8% of (4 + trim) vr / 4 at every trim code at tt, ss and ff (project row pump_gain, cp bench, schematic, branch trim at 5f96594; sf and fs not yet run) | DR-2, R4-5, R4-10 |
+| pump | Iu = vr / Ru, Ru 80 kohm (eight of the filter R's segments), vr = 0.085 vdd; Icp = Iu (4 + trim), trim<3:0>; Icp R within 3.7 to 5.8% of (4 + trim) vr / 4 at every trim code at tt, ss and ff (project row pump_gain, cp bench, schematic, on 5f96594; sf and fs not yet run) | DR-2, R4-5, R4-10 |
 | oscillator | three regenerative C2MOS latch stages, I2 from a \|Vtp\| replica over rppd plus vctrl over rppd; 16 bands of cap_cmim | DR-3 |
 | gain trim | counts c_lo, c_hi at the presets; s = c_hi - c_lo, x = (160 - c_lo)/s; trim is the code whose (4 + trim) s (1 + A (0.5 - x)) lies nearest G; A = 5/8, G = 283, found from the tt, ss and ff fits on the detector's slope at its zero-charge point | DR-2, DR-14, R4-5 |
 | band reserve | 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176 (the target 5% inside the window ends 0.35 and 0.80 V) | DR-12 |
