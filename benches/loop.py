@@ -44,8 +44,27 @@ RUN = Path(env("SIGNOFF_DIR"))
 VDD = float(env("SIGNOFF_VDD"))
 
 
+KLU_OP_FAIL = re.compile(r"Transient op failed|initial timepoint")
+
+
 def ngspice(name, body):
-    """Run one deck (header, cells, top, stimuli, body) in the run folder; return its log."""
+    """Run one deck (header, cells, top, stimuli, body) in the run folder; return its log.
+    A deck with KLU whose operating point fails is run once more with ngspice's default sparse
+    solver, as the same deck named NAME_sparse: KLU failed the whole top's operating point at
+    one vctrl (tt, N = 10, free run; design failures, Benches) where the sparse solver finds
+    it."""
+    try:
+        return ngspice_once(name, body)
+    except BenchError as e:
+        if " klu" not in body or not KLU_OP_FAIL.search(
+                (RUN / f"{name}.log").read_text(errors="replace")
+                + (RUN / f"{name}.err").read_text(errors="replace")):
+            raise
+        print(f"# {name}: KLU found no operating point ({e}); rerun with the sparse solver")
+        return ngspice_once(f"{name}_sparse", body.replace(" klu", ""))
+
+
+def ngspice_once(name, body):
     deck = RUN / f"{name}.sp"
     log = RUN / f"{name}.log"
     err = RUN / f"{name}.err"

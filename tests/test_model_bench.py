@@ -288,3 +288,44 @@ def test_secant_held_within_the_search(bench, tmp_path):
     # a nearly flat pair points far away: held at the search's bound
     dtc = run_secant(bench, tmp_path, 1e-17, 1.0001e-17)
     assert abs(dtc) == pytest.approx(bench.PFD_SEARCH)
+
+
+# ---- a KLU operating point that fails is run once more with the sparse solver
+
+def fake_once(bench, fails):
+    """ngspice_once standing in: writes each deck's log, fails as `fails` says for a deck."""
+    calls = []
+
+    def once(name, body):
+        calls.append((name, body))
+        reason = fails(name, body)
+        (bench.lb.RUN / f"{name}.log").write_text(reason or "ffree = 1\n")
+        (bench.lb.RUN / f"{name}.err").write_text("")
+        if reason:
+            raise bench.lb.BenchError(f"ngspice failed in {name}")
+        return "ffree = 1\n"
+    return calls, once
+
+
+def test_klu_op_failure_reruns_sparse(bench, monkeypatch):
+    op = "Error: Transient op failed, timestep too small\n"
+    calls, once = fake_once(bench, lambda name, body: op if " klu" in body else None)
+    monkeypatch.setattr(bench.lb, "ngspice_once", once)
+    assert bench.lb.ngspice("free1", "x\n.option method=trap reltol=0.001 klu\ntran 1n 2n") == "ffree = 1\n"
+    assert [c[0] for c in calls] == ["free1", "free1_sparse"]
+    assert " klu" not in calls[1][1] and "reltol=0.001" in calls[1][1]
+
+
+def test_other_failures_are_not_rerun(bench, monkeypatch):
+    mid = "doAnalyses: TRAN:  Timestep too small; time = 3e-08\n"
+    calls, once = fake_once(bench, lambda name, body: mid)
+    monkeypatch.setattr(bench.lb, "ngspice_once", once)
+    with pytest.raises(bench.lb.BenchError):
+        bench.lb.ngspice("loop", ".option method=trap klu\ntran 1n 2n")
+    assert [c[0] for c in calls] == ["loop"]
+    op = "Error: Transient op failed, timestep too small\n"
+    calls, once = fake_once(bench, lambda name, body: op)
+    monkeypatch.setattr(bench.lb, "ngspice_once", once)
+    with pytest.raises(bench.lb.BenchError):
+        bench.lb.ngspice("pump", ".option method=trap\ntran 1n 2n")
+    assert [c[0] for c in calls] == ["pump"]

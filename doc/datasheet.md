@@ -217,11 +217,13 @@ time-out, 5 band error, 6 no reference, 7 loss of lock).
 - Random jitter misses the specification's 14 ps at some points: vtoi's I2 path gives most of
   it (row jitter, open).
 - The detector gain near lock is 1.41 Icp against 1.02 at 100-200 ps (project row
-  pfd_gain_flat, open); the model takes the measured curve, so the bandwidth after trim lies
-  above the 2.05 MHz that the trim's gain target was set for on the earlier straight-line gain.
+  pfd_gain_flat, open); the model takes the measured curve, and the trim's gain target is found
+  on the slope at zero charge (design review R4-5).
 - The ring's I2 sinks keep 0.06 to 0.11 V of Vds at the top of the window (project row
   sink_vds, open), and K' falls by 1.8 to 2.5 across the window.
-- I2's noise is about five times its budget at 1 MHz (design failures), and sets the jitter.
+- I2's noise is 2.4 to 2.8 times its budget at 1 MHz after the I2 path was scaled five times
+  (row i2_noise, open; vtoi bench on d6998fb): the ring's own sinks give 4.1e-8 of the 2.5e-8
+  alone, so the ring's own current is the next lever.
 - The band bank's switched-off capacitors leave their bottom plates floating, so the ring runs
   up to 0.1% slow for microseconds after a start; the plate bias is not built (design
   failures, vco_core and vtoi).

@@ -517,6 +517,14 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   5b52f44). Cause not traced. The README and doc/results.md are generated with `--table`, from
   signoff's table, which the earlier release used too.
 
+- **The loop bench at tt, N = 10 stopped on its free run's operating point (the whole run of
+  8ff70e4).** ngspice with KLU reported "Transient op failed, timestep too small" (a singular
+  matrix at the pfd's new cut resistor's internal node, trouble at ref_in) for the whole top at
+  vctrl 0.5104 V; the same deck at 0.5129 V (free0) and the same deck with the default sparse
+  solver found the point (run by hand on a copy of the deck). Fix: the benches' ngspice call
+  reruns a KLU deck whose operating point fails once with the sparse solver, under the name
+  NAME_sparse, and says so in the bench's output; a failure later in a transient is not rerun.
+
 ## model
 
 - **The model bench's first ring pass ran 14 s a point (26 minutes for 112 points at tt).**
