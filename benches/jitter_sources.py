@@ -363,7 +363,9 @@ def circuit(vdd, ratio, v0, parts=("pfd", "cp", "div", "out")):
     r0, r1 = {8: (0, 0), 10: (1, 0), 12: (0, 1)}[ratio]
     lines = ["vdd vdd 0 {vdd}"]
     if "pfd" in parts:
-        lines += [f"ven en 0 {vdd}", f"vdlim dlim 0 {vdd}",
+        # dlim held low: the dn cut fires 2.6 ns after dn sets, long after a locked pulse ends,
+        # and a DC bias point (no delay) with dlim high would cut dn at once
+        lines += [f"ven en 0 {vdd}", "vdlim dlim 0 0",
                   "xpfd vdd 0 ref_in fb en dlim up upb dnp dnpb dn refo pfd",
                   "crefo refo 0 50f"]
     if "cp" in parts:

@@ -1259,3 +1259,9 @@ The loop-side sources of the jitter bench (benches/jitter_sources.py); no block 
   a2 switched at an input of 0.627 V sweeping up and 0.616 V sweeping down, and obuf's pairs
   are twice as strong. Fix: each half is biased with its partner node held at vdd / 2, its
   value at the symmetric crossing.
+- **The jitter bench stopped at every corner on the pfd's "dn t" stage (the whole run of
+  8ff70e4).** The stage decks held dlim high, as in lock; a DC bias point has no delay, so the
+  dn cut turned dn's pass gate off at once and t never crossed vdd / 2 ("find(AT) : out of
+  interval" at tt, ss, sf; "bias point puts xpfd.xoutd.t at 0.589 V" at ff and fs). Fix: the
+  jitter sources' decks hold dlim low; in lock the cut fires 2.6 ns after dn sets, long after a
+  locked pulse ends, so the edges are the same.
