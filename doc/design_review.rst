@@ -8,17 +8,13 @@ and low where it costs only time or clarity. A test named here runs in ``make te
 entry says otherwise; an item whose test is not built yet stands on ``signoff/pending``. Figures
 are schematic (transistor schematics with their ``cw_*`` wire estimates) and name their run.
 
-State after the whole sign-off run of 31c59bb (``bash .ci/run`` in a fresh clone with an empty
-HOME, 8 cores, 97 minutes): vco_core is drawn and passes its own sign-off (DRC, LVS, extraction,
-coverage 3.7% worst, SIGNOFF PASS), and every bench that holds the ring simulates its extracted
-netlist. The run ended SIGNOFF FAIL on two bench errors, both mended after it (L-4, L-5): the
-loop bench at sf, N = 8 and the jitter bench at ss gave no value. Every other point meets its
-row as before the layout (the margin table in the datasheet), but jitter, which is missed at
-tt, sf and ss (14.42 and 14.34 ps at N = 8, 14.46 at ss, N = 10, against 14), through vtoi's
-I2 noise (DR-4). Ten of
-eleven planted faults fail their checks; pfd_no_reset_delay stays a listed miss. Open, each on
-``signoff/pending`` with its figure: jitter, pfd_gain_flat, sink_vds, i2_noise, the planted
-fault pfd_no_reset_delay, and CI's time.
+State after the whole sign-off run of 8ff70e4 (``bash .ci/run`` in a fresh clone with an empty
+HOME, 8 cores), the first with the changes for R4-1 to R4-14: the run ended on two bench
+errors, both mended after it: the loop bench at tt, N = 10 (its free run's operating point;
+rerun alone on 0ae6671, every row met) and the jitter bench at every corner (the pfd stage
+decks held the dn cut armed; ffcb5ba). Every other point meets its row but pfd_gain_flat,
+sink_vds and i2_noise, which stand on ``signoff/pending`` with their figures, as do the flow's
+rows, jitter (no value in that run) and CI's time (804 run-minutes of rows).
 
 The review of the plan
 ----------------------
