@@ -472,7 +472,8 @@ commit given, one bench at one point, unless the entry names the whole run.
        level shift, Rc, Rv, the vp1 pair) five times in current and gate area at the same
        current density (d6998fb): i2_noise 6.10e-8 to 7.06e-8 over the corners, vtoi 1.35 to
        1.74 mW, every range, band, band_hold, settle, bandwidth and pair_vds row met at every
-       corner; jitter at tt 8.62, 7.52, 7.62 ps (N = 8, 10, 12; jitter bench of 877b110)
+       corner; jitter at tt 9.69, 9.59, 9.11 ps (N = 8, 10, 12; the repaired jitter bench on
+       ffcb5ba); the other corners not yet run with both changes
      - row jitter and the stretch row, jitter bench at every corner and N; project row
        vtoi_power (vtoi bench, every corner); planted fault vtoi_filter_cap_removed on
        vtoi_settle (rebased)

@@ -159,6 +159,7 @@ fitted at the corner and integrated from 10 kHz to 20 MHz (bench jitter).
 | before: whole run of 31c59bb, tt (old bench, I2 path at 1x) | 14.42 | 12.76 | 12.44 |
 | repaired bench, I2 path at 1x (`signoff sim ... jitter --corner tt` on 6ea2ce8) | 15.39 | 13.39 | 13.27 |
 | old bench, I2 path at 5x (`signoff sim ... jitter --corner tt` on d6998fb) | 8.62 | 7.52 | 7.62 |
+| repaired bench, I2 path at 5x (`signoff sim ... jitter --corner tt` on ffcb5ba) | 9.69 | 9.59 | 9.11 |
 
 The whole run of 8ff70e4 gave no jitter value (its pfd stage decks held the dn cut armed at a
 DC point, mended in ffcb5ba); the plot below is from the run of 31c59bb.
