@@ -489,10 +489,13 @@ async def target_in_reserve_gap(dut, corner):
 
 # ---- a band step after the first count
 
-def step_fit(corner, ratio):
+def step_fit(corner, ratio, every_phase=False):
     """The fit scaled, as little as possible, so that the band the search finds lacks the
     reserve at its lo end and the next slower band holds it, with both bands' mid counts at
-    least half a count from 48, so that the search's result does not rest on a count's phase."""
+    least half a count from 48, so that the search's result does not rest on a count's phase.
+    With every_phase, the step and the slower band's reserve also hold for either whole count
+    that each window can give (the fraction's floor or the next count), through the near end's
+    judgement and the pair's."""
     import numpy as np
     from model import trim_rule
     for scale in sorted(np.linspace(0.85, 1.15, 601), key=lambda x: abs(x - 1)):
@@ -504,12 +507,41 @@ def step_fit(corner, ratio):
         counts = [48 * fit.f(b, mid) / (ratio * fit.fref) for b in (band, band + 1)]
         if counts[0] < 49.5 or counts[1] > 47.5:
             continue
+        if every_phase:
+            if step_every_phase(fit, band, ratio, counts[0]):
+                return fit, float(scale), band
+            continue
         c_lo, c_hi = trim_rule.counts(fit, band, ratio)
         if band == 15 or 7 * c_lo - (c_hi - c_lo) <= 1064:
             continue
         if trim_rule.reserve_ok(*trim_rule.counts(fit, band + 1, ratio)):
             return fit, float(scale), band
     return None, None, None
+
+
+def trim_counts(fit, band, ratio):
+    """The whole counts each trim window can give at lo and hi: floor and floor + 1."""
+    from model import trim_rule
+    exact = [trim_rule.TRIM_CYCLES * fit.f(band, fit.presets[p]) / (ratio * fit.fref)
+             for p in ("lo", "hi")]
+    return [(math.floor(x), math.floor(x) + 1) for x in exact]
+
+
+def step_every_phase(fit, band, ratio, mid_exact):
+    """True when the searched band steps whatever whole counts its windows give (the near
+    end's judgement from c_lo and the search count m, then the pair's), and the next slower
+    band holds the reserve on every pair of counts."""
+    from model import trim_rule
+    los, his = trim_counts(fit, band, ratio)
+    ms = (math.floor(mid_exact), math.floor(mid_exact) + 1)
+    for c_lo in los:
+        for m in ms:
+            if not trim_rule.near_reserve(c_lo, m, True):
+                continue
+            if any(trim_rule.reserve_ok(c_lo, c_hi) for c_hi in his):
+                return False
+    los, his = trim_counts(fit, band + 1, ratio)
+    return all(trim_rule.reserve_ok(c_lo, c_hi) for c_lo in los for c_hi in his)
 
 
 @cocotb.test()
@@ -521,16 +553,27 @@ async def band_step_after_first_count(dut, ratio):
 
 
 # A listed miss (the pending list, logic_band_step_n10): on the fits of the merged blocks the
-# sequencer ends in band 1 where the case expects 2. Kept as it was, expected to fail, until
-# its cause is found.
+# sequencer ends in band 1 where the case expects 2. Kept as it was, expected to fail; the
+# cause is in its fit (below, band_step_on_every_count_n10).
 @cocotb.test(expect_fail=True)
 async def band_step_after_first_count_n10(dut):
     """As band_step_after_first_count, at N = 10."""
     await band_step_case(dut, 10)
 
 
-async def band_step_case(dut, ratio):
-    fit, scale, band = step_fit("ss", ratio)
+# The case above rests on the windows' phase: its fit gives band 1 a lo count of 156.31, and
+# the hi count 184 (of 183.55) holds the reserve where 183 does not; alone it passes, in the
+# whole module it fails. This one picks a fit whose step holds on every whole count (at
+# N = 12 the case above already does).
+@cocotb.test()
+async def band_step_on_every_count_n10(dut):
+    """As band_step_after_first_count at N = 10, on a fit whose step and slower band's reserve
+    hold for either whole count of each window."""
+    await band_step_case(dut, 10, every_phase=True)
+
+
+async def band_step_case(dut, ratio, every_phase=False):
+    fit, scale, band = step_fit("ss", ratio, every_phase)
     assert fit is not None, f"the ss fit gives no band step at N = {ratio}"
     dut._log.info("frequencies x%.4f, searched band %d", scale, band)
     bench = Bench(dut, fit=fit, ratio=ratio)
