@@ -63,8 +63,13 @@ N_FREE = 2                  # free runs that correct v0
 
 
 def vgrid():
-    """The control voltages of a whole curve: the window's ends and the three presets."""
-    return sorted({*lb.R_WINDOW, *(round(k * VDD, 4) for k in PRESETS.values())})
+    """The control voltages of a whole curve: the window's ends, the three presets and the
+    points half way between neighbouring presets. Without the half-way points the PCHIP slope
+    read K' 2.8% high at ss, N = 12's lock voltage, 30 mV below mid (design failures, loop
+    gain)."""
+    presets = sorted(PRESETS.values())
+    halves = [(a + b) / 2 for a, b in zip(presets, presets[1:])]
+    return sorted({*lb.R_WINDOW, *(round(k * VDD, 4) for k in presets + halves)})
 
 
 # ---- the bands the sequencer can reach
@@ -190,7 +195,10 @@ def ring_curves(pick, tag, more=None):
     corners' spread; their frequencies guess the others'); the other bands at mid as
     pick(f_mid) and more(f_mid, curves) read them (MidTable); the bands pick returns at every
     point of vgrid(), then the bands more adds: {band: (vctrl list, f list)}, a band not read
-    with no points."""
+    with no points. A whole curve measures its mid point again with its other points: the end
+    bands' first mid point runs at a finer step (fast=1.5 of a coarse guess), which reads the
+    ring up to 0.2% faster than the curve's 50 steps a cycle and bends the curve's slope on
+    either side of mid."""
     volts = vgrid()
     vmid = round(PRESETS["mid"] * VDD, 4)
     ends = ring_table([(0, vmid), (15, vmid)], lambda b, v: 700e6 / (1 + MID_SHAPE * b),
@@ -204,8 +212,7 @@ def ring_curves(pick, tag, more=None):
     full = {}
     bands = sorted(set(pick(f_mid)))
     for rnd in range(2):
-        full.update(ring_table([(b, v) for b in bands for v in volts if v != vmid], shape,
-                               f"{tag}f{rnd}"))
+        full.update(ring_table([(b, v) for b in bands for v in volts], shape, f"{tag}f{rnd}"))
         curves = {}
         for b in range(16):
             points = {**f_mid.found, **full}

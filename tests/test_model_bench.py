@@ -154,7 +154,7 @@ def test_reserve_reach_needs_a_curve(bench):
 
 
 def test_vgrid_holds_the_presets_and_window(bench):
-    assert bench.vgrid() == [0.35, 0.3996, 0.576, 0.75, 0.80]
+    assert bench.vgrid() == [0.35, 0.3996, 0.4878, 0.576, 0.663, 0.75, 0.80]
 
 
 # ---- the RTL's codes as the benches read them
