@@ -803,6 +803,37 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   2.064; ff trim 1 to 2, headroom 1 to 2, bw_mhz 1.724 to 1.934; peaking at most 1.555 dB. ff at
   N = 8 keeps one code of headroom, the least the row allows; sf and fs not run.
 
+- **Row loop_gain missed at ss, N = 12: -10.38% (the whole run of 8ff70e4, band 0, trim 8;
+  the other 13 points measured -9.99 to +1.53%, mostly negative).** The transistors' step
+  response showed no slow part in the ring: bias, vtoi and the extracted vco_core alone at ss,
+  band 0, with vctrl stepped 0.5175 to 0.5275 V in 20 ps, run at 92% of the frequency change
+  over the two cycles 2.6 to 6.8 ns after the step and at 99.5% from 7 ns on, and hold it
+  within 0.4% for 1 us; started at fixed
+  vctrl, the ring reads the same frequency 10, 40 to 100 and 100 to 200 ns after its start to
+  within 10 ppm (scratch decks on the run's cells.spice). A first-order lag of 2 ns in the
+  sampled loop moves the fitted gain by 0.2%. Cause: the fit's slope K' at the lock voltage
+  (0.5175 V, 30 mV below mid) read 4.3% high: the curve's mid point came from the end bands'
+  first table, run at a finer step (1.5 times a 700 MHz guess, about 108 steps a cycle at
+  ss), which reads the ring 0.2% faster than the curve's other points at 50 a cycle (486.597
+  against 485.638 MHz), and PCHIP through five points 168 mV apart reads the slope 2.8% high
+  there even on consistent points (236.0 against 229.6 MHz/V from eleven points). With a
+  static K' 4% high, the ring in the locked run seemed to follow vctrl less than the fit
+  after the step, and the excess fell back as vctrl returned, which over blocks of 12 cycles
+  looked like a slow part. Fix: the model bench measures whole curves at seven points (the
+  window's ends, the presets and half way between neighbouring presets) and measures the mid
+  point again with the curve. The old run's step against the model on its fit with band 0
+  remeasured (scratch): five consistent points 0.9225, seven 0.9445, eleven 0.9458.
+  `signoff sim signoff/txclk.toml loop --corner ss --at ratio=12` on 276654c: loop_gain_err_pct
+  -5.91 (met), step_error_pct 3.75 (6.45 before), step_left_pct 5.76, locked 59.107 ppm,
+  spur -78.37 dBc, power 2.500 mW, fc_mhz 1.2469 (1.3038), bw_mhz 1.9160 (2.0186); the free
+  runs read 1941.7 then -12.5 ppm (the 50-step curve lies 0.19% below the loop's 100-step
+  ring; the free runs correct v0 as before). The same command at ratio=8 (band 4, trim 6,
+  whose mid point was already measured at the curve's step): loop_gain_err_pct -6.09 (-9.99
+  before), step_error_pct 5.00 (7.24), step_left_pct 3.68, locked 13.568 ppm (17.182), spur
+  -61.60 dBc, free runs 1650.0 and 3.1 ppm (2678.1 and 71.9). Still open: the detector at trim 8 gives 2 to 3%
+  less charge than the trim-4 curve scaled by the pump's DC currents (the lead's pfd_charge
+  rerun), which is most of the -5.9% left.
+
 ## logic
 
 Runs of `tb/logic.py`, first on development fits (scaled copies of one made-up tuning curve,

@@ -508,8 +508,8 @@ settled_ps exceeds 50 ps, or whose last period lies outside the bound, fails the
 bench writes a trace, one row a reference period, for tools/plot_acquire.py.
 
 The behavioural oscillator of settle is a current of f(vctrl) x 1 nA into 1 nF: f(vctrl) is the
-straight line through the five points of the RTL's band in the bench's fit (the window's ends
-and the three presets), carried on with the
+straight line through the seven points of the RTL's band in the bench's fit (the window's
+ends, the three presets and half way between them), carried on with the
 end segments' slopes outside it. fb is tanh(150 sin(2 pi (ph - f t_div) / N)), about 60 ps edges,
 with t_div the delay from op's rising edge through div2 and div456 to fb, measured on the ring
 and dividers in transistors at the corner. The output's edges are the times the phase crosses a

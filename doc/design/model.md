@@ -109,8 +109,9 @@ fit.json. The ring (bias, vtoi, vco_core, obuf, div2 and its dummy) is measured 
 in bands 0 and 15 first, whose frequencies give the others' first guesses (f(0) / (1 + k b)),
 then in each band the search reads as a trial at N = 8, 10 or 12, when it first reads it; a
 band no search reads is not measured, and the fit holds it with no points (reading it is an
-error). Whole curves, at the window's ends (0.35 and 0.80 V) and the three presets,
-are measured only for the bands the sequencer can reach at N = 8, 10 and 12 from those mid
+error). Whole curves, at the window's ends (0.35 and 0.80 V), the three presets and half way
+between neighbouring presets (seven points; the mid point measured again with the others, at
+the curve's own step), are measured only for the bands the sequencer can reach at N = 8, 10 and 12 from those mid
 frequencies: the band the search ends in, a band whose 48-cycle count lies between 48 and 49
 (the RTL's counting window has a free phase, so it reads 48 or 49), and the band one reserve
 step away where a reached band comes within 3% of lacking the reserve at a window end. A band
