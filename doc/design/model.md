@@ -298,3 +298,22 @@ phase: the RTL kept band 6 in da30954 and band 7 here, and both runs measured th
 full. With the same band and trim (N = 8 and 12) the bandwidth falls by 0.7 and 0.9%: the
 slower ring moves the lock voltage up by 1.5 mV, where K' is 0.7 to 0.8% lower. lock_us moves
 in steps of 0.875 us (35 reference cycles).
+
+### Seven points a whole curve
+
+Whole curves now hold seven points: the window's ends, the presets and half way between
+neighbouring presets, with the mid point measured again at the curve's own step (design
+failures, model: row loop_gain at ss). With five, K' at the lock voltage of ss, N = 12 read
+4.3% high, and the transistors' loop gain fitted -10.38% against it. `signoff sim
+signoff/txclk.toml model --corner tt -j 1` on 276654c took 4 minutes 59 seconds and measured
+39 ring points where the whole run of 8ff70e4 measured 27; at ff it took 4 minutes 45
+seconds (8 cores shared with other runs). Band and trim are unchanged at both corners:
+
+| figure (N = 8, 10, 12) | tt, 8ff70e4 | tt, 276654c | ff, 8ff70e4 | ff, 276654c |
+|---|---|---|---|---|
+| band; trim (RTL) | 8, 5, 3; 3, 3, 4 | the same | 15, 10, 7; 1, 2, 2 | the same |
+| bw_mhz | 1.9774, 1.9260, 1.9295 | 1.9445, 1.8976, 1.9290 | 1.7451, 1.9174, 1.9624 | 1.7306, 1.9092, 1.9515 |
+| peaking_db | 1.219, 1.239, 1.238 | 1.232, 1.251, 1.238 | 1.547, 1.452, 1.430 | 1.556, 1.457, 1.436 |
+| lock_us | 22.575, 22.575, 20.825 | the same | 22.575, 20.825, 22.575 | the same |
+| missing_pulse_pct | 1.904, 1.856, 1.880 | 1.868, 1.828, 1.868 | 1.720, 1.892, 1.940 | 1.704, 1.884, 1.928 |
+| holdover_pct | 0.0658, 0.0642, 0.0644 | 0.0648, 0.0633, 0.0643 | 0.0467, 0.0513, 0.0524 | 0.0463, 0.0511, 0.0522 |
