@@ -830,7 +830,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   ring; the free runs correct v0 as before). The same command at ratio=8 (band 4, trim 6,
   whose mid point was already measured at the curve's step): loop_gain_err_pct -6.09 (-9.99
   before), step_error_pct 5.00 (7.24), step_left_pct 3.68, locked 13.568 ppm (17.182), spur
-  -61.60 dBc, free runs 1650.0 and 3.1 ppm (2678.1 and 71.9). Still open: the detector at trim 8 gives 2 to 3%
+  -61.60 dBc, free runs 1650.0 and 3.1 ppm (2678.1 and 71.9). At sf, ratio=8 (band 7, trim
+  2): loop_gain_err_pct -7.71 (-8.97), step_error_pct 7.98 (8.61), step_left_pct 7.45, locked
+  4.326 ppm (6.378), spur -59.69 dBc. Still open: the detector at trim 8 gives 2 to 3%
   less charge than the trim-4 curve scaled by the pump's DC currents (the lead's pfd_charge
   rerun), which is most of the -5.9% left.
 
