@@ -832,9 +832,16 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   before), step_error_pct 5.00 (7.24), step_left_pct 3.68, locked 13.568 ppm (17.182), spur
   -61.60 dBc, free runs 1650.0 and 3.1 ppm (2678.1 and 71.9). At sf, ratio=8 (band 7, trim
   2): loop_gain_err_pct -7.71 (-8.97), step_error_pct 7.98 (8.61), step_left_pct 7.45, locked
-  4.326 ppm (6.378), spur -59.69 dBc. Still open: the detector at trim 8 gives 2 to 3%
+  4.326 ppm (6.378), spur -59.69 dBc. At tt, ratio=10 (band 5, trim 3), which gave no value
+  in 8ff70e4 (below): loop_gain_err_pct -6.16, step_error_pct 4.56, step_left_pct 5.78,
+  locked 14.821 ppm, spur -57.29 dBc. Still open: the detector at trim 8 gives 2 to 3%
   less charge than the trim-4 curve scaled by the pump's DC currents (the lead's pfd_charge
   rerun), which is most of the -5.9% left.
+- **OPEN: the loop bench's second free run at tt, N = 10 found no operating point** (the whole
+  run of 8ff70e4: "Transient op failed, timestep too small" with .ic v(vctrl) = 0.510420 V, so
+  rows locked, model_agreement and loop_gain had no value there). The same run on 276654c, whose
+  free run started at 0.510386 V, converged and gave every figure. Not traced; the operating
+  point with the .ic looks marginal, and another start voltage may meet it again.
 
 ## logic
 
