@@ -837,11 +837,10 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   locked 14.821 ppm, spur -57.29 dBc. Still open: the detector at trim 8 gives 2 to 3%
   less charge than the trim-4 curve scaled by the pump's DC currents (the lead's pfd_charge
   rerun), which is most of the -5.9% left.
-- **OPEN: the loop bench's second free run at tt, N = 10 found no operating point** (the whole
-  run of 8ff70e4: "Transient op failed, timestep too small" with .ic v(vctrl) = 0.510420 V, so
-  rows locked, model_agreement and loop_gain had no value there). The same run on 276654c, whose
-  free run started at 0.510386 V, converged and gave every figure. Not traced; the operating
-  point with the .ic looks marginal, and another start voltage may meet it again.
+- The loop bench's second free run at tt, N = 10 that found no operating point in the whole run
+  of 8ff70e4 (.ic v(vctrl) = 0.510420 V) is the KLU failure recorded under Benches; since
+  0ae6671 such a deck runs once more with the sparse solver. The run on 276654c started that free
+  run at 0.510386 V and converged with KLU.
 
 ## logic
 
