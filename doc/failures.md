@@ -834,7 +834,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   2): loop_gain_err_pct -7.71 (-8.97), step_error_pct 7.98 (8.61), step_left_pct 7.45, locked
   4.326 ppm (6.378), spur -59.69 dBc. At tt, ratio=10 (band 5, trim 3), which gave no value
   in 8ff70e4 (below): loop_gain_err_pct -6.16, step_error_pct 4.56, step_left_pct 5.78,
-  locked 14.821 ppm, spur -57.29 dBc. Still open: the detector at trim 8 gives 2 to 3%
+  locked 14.821 ppm, spur -57.29 dBc. At fs, ratio=8 (band 9, trim 4): loop_gain_err_pct
+  -6.32 (-8.11), step_error_pct 5.06 (5.98), step_left_pct 1.36, locked 1.880 ppm (2.074),
+  spur -71.47 dBc. Still open: the detector at trim 8 gives 2 to 3%
   less charge than the trim-4 curve scaled by the pump's DC currents (the lead's pfd_charge
   rerun), which is most of the -5.9% left.
 - **OPEN: the loop bench's second free run at tt, N = 10 found no operating point** (the whole
