@@ -836,7 +836,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   in 8ff70e4 (below): loop_gain_err_pct -6.16, step_error_pct 4.56, step_left_pct 5.78,
   locked 14.821 ppm, spur -57.29 dBc. At fs, ratio=8 (band 9, trim 4): loop_gain_err_pct
   -6.32 (-8.11), step_error_pct 5.06 (5.98), step_left_pct 1.36, locked 1.880 ppm (2.074),
-  spur -71.47 dBc. Still open: the detector at trim 8 gives 2 to 3%
+  spur -71.47 dBc. At ff, ratio=8 (band 15, trim 1): loop_gain_err_pct -7.36 (-7.93),
+  step_error_pct 5.48 (5.52), step_left_pct 13.48 (12.42), locked 13.352 ppm (13.698), spur
+  -54.60 dBc (-54.43). Still open: the detector at trim 8 gives 2 to 3%
   less charge than the trim-4 curve scaled by the pump's DC currents (the lead's pfd_charge
   rerun), which is most of the -5.9% left.
 - **OPEN: the loop bench's second free run at tt, N = 10 found no operating point** (the whole
