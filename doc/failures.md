@@ -808,8 +808,7 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   response showed no slow part in the ring: bias, vtoi and the extracted vco_core alone at ss,
   band 0, with vctrl stepped 0.5175 to 0.5275 V in 20 ps, run at 92% of the frequency change
   over the two cycles 2.6 to 6.8 ns after the step and at 99.5% from 7 ns on, and hold it
-  within 0.4% for 1 us; started at fixed
-  vctrl, the ring reads the same frequency 10, 40 to 100 and 100 to 200 ns after its start to
+  within 0.4% for 1 us; started at fixed vctrl, the ring reads the same frequency 10, 40 to 100 and 100 to 200 ns after its start to
   within 10 ppm (scratch decks on the run's cells.spice). A first-order lag of 2 ns in the
   sampled loop moves the fitted gain by 0.2%. Cause: the fit's slope K' at the lock voltage
   (0.5175 V, 30 mV below mid) read 4.3% high: the curve's mid point came from the end bands'
@@ -838,9 +837,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   -6.32 (-8.11), step_error_pct 5.06 (5.98), step_left_pct 1.36, locked 1.880 ppm (2.074),
   spur -71.47 dBc. At ff, ratio=8 (band 15, trim 1): loop_gain_err_pct -7.36 (-7.93),
   step_error_pct 5.48 (5.52), step_left_pct 13.48 (12.42), locked 13.352 ppm (13.698), spur
-  -54.60 dBc (-54.43). Still open: the detector at trim 8 gives 2 to 3%
-  less charge than the trim-4 curve scaled by the pump's DC currents (the lead's pfd_charge
-  rerun), which is most of the -5.9% left.
+  -54.60 dBc (-54.43). Still open, not changed here: the detector at trim 8 gives 2 to 3%
+  less charge than the trim-4 curve scaled by the pump's DC currents (one pfd_charge deck
+  rerun with t3 = 1, t2 = 0), about half of the -5.9% left at ss, N = 12.
 - **OPEN: the loop bench's second free run at tt, N = 10 found no operating point** (the whole
   run of 8ff70e4: "Transient op failed, timestep too small" with .ic v(vctrl) = 0.510420 V, so
   rows locked, model_agreement and loop_gain had no value there). The same run on 276654c, whose
