@@ -574,3 +574,35 @@ commit given, one bench at one point, unless the entry names the whole run.
        3.43e-8 (vtoi bench on d6998fb); the ring's own current is the next lever, after the
        specification stands
      - row i2_noise (vtoi bench, every corner), on signoff/pending with its attempts
+
+Found in the CI run of 276ed83
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - C-1
+     - row loop_gain -10.38% at ss, N = 12 (-9.99% at ss, N = 8): the fit's K' at the lock
+       voltage read 4.3% high, from the mid point measured at a finer step than the curve's
+       other points and from five-point interpolation 168 mV wide
+     - high
+     - whole curves at seven points, the mid point measured with its curve (276654c); the
+       detector scaled from trim 4 still gives 2 to 3% more charge than the transistors at
+       trim 8 (on ``signoff/pending``)
+     - row loop_gain (bench loop, every corner and N): -5.91% at ss, N = 12, -6.09% at ss,
+       N = 8, -6.16% at tt, N = 10, -7.71, -6.32 and -7.36% at sf, fs and ff, N = 8 (each
+       ``signoff sim`` on 276654c); unit test test_vgrid_holds_the_presets_and_window
+   * - C-2
+     - the logic case band_step_after_first_count at N = 10 passes alone and fails in the
+       whole module: its fit puts band 1's hi count at 183.55, and 184 holds the reserve where
+       183 does not, so the result rests on the trim windows' phase
+     - low
+     - the case stays as a listed miss; a second case picks a fit whose step holds on every
+       whole count of each window
+     - cocotb case band_step_on_every_count_n10 (logic bench)
