@@ -297,11 +297,27 @@ def pfd_delays(text):
     return tfb, tckf, d_ref
 
 
-def align(code, trim, ratio, v_ic, name, reltol=3e-3, running_bank=False, steps=50):
+ALIGN_STOP = 90e-9
+
+
+def align(code, trim, ratio, v_ic, name, reltol=3e-3, running_bank=False, steps=50,
+          t_stop=ALIGN_STOP):
     """The whole deck with the PFD held off and the .ic at v_ic, as the run it aligns will have
     it (the divider's starting state follows the .ic): tfb, tckf and the reference's delay to
     ckr (pfd_delays). fb's second edge came at 25 to 53 ns with the schematic ring, and at 64.8
-    ns at sf, N = 8 with the extracted ring (the whole run of 31c59bb), hence the 90 ns."""
-    deck = top_deck(code, trim, ratio, v_ic, td=1e-9, t_en=400e-9, t_stop=90e-9, reltol=reltol,
-                    save=align_save("xt.xpfd"), running_bank=running_bank, steps=steps)
-    return pfd_delays(ngspice(name, deck))
+    ns at sf, N = 8 with the extracted ring (the whole run of 31c59bb), hence ALIGN_STOP. A
+    shorter t_stop gives the same edges; a run too short for them runs once more to
+    ALIGN_STOP."""
+    runs = [t_stop] if t_stop >= ALIGN_STOP else [t_stop, ALIGN_STOP]
+    for k, stop in enumerate(runs):
+        deck = top_deck(code, trim, ratio, v_ic, td=1e-9, t_en=400e-9, t_stop=stop,
+                        reltol=reltol, save=align_save("xt.xpfd"), running_bank=running_bank,
+                        steps=steps)
+        try:
+            return pfd_delays(ngspice(name if k == 0 else f"{name}_long", deck))
+        except BenchError as error:
+            if k == len(runs) - 1:
+                raise
+            # no "=" on stdout: signoff reads every "name = number" line there
+            print(f"# {name}: no alignment in {stop:.4g} s "
+                  f"({str(error).replace('=', ':')}); run to {ALIGN_STOP:.4g} s")

@@ -688,7 +688,9 @@ def start_voltage(band, trim, ratio, v0, fit):
     level: N_FREE free runs, each followed by voltage_step. f is op's mean frequency over two
     feedback periods (2 N cycles, which averages the dividers' load pattern) from its first
     rising edge after 25 ns: the ring starts at 0.5 ns and runs about 400 ppm slow over its
-    first 20 cycles (the loop's design notes, Start in lock)."""
+    first 20 cycles (the loop's design notes, Start in lock). The last free run also writes
+    out the PFD's ckf, whose second rising edge bounds the align run (align_stop). Returns v0,
+    the free runs' points and the align run's stop time."""
     target = ratio * FREF
     first = math.ceil(25e-9 * target)
     last = first + 2 * ratio
@@ -700,11 +702,32 @@ def start_voltage(band, trim, ratio, v0, fit):
                            save=[f"meas tran ta when v(xt.op)={VDD / 2} rise={first}",
                                  f"meas tran tb when v(xt.op)={VDD / 2} rise={last}",
                                  f"let ffree = {2 * ratio} / (tb - ta)",
-                                 "echo \"ffree = $&ffree\""])
+                                 "echo \"ffree = $&ffree\"",
+                                 *(["set wr_singlescale", "set wr_vecnames",
+                                    "option numdgt=12",
+                                    f"wrdata {RUN}/free_ckf.txt v(xt.xpfd.ckf)"]
+                                   if k == N_FREE - 1 else [])])
         (ffree,) = lb.values(lb.ngspice(f"free{k}", free), ["ffree"])
         points.append((v0, ffree))
         v0 = voltage_step(points, target, fit.kvco(band, v0))
-    return v0, points
+    return v0, points, align_stop(RUN / "free_ckf.txt")
+
+
+def align_stop(path):
+    """Stop time of the align run from the last free run's ckf (wrdata at `path`): its second
+    rising edge, one reference period more and 1 ns, rounded up to 0.1 ns, at most
+    lb.ALIGN_STOP. The align run is that free run's deck at the corrected v0, which moves the
+    edge by under 0.01 ns, save for the dividers' starting state, which the operating point
+    sets from numerical noise and which moved it by two ring cycles at tt, N = 8 and 12 (design
+    failures, Benches: the sign-off run's time); no starting state moves fb by more than one
+    reference period. The waveform up to its stop time does not depend on it."""
+    cols = loopmeas.read_wrdata(path)
+    edges = loopmeas.rising_edges(cols["_scale"], loopmeas.column(cols, "v(xt.xpfd.ckf)"),
+                                  VDD / 2, 0.1 * VDD)
+    if edges.size < 2:
+        return lb.ALIGN_STOP
+    stop = math.ceil((edges[1] + 1 / FREF + 1e-9) / 0.1e-9) * 0.1e-9
+    return min(stop, lb.ALIGN_STOP)
 
 
 def fit_for(ratio, tag, detector=True):
@@ -749,9 +772,9 @@ def bench_loop():
 
     # start in lock: the band bank's open plates at their running level, v0 corrected by
     # free runs of the whole deck (PFD held off), the reference placed by the align run
-    v0, free_points = start_voltage(band, trim, ratio, v0, fit)
+    v0, free_points, align_t = start_voltage(band, trim, ratio, v0, fit)
     tfb, tckf, d_ref = lb.align(band, trim, ratio, v0, "align", reltol=RELTOL,
-                                running_bank=True, steps=STEPS)
+                                running_bank=True, steps=STEPS, t_stop=align_t)
     # ckr placed to rise with ckf; the PFD enabled 5 ns before that edge
     td = tckf - d_ref
     while td > 26e-9:

@@ -329,3 +329,28 @@ def test_other_failures_are_not_rerun(bench, monkeypatch):
     with pytest.raises(bench.lb.BenchError):
         bench.lb.ngspice("pump", ".option method=trap\ntran 1n 2n")
     assert [c[0] for c in calls] == ["pump"]
+
+
+# ---- the align run's stop time from the last free run's ckf
+
+def write_ckf(path, edges, t_end=80e-9):
+    t = np.arange(0.0, t_end, 10e-12)
+    v = np.zeros_like(t)
+    for e in edges:
+        v[(t >= e) & (t < e + 5e-9)] = 1.2
+    path.write_text("time v(xt.xpfd.ckf)\n" + "".join(f"{a:.6e} {b:.4f}\n" for a, b in zip(t, v)))
+
+
+def test_align_stop_second_edge_and_a_period(bench, tmp_path):
+    path = tmp_path / "free_ckf.txt"
+    write_ckf(path, [14.3e-9, 39.3e-9, 64.3e-9])
+    # the second edge (39.3 ns) plus one reference period and 1 ns, up to 0.1 ns
+    assert bench.align_stop(path) == pytest.approx(65.3e-9, abs=0.11e-9)
+
+
+def test_align_stop_capped_or_full_without_two_edges(bench, tmp_path):
+    path = tmp_path / "free_ckf.txt"
+    write_ckf(path, [30e-9, 70e-9])
+    assert bench.align_stop(path) == bench.lb.ALIGN_STOP
+    write_ckf(path, [30e-9])
+    assert bench.align_stop(path) == bench.lb.ALIGN_STOP
