@@ -468,6 +468,43 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   run-minutes, and every one of their steps and lengths sets a printed figure. Still open:
   one fit a corner shared by that corner's runs, which the sign-off configuration does not
   allow.
+  Fifth attempt (on 276ed83; runs side by side with a clean copy, two to five runs on the
+  machine; decks of the whole run of 8ff70e4 rerun alone where said):
+  1. The align run merged into the second free run (same deck but for the .ic's v0; fb's and
+     ckf's times scaled from the free run's frequency to the target): dropped. The scaled
+     times came within 0.5 ps of the align run's at 11 of 13 points (2.3 ps at fs, N = 8), but
+     at tt, N = 8 and 12 fb's edges stood two ring cycles (6.25 and 4.17 ns) from the align
+     run's: the dividers are dynamic flip-flops, and the operating point sets their floating
+     nodes from numerical noise (a .ic 61 uV higher on vctrl flipped div456's state). Holding
+     the dividers at the free run's operating point (.ic of their 93 nodes) put the scaled
+     times within 0.2 ps of an align run so held, but moved the locked run's figures at tt,
+     N = 8: locked 0.146 to 18.036 ppm, correction 6.09 to 4.50%, model_agreement 4.89 to
+     5.56%, spur -63.37 to -59.65 dBc, loop_gain -4.10 to -4.71% (power 2.379 mW equal). So
+     the loop bench's figures carry a spread of that size from the dividers' starting state
+     alone, which the operating point picks; not recorded before, and not mended here.
+  2. Taken (81f1451): the align run stops at the last free run's second ckf edge plus one
+     reference period and 1 ns (at most 90 ns), since no divider state moves fb by more than
+     one reference period; a run too short for its edges runs once more to 90 ns. The edges
+     are the same to the last printed digit at tt and sf, N = 8 and ff, N = 12 (decks of
+     8ff70e4), and at tt, N = 8 the whole bench printed the same 63 values, the same locked
+     deck and the same waveform file as a clean copy beside it. Paired runs of the align deck
+     (two on the machine with other helpers' runs): tt, N = 8 46 s against 64 s, sf, N = 8 79 s
+     against 103 s (2211 and 2204 time points against 3035 and 3010).
+     Stop times 61 to 75 ns over the 14 points: about 25% of the align runs' 24.3
+     run-minutes, about 6 run-minutes a whole run.
+  3. Only the read vectors saved (`save`) in the PFD charge deck, the ring decks and the
+     jitter bench's kick deck: the same results to the last digit, but no time measurably
+     saved in the bench (PFD deck 72 s against 72 s side by side, ring decks 5 to 17 s equal;
+     kick deck at tt 351 s against 355 s); not taken. noopiter with gminfactor=100 in the PFD
+     charge deck: no faster (69 and 73 s against 73 and 67 s) and dt0 moved from -11.5739 to
+     -11.5727 ps; not taken. Of a PFD charge deck's 70 s, the operating points take about
+     1 s; the rest is its 15 transients of about 1800 points each, most set by the 5 ps step
+     tried in attempt 2.
+  Runs start in the locked rows' order (the whole run of 8ff70e4: acquire and vco at 0 s,
+  loop from 613 s, settle from 3802 s, jitter from 4768 s, logic last at 5969 s); a bench's
+  `minutes` is its time-out, not its place. Estimate for the next whole run: about 6
+  run-minutes less than the 804 of 8ff70e4; the 75 minutes and 450 run-minutes stay out of
+  reach on this design of the benches.
 - **Three planted faults did not apply in the CI run after the inline reasons were added
   (div456_ratio_decode, i2_from_cgm, pfd_no_reset_delay: "1 out of 1 hunk FAILED").** Cause:
   each patch carries the netlist's lines as context, and the commit that put a reason beside
