@@ -606,3 +606,13 @@ Found in the CI run of 276ed83
      - the case stays as a listed miss; a second case picks a fit whose step holds on every
        whole count of each window
      - cocotb case band_step_on_every_count_n10 (logic bench)
+   * - C-3
+     - the loop bench's figures move with the dividers' starting state alone, which the
+       operating point sets from numerical noise in their dynamic flip-flops (a .ic 61 uV
+       higher on vctrl flipped div456's state): at tt, N = 8 locked 0.146 or 18.036 ppm,
+       correction 6.09 or 4.50%, spur -63.37 or -59.65 dBc, loop_gain -4.10 or -4.71%
+     - medium
+     - none yet: each figure stands as the bench prints it, and the spread is written down;
+       a start that fixes the dividers' state is not built (``signoff/pending``)
+     - bench loop at tt, N = 8 with the dividers held at the free run's state (design
+       failures, Benches, the sign-off run's time, attempt 5)
