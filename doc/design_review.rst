@@ -616,3 +616,11 @@ Found in the CI run of 276ed83
        a start that fixes the dividers' state is not built (``signoff/pending``)
      - bench loop at tt, N = 8 with the dividers held at the free run's state (design
        failures, Benches, the sign-off run's time, attempt 5)
+   * - C-4
+     - the C bring-up case c_bringup_count_error (reference gaps in every search window)
+       locked: a count window compared the gap toggle at its end with its start, so two gaps
+       in one window toggled back and the window, its count stretched by the missing edges,
+       was used
+     - high
+     - the window keeps every change of the gap and stop toggles through its run
+     - cocotb case c_bringup_count_error (logic bench), no longer a listed miss

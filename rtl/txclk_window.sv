@@ -22,9 +22,9 @@ module txclk_window (
   phase_t     phase;
   logic [7:0] timer;
   logic [8:0] start;
-  logic       stop_toggle_start;
-  logic       gap_toggle_start;
-  logic       stopped;
+  logic       stop_toggle_last;
+  logic       gap_toggle_last;
+  logic       spoilt;
 
   assign busy = phase != W_IDLE;
 
@@ -33,9 +33,9 @@ module txclk_window (
       phase             <= W_IDLE;
       timer             <= '0;
       start             <= '0;
-      stop_toggle_start <= 1'b0;
-      gap_toggle_start  <= 1'b0;
-      stopped           <= 1'b0;
+      stop_toggle_last  <= 1'b0;
+      gap_toggle_last   <= 1'b0;
+      spoilt            <= 1'b0;
       done              <= 1'b0;
       bad               <= 1'b0;
       count             <= '0;
@@ -57,23 +57,27 @@ module txclk_window (
               phase             <= W_RUN;
               timer             <= length;
               start             <= fb_count;
-              stop_toggle_start <= stop_toggle;
-              gap_toggle_start  <= gap_toggle;
-              stopped           <= stop;
+              stop_toggle_last  <= stop_toggle;
+              gap_toggle_last   <= gap_toggle;
+              spoilt            <= stop;
             end else begin
               timer <= timer - 8'd1;
             end
 
           W_RUN: begin
-            stopped <= stopped | stop;
+            // every toggle is kept: two gaps in one window toggle back to the start value
+            spoilt           <= spoilt | stop | (stop_toggle != stop_toggle_last)
+                              | (gap_toggle != gap_toggle_last);
+            stop_toggle_last <= stop_toggle;
+            gap_toggle_last  <= gap_toggle;
             if (timer == 8'd1) begin
               phase <= W_IDLE;
               done  <= 1'b1;
               count <= fb_count - start;
               // a window in which the pump stopped or the reference skipped is discarded
-              bad   <= stopped | stop
-                     | (stop_toggle != stop_toggle_start)
-                     | (gap_toggle != gap_toggle_start);
+              bad   <= spoilt | stop
+                     | (stop_toggle != stop_toggle_last)
+                     | (gap_toggle != gap_toggle_last);
             end else begin
               timer <= timer - 8'd1;
             end

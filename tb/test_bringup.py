@@ -188,10 +188,7 @@ async def c_bringup_loss_of_lock(dut):
     assert result == ERR_LOSS_OF_LOCK, f"wait returned {result}"
 
 
-# A listed miss (the pending list, logic_c_bringup_count_error): the gaps leave the search's
-# windows counted and power-up locks (returns 0). Kept as it was, expected to fail, until the
-# gaps are placed in the windows of the remade fits' search.
-@cocotb.test(expect_fail=True)
+@cocotb.test()
 async def c_bringup_count_error(dut):
     """Two-edge reference gaps in every search window: the windows are discarded until the
     sequencer gives up, and power-up returns the count error."""

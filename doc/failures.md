@@ -888,6 +888,15 @@ Runs of `tb/logic.py`, first on development fits (scaled copies of one made-up t
 kept out of the repository), then on the model's fits in tests/cases/fits; each note names the
 case.
 
+- **A count window with two reference gaps was counted (listed miss c_bringup_count_error: power-up
+  locked and returned 0 where the case expects the count error; logic bench on 7733fed).** Cause:
+  txclk_window compared the gap and stop toggles at the window's end with their values at its
+  start, so an even number of gaps in one window (the case's gaps every 500 ns against 1.2 us
+  search windows) toggled back and left the window good, with its count stretched by the
+  missing reference edges. Fix: the window keeps every change of either toggle through its run.
+  The case passes and is no longer a listed miss; the logic bench's 67 cases pass
+  (tb/logic.py on the fix); yosys synthesises the RTL (read_slang, synth, a stub for the
+  kit's delay cell).
 - **The trim's preset for the second pair of counts.** The first draft picked lo or hi from one
   expression of the trim step and the near end, which gave lo for the last count when the near
   end was hi. Found on reading, before a run. Fix: a case on the trim step.

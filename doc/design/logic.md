@@ -59,7 +59,8 @@ In ACQUIRE the presets are off and the pump runs. Lock detection counts fb over 
 32-cycle windows: four windows in a row with exactly 32 set lock (LOCKED). In LOCKED a window off
 by more than one count sets lol (sticky), drops lock and restarts the search with the output in
 bypass. A window in which the pump stopped or the reference skipped two edges is discarded,
-neither lock nor loss of lock.
+neither lock nor loss of lock; the window keeps every change of the stop and gap toggles, so
+two gaps in one window discard it as one does.
 
 With CTRL.manual_band and CTRL.manual_trim both set, the sequencer goes from BIAS_WAIT straight to
 ACQUIRE with BAND.manual and TRIM.manual. With manual_band alone it trims in the written band
