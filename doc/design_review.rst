@@ -8,13 +8,13 @@ and low where it costs only time or clarity. A test named here runs in ``make te
 entry says otherwise; an item whose test is not built yet stands on ``signoff/pending``. Figures
 are schematic (transistor schematics with their ``cw_*`` wire estimates) and name their run.
 
-State after the whole sign-off run of 8ff70e4 (``bash .ci/run`` in a fresh clone with an empty
-HOME, 8 cores), the first with the changes for R4-1 to R4-14: the run ended on two bench
-errors, both mended after it: the loop bench at tt, N = 10 (its free run's operating point;
-rerun alone on 0ae6671, every row met) and the jitter bench at every corner (the pfd stage
-decks held the dn cut armed; ffcb5ba). Every other point meets its row but pfd_gain_flat,
-sink_vds and i2_noise, which stand on ``signoff/pending`` with their figures, as do the flow's
-rows, jitter (no value in that run) and CI's time (804 run-minutes of rows).
+State after the whole sign-off run of da35b31 (``bash .ci/run`` in a fresh clone with an empty
+HOME, 8 cores; SIGNOFF OPEN, no bench error): every row is met but pfd_gain_flat, sink_vds and
+i2_noise, which stand on ``signoff/pending`` with their figures, as do the flow's rows, the
+planted fault pfd_no_reset_delay and CI's time (109 minutes, 726 run-minutes of rows). Row
+loop_gain, which failed the CI run of 276ed83, reads -7.71 to +1.99% (C-1); jitter is met at
+every corner and N, 8.44 to 10.52 ps. The RTL's count window was mended after the run
+(175d3cb, C-4).
 
 The review of the plan
 ----------------------

@@ -46,15 +46,15 @@ correcting a 250 ps step of the reference's phase.
 
 | figure | value | source |
 |---|---|---|
-| cold start to lock, every corner, N = 8, 10, 12 | 20.8 to 22.6 us | RTL against the model, model bench (whole run of 72c8288) |
+| cold start to lock, every corner, N = 8, 10, 12 | 20.8 to 25.1 us | RTL against the model, model bench (whole run of da35b31) |
 | cold start with a band step after the first count | 25.1 and 26.6 us | RTL against the model, logic bench (run of d546064) |
 | cold start with the bias as slow as row bias_start allows | the same band and counts within one, lock in 20.8 to 21.7 us | RTL against the model, logic bench (run of e65a441) |
-| relock after the reference returns | 3.9 to 4.8 us | RTL against the model, model bench (whole run of 72c8288) |
-| loop bandwidth and peaking after trim | 2.11 to 2.62 MHz, 0.96 to 1.29 dB, from the detector's slope at its zero-charge point | model (whole run of 72c8288) |
-| transistor loop started in lock, 250 ps reference phase step | -11.2 to +0.6% of the step left after 10 periods (a slight overshoot); within 6.8% of the model; loop gain -4.5 to +5.4% of the model's; 0.9 to 95.0 ppm over the 10 periods before the step | schematic, loop bench at the RTL's codes, 100 steps a ring cycle (whole run of 72c8288) |
-| acquisition from the RTL's codes at tt, N = 8, 10, 12 | 4.8 to 50.8 ppm over the last 40 of 160 periods | schematic, acquire bench (whole run of 72c8288) |
-| settling with a behavioural ring and dividers, RTL's codes, every corner | 0.15 to 42.8 ppm at all 15 points; ss, N = 8 not settled in 160 periods, 0.634 ppm after 240 | schematic with the ring and dividers behavioural, settle bench (whole run of 72c8288) |
-| held clock over a 3 us loss of reference, N = 8 and 12, tt, ss and ff fits | 0.87 to 1.33% of its frequency | RTL against the model, logic bench (whole run of 72c8288) |
+| relock after the reference returns | 3.9 us | RTL against the model, model bench (whole run of da35b31) |
+| loop bandwidth and peaking after trim | 1.73 to 2.15 MHz, 1.04 to 1.56 dB, from the detector's slope at its zero-charge point | model (whole run of da35b31) |
+| transistor loop started in lock, 250 ps reference phase step | 0.01 to 13.5% of the step left after 10 periods; within 8.0% of the model; loop gain -7.7 to +2.0% of the model's; 0.35 to 74.7 ppm over the 10 periods before the step | schematic, vco_core extracted, loop bench at the RTL's codes, 100 steps a ring cycle (whole run of da35b31) |
+| acquisition from the RTL's codes at tt, N = 8, 10, 12 | 0.82 to 29.1 ppm over the last 40 of 160 periods, settled 2.05 to 2.43 us after the first compared edge | schematic, vco_core extracted, acquire bench (whole run of da35b31) |
+| settling with a behavioural ring and dividers, RTL's codes, every corner | 0.025 to 40.9 ppm at all 15 points, settled 1.65 to 3.03 us after the first compared edge | schematic with the ring and dividers behavioural, settle bench (whole run of da35b31) |
+| held clock over a loss of reference (row holdover), every corner, N = 8, 10, 12 | 0.046 to 0.084% of its frequency | RTL against the model, model bench (whole run of da35b31) |
 
 ## Loop plan
 
@@ -160,9 +160,15 @@ fitted at the corner and integrated from 10 kHz to 20 MHz (bench jitter).
 | repaired bench, I2 path at 1x (`signoff sim ... jitter --corner tt` on 6ea2ce8) | 15.39 | 13.39 | 13.27 |
 | old bench, I2 path at 5x (`signoff sim ... jitter --corner tt` on d6998fb) | 8.62 | 7.52 | 7.62 |
 | repaired bench, I2 path at 5x (`signoff sim ... jitter --corner tt` on ffcb5ba) | 9.69 | 9.59 | 9.11 |
+| whole run of da35b31, tt | 9.71 | 9.60 | 9.11 |
+| whole run of da35b31, ss | 10.49 | 10.52 | 10.52 |
+| whole run of da35b31, ff | 9.33 | 8.44 | 8.44 |
+| whole run of da35b31, sf | 10.06 | 9.34 | 9.45 |
+| whole run of da35b31, fs | 9.55 | 9.87 | 10.10 |
 
-The whole run of 8ff70e4 gave no jitter value (its pfd stage decks held the dn cut armed at a
-DC point, mended in ffcb5ba); the plot below is from the run of 31c59bb.
+Row jitter (14 ps) is met at every corner and N; the stretch row (10 ps) is missed at five of
+the fifteen points, 10.52 ps worst at ss. The plot below is from the whole run of da35b31
+(tt, N = 12).
 
 ![phase noise by source](plots/phase_noise_tt_n12.png)
 
@@ -210,8 +216,8 @@ time-out, 5 band error, 6 no reference, 7 loss of lock).
 ## What the design does not yet do
 
 - The logic's OpenROAD flow is not built (see `signoff/pending`); only vco_core is drawn.
-- Random jitter with the scaled I2 path and the repaired bench is measured at tt only so far
-  (row jitter, open on the pending list until every corner is run).
+- Random jitter meets its row at every corner but misses the stretch row at five of fifteen
+  points (10.52 ps at ss; whole run of da35b31).
 - The detector gain near lock is 1.41 Icp against 1.02 at 100-200 ps (project row
   pfd_gain_flat, open); the model takes the measured curve, and the trim's gain target is found
   on the slope at zero charge (design review R4-5).
@@ -223,10 +229,11 @@ time-out, 5 band error, 6 no reference, 7 loss of lock).
 - The band bank's switched-off capacitors leave their bottom plates floating, so the ring runs
   up to 0.1% slow for microseconds after a start; the plate bias is not built (design
   failures, vco_core and vtoi).
-- Started in lock, the transistor loop reads up to 95.0 ppm over the 10 periods before the
-  phase step (ss, N = 8, against 100; whole runs of 64625f2, 8acdb10 and 72c8288). At 100 steps a ring cycle about
+- Started in lock, the transistor loop reads up to 74.7 ppm over the 10 periods before the
+  phase step (sf, N = 10, against 100; whole run of da35b31). At 100 steps a ring cycle about
   25 ppm of that figure may still be integration error (200 steps read 17.0 against 41.9 ppm
-  at tt, N = 8; design failures, model); ss was not run at 200 steps.
+  at tt, N = 8; design failures, model), and the dividers' starting state, which the operating
+  point sets, moved it from 0.15 to 18.0 ppm at tt, N = 8 (design failures, Benches).
 - The model's divider delay is the mean over every fb edge of its run, including the first,
   which comes from the divider's start state: at N = 10 and 12 it reads 490.2 ps where the
   steady edges give 494.3 ps (tt, model bench; design failures, model).
