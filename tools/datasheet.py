@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+"""Fill every generated block of the datasheet from a whole sign-off run and the sources.
+
+    python3 tools/datasheet.py REPORT --label "whole run of <commit>"
+    python3 tools/datasheet.py REPORT --label "..." --check    # exit 1 when a block differs
+
+REPORT is the report.json of a `signoff run signoff/txclk.toml`; its spec/values.csv beside it
+gives the jitter by corner. Blocks of doc/datasheet.md, each between `<!-- NAME: begin -->` and
+`<!-- NAME: end -->` and each saying what made it:
+
+- results: every row of the specification (the locked limits and the project's rows in their
+  order) with its limit, worst figure, where it stands, its margin, the range over all points,
+  the kind of simulation and its state; from report.json, with signoff/pending for the rows open.
+- jitter: row jitter's least and greatest figure at each corner, from spec/values.csv.
+- layout: vco_core's DRC, LVS, extraction and coverage row, from the report.json of
+  signoff/vco_core.toml that the same whole run wrote beside it (../vco_core/report.json).
+- corners: the locked corners of the specification.
+- rows: what each row measures, from the specification's rows.
+- registers: the register tables from the C header (tools/regmap.py).
+
+A row missing from the report, a figure that cannot be read, a failed row without a figure that
+is not on signoff/pending, a bench of unknown kind, a missing file or a missing block stops the
+script with an error, and nothing is written.
+"""
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import regmap  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DATASHEET = ROOT / "doc" / "datasheet.md"
+LIMITS = ROOT / "signoff" / "txclk.limits.toml"
+CONFIG = ROOT / "signoff" / "txclk.toml"
+PENDING = ROOT / "signoff" / "pending"
+
+# the kind of a bench whose figure is not a transistor deck's, or whose deck holds the ring as a
+# behavioural model fitted to the extracted one
+KIND = {
+    "model": "model",
+    "logic": "RTL on the model",
+    "flow": "RTL, OpenROAD",
+    "settle": "schematic, behavioural ring",
+}
+EXTRACTED = "extracted layout"
+SCHEMATIC = "schematic"
+
+# signoff's text of a row: "<worst> <unit> (<bound>) at <where>; <n> values from <a> to <b>[, <k>
+# outside]"
+FIGURE = re.compile(r"^(?P<worst>[-+0-9.eE]+)(?: (?P<unit>.*?))? \((?P<bound>at (?:least|most) "
+                    r"[^)]*)\) at (?P<where>[^;]+?)(?:; (?P<n>\d+) values from (?P<lo>[-+0-9.eE]+)"
+                    r" to (?P<hi>[-+0-9.eE]+)(?:, (?P<out>\d+) outside)?)?$")
+STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<state>met|missed) on the \w+: (?P<text>.+)$")
+
+
+class SheetError(ValueError):
+    pass
+
+
+def rows_of_spec(limits=LIMITS, config=CONFIG):
+    """The rows of the locked limits, then the project's own rows, in their order."""
+    rows = []
+    for path in (limits, config):
+        rows += tomllib.loads(Path(path).read_text()).get("spec", [])
+    if not rows:
+        raise SheetError(f"no [[spec]] rows in {limits} or {config}")
+    return rows
+
+
+def corners_of_spec(limits=LIMITS):
+    corners = tomllib.loads(Path(limits).read_text()).get("corner", [])
+    if not corners:
+        raise SheetError(f"no [[corner]] in {limits}")
+    return corners
+
+
+def pending_keys(path=PENDING):
+    """{key: reason} of signoff/pending."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        found[key] = reason.strip()
+    return found
+
+
+def kinds(config=CONFIG):
+    """{bench: kind} from the configuration: a bench holding a drawn cell simulates its
+    extracted layout; the benches of KIND are what KIND says."""
+    data = tomllib.loads(Path(config).read_text())
+    drawn = {c["name"] for c in data.get("cell", []) if c.get("layout")}
+    found = {}
+    for bench in data.get("bench", []):
+        cells = set(bench.get("cell", []))
+        if bench["name"] in KIND:
+            found[bench["name"]] = KIND[bench["name"]]
+        elif cells & drawn:
+            found[bench["name"]] = EXTRACTED
+        elif cells:
+            found[bench["name"]] = SCHEMATIC
+    return found
+
+
+def kind_of(row, known):
+    bench = row["figure"].split(".")[0]
+    if bench in known:
+        return known[bench]
+    if bench in KIND:
+        return KIND[bench]
+    raise SheetError(f"row {row['name']}: no kind known for bench {bench} (not in the "
+                     "configuration with cells, and not a model, logic or flow bench)")
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    if "max" in row:
+        return f"at most {row['max']:g}{unit}"
+    raise SheetError(f"row {row['name']} has no bound")
+
+
+def margin(row, worst):
+    """Distance of worst from the nearer bound, positive when met."""
+    sides = []
+    if "min" in row:
+        sides.append(worst - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - worst)
+    return min(sides)
+
+
+def number(value):
+    """A margin to four significant digits."""
+    return f"{float(f'{value:.4g}'):g}"
+
+
+def figure(row, text):
+    """The parts of signoff's text for one row; SheetError when it cannot be read."""
+    match = FIGURE.match(text.strip())
+    if not match:
+        raise SheetError(f"row {row['name']}: unreadable figure: {text}")
+    parts = match.groupdict()
+    unit = row.get("unit", "")
+    if (parts["unit"] or "") != unit:
+        raise SheetError(f"row {row['name']}: unit {parts['unit']!r} where the row has {unit!r}")
+    return parts
+
+
+def read_report(path):
+    try:
+        report = json.loads(Path(path).read_text())
+        spec = report["checks"]["spec"]
+        return report, {item["name"]: item for item in spec["items"]}, spec.get("notes", [])
+    except (OSError, json.JSONDecodeError) as error:
+        raise SheetError(f"cannot read the report {path}: {error}") from None
+    except (KeyError, TypeError):
+        raise SheetError(f"{path}: no spec section with items (checks.spec.items)") from None
+
+
+def results(report_path, label, rows=None, known=None, pending=None):
+    """The results block: one line a row of the specification."""
+    report, items, notes = read_report(report_path)
+    rows = rows if rows is not None else rows_of_spec()
+    known = known if known is not None else kinds()
+    pending = pending if pending is not None else pending_keys()
+    stretch = {}
+    for note in notes:
+        match = STRETCH.match(note)
+        if match:
+            stretch[match["name"]] = (match["state"], match["text"])
+    verdict = report.get("verdict")
+    if not verdict:
+        raise SheetError(f"{report_path}: no verdict")
+    lines = [f"Generated by tools/datasheet.py from report.json of the {label} (verdict "
+             f"{verdict}); do not edit by hand.", "",
+             "| row | limit | worst | where | margin | all points | kind | state |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        name = row["name"]
+        kind = kind_of(row, known)
+        if row.get("stretch"):
+            if name not in stretch:
+                raise SheetError(f"stretch row {name}: not in the report's notes")
+            state, text = stretch[name]
+            state = f"stretch, {state}"
+        else:
+            if name not in items:
+                raise SheetError(f"row {name}: not in the report")
+            item = items[name]
+            text = item.get("text", "")
+            status = item.get("status")
+            state = {"pass": "met", "fail": "missed"}.get(status)
+            if state is None:
+                raise SheetError(f"row {name}: status {status!r}")
+            if status == "fail" and f"txclk:spec:{name}" in pending:
+                state = "missed, open"
+        if not FIGURE.match(text.strip()):
+            if state == "missed, open":
+                lines.append(f"| {name} | {limit_text(row)} | - | - | - | - | {kind} | "
+                             f"not measured, open |")
+                continue
+            raise SheetError(f"row {name}: no figure in the report ({text})")
+        parts = figure(row, text)
+        worst = float(parts["worst"])
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        points = (f"{parts['lo']} to {parts['hi']} ({parts['n']})" if parts["n"]
+                  else f"{parts['worst']} (1)")
+        lines.append(f"| {name} | {limit_text(row)} | {parts['worst']}{unit} | {parts['where']} | "
+                     f"{number(margin(row, worst))} | {points} | {kind} | {state} |")
+    return "\n".join(lines) + "\n"
+
+
+def jitter(report_path, label, row="jitter"):
+    """Row jitter's least and greatest figure at each corner, from spec/values.csv."""
+    path = Path(report_path).parent / "spec" / "values.csv"
+    try:
+        with open(path) as handle:
+            values = [v for v in csv.DictReader(handle) if v["row"] == row]
+    except (OSError, KeyError) as error:
+        raise SheetError(f"cannot read {path}: {error}") from None
+    by_corner = {}
+    for value in values:
+        try:
+            by_corner.setdefault(value["where"], []).append((float(value["value"]),
+                                                             value["value"]))
+        except (TypeError, ValueError):
+            raise SheetError(f"{path}: unreadable value of row {row}: {value}") from None
+    if not by_corner:
+        raise SheetError(f"{path}: no value of row {row}")
+    unit = values[0]["unit"]
+    lines = [f"Generated by tools/datasheet.py from spec/values.csv of the {label}; do not edit "
+             "by hand.", "",
+             f"| corner | least ({unit}) | greatest ({unit}) | points |", "|---|---|---|---|"]
+    for where, found in by_corner.items():
+        lines.append(f"| {where} | {min(found)[1]} | {max(found)[1]} | {len(found)} |")
+    return "\n".join(lines) + "\n"
+
+
+def layout(report_path, label, checks=("drc", "lvs", "pex", "spec")):
+    """vco_core's own sign-off in the same whole run: the report.json of signoff/vco_core.toml,
+    which a whole run writes beside the loop's (build/signoff/vco_core/report.json)."""
+    path = Path(report_path).resolve().parent.parent / "vco_core" / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        found = {name: report["checks"][name] for name in checks}
+        verdict = report["verdict"]
+    except (OSError, json.JSONDecodeError) as error:
+        raise SheetError(f"cannot read vco_core's report {path}: {error}") from None
+    except (KeyError, TypeError) as error:
+        raise SheetError(f"{path}: no {error} in vco_core's report") from None
+    lines = [f"Generated by tools/datasheet.py from vco_core's report.json of the {label} "
+             f"(verdict {verdict}); do not edit by hand.", "",
+             "| check | item | state | result |", "|---|---|---|---|"]
+    for name, check in found.items():
+        if not check.get("items"):
+            raise SheetError(f"{path}: check {name} has no items")
+        for item in check["items"]:
+            state = {"pass": "met", "fail": "missed"}.get(item.get("status"), item.get("status"))
+            text = " ".join(item.get("text", "").split()).replace("|", "/")
+            text = re.sub(r" in \S*build/\S+", "", text)
+            lines.append(f"| {name} | {item['name']} | {state} | {text} |")
+    return "\n".join(lines) + "\n"
+
+
+def corners(limits=LIMITS):
+    lines = ["Generated by tools/datasheet.py from the specification's locked corners; do not "
+             "edit by hand.", "",
+             "| corner | devices | supply (V) | temperature (C) | passives |",
+             "|---|---|---|---|---|"]
+    for corner in corners_of_spec(limits):
+        passives = corner.get("res") or "typical"
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | "
+                     f"{corner['temp']:g} | {passives} |")
+    return "\n".join(lines) + "\n"
+
+
+def row_text(rows=None):
+    rows = rows if rows is not None else rows_of_spec()
+    lines = ["Generated by tools/datasheet.py from the specification's rows; do not edit by hand.",
+             "", "| row | measures | points |", "|---|---|---|"]
+    for row in rows:
+        about = " ".join(row.get("about", "").split())
+        if not about:
+            raise SheetError(f"row {row['name']} has no text (about)")
+        at = row.get("at", {})
+        where = ", ".join(row.get("corners", ["every corner"]))
+        for key, value in at.items():
+            listed = value if isinstance(value, list) else [value]
+            where += f"; {key} " + ", ".join(str(v) for v in listed)
+        if row.get("samples"):
+            where += f"; {row['samples']} mismatch samples"
+        lines.append(f"| {row['name']} | {about.replace('|', '/')} | {where} |")
+    return "\n".join(lines) + "\n"
+
+
+def blocks(report_path, label):
+    """{block name: text} of every generated block."""
+    return {
+        "results": results(report_path, label),
+        "jitter": jitter(report_path, label),
+        "layout": layout(report_path, label),
+        "corners": corners(),
+        "rows": row_text(),
+        "registers": regmap.table(regmap.parse(regmap.HEADER.read_text())),
+    }
+
+
+def markers(name):
+    return f"<!-- {name}: begin -->", f"<!-- {name}: end -->"
+
+
+assert markers("registers") == (regmap.BEGIN, regmap.END)
+
+
+def fill(text, made):
+    """The document's text with each block replaced; SheetError when a block's markers are
+    missing or repeated."""
+    for name, block in made.items():
+        begin, end = markers(name)
+        if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+            raise SheetError(f"the datasheet needs one pair of markers {begin} {end}")
+        head, rest = text.split(begin, 1)
+        text = f"{head}{begin}\n{block}{end}{rest.split(end, 1)[1]}"
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("report", help="report.json of a whole `signoff run signoff/txclk.toml`")
+    parser.add_argument("--label", required=True,
+                        help="how the run is named, e.g. 'whole run of da35b31'")
+    parser.add_argument("--datasheet", default=str(DATASHEET))
+    parser.add_argument("--check", action="store_true",
+                        help="exit 1 when a block differs from what the run gives")
+    args = parser.parse_args(argv)
+    try:
+        text = Path(args.datasheet).read_text()
+        made = fill(text, blocks(args.report, args.label))
+    except (SheetError, regmap.MapError, OSError) as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        return 1
+    if args.check:
+        if made != text:
+            print(f"datasheet.py: {args.datasheet} differs from the {args.label}; run "
+                  "tools/datasheet.py", file=sys.stderr)
+            return 1
+        return 0
+    Path(args.datasheet).write_text(made)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

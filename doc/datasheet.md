@@ -1,15 +1,106 @@
 # lagoon-txclk datasheet
 
-Integer-N charge-pump PLL, IHP SG13G2, 1.2 V sg13_lv devices, rppd and cap_cmim passives.
-40 MHz reference in; 320, 400 or 480 MHz differential out (N = 8, 10, 12) to four serializer
-clock pins on each leg; lock, loss-of-lock and loss-of-reference flags; an APB register block
-and C bring-up code. Every figure on this page is marked by what it was simulated on:
-**schematic** (hand-written transistor netlists; vco_core from its extracted layout wherever a
-bench holds the ring, as marked), **model** (the z-domain loop fitted at the corner to the
-block benches) or **RTL** (the SystemVerilog in Icarus against the model). vco_core is the one
-drawn block (doc/design/layout.md). The signed figures of every row, with the corner where each
-stands worst, are in doc/results.md, generated from the last whole sign-off run; the rows still
-open are on `signoff/pending`.
+lagoon-txclk is an integer-N charge-pump PLL for the transmit clock of a four-lane half-rate
+serializer, on IHP SG13G2 1.2 V CMOS (sg13_lv devices, rppd and cap_cmim passives). It takes a
+40 MHz reference and gives a differential 320, 400 or 480 MHz clock (N = 8, 10 or 12) to four
+serializer clock pins on each leg. It raises lock, loss-of-lock and loss-of-reference flags, and
+it is controlled through an APB register block by the C bring-up code.
+
+The oscillator is a ring of three regenerative C2MOS latch delay elements (after Chen, Liao and
+Tzou, ISCAS 2000, section 3). The discharge current I2 of each element sets its delay. A V-to-I
+converter (vtoi) makes I2 from the filter voltage vctrl and a PMOS |Vtp| replica, and a 16-band
+cap_cmim bank on every latch node selects the band. The rest of the loop is a three-state PFD
+with a gated dn, a current-steering pump with a four-bit gain trim, a second-order passive
+filter with three preset voltages, a TSPC divide-by-2 followed by a divide-by-4, 5 or 6 counter,
+and a differential-to-CMOS buffer behind a glitch-free bypass mux. The SystemVerilog control
+logic (txclk_ctrl) starts the loop, searches the band, trims the pump gain from two frequency
+counts, watches lock and the reference, and holds the register block.
+
+```
+ ref_in ─[pfd: ref buffer, 3-state PFD, reset delay, dn cut]─up/dn─[cp: trim<3:0>]─┐
+   │ refo                       ▲ fb                                           vctrl │
+   │                            │                  [lf: R, C1, C2; presets lo/mid/hi; vr]
+   │                  [div456]◄─[div2 TSPC]◄─┐                                       │
+   │                   ÷4/5/6      ÷2        │ op     [vtoi: |Vtp| replica, fs]◄─────┘
+   │                          [div2 dummy]◄──┤ on          │ vn2 (I2), vp1 (I1)
+   │                                         ├─◄─ op/on ─[vco_core: 3 latch stages, 4-bit cmim bank]
+   │                                         ▼
+   ├──────────► [omux: glitch-free, ref bypass]◄─[obuf diff→CMOS]
+   │                    │ (sel_pll)
+   │                    └─►[odrv]─► clk_p / clk_n ─► 4 loads each
+   │ [bias: constant-gm, start-up] ─► ib_vtoi, ib_out
+   │
+   └─► [txclk_ctrl: sequencer, band search, gain trim, lock, loss of reference, APB]
+```
+
+Every figure on this page is marked by the kind of simulation that gave it and names its run.
+**Extracted layout** is the transistor schematics with vco_core, the one drawn block, simulated
+from its extracted layout. **Schematic** is the transistor schematics alone. **Model** is the
+z-domain loop model fitted at the corner to the block benches, and **model, RTL** is the
+SystemVerilog in Icarus run against that model.
+
+## Ports
+
+The IP is two tops, which the chip joins pin for pin: the analog top txclk_analog (a SPICE
+subcircuit, pins in its `.subckt` order) and the logic top txclk_ctrl. Both tables are written
+by hand and checked against the two sources by the unit tests.
+
+| pin | direction | width | domain | meaning |
+|---|---|---|---|---|
+| vdd, vss | supply | 1 | | 1.2 V supply and ground |
+| ref_in | in | 1 | 40 MHz | reference from the pad |
+| clk_p, clk_n | out | 1 | output clock | differential transmit clock to the four loads of each leg |
+| refo | out | 1 | refo | buffered reference, to txclk_ctrl.refo |
+| fb | out | 1 | fb | divider output, to txclk_ctrl.fb |
+| up | out | 1 | | PFD up, for observation |
+| dn | out | 1 | | PFD dn before the cut, to txclk_ctrl.dn |
+| b0, b1, b2, b3 | in | 4 | refo | band code from txclk_ctrl.band (b0 least significant) |
+| t0, t1, t2, t3 | in | 4 | refo | pump trim code from txclk_ctrl.trim (t0 least significant) |
+| r0, r1 | in | 2 | refo | divide ratio from txclk_ctrl |
+| pfd_en | in | 1 | refo, fb | PFD enable; low holds both flops reset |
+| plo, pmid, phi | in | 1 | refo | preset switches of the filter, one at a time |
+| bypass | in | 1 | refo, fb | omux selects the reference |
+| pll_dead, ref_dead | in | 1 | refo, fb | clear the dead side of omux at once |
+| sel_pll | out | 1 | | omux reports the loop side in use, to txclk_ctrl.sel_pll |
+| rstb | in | 1 | pclk | omux reset |
+| bias_en | in | 1 | pclk, refo | bias enable |
+| vco_en | in | 1 | pclk, refo | ring enable; low holds the latch state |
+| vctrl | inout | 1 | analog | filter voltage, for observation only |
+| fs | in | 1 | pclk, refo | vtoi's fast settle, high during BIAS_WAIT |
+| dlim | in | 1 | refo | arms the PFD's dn cut, high in LOCKED and HOLDOVER |
+
+| port | direction | width | domain | meaning |
+|---|---|---|---|---|
+| refo | in | 1 | refo | buffered reference from txclk_analog |
+| fb | in | 1 | fb | divider output from txclk_analog |
+| dn | in | 1 | async | PFD dn, sampled on fb's falling edge |
+| sel_pll | in | 1 | async | omux's side in use, synchronised to refo |
+| pclk | in | 1 | pclk | APB clock |
+| presetn | in | 1 | async | reset, asserted at once and released on each domain's clock |
+| psel, penable, pwrite | in | 1 | pclk | APB |
+| paddr | in | 5 | pclk | APB byte address |
+| pwdata | in | 16 | pclk | APB write data |
+| prdata | out | 16 | pclk | APB read data |
+| pready | out | 1 | pclk | tied high |
+| pslverr | out | 1 | pclk | refused access (see Registers) |
+| band | out | 4 | refo | band code to b3..b0 |
+| trim | out | 4 | refo | pump trim code to t3..t0 |
+| r0, r1 | out | 1 | refo | ratio: r1 r0 = 00 for N = 8, 01 for 10, 10 for 12 |
+| plo, pmid, phi | out | 1 | refo | preset switches |
+| pfd_en | out | 1 | refo, fb | PFD enable, also cleared at once by the fb-domain pump stop |
+| dlim | out | 1 | refo | the PFD's dn cut |
+| bias_en, vco_en | out | 1 | pclk, refo | bias and ring enables |
+| fs | out | 1 | pclk, refo | vtoi's fast settle |
+| bypass | out | 1 | refo, fb | omux select, handed to the loop at once on a lost reference after trim |
+| pll_dead | out | 1 | pclk, refo | not vco_en |
+| ref_dead | out | 1 | fb | lor |
+| rstb | out | 1 | pclk | omux reset, the released pclk reset |
+| lock | out | 1 | refo, fb | in lock, low while lor |
+| lol | out | 1 | pclk | lock was lost (sticky, STATUS.lol) |
+| lor | out | 1 | fb | reference lost |
+| band_err | out | 1 | pclk | ERROR was entered (sticky, STATUS.band_err) |
+
+A domain of two clocks marks a gate of flops of both, which acts while refo is dead.
 
 ## Operating conditions
 
@@ -17,84 +108,362 @@ open are on `signoff/pending`.
 |---|---|
 | supply | 1.2 V +-5% (1.14 to 1.26 V) |
 | junction temperature | -40 to 125 C |
-| corners simulated | tt (1.2 V, 27 C); ss (1.14 V, 125 C, passives wcs); ff (1.26 V, -40 C, passives bcs); sf (1.14 V, -40 C); fs (1.26 V, 125 C) |
 | reference | 40 MHz trapezoid, 1 ns 10-90% edges, behind 200 ohm |
-| load on each leg | four branches of a 0.5 mm wire as a pi (50 fF, 44 ohm, 50 fF) and a 15 fF pin |
+| output | N x 40 MHz, N = 8, 10 or 12 |
+| load on each leg | four branches, each a 0.5 mm wire as a pi (50 fF, 44 ohm, 50 fF) ending in a 15 fF clock pin |
+| register bus | APB, 16-bit data, paddr<4:0>, pclk of any frequency |
 
-## Operation
+Every row is simulated at the five corners below unless the row says otherwise. The
+oscillator rows also run each corner at -40 and 125 C, and where a point is written
+`ratio=10` it is the run at N = 10.
 
-CTRL.enable raises the bias, vtoi's fast settle and the ring at once, with vctrl held at the mid
-preset, so the divider runs before any reference edge. After 2.5 us the sequencer searches the
-band by successive approximation on 48-cycle fb counts at the mid preset, counts fb over 160
-cycles at the lo and hi presets, checks that the target lies 5% inside both window ends, sets
-the pump trim from the slope, and releases vctrl to the loop. Four exact 32-cycle counts raise
-lock. A window off by more than one count raises lol and starts a new search with the output
-in bypass. Four fb edges without a reference edge raise lor and hold band, trim and vctrl
-(HOLDOVER); the clock keeps running, and eight reference edges after its return the loop
-reacquires without a search. While the reference is missing, the first fb falling edge in
-LOCKED or HOLDOVER that finds dn high with no reference edge since the previous fall stops the
-pump, half a period later (two such falls in the other states), so the held clock stays within
-DR-6's 3% of its frequency. The logic's reference manual (doc/design/logic.md) gives the
-states, the crossings and the cases of its bench.
+<!-- corners: begin -->
+Generated by tools/datasheet.py from the specification's locked corners; do not edit by hand.
 
-Every transistor bench that needs band and trim (model, loop, acquire, settle) takes them from
-the RTL, run in Icarus against the fit that the bench measured at its corner in the same run,
-from a fixed reference phase; the bench prints the RTL's counts and the margin of each decision
-in counts. Row `locked` shows the loop holding its frequency once in lock; an open loop started
-in lock also meets it. Rows `correction`, `model_agreement` and `loop_gain` show the loop
-correcting a 250 ps step of the reference's phase.
+| corner | devices | supply (V) | temperature (C) | passives |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical |
+| ss | ss | 1.14 | 125 | wcs |
+| ff | ff | 1.26 | -40 | bcs |
+| sf | sf | 1.14 | -40 | typical |
+| fs | fs | 1.26 | 125 | typical |
+<!-- corners: end -->
 
-| figure | value | source |
+## Normal operation
+
+Writing CTRL.enable raises bias_en, vco_en and fs together with the mid preset on vctrl, so the
+ring and the divider run before any reference edge comes. The sequencer waits 2.5 us
+(BIAS_WAIT, 100 reference cycles) while vtoi settles with fs high. It then searches the band by
+successive approximation from band 8, counting fb edges over 48 reference cycles at the mid
+preset for each trial. The gain trim counts fb over 160 cycles at the lo and hi presets, checks
+that the target lies at least 5% inside both ends of the control window (0.35 and 0.80 V), and
+sets the pump trim from the slope between the two counts. In ACQUIRE the presets are released
+and the pump runs. Four 32-cycle windows in a row with exactly 32 fb edges raise lock (LOCKED).
+
+The output stays on the reference (bypass) until lock. In LOCKED it follows CTRL.bypass, and
+omux changes sides without a runt. A ratio write restarts the band search with the output in
+bypass. Clearing CTRL.enable selects bypass, waits for omux to leave the loop side, and then
+turns the ring and the bias off (OFF). The bring-up code below walks these steps and bounds
+every wait.
+
+## Special cases
+
+| case | what the design does |
+|---|---|
+| lock lost | a window off by more than one count sets STATUS.lol (sticky), drops lock and restarts the band search with the output in bypass |
+| reference lost | four fb periods without a reference edge set lor, stop the pump and freeze band, trim and vctrl (HOLDOVER), and the clock keeps running; once trim has completed the output is handed to the loop side at once |
+| one missing reference pulse in lock | the pump stops at the first fb fall that finds dn high with no reference edge since the previous fall, and the PFD cuts the pump's dn after at most 4 ns (rows missing_pulse and pfd_dn_cut) |
+| reference returns | eight reference edges release lor; after HOLDOVER the loop reacquires without a search (row relock_time) |
+| calibration cannot finish | no band holding the target with its reserve, eight discarded count windows, no lock within 40 windows in ACQUIRE, or a reference lost through HOLDOVER enter ERROR with STATUS.band_err and STATUS.cause; CTRL.start restarts |
+| manual codes | with CTRL.man_band and CTRL.man_trim set the sequencer goes from BIAS_WAIT to ACQUIRE with BAND.manual and TRIM.manual; with one of them set it searches or trims the other |
+
+The logic's reference manual (design notes, Logic) gives the states, their bounds, the clock
+crossings and the cases of the logic bench.
+
+## Registers
+
+Registers are 16 bits wide at byte offsets on paddr<4:0>, on APB with pclk. A write that sets a
+reserved or read-only bit, a ratio of 3, any write to COUNT or ID, and any access to another
+offset get pslverr and change nothing. STATUS reads stay live while the reference is lost. The
+tables are the C header that the bring-up code includes (sw/txclk_regs.h). Access W reads as 0,
+and RW1C clears on writing 1, where an event in the same pclk cycle wins.
+
+<!-- registers: begin -->
+Generated by tools/regmap.py from sw/txclk_regs.h; do not edit by hand.
+
+| offset | register | bits | field | access | reset | meaning |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL: settings | 0 | enable | RW | 0 | power up and run the sequencer |
+|  |  | 1 | start | W | 0 | restart the calibration |
+|  |  | 2 | bypass | RW | 1 | output from the reference even in lock |
+|  |  | 4:3 | ratio | RW | 0 | divide ratio; 3 is refused |
+|  |  | 5 | man_band | RW | 0 | drive BAND.manual, no band search |
+|  |  | 6 | man_trim | RW | 0 | drive TRIM.manual, no gain trim |
+|  |  | 15:7 | - | R | 0 | reserved |
+| 0x04 | STATUS: flags and sequencer state | 0 | lock | R | 0 | in lock; low while lor |
+|  |  | 1 | lol | RW1C | 0 | lock was lost (sticky) |
+|  |  | 2 | lor | R | 0 | reference lost (live, from the fb domain) |
+|  |  | 3 | band_err | RW1C | 0 | ERROR was entered (sticky) |
+|  |  | 6:4 | state | R | 0 | sequencer state |
+|  |  | 8:7 | cause | R | 0 | why ERROR was last entered |
+|  |  | 15:9 | - | R | 0 | reserved |
+| 0x08 | BAND: oscillator band | 3:0 | in_use | R | 0 | band code driven |
+|  |  | 7:4 | - | R | 0 | reserved |
+|  |  | 11:8 | manual | RW | 8 | band code with CTRL.man_band |
+|  |  | 15:12 | - | R | 0 | reserved |
+| 0x0C | TRIM: pump gain trim | 3:0 | in_use | R | 0 | trim code driven |
+|  |  | 7:4 | - | R | 0 | reserved |
+|  |  | 11:8 | manual | RW | 8 | trim code with CTRL.man_trim |
+|  |  | 15:12 | - | R | 0 | reserved |
+| 0x10 | COUNT: last count window | 8:0 | count | R | 0 | fb edges in the last count window |
+|  |  | 15:9 | - | R | 0 | reserved |
+| 0x14 | ID: identification | 15:0 | id | R | 0x7C01 | identification |
+
+| field | value | C name | meaning |
+|---|---|---|---|
+| CTRL.ratio | 0 | TXCLK_RATIO_8 | N = 8, 320 MHz |
+| CTRL.ratio | 1 | TXCLK_RATIO_10 | N = 10, 400 MHz |
+| CTRL.ratio | 2 | TXCLK_RATIO_12 | N = 12, 480 MHz |
+| STATUS.state | 0 | TXCLK_STATE_OFF | powered down |
+| STATUS.state | 1 | TXCLK_STATE_BIAS_WAIT | 2.5 us for bias and vtoi, fast settle on |
+| STATUS.state | 2 | TXCLK_STATE_BAND_SEARCH | successive approximation of the band |
+| STATUS.state | 3 | TXCLK_STATE_TRIM | counts at the lo and hi presets, pump trim |
+| STATUS.state | 4 | TXCLK_STATE_ACQUIRE | loop closed, waiting for lock |
+| STATUS.state | 5 | TXCLK_STATE_LOCKED | in lock |
+| STATUS.state | 6 | TXCLK_STATE_HOLDOVER | reference lost; band, trim and vctrl held |
+| STATUS.state | 7 | TXCLK_STATE_ERROR | stopped; band_err set, cause recorded |
+| STATUS.cause | 0 | TXCLK_CAUSE_BAND | no band holds the target with its reserve, or no slope |
+| STATUS.cause | 1 | TXCLK_CAUSE_COUNT | 8 count windows discarded in a row (search or trim) |
+| STATUS.cause | 2 | TXCLK_CAUSE_ACQUIRE | no lock within ACQUIRE's 40 windows |
+| STATUS.cause | 3 | TXCLK_CAUSE_REFERENCE | reference lost through HOLDOVER, or 8 holdovers |
+<!-- registers: end -->
+
+## C bring-up
+
+The bring-up code (sw/txclk_bringup.c) is compiled with g++ as C++ with C exports. It reaches
+the registers only through two callbacks, `int read(uint32_t addr, uint16_t *value)` and
+`int write(uint32_t addr, uint16_t value)`, each returning non-zero for a bus error. Every wait
+is a count of STATUS polls given by the caller, and every function returns 0 or an error code.
+
+| function | does |
+|---|---|
+| txclk_power_up(read, write, divide, bypass, polls) | checks ID, clears the sticky flags, writes CTRL and waits for lock |
+| txclk_set_ratio(read, write, divide, polls) | writes the ratio, waits for the old lock to drop, then for the new one |
+| txclk_set_bypass(read, write, bypass) | writes CTRL.bypass |
+| txclk_recover(read, write, polls) | waits for lor to clear, restarts from ERROR or clears lol, and waits for lock |
+| txclk_power_down(read, write, polls) | selects bypass, clears enable and waits for OFF |
+| txclk_wait_lock(read, write, polls) | polls STATUS until LOCKED, ERROR with band_err, or lol |
+
+| code | name | meaning |
 |---|---|---|
-| cold start to lock, every corner, N = 8, 10, 12 | 20.8 to 25.1 us | RTL against the model, model bench (whole run of da35b31) |
-| cold start with a band step after the first count | 25.1 and 26.6 us | RTL against the model, logic bench (run of d546064) |
-| cold start with the bias as slow as row bias_start allows | the same band and counts within one, lock in 20.8 to 21.7 us | RTL against the model, logic bench (run of e65a441) |
-| relock after the reference returns | 3.9 us | RTL against the model, model bench (whole run of da35b31) |
-| loop bandwidth and peaking after trim | 1.73 to 2.15 MHz, 1.04 to 1.56 dB, from the detector's slope at its zero-charge point | model (whole run of da35b31) |
-| transistor loop started in lock, 250 ps reference phase step | 0.01 to 13.5% of the step left after 10 periods; within 8.0% of the model; loop gain -7.7 to +2.0% of the model's; 0.35 to 74.7 ppm over the 10 periods before the step | schematic, vco_core extracted, loop bench at the RTL's codes, 100 steps a ring cycle (whole run of da35b31) |
-| acquisition from the RTL's codes at tt, N = 8, 10, 12 | 0.82 to 29.1 ppm over the last 40 of 160 periods, settled 2.05 to 2.43 us after the first compared edge | schematic, vco_core extracted, acquire bench (whole run of da35b31) |
-| settling with a behavioural ring and dividers, RTL's codes, every corner | 0.025 to 40.9 ppm at all 15 points, settled 1.65 to 3.03 us after the first compared edge | schematic with the ring and dividers behavioural, settle bench (whole run of da35b31) |
-| held clock over a loss of reference (row holdover), every corner, N = 8, 10, 12 | 0.046 to 0.084% of its frequency | RTL against the model, model bench (whole run of da35b31) |
+| 0 | TXCLK_OK | done |
+| 1 | TXCLK_ERR_ARGUMENT | a null callback, a ratio other than 8, 10 or 12, or a ratio change while disabled |
+| 2 | TXCLK_ERR_BUS | a callback returned a bus error |
+| 3 | TXCLK_ERR_ID | ID does not read 0x7C01 |
+| 4 | TXCLK_ERR_TIMEOUT | no lock within the polls |
+| 5 | TXCLK_ERR_BAND | ERROR with cause 0: no band holds the target |
+| 6 | TXCLK_ERR_NO_REFERENCE | the polls ran out with the reference lost |
+| 7 | TXCLK_ERR_LOSS_OF_LOCK | STATUS.lol was set while waiting |
+| 8 | TXCLK_ERR_COUNT | ERROR with cause 1: the count windows kept being discarded |
+| 9 | TXCLK_ERR_ACQUIRE_TIMEOUT | ERROR with cause 2: no lock within ACQUIRE's windows |
+| 10 | TXCLK_ERR_HOLDOVER_TIMEOUT | ERROR with cause 3: the reference stayed lost past HOLDOVER |
+| 11 | TXCLK_ERR_RESTART_TIMEOUT | after a ratio write the old lock did not drop within the polls |
+| 12 | TXCLK_ERR_OFF_TIMEOUT | OFF was not reached within the polls at power-down |
+
+## Results
+
+Each row of the specification, with its worst figure, the point where it stands, its margin to
+the nearer bound (positive when met, in the row's unit), the range over all its points with
+their number, and the kind of simulation. A stretch row gates nothing. A row marked open is on
+the project's list of open items below. The row settle runs the PFD, pump, filter and bias in
+transistors with the ring and dividers behavioural, fitted at the corner to the extracted ring.
+The row jitter is an estimate from the extracted ring's impulse sensitivity and each device's
+noise, shaped by the fitted loop.
+
+<!-- results: begin -->
+Generated by tools/datasheet.py from report.json of the whole run of da35b31 (verdict OPEN); do not edit by hand.
+
+| row | limit | worst | where | margin | all points | kind | state |
+|---|---|---|---|---|---|---|---|
+| acquire | at most 100 ppm | 29.145 ppm | tt ratio=10 | 70.86 | 0.821 to 29.145 (3) | extracted layout | met |
+| range_low | at most 300 MHz | 285.45 MHz | ff temp=125 | 14.55 | 146.24 to 285.45 (10) | extracted layout | met |
+| range_high | at least 510 MHz | 529.82 MHz | ss temp=125 | 19.82 | 529.82 to 928.2 (10) | extracted layout | met |
+| band_overlap | at least 1 % | 8.95 % | ss temp=125 | 7.95 | 8.95 to 23.151 (10) | extracted layout | met |
+| band_order | at least 0.5 % | 2.833 % | ff temp=-40 | 2.333 | 2.833 to 3.152 (10) | extracted layout | met |
+| band_hold | at least 0 % | 1.37 % | sf | 1.37 | 1.37 to 10.789 (5) | extracted layout | met |
+| bandwidth | 1.5 to 3 MHz | 1.7306 MHz | ff | 0.2306 | 1.7306 to 2.1471 (15) | model | met |
+| peaking | at most 2 dB | 1.556 dB | ff | 0.444 | 1.038 to 1.556 (15) | model | met |
+| lock_time | at most 30 us | 25.125 us | ss | 4.875 | 20.825 to 25.125 (13) | model | met |
+| relock_time | at most 10 us | 3.862 us | tt | 6.138 | 3.862 to 3.862 (5) | model | met |
+| locked | at most 100 ppm | 74.691 ppm | sf ratio=10 | 25.31 | 0.351 to 74.691 (15) | extracted layout | met |
+| correction | at most 60 % | 13.48 % | ff ratio=8 | 46.52 | 0.01 to 13.48 (15) | extracted layout | met |
+| model_agreement | at most 20 % | 7.98 % | sf ratio=8 | 12.02 | 1.7 to 7.98 (15) | extracted layout | met |
+| settle | at most 100 ppm | 40.902 ppm | ss ratio=8 | 59.1 | 0.025 to 40.902 (15) | schematic, behavioural ring | met |
+| spur | at most -32 dBc | -54.6 dBc | ff ratio=8 | 22.6 | -78.37 to -54.6 (15) | extracted layout | met |
+| spur_stretch | at most -36 dBc | -54.6 dBc | ff ratio=8 | 18.6 | -78.37 to -54.6 (15) | extracted layout | stretch, met |
+| power | at most 16 mW | 2.9 mW | tt ratio=12 | 13.1 | 2.9 (1) | extracted layout | met |
+| jitter | at most 14 ps | 10.5216 ps | ss | 3.478 | 8.4388 to 10.522 (15) | extracted layout | met |
+| jitter_stretch | at most 10 ps | 10.5216 ps | ss | -0.5216 | 8.4388 to 10.522 (15) | extracted layout | stretch, missed |
+| duty | 47 to 53 % | 51.848 % | sf ratio=10 | 1.152 | 48.724 to 51.848 (45) | extracted layout | met |
+| duty_mismatch | 47 to 53 % | 52.211 % | tt ratio=12 sample 28 | 0.789 | 48.072 to 52.211 (90) | extracted layout | met |
+| mux_phase | at least 40 % | 47.637 % | sf ratio=12 | 7.637 | 47.637 to 49.88 (30) | schematic | met |
+| bias_start | at most 2 us | 0.16431 us | tt | 1.836 | 0.082676 to 0.16431 (5) | schematic | met |
+| dead_zone | at most 5 ps | 0 ps | tt | 5 | 0 to 0 (5) | schematic | met |
+| pump_match | at most 5 % | 3.50161 % | fs | 1.498 | 0.55182 to 3.5016 (5) | schematic | met |
+| divider_speed | at least 600 MHz | 2769 MHz | ss | 2169 | 2769 to 4211 (5) | schematic | met |
+| logic_tests | at most 0 | 0 | tt | 0 | 0 (1) | RTL on the model | met |
+| flow_setup | at least 0 ns | - | - | - | - | RTL, OpenROAD | not measured, open |
+| flow_hold | at least 0 ns | - | - | - | - | RTL, OpenROAD | not measured, open |
+| flow_drc | at most 0 | - | - | - | - | RTL, OpenROAD | not measured, open |
+| trim_headroom | at least 1 codes | 1 codes | ff | 0 | 1 to 7 (10) | model | met |
+| holdover | at most 3 % | 0.0841 % | ss | 2.916 | 0.0463 to 0.0841 (15) | model | met |
+| missing_pulse | at most 3 % | 2.068 % | fs | 0.932 | 1.124 to 2.068 (14) | model | met |
+| pfd_dn_cut | at most 4 ns | 3.6998 ns | ss | 0.3002 | 1.8376 to 3.6998 (5) | schematic | met |
+| pump_gain | -10 to 10 % | 7.61636 % | fs | 2.384 | 3.54 to 7.6164 (5) | schematic | met |
+| vtoi_settle | at most 0.5 % | 0.0413977 % | ff | 0.4586 | 0.004508 to 0.041398 (5) | schematic | met |
+| pfd_frequency | at least 0.7 | 0.89159 | fs | 0.1916 | 0.89159 to 0.91078 (5) | schematic | met |
+| pfd_gain_flat | at most 10 % | 55.9312 % | ff | -45.93 | 32.835 to 55.931 (5) | schematic | missed, open |
+| sink_vds | at least 0.25 V | 0.0558 V | ss temp=-40 | -0.1942 | 0.0558 to 0.0897 (10) | extracted layout | missed, open |
+| vtoi_pair_vds | at least 0.1 V | 0.195012 V | ss | 0.09501 | 0.19501 to 0.3195 (5) | schematic | met |
+| vtoi_bandwidth | at least 20 MHz | 155.154 MHz | ss | 135.2 | 155.15 to 309.62 (5) | schematic | met |
+| vtoi_power | at most 2 mW | 1.73869 mW | ff | 0.2613 | 1.3471 to 1.7387 (5) | schematic | met |
+| i2_noise | at most 2.5e-08 1/sqrt(Hz) | 7.05559e-08 1/sqrt(Hz) | ss | -4.556e-08 | 6.1021e-08 to 7.0556e-08 (5) | schematic | missed, open |
+| pfd_enable_hold | at most 60 mV | 0.082092 mV | fs | 59.92 | 0.061034 to 0.082092 (5) | schematic | met |
+| pfd_enable_hold_dn | at most 60 mV | 0.099322 mV | fs | 59.9 | 0.058614 to 0.099322 (5) | schematic | met |
+| ratio_change | at most 0 periods | 0 periods | tt | 0 | 0 to 0 (5) | schematic | met |
+| loop_gain | -10 to 10 % | -7.71 % | sf ratio=8 | 2.29 | -7.71 to 1.99 (15) | extracted layout | met |
+<!-- results: end -->
+
+### Random jitter
+
+The ring's period is measured first. Thirty charge kicks a node, placed from that period in one
+noiseless transient, give the impulse sensitivity, and `.noise` at the kicks' phases gives each
+device's share, with flicker summed device by device. vtoi's I2 path, I1's path and the
+loop-side sources (pump, filter R, reference buffer, PFD, divider, output path) follow as
+sources of their own. Each is shaped by the loop fitted at the corner and integrated from
+10 kHz to 20 MHz (jitter bench). Each corner holds the three points N = 8, 10 and 12.
+
+<!-- jitter: begin -->
+Generated by tools/datasheet.py from spec/values.csv of the whole run of da35b31; do not edit by hand.
+
+| corner | least (ps) | greatest (ps) | points |
+|---|---|---|---|
+| tt | 9.1086 | 9.7092 | 3 |
+| ss | 10.4875 | 10.5216 | 3 |
+| ff | 8.4388 | 9.3319 | 3 |
+| sf | 9.3424 | 10.0591 | 3 |
+| fs | 9.5504 | 10.0989 | 3 |
+<!-- jitter: end -->
+
+![phase noise by source](plots/phase_noise_tt_n12.png)
+
+The plot gives the phase noise by source at tt, N = 12 (extracted layout and model, jitter
+bench, whole run of da35b31).
+
+### Plots
+
+![tuning curves](plots/tuning_tt.png)
+
+The 16 tuning curves at tt, -40 and 125 C (extracted layout, vco bench, whole run of da35b31).
+
+![acquisition](plots/acquire_tt_n12.png)
+
+Acquisition at tt, N = 12, from the RTL's band and trim codes and the mid preset, the reference
+a quarter period off: vctrl, the PFD's phase error and the periods within 50 ps (extracted
+layout, acquire bench, whole run of da35b31).
+
+![phase step](plots/step_tt_n12.png)
+
+Response to a 250 ps step of the reference's phase at tt, N = 12, the transistor loop against
+the fitted model (extracted layout and model, loop bench, whole run of da35b31).
+
+### Rows
+
+<!-- rows: begin -->
+Generated by tools/datasheet.py from the specification's rows; do not edit by hand.
+
+| row | measures | points |
+|---|---|---|
+| acquire | Whole transistor loop from the preset band and trim codes and the mid preset voltage, reference a quarter period off in phase: mean output frequency over the last 40 reference periods of a run long enough to settle | tt; ratio 8, 10, 12 |
+| range_low | Lowest frequency of the slowest band, control window low end | every corner; temp -40, 125 |
+| range_high | Highest frequency of the fastest band, control window high end | every corner; temp -40, 125 |
+| band_overlap | Least overlap of adjacent bands, as % of the band's centre frequency | every corner; temp -40, 125 |
+| band_order | Least drop in centre frequency from one band code to the next (binary search needs monotonic bands) | every corner; temp -40, 125 |
+| band_hold | Band chosen at one temperature extreme still reaches 320/400/480 MHz at the other, control voltage inside the window; margin as % of frequency | every corner |
+| bandwidth | Closed-loop -3 dB bandwidth after gain trim, one value for each of N = 8, 10 and 12 | every corner |
+| peaking | Closed-loop peaking after gain trim, one value for each of N = 8, 10 and 12 | every corner |
+| lock_time | Cold start to lock flag, band search and gain trim included (logic against the model), one value for each of N = 8, 10 and 12 | every corner |
+| relock_time | Reference returns after a loss to lock flag (logic against the model), one value for each of N = 8, 10 and 12 | every corner |
+| locked | Transistor loop started in lock: mean output frequency over the 10 reference periods before the phase step, against N x 40 MHz | every corner; ratio 8, 10, 12 |
+| correction | Transistor loop started in lock: part of a 250 ps step of the reference's phase still at the PFD ten reference periods after it; a correction of the wrong sign leaves over 100% | every corner; ratio 8, 10, 12 |
+| model_agreement | Largest difference of the fitted model's response to the 250 ps reference phase step from the transistors', over the 30 reference periods after it, % of the step | every corner; ratio 8, 10, 12 |
+| settle | Oscillator and dividers behavioural, fitted to their benches at the corner; PFD, pump, filter and bias in transistors: from the preset codes and the mid preset voltage, reference a quarter period off in phase, mean output frequency over the last 40 reference periods of a run long enough to settle | every corner; ratio 8, 10, 12 |
+| spur | Reference spur at the output, closed loop in transistors | every corner; ratio 8, 10, 12 |
+| spur_stretch | Reference spur, stretch | every corner; ratio 8, 10, 12 |
+| power | Supply power of the whole analog loop and output at 480 MHz, four loads driven | tt; ratio 12 |
+| jitter | Random jitter, 10 kHz to 20 MHz, one value for each of N = 8, 10 and 12 (estimate from the ISF and .noise, shaped by the fitted loop) | every corner |
+| jitter_stretch | Random jitter, stretch, one value for each of N = 8, 10 and 12 | every corner |
+| duty | Output duty cycle, untrimmed, each leg at vdd/2 and the differential crossing | every corner; ratio 8, 10, 12 |
+| duty_mismatch | Output duty cycle over the mismatch run, untrimmed, at 480 MHz where a fixed skew costs most | every corner; ratio 12; 30 mismatch samples |
+| mux_phase | Shortest high or low phase through the bypass mux, % of the faster clock's period | every corner; ratio 8, 10, 12 |
+| bias_start | Constant-gm bias within 1% of its current after a 1 us supply ramp, and after en rises at steady supply | every corner |
+| dead_zone | PFD and pump: smallest phase error whose charge is under half the linear value | every corner |
+| pump_match | Up against down current, every trim code, over the control window | every corner |
+| divider_speed | Highest input frequency at which the divider gives 8, 10 and 12 without a slip | every corner |
+| logic_tests | Failed cocotb tests of the RTL and the bring-up code | tt |
+| flow_setup | Worst setup slack of the placed and routed logic, slow Liberty corner | tt |
+| flow_hold | Worst hold slack of the placed and routed logic, fast Liberty corner | tt |
+| flow_drc | DRC markers of the logic's GDS in the kit's KLayout deck | tt |
+| trim_headroom | The gain trim code the RTL picks against the corner's fit, its distance to the nearer end of codes 0 to 15, one value for each of N = 8, 10 and 12 | every corner |
+| holdover | Held output's mean frequency error over a 3 us loss of reference, locked at N = 8, 10 and 12, the reference stopped low and then high (the RTL against the model on the corner's own fit, the model bench); DR-6 allows 3% of the output frequency | every corner |
+| missing_pulse | Worst fb period after one missing reference pulse in lock, in % of the reference's, with the pfd's dn cut at the worse of the corner's measured length and the limit's 4 ns (the RTL against the model on the corner's own fit, N = 8, 10, 12; design review R4-7, R4-11); DR-6's budget is 3% | every corner |
+| pfd_dn_cut | The pfd's dn cut with dlim high (LOCKED and HOLDOVER): the pump's dn high time with fb 15 ns ahead of the reference, while the logic's dn stays set (design review R4-11: at most 4 ns at the slow corner) | every corner |
+| pump_gain | Icp R at every trim code against its design value (4 + trim) vr / 4, where the pump's Iu is vr / Ru and Ru and R are the filter's rppd segments (DR-2); the architecture's bandwidth budget gives vdd and Ru/R 6% and the pump's mirrors the rest | every corner |
+| vtoi_settle | I2 within 0.5% of its settled value when the band search starts: 2.5 us after a cold start with fs high until then (second review of the plan, case 1) | every corner |
+| pfd_frequency | PFD and pump with fb 10% and 4% fast and slow and fb 15 ns late: least of the mean pump current, sign-corrected, over Icp times a three-state detector's duty (a phase-only detector gives a wrong sign or a collapse) | every corner |
+| pfd_gain_flat | Detector and pump gain (charge per ps over Icp) at phase errors up to 5 ps against 100 to 200 ps, difference in % of the latter | every corner |
+| sink_vds | Least Vds of the ring's I2 sinks while their latch nodes fall from 0.9 vdd to vdd/2, band 0, vctrl 0.80 V (I2 follows vtoi only while the sinks are saturated) | every corner; temp -40, 125 |
+| vtoi_pair_vds | Least Vds of vtoi's control amplifier input pair across the control window (its regulation holds z at vctrl) | every corner |
+| vtoi_bandwidth | vctrl to I2 bandwidth well above the loop's filter pole (6.5 MHz), so vtoi adds no phase at the crossover | every corner |
+| vtoi_power | vtoi's supply power at the top of the control window (vctrl 0.80 V, where Ictl is largest), its ib diode included: the architecture's budget for vtoi (Budgets, power) | every corner |
+| i2_noise | I2's relative noise density at 1 MHz, the architecture's budget for the ring's control-current noise (DR-4) | every corner |
+| pfd_enable_hold | PFD with en low: highest up while both flops are held reset, reference and feedback running (architecture, pfd: en low holds both flops reset) | every corner |
+| pfd_enable_hold_dn | PFD with en low: highest dn while both flops are held reset, reference and feedback running | every corner |
+| ratio_change | Feedback periods that are neither the old nor the new ratio around a change of r1 r0, or missing (00, 10, 01, 11, 00 at 600 MHz in, every step a change of N): a ratio change never locks the counter up | every corner |
+| loop_gain | Loop gain fitted to the transistor loop's response to the 250 ps reference phase step, against the fitted model's: a 1.5x gain error passes a 20% step agreement (design review DR-16) | every corner; ratio 8, 10, 12 |
+<!-- rows: end -->
 
 ## Loop plan
 
-| item | value | where it comes from |
-|---|---|---|
-| filter | R 20 kohm rppd, C1 31.8 pF, C2 1.27 pF cap_cmim: zero 250 kHz, pole ~6.5 MHz | design review DR-1 |
-| pump | Iu = vr / Ru, Ru 80 kohm (eight of the filter R's segments), vr = 0.085 vdd; Icp = Iu (4 + trim), trim<3:0>; Icp R within 3.7 to 5.8% of (4 + trim) vr / 4 at every trim code at tt, ss and ff (project row pump_gain, cp bench, schematic, on 5f96594; sf and fs not yet run) | DR-2, R4-5, R4-10 |
-| oscillator | three regenerative C2MOS latch stages, I2 from a \|Vtp\| replica over rppd plus vctrl over rppd; 16 bands of cap_cmim | DR-3 |
-| gain trim | counts c_lo, c_hi at the presets; s = c_hi - c_lo, x = (160 - c_lo)/s; trim is the code whose (4 + trim) s (1 + A (0.5 - x)) lies nearest G; A = 5/8, G = 283, found from the tt, ss and ff fits on the detector's slope at its zero-charge point | DR-2, DR-14, R4-5 |
-| band reserve | 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176 (the target 5% inside the window ends 0.35 and 0.80 V) | DR-12 |
-| presets | lo / mid / hi = 0.333 / 0.48 / 0.625 vdd, driving vctrl and the R-C1 node | architecture |
-| detector | the net charge per reference edge measured at its zero-charge point and +-5, 10, 25, 100 and 250 ps about it (PFD and pump in transistors); bandwidth, peaking and the noise transfer use the slope at the zero-charge point, the step and the plant the whole curve, and long pulses the plain pump current | design review R3-4, R3-11 |
+| item | value |
+|---|---|
+| filter | R 20 kohm rppd, C1 31.8 pF, C2 1.27 pF cap_cmim, with the zero at 250 kHz and the pole near 6.5 MHz |
+| pump | Iu = vr / Ru with Ru 80 kohm (eight of the filter R's segments) and vr = 0.085 vdd, and Icp = Iu (4 + trim) with trim<3:0> |
+| oscillator | three regenerative C2MOS latch stages, I2 from a \|Vtp\| replica over rppd plus vctrl over rppd, 16 bands of cap_cmim |
+| gain trim | counts c_lo and c_hi at the presets, s = c_hi - c_lo and x = (160 - c_lo)/s; trim is the code whose (4 + trim) s (1 + A (0.5 - x)) lies nearest G, with A = 5/8 and G = 283 |
+| band reserve | 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176, the target 5% inside the window ends 0.35 and 0.80 V |
+| presets | lo, mid and hi at 0.333, 0.48 and 0.625 vdd, driving vctrl and the R-C1 node |
+| detector | the model takes the net charge per reference edge measured at the detector's zero-charge point and at 5, 10, 25, 100 and 250 ps either side; bandwidth, peaking and the noise transfer use the slope at the zero-charge point |
 
 ## Blocks
 
-| block | what it is | development figures (schematic) |
-|---|---|---|
-| bias | beta-multiplier constant-gm core on rppd with start-up and en clamps; three cascoded 10 uA sinks | start within 1% in 0.08 to 0.16 us; sink 7.1 (sf) to 15.0 uA (fs); 0.03 mW |
-| vtoi | I2 = Vrep/Rv + vctrl/Rc: PMOS \|Vtp\| replica across Rv (rppd) filtered at 40 kHz (rppd, cmim), fast-settle switch fs; vctrl across Rc | vctrl to I2 bandwidth 123 to 214 MHz; settle 0.005 to 0.18% at 2.5 us; I2 noise 1.14e-7 to 1.34e-7 /rtHz at 1 MHz with the ring's sinks (budget 2.5e-8, open); A2's pair keeps 0.14 to 0.28 V (whole run of 5b52f44) |
-| vco_core | three differential regenerative delay elements (two C2MOS inverters cross-coupled, input devices at the rails, I2 sinks and I1 sources switched by the inputs), bank of 6.75 fF cmim units on every latch node; drawn (doc/design/layout.md) | extracted: 16 bands over 146 to 924 MHz across corners and temperatures, steps at least 2.8%, overlap at least 9.1% (vco bench, whole run of 31c59bb) |
-| pfd | reference buffer; three-state PFD of two flops that hold their state until reset, a NOR and a two-inverter reset delay; matched up/upb/dnp/dnpb; in LOCKED and HOLDOVER (input dlim) the pump's dn is cut 2.59 ns (tt) to 3.70 ns (ss) after it sets while the logic's dn stays set (pfd bench, 37ea1b6) | detects frequency: fb 10% fast or slow gives -9.27 / +9.30 uA mean pump current, 15 ns late +11.15 uA, reset pulse 218 ps, 0.022 mW (pfd bench at tt, whole run of 64625f2); dead zone 0 ps at every corner (whole run of 5b52f44) |
-| cp | current steering with cascoded units, trim groups of 1, 2, 4, 8 units switched at their gates; dummy node held at vctrl by a unity-gain amplifier | mismatch 0.5 to 1.6% over codes and window; 0.09 to 0.15 mW |
-| lf | series R and C1, shunt C2; preset ladder powered only while a preset is selected; always-on vr string | presets settle in 0.08 to 0.18 us; leakage on vctrl at 125 C about 6 nA |
-| div2 | input buffer and a TSPC divide-by-2; an identical div2 on on is the equal dummy (DR-10) | with div456: divides right up to 2769 MHz (ss) |
-| div456 | static three-flop synchronous counter, /4 /5 /6 on r1 r0 = 00 01 10 (11 is /6), r1 r0 loaded at the start of a count, fb retimed by a fourth flop | every period a whole count of the old or the new ratio on a change (row ratio_change) |
-| obuf | three stages of equal inverter pairs tied by half-strength cross-coupled pairs: the edge follows the op/on crossing | 0.28 mW at 480 MHz (tt) |
-| omux | glitch-free 2:1 clock mux; each side's enable retimed by two own falling-edge flops, cross-coupled requests; pll_dead and ref_dead clear a side at once behind a ~2.5 ns rppd/cmim delay that keeps a frozen high phase whole | 0.085 mW (tt) |
-| odrv | four-inverter op path and a transmission-gate-matched on path tied by weak cross-coupled pairs | 0.95 mW with the loads at 480 MHz (tt) |
-
-The development figures come from the block benches while each block was designed; their runs
-are recorded in doc/design/ and the design failures.
+| block | what it is |
+|---|---|
+| bias | beta-multiplier constant-gm core on rppd with start-up and enable clamps, three cascoded 10 uA sinks |
+| vtoi | I2 = Vrep/Rv + vctrl/Rc, the PMOS \|Vtp\| replica across Rv filtered at 40 kHz, with a fast-settle switch (fs) |
+| vco_core | three differential regenerative delay elements (two C2MOS inverters cross-coupled, input devices at the rails, I2 sinks and I1 sources switched by the inputs), a bank of 6.75 fF cmim units on every latch node; drawn |
+| pfd | reference buffer, three-state PFD of two hand-written flops, a NOR and a two-inverter reset delay; in LOCKED and HOLDOVER (dlim) the pump's dn is cut while the logic's dn stays set |
+| cp | current steering with cascoded units, trim groups of 1, 2, 4 and 8 units switched at their gates, the idle node held at vctrl by a unity-gain amplifier |
+| lf | series R and C1, shunt C2, a preset ladder powered only while a preset is selected, an always-on vr string |
+| div2 | input buffer and a TSPC divide-by-2; an identical div2 on on is the equal dummy |
+| div456 | static three-flop synchronous counter, /4 /5 /6 on r1 r0 = 00, 01, 10 (11 is /6), loaded at the start of a count, fb retimed by a fourth flop |
+| obuf | three stages of equal inverter pairs tied by half-strength cross-coupled pairs, so the edge follows the op/on crossing |
+| omux | glitch-free 2:1 clock mux, each side's enable retimed by two own falling-edge flops; pll_dead and ref_dead clear a side at once behind a delay that keeps a frozen high phase whole |
+| odrv | a four-inverter op path and a transmission-gate-matched on path tied by weak cross-coupled pairs |
 
 ## Layout and extraction
 
-vco_core is drawn by layout/vco_core.py with the kit's device cells, passes the kit's DRC deck
-and LVS, and is extracted (capacitance only) into every bench that holds the ring. Its drawn
-latch nodes carry 12.5 to 13.7 fF of wire against the 4 fF that the schematic estimated, so the
-ring was retuned on the extracted netlist (bank 1.125x, I2 1.41x; doc/design/layout.md). The
-table gives each row's worst figure and margin with the schematic ring (before the layout) and
-with the extracted, retuned ring.
+vco_core is drawn with the kit's device cells (layout/vco_core.py), passes the kit's DRC deck
+and LVS, and is extracted (capacitance only) into every bench that holds the ring. Its own
+sign-off in the whole run is below.
+
+<!-- layout: begin -->
+Generated by tools/datasheet.py from vco_core's report.json of the whole run of da35b31 (verdict PASS); do not edit by hand.
+
+| check | item | state | result |
+|---|---|---|---|
+| drc | vco_core | met | no violation |
+| lvs | vco_core | met | 126 devices and 11 ports match |
+| lvs | vco_core/port_order | met | as the configuration's ports |
+| pex | vco_core | met | 266.8 fF and 0 resistors of wiring |
+| spec | coverage | met | 3.882 % (at least 0) at ss temp=125; 6 values from 3.882 to 33.965 |
+| spec | corners | met | tt, ss, ff |
+<!-- layout: end -->
+
+The drawn latch nodes carry about three times the wire capacitance that the schematic
+estimated, so the ring was retuned on the extracted netlist (bank 1.125 times, I2 1.41 times;
+design notes, vco_core layout). The table gives each row's worst figure and margin with the
+schematic ring before the layout and with the extracted, retuned ring.
 
 <!-- margins: begin -->
 Generated by tools/margins.py from the whole sign-off run of 72c8288 (schematic) and the whole sign-off run of 31c59bb (rows with one run voided by a bench error show '-') (vco_core extracted from its layout); do not edit by hand. Margin: distance of the worst figure from the nearer bound, in the row's unit, positive when met.
@@ -144,96 +513,30 @@ Generated by tools/margins.py from the whole sign-off run of 72c8288 (schematic)
 | loop_gain | >= -10 and <= 10 | % | 5.41 (fs ratio=12) | 4.59 | - | - | - |
 <!-- margins: end -->
 
-## Random jitter
+## Open items
 
-Random jitter is an estimate: the ring's period measured first; 30 charge kicks a node placed
-from that period in one noiseless transient give the impulse sensitivity (the bench fails when
-a node's kicks leave a phase gap over 1.5 kicks); `.noise` at the kicks' phases gives each
-device's share, and flicker is summed device by device; vtoi's I2 path and I1's path (the vp1
-pair) are sources of their own with their own sensitivities; the loop-side sources (pump,
-filter R, reference buffer, PFD, divider, output path) follow. Each is shaped by the loop
-fitted at the corner and integrated from 10 kHz to 20 MHz (bench jitter).
+The project's list of open items (signoff/pending) holds the following, each with its best
+figure and recorded attempts. The rows among them stand in the results table with their figures.
 
-| run | N = 8 | N = 10 | N = 12 |
-|---|---|---|---|
-| before: whole run of 31c59bb, tt (old bench, I2 path at 1x) | 14.42 | 12.76 | 12.44 |
-| repaired bench, I2 path at 1x (`signoff sim ... jitter --corner tt` on 6ea2ce8) | 15.39 | 13.39 | 13.27 |
-| old bench, I2 path at 5x (`signoff sim ... jitter --corner tt` on d6998fb) | 8.62 | 7.52 | 7.62 |
-| repaired bench, I2 path at 5x (`signoff sim ... jitter --corner tt` on ffcb5ba) | 9.69 | 9.59 | 9.11 |
-| whole run of da35b31, tt | 9.71 | 9.60 | 9.11 |
-| whole run of da35b31, ss | 10.49 | 10.52 | 10.52 |
-| whole run of da35b31, ff | 9.33 | 8.44 | 8.44 |
-| whole run of da35b31, sf | 10.06 | 9.34 | 9.45 |
-| whole run of da35b31, fs | 9.55 | 9.87 | 10.10 |
-
-Row jitter (14 ps) is met at every corner and N; the stretch row (10 ps) is missed at five of
-the fifteen points, 10.52 ps worst at ss. The plot below is from the whole run of da35b31
-(tt, N = 12).
-
-![phase noise by source](plots/phase_noise_tt_n12.png)
-
-## Registers
-
-Byte offsets on paddr<4:0>; 16-bit registers, APB on pclk. A write that sets a reserved or
-read-only bit, a write with ratio 11, a write to COUNT or ID, and any access to another offset
-get pslverr and change nothing. The same map is the C header `sw/txclk_regs.h`.
-
-| offset | name | bits | access | meaning |
-|---|---|---|---|---|
-| 0x00 | CTRL | 0 enable | RW | power up and run the sequencer |
-| | | 1 start | W, reads 0 | restart the calibration |
-| | | 2 bypass | RW | output from the reference once locked (reset 1) |
-| | | 4:3 ratio | RW | 00 N = 8, 01 N = 10, 10 N = 12; 11 refused |
-| | | 5 manual_band, 6 manual_trim | RW | use BAND.manual, TRIM.manual |
-| 0x04 | STATUS | 0 lock | R | lock (live, low while lor) |
-| | | 1 lol | R, W1C | loss of lock seen (sticky) |
-| | | 2 lor | R | loss of reference (live, from the fb domain) |
-| | | 3 band_err | R, W1C | calibration failed, ERROR entered (sticky) |
-| | | 6:4 state | R | sequencer state |
-| | | 8:7 cause | R | why ERROR was last entered: 0 band, 1 count windows, 2 acquisition, 3 reference |
-| 0x08 | BAND | 3:0 in use | R | band code driven |
-| | | 11:8 manual | RW | manual band code (reset 8) |
-| 0x0C | TRIM | 3:0 in use | R | trim code driven |
-| | | 11:8 manual | RW | manual trim code (reset 8) |
-| 0x10 | COUNT | 8:0 | R | last count window's fb edges |
-| 0x14 | ID | 15:0 | R | 0x7C01 |
-
-## C bring-up
-
-| function | does |
+| item | what is open |
 |---|---|
-| txclk_power_up | checks ID, clears sticky flags, writes CTRL, waits for lock |
-| txclk_set_ratio | writes the ratio, waits for the old lock to drop and the new one |
-| txclk_set_bypass | writes CTRL.bypass |
-| txclk_recover | waits for lor to clear, restarts from ERROR, clears lol, waits for lock |
-| txclk_power_down | bypass, then enable low, waits for OFF |
-| txclk_wait_lock | polls STATUS for LOCKED or band_err |
-
-Registers are reached through two callbacks (read, write); every wait is a count of STATUS
-polls given by the caller; every failure is an error code (1 argument, 2 bus, 3 ID, 4
-time-out, 5 band error, 6 no reference, 7 loss of lock).
-
-## What the design does not yet do
-
-- The logic's OpenROAD flow is not built (see `signoff/pending`); only vco_core is drawn.
-- Random jitter meets its row at every corner but misses the stretch row at five of fifteen
-  points (10.52 ps at ss; whole run of da35b31).
-- The detector gain near lock is 1.41 Icp against 1.02 at 100-200 ps (project row
-  pfd_gain_flat, open); the model takes the measured curve, and the trim's gain target is found
-  on the slope at zero charge (design review R4-5).
-- The ring's I2 sinks keep 0.06 to 0.11 V of Vds at the top of the window (project row
-  sink_vds, open), and K' falls by 1.8 to 2.5 across the window.
-- I2's noise is 2.4 to 2.8 times its budget at 1 MHz after the I2 path was scaled five times
-  (row i2_noise, open; vtoi bench on d6998fb): the ring's own sinks give 4.1e-8 of the 2.5e-8
-  alone, so the ring's own current is the next lever.
-- The band bank's switched-off capacitors leave their bottom plates floating, so the ring runs
-  up to 0.1% slow for microseconds after a start; the plate bias is not built (design
-  failures, vco_core and vtoi).
-- Started in lock, the transistor loop reads up to 74.7 ppm over the 10 periods before the
-  phase step (sf, N = 10, against 100; whole run of da35b31). At 100 steps a ring cycle about
-  25 ppm of that figure may still be integration error (200 steps read 17.0 against 41.9 ppm
-  at tt, N = 8; design failures, model), and the dividers' starting state, which the operating
-  point sets, moved it from 0.15 to 18.0 ppm at tt, N = 8 (design failures, Benches).
-- The model's divider delay is the mean over every fb edge of its run, including the first,
-  which comes from the divider's start state: at N = 10 and 12 it reads 490.2 ps where the
-  steady edges give 494.3 ps (tt, model bench; design failures, model).
+| txclk:spec:flow_setup, txclk:spec:flow_hold, txclk:spec:flow_drc, flow | The logic's OpenROAD flow on the kit's standard cells, with slow and fast Liberty, is not built, so its rows are not measured. |
+| flow_ref_delay | The loss-of-reference detector's refo delay must stay as placed kit delay cells with a minimum-delay constraint, which is written with the flow. |
+| txclk:spec:i2_noise | I2's noise at 1 MHz misses its budget at every corner. The ring's own sinks alone exceed it, so the ring's current is the next lever. |
+| txclk:spec:pfd_gain_flat | The detector's gain near lock is higher than at 100 to 200 ps. The model takes the measured curve, and the gain trim is aimed on the slope at zero charge. |
+| txclk:spec:sink_vds | The ring's I2 sinks leave saturation at the top of the control window, because the switch above each sink acts as a source follower. |
+| txclk:faults:pfd_no_reset_delay | The planted fault that removes the PFD's reset delay is not caught, since the PFD's own reset loop still gives pulses that the pump follows. It is a listed miss. |
+| jitter_stretch | Random jitter meets row jitter at every point and misses the stretch row at some points (results above). |
+| vco_bank_open_plates | The band bank's switched-off capacitors leave their bottom plates floating, so the ring runs slightly slow for microseconds after a start. The plate bias is not built. |
+| vco_kprime_spread | The oscillator's local gain falls across the control window, and I2 is not shaped to flatten it. |
+| model_ratio_change_phase | On a change of N the model places the next fb edge from the old half period, where a counter that counts on would give the new one. |
+| model_div_delay_start_edge | The model bench's divider delay averages in the divider's start edge. |
+| model_detector_trim_scale | The fit measures the detector's curve at trim 4 and scales it by the pump's DC currents, which gives slightly more charge than the transistors at high trim codes. |
+| loop_divider_start_state | The loop bench's figures move with the dividers' starting state, which the operating point sets. A start that fixes it is not built. |
+| crossing_vtoi_settle_ss_cold, crossing_sink_vds_i2_noise | The corner crossings run outside CI miss vtoi_settle at ss devices and -40 C, and sink_vds and i2_noise in all four crossings. |
+| ci_time | The whole sign-off run takes longer than the project's 75 minutes on 8 cores. |
+| dr12_reserve_gap_wording | The design review's band-reserve case cannot occur as worded, so the logic bench judges the gap between the bands' ranges instead. |
+| logic_band_step_n10 | One case of the logic bench at N = 10 is a listed miss, since its fit rests on the trim windows' phase. |
+| trim_constants_refit | The trim constants refitted on the present fits give G = 280, and the RTL keeps 283 to hold ff, N = 8 away from code 0. |
+| fits_five_point_curves | The logic bench's fits hold ring curves of five points where the model bench now measures seven. |
+| spread_spectrum | Spread-spectrum modulation, named by the specification as later work, is not built. |
