@@ -56,12 +56,11 @@
 #define TXCLK_CAUSE_ACQUIRE   2u  /* no lock within ACQUIRE's 40 windows */
 #define TXCLK_CAUSE_REFERENCE 3u  /* reference lost through HOLDOVER, or 8 holdovers */
 
-/* BAND and TRIM: the code in use below, the manual code in the upper byte; the code in use
-   reads 0 after presetn and the sequencer's reset code 8 once refo runs */
-#define TXCLK_BAND_IN_USE_MASK  0x000Fu  /* R, reset 0: band code driven */
+/* BAND and TRIM: the code in use below, the manual code in the upper byte */
+#define TXCLK_BAND_IN_USE_MASK  0x000Fu  /* R, reset 0: band code driven, 8 once refo runs */
 #define TXCLK_BAND_MANUAL_SHIFT 8
 #define TXCLK_BAND_MANUAL_MASK  (0xFu << TXCLK_BAND_MANUAL_SHIFT)  /* RW, reset 8: band code with CTRL.man_band */
-#define TXCLK_TRIM_IN_USE_MASK  0x000Fu  /* R, reset 0: trim code driven */
+#define TXCLK_TRIM_IN_USE_MASK  0x000Fu  /* R, reset 0: trim code driven, 8 once refo runs */
 #define TXCLK_TRIM_MANUAL_SHIFT 8
 #define TXCLK_TRIM_MANUAL_MASK  (0xFu << TXCLK_TRIM_MANUAL_SHIFT)  /* RW, reset 8: trim code with CTRL.man_trim */
 

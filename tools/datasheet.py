@@ -43,8 +43,8 @@ PENDING = ROOT / "signoff" / "pending"
 # behavioural model fitted to the extracted one
 KIND = {
     "model": "model",
-    "logic": "RTL on the model",
-    "flow": "RTL, OpenROAD",
+    "logic": "model, RTL",
+    "flow": "extracted layout (OpenROAD)",
     "settle": "schematic, behavioural ring",
 }
 EXTRACTED = "extracted layout"

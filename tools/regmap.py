@@ -188,6 +188,8 @@ def parse(text):
         owner = next((f for f in sorted(fields, key=len, reverse=True)
                       if name.startswith(f"{prefix}{f}_")), None)
         if owner is None:
+            if any(name.startswith(f"{prefix}{r}_") for r in registers):
+                field_note(name, comment, known)
             raise MapError(f"{name}: a commented define that is no register, field or value")
         field = fields[owner]
         if value >> (field["msb"] - field["lsb"] + 1):
