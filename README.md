@@ -150,6 +150,7 @@ Both commands set themselves up in a fresh clone: the first run makes a Python v
 `make plots` remakes the plots and generated tables after `make test`; `make layout` draws
 build/gds/vco_core.gds (never committed) from layout/vco_core.py; `make logic` runs the cocotb
 bench alone; `make crossings` runs the corner crossings, outside CI.
+`python3 tools/datasheet.py build/signoff/txclk/report.json --label "whole run of <commit>"` fills the datasheet's tables of results, jitter, layout checks, corners, rows and registers from that run and the C header.
 
 ## Tools this project needs
 

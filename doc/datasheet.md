@@ -153,7 +153,7 @@ every wait.
 | lock lost | a window off by more than one count sets STATUS.lol (sticky), drops lock and restarts the band search with the output in bypass |
 | reference lost | four fb periods without a reference edge set lor, stop the pump and freeze band, trim and vctrl (HOLDOVER), and the clock keeps running; once trim has completed the output is handed to the loop side at once |
 | one missing reference pulse in lock | the pump stops at the first fb fall that finds dn high with no reference edge since the previous fall, and the PFD cuts the pump's dn after at most 4 ns (rows missing_pulse and pfd_dn_cut) |
-| reference returns | eight reference edges release lor; after HOLDOVER the loop reacquires without a search (row relock_time) |
+| reference returns | eight reference edges release lor; once trim has completed the loop reacquires from HOLDOVER without a search (row relock_time), and before that the search starts again |
 | calibration cannot finish | no band holding the target with its reserve, eight discarded count windows, no lock within 40 windows in ACQUIRE, or a reference lost through HOLDOVER enter ERROR with STATUS.band_err and STATUS.cause; CTRL.start restarts |
 | manual codes | with CTRL.man_band and CTRL.man_trim set the sequencer goes from BIAS_WAIT to ACQUIRE with BAND.manual and TRIM.manual; with one of them set it searches or trims the other |
 
@@ -252,9 +252,9 @@ is a count of STATUS polls given by the caller, and every function returns 0 or 
 
 ## Results
 
-Each row of the specification, with its worst figure, the point where it stands, its margin to
-the nearer bound (positive when met, in the row's unit), the range over all its points with
-their number, and the kind of simulation. A stretch row gates nothing. A row marked open is on
+The table gives each row of the specification with its worst figure, the point where it
+stands, its margin to the nearer bound (positive when met, in the row's unit), the range over
+all its points with their number, and the kind of simulation. A stretch row gates nothing. A row marked open is on
 the project's list of open items below. The row settle runs the PFD, pump, filter and bias in
 transistors with the ring and dividers behavioural, fitted at the corner to the extracted ring.
 The row jitter is an estimate from the extracted ring's impulse sensitivity and each device's
