@@ -23,7 +23,7 @@
 #define TXCLK_CTRL_START       (1u << 1)  /* W, reset 0: restart the calibration */
 #define TXCLK_CTRL_BYPASS      (1u << 2)  /* RW, reset 1: output from the reference even in lock */
 #define TXCLK_CTRL_RATIO_SHIFT 3
-#define TXCLK_CTRL_RATIO_MASK  (3u << TXCLK_CTRL_RATIO_SHIFT)  /* RW, reset 0: divide ratio; 3 is refused */
+#define TXCLK_CTRL_RATIO_MASK  (3u << TXCLK_CTRL_RATIO_SHIFT)  /* RW, reset 0: divide ratio, 3 refused */
 #define TXCLK_CTRL_MAN_BAND    (1u << 5)  /* RW, reset 0: drive BAND.manual, no band search */
 #define TXCLK_CTRL_MAN_TRIM    (1u << 6)  /* RW, reset 0: drive TRIM.manual, no gain trim */
 
@@ -32,7 +32,7 @@
 #define TXCLK_RATIO_12 2u  /* N = 12, 480 MHz */
 
 /* STATUS: lol and band_err are sticky and clear on writing 1 */
-#define TXCLK_STATUS_LOCK        (1u << 0)  /* R, reset 0: in lock; low while lor */
+#define TXCLK_STATUS_LOCK        (1u << 0)  /* R, reset 0: in lock, low while lor */
 #define TXCLK_STATUS_LOL         (1u << 1)  /* RW1C, reset 0: lock was lost (sticky) */
 #define TXCLK_STATUS_LOR         (1u << 2)  /* R, reset 0: reference lost (live, from the fb domain) */
 #define TXCLK_STATUS_BAND_ERR    (1u << 3)  /* RW1C, reset 0: ERROR was entered (sticky) */
@@ -47,8 +47,8 @@
 #define TXCLK_STATE_TRIM        3u  /* counts at the lo and hi presets, pump trim */
 #define TXCLK_STATE_ACQUIRE     4u  /* loop closed, waiting for lock */
 #define TXCLK_STATE_LOCKED      5u  /* in lock */
-#define TXCLK_STATE_HOLDOVER    6u  /* reference lost; band, trim and vctrl held */
-#define TXCLK_STATE_ERROR       7u  /* stopped; band_err set, cause recorded */
+#define TXCLK_STATE_HOLDOVER    6u  /* band, trim and vctrl held without a reference */
+#define TXCLK_STATE_ERROR       7u  /* stopped with band_err set and the cause recorded */
 
 /* STATUS.cause: why the sequencer last entered ERROR (band_err marks every ERROR) */
 #define TXCLK_CAUSE_BAND      0u  /* no band holds the target with its reserve, or no slope */

@@ -71,7 +71,7 @@ def test_jitter_layout_corners_and_rows_of_the_small_run(run):
     assert datasheet.corners(CASE / "limits.toml").splitlines()[4:] == [
         "| tt | tt | 1.2 | 27 | typical |", "| ss | ss | 1.14 | 125 | wcs |"]
     rows = datasheet.row_text(datasheet.rows_of_spec(CASE / "limits.toml", CASE / "config.toml"))
-    assert "| ring_error | Ring frequency error / in lock | every corner; ratio 8, 10 |" in rows
+    assert "| ring_error | Ring frequency error / in lock | every corner, at ratio 8 and 10 |" in rows
     assert "| logic_tests | Failed tests of the RTL | tt |" in rows
 
 

@@ -291,13 +291,14 @@ def row_text(rows=None):
         about = " ".join(row.get("about", "").split())
         if not about:
             raise SheetError(f"row {row['name']} has no text (about)")
-        at = row.get("at", {})
-        where = ", ".join(row.get("corners", ["every corner"]))
-        for key, value in at.items():
-            listed = value if isinstance(value, list) else [value]
-            where += f"; {key} " + ", ".join(str(v) for v in listed)
+        parts = [", ".join(row.get("corners", ["every corner"]))]
+        for key, value in row.get("at", {}).items():
+            listed = [str(v) for v in (value if isinstance(value, list) else [value])]
+            parts.append(f"{key} " + (" and ".join(listed) if len(listed) < 3
+                                      else ", ".join(listed[:-1]) + f" and {listed[-1]}"))
         if row.get("samples"):
-            where += f"; {row['samples']} mismatch samples"
+            parts.append(f"{row['samples']} mismatch samples")
+        where = ", at ".join(parts[:2]) + "".join(f", {part}" for part in parts[2:])
         lines.append(f"| {row['name']} | {about.replace('|', '/')} | {where} |")
     return "\n".join(lines) + "\n"
 

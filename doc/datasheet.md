@@ -54,17 +54,17 @@ by hand and checked against the two sources by the unit tests.
 | fb | out | 1 | fb | divider output, to txclk_ctrl.fb |
 | up | out | 1 | | PFD up, for observation |
 | dn | out | 1 | | PFD dn before the cut, to txclk_ctrl.dn |
-| b0, b1, b2, b3 | in | 4 | refo | band code from txclk_ctrl.band (b0 least significant) |
-| t0, t1, t2, t3 | in | 4 | refo | pump trim code from txclk_ctrl.trim (t0 least significant) |
-| r0, r1 | in | 2 | refo | divide ratio from txclk_ctrl |
-| pfd_en | in | 1 | refo, fb | PFD enable; low holds both flops reset |
+| b0, b1, b2, b3 | in | 1 | refo | band code from txclk_ctrl.band (b0 least significant) |
+| t0, t1, t2, t3 | in | 1 | refo | pump trim code from txclk_ctrl.trim (t0 least significant) |
+| r0, r1 | in | 1 | refo | divide ratio from txclk_ctrl (r1 r0 = 00, 01, 10 for N = 8, 10, 12) |
+| pfd_en | in | 1 | refo, fb | PFD enable, low holding both flops reset |
 | plo, pmid, phi | in | 1 | refo | preset switches of the filter, one at a time |
 | bypass | in | 1 | refo, fb | omux selects the reference |
 | pll_dead, ref_dead | in | 1 | refo, fb | clear the dead side of omux at once |
 | sel_pll | out | 1 | | omux reports the loop side in use, to txclk_ctrl.sel_pll |
 | rstb | in | 1 | pclk | omux reset |
 | bias_en | in | 1 | pclk, refo | bias enable |
-| vco_en | in | 1 | pclk, refo | ring enable; low holds the latch state |
+| vco_en | in | 1 | pclk, refo | ring enable, low holding the latch state |
 | vctrl | inout | 1 | analog | filter voltage, for observation only |
 | fs | in | 1 | pclk, refo | vtoi's fast settle, high during BIAS_WAIT |
 | dlim | in | 1 | refo | arms the PFD's dn cut, high in LOCKED and HOLDOVER |
@@ -150,12 +150,12 @@ every wait.
 
 | case | what the design does |
 |---|---|
-| lock lost | a window off by more than one count sets STATUS.lol (sticky), drops lock and restarts the band search with the output in bypass |
-| reference lost | four fb periods without a reference edge set lor, stop the pump and freeze band, trim and vctrl (HOLDOVER), and the clock keeps running; once trim has completed the output is handed to the loop side at once |
-| one missing reference pulse in lock | the pump stops at the first fb fall that finds dn high with no reference edge since the previous fall, and the PFD cuts the pump's dn after at most 4 ns (rows missing_pulse and pfd_dn_cut) |
-| reference returns | eight reference edges release lor; once trim has completed the loop reacquires from HOLDOVER without a search (row relock_time), and before that the search starts again |
-| calibration cannot finish | no band holding the target with its reserve, eight discarded count windows, no lock within 40 windows in ACQUIRE, or a reference lost through HOLDOVER enter ERROR with STATUS.band_err and STATUS.cause; CTRL.start restarts |
-| manual codes | with CTRL.man_band and CTRL.man_trim set the sequencer goes from BIAS_WAIT to ACQUIRE with BAND.manual and TRIM.manual; with one of them set it searches or trims the other |
+| lock lost | A window off by more than one count sets STATUS.lol (sticky), drops lock and restarts the band search with the output in bypass. |
+| reference lost | Four fb periods without a reference edge set lor, stop the pump and freeze band, trim and vctrl (HOLDOVER), and the clock keeps running. Once trim has completed, the output is handed to the loop side at once. |
+| one missing reference pulse in lock | The pump stops at the first fb fall that finds dn high with no reference edge since the previous fall, and the PFD cuts the pump's dn after at most 4 ns (rows missing_pulse and pfd_dn_cut). |
+| reference returns | Eight reference edges release lor. Once trim has completed, the loop reacquires from HOLDOVER without a search (row relock_time), and before that the search starts again. |
+| calibration cannot finish | No band holding the target with its reserve, eight discarded count windows, no lock within 40 windows in ACQUIRE, or a reference lost through HOLDOVER enter ERROR with STATUS.band_err and STATUS.cause. CTRL.start restarts the calibration. |
+| manual codes | With CTRL.man_band and CTRL.man_trim set, the sequencer goes from BIAS_WAIT to ACQUIRE with BAND.manual and TRIM.manual. With one of them set, it searches or trims the other. |
 
 The logic's reference manual (design notes, Logic) gives the states, their bounds, the clock
 crossings and the cases of the logic bench.
@@ -165,8 +165,9 @@ crossings and the cases of the logic bench.
 Registers are 16 bits wide at byte offsets on paddr<4:0>, on APB with pclk. A write that sets a
 reserved or read-only bit, a ratio of 3, any write to COUNT or ID, and any access to another
 offset get pslverr and change nothing. STATUS reads stay live while the reference is lost. The
-tables are the C header that the bring-up code includes (sw/txclk_regs.h). Access W reads as 0,
-and RW1C clears on writing 1, where an event in the same pclk cycle wins.
+tables are the C header that the bring-up code includes (sw/txclk_regs.h). A field of access W
+reads as 0. A field of access RW1C clears on writing 1, and an event in the same pclk cycle
+wins over the clear.
 
 <!-- registers: begin -->
 Generated by tools/regmap.py from sw/txclk_regs.h; do not edit by hand.
@@ -176,11 +177,11 @@ Generated by tools/regmap.py from sw/txclk_regs.h; do not edit by hand.
 | 0x00 | CTRL: settings | 0 | enable | RW | 0 | power up and run the sequencer |
 |  |  | 1 | start | W | 0 | restart the calibration |
 |  |  | 2 | bypass | RW | 1 | output from the reference even in lock |
-|  |  | 4:3 | ratio | RW | 0 | divide ratio; 3 is refused |
+|  |  | 4:3 | ratio | RW | 0 | divide ratio, 3 refused |
 |  |  | 5 | man_band | RW | 0 | drive BAND.manual, no band search |
 |  |  | 6 | man_trim | RW | 0 | drive TRIM.manual, no gain trim |
 |  |  | 15:7 | - | R | 0 | reserved |
-| 0x04 | STATUS: flags and sequencer state | 0 | lock | R | 0 | in lock; low while lor |
+| 0x04 | STATUS: flags and sequencer state | 0 | lock | R | 0 | in lock, low while lor |
 |  |  | 1 | lol | RW1C | 0 | lock was lost (sticky) |
 |  |  | 2 | lor | R | 0 | reference lost (live, from the fb domain) |
 |  |  | 3 | band_err | RW1C | 0 | ERROR was entered (sticky) |
@@ -210,8 +211,8 @@ Generated by tools/regmap.py from sw/txclk_regs.h; do not edit by hand.
 | STATUS.state | 3 | TXCLK_STATE_TRIM | counts at the lo and hi presets, pump trim |
 | STATUS.state | 4 | TXCLK_STATE_ACQUIRE | loop closed, waiting for lock |
 | STATUS.state | 5 | TXCLK_STATE_LOCKED | in lock |
-| STATUS.state | 6 | TXCLK_STATE_HOLDOVER | reference lost; band, trim and vctrl held |
-| STATUS.state | 7 | TXCLK_STATE_ERROR | stopped; band_err set, cause recorded |
+| STATUS.state | 6 | TXCLK_STATE_HOLDOVER | band, trim and vctrl held without a reference |
+| STATUS.state | 7 | TXCLK_STATE_ERROR | stopped with band_err set and the cause recorded |
 | STATUS.cause | 0 | TXCLK_CAUSE_BAND | no band holds the target with its reserve, or no slope |
 | STATUS.cause | 1 | TXCLK_CAUSE_COUNT | 8 count windows discarded in a row (search or trim) |
 | STATUS.cause | 2 | TXCLK_CAUSE_ACQUIRE | no lock within ACQUIRE's 40 windows |
@@ -254,8 +255,8 @@ is a count of STATUS polls given by the caller, and every function returns 0 or 
 
 The table gives each row of the specification with its worst figure, the point where it
 stands, its margin to the nearer bound (positive when met, in the row's unit), the range over
-all its points with their number, and the kind of simulation. A stretch row gates nothing. A row marked open is on
-the project's list of open items below. The row settle runs the PFD, pump, filter and bias in
+all its points with their number, and the kind of simulation. A stretch row gates nothing. A
+row marked open is on the project's list of open items below. The row settle runs the PFD, pump, filter and bias in
 transistors with the ring and dividers behavioural, fitted at the corner to the extracted ring.
 The row jitter is an estimate from the extracted ring's impulse sensitivity and each device's
 noise, shaped by the fitted loop.
@@ -364,28 +365,28 @@ Generated by tools/datasheet.py from the specification's rows; do not edit by ha
 
 | row | measures | points |
 |---|---|---|
-| acquire | Whole transistor loop from the preset band and trim codes and the mid preset voltage, reference a quarter period off in phase: mean output frequency over the last 40 reference periods of a run long enough to settle | tt; ratio 8, 10, 12 |
-| range_low | Lowest frequency of the slowest band, control window low end | every corner; temp -40, 125 |
-| range_high | Highest frequency of the fastest band, control window high end | every corner; temp -40, 125 |
-| band_overlap | Least overlap of adjacent bands, as % of the band's centre frequency | every corner; temp -40, 125 |
-| band_order | Least drop in centre frequency from one band code to the next (binary search needs monotonic bands) | every corner; temp -40, 125 |
+| acquire | Whole transistor loop from the preset band and trim codes and the mid preset voltage, reference a quarter period off in phase: mean output frequency over the last 40 reference periods of a run long enough to settle | tt, at ratio 8, 10 and 12 |
+| range_low | Lowest frequency of the slowest band, control window low end | every corner, at temp -40 and 125 |
+| range_high | Highest frequency of the fastest band, control window high end | every corner, at temp -40 and 125 |
+| band_overlap | Least overlap of adjacent bands, as % of the band's centre frequency | every corner, at temp -40 and 125 |
+| band_order | Least drop in centre frequency from one band code to the next (binary search needs monotonic bands) | every corner, at temp -40 and 125 |
 | band_hold | Band chosen at one temperature extreme still reaches 320/400/480 MHz at the other, control voltage inside the window; margin as % of frequency | every corner |
 | bandwidth | Closed-loop -3 dB bandwidth after gain trim, one value for each of N = 8, 10 and 12 | every corner |
 | peaking | Closed-loop peaking after gain trim, one value for each of N = 8, 10 and 12 | every corner |
 | lock_time | Cold start to lock flag, band search and gain trim included (logic against the model), one value for each of N = 8, 10 and 12 | every corner |
 | relock_time | Reference returns after a loss to lock flag (logic against the model), one value for each of N = 8, 10 and 12 | every corner |
-| locked | Transistor loop started in lock: mean output frequency over the 10 reference periods before the phase step, against N x 40 MHz | every corner; ratio 8, 10, 12 |
-| correction | Transistor loop started in lock: part of a 250 ps step of the reference's phase still at the PFD ten reference periods after it; a correction of the wrong sign leaves over 100% | every corner; ratio 8, 10, 12 |
-| model_agreement | Largest difference of the fitted model's response to the 250 ps reference phase step from the transistors', over the 30 reference periods after it, % of the step | every corner; ratio 8, 10, 12 |
-| settle | Oscillator and dividers behavioural, fitted to their benches at the corner; PFD, pump, filter and bias in transistors: from the preset codes and the mid preset voltage, reference a quarter period off in phase, mean output frequency over the last 40 reference periods of a run long enough to settle | every corner; ratio 8, 10, 12 |
-| spur | Reference spur at the output, closed loop in transistors | every corner; ratio 8, 10, 12 |
-| spur_stretch | Reference spur, stretch | every corner; ratio 8, 10, 12 |
-| power | Supply power of the whole analog loop and output at 480 MHz, four loads driven | tt; ratio 12 |
+| locked | Transistor loop started in lock: mean output frequency over the 10 reference periods before the phase step, against N x 40 MHz | every corner, at ratio 8, 10 and 12 |
+| correction | Transistor loop started in lock: part of a 250 ps step of the reference's phase still at the PFD ten reference periods after it; a correction of the wrong sign leaves over 100% | every corner, at ratio 8, 10 and 12 |
+| model_agreement | Largest difference of the fitted model's response to the 250 ps reference phase step from the transistors', over the 30 reference periods after it, % of the step | every corner, at ratio 8, 10 and 12 |
+| settle | Oscillator and dividers behavioural, fitted to their benches at the corner; PFD, pump, filter and bias in transistors: from the preset codes and the mid preset voltage, reference a quarter period off in phase, mean output frequency over the last 40 reference periods of a run long enough to settle | every corner, at ratio 8, 10 and 12 |
+| spur | Reference spur at the output, closed loop in transistors | every corner, at ratio 8, 10 and 12 |
+| spur_stretch | Reference spur, stretch | every corner, at ratio 8, 10 and 12 |
+| power | Supply power of the whole analog loop and output at 480 MHz, four loads driven | tt, at ratio 12 |
 | jitter | Random jitter, 10 kHz to 20 MHz, one value for each of N = 8, 10 and 12 (estimate from the ISF and .noise, shaped by the fitted loop) | every corner |
 | jitter_stretch | Random jitter, stretch, one value for each of N = 8, 10 and 12 | every corner |
-| duty | Output duty cycle, untrimmed, each leg at vdd/2 and the differential crossing | every corner; ratio 8, 10, 12 |
-| duty_mismatch | Output duty cycle over the mismatch run, untrimmed, at 480 MHz where a fixed skew costs most | every corner; ratio 12; 30 mismatch samples |
-| mux_phase | Shortest high or low phase through the bypass mux, % of the faster clock's period | every corner; ratio 8, 10, 12 |
+| duty | Output duty cycle, untrimmed, each leg at vdd/2 and the differential crossing | every corner, at ratio 8, 10 and 12 |
+| duty_mismatch | Output duty cycle over the mismatch run, untrimmed, at 480 MHz where a fixed skew costs most | every corner, at ratio 12, 30 mismatch samples |
+| mux_phase | Shortest high or low phase through the bypass mux, % of the faster clock's period | every corner, at ratio 8, 10 and 12 |
 | bias_start | Constant-gm bias within 1% of its current after a 1 us supply ramp, and after en rises at steady supply | every corner |
 | dead_zone | PFD and pump: smallest phase error whose charge is under half the linear value | every corner |
 | pump_match | Up against down current, every trim code, over the control window | every corner |
@@ -402,7 +403,7 @@ Generated by tools/datasheet.py from the specification's rows; do not edit by ha
 | vtoi_settle | I2 within 0.5% of its settled value when the band search starts: 2.5 us after a cold start with fs high until then (second review of the plan, case 1) | every corner |
 | pfd_frequency | PFD and pump with fb 10% and 4% fast and slow and fb 15 ns late: least of the mean pump current, sign-corrected, over Icp times a three-state detector's duty (a phase-only detector gives a wrong sign or a collapse) | every corner |
 | pfd_gain_flat | Detector and pump gain (charge per ps over Icp) at phase errors up to 5 ps against 100 to 200 ps, difference in % of the latter | every corner |
-| sink_vds | Least Vds of the ring's I2 sinks while their latch nodes fall from 0.9 vdd to vdd/2, band 0, vctrl 0.80 V (I2 follows vtoi only while the sinks are saturated) | every corner; temp -40, 125 |
+| sink_vds | Least Vds of the ring's I2 sinks while their latch nodes fall from 0.9 vdd to vdd/2, band 0, vctrl 0.80 V (I2 follows vtoi only while the sinks are saturated) | every corner, at temp -40 and 125 |
 | vtoi_pair_vds | Least Vds of vtoi's control amplifier input pair across the control window (its regulation holds z at vctrl) | every corner |
 | vtoi_bandwidth | vctrl to I2 bandwidth well above the loop's filter pole (6.5 MHz), so vtoi adds no phase at the crossover | every corner |
 | vtoi_power | vtoi's supply power at the top of the control window (vctrl 0.80 V, where Ictl is largest), its ib diode included: the architecture's budget for vtoi (Budgets, power) | every corner |
@@ -410,7 +411,7 @@ Generated by tools/datasheet.py from the specification's rows; do not edit by ha
 | pfd_enable_hold | PFD with en low: highest up while both flops are held reset, reference and feedback running (architecture, pfd: en low holds both flops reset) | every corner |
 | pfd_enable_hold_dn | PFD with en low: highest dn while both flops are held reset, reference and feedback running | every corner |
 | ratio_change | Feedback periods that are neither the old nor the new ratio around a change of r1 r0, or missing (00, 10, 01, 11, 00 at 600 MHz in, every step a change of N): a ratio change never locks the counter up | every corner |
-| loop_gain | Loop gain fitted to the transistor loop's response to the 250 ps reference phase step, against the fitted model's: a 1.5x gain error passes a 20% step agreement (design review DR-16) | every corner; ratio 8, 10, 12 |
+| loop_gain | Loop gain fitted to the transistor loop's response to the 250 ps reference phase step, against the fitted model's: a 1.5x gain error passes a 20% step agreement (design review DR-16) | every corner, at ratio 8, 10 and 12 |
 <!-- rows: end -->
 
 ## Loop plan
@@ -420,10 +421,10 @@ Generated by tools/datasheet.py from the specification's rows; do not edit by ha
 | filter | R 20 kohm rppd, C1 31.8 pF, C2 1.27 pF cap_cmim, with the zero at 250 kHz and the pole near 6.5 MHz |
 | pump | Iu = vr / Ru with Ru 80 kohm (eight of the filter R's segments) and vr = 0.085 vdd, and Icp = Iu (4 + trim) with trim<3:0> |
 | oscillator | three regenerative C2MOS latch stages, I2 from a \|Vtp\| replica over rppd plus vctrl over rppd, 16 bands of cap_cmim |
-| gain trim | counts c_lo and c_hi at the presets, s = c_hi - c_lo and x = (160 - c_lo)/s; trim is the code whose (4 + trim) s (1 + A (0.5 - x)) lies nearest G, with A = 5/8 and G = 283 |
+| gain trim | From the counts c_lo and c_hi at the presets, with s = c_hi - c_lo and x = (160 - c_lo)/s, trim is the code whose (4 + trim) s (1 + A (0.5 - x)) lies nearest G, with A = 5/8 and G = 283. |
 | band reserve | 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176, the target 5% inside the window ends 0.35 and 0.80 V |
 | presets | lo, mid and hi at 0.333, 0.48 and 0.625 vdd, driving vctrl and the R-C1 node |
-| detector | the model takes the net charge per reference edge measured at the detector's zero-charge point and at 5, 10, 25, 100 and 250 ps either side; bandwidth, peaking and the noise transfer use the slope at the zero-charge point |
+| detector | The model takes the net charge per reference edge measured at the detector's zero-charge point and at 5, 10, 25, 100 and 250 ps either side. Bandwidth, peaking and the noise transfer use the slope at the zero-charge point. |
 
 ## Blocks
 
@@ -431,14 +432,14 @@ Generated by tools/datasheet.py from the specification's rows; do not edit by ha
 |---|---|
 | bias | beta-multiplier constant-gm core on rppd with start-up and enable clamps, three cascoded 10 uA sinks |
 | vtoi | I2 = Vrep/Rv + vctrl/Rc, the PMOS \|Vtp\| replica across Rv filtered at 40 kHz, with a fast-settle switch (fs) |
-| vco_core | three differential regenerative delay elements (two C2MOS inverters cross-coupled, input devices at the rails, I2 sinks and I1 sources switched by the inputs), a bank of 6.75 fF cmim units on every latch node; drawn |
-| pfd | reference buffer, three-state PFD of two hand-written flops, a NOR and a two-inverter reset delay; in LOCKED and HOLDOVER (dlim) the pump's dn is cut while the logic's dn stays set |
+| vco_core | three differential regenerative delay elements (two C2MOS inverters cross-coupled, input devices at the rails, I2 sinks and I1 sources switched by the inputs), a bank of 6.75 fF cmim units on every latch node, drawn |
+| pfd | reference buffer, three-state PFD of two hand-written flops, a NOR and a two-inverter reset delay, and the dn cut, which ends the pump's dn in LOCKED and HOLDOVER (dlim) while the logic's dn stays set |
 | cp | current steering with cascoded units, trim groups of 1, 2, 4 and 8 units switched at their gates, the idle node held at vctrl by a unity-gain amplifier |
 | lf | series R and C1, shunt C2, a preset ladder powered only while a preset is selected, an always-on vr string |
-| div2 | input buffer and a TSPC divide-by-2; an identical div2 on on is the equal dummy |
+| div2 | input buffer and a TSPC divide-by-2, with an identical div2 on on as the equal dummy |
 | div456 | static three-flop synchronous counter, /4 /5 /6 on r1 r0 = 00, 01, 10 (11 is /6), loaded at the start of a count, fb retimed by a fourth flop |
 | obuf | three stages of equal inverter pairs tied by half-strength cross-coupled pairs, so the edge follows the op/on crossing |
-| omux | glitch-free 2:1 clock mux, each side's enable retimed by two own falling-edge flops; pll_dead and ref_dead clear a side at once behind a delay that keeps a frozen high phase whole |
+| omux | glitch-free 2:1 clock mux, each side's enable retimed by two falling-edge flops of that side, with pll_dead and ref_dead clearing a side at once behind a delay that keeps a frozen high phase whole |
 | odrv | a four-inverter op path and a transmission-gate-matched on path tied by weak cross-coupled pairs |
 
 ## Layout and extraction
@@ -446,6 +447,10 @@ Generated by tools/datasheet.py from the specification's rows; do not edit by ha
 vco_core is drawn with the kit's device cells (layout/vco_core.py), passes the kit's DRC deck
 and LVS, and is extracted (capacitance only) into every bench that holds the ring. Its own
 sign-off in the whole run is below.
+
+![vco_core layout](plots/layout_vco_core.png)
+
+The plot is vco_core as drawn by the layout of 4ffdd0e.
 
 <!-- layout: begin -->
 Generated by tools/datasheet.py from vco_core's report.json of the whole run of da35b31 (verdict PASS); do not edit by hand.
@@ -461,7 +466,7 @@ Generated by tools/datasheet.py from vco_core's report.json of the whole run of 
 <!-- layout: end -->
 
 The drawn latch nodes carry about three times the wire capacitance that the schematic
-estimated, so the ring was retuned on the extracted netlist (bank 1.125 times, I2 1.41 times;
+estimated, so the ring was retuned on the extracted netlist (bank 1.125 times, I2 1.41 times,
 design notes, vco_core layout). The table gives each row's worst figure and margin with the
 schematic ring before the layout and with the extracted, retuned ring.
 
@@ -534,7 +539,7 @@ figure and recorded attempts. The rows among them stand in the results table wit
 | model_detector_trim_scale | The fit measures the detector's curve at trim 4 and scales it by the pump's DC currents, which gives slightly more charge than the transistors at high trim codes. |
 | loop_divider_start_state | The loop bench's figures move with the dividers' starting state, which the operating point sets. A start that fixes it is not built. |
 | crossing_vtoi_settle_ss_cold, crossing_sink_vds_i2_noise | The corner crossings run outside CI miss vtoi_settle at ss devices and -40 C, and sink_vds and i2_noise in all four crossings. |
-| ci_time | The whole sign-off run takes longer than the project's 75 minutes on 8 cores. |
+| ci_time | The whole sign-off run takes longer than the project's 75 minutes on 8 cores (109 minutes in the whole run of da35b31). |
 | dr12_reserve_gap_wording | The design review's band-reserve case cannot occur as worded, so the logic bench judges the gap between the bands' ranges instead. |
 | logic_band_step_n10 | One case of the logic bench at N = 10 is a listed miss, since its fit rests on the trim windows' phase. |
 | trim_constants_refit | The trim constants refitted on the present fits give G = 280, and the RTL keeps 283 to hold ff, N = 8 away from code 0. |
