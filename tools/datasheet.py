@@ -47,6 +47,14 @@ KIND = {
     "flow": "extracted layout (OpenROAD)",
     "settle": "schematic, behavioural ring",
 }
+# the model bench's figures that come from the RTL run against the fitted model (tb/lock_run.py)
+FIGURE_KIND = {
+    "model.lock_us": "model, RTL",
+    "model.relock_us": "model, RTL",
+    "model.holdover_pct": "model, RTL",
+    "model.missing_pulse_pct": "model, RTL",
+    "model.trim_headroom": "model, RTL",
+}
 EXTRACTED = "extracted layout"
 SCHEMATIC = "schematic"
 
@@ -108,6 +116,8 @@ def kinds(config=CONFIG):
 
 
 def kind_of(row, known):
+    if row["figure"] in FIGURE_KIND:
+        return FIGURE_KIND[row["figure"]]
     bench = row["figure"].split(".")[0]
     if bench in known:
         return known[bench]
