@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fill every generated block of the datasheet from a whole sign-off run and the sources.
+"""Fill the datasheet's generated blocks from a whole sign-off run and the sources.
 
     python3 tools/datasheet.py REPORT --label "whole run of <commit>"
     python3 tools/datasheet.py REPORT --label "..." --check    # exit 1 when a block differs
@@ -17,6 +17,9 @@ gives the jitter by corner. Blocks of doc/datasheet.md, each between `<!-- NAME:
 - corners: the locked corners of the specification.
 - rows: what each row measures, from the specification's rows.
 - registers: the register tables from the C header (tools/regmap.py).
+
+The margin table (`<!-- margins: ... -->`) compares the runs before and after vco_core was
+drawn; tools/margins.py makes it from those two runs, and this script leaves it alone.
 
 A row missing from the report, a figure that cannot be read, a failed row without a figure that
 is not on signoff/pending, a bench of unknown kind, a missing file or a missing block stops the

@@ -43,7 +43,8 @@ SystemVerilog in Icarus run against that model.
 
 The IP is two tops, which the chip joins pin for pin: the analog top txclk_analog (a SPICE
 subcircuit, pins in its `.subckt` order) and the logic top txclk_ctrl. Both tables are written
-by hand and checked against the two sources by the unit tests.
+by hand. The unit tests check the pin names against the subcircuit, and the port names,
+directions and widths against the RTL.
 
 | pin | direction | width | domain | meaning |
 |---|---|---|---|---|
