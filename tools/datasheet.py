@@ -3,6 +3,7 @@
 
     python3 tools/datasheet.py REPORT --label "whole run of <commit>"
     python3 tools/datasheet.py REPORT --label "..." --check    # exit 1 when a block differs
+    python3 tools/datasheet.py --only corners,rows,registers   # the blocks that need no run
 
 REPORT is the report.json of a `signoff run signoff/txclk.toml`; its spec/values.csv beside it
 gives the jitter by corner. Blocks of doc/datasheet.md, each between `<!-- NAME: begin -->` and
@@ -316,16 +317,31 @@ def row_text(rows=None):
     return "\n".join(lines) + "\n"
 
 
-def blocks(report_path, label):
-    """{block name: text} of every generated block."""
-    return {
-        "results": results(report_path, label),
-        "jitter": jitter(report_path, label),
-        "layout": layout(report_path, label),
-        "corners": corners(),
-        "rows": row_text(),
-        "registers": regmap.table(regmap.parse(regmap.HEADER.read_text())),
-    }
+RUN_BLOCKS = ("results", "jitter", "layout")
+SOURCE_BLOCKS = ("corners", "rows", "registers")
+
+
+def blocks(report_path, label, names=RUN_BLOCKS + SOURCE_BLOCKS):
+    """{block name: text} of the named blocks; the run's blocks need its report."""
+    made = {}
+    for name in names:
+        if name in RUN_BLOCKS and (report_path is None or label is None):
+            raise SheetError(f"block {name} needs a report and its --label")
+        if name == "results":
+            made[name] = results(report_path, label)
+        elif name == "jitter":
+            made[name] = jitter(report_path, label)
+        elif name == "layout":
+            made[name] = layout(report_path, label)
+        elif name == "corners":
+            made[name] = corners()
+        elif name == "rows":
+            made[name] = row_text()
+        elif name == "registers":
+            made[name] = regmap.table(regmap.parse(regmap.HEADER.read_text()))
+        else:
+            raise SheetError(f"no block named {name}")
+    return made
 
 
 def markers(name):
@@ -349,23 +365,27 @@ def fill(text, made):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("report", help="report.json of a whole `signoff run signoff/txclk.toml`")
-    parser.add_argument("--label", required=True,
-                        help="how the run is named, e.g. 'whole run of da35b31'")
+    parser.add_argument("report", nargs="?",
+                        help="report.json of a whole `signoff run signoff/txclk.toml`")
+    parser.add_argument("--label", help="how the run is named, e.g. 'whole run of da35b31'")
+    parser.add_argument("--only", default=",".join(RUN_BLOCKS + SOURCE_BLOCKS),
+                        help="the blocks to fill, comma-separated (corners,rows,registers need "
+                             "no run)")
     parser.add_argument("--datasheet", default=str(DATASHEET))
     parser.add_argument("--check", action="store_true",
                         help="exit 1 when a block differs from what the run gives")
     args = parser.parse_args(argv)
     try:
         text = Path(args.datasheet).read_text()
-        made = fill(text, blocks(args.report, args.label))
+        names = [name.strip() for name in args.only.split(",") if name.strip()]
+        made = fill(text, blocks(args.report, args.label, names))
     except (SheetError, regmap.MapError, OSError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1
     if args.check:
         if made != text:
-            print(f"datasheet.py: {args.datasheet} differs from the {args.label}; run "
-                  "tools/datasheet.py", file=sys.stderr)
+            print(f"datasheet.py: blocks of {args.datasheet} differ from what they are made "
+                  "from; run tools/datasheet.py", file=sys.stderr)
             return 1
         return 0
     Path(args.datasheet).write_text(made)
