@@ -1,15 +1,4 @@
 * bias: constant-gm (beta-multiplier) current reference with start-up and enable
-* lagoon-txclk, IHP SG13G2 sg13_lv. Ports as in the architecture, Blocks and ports.
-*
-*   I = 2 / (beta1 Rs^2) (1 - 1/sqrt(K))^2 in strong inversion, K = 4 here; the devices sit in
-*   moderate inversion, so Rs is set by simulation for I = 10 uA at tt (bias bench).
-*   Core: MN1 (diode, W/L) and MN2 (K W/L, source on Rs) under the PMOS mirror MP1/MP2.
-*   Sinks ib_cp, ib_vtoi, ib_out copy MN1 1:1 under NMOS cascodes: each pin sinks 10 uA (tt)
-*   from a consumer's diode-connected PMOS to vdd, and stays saturated down to about 0.3 V.
-*   Start-up: MS1 copies the core current into node x against the weak pull-down MS2; while
-*   the core is off x is low and MS3 pushes current into vn; once the core runs x sits near
-*   vdd and MS3 is off (no current in normal operation).
-*   en low: vp to vdd, vn and vcn to vss, x to vdd; every branch and sink carries no current.
 .subckt bias vdd vss en ib_cp ib_vtoi ib_out
 * --- enable inverter (minimum logic, carries no static current)
 XMie  enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; enb for the vn clamp

@@ -1,22 +1,4 @@
 * cp: current-steering charge pump with 4-bit current trim
-* lagoon-txclk, IHP SG13G2 sg13_lv. Ports as in the architecture, Blocks and ports.
-*
-*   Unit current Iu = vr / Ru (design review DR-2): amplifier A1 forces vr across
-*   Ru = 80 kohm, eight rppd segments equal to the loop filter's 10 kohm segments (same type and
-*   width), so Icp R is a resistor ratio: Icp = Iu (4 + 8 t3 + 4 t2 + 2 t1 + t0), nominally
-*   5.1 .. 24 uA. The unit is half the earlier 40 kohm one so that the gain trim's codes keep at
-*   least two codes from either end at every corner and N (design review R4-5, R4-10).
-*   Up: cascoded PMOS units (vpu / vpc); down: cascoded NMOS units (vbn / vnc) mirrored from a
-*   low-voltage cascode diode fed by four PMOS units. The cascodes hold each unit's Vds, so up
-*   matches down over vctrl 0.35 .. 0.80 V at every code (row pump_match, cp bench).
-*   The unit sources sit ~0.21 .. 0.22 V from their rails (tt; vpc, vnc from weak diodes), leaving
-*   room for the cascode and the switch at the window ends with a 1.14 V supply.
-*   Trim: a group is switched by its gates (source and cascode gates parked at vdd / vss when
-*   off), so no switch sits in the current path. Steering: the current always flows, into vctrl (up=1 / dn=1) or into the
-*   dummy node vdm, which A2 (unity-gain buffer, rail-to-rail input) holds at vctrl, so a switch
-*   that flips meets no charge sharing.
-*   No bias pin: every amplifier runs from copies of Iu; a ~1 uA leaker (A1 tail) and a
-*   ~1 uA leaker (vpc diode) start the Iu loop from zero.
 .subckt cp vdd vss up upb dn dnb vr t0 t1 t2 t3 vctrl
 
 * ---------------- Iu loop: A1 forces vr on na = Ru x Iu

@@ -1,14 +1,4 @@
 * lagoon-txclk div2: input buffer and true-single-phase divide-by-2
-* (architecture, Blocks and ports: div2). Ports: vdd vss ck q.
-*
-* ck : the ring's op (and, in the equal dummy of DR-10, on): rail-to-rail with 50-100 ps
-*      edges. Two inverters square it; the first is small so the ring leg sees est. 2 fF.
-* q  : toggles on every rising edge of ck (fvco / 2, about 50% duty) and drives div456's
-*      clock buffer.
-* The divider is the nine-transistor true-single-phase flip-flop with its inverted output
-* fed back to D. It is dynamic: it holds its state for microseconds, far longer than the
-* slowest band's period, and once the clock is back it needs no reset (any state divides).
-*
 .subckt div2 vdd vss ck q
 * ---- input buffer: the load the ring leg sees is this first gate only (0.4u + 0.8u)
 XMb1n k1 ck vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1  ; small: the ring leg sees est. 2 fF

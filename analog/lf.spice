@@ -1,16 +1,4 @@
 * lf: second-order passive loop filter, preset ladder and the pump's reference vr
-* lagoon-txclk, IHP SG13G2 sg13_lv. Ports as in the architecture, Blocks and ports.
-*
-*   Filter (design review DR-1): R = 20 kohm (rppd, two 10 kohm segments, w = 1 um, the same
-*   segment that makes the pump's Ru = 80 kohm, so Icp R is a resistor ratio, DR-2),
-*   C1 = 31.8 pF in series (zero 1/(2 pi R C1) = 250 kHz), C2 = 1.27 pF shunt on vctrl
-*   (pole ~6.5 MHz). Node vz is the R-C1 node.
-*   Presets lo / mid / hi = 0.333 / 0.48 / 0.625 of vdd from a ~1.6 kohm rppd ladder that is
-*   powered only while one of plo, pmid, phi is high; each tap drives vctrl AND vz through its
-*   own transmission gate, so C1 is charged from the tap (tau ~25 ns at tt: 1% in 0.12 us, cp
-*   bench) and not through R (tau = R C1 = 0.64 us). With no preset selected the ladder is
-*   cut at both ends (no current) and every gate is off.
-*   vr = 0.085 vdd from an always-on ~480 kohm rppd ladder (~2.5 uA), decoupled by 2 pF.
 .subckt lf vdd vss vctrl plo pmid phi vr
 * --- loop filter
 XR1a vctrl nr  vss rppd w=1u l=38.5u b=0      ; 10 kohm segment (the pump's Ru is eight of these)

@@ -1,25 +1,4 @@
 * obuf: differential (ring op/on) to single-ended CMOS, lagoon-txclk output path.
-* Ports (the architecture, Blocks and ports): vdd vss ip in ib o
-*
-* The ring's latch outputs ip/in are rail-to-rail but not mirror images within one edge: the
-* high node is first discharged by I2, the low node rises only once the latch regenerates, so
-* the two legs cross near 0.25 V and each leg alone has ~40% duty at mid-swing (duty bench,
-* tt, 480 MHz). Yet in(t) = ip(t + T/2) in a symmetric ring, so the crossings are exactly half
-* a period apart: the edge must come from both legs together, not from one leg's threshold.
-* Structure: three stages, each two equal inverters (one per leg) whose outputs are tied by a
-* cross-coupled inverter pair of half their strength. The pair forces the two outputs of a
-* stage to switch at one instant, set by both legs (the early falling leg and the late rising
-* one pull together); each stage cuts the remaining skew between its complementary outputs.
-* The block maps onto itself when ip and in are swapped, so the rising and the falling
-* decisions are mirror images and the output duty follows the crossings.
-* Sizing run: the ring's own tt 480 MHz waveform replayed into variants of this block. With
-* one-third pairs in two stages, ya and yb switched 116 ps apart and o had 52.5% duty; with
-* half-strength pairs in three stages o had 50.1% (tt) and 50.0% (sf).
-* Both legs see the same gate load (one 1u/2u n/p inverter each, ~3 fF).
-* Bias pin: ib is bias.ib_out's 10 uA sink (the contract's consumer form: a diode-connected
-* PMOS to vdd). The block is switched CMOS and needs no current; the diode terminates the sink
-* so the bias block sees its designed load.
-*
 .subckt obuf vdd vss ip in ib o
 * --- bias pin termination
 XMB ib ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1        ; diode for ib_out's 10 uA: Vsg ~0.55 V; long L for a well-defined drop

@@ -1,18 +1,4 @@
 * odrv: single-ended clock to the complementary output pair, lagoon-txclk output path.
-* Ports (the architecture, Blocks and ports): vdd vss i op on
-*
-* Load (the architecture, stimuli and loads): each leg drives four branches, each a 0.5 mm
-* wire as a pi (50 fF, 44 ohm, 50 fF) ending in a 15 fF clock pin: ~460 fF a leg.
-* Two matched paths from i:
-*   op: four inverters, 0.5/1 -> 1.5/3 -> 4.5/9 -> 16/32 (um, n/p), fanout ~3.5 a stage;
-*   on: a transmission gate in place of the first inverter (same device sizes, so about the
-*       same delay into the same 9 fF), then the same three inverters: one inversion less.
-* Weak cross-coupled inverter pairs tie the two paths at the second and third stage outputs,
-* so op and on switch at one instant and a residual skew of the TG against the inverter is
-* pulled in. Every stage has the same fanout, and each path has the same stages after the
-* first, so the rise/fall difference of one stage is undone by the next in both paths.
-* Wp/Wn = 2 puts each inverter's threshold near vdd/2 (PMOS ~210, NMOS ~400 uA/um at tt).
-*
 .subckt odrv vdd vss i op on
 * --- op path (non-inverting, 4 stages)
 XMPA1 a1 i vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; first stage: small load on omux (~3 fF)

@@ -1,33 +1,4 @@
 * omux: glitch-free 2:1 clock mux, loop clock (pll) or reference bypass (ref), lagoon-txclk.
-* Ports (the architecture, Blocks and ports): vdd vss pll ref bypass pll_dead ref_dead rstb o sel_pll
-*
-* bypass = 1 selects ref, 0 selects pll. Each side has its own request, cross-coupled with the
-* other side's enable so one side is off before the other turns on:
-*   d_p = not(bypass or en_r)        d_r = not(not bypass or en_p)
-* Each request passes two falling-edge flops clocked by the side's own (buffered) clock, the
-* second flop's output being the side's enable. An enable therefore changes only just after its
-* clock's falling edge, while that clock is low, and the gate NAND(clock, enable) cannot cut a
-* phase. o = NAND(NAND(pc, en_p), NAND(rc, en_r)), buffered.
-* Dead side (the design review, DR-8): pll_dead clears the pll side's two flops asynchronously,
-* ref_dead the ref side's, so the other side's request rises at once and the mux leaves a
-* stopped clock. The clear comes through an rppd/cap_cmim delay of ~2.5 ns (0.69 x 24 kohm x
-* 150 fF): when the flag comes with the clock's freeze (pll_dead is vco_en low), a clock frozen
-* just after its rising edge still gives a high phase of at least that delay, instead of a
-* runt; 40% of the loop clock's period is at most 1.25 ns (320 MHz). No clock edge is needed.
-* Reset: rstb low clears all four flops (through the same delay): o low, sel_pll 0. After rstb
-* rises the side chosen by bypass turns on after two falling edges of its own clock, so with
-* bypass = 1 the output follows ref from a whole ref phase, with nothing cut.
-* sel_pll = en_p (1 while the pll side's enable is active).
-*
-* ---------------------------------------------------------------------------------------
-* omux_dff: falling-edge master-slave flop, static, asynchronous clear (clr = 1, clrb = 0
-* clears; q = 0). Master transparent while ck is high, slave while ck is low. Each latch is a
-* transmission gate into its storage node, a clear gate, and a clocked-inverter keeper that is
-* on only in the latch's hold phase: the keeper is cut whenever the input gate is open, so
-* neither fights the other, and in hold the node is driven by a full CMOS gate (no floating
-* node, no ratioed keeper). ck and ckb are the side's two phases, made once a side (ckb one
-* inverter after ck). Master stores through NAND(a, clrb), slave drives q through NOR(s, clr),
-* so a clear forces both latches to the 0 state without fighting any gate.
 .subckt omux_dff vdd vss d ck ckb clr clrb q
 * master: TG in (on when ck high), mb = NAND(a, clrb), clocked keeper mb -> a (on when ck low)
 XMNT1 d ck a vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; input TG, minimum

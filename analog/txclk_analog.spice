@@ -1,17 +1,4 @@
 * lagoon-txclk: the analog top. Joins the leaf blocks of the architecture (Blocks and ports);
-* it holds no devices of its own and is never listed as a cell: benches .include it after
-* the cells.
-*
-* Ports as the architecture gives them, with two more at the end: fs, vtoi's fast-settle
-* input, driven by the sequencer during BIAS_WAIT (second design review, case 1), and dlim, the
-* pfd's dn cut, high in LOCKED and HOLDOVER (design review R4-7). dn is the pfd's ungated dn,
-* which the logic reads; the pump gets the cut one (dnp, dnpb).
-*
-* Wiring (architecture, Block diagram):
-*   ref_in -> pfd (ref buffer, refo) ; fb from div456 ; up/dn -> cp -> vctrl <- lf
-*   vctrl -> vtoi -> vn2/vp1 -> vco_core -> op/on -> obuf -> omux -> odrv -> clk_p/clk_n
-*   op -> div2 -> div456 -> fb ; on -> an identical div2 as the equal dummy (DR-10)
-*   bias: ib_vtoi -> vtoi, ib_out -> obuf ; ib_cp is a spare sink (cp makes Iu from vr)
 .subckt txclk_analog vdd vss ref_in clk_p clk_n refo fb up dn b0 b1 b2 b3 t0 t1 t2 t3 r0 r1
 + pfd_en plo pmid phi bypass pll_dead ref_dead sel_pll rstb bias_en vco_en vctrl fs dlim
 xbias  vdd vss bias_en ib_cp ib_vtoi ib_out bias
