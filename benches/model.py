@@ -63,8 +63,13 @@ N_FREE = 2                  # free runs that correct v0
 
 
 def vgrid():
-    """The control voltages of a whole curve: the window's ends and the three presets."""
-    return sorted({*lb.R_WINDOW, *(round(k * VDD, 4) for k in PRESETS.values())})
+    """The control voltages of a whole curve: the window's ends, the three presets and the
+    points half way between neighbouring presets. Without the half-way points the PCHIP slope
+    read K' 2.8% high at ss, N = 12's lock voltage, 30 mV below mid (design failures, loop
+    gain)."""
+    presets = sorted(PRESETS.values())
+    halves = [(a + b) / 2 for a, b in zip(presets, presets[1:])]
+    return sorted({*lb.R_WINDOW, *(round(k * VDD, 4) for k in presets + halves)})
 
 
 # ---- the bands the sequencer can reach
@@ -190,7 +195,10 @@ def ring_curves(pick, tag, more=None):
     corners' spread; their frequencies guess the others'); the other bands at mid as
     pick(f_mid) and more(f_mid, curves) read them (MidTable); the bands pick returns at every
     point of vgrid(), then the bands more adds: {band: (vctrl list, f list)}, a band not read
-    with no points."""
+    with no points. A whole curve measures its mid point again with its other points: the end
+    bands' first mid point runs at a finer step (fast=1.5 of a coarse guess), which reads the
+    ring up to 0.2% faster than the curve's 50 steps a cycle and bends the curve's slope on
+    either side of mid."""
     volts = vgrid()
     vmid = round(PRESETS["mid"] * VDD, 4)
     ends = ring_table([(0, vmid), (15, vmid)], lambda b, v: 700e6 / (1 + MID_SHAPE * b),
@@ -204,8 +212,7 @@ def ring_curves(pick, tag, more=None):
     full = {}
     bands = sorted(set(pick(f_mid)))
     for rnd in range(2):
-        full.update(ring_table([(b, v) for b in bands for v in volts if v != vmid], shape,
-                               f"{tag}f{rnd}"))
+        full.update(ring_table([(b, v) for b in bands for v in volts], shape, f"{tag}f{rnd}"))
         curves = {}
         for b in range(16):
             points = {**f_mid.found, **full}
@@ -688,7 +695,9 @@ def start_voltage(band, trim, ratio, v0, fit):
     level: N_FREE free runs, each followed by voltage_step. f is op's mean frequency over two
     feedback periods (2 N cycles, which averages the dividers' load pattern) from its first
     rising edge after 25 ns: the ring starts at 0.5 ns and runs about 400 ppm slow over its
-    first 20 cycles (the loop's design notes, Start in lock)."""
+    first 20 cycles (the loop's design notes, Start in lock). The last free run also writes
+    out the PFD's ckf, whose second rising edge bounds the align run (align_stop). Returns v0,
+    the free runs' points and the align run's stop time."""
     target = ratio * FREF
     first = math.ceil(25e-9 * target)
     last = first + 2 * ratio
@@ -700,11 +709,32 @@ def start_voltage(band, trim, ratio, v0, fit):
                            save=[f"meas tran ta when v(xt.op)={VDD / 2} rise={first}",
                                  f"meas tran tb when v(xt.op)={VDD / 2} rise={last}",
                                  f"let ffree = {2 * ratio} / (tb - ta)",
-                                 "echo \"ffree = $&ffree\""])
+                                 "echo \"ffree = $&ffree\"",
+                                 *(["set wr_singlescale", "set wr_vecnames",
+                                    "option numdgt=12",
+                                    f"wrdata {RUN}/free_ckf.txt v(xt.xpfd.ckf)"]
+                                   if k == N_FREE - 1 else [])])
         (ffree,) = lb.values(lb.ngspice(f"free{k}", free), ["ffree"])
         points.append((v0, ffree))
         v0 = voltage_step(points, target, fit.kvco(band, v0))
-    return v0, points
+    return v0, points, align_stop(RUN / "free_ckf.txt")
+
+
+def align_stop(path):
+    """Stop time of the align run from the last free run's ckf (wrdata at `path`): its second
+    rising edge, one reference period more and 1 ns, rounded up to 0.1 ns, at most
+    lb.ALIGN_STOP. The align run is that free run's deck at the corrected v0, which moves the
+    edge by under 0.01 ns, save for the dividers' starting state, which the operating point
+    sets from numerical noise and which moved it by two ring cycles at tt, N = 8 and 12 (design
+    failures, Benches: the sign-off run's time); no starting state moves fb by more than one
+    reference period. The waveform up to its stop time does not depend on it."""
+    cols = loopmeas.read_wrdata(path)
+    edges = loopmeas.rising_edges(cols["_scale"], loopmeas.column(cols, "v(xt.xpfd.ckf)"),
+                                  VDD / 2, 0.1 * VDD)
+    if edges.size < 2:
+        return lb.ALIGN_STOP
+    stop = math.ceil((edges[1] + 1 / FREF + 1e-9) / 0.1e-9) * 0.1e-9
+    return min(stop, lb.ALIGN_STOP)
 
 
 def fit_for(ratio, tag, detector=True):
@@ -749,9 +779,9 @@ def bench_loop():
 
     # start in lock: the band bank's open plates at their running level, v0 corrected by
     # free runs of the whole deck (PFD held off), the reference placed by the align run
-    v0, free_points = start_voltage(band, trim, ratio, v0, fit)
+    v0, free_points, align_t = start_voltage(band, trim, ratio, v0, fit)
     tfb, tckf, d_ref = lb.align(band, trim, ratio, v0, "align", reltol=RELTOL,
-                                running_bank=True, steps=STEPS)
+                                running_bank=True, steps=STEPS, t_stop=align_t)
     # ckr placed to rise with ckf; the PFD enabled 5 ns before that edge
     td = tckf - d_ref
     while td > 26e-9:

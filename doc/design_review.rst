@@ -8,13 +8,13 @@ and low where it costs only time or clarity. A test named here runs in ``make te
 entry says otherwise; an item whose test is not built yet stands on ``signoff/pending``. Figures
 are schematic (transistor schematics with their ``cw_*`` wire estimates) and name their run.
 
-State after the whole sign-off run of 8ff70e4 (``bash .ci/run`` in a fresh clone with an empty
-HOME, 8 cores), the first with the changes for R4-1 to R4-14: the run ended on two bench
-errors, both mended after it: the loop bench at tt, N = 10 (its free run's operating point;
-rerun alone on 0ae6671, every row met) and the jitter bench at every corner (the pfd stage
-decks held the dn cut armed; ffcb5ba). Every other point meets its row but pfd_gain_flat,
-sink_vds and i2_noise, which stand on ``signoff/pending`` with their figures, as do the flow's
-rows, jitter (no value in that run) and CI's time (804 run-minutes of rows).
+State after the whole sign-off run of da35b31 (``bash .ci/run`` in a fresh clone with an empty
+HOME, 8 cores; SIGNOFF OPEN, no bench error): every row is met but pfd_gain_flat, sink_vds and
+i2_noise, which stand on ``signoff/pending`` with their figures, as do the flow's rows, the
+planted fault pfd_no_reset_delay and CI's time (109 minutes, 726 run-minutes of rows). Row
+loop_gain, which failed the CI run of 276ed83, reads -7.71 to +1.99% (C-1); jitter is met at
+every corner and N, 8.44 to 10.52 ps. The RTL's count window was mended after the run
+(175d3cb, C-4).
 
 The review of the plan
 ----------------------
@@ -574,3 +574,53 @@ commit given, one bench at one point, unless the entry names the whole run.
        3.43e-8 (vtoi bench on d6998fb); the ring's own current is the next lever, after the
        specification stands
      - row i2_noise (vtoi bench, every corner), on signoff/pending with its attempts
+
+Found in the CI run of 276ed83
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - C-1
+     - row loop_gain -10.38% at ss, N = 12 (-9.99% at ss, N = 8): the fit's K' at the lock
+       voltage read 4.3% high, from the mid point measured at a finer step than the curve's
+       other points and from five-point interpolation 168 mV wide
+     - high
+     - whole curves at seven points, the mid point measured with its curve (276654c); the
+       detector scaled from trim 4 still gives 2 to 3% more charge than the transistors at
+       trim 8 (on ``signoff/pending``)
+     - row loop_gain (bench loop, every corner and N): -5.91% at ss, N = 12, -6.09% at ss,
+       N = 8, -6.16% at tt, N = 10, -7.71, -6.32 and -7.36% at sf, fs and ff, N = 8 (each
+       ``signoff sim`` on 276654c); unit test test_vgrid_holds_the_presets_and_window
+   * - C-2
+     - the logic case band_step_after_first_count at N = 10 passes alone and fails in the
+       whole module: its fit puts band 1's hi count at 183.55, and 184 holds the reserve where
+       183 does not, so the result rests on the trim windows' phase
+     - low
+     - the case stays as a listed miss; a second case picks a fit whose step holds on every
+       whole count of each window
+     - cocotb case band_step_on_every_count_n10 (logic bench)
+   * - C-3
+     - the loop bench's figures move with the dividers' starting state alone, which the
+       operating point sets from numerical noise in their dynamic flip-flops (a .ic 61 uV
+       higher on vctrl flipped div456's state): at tt, N = 8 locked 0.146 or 18.036 ppm,
+       correction 6.09 or 4.50%, spur -63.37 or -59.65 dBc, loop_gain -4.10 or -4.71%
+     - medium
+     - none yet: each figure stands as the bench prints it, and the spread is written down;
+       a start that fixes the dividers' state is not built (``signoff/pending``)
+     - bench loop at tt, N = 8 with the dividers held at the free run's state (design
+       failures, Benches, the sign-off run's time, attempt 5)
+   * - C-4
+     - the C bring-up case c_bringup_count_error (reference gaps in every search window)
+       locked: a count window compared the gap toggle at its end with its start, so two gaps
+       in one window toggled back and the window, its count stretched by the missing edges,
+       was used
+     - high
+     - the window keeps every change of the gap and stop toggles through its run
+     - cocotb case c_bringup_count_error (logic bench), no longer a listed miss

@@ -468,6 +468,43 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   run-minutes, and every one of their steps and lengths sets a printed figure. Still open:
   one fit a corner shared by that corner's runs, which the sign-off configuration does not
   allow.
+  Fifth attempt (on 276ed83; runs side by side with a clean copy, two to five runs on the
+  machine; decks of the whole run of 8ff70e4 rerun alone where said):
+  1. The align run merged into the second free run (same deck but for the .ic's v0; fb's and
+     ckf's times scaled from the free run's frequency to the target): dropped. The scaled
+     times came within 0.5 ps of the align run's at 11 of 13 points (2.3 ps at fs, N = 8), but
+     at tt, N = 8 and 12 fb's edges stood two ring cycles (6.25 and 4.17 ns) from the align
+     run's: the dividers are dynamic flip-flops, and the operating point sets their floating
+     nodes from numerical noise (a .ic 61 uV higher on vctrl flipped div456's state). Holding
+     the dividers at the free run's operating point (.ic of their 93 nodes) put the scaled
+     times within 0.2 ps of an align run so held, but moved the locked run's figures at tt,
+     N = 8: locked 0.146 to 18.036 ppm, correction 6.09 to 4.50%, model_agreement 4.89 to
+     5.56%, spur -63.37 to -59.65 dBc, loop_gain -4.10 to -4.71% (power 2.379 mW equal). So
+     the loop bench's figures carry a spread of that size from the dividers' starting state
+     alone, which the operating point picks; not recorded before, and not mended here.
+  2. Taken (81f1451): the align run stops at the last free run's second ckf edge plus one
+     reference period and 1 ns (at most 90 ns), since no divider state moves fb by more than
+     one reference period; a run too short for its edges runs once more to 90 ns. The edges
+     are the same to the last printed digit at tt and sf, N = 8 and ff, N = 12 (decks of
+     8ff70e4), and at tt, N = 8 the whole bench printed the same 63 values, the same locked
+     deck and the same waveform file as a clean copy beside it. Paired runs of the align deck
+     (two on the machine with other helpers' runs): tt, N = 8 46 s against 64 s, sf, N = 8 79 s
+     against 103 s (2211 and 2204 time points against 3035 and 3010).
+     Stop times 61 to 75 ns over the 14 points: about 25% of the align runs' 24.3
+     run-minutes, about 6 run-minutes a whole run.
+  3. Only the read vectors saved (`save`) in the PFD charge deck, the ring decks and the
+     jitter bench's kick deck: the same results to the last digit, but no time measurably
+     saved in the bench (PFD deck 72 s against 72 s side by side, ring decks 5 to 17 s equal;
+     kick deck at tt 351 s against 355 s); not taken. noopiter with gminfactor=100 in the PFD
+     charge deck: no faster (69 and 73 s against 73 and 67 s) and dt0 moved from -11.5739 to
+     -11.5727 ps; not taken. Of a PFD charge deck's 70 s, the operating points take about
+     1 s; the rest is its 15 transients of about 1800 points each, most set by the 5 ps step
+     tried in attempt 2.
+  Runs start in the locked rows' order (the whole run of 8ff70e4: acquire and vco at 0 s,
+  loop from 613 s, settle from 3802 s, jitter from 4768 s, logic last at 5969 s); a bench's
+  `minutes` is its time-out, not its place. Estimate for the next whole run: about 6
+  run-minutes less than the 804 of 8ff70e4; the 75 minutes and 450 run-minutes stay out of
+  reach on this design of the benches.
 - **Three planted faults did not apply in the CI run after the inline reasons were added
   (div456_ratio_decode, i2_from_cgm, pfd_no_reset_delay: "1 out of 1 hunk FAILED").** Cause:
   each patch carries the netlist's lines as context, and the commit that put a reason beside
@@ -803,12 +840,63 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   2.064; ff trim 1 to 2, headroom 1 to 2, bw_mhz 1.724 to 1.934; peaking at most 1.555 dB. ff at
   N = 8 keeps one code of headroom, the least the row allows; sf and fs not run.
 
+- **Row loop_gain missed at ss, N = 12: -10.38% (the whole run of 8ff70e4, band 0, trim 8;
+  the other 13 points measured -9.99 to +1.53%, mostly negative).** The transistors' step
+  response showed no slow part in the ring: bias, vtoi and the extracted vco_core alone at ss,
+  band 0, with vctrl stepped 0.5175 to 0.5275 V in 20 ps, run at 92% of the frequency change
+  over the two cycles 2.6 to 6.8 ns after the step and at 99.5% from 7 ns on, and hold it
+  within 0.4% for 1 us; started at fixed vctrl, the ring reads the same frequency 10, 40 to 100 and 100 to 200 ns after its start to
+  within 10 ppm (scratch decks on the run's cells.spice). A first-order lag of 2 ns in the
+  sampled loop moves the fitted gain by 0.2%. Cause: the fit's slope K' at the lock voltage
+  (0.5175 V, 30 mV below mid) read 4.3% high: the curve's mid point came from the end bands'
+  first table, run at a finer step (1.5 times a 700 MHz guess, about 108 steps a cycle at
+  ss), which reads the ring 0.2% faster than the curve's other points at 50 a cycle (486.597
+  against 485.638 MHz), and PCHIP through five points 168 mV apart reads the slope 2.8% high
+  there even on consistent points (236.0 against 229.6 MHz/V from eleven points). With a
+  static K' 4% high, the ring in the locked run seemed to follow vctrl less than the fit
+  after the step, and the excess fell back as vctrl returned, which over blocks of 12 cycles
+  looked like a slow part. Fix: the model bench measures whole curves at seven points (the
+  window's ends, the presets and half way between neighbouring presets) and measures the mid
+  point again with the curve. The old run's step against the model on its fit with band 0
+  remeasured (scratch): five consistent points 0.9225, seven 0.9445, eleven 0.9458.
+  `signoff sim signoff/txclk.toml loop --corner ss --at ratio=12` on 276654c: loop_gain_err_pct
+  -5.91 (met), step_error_pct 3.75 (6.45 before), step_left_pct 5.76, locked 59.107 ppm,
+  spur -78.37 dBc, power 2.500 mW, fc_mhz 1.2469 (1.3038), bw_mhz 1.9160 (2.0186); the free
+  runs read 1941.7 then -12.5 ppm (the 50-step curve lies 0.19% below the loop's 100-step
+  ring; the free runs correct v0 as before). The same command at ratio=8 (band 4, trim 6,
+  whose mid point was already measured at the curve's step): loop_gain_err_pct -6.09 (-9.99
+  before), step_error_pct 5.00 (7.24), step_left_pct 3.68, locked 13.568 ppm (17.182), spur
+  -61.60 dBc, free runs 1650.0 and 3.1 ppm (2678.1 and 71.9). At sf, ratio=8 (band 7, trim
+  2): loop_gain_err_pct -7.71 (-8.97), step_error_pct 7.98 (8.61), step_left_pct 7.45, locked
+  4.326 ppm (6.378), spur -59.69 dBc. At tt, ratio=10 (band 5, trim 3), which gave no value
+  in 8ff70e4 (below): loop_gain_err_pct -6.16, step_error_pct 4.56, step_left_pct 5.78,
+  locked 14.821 ppm, spur -57.29 dBc. At fs, ratio=8 (band 9, trim 4): loop_gain_err_pct
+  -6.32 (-8.11), step_error_pct 5.06 (5.98), step_left_pct 1.36, locked 1.880 ppm (2.074),
+  spur -71.47 dBc. At ff, ratio=8 (band 15, trim 1): loop_gain_err_pct -7.36 (-7.93),
+  step_error_pct 5.48 (5.52), step_left_pct 13.48 (12.42), locked 13.352 ppm (13.698), spur
+  -54.60 dBc (-54.43). Still open, not changed here: the detector at trim 8 gives 2 to 3%
+  less charge than the trim-4 curve scaled by the pump's DC currents (one pfd_charge deck
+  rerun with t3 = 1, t2 = 0), about half of the -5.9% left at ss, N = 12.
+- The loop bench's second free run at tt, N = 10 that found no operating point in the whole run
+  of 8ff70e4 (.ic v(vctrl) = 0.510420 V) is the KLU failure recorded under Benches; since
+  0ae6671 such a deck runs once more with the sparse solver. The run on 276654c started that free
+  run at 0.510386 V and converged with KLU.
+
 ## logic
 
 Runs of `tb/logic.py`, first on development fits (scaled copies of one made-up tuning curve,
 kept out of the repository), then on the model's fits in tests/cases/fits; each note names the
 case.
 
+- **A count window with two reference gaps was counted (listed miss c_bringup_count_error: power-up
+  locked and returned 0 where the case expects the count error; logic bench on 7733fed).** Cause:
+  txclk_window compared the gap and stop toggles at the window's end with their values at its
+  start, so an even number of gaps in one window (the case's gaps every 500 ns against 1.2 us
+  search windows) toggled back and left the window good, with its count stretched by the
+  missing reference edges. Fix: the window keeps every change of either toggle through its run.
+  The case passes and is no longer a listed miss; the logic bench's 67 cases pass
+  (tb/logic.py on the fix); yosys synthesises the RTL (read_slang, synth, a stub for the
+  kit's delay cell).
 - **The trim's preset for the second pair of counts.** The first draft picked lo or hi from one
   expression of the trim step and the near end, which gave lo for the last count when the near
   end was hi. Found on reading, before a run. Fix: a case on the trim step.
