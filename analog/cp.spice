@@ -1,11 +1,10 @@
 * cp: current-steering charge pump with 4-bit current trim
 .subckt cp vdd vss up upb dn dnb vr t0 t1 t2 t3 vctrl
 
-* ---------------- Iu loop: A1 forces vr on na = Ru x Iu
-* A1: PMOS input pair (vr ~0.1 V is near vss), NMOS mirror load; out o1 rises when vr > na
+* Iu loop: A1 holds na = Ru x Iu at vr
 XA1t  s1 vpu vdd vdd sg13_lv_pmos w=4u l=2u ng=2      ; tail, 2 Iu
-XA1k  s1 vss vdd vdd sg13_lv_pmos w=0.15u l=5u ng=1   ; leaker ~1 uA: A1 works before Iu exists, o1 reaches Mx in ~0.3 us
-XA1p1 d1 vr  s1 vdd sg13_lv_pmos w=4u l=1u ng=2       ; bulk to vdd: higher |Vt| lifts s1, room for o1
+XA1k  s1 vss vdd vdd sg13_lv_pmos w=0.15u l=5u ng=1   ; leaker ~1 uA: A1 runs before Iu exists
+XA1p1 d1 vr  s1 vdd sg13_lv_pmos w=4u l=1u ng=2       ; PMOS pair: vr ~0.1 V; bulk to vdd lifts s1
 XA1p2 o1 na  s1 vdd sg13_lv_pmos w=4u l=1u ng=2       ; input pair half on na, = XA1p1
 XA1n1 d1 d1  vss vss sg13_lv_nmos w=1u l=1u ng=1      ; mirror load
 XA1n2 o1 d1  vss vss sg13_lv_nmos w=1u l=1u ng=1      ; mirror output to o1, = XA1n1
@@ -14,7 +13,7 @@ XMX   vpu o1 vss vss sg13_lv_nmos w=2u l=1u ng=1       ; drives the PMOS referen
 XMPU  vpu vpu vdd vdd sg13_lv_pmos w=2u l=2u ng=1      ; diode; its own accuracy is inside the loop
 * reference unit: cascoded like every pump unit, so the units copy Iu at the same Vds
 XMUs  pu  vpu vdd vdd sg13_lv_pmos w=2u l=2u ng=1      ; unit: 2u/2u, Iu ~1.28 uA, weak inversion
-XMUc  na  vpc pu  vdd sg13_lv_pmos w=4u l=0.5u ng=2    ; unit cascode, wide: low Vsg leaves room at vctrl = 0.8 V
+XMUc  na  vpc pu  vdd sg13_lv_pmos w=4u l=0.5u ng=2    ; unit cascode, wide: room at vctrl = 0.8 V
 XRu1  na  nu1 vss rppd w=1u l=38.5u b=0                ; Ru = 8 x 10 kohm (the filter's segment)
 XRu2  nu1 nu2 vss rppd w=1u l=38.5u b=0                ; Ru segment 2 of 8, = XRu1
 XRu3  nu2 nu3 vss rppd w=1u l=38.5u b=0                ; Ru segment 3 of 8, = XRu1
@@ -24,21 +23,20 @@ XRu6  nu5 nu6 vss rppd w=1u l=38.5u b=0                ; Ru segment 6 of 8, = XR
 XRu7  nu6 nu7 vss rppd w=1u l=38.5u b=0                ; Ru segment 7 of 8, = XRu1
 XRu8  nu7 vss vss rppd w=1u l=38.5u b=0                ; Ru segment 8 of 8, = XRu1
 
-* ---------------- NMOS reference: four PMOS units into a low-voltage cascode diode
+* NMOS reference: four PMOS units into a low-voltage cascode diode
 XMRs  pr  vpu vdd vdd sg13_lv_pmos w=8u l=2u ng=4      ; 4 units
 XMRc  vbn vpc pr  vdd sg13_lv_pmos w=16u l=0.5u ng=8   ; cascode of the 4 units, 4 x XMUc
 XMNdc vbn vnc nd  vss sg13_lv_nmos w=8u l=1u ng=4      ; cascode of the diode (4 units)
-XMNd  nd  vbn vss vss sg13_lv_nmos w=4u l=2u ng=4      ; NMOS unit 1u/2u x 4: Vgs ~0.4 V leaves the diode's cascode room at 125 C, gate from the top: LV cascode diode
+XMNd  nd  vbn vss vss sg13_lv_nmos w=4u l=2u ng=4      ; 4 units of 1u/2u: Vgs ~0.4 V, cascode room at 125 C
 
-* ---------------- cascode gate voltages: diodes one notch weaker than the units
-* vpc = vdd - Vsg(cascode) - ~0.22 V ; vnc = Vgs(cascode) + ~0.21 V (tt, op)
+* cascode gates: diodes one notch weaker than the units
 XMPcb vpc vpc vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1    ; weak diode; sets the unit sources' Vsd ~0.22 V
 XMPcs vpc vbn vss vss sg13_lv_nmos w=1u l=2u ng=1      ; one NMOS unit feeds it
-XMPck vpc vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1  ; leaker ~1 uA: vpc exists before vbn (start-up)
+XMPck vpc vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1  ; leaker ~1 uA: vpc before vbn at start-up
 XMNcb vnc vnc vss vss sg13_lv_nmos w=0.3u l=2u ng=1    ; weak diode; sets the unit sinks' Vds ~0.21 V
 XMNcs vnc vpu vdd vdd sg13_lv_pmos w=2u l=2u ng=1      ; one PMOS unit feeds it
 
-* ---------------- trim decode
+* trim decode
 XTi0p t0b t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; t0b inverter pull-up, minimum logic (PMOS wider)
 XTi0n t0b t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; t0b inverter pull-down, minimum logic
 XTi1p t1b t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; t1b inverter pull-up, minimum logic (PMOS wider)
@@ -47,9 +45,7 @@ XTi2p t2b t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; t2b inverter pull-up, m
 XTi2n t2b t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; t2b inverter pull-down, minimum logic
 XTi3p t3b t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; t3b inverter pull-up, minimum logic (PMOS wider)
 XTi3n t3b t3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; t3b inverter pull-down, minimum logic
-* group gates: bit high passes vpc / vnc (cascodes) and vpu / vbn (sources); bit low parks them
-* at vdd / vss, so an off group is two off devices in series (its leakage at 125 C stays far
-* below the 0.3 uA that one off cascode leaked at fs)
+* group gates: a bit low parks both gates of its group, two off devices in series
 XG0a vpc0 t0  vpc vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; bit high: passes vpc to vpc0 (NMOS half), minimum L
 XG0b vpc0 t0b vpc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; bit high: passes vpc (PMOS half), same W as XG0a
 XG0c vpc0 t0  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; bit low: parks vpc0 at vdd; narrow, it holds a gate
@@ -100,7 +96,7 @@ XG3j vbn3 t3  vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; bit high: passes vbn t
 XG3k vbn3 t3b vbn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; bit high: passes vbn (PMOS half), same W as XG3j
 XG3l vbn3 t3b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; bit low: parks vbn3 at vss; narrow, it holds a gate
 
-* ---------------- up units (into su): base 4, t0 1, t1 2, t2 4, t3 8
+* up units into su: base 4, t0 1, t1 2, t2 4, t3 8
 XUbs ub  vpu  vdd vdd sg13_lv_pmos w=8u l=2u ng=4      ; base: 4 units, 4 x XMUs (2u/2u)
 XUbc su  vpc  ub  vdd sg13_lv_pmos w=16u l=0.5u ng=8   ; base cascode, 4 x XMUc (4u/0.5u)
 XU0s u0  vpu0 vdd vdd sg13_lv_pmos w=2u l=2u ng=1      ; t0: 1 unit, = XMUs
@@ -111,7 +107,7 @@ XU2s u2  vpu2 vdd vdd sg13_lv_pmos w=8u l=2u ng=4      ; t2: 4 units, 4 x XMUs
 XU2c su  vpc2 u2  vdd sg13_lv_pmos w=16u l=0.5u ng=8   ; t2 cascode, 4 x XMUc
 XU3s u3  vpu3 vdd vdd sg13_lv_pmos w=16u l=2u ng=8     ; t3: 8 units, 8 x XMUs
 XU3c su  vpc3 u3  vdd sg13_lv_pmos w=32u l=0.5u ng=16  ; t3 cascode, 8 x XMUc
-* ---------------- down units (from sd): base 4, t0 1, t1 2, t2 4, t3 8
+* down units from sd: base 4, t0 1, t1 2, t2 4, t3 8
 XDbs db  vbn  vss vss sg13_lv_nmos w=4u l=2u ng=4      ; base: 4 NMOS units (1u/2u each), = XMNd
 XDbc sd  vnc  db  vss sg13_lv_nmos w=8u l=1u ng=4      ; base cascode, 4 x 2u/1u, = XMNdc
 XD0s d0  vbn0 vss vss sg13_lv_nmos w=1u l=2u ng=1      ; t0: 1 NMOS unit (1u/2u)
@@ -123,13 +119,13 @@ XD2c sd  vnc2 d2  vss sg13_lv_nmos w=8u l=1u ng=4      ; t2 cascode, 4 x 2u/1u
 XD3s d3  vbn3 vss vss sg13_lv_nmos w=8u l=2u ng=8      ; t3: 8 NMOS units
 XD3c sd  vnc3 d3  vss sg13_lv_nmos w=16u l=1u ng=8     ; t3 cascode, 8 x 2u/1u
 
-* ---------------- steering: the current always flows, into vctrl or into vdm
+* steering into vctrl or vdm
 XSU1 vctrl upb su vdd sg13_lv_pmos w=8u l=0.13u ng=4    ; up=1: su -> vctrl
 XSU2 vdm   up  su vdd sg13_lv_pmos w=8u l=0.13u ng=4    ; up=0: su -> dummy
 XSD1 vctrl dn  sd vss sg13_lv_nmos w=2u l=0.13u ng=1    ; dn=1: vctrl -> sd
 XSD2 vdm   dnb sd vss sg13_lv_nmos w=2u l=0.13u ng=1    ; dn=0: dummy -> sd
 
-* ---------------- A2: unity-gain buffer vdm = vctrl; NMOS and PMOS pairs summed at vdm
+* A2: unity-gain buffer, vdm follows vctrl
 XA2tp s2p vpu vdd vdd sg13_lv_pmos w=16u l=2u ng=8     ; 8 Iu tail (~20 uA)
 XA2p1 e1  vctrl s2p vdd sg13_lv_pmos w=8u l=0.5u ng=4  ; PMOS pair: works up to ~0.5 V
 XA2p2 vdm vdm   s2p vdd sg13_lv_pmos w=8u l=0.5u ng=4  ; PMOS pair half, gate on vdm (unity gain), = XA2p1
@@ -142,7 +138,7 @@ XA2m3 f1  f1  vdd vdd sg13_lv_pmos w=4u l=1u ng=2      ; its PMOS mirror
 XA2m4 vdm f1  vdd vdd sg13_lv_pmos w=4u l=1u ng=2      ; mirror output to vdm, = XA2m3
 XCdm  vdm vss cap_cmim w=18.3u l=18.3u                 ; 0.5 pF: holds vdm through a short pulse, A2's load pole
 
-* ---------------- wire estimates: su/sd to the switches (~50 um), vctrl pin (~100 um)
+* wire estimates
 cw_su su vss 10f                                       ; ~50 um of wire, su to the up switches
 cw_sd sd vss 10f                                       ; ~50 um of wire, sd to the down switches
 cw_vctrl vctrl vss 20f                                 ; ~100 um of wire to the vctrl pin

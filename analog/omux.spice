@@ -1,4 +1,4 @@
-* omux: glitch-free 2:1 clock mux, loop clock (pll) or reference bypass (ref), lagoon-txclk.
+* lagoon-txclk omux: glitch-free 2:1 clock mux, loop clock (pll) or reference bypass (ref)
 .subckt omux_dff vdd vss d ck ckb clr clrb q
 * master: TG in (on when ck high), mb = NAND(a, clrb), clocked keeper mb -> a (on when ck low)
 XMNT1 d ck a vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; input TG, minimum
@@ -58,9 +58,9 @@ Xs2 vdd vss c cb omux_inv wn=1u                          ; cb = 0 while clearing
 .ends omux_cdel
 *
 .subckt omux vdd vss pll ref bypass pll_dead ref_dead rstb o sel_pll
-* --- clock input buffers: square the edges before flops and gate see them (the same
-* squared clock clocks the flops and enters the gate, so an enable that moves after the
-* flop's falling edge always meets a low clock)
+* clock input buffers
+* Clock the flops and the gate from one squared clock: an enable that moves after the flop's
+* falling edge then always meets a low clock.
 Xpb1 vdd vss pll p1 omux_inv wn=0.5u                     ; pll input: ~3 fF load on obuf
 Xpb2 vdd vss p1 pc omux_inv wn=1.5u                      ; fanout 3: drives 2 flop clocks and the gate
 Xrb1 vdd vss ref r1 omux_inv wn=0.5u                     ; ref input: same as the pll side
@@ -73,29 +73,29 @@ cw_pc pc vss 4f                                          ; 20 um planned wire to
 cw_rc rc vss 4f                                          ; equal to cw_pc
 cw_pcb pcb vss 3f                                        ; 15 um planned wire to the two flops
 cw_rcb rcb vss 3f                                        ; equal to cw_pcb
-* --- control inputs
+* control inputs
 Xbi vdd vss bypass bypb omux_inv wn=0.5u                 ; minimum: bypb drives one NOR2 input, static
 Xri vdd vss rstb rstn omux_inv wn=0.5u                   ; rstn = 1 in reset
 Xkp vdd vss pll_dead rstn kpb omux_nor2 wn=0.5u          ; kpb = 0: clear the pll side
 Xkr vdd vss ref_dead rstn krb omux_nor2 wn=0.5u          ; krb = 0: clear the ref side
 Xdp vdd vss kpb clp clpb omux_cdel
 Xdr vdd vss krb clr clrb omux_cdel
-* --- requests, cross-coupled with the other side's enable
+* requests, cross-coupled with the other side's enable
 Xqp vdd vss bypass en_r d_p omux_nor2 wn=0.5u            ; d_p = not(bypass or en_r)
 Xqr vdd vss bypb en_p d_r omux_nor2 wn=0.5u              ; d_r = not(bypb or en_p)
-* --- two flops a side on the side's own falling edge (the second is the enable)
+* two flops a side, on the side's own falling edge
 Xf1p vdd vss d_p pc pcb clp clpb q1p omux_dff
 Xf2p vdd vss q1p pc pcb clp clpb en_p omux_dff
 Xf1r vdd vss d_r rc rcb clr clrb q1r omux_dff
 Xf2r vdd vss q1r rc rcb clr clrb en_r omux_dff
-* --- gate and combine: pll to o is six inversions, every stage of fanout ~3
+* gate and combine, fanout ~3 a stage
 Xgp vdd vss pc en_p gp omux_nand2 wn=1u                  ; wn 1u: fanout ~3 stage, gates pc with en_p
 Xgr vdd vss rc en_r gr omux_nand2 wn=1u                  ; equal to Xgp: ref path matches pll path
 Xgo vdd vss gp gr og omux_nand2 wn=1u                    ; wn 1u: fanout ~3 stage, combines gp and gr
 Xob1 vdd vss og o1 omux_inv wn=1u                        ; wn 1u: drives Xob2 (wn 2u)
 Xob2 vdd vss o1 o omux_inv wn=2u                         ; drives odrv's input (~12 fF) and wire
 cw_o o vss 6f                                            ; 30 um planned wire to odrv
-* --- status
+* status
 Xsb1 vdd vss en_p sb omux_inv wn=0.5u                    ; minimum: status path, static
 Xsb2 vdd vss sb sel_pll omux_inv wn=0.5u                 ; minimum: sel_pll is a static status output
 .ends omux

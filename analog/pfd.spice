@@ -78,8 +78,8 @@ XM2p a ck x vdd sg13_lv_pmos w=1.0u l=0.13u ng=1  ; equal to XM0p: series stack,
 XM1n a rst vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1  ; 1 um: pulls a low inside the reset loop (rst -> a -> n)
 XM0n a enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; 0.3u: enb's pull-down is static, outside the reset loop
 * stage 2: set on ck rising, cleared only by reset
-* n has no clocked pull-up: a flop that precharged n on ck's fall would end up with its own
-* clock and lose frequency detection.
+* Give n no clocked pull-up: a flop that precharged n on ck's fall would follow its own clock
+* and lose frequency detection.
 XM2n n a y vss sg13_lv_nmos w=2.0u l=0.13u ng=1  ; 2 um: the set is in the reset loop
 XM3n y ck vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1  ; equal to XM2n: series pair of the set path
 XM4p n a vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1  ; 2 um = XM2n: reset is in the loop
@@ -97,7 +97,7 @@ XMtp t cut n vdd sg13_lv_pmos w={1.5u*k} l=0.13u ng=1  ; 0.75 of XMip, as XMtn
 XMtc t cutb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; holds t high while cut: minimum, one drain on t
 XMin i n vss vss sg13_lv_nmos w={1.0u*k} l=0.13u ng=1  ; first inverter of ob's path (1.0u at k = 1)
 XMip i n is vdd sg13_lv_pmos w={2.0u*k} l=0.13u ng=1  ; 2x XMin for equal rise and fall
-XMis is cut vdd vdd sg13_lv_pmos w={12.0u*k} l=0.13u ng=1  ; series switch, off while cut: 6x XMip (at 2x the gain near lock rose 1.5 points more)
+XMis is cut vdd vdd sg13_lv_pmos w={12.0u*k} l=0.13u ng=1  ; series switch, off while cut: 6x XMip
 XMic i cut vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; holds i low while cut: minimum, one drain on i
 XMon o t vss vss sg13_lv_nmos w={2.0u*k} l=0.13u ng=1  ; drives the pump's switch gate (est. 20 fF at k = 1)
 XMop o t vdd vdd sg13_lv_pmos w={4.0u*k} l=0.13u ng=1  ; 2x XMon for equal rise and fall

@@ -4,7 +4,7 @@
 XCDN vn2 vss cap_cmim w=26u l=26u                       ; 1 pF
 XCDP vp1 vdd cap_cmim w=18u l=18u                       ; 0.5 pF, to vdd (the I1 sources' source rail)
 * en buffer
-XMEI1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; small: enb drives hold pull-downs and I1 headers, static in use
+XMEI1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; small: enb is static in use
 XMEI2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; 2x XMEI1: threshold near vdd/2
 XMEI3 ena enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; drives 6 footers and 3 hold pull-ups
 XMEI4 ena enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; 2x XMEI3: threshold near vdd/2
@@ -12,8 +12,8 @@ XMEI4 ena enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; 2x XMEI3: threshold ne
 X1 vdd vss on op p1 n1 vn2 vp1 ena enb vco_core_dly
 X2 vdd vss p1 n1 p2 n2 vn2 vp1 ena enb vco_core_dly
 X3 vdd vss p2 n2 op on vn2 vp1 ena enb vco_core_dly
-* stage 1's hold state disagrees with its inputs, so its latch is bistable against the
-* in-cell holds: these stronger holds make the en-low state unique.
+* Hold stage 1 harder than the in-cell holds: its hold state disagrees with its inputs, and
+* its latch would be bistable with en low.
 XHU1 p1 ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; beats the 0.35u NMOS stack holding p1 low
 XDD1 p1 vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; dummy (off): balances XHD1 on n1
 XHD1 n1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; beats the 3u PMOS stack holding n1 high
@@ -29,9 +29,9 @@ XB3N on vss b0 b1 b2 b3 vco_core_bank3
 
 .subckt vco_core_dly vdd vss inp inn outp outn vn2 vp1 en enb
 * inverter A (outp)
-XPIA pa inn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1     ; rail-side input device; in triode while its stack regenerates
-XPDA outp outn pa vdd sg13_lv_pmos w=3u l=0.13u ng=1   ; latch device; turns on once outn < vdd-|Vtp|; sets the regeneration (3u: faster than 2u or 5u, self-load)
-XNDA outp outn na vss sg13_lv_nmos w=0.35u l=0.13u ng=1 ; latch device; only completes a fall that I2 has begun, so kept small (less load)
+XPIA pa inn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1     ; rail-side input, in triode while regenerating
+XPDA outp outn pa vdd sg13_lv_pmos w=3u l=0.13u ng=1   ; latch device, sets the regeneration; 3u fastest
+XNDA outp outn na vss sg13_lv_nmos w=0.35u l=0.13u ng=1 ; small: only completes I2's fall
 XNIA na inn vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1   ; rail-side input device
 * inverter B (outn), mirror image of A
 XPIB pb inp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1      ; mirror of XPIA
@@ -39,22 +39,22 @@ XPDB outn outp pb vdd sg13_lv_pmos w=3u l=0.13u ng=1    ; mirror of XPDA
 XNDB outn outp nb vss sg13_lv_nmos w=0.35u l=0.13u ng=1  ; mirror of XNDA
 XNIB nb inp vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1    ; mirror of XNIA
 * I2 switches and sinks
-XS2 outn inp s2d vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; 2.5u: wider loads the node more than it frees the sink; its source follows inp, so it sets the sink's drain
+XS2 outn inp s2d vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; 2.5u: wider loads the node more than it frees the sink
 XS4 outp inn s4d vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; equal to XS2: the same I2 switch on outp
-XI2N s2d vn2 s2f vss sg13_lv_nmos w=16u l=0.5u ng=1    ; I2 sink, 3.76:1 copy of vtoi's 4.25u/0.5u vn2 diode; in triode early in each fall at the top of the window (drain under the switch)
+XI2N s2d vn2 s2f vss sg13_lv_nmos w=16u l=0.5u ng=1    ; I2 sink, 0.75:1 copy of vtoi's 21.25u/0.5u vn2 diode
 XI2P s4d vn2 s4f vss sg13_lv_nmos w=16u l=0.5u ng=1    ; equal to XI2N
-XF2N s2f en vss vss sg13_lv_nmos w=8u l=0.13u ng=1     ; footer: en low cuts I2; 8u at full gate drive, about 16 mV under the sink
+XF2N s2f en vss vss sg13_lv_nmos w=8u l=0.13u ng=1     ; footer: en low cuts I2; 8u, ~16 mV drop
 XF2P s4f en vss vss sg13_lv_nmos w=8u l=0.13u ng=1     ; equal to XF2N
 * I1 feedthrough sources
 XH1P h1p enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; header: en low cuts I1
-XI1P s1s vp1 h1p vdd sg13_lv_pmos w=4u l=0.5u ng=1     ; I1 source, 2:1 copy of vtoi's 2u/0.5u vp1 diode: I1 ~ I2/8 by sizing, which cancels the feedthrough dip and pre-charges the low node
+XI1P s1s vp1 h1p vdd sg13_lv_pmos w=4u l=0.5u ng=1     ; I1 source, 0.4:1 copy of vtoi's 10u/0.5u vp1 diode: I1 ~ I2/8
 XS1 outp inn s1s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; small switch: I1 is at most ~50 uA
 XH1N h1n enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; equal to XH1P
 XI1N s3s vp1 h1n vdd sg13_lv_pmos w=4u l=0.5u ng=1     ; equal to XI1P
 XS3 outn inp s3s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; equal to XS1
 * en-low hold, with matching dummies
 XHUP outp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; small: holds outp at vdd unopposed; light load
-XHDN outn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; small: holds outn at vss, as XHUP; light node load
+XHDN outn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; small: holds outn at vss, as XHUP
 XDUP outn vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; dummy (off), matches XHUP on outn
 XDDN outp vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; dummy (off), matches XHDN on outp
 .ends vco_core_dly

@@ -1,14 +1,4 @@
-"""vco_core layout, from the kit's SG13_dev PCells and wires drawn here.
-
-The six half stages (the devices on one latch node) stand side by side: the latch NMOS row
-(N1) and PMOS row (P1) face each other across a band of the six latch-node tracks, the I2
-sinks and footers (N2) lie below N1, the I1 sources and headers (P2) above P1, the bank
-switches (N3) at the bottom; each half's band bank stacks down from the band over its NMOS
-rows, its top plates on the node's Metal4. A ptap1 ring closes round the NMOS rows, an ntap1 ring round the PMOS rows; the en
-buffer is at the left, the vp1 and vn2 decoupling caps outside the rings.
-
-Run as `$PYTHON_EXE layout/vco_core.py`; writes build/gds/vco_core.gds.
-"""
+"""vco_core layout from the kit's SG13_dev PCells: `$PYTHON_EXE layout/vco_core.py`."""
 import os
 import sys
 
@@ -36,7 +26,7 @@ def box(layer, x0, y0, x1, y1):
     top.shapes(L[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
-# ---- devices
+# devices
 
 _cells = {}
 
@@ -75,7 +65,7 @@ def mos(kind, w, l, ng, x, y, mirror):
     return Dev(kind, x, y, mirror, model="sg13_lv_" + kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
 
 
-# ---- wires and vias
+# wires and vias
 
 W2 = 0.20  # Metal2..4 wire width
 P = 0.52   # track pitch: a 0.40 stack pad beside a track keeps 0.22
@@ -144,7 +134,7 @@ def label(net, layer, x, y):
     top.shapes(L[layer + "txt"]).insert(db.DText(net, db.DTrans(x, y)))
 
 
-# ---- floorplan (um): rows from bottom to top
+# floorplan (um): rows from bottom to top
 
 COL = 0.81 + 0.45          # latch-row column pitch
 GAP = 0.60                 # between the halves of a stage, and between stages
@@ -213,7 +203,7 @@ def run(key, x):
     slot_runs.setdefault(key, []).append(x)
 
 
-# ---- one half of a stage: columns c0..c4 in N1 and P1, current sources in N2 and P2
+# one half of a stage: columns c0..c4 in N1 and P1, current sources in N2 and P2
 
 def half(k, side, sgn):
     ax = STAGE_AXES[k]
@@ -405,7 +395,7 @@ for pnet, nnet in zip(OUTP, OUTN):
             x0 -= more
         hwire(f"m{BAND_M[net]}", BAND_Y[net], x0, x1)
 
-# ---- en buffer, left of stage 1: e1 (en -> enb), e2 (enb -> ena)
+# en buffer, left of stage 1: e1 (en -> enb), e2 (enb -> ena)
 XS1 = STAGE_AXES[0] - HALF          # left edge of stage 1
 xe2 = XS1 - GAP - 0.81
 xe1 = xe2 - COL
@@ -446,7 +436,7 @@ for y in (YENA, SLOT_P[4]):
 run(("g", "ena"), x_ena)
 run(("p", 4), x_ena)
 
-# ---- guard rings: ptap1 around the NMOS rows, ntap1 in the NWell around the PMOS rows
+# guard rings: ptap1 around the NMOS rows, ntap1 in the NWell around the PMOS rows
 XL = xe1 - 1.2 - 0.78           # ring's outer left edge
 XR = STAGE_AXES[-1] + HALF + 1.2 + 0.78
 YPT = NT1 + 0.9                 # band strips, p+ then n+: gate wires cross them in Metal1
@@ -474,7 +464,7 @@ for x in band_taps:
 box("psd", XL + 1.31, PB1 - 0.3, XR - 1.31, PT2 + 0.3)
 box("nwell", XL - 0.3, YNW, XR + 0.3, YNT + 1.3)
 
-# ---- runs along the rows: supplies to the ring's side edges, gate and bias tracks
+# runs along the rows: supplies to the ring's side edges, gate and bias tracks
 for y, edge in ((SLOT_N[2], 0.39), (SLOT_N2[2], 0.39), (SLOT_P[2], 0.5), (SLOT_P2[2], 0.5)):
     hwire("m2", y, XL + edge, XR - edge)  # the strips' Via1s are on it already
     via1(XL + edge, y)
@@ -489,7 +479,7 @@ hwire("m2", YENB2, min(slot_runs[("g", "enb")]), max(slot_runs[("g", "enb")]))
 for bit in range(4):
     hwire("m2", YB[bit], XPORT_L, max(slot_runs[("b", bit)]))
 
-# ---- bias decoupling: XCDN (vn2 to vss) right of the ring, XCDP (vp1 to vdd) left of it
+# bias decoupling: XCDN (vn2 to vss) right of the ring, XCDP (vp1 to vdd) left of it
 def decap(w, x0, y0, yfeed, xfeed, xsup, ysup):
     """cmim at (x0, y0); its top plate fed from the Metal2 track at (xfeed, yfeed), its
     bottom plate tied to the ring's Metal1 at (xsup, ysup)"""
@@ -511,7 +501,7 @@ decap(26, XCN, YPB + 0.6, YG2, XR + 0.9, XR - 0.39, YPB + 2.0)
 XCP = XL - 2.2 - 18
 decap(18, XCP, YNT + 1.0 - 18 - 0.6, YGP2, XL - 0.9, XL + 0.5, YNT + 0.5)
 
-# ---- ports, labelled on metal
+# ports, labelled on metal
 label("vss", "m1", XL + 0.39, YPB + 0.39)
 label("vdd", "m1", XL + 0.5, YNT + 0.5)
 label("vn2", "m2", XR + 0.4, YG2)

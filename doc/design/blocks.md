@@ -6,11 +6,11 @@ ports); the figures named are the design values of each block, measured by its b
 
 ## bias: constant-gm current reference
 
-I = 2 / (beta1 Rs^2) (1 - 1/sqrt(K))^2 in strong inversion, K = 4 here; the devices sit in moderate inversion, so Rs is set by simulation for I = 10 uA at tt (bias bench). Core: MN1 (diode, W/L) and MN2 (K W/L, source on Rs) under the PMOS mirror MP1/MP2. Sinks ib_cp, ib_vtoi, ib_out copy MN1 1:1 under NMOS cascodes: each pin sinks 10 uA (tt) from a consumer's diode-connected PMOS to vdd, and stays saturated down to about 0.3 V. Start-up: MS1 copies the core current into node x against the weak pull-down MS2; while the core is off x is low and MS3 pushes current into vn; once the core runs x sits near vdd and MS3 is off (no current in normal operation). en low: vp to vdd, vn and vcn to vss, x to vdd; every branch and sink carries no current.
+I = 2 / (beta1 Rs^2) (1 - 1/sqrt(K))^2 in strong inversion, K = 4 here; the devices sit in moderate inversion, so Rs is set by simulation for I = 10 uA at tt (bias bench). Core: MN1 (diode, W/L) and MN2 (K W/L, source on Rs) under the PMOS mirror MP1/MP2. Sinks ib_cp, ib_vtoi, ib_out copy MN1 1:1 under NMOS cascodes: each pin sinks 10 uA (tt) from a consumer's diode-connected PMOS to vdd, and stays saturated down to about 0.3 V: the cascoded mains sit at Vds ~0.24 V, so a sink holds its current within about 1.5% from a pin voltage of 0.3 V up to vdd at tt (a bare 8u/4u copy moved 18%, design failures). Start-up: MS1 copies the core current into node x against the weak pull-down MS2; while the core is off x is low and MS3 pushes current into vn; once the core runs x sits near vdd and MS3 is off (no current in normal operation). en low: vp to vdd, vn and vcn to vss, x to vdd; every branch and sink carries no current.
 
 ## cp: charge pump
 
-Unit current Iu = vr / Ru (design review DR-2): amplifier A1 forces vr across Ru = 80 kohm, eight rppd segments equal to the loop filter's 10 kohm segments (same type and width), so Icp R is a resistor ratio: Icp = Iu (4 + 8 t3 + 4 t2 + 2 t1 + t0), nominally 5.1 .. 24 uA. The unit is half the earlier 40 kohm one so that the gain trim's codes keep at least two codes from either end at every corner and N (design review R4-5, R4-10). Up: cascoded PMOS units (vpu / vpc); down: cascoded NMOS units (vbn / vnc) mirrored from a low-voltage cascode diode fed by four PMOS units. The cascodes hold each unit's Vds, so up matches down over vctrl 0.35 .. 0.80 V at every code (row pump_match, cp bench). The unit sources sit ~0.21 .. 0.22 V from their rails (tt; vpc, vnc from weak diodes), leaving room for the cascode and the switch at the window ends with a 1.14 V supply. Trim: a group is switched by its gates (source and cascode gates parked at vdd / vss when off), so no switch sits in the current path. Steering: the current always flows, into vctrl (up=1 / dn=1) or into the dummy node vdm, which A2 (unity-gain buffer, rail-to-rail input) holds at vctrl, so a switch that flips meets no charge sharing. No bias pin: every amplifier runs from copies of Iu; a ~1 uA leaker (A1 tail) and a ~1 uA leaker (vpc diode) start the Iu loop from zero.
+Unit current Iu = vr / Ru (design review DR-2): amplifier A1 (a PMOS pair, since vr ~0.1 V is near vss, with an NMOS mirror load) forces vr across Ru = 80 kohm, eight rppd segments equal to the loop filter's 10 kohm segments (same type and width), so Icp R is a resistor ratio: Icp = Iu (4 + 8 t3 + 4 t2 + 2 t1 + t0), nominally 5.1 .. 24 uA. The unit is half the earlier 40 kohm one so that the gain trim's codes keep at least two codes from either end at every corner and N (design review R4-5, R4-10). Up: cascoded PMOS units (vpu / vpc); down: cascoded NMOS units (vbn / vnc) mirrored from a low-voltage cascode diode fed by four PMOS units. The cascodes hold each unit's Vds, so up matches down over vctrl 0.35 .. 0.80 V at every code (row pump_match, cp bench). The unit sources sit ~0.21 .. 0.22 V from their rails (tt; vpc, vnc from weak diodes), leaving room for the cascode and the switch at the window ends with a 1.14 V supply. Trim: a group is switched by its gates (source and cascode gates parked at vdd / vss when off), so no switch sits in the current path. Steering: the current always flows, into vctrl (up=1 / dn=1) or into the dummy node vdm, which A2 (unity-gain buffer, rail-to-rail input) holds at vctrl, so a switch that flips meets no charge sharing. No bias pin: every amplifier runs from copies of Iu; a ~1 uA leaker (A1 tail) and a ~1 uA leaker (vpc diode) start the Iu loop from zero.
 
 ## div2: input buffer and divide-by-2
 
@@ -21,7 +21,7 @@ The divider is the nine-transistor true-single-phase flip-flop with its inverted
 
 ## lf: loop filter, presets and vr
 
-Filter (design review DR-1): R = 20 kohm (rppd, two 10 kohm segments, w = 1 um, the same segment that makes the pump's Ru = 80 kohm, so Icp R is a resistor ratio, DR-2), C1 = 31.8 pF in series (zero 1/(2 pi R C1) = 250 kHz), C2 = 1.27 pF shunt on vctrl (pole ~6.5 MHz). Node vz is the R-C1 node. Presets lo / mid / hi = 0.333 / 0.48 / 0.625 of vdd from a ~1.6 kohm rppd ladder that is powered only while one of plo, pmid, phi is high; each tap drives vctrl AND vz through its own transmission gate, so C1 is charged from the tap (tau ~25 ns at tt: 1% in 0.12 us, cp bench) and not through R (tau = R C1 = 0.64 us). With no preset selected the ladder is cut at both ends (no current) and every gate is off. vr = 0.085 vdd from an always-on ~480 kohm rppd ladder (~2.5 uA), decoupled by 2 pF.
+Filter (design review DR-1): R = 20 kohm (rppd, two 10 kohm segments, w = 1 um, the same segment that makes the pump's Ru = 80 kohm, so Icp R is a resistor ratio, DR-2), C1 = 31.8 pF in series (zero 1/(2 pi R C1) = 250 kHz), C2 = 1.27 pF shunt on vctrl (pole ~6.5 MHz). Node vz is the R-C1 node. Presets lo / mid / hi = 0.333 / 0.48 / 0.625 of vdd from a ~1.6 kohm rppd ladder that is powered only while one of plo, pmid, phi is high; each tap drives vctrl AND vz through its own transmission gate, so C1 is charged from the tap (the vz gates are twice as wide, NMOS and PMOS halves for the 0.38 to 0.79 V range; tau ~25 ns at tt: 1% in 0.12 us, cp bench) and not through R (tau = R C1 = 0.64 us). With no preset selected the ladder is cut at both ends (no current) and every gate is off. vr = 0.085 vdd from an always-on ~480 kohm rppd ladder (~2.5 uA), decoupled by 2 pF.
 
 ## obuf: ring to single-ended clock
 
