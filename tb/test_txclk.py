@@ -813,7 +813,9 @@ async def ref_step_late(dut, step_ns, ratio):
     for te, name, level in events:
         if name != "up":
             continue
-        t_ps = te * 1e12
+        # Round to whole ps, as the reference rises are: a float time can put the up pulse of
+        # fb's return a fraction of a ps before that rise.
+        t_ps = round(te * 1e12)
         if level:
             up_at = t_ps
         elif up_at is not None:

@@ -1062,6 +1062,18 @@ case.
   longer made the sequencer step a band, and test_run_fails_when_the_sequencer_errs (scale 0.97,
   power 0.5) no longer made it err. Fix: the warps set again on the remade fits (1.02 and 0.6;
   0.97 and 0.3), found by running tb/lock_run.py on a few warps; the checks are unchanged.
+- **ref_step_late at N = 8, step 12 ns, failed on the fits remade with seven-point curves
+  (logic bench at tt on f992e43: 67 tests, 1 failure, "1 up pulses of the wrong sign", 597 ps;
+  alone, the same case passed at N = 8 and failed at N = 10 with 639 ps).** Cause: the case's
+  check, not the loop. In the run alone at N = 10 the pulse began at the very reference rise
+  where fb came back (phase error +317 ps: the reset pulse plus that error, of the right sign); the case
+  compared the pulse's start in float picoseconds with the reference rises rounded to whole
+  picoseconds, and the float fell a fraction of a picosecond before the rise it belongs to.
+  The new curves moved the loop's phase and with it which edge rounds which way. Fix: the
+  pulse times are rounded to whole picoseconds as the rises are; the check is otherwise
+  unchanged (a wrong-sign pulse starts a whole reference period or more before fb's return).
+  The nine ref_step_late cases then pass alone and the logic bench's 67 cases pass (logic
+  bench at tt, f992e43 with the fix).
 
 ## acquisition
 

@@ -18,7 +18,7 @@ the model computes comes from that file.
 | `benches/model.py` | benches `model` and `loop` |
 | `benches/stepmeas.py` | the benches' measurements: divider delay, settling delay and time constants, step left, agreement, fitted loop gain |
 | `tools/plot_step.py` | the step plot from the loop bench's `step.txt` (doc/plots/step_tt_n12.png: the run at tt, N = 12, reltol 1e-3 of the loop design notes) |
-| `tests/cases/fits/{tt,ss,ff}.json` | the logic bench's and the unit tests' input: fits written by the model bench on 8954e86 with their bands replaced by those of the model bench of da30954, which measured every band across the window (generator named inside); the logic bench reads every band at the presets, which the shorter bench's fits do not hold (13 of its 48 tests failed on them, `signoff sim signoff/txclk.toml logic --corner tt`) |
+| `tests/cases/fits/{tt,ss,ff}.json` | the logic bench's and the unit tests' input: the model bench's fits with every band measured across the window at seven points (`make fits` on f992e43; generator named inside, with the hashes of the analog sources); the logic bench reads every band at the presets, which the model bench's own shorter fits do not hold |
 
 ## Equations
 
@@ -165,7 +165,7 @@ loop.vctrl, loop.freq(), loop.state()
 | code | values | effect |
 |---|---|---|
 | band | 0..15 | the ring's curve |
-| trim | 0..7 | Icp up and down as measured for that code |
+| trim | 0..15 | Icp up and down as measured for that code |
 | ratio | 8, 10, 12 | the divider |
 | preset | 'lo', 'mid', 'hi', None | drives vctrl and vz to the preset (the fit's preset_tau_s) |
 | pfd_en | bool | low holds the PFD reset: no pump current |
@@ -199,6 +199,11 @@ unit put ff at code 1 and tt at 2, 1/2 of it ff at 2 and tt at 2 to 3, so Ru bec
 segments. A G of 290 to 298 would keep ff N = 8 at code 2 at a worst error of 10.6%; the
 finder's choice was kept. Row trim_headroom (model bench) holds the RTL's code at least one
 code from either end at every corner and N.
+
+On the fits remade with seven-point curves (`make fits` on f992e43) the finder again gives
+A = 5/8 and G = 283, worst crossover error 6.3% (`python3 -m model.trim_rule` on the three
+fits), so the RTL's constants stand; the model bench of those fits gives trim_headroom 3 to 4
+codes at tt, 6 to 7 at ss and 1 to 2 at ff.
 
 ## Results
 
