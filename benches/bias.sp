@@ -1,18 +1,7 @@
 bias start-up: sinks within 1% after a 1 us supply ramp, and after en rises at steady supply
-* Figure bias.start_us (row bias_start): the worse of
-*  (a) supply ramped 0 -> vdd over 0..1 us with en tied to the supply: time from the end of the
-*      ramp (1 us) until every sink current stays within 1% of its final value;
-*  (b) supply steady at vdd, en rises at 1 us (50 ps edge): time from en's rise until every
-*      sink current stays within 1% of its final value.
-* Final value: mean over 5.5..6 us. A sink whose final current is under half its 10 uA design
-* has not started; the case then reports the whole 5 us window (it never settled to its current).
-* Each sink drives a diode-connected PMOS to its supply, as the consumers do.
-* Also printed: sink_min_ua (smallest final sink current), power_mw (the block's own supply
-* power at steady supply, sink currents excluded), off_na (case b before en rises, 0.8 .. 0.99 us,
-* en low: the largest sink current, nA), off_supply_na (the same, the block's own supply current).
 .include ../analog/bias.spice
-* gear, not trap: trap leaves an undamped point-to-point ringing in the sink currents after
-* the 50 ps en edge (seen at sf: 4% alternating error at 6 us), which is no settling of the block
+* Integrate with gear, not trap: trap leaves an undamped point-to-point ringing in the sink
+* currents after the 50 ps en edge, which is no settling of the block.
 .option method=gear
 
 * (a) supply ramp

@@ -1,23 +1,4 @@
 charge pump: up against down current over the control window, every trim code
-* Figure cp.mismatch_pct (row pump_match): the largest |Iup - Idn| / ((Iup + Idn) / 2) over the
-* sixteen trim codes and vctrl = 0.35 .. 0.80 V in 25 mV steps (DC). Iup: up = 1, dn = 0, the
-* current the pump sources into vctrl; Idn: up = 0, dn = 1, the current it sinks from vctrl.
-* vctrl is held by a source; vr comes from the loop filter block's ladder (presets off).
-* Also printed: icp_ua_t0 .. icp_ua_t15, the mean of Iup and Idn at vctrl = 0.575 V for each
-* code (uA, for the loop model), idle_na (largest current into vctrl with up = dn = 0, nA),
-* vdm_err_mv (largest |vdm - vctrl| with up = dn = 0), power_mw (cp alone, idle, code 15).
-* The loop filter block's presets and leakage, on instances of their own:
-*  preset_us: a second lf steps from preset lo to hi (at 0.5 us) and from hi to lo (at 1.0 us);
-*    the time after the select edge until vctrl and the R-C1 node both stay within 1% of the
-*    step of their final value (final: at the end of the 0.5 us select); the worse step.
-*  lf_leak_na: a third lf, no preset selected, vctrl held at 0.35 .. 0.80 V: the largest current
-*    its gates and ladder draw from vctrl.
-*  lf_power_mw: the lf's supply power with no preset selected (vr string only).
-*  preset_lo_frac, preset_mid_frac, preset_hi_frac: vctrl at the end of each select, over vdd;
-*    vr_frac: vr over vdd (the second lf, mean over the run).
-* Figure cp.pump_gain_pct (row pump_gain, DR-2): Icp R against its design value (4 + trim) vr / 4
-*   (Iu = vr / Ru with Ru eight of the filter's 10 kohm segments, R two), in %, the code farthest
-*   from it; R from a fourth lf whose C1 node is held 10 mV under vctrl (r_kohm).
 .include ../analog/cp.spice
 .include ../analog/lf.spice
 

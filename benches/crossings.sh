@@ -1,13 +1,5 @@
 #!/usr/bin/env bash
-# Corner crossings, outside CI: each block's shortest bench once at ss devices and -40 C, at
-# ff devices and 125 C at 1.14 V, and with the passives crossed against the devices (ff
-# devices with wcs rppd and cmim, ss devices with bcs). The crossed passives need corners the
-# locked limits do not hold, so a configuration made here (build/crossings/crossings.toml)
-# includes the sign-off configuration and adds them; nothing of it is committed.
-#   benches/crossings.sh [CASE ...]   cases: ss_cold ff_hot ff_wcs ss_bcs (default: all);
-#   BENCHES="bias vtoi" and JOBS=1 narrow a run
-# Each run's output is build/crossings/CASE/BENCH.log; the last lines of the script give one
-# table row a run (a run that fails or misses says so). Exits non-zero when any run fails.
+# corner crossings outside CI: benches/crossings.sh [ss_cold ff_hot ff_wcs ss_bcs ...]
 set -u -o pipefail
 cd "$(dirname "$0")/.."
 OUT=build/crossings

@@ -1,19 +1,4 @@
-* lagoon-txclk div bench: highest input frequency at which div2 + div456 give 8, 10 and 12
-* without a slip (limits: divider_speed, figure div.fmax_mhz, in MHz).
-*
-* Three copies of div2 -> div456, one a ratio (r1 r0 = 00, 01, 10), share one clock: a
-* ring-like square wave, 0 to vdd, 60 ps 0-100% edges, 50% duty, whose frequency climbs in
-* steps of 15%: 16 cycles at 400 MHz to settle (from any state the counter reaches its
-* count within two of its clocks), then 12 cycles each at 450 MHz x 1.15^k, k = 0..16
-* (450 to 4211 MHz). The steps are pulse sources in series, each with its own number of
-* pulses, so the clock is continuous and every edge is a breakpoint.
-* phi counts the clock's cycles (a ramp of slope f in each step). At each fb rising edge after
-* the settle time the bench reads phi; two successive fb edges must be N cycles apart
-* (rounded): a slip is an interval of N - 1, N + 1 or a missing edge. The first bad interval
-* fails the step in which it starts; the ratio's fmax is the step below that (the top step if
-* none fails). fb must also swing to within 10% of both rails over the passing steps.
-* fmax_mhz is the least of the three ratios.
-* Each fb carries 10 fF (the PFD's fb input and the logic's clock pin with their wire).
+* lagoon-txclk div bench: the highest input frequency without a slip at N = 8, 10, 12
 .include ../analog/div2.spice
 .include ../analog/div456.spice
 

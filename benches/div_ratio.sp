@@ -1,6 +1,4 @@
 * lagoon-txclk div ratio-change check
-* r1 r0 go 00, 10, 01, 11, 00 at times that fall anywhere in the count; each fb period must be
-* a whole count of a ratio in force around it, and a missing edge is a bad period
 .include ../analog/div2.spice
 .include ../analog/div456.spice
 

@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""Drift bench: the band chosen at one temperature extreme must still hold the target at the other.
-
-Row band_hold (drift.margin_pct), one run per corner; both temperatures (-40 and 125 C) run
-inside it (the decks set their own .temp on the corner's header).
-
-Rule, for each target 320, 400, 480 MHz and each direction (pick at -40 C, hold at 125 C;
-pick at 125 C, hold at -40 C):
-  pick  vctrl held at mid = 0.48 vdd (the band-search preset); successive approximation on
-        band<3:0> from the MSB, keeping a bit when the band still runs at or above the target
-        (the band whose frequency at mid is nearest the target from above, as the binary
-        search on the count picks it)
-  hold  at the other temperature that band spans f(0.35 V) .. f(0.80 V); the target must lie
-        inside: margin = min(f(0.80) - target, target - f(0.35)) / target, in %
-margin_pct is the least margin over the three targets and both directions (negative: the
-target falls outside the band's window at the other temperature).
-Frequencies at mid for all bands go to $SIGNOFF_DIR/drift.csv. Only the figure is printed.
-Step and stop time of each point: see vco_sweep (each frequency holds 68 to 76 steps a period).
-The sweeps after the first may take their guesses of the periods from the mid sweeps before them
-(the 125 C mid sweep from the -40 C one; each hold sweep from the mid sweep at its temperature,
-scaled to the window ends by K_BELOW_MID and K_ABOVE_MID); guesses set steps, never figures.
-"""
+"""Drift bench: the band chosen at one temperature extreme must hold the target at the other."""
 
 import math
 import os

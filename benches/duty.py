@@ -66,7 +66,7 @@ def ring_freq(tag, keep=False):
 {measure("4.50000e-08", True)}    end
   end
 """
-    return f"""* ---- ring frequency: {tag}
+    return f"""* ring frequency: {tag}
 if bad eq 0
   let x = rb0*vdd0
   alter vb0 dc = $&x
@@ -173,7 +173,7 @@ let tc = 0
 let t1 = 0
 let tl = 0
 let i1 = 0
-* ---- band: the highest code at or above the target at mid, from its two neighbours measured
+* band: the highest code at or above the target at mid, from its two neighbours measured
 let gw = 1
 while gw
   if bad eq 0
@@ -251,7 +251,7 @@ if bad eq 0
 {indent(code_bits("lo"))}
   let fkept = flo
 end
-* ---- vctrl: first point from the ring's relative gain, then secant steps
+* vctrl: first point from the ring's relative gain, then secant steps
 let va = vmid0
 let fa = fkept
 let vb = vmid0
@@ -299,7 +299,7 @@ if bad eq 0
 end
 """
     c += f"""let vc = vb
-* ---- the duty run: the last vctrl run (the chosen band and vctrl) continued to T_FIN
+* the duty run: the last vctrl run (the chosen band and vctrl) continued to T_FIN
 if bad eq 0
   let code = 8*rb3 + 4*rb2 + 2*rb1 + rb0
   echo "chosen: band $&code vctrl $&vc V f $&fb Hz"
@@ -351,7 +351,7 @@ xln clk_n 0 txclk_load
 .end
 """
 
-# ---------------------------------------------------------------- search and duty run
+# search and duty run
 wp = os.path.join(RUN, "duty_wave.txt")
 lp = os.path.join(RUN, "duty_deck.log")
 for p in (wp, lp):

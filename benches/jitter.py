@@ -1,61 +1,5 @@
 #!/usr/bin/env python3
-"""Bench `jitter`: random jitter of the output for N = 8, 10 and 12, and its phase noise by
-source. Every figure is an estimate from the ring's impulse sensitivity (charge kicks in a
-noiseless transient) and from device noise at bias points (.noise), shaped by the loop fitted
-in the same run; ngspice has no periodic noise analysis and its devices are silent in a
-transient. The equations are in benches/jitter_isf.py.
-
-1. Lock points: the blocks measured and fitted as the model bench does them (fit.json), band
-   and trim from the RTL against that fit for each N, v0 = fit.lock_voltage(band, N fref).
-2. Period: the ring alone (bias, vtoi, vco_core, each leg loaded with LEG_LOAD_F as in the top)
-   at v0 and the band, trap at STEPS a cycle, SETTLE + MEASURE cycles: the period P fitted to
-   the crossings after SETTLE, and the waveforms of a clear cycle for the bias points. The
-   same deck with the I1 sources' gates stepped +-DV1 from vtoi's vp1 (a 0 V source between
-   them, SENS_STEPS a cycle) gives d ln f / d vp1.
-3. ISF: the same deck with KICKS charge kicks of KICK_Q a node on p1, p2 and op, one every
-   2 + 1/3 + 1/(3 KICKS) measured periods from a crossing of the period run, so each node's
-   kicks step through the cycle by 1/KICKS (jitter_isf.kick_schedule); each kick's shift is
-   the step it makes in the crossing times of op - on (jitter_isf.kick_shifts). The bench
-   fails when a node's measured kick phases leave a gap over 1.5/KICKS of a cycle. By the
-   ring's differential symmetry the ISF of n1, n2 and on is that of p1, p2 and op half a
-   period on, so only p1, p2 and op are kicked; the n nodes' noise counts as much as the p
-   nodes'.
-4. Ring noise: at each node's measured kick phases (on the period run's clear cycle) the
-   ring's six latch nodes, vn2 and vp1 held at their values by voltage sources and .noise of
-   the current into the node (a CCVS on the holding source) at 10 kHz to 100 MHz with
-   ngspice's per-device summary; each device's share fitted as S_w + K / f
-   (jitter_isf.device_fits). White: the cycle's mean of h^2 S_w; flicker: each device's
-   (mean of h sqrt(K_d))^2, summed over devices (jitter_isf.node_parts). vn2 and vp1 are
-   held, so vtoi's noise is left to step 5 and the ring's I2 sinks and I1 sources count here.
-5. vtoi: bias and vtoi with the ring's sinks and I1 sources as loads (their drains held, as in
-   the vtoi bench) at v0.
-   I2 path: .noise of vn2, as I2's relative noise (gm / I2)^2 S_vn2 of one ring sink; the
-   ring's sensitivity (df/f) / (dI2/I2) is the fit's K' / f0 over d ln I2 / dvctrl of that
-   sink. vn2 moves I1 too (XMN1 copies it), with the same relative change, so K' holds both
-   and this source counts vn2's share of I1 with it.
-   I1 path: the vp1 pair's own noise (vtoi's devices with a drain on vp1), from the per-device
-   summary of .noise of vp1, as I1's relative noise (gm1 / I1)^2 S_vp1 of one ring I1 source;
-   its sensitivity (df/f) / (dI1/I1) is step 2's d ln f / d vp1 over d ln I1 / d vp1.
-6. The loop-side sources (benches/jitter_sources.py: pump and bias, filter R, reference
-   buffer, PFD and divider, output path). Each source's time-error PSD times its
-   |noise_transfer|^2 (model.analysis.Linear of the fit at the RTL's band and trim; the output
-   path unshaped), integrated from 10 kHz to 20 MHz; rj_ps is the RSS over the sources.
-
-Printed for each N (n8_, n10_, n12_): band, trim, v0, the ring's measured period, the widest
-kick gap (in kicks), I2's and I1's relative noise at 100 kHz, 1 MHz and 10 MHz with their
-sensitivities, and for each source its shaped phase noise at 100 kHz, 1 MHz and 10 MHz (dBc/Hz)
-and its share of the jitter (ps); then rj_ps once for each of N = 8, 10, 12, and the seconds
-each step took. The spectra go to $SIGNOFF_DIR/jitter_pn.json (tools/plot_phase_noise.py).
-
-Time at tt (`signoff sim signoff/txclk.toml jitter --corner tt` on 6ea2ce8, a second bench
-beside it): 12.9 minutes, of which the fit and the RTL's codes 3.5, the period and vp1 runs
-1.2, the kicks 5.5 (270 kicks), the .noise deck 1.2 (270 runs of five frequencies with the
-per-device summary) and the loop-side sources 1.5.
-
-Kick linearity, checked once (tt, N = 12, band 4 at the lock voltage of the logic bench's tt
-fit): kicks of 1 and 2 fC gave ISFs whose rms agree within 1.2% on each node and whose points
-agree within 3 to 4% rms (design failures, Jitter).
-"""
+"""Bench `jitter`: the output's random jitter at N = 8, 10, 12 and its phase noise by source."""
 import importlib.util
 import json
 import math
@@ -115,7 +59,7 @@ def node_name(node):
     return node if node in ("op", "on") else f"xr.{node}"
 
 
-# ---- the netlist's devices
+# the netlist's devices
 
 def subckts(text):
     """{name: (ports, [instance lines])} of every .subckt in a netlist (continuations joined,
@@ -192,7 +136,7 @@ def vp1_pair_vectors(inst="xvb"):
     return pair
 
 
-# ---- the ring's decks: period, vp1 steps, kicks
+# the ring's decks: period, vp1 steps, kicks
 
 def kick_pwl(times, period):
     w = KICK_W * period
@@ -331,7 +275,7 @@ def bias_points(cols, tc, phases):
     return {name: np.interp(at, t, loopmeas.column(cols, name)) for name in names}
 
 
-# ---- noise
+# noise
 
 def noise_deck(points, held, devices, pair):
     """One ngspice process: at each N, node and bias point, .noise of the current into the

@@ -1,52 +1,4 @@
-"""The ring's phase noise from its impulse sensitivity and the noise at its bias points.
-
-Measurement functions of the jitter bench (numpy only). Every figure they give is an estimate
-from the simulated sensitivity (charge kicks in a noiseless transient) and device noise at bias
-points (.noise), not from a noise simulation in time. All PSDs are one-sided.
-
-Sensitivity (ISF). A charge q put on a latch node at time tau shifts every later crossing of the
-ring's output by dt; the ISF in time units is h(tau) = dt / q (s/C), periodic in the ring's
-period T. dt > 0 is a later crossing. In Hajimiri and Lee's phase units (A General Theory of
-Phase Noise in Electrical Oscillators, 1998) Gamma = 2 pi f0 q_max h.
-
-From crossings to shifts. The noiseless ring is strictly periodic, so the crossing times t_n
-of the output's rising differential zero sit on a line until a kick. A kick in the interval
-(t_a, t_a+1) moves the crossings from t_a+2 on by dt (the kicked stage has recovered within
-one period: at tt the period after that held within 0.01 ps of the settled one); with P the
-settled period, fitted to the crossings after the last kick,
-
-    dt = t_a+2 - t_a - 2 P,      phase of the kick = (tau - t_a) / P.
-
-White noise. A latch node's short-circuit noise current i(t) at the bias point of phase t has
-the PSD S_w(t) (A^2/Hz). The time error x(t) = int h(tau) i(tau) dtau is a random walk with
-the one-sided PSD
-
-    S_x(f) = mean_T( h^2 S_w ) / (2 pi f)^2                         (s^2/Hz)
-
-Flicker noise. A device's part K_d(t) / f (K_d in A^2) is slow against T, so within a period
-its current is sqrt(K_d(t)/f) times one process of its own; the devices' processes are
-independent, so their powers add after each is converted by the cycle's mean of h sqrt(K_d),
-
-    S_x(f) = sum_d ( mean_T( h sqrt(K_d) ) )^2 / f / (2 pi f)^2
-
-(a symmetric ISF cancels a device's term: the 1/f^3 corner is f_1/f (Gamma_dc / Gamma_rms)^2).
-Two devices on lobes of opposite sign add; taken as one process they would cancel. sqrt(K_d)
-is the amplitude of the device's noise in the held node's current; a device's channel reaches
-its node through a current divider, one sign over the whole cycle.
-
-Means over the cycle. The bias points sit on the kicks' measured phases, so h and the noise
-share one grid; the mean is the periodic trapezoid rule on it (weights half the gaps on either
-side of each point). The grid is good only when no gap is much wider than the planned step:
-spread_check fails when one exceeds 1.5 steps.
-
-Fractional frequency noise. A relative current noise S_rel(f) (1/Hz) of I2 gives
-y = df/f = s dI2/I2 with the ring's sensitivity s, and the time error
-
-    S_y(f) = s^2 S_rel(f),     S_x(f) = S_y(f) / (2 pi f)^2.
-
-Phase noise of the output at f0: S_phi = (2 pi f0)^2 S_x, L(f) = 10 log10(S_phi / 2) dBc/Hz.
-Jitter: sigma_x^2 = int S_x(f) |H(f)|^2 df over the band, on a log grid by the trapezoid rule.
-"""
+"""The ring's phase noise from its impulse sensitivity and the noise at its bias points."""
 import math
 import re
 
@@ -65,7 +17,7 @@ def finite(name, x):
     return a
 
 
-# ---- ngspice text
+# ngspice text
 
 def echoed(text, names):
     """`name = number` lines of an ngspice log for each of names; a missing, repeated or
@@ -110,7 +62,7 @@ def spectra(text, tag):
     return {k: (np.array(a), np.array(b)) for k, (a, b) in out.items()}
 
 
-# ---- crossings and kicks
+# crossings and kicks
 
 def settled_period(tc, t_from, least=4):
     """The ring's period from its crossings after t_from, a straight-line fit over at least
@@ -152,7 +104,7 @@ def periodic(phases, values, grid):
     return np.interp(np.asarray(grid, float), ph, val, period=1.0)
 
 
-# ---- noise at the bias points
+# noise at the bias points
 
 def flicker_white(freqs, psd):
     """(S_w, K) of S(f) = S_w + K / f fitted to the densities at freqs, in relative error
@@ -273,7 +225,7 @@ def loglog(f_new, f, y):
     return np.exp(np.interp(np.log(f_new), np.log(f), np.log(y)))
 
 
-# ---- phase noise and jitter
+# phase noise and jitter
 
 def grid(f1=10e3, f2=20e6, points=241):
     return np.logspace(math.log10(f1), math.log10(f2), points)

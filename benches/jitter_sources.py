@@ -1,59 +1,5 @@
 #!/usr/bin/env python3
-"""The loop-side noise sources of the jitter bench: pump and its reference, the filter's R, the
-edges that reach the PFD (reference buffer, PFD, divider) and the output path.
-
-    sources = loop_sources(fit, points, f)
-
-fit is the corner's model.Fit, points {N: (band, trim, v0)} the lock state of each N, f the
-offset frequencies (Hz). It returns one Source(name, kind, ratio, psd) a source and N, psd
-one-sided over f, in the units of model.analysis.Linear.noise_transfer:
-
-    kind "pump"  current into the filter at vctrl, A^2/Hz, averaged over the reference period
-    kind "r"     voltage in series with the filter's R, V^2/Hz
-    kind "ref"   time error at the PFD's inputs (reference and fb side alike), s^2/Hz
-    kind "out"   time error added at the output edge after the loop, s^2/Hz, unshaped
-
-Every figure is an estimate from .noise at bias points; ngspice has no periodic noise
-analysis, and its devices are silent in a transient.
-
-Pump. The pump's current into vctrl held at v0 by a source behind a noiseless 1 ohm sense, at
-the lock trim, with lf giving vr and its vctrl pin held apart (so R's noise is not counted
-twice), in four states: up, dn, both on, both off. The pump takes no current from the bias
-block (Iu = vr / Ru): its reference noise is vr's ladder, A1, Ru and the mirrors, all in the
-deck. In lock up and dn are on together for the reset pulse, d = reset_s fref of each
-period, and off for the rest; "both on" holds the cancellation of the noise that up and dn
-share through Iu. A noise slow against the pulse gives the charge n d / fref a period, so its
-part of the average is d^2 S; a white part wider than 1 / reset_s gives d S. With W the median
-of S_on from fref to 1 GHz (taken as white; d W bounds it from above):
-
-    S_pump(f) = d^2 max(S_on(f) - W, 0) + d W + (1 - d) S_off(f)
-
-Filter R. 4 k T R with the fit's R and the corner's temperature: the rppd carries no DC
-current in lock, so its flicker term is zero.
-
-Edges. Each switching stage between the edge's source and the PFD's flop, the pump's switch
-gate (upb for up, dn for dn) or the output pin is biased at its own crossing: its input node is
-held by a swept DC source (and a cross-coupled partner or a keeper's input at its value at that
-instant), and the sweep finds the input that puts the stage's output at vdd / 2. .noise there,
-with ngspice's contributions by device, gives S_v(f), the output node's noise from the stage's
-own devices (V^2/Hz); the stages before it are held by the source and counted in their own
-terms. A short transient gives the stage's slew s (V/s), its 40-60% slope at that edge: the
-reference as every bench drives it (1 ns edges behind 200 ohm) and fb a 60 ps edge for the PFD,
-a ring-like 60 ps square wave at N fref on op and on for the divider and the output path. S_v is
-split on 1 kHz .. 1 MHz into a white level and a flicker term A / f; the white rest is
-integrated over the whole sweep (to 100 GHz):
-
-    sigma_w^2 = integral max(S_v - A / f, 0) df / s^2        (s^2, each edge)
-    S_t(f)    = sigma_w^2 / (fs / 2) + A / (f s^2)           (s^2/Hz, one-sided, f < fs / 2)
-
-The edges are samples at fs (fref at the PFD, N fref at the output), so the white part folds
-into 0 .. fs / 2 and the flicker part is kept. The stages' terms add. At its own crossing a
-stage rests at its DC gain, where a real edge passes it in tens of ps: an estimate, not a bound.
-The bias points and the slews do not depend on N (the held nodes fix the one, the other is a
-stage's own edge) and are taken once, at the first N (its v0 on the held vctrl).
-Left out: div2's dynamic TSPC evaluate node qi (no DC bias point holds a floating node
-mid-fall) and the output's clk_n path (clk_p's single-ended edge is counted).
-"""
+"""The loop-side noise sources of the jitter bench: pump, filter R, edges and output path."""
 import math
 import os
 import re
@@ -104,7 +50,7 @@ class Stage:
     pump: bool = False      # its node drives the pump's switches: the pump is its load
 
 
-# ---- the numbers (no ngspice)
+# the numbers (no ngspice)
 
 def log_integral(f, s):
     """Integral of s df over the grid f (trapezoids in ln f)."""
@@ -220,7 +166,7 @@ def read_table(path, names):
     return {name: rows[:, k] for name, k in cols.items()}
 
 
-# ---- the stages
+# the stages
 
 def devs(prefix, *names):
     """Device paths under prefix: "xmr1n" -> (prefix.xmr1n, "n"); the type is the name's last
@@ -352,7 +298,7 @@ def device_vector(path, kind):
     return f"onoise_n.{path}.nsg13_lv_{'nmos' if kind == 'n' else 'pmos'}".lower()
 
 
-# ---- the decks
+# the decks
 
 def circuit(vdd, ratio, v0, parts=("pfd", "cp", "div", "out")):
     """The blocks of `parts`, wired as in the top (txclk_analog): pfd and refo's 50 fF; the
@@ -516,7 +462,7 @@ def pump_deck(vdd, trim, v0):
 PUMP_STATES = (("up", 1, 0), ("dn", 0, 1), ("on", 1, 1), ("off", 0, 0))
 
 
-# ---- the runs
+# the runs
 
 def _bench():
     """benches/loop.py (it reads the sign-off environment when imported)."""
@@ -618,8 +564,7 @@ def loop_sources(fit, points, f, report=None):
                           pump_psd(f, f_sweep, spectra["on"], spectra["off"], duty, fref)))
         out.append(Source("filter_r", "r", ratio, resistor_psd(f, fit.r, temp)))
         for group, stages in groups.items():
-            # slews once, at the first N (the reference buffer's in the pfd's transient): taken
-            # at each N on 5a731a2 the divider's moved its figure by 0.1% and cost 30 s a corner
+            # slews once, at the first N (the reference buffer's in the pfd's transient)
             if group == "ref" and group not in slews:
                 both = measure_slews(lb, "pfd", stages + groups["pfd"], ratio, v0, fref)
                 slews["ref"], slews["pfd"] = both[:len(stages)], both[len(stages):]

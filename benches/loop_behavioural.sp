@@ -1,30 +1,6 @@
 * lagoon-txclk: the whole loop closed on behavioural blocks, N = 12, 480 MHz
-*
-* The architecture, Build order 1: the filter and the control window are shown to work
-* before any transistor does. Ideal three-state PFD (200 ps reset delay), ideal matched
-* current-steering pump (Icp = 18 uA, trim 10), the real filter topology with ideal parts
-* (R 20 kohm, C1 31.8 pF, C2 1.27 pF; the architecture, DR-1), a linear VCO with the planned
-* gain K' = 0.55 /V as a phase integrator, and an ideal divide by 12 taken from the VCO phase.
-* The loop starts 0.1 V below its locked control voltage and acquires.
-*
-* Figures (echo, name = number):
-*   lock_us         time after which the fb-ref phase error stays under 100 ps; a loop whose
-*                   error is not under 100 ps over the last 40 periods ends the run (exit 1)
-*   vctrl_locked    mean control voltage over the last 40 reference periods (V)
-*   freq_error_ppm  mean output frequency over the last 40 reference periods against
-*                   12 x 40 MHz (edges counted between the first and last rising crossing)
-*   fc_mhz          crossover estimate Icp R K' fref / 2 pi, with K' = (1/f) df/dvctrl of
-*                   this VCO at vctrl_locked
-* Needs no kit models. As a signoff deck bench the header sets vdd; a plain run gives it in a
-* one-line file read first, from a scratch folder (the deck writes its waveform there):
-*   cd SCRATCH && printf 'supply\n.param vdd = 1.2\n' > vdd.sp
-*   ngspice -b vdd.sp REPO/benches/loop_behavioural.sp
-* Every level is a fraction of vdd, so the figures do not move with the supply corner.
-* Writes the lock transient to loop_behavioural.txt (about 35 MB) in the working folder
-* (wrdata, one time column, names in the first line) for benches/loopmeas.py and
-* tools/plot_lock.py.
 
-* ---- loop plan (the contract's numbers) -------------------------------------------------
+* loop plan (the contract's numbers)
 .param nratio = 12          $ feedback ratio, 480 MHz out
 .param fref   = 40e6        $ reference frequency
 .param icp    = 18e-6       $ pump current at trim 10: Iu (4 + 10), Iu = 1.28 uA
@@ -52,7 +28,7 @@
 .csparam tstop = {tstop}
 .csparam periods = {periods}
 
-* ---- reference ------------------------------------------------------------------------
+* reference
 * a trapezoid in the reference's phase x = (time - tdref - theta) fref, theta = pm_a
 * sin(2 pi pm_f time): u = x - floor(x) rises over the first trref fref of each period and
 * falls from half a period on (with pm_a = 0, the pulse source it replaced)
@@ -64,7 +40,7 @@ Bref refsrc 0 v = {vdd} * max(0, min(1, min(v(refu) / ({trref*fref}),
 Rref refsrc ref 200         $ the reference's source impedance (the contract, Stimuli)
 Cref ref 0 5f               $ PFD input pin
 
-* ---- VCO: phase integrator ------------------------------------------------------------
+* VCO: phase integrator
 * f(v) = fband (1 + K' (v - vmid)); phi (in cycles) integrates f into 1 F.
 Bvco 0 phi i = {fband} * (1 + {kp} * (v(vctrl) - {vmid}))
 Cphi phi 0 1
@@ -74,10 +50,10 @@ Cphi phi 0 1
 Bop op 0 v = {vdd}/2 * (1 + tanh(2 * sin(2*pi*v(phi))))
 Bon on 0 v = {vdd}/2 * (1 - tanh(2 * sin(2*pi*v(phi))))
 
-* ---- ideal divide by 12: fb rises after every 12th output cycle (10-90% in 1.1 ns) ----
+* ideal divide by 12: fb rises after every 12th output cycle (10-90% in 1.1 ns)
 Bfb fb 0 v = {vdd}/2 * (1 + tanh(8 * sin(2*pi*v(phi)/{nratio})))
 
-* ---- three-state PFD: two set-by-edge flops, reset by up AND dn after tpd --------------
+* three-state PFD: two set-by-edge flops, reset by up AND dn after tpd
 * The bridges see a crossing at the first time point past it, so each edge reaches the flops
 * up to one 20 ps step late; the loop settles with fb ~16 ps after ref (under the 100 ps lock
 * bound, and no spur: both sides pulse for the whole reset delay).
@@ -92,17 +68,17 @@ Adn one dfb  NULL drst dn NULL dflop
 Arst [up dn] drst and_rst
 .model and_rst d_and(rise_delay = {tpd} fall_delay = 1e-12)
 
-* ---- ideal current-steering pump, matched --------------------------------------------
+* ideal current-steering pump, matched
 Apd [up dn] [upa dna] dac_pd
 .model dac_pd dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 t_rise = 10e-12 t_fall = 10e-12)
 Bcp 0 vctrl i = {icp} * (v(upa) - v(dna))
 
-* ---- loop filter: R-C1 in parallel with C2 -------------------------------------------
+* loop filter: R-C1 in parallel with C2
 Rz vctrl nz {rz}
 C1 nz 0 {c1}
 C2 vctrl 0 {c2}
 
-* ---- phase error against the reference ----------------------------------------------
+* phase error against the reference
 * x = (reference phase - divided VCO phase) in reference periods; perr = Tref (x - nearest
 * integer) is the time by which fb's rising crossing of vdd/2 trails ref's (positive: fb late).
 * ref crosses vdd/2 at tdref + trref/2 + k Tref (its 200 ohm x 5 fF adds 1 ps) and fb at each

@@ -1,45 +1,5 @@
 #!/usr/bin/env python3
-"""Loop measurements on a closed-loop transient: frequency error, reference spur, power.
-
-Module and command line (numpy only) for the transistor loop bench and the behavioural loop.
-
-Input: an ngspice `wrdata` file written with `set wr_singlescale` and `set wr_vecnames`:
-the first line holds the column names (the first is the scale, `time`), then one row of
-numbers a time point, e.g.
-
-    set wr_singlescale
-    set wr_vecnames
-    wrdata loop.txt v(clk_p) v(clk_n) v(vctrl) i(vdd) v(refo) v(fb)
-
-(the transistor loop deck's columns, which are the defaults; `vdd` is the supply source).
-Columns are picked by name (case does not matter). Or, with --edges, a plain list of output
-rising-edge times in seconds, one a line, '#' starting a comment.
-
-Figures (printed as `name = number`, nothing else on stdout or stderr):
-
-    freq_error_ppm  |f_mean / (N fref) - 1| x 1e6; f_mean = (M - 1) / (t_M - t_1) over the M
-                    output rising edges inside the last `periods` reference periods
-    spur_dbc        largest reference sideband: the edge times t_k are fitted (least squares)
-                    by a + b k + sum over h = 1..3 of c_h cos(2 pi h fref t_k) + s_h sin(...);
-                    for a window of whole reference periods this is the coherent DFT of the
-                    edges' deviation from the straight line, and it stays exact when the
-                    edges do not fill whole periods. Peak deviation A_h = hypot(c_h, s_h),
-                    beta_h = 2 pi f_mean A_h, sideband 20 log10(beta_h / 2) dBc
-    power_mw        |mean of vdd x i(supply)| over the window, time-weighted (ngspice gives a
-                    source that delivers power a negative current; the magnitude is taken)
-
-Edges: rising crossings of vdd/2 by linear interpolation between samples (or of 0 by
-v(p) - v(n) for the differential crossing), with a hysteresis of 10% of vdd: a crossing
-counts only after the signal has been below the level less the hysteresis.
-
-Window: the last `periods` (40) reference periods. With a reference column it runs from the
-reference rising edge `periods` before the last one to the last one; without, it ends at
-the last sample (the last edge for --edges).
-
-Fails loudly: malformed input, a missing column, too few edges (under half of N x periods
-in the window) or too few reference edges make the command exit 2 with a message on
-stderr and no figure.
-"""
+"""Loop measurements on a closed-loop transient: frequency error, reference spur, power."""
 
 import argparse
 import math
@@ -61,7 +21,7 @@ class MeasureError(Exception):
 LoopMeasError = MeasureError
 
 
-# ---- input ---------------------------------------------------------------------------
+# input
 
 def read_wrdata(path):
     """ngspice wrdata (singlescale, vecnames) -> dict of name (lower case) -> array."""
@@ -132,7 +92,7 @@ def read_edges(path):
     return e
 
 
-# ---- edges ---------------------------------------------------------------------------
+# edges
 
 def rising_edges(t, v, level, hyst):
     """Rising crossings of `level`, linearly interpolated, armed below level - hyst."""
@@ -182,7 +142,7 @@ def edges_in(edges, t0, t1, ratio, periods):
     return e
 
 
-# ---- figures -------------------------------------------------------------------------
+# figures
 
 def mean_frequency(e):
     return (e.size - 1) / (e[-1] - e[0])
@@ -289,7 +249,7 @@ def measure_edges(path, ratio, fref=FREF, periods=PERIODS):
             "spur_dbc": float(spur_dbc(e, fref))}
 
 
-# ---- command line --------------------------------------------------------------------
+# command line
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Loop figures from a closed-loop transient.")

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Benches `model` and `loop`: the blocks measured at the corner, the fitted z-domain model and
-the RTL against it, and (as `loop`) the whole transistor deck started in lock with a step of
-the reference's phase; the model's design notes give the steps and figures."""
+"""Benches `model` and `loop`: blocks measured, the fitted model, the RTL, the transistor loop."""
 import json
 import math
 import os
@@ -72,7 +70,7 @@ def vgrid():
     return sorted({*lb.R_WINDOW, *(round(k * VDD, 4) for k in presets + halves)})
 
 
-# ---- the bands the sequencer can reach
+# the bands the sequencer can reach
 
 search_reach = trim_rule.search_ends
 
@@ -100,7 +98,7 @@ def model_steps(f_mid, curves):
                    for s in reserve_reach(curves, b, n * FREF)})
 
 
-# ---- blocks
+# blocks
 
 def ring_frequency(edges, guess, fast=RING_FAST):
     """f = 6 / (t10 - t4) from a point's rising edges, or None and a corrected guess where
@@ -514,7 +512,7 @@ def measure(tag, pick, more=None, ratios=RATIOS, detector=True):
     return data
 
 
-# ---- the RTL's codes
+# the RTL's codes
 
 LOCK_RUN_TIMEOUT = 1800     # s; a lock run takes about 10 s
 
@@ -614,7 +612,7 @@ def print_codes(lines, close, prefix="", skip=("band", "trim", "lock_us", "reloc
         print(line if not prefix else f"# {prefix.rstrip('_')}: {line[2:]}")
 
 
-# ---- model bench
+# model bench
 
 def all_bands(f_mid):
     return list(range(16))
@@ -657,7 +655,7 @@ def bench_model():
         print_codes(lines, close, prefix=f"n{n}_")
 
 
-# ---- loop bench
+# loop bench
 
 def ref_pwl(td, t_step, shift, t_stop):
     """The project's reference (trapezoid, 1.25 ns 0-100% edges, 11.25 ns flat top, 25 ns,

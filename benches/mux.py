@@ -1,33 +1,5 @@
 #!/usr/bin/env python3
-"""mux bench: shortest high or low phase through the bypass mux (figure mux.min_phase_pct,
-row mux_phase: at least 40 % of the faster clock's period, once for each N).
-
-obuf, driven by an ideal differential loop clock at N x 40 MHz with 120 ps ramps, feeds
-omux.pll; an ideal 40 MHz reference with 1 ns 10-90 % edges goes straight into omux.ref (the
-product has the pfd's refo there, with faster edges); omux.o drives odrv and each leg's four
-loads (the common stimuli's txclk_load).
-
-One transient of eight switches after reset, every instant from a fixed seed (numpy
-default_rng(7100 + N), the same at every corner): two seeded switches each way, each after a
-seeded stretch of one loop-clock low phase; the loop clock frozen high (in the first tenth of
-the phase, the hard case for the dead-side clear) and low with pll_dead and bypass raised at
-the freeze; the reference frozen high and low with ref_dead raised and bypass dropped. Order:
-pHigh, toP, toR, rHigh, pLow, rLow, toR, toP. Each window lasts as long as its switch needs:
-the falling edges that must carry it are known from the stimulus, with margins for the gate
-delays at the slow corner (M_REQ, M_REF, M_PLL, M_CLR).
-
-Figure: the shortest high or low phase of clk_p and of clk_n at vdd/2 after reset, % of the
-loop clock's period. It is 0 when, after a switch, the output does not follow the selected
-clock (every source edge answered within 2 ns by an output edge of the same sense, no extra
-edge, over 8 ns after a switch to pll and 16 ns after one to ref; DR-8), and 0 for a leg with a
-runt: a pulse that crosses vdd/4 or 3 vdd/4 and turns back before vdd/2 (outbench.runts).
-
-Integration: trap with xmu = 0.3 for every run, and a run that stops fails the bench; step cap
-T/10; points on each reference ramp's own straight line where omux's input buffer switches
-(REF_INNER), so the step control cannot step over a reference edge. The design failures
-(Benches, obuf omux odrv) give the runs behind each setting.
-Prints only figures on stdout; logs go to $SIGNOFF_DIR.
-"""
+"""mux bench: shortest high or low phase through the bypass mux (row mux_phase)."""
 import os
 import sys
 
@@ -59,7 +31,7 @@ SPAN_R = 16e-9                # check span on the reference (at least one edge)
 rng = np.random.default_rng(7100 + N)   # fixed seed: same phases at every corner
 
 
-# ---------------------------------------------------------------- scenario
+# scenario
 class Clock:
     """A 50% clock built edge by edge: stretch a low phase, freeze inside a phase, resume."""
 
@@ -242,7 +214,7 @@ def pwl_ctrl(events, hi):
     return "pwl(" + " ".join("%.6e %.4f" % p for p in pts) + ")"
 
 
-# ---------------------------------------------------------------- deck
+# deck
 tstep = T / 10
 OPTION = ".option method=trap xmu=0.3"
 deck = f"""mux bench N={N}

@@ -1,10 +1,4 @@
-"""Shared part of the output path's command benches (duty.py, mux.py).
-
-Reads the sign-off environment (SIGNOFF_DIR, _RATIO, _VDD, _HEADER, _NETLIST), opens the
-bench's log in the run folder, runs ngspice decks, finds threshold crossings, duty cycles,
-half-periods and runts, and writes the ring-frequency text for ngspice's control section. Only
-figures go to stdout; every message goes to the log, and a failure ends the bench non-zero.
-"""
+"""Shared part of the output path's command benches (duty.py, mux.py)."""
 import os
 import re
 import subprocess

@@ -1,25 +1,4 @@
 * lagoon-txclk pfd bench: dead zone, detector gain, frequency detection, reset pulse, power, dn cut
-*
-* The PFD drives the pump (trim 3, vr = 0.085 vdd) into vctrl held at 0.575 V by a source whose
-* current is the pump's charge. ref is the reference stimulus, fb the same wave from its own
-* 200 ohm source, late by dt (dt > 0: up wins). en rises at 0.5 ns, so every run starts with
-* both flops reset. Iup and Idn come from a second pump whose switches are held by static
-* levels, so a broken PFD cannot shrink the linear value it is judged against.
-* Phase errors: one run each, 1.95 to 6 ns after en's edge (held start, below); the charge of dt
-* is Q(dt) - Q(0) against Iup dt (Idn |dt|).
-*   dead_zone_ps     where charge over linear value crosses 0.5, interpolated (either sign)
-*   gain_ratio       charge per ps over Icp, mean over |dt| <= 5 ps, both signs
-*   gain_wide        the same from 100 to 200 ps (the slope between them)
-*   gain_step_pct    100 |gain_ratio - gain_wide| / gain_wide
-* Frequency: fb 10% and 4% fast and slow, each averaged over one beat period (10 reference
-* periods at 10%, 25 at 4%), and fb 15 ns late over one reference period once its start has
-* settled; a three-state detector's duty there is 1 - Tshort / (2 Tlong), and dt / T for the
-* late case.
-*   freq_ratio_min   least of the sign-corrected mean current over Icp x that duty
-* dlim is high (LOCKED) in the phase runs and low (ACQUIRE) in the frequency cases, where the
-* cut would end every long dn. dn cut: dlim high, fb 15 ns ahead of the reference.
-*   dn_cut_ns        the pump's dn high time (vdd/2), the cut's length
-*   dn_held_ns       the logic's ungated dn high time: the flop stays set until the reference
 .include stimuli.spice
 .include ../analog/pfd.spice
 .include ../analog/cp.spice
@@ -120,7 +99,7 @@ let idn = iidle - i(vholdi)
 * devices took a third of every time step. reset rebuilds the circuit without it.
 alterparam refpump=0
 reset
-* ---- dt = 0 from en's edge: power over one whole period, reset pulse, the state at 1.95 ns
+* dt = 0 from en's edge: power over one whole period, reset pulse, the state at 1.95 ns
 tran 50p 27n
 meas tran ipfd integ i(vddp) from=1n to=26n
 let pfd_power_mw = -1e3*ipfd*vd/25n
@@ -142,7 +121,7 @@ if wdn > wup
   let reset_ps = 1e12*wdn
 end
 let skew_ps = 1e12*(tdr - tur)
-* ---- held start: 1.95 to 6 ns of the power run, from 0 to 4.05 ns
+* held start: 1.95 to 6 ns of the power run, from 0 to 4.05 ns
 alterparam hold=1
 alterparam tref=0.05n
 alterparam hyu=$&hyu
@@ -159,7 +138,7 @@ let tq = 4.05n
 tran 50p $&tq
 meas tran qz integ i(vhold) from=0 to=$&tq
 let q0 = qz
-* ---- the phase errors, both signs
+* the phase errors, both signs
 let i = 0
 while i < nd
   let tf = tedge + dts[i]
@@ -179,7 +158,7 @@ alterparam hold=0
 alterparam tref=2n
 alterparam dlim=0
 reset
-* ---- frequency cases
+* frequency cases
 * each averaged over one beat period from 26 ns (10 reference periods at 10%, 25 at 4%). The
 * late case takes one reference period from 326 ns: its pump current rings for about 300 ns
 * (period means up to 1% apart at ss), then repeats every reference period.
@@ -216,7 +195,7 @@ while k < nf
   let fmean[k] = qf/fwin[k]
   let k = k + 1
 end
-* ---- dn cut: fb's edges 15 ns ahead of the reference's, the second pulse
+* dn cut: fb's edges 15 ns ahead of the reference's, the second pulse
 alterparam dlim=1
 alterparam tref=17n
 reset
@@ -232,7 +211,7 @@ echo "dn_cut_ns = $&dn_cut_ns"
 echo "dn_held_ns = $&dn_held_ns"
 setplot const
 let icp = 0.5*(iup + idn)
-* ---- charge over linear value
+* charge over linear value
 let gsum = 0
 let gn = 0
 let i = 0

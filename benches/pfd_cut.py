@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""The pfd's dn cut alone at one corner of the locked limits (default ss, where the cut is
-longest): dlim high, fb's edges 15 ns ahead of the reference's, the pump's switch gates as
-capacitors. Prints dn_cut_ns (the pump's dn high time at its second pulse) and dn_held_ns (the
-logic's ungated dn), and exits 1 when the pump's dn is not cut within CUT_MAX_NS while the
-logic's dn stays set. The planted fault pfd_no_dn_cut runs it; the pfd bench's own cut run
-gives the row pfd_dn_cut at every corner."""
+"""The pfd's dn cut alone at one corner: dn_cut_ns and dn_held_ns."""
 import argparse
 import os
 import re

@@ -1,11 +1,4 @@
-* lagoon-txclk pfd enable and refo check (no row of its own; figures for the datasheet).
-* en low for 60 ns with ref and fb running (fb 3 ns late), then en high; dlim low for the first
-* 30 ns and high after. Loads: the pump's switch gates as capacitors (up/upb 15 fF, dnp/dnpb
-* 6 fF), the logic's dn 5 fF, refo 50 fF.
-* Figures: en_low_up_mv / en_low_dn_mv, the highest up and dn (the pump's and the logic's) while
-* en is low (mV);
-* first_up_ns, the first up pulse after en rises (a 3 ns lead gives ~3 ns); first_dn_ps (dnp);
-* refo_delay_ps (ref 50% to refo 50%), refo_rise_ps / refo_fall_ps (10-90%).
+* lagoon-txclk pfd enable and refo check
 .include stimuli.spice
 .include ../analog/pfd.spice
 

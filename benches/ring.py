@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Ring bench of vco_core as drawn: its extracted netlist, driven by the schematic vtoi and bias
-(included from analog/, not signed-off cells of this configuration) and loaded as in the top.
-
-Row coverage (ring.cover_pct), at -40 and 125 C (SIGNOFF_TEMP; the header's .temp must agree):
-
-  fmin_mhz    band 15 (slowest) at vctrl 0.35 V
-  fmax_mhz    band 0 (fastest) at vctrl 0.80 V
-  cover_pct   the lower of 1 - fmin / 300 MHz and fmax / 510 MHz - 1, in %: the least margin by
-              which the 16 bands cover the specification's range over the control window
-
-Steps, stop times and loads as in the oscillator bench (vco_sweep). Exits non-zero on any failure.
-"""
+"""Ring bench of vco_core as drawn: row coverage on its extracted netlist."""
 
 import os
 import sys

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Bench `settle`: PFD, pump, filter and bias in transistors with a behavioural oscillator (the
-measured curve of the RTL's band) and dividers fitted at the corner, acquiring from the same
-start as `acquire`; the loop's design notes give the steps and figures."""
+"""Bench `settle`: pump side in transistors, a behavioural ring, acquiring from the presets."""
 import math
 import sys
 from pathlib import Path

@@ -1,6 +1,4 @@
-* lagoon-txclk: the stimuli and loads that every bench uses (architecture, Benches: stimuli
-* and loads). Included by the benches; holds no block of the design.
-*
+* lagoon-txclk stimuli and loads of every bench (architecture, Benches: stimuli and loads)
 * txclk_ref: the 40 MHz reference, a trapezoid with 1 ns 10-90% edges (1.25 ns 0-100%),
 * 0 to vdd, behind 200 ohm. td sets its first rising edge.
 .subckt txclk_ref out vss td=1n

@@ -1,33 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator bench: 16 bands at both ends of the control window, one corner, one temperature.
-
-Rows (the specification's table): range_low (vco.fmin_mhz), range_high (vco.fmax_mhz),
-band_overlap (vco.overlap_pct), band_order (vco.step_min_pct), each at -40 and 125 C
-(SIGNOFF_TEMP; the header's .temp must agree).
-
-  fmin_mhz     band 15 (slowest) at vctrl 0.35 V
-  fmax_mhz     band 0 (fastest) at vctrl 0.80 V
-  overlap_pct  least over k of (f[k+1](0.80) - f[k](0.35)) / centre[k], in %, where band k
-               spans f[k](0.35)..f[k](0.80) and centre[k] is the mean of its two ends
-  step_min_pct least over k of (centre[k] - centre[k+1]) / centre[k], in % (negative if a
-               code step speeds the ring up)
-  kprime_spread  in band 0, the local gain K' = (1/f) df/dvctrl of each of the four segments
-               between vctrl = 0.35, 0.4625, 0.575, 0.6875, 0.80 V, taken as
-               ln(f[i+1]/f[i]) / (v[i+1] - v[i]); the figure is max(K') / min(K') (1 for a curve
-               whose K' holds across the window; a very large number if a segment does not rise).
-               A design record, not a row. Band 0 only: in the whole run of 9ca04c9, which measured
-               bands 0, 8 and 15, band 0 held both the largest spread and the least K' at every
-               corner and temperature (the spread of bands 8 and 15 at most 3.6% below it);
-               the inner points of bands 8 and 15 would cost about 15% of the bench's time
-  kprime_min_pv  the least segment K' of band 0, in 1/V
-  sink_vds_v   band 0 at 0.80 V: the least Vds of stage 2's two I2 sinks while their latch
-               nodes fall from 0.9 vdd to vdd/2 (vco_sweep.sink_lines), in V (row sink_vds)
-
-Every band's two ends (and the inner points of band 0) go to $SIGNOFF_DIR/tuning.csv (for
-tools/plot_tuning.py).
-Step and stop time of each point: see vco_sweep (each frequency holds 68 to 76 steps a period).
-Only the figures are printed; logs stay in $SIGNOFF_DIR. Exits non-zero on any failure.
-"""
+"""Oscillator bench: 16 bands at both ends of the control window, one corner, one temperature."""
 
 import math
 import os

@@ -1,42 +1,4 @@
-"""Shared band sweep for the oscillator benches (vco.py, drift.py).
-
-Builds one ngspice deck per call that runs the ring (bias -> vtoi -> vco_core) for a list
-of (band code, vctrl) points, one short transient each, and returns the frequency of each
-point. The deck includes $SIGNOFF_HEADER (models, corner) and $SIGNOFF_NETLIST (cells);
-everything is written in $SIGNOFF_DIR. Any ngspice failure or missing measure raises.
-
-Frequency: the ring starts from its en-low hold state at 0.25 ns; the period is taken from
-the differential output (op - on) rising through zero, between the 3rd and 5th crossings
-(two periods, after two periods of start-up, in which vn2, vp1 and the open bits' plates settle).
-Loads: op and on each carry LEG_LOAD_F, an estimate of the top's obuf input plus the div2
-buffer (or its dummy) and their wire, so the ring runs as it does in the top.
-
-Time step and stop time (Tools on this machine, ngspice: trap, 50 steps a cycle for frequency): each
-point's transient has a fixed maximum step of 1/STEPS_MAX to 1/STEPS_MIN of the period it
-measures, and stops just after its 5th crossing. Both follow a guess of the point's period made
-inside the deck from the periods already measured in the same run (guess_rule, the narrowest of):
-  - the same code at another control voltage and a measured neighbour band at both voltages
-    (the neighbour's ratio carried over, within 2% for the next band);
-  - a measured band at the same control voltage, scaled by the bank's nominal weights
-    (period ~ 1 + BANK_PER_UNIT x units, the ring-total weights BANK_UNITS of vco_core);
-  - the same code at other control voltages, interpolated in log period;
-  - a period the caller measured in an earlier run (the drift bench: the same band at mid at
-    this temperature, or at the other temperature), within SEED_U;
-  - the same code at another control voltage, scaled by the typical window ratio;
-  - for the first point of a run with none of these, a wide guess around a nominal period,
-    stepped for the fastest and stopped for the slowest ring it allows.
-The guess sets only the step and the stop time, never the figure: after the run every point's
-measured period must hold STEPS_MIN to STEPS_MAX steps, or the point is run once more at a step
-set from its measured period (as the first point of a run, stepped for its wide guess, mostly is);
-a point whose run was too short for its five crossings is run once more, inside the deck, with
-three times the stop time (so a bank whose order is wrong, whose bands the guesses miss, is still
-measured). A point still too short, or still outside the steps, raises.
-Trap's error in the period falls as the square of the step (band 0 at 0.80 V, tt, -40 C: -0.19%
-at 63 steps a period, -0.05% at 126, against the limit of ever finer steps): 68 to 76 steps hold
-it at -0.13% to -0.16%, nearly the same for every point, so that it drops out of the ratios the
-figures take (band steps, overlap, K'). At every corner and both temperatures each frequency lies
-within 0.18% of the same point run at a fixed 20 ps step (50 to 230 steps a period).
-"""
+"""Band sweep shared by the oscillator benches (vco.py, drift.py)."""
 
 import math
 import os
@@ -47,7 +9,7 @@ LEG_LOAD_F = 10e-15     # per leg: obuf input (3 um of gate, 4 fF wire) + div2 b
 WINDOW = (0.35, 0.80)   # control window ends, V (architecture, Frequency and control plan)
 BANDS = 16
 
-STEPS_MIN = 68          # least time steps in one measured period (see above)
+STEPS_MIN = 68          # least time steps in one measured period
 STEPS_MAX = 76          # most time steps in one measured period
 CROSS5_PERIODS = 5.75   # the 5th rising crossing came at most 5.64 periods after the start at
                         # 0.25 ns (every point of the whole run's vco bench: all corners, both

@@ -1,24 +1,8 @@
 vtoi: I2 noise, control gain and bandwidth, cold-start settling with fast settle
-* Figures (the project's own rows for vtoi):
-*  i2_noise_100k, i2_noise_1m, i2_noise_10m  I2's relative noise density (1/sqrt(Hz)) in a ring
-*      I2 sink (16u/0.5u, one finger, as in vco_core; drain at 0.8 V, the start of its
-*      discharge), vctrl at 0.575 V (mid-window): the noise of its drain current, read as the
-*      voltage across a noiseless 100 ohm in its drain (.noise, default solver), over 100 ohm
-*      x I2. It holds vtoi's noise through the sink's gm and the sink's own channel noise.
-*  pair_vds     the least Vds of A2's input pair at vctrl 0.35, 0.575 and 0.80 V (DC), in V
-*  i2_gain      I2(vctrl 0.80 V) / I2(vctrl 0.35 V) of that sink (DC)
-*  i2_bw_mhz    -3 dB frequency of the small-signal vctrl -> I2 transfer at 0.575 V
-*  settle_pct   cold start: supply ramped 0 -> vdd over 0..1 us with the bias block's en tied
-*      to the supply, fs high from 0 to 2.5 us; the largest |I2(t) - I2(settled)| / I2(settled)
-*      over 2.55 .. 3.5 us, in %. I2(settled) is the operating point with fs low and the supply
-*      steady (the filter node then carries no current).
-*  power_mw     vtoi's supply power at vctrl 0.80 V (DC), the top of the window, where Ictl is
-*      largest; vtoi's own supply, its ib diode included (architecture, Budgets: vtoi 2 mW)
-* Loads on vn2 and vp1: the ring's six I2 sinks and six I1 sources (drains held).
 .include ../analog/vtoi.spice
 .include ../analog/bias.spice
 
-* ---- A: steady supply, for the DC, AC and noise analyses
+* A: steady supply, for the DC, AC and noise analyses
 VsA vdda 0 {vdd}
 VfsA fsa 0 0
 Vc vctrla 0 dc 0.575 ac 1
@@ -42,7 +26,7 @@ VdgA dga 0 0.8
 VggA gga vn2a dc 0 ac 0
 XGA dga gga 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
 
-* ---- B: cold start
+* B: cold start
 VsB vddb 0 PWL(0 0 1u {vdd})
 VfsB fsb 0 PWL(0 0 1u {vdd} 2.5u {vdd} 2.51u 0)
 VcB vctrlb 0 0.575
@@ -62,7 +46,7 @@ XMB dmb vn2b 0 0 sg13_lv_nmos w=16u l=0.5u ng=1
 
 .control
 * values are carried from plot to plot as strings (set x = "$&v")
-* ---- DC: gain over the window
+* DC: gain over the window
 alter Vc dc = 0.35
 op
 let i35 = -i(VdmA)
@@ -95,13 +79,13 @@ if pb < pa
   let pa = pb
 end
 set spv3 = "$&pa"
-* ---- gm of the sink at mid-window (ac on the gate probe only)
+* gm of the sink at mid-window (ac on the gate probe only)
 alter Vc ac = 0
 alter VggA ac = 1
 ac lin 1 1k 1k
 let gm = mean(real(-i(VdgA)))
 set sgm = "$&gm"
-* ---- vctrl -> I2 bandwidth
+* vctrl -> I2 bandwidth
 alter VggA ac = 0
 alter Vc ac = 1
 ac dec 100 100k 2g
@@ -110,7 +94,7 @@ let hh = h / mean(h[0,0])
 * -3 dB point: the highest frequency still above 0.7071 (1% grid), no .meas (it would print)
 let fbw = vecmax(real(frequency) * (hh ge 0.7071))
 set sbw = "$&fbw"
-* ---- noise on vn2, input vctrl, one frequency a run
+* noise on vn2, input vctrl, one frequency a run
 noise v(dma) Vc lin 1 100k 100k
 let nz = mean(onoise_spectrum)
 set sn1 = "$&nz"
@@ -120,7 +104,7 @@ set sn2 = "$&nz"
 noise v(dma) Vc lin 1 10meg 10meg
 let nz = mean(onoise_spectrum)
 set sn3 = "$&nz"
-* ---- cold start (circuit B); settled value: circuit A at the same vctrl, which is the
+* cold start (circuit B); settled value: circuit A at the same vctrl, which is the
 * same circuit with a steady supply and fs low
 tran 2n 3.5u 0 2n
 let i2t = -i(VdmB)

@@ -1,22 +1,4 @@
-"""The loop sampled once a reference period: transfer functions, bandwidth, peaking, the step.
-
-State between reference edges: x = [vctrl, vz, theta] (vz the R-C1 node, theta the ring's
-excess phase in cycles), dx/dt = F x with
-
-    C2 dvctrl/dt = -(vctrl - vz) / R
-    C1 dvz/dt    =  (vctrl - vz) / R
-    dtheta/dt    =  Kv vctrl                       (Kv = df/dvctrl at the locked point)
-
-Each reference edge the PFD and pump put a charge q = Kd (t_fb - t_ref) on vctrl, d after the
-ring's phase was sampled (the divider's delay and half the reset pulse); t_fb = -theta / f0. Kd
-is the measured detector curve's slope dq/dt at its zero-charge point, where the locked loop
-sits, scaled to the trim code's Icp.
-Over one period T = 1 / fref the exact discrete response is
-
-    x[k+1] = Phi x[k] + Gamma q[k],   Phi = exp(F T),  Gamma = exp(F (T - d)) [1/C2, 0, 0]
-
-and the open loop from t_ref to -t_fb is L(z) = Kd / f0 . c (zI - Phi)^-1 Gamma, c = [0 0 1].
-"""
+"""The loop sampled once a reference period: transfer functions, bandwidth, peaking, the step."""
 import math
 
 import numpy as np

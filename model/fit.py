@@ -228,7 +228,7 @@ class Fit:
     def icp(self, trim):
         return 0.5 * (self.icp_up[trim] + self.icp_dn[trim])
 
-    # ---- the detector at a trim code: the measured curve scaled by the code's Icp
+    # the detector at a trim code: the measured curve scaled by the code's Icp
     def _pfd_scale(self, trim):
         self.need_detector()
         return self.icp(trim) / self.icp(self.pfd_trim)

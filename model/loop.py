@@ -1,25 +1,4 @@
-"""The loop in time, edge by edge: what the RTL sees of the analog top (fb, up, dn) for the
-codes it drives.
-
-Between two edges the pump's current i is constant and the state x = [vctrl, vz, theta, 1]
-(theta the ring's phase in cycles) follows exactly
-
-    C2 dvctrl/dt = i - (vctrl - vz) / R - Gv (vctrl - vp)
-    C1 dvz/dt    = (vctrl - vz) / R - Gz (vz - vp)
-    dtheta/dt    = m (f(va) + Kv(va) (vctrl - va))
-
-with f(band, vctrl) measured and linearised at the interval's start va, m the bias's settling
-(0 with the bias off and for the fit's start delay after bias_en rises, then a first-order lag
-to 1), and Gv, Gz the preset switches (on only with a preset).
-The divider's output rises when theta passes a multiple of N and falls half way, after the
-divider's delay. The PFD is three-state: ref sets up, fb sets dn, both reset after the reset
-pulse; pfd_en low holds both reset. With dlim high (LOCKED and HOLDOVER) the pump's dn ends
-after the fit's cut length while dn itself stays set until the reset (the pfd's dn cut); a
-pair whose dn was cut keeps its plain charge. During the pulses the pump gives its plain currents; at
-the reset the charge of the pair is made up to the measured detector curve at the pair's phase
-error (fb's edge less the reference's), as a step of vctrl: the curve's own large-signal charge
-near lock, and the plain pump current plus the curve's end offset beyond its outermost points.
-"""
+"""The loop in time, edge by edge: what the RTL sees of the analog top for its codes."""
 import math
 
 import numpy as np
@@ -82,7 +61,7 @@ class Loop:
                               dlim=True)
             self.m = 1.0
 
-    # ---- inspection
+    # inspection
     @property
     def vctrl(self):
         return float(self.x[0])
@@ -99,7 +78,7 @@ class Loop:
                 "theta": float(self.x[2]), "m": self.m, "up": self.up, "dn": self.dn,
                 "fb": self.fb, "freq": self.freq(), **self.codes}
 
-    # ---- the codes
+    # the codes
     def _apply(self, codes, events):
         new = dict(self.codes)
         new.update(codes)
@@ -141,7 +120,7 @@ class Loop:
         elif not self.cut and self.cut_at is None and self.cut_s is not None:
             self.cut_at = max(self.t, self.dn_at + self.cut_s)
 
-    # ---- the state equations
+    # the state equations
     def _current(self):
         up, dn = self.up, self.dn
         trim = self.codes["trim"]
@@ -224,7 +203,7 @@ class Loop:
         moving = preset and abs(self.x[0] - self.fit.presets[preset]) > 1e-4
         return moving or (self.codes["bias_en"] and self.m < 0.9999)
 
-    # ---- time
+    # time
     def advance(self, t_end, ref_edges=(), codes=None):
         """Advance to t_end; ref_edges are the reference's rising edges in (t_now, t_end].
         Returns [(time, name, level)] sorted by time, name 'fb', 'up' or 'dn'."""
@@ -315,7 +294,7 @@ class Loop:
         current = levels[-1] if levels else self.fb
         return current == 1
 
-    # ---- a step of the reference's phase, from a locked start
+    # a step of the reference's phase, from a locked start
     def step_response(self, step, held, after, settle=4):
         """Part of a reference phase step still at the PFD at the 1st .. after-th reference
         edge after the first stepped one: (phase before - phase) / step, phase = t_fb - t_ref

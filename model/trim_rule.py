@@ -1,18 +1,4 @@
-"""Band search and gain trim as the sequencer makes them (the architecture, Logic), on counts
-from the model.
-
-Band search: successive approximation on band<3:0> with vctrl at the mid preset, 48-cycle
-windows: a trial band whose count exceeds 48 is still too fast and is kept.
-Gain trim: fb counts over 160 reference cycles at the lo and hi presets, c_lo and c_hi;
-
-    s = c_hi - c_lo,   x = (160 - c_lo) / s,   s_eff = s (1 + A (0.5 - x))
-    trim = the code in 0..15 with (BASE + trim) s_eff nearest G
-
-Reserve (DR-12): the counts extrapolated to the window ends, c_lo - s/7 and c_hi + s/7, put
-the target 5% inside both: 7 c_lo - s <= 1064 and 7 c_hi + s >= 1176. A band that fails it
-steps once toward the target (faster when the target lies near the window's top end) and both
-counts are made again; a second failure is an error.
-"""
+"""Band search and gain trim as the sequencer makes them, on counts from the model."""
 import math
 from fractions import Fraction
 

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""The RTL against the model from one fit, from a cold start with the reference's first edge
-at a fixed time: every search trial, trim count, band step and the final band and trim as the
-sequencer made them, each decision's margin in counts from the fit, and (mode lock) lock_us,
-the worst fb period after one missing reference pulse (missing_pulse_pct, the worse of the
-fit's dn cut and the limit's 4 ns), the held output's error over two 3 us losses of reference
-(holdover_pct, the worse of held low and held high) and relock_us after the first. Mode hold
-locks from the trim rule's codes, written as manual codes, and prints holdover_pct of one loss
-held low. Prints `name = number` lines and one `# within one count:` line for each decision
-less than one count from its boundary.
-
-A margin is the distance of the fit's expected, fractional counts from the decision's boundary,
-as the largest change of each count that keeps the decision: positive where the expected
-counts give the RTL's decision, negative where they give the other. A count of fb edges in a
-window reads within one of its expected value, so a decision under one count from its
-boundary rests on the window's phase."""
+"""The RTL against the model from one fit: the sequencer's decisions, margins, lock figures."""
 import argparse
 import json
 import os

@@ -1,9 +1,4 @@
-"""The RTL's band search and gain trim against a given fit from a cold start, with the
-reference's first edge at a fixed time; in mode `lock` it goes on to lock, to one missing
-reference pulse at the fit's dn cut and at the limit's 4 ns, and to two losses of reference
-(held low, then high) long enough for lor, relocking after the first. Every decision is read
-from the sequencer's own signals. hold_run locks from the trim rule's codes written as manual
-codes and loses the reference once (mode `hold`)."""
+"""cocotb cases of tb/lock_run.py: the RTL's search, trim and lock against one fit."""
 import json
 import os
 

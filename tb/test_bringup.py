@@ -123,7 +123,7 @@ async def c_bringup_band_error(dut):
     assert bench.state() == "ERROR"
 
 
-# ---- each failure its own code (design review R4-9)
+# each failure its own code (design review R4-9)
 
 def hold_ring(bench, state, v, until=None):
     """From the first step in `state`, the ring's control held at v (the plant's vctrl and

@@ -21,7 +21,7 @@ async def cold_lock(bench, limit_us=LOCK_LIMIT_US):
     return lock_us
 
 
-# ---- reset
+# reset
 
 @cocotb.test()
 async def reset_outputs_known(dut):
@@ -40,7 +40,7 @@ async def reset_outputs_known(dut):
     assert not unknown, f"unknown after reset: {unknown}"
 
 
-# ---- registers
+# registers
 
 RESERVED = {CTRL: 0xFF80, STATUS: 0xFFF5, BAND: 0xF0FF, TRIM: 0xF0FF}
 MAPPED = (CTRL, STATUS, BAND, TRIM, COUNT, ID)
@@ -100,7 +100,7 @@ async def registers_refuse_bad_writes(dut):
     assert value >> 8 == 5, f"BAND reads {value:#06x}"
 
 
-# ---- cold start
+# cold start
 
 @cocotb.test()
 @cocotb.parametrize(corner=["tt", "ss", "ff"], ratio=[8, 10, 12])
@@ -117,7 +117,7 @@ async def cold_start(dut, corner, ratio):
                   int(dut.band.value), int(dut.trim.value), bench.vctrl())
 
 
-# ---- a bias as slow as its row allows
+# a bias as slow as its row allows
 
 def bias_row_s():
     """The limit of the row bias_start: the bias within 1% of its current this long after en."""
@@ -277,7 +277,7 @@ async def cold_start_slow_bias_msb_edge(dut, shape):
     await slow_bias_pair(dut, load_fit("tt", scale), 8, shape)
 
 
-# ---- calibration that cannot succeed
+# calibration that cannot succeed
 
 @cocotb.test()
 @cocotb.parametrize(scale=[0.4, 2.5])
@@ -298,7 +298,7 @@ async def calibration_cannot_succeed(dut, scale):
     assert not any(s == "LOCKED" for _, s in bench.plant.trace), "lock reached"
 
 
-# ---- loss of reference
+# loss of reference
 
 def stop_reference(bench, length_us, high, lead_ns=100):
     """Stop the reference from about lead_ns ahead, held high or low."""
@@ -448,7 +448,7 @@ async def no_reference_at_start(dut):
     check_locked(bench)
 
 
-# ---- the target between two bands' presets
+# the target between two bands' presets
 
 def gap_fit(corner):
     """The fit and ratio, scaled as little as possible, at which no band holds the target 5%
@@ -487,7 +487,7 @@ async def target_in_reserve_gap(dut, corner):
     check_locked(bench)
 
 
-# ---- a band step after the first count
+# a band step after the first count
 
 def step_fit(corner, ratio, every_phase=False):
     """The fit scaled, as little as possible, so that the band the search finds lacks the
@@ -552,19 +552,16 @@ async def band_step_after_first_count(dut, ratio):
     await band_step_case(dut, ratio)
 
 
-# A listed miss (the pending list, logic_band_step_n10): on the fits of the merged blocks the
-# sequencer ends in band 1 where the case expects 2. Kept as it was, expected to fail; the
-# cause is in its fit (below, band_step_on_every_count_n10).
+# A listed miss (the pending list, logic_band_step_n10): the sequencer ends in band 1 where
+# the case expects 2. Kept as it was, expected to fail; the cause is in its fit.
 @cocotb.test(expect_fail=True)
 async def band_step_after_first_count_n10(dut):
     """As band_step_after_first_count, at N = 10."""
     await band_step_case(dut, 10)
 
 
-# The case above rests on the windows' phase: its fit gives band 1 a lo count of 156.31, and
-# the hi count 184 (of 183.55) holds the reserve where 183 does not; alone it passes, in the
-# whole module it fails. This one picks a fit whose step holds on every whole count (at
-# N = 12 the case above already does).
+# The case above rests on the windows' phase (the pending list gives its counts); this one
+# picks a fit whose step holds on every whole count (at N = 12 the case above already does).
 @cocotb.test()
 async def band_step_on_every_count_n10(dut):
     """As band_step_after_first_count at N = 10, on a fit whose step and slower band's reserve
@@ -586,7 +583,7 @@ async def band_step_case(dut, ratio, every_phase=False):
     check_locked(bench)
 
 
-# ---- fast ring and ratio writes
+# fast ring and ratio writes
 
 @cocotb.test()
 async def ring_started_fast(dut):
@@ -635,7 +632,7 @@ async def ratio_write_while_locked(dut):
     dut._log.info("relock at N = 8 after %.2f us", us(t - t_write))
 
 
-# ---- STATUS while the reference is lost
+# STATUS while the reference is lost
 
 @cocotb.test()
 async def status_live_without_reference(dut):
@@ -663,7 +660,7 @@ async def status_live_without_reference(dut):
     assert int(dut.bypass.value) == 0, "the write made during the loss was lost"
 
 
-# ---- fb against the reference in the synchronisers' aperture
+# fb against the reference in the synchronisers' aperture
 
 @cocotb.test()
 async def fb_offset_sweep(dut):
@@ -693,7 +690,7 @@ async def fb_offset_sweep(dut):
     assert not drops, f"lock dropped at {drops[:3]} ps"
 
 
-# ---- a target one count from the search's boundary
+# a target one count from the search's boundary
 
 @cocotb.test()
 @cocotb.parametrize(corner=["ss", "ff"], seed=[1, 2])
@@ -714,7 +711,7 @@ async def target_one_count_from_boundary(dut, corner, seed):
     check_locked(bench)
 
 
-# ---- the trim rule in the RTL against the model's
+# the trim rule in the RTL against the model's
 
 @cocotb.test()
 async def trim_rule_matches_model(dut):
@@ -748,7 +745,7 @@ async def trim_rule_matches_model(dut):
     assert not misses, f"{len(misses)} misses: {misses[:5]}"
 
 
-# ---- the reference stepped late in LOCKED: the pump's dn cut (the design review, R4-12)
+# the reference stepped late in LOCKED: the pump's dn cut (the design review, R4-12)
 
 STEP_SETTLE_US = 6
 
@@ -839,7 +836,7 @@ async def ref_step_late(dut, step_ns, ratio):
     assert not after and bench.locked(), f"left LOCKED: {after}"
 
 
-# ---- a reference edge at fb's falling edge with the ring fast (the design review, R3-9)
+# a reference edge at fb's falling edge with the ring fast (the design review, R3-9)
 
 @cocotb.test()
 @cocotb.parametrize(fast=[2, 5, 10])

@@ -1,5 +1,4 @@
-"""cocotb module for tests/test_lock_run.py: txclk_trim alone, fed each count pair of the file
-in TXCLK_TRIM_PAIRS; writes its outputs for every pair to TXCLK_TRIM_RESULT."""
+"""cocotb module for tests/test_lock_run.py: txclk_trim alone, fed each count pair of a file."""
 import json
 import os
 

@@ -17,7 +17,7 @@ F0 = 480e6
 T = 1 / F0
 
 
-# ---- textbook phase noise and jitter
+# textbook phase noise and jitter
 
 def sine_isf(m=40, h0=3e3, dc=0.0):
     """h(phase) = dc + h0 sin(2 pi phase) in s/C, on m points."""
@@ -96,7 +96,7 @@ def test_flicker_and_white_parts_recovered():
     assert k == pytest.approx(2e-18, rel=1e-6)
 
 
-# ---- ISF from a kick train
+# ISF from a kick train
 
 def kick_train(shifts, kick_phases, gap=2.35, settle=22, tail=8, transient=0.7e-12):
     """Crossing times of a ring of period T with kicks at the given phases of their cycle,
@@ -155,7 +155,7 @@ def test_settled_period_needs_a_tail():
         ji.settled_period(tc, tc[7])
 
 
-# ---- missing or garbled input fails
+# missing or garbled input fails
 
 def test_echoed_values():
     text = "Circuit\ni2_12 = 5.1e-05\nig_12 = 5.2e-05\n"
@@ -193,7 +193,7 @@ def test_short_or_uncovered_spectrum_fails():
         ji.loglog(f, np.array([2e4, 1e8]), np.array([1.0, 1.0]))
 
 
-# ---- the bench's own steps
+# the bench's own steps
 
 @pytest.fixture(scope="module")
 def bench(signoff_run):
@@ -271,7 +271,7 @@ def test_i2_path_garbled_noise_file_fails(bench):
     assert "finite" in str(err.value)
 
 
-# ---- kicks placed from the measured period, and their spread
+# kicks placed from the measured period, and their spread
 
 def kick_phases(true_period, placed_period, kicks=30):
     """Each node's kick phases on a noiseless ring of true_period, the kicks placed from
@@ -327,7 +327,7 @@ def test_cycle_weights_known_values():
             ji.cycle_weights(bad)
 
 
-# ---- flicker device by device
+# flicker device by device
 
 def test_devices_on_lobes_of_opposite_sign_add():
     # device a is noisy only where h > 0, device b only where h < 0: each converts its own
@@ -378,7 +378,7 @@ def test_device_fits_bad_table_fails(bad):
         ji.device_fits(np.array([1e4, 1e5, 1e6, 1e7, 1e8]), bad)
 
 
-# ---- the bench's netlist reading, device tables, I1 path and period run
+# the bench's netlist reading, device tables, I1 path and period run
 
 NETLIST = """* two levels, as the schematic; a flat one as extracted
 .subckt vco_core vdd vss vn2 vp1 en b0 b1 b2 b3 op on

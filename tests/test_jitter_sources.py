@@ -1,5 +1,4 @@
-"""Known answers for the jitter bench's loop-side sources: the slew conversion, the folding at
-the edge rate, the pump's duty weighting, 4 k T R, and the reading of ngspice's tables."""
+"""Known answers for the jitter bench's loop-side sources."""
 import importlib.util
 import math
 from pathlib import Path
@@ -25,7 +24,7 @@ def lorentz(w, fp):
     return w / (1 + (GRID / fp) ** 2)
 
 
-# ---- slew conversion and folding
+# slew conversion and folding
 
 def test_white_node_noise_and_slew_give_known_rms():
     # 1e-16 V^2/Hz to 1 GHz: 1.571e-7 V^2, over 1e10 V/s: 39.6 fs an edge
@@ -91,7 +90,7 @@ def test_node_noise_with_a_nan_fails():
         js.edge_terms(GRID, s, 1e10)
 
 
-# ---- integration
+# integration
 
 def test_rms_of_a_flat_density():
     psd = np.full(OFFSETS.size, 1e-30)
@@ -109,7 +108,7 @@ def test_rms_outside_the_grid_fails():
         js.rms(OFFSETS, np.ones(OFFSETS.size), lo=1e3)
 
 
-# ---- pump and filter
+# pump and filter
 
 PUMP_GRID = np.logspace(3, 10, 36)
 
@@ -153,7 +152,7 @@ def test_filter_resistor_is_4ktr():
     assert psd[0] == pytest.approx(3.314e-16, rel=1e-3)
 
 
-# ---- ngspice's tables
+# ngspice's tables
 
 def write(tmp_path, text):
     path = tmp_path / "t.txt"
@@ -192,7 +191,7 @@ def test_table_missing_fails(tmp_path):
         js.read_table(tmp_path / "none.txt", ["onoise_a"])
 
 
-# ---- the stages and their decks
+# the stages and their decks
 
 def test_every_stage_sweeps_one_node_and_names_typed_devices():
     for group, stages in js.edge_groups(1.2).items():
@@ -220,7 +219,7 @@ def test_bad_offsets_fail_before_any_run():
         js.loop_sources(None, {}, np.array([1e4, 1e3]))
 
 
-# ---- a run's echoed values
+# a run's echoed values
 
 class FakeRun:
     """loop.py's ngspice and values, the deck's log replaced by `text`."""

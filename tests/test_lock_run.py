@@ -1,5 +1,4 @@
-"""The RTL's codes script (tb/lock_run.py): its margins on known counts, its record read back,
-and the Python trim rule fed the RTL's own counts against the RTL's decisions, case by case."""
+"""The RTL's codes script (tb/lock_run.py) and the Python trim rule against the RTL's decisions."""
 import importlib.util
 import json
 import subprocess
@@ -22,7 +21,7 @@ FITS = ROOT / "tests" / "cases" / "fits"
 A, G = trim_rule.A, trim_rule.G
 
 
-# ---- margins on known counts
+# margins on known counts
 
 def test_search_margin_known_and_signed():
     assert lr.search_margin(50.5, True) == pytest.approx(1.5)
@@ -88,7 +87,7 @@ def test_bad_trim_code_fails():
         lr.trim_margin(150, 190, trim_rule.CODES, A, G)
 
 
-# ---- the record read back
+# the record read back
 
 class FakeFit:
     """f at each preset chosen to give known expected counts at N = 10."""
@@ -157,7 +156,7 @@ def test_report_refuses_a_broken_record(broken):
         lr.report(rec, fake_fit(), 10, A, G)
 
 
-# ---- the Python rule against the RTL on the RTL's own counts
+# the Python rule against the RTL on the RTL's own counts
 
 def pairs():
     grid = [(c_lo, c_lo + s) for c_lo in range(100, 220, 3) for s in range(-3, 80, 2)]

@@ -92,7 +92,7 @@ def test_reference_started_late():
     assert rises == [110_000, 135_000, 160_000] and falls == [122_500, 147_500]
 
 
-# ---- the holdover figure
+# the holdover figure
 
 from txclk_env import FREF, REF_PS, FastRing, held_error_pct  # noqa: E402
 
@@ -120,7 +120,7 @@ def test_held_error_refuses_bad_samples(samples):
         held_error_pct(samples, 8)
 
 
-# ---- the fast ring stand-in's runs
+# the fast ring stand-in's runs
 
 class Pin:
     value = 0

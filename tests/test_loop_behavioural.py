@@ -1,15 +1,4 @@
-"""The behavioural loop (benches/loop_behavioural.sp) locks with the filter of the plan.
-
-The architecture, Build order 1: the loop closed on behavioural blocks at N = 12 shows that the
-filter and the control window work before any transistor does. This test runs the deck with
-plain ngspice (no kit models) in a scratch folder and checks what it prints: it locks, its
-control voltage sits inside the window 0.35..0.80 V and the mean frequency over the last 40
-reference periods is within 100 ppm. The crossover is measured from the loop's response: the
-deck is run again, started near lock, with the reference's phase modulated by 50 ps at three
-frequencies; from the edges, H = fb's phase over the reference's, the open loop
-L = H / (1 - H), and |L| = 1 is found between the frequencies. It must be the plan's 1.25 MHz
-within 10%.
-"""
+"""The behavioural loop (benches/loop_behavioural.sp) locks with the filter of the plan."""
 import math
 import re
 import shutil
@@ -106,6 +95,9 @@ def open_loop(folder, fm):
 
 
 def test_crossover_from_the_response(tmp_path):
+    """The deck run again near lock with the reference's phase modulated by 50 ps at three
+    frequencies: H = fb's phase over the reference's, L = H / (1 - H), and |L| = 1 found
+    between the frequencies must be the plan's 1.25 MHz within 10%."""
     gains = []
     for k, fm in enumerate(PM_FREQS):
         folder = tmp_path / f"pm{k}"

@@ -1,10 +1,4 @@
-"""Checks of benches/loopmeas.py on inputs with known answers.
-
-tests/cases/loopmeas_pm.txt: an edge list with known phase modulation at 40, 80 and 120 MHz
-(its header says how it was made); the spur must come out within 0.5 dB. A synthetic
-differential waveform checks the edge finder, the window and the power; malformed inputs
-must make the command fail.
-"""
+"""Checks of benches/loopmeas.py on inputs with known answers."""
 
 import math
 import pathlib

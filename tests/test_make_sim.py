@@ -1,6 +1,4 @@
-"""The README's main job, `make sim`, from a fresh clone with an empty HOME: it draws vco_core's
-layout itself and gets as far as the loop bench's ring decks, which simulate the extracted ring.
-The run is stopped there; the whole loop run is the sign-off's."""
+"""`make sim` from a fresh clone with an empty HOME, stopped at the loop bench's ring decks."""
 import os
 import signal
 import subprocess

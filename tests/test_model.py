@@ -54,7 +54,7 @@ def fit():
     return Fit(fit_data())
 
 
-# ---- the fit
+# the fit
 
 def test_fit_curve_and_gain(fit):
     assert fit.f(3, 0.576) == pytest.approx(curve(3)[3], rel=1e-9)
@@ -146,7 +146,7 @@ def test_divider_delay_only_where_measured():
     with pytest.raises(FitError, match="divider"):
         Fit(data)
 
-# ---- the detector's curve
+# the detector's curve
 
 def test_detector_slope_at_zero_and_chord():
     fit = Fit(fit_data(zero=ZERO, cubic=CUBIC))
@@ -264,7 +264,7 @@ def test_locked_loop_sits_at_the_zero_point():
     assert np.mean((dn - up)[-20:]) == pytest.approx(ZERO, abs=0.2e-12)
 
 
-# ---- the filter fit
+# the filter fit
 
 def test_filter_fit_known_answer():
     f = np.logspace(4, 8, 41)
@@ -282,7 +282,7 @@ def test_filter_fit_rejects_other_networks():
         analysis.fit_filter(f[:3], analysis.filter_z(f[:3], 2e4, 3e-11, 1e-12))
 
 
-# ---- the sampled loop
+# the sampled loop
 
 def test_crossover_matches_continuous_loop(fit):
     lin = analysis.Linear(fit, 12, 3, 4)
@@ -324,7 +324,7 @@ def test_pump_mismatch_sign():
     assert b[3] < 0.75 * a[3]
 
 
-# ---- the loop in time
+# the loop in time
 
 def test_fb_runs_at_f_over_n(fit):
     loop = Loop(fit, ratio=10)
@@ -422,7 +422,7 @@ def test_bad_codes_fail(fit):
         loop.advance(1e-9, [2e-9], {})
 
 
-# ---- the trim rule
+# the trim rule
 
 def test_trim_code_known_answers():
     # s = 40, x = 0.5: s_eff = 40; (4 + t) 40 nearest G

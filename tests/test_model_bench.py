@@ -29,7 +29,7 @@ def mids(counts):
     return [c * TARGET / 48 for c in counts]
 
 
-# ---- the ring's frequency from its edges
+# the ring's frequency from its edges
 
 def test_ring_frequency_known_period(bench):
     # three long periods while the ring settles, then 2 ns: only edges 4 to 10 count
@@ -63,7 +63,7 @@ def test_ring_frequency_garbled_edges(bench):
         bench.ring_frequency(edges, 480e6)
 
 
-# ---- the bands the search can end in
+# the bands the search can end in
 
 def test_search_reach_clear_counts(bench):
     counts = [80 - 3.1 * b for b in range(16)]     # band 9: 52.1, band 10: 49.0, band 11: 45.9
@@ -123,7 +123,7 @@ def test_mid_table_measures_the_bands_read_once(bench, monkeypatch):
         table[16]
 
 
-# ---- the reserve step
+# the reserve step
 
 def curve(f_low, f_high):
     return ([0.35, 0.3996, 0.576, 0.75, 0.80], [f_low, 0.9 * TARGET, TARGET, 1.1 * TARGET, f_high])
@@ -157,7 +157,7 @@ def test_vgrid_holds_the_presets_and_window(bench):
     assert bench.vgrid() == [0.35, 0.3996, 0.4878, 0.576, 0.663, 0.75, 0.80]
 
 
-# ---- the RTL's codes as the benches read them
+# the RTL's codes as the benches read them
 
 LOCK_RUN_TEXT = """first_ps = 25000
 search_trials = 4
@@ -255,7 +255,7 @@ def test_rule_check_needs_a_pair(bench):
         bench.check_rule(found)
 
 
-# ---- the zero-charge point's secant, run in ngspice's control language
+# the zero-charge point's secant, run in ngspice's control language
 
 def run_secant(bench, tmp_path, qa, qb, dta=-30e-12, dtb=-20e-12):
     deck = tmp_path / "secant.sp"
@@ -290,7 +290,7 @@ def test_secant_held_within_the_search(bench, tmp_path):
     assert abs(dtc) == pytest.approx(bench.PFD_SEARCH)
 
 
-# ---- a KLU operating point that fails is run once more with the sparse solver
+# a KLU operating point that fails is run once more with the sparse solver
 
 def fake_once(bench, fails):
     """ngspice_once standing in: writes each deck's log, fails as `fails` says for a deck."""
@@ -331,7 +331,7 @@ def test_other_failures_are_not_rerun(bench, monkeypatch):
     assert [c[0] for c in calls] == ["pump"]
 
 
-# ---- the align run's stop time from the last free run's ckf
+# the align run's stop time from the last free run's ckf
 
 def write_ckf(path, edges, t_end=80e-9):
     t = np.arange(0.0, t_end, 10e-12)

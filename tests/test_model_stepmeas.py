@@ -185,7 +185,7 @@ def test_voltage_step_keeps_the_fit_slope(tmp_path, monkeypatch):
     assert bench.voltage_step([(0.79, target * 0.9)], target, k) == 0.80
 
 
-# ---- an open loop fails rows correction and model_agreement (design review R3-3)
+# an open loop fails rows correction and model_agreement (design review R3-3)
 
 def limit(name):
     import tomllib
@@ -251,7 +251,7 @@ def test_open_loop_trace_fails_correction_and_agreement(tmp_path, monkeypatch, p
     assert 100 * stepmeas.largest_difference(step, model_step) < 1
 
 
-# ---- the model bench's check of the measured detector curve
+# the model bench's check of the measured detector curve
 
 def test_detector_check(tmp_path, monkeypatch):
     bench = model_bench(tmp_path, monkeypatch)

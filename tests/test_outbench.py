@@ -1,5 +1,4 @@
-"""Checks of the output benches' edge, duty, half-period and runt finders and of the duty
-bench's ring-frequency text for ngspice (benches/outbench.py)."""
+"""Checks of the output benches' edge, duty, half-period and runt finders (benches/outbench.py)."""
 import re
 import subprocess
 import sys

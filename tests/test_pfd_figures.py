@@ -1,5 +1,4 @@
-"""Checks of the pfd bench's figures (benches/pfd.sp, the block from 'let icp' to its echoes)
-on charges with known answers, run through ngspice in place of the transistor runs."""
+"""Checks of the pfd bench's figures on charges with known answers, run through ngspice."""
 
 import pathlib
 import re

@@ -1,5 +1,4 @@
-"""Checks of the oscillator bench's sink measurement (benches/vco_sweep.py, sink_lines) on
-waveforms with known answers, run through ngspice with the ring's node names."""
+"""Checks of the oscillator bench's sink measurement on waveforms with known answers."""
 
 import pathlib
 import re

@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Write the bench-time table of README.md from a whole sign-off run.
-
-Generator of: the block between `<!-- times: begin -->` and `<!-- times: end -->` in
-README.md. For each bench of the run folder (default build/signoff/txclk/spec), each run's
-time is read from its run folder: from the folder's first file (signoff writes the header
-there when the run starts) to its last written file. The table gives the bench's time at tt
-(the longest tt run where a row runs once a ratio or temperature), that time times five (the
-projection to the five corners that DR-11 asks for), and the sum measured over every run of
-the bench at every corner (mismatch samples included); a last line gives the sum over every
-bench and that sum over 8 cores, the rows' share of CI's budget. Runs overlap on the cores, and the
-machine was shared, so the times are wall times of single runs, not of the whole run.
-
-    python3 tools/bench_times.py [SPEC_FOLDER] [--label "..."]
-"""
+"""Write the bench-time table of README.md from a whole sign-off run."""
 import argparse
 from pathlib import Path
 

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Copy the model bench's fit of one corner into tests/cases/fits/, the logic bench's input.
-
-Generator of: tests/cases/fits/CORNER.json (`make fits`, after `signoff sim signoff/txclk.toml
-model --corner CORNER`). The fit is the bench's own fit.json as measured; this script adds the
-generator line, the commit it was made on and `sources`, the sha256 of every analog source the
-measurement simulated (sources()); tests/test_fits.py fails when one of them has changed since.
-
-    python3 tools/fits.py CORNER RUN_FOLDER STAMP
-
-RUN_FOLDER is the bench's run folder at the corner; its fit.json must be newer than STAMP
-(touched before the run) and the bench must have left no model_error.txt.
-"""
+"""Copy the model bench's fit of one corner into tests/cases/fits/, the logic bench's input."""
 import hashlib
 import json
 import subprocess

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Write the datasheet's margin table: each row's worst figure and margin on the schematic and
-on the extracted vco_core, from two whole sign-off runs.
-
-Generator of the block between `<!-- margins: begin -->` and `<!-- margins: end -->` in
-doc/datasheet.md, which says that it is generated, by this script, from which runs.
-
-Inputs: the spec/table.md that signoff wrote in each run (row text, limit, worst, unit, where,
-status) and the specification's rows (signoff/txclk.limits.toml and the project's own rows in
-signoff/txclk.toml), matched by their text. The margin is the distance of the worst figure from
-the nearer bound, in the row's unit, positive when met. A row without a figure in a run shows
-'-' there; an unparsed line or a row the limits do not hold stops the script.
-
-    python3 tools/margins.py SCHEMATIC_RUN EXTRACTED_RUN --schematic-label "..." \
-        --extracted-label "..."
-"""
+"""Write the datasheet's margin table from two whole sign-off runs."""
 import argparse
 import sys
 from pathlib import Path

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Plot of an acquisition from the presets: control voltage, phase error and the lock count.
-
-Generates one small PNG (three panels, shared time axis) from the files the acquire bench (or
-the settle bench) writes in its run folder:
-  top:    vctrl (V) from the waveform (acquire_wave.txt), its mean over each reference period
-          and its min-max band, with the control window's ends 0.35 and 0.80 V when in view;
-  middle: the PFD's phase error ckf - ckr (ps) at each reference edge (acquire_trace.csv),
-          linear within 50 ps and logarithmic outside;
-  bottom: the reference periods in a row with the phase error within 50 ps of its final mean,
-          the stand-in for the lock windows' count, with 128 (four 32-cycle windows) dashed.
-
-    python3 tools/plot_acquire.py RUN_FOLDER [--stem acquire] -o doc/plots/acquire_tt_n12.png
-
-Exits non-zero, writing nothing, when a file or a column is missing or malformed.
-"""
+"""Plot of an acquisition from the presets: control voltage, phase error and the lock count."""
 
 import argparse
 import pathlib

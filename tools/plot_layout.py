@@ -1,7 +1,4 @@
-"""Plot a drawn cell's layers, outline and port labels to a small PNG.
-
-    python3 tools/plot_layout.py build/gds/vco_core.gds -o doc/plots/layout_vco_core.png
-"""
+"""Plot a drawn cell's layers, outline and port labels to a small PNG."""
 import argparse
 import json
 import os

@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Plot of a lock transient: control voltage and output frequency against time.
-
-Generates one small PNG (two panels, shared time axis) from an ngspice wrdata file
-(`set wr_singlescale`, `set wr_vecnames`; the format benches/loopmeas.py reads):
-  top:    vctrl (V): its mean and its min-max band over each reference period (the
-          pump's ripple), with the control window's ends 0.35 and 0.80 V when in view;
-  bottom: output frequency (MHz), from rising-edge times at vdd/2 (or the differential
-          crossing), averaged over one reference period: N edges / (t_{i+N} - t_i),
-          plotted at the middle of those N periods, with N x fref as a dashed line.
-
-    python3 tools/plot_lock.py WAVE.txt --ratio 12 --vdd 1.2 --out 'v(clk_p)' \
-        --outn 'v(clk_n)' --vctrl 'v(vctrl)' -o doc/plots/lock_tt_n12.png
-
-Exits non-zero, writing nothing, when the file or a column is bad or the output has too
-few edges (benches/loopmeas.py's checks).
-"""
+"""Plot of a lock transient: control voltage and output frequency against time."""
 
 import argparse
 import pathlib

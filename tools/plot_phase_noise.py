@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Plot of the output's phase noise by source at one N, with the total, and the loop's shaping
-of each source kind (|noise_transfer|), from the jitter bench's jitter_pn.json.
-
-    python3 tools/plot_phase_noise.py build/signoff/txclk.sim.jitter/spec/jitter/tt/jitter_pn.json \
-        --ratio 12 --title "tt, N = 12" -o doc/plots/phase_noise_tt_n12.png
-
-Exits non-zero, writing nothing, when the file is missing or malformed.
-"""
+"""Plot of the output's phase noise by source at one N, from the jitter bench's jitter_pn.json."""
 import argparse
 import json
 import math

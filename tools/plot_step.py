@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Plot of the response to a 250 ps step of the reference's phase: the part of the step still
-at the PFD after each reference edge, transistors against the fitted model, from the loop
-bench's step.txt (columns: period, transistors, model, linear).
-
-    python3 tools/plot_step.py build/sim-model/spec/loop/tt-ratio12/step.txt \
-        --title "tt, N = 12" -o doc/plots/step_tt_n12.png
-
-Exits non-zero, writing nothing, when the file is missing or malformed.
-"""
+"""Plot of the response to a 250 ps step of the reference's phase, transistors against model."""
 import argparse
 import sys
 

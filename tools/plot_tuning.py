@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Generates doc/plots/tuning_tt.png: the oscillator's 16 tuning curves at the typical corner.
-
-Usage: python3 tools/plot_tuning.py TUNING_CSV [TUNING_CSV ...] [-o doc/plots/tuning_tt.png]
-
-Each TUNING_CSV is the tuning.csv that the vco bench (benches/vco.py) writes in its run
-folder (columns corner, temp_c, band, vctrl_v, f_mhz: every band at both ends of the control
-window, and band 0 also at three inner points; a file with inner points in more bands is drawn
-the same way). Give the -40 C and 125 C runs of the tt corner; each band is drawn
-as a line through its points from vctrl 0.35 V to 0.80 V (solid -40 C, dashed 125 C), with the
-300..510 MHz range the bands must cover and the three output frequencies marked.
-"""
+"""Plot of the oscillator's 16 tuning curves at one corner (doc/plots/tuning_tt.png)."""
 
 import argparse
 import csv

@@ -4,8 +4,12 @@ The sign-off corners pair slow devices with hot, low-supply, worst-case passives
 devices with cold, high-supply, best-case passives (the specification's corners). The crossings
 run each block's shortest bench once where those pairings break: slow devices cold, fast
 devices hot at the low supply, and the passives (rppd, cap_cmim) crossed against the devices.
-They are outside CI; `benches/crossings.sh` runs them (the Makefile's `crossings` target) and
-prints one row a run.
+They are outside CI; `benches/crossings.sh [CASE ...]` runs them (the Makefile's `crossings`
+target; all four cases by default, `BENCHES="bias vtoi"` and `JOBS=1` narrow a run) and
+prints one table row a run, saying so when a run fails or misses; it exits non-zero when any
+run fails. The crossed passives need corners the locked limits do not hold, so the script
+writes a configuration (build/crossings/crossings.toml, not committed) that includes the
+sign-off configuration and adds them; each run's output is build/crossings/CASE/BENCH.log.
 
 | case | devices | supply (V) | temperature (C) | passives | how |
 |---|---|---|---|---|---|

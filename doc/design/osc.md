@@ -3,7 +3,7 @@
 > Development record of this block, kept as the designer wrote it. The runs named here used
 > working copies of the sign-off configuration (signoff/h_*.toml, not kept) that held the same
 > benches as signoff/txclk.toml, and scratch decks in scratch folders that are not kept. The
-> figures that are signed are those of the whole run, in doc/results.md.
+> figures that are signed are those of the whole run, in the results of the last whole sign-off run.
 >
 > Since written, the benches named here were made faster (fewer or shorter runs); where this
 > record and a bench's own description differ about what the bench runs, the bench's is current.

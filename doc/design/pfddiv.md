@@ -3,7 +3,7 @@
 > Development record of this block, kept as the designer wrote it. The runs named here used
 > working copies of the sign-off configuration (signoff/h_*.toml, not kept) that held the same
 > benches as signoff/txclk.toml, and scratch decks in scratch folders that are not kept. The
-> figures that are signed are those of the whole run, in doc/results.md.
+> figures that are signed are those of the whole run, in the results of the last whole sign-off run.
 
 Blocks: `analog/pfd.spice`, `analog/div2.spice`, `analog/div456.spice`. Benches: `benches/pfd.sp`
 (row dead_zone), `benches/div.sp` (row divider_speed). Every figure below names its run; all

@@ -3,7 +3,7 @@
 > Development record of this block, kept as the designer wrote it. The runs named here used
 > working copies of the sign-off configuration (signoff/h_*.toml, not kept) that held the same
 > benches as signoff/txclk.toml, and scratch decks in scratch folders that are not kept. The
-> figures that are signed are those of the whole run, in doc/results.md.
+> figures that are signed are those of the whole run, in the results of the last whole sign-off run.
 
 Schematic figures from the bias and cp benches, every corner of the specification
 (tt 1.2 V 27 C; ss 1.14 V 125 C wcs; ff 1.26 V -40 C bcs; sf 1.14 V -40 C; fs 1.26 V 125 C).
