@@ -488,7 +488,8 @@ Generator of the block between `<!-- margins: begin -->` and `<!-- margins: end 
 Inputs: the spec/table.md that signoff wrote in each run (row text, limit, worst, unit, where, status) and the specification's rows (signoff/txclk.limits.toml and the project's own rows in signoff/txclk.toml), matched by their text. The margin is the distance of the worst figure from the nearer bound, in the row's unit, positive when met. A row without a figure in a run shows '-' there; an unparsed line or a row the limits do not hold stops the script.
 
 ```text
-    python3 tools/margins.py SCHEMATIC_RUN EXTRACTED_RUN --schematic-label "..."         --extracted-label "..."
+    python3 tools/margins.py SCHEMATIC_RUN EXTRACTED_RUN --schematic-label "..." \
+        --extracted-label "..."
 ```
 
 ## tools/fits.py
@@ -545,7 +546,8 @@ Generates one small PNG (two panels, shared time axis) from an ngspice wrdata fi
 ```
 
 ```text
-    python3 tools/plot_lock.py WAVE.txt --ratio 12 --vdd 1.2 --out 'v(clk_p)'         --outn 'v(clk_n)' --vctrl 'v(vctrl)' -o doc/plots/lock_tt_n12.png
+    python3 tools/plot_lock.py WAVE.txt --ratio 12 --vdd 1.2 --out 'v(clk_p)' \
+        --outn 'v(clk_n)' --vctrl 'v(vctrl)' -o doc/plots/lock_tt_n12.png
 ```
 
 Exits non-zero, writing nothing, when the file or a column is bad or the output has too few edges (benches/loopmeas.py's checks).
@@ -557,7 +559,8 @@ Exits non-zero, writing nothing, when the file or a column is bad or the output 
 Plot of the output's phase noise by source at one N, with the total, and the loop's shaping of each source kind (|noise_transfer|), from the jitter bench's jitter_pn.json.
 
 ```text
-    python3 tools/plot_phase_noise.py build/signoff/txclk.sim.jitter/spec/jitter/tt/jitter_pn.json         --ratio 12 --title "tt, N = 12" -o doc/plots/phase_noise_tt_n12.png
+    python3 tools/plot_phase_noise.py build/signoff/txclk.sim.jitter/spec/jitter/tt/jitter_pn.json \
+        --ratio 12 --title "tt, N = 12" -o doc/plots/phase_noise_tt_n12.png
 ```
 
 Exits non-zero, writing nothing, when the file is missing or malformed.
@@ -569,7 +572,8 @@ Exits non-zero, writing nothing, when the file is missing or malformed.
 Plot of the response to a 250 ps step of the reference's phase: the part of the step still at the PFD after each reference edge, transistors against the fitted model, from the loop bench's step.txt (columns: period, transistors, model, linear).
 
 ```text
-    python3 tools/plot_step.py build/sim-model/spec/loop/tt-ratio12/step.txt         --title "tt, N = 12" -o doc/plots/step_tt_n12.png
+    python3 tools/plot_step.py build/sim-model/spec/loop/tt-ratio12/step.txt \
+        --title "tt, N = 12" -o doc/plots/step_tt_n12.png
 ```
 
 Exits non-zero, writing nothing, when the file is missing or malformed.

@@ -1,8 +1,8 @@
 # Block notes
 
-The design notes that each block's netlist once carried above its subcircuit, moved here so that
-a netlist starts with its title line and its subcircuit. Ports are the architecture's (Blocks and
-ports); the figures named are the design values of each block, measured by its bench.
+Design notes of the leaf blocks whose netlists carry only their devices' reasons. Ports are
+the architecture's (Blocks and ports); the figures named are the design values of each block,
+measured by its bench.
 
 ## bias: constant-gm current reference
 
