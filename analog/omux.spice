@@ -1,33 +1,4 @@
-* omux: glitch-free 2:1 clock mux, loop clock (pll) or reference bypass (ref), lagoon-txclk.
-* Ports (the architecture, Blocks and ports): vdd vss pll ref bypass pll_dead ref_dead rstb o sel_pll
-*
-* bypass = 1 selects ref, 0 selects pll. Each side has its own request, cross-coupled with the
-* other side's enable so one side is off before the other turns on:
-*   d_p = not(bypass or en_r)        d_r = not(not bypass or en_p)
-* Each request passes two falling-edge flops clocked by the side's own (buffered) clock, the
-* second flop's output being the side's enable. An enable therefore changes only just after its
-* clock's falling edge, while that clock is low, and the gate NAND(clock, enable) cannot cut a
-* phase. o = NAND(NAND(pc, en_p), NAND(rc, en_r)), buffered.
-* Dead side (the design review, DR-8): pll_dead clears the pll side's two flops asynchronously,
-* ref_dead the ref side's, so the other side's request rises at once and the mux leaves a
-* stopped clock. The clear comes through an rppd/cap_cmim delay of ~2.5 ns (0.69 x 24 kohm x
-* 150 fF): when the flag comes with the clock's freeze (pll_dead is vco_en low), a clock frozen
-* just after its rising edge still gives a high phase of at least that delay, instead of a
-* runt; 40% of the loop clock's period is at most 1.25 ns (320 MHz). No clock edge is needed.
-* Reset: rstb low clears all four flops (through the same delay): o low, sel_pll 0. After rstb
-* rises the side chosen by bypass turns on after two falling edges of its own clock, so with
-* bypass = 1 the output follows ref from a whole ref phase, with nothing cut.
-* sel_pll = en_p (1 while the pll side's enable is active).
-*
-* ---------------------------------------------------------------------------------------
-* omux_dff: falling-edge master-slave flop, static, asynchronous clear (clr = 1, clrb = 0
-* clears; q = 0). Master transparent while ck is high, slave while ck is low. Each latch is a
-* transmission gate into its storage node, a clear gate, and a clocked-inverter keeper that is
-* on only in the latch's hold phase: the keeper is cut whenever the input gate is open, so
-* neither fights the other, and in hold the node is driven by a full CMOS gate (no floating
-* node, no ratioed keeper). ck and ckb are the side's two phases, made once a side (ckb one
-* inverter after ck). Master stores through NAND(a, clrb), slave drives q through NOR(s, clr),
-* so a clear forces both latches to the 0 state without fighting any gate.
+* lagoon-txclk omux: glitch-free 2:1 clock mux, loop clock (pll) or reference bypass (ref)
 .subckt omux_dff vdd vss d ck ckb clr clrb q
 * master: TG in (on when ck high), mb = NAND(a, clrb), clocked keeper mb -> a (on when ck low)
 XMNT1 d ck a vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; input TG, minimum
@@ -87,9 +58,9 @@ Xs2 vdd vss c cb omux_inv wn=1u                          ; cb = 0 while clearing
 .ends omux_cdel
 *
 .subckt omux vdd vss pll ref bypass pll_dead ref_dead rstb o sel_pll
-* --- clock input buffers: square the edges before flops and gate see them (the same
-* squared clock clocks the flops and enters the gate, so an enable that moves after the
-* flop's falling edge always meets a low clock)
+* clock input buffers
+* Clock the flops and the gate from one squared clock: an enable that moves after the flop's
+* falling edge then always meets a low clock.
 Xpb1 vdd vss pll p1 omux_inv wn=0.5u                     ; pll input: ~3 fF load on obuf
 Xpb2 vdd vss p1 pc omux_inv wn=1.5u                      ; fanout 3: drives 2 flop clocks and the gate
 Xrb1 vdd vss ref r1 omux_inv wn=0.5u                     ; ref input: same as the pll side
@@ -102,29 +73,29 @@ cw_pc pc vss 4f                                          ; 20 um planned wire to
 cw_rc rc vss 4f                                          ; equal to cw_pc
 cw_pcb pcb vss 3f                                        ; 15 um planned wire to the two flops
 cw_rcb rcb vss 3f                                        ; equal to cw_pcb
-* --- control inputs
+* control inputs
 Xbi vdd vss bypass bypb omux_inv wn=0.5u                 ; minimum: bypb drives one NOR2 input, static
 Xri vdd vss rstb rstn omux_inv wn=0.5u                   ; rstn = 1 in reset
 Xkp vdd vss pll_dead rstn kpb omux_nor2 wn=0.5u          ; kpb = 0: clear the pll side
 Xkr vdd vss ref_dead rstn krb omux_nor2 wn=0.5u          ; krb = 0: clear the ref side
 Xdp vdd vss kpb clp clpb omux_cdel
 Xdr vdd vss krb clr clrb omux_cdel
-* --- requests, cross-coupled with the other side's enable
+* requests, cross-coupled with the other side's enable
 Xqp vdd vss bypass en_r d_p omux_nor2 wn=0.5u            ; d_p = not(bypass or en_r)
 Xqr vdd vss bypb en_p d_r omux_nor2 wn=0.5u              ; d_r = not(bypb or en_p)
-* --- two flops a side on the side's own falling edge (the second is the enable)
+* two flops a side, on the side's own falling edge
 Xf1p vdd vss d_p pc pcb clp clpb q1p omux_dff
 Xf2p vdd vss q1p pc pcb clp clpb en_p omux_dff
 Xf1r vdd vss d_r rc rcb clr clrb q1r omux_dff
 Xf2r vdd vss q1r rc rcb clr clrb en_r omux_dff
-* --- gate and combine: pll to o is six inversions, every stage of fanout ~3
+* gate and combine, fanout ~3 a stage
 Xgp vdd vss pc en_p gp omux_nand2 wn=1u                  ; wn 1u: fanout ~3 stage, gates pc with en_p
 Xgr vdd vss rc en_r gr omux_nand2 wn=1u                  ; equal to Xgp: ref path matches pll path
 Xgo vdd vss gp gr og omux_nand2 wn=1u                    ; wn 1u: fanout ~3 stage, combines gp and gr
 Xob1 vdd vss og o1 omux_inv wn=1u                        ; wn 1u: drives Xob2 (wn 2u)
 Xob2 vdd vss o1 o omux_inv wn=2u                         ; drives odrv's input (~12 fF) and wire
 cw_o o vss 6f                                            ; 30 um planned wire to odrv
-* --- status
+* status
 Xsb1 vdd vss en_p sb omux_inv wn=0.5u                    ; minimum: status path, static
 Xsb2 vdd vss sb sel_pll omux_inv wn=0.5u                 ; minimum: sel_pll is a static status output
 .ends omux
