@@ -516,7 +516,9 @@ commit given, one bench at one point, unless the entry names the whole run.
        and the missing pulse printed by the model bench at every corner; the logic bench's
        holdover cases dropped
      - unit test tests/test_fits.py (fails when an analog source changed); rows holdover and
-       missing_pulse on the model bench at every corner
+       missing_pulse on the model bench at every corner; the fits remade with seven-point ring
+       curves on f992e43, where the trim rule's search gives A = 5/8 and G = 283 again (worst
+       crossover error 6.3%)
    * - R4-7
      - one missing reference pulse in lock moved one fb period by 9.2%
      - high
@@ -624,3 +626,12 @@ Found in the CI run of 276ed83
      - high
      - the window keeps every change of the gap and stop toggles through its run
      - cocotb case c_bringup_count_error (logic bench), no longer a listed miss
+   * - C-5
+     - on the fits remade with seven-point ring curves, the logic case ref_step_late at N = 8
+       and 12 ns reported one up pulse of the wrong sign (597 ps); the pulse starts at the very
+       reference rise where fb comes back, with the right sign: the case compared pulse starts
+       in unrounded picoseconds with reference rises rounded to whole picoseconds
+     - low
+     - the case rounds pulse times to whole picoseconds as it does the rises (2ea7cbe); a real
+       wrong-sign pulse starts at least one reference period before fb's return
+     - cocotb cases ref_step_late (logic bench: 67 cases, 0 failures on 3248b0b)

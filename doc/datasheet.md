@@ -544,6 +544,4 @@ figure and recorded attempts. The rows among them stand in the results table wit
 | ci_time | The whole sign-off run takes longer than the project's 75 minutes on 8 cores (109 minutes in the whole run of da35b31). |
 | dr12_reserve_gap_wording | The design review's band-reserve case cannot occur as worded, so the logic bench judges the gap between the bands' ranges instead. |
 | logic_band_step_n10 | One case of the logic bench at N = 10 is a listed miss, since its fit rests on the trim windows' phase. |
-| trim_constants_refit | The trim constants refitted on the present fits give G = 280, and the RTL keeps 283 to hold ff, N = 8 away from code 0. |
-| fits_five_point_curves | The logic bench's fits hold ring curves of five points where the model bench now measures seven. |
 | spread_spectrum | Spread-spectrum modulation, named by the specification as later work, is not built. |
