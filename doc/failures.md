@@ -63,6 +63,10 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   125 C, against 1.61 before).** Cause: the extra I2 that A2's lost regulation gave at the
   top had steepened the top segment by accident. Not mended: the shaping of I2 for a flatter
   K' is still open.
+  Not attempted past the one candidate above (pending, vco_kprime_spread): the shaping of I2
+  is a part of vtoi not designed yet, and it moves every ring curve, fit and loop figure, so it
+  waits for the next design pass, after the specification stands. Latest figure:
+  kprime_spread 1.94 (ff, -40 C) to 2.83 (ss, 125 C) (vco bench on d6998fb, oscillator notes).
 - **OPEN: the I2 sinks run in triode early in each fall at the top of the window (sink_vds
   0.076 to 0.112 V at tt and ff, band 0, 0.80 V; row minimum 0.25 V).** Cause: the switch
   above the sink is a source follower: the sink's drain is at most the switch's gate (the
@@ -88,6 +92,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   by a stage's two sinks, and I2 cut at vn2 instead of by a footer. The I2 noise budget is to be
   derived again from the jitter bench before more current is spent on it (i2_noise). Not
   attempted in this release; sink_vds stays on the pending list with its three attempts.
+  Latest figures: 0.0558 V at ss, -40 C at worst in the whole run of da35b31 (extracted ring);
+  at the corner crossings on f445f5e 0.0551 V (ss_bcs) to 0.1007 V (ff_wcs), missed in all
+  four for the same cause (corner crossings, Results on f445f5e).
 - **The vtoi bench left the ring's sinks out of i2_noise.** Fix: it reads the measured
   sink's drain current noise (a noiseless 100 ohm in its drain), which holds vtoi's noise
   through the sink's gm and the sink's own noise. With the A2 repair: 1.24e-7 at 1 MHz, tt
@@ -120,6 +127,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   jitter bench at tt now gives 8.62, 7.52 and 7.62 ps for N = 8, 10 and 12 (I2 path 6.04, 5.26
   and 5.09 ps; d6998fb). Next lever, after the specification stands: the ring's own current
   (sinks and bank scaled, the layout redrawn). The row stays open with this best figure.
+  At the corner crossings on f445f5e (vtoi bench, `benches/crossings.sh`): 6.36e-8 (ff_hot)
+  to 6.75e-8 (ss_cold), inside the corners' range and for the same cause; the crossings'
+  attempts are these four (corner crossings, Results on f445f5e).
 - **A2's pair at five times the area (100u/1u) broke the model's filter fit (fourth i2_noise
   attempt).** The jitter bench at tt stopped: "filter fit leaves 0.099 relative error: not an
   R, C1, C2 network" (0.030 before). Cause: vtoi's input on vctrl grew from 38 to 171 fF with a
@@ -129,6 +139,30 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   noise 0.6% of I2's noise power each.
 - **settle_pct 0.264% at sf with the five-times Irep devices and A1's 5 uA tail.** Fix: a 10 uA
   tail (0.028%), as in the third attempt.
+- **vtoi_settle 16.03% at ss devices and -40 C (corner crossing ss_cold, run on 24c6104;
+  corner crossings, Results).** I2 was 16% low when fs fell at 2.5 us and came back only
+  through Rf Cf (about 4 us). Cause (the bench's cold start on a scratch copy with 24c6104's
+  vtoi, its nodes read from 1 to 3.5 us): at the supply ramp A1's output o1 starts near vdd, so
+  XMP1 is off and y sits at 0 V; A1 then pulls o1 down through CC1 and, while fs is high, Cf
+  (about 9 pF together) on its 5 uA tail. At ss and -40 C o1 has the furthest to fall (to
+  0.52 V, against 0.58 V at ss and 0.60 V at sf) and was still at 0.72 V at 2.5 us, so Cf held
+  o1f 0.2 V high when the switch opened. The same slew gave sf its 0.184%. Attempts, each on
+  24c6104's vtoi with only the change named (settle_pct as the bench reads it, at tt / ss /
+  ff / sf / fs / ss -40 C; the unchanged copy gave 0.0251 / 0.0111 / 0.0415 / 0.184 / 0.0045 /
+  16.03%):
+  1. A1's tail at 10 uA (XMA1T 2u/1u): 0.0255 / 0.0111 / 0.0426 / 0.0291 / 0.0044 / 0.0278%;
+     at ss -40 C I2 was 0.33% low at 2.0 us and settled by 2.4 us.
+  2. A1's tail at 20 uA (4u/1u): 0.0262 / 0.0115 / 0.0444 / 0.0294 / 0.0043 / 0.0275%;
+     settled by 1.5 us at ss -40 C.
+  3. The present vtoi (the I2 path five times and A1's 10 uA tail, taken in db62964 for the
+     fourth i2_noise attempt): 0.0268% at ss -40 C (`signoff sim signoff/txclk.toml vtoi
+     --corner ss --at temp=-40` on f445f5e), 0.0058% at ff_hot, 0.0378% at ff_wcs and
+     0.0042% at ss_bcs (`BENCHES=vtoi benches/crossings.sh` on f445f5e); 0.0045 (fs) to
+     0.041% (ff) at the five corners (oscillator notes, runs of d6998fb; 0.0414% at ff in the
+     whole run of da35b31).
+  The 10 uA tail that the fourth attempt took for sf mends the crossing: the row is met there
+  on f445f5e and the item leaves the pending list. The margin at ss, -40 C is about 0.5 us of
+  the 2.5 us fast-settle window (I2 0.42% low at 2.0 us, within 0.001% at 2.4 us).
 
 - **OPEN: the bank's open plates float.** A switched-off capacitor's bottom plate has no DC
   path but its off switch: the operating point leaves it at 0 V with the ring held, the first
@@ -139,6 +173,10 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   path from each open plate to vdd that stays open at the ring's frequency (a high-value
   resistor, or a long weak PMOS gated by the band bit), sized with the bank when vco_core is
   drawn; until then the loop and model benches start the open plates at their running level.
+  Not attempted in this release (pending, vco_bank_open_plates): the plate bias is a part of
+  vco_core not built, the layout of 4ffdd0e draws none, and adding it changes the drawn bank
+  and every fit and loop figure; it is for the next pass of the bank's layout. No attempt is
+  recorded; the benches' start at the running level stands in for it.
 
 ## bias
 
@@ -562,6 +600,14 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   reruns a KLU deck whose operating point fails once with the sparse solver, under the name
   NAME_sparse, and says so in the bench's output; a failure later in a transient is not rerun.
 
+- **OPEN, not attempted: the loop bench's figures move with the dividers' starting state**
+  (pending, loop_divider_start_state). The operating point sets the dynamic dividers'
+  floating nodes from numerical noise; at tt, N = 8 a held start moved locked from 0.146 to
+  18.036 ppm, spur from -63.37 to -59.65 dBc and loop_gain from -4.10 to -4.71% (fifth attempt
+  at the sign-off run's time, above). Fix, not built: a start that sets the dividers' state
+  (an `.ic` of their nodes from a fixed free run, or a reset input on div456), which changes
+  every loop figure and needs the divider's reset designed. Not attempted in this release.
+
 ## model
 
 - **The model bench's first ring pass ran 14 s a point (26 minutes for 112 points at tt).**
@@ -774,6 +820,8 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   release (it moves every model and loop figure and needs a whole CI run): the mean over the
   edges after the first, in a run of 56 ns instead of 80. The 4 ps is 0.02% of a reference
   period.
+  Not attempted (pending, model_div_delay_start_edge): no attempt is recorded, for the reason
+  above.
 - **Bandwidth and peaking came from the detector's large-signal chord (design review R3-4,
   R3-11).** The model took one detector gain, a straight line through the charge at 0, +-25,
   +-100 and +-250 ps (1.10 Icp at tt), for every pulse. Cause: the net charge crosses zero at
@@ -881,6 +929,31 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   of 8ff70e4 (.ic v(vctrl) = 0.510420 V) is the KLU failure recorded under Benches; since
   0ae6671 such a deck runs once more with the sparse solver. The run on 276654c started that free
   run at 0.510386 V and converged with KLU.
+
+- **OPEN, not attempted: the model's loop places the first fb edge after a change of N at
+  the elapsed part of the old half period times the new one** (pending,
+  model_ratio_change_phase). A change just after an fb edge then gives an fb edge at once;
+  seen at the start of an RTL run at N = 10 in the settle bench at tt, where the plant is made
+  at the bench's N and the RTL drives N = 8 from reset. Cause: the model scales the divider's
+  phase across the change instead of counting on. Fix, not made: a counter that counts on, which gives the new
+  half period. Not attempted: it moves fb's phase at the start of every RTL run, and with it
+  the codes wherever a count lies within one of its boundary, so every logic, model and loop
+  figure would need a new whole run.
+- **OPEN, not attempted: the detector's curve at trim 8 gives 2 to 3% less charge than the
+  trim-4 curve scaled by the pump's DC currents** (pending, model_detector_trim_scale; one
+  pfd_charge deck rerun at trim 8 on the run of 8ff70e4, ss, N = 12), about half of
+  loop_gain's -5.9% there (row loop_gain above). Cause: the fit measures the detector at
+  trim 4 and scales it by the pump's DC currents, which the charge at trim 8 does not follow.
+  Fix,
+  not made: the curve measured at the trim code the RTL picks, or at two codes and
+  interpolated, which adds a PFD deck (about 70 s) to every fit. Not attempted in this release:
+  it changes every fit and the logic bench's cases that rest on them.
+- **OPEN, not attempted: find_constants on the fits remade by `make fits` gives A = 5/8,
+  G = 280 (worst crossover error 7.6%), where the RTL keeps G = 283** (pending,
+  trim_constants_refit). Cause: G = 283 was found on the fits of 0c4db5c; the remade fits
+  moved the optimum. Not changed: 280 would move ff, N = 8 toward code 0 (trim_headroom 1 at
+  ff with 283, model bench of `make fits`), and a new G moves every trim code and the logic
+  bench's cases; it waits for fits remade once the specification stands.
 
 ## logic
 
@@ -1057,6 +1130,20 @@ case.
   fall in), and the remade fits (the I2 path scaled, the pump at half its unit, every band
   measured) move them. Kept as they were, marked expected to fail and listed on the pending
   list, until the stimuli are placed again from the fits.
+  Since then c_bringup_count_error is mended (the count window keeps every change of the gap
+  and stop toggles, above). band_step_after_first_count at N = 10 stays a listed miss
+  (pending, logic_band_step_n10): it ends in band 1 where the case expects 2 in the whole
+  module and passes alone; its fit rests on the trim windows' phase (band 1's lo count 156.31,
+  and its hi count 184 of 183.55 holds the reserve where 183 does not). One attempt:
+  band_step_on_every_count_n10 picks a fit whose step holds on every whole count and passes
+  (logic bench cases run alone on main); the failing case stays in. No second or third attempt
+  is recorded.
+- **OPEN, not attempted: the logic bench's fits hold ring curves measured at five points**
+  (pending, fits_five_point_curves; tests/cases/fits, `make fits` on 7733fed). Since 276654c
+  the model bench measures seven (the five-point slope K' at the lock voltage read up to 4.3%
+  high at ss; model, row loop_gain). Not remade in this release: new fits move the stimuli of
+  the cases that rest on them (the listed misses above) and the trim constants (model,
+  find_constants), so they are remade together once the specification stands.
 - **Two unit cases of the RTL's counts lost their precondition on the remade fits.** The
   warped fit of test_rule_on_the_rtl_counts_of_a_run at tt, N = 10 (scale 1.0, power 0.6) no
   longer made the sequencer step a band, and test_run_fails_when_the_sequencer_errs (scale 0.97,
@@ -1321,6 +1408,15 @@ bench's own ISF deck.
   I2 path (13.29, 11.59, 11.21 ps) and the ring's white share (3.98, 3.63, 3.69 ps) barely
   moved. The row stays missed at N = 8. The bench took 12.9 minutes at tt (9.5 before), with the
   kicks 5.5 and the .noise deck 1.2 of it.
+
+- **OPEN: the stretch row for random jitter (10 ps, gates nothing) is missed at five of the
+  fifteen points: 8.44 to 10.52 ps over the five corners and N = 8, 10, 12, 10.52 ps at ss**
+  (pending, jitter_stretch; the whole run of da35b31; 8.44 to 10.58 ps in the CI run of
+  276ed83). Row jitter (14 ps) is met at every point. Cause: the I2 path is still the largest
+  share (5.09 to 6.04 ps at tt on d6998fb), as row i2_noise says. Attempts: the four i2_noise
+  attempts (vco_core and vtoi); after the last the jitter bench gave 8.62, 7.52 and 7.62 ps
+  at tt for N = 8, 10 and 12 (d6998fb). The next lever is the ring's own current (vco_core and
+  vtoi, fourth attempt at i2_noise), after the specification stands.
 
 ## Jitter sources
 
