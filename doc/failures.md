@@ -324,6 +324,54 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
 - **The pfd bench's reset pulse measure failed with the cut (tdr, tdf out of interval).** Cause:
   it read the logic's dn, now a small inverter into the cut's resistor, which does not reach
   vdd/2 in a 215 ps pulse. Fix: reset_ps and the skew read the pump's dnp.
+- **OPEN, a listed miss: the planted fault pfd_no_reset_delay is not caught by dead_zone.**
+  With the two reset-delay inverters removed, the reset loop (the NOR, each flop's reset
+  device, its output node and the output stage) still gives pump pulses of 86 to 243 ps (120
+  to 243 ps at zero phase error), which the pump follows: charge over linear value stays 1.24
+  to 1.98 from 2 to 200 ps (1.47 to 1.98 from 2 to 20 ps, against 1.42 to 1.61 clean), and the
+  interpolated dead zone is 0. What the delay buys, from a scratch copy of the pfd bench's
+  circuit (PFD and pump at trim 3, vctrl held, each run from en's edge for 7 ns at dt = 0,
+  +-2, +-5, +-10, +-20, +-100 and +-200 ps, the bench's tolerances; pulses at vdd/2 on upb and
+  dnp; f445f5e), clean against the patched netlist:
+
+  | corner | pump pulse at dt = 0 (ps) | shortest pulse, +-200 ps (ps) | charge / linear at +-2 ps | slope 100 to 200 ps (Icp) |
+  |---|---|---|---|---|
+  | tt | 217.5 / 171.9 | 181.2 / 125.3 | 1.52 / 1.70 | 1.067 / 1.173 |
+  | ss | 302.6 / 237.3 | 256.0 / 182.1 | 1.46 / 1.66 | 1.106 / 1.260 |
+  | ff | 153.2 / 119.5 | 125.7 / 85.7 | 1.60 / 1.84 | 1.028 / 1.097 |
+  | sf | 227.4 / 179.6 | 171.1 / 117.2 | 1.54 / 1.84 | 1.115 / 1.345 |
+  | fs | 209.3 / 159.4 | 178.8 / 116.4 | 1.51 / 1.82 | 1.034 / 1.114 |
+  | ss, -40 C | 295.3 / 243.4 | 239.7 / 184.9 | 1.43 / 1.48 | 1.112 / 1.282 |
+
+  So the delay buys 34 to 65 ps of pulse, a flatter detector near lock and a slope far from
+  lock nearer Icp; the later flop's pulse shrinks as the phase error grows in both (the reset
+  starts from the later flop's set), and a shorter pulse ends earlier in the pump's settling
+  (cp, the detector's gain), which lifts the slope. The pfd bench itself on the patched copy
+  (`signoff sim signoff/txclk.toml pfd --corner C`): dead_zone_ps 0, reset_ps 171.91,
+  gain_ratio 1.6942, gain_wide 1.169 at tt; 0, 237.28, 1.6604, 1.257 at ss; on a clean copy
+  0, 217.49, 1.5071, 1.0636 at tt and 0, 302.55, 1.4655, 1.1033 at ss. Attempts to catch the
+  fault with a figure the design should meet:
+  1. The dead zone away from the sign-off corners: the pfd bench on the patched copy at ss,
+     -40 C (`--corner ss --at temp=-40`): dead_zone_ps 0 (reset_ps 243.41, gain_ratio 1.469,
+     gain_wide 1.2775); at ff, sf and fs the scratch runs above give no phase error under
+     1.24 of its linear charge. Not caught: the pump's switch current passes 0.9 Icp 37 to
+     94 ps after its gate crosses vdd/2, within every pulse (the shortest, 86 ps at ff, after
+     50 ps).
+  2. A reset that ends before the flops are clear: in every scratch run, with and without the
+     delay, each flop's node a reached -0.017 to -0.058 V during the reset and its output n
+     stood within 2 mV of vdd 0.3 ns after rst fell. Not caught.
+  3. The pulse against the architecture's reset delay for the pfd, 150 to 250 ps (Blocks and
+     ports): the patched netlist gives 119.5 ps at ff, under 150, but 159.4 to 243.4 ps
+     elsewhere, and the clean design is outside the range itself at ss (302.6 ps; 295.3 at
+     -40 C) and 3.2 ps inside it at ff (153.2). Not a figure the design meets; the 250 ps is the spur budget's
+     (architecture, Budgets), and row spur is met (-54.6 dBc at worst in the whole run of
+     da35b31).
+  Proposed to the lead, not added: a project row on the pfd bench's gain_wide, the slope from
+  100 to 200 ps within 15% of Icp, the pump current the model's detector takes beyond its
+  measured curve (model notes). Clean 1.028 to 1.115 (sf), patched 1.173 (tt), 1.260 (ss) and
+  1.345 (sf), so a second [[fault]] of the same patch on that row would catch it at three of
+  the five corners (ff 1.097 and fs 1.114 stay inside). The fault on dead_zone stays as it is,
+  a listed miss, and no part of the design is weakened.
 
 ## div2, div456
 
