@@ -363,9 +363,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   3. The pulse against the architecture's reset delay for the pfd, 150 to 250 ps (Blocks and
      ports): the patched netlist gives 119.5 ps at ff, under 150, but 159.4 to 243.4 ps
      elsewhere, and the clean design is outside the range itself at ss (302.6 ps; 295.3 at
-     -40 C) and 3.2 ps inside it at ff (153.2). Not a figure the design meets; the 250 ps is the spur budget's
-     (architecture, Budgets), and row spur is met (-54.6 dBc at worst in the whole run of
-     da35b31).
+     -40 C) and 3.2 ps inside it at ff (153.2). Not a figure the design meets; the 250 ps is
+     the spur budget's (architecture, Budgets), and row spur is met (-54.6 dBc at worst in the
+     whole run of da35b31).
   Proposed to the lead, not added: a project row on the pfd bench's gain_wide, the slope from
   100 to 200 ps within 15% of Icp, the pump current the model's detector takes beyond its
   measured curve (model notes). Clean 1.028 to 1.115 (sf), patched 1.173 (tt), 1.260 (ss) and
@@ -983,19 +983,18 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   model_ratio_change_phase). A change just after an fb edge then gives an fb edge at once;
   seen at the start of an RTL run at N = 10 in the settle bench at tt, where the plant is made
   at the bench's N and the RTL drives N = 8 from reset. Cause: the model scales the divider's
-  phase across the change instead of counting on. Fix, not made: a counter that counts on, which gives the new
-  half period. Not attempted: it moves fb's phase at the start of every RTL run, and with it
-  the codes wherever a count lies within one of its boundary, so every logic, model and loop
-  figure would need a new whole run.
+  phase across the change instead of counting on. Fix, not made: a counter that counts on,
+  which gives the new half period. Not attempted: it moves fb's phase at the start of every
+  RTL run, and with it the codes wherever a count lies within one of its boundary, so every
+  logic, model and loop figure would need a new whole run.
 - **OPEN, not attempted: the detector's curve at trim 8 gives 2 to 3% less charge than the
   trim-4 curve scaled by the pump's DC currents** (pending, model_detector_trim_scale; one
   pfd_charge deck rerun at trim 8 on the run of 8ff70e4, ss, N = 12), about half of
   loop_gain's -5.9% there (row loop_gain above). Cause: the fit measures the detector at
   trim 4 and scales it by the pump's DC currents, which the charge at trim 8 does not follow.
-  Fix,
-  not made: the curve measured at the trim code the RTL picks, or at two codes and
-  interpolated, which adds a PFD deck (about 70 s) to every fit. Not attempted in this release:
-  it changes every fit and the logic bench's cases that rest on them.
+  Fix, not made: the curve measured at the trim code the RTL picks, or at two codes and
+  interpolated, which adds a PFD deck (about 70 s) to every fit. Not attempted in this
+  release: it changes every fit and the logic bench's cases that rest on them.
 - **OPEN, not attempted: find_constants on the fits remade by `make fits` gives A = 5/8,
   G = 280 (worst crossover error 7.6%), where the RTL keeps G = 283** (pending,
   trim_constants_refit). Cause: G = 283 was found on the fits of 0c4db5c; the remade fits
