@@ -161,8 +161,8 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
      0.041% (ff) at the five corners (oscillator notes, runs of d6998fb; 0.0414% at ff in the
      whole run of da35b31).
   The 10 uA tail that the fourth attempt took for sf mends the crossing: the row is met there
-  on f445f5e and the item leaves the pending list. The margin at ss, -40 C is about 0.5 us of
-  the 2.5 us fast-settle window (I2 0.42% low at 2.0 us, within 0.001% at 2.4 us).
+  on f445f5e and the item leaves the pending list. At ss, -40 C I2 is 0.42% low at 2.0 us and
+  within 0.001% at 2.4 us, so the 2.5 us fast-settle window keeps 0.1 to 0.5 us in hand.
 
 - **OPEN: the bank's open plates float.** A switched-off capacitor's bottom plate has no DC
   path but its off switch: the operating point leaves it at 0 V with the ring held, the first
@@ -231,6 +231,18 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   clocked device above the data device in the set stack, and equal output stages on up and dn.
   Not attempted in this release; pfd_gain_flat stays on the pending list with its three
   attempts.
+
+- **OPEN, not attempted: pump_gain +11.85% at ff devices, 125 C and 1.14 V (corner crossing
+  ff_hot, `BENCHES=cp benches/crossings.sh` on f445f5e; limit 10%).** 10.3 to 11.4% at the
+  other codes; 7.62% at fs at worst in the whole run of da35b31, and 2.94 to 5.59% at the other
+  three crossings. Cause, as far as one operating point of the cp bench's deck at ff_hot
+  (code 0, up on) goes: the Iu loop holds na at 0.1039 V where vr is 0.0969 V (7.2% high), as
+  A1's output o1 sits at 0.16 V, where the hot, fast XMX needs little gate, 95 mV under the
+  mirror diode's drain d1 (0.255 V), so A1's mirror halves carry unequal currents; the unit
+  mirror adds 2.0% on the up side. pump_match
+  reads 4.99% there (limit 5). Found in the last crossings run of this release; no attempt
+  recorded (pending, crossing_pump_gain_ff_hot). Next: o1 held higher (XMX longer or a
+  cascoded A1 load), checked at ff_hot and the five corners.
 
 ## lf
 

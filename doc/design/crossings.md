@@ -62,14 +62,15 @@ cases and the one given by --at in the others.
 | ss_bcs | divratio | ratio_change MISSED 1 periods (max 0) |
 | ss_bcs | mux | mux_phase met 47.803 % (min 40) |
 
-Misses, by block (the run of 24c6104 above; the vtoi and vco rows again on f445f5e below):
+Misses, by block (the run of 24c6104 above; every bench again on f445f5e below):
 
 | block | row | cases missed on 24c6104 | on f445f5e | also at the sign-off corners |
 |---|---|---|---|---|
 | vtoi | vtoi_settle (16.03 %, max 0.5 %) | ss_cold only | none (0.0042 to 0.0378 %) | no |
 | vtoi | i2_noise | all four | all four (6.36e-8 to 6.75e-8) | yes (pending, DR-4) |
 | vco_core | sink_vds (min 0.25 V) | all four (0.053 to 0.109 V) | all four (0.0551 to 0.1007 V) | yes (pending) |
-| div456 | ratio_change (1 period) | all four | not run again | yes, at tt (the design failures, Benches) |
+| div456 | ratio_change (1 period) | all four | none (0 periods) | no: mended in 1c58517 (r1 r0 loaded at the start of a count) |
+| cp | pump_gain (min -10 %, max 10 %) | not run (the row came with 72c8288) | ff_hot only (+11.85 %) | no (7.62 % at fs at worst in the whole run of da35b31) |
 
 vtoi_settle at ss devices and -40 C was the crossings' own find: I2 was 16 % from its settled
 value when the band search starts. Its cause was A1's 5 uA tail, which slewed o1 and the
@@ -77,27 +78,55 @@ replica filter's capacitor too slowly from the supply ramp where o1 has the furt
 the 10 uA tail that the fourth i2_noise attempt took mends it (the design failures, vco_core
 and vtoi, with three attempts at every corner and at this crossing).
 
-## Results on f445f5e: vtoi and vco
+pump_gain at ff devices, 125 C and 1.14 V is the second run's own find: Icp R is 11.85 % over
+its design value at code 0 and 10.3 to 11.4 % at the other codes, against 10 %. Traced as far
+as one operating point (the cp bench's deck at ff_hot, code 0, up on): the Iu loop holds na at
+0.1039 V where vr is 0.0969 V, 7.2 % high, since A1's output o1 sits at 0.16 V (the hot, fast
+XMX needs little gate), 95 mV under its mirror diode's drain, so the mirror's halves carry
+unequal currents; the unit mirror and the down side give the rest (up alone 2.0 % over four
+times the loop's Iu). pump_match reads
+4.99 % there, against 5 %. It is for cp's owner to mend, or to list (design failures, cp).
 
-`BENCHES="vtoi" JOBS=1 benches/crossings.sh` and `BENCHES="vco" JOBS=1 benches/crossings.sh`
-on a copy of f445f5e (vco_core extracted from `make layout`), one core, 06:11 to 06:19 UTC on
-2026-12-25. The vco bench runs both temperatures in the crossed-passive cases (two values: the
-worse is shown, with the range).
+## Results on f445f5e
+
+`BENCHES="B" JOBS=1 benches/crossings.sh` for every bench of the table above, on a copy of
+f445f5e (vco_core extracted from `make layout`), one core a script, two scripts at a time,
+06:11 to 06:32 UTC on 2026-12-25. Where a bench prints two values of a row (vco in the
+crossed-passive cases, one at each temperature; mux), the worse is shown, with the range.
 
 | case | bench | rows (figure, limit) |
 |---|---|---|
+| ss_cold | bias | bias_start met 0.176579 us (max 2) |
 | ss_cold | vtoi | vtoi_settle met 0.0267813 % (max 0.5); vtoi_pair_vds met 0.195378 V (min 0.1); vtoi_bandwidth met 245.93 MHz (min 20); vtoi_power met 1.25307 mW (max 2); i2_noise MISSED 6.74822e-08 1/sqrt(Hz) (max 2.5e-08) |
 | ss_cold | vco | range_low met 146.24 MHz (max 300); range_high met 534.92 MHz (min 510); band_overlap met 15.557 % (min 1); band_order met 3.145 % (min 0.5); sink_vds MISSED 0.0558 V (min 0.25) |
+| ss_cold | pfden | pfd_enable_hold met 0.0386544 mV (max 60); pfd_enable_hold_dn met 0.041419 mV (max 60) |
+| ss_cold | cp | pump_match met 0.450764 % (max 5); pump_gain met 2.94047 % (-10 to 10) |
+| ss_cold | divratio | ratio_change met 0 periods (max 0) |
+| ss_cold | mux | mux_phase met 47.816 % (min 40; 47.816 to 48.916) |
+| ff_hot | bias | bias_start met 0.152724 us |
 | ff_hot | vtoi | vtoi_settle met 0.0058137 %; vtoi_pair_vds met 0.206813 V; vtoi_bandwidth met 199.89 MHz; vtoi_power met 1.69314 mW; i2_noise MISSED 6.36419e-08 1/sqrt(Hz) |
 | ff_hot | vco | range_low met 272.12 MHz; range_high met 829.87 MHz; band_overlap met 13.204 %; band_order met 2.821 %; sink_vds MISSED 0.0653 V |
+| ff_hot | pfden | pfd_enable_hold met 0.103709 mV; pfd_enable_hold_dn met 0.122829 mV |
+| ff_hot | cp | pump_match met 4.9889 %; pump_gain MISSED 11.8483 % |
+| ff_hot | divratio | ratio_change met 0 periods |
+| ff_hot | mux | mux_phase met 48.569 % (48.569 to 49.247) |
+| ff_wcs | bias | bias_start met 0.137532 us |
 | ff_wcs | vtoi | vtoi_settle met 0.0377924 %; vtoi_pair_vds met 0.326768 V; vtoi_bandwidth met 269.663 MHz; vtoi_power met 1.42182 mW; i2_noise MISSED 6.63462e-08 1/sqrt(Hz) |
 | ff_wcs | vco | range_low met 222.54 MHz (206.88 to 222.54); range_high met 846.04 MHz (846.04 to 863.28); band_overlap met 19.865 % (19.865 to 23.437); band_order met 3.197 %; sink_vds MISSED 0.0986 V (0.0986 to 0.1007) |
+| ff_wcs | pfden | pfd_enable_hold met 0.0688443 mV; pfd_enable_hold_dn met 0.0866752 mV |
+| ff_wcs | cp | pump_match met 1.5129 %; pump_gain met 3.82728 % |
+| ff_wcs | divratio | ratio_change met 0 periods |
+| ff_wcs | mux | mux_phase met 49.195 % (49.195 to 49.688) |
+| ss_bcs | bias | bias_start met 0.168676 us |
 | ss_bcs | vtoi | vtoi_settle met 0.00417919 %; vtoi_pair_vds met 0.19028 V; vtoi_bandwidth met 186.545 MHz; vtoi_power met 1.67255 mW; i2_noise MISSED 6.45055e-08 1/sqrt(Hz) |
 | ss_bcs | vco | range_low met 195.92 MHz (185.27 to 195.92); range_high met 551.37 MHz (551.37 to 562.44); band_overlap met 6.299 % (6.299 to 12.159); band_order met 2.784 %; sink_vds MISSED 0.0551 V (0.0551 to 0.0644) |
+| ss_bcs | pfden | pfd_enable_hold met 0.0673937 mV; pfd_enable_hold_dn met 0.0844434 mV |
+| ss_bcs | cp | pump_match met 1.28635 %; pump_gain met 5.58531 % |
+| ss_bcs | divratio | ratio_change met 0 periods |
+| ss_bcs | mux | mux_phase met 47.803 % (47.803 to 48.808) |
 
 i2_noise and sink_vds miss at the crossings for the causes they miss at the corners, with the
 same attempts (the design failures, vco_core and vtoi). i2_noise lies inside the corners'
 6.10e-8 to 7.06e-8; sink_vds at ss_bcs (0.0551 V) is 0.7 mV under the corners' least (0.0558 V
 at ss, -40 C in the whole run of da35b31, which is the ss_cold point itself: the vco bench runs
-each corner at -40 and 125 C). The bias, pfden, cp, divratio and mux benches were not run
-again here.
+each corner at -40 and 125 C).
