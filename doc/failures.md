@@ -240,9 +240,22 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   A1's output o1 sits at 0.16 V, where the hot, fast XMX needs little gate, 95 mV under the
   mirror diode's drain d1 (0.255 V), so A1's mirror halves carry unequal currents; the unit
   mirror adds 2.0% on the up side. pump_match
-  reads 4.99% there (limit 5). Found in the last crossings run of this release; no attempt
-  recorded (pending, crossing_pump_gain_ff_hot). Next: o1 held higher (XMX longer or a
-  cascoded A1 load), checked at ff_hot and the five corners.
+  reads 4.99% there (limit 5). Attempts, on scratch copies of f445f5e (`signoff sim
+  signoff/txclk.toml cp`, at ff_hot and at the five corners; the unchanged copy gave
+  pump_gain 4.04 / 5.82 / 3.70 / 3.54 / 7.62% at tt / ss / ff / sf / fs and pump_match 0.55
+  to 3.50%):
+  1. XMX at 0.5u/1u, so o1 sits higher: pump_gain 3.62% at ff_hot and -1.41 to 1.15% at the
+     corners; pump_match 0.56 to 3.70% at the corners but 5.33% at ff_hot, missed.
+  2. XMX at 2u/4u (the same W/L, more area): pump_gain 4.71% at ff_hot and 1.54 to 2.48% at
+     the corners; pump_match 0.56 to 3.66% at the corners, 5.28% at ff_hot, missed.
+  3. A1's mirror at 1u/4u: pump_gain 31.26% at ff_hot and 4.37 to 17.18% at the corners (fs
+     missed); pump_match 4.39% at ff_hot. Worse.
+  Attempts 1 and 2 mend the gain everywhere, but pump_match at ff_hot, 0.01 points inside its
+  limit before, then misses: the up-down difference there does not fall with Icp. Not
+  traced further, and neither was the Iu loop's start with the smaller XMX; not applied
+  (analog/ is frozen for the final sign-off run). The crossing stays on the pending list
+  (crossing_pump_gain_ff_hot) with its best figure, attempt 1: pump_gain 3.62%, pump_match
+  5.33% at ff_hot.
 
 ## lf
 

@@ -85,7 +85,9 @@ as one operating point (the cp bench's deck at ff_hot, code 0, up on): the Iu lo
 XMX needs little gate), 95 mV under its mirror diode's drain, so the mirror's halves carry
 unequal currents; the unit mirror and the down side give the rest (up alone 2.0 % over four
 times the loop's Iu). pump_match reads
-4.99 % there, against 5 %. It is for cp's owner to mend, or to list (design failures, cp).
+4.99 % there, against 5 %. Three attempts on scratch copies (design failures, cp): a
+smaller or longer XMX mends pump_gain at ff_hot and the five corners, but pump_match at
+ff_hot then reads 5.28 to 5.33 %; the crossing stays on the pending list.
 
 ## Results on f445f5e
 
