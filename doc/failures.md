@@ -371,17 +371,23 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   So the delay buys 34 to 65 ps of pulse, a flatter detector near lock and a slope far from
   lock nearer Icp; the later flop's pulse shrinks as the phase error grows in both (the reset
   starts from the later flop's set), and a shorter pulse ends earlier in the pump's settling
-  (cp, the detector's gain), which lifts the slope. The pfd bench itself on the patched copy
-  (`signoff sim signoff/txclk.toml pfd --corner C`): dead_zone_ps 0, reset_ps 171.91,
-  gain_ratio 1.6942, gain_wide 1.169 at tt; 0, 237.28, 1.6604, 1.257 at ss; on a clean copy
-  0, 217.49, 1.5071, 1.0636 at tt and 0, 302.55, 1.4655, 1.1033 at ss. Attempts to catch the
-  fault with a figure the design should meet:
+  (cp, the detector's gain), which lifts the slope. The pfd bench itself (`signoff sim
+  signoff/txclk.toml pfd --corner C` on copies of f445f5e), patched against clean:
+
+  | corner | dead_zone_ps | reset_ps | gain_ratio | gain_wide |
+  |---|---|---|---|---|
+  | tt | 0 / 0 | 171.91 / 217.49 | 1.6942 / 1.5071 | 1.169 / 1.0636 |
+  | ss | 0 / 0 | 237.28 / 302.55 | 1.6604 / 1.4655 | 1.257 / 1.1033 |
+  | ff | 0 / 0 | 119.51 / 153.16 | 1.8324 / 1.5958 | 1.0927 / 1.0234 |
+  | sf | 0 / 0 | 169.02 / 214.17 | 1.8518 / 1.5067 | 1.3399 / 1.1108 |
+  | fs | 0 / 0 | 159.44 / 209.27 | 1.8105 / 1.5025 | 1.11 / 1.0305 |
+  | ss, -40 C | 0 / not run | 243.41 / not run | 1.469 / not run | 1.2775 / not run |
+
+  Attempts to catch the fault with a figure the design should meet:
   1. The dead zone away from the sign-off corners: the pfd bench on the patched copy at ss,
-     -40 C (`--corner ss --at temp=-40`): dead_zone_ps 0 (reset_ps 243.41, gain_ratio 1.469,
-     gain_wide 1.2775); at ff, sf and fs the scratch runs above give no phase error under
-     1.24 of its linear charge. Not caught: the pump's switch current passes 0.9 Icp 37 to
-     94 ps after its gate crosses vdd/2, within every pulse (the shortest, 86 ps at ff, after
-     50 ps).
+     -40 C (`--corner ss --at temp=-40`): dead_zone_ps 0, as at the five corners. Not
+     caught: the pump's switch current passes 0.9 Icp 37 to 94 ps after its gate crosses
+     vdd/2, within every pulse (the shortest, 86 ps at ff, after 50 ps).
   2. A reset that ends before the flops are clear: in every scratch run, with and without the
      delay, each flop's node a reached -0.017 to -0.058 V during the reset and its output n
      stood within 2 mV of vdd 0.3 ns after rst fell. Not caught.
@@ -393,9 +399,10 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
      whole run of da35b31).
   Proposed to the lead, not added: a project row on the pfd bench's gain_wide, the slope from
   100 to 200 ps within 15% of Icp, the pump current the model's detector takes beyond its
-  measured curve (model notes). Clean 1.028 to 1.115 (sf), patched 1.173 (tt), 1.260 (ss) and
-  1.345 (sf), so a second [[fault]] of the same patch on that row would catch it at three of
-  the five corners (ff 1.097 and fs 1.114 stay inside). The fault on dead_zone stays as it is,
+  measured curve (model notes). The bench gives 1.0234 to 1.1108 (sf) clean and 1.169 (tt),
+  1.257 (ss), 1.3399 (sf) and 1.2775 (ss, -40 C) patched, so a second [[fault]] of the same
+  patch on that row would catch it at three of the five corners (ff 1.0927 and fs 1.11 stay
+  inside). The fault on dead_zone stays as it is,
   a listed miss, and no part of the design is weakened.
 
 ## div2, div456
