@@ -63,6 +63,10 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   125 C, against 1.61 before).** Cause: the extra I2 that A2's lost regulation gave at the
   top had steepened the top segment by accident. Not mended: the shaping of I2 for a flatter
   K' is still open.
+  Not attempted past the one candidate above (pending, vco_kprime_spread): the shaping of I2
+  is a part of vtoi not designed yet, and it moves every ring curve, fit and loop figure, so it
+  waits for the next design pass, after the specification stands. Latest figure:
+  kprime_spread 1.94 (ff, -40 C) to 2.83 (ss, 125 C) (vco bench on d6998fb, oscillator notes).
 - **OPEN: the I2 sinks run in triode early in each fall at the top of the window (sink_vds
   0.076 to 0.112 V at tt and ff, band 0, 0.80 V; row minimum 0.25 V).** Cause: the switch
   above the sink is a source follower: the sink's drain is at most the switch's gate (the
@@ -88,6 +92,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   by a stage's two sinks, and I2 cut at vn2 instead of by a footer. The I2 noise budget is to be
   derived again from the jitter bench before more current is spent on it (i2_noise). Not
   attempted in this release; sink_vds stays on the pending list with its three attempts.
+  Latest figures: 0.0558 V at ss, -40 C at worst in the whole run of da35b31 (extracted ring);
+  at the corner crossings on f445f5e 0.0551 V (ss_bcs) to 0.1007 V (ff_wcs), missed in all
+  four for the same cause (corner crossings, Results on f445f5e).
 - **The vtoi bench left the ring's sinks out of i2_noise.** Fix: it reads the measured
   sink's drain current noise (a noiseless 100 ohm in its drain), which holds vtoi's noise
   through the sink's gm and the sink's own noise. With the A2 repair: 1.24e-7 at 1 MHz, tt
@@ -120,6 +127,9 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   jitter bench at tt now gives 8.62, 7.52 and 7.62 ps for N = 8, 10 and 12 (I2 path 6.04, 5.26
   and 5.09 ps; d6998fb). Next lever, after the specification stands: the ring's own current
   (sinks and bank scaled, the layout redrawn). The row stays open with this best figure.
+  At the corner crossings on f445f5e (vtoi bench, `benches/crossings.sh`): 6.36e-8 (ff_hot)
+  to 6.75e-8 (ss_cold), inside the corners' range and for the same cause; the crossings'
+  attempts are these four (corner crossings, Results on f445f5e).
 - **A2's pair at five times the area (100u/1u) broke the model's filter fit (fourth i2_noise
   attempt).** The jitter bench at tt stopped: "filter fit leaves 0.099 relative error: not an
   R, C1, C2 network" (0.030 before). Cause: vtoi's input on vctrl grew from 38 to 171 fF with a
@@ -129,6 +139,30 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   noise 0.6% of I2's noise power each.
 - **settle_pct 0.264% at sf with the five-times Irep devices and A1's 5 uA tail.** Fix: a 10 uA
   tail (0.028%), as in the third attempt.
+- **vtoi_settle 16.03% at ss devices and -40 C (corner crossing ss_cold, run on 24c6104;
+  corner crossings, Results).** I2 was 16% low when fs fell at 2.5 us and came back only
+  through Rf Cf (about 4 us). Cause (the bench's cold start on a scratch copy with 24c6104's
+  vtoi, its nodes read from 1 to 3.5 us): at the supply ramp A1's output o1 starts near vdd, so
+  XMP1 is off and y sits at 0 V; A1 then pulls o1 down through CC1 and, while fs is high, Cf
+  (about 9 pF together) on its 5 uA tail. At ss and -40 C o1 has the furthest to fall (to
+  0.52 V, against 0.58 V at ss and 0.60 V at sf) and was still at 0.72 V at 2.5 us, so Cf held
+  o1f 0.2 V high when the switch opened. The same slew gave sf its 0.184%. Attempts, each on
+  24c6104's vtoi with only the change named (settle_pct as the bench reads it, at tt / ss /
+  ff / sf / fs / ss -40 C; the unchanged copy gave 0.0251 / 0.0111 / 0.0415 / 0.184 / 0.0045 /
+  16.03%):
+  1. A1's tail at 10 uA (XMA1T 2u/1u): 0.0255 / 0.0111 / 0.0426 / 0.0291 / 0.0044 / 0.0278%;
+     at ss -40 C I2 was 0.33% low at 2.0 us and settled by 2.4 us.
+  2. A1's tail at 20 uA (4u/1u): 0.0262 / 0.0115 / 0.0444 / 0.0294 / 0.0043 / 0.0275%;
+     settled by 1.5 us at ss -40 C.
+  3. The present vtoi (the I2 path five times and A1's 10 uA tail, taken in db62964 for the
+     fourth i2_noise attempt): 0.0268% at ss -40 C (`signoff sim signoff/txclk.toml vtoi
+     --corner ss --at temp=-40` on f445f5e), 0.0058% at ff_hot, 0.0378% at ff_wcs and
+     0.0042% at ss_bcs (`BENCHES=vtoi benches/crossings.sh` on f445f5e); 0.0045 (fs) to
+     0.041% (ff) at the five corners (oscillator notes, runs of d6998fb; 0.0414% at ff in the
+     whole run of da35b31).
+  The 10 uA tail that the fourth attempt took for sf mends the crossing: the row is met there
+  on f445f5e and the item leaves the pending list. At ss, -40 C I2 is 0.42% low at 2.0 us and
+  within 0.001% at 2.4 us, so the 2.5 us fast-settle window keeps 0.1 to 0.5 us in hand.
 
 - **OPEN: the bank's open plates float.** A switched-off capacitor's bottom plate has no DC
   path but its off switch: the operating point leaves it at 0 V with the ring held, the first
@@ -139,6 +173,10 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   path from each open plate to vdd that stays open at the ring's frequency (a high-value
   resistor, or a long weak PMOS gated by the band bit), sized with the bank when vco_core is
   drawn; until then the loop and model benches start the open plates at their running level.
+  Not attempted in this release (pending, vco_bank_open_plates): the plate bias is a part of
+  vco_core not built, the layout of 4ffdd0e draws none, and adding it changes the drawn bank
+  and every fit and loop figure; it is for the next pass of the bank's layout. No attempt is
+  recorded; the benches' start at the running level stands in for it.
 
 ## bias
 
@@ -193,6 +231,31 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   clocked device above the data device in the set stack, and equal output stages on up and dn.
   Not attempted in this release; pfd_gain_flat stays on the pending list with its three
   attempts.
+
+- **OPEN, not attempted: pump_gain +11.85% at ff devices, 125 C and 1.14 V (corner crossing
+  ff_hot, `BENCHES=cp benches/crossings.sh` on f445f5e; limit 10%).** 10.3 to 11.4% at the
+  other codes; 7.62% at fs at worst in the whole run of da35b31, and 2.94 to 5.59% at the other
+  three crossings. Cause, as far as one operating point of the cp bench's deck at ff_hot
+  (code 0, up on) goes: the Iu loop holds na at 0.1039 V where vr is 0.0969 V (7.2% high), as
+  A1's output o1 sits at 0.16 V, where the hot, fast XMX needs little gate, 95 mV under the
+  mirror diode's drain d1 (0.255 V), so A1's mirror halves carry unequal currents; the unit
+  mirror adds 2.0% on the up side. pump_match
+  reads 4.99% there (limit 5). Attempts, on scratch copies of f445f5e (`signoff sim
+  signoff/txclk.toml cp`, at ff_hot and at the five corners; the unchanged copy gave
+  pump_gain 4.04 / 5.82 / 3.70 / 3.54 / 7.62% at tt / ss / ff / sf / fs and pump_match 0.55
+  to 3.50%):
+  1. XMX at 0.5u/1u, so o1 sits higher: pump_gain 3.62% at ff_hot and -1.41 to 1.15% at the
+     corners; pump_match 0.56 to 3.70% at the corners but 5.33% at ff_hot, missed.
+  2. XMX at 2u/4u (the same W/L, more area): pump_gain 4.71% at ff_hot and 1.54 to 2.48% at
+     the corners; pump_match 0.56 to 3.66% at the corners, 5.28% at ff_hot, missed.
+  3. A1's mirror at 1u/4u: pump_gain 31.26% at ff_hot and 4.37 to 17.18% at the corners (fs
+     missed); pump_match 4.39% at ff_hot. Worse.
+  Attempts 1 and 2 mend the gain everywhere, but pump_match at ff_hot, 0.01 points inside its
+  limit before, then misses: the up-down difference there does not fall with Icp. Not
+  traced further, and neither was the Iu loop's start with the smaller XMX; not applied
+  (analog/ is frozen for the final sign-off run). The crossing stays on the pending list
+  (crossing_pump_gain_ff_hot) with its best figure, attempt 1: pump_gain 3.62%, pump_match
+  5.33% at ff_hot.
 
 ## lf
 
@@ -286,6 +349,61 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
 - **The pfd bench's reset pulse measure failed with the cut (tdr, tdf out of interval).** Cause:
   it read the logic's dn, now a small inverter into the cut's resistor, which does not reach
   vdd/2 in a 215 ps pulse. Fix: reset_ps and the skew read the pump's dnp.
+- **OPEN, a listed miss: the planted fault pfd_no_reset_delay is not caught by dead_zone.**
+  With the two reset-delay inverters removed, the reset loop (the NOR, each flop's reset
+  device, its output node and the output stage) still gives pump pulses of 86 to 243 ps (120
+  to 243 ps at zero phase error), which the pump follows: charge over linear value stays 1.24
+  to 1.98 from 2 to 200 ps (1.47 to 1.98 from 2 to 20 ps, against 1.42 to 1.61 clean), and the
+  interpolated dead zone is 0. What the delay buys, from a scratch copy of the pfd bench's
+  circuit (PFD and pump at trim 3, vctrl held, each run from en's edge for 7 ns at dt = 0,
+  +-2, +-5, +-10, +-20, +-100 and +-200 ps, the bench's tolerances; pulses at vdd/2 on upb and
+  dnp; f445f5e), clean against the patched netlist:
+
+  | corner | pump pulse at dt = 0 (ps) | shortest pulse, +-200 ps (ps) | charge / linear at +-2 ps | slope 100 to 200 ps (Icp) |
+  |---|---|---|---|---|
+  | tt | 217.5 / 171.9 | 181.2 / 125.3 | 1.52 / 1.70 | 1.067 / 1.173 |
+  | ss | 302.6 / 237.3 | 256.0 / 182.1 | 1.46 / 1.66 | 1.106 / 1.260 |
+  | ff | 153.2 / 119.5 | 125.7 / 85.7 | 1.60 / 1.84 | 1.028 / 1.097 |
+  | sf | 227.4 / 179.6 | 171.1 / 117.2 | 1.54 / 1.84 | 1.115 / 1.345 |
+  | fs | 209.3 / 159.4 | 178.8 / 116.4 | 1.51 / 1.82 | 1.034 / 1.114 |
+  | ss, -40 C | 295.3 / 243.4 | 239.7 / 184.9 | 1.43 / 1.48 | 1.112 / 1.282 |
+
+  So the delay buys 34 to 65 ps of pulse, a flatter detector near lock and a slope far from
+  lock nearer Icp; the later flop's pulse shrinks as the phase error grows in both (the reset
+  starts from the later flop's set), and a shorter pulse ends earlier in the pump's settling
+  (cp, the detector's gain), which lifts the slope. The pfd bench itself (`signoff sim
+  signoff/txclk.toml pfd --corner C` on copies of f445f5e), patched against clean:
+
+  | corner | dead_zone_ps | reset_ps | gain_ratio | gain_wide |
+  |---|---|---|---|---|
+  | tt | 0 / 0 | 171.91 / 217.49 | 1.6942 / 1.5071 | 1.169 / 1.0636 |
+  | ss | 0 / 0 | 237.28 / 302.55 | 1.6604 / 1.4655 | 1.257 / 1.1033 |
+  | ff | 0 / 0 | 119.51 / 153.16 | 1.8324 / 1.5958 | 1.0927 / 1.0234 |
+  | sf | 0 / 0 | 169.02 / 214.17 | 1.8518 / 1.5067 | 1.3399 / 1.1108 |
+  | fs | 0 / 0 | 159.44 / 209.27 | 1.8105 / 1.5025 | 1.11 / 1.0305 |
+  | ss, -40 C | 0 / not run | 243.41 / not run | 1.469 / not run | 1.2775 / not run |
+
+  Attempts to catch the fault with a figure the design should meet:
+  1. The dead zone away from the sign-off corners: the pfd bench on the patched copy at ss,
+     -40 C (`--corner ss --at temp=-40`): dead_zone_ps 0, as at the five corners. Not
+     caught: the pump's switch current passes 0.9 Icp 37 to 94 ps after its gate crosses
+     vdd/2, within every pulse (the shortest, 86 ps at ff, after 50 ps).
+  2. A reset that ends before the flops are clear: in every scratch run, with and without the
+     delay, each flop's node a reached -0.017 to -0.058 V during the reset and its output n
+     stood within 2 mV of vdd 0.3 ns after rst fell. Not caught.
+  3. The pulse against the architecture's reset delay for the pfd, 150 to 250 ps (Blocks and
+     ports): the patched netlist gives 119.5 ps at ff, under 150, but 159.4 to 243.4 ps
+     elsewhere, and the clean design is outside the range itself at ss (302.6 ps; 295.3 at
+     -40 C) and 3.2 ps inside it at ff (153.2). Not a figure the design meets; the 250 ps is
+     the spur budget's (architecture, Budgets), and row spur is met (-54.6 dBc at worst in the
+     whole run of da35b31).
+  Proposed to the lead, not added: a project row on the pfd bench's gain_wide, the slope from
+  100 to 200 ps within 15% of Icp, the pump current the model's detector takes beyond its
+  measured curve (model notes). The bench gives 1.0234 to 1.1108 (sf) clean and 1.169 (tt),
+  1.257 (ss), 1.3399 (sf) and 1.2775 (ss, -40 C) patched, so a second [[fault]] of the same
+  patch on that row would catch it at three of the five corners (ff 1.0927 and fs 1.11 stay
+  inside). The fault on dead_zone stays as it is,
+  a listed miss, and no part of the design is weakened.
 
 ## div2, div456
 
@@ -562,6 +680,14 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   reruns a KLU deck whose operating point fails once with the sparse solver, under the name
   NAME_sparse, and says so in the bench's output; a failure later in a transient is not rerun.
 
+- **OPEN, not attempted: the loop bench's figures move with the dividers' starting state**
+  (pending, loop_divider_start_state). The operating point sets the dynamic dividers'
+  floating nodes from numerical noise; at tt, N = 8 a held start moved locked from 0.146 to
+  18.036 ppm, spur from -63.37 to -59.65 dBc and loop_gain from -4.10 to -4.71% (fifth attempt
+  at the sign-off run's time, above). Fix, not built: a start that sets the dividers' state
+  (an `.ic` of their nodes from a fixed free run, or a reset input on div456), which changes
+  every loop figure and needs the divider's reset designed. Not attempted in this release.
+
 ## model
 
 - **The model bench's first ring pass ran 14 s a point (26 minutes for 112 points at tt).**
@@ -774,6 +900,8 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   release (it moves every model and loop figure and needs a whole CI run): the mean over the
   edges after the first, in a run of 56 ns instead of 80. The 4 ps is 0.02% of a reference
   period.
+  Not attempted (pending, model_div_delay_start_edge): no attempt is recorded, for the reason
+  above.
 - **Bandwidth and peaking came from the detector's large-signal chord (design review R3-4,
   R3-11).** The model took one detector gain, a straight line through the charge at 0, +-25,
   +-100 and +-250 ps (1.10 Icp at tt), for every pulse. Cause: the net charge crosses zero at
@@ -881,6 +1009,30 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   of 8ff70e4 (.ic v(vctrl) = 0.510420 V) is the KLU failure recorded under Benches; since
   0ae6671 such a deck runs once more with the sparse solver. The run on 276654c started that free
   run at 0.510386 V and converged with KLU.
+
+- **OPEN, not attempted: the model's loop places the first fb edge after a change of N at
+  the elapsed part of the old half period times the new one** (pending,
+  model_ratio_change_phase). A change just after an fb edge then gives an fb edge at once;
+  seen at the start of an RTL run at N = 10 in the settle bench at tt, where the plant is made
+  at the bench's N and the RTL drives N = 8 from reset. Cause: the model scales the divider's
+  phase across the change instead of counting on. Fix, not made: a counter that counts on,
+  which gives the new half period. Not attempted: it moves fb's phase at the start of every
+  RTL run, and with it the codes wherever a count lies within one of its boundary, so every
+  logic, model and loop figure would need a new whole run.
+- **OPEN, not attempted: the detector's curve at trim 8 gives 2 to 3% less charge than the
+  trim-4 curve scaled by the pump's DC currents** (pending, model_detector_trim_scale; one
+  pfd_charge deck rerun at trim 8 on the run of 8ff70e4, ss, N = 12), about half of
+  loop_gain's -5.9% there (row loop_gain above). Cause: the fit measures the detector at
+  trim 4 and scales it by the pump's DC currents, which the charge at trim 8 does not follow.
+  Fix, not made: the curve measured at the trim code the RTL picks, or at two codes and
+  interpolated, which adds a PFD deck (about 70 s) to every fit. Not attempted in this
+  release: it changes every fit and the logic bench's cases that rest on them.
+- **OPEN, not attempted: find_constants on the fits remade by `make fits` gives A = 5/8,
+  G = 280 (worst crossover error 7.6%), where the RTL keeps G = 283** (pending,
+  trim_constants_refit). Cause: G = 283 was found on the fits of 0c4db5c; the remade fits
+  moved the optimum. Not changed: 280 would move ff, N = 8 toward code 0 (trim_headroom 1 at
+  ff with 283, model bench of `make fits`), and a new G moves every trim code and the logic
+  bench's cases; it waits for fits remade once the specification stands.
 
 ## logic
 
@@ -1057,6 +1209,20 @@ case.
   fall in), and the remade fits (the I2 path scaled, the pump at half its unit, every band
   measured) move them. Kept as they were, marked expected to fail and listed on the pending
   list, until the stimuli are placed again from the fits.
+  Since then c_bringup_count_error is mended (the count window keeps every change of the gap
+  and stop toggles, above). band_step_after_first_count at N = 10 stays a listed miss
+  (pending, logic_band_step_n10): it ends in band 1 where the case expects 2 in the whole
+  module and passes alone; its fit rests on the trim windows' phase (band 1's lo count 156.31,
+  and its hi count 184 of 183.55 holds the reserve where 183 does not). One attempt:
+  band_step_on_every_count_n10 picks a fit whose step holds on every whole count and passes
+  (logic bench cases run alone on main); the failing case stays in. No second or third attempt
+  is recorded.
+- **OPEN, not attempted: the logic bench's fits hold ring curves measured at five points**
+  (pending, fits_five_point_curves; tests/cases/fits, `make fits` on 7733fed). Since 276654c
+  the model bench measures seven (the five-point slope K' at the lock voltage read up to 4.3%
+  high at ss; model, row loop_gain). Not remade in this release: new fits move the stimuli of
+  the cases that rest on them (the listed misses above) and the trim constants (model,
+  find_constants), so they are remade together once the specification stands.
 - **Two unit cases of the RTL's counts lost their precondition on the remade fits.** The
   warped fit of test_rule_on_the_rtl_counts_of_a_run at tt, N = 10 (scale 1.0, power 0.6) no
   longer made the sequencer step a band, and test_run_fails_when_the_sequencer_errs (scale 0.97,
@@ -1333,6 +1499,15 @@ bench's own ISF deck.
   I2 path (13.29, 11.59, 11.21 ps) and the ring's white share (3.98, 3.63, 3.69 ps) barely
   moved. The row stays missed at N = 8. The bench took 12.9 minutes at tt (9.5 before), with the
   kicks 5.5 and the .noise deck 1.2 of it.
+
+- **OPEN: the stretch row for random jitter (10 ps, gates nothing) is missed at five of the
+  fifteen points: 8.44 to 10.52 ps over the five corners and N = 8, 10, 12, 10.52 ps at ss**
+  (pending, jitter_stretch; the whole run of da35b31; 8.44 to 10.58 ps in the CI run of
+  276ed83). Row jitter (14 ps) is met at every point. Cause: the I2 path is still the largest
+  share (5.09 to 6.04 ps at tt on d6998fb), as row i2_noise says. Attempts: the four i2_noise
+  attempts (vco_core and vtoi); after the last the jitter bench gave 8.62, 7.52 and 7.62 ps
+  at tt for N = 8, 10 and 12 (d6998fb). The next lever is the ring's own current (vco_core and
+  vtoi, fourth attempt at i2_noise), after the specification stands.
 
 ## Jitter sources
 
