@@ -635,3 +635,31 @@ Found in the CI run of 276ed83
      - the case rounds pulse times to whole picoseconds as it does the rises (2ea7cbe); a real
        wrong-sign pulse starts at least one reference period before fb's return
      - cocotb cases ref_step_late (logic bench: 67 cases, 0 failures on 3248b0b)
+   * - C-6
+     - corner crossing ss devices at -40 C (outside CI): vtoi_settle 16.03% against 0.5% on
+       24c6104; A1's 5 uA tail pulled o1 down through about 9 pF too slowly, so I2 had not
+       settled when the fast-settle window ended at 2.5 us
+     - high
+     - A1's tail at 10 uA, taken in the fourth i2_noise attempt (db62964); 0.0268% at the
+       crossing (vtoi bench at ss, -40 C, on f445f5e)
+     - ``make crossings`` (outside CI; design failures, vtoi); row vtoi_settle at the five
+       corners in CI
+   * - C-7
+     - the planted fault pfd_no_reset_delay is not caught: without the delay the PFD's own
+       reset loop still gives 86 to 243 ps pulses that the pump follows, so the dead zone
+       stays 0 at the five corners and at ss, -40 C
+     - medium
+     - none: three attempts to catch it with a figure the design meets are recorded (design
+       failures, pfd); a row on the detector's slope far from lock (gain_wide within 15% of
+       Icp, clean 1.02 to 1.11) would catch it at tt, ss and sf and is not built, since its
+       second fault run would add about 12 minutes to CI's tail
+     - planted fault pfd_no_reset_delay (a listed miss on ``signoff/pending``); pfd bench at
+       every corner with and without the fault (on f445f5e)
+   * - C-8
+     - corner crossing ff devices, 125 C, 1.14 V (outside CI): pump_gain +11.85% against 10%
+       at code 0, pump_match 4.99%; A1 holds na 7.2% above vr with o1 at 0.16 V against its
+       mirror diode's 0.255 V
+     - medium
+     - none yet: three attempts (XMX 0.5u/1u and 2u/4u mend the gain and miss pump_match;
+       A1's mirror at 1u/4u reads 31.26%), on ``signoff/pending``
+     - ``make crossings`` (outside CI; design failures, pump)

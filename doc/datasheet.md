@@ -540,7 +540,8 @@ figure and recorded attempts. The rows among them stand in the results table wit
 | model_div_delay_start_edge | The model bench's divider delay averages in the divider's start edge. |
 | model_detector_trim_scale | The fit measures the detector's curve at trim 4 and scales it by the pump's DC currents, which gives slightly more charge than the transistors at high trim codes. |
 | loop_divider_start_state | The loop bench's figures move with the dividers' starting state, which the operating point sets. A start that fixes it is not built. |
-| crossing_vtoi_settle_ss_cold, crossing_sink_vds_i2_noise | The corner crossings run outside CI miss vtoi_settle at ss devices and -40 C, and sink_vds and i2_noise in all four crossings. |
+| crossing_sink_vds_i2_noise | The corner crossings run outside CI miss sink_vds and i2_noise, as the corners do. |
+| crossing_pump_gain_ff_hot | At ff devices, 125 C and 1.14 V (a crossing run outside CI) the pump's gain reads 11.85% over its target at code 0, against 10%, because A1 holds the pump's mirror node above vr. |
 | ci_time | The whole sign-off run takes longer than the project's 75 minutes on 8 cores (109 minutes in the whole run of da35b31). |
 | dr12_reserve_gap_wording | The design review's band-reserve case cannot occur as worded, so the logic bench judges the gap between the bands' ranges instead. |
 | logic_band_step_n10 | One case of the logic bench at N = 10 is a listed miss, since its fit rests on the trim windows' phase. |
