@@ -15,6 +15,9 @@ CROSS5_PERIODS = 5.75   # the 5th rising crossing came at most 5.64 periods afte
                         # 0.25 ns (every point of the whole run's vco bench: all corners, both
                         # temperatures)
 STOP_PAD_S = 0.3e-9     # stop time = STOP_PAD_S + CROSS5_PERIODS x the longest period allowed
+FIRST_PERIODS = 4.6     # the run's first halt, STOP_PAD_S + FIRST_PERIODS x the shortest period
+                        # allowed: after the 4th crossing (4.15 to 4.64 periods at tt, -40 C)
+                        # and before the 5th (5.15 to 5.64)
 BANK_UNITS = (2.0, 4.0, 8.0, 17.5)  # ring-total bank weights of b0..b3 (vco_core), least cmim units
 BANK_PER_UNIT = 0.055   # relative period added per unit (0.048 to 0.062 over the corners and
                         # both temperatures of the whole run)
@@ -99,8 +102,8 @@ def guess_rule(k, points, seed=None):
     return ("%.6e" % t, 1.0 / WIDE, WIDE)
 
 
-# The lines ngspice writes when a point's first run is too short for its two periods (the
-# deck then runs it once more at three times the stop time).
+# The lines ngspice writes when a point's run ends at its limit, three times the planned stop,
+# before its fifth crossing (the point then has no period and raises).
 SHORT_RUN = re.compile(r"measure\s+t[ab]\s+when\(WHEN\) : out of interval"
                        r"|meas tran t[ab] when vdif=0 rise=\d failed")
 
@@ -172,6 +175,47 @@ def sink_lines(vdd, flat=False):
     return out
 
 
+def stop_lines(first):
+    """Control lines that run the point's transient ($hs, to $ts at most) and end it just after
+    op - on rises through zero for the fifth time. first: an expression for a time before that
+    crossing. Breakpoints (stop) halt the run at first, then at the first time point past each
+    half-period's crossing until five rises are counted (a resume costs a fraction of a period,
+    so the run skips the early crossings); resume runs on from the same state, so the time
+    points up to the end are those of the same run to $ts, and the figures are too. A first
+    past the fifth crossing only costs time."""
+    out = ["let tlim = 0.999999 * $ts",
+           "let n1 = floor((%s) / hs)" % first,
+           "set n1 = \"$&n1\"",
+           "stop after $n1",
+           "tran $hs $ts 0 $hs",
+           "delete all"]
+    for _ in range(10):
+        out += ["let tl = time[length(time) - 1]",
+                "let dv = v(op) - v(on)",
+                "let nd = length(dv)",
+                "let rs = (dv[0,nd-2] lt 0) * (dv[1,nd-1] ge 0)",
+                "let nr = mean(rs) * length(rs)",
+                "if tl < tlim",
+                "if nr < 4.5",
+                "if dv[nd-1] < 0",
+                "stop when v(op) > v(on)",
+                "else",
+                "stop when v(op) < v(on)",
+                "end",
+                "resume",
+                "delete all",
+                "end",
+                "end"]
+    return out
+
+
+def save_line(flat):
+    """Only the nodes the measures read are kept (op, on, and the sinks' nodes)."""
+    nodes = ["op", "on", "xr.n2", "xr.p2"]
+    nodes += ["xr." + ring_net("x2." + n, flat) for n in ("s2d", "s2f", "s4d", "s4f")]
+    return "save " + " ".join("v(%s)" % n for n in nodes)
+
+
 def run_once(points, known, temp, tag, seed=None, probe=(), includes=()):
     """One ngspice run over the points. known: None (guesses made in the deck, helped by seed)
     or a dict of measured periods to set each point's step and stop time from.
@@ -207,6 +251,7 @@ def run_once(points, known, temp, tag, seed=None, probe=(), includes=()):
     lines.append("* its iteration limit; gmin stepping, which finds it every time, starts at once")
     lines.append(".option noopiter")
     lines.append(".control")
+    lines.append(save_line(flat))
     for k, (code, vc) in enumerate(points):
         if known is None:
             expr, klo, khi = guess_rule(k, points, seed)
@@ -219,22 +264,15 @@ def run_once(points, known, temp, tag, seed=None, probe=(), includes=()):
         lines.append("let tg = %s" % expr)
         lines.append("let hs = tg * %.4f / %d" % (klo, STEPS_MIN))
         lines.append("let ts = %g + %g * tg * %.4f" % (STOP_PAD_S, CROSS5_PERIODS, khi))
+        lines.append("let ts = 3 * ts")
         lines.append("set hs = \"$&hs\"")
         lines.append("set ts = \"$&ts\"")
-        for attempt in (1, 3):
-            if attempt == 3:
-                lines.append("if tb = 0")
-                lines.append("* too short for five crossings: again at three times the stop")
-                lines.append("let ts = 3 * $ts")
-                lines.append("set ts = \"$&ts\"")
-            lines.append("tran $hs $ts 0 $hs")
-            lines.append("let vdif = v(op) - v(on)")
-            lines.append("let ta = 0")
-            lines.append("let tb = 0")
-            lines.append("meas tran ta when vdif=0 rise=3")
-            lines.append("meas tran tb when vdif=0 rise=5")
-            if attempt == 3:
-                lines.append("end")
+        lines += stop_lines("%g + %g * tg * %.4f" % (STOP_PAD_S, FIRST_PERIODS, klo))
+        lines.append("let vdif = v(op) - v(on)")
+        lines.append("let ta = 0")
+        lines.append("let tb = 0")
+        lines.append("meas tran ta when vdif=0 rise=3")
+        lines.append("meas tran tb when vdif=0 rise=5")
         lines.append("if tb > ta")
         lines.append("let per = (tb - ta) / 2")
         lines.append("else")
@@ -280,7 +318,7 @@ def run_once(points, known, temp, tag, seed=None, probe=(), includes=()):
             raise RuntimeError("result %d does not match its point, see %s" % (k, log))
         if not per > 0:
             raise RuntimeError("no frequency for band %d at %g V (run of %.4g s, three times "
-                               "the first), see %s" % (code, vc, ts, log))
+                               "the planned stop), see %s" % (code, vc, ts, log))
         res[(code, vc)] = per
         if not STEPS_MIN * (1 - 1e-5) <= per / hs <= STEPS_MAX * (1 + 1e-5):
             off.append((code, vc))

@@ -218,7 +218,7 @@ Frequency: the ring starts from its en-low hold state at 0.25 ns; the period is 
 ```text
 Time step and stop time (Tools on this machine, ngspice: trap, 50 steps a cycle for frequency): each
 point's transient has a fixed maximum step of 1/STEPS_MAX to 1/STEPS_MIN of the period it
-measures, and stops just after its 5th crossing. Both follow a guess of the point's period made
+measures, and a planned stop just after its 5th crossing. Both follow a guess of the point's period made
 inside the deck from the periods already measured in the same run (guess_rule, the narrowest of):
   - the same code at another control voltage and a measured neighbour band at both voltages
     (the neighbour's ratio carried over, within 2% for the next band);
@@ -233,9 +233,17 @@ inside the deck from the periods already measured in the same run (guess_rule, t
 The guess sets only the step and the stop time, never the figure: after the run every point's
 measured period must hold STEPS_MIN to STEPS_MAX steps, or the point is run once more at a step
 set from its measured period (as the first point of a run, stepped for its wide guess, mostly is);
-a point whose run was too short for its five crossings is run once more, inside the deck, with
-three times the stop time (so a bank whose order is wrong, whose bands the guesses miss, is still
-measured). A point still too short, or still outside the steps, raises.
+each run may go on to three times the planned stop (so a bank whose order is wrong, whose bands
+the guesses miss, is still measured), and ends just after the 5th crossing. A point with no 5th
+crossing by then, or still outside the steps, raises.
+End of a run (stop_lines): ngspice's breakpoints (stop) halt the transient after FIRST_PERIODS
+of the shortest period the guess allows (a count of time points at the fixed step), then at the
+first time point past each half-period's crossing, until the run holds five rising crossings of
+op - on; resume goes on from the same state. Halting, unlike a shorter stop time or a breakpoint
+by time, leaves every time point as it was: the figures are those of a run to the planned stop,
+and the time past the 5th crossing (13% of the simulated time) is not simulated. Each resume
+costs about 17 ms, so the early crossings are skipped, not counted one by one. Only op, on and
+the sinks' nodes are saved.
 Trap's error in the period falls as the square of the step (band 0 at 0.80 V, tt, -40 C: -0.19%
 at 63 steps a period, -0.05% at 126, against the limit of ever finer steps): 68 to 76 steps hold
 it at -0.13% to -0.16%, nearly the same for every point, so that it drops out of the ratios the
