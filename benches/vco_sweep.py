@@ -178,11 +178,11 @@ def sink_lines(vdd, flat=False):
 def stop_lines(first):
     """Control lines that run the point's transient ($hs, to $ts at most) and end it just after
     op - on rises through zero for the fifth time. first: an expression for a time before that
-    crossing. Breakpoints (stop) halt the run at first, then at the first time point past each
-    half-period's crossing until five rises are counted (a resume costs a fraction of a period,
-    so the run skips the early crossings); resume runs on from the same state, so the time
-    points up to the end are those of the same run to $ts, and the figures are too. A first
-    past the fifth crossing only costs time."""
+    crossing. Breakpoints (stop) halt the run near first (a count of time points), then at the
+    first time point past each half-period's crossing until five rises are counted; resume goes
+    on from the same state, so every time point is that of the same run to $ts. A halt by time
+    (stop when time > t) would add a time point there and move the figures. Each resume costs
+    about 17 ms, hence the first halt; one past the fifth crossing only costs time."""
     out = ["let tlim = 0.999999 * $ts",
            "let n1 = floor((%s) / hs)" % first,
            "set n1 = \"$&n1\"",

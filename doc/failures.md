@@ -562,6 +562,46 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   reruns a KLU deck whose operating point fails once with the sparse solver, under the name
   NAME_sparse, and says so in the bench's output; a failure later in a transient is not rerun.
 
+- **The planted faults' tail of the whole run was near its 120-minute limit** (band_bits_swapped
+  817 s, pfd_no_reset_delay 803 s, i2_from_cgm 648 s). Profiles at tt on 7b01684 (`signoff sim`,
+  ngspice run by hand with `rusage`): ngspice spends 85% of its time loading the PSP devices;
+  loading the models takes 0.3 s a process, not 12 s. The vco bench's 35 points each take an
+  operating point (gmin stepping, 230 to 350 Newton iterations, about 18% of the time) and a
+  transient of about 5.4 periods at 68 to 76 steps a period, 3.4 iterations a step; each run went
+  on 13% past its 5th crossing (26% for the first point), and a point too short for five
+  crossings ran a second time at three times its stop. The pfd bench (165 s): the 29 phase runs
+  52%, the five frequency runs 32%, the dn cut 9%, the operating points and power run the rest.
+  Fix (vco_sweep, so the vco, drift and ring benches): each point's run goes on to three times
+  its planned stop at most and halts just after its 5th crossing by ngspice's stop and resume,
+  which keep every time point (no second run); only the measured nodes are saved. Compared
+  with 7b01684 side by side, both through `signoff sim`, every printed figure and tuning.csv
+  the same. User CPU of `signoff sim`, before and after:
+
+  | bench, point | before (s) | after (s) | change |
+  |---|---|---|---|
+  | vco tt, -40 C | 62.99 | 57.74 | -8% |
+  | vco ss, -40 C | 63.08 | 59.25 | -6% |
+  | vco ff, -40 C | 55.42 | 49.35 | -11% |
+  | vco tt, 125 C | 51.35 | 44.86 | -13% |
+  | vco tt, -40 C, band_bits_swapped copy | 70.28 | 55.37 | -21% |
+  | drift tt | 68.17 | 58.75 | -14% |
+
+  The ring bench (signoff/vco_core.toml, tt at both temperatures) printed the same figures too.
+  The aim of 30% was not reached: what is left is the steps and the operating points, and
+  every change tried there moved a figure.
+  Tried and dropped: a first halt by time (`stop when time > t`) moved the figures (fmin_mhz
+  198.11 to 198.15, step_min_pct 3.001 to 2.986 at tt, -40 C), as ngspice puts a time point at
+  that time; a count of time points (`stop after`) moves nothing and is kept. gminfactor=100 at
+  the oscillator's operating points was slower (6.66 s against 5.99 s for four points) and moved
+  the sink measure in its 5th digit; gminfactor 3 and 30 took more iterations; source stepping
+  took 25% fewer iterations but no less time. KLU was not faster on either bench and moved
+  four of the pfd's six-digit figures (gain_ratio 1.50713 to 1.50715, gain_step_pct 41.6947 to
+  41.6968, fb_fast10_mean_ua -4.62801 to -4.62798, fb_slow4_mean_ua 4.61782 to 4.61786, tt).
+  Saving only the pfd's measured vectors gained 1% (144.3 s against 142.9 s). The pfd bench is
+  unchanged: its figures are charges printed to six digits, which any change of step, tolerance,
+  run length or operating point moves, and the time past its measured windows is under 3% (the
+  power run's last 1 ns, the dn cut's last 1.6 ns).
+
 ## model
 
 - **The model bench's first ring pass ran 14 s a point (26 minutes for 112 points at tt).**

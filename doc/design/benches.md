@@ -241,9 +241,9 @@ of the shortest period the guess allows (a count of time points at the fixed ste
 first time point past each half-period's crossing, until the run holds five rising crossings of
 op - on; resume goes on from the same state. Halting, unlike a shorter stop time or a breakpoint
 by time, leaves every time point as it was: the figures are those of a run to the planned stop,
-and the time past the 5th crossing (13% of the simulated time) is not simulated. Each resume
-costs about 17 ms, so the early crossings are skipped, not counted one by one. Only op, on and
-the sinks' nodes are saved.
+and the time past the 5th crossing (13% of the simulated time at tt, -40 C on 7b01684) is not
+simulated. Each resume costs about 17 ms, so the early crossings are skipped, not counted one
+by one. Only op, on and the sinks' nodes are saved.
 Trap's error in the period falls as the square of the step (band 0 at 0.80 V, tt, -40 C: -0.19%
 at 63 steps a period, -0.05% at 126, against the limit of ever finer steps): 68 to 76 steps hold
 it at -0.13% to -0.16%, nearly the same for every point, so that it drops out of the ratios the
