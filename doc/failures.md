@@ -584,9 +584,11 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   | vco ff, -40 C | 55.42 | 49.35 | -11% |
   | vco tt, 125 C | 51.35 | 44.86 | -13% |
   | vco tt, -40 C, band_bits_swapped copy | 70.28 | 55.37 | -21% |
+  | vco ss, 125 C, i2_from_cgm copy | 57.99 | 51.62 | -11% |
   | drift tt | 68.17 | 58.75 | -14% |
 
-  The ring bench (signoff/vco_core.toml, tt at both temperatures) printed the same figures too.
+  The ring bench (tt, both temperatures) and the vco bench on the schematic (`--schematic`, tt,
+  -40 C: 40.81 s before, 36.56 s after) printed the same figures too.
   The aim of 30% was not reached: what is left is the steps and the operating points, and
   every change tried there moved a figure.
   Tried and dropped: a first halt by time (`stop when time > t`) moved the figures (fmin_mhz
