@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Bench `acquire`: the whole transistor loop at one ratio, acquiring at the band and trim the RTL
 makes against the fit measured in the same run, from the mid preset with the reference a
-quarter period off; the loop's design notes give the steps and figures."""
+quarter period off; the loop's design notes give the steps and figures. At tt, N = 8 a further
+deck runs the RTL in the loop through d_cosim (acquire_cosim) and prints lock_rise_us."""
 import importlib.util
 import math
 import sys
@@ -12,6 +13,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import loopmeas  # noqa: E402
+from acquire_cosim import acquire_cosim  # noqa: E402
 from loop import (FREF, RATIO_BITS, RUN, VDD, WAVE, BenchError, align, env, ngspice,  # noqa: E402
                   top_deck)
 
@@ -19,6 +21,7 @@ MID = 0.48                  # mid preset, fraction of vdd (architecture, Frequen
 P_RUN = 160                 # reference periods from the first compared edge (4 us)
 N_WINDOW = 40               # reference periods measured
 PHASE_BOUND = 50e-12        # settled: 100 ppm over the 1 us window moves the phase 100 ps
+COSIM_AT = ("tt", 8)        # the RTL in the loop: one point, the fewest steps a microsecond
 
 
 def model_bench():
@@ -147,6 +150,10 @@ def main():
     print(f"vctrl_end = {res['vctrl_mean']:.4f}")
     print(f"window_start_us = {res['t0'] * 1e6:.4f}")
     print(f"freq_error_ppm = {res['freq_error_ppm']:.3f}")
+
+    # the RTL in the loop through d_cosim, set up with the same codes as the manual ones
+    if (env("SIGNOFF_CORNER"), ratio) == COSIM_AT:
+        acquire_cosim(code, trim, ratio, vmid)
     if spread > PHASE_BOUND or lock is None:
         raise BenchError(f"not settled: the phase error moves {spread * 1e12:.1f} ps from its "
                          f"mean in the last {N_WINDOW} periods (bound "
