@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import loopmeas
-from loop import FREF, RATIO_BITS, ROOT, RUN, VDD, BenchError, band_bits, ngspice
+from loop import FREF, ROOT, RUN, VDD, BenchError, ngspice
 
 WRAPPER = ROOT / "benches" / "cosim" / "txclk_cosim.sv"
 TOP = "txclk_cosim"

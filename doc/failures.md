@@ -1127,6 +1127,23 @@ case.
   starting state follows the operating point, so fb's first edges move with the .ic. Fix: the
   acquire and settle benches take fb's edges from a run with the PFD held off and the same .ic
   as the acquiring run.
+- **The d_cosim deck (the RTL in the transistor acquisition, tt, N = 8) took 49.0 minutes
+  against the 45 budgeted.** In the bench's whole run on c471f8c it ran 7.30 us (2.93 us of
+  writes and BIAS_WAIT, 4.38 us to lock) at 50 steps a ring cycle, on a machine at a load of 4
+  to 13; on its own, on the header and cells of the whole run of da35b31, 52.5 minutes. Cause:
+  about 6.7 minutes a microsecond of the loop's blocks, and BIAS_WAIT's 2.5 us are 40% of the
+  run. Not fixed: the deck already leaves out omux, odrv and the pin loads and stops at lock's
+  rise; fewer steps a cycle change the ring's frequency (tools, ngspice), and a shorter
+  BIAS_WAIT in the test wrapper would not be the product's sequencer.
+- **ngspice reports "Too many iterations without convergence" when the d_cosim deck stops at
+  lock's rise.** The message follows "condition met: stop when v(lock) > 0.6" and the run exits
+  0; the saved waveform is whole up to the stop (lock at 0.81 V at the last point, vctrl flat).
+  A deck of a d_source, a dac_bridge and an RC stopped the same way prints "pause requested".
+  Not traced further; the bench does not count the message as an error, and its own checks of
+  the RTL's results stand.
+- **A missing .vvp leaves the RTL's outputs at their start and ngspice exits 0** (measured with
+  a small deck: rstb stayed at 0 V for 200 ns). The acquire bench's d_cosim deck fails when rstb
+  never rises, and checks the state sequence, BIAS_WAIT's length and the codes on the pins.
 
 ## Layout
 

@@ -564,6 +564,61 @@ repairs' own). The settle runs at N = 8 show the same approach.
 With 120 periods the same tree gave 107.6 ppm (N = 8), 43.1 ppm (N = 10) and 114.3 ppm
 (N = 12) in settle, and 134.05 ppm in acquire at N = 12 (not settled: 88.5 ps).
 
+### The RTL in the acquisition (d_cosim, tt, N = 8)
+
+At tt, N = 8 the acquire bench runs a further deck in which the RTL drives the loop: txclk_ctrl,
+built by Icarus (`iverilog -g2012`) inside a test wrapper with one input vector and one output
+vector (benches/cosim/txclk_cosim.sv), runs in the transient through d_cosim. Its analog
+controls (b0 to b3, t0 to t3, r0, r1, pfd_en, dlim, plo, pmid, phi, bias_en, vco_en, fs) reach
+the blocks through dac_bridges (50 ps edges); refo, fb and the PFD's ungated dn reach it
+through adc_bridges at vdd/2 (1 ps delay); d_cosim's own delay is 1 ps. pclk (50 MHz), presetn
+and the APB writes come from one d_source table that the bench writes: band and trim (the
+codes the RTL makes against the bench's fit, as in the acquiring run) into BAND and TRIM as the
+manual codes, then CTRL with enable, the ratio and both manual bits. The sequencer then runs
+as in the product: OFF, BIAS_WAIT for 100 reference cycles with the mid preset and vtoi's fast
+settle, then ACQUIRE (pfd_en high, presets off), LOCKED after four exact count windows.
+
+| item | the deck |
+|---|---|
+| blocks | bias, vtoi, vco_core (extracted), div2 and its dummy, div456, pfd, cp, lf, obuf: the acquiring run's deck without omux, odrv and the pin loads, which pass only the reference to the pins until LOCKED (bypass high) |
+| held | sel_pll low (omux's output; the sequencer reads it only while halting and in ERROR) |
+| start | operating point with the RTL in reset, vctrl and the R-C1 node at the mid preset (.ic 0.48 vdd), the reference's first edge at 1 ns |
+| step | 62.5 ps maximum, 50 steps a cycle of the 320 MHz target, trap, reltol 3e-3, KLU |
+| length | stops when lock rises; at most the writes, 112 reference cycles and the 6.2 us budget plus 0.3 us (9.58 us) |
+
+The bench checks the RTL's own results and fails when one is wrong: rstb rises (a missing .vvp
+or a refused simulation leaves every output at its start, and ngspice exits 0), the states
+seen are OFF, BIAS_WAIT, ACQUIRE and LOCKED with no other, BIAS_WAIT lasts 100 reference
+periods within 1.5, pfd_en rises in ACQUIRE with the written band and trim on the pins, and
+pslverr, lol, lor and band_err stay low. It prints lock_rise_us, lock's rise less pfd_en's,
+against the cold-lock budget's acquire and lock-detect share (3 + 3.2 us, architecture,
+Budgets; project row cosim_lock_rise). A lock that never rises prints the run's length after
+pfd_en, a lower bound over 6.2 us, with cosim_locked = 0; a run that ends without lock inside
+the budget fails the bench.
+
+The whole bench at tt, N = 8 (`signoff sim signoff/txclk.toml acquire --corner tt --at
+ratio=8` on commit c471f8c, 78.6 minutes, the machine at a load of 4 to 13):
+
+| figure | value |
+|---|---|
+| band, trim (the RTL's against the fit, written as the manual codes) | 8, 3 |
+| states seen | OFF, BIAS_WAIT, ACQUIRE, LOCKED |
+| BIAS_WAIT (reference periods) | 100.00 |
+| pfd_en rose (us from the start) | 2.9270 |
+| lock_rise_us | 4.3750 (limit 6.2) |
+| run length (us, stopped at lock's rise) | 7.3020 |
+| the d_cosim run's wall time | 49.0 min (the acquiring run before it 25.8 min) |
+| freq_error_ppm of the acquiring run | 19.847, as in the whole run of da35b31 (the same acquire_wave.txt byte for byte) |
+
+vctrl left the mid preset (0.576 V) with pfd_en, fell to 0.450 V within 0.25 us and settled at
+0.508 V by 4.4 us; fb gave 32 edges in each of the five 32-period spans from pfd_en's rise, and
+lock rose 175 reference periods after pfd_en (which of the sequencer's windows were exact was
+not read out). The same deck run on its own, on the header and cells of the whole run of da35b31,
+gave the same cosim_wave.txt byte for byte in 52.5 minutes. At the stop ngspice prints "doAnalyses: Too many
+iterations without convergence" after "condition met: stop when v(lock) > 0.6"; the
+waveform is whole up to lock's rise and the run exits 0 (design failures, acquisition).
+
+
 ## Codes from the RTL (benches model, loop, acquire and settle)
 
 No bench picks band or trim of its own. tb/lock_run.py runs the RTL in Icarus against a fit
