@@ -14,7 +14,12 @@ CASES = ROOT / "tests" / "cases" / "cosim"
 
 @pytest.fixture(scope="module")
 def cosim(signoff_run):
-    return importlib.import_module("acquire_cosim")
+    # the benches read the run folder when imported: drop what this module imported, so that
+    # a later module imports them again under its own folder
+    before = set(sys.modules)
+    yield importlib.import_module("acquire_cosim")
+    for name in set(sys.modules) - before:
+        del sys.modules[name]
 
 
 def read(cosim, name):
