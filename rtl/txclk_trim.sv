@@ -38,24 +38,31 @@ module txclk_trim #(
 
   // the code whose (TRIM_BASE + trim) x s_eff lies nearest the gain target; ties take the
   // lower code
+  // Each candidate is its own product and the nearest is picked by a tree of pairs, the lower
+  // code winning a tie: a chain of 16 sums and compares missed refo's period at the slow
+  // corner in the OpenROAD flow. The bits are those of the chained form (modulo 2^24).
   logic signed [23:0] error [16];
   logic        [23:0] distance [16];
-  logic        [23:0] best_distance;
+  logic        [23:0] best_distance [31];
+  logic        [3:0]  best_code [31];
 
   always_comb begin
-    error[0] = 24'(TRIM_BASE) * 24'(slope_eff) - 24'(32 * GAIN_TARGET);
-    for (int code = 1; code < 16; code++)
-      error[code] = error[code - 1] + 24'(slope_eff);
-
-    trim          = 4'd0;
-    best_distance = '1;
     for (int code = 0; code < 16; code++) begin
+      error[code]    = 24'(TRIM_BASE + code) * 24'(slope_eff) - 24'(32 * GAIN_TARGET);
       distance[code] = error[code] < 0 ? 24'(-error[code]) : 24'(error[code]);
-      if (distance[code] < best_distance) begin
-        best_distance = distance[code];
-        trim          = 4'(code);
+      best_distance[15 + code] = distance[code];
+      best_code[15 + code]     = 4'(code);
+    end
+    for (int node = 14; node >= 0; node--) begin
+      if (best_distance[2 * node + 2] < best_distance[2 * node + 1]) begin
+        best_distance[node] = best_distance[2 * node + 2];
+        best_code[node]     = best_code[2 * node + 2];
+      end else begin
+        best_distance[node] = best_distance[2 * node + 1];
+        best_code[node]     = best_code[2 * node + 1];
       end
     end
+    trim = best_code[0];
   end
 
 endmodule
