@@ -5,6 +5,7 @@
 #   make logic                 the cocotb bench of the RTL and the C bring-up code alone
 #   make crossings             the corner crossings, outside CI (doc/design/crossings.md)
 #   make layout                the GDS of vco_core (build/gds/vco_core.gds) from its KLayout script
+#   make flow                  the logic through the stock OpenROAD flow, its DRC and gate-level reset run
 #   make fits                  the logic bench's fits (tests/cases/fits) remade by the model bench
 SHELL := /bin/bash
 CONFIG := signoff/txclk.toml
@@ -22,7 +23,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test unit signoff pending plots logic crossings layout fits
+.PHONY: sim test unit signoff pending plots logic crossings layout fits flow
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -82,6 +83,10 @@ fits: layout $(VENV)/ready
 	  TXCLK_FIT_BANDS=all signoff sim $(CONFIG) model --corner $$c || true; \
 	  $(PYTHON) tools/fits.py $$c $(FIT_RUN)/$$c build/fits.stamp; \
 	done
+
+# the flow bench alone (flow/flow.py in build/signoff/txclk.sim.flow; about ten minutes)
+flow: $(VENV)/ready
+	signoff sim $(CONFIG) flow --corner tt
 
 crossings: $(VENV)/ready
 	benches/crossings.sh
