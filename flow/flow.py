@@ -7,6 +7,7 @@ import argparse
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import xml.etree.ElementTree as ET
@@ -17,15 +18,18 @@ FLOW = ROOT / "flow"
 DESIGN = "txclk_ctrl"
 TOOLS = ("make", "openroad", "yosys", "klayout", "iverilog", "vvp")
 
-# Global density rules: a block of this size cannot meet them alone (the chip's fill does).
-# Each is left out of the count, and listed on signoff/pending with its reason.
-DENSITY_RULES = ("AFil.g", "GFil.g", "M1.j", "M2.j", "M3.j", "M4.j", "M5.j", "TM1.c", "TM2.c")
+# Global density rules that the block cannot meet alone, even with the flow's metal fill: Activ
+# (no front-end fill between full cell rows) and Metal1 to Metal4 (the fill's spacing to the
+# routing). Each is left out of the count and listed on signoff/pending; the chip's fill meets
+# them over the whole die. GatPoly, Metal5 and the top metals are counted (met with the fill).
+DENSITY_RULES = ("AFil.g", "M1.j", "M2.j", "M3.j", "M4.j")
 
 # the refo delay's least delay at the fast corner: the RTL bench's own (txclk_delay's DELAY)
 REF_DELAY_MIN_NS = 1.0
 
-FLOW_MINUTES = 50
-DRC_MINUTES = 15
+# measured: the flow 22.5 minutes (detailed routing 19.6), the DRC 13
+FLOW_MINUTES = 40
+DRC_MINUTES = 30
 
 
 class BenchError(Exception):
@@ -86,17 +90,25 @@ def parse_drc(text, left_out=DENSITY_RULES):
     return counted, skipped
 
 
-def run(command, log, minutes, env=None, cwd=None):
+def call(command, handle, minutes, env=None):
+    """Runs command in its own process group, output to handle; on a time-out the whole group
+    (make's and the deck's children too) is killed. Returns the exit code."""
+    process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT, env=env,
+                               stdin=subprocess.DEVNULL, start_new_session=True)
+    try:
+        return process.wait(timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.wait()
+        raise BenchError(f"{Path(command[0]).name} took over {minutes} minutes")
+
+
+def run(command, log, minutes, env=None):
     with open(log, "w") as handle:
-        try:
-            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env,
-                                    cwd=cwd, stdin=subprocess.DEVNULL, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{command[0]} took over {minutes} minutes; see {log}")
-    if result.returncode != 0:
+        code = call(command, handle, minutes, env=env)
+    if code != 0:
         tail = "".join(Path(log).read_text(errors="replace").splitlines(True)[-20:])
-        raise BenchError(f"{' '.join(map(str, command[:3]))} exited {result.returncode}; "
-                         f"see {log}\n{tail}")
+        raise BenchError(f"{' '.join(map(str, command[:3]))} exited {code}; see {log}\n{tail}")
 
 
 def top_params():
@@ -133,15 +145,15 @@ def drc(gds, out):
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
+    # two parts of one thread each: the deck's thread count defaults to every core
     command = [os.environ["PYTHON_EXE"], str(deck), f"--path={gds}", f"--topcell={DESIGN}",
-               "--mp=2", f"--run_dir={out}"]
+               "--mp=2", "--density_thr=1", f"--run_dir={out}"]
     # the deck exits 1 on any marker: the report is read instead
     with open(out.parent / "drc.log", "w") as handle:
-        try:
-            subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT,
-                           stdin=subprocess.DEVNULL, timeout=DRC_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"DRC took over {DRC_MINUTES} minutes")
+        call(command, handle, DRC_MINUTES)
+    log = (out.parent / "drc.log").read_text(errors="replace")
+    if "Total DRC Run time" not in log or "Traceback" in log:
+        raise BenchError(f"the DRC run did not finish; see {out.parent / 'drc.log'}")
     reports = sorted(out.glob("*_full.lyrdb")) or sorted(out.glob("*.lyrdb"))
     if len(reports) != 1:
         raise BenchError(f"DRC: expected one report database in {out}, found {len(reports)}")

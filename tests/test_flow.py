@@ -55,7 +55,7 @@ def test_slack_report_empty_fails():
 def test_drc_counts_and_density_left_out():
     counted, skipped = flow.parse_drc((CASES / "drc.lyrdb").read_text())
     assert counted == {"M2.b": 2, "V1.c1": 1}
-    assert skipped == {"AFil.g": 1, "GFil.g": 1}
+    assert skipped == {"AFil.g": 1, "M2.j": 1}
 
 
 def test_drc_unreadable_fails():
@@ -83,7 +83,7 @@ def test_missing_drc_report_fails(tmp_path, monkeypatch):
     """A DRC run that writes no report database fails, whatever it exits with."""
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setenv("PYTHON_EXE", "true")
-    with pytest.raises(flow.BenchError, match="one report database"):
+    with pytest.raises(flow.BenchError, match="did not finish"):
         flow.drc(tmp_path / "none.gds", tmp_path / "drc")
 
 
@@ -98,3 +98,9 @@ def test_trim_tree_matches_chain(tmp_path):
                          stdin=subprocess.DEVNULL, timeout=300)
     assert "pairs = 262144" in run.stdout, run.stdout
     assert "mismatches = 0" in run.stdout, run.stdout
+
+
+def test_a_step_over_its_time_fails(tmp_path):
+    with open(tmp_path / "log", "w") as handle:
+        with pytest.raises(flow.BenchError, match="took over"):
+            flow.call(["sleep", "30"], handle, 0.01)

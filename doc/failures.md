@@ -1353,3 +1353,39 @@ The loop-side sources of the jitter bench (benches/jitter_sources.py); no block 
   interval" at tt, ss, sf; "bias point puts xpfd.xoutd.t at 0.589 V" at ff and fs). Fix: the
   jitter sources' decks hold dlim low; in lock the cut fires 2.6 ns after dn sets, long after a
   locked pulse ends, so the edges are the same.
+
+## Logic flow
+
+Runs of the stock OpenROAD flow on txclk_ctrl (flow/config.mk, `make -C $FLOW_HOME ... finish`
+in build/), slack at the slow Liberty corner unless the entry says otherwise.
+
+- **The gain trim missed refo's period at the slow corner.** On the RTL of f445f5e (40% core
+  utilisation, placement density 0.6): -0.041 ns at u_seq.trim[0] after the clock tree's repair,
+  -2.41 ns after global routing, and still -1.99 ns after 180 repair iterations (run stopped).
+  Cause: txclk_trim formed the 16 candidate errors as a chain of sums and picked the nearest by a
+  chain of 16 compares, about 100 gates deep (22.4 ns at the slow corner with no wires). A 12 ns
+  synthesis target (ABC_CLOCK_PERIOD_IN_PS) gave the same netlist (7730 cells, 2.30 ns of slack
+  without wires). Fix (8b15c7c): each candidate its own product and a tree of pairs, the lower
+  code winning a tie, with the same bits as the chain for every pair of counts (tests/test_flow.py
+  against the chained form): 5.88 ns of slack without wires, 1.14 ns after global routing at 50%
+  utilisation.
+- **Clock tree synthesis stopped on the kept delay cells.** ODB-0370 (the builder reconnects
+  u_dly0's input to a leaf of refo's tree, which the cell's dont_touch forbids), then ODB-0372 once
+  the chain's nets carried dont_touch too. Fix: dont_touch on the four cells only, lifted before
+  clock tree synthesis and set again after it (flow/cts_release.tcl, flow/keep_delay.tcl).
+- **The slack report crashed OpenROAD (signal 11 in pinArrival).** with_output_to_variable
+  returned nothing and left report_checks unrun, so the timing graph was not built when the
+  script read a pin's arrival. Fix: the report is captured with sta::redirect_string_begin and
+  sta::redirect_string_end.
+- **OPEN: detailed routing is slow.** At 50% utilisation and placement density 0.65 (2 threads)
+  its first pass took 9 min 15 s and left 4622 markers (2136 Metal2 shorts, 1261 Metal2
+  spacing; run stopped); at 35% and 0.5 it took 6 min 22 s and left 4659, with global routing's
+  use at most 37% on Metal2. The whole routing of the bench's run on 938dffc took 19.6 minutes
+  (4659, 2632, 2326, 94, 10 and 10 markers, then none), the flow 22.5. The platform's own tracks did
+  worse (1494 markers at 30% of the first pass against 850; run stopped). The time follows the
+  block's size (8637 instances, ten times the recipe's measured block), not its density. The
+  bench keeps 35% and 0.5 (1.20 ns of setup slack after global routing against 1.14 ns at 50%).
+- **The DRC nearly ran out of its time.** The kit's deck took 778 s on the routed and filled GDS
+  (the extra rules' part alone about 13 minutes at one busy thread) against the bench's 15-minute
+  limit. Fix: 30 minutes, each part on one thread (the deck's default is every core), and a
+  time-out kills the deck's KLayout processes with it.
