@@ -1388,4 +1388,5 @@ in build/), slack at the slow Liberty corner unless the entry says otherwise.
 - **The DRC nearly ran out of its time.** The kit's deck took 778 s on the routed and filled GDS
   (the extra rules' part alone about 13 minutes at one busy thread) against the bench's 15-minute
   limit. Fix: 30 minutes, each part on one thread (the deck's default is every core), and a
-  time-out kills the deck's KLayout processes with it.
+  time-out kills the deck's KLayout processes with it (the same markers in 14.4 minutes on the
+  same GDS).

@@ -87,9 +87,10 @@ the DRC 30 minutes.
 
 The worst setup path at the slow corner is on the register bus; refo's worst is 3.105 ns (the
 gain trim, txclk_trim). The block has 8637 instances on 581 x 581 um. The flow took 22.5 minutes
-on 2 threads, 19.6 of them in detailed routing (four passes to no violation, from 4659 markers
-after the first), and the DRC 13 minutes, most of it in the extra rules; the bench takes about 36
-minutes in all.
+on 2 threads, 19.6 of them in detailed routing (passes to no violation from 4659 markers after
+the first), and the DRC 13 minutes, most of it in the extra rules. The DRC as the bench runs it
+now (one thread a part) gave the same markers on that GDS in 14.4 minutes; the bench takes about
+37 minutes in all.
 
 The reset test was checked against a planted fault by hand: with one output flop's reset tied
 high in a copy of the synthesised netlist, the case fails with `unknown in reset: ['dlim']`.
