@@ -17,7 +17,7 @@ ports and crossings), `tracks.tcl` and `fastroute.tcl` (routing grid), `keep_del
 | VERILOG_TOP_PARAMS | SLOPE_WEIGHT, GAIN_TARGET from the model's trim rule | the parameters the logic bench builds with |
 | CORNERS | slow fast | repair at both corners, not only the first |
 | SLOW_LIB_FILES, FAST_LIB_FILES | sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C | the kit's corner Liberty |
-| CORE_UTILIZATION, PLACE_DENSITY | 50%, 0.65 | short wires on the trim path |
+| CORE_UTILIZATION, PLACE_DENSITY | 35%, 0.5 | 1.20 ns of setup slack after global routing (1.14 ns at 50%, 0.65); no faster routing at 50% |
 | MAKE_TRACKS | 0.48 um across, 0.42 um up on Metal1 to Metal5 | on the cells' grid; the platform's tracks miss it |
 | FASTROUTE_TCL | layer adjustment 0.3 | |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 50 um | Liberty's fanout limit of 8 binds the clock tree |
@@ -43,8 +43,8 @@ forbids: the mark is lifted for clock tree synthesis alone and set again after i
 Each crossing is bounded at its synchroniser's first stage by `set_max_delay 5
 -ignore_clock_latency` and cut for hold (`set_false_path -hold`); no clock groups. 5 ns is below
 half of fb's period, so a gray count moves one bit between samples and a handshake's data settles
-long before its request is seen. Any other path between the clocks stays timed as synchronous,
-so a crossing without a synchroniser shows as a setup miss.
+long before its request is seen. Any other path between the clocks stays timed between their
+edges, as if synchronous, so a crossing without a synchroniser is not hidden.
 
 | signal | from | to | first stage |
 |---|---|---|---|
