@@ -5,7 +5,7 @@
 #   make logic                 the cocotb bench of the RTL and the C bring-up code alone
 #   make crossings             the corner crossings, outside CI (doc/design/crossings.md)
 #   make layout                the GDS of vco_core (build/gds/vco_core.gds) from its KLayout script
-#   make flow                  the logic through the stock OpenROAD flow, its DRC and gate-level reset run
+#   make flow                  the logic through the stock OpenROAD flow, its DRC and gate-level reset run (not in CI yet)
 #   make fits                  the logic bench's fits (tests/cases/fits) remade by the model bench
 SHELL := /bin/bash
 CONFIG := signoff/txclk.toml
@@ -84,9 +84,9 @@ fits: layout $(VENV)/ready
 	  $(PYTHON) tools/fits.py $$c $(FIT_RUN)/$$c build/fits.stamp; \
 	done
 
-# the flow bench alone (flow/flow.py in build/signoff/txclk.sim.flow; about ten minutes)
+# the logic's flow, its DRC and the gate-level reset run (flow/flow.py in build/flow; about 37 minutes)
 flow: $(VENV)/ready
-	signoff sim $(CONFIG) flow --corner tt
+	$(PYTHON) flow/flow.py --out build/flow
 
 crossings: $(VENV)/ready
 	benches/crossings.sh

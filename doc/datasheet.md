@@ -528,8 +528,9 @@ figure and recorded attempts. The rows among them stand in the results table wit
 
 | item | what is open |
 |---|---|
-| txclk:spec:flow_setup, txclk:spec:flow_hold, txclk:spec:flow_drc, flow | The logic's OpenROAD flow on the kit's standard cells, with slow and fast Liberty, is not built, so its rows are not measured. |
-| flow_ref_delay | The loss-of-reference detector's refo delay must stay as placed kit delay cells with a minimum-delay constraint, which is written with the flow. |
+| txclk:spec:flow_setup, txclk:spec:flow_hold, txclk:spec:flow_drc | The logic's OpenROAD flow on the kit's standard cells is built (`make flow`) and meets its three rows, but it runs outside the whole sign-off run: it takes about 37 minutes and would start after every transistor run, which would put the run past its time limit. |
+| flow_ref_delay, flow_gate_reset | The routed refo delay (1.140 ns against at least 1.0 ns at the fast corner) and the reset case on the routed netlist (no failure) are measured by `make flow` outside the whole run. |
+| flow_density_rules | Five global density rules (AFil.g, M1.j to M4.j) are left out of the flow's DRC count: the block's full rows leave no room for front-end or Metal1 fill, which the chip's fill over the whole die provides. |
 | txclk:spec:i2_noise | I2's noise at 1 MHz misses its budget at every corner. The ring's own sinks alone exceed it, so the ring's current is the next lever. |
 | txclk:spec:pfd_gain_flat | The detector's gain near lock is higher than at 100 to 200 ps. The model takes the measured curve, and the gain trim is aimed on the slope at zero charge. |
 | txclk:spec:sink_vds | The ring's I2 sinks leave saturation at the top of the control window, because the switch above each sink acts as a source follower. |

@@ -71,7 +71,7 @@ the pins of refo's own net, at the fast corner, and row flow_ref_delay holds it 
 
 ## Results
 
-The figures below are from `signoff sim signoff/txclk.toml flow` on 938dffc (the flow's own
+The flow is not in the whole sign-off run yet: signoff starts a bench in the locked rows' order, which would put the flow's 37 minutes after every transistor run and the run past its time limit, so `make flow` runs flow/flow.py alone, and its rows stand on the pending list with the figures below. The figures below are from `signoff sim signoff/txclk.toml flow` on 938dffc (the flow's own
 slack report on the extracted layout, the kit's DRC deck with its main and extra rules, the
 reset case in Icarus 13). Since that run the bench counts the density rules that the fill meets
 (GatPoly, Metal5, the top metals; none had a marker), gives each DRC part one thread, and allows
