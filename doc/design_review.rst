@@ -663,3 +663,13 @@ Found in the CI run of 276ed83
      - none yet: three attempts (XMX 0.5u/1u and 2u/4u mend the gain and miss pump_match;
        A1's mirror at 1u/4u reads 31.26%), on ``signoff/pending``
      - ``make crossings`` (outside CI; design failures, pump)
+   * - C-9
+     - the logic through the stock OpenROAD flow at the slow Liberty corner: the gain trim's
+       chain of 16 sums and compares (about 100 gates) missed refo's 25 ns by 2.41 ns after
+       global routing, and 180 repair iterations left -1.99 ns
+     - high
+     - each candidate its own product, the nearest picked by a tree of pairs, the lower code
+       winning a tie; the same outputs as the chain on all 2^18 count pairs for four parameter
+       sets (8b15c7c): setup slack 1.470 ns (flow bench on 938dffc)
+     - unit test tests/test_flow.py::test_trim_tree_matches_chain; row flow_setup (``make
+       flow``, outside the whole run, on ``signoff/pending``)

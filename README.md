@@ -22,8 +22,11 @@ at the first starved fb edge in lock, so the held clock stays within 3% of its f
 lock a gate in the detector cuts the pump's dn after at most 4 ns, so one missing reference
 pulse moves one fb period by less than 3%. Random jitter is estimated from the ring's impulse
 sensitivity (kicks placed from the ring's measured period) and each device's noise at the kicks'
-phases, shaped by the fitted loop; vtoi's I2 path is sized for the jitter budget (2 mW). The
-logic's OpenROAD flow is not built yet (see `signoff/pending`).
+phases, shaped by the fitted loop; vtoi's I2 path is sized for the jitter budget (2 mW). At tt
+and N = 8 the RTL itself runs in the transistor acquisition through ngspice's d_cosim (Icarus),
+set up through its registers, and its lock flag is seen rising. The logic goes through the stock
+OpenROAD flow on the kit's sg13g2 cells (`make flow`, doc/design/flow.md); that flow runs outside
+the whole sign-off run, so its rows stand on `signoff/pending` with their figures.
 
 ## Block diagram
 
@@ -149,7 +152,9 @@ Both commands set themselves up in a fresh clone: the first run makes a Python v
 
 `make plots` remakes the plots and generated tables after `make test`; `make layout` draws
 build/gds/vco_core.gds (never committed) from layout/vco_core.py; `make logic` runs the cocotb
-bench alone; `make crossings` runs the corner crossings, outside CI.
+bench alone; `make crossings` runs the corner crossings, outside CI; `make flow` takes the logic
+through the stock OpenROAD flow, the kit's DRC deck and a gate-level reset run (about 37 minutes,
+outside CI).
 `python3 tools/datasheet.py build/signoff/txclk/report.json --label "whole run of <commit>"` fills the datasheet's tables of results, jitter, layout checks, corners, rows and registers from that run and the C header.
 
 ## Tools this project needs
@@ -160,7 +165,8 @@ bench alone; `make crossings` runs the corner crossings, outside CI.
 - KLayout with the kit's SG13_dev PCells (the layout script, under `$PYTHON_EXE` or
   `klayout -zz`), and Magic and netgen, which signoff runs for extraction and LVS.
 - ngspice 45 with the kit's OSDI models and the IHP SG13G2 kit under `$PDK_ROOT`; Icarus Verilog
-  13 (`iverilog`, `vvp`); g++; GNU make and patch; Python 3 with venv and the packages in
+  13 (`iverilog`, `vvp`); OpenROAD, yosys and the stock OpenROAD flow scripts under
+  `$FLOW_HOME` (for `make flow`); g++; GNU make and patch; Python 3 with venv and the packages in
   `requirements.txt` (numpy, scipy, control, cocotb, pytest, matplotlib), which make installs
   in `build/venv`. `.ci/run` installs the Debian packages that are missing, checks the tools and
   calls `make test`.
