@@ -1,4 +1,4 @@
-* lagoon-txclk pfd bench: dead zone, detector gain, frequency detection, reset pulse, power, dn cut
+* lagoon-txclk pfd bench: dead zone, detector gain, reset pulse, power
 .include stimuli.spice
 .include ../analog/pfd.spice
 .include ../analog/cp.spice
@@ -153,62 +153,6 @@ while i < nd
   let qn[i] = qq
   let i = i + 1
 end
-* back to the start from en's edge
-alterparam hold=0
-alterparam tref=2n
-alterparam dlim=0
-reset
-* frequency cases
-* each averaged over one beat period from 26 ns (10 reference periods at 10%, 25 at 4%). The
-* late case takes one reference period from 326 ns: its pump current rings for about 300 ns
-* (period means up to 1% apart at ss), then repeats every reference period.
-* Tolerances eased here, where the figure is a mean of whole pump pulses: these hold the fast and
-* slow means within 0.2% of reltol 1e-4 with a 50 ps step (tt). Keep the 100 ps step: with a
-* larger one trap's error control lets the start of a pump pulse slip (125 ps put the slow means
-* 1.4% high, 200 ps the 4% fast mean 1.6% off).
-setplot const
-compose fper values 22.7272727n 24.0384615n 27.7777778n 26.0416667n 25n
-compose fdel values 2n 2n 2n 2n 17n
-compose fwin values 250n 625n 250n 625n 25n
-compose fsta values 26n 26n 26n 26n 326n
-* compose reads '-1 -1' as a difference: the signs come from 0/1
-compose fsgn values 0 0 1 1 1
-let fsgn = 2*fsgn - 1
-let nf = length(fper)
-let fmean = vector(nf)
-let tp = 0
-let tw = 0
-let td = 0
-let ts = 0
-let te = 0
-let k = 0
-option reltol=2e-3 abstol=1e-10 chgtol=1e-15
-while k < nf
-  let tp = fper[k]
-  let tw = 0.5*tp - 1.25n
-  let td = fdel[k]
-  let ts = fsta[k]
-  let te = ts + fwin[k]
-  alter @vfbs[pulse] = [ 0 $&vd $&td 1.25n 1.25n $&tw $&tp ]
-  tran 100p $&te
-  meas tran qf integ i(vhold) from=$&ts to=$&te
-  let fmean[k] = qf/fwin[k]
-  let k = k + 1
-end
-* dn cut: fb's edges 15 ns ahead of the reference's, the second pulse
-alterparam dlim=1
-alterparam tref=17n
-reset
-alter @vfbs[pulse] = [ 0 $&vd 2n 1.25n 1.25n 11.25n 25n ]
-tran 50p 45n
-meas tran tcr when v(dnp)=$&vmid rise=2
-meas tran tcf when v(dnp)=$&vmid fall=2
-meas tran thr when v(dn)=$&vmid rise=2
-meas tran thf when v(dn)=$&vmid fall=2
-let dn_cut_ns = 1e9*(tcf - tcr)
-let dn_held_ns = 1e9*(thf - thr)
-echo "dn_cut_ns = $&dn_cut_ns"
-echo "dn_held_ns = $&dn_held_ns"
 setplot const
 let icp = 0.5*(iup + idn)
 * charge over linear value
@@ -270,36 +214,11 @@ end
 if idn < 1u
   let dz = dts[nd - 1]
 end
-* frequency detection
-let freq_ratio_min = 1e3
-let k = 0
-while k < nf
-  let tr = 25n
-  let tl = fper[k]
-  if tl < tr
-    let tr = fper[k]
-    let tl = 25n
-  end
-  let duty = 1 - tr/(2*tl)
-  if k = nf - 1
-    let duty = (fdel[k] - 2n)/25n
-  end
-  let fr = fsgn[k]*fmean[k]/(icp*duty)
-  if fr < freq_ratio_min
-    let freq_ratio_min = fr
-  end
-  let k = k + 1
-end
 let dead_zone_ps = 1e12*dz
 let icp_ua = 1e6*icp
 let iup_ua = 1e6*iup
 let idn_ua = 1e6*idn
 let offset_ps = 1e12*q0/icp
-let fast10_ua = 1e6*fmean[0]
-let fast4_ua = 1e6*fmean[1]
-let slow10_ua = 1e6*fmean[2]
-let slow4_ua = 1e6*fmean[3]
-let late15_ua = 1e6*fmean[4]
 echo "dead_zone_ps = $&dead_zone_ps"
 echo "gain_ratio = $&gain_ratio"
 echo "gain_wide = $&gain_wide"
@@ -310,12 +229,6 @@ echo "icp_up_ua = $&iup_ua"
 echo "icp_dn_ua = $&idn_ua"
 echo "offset_ps = $&offset_ps"
 echo "up_dn_skew_ps = $&skew_ps"
-echo "fb_fast10_mean_ua = $&fast10_ua"
-echo "fb_fast4_mean_ua = $&fast4_ua"
-echo "fb_slow10_mean_ua = $&slow10_ua"
-echo "fb_slow4_mean_ua = $&slow4_ua"
-echo "fb_late15_mean_ua = $&late15_ua"
-echo "freq_ratio_min = $&freq_ratio_min"
 rusage time accept
 .endc
 .end

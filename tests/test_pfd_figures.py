@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "pfd.sp"
+DECKS = (ROOT / "benches" / "pfd.sp", ROOT / "benches" / "pfd_freq.sp")
 DTS = np.array([0.5, 1, 2, 3, 4, 5, 6, 8, 10, 20, 50, 100, 150, 200]) * 1e-12
 FPER = np.array([22.7272727, 24.0384615, 27.7777778, 26.0416667, 25.0]) * 1e-9
 ICP = 18.6e-6
@@ -16,10 +16,13 @@ Q0 = 3e-16
 
 
 def figure_block():
-    text = DECK.read_text()
-    a = text.index("setplot const\nlet icp = 0.5*(iup + idn)")
-    b = text.index("rusage time accept")
-    return text[a:b]
+    blocks = []
+    for deck in DECKS:
+        text = deck.read_text()
+        a = text.index("setplot const\nlet icp = 0.5*(iup + idn)")
+        b = text.index("rusage time accept")
+        blocks.append(text[a:b])
+    return "\n".join(blocks)
 
 
 def duties():

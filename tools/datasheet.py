@@ -58,6 +58,7 @@ FIGURE_KIND = {
     "model.holdover_pct": "model, RTL",
     "model.missing_pulse_pct": "model, RTL",
     "model.trim_headroom": "model, RTL",
+    "acquire.lock_rise_us": "extracted layout, RTL through d_cosim",
 }
 EXTRACTED = "extracted layout"
 SCHEMATIC = "schematic"

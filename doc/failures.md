@@ -729,6 +729,26 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   run length or operating point moves, and the time past its measured windows is about 1% (the
   power run's last 1 ns, the dn cut's last 1.6 ns).
 
+- **Sixth attempt at the sign-off run's time (issue 8's additions).** The d_cosim deck in the
+  acquire run at tt, N = 8 took 49.0 minutes in its bench run (c471f8c; the run 78.6 minutes),
+  and the logic's flow bench 37 minutes (flow bench on 938dffc). A list schedule of the whole run
+  of da35b31's runs over 8 cores (each run's measured span, started in signoff's order) put the
+  rows' part at 93.1 minutes as measured, 98.8 with 45 more minutes in the acquire run at tt,
+  N = 8, and 100.0 with 55; the flow, last in the locked rows' order, would start about 90
+  minutes in and end about 37 minutes later, before the planted faults' 14. So the flow runs
+  outside the whole run (`make flow`; its rows on ``signoff/pending`` with their figures), and
+  the pfd bench's frequency cases and dn cut move to a bench of their own (pfdfreq,
+  benches/pfd_freq.sp), so that the planted fault on dead_zone (pfd_no_reset_delay, 803 s, the
+  longest fault of the run of da35b31) reruns only the phase runs. Each deck is the old one's
+  part with its own DC currents; at tt the 18 printed figures of the two benches equal the pfd
+  bench's of the whole run of da35b31 to the last digit (`signoff sim` on 9e207fd with the
+  change: pfd 77 s, pfdfreq 67 s, unloaded). Not taken: a longer maximum step in the d_cosim
+  deck (62.5 ps, 50 steps a ring cycle), run alone on the deck of c471f8c with the header of the
+  whole run of da35b31, two runs side by side: at 100 ps lock rose 4.375 us after pfd_en, as at
+  62.5 ps, in 48.4 minutes against 52.5 (other runs on the machine in both); at 125 ps it rose
+  at 3.500 us, one count window early, in 43.1 minutes. The saving at 100 ps is a few minutes of
+  one run, next to a step one notch from moving the figure.
+
 ## model
 
 - **The model bench's first ring pass ran 14 s a point (26 minutes for 112 points at tt).**
