@@ -17,6 +17,25 @@ def ring_decks(clone):
     return sorted(run.glob("tt_ratio_12*/ring_*.sp"))
 
 
+def kill_under(folder):
+    """Kill every process whose command line or working folder lies in `folder`: signoff starts
+    its runs in sessions of their own, so killing make's process group leaves ngspice running."""
+    mine = os.getpid()
+    for proc in Path("/proc").iterdir():
+        if not proc.name.isdigit() or int(proc.name) == mine:
+            continue
+        try:
+            cmdline = (proc / "cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace")
+            cwd = os.readlink(proc / "cwd")
+        except OSError:
+            continue
+        if str(folder) in cmdline or cwd.startswith(str(folder)):
+            try:
+                os.kill(int(proc.name), signal.SIGKILL)
+            except OSError:
+                pass
+
+
 def test_make_sim_from_fresh_clone(tmp_path):
     assert (VENV / "ready").exists(), f"make's venv {VENV} is missing: run `make unit` first"
     clone = tmp_path / "clone"
@@ -42,6 +61,7 @@ def test_make_sim_from_fresh_clone(tmp_path):
         if proc.poll() is None:
             os.killpg(proc.pid, signal.SIGKILL)
         proc.wait()
+        kill_under(clone)
         log.close()
     text = (tmp_path / "make_sim.log").read_text()
     assert decks, f"make sim wrote no ring deck (exit {ended}):\n{text[-3000:]}"
@@ -49,3 +69,12 @@ def test_make_sim_from_fresh_clone(tmp_path):
     assert (clone / "build" / "home").is_dir(), "an empty HOME was not replaced by build/home"
     assert "there is no file" not in text, text[-3000:]
     sys.stdout.write(f"make sim wrote {len(decks)} ring decks, first {decks[0].name}\n")
+
+
+def test_make_sim_leaves_no_process(tmp_path):
+    folder = tmp_path / "held"
+    folder.mkdir()
+    proc = subprocess.Popen(["sleep", "300"], cwd=folder, start_new_session=True)
+    kill_under(folder)
+    proc.wait(timeout=10)
+    assert proc.returncode == -signal.SIGKILL

@@ -749,6 +749,14 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   at 3.500 us, one count window early, in 43.1 minutes. The saving at 100 ps is a few minutes of
   one run, next to a step one notch from moving the figure.
 
+- **The unit test of `make sim` left ngspice running for about 20 minutes after it passed.** It
+  stopped make by killing make's process group once the ring decks were written, but signoff
+  starts its runs in sessions of their own, so the loop bench's ngspice went on (found on this
+  machine after a unit-test run: an ngspice of the test's clone at 12 minutes of CPU); in CI it
+  took one of the eight cores during the rows. Fix: the test also kills every process whose
+  command line or working folder lies in its clone, and a second test checks that a process
+  started in a session of its own is killed so.
+
 ## model
 
 - **The model bench's first ring pass ran 14 s a point (26 minutes for 112 points at tt).**
