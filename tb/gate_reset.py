@@ -5,8 +5,9 @@ import argparse
 import os
 import shutil
 import sys
-import xml.etree.ElementTree as ET
 from pathlib import Path
+
+from logic import results
 
 ROOT = Path(__file__).resolve().parents[1]
 TB = ROOT / "tb"
@@ -28,25 +29,6 @@ def cell_models():
         if not path.is_file():
             fail(f"no cell model {path}")
     return files
-
-
-def results(xml_path):
-    """(tests, [(name, message)]) from cocotb's results file."""
-    if not xml_path.is_file():
-        fail(f"no results file {xml_path}")
-    try:
-        tree = ET.parse(xml_path)
-    except ET.ParseError as exc:
-        fail(f"results file unreadable: {exc}")
-    cases, failed = 0, []
-    for case in tree.iter("testcase"):
-        cases += 1
-        bad = case.find("failure")
-        if bad is None:
-            bad = case.find("error")
-        if bad is not None:
-            failed.append((case.get("name"), (bad.get("message") or "").strip()))
-    return cases, failed
 
 
 def run(netlist, out):
