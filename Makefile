@@ -66,6 +66,8 @@ plots: $(VENV)/ready
 	$(PYTHON) tools/plot_step.py $(RUN)/spec/loop/tt_ratio_12/step.txt --title "tt, N = 12" -o doc/plots/step_tt_n12.png
 	$(PYTHON) tools/results.py $(RUN)
 	$(PYTHON) tools/bench_times.py $(RUN)/spec
+	$(PYTHON) tools/plot_phase_noise.py $(RUN)/spec/jitter/tt/jitter_pn.json --ratio 12 --title "tt, N = 12" -o doc/plots/phase_noise_tt_n12.png
+	$(PYTHON) tools/datasheet.py $(RUN)/report.json --label "whole run of $$(git rev-parse --short HEAD)"
 
 logic: $(VENV)/ready
 	signoff sim $(CONFIG) logic --corner tt
