@@ -8,13 +8,13 @@ and low where it costs only time or clarity. A test named here runs in ``make te
 entry says otherwise; an item whose test is not built yet stands on ``signoff/pending``. Figures
 are schematic (transistor schematics with their ``cw_*`` wire estimates) and name their run.
 
-State after the whole sign-off run of da35b31 (``bash .ci/run`` in a fresh clone with an empty
-HOME, 8 cores; SIGNOFF OPEN, no bench error): every row is met but pfd_gain_flat, sink_vds and
-i2_noise, which stand on ``signoff/pending`` with their figures, as do the flow's rows, the
-planted fault pfd_no_reset_delay and CI's time (109 minutes, 726 run-minutes of rows). Row
-loop_gain, which failed the CI run of 276ed83, reads -7.71 to +1.99% (C-1); jitter is met at
-every corner and N, 8.44 to 10.52 ps. The RTL's count window was mended after the run
-(175d3cb, C-4).
+State after the whole sign-off run of 05d5618 (``bash .ci/run`` in a fresh clone with an empty
+HOME, 8 cores, 107 minutes; SIGNOFF OPEN, no bench error): every row is met but pfd_gain_flat,
+sink_vds and i2_noise, which stand on ``signoff/pending`` with their figures, as do the flow's
+rows (met by ``make flow`` outside the whole run, C-9), the planted fault pfd_no_reset_delay
+(C-7) and CI's time (746.5 run-minutes of rows). The RTL runs in the transistor acquisition
+through d_cosim at tt, N = 8, and lock rises 4.375 us after pfd_en (row cosim_lock_rise, at
+most 6.2 us); jitter is met at every corner and N, 8.44 to 10.52 ps.
 
 The review of the plan
 ----------------------
