@@ -6,6 +6,7 @@
 #   make crossings             the corner crossings, outside CI (doc/design/crossings.md)
 #   make layout                the GDS of vco_core (build/gds/vco_core.gds) from its KLayout script
 #   make flow                  the logic through the stock OpenROAD flow, its DRC and gate-level reset run (not in CI yet)
+#   make acquire               the whole transistor acquisition at tt, N = 8, 10, 12 (not in CI: about 85 minutes on three cores)
 #   make fits                  the logic bench's fits (tests/cases/fits) remade by the model bench
 SHELL := /bin/bash
 CONFIG := signoff/txclk.toml
@@ -23,7 +24,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test unit signoff pending plots logic crossings layout fits flow
+.PHONY: sim test unit signoff pending plots logic crossings layout fits flow acquire
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -62,7 +63,6 @@ pending:
 RUN := build/signoff/txclk
 plots: $(VENV)/ready
 	$(PYTHON) tools/plot_tuning.py $(RUN)/spec/vco/tt_temp_-40/tuning.csv $(RUN)/spec/vco/tt_temp_125/tuning.csv -o doc/plots/tuning_tt.png
-	$(PYTHON) tools/plot_acquire.py $(RUN)/spec/acquire/tt_ratio_12 -o doc/plots/acquire_tt_n12.png
 	$(PYTHON) tools/plot_step.py $(RUN)/spec/loop/tt_ratio_12/step.txt --title "tt, N = 12" -o doc/plots/step_tt_n12.png
 	$(PYTHON) tools/results.py $(RUN)
 	$(PYTHON) tools/bench_times.py $(RUN)/spec
@@ -72,19 +72,35 @@ plots: $(VENV)/ready
 logic: $(VENV)/ready
 	signoff sim $(CONFIG) logic --corner tt
 
-# The logic bench's fits from the present blocks: the model bench at tt, ss and ff with every
-# band measured across the window (TXCLK_FIT_BANDS=all), each fit
-# copied with the hashes of the analog sources it was made from (tests/test_fits.py checks them).
-# signoff sim exits 1 when a row is missed, which leaves the fit good; tools/fits.py refuses a
-# fit older than the run or a bench that failed (model_error.txt), and the target fails.
-FIT_CORNERS := tt ss ff
-FIT_RUN := build/signoff/txclk.sim.model/spec/model
+# The logic bench's fits from the present blocks: the model bench at tt, ss, ff and the crossed
+# corner ss_bcs (ss devices, best-case passives, 1.14 V, 125 C; the configuration that
+# benches/crossings.sh writes) with every band measured across the window
+# (TXCLK_FIT_BANDS=all), the four runs side by side on one core each; each fit is copied with
+# the hashes of the analog sources it was made from (tests/test_fits.py checks them). signoff sim
+# exits 1 when a row is missed, which leaves the fit good; tools/fits.py refuses a fit older
+# than the run or a bench that failed (model_error.txt), and the target fails.
+FIT_CORNERS := tt ss ff ss_bcs
+FIT_OUT := build/fits
 fits: layout $(VENV)/ready
+	@benches/crossings.sh --config
+	@mkdir -p $(FIT_OUT); touch build/fits.stamp
+	@for c in $(FIT_CORNERS); do \
+	  config=$(CONFIG); [ $$c = ss_bcs ] && config=build/crossings/crossings.toml; \
+	  TXCLK_FIT_BANDS=all signoff sim $$config model --corner $$c -j 1 --out $(FIT_OUT)/$$c \
+	    > $(FIT_OUT)/$$c.log 2>&1 < /dev/null & \
+	done; wait
 	@set -e; for c in $(FIT_CORNERS); do \
-	  touch build/fits.stamp; \
-	  TXCLK_FIT_BANDS=all signoff sim $(CONFIG) model --corner $$c || true; \
-	  $(PYTHON) tools/fits.py $$c $(FIT_RUN)/$$c build/fits.stamp; \
+	  $(PYTHON) tools/fits.py $$c $(FIT_OUT)/$$c/spec/model/$$c build/fits.stamp; \
 	done
+
+# The whole transistor acquisition (rows acquire and cosim_lock_rise; signoff/acquire.toml), outside
+# the whole run: its three runs at tt, one core each, about 85 minutes (the one at N = 8 holds the
+# d_cosim deck). The plot of the acquisition is made from its run at N = 12 (signoff names the
+# folder of a ratio given on the command line tt_ratio_12.0).
+ACQ := build/acquire
+acquire: layout $(VENV)/ready
+	signoff sim signoff/acquire.toml acquire --corner tt --at ratio=8,10,12 -j 3 --out $(ACQ)
+	$(PYTHON) tools/plot_acquire.py $$(ls -d $(ACQ)/spec/acquire/tt_ratio_12*) -o doc/plots/acquire_tt_n12.png
 
 # the logic's flow, its DRC and the gate-level reset run (flow/flow.py in build/flow; about 37 minutes)
 flow: $(VENV)/ready

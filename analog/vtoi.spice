@@ -23,7 +23,7 @@ XMFN o1 fs o1f vss sg13_lv_nmos w=4u l=0.13u ng=1       ; fast-settle gate, o1 m
 XMFP o1 fsb o1f vdd sg13_lv_pmos w=8u l=0.13u ng=1      ; PMOS half of the fast-settle gate, 2 x XMFN's W
 XMFI1 fsb fs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; fs inverter
 XMFI2 fsb fs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; fs inverter pull-up, 2 x XMFI1's W
-XMP1O vn2 o1f vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5    ; output copy of Irep (1:1), filtered gate
+XMP1O vn2 o1f vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1     ; 1:5 copy of Irep, filtered gate: a larger fixed part narrows the bands hot
 * amplifier A2: z held at vctrl
 XMA2T t2 nbd vss vss sg13_lv_nmos w=20u l=1u ng=5       ; 100 uA tail: gm to drive XMPC's gates as fast as before
 XMA2A o2 vctrl t2 vss sg13_lv_nmos w=50u l=0.5u ng=5  ; pair: weak inversion down to vctrl = 0.35 V
@@ -34,11 +34,11 @@ XMA2M o2 g2 vdd vdd sg13_lv_pmos w=20u l=1u ng=5        ; mirror output to o2, =
 XMA2S vdd d2 g2 vss sg13_lv_nmos w=20u l=0.5u ng=5      ; follower in weak inversion: shift ~0.35 V at tt, less than the load's Vsg
 XMA2Q g2 nbd vss vss sg13_lv_nmos w=5u l=1u ng=5        ; 25 uA for the follower, a quarter of A2's tail
 XCC2 o2 vdd cap_cmim w=58u l=58u                        ; 5 pF: dominant pole of the control loop, ahead of the pole at z; scaled with A2's gm
-XMPC z o2 vdd vdd sg13_lv_pmos w=480u l=1u ng=60        ; Ictl up to 425 uA; low Vsg, large area for flicker
-XRC z vss vss rppd w=5u l=35.66u b=0                   ; Rc ~ 1.86 kohm: Ictl = vctrl/Rc, 185 to 425 uA over the window; wide for its noise
+XMPC z o2 vdd vdd sg13_lv_pmos w=480u l=1u ng=60        ; Ictl up to 480 uA; low Vsg, large area for flicker
+XRC z vss vss rppd w=5u l=31.88u b=0                   ; Rc ~ 1.66 kohm: Ictl = vctrl/Rc, 210 to 480 uA over the window; wide for its noise
 XMPCO vn2 o2 vdd vdd sg13_lv_pmos w=480u l=1u ng=60    ; output copy of Ictl (1:1), = XMPC
 * outputs
-XMN2 vn2 vn2 vss vss sg13_lv_nmos w=21.25u l=0.5u ng=5 ; vn2 diode, Iout ~250 to 500 uA; wide, so I2 takes little of its noise
+XMN2 vn2 vn2 vss vss sg13_lv_nmos w=21.25u l=0.5u ng=5 ; vn2 diode, Iout ~225 to 495 uA; wide, so I2 takes little of its noise
 XMN1 vp1 vn2 vss vss sg13_lv_nmos w=5u l=0.5u ng=5     ; Iout/4.25 into the vp1 diode: stiff against the ring's kicks
 XMP1D vp1 vp1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5    ; vp1 diode: the ring's I1 sources copy it 0.4:1, I1 = I2/8
 .ends vtoi

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 # corner crossings outside CI: benches/crossings.sh [ss_cold ff_hot ff_wcs ss_bcs ...]
+# benches/crossings.sh --config writes the crossed corners' configuration alone (make fits)
 set -u -o pipefail
 cd "$(dirname "$0")/.."
 OUT=build/crossings
@@ -29,6 +30,7 @@ res = "bcs"
 cap = "bcs"
 hbt = "bcs"
 TOML
+[ "${1:-}" = --config ] && exit 0
 
 # block: its shortest bench (mux and div at N = 12, the fastest loop clock)
 BENCHES=${BENCHES:-"bias vtoi vco pfden cp divratio mux"}

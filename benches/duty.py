@@ -173,7 +173,8 @@ let tc = 0
 let t1 = 0
 let tl = 0
 let i1 = 0
-* band: the highest code at or above the target at mid, from its two neighbours measured
+* band: the highest code at or above the target at mid, from its two neighbours measured, or
+* band 0 when no band is
 let gw = 1
 while gw
   if bad eq 0
@@ -184,11 +185,11 @@ while gw
     if lo eq 15
       let done = 1
     end
+*   band 0 slow at mid: the RTL's search also ends in band 0, and vctrl goes above mid
     if hi eq 0
       let done = 1
-      let bad = 1
-      let x = fhi/1e6
-      echo "search: band 0 below the target at mid ($&x MHz)"
+      let lo = 0
+      let flo = fhi
     end
     if ntr ge {MAX_TRIALS}
       if done eq 0

@@ -48,6 +48,8 @@ def main():
     print("kprime_spread = %.3f" % spread)
     print("kprime_min_pv = %.4f" % kmin)
     print("sink_vds_v = %.4f" % sink[(0, hi)])
+    for target in vs.TARGETS_MHZ:
+        print("reserve_margin_pct = %.3f" % vs.reserve_margin(flo, fhi, target))
 
 
 if __name__ == "__main__":

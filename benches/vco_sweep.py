@@ -8,6 +8,8 @@ import subprocess
 LEG_LOAD_F = 10e-15     # per leg: obuf input (3 um of gate, 4 fF wire) + div2 buffer (1.2 um of gate)
 WINDOW = (0.35, 0.80)   # control window ends, V (architecture, Frequency and control plan)
 BANDS = 16
+TARGETS_MHZ = (320.0, 400.0, 480.0)
+RESERVE_PCT = 5.0       # the gain trim's reserve at each window end (architecture, Logic)
 
 STEPS_MIN = 68          # least time steps in one measured period
 STEPS_MAX = 76          # most time steps in one measured period
@@ -27,6 +29,21 @@ WIDE = 1.45             # the first point's guess spans NOMINAL/WIDE .. NOMINAL 
 SEED_U = 0.06           # a caller's seed: within 6% (a band's period at mid moves up to 3% from
                         # -40 to 125 C; the drift bench's scaling from mid to a window end holds
                         # within 3.3%)
+
+
+def reserve_margin(flo, fhi, target):
+    """target's margin over the reserve, in % of target: over the bands (flo[b], fhi[b] the band
+    at the window ends, MHz), the greatest least distance from target to a window end, less
+    RESERVE_PCT. Negative where no band holds target with its reserve at both ends."""
+    if len(flo) != len(fhi) or not flo:
+        raise ValueError("reserve_margin needs the two ends of every band")
+    for a, b in zip(flo, fhi):
+        if not (0 < a < b) or math.isinf(b):
+            raise ValueError("band ends %r, %r are not a rising pair of frequencies" % (a, b))
+    if not target > 0:
+        raise ValueError("target %r is not a frequency" % (target,))
+    best = max(min(target - a, b - target) for a, b in zip(flo, fhi))
+    return best / target * 100.0 - RESERVE_PCT
 
 
 def env():

@@ -8,13 +8,13 @@ and low where it costs only time or clarity. A test named here runs in ``make te
 entry says otherwise; an item whose test is not built yet stands on ``signoff/pending``. Figures
 are schematic (transistor schematics with their ``cw_*`` wire estimates) and name their run.
 
-State after the whole sign-off run of 05d5618 (``bash .ci/run`` in a fresh clone with an empty
-HOME, 8 cores, 107 minutes; SIGNOFF OPEN, no bench error): every row is met but pfd_gain_flat,
-sink_vds and i2_noise, which stand on ``signoff/pending`` with their figures, as do the flow's
-rows (met by ``make flow`` outside the whole run, C-9), the planted fault pfd_no_reset_delay
-(C-7) and CI's time (746.5 run-minutes of rows). The RTL runs in the transistor acquisition
-through d_cosim at tt, N = 8, and lock rises 4.375 us after pfd_en (row cosim_lock_rise, at
-most 6.2 us); jitter is met at every corner and N, 8.44 to 10.52 ps.
+State after the whole sign-off run of d5f87a4 (``bash .ci/run`` in a fresh clone with an empty
+HOME, 8 cores, 137 minutes; SIGNOFF OPEN): every row is met but pfd_gain_flat, sink_vds and
+i2_noise, which stand on ``signoff/pending`` with their figures, as do the rows run outside the
+whole run (the flow's, by ``make flow``, C-9; acquire and cosim_lock_rise, by ``make acquire``,
+met in the whole run of 01cd3ed: 0.041 to 14.342 ppm and 4.375 us), the planted faults
+pfd_no_reset_delay (C-7), i2_from_cgm and vtoi_filter_cap_removed (not caught since I2's fixed
+part became a fifth) and CI's time.
 
 The review of the plan
 ----------------------
@@ -230,7 +230,8 @@ The review of the first cut
      - high
      - a 250 ps step of the reference's phase, corrected within ten periods; acquisition from
        the presets
-     - rows correction and model_agreement (bench loop), acquire (tt), settle (every corner)
+     - rows correction and model_agreement (bench loop), settle (every corner); acquire (tt,
+       ``make acquire``, outside the whole run, on ``signoff/pending``)
    * - C-6
      - ratio_change prints 0 bad periods with the planted div456 decode, which stops fb
      - medium
@@ -294,8 +295,8 @@ The review of the logic, model and corners landing
      - both measure their own fit with the model bench's block measurements, run the RTL
        against it and use its codes; settle's behavioural ring takes that fit's curve of the
        RTL's band
-     - benches acquire (tt) and settle (every corner), each printing the RTL's codes, counts
-       and margins
+     - benches settle (every corner) and acquire (tt, ``make acquire``, outside the whole
+       run), each printing the RTL's codes, counts and margins
    * - R3-3
      - an open loop started in lock meets row locked (the second free run reads -40.6 to
        +65.0 ppm)
@@ -607,7 +608,9 @@ Found in the CI run of 276ed83
      - low
      - the case stays as a listed miss; a second case picks a fit whose step holds on every
        whole count of each window
-     - cocotb case band_step_on_every_count_n10 (logic bench)
+     - cocotb case band_step_on_every_count_n10 (logic bench); on the fits of 9a33c76 the
+       first case passes, and the second takes four counts after a band-0 search, locking
+       after 30.90 us (``signoff/pending``)
    * - C-3
      - the loop bench's figures move with the dividers' starting state alone, which the
        operating point sets from numerical noise in their dynamic flip-flops (a .ic 61 uV
@@ -673,3 +676,9 @@ Found in the CI run of 276ed83
        sets (8b15c7c): setup slack 1.470 ns (flow bench on 938dffc)
      - unit test tests/test_flow.py::test_trim_tree_matches_chain; row flow_setup (``make
        flow``, outside the whole run, on ``signoff/pending``)
+   * - C-10
+     - crossing ss, best-case passives, 1.14 V, 125 C: adjacent bands overlap 6.3%, the
+       reserve needs 10.3%; 480 MHz ends in ERROR
+     - high
+     - I2's fixed part a fifth (9a33c76)
+     - row target_reserve; cocotb cold_start at ss_bcs

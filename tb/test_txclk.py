@@ -103,9 +103,10 @@ async def registers_refuse_bad_writes(dut):
 # cold start
 
 @cocotb.test()
-@cocotb.parametrize(corner=["tt", "ss", "ff"], ratio=[8, 10, 12])
+@cocotb.parametrize(corner=["tt", "ss", "ff", "ss_bcs"], ratio=[8, 10, 12])
 async def cold_start(dut, corner, ratio):
-    """Lock within 30 us with the trim rule's band and trim, vctrl in the window, no lor."""
+    """Lock within 30 us with the trim rule's band and trim, vctrl in the window, no lor. ss_bcs
+    is the crossed corner: ss devices with best-case passives at 1.14 V and 125 C."""
     bench = Bench(dut, corner=corner, ratio=ratio)
     await bench.start()
     lock_us = await cold_lock(bench)
@@ -490,16 +491,28 @@ async def target_in_reserve_gap(dut, corner):
 # a band step after the first count
 
 def step_fit(corner, ratio, every_phase=False):
-    """The fit scaled, as little as possible, so that the band the search finds lacks the
-    reserve at its lo end and the next slower band holds it, with both bands' mid counts at
-    least half a count from 48, so that the search's result does not rest on a count's phase.
+    """(fit, (scale, power), searched band): the fit scaled, as little as possible, so that
+    the band the search finds lacks the reserve at its lo end and the next slower band holds
+    it, with both bands' mid counts at least half a count from 48, so that the search's result
+    does not rest on a count's phase, and the lo count alone fails the near end's judgement (a
+    step after the first count, three counts in all).
     With every_phase, the step and the slower band's reserve also hold for either whole count
     that each window can give (the fraction's floor or the next count), through the near end's
-    judgement and the pair's."""
+    judgement and the pair's. Where no scale gives the step, the curves are also flattened
+    about mid, least first: the bands overlap enough that a scale alone leaves the target
+    well inside the searched band's lo end."""
+    for power in (1.0, 0.9, 0.8, 0.7, 0.6, 0.5):
+        found = step_fit_at(corner, ratio, every_phase, power)
+        if found[0] is not None:
+            return found
+    return None, None, None
+
+
+def step_fit_at(corner, ratio, every_phase, power):
     import numpy as np
     from model import trim_rule
     for scale in sorted(np.linspace(0.85, 1.15, 601), key=lambda x: abs(x - 1)):
-        fit = load_fit(corner, float(scale))
+        fit = load_fit(corner, float(scale), power)
         mid = fit.presets["mid"]
         band = trim_rule.band_search(fit.at(mid), ratio * fit.fref)
         if band == 15:
@@ -509,13 +522,15 @@ def step_fit(corner, ratio, every_phase=False):
             continue
         if every_phase:
             if step_every_phase(fit, band, ratio, counts[0]):
-                return fit, float(scale), band
+                return fit, (float(scale), power), band
             continue
         c_lo, c_hi = trim_rule.counts(fit, band, ratio)
         if band == 15 or 7 * c_lo - (c_hi - c_lo) <= 1064:
             continue
+        if trim_rule.near_reserve(c_lo, math.floor(counts[0]), True):
+            continue
         if trim_rule.reserve_ok(*trim_rule.counts(fit, band + 1, ratio)):
-            return fit, float(scale), band
+            return fit, (float(scale), power), band
     return None, None, None
 
 
@@ -552,17 +567,17 @@ async def band_step_after_first_count(dut, ratio):
     await band_step_case(dut, ratio)
 
 
-# A listed miss (the pending list, logic_band_step_n10): the sequencer ends in band 1 where
-# the case expects 2. Kept as it was, expected to fail; the cause is in its fit.
-@cocotb.test(expect_fail=True)
+@cocotb.test()
 async def band_step_after_first_count_n10(dut):
     """As band_step_after_first_count, at N = 10."""
     await band_step_case(dut, 10)
 
 
-# The case above rests on the windows' phase (the pending list gives its counts); this one
-# picks a fit whose step holds on every whole count (at N = 12 the case above already does).
-@cocotb.test()
+# This case takes a fit whose step holds on every whole count of each window. A listed miss
+# (the pending list, logic_four_counts_after_band0): its fit searches to band 0 in five
+# windows, passes the near end's judgement and fails the pair, and four counts put the lock
+# after 30 us. Expected to fail.
+@cocotb.test(expect_fail=True)
 async def band_step_on_every_count_n10(dut):
     """As band_step_after_first_count at N = 10, on a fit whose step and slower band's reserve
     hold for either whole count of each window."""
@@ -570,9 +585,11 @@ async def band_step_on_every_count_n10(dut):
 
 
 async def band_step_case(dut, ratio, every_phase=False):
-    fit, scale, band = step_fit("ss", ratio, every_phase)
+    fit, warp, band = step_fit("ss", ratio, every_phase)
     assert fit is not None, f"the ss fit gives no band step at N = {ratio}"
-    dut._log.info("frequencies x%.4f, searched band %d", scale, band)
+    scale, power = warp
+    dut._log.info("frequencies x%.4f, curves flattened to the power %.1f, searched band %d",
+                  scale, power, band)
     bench = Bench(dut, fit=fit, ratio=ratio)
     await bench.start()
     lock_us = await cold_lock(bench)

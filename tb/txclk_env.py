@@ -46,13 +46,20 @@ def fit_path(corner):
     return base / f"{corner}.json"
 
 
-def load_fit(corner, scale=1.0):
-    """The corner's fit, its frequencies scaled by `scale` (1 leaves it as measured)."""
+def load_fit(corner, scale=1.0, power=1.0):
+    """The corner's fit, its frequencies scaled by `scale` and, with power under 1, each band's
+    curve flattened about the mid preset as f_mid (f / f_mid)^power (1 and 1 leave it as
+    measured)."""
+    import numpy as np
     from model import Fit
     data = json.loads(fit_path(corner).read_text())
-    if scale != 1.0:
-        for band in data["bands"]:
-            band["f"] = [f * scale for f in band["f"]]
+    mid = data["presets"]["mid"]
+    for band in data["bands"]:
+        f = np.array(band["f"], dtype=float)
+        if power != 1.0:
+            fm = np.interp(mid, band["vctrl"], f) if len(f) > 1 else f[0]
+            f = fm * (f / fm) ** power
+        band["f"] = [float(x) * scale for x in f]
     return Fit(data)
 
 

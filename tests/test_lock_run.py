@@ -232,7 +232,7 @@ def run_codes(fit, ratio, out):
 # the warps are set on the fits of `make fits`: remade fits move the curves, and a warp that
 # no longer makes the sequencer step a band (or err) is set again, its check unchanged
 CASES = [("tt", 8, 1.0, 1.0), ("ss", 12, 1.0, 1.0), ("ff", 10, 1.0, 1.0),
-         ("tt", 10, 1.02, 0.6), ("tt", 12, 0.97, 0.6)]
+         ("tt", 10, 1.045, 0.45), ("tt", 12, 1.005, 0.45)]
 
 
 @pytest.mark.parametrize("corner,ratio,scale,power", CASES)

@@ -26,9 +26,9 @@ def run(tmp_path):
 
 
 def small_results(report):
-    rows = datasheet.rows_of_spec(CASE / "limits.toml", CASE / "config.toml")
+    rows = datasheet.rows_of_spec(CASE / "limits.toml", CASE / "config.toml", outside=())
     return datasheet.results(report, LABEL, rows=rows,
-                             known=datasheet.kinds(CASE / "config.toml"),
+                             known=datasheet.kinds(CASE / "config.toml", outside=()),
                              pending=datasheet.pending_keys(CASE / "pending"))
 
 
@@ -70,7 +70,7 @@ def test_jitter_layout_corners_and_rows_of_the_small_run(run):
     assert "| pex | ring | met | 26.8 fF and 0 resistors of wiring |" in layout
     assert datasheet.corners(CASE / "limits.toml").splitlines()[4:] == [
         "| tt | tt | 1.2 | 27 | typical |", "| ss | ss | 1.14 | 125 | wcs |"]
-    rows = datasheet.row_text(datasheet.rows_of_spec(CASE / "limits.toml", CASE / "config.toml"))
+    rows = datasheet.row_text(datasheet.rows_of_spec(CASE / "limits.toml", CASE / "config.toml", outside=()))
     assert ("| ring_error | Ring frequency error / in lock | every corner, at ratio 8 and 10 |"
             in rows)
     assert "| logic_tests | Failed tests of the RTL | tt |" in rows
@@ -95,10 +95,28 @@ def test_a_met_row_without_a_figure_fails(run):
 def test_a_missed_row_without_a_figure_off_the_pending_list_fails(run, tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("txclk:spec:i2_noise  open\n")
-    rows = datasheet.rows_of_spec(CASE / "limits.toml", CASE / "config.toml")
+    rows = datasheet.rows_of_spec(CASE / "limits.toml", CASE / "config.toml", outside=())
     with pytest.raises(datasheet.SheetError, match="row flow_setup: no figure"):
-        datasheet.results(run, LABEL, rows=rows, known=datasheet.kinds(CASE / "config.toml"),
+        datasheet.results(run, LABEL, rows=rows, known=datasheet.kinds(CASE / "config.toml", outside=()),
                           pending=datasheet.pending_keys(pending))
+
+
+def test_a_row_whose_run_gave_no_value_is_not_measured(run):
+    def error(data):
+        item = data["checks"]["spec"]["items"][0]
+        item["status"] = "error"
+        item["text"] = "1 of 4 runs gave no value: at tt ratio=8, the command had not finished"
+    edit_report(run, error)
+    assert ("| ring_error | at most 100 ppm | - | - | - | - | extracted layout | not measured, "
+            "bench error |") in small_results(run).splitlines()
+
+
+def test_a_row_of_unknown_status_fails(run):
+    def odd(data):
+        data["checks"]["spec"]["items"][0]["status"] = "skipped"
+    edit_report(run, odd)
+    with pytest.raises(datasheet.SheetError, match="status 'skipped'"):
+        small_results(run)
 
 
 def test_a_figure_in_another_unit_fails(run):
@@ -128,10 +146,10 @@ def test_a_missing_report_fails(tmp_path):
 
 
 def test_a_bench_of_unknown_kind_fails(run):
-    rows = datasheet.rows_of_spec(CASE / "limits.toml", CASE / "config.toml")
+    rows = datasheet.rows_of_spec(CASE / "limits.toml", CASE / "config.toml", outside=())
     rows[0] = dict(rows[0], figure="mystery.freq_error_ppm")
     with pytest.raises(datasheet.SheetError, match="no kind known for bench mystery"):
-        datasheet.results(run, LABEL, rows=rows, known=datasheet.kinds(CASE / "config.toml"),
+        datasheet.results(run, LABEL, rows=rows, known=datasheet.kinds(CASE / "config.toml", outside=()),
                           pending=datasheet.pending_keys(CASE / "pending"))
 
 
@@ -277,3 +295,35 @@ def test_bringup_functions_are_the_headers():
 def test_open_items_are_the_pending_lists():
     listed = [key for row in table_after("| item | what is open |") for key in row[0].split(", ")]
     assert sorted(listed) == sorted(datasheet.pending_keys())
+
+
+def test_a_row_run_outside_the_whole_run_is_open(run, tmp_path):
+    outside = tmp_path / "outside.toml"
+    outside.write_text('[[bench]]\nname = "acq"\ncommand = "true"\ncell = ["ring"]\n\n'
+                       '[[spec]]\nname = "acq_rise"\nabout = "Lock rise"\nfigure = "acq.rise_us"\n'
+                       'max = 6\nunit = "us"\n')
+    pending = tmp_path / "pending"
+    pending.write_text((CASE / "pending").read_text()
+                       + "acq_rise  not a row in the whole run: 4.4 us outside the whole run\n")
+    rows = datasheet.rows_of_spec(CASE / "limits.toml", CASE / "config.toml", outside=(outside,))
+    known = datasheet.kinds(CASE / "config.toml", outside=(outside,))
+    text = datasheet.results(run, LABEL, rows=rows, known=known,
+                             pending=datasheet.pending_keys(pending))
+    assert text.splitlines()[-1] == ("| acq_rise | at most 6 us | - | - | - | - | schematic | "
+                                     "outside the whole run, open |")
+    # off the pending list, a row that the run did not measure stops the generator
+    with pytest.raises(datasheet.SheetError, match="row acq_rise: not in the report"):
+        datasheet.results(run, LABEL, rows=rows, known=known,
+                          pending=datasheet.pending_keys(CASE / "pending"))
+
+
+def test_a_locked_row_run_outside_the_whole_run_is_open(run, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("txclk:spec:flow_setup  met outside the whole run: 1.47 ns\n"
+                       "txclk:spec:i2_noise  open\n")
+    rows = datasheet.rows_of_spec(CASE / "limits.toml", CASE / "config.toml", outside=())
+    text = datasheet.results(run, LABEL, rows=rows,
+                             known=datasheet.kinds(CASE / "config.toml", outside=()),
+                             pending=datasheet.pending_keys(pending))
+    assert ("| flow_setup | at least 0 ns | - | - | - | - | extracted layout (OpenROAD) | "
+            "outside the whole run, open |") in text

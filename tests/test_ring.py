@@ -1,4 +1,5 @@
-"""The ring bench's coverage figure and the oscillator benches' names for nets inside vco_core."""
+"""The ring bench's coverage figure, the vco bench's reserve margin and the oscillator benches' names
+for nets inside vco_core."""
 
 import pathlib
 import sys
@@ -63,3 +64,38 @@ def test_sink_lines_flat_names():
     text = "\n".join(vco_sweep.sink_lines(1.2, flat=True))
     assert "v(xr.x2_s2d) - v(xr.x2_s2f)" in text
     assert "xr.x2.s2d" not in text
+
+
+def test_reserve_margin_known_answer():
+    # band 1 holds 400 MHz 6% from its low end and 10% from its high end: margin 1%
+    flo = [430.0, 376.0, 340.0]
+    fhi = [520.0, 440.0, 390.0]
+    assert vco_sweep.reserve_margin(flo, fhi, 400.0) == pytest.approx(1.0)
+
+
+def test_reserve_margin_takes_the_best_band_in_either_order():
+    # band a: 3% from its low end; band b: 4% from its high end; b is the better
+    a = (466.0, 560.0)
+    b = (420.0, 499.2)
+    for bands in ((a, b), (b, a)):
+        flo, fhi = [x[0] for x in bands], [x[1] for x in bands]
+        assert vco_sweep.reserve_margin(flo, fhi, 480.0) == pytest.approx(-1.0)
+
+
+def test_reserve_margin_target_outside_every_band():
+    # 600 MHz lies 50 MHz over the fastest band's high end: -8.33% from it, -13.33% past the reserve
+    assert vco_sweep.reserve_margin([450.0, 400.0], [550.0, 500.0], 600.0) == pytest.approx(
+        -50.0 / 6.0 - 5.0)
+
+
+@pytest.mark.parametrize("flo, fhi, target", [
+    ([], [], 400.0),
+    ([400.0], [390.0], 400.0),
+    ([400.0, 300.0], [450.0], 400.0),
+    ([float("nan")], [450.0], 400.0),
+    ([380.0], [float("inf")], 400.0),
+    ([380.0], [450.0], 0.0),
+])
+def test_reserve_margin_refuses_bad_input(flo, fhi, target):
+    with pytest.raises(ValueError):
+        vco_sweep.reserve_margin(flo, fhi, target)

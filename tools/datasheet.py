@@ -41,6 +41,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.md"
 LIMITS = ROOT / "signoff" / "txclk.limits.toml"
 CONFIG = ROOT / "signoff" / "txclk.toml"
+# configurations run outside the whole run (`make acquire`): their own rows and benches count too
+OUTSIDE = (ROOT / "signoff" / "acquire.toml",)
 PENDING = ROOT / "signoff" / "pending"
 
 # the kind of a bench whose figure is not a transistor deck's, or whose deck holds the ring as a
@@ -69,16 +71,18 @@ FIGURE = re.compile(r"^(?P<worst>[-+0-9.eE]+)(?: (?P<unit>.*?))? \((?P<bound>at 
                     r"[^)]*)\) at (?P<where>[^;]+?)(?:; (?P<n>\d+) values from (?P<lo>[-+0-9.eE]+)"
                     r" to (?P<hi>[-+0-9.eE]+)(?:, (?P<out>\d+) outside)?)?$")
 STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<state>met|missed) on the \w+: (?P<text>.+)$")
+STRETCH_UNMEASURED = re.compile(r"^stretch row (?P<name>\w+), not measured: (?P<text>.+)$")
 
 
 class SheetError(ValueError):
     pass
 
 
-def rows_of_spec(limits=LIMITS, config=CONFIG):
-    """The rows of the locked limits, then the project's own rows, in their order."""
+def rows_of_spec(limits=LIMITS, config=CONFIG, outside=OUTSIDE):
+    """The rows of the locked limits, then the project's own rows, in their order: those of the
+    whole run's configuration, then those of the configurations run outside it."""
     rows = []
-    for path in (limits, config):
+    for path in (limits, config, *outside):
         rows += tomllib.loads(Path(path).read_text()).get("spec", [])
     if not rows:
         raise SheetError(f"no [[spec]] rows in {limits} or {config}")
@@ -103,10 +107,16 @@ def pending_keys(path=PENDING):
     return found
 
 
-def kinds(config=CONFIG):
-    """{bench: kind} from the configuration: a bench holding a drawn cell simulates its
+def kinds(config=CONFIG, outside=OUTSIDE):
+    """{bench: kind} from the configurations: a bench holding a drawn cell simulates its
     extracted layout; the benches of KIND are what KIND says."""
-    data = tomllib.loads(Path(config).read_text())
+    found = {}
+    for path in (config, *outside):
+        found.update(_kinds_of(tomllib.loads(Path(path).read_text())))
+    return found
+
+
+def _kinds_of(data):
     drawn = {c["name"] for c in data.get("cell", []) if c.get("layout")}
     found = {}
     for bench in data.get("bench", []):
@@ -192,6 +202,9 @@ def results(report_path, label, rows=None, known=None, pending=None):
         match = STRETCH.match(note)
         if match:
             stretch[match["name"]] = (match["state"], match["text"])
+        match = STRETCH_UNMEASURED.match(note)
+        if match:
+            stretch[match["name"]] = ("not measured, bench error", "")
     verdict = report.get("verdict")
     if not verdict:
         raise SheetError(f"{report_path}: no verdict")
@@ -209,19 +222,32 @@ def results(report_path, label, rows=None, known=None, pending=None):
             state = f"stretch, {state}"
         else:
             if name not in items:
-                raise SheetError(f"row {name}: not in the report")
+                # a project's row of a configuration run outside the whole run: open, from the
+                # pending list's row of its name
+                if "outside the whole run" not in pending.get(name, ""):
+                    raise SheetError(f"row {name}: not in the report")
+                lines.append(f"| {name} | {limit_text(row)} | - | - | - | - | {kind} | "
+                             f"outside the whole run, open |")
+                continue
             item = items[name]
             text = item.get("text", "")
             status = item.get("status")
-            state = {"pass": "met", "fail": "missed"}.get(status)
+            state = {"pass": "met", "fail": "missed", "error": "not measured, bench error"}.get(status)
             if state is None:
                 raise SheetError(f"row {name}: status {status!r}")
             if status == "fail" and f"txclk:spec:{name}" in pending:
                 state = "missed, open"
+        # a run that gave no value voids the row: it is shown as not measured, never as a figure
+        if state.endswith("bench error"):
+            lines.append(f"| {name} | {limit_text(row)} | - | - | - | - | {kind} | {state} |")
+            continue
         if not FIGURE.match(text.strip()):
             if state == "missed, open":
+                reason = pending[f"txclk:spec:{name}"]
+                where = ("outside the whole run" if "outside the whole run" in reason
+                         else "not measured")
                 lines.append(f"| {name} | {limit_text(row)} | - | - | - | - | {kind} | "
-                             f"not measured, open |")
+                             f"{where}, open |")
                 continue
             raise SheetError(f"row {name}: no figure in the report ({text})")
         parts = figure(row, text)

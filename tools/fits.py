@@ -8,7 +8,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FITS = ROOT / "tests" / "cases" / "fits"
-CORNERS = ("tt", "ss", "ff")
+CORNERS = ("tt", "ss", "ff", "ss_bcs")
+# the crossed corner is a corner of the configuration that benches/crossings.sh writes
+CONFIGS = {"ss_bcs": "build/crossings/crossings.toml"}
 
 
 def sources():
@@ -43,8 +45,9 @@ def main(argv):
     data = json.loads(run_fit.read_text())
     if data.get("corner") != corner:
         sys.exit(f"fits.py: {run_fit} holds corner {data.get('corner')}, not {corner}")
+    config = CONFIGS.get(corner, "signoff/txclk.toml")
     data["generator"] = (f"`make fits`: benches/model.py, written by `signoff sim "
-                         f"signoff/txclk.toml model --corner {corner}` on {commit()}, copied "
+                         f"{config} model --corner {corner}` on {commit()}, copied "
                          "here by tools/fits.py as the logic bench's input; do not edit by hand")
     data["sources"] = sources()
     FITS.mkdir(parents=True, exist_ok=True)

@@ -53,12 +53,17 @@ def bound(row):
     return " and ".join(parts)
 
 
-def drawn_cells(config=ROOT / "signoff" / "txclk.toml"):
-    """{bench name: the drawn cells it holds}: cells with a layout key in the configuration."""
+def drawn_cells(configs=(ROOT / "signoff" / "txclk.toml", ROOT / "signoff" / "acquire.toml")):
+    """{bench name: the drawn cells it holds}: cells with a layout key in the configurations, the
+    whole run's and those run outside it (`make acquire`)."""
     import tomllib
-    data = tomllib.loads(Path(config).read_text())
-    drawn = {c["name"] for c in data.get("cell", []) if c.get("layout")}
-    return {b["name"]: sorted(drawn & set(b.get("cell", []))) for b in data.get("bench", [])}
+    found = {}
+    for config in configs:
+        data = tomllib.loads(Path(config).read_text())
+        drawn = {c["name"] for c in data.get("cell", []) if c.get("layout")}
+        found.update({b["name"]: sorted(drawn & set(b.get("cell", [])))
+                      for b in data.get("bench", [])})
+    return found
 
 
 def simulated_on(row, drawn=None):

@@ -164,6 +164,42 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   on f445f5e and the item leaves the pending list. At ss, -40 C I2 is 0.42% low at 2.0 us and
   within 0.001% at 2.4 us, so the 2.5 us fast-settle window keeps 0.1 to 0.5 us in hand.
 
+- **480 MHz calibration ended in ERROR at ss devices with best-case passives, 1.14 V and
+  125 C (corner crossing ss_bcs).** At that point each band spanned only 17.3 to 19.5% over the
+  control window (25 to 28% at -40 C) and bands 0 and 1 overlapped by 6.3%, where the gain
+  trim's 5% reserve at each window end needs about 10.3%, so 480 MHz fell between band 0's
+  accepted range (493.5 to 525.1 MHz) and band 1's (447.3 to 478.3 MHz). Project row
+  target_reserve read -0.378% for 480 MHz there (`BENCHES=vco benches/crossings.sh ss_bcs` on
+  2a42770); the model bench at ss_bcs (`signoff sim` on the crossings' configuration, 070353c)
+  ended N = 12 in ERROR at 23.3 us: band 0's lo count 159 failed the near-end check
+  (27 x 159 - 20 x 52 = 3253 against at most 3192), band 1 counted 144 and 163 and failed the
+  hi reserve (7 x 163 + 19 = 1160 against at least 1176). The sign-off corners passed (least
+  target_reserve 3.34% at ss, 125 C), and band_overlap's 1% does not judge the reserve. Cause:
+  the replica's fixed part of I2 (about 70 of 250 to 500 uA at tt) held I2's ratio over the
+  window at 1.94, and at 125 C, with the ring's delay less I2-bound, that ratio gave the least
+  span. Attempts, each on a scratch copy of 070353c with vtoi changed and Rc set to keep I2 at
+  the top of the window (vco bench at ss_bcs 125 C, then the corners):
+  1. No fixed part (XMP1O removed, Rc 1.61 kohm): least overlap 13.46%, target_reserve +4.55%
+     at ss_bcs; ss 125 C overlap 16.62%; the spans at ff, -40 C rose from 41-46% to 54-60%, a
+     loop gain about 30% higher, and the replica, its filter and fs would serve nothing.
+  2. The fixed part at 0.4 (XMP1O 8u in two fingers, Rc 1.71 kohm): least overlap 10.30%,
+     target_reserve +1.39%, at the edge once the top's loads move the bands by about 0.7%.
+  3. The fixed part at 0.2 (XMP1O 4u/0.5u, Rc 1.66 kohm): least overlap 11.81%, target_reserve
+     +2.91% at ss_bcs, the least over the five corners at both temperatures and the four
+     crossings; fmin 267.0 MHz at ff 125 C, fmax 528.5 MHz at ss 125 C. The model bench at tt,
+     ss and ff (every band) gave trim codes 2, 3 to 6 and 1 (headroom at least 1) with the
+     RTL's A and G unchanged, bandwidth 1.78 to 2.09 MHz, peaking at most 1.50 dB; band_hold
+     4.46% at sf, 6.15% at ss, 10.87% at tt (drift bench).
+  Fix: the third (9a33c76). The planted faults on the replica, i2_from_cgm and
+  vtoi_filter_cap_removed, move I2 by a fifth as much: on scratch copies of the third
+  attempt, range_low read 273.8 MHz at ff 125 C with i2_from_cgm (267.0 clean) and vtoi_settle
+  0.21 to 0.33% with the filter capacitor removed (0.001 to 0.009% clean, limit 0.5%), so
+  neither is caught and both stand on the pending list. In the whole run of 01cd3ed (its one
+  bench error, the duty bench's own band search at ss, N = 12, is under Benches) every row
+  held where it held before: target_reserve 5.10% at least (ss, 125 C), band_overlap 14.93%,
+  band_hold 4.456% (sf), jitter 8.72 to 11.65 ps (ss; 10.52 ps before), trim_headroom 1 at
+  ff and sf, loop_gain -6.58% at worst; the band-0 K' spread rose from 1.94-2.83 to
+  2.16-3.38 (pending, vco_kprime_spread).
 - **OPEN: the bank's open plates float.** A switched-off capacitor's bottom plate has no DC
   path but its off switch: the operating point leaves it at 0 V with the ring held, the first
   falls pull it 0.37 V below ground, where the switch conducts backwards, and it creeps back
@@ -756,6 +792,50 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   took one of the eight cores during the rows. Fix: the test also kills every process whose
   command line or working folder lies in its clone, and a second test checks that a process
   started in a session of its own is killed so.
+- **The duty bench stopped in its own band search at ss, N = 12 (whole run of 01cd3ed, a
+  bench error).** With I2's fixed part a fifth (9a33c76) band 0 ran 475.6 MHz at mid, under
+  480, and the bench's search took a band below the target at mid for a failure. The RTL's
+  search ends in band 0 there and acquires above mid (trim 6, vctrl 0.562 V against the ss fit).
+  Fix: the bench takes band 0 when no band reaches the target at mid, and its vctrl steps go
+  above mid; `signoff sim signoff/txclk.toml duty --corner ss --at ratio=12` then chose band 0
+  at 0.561 V (479.17 MHz) and gave duty 48.96 to 51.50%.
+- **Two benches passed their time-outs in the whole run of 8f158ae (a bench error, not a
+  figure).** The benches ran 1.0 to 1.6 times as long as in the whole run of 01cd3ed on the
+  same decks (loop 493 against 309.5 run-minutes, settle 145.5 against 102.0), so the acquire
+  run at tt, N = 8 was stopped at its 120 minutes inside the d_cosim deck (its acquiring run
+  had printed freq_error_ppm 0.133, as in the run of 01cd3ed) and the jitter run at ff at its
+  28 (24.5 in the run of 01cd3ed). The landing CI of the previous stop was ended at its
+  120-minute limit during the rows. Fix: the time-outs of acquire, loop and jitter are about
+  twice their longest run on a quiet machine (180, 80 and 50 minutes); the CI run's own length
+  is not mended by it (ci_time on the pending list). `signoff sim signoff/txclk.toml jitter
+  --corner ff` on 1377b4a, alone on the machine, took 24.4 minutes and gave 8.72 to 8.84 ps, as
+  in the run of 01cd3ed; the acquire run at tt, N = 8 was not rerun.
+
+- **Seventh attempt at the sign-off run's time: the landing CI of c30e369 passed its 120
+  minutes inside the rows.** The same decks took 126 minutes here in the whole run of 01cd3ed
+  (rows 814.7 run-minutes, spec section 105.5 minutes, planted faults 14.5), and the machine's
+  own speed moves by a third or more: the loop bench's free run at tt, N = 12 of that run took
+  73 s there and 109 s alone on this machine on the day of this attempt. A list schedule of that
+  run's measured runs over 8 cores (each started in signoff's order) put the spec section at
+  105.5 minutes as run, 98.6 without the d_cosim deck and 86.1 without the acquire bench; the
+  faults' tail (band_bits_swapped 14.5, i2_from_cgm 12.8, omux_no_dead_clear 11.6 minutes) and
+  the set-up (about 4) come on top of either. Tried and not taken: the kit's PSP 103 compiled
+  again from its Verilog-A with the OpenVAF on PATH ran that free run 5.7% faster (115.8 s
+  against 122.9 s, side by side) with both measured edges equal to the last printed digit, but
+  it is not the kit's own model file and the gain is small. Fix: the acquire bench (rows
+  acquire and cosim_lock_rise, 153 run-minutes) runs outside the whole run, from its own
+  configuration (signoff/acquire.toml, `make acquire`), as the flow does; both rows stand on
+  `signoff/pending` with the figures of the whole run of 01cd3ed (the acquire bench, its decks
+  and the analog netlists are unchanged since). In the whole run, row settle judges the
+  acquisition with the fitted behavioural ring and rows locked and correction the transistor
+  loop in lock, at every corner; the logic bench runs the RTL against the model. The whole run of d5f87a4 took 137 minutes
+  (spec section 7015 s, faults 994 s; SIGNOFF OPEN) on a machine that ran the loop bench's decks
+  1.6 times as long as in the whole run of 01cd3ed (500.3 against 309.5 run-minutes): still past
+  the 120 minutes on such a machine, and the project's 75 minutes and 450 run-minutes are not
+  reached (ci_time on the pending list).
+  `make acquire` in a fresh clone of 8bc0668 gave freq_error_ppm 0.133, 14.342 and 0.041 at
+  N = 8, 10 and 12, as in the whole run of 01cd3ed, and an acquisition plot equal byte for byte
+  to the committed one; its d_cosim deck had not ended when this was written.
 
 ## model
 

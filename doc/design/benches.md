@@ -162,12 +162,15 @@ Rule, for each target 320, 400, 480 MHz and each direction (pick at -40 C, hold 
 pick at 125 C, hold at -40 C):
   pick  vctrl held at mid = 0.48 vdd (the band-search preset); successive approximation on
         band<3:0> from the MSB, keeping a bit when the band still runs at or above the target
-        (the band whose frequency at mid is nearest the target from above, as the binary
-        search on the count picks it)
+        (the band whose frequency at mid is nearest the target from above)
   hold  at the other temperature that band spans f(0.35 V) .. f(0.80 V); the target must lie
         inside: margin = min(f(0.80) - target, target - f(0.35)) / target, in %
 margin_pct is the least margin over the three targets and both directions (negative: the
 target falls outside the band's window at the other temperature).
+The RTL's search keeps a bit only when the band counts more than 48 fb edges in 48 reference
+cycles at mid, about 2% above the target, and a band within a count of that boundary is kept
+or not with the window's phase. So the search can end in the next faster band than this
+pick, and band_hold does not judge that band.
 Frequencies at mid for all bands go to $SIGNOFF_DIR/drift.csv. Only the figure is printed.
 Step and stop time of each point: see vco_sweep (each frequency holds 68 to 76 steps a period).
 The sweeps after the first may take their guesses of the periods from the mid sweeps before them
@@ -175,7 +178,7 @@ The sweeps after the first may take their guesses of the periods from the mid sw
 scaled to the window ends by K_BELOW_MID and K_ABOVE_MID); guesses set steps, never figures.
 ```
 
-## vco bench (rows range_low, range_high, band_overlap, band_order, sink_vds)
+## vco bench (rows range_low, range_high, band_overlap, band_order, sink_vds, target_reserve)
 
 `benches/vco.py`
 
@@ -201,6 +204,13 @@ Rows (the specification's table): range_low (vco.fmin_mhz), range_high (vco.fmax
   kprime_min_pv  the least segment K' of band 0, in 1/V
   sink_vds_v   band 0 at 0.80 V: the least Vds of stage 2's two I2 sinks while their latch
                nodes fall from 0.9 vdd to vdd/2 (vco_sweep.sink_lines), in V (row sink_vds)
+  reserve_margin_pct  once for each of 320, 400 and 480 MHz: over the bands, the greatest
+               least distance from the target to f[k](0.35) or f[k](0.80), in % of the
+               target, less the gain trim's 5% reserve at each window end
+               (vco_sweep.reserve_margin; row target_reserve, negative where no band holds the
+               target with its reserve). The bench's leg load is an estimate: the fits of
+               f992e43 (the whole top) ran 0.5 to 1.1% slower than this bench on 070353c at
+               ss, 125 C and ff, -40 C
 ```
 
 Every band's two ends (and the inner points of band 0) go to $SIGNOFF_DIR/tuning.csv (for tools/plot_tuning.py). Step and stop time of each point: see vco_sweep (each frequency holds 68 to 76 steps a period). Only the figures are printed; logs stay in $SIGNOFF_DIR. Exits non-zero on any failure.

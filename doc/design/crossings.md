@@ -136,3 +136,31 @@ same attempts (the design failures, vco_core and vtoi). i2_noise lies inside the
 6.10e-8 to 7.06e-8; sink_vds at ss_bcs (0.0551 V) is 0.7 mV under the corners' least (0.0558 V
 at ss, -40 C in the whole run of da35b31, which is the ss_cold point itself: the vco bench runs
 each corner at -40 and 125 C).
+
+## Results on 9a33c76 (vtoi and vco)
+
+The vco bench now prints the project row target_reserve, and vtoi's replica copy became 1:5 in
+9a33c76, so the two benches that hold vtoi ran again at the four crossings:
+`BENCHES="vco vtoi" JOBS=2 benches/crossings.sh` on a tree of 9a33c76 with the fits and tests
+of 46d61df (vco_core extracted from `make layout`). The other blocks' benches were not run again,
+since their netlists did not change. One more point was run for the 480 MHz case of the design
+failures (vco_core and vtoi): `signoff sim build/crossings/crossings.toml vco --corner ss_bcs
+--at temp=85`.
+
+| case | bench | rows (figure, limit) |
+|---|---|---|
+| ss_cold | vco | range_low met 133.35 MHz; range_high met 532.4 MHz; band_overlap met 23.153 %; band_order met 3.146 %; target_reserve met 5.918 % (min 0; 5.918 to 13.222); sink_vds MISSED 0.0649 V |
+| ss_cold | vtoi | vtoi_settle met 0.00598 %; vtoi_pair_vds met 0.1877 V; vtoi_bandwidth met 234.9 MHz; vtoi_power met 1.294 mW; i2_noise MISSED 6.95e-08 1/sqrt(Hz) |
+| ff_hot | vco | range_low met 256.17 MHz; range_high met 830.56 MHz; band_overlap met 18.392 %; band_order met 2.82 %; target_reserve met 7.333 % (7.333 to 9.579); sink_vds MISSED 0.0669 V |
+| ff_hot | vtoi | vtoi_settle met 0.00172 %; vtoi_pair_vds met 0.1960 V; vtoi_bandwidth met 186.5 MHz; vtoi_power met 1.757 mW; i2_noise MISSED 6.50e-08 1/sqrt(Hz) |
+| ff_wcs | vco | range_low met 209.15 MHz (192 to 209.15); range_high met 846.91 MHz; band_overlap met 25.404 %; band_order met 3.193 %; target_reserve met 12.757 % (12.757 to 17.424); sink_vds MISSED 0.0706 V |
+| ff_wcs | vtoi | vtoi_settle met 0.00834 %; vtoi_pair_vds met 0.3192 V; vtoi_bandwidth met 263.5 MHz; vtoi_power met 1.480 mW; i2_noise MISSED 6.76e-08 1/sqrt(Hz) |
+| ss_bcs | vco | range_low met 182.97 MHz (169.63 to 182.97); range_high met 549.66 MHz; band_overlap met 11.814 % (11.814 to 19.528); band_order met 2.783 %; target_reserve met 2.914 % (2.914 to 9.01); sink_vds MISSED 0.0573 V |
+| ss_bcs | vtoi | vtoi_settle met 0.00081 %; vtoi_pair_vds met 0.1792 V; vtoi_bandwidth met 170.1 MHz; vtoi_power met 1.719 mW; i2_noise MISSED 6.68e-08 1/sqrt(Hz) |
+| ss_bcs, 85 C | vco | range_low met 179.11 MHz; range_high met 548.67 MHz; band_overlap met 13.274 %; band_order met 2.785 %; target_reserve met 4.363 % (4.363 to 5.248); sink_vds MISSED 0.0495 V |
+
+target_reserve is met at every crossing, least at ss_bcs and 125 C (2.914 %, 480 MHz). Before
+9a33c76 the same row read -0.378 % there (`BENCHES=vco benches/crossings.sh ss_bcs` on 2a42770):
+no band held 480 MHz with the gain trim's reserve, and the model bench's cold start at N = 12
+on that corner's fit ended in ERROR. sink_vds and i2_noise miss as before and for the same
+causes; sink_vds at ss_bcs and 85 C (0.0495 V) lies under every other point run.

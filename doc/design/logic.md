@@ -45,7 +45,9 @@ are counted again; a second failure, a step past band 0 or 15, or a slope that d
 ERROR with band_err. The usual sequence is two counts, and three with the step. Because the
 ring's gain falls from lo to hi, twice lo to mid overstates the span by about a tenth, so a
 target within about two counts of the lo end's reserve can pass the first check and fail the
-pair; that case takes four counts.
+pair; that case takes four counts. After a search that ends in band 0 (five windows) the
+four-count case locks after about 31 us, over the 30 us cold start (a listed miss of the logic
+bench, below).
 
 | rule | integer form in txclk_trim |
 |---|---|
@@ -287,7 +289,7 @@ tests/cases/fits.
 |---|---|
 | reset_outputs_known | every output resolvable (is_resolvable) in reset and after, no refo |
 | registers_refuse_bad_writes | every reserved bit, ratio 11, writes to COUNT and ID, every unmapped offset: pslverr, nothing changed |
-| cold_start (tt, ss, ff x N = 8, 10, 12) | lock within 30 us; counts within one of the fit's; band within one of the rule's on the fit and holding the reserve; trim by the rule from the RTL's counts; vctrl in 0.35-0.80 V; lor never high |
+| cold_start (tt, ss, ff, ss_bcs x N = 8, 10, 12) | lock within 30 us; counts within one of the fit's; band within one of the rule's on the fit and holding the reserve; trim by the rule from the RTL's counts; vctrl in 0.35-0.80 V; lor never high |
 | cold_start_slow_bias (late start, slow lag x N = 12, 10, 8) | the tt fit scaled least first so that no search trial counts between 47.8 and 49.2 at mid (N = 10: x0.9915, N = 8: x1.006), where a window's phase could turn the band; a cold start with the fit's bias, then, after a reset, one at the same phase of pclk and refo with a bias that comes within 1% of its current only at 2 us, the row bias_start's limit: no current for 2 us less the fit's 1% time with fs, then the fit's lag (late start), or one lag of 0.43 us (slow lag); the same windows discarded (none) and every count within one, the same band, no band_err, then the checks of cold_start |
 | cold_start_slow_bias_msb_edge (late start, slow lag) | as cold_start_slow_bias at N = 8 with the tt fit x0.9074, so that band 8, the first trial, counts 49.5 at mid: a first count more than 3% low reads the MSB wrong |
 | calibration_cannot_succeed (all bands x0.4, x2.5) | ERROR, band_err, ring stopped, bypass; no lock |
@@ -295,9 +297,10 @@ tests/cases/fits.
 | reference_gap (1, 2 edges) | no lor, no lol, lock held throughout; with two edges the pump stops and that window is discarded (in LOCKED one missing edge stops it too; the pump was stopped for 3 and 6 steps of 12.5 ns in the run of 668a556) |
 | bounce_during_acquire | lol, then the reference lost in ACQUIRE: HOLDOVER, output clock gone at most 400 ns, relock, output back to bypass |
 | no_reference_at_start | bias_en, vco_en, fs, pmid at once; lor readable; lock once the reference starts |
-| target_in_reserve_gap (ss, ff) | the fit and N (12, 10, 8) with the least scaling at which no band holds the target 5% inside its preset frequencies (ss: N = 12 at x1.022; ff: N = 8 unscaled): lock, checks as cold_start |
+| target_in_reserve_gap (ss, ff) | the fit and N (12, 10, 8) with the least scaling at which no band holds the target 5% inside its preset frequencies (ss: N = 12 at x0.987; ff: N = 8 at x1.116): lock, checks as cold_start |
 | target_one_count_from_boundary (ss, ff x two seeded reference phases) | the fit scaled so that the rule's band counts 49 at mid over 48 cycles: lock within 30 us, right trim, vctrl in the window |
-| band_step_after_first_count (ss, N = 12 and 10) | the ss fit scaled, least first, so that the searched band lacks the reserve at lo and the next slower band holds it, both bands' mid counts at least half a count from 48 (N = 12: x0.9585, band 0 after five windows; N = 10: x0.881, band 1): one band step, three counts, lock within 30 us |
+| band_step_after_first_count (ss, N = 12 and 10) | the ss fit scaled and, where no scale serves, its curves flattened about mid, least first, so that the searched band's lo count fails the near end's judgement and the next slower band holds the reserve, both bands' mid counts at least half a count from 48 (N = 12: x1.1005 and the power 0.8; N = 10: x0.9315 and 0.8; band 0 after five windows): one band step, three counts, lock within 30 us |
+| band_step_on_every_count_n10 | as band_step_after_first_count at N = 10, on a fit whose step and slower band's reserve hold for either whole count of each window (x0.9315 and the power 0.9): a listed miss, since its fit takes the four-count path after five search windows and locks after 30.90 us |
 | ring_started_fast | manual codes, ring 5% fast at ACQUIRE: lock, never held off frequency |
 | ratio_write_while_locked | lock drops, bypass, relock at N = 8 |
 | status_live_without_reference | STATUS lor 1, lock 0 within 2 us; a CTRL write during the loss is kept and applied |
@@ -314,24 +317,25 @@ tests/cases/fits.
 | c_bringup_holdover_timeout | ten 1.5 us reference stops from BAND_SEARCH: power-up returns the holdover time-out (10) |
 | c_bringup_restart_and_off_timeouts | a ratio change and a power-down polled once return their own time-outs (11, 12) |
 
-Cold starts in the run of the bench by `signoff sim` at commit d546064 (40 cases, no failure,
-130 s of simulation); the two band-step cases locked after 26.60 us (N = 12) and 25.10 us
-(N = 10), and in the bounce case the output was without a clock for at most 150 ns:
+Cold starts in the run of the bench by `signoff sim signoff/txclk.toml logic --corner tt` on
+the fits of 9a33c76 (70 cases, no failure, the listed miss failing as expected); the two
+band-step cases locked after 27.50 us. ss_bcs is the crossed corner (ss devices, best-case
+passives, 1.14 V, 125 C), whose fit the model bench makes on the crossings' configuration.
 
 | fit | N | lock (us) | band | trim | vctrl (V) |
 |---|---|---|---|---|---|
-| tt | 8 | 21.70 | 10 | 1 | 0.536 |
-| tt | 10 | 22.60 | 6 | 0 | 0.469 |
-| tt | 12 | 20.80 | 4 | 1 | 0.518 |
-| ss | 8 | 20.80 | 6 | 2 | 0.528 |
-| ss | 10 | 20.90 | 3 | 2 | 0.505 |
-| ss | 12 | 21.70 | 1 | 2 | 0.490 |
-| ff | 8 | 21.80 | 15 | 0 | 0.475 |
-| ff | 10 | 20.80 | 12 | 0 | 0.597 |
-| ff | 12 | 20.80 | 8 | 0 | 0.581 |
-
-At tt, N = 10 the search ends in band 6 where the rule on the fit gives band 7: band 7's mid
-count is within one count of 48, and both bands hold the reserve with the counts the RTL made.
+| tt | 8 | 22.60 | 8 | 2 | 0.547 |
+| tt | 10 | 22.60 | 5 | 2 | 0.551 |
+| tt | 12 | 22.60 | 2 | 1 | 0.496 |
+| ss | 8 | 20.90 | 4 | 5 | 0.517 |
+| ss | 10 | 22.60 | 1 | 3 | 0.460 |
+| ss | 12 | 22.40 | 0 | 6 | 0.562 |
+| ff | 8 | 22.60 | 15 | 1 | 0.562 |
+| ff | 10 | 22.60 | 9 | 1 | 0.557 |
+| ff | 12 | 22.60 | 7 | 1 | 0.584 |
+| ss_bcs | 8 | 22.60 | 5 | 4 | 0.425 |
+| ss_bcs | 10 | 20.90 | 2 | 5 | 0.440 |
+| ss_bcs | 12 | 23.20 | 0 | 6 | 0.452 |
 
 The slow-bias cases (the design review, DR-9) give the model's bias the slowest start that the
 row bias_start allows, in a copy of the fit. The late start sets the fit's start delay

@@ -42,14 +42,15 @@ configuration (cells vtoi, vco_core, bias; the same benches as the project's con
 
 ## vtoi
 
-- Iout = Vrep/Rv + vctrl/Rc into the vn2 diode (2.67:1 to each ring sink as first designed,
+- Iout = Vrep/(5 Rv) + vctrl/Rc into the vn2 diode (2.67:1 to each ring sink as first designed,
   3.76:1 after the layout, 0.75:1 since the I2 path was scaled five times, fourth pass below);
   Vrep is the Vsg of
   a PMOS replica with its bulk at its source (about |Vtp|), held across Rv (rppd, ~6.9 kohm; ~35
   kohm before the fourth pass) by
   amplifier A1, whose output reaches the output copy through Rf-Cf (500 kohm rppd, 8 pF cmim:
-  40 kHz). fs shorts Rf through a transmission gate. Amplifier A2 holds vctrl across Rc (rppd,
-  ~1.86 kohm; ~9.3 kohm before). Both amplifiers have NMOS pairs in weak inversion: a PMOS pair has no headroom at
+  40 kHz), a 1:5 copy since the fifth pass (1:1 before). fs shorts Rf through a transmission
+  gate. Amplifier A2 holds vctrl across Rc (rppd, ~1.66 kohm since the fifth pass; ~1.86 kohm
+  in the fourth, ~9.3 kohm before). Both amplifiers have NMOS pairs in weak inversion: a PMOS pair has no headroom at
   vctrl = 0.80 V with a 1.14 V supply.
 - vctrl enters gates only.
 
@@ -88,10 +89,12 @@ floats and clamps one junction below vss in the first cycle.
 | vp1 | gate of the ring's I1 sources (vtoi's diode carries 2.5 I1; I1 / 2 before the fourth pass) |
 | fs | fast settle, active high during the bias wait: shorts the replica filter's resistor |
 
-I2 = (\|Vtp\| / Rv)(1 + (Rv / Rc) vctrl / \|Vtp\|): Irep = Vrep / Rv from a PMOS replica (bulk at
-source, 5 uA) held across Rv by A1 and filtered by Rf-Cf (40 kHz); Ictl = vctrl / Rc held by A2,
-unfiltered. The fixed part is about 12% of I2 at the top of the window, so that band 15 stays
-under 300 MHz at ff.
+I2 = (\|Vtp\| / 5 Rv)(1 + (5 Rv / Rc) vctrl / \|Vtp\|): Irep = Vrep / Rv from a PMOS replica
+(bulk at source, 5 uA) held across Rv by A1, filtered by Rf-Cf (40 kHz) and copied 1:5 into the
+output; Ictl = vctrl / Rc held by A2, unfiltered. The fixed part is about 14 uA at tt, 3% of I2
+at the top of the window and 6% at the bottom. A larger one narrows every band's span at
+125 C, where the ring's delay is least bound to I2, below the step between bands plus the gain
+trim's 5% reserve at each window end (design failures, vco_core and vtoi).
 
 ## Figures: vco bench (rows range_low, range_high, band_overlap, band_order)
 

@@ -75,7 +75,8 @@ shared with five other workers, so wall times are indicative.
     vctrl are altered, so every run has the same devices (a mismatch sample keeps its own).
   - Band: the highest code at which the ring runs at or above the target with vctrl at mid
     (0.48 vdd), the band search's rule. It is settled by its two neighbours measured at mid:
-    code c at or above the target and c + 1 below it (or c = 15 at or above). The first code
+    code c at or above the target and c + 1 below it (or c = 15 at or above), or band 0 when it
+    too runs below the target at mid, where the RTL's search also ends. The first code
     tried comes from the ring's shape at tt (band 0 at 716 MHz at mid; the period grows by 10.5%
     of band 0's for each unit of bank cap; bit weights 1, 2, 4 and 8.75 units, from the bank
     table of the oscillator's notes). Each later code comes from the measured codes that
