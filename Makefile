@@ -7,6 +7,8 @@
 #   make layout                the GDS of vco_core (build/gds/vco_core.gds) from its KLayout script
 #   make flow                  the logic through the stock OpenROAD flow, its DRC and gate-level reset run (not in CI yet)
 #   make acquire               the whole transistor acquisition at tt, N = 8, 10, 12 (not in CI: about 85 minutes on three cores)
+#   make settle                the settling run at every corner and N (not in CI: about 15 minutes on 8 cores)
+#   make jitter                the jitter estimate at every corner and its phase-noise plot (not in CI: about 25 minutes on five cores)
 #   make fits                  the logic bench's fits (tests/cases/fits) remade by the model bench
 SHELL := /bin/bash
 CONFIG := signoff/txclk.toml
@@ -24,7 +26,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test unit signoff pending plots logic crossings layout fits flow acquire
+.PHONY: sim test unit signoff pending plots logic crossings layout fits flow acquire settle jitter
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -59,14 +61,14 @@ pending:
 	@cat signoff/pending
 	@echo "== end of signoff/pending =="
 
-# From the last whole sign-off run (make test): plots and the README's generated tables.
+# From the last whole sign-off run (make test): plots and the README's generated tables (the
+# phase-noise plot is make jitter's).
 RUN := build/signoff/txclk
 plots: $(VENV)/ready
 	$(PYTHON) tools/plot_tuning.py $(RUN)/spec/vco/tt_temp_-40/tuning.csv $(RUN)/spec/vco/tt_temp_125/tuning.csv -o doc/plots/tuning_tt.png
 	$(PYTHON) tools/plot_step.py $(RUN)/spec/loop/tt_ratio_12/step.txt --title "tt, N = 12" -o doc/plots/step_tt_n12.png
 	$(PYTHON) tools/results.py $(RUN)
 	$(PYTHON) tools/bench_times.py $(RUN)/spec
-	$(PYTHON) tools/plot_phase_noise.py $(RUN)/spec/jitter/tt/jitter_pn.json --ratio 12 --title "tt, N = 12" -o doc/plots/phase_noise_tt_n12.png
 	$(PYTHON) tools/datasheet.py $(RUN)/report.json --label "whole run of $$(git rev-parse --short HEAD)"
 
 logic: $(VENV)/ready
@@ -93,14 +95,26 @@ fits: layout $(VENV)/ready
 	  $(PYTHON) tools/fits.py $$c $(FIT_OUT)/$$c/spec/model/$$c build/fits.stamp; \
 	done
 
-# The whole transistor acquisition (rows acquire and cosim_lock_rise; signoff/acquire.toml), outside
+# The whole transistor acquisition (rows acquire and cosim_lock_rise; signoff/outside.toml), outside
 # the whole run: its three runs at tt, one core each, about 85 minutes (the one at N = 8 holds the
 # d_cosim deck). The plot of the acquisition is made from its run at N = 12 (signoff names the
 # folder of a ratio given on the command line tt_ratio_12.0).
 ACQ := build/acquire
 acquire: layout $(VENV)/ready
-	signoff sim signoff/acquire.toml acquire --corner tt --at ratio=8,10,12 -j 3 --out $(ACQ)
+	signoff sim signoff/outside.toml acquire --corner tt --at ratio=8,10,12 -j 3 --out $(ACQ)
 	$(PYTHON) tools/plot_acquire.py $$(ls -d $(ACQ)/spec/acquire/tt_ratio_12*) -o doc/plots/acquire_tt_n12.png
+
+# Row settle at every corner and N (signoff/outside.toml), outside the whole run: 15 runs of 7 to
+# 10 minutes.
+settle: layout $(VENV)/ready
+	signoff sim signoff/outside.toml settle --out build/settle
+
+# Rows jitter and jitter_stretch at every corner (signoff/outside.toml), outside the whole run:
+# five runs of about 25 minutes; the phase-noise plot from the run at tt.
+JIT := build/jitter
+jitter: layout $(VENV)/ready
+	signoff sim signoff/outside.toml jitter -j 5 --out $(JIT)
+	$(PYTHON) tools/plot_phase_noise.py $(JIT)/spec/jitter/tt/jitter_pn.json --ratio 12 --title "tt, N = 12" -o doc/plots/phase_noise_tt_n12.png
 
 # the logic's flow, its DRC and the gate-level reset run (flow/flow.py in build/flow; about 37 minutes)
 flow: $(VENV)/ready

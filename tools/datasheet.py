@@ -42,7 +42,7 @@ DATASHEET = ROOT / "doc" / "datasheet.md"
 LIMITS = ROOT / "signoff" / "txclk.limits.toml"
 CONFIG = ROOT / "signoff" / "txclk.toml"
 # configurations run outside the whole run (`make acquire`): their own rows and benches count too
-OUTSIDE = (ROOT / "signoff" / "acquire.toml",)
+OUTSIDE = (ROOT / "signoff" / "outside.toml",)
 PENDING = ROOT / "signoff" / "pending"
 
 # the kind of a bench whose figure is not a transistor deck's, or whose deck holds the ring as a

@@ -53,7 +53,7 @@ def bound(row):
     return " and ".join(parts)
 
 
-def drawn_cells(configs=(ROOT / "signoff" / "txclk.toml", ROOT / "signoff" / "acquire.toml")):
+def drawn_cells(configs=(ROOT / "signoff" / "txclk.toml", ROOT / "signoff" / "outside.toml")):
     """{bench name: the drawn cells it holds}: cells with a layout key in the configurations, the
     whole run's and those run outside it (`make acquire`)."""
     import tomllib

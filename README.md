@@ -163,7 +163,7 @@ build/gds/vco_core.gds (never committed) from layout/vco_core.py; `make logic` r
 bench alone; `make crossings` runs the corner crossings, outside CI; `make flow` takes the logic
 through the stock OpenROAD flow, the kit's DRC deck and a gate-level reset run (about 37 minutes,
 outside CI); `make acquire` runs the whole transistor acquisition at tt, N = 8, 10 and 12, the
-d_cosim deck with it, and remakes the acquisition plot (`signoff sim signoff/acquire.toml`, about
+d_cosim deck with it, and remakes the acquisition plot (`signoff sim signoff/outside.toml`, about
 85 minutes on three cores, outside CI).
 `python3 tools/datasheet.py build/signoff/txclk/report.json --label "whole run of <commit>"` fills the datasheet's tables of results, jitter, layout checks, corners, rows and registers from that run and the C header.
 

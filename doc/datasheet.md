@@ -548,6 +548,8 @@ figure and recorded attempts. The rows among them stand in the results table wit
 | txclk:spec:flow_setup, txclk:spec:flow_hold, txclk:spec:flow_drc | The logic's OpenROAD flow on the kit's standard cells is built (`make flow`) and meets its three rows, but it runs outside the whole sign-off run: it takes about 37 minutes and would start after every transistor run, which would put the run past its time limit. |
 | flow_ref_delay, flow_gate_reset | The routed refo delay (1.140 ns against at least 1.0 ns at the fast corner) and the reset case on the routed netlist (no failure) are measured by `make flow` outside the whole run. |
 | txclk:spec:acquire, cosim_lock_rise | The whole transistor acquisition at tt (N = 8, 10 and 12) and the RTL in it through d_cosim (N = 8) run outside the whole sign-off run (`make acquire`): their three runs take about 153 run-minutes. Both met in the whole run of 01cd3ed (0.041 to 14.342 ppm; lock rose 4.375 us after pfd_en). |
+| txclk:spec:settle | The settling run from the presets at every corner and N runs outside the whole sign-off run (`make settle`): its 15 runs take about 130 run-minutes on a busy machine. It met its row in the whole run of d5f87a4 (at most 21.9 ppm against 100). |
+| txclk:spec:jitter | The jitter estimate at every corner runs outside the whole sign-off run (`make jitter`): its five runs take about 25 minutes each. It met its row in the whole run of d5f87a4 (8.72 to 11.65 ps against 14). |
 | flow_density_rules | Five global density rules (AFil.g, M1.j to M4.j) are left out of the flow's DRC count: the block's full rows leave no room for front-end or Metal1 fill, which the chip's fill over the whole die provides. |
 | txclk:spec:i2_noise | I2's noise at 1 MHz misses its budget at every corner. The ring's own sinks alone exceed it, so the ring's current is the next lever. |
 | txclk:spec:pfd_gain_flat | The detector's gain near lock is higher than at 100 to 200 ps. The model takes the measured curve, and the gain trim is aimed on the slope at zero charge. |

@@ -824,7 +824,7 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   against 122.9 s, side by side) with both measured edges equal to the last printed digit, but
   it is not the kit's own model file and the gain is small. Fix: the acquire bench (rows
   acquire and cosim_lock_rise, 153 run-minutes) runs outside the whole run, from its own
-  configuration (signoff/acquire.toml, `make acquire`), as the flow does; both rows stand on
+  configuration (signoff/outside.toml, `make acquire`), as the flow does; both rows stand on
   `signoff/pending` with the figures of the whole run of 01cd3ed (the acquire bench, its decks
   and the analog netlists are unchanged since). In the whole run, row settle judges the
   acquisition with the fitted behavioural ring and rows locked and correction the transistor

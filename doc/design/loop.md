@@ -496,7 +496,7 @@ did not settle from a start 3 % fast after the PFD detected frequency, and 160 l
 latest lock (about 2.9 us) four periods ahead of the measured window (the design failures,
 acquisition).
 
-The acquire bench runs outside the whole sign-off run (`make acquire`, signoff/acquire.toml): its
+The acquire bench runs outside the whole sign-off run (`make acquire`, signoff/outside.toml): its
 three runs, with the d_cosim deck below, took 153 run-minutes in the whole run of 01cd3ed and
 put CI past its time limit. Settle runs in the whole run at every corner and N.
 
