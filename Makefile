@@ -110,11 +110,13 @@ settle: layout $(VENV)/ready
 	signoff sim signoff/outside.toml settle --out build/settle
 
 # Rows jitter and jitter_stretch at every corner (signoff/outside.toml), outside the whole run:
-# five runs of about 25 minutes; the phase-noise plot from the run at tt.
+# five runs of about 25 minutes; the phase-noise plot from the run at tt and the datasheet's
+# jitter table.
 JIT := build/jitter
 jitter: layout $(VENV)/ready
 	signoff sim signoff/outside.toml jitter -j 5 --out $(JIT)
 	$(PYTHON) tools/plot_phase_noise.py $(JIT)/spec/jitter/tt/jitter_pn.json --ratio 12 --title "tt, N = 12" -o doc/plots/phase_noise_tt_n12.png
+	$(PYTHON) tools/datasheet.py $(JIT) --only jitter --label "jitter run of $$(git rev-parse --short HEAD) (make jitter)"
 
 # the logic's flow, its DRC and the gate-level reset run (flow/flow.py in build/flow; about 37 minutes)
 flow: $(VENV)/ready

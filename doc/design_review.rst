@@ -54,7 +54,7 @@ The review of the plan
      - every corner: I2's relative noise near 1.3e-7 per root Hz gives 20-35 ps rms
      - high
      - replica filtered below 50 kHz, large output devices, budget 2.5e-8 per root Hz
-     - row jitter (bench jitter: the ISF from charge kicks, .noise at the cycle's bias points,
+     - row jitter (bench jitter, ``make jitter``, outside the whole run: the ISF from charge kicks, .noise at the cycle's bias points,
        vtoi's I2 path, shaped by the fitted loop; it prints I2's relative noise and each
        source's phase noise and share), missed: 12.1 to 14.4 ps over tt, ff, sf and fs (run of
        31c59bb), 11.2 to 12.9 ps of it from the I2 path at tt; the project's row i2_noise (bench vtoi); planted fault
@@ -230,8 +230,8 @@ The review of the first cut
      - high
      - a 250 ps step of the reference's phase, corrected within ten periods; acquisition from
        the presets
-     - rows correction and model_agreement (bench loop), settle (every corner); acquire (tt,
-       ``make acquire``, outside the whole run, on ``signoff/pending``)
+     - rows correction and model_agreement (bench loop); settle (every corner, ``make settle``)
+       and acquire (tt, ``make acquire``), outside the whole run, on ``signoff/pending``
    * - C-6
      - ratio_change prints 0 bad periods with the planted div456 decode, which stops fb
      - medium
@@ -295,8 +295,8 @@ The review of the logic, model and corners landing
      - both measure their own fit with the model bench's block measurements, run the RTL
        against it and use its codes; settle's behavioural ring takes that fit's curve of the
        RTL's band
-     - benches settle (every corner) and acquire (tt, ``make acquire``, outside the whole
-       run), each printing the RTL's codes, counts and margins
+     - benches settle (every corner, ``make settle``) and acquire (tt, ``make acquire``), both
+       outside the whole run, each printing the RTL's codes, counts and margins
    * - R3-3
      - an open loop started in lock meets row locked (the second free run reads -40.6 to
        +65.0 ppm)
@@ -475,7 +475,8 @@ commit given, one bench at one point, unless the entry names the whole run.
        1.74 mW, every range, band, band_hold, settle, bandwidth and pair_vds row met at every
        corner; jitter at tt 9.69, 9.59, 9.11 ps (N = 8, 10, 12; the repaired jitter bench on
        ffcb5ba); the other corners not yet run with both changes
-     - row jitter and the stretch row, jitter bench at every corner and N; project row
+     - row jitter and the stretch row, jitter bench at every corner and N (``make jitter``,
+       outside the whole run); project row
        vtoi_power (vtoi bench, every corner); planted fault vtoi_filter_cap_removed on
        vtoi_settle (rebased)
    * - R4-2
@@ -485,7 +486,8 @@ commit given, one bench at one point, unless the entry names the whole run.
      - the period measured first and the kicks placed from it, 30 a node, the .noise bias
        points on the kicks' measured phases; the bench fails when a node's phase gap exceeds
        1.5 kicks (1.14 to 1.25 at tt; 6ea2ce8)
-     - jitter bench at every corner (gap printed); unit tests
+     - jitter bench at every corner (gap printed; ``make jitter``, outside the whole run); unit
+       tests
        test_kicks_from_measured_period_spread_evenly_on_a_ring_1pct_off,
        test_kicks_from_nominal_period_on_a_slow_ring_fail, test_spread_check_bound_is_one_and_a_half_kicks
    * - R4-3
@@ -494,14 +496,16 @@ commit given, one bench at one point, unless the entry names the whole run.
      - each device's share from ngspice's per-device summary of the same .noise runs, summed in
        power over devices; the ring's flicker rose 34 to 41% at tt (6ea2ce8)
      - unit tests test_devices_on_lobes_of_opposite_sign_add and
-       test_devices_on_one_lobe_are_not_counted_twice; jitter bench
+       test_devices_on_one_lobe_are_not_counted_twice; jitter bench (``make jitter``, outside
+       the whole run)
    * - R4-4
      - I1's noise was left out (3.4e-7 per root Hz at 1 MHz, d ln f / d ln I1 = +0.062)
      - medium
      - I1's path its own source with its own sensitivity from a vp1 step in the period run
        (0.060 to 0.065 at tt; 2.9 to 3.4 ps before the vp1 pair was scaled); the vp1 pair
        scaled with the I2 path
-     - jitter bench (figures nN_rj_i1_ps, nN_i1_sens) at every corner and N
+     - jitter bench (figures nN_rj_i1_ps, nN_i1_sens) at every corner and N (``make jitter``,
+       outside the whole run)
    * - R4-5
      - the gain trim sat at code 0 at ff for every N and at tt for N = 8 and 10
      - high

@@ -42,3 +42,18 @@ def test_simulated_on_names_the_extracted_block():
         "fitted to the extracted ring")
     assert results.simulated_on({"figure": "model.bw_mhz"}, drawn).startswith("model")
     assert results.simulated_on({"figure": "logic.failures"}, drawn).startswith("RTL")
+
+
+def test_table_shows_a_row_run_outside_the_whole_run(tmp_path):
+    import results
+    limits = results.limits(results.ROOT / "signoff" / "txclk.limits.toml")
+    about = {row["name"]: " ".join(row["about"].split()) for row in limits}
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text(
+        "| about | limit | worst | unit | where | a | b | status |\n|---|---|---|---|---|---|---|---|\n"
+        f"| {about['jitter']} | at most 14 | - | ps | - | - | - | not measured |\n"
+        f"| {about['spur']} | at most -32 | - | dBc | - | - | - | not measured |\n")
+    open_rows = {"txclk:spec:jitter": "met outside the whole run: 11.65 ps"}
+    lines = results.from_table(tmp_path, "a run", open_rows).splitlines()[4:]
+    assert lines[0].startswith("| jitter |") and lines[0].endswith("| outside the whole run, open |")
+    assert lines[1].startswith("| spur |") and lines[1].endswith("| not measured |")

@@ -327,3 +327,34 @@ def test_a_locked_row_run_outside_the_whole_run_is_open(run, tmp_path):
                              pending=datasheet.pending_keys(pending))
     assert ("| flow_setup | at least 0 ns | - | - | - | - | extracted layout (OpenROAD) | "
             "outside the whole run, open |") in text
+
+
+def test_a_stretch_row_run_outside_the_whole_run(run, tmp_path):
+    def unmeasured(data):
+        data["checks"]["spec"]["notes"] = [
+            "stretch row bandwidth_stretch, not measured: there is no [[bench]] named model yet"]
+    edit_report(run, unmeasured)
+    rows = datasheet.rows_of_spec(CASE / "limits.toml", CASE / "config.toml", outside=())
+    known = datasheet.kinds(CASE / "config.toml", outside=())
+    pending = tmp_path / "pending"
+    pending.write_text((CASE / "pending").read_text()
+                       + "bandwidth_stretch  stretch row, outside the whole run with its bench\n")
+    text = datasheet.results(run, LABEL, rows=rows, known=known,
+                             pending=datasheet.pending_keys(pending))
+    assert ("| bandwidth_stretch | at most 2.5 MHz | - | - | - | - | model | "
+            "stretch, outside the whole run |") in text
+    # without that pending row it is a bench that gave no value
+    text = datasheet.results(run, LABEL, rows=rows, known=known,
+                             pending=datasheet.pending_keys(CASE / "pending"))
+    assert ("| bandwidth_stretch | at most 2.5 MHz | - | - | - | - | model | "
+            "stretch, not measured, bench error |") in text
+
+
+def test_jitter_block_from_a_run_folder(run):
+    assert datasheet.jitter(run.parent, LABEL) == datasheet.jitter(run, LABEL)
+
+
+def test_the_whole_runs_blocks_leave_the_jitter_block():
+    assert "jitter" not in datasheet.RUN_BLOCKS
+    with pytest.raises(datasheet.SheetError, match="block jitter needs a report"):
+        datasheet.blocks(None, None, ["jitter"])

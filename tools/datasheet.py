@@ -5,14 +5,18 @@
     python3 tools/datasheet.py REPORT --label "..." --check    # exit 1 when a block differs
     python3 tools/datasheet.py --only corners,rows,registers   # the blocks that need no run
 
-REPORT is the report.json of a `signoff run signoff/txclk.toml`; its spec/values.csv beside it
-gives the jitter by corner. Blocks of doc/datasheet.md, each between `<!-- NAME: begin -->` and
+    python3 tools/datasheet.py build/jitter --only jitter --label "jitter run of <commit>"
+
+REPORT is the report.json of a `signoff run signoff/txclk.toml`. The jitter block is filled alone
+from the folder of `make jitter` (its spec/values.csv), since the jitter bench runs outside the
+whole run. Blocks of doc/datasheet.md, each between `<!-- NAME: begin -->` and
 `<!-- NAME: end -->` and each saying what made it:
 
 - results: every row of the specification (the locked limits and the project's rows in their
   order) with its limit, worst figure, where it stands, its margin, the range of its values,
   the kind of simulation and its state; from report.json, with signoff/pending for the rows open.
-- jitter: row jitter's least and greatest figure at each corner, from spec/values.csv.
+- jitter: row jitter's least and greatest figure at each corner, from spec/values.csv of the
+  jitter run (`--only jitter`).
 - layout: vco_core's DRC, LVS, extraction and coverage row, from the report.json of
   signoff/vco_core.toml that the same whole run wrote beside it (../vco_core/report.json).
 - corners: the locked corners of the specification.
@@ -41,7 +45,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.md"
 LIMITS = ROOT / "signoff" / "txclk.limits.toml"
 CONFIG = ROOT / "signoff" / "txclk.toml"
-# configurations run outside the whole run (`make acquire`): their own rows and benches count too
+# configurations run outside the whole run (`make acquire`, `make settle`, `make jitter`): their
+# own rows and benches count too
 OUTSIDE = (ROOT / "signoff" / "outside.toml",)
 PENDING = ROOT / "signoff" / "pending"
 
@@ -204,7 +209,11 @@ def results(report_path, label, rows=None, known=None, pending=None):
             stretch[match["name"]] = (match["state"], match["text"])
         match = STRETCH_UNMEASURED.match(note)
         if match:
-            stretch[match["name"]] = ("not measured, bench error", "")
+            # a stretch row whose bench runs outside the whole run has none in it
+            outside = ("there is no [[bench]]" in match["text"]
+                       and "outside the whole run" in pending.get(match["name"], ""))
+            stretch[match["name"]] = ("outside the whole run" if outside
+                                      else "not measured, bench error", "")
     verdict = report.get("verdict")
     if not verdict:
         raise SheetError(f"{report_path}: no verdict")
@@ -220,6 +229,9 @@ def results(report_path, label, rows=None, known=None, pending=None):
                 raise SheetError(f"stretch row {name}: not in the report's notes")
             state, text = stretch[name]
             state = f"stretch, {state}"
+            if state == "stretch, outside the whole run":
+                lines.append(f"| {name} | {limit_text(row)} | - | - | - | - | {kind} | {state} |")
+                continue
         else:
             if name not in items:
                 # a project's row of a configuration run outside the whole run: open, from the
@@ -261,8 +273,10 @@ def results(report_path, label, rows=None, known=None, pending=None):
 
 
 def jitter(report_path, label, row="jitter"):
-    """Row jitter's least and greatest figure at each corner, from spec/values.csv."""
-    path = Path(report_path).parent / "spec" / "values.csv"
+    """Row jitter's least and greatest figure at each corner, from spec/values.csv of a run
+    folder, given as the folder or as a report.json in it."""
+    base = Path(report_path)
+    path = (base if base.is_dir() else base.parent) / "spec" / "values.csv"
     try:
         with open(path) as handle:
             values = [v for v in csv.DictReader(handle) if v["row"] == row]
@@ -344,7 +358,9 @@ def row_text(rows=None):
     return "\n".join(lines) + "\n"
 
 
-RUN_BLOCKS = ("results", "jitter", "layout")
+# the whole run's blocks; the jitter block is the jitter run's, filled alone (--only jitter)
+RUN_BLOCKS = ("results", "layout")
+JITTER_BLOCK = "jitter"
 SOURCE_BLOCKS = ("corners", "rows", "registers")
 
 
@@ -352,7 +368,7 @@ def blocks(report_path, label, names=RUN_BLOCKS + SOURCE_BLOCKS):
     """{block name: text} of the named blocks; the run's blocks need its report."""
     made = {}
     for name in names:
-        if name in RUN_BLOCKS and (report_path is None or label is None):
+        if name in (*RUN_BLOCKS, JITTER_BLOCK) and (report_path is None or label is None):
             raise SheetError(f"block {name} needs a report and its --label")
         if name == "results":
             made[name] = results(report_path, label)
@@ -393,11 +409,12 @@ def fill(text, made):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("report", nargs="?",
-                        help="report.json of a whole `signoff run signoff/txclk.toml`")
+                        help="report.json of a whole `signoff run signoff/txclk.toml`, or "
+                             "the folder of `make jitter` with --only jitter")
     parser.add_argument("--label", help="how the run is named, e.g. 'whole run of da35b31'")
     parser.add_argument("--only", default=",".join(RUN_BLOCKS + SOURCE_BLOCKS),
                         help="the blocks to fill, comma-separated (corners,rows,registers need "
-                             "no run)")
+                             "no run; jitter alone, from the jitter run)")
     parser.add_argument("--datasheet", default=str(DATASHEET))
     parser.add_argument("--check", action="store_true",
                         help="exit 1 when a block differs from what the run gives")

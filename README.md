@@ -164,8 +164,11 @@ bench alone; `make crossings` runs the corner crossings, outside CI; `make flow`
 through the stock OpenROAD flow, the kit's DRC deck and a gate-level reset run (about 37 minutes,
 outside CI); `make acquire` runs the whole transistor acquisition at tt, N = 8, 10 and 12, the
 d_cosim deck with it, and remakes the acquisition plot (`signoff sim signoff/outside.toml`, about
-85 minutes on three cores, outside CI).
-`python3 tools/datasheet.py build/signoff/txclk/report.json --label "whole run of <commit>"` fills the datasheet's tables of results, jitter, layout checks, corners, rows and registers from that run and the C header.
+85 minutes on three cores, outside CI); `make settle` runs row settle at every corner and N (15
+runs of 7 to 10 minutes, outside CI); `make jitter` runs the jitter estimate at every corner and
+remakes the phase-noise plot and the datasheet's jitter table (five runs of about 25 minutes,
+outside CI).
+`python3 tools/datasheet.py build/signoff/txclk/report.json --label "whole run of <commit>"` fills the datasheet's tables of results, layout checks, corners, rows and registers from that run and the C header; `python3 tools/datasheet.py build/jitter --only jitter --label "..."` fills its jitter table from `make jitter`'s folder.
 
 ## Tools this project needs
 
@@ -227,8 +230,8 @@ d5f87a4; those runs' times without it put the whole run at about 105 minutes on 
   reference source and the output loads that every bench uses.
 - `rtl/` the control logic; `sw/` the C bring-up code; `tb/` its cocotb bench; `model/` the
   z-domain loop model.
-- `signoff/` the sign-off configurations (the loop's, and vco_core's as drawn), the locked
-  limits and the pending list.
+- `signoff/` the sign-off configurations (the loop's, vco_core's as drawn, and the rows run
+  outside the whole run), the locked limits and the pending list.
 - `tests/` unit tests; `tests/faults/` the planted faults (patches); `tests/cases/` test inputs,
   among them the model fits that the logic bench uses.
 - `tools/` plot and table generators; `doc/` the datasheet, the review table

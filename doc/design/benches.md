@@ -280,7 +280,7 @@ Steps, stop times and loads as in the oscillator bench (vco_sweep). Exits non-ze
 
 ## jitter bench (rows jitter, jitter_stretch)
 
-`benches/jitter.py`
+`benches/jitter.py`, outside the whole sign-off run (`make jitter`, signoff/outside.toml)
 
 Bench `jitter`: random jitter of the output for N = 8, 10 and 12, and its phase noise by source. Every figure is an estimate from the ring's impulse sensitivity (charge kicks in a noiseless transient) and from device noise at bias points (.noise), shaped by the loop fitted in the same run; ngspice has no periodic noise analysis and its devices are silent in a transient. The equations are in the section on jitter_isf below.
 

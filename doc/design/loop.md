@@ -498,7 +498,8 @@ acquisition).
 
 The acquire bench runs outside the whole sign-off run (`make acquire`, signoff/outside.toml): its
 three runs, with the d_cosim deck below, took 153 run-minutes in the whole run of 01cd3ed and
-put CI past its time limit. Settle runs in the whole run at every corner and N.
+put CI past its time limit. The settle bench, at every corner and N, runs outside it too
+(`make settle`): its 15 runs took 129.3 run-minutes in the busy whole run of d5f87a4.
 
 | bench | oscillator and dividers | PFD, pump, filter, bias | corners | run at tt, N = 12 |
 |---|---|---|---|---|
