@@ -1,6 +1,6 @@
 # lagoon-txclk
 #   make sim [RATIO=8|10|12]   the whole transistor loop at tt, started locked, with its phase step
-#   make test                  what CI runs: the unit tests, then the whole sign-off run
+#   make test                  what CI runs: the unit tests beside the whole sign-off run
 #   make plots                 the datasheet's plots from the last runs (see tools/)
 #   make logic                 the cocotb bench of the RTL and the C bring-up code alone
 #   make crossings             the corner crossings, outside CI (doc/design/crossings.md)
@@ -38,7 +38,17 @@ sim: $(VENV)/ready layout
 	@case "$(RATIO)" in 8|10|12) ;; *) echo "make sim: RATIO=$(RATIO) is not a ratio of this PLL (8, 10 or 12)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) loop --corner tt --at ratio=$(RATIO)
 
-test: unit signoff
+# The unit tests run beside the sign-off run (one core of eight for about two minutes, which
+# CI's time limit needs); their output is printed when both have ended, and either failing
+# fails the target.
+test: $(VENV)/ready
+	@mkdir -p build; rm -f build/unit.rc; \
+	( $(PYTHON) -m pytest -q tests > build/unit.log 2>&1; echo $$? > build/unit.rc ) & \
+	$(MAKE) --no-print-directory signoff; signoff_rc=$$?; wait; \
+	echo "== unit tests (run beside the sign-off run) =="; cat build/unit.log; \
+	unit_rc=$$(cat build/unit.rc 2>/dev/null || echo "no exit code"); \
+	if [ "$$unit_rc" != 0 ]; then echo "make: the unit tests ended with $$unit_rc" >&2; exit 1; fi; \
+	exit $$signoff_rc
 
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

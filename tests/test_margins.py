@@ -52,8 +52,11 @@ def test_table_shows_a_row_run_outside_the_whole_run(tmp_path):
     (tmp_path / "spec" / "table.md").write_text(
         "| about | limit | worst | unit | where | a | b | status |\n|---|---|---|---|---|---|---|---|\n"
         f"| {about['jitter']} | at most 14 | - | ps | - | - | - | not measured |\n"
-        f"| {about['spur']} | at most -32 | - | dBc | - | - | - | not measured |\n")
-    open_rows = {"txclk:spec:jitter": "met outside the whole run: 11.65 ps"}
+        f"| {about['spur']} | at most -32 | - | dBc | - | - | - | not measured |\n"
+        f"| {about['jitter_stretch']} | at most 10 | - | ps | - | - | - | not measured (stretch) |\n")
+    open_rows = {"txclk:spec:jitter": "met outside the whole run: 11.65 ps",
+                 "jitter_stretch": "stretch row, outside the whole run with row jitter"}
     lines = results.from_table(tmp_path, "a run", open_rows).splitlines()[4:]
     assert lines[0].startswith("| jitter |") and lines[0].endswith("| outside the whole run, open |")
     assert lines[1].startswith("| spur |") and lines[1].endswith("| not measured |")
+    assert lines[2].endswith("| outside the whole run (stretch) |")

@@ -103,8 +103,9 @@ def from_table(run, label, open_rows=None):
         row = rows[about]
         status = status.replace(" on the schematic", "")
         reason = open_rows.get(f"txclk:spec:{row['name']}", open_rows.get(row["name"], ""))
-        if status == "not measured" and "outside the whole run" in reason:
-            status = "outside the whole run, open"
+        if status.startswith("not measured") and "outside the whole run" in reason:
+            status = ("outside the whole run (stretch)" if status == "not measured (stretch)"
+                      else "outside the whole run, open")
         lines.append(f"| {row['name']} | {limit} | {worst or '-'} | {unit} | {where or '-'} | "
                      f"{simulated_on(row)} | {status} |")
     return "\n".join(lines) + "\n"

@@ -837,6 +837,32 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   N = 8, 10 and 12, as in the whole run of 01cd3ed, and an acquisition plot equal byte for byte
   to the committed one; its d_cosim deck had not ended when this was written.
 
+- **Eighth attempt at the sign-off run's time: the landing CI of the seventh passed its 120
+  minutes again.** The whole run of d5f87a4 took 137 minutes here (rows 911.4 run-minutes, spec
+  section 7015 s, faults 994 s), and the same decks ran as slowly on the day of this attempt: the
+  loop bench at tt, N = 8 took 25.5 minutes with two other benches on the machine (its fit 239 s,
+  of which the ring curves 98 s and the PFD's charge curve 101 s; the two free runs 155 s; the
+  align run 72 s; the locked run the rest), the settle bench at tt, N = 8 7.0 minutes (its fit
+  145 s, the 160-period run 247 s) and the jitter bench at tt 25.8 minutes (its fit 398 s, the
+  kicks 591 s, the .noise runs 212 s). Tried and dropped: the settle deck's step cap, a
+  fiftieth of the ring's cycle though the deck holds no ring (a behavioural oscillator), which
+  caps every step (67110 time points in 4 us at tt, N = 8). At a hundredth of the reference
+  period the run did not settle in 160 periods (205 ps of movement in the last 40, and the
+  longer run of 240 periods); at a two-hundredth it ran 15% faster but the locked phase moved
+  from -9.5 to -42.5 ps and the lock from 2.175 to 2.375 us, so the step sets the figures.
+  Fix: the settle bench (row settle, 129.3 run-minutes in the whole run of d5f87a4) and the
+  jitter bench (rows jitter and jitter_stretch, five runs of about 25 minutes that start late in
+  the rows' order, 119.5 run-minutes) run outside the whole run, from the configuration of such
+  rows (signoff/outside.toml, renamed from signoff/acquire.toml; `make settle`, `make jitter`);
+  rows settle and jitter stand on `signoff/pending` with the figures of the whole run of
+  d5f87a4 (benches, decks and netlists unchanged since). The whole run of 47091b3 took 114
+  minutes (rows 698.4 run-minutes, spec section 5495 s, faults 1144 s; SIGNOFF OPEN, each
+  row's worst figure and range of values as in the whole run of d5f87a4): the 15 loop runs, 25 to 45 minutes each,
+  fill two waves on 8 cores, and the faults' tail is band_bits_swapped (18.9 minutes; its ten
+  vco runs take longer with the bits swapped), i2_from_cgm (16.2) and omux_no_dead_clear
+  (15.8). The unit tests (about 2 minutes before the sign-off run there) now run beside it. The
+  project's 75 minutes and 450 run-minutes are still not reached (ci_time on the pending list).
+
 ## model
 
 - **The model bench's first ring pass ran 14 s a point (26 minutes for 112 points at tt).**
