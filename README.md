@@ -221,7 +221,8 @@ and the planted faults 1144 s (band_bits_swapped 18.9 minutes, i2_from_cgm 16.2,
 omux_no_dead_clear 15.8), 114 minutes in all, against 137 in the whole run of d5f87a4 with the
 settle and jitter benches in it (249 run-minutes there). The acquire, settle and jitter benches
 run outside the whole run (`make acquire`, `make settle`, `make jitter`); the unit tests run
-beside the sign-off run.
+beside the sign-off run, and with them the whole run of d93b7be took 101 minutes (spec section
+4885 s, faults 1095 s) with the same figures.
 
 ## Layout of the repository
 

@@ -566,7 +566,7 @@ figure and recorded attempts. The rows among them stand in the results table wit
 | loop_divider_start_state | The loop bench's figures move with the dividers' starting state, which the operating point sets. A start that fixes it is not built. |
 | crossing_sink_vds_i2_noise | The corner crossings run outside CI miss sink_vds and i2_noise, as the corners do. |
 | crossing_pump_gain_ff_hot | At ff devices, 125 C and 1.14 V (a crossing run outside CI) the pump's gain reads 11.85% over its target at code 0, against 10%, because A1 holds the pump's mirror node above vr. |
-| ci_time | The whole sign-off run takes longer than the project's 75 minutes on 8 cores (114 minutes in the whole run of 47091b3, with the acquisition, the settling run and the jitter estimate outside it), within the landing CI's 120 minutes by a few minutes on a busy machine. |
+| ci_time | The whole sign-off run takes longer than the project's 75 minutes on 8 cores (114 and 101 minutes in the whole runs of 47091b3 and d93b7be, with the acquisition, the settling run and the jitter estimate outside it), within the landing CI's 120 minutes on a busy machine. |
 | dr12_reserve_gap_wording | The design review's band-reserve case cannot occur as worded, so the logic bench judges the gap between the bands' ranges instead. |
 | logic_four_counts_after_band0 | After a band search that ends in band 0 (five windows), a target that passes the near end's reserve check and fails the pair takes four counts and locks after about 31 us, over the 30 us cold start. One logic bench case shows it on a flattened fit and is a listed miss. |
 | spread_spectrum | Spread-spectrum modulation, named by the specification as later work, is not built. |

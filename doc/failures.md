@@ -860,8 +860,10 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   row's worst figure and range of values as in the whole run of d5f87a4): the 15 loop runs, 25 to 45 minutes each,
   fill two waves on 8 cores, and the faults' tail is band_bits_swapped (18.9 minutes; its ten
   vco runs take longer with the bits swapped), i2_from_cgm (16.2) and omux_no_dead_clear
-  (15.8). The unit tests (about 2 minutes before the sign-off run there) now run beside it. The
-  project's 75 minutes and 450 run-minutes are still not reached (ci_time on the pending list).
+  (15.8). The unit tests (about 2 minutes before the sign-off run there) now run beside it: the
+  whole run of d93b7be took 101 minutes (spec section 4885 s, faults 1095 s, values.csv equal
+  byte for byte to that of 47091b3). The project's 75 minutes and 450 run-minutes are still not
+  reached (ci_time on the pending list).
 
 ## model
 
