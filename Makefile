@@ -26,7 +26,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test unit signoff pending plots logic crossings layout fits flow acquire settle jitter
+.PHONY: sim test unit signoff pending plots logic crossings layout layout-rules fits flow acquire settle jitter
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -57,7 +57,7 @@ unit: $(VENV)/ready
 # item stands on signoff/pending, which is printed first. FAIL or ERROR fails the target.
 # vco_core's own configuration (DRC, LVS, extraction, coverage) runs first: it is short, and
 # the whole run simulates the same extracted ring.
-signoff: pending layout $(VENV)/ready
+signoff: pending layout-rules $(VENV)/ready
 	@mkdir -p build
 	set -o pipefail; signoff run signoff/vco_core.toml 2>&1 | tee build/signoff_vco_core.log
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
@@ -142,3 +142,10 @@ layout:
 	if [ -n "$$PYTHON_EXE" ]; then $$PYTHON_EXE layout/vco_core.py; \
 	else KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py; fi
 	@test -s build/gds/vco_core.gds || { echo "make layout: build/gds/vco_core.gds was not written" >&2; exit 1; }
+
+# the kit's wide-line spacing rules
+# Check M1.e, M1.f, Mn.e and Mn.f here: the kit's KLayout deck, which signoff's DRC runs, gives
+# no marker for them between two lines of one metal.
+layout-rules: layout
+	@test -n "$$PYTHON_EXE" || { echo "make layout-rules: PYTHON_EXE (a Python with klayout.db) is not set" >&2; exit 1; }
+	$$PYTHON_EXE tools/layout_rules.py build/gds/vco_core.gds vco_core

@@ -389,7 +389,7 @@ The layout and the jitter bench
 -------------------------------
 
 Found while vco_core was drawn and the jitter bench built (the architecture's build order,
-item 3).
+item 3); L-6 was found later in the drawn layout, outside signoff's checks.
 
 .. list-table::
    :header-rows: 1
@@ -440,6 +440,15 @@ item 3).
      - the plates named through vco_sweep.ring_net, as the loop bench's bank_ic (da52de7)
      - bench jitter at ss (rerun alone on da52de7: 13.24, 14.46, 11.34 ps); unit test
        test_bank_ic_extracted_ring_names
+   * - L-6
+     - each bank's Metal5 bottom plates stood 0.21 um apart (M5.b) over 3.2 um runs, where
+       M5.e asks 0.24 um beside lines wider than 0.39 um (16 places on 163fb22); the kit's
+       KLayout deck, which signoff's DRC runs, gave no marker
+     - high
+     - the plates 0.24 um apart; the kit's wide-line spacing rules checked on the GDS by the
+       project's own check, since the deck skips lines on the one layer
+     - ``make layout-rules`` (M1.e, M1.f, M2 to M5 .e and .f; run by make signoff); unit
+       tests test_metal5_wide_plates and test_vco_core_plates_at_plain_space_are_caught
    * - J-1
      - row jitter already fails on the clean design (12.4 to 14.3 ps at tt), so it cannot turn
        from passing to failing under DR-4's fault; with the replica filter capacitor removed

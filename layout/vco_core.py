@@ -180,12 +180,14 @@ PLATE_DX = {0: -1.45, 1: 0.84, 2: -0.84, 3: 1.45}  # plate drops; the long ones 
 Y_ISL = (NT1 + PB1) / 2    # the top plates' via stack onto the latch node
 # each bank's caps stack down from the band, longest first, over the NMOS rows and the switches,
 # so that their bottom plates drop only a short way to the switches (not across the band)
+# Keep the Metal5 bottom plates 0.24 um apart, not the 0.21 of M5.b: both are wider than 0.39 um
+# over a run above 1 um (M5.e), which the kit's KLayout deck does not report.
 CAP_Y = []
 for bank in BANKS:
     ys, down = {}, Y_ISL - 0.31 - 0.21 - 0.6
     for j, (_, _, cl, _) in sorted(enumerate(bank), key=lambda e: -e[1][2]):
         ys[j] = down - cl
-        down -= cl + 1.41
+        down -= cl + 0.6 + 0.24 + 0.6  # plate margin, M5.e space, plate margin
     CAP_Y.append(ys)
 
 # band tracks in phase order (60 degrees apart), alternating Metal2 and Metal3, so that tracks

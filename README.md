@@ -57,7 +57,8 @@ sign-off run, which they would take past CI's time limit, so their rows stand on
 Each figure is marked by what it was simulated on: the transistor schematic, with vco_core
 from its extracted layout wherever the bench holds the ring; the model fitted to those blocks;
 or the RTL in Icarus against the model. vco_core's own sign-off (`signoff/vco_core.toml`: DRC,
-LVS, extraction and the coverage row on the extracted ring) is in doc/design/layout.md, and the
+LVS, extraction and the coverage row on the extracted ring; `make layout-rules` adds the kit's
+wide-line spacing rules, which its DRC deck does not report) is in doc/design/layout.md, and the
 datasheet gives each row's margin before and after extraction.
 
 <!-- results: begin -->

@@ -1525,6 +1525,13 @@ build/extracted/vco_core.spice.
   can cross them, and ran more than 6 um from a contact. Fix: a contact at every hold column.
 - **M1.b notches** where a 0.2 um stub joined a gate pad and a Via1 pad less than 0.18 um
   apart. Fix: stubs as wide as the via pad; band tracks at least 0.58 um apart.
+- **M5.e between each bank's bottom plates (16 places on 163fb22).** The caps stacked with
+  their Metal5 plates 0.21 um apart (M5.b) over runs of 3.2 um; both plates are wider than
+  0.39 um, so M5.e asks 0.24 um. The kit's KLayout deck, which signoff's DRC runs, gave no
+  marker: it checks Mn.e as a separation between the metal and its own wide part, and KLayout's
+  separation check gives no pair where the two inputs overlap (two such plates alone: no pair;
+  the same plates on two layers: one). Fix: the plates 0.24 um apart (the cell 0.09 um taller), and `make
+  layout-rules` checks M1.e, M1.f and M2 to M5 .e and .f with the kit's values.
 - **TM1.a at the bank's TopMetal1 strap**, which ended 0.09 um short of a 4 um cap's own
   TopMetal1. Fix: the strap spans exactly the caps' TopMetal1.
 - **Gat.b under the 2.5 um I2 switch** once it sat above I2's fingers: 0.14 um between the poly

@@ -33,6 +33,12 @@ no violation (density rules not run: they run only on cells marked as finished t
 layout_bank_swapped caught by LVS, and the coverage row on the extracted ring. Antenna rules are
 not run by signoff.
 
+The kit's deck draws its wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f) as a separation
+between a metal and its own wide part, and KLayout's separation check gives no pair where the
+two inputs overlap. `make layout-rules` (run by make signoff and make test) checks these rules
+on the GDS with the kit's values, Metal1 to Metal5, by `tools/layout_rules.py`. Each bank's
+Metal5 bottom plates stand 0.24 um apart for M5.e, not at the 0.21 um of M5.b.
+
 | figure | value | run |
 |---|---|---|
 | cell | 94.33 x 40.35 um (3806 um^2) | `signoff run signoff/vco_core.toml`, 4ffdd0e |
