@@ -13,7 +13,7 @@ buffer is at the left, the vn2 and vp1 decoupling caps outside the rings.
 ![vco_core layout](../plots/layout_vco_core.png)
 
 The plot is made by `python3 tools/plot_layout.py build/gds/vco_core.gds -o
-doc/plots/layout_vco_core.png` from the layout of 4ffdd0e.
+doc/plots/layout_vco_core.png` from the layout of 69d075a.
 
 ## Ports
 
