@@ -8,14 +8,14 @@ and low where it costs only time or clarity. A test named here runs in ``make te
 entry says otherwise; an item whose test is not built yet stands on ``signoff/pending``. Figures
 are schematic (transistor schematics with their ``cw_*`` wire estimates) and name their run.
 
-State after the whole sign-off run of 47091b3 (``bash .ci/run`` in a fresh clone with an empty
-HOME, 8 cores, 114 minutes; SIGNOFF OPEN): every row in it is met but pfd_gain_flat, sink_vds
+State after the whole sign-off run of 168d41c (``bash .ci/run`` in a fresh clone with an empty
+HOME, 8 cores, 70 minutes; SIGNOFF OPEN): every row in it is met but pfd_gain_flat, sink_vds
 and i2_noise, which stand on ``signoff/pending`` with their figures, as do the rows run outside
 the whole run (the flow's, by ``make flow``, C-9; acquire and cosim_lock_rise, by ``make
-acquire``, met in the whole run of 01cd3ed: 0.041 to 14.342 ppm and 4.375 us; settle and jitter,
-by ``make settle`` and ``make jitter``, met in the whole run of d5f87a4: at most 21.935 ppm and
-8.72 to 11.65 ps), the planted faults pfd_no_reset_delay (C-7), i2_from_cgm and
-vtoi_filter_cap_removed (not caught since I2's fixed part became a fifth) and CI's time.
+acquire``, met on 168d41c: 0.285 to 15.487 ppm and 4.375 us; settle and jitter, by ``make
+settle`` and ``make jitter``, met on 168d41c: at most 25.392 ppm and 8.72 to 11.64 ps), the
+planted faults pfd_no_reset_delay (C-7), i2_from_cgm and vtoi_filter_cap_removed (not caught
+since I2's fixed part became a fifth), CI's time and make acquire's exit code.
 
 The review of the plan
 ----------------------

@@ -862,8 +862,10 @@ runs (`signoff sim` at the corner named) unless the entry says otherwise.
   vco runs take longer with the bits swapped), i2_from_cgm (16.2) and omux_no_dead_clear
   (15.8). The unit tests (about 2 minutes before the sign-off run there) now run beside it: the
   whole run of d93b7be took 101 minutes (spec section 4885 s, faults 1095 s, values.csv equal
-  byte for byte to that of 47091b3). The project's 75 minutes and 450 run-minutes are still not
-  reached (ci_time on the pending list).
+  byte for byte to that of 47091b3). The whole run of 168d41c, on a quieter machine, took 70
+  minutes (rows 426.5 run-minutes, the loop bench 300.7, spec section 3386 s, faults 765 s):
+  within the project's 75 minutes and 450 run-minutes there, not on the busier machine of the
+  two runs before (ci_time stays on the pending list).
 
 ## model
 

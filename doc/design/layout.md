@@ -27,11 +27,11 @@ doc/plots/layout_vco_core.png` from the layout of 69d075a.
 
 ## Checks
 
-`signoff run signoff/vco_core.toml` on 4ffdd0e (SIGNOFF PASS): the kit's KLayout DRC deck with
-no violation (density rules not run: they run only on cells marked as finished tiles), LVS with
-126 devices and 11 ports matched, C-only extraction (266.8 fF of wiring), the planted fault
-layout_bank_swapped caught by LVS, and the coverage row on the extracted ring. Antenna rules are
-not run by signoff.
+`signoff run signoff/vco_core.toml` in the whole run of 168d41c (SIGNOFF PASS): the kit's
+KLayout DRC deck with no violation (density rules not run: they run only on cells marked as
+finished tiles), LVS with 126 devices and 11 ports matched, C-only extraction (265.5 fF of
+wiring), the planted fault layout_bank_swapped caught by LVS, and the coverage row on the
+extracted ring. Antenna rules are not run by signoff.
 
 The kit's deck draws its wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f) as a separation
 between a metal and its own wide part, and KLayout's separation check gives no pair where the
@@ -41,10 +41,10 @@ Metal5 bottom plates stand 0.24 um apart for M5.e, not at the 0.21 um of M5.b.
 
 | figure | value | run |
 |---|---|---|
-| cell | 94.33 x 40.35 um (3806 um^2) | `signoff run signoff/vco_core.toml`, 4ffdd0e |
-| wire on the latch nodes p1, n1, p2, n2, op, on | 13.10, 12.96, 12.54, 12.79, 13.66, 13.50 fF | `signoff extract signoff/vco_core.toml`, 4ffdd0e (sum of Cw on each net) |
-| wire on the 22 bank plates | 91.6 fF in all | `signoff extract`, 1497683 |
-| coverage, tt / ss / ff, worst of -40 and 125 C | 28.7 / 3.7 / 4.9% | ring bench, `signoff run signoff/vco_core.toml`, 4ffdd0e |
+| cell | 94.33 x 40.44 um (3815 um^2) | `signoff run signoff/vco_core.toml`, whole run of 168d41c |
+| wire on the latch nodes p1, n1, p2, n2, op, on | 13.11, 12.97, 12.56, 12.80, 13.68, 13.52 fF | `signoff extract signoff/vco_core.toml`, 69d075a (sum of Cw on each net) |
+| wire on the 22 bank plates | 91.4 fF in all | `signoff extract`, 69d075a |
+| coverage, tt / ss / ff, worst of -40 and 125 C | 33.6 / 3.6 / 11.0% | ring bench, `signoff run signoff/vco_core.toml`, whole run of 168d41c |
 
 ## From schematic to drawn ring
 
@@ -61,9 +61,11 @@ copies; I1 follows as I2/8).
 |---|---|---|---|
 | layout 9379f3e, ring as designed on the schematic | 595.6, 630.8 / 165.5, 186.5 | 458.0, 479.8 / 122.1, 138.7 | 764.2, 806.4 / 223.2, 247.3 |
 | 4ffdd0e, retuned | 707.2, 708.9 / 198.3, 214.0 | 531.7, 528.9 / 146.5, 157.7 | 917.8, 923.6 / 266.2, 285.2 |
+| 168d41c, as drawn now | 711.3, 709.6 / 181.9, 199.2 | 532.2, 528.3 / 133.3, 146.3 | 927.3, 927.5 / 246.5, 267.0 |
 
 The first row is from `signoff sim signoff/vco_core.toml ring --corner C` on the layout of
-9379f3e with the ring bench of 3dc5beb; the second from the whole vco_core run of 4ffdd0e.
+9379f3e with the ring bench of 3dc5beb; the second from the whole vco_core run of 4ffdd0e; the
+third from that of 168d41c, after the ring's later changes (design failures, vco_core and vtoi).
 
 ## Next layout pass
 

@@ -499,7 +499,8 @@ acquisition).
 The acquire bench runs outside the whole sign-off run (`make acquire`, signoff/outside.toml): its
 three runs, with the d_cosim deck below, took 153 run-minutes in the whole run of 01cd3ed and
 put CI past its time limit. The settle bench, at every corner and N, runs outside it too
-(`make settle`): its 15 runs took 129.3 run-minutes in the busy whole run of d5f87a4.
+(`make settle`): its 15 runs took 129.3 run-minutes in the busy whole run of d5f87a4 and 101.6
+in make settle's command on 168d41c, run five at a time.
 
 | bench | oscillator and dividers | PFD, pump, filter, bias | corners | run at tt, N = 12 |
 |---|---|---|---|---|
